@@ -1,0 +1,35 @@
+# Cosfex build and test
+
+PYTHON ?= python3
+CONFIG := signoff/cosfex.toml
+
+.PHONY: test pytest signoff pending lane codes plots clean
+
+test:
+	$(PYTHON) -m pytest -q tests
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# typical lane on transistors, with its eye plot
+lane:
+	COSFEX_EYE_PNG=$(CURDIR)/doc/plots/eye_tt.png signoff sim $(CONFIG) lane --corner tt
+
+# code-file sweeps, one corner at a time
+codes:
+	$(PYTHON) tools/find_codes.py --corner $(or $(CORNER),tt)
+
+plots:
+	$(PYTHON) tools/plot_channel.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* Clock buffer
+
+.subckt clock_buffer ck ckb cko ckob vdd vss
+
+* pre-drivers
+Np1t mt ck vdd vdd pmos_lvt l=20n nfin=12 $ fan-out 4 into the cko driver
+Nn1t mt ck vss vss nmos_lvt l=20n nfin=12 $ fan-out 4 into the cko driver
+Np1c mc ckb vdd vdd pmos_lvt l=20n nfin=10 $ fan-out 4 into the ckob driver
+Nn1c mc ckb vss vss nmos_lvt l=20n nfin=10 $ fan-out 4 into the ckob driver
+
+* phase lock
+Npxt mc mt vdd vdd pmos_lvt l=20n nfin=2 $ pulls the two phases into line
+Nnxt mc mt vss vss nmos_lvt l=20n nfin=2 $ pulls the two phases into line
+Npxc mt mc vdd vdd pmos_lvt l=20n nfin=2 $ pulls the two phases into line
+Nnxc mt mc vss vss nmos_lvt l=20n nfin=2 $ pulls the two phases into line
+
+* output drivers
+Np2t cko mt vdd vdd pmos_lvt l=20n nfin=51 $ 23 fF within 15 ps at ss, wider for equal edges
+Nn2t cko mt vss vss nmos_lvt l=20n nfin=46 $ 23 fF within 15 ps at ss
+Np2c ckob mc vdd vdd pmos_lvt l=20n nfin=41 $ 18 fF, scaled to the cko delay
+Nn2c ckob mc vss vss nmos_lvt l=20n nfin=37 $ 18 fF, scaled to the cko delay
+
+* wire loads
+Cw_mt mt vss {0.15e-15*cap_scale*wire_scale}
+Cw_mc mc vss {0.15e-15*cap_scale*wire_scale}
+Cw_cko cko vss {3e-15*cap_scale*wire_scale}
+Cw_ckob ckob vss {3e-15*cap_scale*wire_scale}
+
+.ends clock_buffer

@@ -1,0 +1,37 @@
+* Receiver
+.subckt receiver pad left right wck wckb reset ten cal force_hi force_lo
++ hi0 hi1 hi2 hi3 hi4 hi5 lo0 lo1 lo2 lo3 lo4 lo5 er0 er1 er2 er3 er4 er5
++ dl0 dl1 dl2 dl3 dl4 dl5 lsign l0 l1 l2 l3 rsign r0 r1 r2 r3
++ ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4
++ ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4
++ err_ts err_t0 err_t1 err_t2 err_t3 err_t4
++ q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vdd vck vss
+
+* input network
+Xtermination pad ten vdd vss termination
+Rs pad rx_in {150*res_scale} $ secondary ESD resistor, raises the summing node impedance
+Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}
+Xcanceller left right rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss fext_canceller
+
+* thresholds
+Xdac_hi hi0 hi1 hi2 hi3 hi4 hi5 thr_hi vdd vss ref_dac
+Xdac_lo lo0 lo1 lo2 lo3 lo4 lo5 thr_lo vdd vss ref_dac
+Xdac_err er0 er1 er2 er3 er4 er5 thr_err vdd vss ref_dac
+
+* clock path
+Xclock_receiver wck wckb ckr ckrb vck vss clock_receiver
+Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line
+Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer
+Xdivider cko ckob reset ck4 ck4b ck2 ck2b vck vss clock_divider
+
+* slicers, even on cko and odd on ckob
+Xehi rx_in thr_hi cko cal ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 eh ehb vdd vss slicer
+Xelo rx_in thr_lo cko cal elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4 el elb vdd vss slicer
+Xohi rx_in thr_hi ckob cal ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 oh ohb vdd vss slicer
+Xolo rx_in thr_lo ckob cal olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4 ol olb vdd vss slicer
+Xerr rx_in thr_err cko cal err_ts err_t0 err_t1 err_t2 err_t3 err_t4 err errb vdd vss slicer
+
+* decisions
+Xdfe_select eh ehb el elb oh ohb ol olb cko ckob force_hi force_lo even odd vdd vss dfe_select
+Xdeserialiser even odd err cko ck4 ck2 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vdd vss deserialiser
+.ends receiver

@@ -1,0 +1,1 @@
+"""Cosfex measurement and link model"""

@@ -1,0 +1,78 @@
+"""Energy per bit from supply currents"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class EnergyError(ValueError):
+    """The supply data cannot give an energy."""
+
+
+@dataclass(frozen=True)
+class Energy:
+    """Result of supply_energy. Charges in coulombs, energies in pJ."""
+
+    energy_pj: float
+    pj_per_bit: float
+    bits: int
+    charge: dict
+    supply_pj: dict
+
+
+def supply_energy(time, currents, voltages, t0, t1, bits):
+    """Energy drawn from the supplies over [t0, t1], in total and per bit.
+
+    currents maps each supply to its ngspice branch current, which flows
+    from + to - through the source, so a supply delivering power shows a
+    negative current. voltages maps the same names to a voltage, either a
+    constant or a vector on time. The trapezoid rule runs over the samples
+    inside the window, with both ends interpolated. A supply that sinks net
+    charge is refused, because it points to a sign or wiring error.
+    """
+    time = _finite(time, "time")
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
+        raise EnergyError("time must be a monotonic 1-D array of at least two points")
+    if set(currents) != set(voltages) or not currents:
+        raise EnergyError(f"supplies with currents {sorted(currents)} and with voltages "
+                          f"{sorted(voltages)} must be the same, non-empty set")
+    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s is empty")
+    if t0 < time[0] or t1 > time[-1]:
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s leaves the data "
+                          f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
+        raise EnergyError(f"bits must be a positive integer, not {bits!r}")
+
+    # Build the window grid with interpolated ends
+    inside = (time > t0) & (time < t1)
+    grid = np.concatenate([[t0], time[inside], [t1]])
+
+    charge, supply_pj = {}, {}
+    for name, current in currents.items():
+        current = _finite(current, f"current {name}")
+        voltage = _finite(voltages[name], f"voltage {name}")
+        if current.shape != time.shape or voltage.shape not in ((), time.shape):
+            raise EnergyError(f"supply {name} does not match time {time.shape}")
+        if np.any(voltage <= 0):
+            raise EnergyError(f"supply {name} has a voltage at or below zero")
+
+        # Integrate delivered charge and energy
+        delivered = -np.interp(grid, time, current)
+        level = np.interp(grid, time, voltage) if voltage.ndim else np.full(grid.shape, voltage)
+        charge[name] = float(np.trapezoid(delivered, grid))
+        supply_pj[name] = float(np.trapezoid(delivered * level, grid)) * 1e12
+        if charge[name] < 0:
+            raise EnergyError(f"supply {name} sinks {-charge[name]:.6g} C net; "
+                              "check the sign and the source orientation")
+
+    energy_pj = sum(supply_pj.values())
+    return Energy(energy_pj=energy_pj, pj_per_bit=energy_pj / bits, bits=int(bits),
+                  charge=charge, supply_pj=supply_pj)
+
+
+def _finite(values, label):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise EnergyError(f"{label} holds NaN or infinite values")
+    return values

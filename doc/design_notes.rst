@@ -1,0 +1,135 @@
+Design notes
+============
+
+Each entry is a design failure met while the first-cut lane was built, with its cause and the
+fix. Figures come from ngspice runs on the schematic (ASAP7 BSIM-CMG models, no layout).
+
+Channel
+-------
+
+Long ISI tail
+   The first loss fit, with skin corners at 1.5 and 10 GHz, left an internal inductance at DC of
+   1.3 times the series L, and the cursors from the second post-cursor on summed to 0.33 of the
+   main cursor. The skin corners were moved to 3 and 15 GHz with 20% dielectric dispersion at 5
+   and 40 GHz, which brought the tail to 0.185.
+
+Coupling to an inductor in a child subcircuit
+   ngspice renames an inductor inside a child subcircuit, so a K element in the parent reported
+   "coupling to non-existent inductor". The coupled series inductors and their K elements now sit
+   together in ``channel_cell``.
+
+No ``pi`` in expressions
+   ngspice expressions have no ``pi``. The constant is written out.
+
+A doubled inductance passed the channel test
+   Doubling the right line's inductance still met every figure at 8 GHz (FEXT from the right
+   moved to -19.69 dB). The test now also requires left and right FEXT to agree within 0.1 dB
+   from 1 to 20 GHz.
+
+Transmitter
+-----------
+
+Slow pull-down edge at ss
+   With transistor-only legs the pull-down sits in saturation at VDD/2, where its incremental
+   resistance is about 6.7 times its 40 ohm large-signal value, and the fall time at ss was
+   16.1 ps. Each leg now has a series resistor that takes 25 of the 40 ohm, which gives 14.2 ps
+   and narrows the calibrated codes to 10 (ff) through 24 (ss).
+
+Termination spread
+   The resistor alone spreads by +-15% (res_scale 1.15 and 0.85), and a PMOS enable switch adds
+   its own spread (1.47 and 0.76 of its tt resistance), so the termination reads 46.8 ohm at ss
+   and 33.8 ohm at ff, outside 40 ohm +-15%. No switch size cures this. A coded termination, like
+   the driver's, is the fix, and it is not built yet. No row of the specification depends on it.
+
+Late reset release at 11 GHz
+   A reset released a quarter period before a clock edge at ss barely met the master latch's
+   setup, and the first ck4 edge came 37 ps late. Release the divider reset just after a rising
+   clock edge, which the lane bench does.
+
+Receiver
+--------
+
+DFE latch phase
+   A mux latch transparent in its own evaluation phase must pass the slicer decision, the mux
+   and the latch setup inside about 22 ps at ss, and failed with 78 errors at a slicer clk-to-q
+   of 40 ps. Each half now uses one latch transparent in the opposite phase, closing on the next
+   edge of its own clock while the slicer's SR latch still holds the bit. This passes up to a
+   clk-to-q of 75 ps at ss.
+
+Deserialiser latch race
+   Latches with a static inverter between clocked stages, and ckb one inverter behind ck, left
+   about 6 ps of hold at tt while the two phases overlapped. The chains are now clocked-inverter
+   latches whose storage node drives the next latch, with the polarity restored at the outputs.
+
+Deserialiser setup at ss
+   One-fin latches needed 25 ps of setup at ss, and 42 ps for falling data into the ck4
+   rising-edge latches, which gave 11 bit errors. A two-fin input stage and a later PMOS clock
+   for those three latches fixed it.
+
+Reference DAC leakage and settling
+   The code-0 level was 0.24 LSB high from the leakage of 63 off lvt PMOS switches, which rvt
+   switches cured. Two-fin transmission gates settled the 63-to-0 step in 7.7 ns at tt, close to
+   the 8 ns limit, and six-fin switches brought it to 4.6 ns. A 250 fF output capacitor gave
+   0.53 LSB of kickback at ff, so it is 300 fF.
+
+Canceller gain and delay
+   The first canceller reaches a full scale of only about 0.55 of the nominal coupling on its
+   subtracting side (0.3 to 0.5 on the adding side) and its response centroid lags the victim's
+   own path by 7 to 29 ps, against a full scale of 1.6 and a lag of 3 ps in the plan. A class-A
+   output that must swing its gate by about 80 to 100 mV from an 11 mV/ps slope needs 7 to 9 ps,
+   and reaching 3 ps needs about 3 mA a neighbour in the output path, against the 1.4 mA that
+   the 2.0 mW budget allows, because R_s is only 150 ohm. The canceller's unit current comes
+   from a constant-gm bias, so the current follows the capacitor, but the voltage at rx_in is
+   that current times R_s, so res_scale stays in the cancellation gain. Both points go back to
+   the plan. The canceller's bench and the fext_ratio row are not built yet.
+
+Clock path
+----------
+
+Delay steps from floating wire loads
+   Binary-scaled capacitors switched to ground gave a 6 ps step from code 31 to 32 at tt,
+   because the fixed 0.15 fF wire load of each cell's floating node counts more in the large
+   cells. Each load is now a series pass gate and a capacitor made smaller by its own wire load.
+
+Delay swing at ss
+   The delay spreads by about 2 from ff to ss, so 62.5 ps at ff means about 140 ps at ss, and
+   with 4 or 8 loaded stages the nodes lost their swing at code 63 at ss. The line has 10 stages.
+
+Duty cycle drift
+   At long codes at ss the rise and fall differences along the two chains added up to 2.8 ps of
+   duty error and 3.7 ps of skew. Weak latches between the chains every other stage and a wider
+   PMOS in the buffer output bring both under 0.6 ps. Two independent single-ended receiver
+   paths gave 48% duty at ss, and a cross-coupled latch between them gives 49.7 to 50.1%.
+
+Clock buffer strength
+   A 12-fin output gave 29 ps edges into 23 fF, because an ASAP7 gate is only about 0.067 fF a
+   fin. The output stage is 51/46 fins behind a 12-fin pre-driver.
+
+WCK termination power
+   The two 40 ohm WCK terminations alone draw 6.0 mW at tt, so the clock receiver and its
+   termination take 6.09 mW against their 6.0 mW share. The delay line and clock buffer use at
+   most 0.66 mW of their 4.0 mW, so the lane total is not at risk.
+
+Lane
+----
+
+Operating point
+   The whole lane's operating point failed (gmin and source stepping) on the latches' bistable
+   states and the divider loops, though each block alone solved. The deck sets
+   ``.option rshunt=1e9``, a 1 Gohm shunt on every node that moves no node by more than 1 nA of
+   current, and the operating point then solves by gmin stepping.
+
+First word sent twice
+   The data sources held word 0 from time zero, so the serialiser sent it once before the bench
+   launch, and the TX launch delay read one word short. The sources now idle at zero until the
+   first word.
+
+Data changing next to the capture edge
+   Words first changed 21 ps after the TX ck2 rising edge that captures them, within the ss
+   hold window. They now change 250 ps from either capture edge, near ck2's falling edge.
+
+Lane CPU time
+   The first complete lane had about 4,200 transistors, and each BSIM-CMG evaluation costs about
+   6.5 us an iteration with no bypass for these models, so the lane cost 7 CPU seconds a bit at a
+   0.5 ps step. The three reference DACs held 1,880 of those transistors. A 2 ps maximum step,
+   which keeps several points on every 10 to 15 ps edge, and a leaner DAC decoder cut this.
