@@ -22,6 +22,7 @@ Xdac_err er0 er1 er2 er3 er4 er5 thr_err vdd vss ref_dac
 Xclock_receiver wck wckb ckr ckrb vck vss clock_receiver
 Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line
 Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer
+Cw_reset reset vss {1e-15*cap_scale*wire_scale}
 Xdivider cko ckob reset ck4 ck4b ck2 ck2b vck vss clock_divider
 
 * slicers, even on cko and odd on ckob

@@ -70,182 +70,298 @@ R126 t127 t126 {39.0625*res_scale}
 Rtop vdd t127 {39.0625*res_scale} $ 5 kohm total, 98 uW at tt
 
 * code inverters
-Np_i0 nb0 n0 vdd vdd pmos_lvt l=20n nfin=1
-Nn_i0 nb0 n0 vss vss nmos_lvt l=20n nfin=1
-Np_i1 nb1 n1 vdd vdd pmos_lvt l=20n nfin=1
-Nn_i1 nb1 n1 vss vss nmos_lvt l=20n nfin=1
-Np_i2 nb2 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_i2 nb2 n2 vss vss nmos_lvt l=20n nfin=1
-Np_i3 nb3 n3 vdd vdd pmos_lvt l=20n nfin=1
-Nn_i3 nb3 n3 vss vss nmos_lvt l=20n nfin=1
-Np_i4 nb4 n4 vdd vdd pmos_lvt l=20n nfin=1
-Nn_i4 nb4 n4 vss vss nmos_lvt l=20n nfin=1
-Np_i5 nb5 n5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_i5 nb5 n5 vss vss nmos_lvt l=20n nfin=1
+Np_i0 nb0 n0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_i0 nb0 n0 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_i1 nb1 n1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_i1 nb1 n1 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_i2 nb2 n2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_i2 nb2 n2 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_i3 nb3 n3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_i3 nb3 n3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_i4 nb4 n4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_i4 nb4 n4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_i5 nb5 n5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_i5 nb5 n5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
 
-* predecode, active low
-Np_pl0a pl0 nb0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl0b pl0 nb1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl0c pl0 nb2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl0a pl0 nb0 pl0_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl0b pl0_1 nb1 pl0_2 vss nmos_lvt l=20n nfin=2
-Nn_pl0c pl0_2 nb2 vss vss nmos_lvt l=20n nfin=2
-Np_pl1a pl1 n0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl1b pl1 nb1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl1c pl1 nb2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl1a pl1 n0 pl1_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl1b pl1_1 nb1 pl1_2 vss nmos_lvt l=20n nfin=2
-Nn_pl1c pl1_2 nb2 vss vss nmos_lvt l=20n nfin=2
-Np_pl2a pl2 nb0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl2b pl2 n1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl2c pl2 nb2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl2a pl2 nb0 pl2_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl2b pl2_1 n1 pl2_2 vss nmos_lvt l=20n nfin=2
-Nn_pl2c pl2_2 nb2 vss vss nmos_lvt l=20n nfin=2
-Np_pl3a pl3 n0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl3b pl3 n1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl3c pl3 nb2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl3a pl3 n0 pl3_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl3b pl3_1 n1 pl3_2 vss nmos_lvt l=20n nfin=2
-Nn_pl3c pl3_2 nb2 vss vss nmos_lvt l=20n nfin=2
-Np_pl4a pl4 nb0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl4b pl4 nb1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl4c pl4 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl4a pl4 nb0 pl4_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl4b pl4_1 nb1 pl4_2 vss nmos_lvt l=20n nfin=2
-Nn_pl4c pl4_2 n2 vss vss nmos_lvt l=20n nfin=2
-Np_pl5a pl5 n0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl5b pl5 nb1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl5c pl5 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl5a pl5 n0 pl5_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl5b pl5_1 nb1 pl5_2 vss nmos_lvt l=20n nfin=2
-Nn_pl5c pl5_2 n2 vss vss nmos_lvt l=20n nfin=2
-Np_pl6a pl6 nb0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl6b pl6 n1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl6c pl6 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl6a pl6 nb0 pl6_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl6b pl6_1 n1 pl6_2 vss nmos_lvt l=20n nfin=2
-Nn_pl6c pl6_2 n2 vss vss nmos_lvt l=20n nfin=2
-Np_pl7a pl7 n0 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl7b pl7 n1 vdd vdd pmos_lvt l=20n nfin=1
-Np_pl7c pl7 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nn_pl7a pl7 n0 pl7_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_pl7b pl7_1 n1 pl7_2 vss nmos_lvt l=20n nfin=2
-Nn_pl7c pl7_2 n2 vss vss nmos_lvt l=20n nfin=2
-Np_ph0a ph0 nb3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph0b ph0 nb4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph0c ph0 nb5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph0a ph0 nb3 ph0_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph0b ph0_1 nb4 ph0_2 vss nmos_lvt l=20n nfin=2
-Nn_ph0c ph0_2 nb5 vss vss nmos_lvt l=20n nfin=2
-Np_ph1a ph1 n3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph1b ph1 nb4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph1c ph1 nb5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph1a ph1 n3 ph1_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph1b ph1_1 nb4 ph1_2 vss nmos_lvt l=20n nfin=2
-Nn_ph1c ph1_2 nb5 vss vss nmos_lvt l=20n nfin=2
-Np_ph2a ph2 nb3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph2b ph2 n4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph2c ph2 nb5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph2a ph2 nb3 ph2_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph2b ph2_1 n4 ph2_2 vss nmos_lvt l=20n nfin=2
-Nn_ph2c ph2_2 nb5 vss vss nmos_lvt l=20n nfin=2
-Np_ph3a ph3 n3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph3b ph3 n4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph3c ph3 nb5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph3a ph3 n3 ph3_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph3b ph3_1 n4 ph3_2 vss nmos_lvt l=20n nfin=2
-Nn_ph3c ph3_2 nb5 vss vss nmos_lvt l=20n nfin=2
-Np_ph4a ph4 nb3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph4b ph4 nb4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph4c ph4 n5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph4a ph4 nb3 ph4_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph4b ph4_1 nb4 ph4_2 vss nmos_lvt l=20n nfin=2
-Nn_ph4c ph4_2 n5 vss vss nmos_lvt l=20n nfin=2
-Np_ph5a ph5 n3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph5b ph5 nb4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph5c ph5 n5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph5a ph5 n3 ph5_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph5b ph5_1 nb4 ph5_2 vss nmos_lvt l=20n nfin=2
-Nn_ph5c ph5_2 n5 vss vss nmos_lvt l=20n nfin=2
-Np_ph6a ph6 nb3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph6b ph6 n4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph6c ph6 n5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph6a ph6 nb3 ph6_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph6b ph6_1 n4 ph6_2 vss nmos_lvt l=20n nfin=2
-Nn_ph6c ph6_2 n5 vss vss nmos_lvt l=20n nfin=2
-Np_ph7a ph7 n3 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph7b ph7 n4 vdd vdd pmos_lvt l=20n nfin=1
-Np_ph7c ph7 n5 vdd vdd pmos_lvt l=20n nfin=1
-Nn_ph7a ph7 n3 ph7_1 vss nmos_lvt l=20n nfin=2 $ NAND3 stack
-Nn_ph7b ph7_1 n4 ph7_2 vss nmos_lvt l=20n nfin=2
-Nn_ph7c ph7_2 n5 vss vss nmos_lvt l=20n nfin=2
+* fine predecode f0..f7 from n0..n2, active low
+* The pull-down stacks share a tree: n2 at the bottom, then n1, then n0.
+Nn_fm0 fm0 nb2 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_fm1 fm1 n2 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_fm00 fm00 nb1 fm0 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_fm01 fm01 n1 fm0 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_fm10 fm10 nb1 fm1 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_fm11 fm11 n1 fm1 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f0 f0 nb0 fm00 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f0_0 f0 nb0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f0_1 f0 nb1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f0_2 f0 nb2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f1 f1 n0 fm00 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f1_0 f1 n0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f1_1 f1 nb1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f1_2 f1 nb2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f2 f2 nb0 fm01 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f2_0 f2 nb0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f2_1 f2 n1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f2_2 f2 nb2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f3 f3 n0 fm01 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f3_0 f3 n0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f3_1 f3 n1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f3_2 f3 nb2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f4 f4 nb0 fm10 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f4_0 f4 nb0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f4_1 f4 nb1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f4_2 f4 n2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f5 f5 n0 fm10 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f5_0 f5 n0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f5_1 f5 nb1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f5_2 f5 n2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f6 f6 nb0 fm11 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f6_0 f6 nb0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f6_1 f6 n1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f6_2 f6 n2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_f7 f7 n0 fm11 vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f7_0 f7 n0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f7_1 f7 n1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_f7_2 f7 n2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+
+* coarse predecode c0..c7 from n3..n5, active high
+* The pull-up stacks share a tree: n5 at the top, then n4, then n3.
+Np_cm0 cm0 n5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_cm1 cm1 nb5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_cm00 cm00 n4 cm0 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_cm01 cm01 nb4 cm0 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_cm10 cm10 n4 cm1 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_cm11 cm11 nb4 cm1 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c0 c0 n3 cm00 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c0_3 c0 n3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c0_4 c0 n4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c0_5 c0 n5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c1 c1 nb3 cm00 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c1_3 c1 nb3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c1_4 c1 n4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c1_5 c1 n5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c2 c2 n3 cm01 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c2_3 c2 n3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c2_4 c2 nb4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c2_5 c2 n5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c3 c3 nb3 cm01 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c3_3 c3 nb3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c3_4 c3 nb4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c3_5 c3 n5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c4 c4 n3 cm10 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c4_3 c4 n3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c4_4 c4 n4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c4_5 c4 nb5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c5 c5 nb3 cm10 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c5_3 c5 nb3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c5_4 c5 n4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c5_5 c5 nb5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c6 c6 n3 cm11 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c6_3 c6 n3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c6_4 c6 nb4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c6_5 c6 nb5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Np_c7 c7 nb3 cm11 vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c7_3 c7 nb3 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c7_4 c7 nb4 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_c7_5 c7 nb5 vss vss nmos_lvt l=20n nfin=1 $ static code, minimum
 
 * tap select and switch, one level
-Xtap0 pl0 ph0 t64 out vdd vss ref_dac_tap
-Xtap1 pl1 ph0 t65 out vdd vss ref_dac_tap
-Xtap2 pl2 ph0 t66 out vdd vss ref_dac_tap
-Xtap3 pl3 ph0 t67 out vdd vss ref_dac_tap
-Xtap4 pl4 ph0 t68 out vdd vss ref_dac_tap
-Xtap5 pl5 ph0 t69 out vdd vss ref_dac_tap
-Xtap6 pl6 ph0 t70 out vdd vss ref_dac_tap
-Xtap7 pl7 ph0 t71 out vdd vss ref_dac_tap
-Xtap8 pl0 ph1 t72 out vdd vss ref_dac_tap
-Xtap9 pl1 ph1 t73 out vdd vss ref_dac_tap
-Xtap10 pl2 ph1 t74 out vdd vss ref_dac_tap
-Xtap11 pl3 ph1 t75 out vdd vss ref_dac_tap
-Xtap12 pl4 ph1 t76 out vdd vss ref_dac_tap
-Xtap13 pl5 ph1 t77 out vdd vss ref_dac_tap
-Xtap14 pl6 ph1 t78 out vdd vss ref_dac_tap
-Xtap15 pl7 ph1 t79 out vdd vss ref_dac_tap
-Xtap16 pl0 ph2 t80 out vdd vss ref_dac_tap
-Xtap17 pl1 ph2 t81 out vdd vss ref_dac_tap
-Xtap18 pl2 ph2 t82 out vdd vss ref_dac_tap
-Xtap19 pl3 ph2 t83 out vdd vss ref_dac_tap
-Xtap20 pl4 ph2 t84 out vdd vss ref_dac_tap
-Xtap21 pl5 ph2 t85 out vdd vss ref_dac_tap
-Xtap22 pl6 ph2 t86 out vdd vss ref_dac_tap
-Xtap23 pl7 ph2 t87 out vdd vss ref_dac_tap
-Xtap24 pl0 ph3 t88 out vdd vss ref_dac_tap
-Xtap25 pl1 ph3 t89 out vdd vss ref_dac_tap
-Xtap26 pl2 ph3 t90 out vdd vss ref_dac_tap
-Xtap27 pl3 ph3 t91 out vdd vss ref_dac_tap
-Xtap28 pl4 ph3 t92 out vdd vss ref_dac_tap
-Xtap29 pl5 ph3 t93 out vdd vss ref_dac_tap
-Xtap30 pl6 ph3 t94 out vdd vss ref_dac_tap
-Xtap31 pl7 ph3 t95 out vdd vss ref_dac_tap
-Xtap32 pl0 ph4 t96 out vdd vss ref_dac_tap
-Xtap33 pl1 ph4 t97 out vdd vss ref_dac_tap
-Xtap34 pl2 ph4 t98 out vdd vss ref_dac_tap
-Xtap35 pl3 ph4 t99 out vdd vss ref_dac_tap
-Xtap36 pl4 ph4 t100 out vdd vss ref_dac_tap
-Xtap37 pl5 ph4 t101 out vdd vss ref_dac_tap
-Xtap38 pl6 ph4 t102 out vdd vss ref_dac_tap
-Xtap39 pl7 ph4 t103 out vdd vss ref_dac_tap
-Xtap40 pl0 ph5 t104 out vdd vss ref_dac_tap
-Xtap41 pl1 ph5 t105 out vdd vss ref_dac_tap
-Xtap42 pl2 ph5 t106 out vdd vss ref_dac_tap
-Xtap43 pl3 ph5 t107 out vdd vss ref_dac_tap
-Xtap44 pl4 ph5 t108 out vdd vss ref_dac_tap
-Xtap45 pl5 ph5 t109 out vdd vss ref_dac_tap
-Xtap46 pl6 ph5 t110 out vdd vss ref_dac_tap
-Xtap47 pl7 ph5 t111 out vdd vss ref_dac_tap
-Xtap48 pl0 ph6 t112 out vdd vss ref_dac_tap
-Xtap49 pl1 ph6 t113 out vdd vss ref_dac_tap
-Xtap50 pl2 ph6 t114 out vdd vss ref_dac_tap
-Xtap51 pl3 ph6 t115 out vdd vss ref_dac_tap
-Xtap52 pl4 ph6 t116 out vdd vss ref_dac_tap
-Xtap53 pl5 ph6 t117 out vdd vss ref_dac_tap
-Xtap54 pl6 ph6 t118 out vdd vss ref_dac_tap
-Xtap55 pl7 ph6 t119 out vdd vss ref_dac_tap
-Xtap56 pl0 ph7 t120 out vdd vss ref_dac_tap
-Xtap57 pl1 ph7 t121 out vdd vss ref_dac_tap
-Xtap58 pl2 ph7 t122 out vdd vss ref_dac_tap
-Xtap59 pl3 ph7 t123 out vdd vss ref_dac_tap
-Xtap60 pl4 ph7 t124 out vdd vss ref_dac_tap
-Xtap61 pl5 ph7 t125 out vdd vss ref_dac_tap
-Xtap62 pl6 ph7 t126 out vdd vss ref_dac_tap
-Xtap63 pl7 ph7 t127 out vdd vss ref_dac_tap
+* Each select is an inverter on its coarse line with its source on a fine line, so it
+* falls only when both lines are active. When only the fine line deselects a tap, the
+* select rises through the slvt device to about a threshold below vdd, which already
+* holds the switch off, and leakage finishes the rise.
+Np_s0 s0 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s0 s0 c0 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw0 t64 s0 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s1 s1 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s1 s1 c0 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw1 t65 s1 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s2 s2 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s2 s2 c0 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw2 t66 s2 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s3 s3 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s3 s3 c0 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw3 t67 s3 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s4 s4 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s4 s4 c0 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw4 t68 s4 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s5 s5 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s5 s5 c0 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw5 t69 s5 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s6 s6 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s6 s6 c0 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw6 t70 s6 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s7 s7 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s7 s7 c0 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw7 t71 s7 out vdd pmos_lvt l=20n nfin=16 $ settling at the VDD/2 taps, lvt for overdrive
+Np_s8 s8 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s8 s8 c1 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw8 t72 s8 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s9 s9 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s9 s9 c1 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw9 t73 s9 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s10 s10 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s10 s10 c1 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw10 t74 s10 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s11 s11 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s11 s11 c1 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw11 t75 s11 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s12 s12 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s12 s12 c1 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw12 t76 s12 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s13 s13 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s13 s13 c1 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw13 t77 s13 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s14 s14 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s14 s14 c1 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw14 t78 s14 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s15 s15 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s15 s15 c1 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw15 t79 s15 out vdd pmos_rvt l=20n nfin=20 $ settling, rvt cuts the leakage at code 63
+Np_s16 s16 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s16 s16 c2 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw16 t80 s16 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s17 s17 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s17 s17 c2 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw17 t81 s17 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s18 s18 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s18 s18 c2 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw18 t82 s18 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s19 s19 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s19 s19 c2 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw19 t83 s19 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s20 s20 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s20 s20 c2 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw20 t84 s20 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s21 s21 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s21 s21 c2 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw21 t85 s21 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s22 s22 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s22 s22 c2 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw22 t86 s22 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s23 s23 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s23 s23 c2 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw23 t87 s23 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s24 s24 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s24 s24 c3 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw24 t88 s24 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s25 s25 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s25 s25 c3 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw25 t89 s25 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s26 s26 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s26 s26 c3 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw26 t90 s26 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s27 s27 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s27 s27 c3 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw27 t91 s27 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s28 s28 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s28 s28 c3 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw28 t92 s28 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s29 s29 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s29 s29 c3 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw29 t93 s29 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s30 s30 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s30 s30 c3 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw30 t94 s30 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s31 s31 c3 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s31 s31 c3 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw31 t95 s31 out vdd pmos_rvt l=20n nfin=16 $ settling, rvt cuts the leakage at code 63
+Np_s32 s32 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s32 s32 c4 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw32 t96 s32 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s33 s33 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s33 s33 c4 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw33 t97 s33 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s34 s34 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s34 s34 c4 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw34 t98 s34 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s35 s35 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s35 s35 c4 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw35 t99 s35 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s36 s36 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s36 s36 c4 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw36 t100 s36 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s37 s37 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s37 s37 c4 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw37 t101 s37 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s38 s38 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s38 s38 c4 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw38 t102 s38 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s39 s39 c4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s39 s39 c4 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw39 t103 s39 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s40 s40 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s40 s40 c5 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw40 t104 s40 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s41 s41 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s41 s41 c5 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw41 t105 s41 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s42 s42 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s42 s42 c5 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw42 t106 s42 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s43 s43 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s43 s43 c5 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw43 t107 s43 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s44 s44 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s44 s44 c5 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw44 t108 s44 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s45 s45 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s45 s45 c5 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw45 t109 s45 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s46 s46 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s46 s46 c5 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw46 t110 s46 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s47 s47 c5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s47 s47 c5 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw47 t111 s47 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s48 s48 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s48 s48 c6 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw48 t112 s48 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s49 s49 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s49 s49 c6 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw49 t113 s49 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s50 s50 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s50 s50 c6 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw50 t114 s50 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s51 s51 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s51 s51 c6 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw51 t115 s51 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s52 s52 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s52 s52 c6 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw52 t116 s52 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s53 s53 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s53 s53 c6 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw53 t117 s53 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s54 s54 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s54 s54 c6 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw54 t118 s54 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s55 s55 c6 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s55 s55 c6 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw55 t119 s55 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s56 s56 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s56 s56 c7 f0 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw56 t120 s56 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s57 s57 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s57 s57 c7 f1 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw57 t121 s57 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s58 s58 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s58 s58 c7 f2 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw58 t122 s58 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s59 s59 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s59 s59 c7 f3 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw59 t123 s59 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s60 s60 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s60 s60 c7 f4 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw60 t124 s60 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s61 s61 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s61 s61 c7 f5 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw61 t125 s61 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s62 s62 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s62 s62 c7 f6 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw62 t126 s62 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
+Np_s63 s63 c7 vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum
+Nn_s63 s63 c7 f7 vss nmos_slvt l=20n nfin=1 $ slvt lifts a select deselected by its fine line
+Nsw63 t127 s63 out vdd pmos_rvt l=20n nfin=12 $ settling, rvt cuts the leakage at code 63
 
 * output decoupling against slicer kickback
 Cout out vss {300e-15*cap_scale} $ 1 fF kick stays under half an LSB
@@ -322,67 +438,96 @@ Cw_nb2 nb2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_nb3 nb3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_nb4 nb4 vss {0.15e-15*cap_scale*wire_scale}
 Cw_nb5 nb5 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl0 pl0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl0_1 pl0_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl0_2 pl0_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl1 pl1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl1_1 pl1_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl1_2 pl1_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl2 pl2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl2_1 pl2_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl2_2 pl2_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl3 pl3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl3_1 pl3_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl3_2 pl3_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl4 pl4 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl4_1 pl4_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl4_2 pl4_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl5 pl5 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl5_1 pl5_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl5_2 pl5_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl6 pl6 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl6_1 pl6_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl6_2 pl6_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl7 pl7 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl7_1 pl7_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pl7_2 pl7_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph0 ph0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph0_1 ph0_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph0_2 ph0_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph1 ph1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph1_1 ph1_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph1_2 ph1_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph2 ph2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph2_1 ph2_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph2_2 ph2_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph3 ph3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph3_1 ph3_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph3_2 ph3_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph4 ph4 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph4_1 ph4_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph4_2 ph4_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph5 ph5 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph5_1 ph5_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph5_2 ph5_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph6 ph6 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph6_1 ph6_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph6_2 ph6_2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph7 ph7 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph7_1 ph7_1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ph7_2 ph7_2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_fm0 fm0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_fm1 fm1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_fm00 fm00 vss {0.15e-15*cap_scale*wire_scale}
+Cw_fm01 fm01 vss {0.15e-15*cap_scale*wire_scale}
+Cw_fm10 fm10 vss {0.15e-15*cap_scale*wire_scale}
+Cw_fm11 fm11 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f0 f0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f1 f1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f2 f2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f3 f3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f4 f4 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f5 f5 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f6 f6 vss {0.15e-15*cap_scale*wire_scale}
+Cw_f7 f7 vss {0.15e-15*cap_scale*wire_scale}
+Cw_cm0 cm0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_cm1 cm1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_cm00 cm00 vss {0.15e-15*cap_scale*wire_scale}
+Cw_cm01 cm01 vss {0.15e-15*cap_scale*wire_scale}
+Cw_cm10 cm10 vss {0.15e-15*cap_scale*wire_scale}
+Cw_cm11 cm11 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c0 c0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c1 c1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c2 c2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c3 c3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c4 c4 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c5 c5 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c6 c6 vss {0.15e-15*cap_scale*wire_scale}
+Cw_c7 c7 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s0 s0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s1 s1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s2 s2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s3 s3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s4 s4 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s5 s5 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s6 s6 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s7 s7 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s8 s8 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s9 s9 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s10 s10 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s11 s11 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s12 s12 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s13 s13 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s14 s14 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s15 s15 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s16 s16 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s17 s17 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s18 s18 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s19 s19 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s20 s20 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s21 s21 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s22 s22 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s23 s23 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s24 s24 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s25 s25 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s26 s26 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s27 s27 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s28 s28 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s29 s29 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s30 s30 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s31 s31 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s32 s32 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s33 s33 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s34 s34 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s35 s35 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s36 s36 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s37 s37 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s38 s38 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s39 s39 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s40 s40 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s41 s41 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s42 s42 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s43 s43 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s44 s44 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s45 s45 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s46 s46 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s47 s47 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s48 s48 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s49 s49 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s50 s50 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s51 s51 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s52 s52 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s53 s53 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s54 s54 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s55 s55 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s56 s56 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s57 s57 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s58 s58 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s59 s59 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s60 s60 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s61 s61 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s62 s62 vss {0.15e-15*cap_scale*wire_scale}
+Cw_s63 s63 vss {0.15e-15*cap_scale*wire_scale}
 .ends ref_dac
-
-* one tap: NOR of two active-low predecode lines drives a transmission gate
-.subckt ref_dac_tap low high tap out vdd vss
-Np_a mid low vdd vdd pmos_lvt l=20n nfin=1
-Np_b sel high mid vdd pmos_lvt l=20n nfin=1
-Nn_a sel low vss vss nmos_lvt l=20n nfin=1
-Nn_b sel high vss vss nmos_lvt l=20n nfin=1
-Np_i selb sel vdd vdd pmos_lvt l=20n nfin=1
-Nn_i selb sel vss vss nmos_lvt l=20n nfin=1
-Nn_s tap sel out vss nmos_lvt l=20n nfin=6 $ settling at the VDD/2 taps
-Np_s tap selb out vdd pmos_rvt l=20n nfin=6 $ rvt keeps the off leakage of 63 taps low
-Cw_mid mid vss {0.15e-15*cap_scale*wire_scale}
-Cw_sel sel vss {0.15e-15*cap_scale*wire_scale}
-Cw_selb selb vss {0.15e-15*cap_scale*wire_scale}
-.ends ref_dac_tap

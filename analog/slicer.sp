@@ -1,35 +1,30 @@
 * StrongARM slicer
 
 .subckt slicer in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd vss
-+ dv_calinvn=0 dv_calinvp=0 dv_swinn=0 dv_swinp=0 dv_swthrn=0 dv_swthrp=0 dv_caln=0
-+ dv_calp=0 dv_dumn=0 dv_dump=0 dv_tail=0 dv_ina=0 dv_inb=0 dv_xa=0 dv_xb=0 dv_pa=0
-+ dv_pb=0 dv_rxa=0 dv_rxb=0 dv_roa=0 dv_rob=0 dv_iana=0 dv_iapa=0 dv_ibnb=0 dv_ibpb=0
-+ dv_qup=0 dv_qdn=0 dv_qbup=0 dv_qbdn=0 dv_kqn=0 dv_kqp=0 dv_kqbn=0 dv_kqbp=0 dv_tsinvn=0
-+ dv_tsinvp=0 dv_tinv0n=0 dv_tinv0p=0 dv_tinv1n=0 dv_tinv1p=0 dv_tinv2n=0 dv_tinv2p=0
-+ dv_tinv3n=0 dv_tinv3p=0 dv_tinv4n=0 dv_tinv4p=0 dv_ena0n1=0 dv_ena0n2=0 dv_ena0p1=0
-+ dv_ena0p2=0 dv_ena1n1=0 dv_ena1n2=0 dv_ena1p1=0 dv_ena1p2=0 dv_ena2n1=0 dv_ena2n2=0
-+ dv_ena2p1=0 dv_ena2p2=0 dv_ena3n1=0 dv_ena3n2=0 dv_ena3p1=0 dv_ena3p2=0 dv_ena4n1=0
-+ dv_ena4n2=0 dv_ena4p1=0 dv_ena4p2=0 dv_enb0n1=0 dv_enb0n2=0 dv_enb0p1=0 dv_enb0p2=0
-+ dv_enb1n1=0 dv_enb1n2=0 dv_enb1p1=0 dv_enb1p2=0 dv_enb2n1=0 dv_enb2n2=0 dv_enb2p1=0
-+ dv_enb2p2=0 dv_enb3n1=0 dv_enb3n2=0 dv_enb3p1=0 dv_enb3p2=0 dv_enb4n1=0 dv_enb4n2=0
-+ dv_enb4p1=0 dv_enb4p2=0 dv_ta0=0 dv_ta1=0 dv_ta2=0 dv_ta3=0 dv_ta4=0 dv_tb0=0 dv_tb1=0
++ dv_calinvn=0 dv_calinvp=0 dv_swinp=0 dv_swthrp=0 dv_calp=0 dv_dump=0 dv_tail=0 dv_ina=0
++ dv_inb=0 dv_xa=0 dv_xb=0 dv_pa=0 dv_pb=0 dv_rxa=0 dv_rxb=0 dv_roa=0 dv_rob=0 dv_iana=0
++ dv_iapa=0 dv_ibnb=0 dv_ibpb=0 dv_qup=0 dv_qdn=0 dv_qbup=0 dv_qbdn=0 dv_kqn=0 dv_kqp=0
++ dv_kqbn=0 dv_kqbp=0 dv_tsinvn=0 dv_tsinvp=0 dv_ena0n=0 dv_ena0p=0 dv_ena0d=0 dv_ena1n=0
++ dv_ena1p=0 dv_ena1d=0 dv_ena2n=0 dv_ena2p=0 dv_ena2d=0 dv_ena3n=0 dv_ena3p=0 dv_ena3d=0
++ dv_ena4n=0 dv_ena4p=0 dv_ena4d=0 dv_enb0n=0 dv_enb0p=0 dv_enb0d=0 dv_enb1n=0 dv_enb1p=0
++ dv_enb1d=0 dv_enb2n=0 dv_enb2p=0 dv_enb2d=0 dv_enb3n=0 dv_enb3p=0 dv_enb3d=0 dv_enb4n=0
++ dv_enb4p=0 dv_enb4d=0 dv_ta0=0 dv_ta1=0 dv_ta2=0 dv_ta3=0 dv_ta4=0 dv_tb0=0 dv_tb1=0
 + dv_tb2=0 dv_tb3=0 dv_tb4=0
 
 * cal inverter
 Ncalinvn calb cal vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_calinvn} $ static level
 Ncalinvp calb cal vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_calinvp} $ static level
 
-* input series switches
-Nswinn in calb gi vss nmos_lvt l=20n nfin=3 delvtrand={dv_swinn} $ low end of the input swing
-Nswinp in cal gi vdd pmos_lvt l=20n nfin=6 delvtrand={dv_swinp} $ carries the 0.5 to 0.7 V swing, RC of a few ps
-Nswthrn thr vdd gt vss nmos_lvt l=20n nfin=3 delvtrand={dv_swthrn} $ always on, matches the in path
-Nswthrp thr vss gt vdd pmos_lvt l=20n nfin=6 delvtrand={dv_swthrp} $ always on, matches the in path
+* input series switches, PMOS only because the input sits at 0.45 to 0.7 V
+Nswinp in cal gi vdd pmos_lvt l=20n nfin=12 delvtrand={dv_swinp} $ RC of a few ps, low Ron spread keeps kickback matched
+Nswthrp thr vss gt vdd pmos_lvt l=20n nfin=12 delvtrand={dv_swthrp} $ always on, matches the in switch
 
 * cal switch, thr onto the in-side gate
-Ncaln thr cal gi vss nmos_lvt l=20n nfin=3 delvtrand={dv_caln} $ same as the in switch, so kickback matches in cal mode
-Ncalp thr calb gi vdd pmos_lvt l=20n nfin=6 delvtrand={dv_calp} $ same as the in switch, so kickback matches in cal mode
-Ndumn thr vss gt vss nmos_lvt l=20n nfin=3 delvtrand={dv_dumn} $ off copy of the cal switch, balances gate load
-Ndump thr vdd gt vdd pmos_lvt l=20n nfin=6 delvtrand={dv_dump} $ off copy of the cal switch, balances gate load
+* Rcal stands in for the series resistor ahead of rx_in, so the gate sees the
+* same kickback source impedance in cal as in normal operation.
+Rcal thr thrc {150*res_scale}
+Ncalp thrc calb gi vdd pmos_lvt l=20n nfin=12 delvtrand={dv_calp} $ same as the in switch, so kickback matches in cal mode
+Ndump thr vdd gt vdd pmos_lvt l=20n nfin=12 delvtrand={dv_dump} $ off copy of the cal switch, balances gate load
 
 * StrongARM core
 Ntail tail clk vss vss nmos_lvt l=20n nfin=16 delvtrand={dv_tail} $ integration current for 60 ps at ss
@@ -63,58 +58,43 @@ Nkqbp qb q vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_kqbp} $ weak keeper
 * trim decode
 Ntsinvn tsb tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_tsinvn} $ static level
 Ntsinvp tsb tsign vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_tsinvp} $ static level
-Ntinv0n tb0 t0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_tinv0n} $ static level
-Ntinv0p tb0 t0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_tinv0p} $ static level
-Ntinv1n tb1 t1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_tinv1n} $ static level
-Ntinv1p tb1 t1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_tinv1p} $ static level
-Ntinv2n tb2 t2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_tinv2n} $ static level
-Ntinv2p tb2 t2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_tinv2p} $ static level
-Ntinv3n tb3 t3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_tinv3n} $ static level
-Ntinv3p tb3 t3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_tinv3p} $ static level
-Ntinv4n tb4 t4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_tinv4n} $ static level
-Ntinv4p tb4 t4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_tinv4p} $ static level
-Nena0n1 ena0 tb0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena0n1} $ static level
-Nena0n2 ena0 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena0n2} $ static level
-Nena0p1 pea0 tb0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena0p1} $ static level
-Nena0p2 ena0 tsb pea0 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena0p2} $ static level
-Nena1n1 ena1 tb1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena1n1} $ static level
-Nena1n2 ena1 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena1n2} $ static level
-Nena1p1 pea1 tb1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena1p1} $ static level
-Nena1p2 ena1 tsb pea1 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena1p2} $ static level
-Nena2n1 ena2 tb2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena2n1} $ static level
-Nena2n2 ena2 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena2n2} $ static level
-Nena2p1 pea2 tb2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena2p1} $ static level
-Nena2p2 ena2 tsb pea2 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena2p2} $ static level
-Nena3n1 ena3 tb3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena3n1} $ static level
-Nena3n2 ena3 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena3n2} $ static level
-Nena3p1 pea3 tb3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena3p1} $ static level
-Nena3p2 ena3 tsb pea3 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena3p2} $ static level
-Nena4n1 ena4 tb4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena4n1} $ static level
-Nena4n2 ena4 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena4n2} $ static level
-Nena4p1 pea4 tb4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena4p1} $ static level
-Nena4p2 ena4 tsb pea4 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena4p2} $ static level
-Nenb0n1 enb0 tb0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb0n1} $ static level
-Nenb0n2 enb0 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb0n2} $ static level
-Nenb0p1 peb0 tb0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb0p1} $ static level
-Nenb0p2 enb0 tsign peb0 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb0p2} $ static level
-Nenb1n1 enb1 tb1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb1n1} $ static level
-Nenb1n2 enb1 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb1n2} $ static level
-Nenb1p1 peb1 tb1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb1p1} $ static level
-Nenb1p2 enb1 tsign peb1 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb1p2} $ static level
-Nenb2n1 enb2 tb2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb2n1} $ static level
-Nenb2n2 enb2 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb2n2} $ static level
-Nenb2p1 peb2 tb2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb2p1} $ static level
-Nenb2p2 enb2 tsign peb2 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb2p2} $ static level
-Nenb3n1 enb3 tb3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb3n1} $ static level
-Nenb3n2 enb3 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb3n2} $ static level
-Nenb3p1 peb3 tb3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb3p1} $ static level
-Nenb3p2 enb3 tsign peb3 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb3p2} $ static level
-Nenb4n1 enb4 tb4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb4n1} $ static level
-Nenb4n2 enb4 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb4n2} $ static level
-Nenb4p1 peb4 tb4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb4p1} $ static level
-Nenb4p2 enb4 tsign peb4 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb4p2} $ static level
+
+* steer t0..t4 to side a, every enable node always driven
+Nena0n ena0 tsign t0 vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena0n} $ static level
+Nena0p ena0 tsb t0 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena0p} $ static level
+Nena0d ena0 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena0d} $ static level
+Nena1n ena1 tsign t1 vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena1n} $ static level
+Nena1p ena1 tsb t1 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena1p} $ static level
+Nena1d ena1 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena1d} $ static level
+Nena2n ena2 tsign t2 vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena2n} $ static level
+Nena2p ena2 tsb t2 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena2p} $ static level
+Nena2d ena2 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena2d} $ static level
+Nena3n ena3 tsign t3 vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena3n} $ static level
+Nena3p ena3 tsb t3 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena3p} $ static level
+Nena3d ena3 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena3d} $ static level
+Nena4n ena4 tsign t4 vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena4n} $ static level
+Nena4p ena4 tsb t4 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_ena4p} $ static level
+Nena4d ena4 tsb vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_ena4d} $ static level
+
+* steer t0..t4 to side b, every enable node always driven
+Nenb0n enb0 tsb t0 vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb0n} $ static level
+Nenb0p enb0 tsign t0 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb0p} $ static level
+Nenb0d enb0 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb0d} $ static level
+Nenb1n enb1 tsb t1 vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb1n} $ static level
+Nenb1p enb1 tsign t1 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb1p} $ static level
+Nenb1d enb1 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb1d} $ static level
+Nenb2n enb2 tsb t2 vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb2n} $ static level
+Nenb2p enb2 tsign t2 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb2p} $ static level
+Nenb2d enb2 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb2d} $ static level
+Nenb3n enb3 tsb t3 vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb3n} $ static level
+Nenb3p enb3 tsign t3 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb3p} $ static level
+Nenb3d enb3 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb3d} $ static level
+Nenb4n enb4 tsb t4 vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb4n} $ static level
+Nenb4p enb4 tsign t4 vdd pmos_lvt l=20n nfin=1 delvtrand={dv_enb4p} $ static level
+Nenb4d enb4 tsign vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_enb4d} $ static level
 
 * trim capacitors on the integrating nodes
+* tsign=1 loads xa and moves the trip point up (q needs a higher in).
 Cta0 xa ca0 {0.24e-15*cap_scale}
 Cta1 xa ca1 {0.48e-15*cap_scale}
 Cta2 xa ca2 {0.96e-15*cap_scale}
@@ -148,6 +128,7 @@ Cpb4 cb4 vss {15*0.15e-15*cap_scale*wire_scale}
 
 * wire loads
 Cw_calb calb vss {0.15e-15*cap_scale*wire_scale}
+Cw_thrc thrc vss {0.15e-15*cap_scale*wire_scale}
 Cw_gi gi vss {0.15e-15*cap_scale*wire_scale}
 Cw_gt gt vss {0.15e-15*cap_scale*wire_scale}
 Cw_tail tail vss {0.15e-15*cap_scale*wire_scale}
@@ -168,31 +149,16 @@ Cw_cb1 cb1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_cb2 cb2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_cb3 cb3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_cb4 cb4 vss {0.15e-15*cap_scale*wire_scale}
-Cw_tb0 tb0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_tb1 tb1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_tb2 tb2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_tb3 tb3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_tb4 tb4 vss {0.15e-15*cap_scale*wire_scale}
 Cw_ena0 ena0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pea0 pea0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_ena1 ena1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pea1 pea1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_ena2 ena2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pea2 pea2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_ena3 ena3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pea3 pea3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_ena4 ena4 vss {0.15e-15*cap_scale*wire_scale}
-Cw_pea4 pea4 vss {0.15e-15*cap_scale*wire_scale}
 Cw_enb0 enb0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_peb0 peb0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_enb1 enb1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_peb1 peb1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_enb2 enb2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_peb2 peb2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_enb3 enb3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_peb3 peb3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_enb4 enb4 vss {0.15e-15*cap_scale*wire_scale}
-Cw_peb4 peb4 vss {0.15e-15*cap_scale*wire_scale}
 Cw_q q vss {1e-15*cap_scale*wire_scale}
 Cw_qb qb vss {1e-15*cap_scale*wire_scale}
 

@@ -2,6 +2,19 @@
 .subckt transmitter d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable
 + code0 code1 code2 code3 code4 pad vdd vss
 
+* wire loads on the nets that arrive from outside
+Cw_ck8 ck8 vss {3e-15*cap_scale*wire_scale}
+Cw_ck8b ck8b vss {3e-15*cap_scale*wire_scale}
+Cw_reset reset vss {1e-15*cap_scale*wire_scale}
+Cw_d0 d0 vss {1e-15*cap_scale*wire_scale}
+Cw_d1 d1 vss {1e-15*cap_scale*wire_scale}
+Cw_d2 d2 vss {1e-15*cap_scale*wire_scale}
+Cw_d3 d3 vss {1e-15*cap_scale*wire_scale}
+Cw_d4 d4 vss {1e-15*cap_scale*wire_scale}
+Cw_d5 d5 vss {1e-15*cap_scale*wire_scale}
+Cw_d6 d6 vss {1e-15*cap_scale*wire_scale}
+Cw_d7 d7 vss {1e-15*cap_scale*wire_scale}
+
 * clocks
 Xdivider ck8 ck8b reset ck4 ck4b ck2 ck2b vdd vss clock_divider
 

@@ -43,6 +43,7 @@ TAIL = 0.6e-9
 
 # 2 ps steps keep the 10 to 15 ps edges to several points each at about a third of the CPU of 0.5 ps
 MAX_STEP = 2e-12
+SUPPLY_RAMP = 100e-12
 
 # bench source impedances and edges
 CLOCK_OHM = 100.0
@@ -56,6 +57,7 @@ WCK_EDGE = 20e-12
 
 class LaneError(RuntimeError):
     """The lane run failed or gave no usable result."""
+
 
 
 @dataclass
@@ -156,7 +158,8 @@ def code_nodes(codes):
         for index, bit in enumerate(magnitude):
             nodes[f"{prefix}{index}"] = bit
     for slicer in mismatch.LANE_SLICERS:
-        sign, *magnitude = signed_bits(codes["trim"][slicer], 5)
+        # the slicer's trim sets tsign for positive codes
+        sign, *magnitude = signed_bits(-codes["trim"][slicer], 5)
         nodes[f"{slicer}_ts"] = sign
         for index, bit in enumerate(magnitude):
             nodes[f"{slicer}_t{index}"] = bit
@@ -196,7 +199,11 @@ def stimulus(codes, words):
 
 
 def deck(corner, codes, stim):
-    """The lane deck at this corner: models, cells, parents, bench sources and codes."""
+    """The lane deck at this corner: models, cells, parents, bench sources and codes.
+
+    The supplies ramp from zero and the run starts from zero volts (uic), because the lane's
+    operating point does not solve reliably (see the design notes).
+    """
     vdd = corner.vdd
     timing = codes["timing"]
     launch = timing["tx_launch_ps"] * 1e-12
@@ -205,7 +212,8 @@ def deck(corner, codes, stim):
               ("channel/channel.sp", "analog/transmitter.sp", "analog/receiver.sp", "analog/lane.sp")]
 
     # supplies
-    lines += [f"Vtx vtx 0 {vdd}", f"Vrx vrx 0 {vdd}", f"Vck vck 0 {vdd}", f"Vnb vnb 0 {vdd}", "Vss vss 0 0"]
+    supply = f"PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"
+    lines += [f"V{name} v{name} 0 {supply}" for name in ("tx", "rx", "ck", "nb")] + ["Vss vss 0 0"]
 
     # transmit clocks and reset
     lines.append(clock_source("ck8", "ck8", vdd, 0.0, CLOCK, CLOCK_EDGE, CLOCK_OHM))
@@ -241,13 +249,14 @@ def deck(corner, codes, stim):
     ports = " ".join(LANE_PORTS)
     lines.append(f"Xlane {ports} lane")
 
-    # seeded slicer mismatch, then the run from the operating point
+    # seeded slicer mismatch, then the run from a supply ramp
     draws = mismatch.draw(ROOT / "analog" / "slicer.sp", codes["lane_seed"])
-    # a 1 Gohm shunt on every node lets the operating point settle the latches' floating states
-    lines.append(".option rshunt=1e9")
+    # a 1 Gohm and 0.1 fF shunt on every node: without them the serialiser's stack nodes stall
+    # the time step at ff
+    lines.append(".option rshunt=1e9 cshunt=1e-16")
     lines.append(".save " + " ".join(SAVED))
     control = [".control", *mismatch.alter_lines(draws, "xlane.xrx"),
-               f"tran {MAX_STEP * 1e12:.1f}p {stim.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p",
+               f"tran {MAX_STEP * 1e12:.1f}p {stim.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic",
                f"write lane.raw {' '.join(SAVED)}", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -296,6 +305,12 @@ def received_words(time, vectors, vdd, start, stop, capture):
     return np.column_stack(columns).astype(np.uint8), edges
 
 
+def eye_window(stim, launch):
+    """Instants that sample sent data at rx_in: after the settling time and an extra nanosecond,
+    which keeps the latency inside the search, and before the last bit leaves the TX pad."""
+    return FIRST_WORD + launch + SETTLE + 1e-9, FIRST_WORD + launch + stim.words * WORD
+
+
 def sampling_instants(time, vectors, vdd, start, stop):
     even = crossings(time, vectors["v(xlane.xrx.cko)"], vdd / 2, "rising")
     odd = crossings(time, vectors["v(xlane.xrx.ckob)"], vdd / 2, "rising")
@@ -338,7 +353,7 @@ def measure(corner, codes, stim, raw):
     thr_hi = float(np.mean(vectors["v(xlane.xrx.thr_hi)"][window]))
     thr_lo = float(np.mean(vectors["v(xlane.xrx.thr_lo)"][window]))
     vref, h1 = (thr_hi + thr_lo) / 2, (thr_hi - thr_lo) / 2
-    even, odd = sampling_instants(time, vectors, vdd, start + UI, stop - UI)
+    even, odd = sampling_instants(time, vectors, vdd, *eye_window(stim, launch))
     instants = np.sort(np.concatenate([even, odd]))
     ordered, alignment = align_instants(stim.victim, time, rx_in, instants, vref)
     bit_of = dict(zip(instants, ordered))

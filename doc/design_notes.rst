@@ -115,9 +115,23 @@ Lane
 
 Operating point
    The whole lane's operating point failed (gmin and source stepping) on the latches' bistable
-   states and the divider loops, though each block alone solved. The deck sets
-   ``.option rshunt=1e9``, a 1 Gohm shunt on every node that moves no node by more than 1 nA of
-   current, and the operating point then solves by gmin stepping.
+   states and the divider loops, though each block alone solved. A 1 Gohm shunt on every node
+   (``.option rshunt=1e9``) made it solve at tt and ss, but not after later block changes, and
+   never at ff. The lane deck now ramps its supplies from zero in 100 ps and starts from zero
+   volts (``uic``), which the eye and energy windows leave 2.8 ns to settle.
+
+Time step stalls at ff
+   At ff the transient stopped with "timestep too small" at node ck8 whenever a new word reached
+   the serialiser (1.28 ns, then 7.28 ns with a smaller shunt), in the serialiser's clocked
+   stacks. ``.option cshunt=1e-16`` adds 0.1 fF to every node, on top of the wire loads, and the
+   run then completes. This slows the lane slightly, which is the safe direction.
+
+Threshold shift in the lane
+   In the lane at tt, thr_lo settles 11 mV (2 LSB) below its code's level while thr_hi is within
+   0.1 mV, although the DAC alone is within 0.01 LSB at every code. The likely cause is the
+   average kickback current of the two low slicers into the DAC's 1.2 kohm output. The eye is
+   measured against the thresholds as simulated, so the figures hold, but the kickback budget of
+   half an LSB is not met in the lane. The slicer and DAC benches, not built yet, must show it.
 
 First word sent twice
    The data sources held word 0 from time zero, so the serialiser sent it once before the bench

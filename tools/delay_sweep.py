@@ -2,6 +2,7 @@
 """Delay line code sweep"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -20,7 +21,7 @@ SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
 """
 
 
@@ -78,13 +79,13 @@ def deck(header, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("header", help="corner header, e.g. /tmp/brief/hdr_tt.spice")
+    parser.add_argument("header", help="corner header, as build/codes/tt/header.spice")
     args = parser.parse_args()
     header = str(Path(args.header).resolve())
     vdd = header_vdd(header)
 
     with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
+        Path(folder, ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
         Path(folder, "sweep.sp").write_text(deck(header, vdd))
         print(f"running 64 codes at {header}", flush=True)
         run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)

@@ -63,6 +63,14 @@ def load_mismatch(json_path):
     return {str(key).lower(): float(value) for key, value in data.items()}
 
 
+def check_mismatch(slicer_path, mismatch):
+    """Reject suffixes that name no slicer device."""
+    known = {suffix for suffix, _ in read_devices(slicer_path)}
+    unknown = sorted(set(mismatch) - known)
+    if unknown:
+        raise ValueError(f"no slicer device for {', '.join(unknown)}")
+
+
 def split_code(code):
     """Signed code to (tsign, magnitude); positive codes set tsign."""
     if abs(code) > MAGNITUDE_MAX:
@@ -101,19 +109,25 @@ def bench_text(header, slicer, mismatch, code, cal, in_levels, cycles, measures)
 .include {header}
 .include {slicer}
 
+* supply and clock buffer stand-in
 vsupply vdd 0 {{vdd}}
 vclock clock_source 0 pulse(0 {{vdd}} 100p 10p 10p 50p 125p)
 rclock clock_source clk 100
+
+* rx_in behind R_s and the termination, thr from the DAC with its decoupling
 vin in_source 0 pwl({' '.join(points)})
 rin in_source in 170
 vthr thr_source 0 {{0.75*vdd}}
 rthr thr_source thr 500
 cthr thr 0 110f
 cin in 0 10f
+
+* codes
 vcal cal 0 {{{cal}*vdd}}
 vtsign tsign 0 {{{tsign}*vdd}}
 {code_sources}
 
+* slicer and the next stage
 x1 in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd 0 slicer {params}
 cq q 0 2f
 cqb qb 0 2f
@@ -164,7 +178,7 @@ def decide(header, slicer, mismatch, code, cycles=WARMUP + 1):
     measures = (f".meas tran qlast find v(q) at={sample:.6g}\n"
                 f".meas tran qblast find v(qb) at={sample:.6g}\n"
                 f".meas tran supply find v(vdd) at={sample:.6g}\n")
-    # hold in at vdd (idle line) to show the series switch isolates it
+    # hold in at vdd, the idle line level, so a leak through the open series switch would show
     in_levels = ["0.25*vdd"] * cycles
     deck = bench_text(header, slicer, mismatch, code, 1, in_levels, cycles, measures)
     values = run_ngspice(deck, ["qlast", "qblast", "supply"])
@@ -177,6 +191,7 @@ def decide(header, slicer, mismatch, code, cycles=WARMUP + 1):
 
 def search_code(header, slicer, mismatch, report=print):
     """Binary search on the cal-mode output sign, sign first, then MSB down."""
+    # take the sign from code 0, then keep each bit that leaves the output unchanged
     first = decide(header, slicer, mismatch, 0)
     sign = 1 if first else -1
     report(f"code 0: q={first}, trim sign {'+' if sign > 0 else '-'}")
@@ -216,6 +231,7 @@ def ramp_flip(header, slicer, mismatch, code, start, step, count, warmup=WARMUP)
 def measure_offset(header, slicer, mismatch, code, span=0.048, coarse=0.004,
                    fine=0.0005):
     """Input-referred offset (V): coarse ramp, then a fine ramp around it."""
+    # find the trip point to one coarse step, then refine it
     count = int(round(2 * span / coarse)) + 1
     rough = ramp_flip(header, slicer, mismatch, code, -span, coarse, count)
     if rough is None or rough == -math.inf:
@@ -251,6 +267,7 @@ def main(argv=None):
                         help="skip the residual offset ramp")
     args = parser.parse_args(argv)
 
+    # pick the mismatch draw
     header = os.path.abspath(args.header)
     slicer = os.path.abspath(args.slicer)
     if args.mismatch:
@@ -259,10 +276,12 @@ def main(argv=None):
         mismatch = draw_mismatch(slicer, args.seed)
     else:
         mismatch = {}
+    # search, then measure the residual
     try:
+        check_mismatch(slicer, mismatch)
         trim(header, slicer, mismatch, not args.no_residual,
              lambda text: print(text, flush=True))
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
