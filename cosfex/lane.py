@@ -38,7 +38,7 @@ RIGHT_SEED = 0x51
 # every 500 ps after. Words change near ck2's falling edge, a quarter word from either capture.
 RESET_END = 0.40e-9
 FIRST_WORD = 0.78e-9
-SETTLE = 1.5e-9
+SETTLE = 4.0e-9
 TAIL = 0.6e-9
 
 # 2 ps steps keep the 10 to 15 ps edges to several points each at about a third of the CPU of 0.5 ps
@@ -243,7 +243,14 @@ def deck(corner, codes, stim):
     lines.append(clock_source("wckb", "wckb_near", vdd, wck_delay, CLOCK, WCK_EDGE, LINE_OHM, inverted=True))
 
     # codes as DC levels
-    lines.append(code_sources(code_nodes(codes), vdd))
+    nodes = code_nodes(codes)
+    lines.append(code_sources(nodes, vdd))
+
+    # Start each threshold at its code's level, because its 300 fF would take 6 ns at ss to
+    # charge through the ladder after the supply ramp.
+    levels = {name: vdd * (64 + sum(nodes[f"{prefix}{bit}"] << bit for bit in range(6))) / 128
+              for name, prefix in (("thr_hi", "hi"), ("thr_lo", "lo"), ("thr_err", "er"))}
+    lines.append(".ic " + " ".join(f"v(xlane.xrx.{name})={level:.4f}" for name, level in levels.items()))
 
     # the lane
     ports = " ".join(LANE_PORTS)
@@ -307,8 +314,9 @@ def received_words(time, vectors, vdd, start, stop, capture):
 
 def eye_window(stim, launch):
     """Instants that sample sent data at rx_in: after the settling time and an extra nanosecond,
-    which keeps the latency inside the search, and before the last bit leaves the TX pad."""
-    return FIRST_WORD + launch + SETTLE + 1e-9, FIRST_WORD + launch + stim.words * WORD
+    which keeps the latency inside the search, and a nanosecond before the last bit leaves the
+    TX pad."""
+    return FIRST_WORD + launch + SETTLE + 1e-9, FIRST_WORD + launch + stim.words * WORD - 1e-9
 
 
 def sampling_instants(time, vectors, vdd, start, stop):
@@ -369,7 +377,7 @@ def measure(corner, codes, stim, raw):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Cosfex lane on transistors at the signoff corner")
-    parser.add_argument("--words", type=int, default=36, help="8-bit words sent")
+    parser.add_argument("--words", type=int, default=41, help="8-bit words sent")
     arguments = parser.parse_args(argv)
     try:
         corner = corner_from_environment()

@@ -146,4 +146,36 @@ Lane CPU time
    The first complete lane had about 4,200 transistors, and each BSIM-CMG evaluation costs about
    6.5 us an iteration with no bypass for these models, so the lane cost 7 CPU seconds a bit at a
    0.5 ps step. The three reference DACs held 1,880 of those transistors. A 2 ps maximum step,
-   which keeps several points on every 10 to 15 ps edge, and a leaner DAC decoder cut this.
+   which keeps several points on every 10 to 15 ps edge, and a DAC whose tap select is two
+   transistors (280 a DAC) brought a 19.9 ns lane to about 950 CPU seconds at tt and ss.
+
+Slow thresholds after power-up
+   With the supply-ramp start, thr_hi at ss was 56 mV low at 3 ns and within 2 mV only after
+   6 ns, because each DAC's 300 fF charges through the ladder. The slow lane then made errors on
+   the first 40 bits of its window. The deck now starts each threshold at its code's level
+   (``.ic``), and the compared window starts 4 ns after the first bit leaves the pad.
+
+Sampling late in the eye
+   Codes centred on a run from the operating point left the slicer clocks about 10 ps after the
+   eye centre in the supply-ramp runs at tt and ss, where the lane made 4 and 17 errors with eyes
+   of 39 and 35 mV. Because the StrongARM decides a few ps after its clock crossing, a late clock
+   costs more than the eye at the crossing shows. The codes were centred again from those runs.
+
+Lane codes
+----------
+
+The code files in ``codes/`` were written by ``tools/find_codes.py`` from these sweeps, all on
+the schematic at each corner, with the lane seed 11:
+
+- Driver code search (``tools/driver_code.py``, 32 codes at VDD/2): code 16 at tt (39.5 ohm
+  pull-down, 39.9 ohm pull-up), 24 at ss (39.4 and 41.5 ohm), 10 at ff (40.1 and 39.5 ohm).
+- Trim search (``tools/trim_search.py``, binary search in cal mode on each of the five slicers at
+  its lane-seed draw): ehi -7, elo -2, ohi 0, olo +1, err +3 at tt, with residual offsets from
+  -2.25 to +2.75 mV. At ss -8, -2, 0, +1, +4, and at ff -8, -2, -1, +1, +3.
+- Delay sweep (``tools/delay_sweep.py``, 64 codes): mean step 1.57 ps at tt, 2.22 ps at ss and
+  1.12 ps at ff.
+- Lane runs at each corner, from whose rx_in samples at the slicer clock crossings a
+  least-squares fit over the sampling phase gives the phase of the widest conditioned eye (the
+  delay code), the eye's middle level (the reference code) and the first post-cursor (h1), and a
+  joint fit with the neighbours' transitions gives the canceller correction. Each corner's file
+  says which run it came from.

@@ -93,13 +93,22 @@ def trim_codes(corner, folder, seed):
 
 
 def launch_delay(time, vectors, stim, vdd):
-    """Time from the first word's bench edge to its first bit at the TX pad."""
+    """Time from the first word's bench edge to its first bit at the TX pad.
+
+    The pad is sampled at the bit centres of every trial launch on a 1 ps grid, and the middle of
+    the span of launches that best reproduce the sent pattern is the bit centre. A few misses are
+    allowed, because near-end crosstalk and the power-up bits left in the serialiser reach the pad.
+    """
     pad = vectors["v(xlane.pad_tx)"]
     middle = (pad.min() + pad.max()) / 2
-    rising = crossings(time, pad, middle, "rising")
-    rising = rising[rising > lane.FIRST_WORD]
-    first_one = int(np.argmax(stim.victim == 1))
-    return rising[0] - lane.FIRST_WORD - first_one * lane.UI
+    trials = np.arange(0.0, 1.5e-9, 1e-12)
+    centres = lane.FIRST_WORD + (np.arange(stim.victim.size) + 0.5) * lane.UI
+    misses = np.array([np.count_nonzero((interpolate(time, pad, centres + trial) > middle) != stim.victim)
+                       for trial in trials if centres[-1] + trial < time[-1]])
+    clean = np.flatnonzero(misses == misses.min())
+    if misses.min() > stim.victim.size // 20 or np.any(np.diff(clean) != 1):
+        raise SystemExit(f"find_codes: the TX pad never shows the sent pattern (fewest misses {misses.min()})")
+    return float(trials[clean].mean())
 
 
 def phase_scan(time, rx_in, even, odd, bits_even, bits_odd):
@@ -213,7 +222,7 @@ def write_codes(path, codes, corner, searched):
 def main():
     parser = argparse.ArgumentParser(description="Find the lane's codes at one corner and write codes/lane_CORNER.toml")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--words", type=int, default=36)
+    parser.add_argument("--words", type=int, default=41)
     parser.add_argument("--start", help="code file to start from (default: the corner's own)")
     parser.add_argument("--skip-blocks", action="store_true", help="keep the driver and trim codes of the start file")
     parser.add_argument("--raw", help="analyse this earlier lane run instead of running the lane")
