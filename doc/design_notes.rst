@@ -179,3 +179,10 @@ the schematic at each corner, with the lane seed 11:
   delay code), the eye's middle level (the reference code) and the first post-cursor (h1), and a
   joint fit with the neighbours' transitions gives the canceller correction. Each corner's file
   says which run it came from.
+
+Eye height at ss
+   The slow lane's conditioned eye is 34.7 mV against the 40 mV of the specification, in the
+   run of ``.ci/run`` on 2026-12-19, with 0 errors in 264 bits. This is the first recorded
+   attempt. Its codes come from one lane sweep, the canceller reaches only about half its planned
+   range, and the kickback of the slicers shows as a dip in rx_in at every sampling instant
+   (``doc/plots/eye_tt.png``). The row stays open in ``signoff/pending``.

@@ -20,7 +20,31 @@ simulated in ngspice through the project's own coupled three-line channel model.
 
 ## Results
 
-RESULTS_TABLE
+Every lane figure below comes from one `signoff run signoff/cosfex.toml` of `.ci/run` in a
+clean clone on 2026-12-19, from the schematic: every block as ASAP7 transistors in ngspice, no
+layout, 41 PRBS7 words sent with both neighbours toggling. The channel figures come from the
+channel model's own ac test (`tests/test_channel.py`).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bit errors in bits compared | 0 in 264 | 0 in 264 | 0 in 264 | 0 in at least 254 |
+| DFE-conditioned eye height at rx_in | 28.6 mV | 34.7 mV | 50.7 mV | at least 40 mV at ss (not met) |
+| DFE-conditioned eye width at rx_in | 0.427 UI | 0.432 UI | 0.488 UI | at least 0.35 UI at ss |
+| energy per bit, all three IP supplies | 0.717 pJ | 0.602 pJ | 0.843 pJ | at most 2.0 pJ at tt |
+| of which clock path with WCK termination | 0.413 pJ | 0.345 pJ | 0.482 pJ | |
+| of which receiver with data termination | 0.281 pJ | 0.227 pJ | 0.345 pJ | |
+| of which transmitter | 0.023 pJ | 0.030 pJ | 0.017 pJ | |
+| CPU time of the lane deck | 1526 s | 1501 s | 1579 s | |
+
+| Channel (model, tt) | Value | Target |
+|---|---|---|
+| victim S21 at 8 GHz, 40 ohm ports, no pads | -8.00 dB | -8 +-0.5 dB |
+| FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
+
+A single lane run proves no low error rate, and ngspice's devices are noiseless in transient:
+the bit counts above are all that was compared. The eye is measured at the slicer clock
+crossings, and the typical eye is plotted in `doc/plots/eye_tt.png`. The channel's loss and
+coupling are plotted in `doc/plots/channel.png`.
 
 ## Setting up
 
