@@ -66,8 +66,9 @@ case, its severity, the fix (or the reason for none) and the test or run that co
    * - R8
      - Block runs repeat ten times and the slow lane can pass 30 minutes.
      - medium
-     - The lane deck starts from its operating point and bench lane has 60 minutes. The lane
-       prints the CPU seconds it used.
+     - Bench lane has 60 minutes and the lane prints the CPU seconds it used. The deck starts
+       from a supply ramp, not from its operating point, which did not solve reliably (see the
+       design notes), and costs about 1,500 CPU seconds a corner.
      - Lane bench (cpu_seconds at each corner).
    * - R9
      - With gain following res_scale x cap_scale, the canceller's range and resolution

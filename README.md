@@ -77,8 +77,8 @@ fails CI. `.ci/run` installs the Python packages in a virtual environment and ru
 ## The lane bench
 
 `python3 -m cosfex.lane`, run by `signoff` as bench `lane` at each corner, writes the whole lane
-deck from the corner's header and the twelve cells, and runs ngspice once from its operating
-point. The bench feeds the serialiser PRBS7 words at 2 GHz and the 8 GHz clocks through source
+deck from the corner's header and the twelve cells, and runs ngspice once, starting from a
+supply ramp with each threshold at its code's level. The bench feeds the serialiser PRBS7 words at 2 GHz and the 8 GHz clocks through source
 resistors with 10 to 15 ps edges, drives WCK through the clock pair, and toggles both neighbours
 on their own PRBS7 seeds through 40 ohm, launched with the victim's first bit at the pad. Each
 slicer carries a seeded mismatch draw (delvtrand, sigma 30 mV/sqrt(nfin) a device). The bench
