@@ -186,3 +186,17 @@ Eye height at ss
    attempt. Its codes come from one lane sweep, the canceller reaches only about half its planned
    range, and the kickback of the slicers shows as a dip in rx_in at every sampling instant
    (``doc/plots/eye_tt.png``). The row stays open in ``signoff/pending``.
+
+Lane bench
+----------
+
+Supply source names
+   When the supplies became ramps, the bench named them ``Vvtx`` and so on, so ``i(vtx)`` did not
+   exist and a whole slow-corner run ended with no raw file. The sources are ``Vtx``, ``Vrx`` and
+   ``Vck`` again, and a missing vector fails the bench.
+
+TX launch from the first rising edge
+   After a supply ramp the serialiser sends a few power-up bits before the first word, and
+   near-end crosstalk from the neighbours reaches the TX pad, so the first rising edge gave a
+   launch delay 360 ps short. ``tools/find_codes.py`` now fits the whole sent pattern to the pad
+   and takes the middle of the best span of trial launches.
