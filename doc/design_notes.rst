@@ -200,3 +200,10 @@ TX launch from the first rising edge
    near-end crosstalk from the neighbours reaches the TX pad, so the first rising edge gave a
    launch delay 360 ps short. ``tools/find_codes.py`` now fits the whole sent pattern to the pad
    and takes the middle of the best span of trial launches.
+
+Netlist generators
+   The driver, reference DAC, DFE select and deserialiser netlists are written by the scripts in
+   ``tools/netlists/``, and each says so under its title. Running each script gives the netlist
+   that the lane was signed off with, apart from that note line. The first clock buffer, delay
+   line and canceller netlists were also generated, but with parameter sets that were not
+   recorded, so those three files are kept by hand from now on.

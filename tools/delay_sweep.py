@@ -12,17 +12,15 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cosfex.lane import SPICEINIT  # noqa: E402
+
 PERIOD = 125e-12
 CYCLES = 3
 START = 1e-9
 LOAD_CKO = 20e-15
 LOAD_CKOB = 15e-15
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
-"""
 
 
 def header_vdd(header):

@@ -10,9 +10,12 @@ import subprocess
 import sys
 import tempfile
 
-import numpy as np
 
-SIGMA_ONE_FIN = 0.030
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from cosfex import mismatch as mismatch_draw  # noqa: E402
+from cosfex.lane import SPICEINIT  # noqa: E402
+
 MAGNITUDE_MAX = 31
 PERIOD = 125e-12
 FIRST_RISE = 105e-12
@@ -26,35 +29,12 @@ class SimulationError(RuntimeError):
 
 def read_devices(slicer_path):
     """Return (suffix, nfin) for every transistor of the slicer, in file order."""
-    devices = []
-    inside = False
-    with open(slicer_path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            head = words[0].lower()
-            if head == ".subckt" and len(words) > 1 and words[1].lower() == "slicer":
-                inside = True
-            elif head == ".ends":
-                inside = False
-            elif inside and head.startswith("n"):
-                match = re.search(r"\bnfin\s*=\s*(\d+)", line, re.I)
-                if not match:
-                    raise ValueError(f"no nfin on device {words[0]}")
-                devices.append((head[1:], int(match.group(1))))
-    if not devices:
-        raise ValueError(f"no slicer devices in {slicer_path}")
-    return devices
+    return mismatch_draw.slicer_devices(slicer_path)
 
 
-def draw_mismatch(slicer_path, seed, sigma_one_fin=SIGMA_ONE_FIN):
-    """Draw delvtrand per device: one standard normal each, in file order."""
-    rng = np.random.default_rng(seed)
-    mismatch = {}
-    for suffix, nfin in read_devices(slicer_path):
-        mismatch[suffix] = float(rng.normal(0.0, sigma_one_fin / math.sqrt(nfin)))
-    return mismatch
+def draw_mismatch(slicer_path, seed):
+    """delvtrand of each device, drawn as the lane draws its first slicer."""
+    return mismatch_draw.draw(slicer_path, seed, slicers=("one",))["one"]
 
 
 def load_mismatch(json_path):
@@ -79,10 +59,7 @@ def split_code(code):
 
 
 def spiceinit_text():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = os.path.join(pdk_root, "asap7", "models", "osdi", "bsimcmg.osdi")
-    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-            f"set numdgt=10\nosdi {osdi}\n")
+    return SPICEINIT.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def _signed_term(level):
