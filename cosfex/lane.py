@@ -17,17 +17,12 @@ from cosfex import eye as conditioned
 from cosfex import mismatch
 from cosfex.prbs import prbs7
 from cosfex.raw import crossings, interpolate, read_raw
+from cosfex.spice import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 WORD = 8 * UI
 CLOCK = 2 * UI
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
-"""
 
 VICTIM_SEED = 0x7F
 LEFT_SEED = 0x2B

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosfex.lane import SPICEINIT  # noqa: E402
+from cosfex.spice import SPICEINIT  # noqa: E402
 
 PERIOD = 125e-12
 CYCLES = 3

@@ -14,7 +14,7 @@ import tempfile
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from cosfex import mismatch as mismatch_draw  # noqa: E402
-from cosfex.lane import SPICEINIT  # noqa: E402
+from cosfex.spice import SPICEINIT  # noqa: E402
 
 MAGNITUDE_MAX = 31
 PERIOD = 125e-12

@@ -1,0 +1,76 @@
+"""Lane codes"""
+
+from dataclasses import asdict, dataclass, field, replace
+
+SLICERS = ("ehi", "elo", "ohi", "olo", "err")
+
+
+class CodeError(ValueError):
+    """A code does not fit its field."""
+
+
+@dataclass(frozen=True)
+class Codes:
+    """Every code that the logic sets on the analog lane.
+
+    A trim code is signed, -31..31, and a positive code sets tsign, which moves the slicer's trip
+    point up. A canceller code is signed, -15..15: a positive code drives the bank from the
+    neighbour's pad (the sign that cancels an inductively coupled neighbour), a negative code
+    from the inverting stage. DAC codes give V(n) = VDD * (64 + n) / 128.
+    """
+
+    driver: int = 16
+    thr_hi: int = 32
+    thr_lo: int = 32
+    thr_err: int = 48
+    delay: int = 0
+    cancel_left: int = 0
+    cancel_right: int = 0
+    trim: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
+    cal: int = 0
+    force_hi: int = 0
+    force_lo: int = 0
+
+    def __post_init__(self):
+        _check(self.driver, 0, 31, "driver")
+        for name in ("thr_hi", "thr_lo", "thr_err", "delay"):
+            _check(getattr(self, name), 0, 63, name)
+        for name in ("cancel_left", "cancel_right"):
+            _check(getattr(self, name), -15, 15, name)
+        if set(self.trim) != set(SLICERS):
+            raise CodeError(f"trim codes must name exactly {', '.join(SLICERS)}")
+        for name, value in self.trim.items():
+            _check(value, -31, 31, f"trim {name}")
+        for name in ("cal", "force_hi", "force_lo"):
+            _check(getattr(self, name), 0, 1, name)
+
+    def with_trim(self, **trims):
+        return replace(self, trim={**self.trim, **trims})
+
+    def as_dict(self):
+        return asdict(self)
+
+
+def bits(value, width):
+    """Unsigned code, bit 0 first."""
+    if not 0 <= value < (1 << width):
+        raise CodeError(f"code {value} does not fit in {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def sign_magnitude(value, width):
+    """[sign, bit 0, ..., bit width-1] of a signed code; sign 1 for a negative code."""
+    if abs(value) >= (1 << width):
+        raise CodeError(f"signed code {value} does not fit in sign and {width} bits")
+    return [int(value < 0)] + bits(abs(value), width)
+
+
+def dac_level(code, vdd):
+    """Ideal level of a reference DAC code."""
+    _check(code, 0, 63, "DAC code")
+    return vdd * (64 + code) / 128
+
+
+def _check(value, low, high, name):
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise CodeError(f"{name} code {value!r} is outside {low}..{high}")
