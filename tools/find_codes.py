@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from cosfex import lane  # noqa: E402
 from cosfex.raw import crossings, interpolate, read_raw  # noqa: E402
 
-SPICEINIT = lane.SPICEINIT
+from cosfex.spice import SPICEINIT  # noqa: E402
 PHASE_STEP = 0.5e-12
 CANCELLER_MV_PER_CODE = 1.0
 CROSSTALK_FLOOR = 2e-3
