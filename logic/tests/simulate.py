@@ -28,7 +28,7 @@ def sources(top):
     return [LOGIC / name for name in MODULES[top]]
 
 
-def run(top, test_module, test_dir, parameters=None, env=None, name=None):
+def run(top, test_module, test_dir, parameters=None, env=None, name=None, precision="1ps"):
     """Build top in its own folder and run the cocotb tests of test_module against it."""
     runner = get_runner("icarus")
     build_dir = BUILD / (name or top)
@@ -39,8 +39,8 @@ def run(top, test_module, test_dir, parameters=None, env=None, name=None):
         build_args=["-g2012"],
         build_dir=build_dir,
         parameters=parameters or {},
-        timescale=("1ns", "1ps"),
-        always=True,
+        timescale=("1ns", precision),
+        always=False,
     )
     return runner.test(
         hdl_toplevel=top,
@@ -48,4 +48,5 @@ def run(top, test_module, test_dir, parameters=None, env=None, name=None):
         test_dir=test_dir,
         build_dir=build_dir,
         extra_env=env or {},
+        seed=1,
     )
