@@ -5,7 +5,7 @@
 module cosfex_lms #(
     parameter int DISCARD_WORDS = 9,
     parameter int GUARD_WORDS   = 1,
-    parameter int PASS_WORDS    = 72
+    parameter int PASS_WORDS    = 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -90,8 +90,14 @@ module cosfex_lms #(
     logic [1:0]  pass;
     logic [6:0]  pass_used;
     logic        searching;
-    logic [11:0] left_best;
-    logic [11:0] right_best;
+    logic signed [11:0] left_best;
+    logic signed [11:0] right_best;
+    logic        settled;
+    logic [1:0]  updates;
+    logic signed [6:0] h1_before   [3];
+    logic signed [6:0] dlev_before [3];
+    logic signed [7:0] h1_drift;
+    logic signed [7:0] dlev_drift;
     logic [3:0]  left_index;
     logic [3:0]  right_index;
 
@@ -109,10 +115,6 @@ module cosfex_lms #(
 
     function automatic logic signed [1:0] sign_of(input logic signed [9:0] value);
         return (value > 0) ? 2'sd1 : (value < 0) ? -2'sd1 : 2'sd0;
-    endfunction
-
-    function automatic logic [11:0] magnitude(input logic signed [11:0] value);
-        return (value < 0) ? 12'(-value) : 12'(value);
     endfunction
 
     function automatic logic [7:0] every_other(input logic [24:0] window, input int first);
@@ -234,6 +236,11 @@ module cosfex_lms #(
             pass             <= '0;
             pass_used        <= '0;
             searching        <= 1'b0;
+            updates          <= '0;
+            for (int turn = 0; turn < 3; turn++) begin
+                h1_before[turn]   <= '0;
+                dlev_before[turn] <= '0;
+            end
             left_best        <= '0;
             right_best       <= '0;
             left_index       <= 4'd4;
@@ -261,6 +268,11 @@ module cosfex_lms #(
                 pass             <= '0;
                 pass_used        <= '0;
                 searching        <= lag_search;
+                updates          <= '0;
+                if (lag_search) begin
+                    left_index  <= 4'd4;
+                    right_index <= 4'd4;
+                end
                 left_best        <= '0;
                 right_best       <= '0;
                 for (int trial = 0; trial < 3; trial++) begin
@@ -273,7 +285,7 @@ module cosfex_lms #(
                     level_block <= level_block + 10'(level_sum);
                     left_block  <= left_block + 10'(left_correlation);
                     right_block <= right_block + 10'(right_correlation);
-                    if (searching) begin
+                    if (searching && settled) begin
                         for (int trial = 0; trial < 3; trial++) begin
                             left_lag_sum[trial]  <= left_lag_sum[trial] + 12'(left_trial[trial]);
                             right_lag_sum[trial] <= right_lag_sum[trial] + 12'(right_trial[trial]);
@@ -303,6 +315,14 @@ module cosfex_lms #(
                         if (total < 0 && dlev_value > 7'sd0)
                             dlev_value <= dlev_value - 7'sd1;
                         update_levels <= 1'b1;
+                        h1_before[0]   <= h1_value;
+                        dlev_before[0] <= dlev_value;
+                        for (int turn = 1; turn < 3; turn++) begin
+                            h1_before[turn]   <= h1_before[turn - 1];
+                            dlev_before[turn] <= dlev_before[turn - 1];
+                        end
+                        if (updates != 2'd3)
+                            updates <= updates + 2'd1;
                     end
 
                     // A gain rises when the error sign runs against the neighbour's edges
@@ -338,10 +358,11 @@ module cosfex_lms #(
                 end
             end
 
-            // keep the strongest lag of each pass, largest magnitude first found
+            // A transition one bit off correlates at minus half the true value, so the lag
+            // kept is the most negative sum, the sign that a positive canceller code cancels
             if (!load && searching && pass_used == 7'(PASS_WORDS)) begin
-                logic [11:0] left_strongest;
-                logic [11:0] right_strongest;
+                logic signed [11:0] left_strongest;
+                logic signed [11:0] right_strongest;
                 logic [3:0]  left_choice;
                 logic [3:0]  right_choice;
                 left_strongest  = left_best;
@@ -349,12 +370,12 @@ module cosfex_lms #(
                 left_choice     = left_index;
                 right_choice    = right_index;
                 for (int trial = 0; trial < 3; trial++) begin
-                    if (magnitude(left_lag_sum[trial]) > left_strongest) begin
-                        left_strongest = magnitude(left_lag_sum[trial]);
+                    if (left_lag_sum[trial] < left_strongest) begin
+                        left_strongest = left_lag_sum[trial];
                         left_choice    = 4'(3 * pass + trial);
                     end
-                    if (magnitude(right_lag_sum[trial]) > right_strongest) begin
-                        right_strongest = magnitude(right_lag_sum[trial]);
+                    if (right_lag_sum[trial] < right_strongest) begin
+                        right_strongest = right_lag_sum[trial];
                         right_choice    = 4'(3 * pass + trial);
                     end
                     left_lag_sum[trial]  <= '0;
@@ -377,6 +398,12 @@ module cosfex_lms #(
             right_lag <= right_index - 4'd4;
         end
     end
+
+    // The lag search waits until h1 and dlev have moved by at most a code over three updates
+    assign h1_drift   = 8'(h1_value) - 8'(h1_before[2]);
+    assign dlev_drift = 8'(dlev_value) - 8'(dlev_before[2]);
+    assign settled    = updates == 2'd3 && h1_drift >= -8'sd1 && h1_drift <= 8'sd1 &&
+                        dlev_drift >= -8'sd1 && dlev_drift <= 8'sd1;
 
     assign left_saturated  = left_full_count >= 6'd32;
     assign right_saturated = right_full_count >= 6'd32;

@@ -7,7 +7,7 @@ module cosfex_train #(
     parameter int TRIM_WORDS     = 1200,
     parameter int COARSE_WORDS   = 2000,
     parameter int LOCK_WORDS     = 200,
-    parameter int LAG_WORDS      = 300,
+    parameter int LAG_WORDS      = 3000,
     parameter int LMS_WORDS      = 4000,
     parameter int RECENTRE_WORDS = 3100,
     parameter int CHECK_WORDS    = 500,

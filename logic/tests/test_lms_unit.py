@@ -1,0 +1,175 @@
+"""LMS sign updates on built sequences with a known answer"""
+
+import os
+from collections import deque
+from pathlib import Path
+
+import cocotb
+import numpy as np
+import pytest
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge
+
+from simulate import run
+
+LATENCY = 10
+
+
+def word(bits, index):
+    return int(np.dot(bits[16 * index:16 * index + 16], 1 << np.arange(16)))
+
+
+def signed6(value):
+    return value - 64 if value & 32 else value
+
+
+def gain(field):
+    return -(field & 15) if field & 16 else field & 15
+
+
+class Lane:
+    """Samples of ones in DAC codes: level c0 and tap c1 about the reference, FEXT k times the
+    neighbour transition at its lag, less the canceller's gain times the same transition."""
+
+    def __init__(self, seed, level, tap, coupling, lags, odd=False, noise=0.5, words=12000):
+        generator = np.random.default_rng(seed)
+        self.generator = generator
+        self.data = generator.integers(0, 2, 16 * words)
+        self.neighbours = [generator.integers(0, 2, 16 * words) for _ in range(2)]
+        self.level, self.tap, self.coupling, self.lags = level, tap, coupling, lags
+        self.mask = 0xAAAA if odd else 0x5555
+        self.noise = noise
+
+    def errors(self, index, phase_high, h1, dlev, gains):
+        threshold_11 = dlev + h1
+        threshold_01 = dlev - h1
+        threshold = threshold_11 if phase_high else threshold_01
+        result = 0
+        for bit in range(16):
+            if not (self.mask >> bit) & 1:
+                continue
+            n = 16 * index + bit
+            if not self.data[n]:
+                continue
+            sample = self.level + self.tap * (2 * self.data[n - 1] - 1)
+            for side in range(2):
+                lag = self.lags[side]
+                stream = self.neighbours[side]
+                transition = int(stream[n + lag]) - int(stream[n + lag - 1])
+                sample += (gains[side] - self.coupling[side]) * transition
+            sample += self.generator.normal(0, self.noise)
+            result |= int(sample > threshold) << bit
+        return result
+
+
+async def start(dut):
+    cocotb.start_soon(Clock(dut.clk, 1, unit="ns").start())
+    dut.rst_n.value = 0
+    for name in ("load", "enable", "lag_search", "adapt_gains"):
+        getattr(dut, name).value = 0
+    dut.latency.value = LATENCY
+    dut.data.value = 0
+    dut.error.value = 0
+    dut.error_mask.value = 0x5555
+    dut.left_next.value = 0
+    dut.right_next.value = 0
+    await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def adapt(dut, lane, h1, dlev, gains, search_words=3000, lms_words=4000, search=True):
+    """Load, search the lags, then adapt everything; return the trace of h1, dlev and gains."""
+    dut.h1_initial.value = h1 & 63
+    dut.dlev_initial.value = dlev
+    dut.left_initial.value = (16 | -gains[0]) if gains[0] < 0 else gains[0]
+    dut.right_initial.value = (16 | -gains[1]) if gains[1] < 0 else gains[1]
+    dut.error_mask.value = lane.mask
+    dut.load.value = 1
+    dut.enable.value = 1
+    dut.lag_search.value = int(search)
+    history = deque(maxlen=LATENCY + 1)
+    trace = []
+    lag_seen = None
+    end = search_words + lms_words
+    index = 1
+    while index < end:
+        index += 1
+        outputs = (int(dut.phase_high.value), signed6(int(dut.h1.value)), int(dut.dlev.value),
+                   (gain(int(dut.cancel_left.value)), gain(int(dut.cancel_right.value))))
+        history.append(outputs)
+        dut.data.value = word(lane.data, index)
+        dut.error.value = lane.errors(index, *history[0]) if len(history) > LATENCY else 0
+        dut.left_next.value = word(lane.neighbours[0], index + 1)
+        dut.right_next.value = word(lane.neighbours[1], index + 1)
+        await FallingEdge(dut.clk)
+        dut.load.value = 0
+        if int(dut.lag_done.value):
+            lag_seen = (dut.left_lag.value.to_signed(), dut.right_lag.value.to_signed())
+            dut._log.info(f"lag search done after {index} words")
+            dut.lag_search.value = 0
+            dut.adapt_gains.value = 1
+            end = index + lms_words
+        elif index == search_words and lag_seen is None and search:
+            raise AssertionError(f"no lag found within {search_words} words")
+        trace.append(outputs[1:])
+    dut.enable.value = 0
+    dut.adapt_gains.value = 0
+    await FallingEdge(dut.clk)
+    return trace, lag_seen
+
+
+@cocotb.test()
+async def converges(dut):
+    """h1, dlev and both gains reach the lane's values within one code; lags found."""
+    preset = int(os.environ.get("LMS_H1_PRESET", "0"))
+    odd = bool(int(os.environ.get("LMS_ODD", "0")))
+    await start(dut)
+    lane = Lane(7, level=22, tap=7, coupling=(6, 9), lags=(1, -2), odd=odd)
+    trace, lags = await adapt(dut, lane, h1=preset, dlev=14, gains=(0, 0))
+    h1, dlev, gains = trace[-1]
+    dut._log.info(f"h1 from {preset}: {h1} (lane 7), dlev {dlev} (22), gains {gains} (6, 9), lags {lags} (1, -2)")
+    for at in (500, 1000, 2000, 3000):
+        dut._log.info(f"  after {at} words: h1 {trace[at][0]}, dlev {trace[at][1]}, gains {trace[at][2]}")
+    assert lags == (1, -2)
+    assert abs(h1 - 7) <= 1 and abs(dlev - 22) <= 1
+    assert abs(gains[0] - 6) <= 1 and abs(gains[1] - 9) <= 1
+    assert int(dut.left_saturated.value) == 0 and int(dut.right_saturated.value) == 0
+
+
+@cocotb.test()
+async def saturates(dut):
+    """Coupling beyond full scale pins a gain at +15 and flags it; the other stays clear."""
+    await start(dut)
+    lane = Lane(9, level=22, tap=7, coupling=(24, 9), lags=(0, 1))
+    trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0))
+    gains = trace[-1][2]
+    dut._log.info(f"gains {gains} with the left coupling at 24 codes, lags {lags}")
+    # the left residual of nine codes makes the right gain wander by a code or two
+    assert gains[0] == 15 and abs(gains[1] - 9) <= 2
+    assert int(dut.left_saturated.value) == 1 and int(dut.right_saturated.value) == 0
+
+
+@cocotb.test()
+async def single_signs(dut):
+    """Errors always above the 11 level and below the 01 level walk h1 up one code a block pair."""
+    await start(dut)
+    lane = Lane(3, level=20, tap=40, coupling=(0, 0), lags=(0, 0), noise=0.0)
+    trace, _ = await adapt(dut, lane, h1=0, dlev=20, gains=(0, 0), search_words=700, lms_words=0,
+                           search=False)
+    steps = sorted(set(trace[index][0] for index in range(len(trace))))
+    dut._log.info(f"h1 values seen: {steps}")
+    assert trace[-1][0] >= 9 and steps == list(range(steps[0], steps[-1] + 1))
+    assert all(abs(row[1] - 20) <= 0 for row in trace)
+
+
+@pytest.mark.parametrize("preset,odd", [(0, 0), (31, 0), (0, 1)])
+def test_lms(preset, odd):
+    print(f"LMS from an h1 preset of {preset}, error bits on {'odd' if odd else 'even'} positions")
+    run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
+        env={"LMS_H1_PRESET": str(preset), "LMS_ODD": str(odd), "COCOTB_TEST_FILTER": "converges"})
+
+
+def test_lms_saturation_and_signs():
+    run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
+        env={"COCOTB_TEST_FILTER": "saturates|single_signs"})
