@@ -5,7 +5,7 @@
 module cosfex_lms #(
     parameter int DISCARD_WORDS = 9,
     parameter int GUARD_WORDS   = 1,
-    parameter int PASS_WORDS    = 64
+    parameter int PASS_WORDS    = 256
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -88,7 +88,7 @@ module cosfex_lms #(
     logic [5:0]  left_full_count;
     logic [5:0]  right_full_count;
     logic [1:0]  pass;
-    logic [6:0]  pass_used;
+    logic [8:0]  pass_used;
     logic        searching;
     logic signed [11:0] left_best;
     logic signed [11:0] right_best;
@@ -290,7 +290,7 @@ module cosfex_lms #(
                             left_lag_sum[trial]  <= left_lag_sum[trial] + 12'(left_trial[trial]);
                             right_lag_sum[trial] <= right_lag_sum[trial] + 12'(right_trial[trial]);
                         end
-                        pass_used <= pass_used + 7'd1;
+                        pass_used <= pass_used + 9'd1;
                     end
                 end
 
@@ -360,7 +360,7 @@ module cosfex_lms #(
 
             // A transition one bit off correlates at minus half the true value, so the lag
             // kept is the most negative sum, the sign that a positive canceller code cancels
-            if (!load && searching && pass_used == 7'(PASS_WORDS)) begin
+            if (!load && searching && pass_used == 9'(PASS_WORDS)) begin
                 logic signed [11:0] left_strongest;
                 logic signed [11:0] right_strongest;
                 logic [3:0]  left_choice;

@@ -7,7 +7,7 @@ module cosfex_train #(
     parameter int TRIM_WORDS     = 1200,
     parameter int COARSE_WORDS   = 2000,
     parameter int LOCK_WORDS     = 200,
-    parameter int LAG_WORDS      = 3000,
+    parameter int LAG_WORDS      = 3500,
     parameter int LMS_WORDS      = 4000,
     parameter int RECENTRE_WORDS = 3100,
     parameter int CHECK_WORDS    = 500,
@@ -156,6 +156,7 @@ module cosfex_train #(
     logic [4:0]  lag;
     logic [4:0]  position;
     logic [2:0]  step_words;
+    logic [5:0]  hold_off;
     logic [1:0]  confirm_words;
     logic        have_candidate;
     logic [5:0]  candidate;
@@ -219,6 +220,7 @@ module cosfex_train #(
             lag                 <= 5'd2;
             position            <= 5'd7;
             step_words          <= '0;
+            hold_off            <= '0;
             confirm_words       <= '0;
             have_candidate      <= 1'b0;
             candidate           <= '0;
@@ -459,6 +461,7 @@ module cosfex_train #(
                                 new_delay    <= scan_delay;
                                 lock_step    <= L_SEARCH;
                                 step_words   <= '0;
+                                hold_off     <= 6'(pipeline) + 6'd6;
                                 if (state == P_COARSE) begin
                                     update_dlev <= 1'b1;
                                     new_dlev    <= (level < 0) ? 6'd0 : (level > 63) ? 6'd63 : 6'(level);
@@ -480,6 +483,10 @@ module cosfex_train #(
                     // find the frame against the reference, then confirm it
                     P_LOCK, P_CHECK, P_WAKE: begin
                         if (state == P_WAKE && !restart_done) begin
+                            step_words <= '0;
+                        end else if (hold_off != 6'd0 && !expired) begin
+                            // let the new codes reach the checker first
+                            hold_off   <= hold_off - 6'd1;
                             step_words <= '0;
                         end else if (expired) begin
                             if (state == P_LOCK || state == P_WAKE) begin
@@ -512,7 +519,7 @@ module cosfex_train #(
                                         // training, or the FIFO by one word on wake
                                         if (moved > 7'sd31) begin
                                             moved = moved - 7'sd16;
-                                            if (state == P_WAKE) begin
+                                            if (state != P_LOCK) begin
                                                 slip_skip <= 1'b1;
                                             end else begin
                                                 next_lag   = lag + 5'd1;
@@ -535,7 +542,7 @@ module cosfex_train #(
                                         candidate      <= match_offset;
                                     end else begin
                                         have_candidate <= 1'b0;
-                                        if (state != P_WAKE && step_words >= 3'd5) begin
+                                        if (state == P_LOCK && step_words >= 3'd5) begin
                                             hold_count <= hold_count + 5'd1 - 5'(hold_count != 5'd0);
                                             lag        <= lag + 5'd1;
                                             step_words <= '0;

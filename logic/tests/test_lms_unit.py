@@ -78,7 +78,7 @@ async def start(dut):
     dut.rst_n.value = 1
 
 
-async def adapt(dut, lane, h1, dlev, gains, search_words=3000, lms_words=4000, search=True):
+async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, search=True):
     """Load, search the lags, then adapt everything; return the trace of h1, dlev and gains."""
     dut.h1_initial.value = h1 & 63
     dut.dlev_initial.value = dlev
