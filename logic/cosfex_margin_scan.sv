@@ -181,6 +181,28 @@ module cosfex_margin_scan #(
         return best[5:0];
     endfunction
 
+    // the copy of a centre, one UI either way, nearest the target delay
+    function automatic logic [5:0] nearest(input logic [5:0] centre_code, input logic [6:0] period,
+                                           input logic [5:0] target);
+        logic [7:0] best;
+        logic [7:0] best_gap;
+        logic [7:0] candidate;
+        logic [7:0] gap;
+        best     = 8'(centre_code);
+        best_gap = (best > 8'(target)) ? best - 8'(target) : 8'(target) - best;
+        if (period != 7'd0) begin
+            for (int turn = 0; turn < 2; turn++) begin
+                candidate = (turn == 0) ? 8'(centre_code) - 8'(period) : 8'(centre_code) + 8'(period);
+                gap = (candidate > 8'(target)) ? candidate - 8'(target) : 8'(target) - candidate;
+                if (candidate < 8'd64 && gap < best_gap) begin
+                    best     = candidate;
+                    best_gap = gap;
+                end
+            end
+        end
+        return best[5:0];
+    endfunction
+
     // sweep issuer and collector
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -447,7 +469,7 @@ module cosfex_margin_scan #(
                     end else begin
                         logic [5:0] chosen;
                         logic       vertical;
-                        chosen   = best_centre2[6:1];
+                        chosen   = nearest(best_centre2[6:1], measured, target_delay);
                         vertical = 1'b0;
                         if (measured != 7'd0)
                             codes_per_ui <= measured;

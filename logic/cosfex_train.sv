@@ -189,9 +189,10 @@ module cosfex_train #(
         endcase
     endfunction
 
+    // A phase lasts at most its limit in words, counted from the word it starts
     task automatic enter(input phase_t next);
         state       <= next;
-        phase_words <= '0;
+        phase_words <= 13'd1;
         phase_limit <= limit_of(next);
     endtask
 

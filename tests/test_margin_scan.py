@@ -110,10 +110,83 @@ async def centre_sweep(dut):
     assert worst_words < 2000
 
 
-@pytest.mark.parametrize("ranges", [1.0, 1.25, 1.5, 1.75, 2.0])
-def test_centre_over_one_ui(ranges):
+@cocotb.test()
+async def closed_eye(dut):
+    """An eye that is closed at every point gives no centre."""
+    await start(dut)
+    eye = SyntheticEye(48, 10, width_ui=0.5, ref_centre=30, half_height=0.5)
+    _, _, found, words = await centre_one(dut, eye, start_ref=40)
+    dut._log.info(f"closed eye: found {found} after {words} words")
+    assert found == 0
+
+
+@cocotb.test()
+async def nearest_copy(dut):
+    """With two copies of the eye in range, the one nearer the target delay is taken."""
+    await start(dut)
+    eye = SyntheticEye(32, 6, width_ui=0.5, ref_centre=30)
+    results = []
+    for target in (4, 40, 60):
+        _, delay, found, _ = await centre_one(dut, eye, target=target)
+        results.append(delay)
+        nearest = min((6, 38), key=lambda copy: abs(copy - target))
+        assert found and abs(delay - nearest) <= 1
+    dut._log.info(f"targets 4, 40, 60 give delays {results}")
+
+
+@cocotb.test()
+async def bist_scan(dut):
+    """The 2-D scan counts the passing points of a known eye, and its row and column."""
+    await start(dut)
+    eye = SyntheticEye(40, 20, width_ui=0.5, ref_centre=30, half_height=8)
+    expected = sum(eye.errors(ref, code) == 0 for ref in range(64) for code in range(64))
+    row = sum(eye.errors(30, code) == 0 for code in range(64))
+    column = sum(eye.errors(ref, 20) == 0 for ref in range(64))
+    dut.start_ref.value = 30
+    dut.target_delay.value = 20
+    dut.count_words.value = 1
+    dut.start_scan.value = 1
+    await RisingEdge(dut.clk)
+    dut.start_scan.value = 0
+    words = await drive(dut, eye, 40000)
+    seen = (int(dut.pass_points.value), int(dut.width.value), int(dut.height.value))
+    dut._log.info(f"2-D scan in {words} words: passing points, width, height {seen}, "
+                  f"expected {(expected, row, column)}")
+    assert seen == (expected, row, column)
+
+
+@cocotb.test()
+async def bist_point(dut):
+    """One point counts the mismatches of its dwell words."""
+    await start(dut)
+    eye = SyntheticEye(40, 20, width_ui=0.5, ref_centre=30, half_height=8)
+    for ref, code, dwell in ((30, 20, 8), (30, 36, 8), (50, 20, 20)):
+        dut.point_ref.value = ref
+        dut.point_delay.value = code
+        dut.point_words.value = dwell
+        dut.start_point.value = 1
+        await RisingEdge(dut.clk)
+        dut.start_point.value = 0
+        await drive(dut, eye, 1000)
+        errors = int(dut.point_errors.value)
+        dut._log.info(f"point ({ref}, {code}) over {dwell} words: {errors} errors")
+        assert errors == dwell * eye.errors(ref, code)
+
+
+@pytest.mark.parametrize("ranges,half_height", [(1.0, 10), (1.25, 10), (1.5, 10), (1.75, 10),
+                                                (2.0, 10), (1.05, 4), (1.1, 4), (1.15, 4)])
+def test_centre_over_one_ui(ranges, half_height):
     from simulate import run
-    print(f"centring over a full UI at a delay range of {ranges} UI")
+    print(f"centring over a full UI at a delay range of {ranges} UI, eye {2 * half_height} codes high")
     run("cosfex_margin_scan", "test_margin_scan", Path(__file__).parent,
-        env={"SCAN_RANGE_UI": str(ranges), "COCOTB_TEST_FILTER": "centre_sweep"},
-        name=f"margin_scan_{ranges}")
+        env={"SCAN_RANGE_UI": str(ranges), "SCAN_HALF_HEIGHT": str(half_height),
+             "COCOTB_TEST_FILTER": "centre_sweep"},
+        name="margin_scan")
+
+
+def test_scan_engine_cases():
+    from simulate import run
+    print("closed eye, nearest copy, 2-D scan and single point")
+    run("cosfex_margin_scan", "test_margin_scan", Path(__file__).parent,
+        env={"COCOTB_TEST_FILTER": "closed_eye|nearest_copy|bist_scan|bist_point"},
+        name="margin_scan_cases")
