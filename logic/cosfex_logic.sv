@@ -100,6 +100,7 @@ module cosfex_logic (
     logic [5:0]  scan_start_ref, scan_target;
     logic [3:0]  scan_count;
     logic        lms_load, lms_enable, lms_lag_search, lms_adapt_gains;
+    logic        lms_average, lms_apply_average;
     logic        train_update_vref, train_update_delay, train_update_dlev, train_update_h1;
     logic [5:0]  train_vref, train_delay, train_dlev, train_h1;
     logic        update_align, update_latency, update_trim, clear_gains;
@@ -181,6 +182,7 @@ module cosfex_logic (
         .scan_centre, .scan_2d, .scan_point, .scan_start_ref, .scan_target, .scan_count, .scanning,
         .lag_done, .left_saturated, .right_saturated,
         .lms_load, .lms_enable, .lms_lag_search, .lms_adapt_gains,
+        .lms_average, .lms_apply_average,
         .update_vref(train_update_vref), .new_vref(train_vref),
         .update_delay(train_update_delay), .new_delay(train_delay),
         .update_dlev(train_update_dlev), .new_dlev(train_dlev),
@@ -272,7 +274,7 @@ module cosfex_logic (
     cosfex_lms adaptation (
         .clk, .rst_n(rst_sync_n),
         .load(lms_load), .enable(lms_enable), .lag_search(lms_lag_search),
-        .adapt_gains(lms_adapt_gains),
+        .adapt_gains(lms_adapt_gains), .average(lms_average), .apply_average(lms_apply_average),
         .h1_initial(h1), .dlev_initial(dlev),
         .left_initial(cancel_left_code), .right_initial(cancel_right_code),
         .latency(pipeline),
@@ -314,6 +316,18 @@ module cosfex_logic (
             errors <= 16'hFFFF;
     end
 
+    // The probe sets every trim to +31 (words of zeros) or -31 (words of ones)
+    logic [29:0] trims;
+
+    always_comb begin
+        if (probe)
+            trims = {5{probe_ones ? 6'b011111 : 6'b111111}};
+        else if (trimming)
+            trims = trim_engine;
+        else
+            trims = trim;
+    end
+
     // every code leaves through a flip-flop
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -339,7 +353,6 @@ module cosfex_logic (
             timeout      <= 1'b0;
             rx_valid     <= 1'b0;
         end else begin
-            logic [29:0] trims;
             driver_code  <= driver;
             thr_hi       <= clamp(9'(reference) + tap);
             thr_lo       <= clamp(9'(reference) - tap);
@@ -347,14 +360,6 @@ module cosfex_logic (
             delay_code   <= scanning ? scan_delay : delay;
             cancel_left  <= cancel_left_code;
             cancel_right <= cancel_right_code;
-
-            // The probe sets every trim to +31 (words of zeros) or -31 (words of ones)
-            if (probe)
-                trims = {5{probe_ones ? 6'b011111 : 6'b111111}};
-            else if (trimming)
-                trims = trim_engine;
-            else
-                trims = trim;
             {trim_err, trim_olo, trim_ohi, trim_elo, trim_ehi} <= trims;
 
             cal      <= probe || trimming || (sequence_idle && manual_cal);

@@ -51,7 +51,7 @@ module cosfex_margin_scan #(
         M_ANALYSE1,
         M_SCAN2,
         M_ANALYSE2,
-        M_JOIN,
+        M_PLACE,
         M_UP,
         M_DOWN,
         M_FINISH,
@@ -125,6 +125,20 @@ module cosfex_margin_scan #(
     logic [7:0]  run_distance;
     logic [6:0]  run_width;
     logic [6:0]  measured;
+    logic [5:0]  top_63;
+    logic [5:0]  lower;
+
+    // placing the centre
+    logic [3:0]  place_step;
+    logic [6:0]  join_end;
+    logic [6:0]  join_start;
+    logic [6:0]  period;
+    logic [7:0]  middle;
+    logic [8:0]  candidate;
+    logic [7:0]  best_code;
+    logic [7:0]  best_gap;
+    logic [7:0]  gap;
+    logic [6:0]  low_bound;
 
     assign slot_length  = (mode == M_POINT) ? 9'(point_words) + 9'(GUARD_WORDS)
                                             : 9'(count_words) + 9'(GUARD_WORDS);
@@ -143,65 +157,23 @@ module cosfex_margin_scan #(
     assign measured     = (opens == 2'd2)  ? open_1 - open_0 :
                           (closes == 2'd2) ? close_1 - close_0 : 7'd0;
 
-    // Join the split eye of the first scan. Codes per UI come from the narrowest split
-    // level: the far copy of each piece lies beyond the range, which bounds them from
-    // below, and the range of at least one UI bounds them from above.
-    function automatic logic [5:0] joined_centre(input logic [6:0] end_low, input logic [6:0] start_high,
-                                                 input logic [6:0] bound_end, input logic [6:0] bound_start,
-                                                 input logic [5:0] target);
-        logic [6:0] low;
-        logic [6:0] period;
-        logic [7:0] middle;
-        logic [7:0] best;
-        logic [7:0] candidate;
-        logic [7:0] gap;
-        logic [7:0] best_gap;
-        low = 7'd64 - bound_end;
-        if (bound_start + 7'd1 > low)
-            low = bound_start + 7'd1;
-        if (low > 7'd64)
-            low = 7'd64;
-        period = 7'((8'(low) + 8'd65) >> 1);
-        middle = 8'((9'(start_high) + 9'(end_low) + 9'(period) - 9'd1) >> 1);
-        for (int turn = 0; turn < 3; turn++)
-            if (middle >= 8'(period))
-                middle = middle - 8'(period);
-        best     = middle;
-        best_gap = 8'd255;
-        for (int turn = 0; turn < 3; turn++) begin
-            candidate = middle + 8'(turn) * 8'(period);
-            gap = (candidate > 8'(target)) ? candidate - 8'(target) : 8'(target) - candidate;
-            if (candidate < 8'd64 && gap < best_gap) begin
-                best     = candidate;
-                best_gap = gap;
-            end
-        end
-        if (best > 8'd63)
-            best = 8'd63;
-        return best[5:0];
-    endfunction
+    // Codes per UI for a join come from the narrowest split level: the far copy of each
+    // piece lies beyond the range, which bounds them from below, and the range of at least
+    // one UI bounds them from above
+    always_comb begin
+        low_bound = 7'd64 - join_end;
+        if (join_start + 7'd1 > low_bound)
+            low_bound = join_start + 7'd1;
+        if (low_bound > 7'd64)
+            low_bound = 7'd64;
+    end
 
-    // the copy of a centre, one UI either way, nearest the target delay
-    function automatic logic [5:0] nearest(input logic [5:0] centre_code, input logic [6:0] period,
-                                           input logic [5:0] target);
-        logic [7:0] best;
-        logic [7:0] best_gap;
-        logic [7:0] candidate;
-        logic [7:0] gap;
-        best     = 8'(centre_code);
-        best_gap = (best > 8'(target)) ? best - 8'(target) : 8'(target) - best;
-        if (period != 7'd0) begin
-            for (int turn = 0; turn < 2; turn++) begin
-                candidate = (turn == 0) ? 8'(centre_code) - 8'(period) : 8'(centre_code) + 8'(period);
-                gap = (candidate > 8'(target)) ? candidate - 8'(target) : 8'(target) - candidate;
-                if (candidate < 8'd64 && gap < best_gap) begin
-                    best     = candidate;
-                    best_gap = gap;
-                end
-            end
-        end
-        return best[5:0];
-    endfunction
+    assign gap = (candidate[7:0] > {2'b00, target_delay}) ? candidate[7:0] - {2'b00, target_delay}
+                                                           : {2'b00, target_delay} - candidate[7:0];
+
+    // tops of the two end pieces, and the lower of them
+    assign top_63 = seen_pass ? last_pass : start_ref;
+    assign lower  = (top_0 < top_63) ? top_0 : top_63;
 
     // sweep issuer and collector
     always_ff @(posedge clk or negedge rst_n) begin
@@ -297,6 +269,14 @@ module cosfex_margin_scan #(
             seen_pass <= 1'b0;
     endtask
 
+    // start placing a centre, from a join or from a centre with its period
+    task automatic place(input logic joining, input logic [5:0] code, input logic [6:0] code_period);
+        mode       <= M_PLACE;
+        place_step <= joining ? 4'd0 : 4'd5;
+        middle     <= 8'(code);
+        period     <= code_period;
+    endtask
+
     // sequence of sweeps
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -352,6 +332,14 @@ module cosfex_margin_scan #(
             centre         <= '0;
             bist_row       <= '0;
             up_seen        <= 1'b0;
+            place_step     <= '0;
+            join_end       <= '0;
+            join_start     <= '0;
+            period         <= '0;
+            middle         <= '0;
+            candidate      <= '0;
+            best_code      <= '0;
+            best_gap       <= '0;
         end else if (abort) begin
             mode     <= M_IDLE;
             busy     <= 1'b0;
@@ -467,10 +455,6 @@ module cosfex_margin_scan #(
                             end
                         end
                     end else begin
-                        logic [5:0] chosen;
-                        logic       vertical;
-                        chosen   = nearest(best_centre2[6:1], measured, target_delay);
-                        vertical = 1'b0;
                         if (measured != 7'd0)
                             codes_per_ui <= measured;
                         case (mode)
@@ -480,7 +464,7 @@ module cosfex_margin_scan #(
                                 if (!any_pass) begin
                                     mode <= M_FINISH;
                                 end else if (best_valid) begin
-                                    vertical = 1'b1;
+                                    place(1'b0, best_centre2[6:1], measured);
                                 end else begin
                                     split <= 1'b1;
                                     mode  <= M_TOP0;
@@ -488,35 +472,58 @@ module cosfex_margin_scan #(
                                 end
                             end
                             M_ANALYSE1: begin
+                                narrow <= best_valid;
+                                joined <= !best_valid && (any_pass || level == 6'd0);
                                 if (best_valid) begin
-                                    narrow   <= 1'b1;
-                                    vertical = 1'b1;
+                                    place(1'b0, best_centre2[6:1], measured);
                                 end else if (any_pass || level == 6'd0) begin
-                                    joined   <= 1'b1;
-                                    chosen   = joined_centre(level_end_0, level_start_0,
-                                                             piece_end, piece_start, target_delay);
-                                    vertical = 1'b1;
+                                    join_end   <= piece_end;
+                                    join_start <= piece_start;
+                                    place(1'b1, 6'd0, 7'd0);
                                 end else begin
                                     mode <= M_SCAN2;
                                     sweep(1'b0, level - 6'd1, 6'd0, 6'd63, 1'b0, 1'b0, 1'b0);
                                 end
                             end
                             default: begin
-                                joined   <= 1'b1;
-                                chosen   = any_pass
-                                    ? joined_centre(level_end_0, level_start_0, piece_end, piece_start,
-                                                    target_delay)
-                                    : joined_centre(level_end_0, level_start_0, level_end_0,
-                                                    level_start_0, target_delay);
-                                vertical = 1'b1;
+                                joined     <= 1'b1;
+                                join_end   <= any_pass ? piece_end : level_end_0;
+                                join_start <= any_pass ? piece_start : level_start_0;
+                                place(1'b1, 6'd0, 7'd0);
                             end
                         endcase
-                        if (vertical) begin
-                            centre <= chosen;
-                            mode   <= M_UP;
-                            sweep(1'b1, chosen, start_ref, 6'd63, 1'b0, 1'b1, 1'b0);
-                        end
                     end
+                end
+
+                // Place the centre in a few steps: for a join, the period and the middle of the
+                // joined eye folded into one period; then the copy nearest the target delay
+                M_PLACE: begin
+                    place_step <= place_step + 4'd1;
+                    case (place_step)
+                        4'd0: period <= 7'((8'(low_bound) + 8'd65) >> 1);
+                        4'd1: middle <= 8'((9'(level_start_0) + 9'(level_end_0) + 9'(period) - 9'd1) >> 1);
+                        4'd2, 4'd3, 4'd4: begin
+                            if (middle >= 8'(period))
+                                middle <= middle - 8'(period);
+                        end
+                        4'd5: begin
+                            candidate <= 9'(middle) - 9'(period);
+                            best_code <= middle;
+                            best_gap  <= 8'd255;
+                        end
+                        4'd6, 4'd7, 4'd8, 4'd9: begin
+                            if (candidate < 9'd64 && gap < best_gap) begin
+                                best_code <= candidate[7:0];
+                                best_gap  <= gap;
+                            end
+                            candidate <= candidate + 9'(period);
+                        end
+                        default: begin
+                            centre <= best_code[5:0];
+                            mode   <= M_UP;
+                            sweep(1'b1, best_code[5:0], start_ref, 6'd63, 1'b0, 1'b1, 1'b0);
+                        end
+                    endcase
                 end
 
                 // tops of the two pieces at the ends of the range
@@ -531,10 +538,6 @@ module cosfex_margin_scan #(
                 // narrower level, just above the lower top
                 M_TOP63: begin
                     if (sweep_finished) begin
-                        logic [5:0] top_63;
-                        logic [5:0] lower;
-                        top_63 = seen_pass ? last_pass : start_ref;
-                        lower  = (top_0 < top_63) ? top_0 : top_63;
                         if (lower == 6'd63) begin
                             level <= 6'd63;
                             mode  <= M_SCAN2;

@@ -22,12 +22,18 @@ module cosfex_prbs_check (
     logic        any_match;
     logic [5:0]  best_offset;
 
+    // population count as an adder tree, to keep the path short
     function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [4:0] count;
-        count = '0;
-        for (int index = 0; index < 16; index++)
-            count = count + 5'(bits[index]);
-        return count;
+        logic [1:0] pair [8];
+        logic [2:0] quad [4];
+        logic [3:0] octet [2];
+        for (int k = 0; k < 8; k++)
+            pair[k] = {1'b0, bits[2 * k]} + {1'b0, bits[2 * k + 1]};
+        for (int k = 0; k < 4; k++)
+            quad[k] = {1'b0, pair[2 * k]} + {1'b0, pair[2 * k + 1]};
+        for (int k = 0; k < 2; k++)
+            octet[k] = {1'b0, quad[2 * k]} + {1'b0, quad[2 * k + 1]};
+        return {1'b0, octet[0]} + {1'b0, octet[1]};
     endfunction
 
     assign window = {word, word_1, word_2};

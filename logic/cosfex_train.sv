@@ -84,6 +84,8 @@ module cosfex_train #(
     output logic        lms_enable,
     output logic        lms_lag_search,
     output logic        lms_adapt_gains,
+    output logic        lms_average,
+    output logic        lms_apply_average,
 
     // register updates
     output logic        update_vref,
@@ -166,6 +168,9 @@ module cosfex_train #(
     logic        scan_issued;
     logic        started;
     logic signed [7:0] level;
+    logic signed [6:0] moved;
+    logic              past_end;
+    logic              before_start;
 
     assign expired = phase_words >= phase_limit;
     assign phase   = state;
@@ -173,6 +178,17 @@ module cosfex_train #(
     assign sequence_idle = state == P_READY;
     assign reference_hold = hold_count != 5'd0;
     assign level   = 8'(scan_top) + 8'sd2 - 8'(scan_ref);
+
+    // new aligner position from the frame offset, folded back by a word when outside 0..31
+    always_comb begin
+        moved  = 7'(signed'({2'b00, position})) + 7'(signed'(match_offset));
+        past_end = moved > 7'sd31;
+        before_start = moved < 7'sd0;
+        if (past_end)
+            moved = moved - 7'sd16;
+        else if (before_start)
+            moved = moved + 7'sd16;
+    end
 
     function automatic logic [12:0] limit_of(input phase_t next);
         case (next)
@@ -251,6 +267,8 @@ module cosfex_train #(
             lms_enable          <= 1'b0;
             lms_lag_search      <= 1'b0;
             lms_adapt_gains     <= 1'b0;
+            lms_average         <= 1'b0;
+            lms_apply_average   <= 1'b0;
             update_vref         <= 1'b0;
             new_vref            <= '0;
             update_delay        <= 1'b0;
@@ -285,6 +303,7 @@ module cosfex_train #(
             scan_2d        <= 1'b0;
             scan_point     <= 1'b0;
             lms_load       <= 1'b0;
+            lms_apply_average <= 1'b0;
             update_vref    <= 1'b0;
             update_delay   <= 1'b0;
             update_dlev    <= 1'b0;
@@ -512,29 +531,18 @@ module cosfex_train #(
                                             step_words <= '0;
                                     end else if (match && (state == P_WAKE ||
                                                  have_candidate && candidate == match_offset)) begin
-                                        logic signed [6:0] moved;
-                                        logic [4:0]        next_lag;
-                                        moved    = 7'(signed'({2'b00, position})) + 7'(signed'(match_offset));
-                                        next_lag = lag;
-                                        // A frame beyond the window moves the reference in
-                                        // training, or the FIFO by one word on wake
-                                        if (moved > 7'sd31) begin
-                                            moved = moved - 7'sd16;
-                                            if (state != P_LOCK) begin
-                                                slip_skip <= 1'b1;
-                                            end else begin
-                                                next_lag   = lag + 5'd1;
-                                                hold_count <= hold_count + 5'd1 - 5'(hold_count != 5'd0);
-                                            end
-                                        end else if (moved < 7'sd0) begin
-                                            moved     = moved + 7'sd16;
-                                            slip_hold <= 1'b1;
+                                        // A frame past_end the window moves the reference in
+                                        // training, or the FIFO by one word otherwise
+                                        if (past_end && state == P_LOCK) begin
+                                            lag        <= lag + 5'd1;
+                                            hold_count <= hold_count + 5'd1 - 5'(hold_count != 5'd0);
                                         end
-                                        lag               <= next_lag;
+                                        slip_skip <= past_end && state != P_LOCK;
+                                        slip_hold <= before_start;
                                         position          <= 5'(moved);
                                         update_align      <= 1'b1;
                                         new_align         <= 5'(moved);
-                                        new_reference_lag <= next_lag;
+                                        new_reference_lag <= (past_end && state == P_LOCK) ? lag + 5'd1 : lag;
                                         have_candidate    <= 1'b0;
                                         step_words        <= '0;
                                         lock_step         <= L_SETTLE;
@@ -624,7 +632,10 @@ module cosfex_train #(
 
                     // The LMS phase always runs its full count, and overrange is judged at its end
                     P_LMS: begin
+                        lms_average <= phase_words >= 13'(LMS_WORDS - 768);
                         if (expired) begin
+                            lms_average       <= 1'b0;
+                            lms_apply_average <= 1'b1;
                             overrange       <= left_saturated || right_saturated;
                             lms_enable      <= 1'b0;
                             lms_adapt_gains <= 1'b0;

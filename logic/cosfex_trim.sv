@@ -32,7 +32,7 @@ module cosfex_trim #(
     logic [2:0]  step;
     logic [5:0]  wait_count;
     logic [3:0]  word_count;
-    logic [8:0]  ones;
+    logic [8:0]  sample_ones;
     logic        first_output;
     logic        positive;
     logic [4:0]  magnitude;
@@ -41,6 +41,22 @@ module cosfex_trim #(
     logic [15:0] mask;
     logic [4:0]  ones_now;
     logic        output_high;
+    logic        next_positive;
+    logic [4:0]  next_magnitude;
+
+    // population count as an adder tree, to keep the path short
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [1:0] pair [8];
+        logic [2:0] quad [4];
+        logic [3:0] octet [2];
+        for (int k = 0; k < 8; k++)
+            pair[k] = {1'b0, bits[2 * k]} + {1'b0, bits[2 * k + 1]};
+        for (int k = 0; k < 4; k++)
+            quad[k] = {1'b0, pair[2 * k]} + {1'b0, pair[2 * k + 1]};
+        for (int k = 0; k < 2; k++)
+            octet[k] = {1'b0, quad[2 * k]} + {1'b0, quad[2 * k + 1]};
+        return {1'b0, octet[0]} + {1'b0, octet[1]};
+    endfunction
 
     // trial magnitude for steps 1..5, bits 4 down to 0
     assign trial = magnitude | (5'd1 << (3'd5 - step));
@@ -49,13 +65,21 @@ module cosfex_trim #(
     assign observed = (slicer == 3'd4) ? error_word : data_word;
     assign mask     = (slicer == 3'd2 || slicer == 3'd3) ? 16'hAAAA : 16'h5555;
 
-    always_comb begin
-        ones_now = '0;
-        for (int index = 0; index < 16; index++)
-            ones_now = ones_now + 5'(observed[index] & mask[index]);
-    end
+    assign ones_now = ones(observed & mask);
 
-    assign output_high = ones > 9'(SAMPLE_WORDS * 4);
+    assign output_high = sample_ones > 9'(SAMPLE_WORDS * 4);
+
+    // next search state from this read
+    always_comb begin
+        next_positive  = positive;
+        next_magnitude = magnitude;
+        if (step == 3'd0) begin
+            next_positive  = output_high;
+            next_magnitude = '0;
+        end else if (output_high == first_output) begin
+            next_magnitude = trial;
+        end
+    end
 
     // {tsign, magnitude}, tsign set only for a positive non-zero code
     function automatic logic [5:0] code(input logic up, input logic [4:0] size);
@@ -74,7 +98,7 @@ module cosfex_trim #(
             step         <= '0;
             wait_count   <= '0;
             word_count   <= '0;
-            ones         <= '0;
+            sample_ones <= '0;
             first_output <= 1'b0;
             positive     <= 1'b0;
             magnitude    <= '0;
@@ -105,7 +129,7 @@ module cosfex_trim #(
                 // let the code reach the words
                 S_WAIT: begin
                     if (wait_count == '0) begin
-                        ones       <= '0;
+                        sample_ones <= '0;
                         word_count <= '0;
                         state      <= S_COUNT;
                     end else begin
@@ -115,7 +139,7 @@ module cosfex_trim #(
 
                 // majority over several words of samples
                 S_COUNT: begin
-                    ones       <= ones + 9'(ones_now);
+                    sample_ones <= sample_ones + 9'(ones_now);
                     word_count <= word_count + 4'd1;
                     if (word_count == 4'(SAMPLE_WORDS - 1))
                         state <= S_DECIDE;
@@ -123,17 +147,8 @@ module cosfex_trim #(
 
                 // search step of the shared trim search
                 S_DECIDE: begin
-                    logic       next_positive;
-                    logic [4:0] next_magnitude;
-                    next_positive  = positive;
-                    next_magnitude = magnitude;
-                    if (step == 3'd0) begin
-                        first_output   <= output_high;
-                        next_positive  = output_high;
-                        next_magnitude = '0;
-                    end else if (output_high == first_output) begin
-                        next_magnitude = trial;
-                    end
+                    if (step == 3'd0)
+                        first_output <= output_high;
                     positive  <= next_positive;
                     magnitude <= next_magnitude;
 

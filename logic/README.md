@@ -4,13 +4,14 @@ The lane logic trains and runs one Cosfex data bit. It sends PRBS words to the s
 deserialised words from the receiver across an asynchronous FIFO, aligns them to the transmitted
 words, and sets every analog code of the lane: slicer trims, thresholds, sampling delay, canceller
 gains and driver code. A sequencer trims the slicers, centres the sampling point with the margin
-scan, adapts the DFE tap and both canceller gains with one sign-sign LMS engine, and checks the
-result. Idle keeps every code and the word alignment, and wake restores the link in a few tens of
-words.
+scan, adapts the DFE tap, the data level and both canceller gains with one sign-sign LMS engine,
+and checks the result. Idle keeps every code and the word alignment, and wake restores the link in
+a few tens of words.
 
 Everything runs on `clk`, the 1 GHz TX word clock, with 16-bit words (bit 0 is the first bit
-sent). The write side of the RX gearbox runs on `rx_clk2`, and the second byte of each TX word
-leaves on `tx_clk2`. Every module is synthesisable SystemVerilog, one module a file.
+sent). The write side of the RX gearbox runs on `rx_clk2`, and the TX gearbox hands bytes to the
+serialiser on `tx_clk2`. Every module is synthesisable SystemVerilog, one module a file, and every
+flip-flop has an asynchronous reset.
 
 ## Ports
 
@@ -35,12 +36,13 @@ leaves on `tx_clk2`. Every module is synthesisable SystemVerilog, one module a f
 | rx_divider_reset | out | 1 | RX divider held in reset while 1 |
 | trained, idle, overrange, check_failed, timeout | out | 1 each | status, as in register STATUS |
 
-Every output comes straight from a flip-flop that reset sets to a known value.
+Every output comes straight from a flip-flop, so it is known from the first cycle of reset.
 
-The TX word that the generator presents on the rising edge k of `clk` leaves as its low byte on
-`tx_d` from the `tx_clk2` edge in the middle of cycle k and as its high byte from the edge that
-coincides with edge k+1. The neighbour words sampled on edge k (`left_data`, `right_data`) must be
-the words launched together with that same victim word.
+The word that the transmit generator presents after the rising edge k of `clk` leaves as its low
+byte on `tx_d` from the `tx_clk2` edge in the middle of cycle k, and as its high byte from the edge
+that coincides with edge k+1. The neighbour words sampled on edge k must be the words launched
+together with that same victim word. The receiver may present `rx_q` with any byte pairing and at
+any phase of `rx_clk2` against `clk`, because the alignment is found after the FIFO.
 
 ## Register map
 
@@ -53,7 +55,7 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 |---|---|---|---|---|
 | 0x00 | ID | RO | 0xC0F5 | identification |
 | 0x01 | COMMAND | WO | 0 | one-cycle commands: bit 0 TRAIN, 1 IDLE, 2 WAKE, 3 ADAPT, 4 BIST_SCAN, 5 BIST_POINT, 6 ABORT, 7 CLEAR |
-| 0x02 | STATUS | RO | | bit 0 trained, 1 idle, 2 overrange, 3 check_failed, 4 timeout, 5 busy, 6 rx_valid, 7 fifo_error, 8 centre_estimated, [15:12] phase |
+| 0x02 | STATUS | RO | | bit 0 trained, 1 idle, 2 overrange, 3 check_failed, 4 timeout, 5 busy, 6 rx_valid, 7 fifo_error, 8 centre from a join, [15:12] phase |
 | 0x03 | CONTROL | RW | 0x0002 | [1:0] pattern (0 PRBS7, 1 PRBS15, 2 or 3 PRBS31), bit 4 cal, bit 5 force_hi, bit 6 force_lo (used while no sequence runs) |
 | 0x04 | DRIVER | RW | 16 | [4:0] driver code |
 | 0x05 | VREF | RW code | 32 | [5:0] reference, the centre of the data thresholds |
@@ -64,15 +66,138 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 | 0x0A | CANCEL_RIGHT | RW code | 0 | [4:0] {sign, magnitude} |
 | 0x0B..0x0F | TRIM_EHI, TRIM_ELO, TRIM_OHI, TRIM_OLO, TRIM_ERR | RW code | 0 | [5:0] {tsign, magnitude} |
 | 0x10 | H1_PRESET | RW | 8 | [5:0] loaded into H1 by TRAIN |
-| 0x11 | ALIGN | RW code | 0x0207 | [4:0] window position (below), [12:8] reference lag in words |
+| 0x11 | ALIGN | RW code | 0x0207 | [4:0] aligner position, [12:8] reference lag in words |
 | 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words, [12:8] neighbour delay in words |
-| 0x13 | LAG | RO | 0 | [3:0] left lag, [7:4] right lag, bits, two's complement |
+| 0x13 | LAG | RO | 0 | [3:0] left lag, [7:4] right lag, in bits, two's complement |
 | 0x14 | SCAN | RW | 0x0083 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
 | 0x15 | BIST_POINT | RW | 0x2020 | [5:0] reference, [13:8] delay for BIST_POINT |
 | 0x16 | BIST_DWELL | RW | 8 | [7:0] words counted at each BIST point |
 | 0x17 | BIST_ERRORS | RO | 0 | checker errors at the last BIST_POINT, saturating |
 | 0x18 | BIST_PASS | RO | 0 | passing points of the last BIST_SCAN |
 | 0x19 | BIST_EYE | RO | 0 | [6:0] passing delay codes at VREF, [14:8] passing references at DELAY |
-| 0x1A | ERRORS | RO | 0 | checker errors since reset or CLEAR, saturating |
-| 0x1B | SCAN_RESULT | RO | 0 | [6:0] codes per UI (0 when not measured), bit 8 split eye, bit 9 centre from a narrower level, bit 10 centre from a one-UI join |
+| 0x1A | ERRORS | RO | 0 | bit errors against the reference pattern while rx_valid, since reset or CLEAR, saturating |
+| 0x1B | SCAN_RESULT | RO | 0 | [6:0] codes per UI (0 when not measured), bit 8 split eye, bit 9 centre from a narrower level, bit 10 centre from a join |
 | 0x1C | TRAIN_WORDS | RO | 0 | words the last training or wake took, saturating |
+
+The thresholds are thr_hi = VREF + H1, thr_lo = VREF - H1 and thr_err = VREF + DLEV + H1 (VREF +
+DLEV - H1 in the LMS blocks for patterns 01), each clamped to 0..63. During a scan the scanned
+reference takes the place of VREF.
+
+The aligner position p takes the word on `rx_data` from p bits after the start of the raw word
+received two words earlier, so positions 0..15 carry one word more delay than 16..31. The
+reference lag is the number of words by which the reference copy of the pattern runs behind the
+transmitted one, and `rx_data` then repeats the transmitted words one word less than that later.
+A lag k in LAG means that the victim's error at bit n is correlated with the neighbour's
+transition between bits n+k-1 and n+k.
+
+## Training
+
+Write TRAIN to COMMAND. The sequencer clears the status, restarts the pattern generators and then
+runs the phases below. Each phase is a counter that expires at its limit; a phase that waits for
+an engine sets `timeout` and ends the training when its count expires. The LMS phase always runs
+its full count.
+
+| Phase | Work | Limit (words) |
+|---|---|---|
+| reset | restarts the RX clock path and FIFO, then measures the code-to-word pipeline: every slicer in cal mode at trim +31 decides 0, the trims switch to -31 and the words until the first ones reach the aligner give LATENCY[4:0] | 100 |
+| trim | each slicer in turn, in cal mode with dfe_select forced, by the shared trim search, each output the majority of 32 samples | 1200 |
+| coarse centring | margin scan centre from VREF towards delay code 32; DLEV starts two codes above the eye top | 2000 |
+| lock | finds the reference lag and bit offset at which the aligned words match the reference copy of the pattern in two successive words | 200 |
+| lag search | LMS on H1 and DLEV; once both have settled, three passes of 256 words try neighbour lags -4..4 and keep the most negative correlation | 3500 |
+| LMS | H1, DLEV and both gains in 32-word blocks; overrange is judged at the end | 4000 |
+| re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
+| check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
+
+The limits add up to 14,600 words (14.6 us). Against the behavioural lane of the unit tests a
+training takes about 8,600 words.
+
+The LMS alternates thr_err between the 11 level (VREF + DLEV + H1) and the 01 level (VREF + DLEV
+- H1) every 32 words. The words that reach the LMS carry the threshold set LATENCY[4:0] words
+earlier, so the block boundaries are delayed by that pipeline, and the first 10 and the last word
+of each delayed block are not used. H1 moves by the difference of the two block signs and DLEV by
+their sum, once a pair of blocks. Each gain moves by one code once a block, against the sign of
+the correlation between the error signs and the neighbour's transitions at its lag.
+
+`overrange` is raised when a canceller gain has sat at +15 or -15 for the last 32 updates of the
+LMS phase, whatever the check then says. A check that sees any bit error sets `check_failed` and
+leaves `trained` clear.
+
+ADAPT runs the same sequence from the lock phase, keeping the trims and the centring.
+
+## Idle and wake
+
+IDLE stops the clock receiver (`rx_clock_enable` = 0), holds the RX divider and the FIFO in
+reset, and clears `rx_valid`. Every code, the aligner position and the reference lag are kept,
+and the reference copy of the pattern keeps running with the transmitter.
+
+WAKE enables the clock receiver, releases the divider after 4 words and the FIFO after 16, and
+reads from the FIFO once 3 words are in it. When the aligned words are ready the checker compares
+them with the reference in one step over offsets of -16..16 bits and the aligner moves by that
+offset. A position that would leave 0..31 is folded back by 16 bits with a one-word slip of the
+FIFO, so the latency of `rx_data` is the one found in training. Two matching words confirm the
+frame and `rx_valid` rises. The wake limit is 64 words; against the behavioural lane every one of
+the eight restart positions of the RX word clock took 41 words.
+
+## Margin scan and BIST
+
+The margin scan sets a reference and a delay code, waits for the pipeline, skips 3 guard words
+and counts the checker's mismatches over the words set in SCAN. A point passes when its count is
+at most SCAN[11:8]. Centring makes a delay scan at the start reference. A complete passing run
+gives the delay centre; of its copies one UI apart, the one nearest the target delay is taken.
+The delay range is longer than one UI at most corners, so an eye can be split across the two ends
+of the range. The scan then reads the eye top at delay codes 0 and 63 and repeats the delay scan
+one code above the lower top, where the narrower eye is complete. When no complete run appears
+there, the two ends are joined by an estimate of the codes per UI taken from the narrowest split
+scan, never by joining code 63 to code 0. A reference scan through the chosen delay, upwards and
+then downwards until the first fail, gives the reference centre.
+
+BIST_SCAN scans all 64 references by 64 delay codes at BIST_DWELL words a point and reports the
+passing points and the eye width and height through VREF and DELAY. BIST_POINT counts the errors
+of one point. The trained codes return when the scan ends.
+
+## Modules and size
+
+| Module | Function | Generic cells |
+|---|---|---|
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 1,587 of its own |
+| cosfex_regs | register block | 817 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,335 |
+| cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
+| cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
+| cosfex_align | 32-bit window, 16 offsets, 0 or 1 word of delay | 324 |
+| cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 254 each |
+| cosfex_prbs_check | self-synchronising error count and frame offset against the reference | 1,582 |
+| cosfex_trim | trim search, one slicer at a time | 712 |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 3,355 |
+| cosfex_lms | sign-sign LMS and lag search | 3,285 |
+| total | | 15,034 |
+
+The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
+widest arithmetic is a 16-bit saturating count.
+
+## Synthesis and tests
+
+Run from the project root:
+
+    yosys -s logic/synth.ys
+
+It reads the sources with `read_slang`, refuses unknown modules, synthesises to generic cells,
+fails on any latch and writes the cell counts to `build/logic/synth_stat.txt`.
+
+The module tests run under pytest and drive each module in Icarus through cocotb:
+
+    python -m pytest logic/tests tests/test_margin_scan.py
+
+| Test | What it shows |
+|---|---|
+| test_prbs_gen_unit | PRBS7, 15 and 31 words match a Python reference (which matches the project's PRBS7), restart on load, hold |
+| test_prbs_check_unit | three mismatches for each isolated bit error, about half the bits for random words, frame offsets -16..16 found |
+| test_align_unit | all 32 positions give the stream from one more bit each, data and error lanes alike |
+| test_tx_gearbox_unit | bytes in order and the low byte in the middle of the cycle, with `clk` 40 ps either side of `tx_clk2` |
+| test_rx_gearbox_unit | no word lost or mixed at 16 RX phases with the RX clock exact and 300 ppm either way; slips; restart; a 1% offset raises a flag |
+| test_trim_unit | ten slicers with known offset tables end within one code of their best code; offsets beyond the range end at the rail |
+| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; lags found; a gain pinned at +15 is flagged |
+| test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out |
+| test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes |
+| test_cosfex_logic_unit | every output known after reset; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
+| tests/test_margin_scan.py | centre within one code for delay ranges of 1 to 2 UI with the eye at 16 places across a UI, closed eye, nearest copy, 2-D scan and single point |
