@@ -144,7 +144,7 @@ module cosfex_regs (
             control    <= 16'h0002;
             driver     <= 5'd16;
             h1_preset  <= 6'd8;
-            scan       <= 16'h0083;
+            scan       <= 16'h0063;
             bist_ref   <= 6'd32;
             bist_delay <= 6'd32;
             bist_dwell <= 8'd8;

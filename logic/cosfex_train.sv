@@ -434,8 +434,9 @@ module cosfex_train #(
                                         probe_step  <= 2'd1;
                                     end
                                 end
+                                // a pipeline of 31 words or more is out of range and times out
                                 2'd1: begin
-                                    if (aligned_data != 16'h0000) begin
+                                    if (aligned_data != 16'h0000 && probe_count != 5'd31) begin
                                         update_latency      <= 1'b1;
                                         new_pipeline        <= probe_count;
                                         new_neighbour_delay <= 5'd8;
@@ -444,7 +445,7 @@ module cosfex_train #(
                                         trimming   <= 1'b1;
                                         trim_start <= 1'b1;
                                         enter(P_TRIM);
-                                    end else begin
+                                    end else if (probe_count != 5'd31) begin
                                         probe_count <= probe_count + 5'd1;
                                     end
                                 end
@@ -551,7 +552,7 @@ module cosfex_train #(
                                         candidate      <= match_offset;
                                     end else begin
                                         have_candidate <= 1'b0;
-                                        if (state == P_LOCK && step_words >= 3'd5) begin
+                                        if (state == P_LOCK && step_words >= 3'd5 && lag != 5'd31) begin
                                             hold_count <= hold_count + 5'd1 - 5'(hold_count != 5'd0);
                                             lag        <= lag + 5'd1;
                                             step_words <= '0;

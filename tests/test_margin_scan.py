@@ -111,6 +111,19 @@ async def centre_sweep(dut):
 
 
 @cocotb.test()
+async def centre_one_case(dut):
+    """One eye given by the environment, centred within one code."""
+    ranges = float(os.environ["SCAN_RANGE_UI"])
+    eye = SyntheticEye(64 / ranges, float(os.environ["SCAN_CENTRE"]), float(os.environ["SCAN_WIDTH"]),
+                       30, int(os.environ["SCAN_HALF_HEIGHT"]))
+    await start(dut)
+    ref, delay, found, words = await centre_one(dut, eye)
+    dut._log.info(f"range {ranges} UI, centre {eye.centre}: delay {delay} "
+                  f"({eye.delay_error(delay):.2f} off), ref {ref}, {words} words")
+    assert found and eye.delay_error(delay) <= 1 and abs(ref - 30) <= 1
+
+
+@cocotb.test()
 async def closed_eye(dut):
     """An eye that is closed at every point gives no centre."""
     await start(dut)
@@ -182,6 +195,20 @@ def test_centre_over_one_ui(ranges, half_height):
         env={"SCAN_RANGE_UI": str(ranges), "SCAN_HALF_HEIGHT": str(half_height),
              "COCOTB_TEST_FILTER": "centre_sweep"},
         name="margin_scan")
+
+
+@pytest.mark.xfail(strict=True, reason="a flat eye (8 codes tall) split across the ends of a 1.15 UI "
+                   "range has no complete copy at any level, so the ends are joined with the codes "
+                   "per UI bounded only by the range; a survey of 4032 eyes over 1 to 2 UI missed "
+                   "4 such cases, by up to 1.9 codes")
+def test_flat_split_eye_miss():
+    from simulate import run
+    print("flat eye split across the ends of a 1.15 UI range")
+    run("cosfex_margin_scan", "test_margin_scan", Path(__file__).parent,
+        env={"SCAN_RANGE_UI": "1.15", "SCAN_HALF_HEIGHT": "4", "SCAN_WIDTH": "0.65",
+             "SCAN_CENTRE": str(2 * 64 / 1.15 / 32),
+             "COCOTB_TEST_FILTER": "centre_one_case"},
+        name="margin_scan_one")
 
 
 def test_scan_engine_cases():

@@ -69,7 +69,7 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 | 0x11 | ALIGN | RW code | 0x0207 | [4:0] aligner position, [12:8] reference lag in words |
 | 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words, [12:8] neighbour delay in words |
 | 0x13 | LAG | RO | 0 | [3:0] left lag, [7:4] right lag, in bits, two's complement |
-| 0x14 | SCAN | RW | 0x0083 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
+| 0x14 | SCAN | RW | 0x0063 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
 | 0x15 | BIST_POINT | RW | 0x2020 | [5:0] reference, [13:8] delay for BIST_POINT |
 | 0x16 | BIST_DWELL | RW | 8 | [7:0] words counted at each BIST point |
 | 0x17 | BIST_ERRORS | RO | 0 | checker errors at the last BIST_POINT, saturating |
@@ -103,8 +103,8 @@ its full count.
 | trim | each slicer in turn, in cal mode with dfe_select forced, by the shared trim search, each output the majority of 32 samples | 1200 |
 | coarse centring | margin scan centre from VREF towards delay code 32; DLEV starts two codes above the eye top | 2000 |
 | lock | finds the reference lag and bit offset at which the aligned words match the reference copy of the pattern in two successive words | 200 |
-| lag search | LMS on H1 and DLEV; once both have settled, three passes of 256 words try neighbour lags -4..4 and keep the most negative correlation | 3500 |
-| LMS | H1, DLEV and both gains in 32-word blocks; overrange is judged at the end | 4000 |
+| lag search | LMS on H1 and DLEV; once both have settled, three passes of 192 used words try the neighbour lags -4..-2, -1..1 and 2..4 and keep the most negative correlation | 3500 |
+| LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 16 gain updates and 8 level updates; overrange is judged at the end | 4000 |
 | re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
 | check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
 
@@ -116,7 +116,16 @@ The LMS alternates thr_err between the 11 level (VREF + DLEV + H1) and the 01 le
 earlier, so the block boundaries are delayed by that pipeline, and the first 10 and the last word
 of each delayed block are not used. H1 moves by the difference of the two block signs and DLEV by
 their sum, once a pair of blocks. Each gain moves by one code once a block, against the sign of
-the correlation between the error signs and the neighbour's transitions at its lag.
+the correlation between the error signs and the neighbour's transitions at its lag. Unit steps
+dither about the optimum by a code or two, so the last 768 words of the LMS phase are averaged
+and the rounded averages are kept.
+
+The lag search keeps the most negative correlation, the sign that a positive canceller code
+cancels, because a transition one bit away from the true lag correlates at about minus half the
+true value and would otherwise compete with it. It starts only when H1 and DLEV have moved by at
+most one code over their last three updates, because the error signs carry no crosstalk while the
+error threshold is far from the data level. From an H1 preset at the clamp the lag phase takes
+about 3,100 words, from a preset near the tap about 1,900.
 
 `overrange` is raised when a canceller gain has sat at +15 or -15 for the last 32 updates of the
 LMS phase, whatever the check then says. A check that sees any bit error sets `check_failed` and
@@ -159,21 +168,24 @@ of one point. The trained codes return when the scan ends.
 
 | Module | Function | Generic cells |
 |---|---|---|
-| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 1,587 of its own |
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,554 of its own |
 | cosfex_regs | register block | 817 |
-| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,335 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,358 |
 | cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
 | cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
 | cosfex_align | 32-bit window, 16 offsets, 0 or 1 word of delay | 324 |
 | cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 254 each |
 | cosfex_prbs_check | self-synchronising error count and frame offset against the reference | 1,582 |
-| cosfex_trim | trim search, one slicer at a time | 712 |
-| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 3,355 |
-| cosfex_lms | sign-sign LMS and lag search | 3,285 |
-| total | | 15,034 |
+| cosfex_trim | trim search, one slicer at a time | 704 |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,701 |
+| cosfex_lms | sign-sign LMS and lag search | 4,160 |
+| total | | 15,269, of them 2,991 flip-flops |
 
 The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
-widest arithmetic is a 16-bit saturating count.
+widest arithmetic is a 16-bit saturating count. The longest path of the flattened generic netlist
+is 38 two-input gates (`ltp -noff`), from one LMS block sum through the gain clamp into the
+average, so no path needs more than a cycle at 1 GHz. Placing a scan centre takes eleven cycles
+for that reason.
 
 ## Synthesis and tests
 
