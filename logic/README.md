@@ -38,6 +38,9 @@ flip-flop has an asynchronous reset.
 
 Every output comes straight from a flip-flop, so it is known from the first cycle of reset.
 
+The code-to-word pipeline that the probe measures (LATENCY[4:0]) must be below 31 words, and the
+reference lag below 32 words, or training times out in the reset or lock phase.
+
 The word that the transmit generator presents after the rising edge k of `clk` leaves as its low
 byte on `tx_d` from the `tx_clk2` edge in the middle of cycle k, and as its high byte from the edge
 that coincides with edge k+1. The neighbour words sampled on edge k must be the words launched
@@ -168,23 +171,23 @@ of one point. The trained codes return when the scan ends.
 
 | Module | Function | Generic cells |
 |---|---|---|
-| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,554 of its own |
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,555 of its own |
 | cosfex_regs | register block | 817 |
-| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,358 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,365 |
 | cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
 | cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
 | cosfex_align | 32-bit window, 16 offsets, 0 or 1 word of delay | 324 |
 | cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 254 each |
 | cosfex_prbs_check | self-synchronising error count and frame offset against the reference | 1,582 |
 | cosfex_trim | trim search, one slicer at a time | 704 |
-| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,701 |
-| cosfex_lms | sign-sign LMS and lag search | 4,160 |
-| total | | 15,269, of them 2,991 flip-flops |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,660 |
+| cosfex_lms | sign-sign LMS and lag search | 4,161 |
+| total | | 15,237, of them 2,991 flip-flops |
 
 The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
 widest arithmetic is a 16-bit saturating count. The longest path of the flattened generic netlist
-is 38 two-input gates (`ltp -noff`), from one LMS block sum through the gain clamp into the
-average, so no path needs more than a cycle at 1 GHz. Placing a scan centre takes eleven cycles
+is 37 two-input gates (`ltp -noff`), in the LMS block update, so no path needs more than a cycle
+at 1 GHz. Placing a scan centre takes eleven cycles
 for that reason.
 
 ## Synthesis and tests
@@ -194,7 +197,8 @@ Run from the project root:
     yosys -s logic/synth.ys
 
 It reads the sources with `read_slang`, refuses unknown modules, synthesises to generic cells,
-fails on any latch and writes the cell counts to `build/logic/synth_stat.txt`.
+fails on any latch and on any problem that `check` finds, and prints the cell counts of every
+module.
 
 The module tests run under pytest and drive each module in Icarus through cocotb:
 
@@ -212,4 +216,12 @@ The module tests run under pytest and drive each module in Icarus through cocotb
 | test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out |
 | test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes |
 | test_cosfex_logic_unit | every output known after reset; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
-| tests/test_margin_scan.py | centre within one code for delay ranges of 1 to 2 UI with the eye at 16 places across a UI, closed eye, nearest copy, 2-D scan and single point |
+| test_synth_unit | the design synthesises with no problem; a planted latch and an unknown module each make the script fail |
+| tests/test_margin_scan.py | centre within one code for delay ranges of 1 to 2 UI with the eye at 16 places across a UI, eyes 20 and 8 codes tall, closed eye, nearest copy, 2-D scan and single point; one listed miss |
+
+A wider survey of the centring (ranges of 1 to 2 UI in steps of 0.05 UI, eye widths of 0.35, 0.5
+and 0.65 UI, eyes 8 and 20 codes tall, 32 places across a UI, 4,032 eyes) found the reference
+centre exact every time and the delay centre within one code in all but 4 eyes. Those were eyes 8
+codes tall, split across the ends of a 1.05 to 1.15 UI range, where no level shows a complete copy
+and the codes per UI are bounded only by the range; the worst was 1.9 codes off. One of them is
+kept in `tests/test_margin_scan.py` as an expected failure.
