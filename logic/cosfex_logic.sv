@@ -93,7 +93,7 @@ module cosfex_logic (
     logic        fifo_hold, slip_hold, slip_skip;
     logic        pattern_load, reference_hold;
     logic        probe, probe_ones;
-    logic        trim_start, trimming, trim_done, trim_busy;
+    logic        trim_start, trimming, trim_done;
     logic [29:0] trim_engine;
     logic        trim_force_hi, trim_force_lo;
     logic        scan_centre, scan_2d, scan_point, scanning;
@@ -116,7 +116,7 @@ module cosfex_logic (
     logic [5:0]  match_offset;
 
     // margin scan
-    logic        scan_busy, scan_done, scan_found;
+    logic        scan_done, scan_found;
     logic [5:0]  scan_ref, scan_delay, scan_result_ref, scan_result_delay, scan_top;
     logic [6:0]  codes_per_ui;
     logic        scan_split, scan_narrow, scan_joined;
@@ -235,7 +235,7 @@ module cosfex_logic (
         .clk, .rst_n(rst_sync_n), .start(trim_start), .abort(cmd_abort),
         .pipeline, .initial_trim(trim),
         .data_word(raw_data), .error_word(raw_error),
-        .busy(trim_busy), .done(trim_done), .trim(trim_engine),
+        .busy(), .done(trim_done), .trim(trim_engine),
         .force_hi(trim_force_hi), .force_lo(trim_force_lo)
     );
 
@@ -247,7 +247,7 @@ module cosfex_logic (
         .point_ref(bist_ref), .point_delay(bist_delay),
         .count_words(scan_count), .point_words(bist_dwell),
         .pipeline, .error_limit, .mismatches,
-        .busy(scan_busy), .done(scan_done), .found(scan_found),
+        .busy(), .done(scan_done), .found(scan_found),
         .scan_ref, .scan_delay,
         .result_ref(scan_result_ref), .result_delay(scan_result_delay), .result_top(scan_top),
         .codes_per_ui, .split(scan_split), .narrow(scan_narrow), .joined(scan_joined),

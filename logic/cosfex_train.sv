@@ -165,8 +165,6 @@ module cosfex_train #(
     logic [8:0]  check_count;
     logic        check_errors;
     logic        training;
-    logic        scan_issued;
-    logic        started;
     logic signed [7:0] level;
     logic signed [6:0] moved;
     logic              past_end;
@@ -244,8 +242,6 @@ module cosfex_train #(
             check_count         <= '0;
             check_errors        <= 1'b0;
             training            <= 1'b0;
-            scan_issued         <= 1'b0;
-            started             <= 1'b0;
             rx_clock_enable     <= 1'b1;
             rx_divider_reset    <= 1'b1;
             fifo_hold           <= 1'b1;
