@@ -1,0 +1,227 @@
+# Cosfex lane logic
+
+The lane logic trains and runs one Cosfex data bit. It sends PRBS words to the serialiser, takes the
+deserialised words from the receiver across an asynchronous FIFO, aligns them to the transmitted
+words, and sets every analog code of the lane: slicer trims, thresholds, sampling delay, canceller
+gains and driver code. A sequencer trims the slicers, centres the sampling point with the margin
+scan, adapts the DFE tap, the data level and both canceller gains with one sign-sign LMS engine,
+and checks the result. Idle keeps every code and the word alignment, and wake restores the link in
+a few tens of words.
+
+Everything runs on `clk`, the 1 GHz TX word clock, with 16-bit words (bit 0 is the first bit
+sent). The write side of the RX gearbox runs on `rx_clk2`, and the TX gearbox hands bytes to the
+serialiser on `tx_clk2`. Every module is synthesisable SystemVerilog, one module a file, and every
+flip-flop has an asynchronous reset.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | 1 GHz logic clock, the TX word clock |
+| rst_n | in | 1 | reset, asserted low, asynchronous assertion, released on `clk` inside |
+| addr, wdata, write, read, rdata | in/out | 8, 16, 1, 1, 16 | register bus on `clk` |
+| tx_clk2 | in | 1 | TX 2 GHz from the divider that makes `clk`, rising edges aligned with those of `clk` |
+| tx_d | out | 8 | d0..d7 to the serialiser, d0 sent first, changes on the rising edge of `tx_clk2` |
+| rx_clk2 | in | 1 | RX 2 GHz word clock, asynchronous to `clk`, stops in idle |
+| rx_q | in | 8 | q0..q7 on `rx_clk2`, q0 the earliest bit |
+| rx_e | in | 4 | e0..e3 on `rx_clk2`, error slicer decisions on q0, q2, q4 and q6 |
+| left_data, right_data | in | 16 | neighbours' transmit words on `clk`, bit 0 first |
+| rx_data, rx_valid | out | 16, 1 | aligned received words on `clk` |
+| driver_code | out | 5 | from register DRIVER |
+| thr_hi, thr_lo, thr_err, delay_code | out | 6 each | DAC and delay-line codes |
+| cancel_left, cancel_right | out | 5 each | {sign, magnitude[3:0]}, sign 1 selects the inverting stage |
+| trim_ehi, trim_elo, trim_ohi, trim_olo, trim_err | out | 6 each | {tsign, magnitude[4:0]}, tsign 1 for a positive code |
+| cal, force_hi, force_lo | out | 1 each | slicer cal mode and the dfe_select force inputs |
+| rx_clock_enable | out | 1 | clock receiver running, 0 in idle |
+| rx_divider_reset | out | 1 | RX divider held in reset while 1 |
+| trained, idle, overrange, check_failed, timeout | out | 1 each | status, as in register STATUS |
+
+Every output comes straight from a flip-flop, so it is known from the first cycle of reset.
+
+The code-to-word pipeline that the probe measures (LATENCY[4:0]) must be below 31 words, and the
+reference lag below 32 words, or training times out in the reset or lock phase.
+
+The word that the transmit generator presents after the rising edge k of `clk` leaves as its low
+byte on `tx_d` from the `tx_clk2` edge in the middle of cycle k, and as its high byte from the edge
+that coincides with edge k+1. The neighbour words sampled on edge k must be the words launched
+together with that same victim word. The receiver may present `rx_q` with any byte pairing and at
+any phase of `rx_clk2` against `clk`, because the alignment is found after the FIFO.
+
+## Register map
+
+Registers are 16 bits wide. A write takes effect on the clock edge at which `write` is high.
+`rdata` is registered: it shows the register addressed on the edge at which `read` is high, from
+that edge until the next read. Bits not listed read as 0. While a sequence runs (STATUS.busy),
+writes to the registers marked "code" are ignored, because the sequencer owns them.
+
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0xC0F5 | identification |
+| 0x01 | COMMAND | WO | 0 | one-cycle commands: bit 0 TRAIN, 1 IDLE, 2 WAKE, 3 ADAPT, 4 BIST_SCAN, 5 BIST_POINT, 6 ABORT, 7 CLEAR |
+| 0x02 | STATUS | RO | | bit 0 trained, 1 idle, 2 overrange, 3 check_failed, 4 timeout, 5 busy, 6 rx_valid, 7 fifo_error, 8 centre from a join, [15:12] phase |
+| 0x03 | CONTROL | RW | 0x0002 | [1:0] pattern (0 PRBS7, 1 PRBS15, 2 or 3 PRBS31), bit 4 cal, bit 5 force_hi, bit 6 force_lo (used while no sequence runs) |
+| 0x04 | DRIVER | RW | 16 | [4:0] driver code |
+| 0x05 | VREF | RW code | 32 | [5:0] reference, the centre of the data thresholds |
+| 0x06 | H1 | RW code | 8 | [5:0] DFE tap in DAC codes, two's complement |
+| 0x07 | DLEV | RW code | 20 | [5:0] data level above VREF that the error slicer tracks |
+| 0x08 | DELAY | RW code | 32 | [5:0] sampling delay code |
+| 0x09 | CANCEL_LEFT | RW code | 0 | [4:0] {sign, magnitude} |
+| 0x0A | CANCEL_RIGHT | RW code | 0 | [4:0] {sign, magnitude} |
+| 0x0B..0x0F | TRIM_EHI, TRIM_ELO, TRIM_OHI, TRIM_OLO, TRIM_ERR | RW code | 0 | [5:0] {tsign, magnitude} |
+| 0x10 | H1_PRESET | RW | 8 | [5:0] loaded into H1 by TRAIN |
+| 0x11 | ALIGN | RW code | 0x0207 | [4:0] aligner position, [12:8] reference lag in words |
+| 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words, [12:8] neighbour delay in words |
+| 0x13 | LAG | RO | 0 | [3:0] left lag, [7:4] right lag, in bits, two's complement |
+| 0x14 | SCAN | RW | 0x0063 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
+| 0x15 | BIST_POINT | RW | 0x2020 | [5:0] reference, [13:8] delay for BIST_POINT |
+| 0x16 | BIST_DWELL | RW | 8 | [7:0] words counted at each BIST point |
+| 0x17 | BIST_ERRORS | RO | 0 | checker errors at the last BIST_POINT, saturating |
+| 0x18 | BIST_PASS | RO | 0 | passing points of the last BIST_SCAN |
+| 0x19 | BIST_EYE | RO | 0 | [6:0] passing delay codes at VREF, [14:8] passing references at DELAY |
+| 0x1A | ERRORS | RO | 0 | bit errors against the reference pattern while rx_valid, since reset or CLEAR, saturating |
+| 0x1B | SCAN_RESULT | RO | 0 | [6:0] codes per UI (0 when not measured), bit 8 split eye, bit 9 centre from a narrower level, bit 10 centre from a join |
+| 0x1C | TRAIN_WORDS | RO | 0 | words the last training or wake took, saturating |
+
+The thresholds are thr_hi = VREF + H1, thr_lo = VREF - H1 and thr_err = VREF + DLEV + H1 (VREF +
+DLEV - H1 in the LMS blocks for patterns 01), each clamped to 0..63. During a scan the scanned
+reference takes the place of VREF.
+
+The aligner position p takes the word on `rx_data` from p bits after the start of the raw word
+received two words earlier, so positions 0..15 carry one word more delay than 16..31. The
+reference lag is the number of words by which the reference copy of the pattern runs behind the
+transmitted one, and `rx_data` then repeats the transmitted words one word less than that later.
+A lag k in LAG means that the victim's error at bit n is correlated with the neighbour's
+transition between bits n+k-1 and n+k.
+
+## Training
+
+Write TRAIN to COMMAND. The sequencer clears the status, restarts the pattern generators and then
+runs the phases below. Each phase is a counter that expires at its limit; a phase that waits for
+an engine sets `timeout` and ends the training when its count expires. The LMS phase always runs
+its full count.
+
+| Phase | Work | Limit (words) |
+|---|---|---|
+| reset | restarts the RX clock path and FIFO, then measures the code-to-word pipeline: every slicer in cal mode at trim +31 decides 0, the trims switch to -31 and the words until the first ones reach the aligner give LATENCY[4:0] | 100 |
+| trim | each slicer in turn, in cal mode with dfe_select forced, by the shared trim search, each output the majority of 32 samples | 1200 |
+| coarse centring | margin scan centre from VREF towards delay code 32; DLEV starts two codes above the eye top | 2000 |
+| lock | finds the reference lag and bit offset at which the aligned words match the reference copy of the pattern in two successive words | 200 |
+| lag search | LMS on H1 and DLEV; once both have settled, three passes of 192 used words try the neighbour lags -4..-2, -1..1 and 2..4 and keep the most negative correlation | 3500 |
+| LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 16 gain updates and 8 level updates; overrange is judged at the end | 4000 |
+| re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
+| check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
+
+The limits add up to 14,600 words (14.6 us). Against the behavioural lane of the unit tests a
+training takes about 8,600 words.
+
+The LMS alternates thr_err between the 11 level (VREF + DLEV + H1) and the 01 level (VREF + DLEV
+- H1) every 32 words. The words that reach the LMS carry the threshold set LATENCY[4:0] words
+earlier, so the block boundaries are delayed by that pipeline, and the first 10 and the last word
+of each delayed block are not used. H1 moves by the difference of the two block signs and DLEV by
+their sum, once a pair of blocks. Each gain moves by one code once a block, against the sign of
+the correlation between the error signs and the neighbour's transitions at its lag. Unit steps
+dither about the optimum by a code or two, so the last 768 words of the LMS phase are averaged
+and the rounded averages are kept.
+
+The lag search keeps the most negative correlation, the sign that a positive canceller code
+cancels, because a transition one bit away from the true lag correlates at about minus half the
+true value and would otherwise compete with it. It starts only when H1 and DLEV have moved by at
+most one code over their last three updates, because the error signs carry no crosstalk while the
+error threshold is far from the data level. From an H1 preset at the clamp the lag phase takes
+about 3,100 words, from a preset near the tap about 1,900.
+
+`overrange` is raised when a canceller gain has sat at +15 or -15 for the last 32 updates of the
+LMS phase, whatever the check then says. A check that sees any bit error sets `check_failed` and
+leaves `trained` clear.
+
+ADAPT runs the same sequence from the lock phase, keeping the trims and the centring.
+
+## Idle and wake
+
+IDLE stops the clock receiver (`rx_clock_enable` = 0), holds the RX divider and the FIFO in
+reset, and clears `rx_valid`. Every code, the aligner position and the reference lag are kept,
+and the reference copy of the pattern keeps running with the transmitter.
+
+WAKE enables the clock receiver, releases the divider after 4 words and the FIFO after 16, and
+reads from the FIFO once 3 words are in it. When the aligned words are ready the checker compares
+them with the reference in one step over offsets of -16..16 bits and the aligner moves by that
+offset. A position that would leave 0..31 is folded back by 16 bits with a one-word slip of the
+FIFO, so the latency of `rx_data` is the one found in training. Two matching words confirm the
+frame and `rx_valid` rises. The wake limit is 64 words; against the behavioural lane every one of
+the eight restart positions of the RX word clock took 41 words.
+
+## Margin scan and BIST
+
+The margin scan sets a reference and a delay code, waits for the pipeline, skips 3 guard words
+and counts the checker's mismatches over the words set in SCAN. A point passes when its count is
+at most SCAN[11:8]. Centring makes a delay scan at the start reference. A complete passing run
+gives the delay centre; of its copies one UI apart, the one nearest the target delay is taken.
+The delay range is longer than one UI at most corners, so an eye can be split across the two ends
+of the range. The scan then reads the eye top at delay codes 0 and 63 and repeats the delay scan
+one code above the lower top, where the narrower eye is complete. When no complete run appears
+there, the two ends are joined by an estimate of the codes per UI taken from the narrowest split
+scan, never by joining code 63 to code 0. A reference scan through the chosen delay, upwards and
+then downwards until the first fail, gives the reference centre.
+
+BIST_SCAN scans all 64 references by 64 delay codes at BIST_DWELL words a point and reports the
+passing points and the eye width and height through VREF and DELAY. BIST_POINT counts the errors
+of one point. The trained codes return when the scan ends.
+
+## Modules and size
+
+| Module | Function | Generic cells |
+|---|---|---|
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,555 of its own |
+| cosfex_regs | register block | 817 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,365 |
+| cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
+| cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
+| cosfex_align | 32-bit window, 16 offsets, 0 or 1 word of delay | 324 |
+| cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 254 each |
+| cosfex_prbs_check | self-synchronising error count and frame offset against the reference | 1,582 |
+| cosfex_trim | trim search, one slicer at a time | 704 |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,660 |
+| cosfex_lms | sign-sign LMS and lag search | 4,161 |
+| total | | 15,237, of them 2,991 flip-flops |
+
+The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
+widest arithmetic is a 16-bit saturating count. The longest path of the flattened generic netlist
+is 37 two-input gates (`ltp -noff`), in the LMS block update, so no path needs more than a cycle
+at 1 GHz. Placing a scan centre takes eleven cycles
+for that reason.
+
+## Synthesis and tests
+
+Run from the project root:
+
+    yosys -s logic/synth.ys
+
+It reads the sources with `read_slang`, refuses unknown modules, synthesises to generic cells,
+fails on any latch and on any problem that `check` finds, and prints the cell counts of every
+module.
+
+The module tests run under pytest and drive each module in Icarus through cocotb:
+
+    python -m pytest logic/tests tests/test_margin_scan.py
+
+| Test | What it shows |
+|---|---|
+| test_prbs_gen_unit | PRBS7, 15 and 31 words match a Python reference (which matches the project's PRBS7), restart on load, hold |
+| test_prbs_check_unit | three mismatches for each isolated bit error, about half the bits for random words, frame offsets -16..16 found |
+| test_align_unit | all 32 positions give the stream from one more bit each, data and error lanes alike |
+| test_tx_gearbox_unit | bytes in order and the low byte in the middle of the cycle, with `clk` 40 ps either side of `tx_clk2` |
+| test_rx_gearbox_unit | no word lost or mixed at 16 RX phases with the RX clock exact and 300 ppm either way; slips; restart; a 1% offset raises a flag |
+| test_trim_unit | ten slicers with known offset tables end within one code of their best code; offsets beyond the range end at the rail |
+| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; lags found; a gain pinned at +15 is flagged |
+| test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out |
+| test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes |
+| test_cosfex_logic_unit | every output known after reset; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
+| test_synth_unit | the design synthesises with no problem; a planted latch and an unknown module each make the script fail |
+| tests/test_margin_scan.py | centre within one code for delay ranges of 1 to 2 UI with the eye at 16 places across a UI, eyes 20 and 8 codes tall, closed eye, nearest copy, 2-D scan and single point; one listed miss |
+
+A wider survey of the centring (ranges of 1 to 2 UI in steps of 0.05 UI, eye widths of 0.35, 0.5
+and 0.65 UI, eyes 8 and 20 codes tall, 32 places across a UI, 4,032 eyes) found the reference
+centre exact every time and the delay centre within one code in all but 4 eyes. Those were eyes 8
+codes tall, split across the ends of a 1.05 to 1.15 UI range, where no level shows a complete copy
+and the codes per UI are bounded only by the range; the worst was 1.9 codes off. One of them is
+kept in `tests/test_margin_scan.py` as an expected failure.
