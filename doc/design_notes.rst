@@ -72,6 +72,50 @@ Reference DAC leakage and settling
    the 8 ns limit, and six-fin switches brought it to 4.6 ns. A 250 fF output capacitor gave
    0.53 LSB of kickback at ff, so it is 300 fF.
 
+R-2R ladder in place of the tap decoder
+   The flat tap decoder held 280 transistors a DAC, 840 of the lane's 2,845, and each was
+   evaluated at every time step although it only holds a static code. An R-2R ladder whose
+   seventh leg is held at VDD gives VDD*(64+n)/128 from 26 transistors: a minimum inverter
+   buffers each code bit and drives a 128/174-fin inverter that switches its leg, and the fixed
+   MSB and termination legs each carry an always-on copy of that switch. The lane now has 2,083
+   devices. A 4 ns slice of the typical lane took 213.9 CPU s against 365.4 s with the tap
+   decoder, run back to back with the same 2,848 time points.
+
+Switch spread in the ladder
+   A leg switch's resistance does not follow res_scale. At ss the NMOS is 1.37 and the PMOS 1.50
+   times its tt value, against 1.15 for the resistors, and the surplus lowers the code-0 level
+   by about 32 LSB times the switch's share of the leg. A linear estimate gave 0.48 LSB at ss for
+   16/22-fin switches with R = 2.5 kohm. With 41 ohm switches (0.7% of 2R) and leg resistors
+   trimmed by the switch's tt resistance, the DAC testbench (bench ``ref_dac``) gives 0.053 LSB
+   at ss, 0.022 at ff and 0.002 at tt. R = 3 kohm settles a full-scale step to half an LSB in
+   5.9 ns at ss.
+
+False DC solutions of the ladder
+   The first DAC testbench swept the code in a DC analysis, and every code point needed gmin
+   stepping. With two slicers attached the sweep aborted at code 3, and with itl2 = 1000 it
+   returned levels up to 0.33 V wrong at 15 of the 64 codes (code 5 read 52 mV, with the drain
+   of the always-on MSB PMOS at 50 mV, a state that cannot carry the leg's current). The
+   testbench now steps the code once every 6 ns in a transient that starts from a supply ramp,
+   and reads each level at the end of its slot.
+
+DAC testbench time steps
+   A single transient with a 50 ps maximum step stopped at the first slicer clock edge with
+   "timestep too small", and with the clocks stopped the ff run stalled at 0.455 ns. The
+   kickback part now runs with the lane's 2 ps maximum step, the sweep with the clocks stopped,
+   and both with ``.option cshunt=1e-16``, as the lane deck has.
+
+Kickback against the DAC level
+   Two clocked slicers at code 29 with PRBS7 at rx_in move the mean level by 0.0007 LSB at tt,
+   0.0008 at ss and 0.0006 at ff, with ripple peaks of 0.11, 0.07 and 0.15 LSB on the 300 fF
+   output capacitor (bench ``ref_dac``). Averaged kickback through a 3 kohm output is far too
+   small to shift a threshold by whole LSBs.
+
+Threshold start with the R-2R output
+   The lane deck sets each threshold at its level with ``.ic`` while the supplies ramp from zero
+   in 100 ps. The R-2R output discharges through 3 kohm during the ramp, so the thresholds start
+   about 5.5 LSB low and recover with a time constant of 0.9 ns at tt (1.15 ns at ss). From 3 to
+   4 ns they are 0.19 LSB low on average, and the compared window starts later.
+
 Canceller gain and delay
    The first canceller reaches a full scale of only about 0.55 of the nominal coupling on its
    subtracting side (0.3 to 0.5 on the adding side) and its response centroid lags the victim's
@@ -202,8 +246,9 @@ TX launch from the first rising edge
    and takes the middle of the best span of trial launches.
 
 Netlist generators
-   The driver, reference DAC, DFE select and deserialiser netlists are written by the scripts in
+   The driver, DFE select and deserialiser netlists are written by the scripts in
    ``tools/netlists/``, and each says so under its title. Running each script gives the netlist
    that the lane was signed off with, apart from that note line. The first clock buffer, delay
    line and canceller netlists were also generated, but with parameter sets that were not
-   recorded, so those three files are kept by hand from now on.
+   recorded, so those three files are kept by hand from now on. The R-2R reference DAC is
+   written by hand, and its old generator was removed with the tap decoder.

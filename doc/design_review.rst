@@ -3,10 +3,12 @@ Design review
 
 The lane plan was reviewed once before design work by reading, with arithmetic and small
 numpy estimates of the channel. A second reading of the plan and the specification added
-cases D1 to D3. No circuit was simulated for either reading. The table gives each failing
-case, its severity, the fix (or the reason for none) and the test or run that covers it now.
-"Not built yet" means the part that carries the fix comes later. Those entries stand in
-``signoff/pending``.
+cases D1 to D3. No circuit was simulated for either reading. The first transistor lane was
+then reviewed from its netlists, its bench and its typical waveforms (L1 to L8), and the
+revised plan was read again, with two feasibility runs of the canceller (S1 to S6). The table
+gives each failing case, its severity, the fix (or the reason for none) and the test or run
+that covers it now. "Not built yet" means the part that carries the fix comes later. Those
+entries stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
