@@ -1,0 +1,205 @@
+"""Slicer bench"""
+
+import numpy as np
+import pytest
+
+from cosfex import slicer, spice
+
+LSB = 2e-3
+
+
+def run_control(tmp_path, body):
+    """Run control lines in ngspice on a one-resistor circuit and return the log."""
+    deck = f"* control only\nvone one 0 1\nrone one 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
+    return spice.run(tmp_path, "control", deck, report=None).log
+
+
+def search_on(tmp_path, offsets):
+    """Trim code and the codes tried, for a slicer whose cal-mode offset at code c is offsets[c + 31].
+
+    In cal mode both inputs are equal, so the slicer decides 1 exactly when its offset is negative.
+    """
+    lines = ["let table = vector(63)"]
+    lines += [f"let table[{index}] = {int(value < 0)}" for index, value in enumerate(offsets)]
+    decide = 'let decision = table[code + 31]\necho "tried = $&code"'
+    log = run_control(tmp_path, "\n".join(lines) + "\n" + slicer.search_block(decide)
+                      + '\necho "trim_code = $&trim"')
+    tried = [int(float(line.split("=")[1])) for line in log.splitlines() if line.startswith("tried =")]
+    return int(spice.measures(log, ["trim_code"])["trim_code"]), tried
+
+
+def linear(start):
+    """Offsets of codes -31..31 on a slicer with a 2 mV trim step; positive codes raise them."""
+    return start + np.arange(-31, 32) * LSB
+
+
+def test_search_finds_the_last_code_before_the_output_flips(tmp_path):
+    print("running the trim search on a table with a 7.3 mV offset")
+    code, tried = search_on(tmp_path, linear(7.3e-3))
+    assert tried == [0, -16, -8, -4, -2, -3]
+    assert code == -3
+
+
+def test_search_for_a_negative_offset_goes_positive(tmp_path):
+    code, tried = search_on(tmp_path, linear(-12.9e-3))
+    assert tried == [0, 16, 8, 4, 6, 7]
+    assert code == 6
+
+
+@pytest.mark.parametrize("start, expected", [(0.5e-3, 0), (-0.5e-3, 0), (-80e-3, 31), (80e-3, -31)])
+def test_search_ends_at_zero_or_a_rail(tmp_path, start, expected):
+    code, _ = search_on(tmp_path, linear(start))
+    assert code == expected
+
+
+def test_search_follows_the_logic_on_a_table_that_is_not_monotonic(tmp_path):
+    # a bump at code -6 keeps the output low there, so the search keeps -6 although -5 is lower
+    offsets = linear(9e-3)
+    offsets[-6 + 31] = 0.5e-3
+    code, tried = search_on(tmp_path, offsets)
+    assert tried == [0, -16, -8, -4, -6, -7]
+    assert code == -6
+
+
+def bisect_on(tmp_path, true_offset, low, high, widenings=6):
+    """Offset the bisection finds on a slicer that decides 1 above true_offset, and its decisions.
+
+    The stub takes rx_in as the pad level itself (gain 1, no intercept) against a zero threshold.
+    """
+    decide = "let difference = level\nlet decision = level gt true_offset\nlet decisions = decisions + 1"
+    body = "\n".join([f"let true_offset = {true_offset}", "let threshold = 0", "let intercept = 0",
+                      "let gain = 1", "let decisions = 0", "let code = 0",
+                      f"let low = {low}", f"let high = {high}",
+                      slicer.offset_block(decide, widenings=widenings),
+                      'echo "found = $&offset"', 'echo "decisions = $&decisions"'])
+    values = spice.measures(run_control(tmp_path, body), ["found", "decisions"])
+    return values["found"], values["decisions"]
+
+
+@pytest.mark.parametrize("true_offset", [3.21e-3, -2.7e-3, 0.0])
+def test_bisection_finds_an_offset_inside_its_bracket(tmp_path, true_offset):
+    found, decisions = bisect_on(tmp_path, true_offset, -4e-3, 4e-3)
+    assert found == pytest.approx(true_offset, abs=0.1e-3)
+    assert decisions <= 7
+
+
+@pytest.mark.parametrize("true_offset", [-9.3e-3, 14.6e-3])
+def test_bisection_widens_past_a_wrong_bracket(tmp_path, true_offset):
+    found, _ = bisect_on(tmp_path, true_offset, -4e-3, 4e-3)
+    assert found == pytest.approx(true_offset, abs=0.1e-3)
+
+
+def test_bisection_that_never_brackets_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no offset found"):
+        bisect_on(tmp_path, 0.5, -4e-3, 4e-3, widenings=2)
+
+
+def shifts_of(per_unit):
+    """Shifts at TABLE_CODES for a trim whose shift per unit capacitor is per_unit(count)."""
+    return {code: np.sign(code) * abs(code) * per_unit(abs(code)) for code in slicer.TABLE_CODES}
+
+
+def test_table_of_a_linear_trim_is_linear():
+    table = slicer.shift_table(shifts_of(lambda count: LSB))
+    assert table == pytest.approx(np.arange(-31, 32) * LSB)
+
+
+def test_table_interpolates_the_shift_per_unit():
+    # 2.6 mV a unit at 1 unit falling to 2.1 mV at 31, linear in the count between 16 and 31
+    per_unit = {1: 2.6e-3, 2: 2.5e-3, 4: 2.45e-3, 8: 2.4e-3, 16: 2.3e-3, 31: 2.1e-3}
+    table = slicer.shift_table(shifts_of(per_unit.get))
+    assert table[31 + 21] == pytest.approx(21 * (2.3e-3 - 0.2e-3 * 5 / 15))
+    assert table[31 - 12] == pytest.approx(-12 * 2.35e-3)
+    assert table[31] == 0
+    assert table[31 + 16] == pytest.approx(16 * 2.3e-3)
+
+
+def test_table_keeps_each_side_apart():
+    shifts = {code: (3e-3 if code > 0 else 1e-3) * code for code in slicer.TABLE_CODES}
+    table = slicer.shift_table(shifts)
+    assert table[31 + 5] == pytest.approx(15e-3)
+    assert table[31 - 5] == pytest.approx(-5e-3)
+
+
+def test_table_without_a_code_fails():
+    shifts = shifts_of(lambda count: LSB)
+    del shifts[-16]
+    with pytest.raises(slicer.SlicerError):
+        slicer.shift_table(shifts)
+
+
+def test_bit_sum_adds_the_bits_of_its_own_side():
+    shifts = {code: float(code) for code in slicer.TABLE_CODES}
+    shifts[-4] = -100.0
+    assert slicer.bit_sum(shifts, 21) == 21
+    assert slicer.bit_sum(shifts, -21) == -117
+
+
+def draw(residual, untrimmed, rise=25e-12, fall=26e-12):
+    return {"trim_code": 0, "residual_offset": residual, "untrimmed_offset": untrimmed,
+            "resolve_rise": rise, "resolve_fall": fall, "overdrive_rise": 0.01,
+            "overdrive_fall": -0.01, "decisions": 17}
+
+
+def nominal():
+    offsets = {0: 1e-3}
+    offsets.update({code: 1e-3 + code * LSB for code in (*slicer.TABLE_CODES, *slicer.CHECK_CODES)})
+    return offsets
+
+
+def test_summary_known_answers():
+    draws = [draw(1e-3, 10e-3), draw(-3e-3, -10e-3, rise=31e-12), draw(2e-3, 0.0)]
+    figures = slicer.summary(draws, nominal(), (5e-12, 6e-12))
+    assert figures["offset_residual_mv"] == pytest.approx(3.0)
+    assert figures["samples"] == 3
+    assert figures["resolve_ps"] == pytest.approx(31.0)
+    assert figures["offset_sigma_mv"] == pytest.approx(10.0)
+    assert figures["trim_lsb_mv"] == pytest.approx(2.0)
+    assert figures["trim_range_mv"] == pytest.approx(62.0)
+    assert figures["trim_range_sigma"] == pytest.approx(6.2)
+    assert figures["table_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["additivity_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["aperture_offset_ps"] == pytest.approx(5.5)
+
+
+def test_summary_worst_in_either_order():
+    first = [draw(-6e-3, 1e-3, fall=40e-12), draw(5e-3, 2e-3, rise=30e-12)]
+    for draws in (first, first[::-1]):
+        figures = slicer.summary(draws, nominal(), (5e-12, 5e-12))
+        assert figures["offset_residual_mv"] == pytest.approx(6.0)
+        assert figures["resolve_ps"] == pytest.approx(40.0)
+
+
+def test_summary_range_is_the_shorter_side():
+    offsets = nominal()
+    offsets[-31] = 1e-3 - 40e-3
+    figures = slicer.summary([draw(0.0, 5e-3), draw(0.0, -5e-3)], offsets, (0.0, 0.0))
+    assert figures["trim_range_mv"] == pytest.approx(40.0)
+    assert figures["additivity_error_mv"] > 20
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_summary_rejects_a_figure_that_is_not_a_number(bad):
+    with pytest.raises(slicer.SlicerError):
+        slicer.summary([draw(bad, 0.0), draw(0.0, 1e-3)], nominal(), (0.0, 0.0))
+
+
+def test_summary_rejects_no_draws_a_missing_code_and_a_negative_time():
+    with pytest.raises(slicer.SlicerError):
+        slicer.summary([], nominal(), (0.0, 0.0))
+    offsets = nominal()
+    del offsets[21]
+    with pytest.raises(slicer.SlicerError):
+        slicer.summary([draw(0.0, 1e-3), draw(0.0, 2e-3)], offsets, (0.0, 0.0))
+    with pytest.raises(slicer.SlicerError):
+        slicer.summary([draw(0.0, 1e-3, rise=-1e-12), draw(0.0, 2e-3)], nominal(), (0.0, 0.0))
+
+
+def test_series_resistor_is_read_from_the_receiver(tmp_path):
+    receiver = tmp_path / "receiver.sp"
+    receiver.write_text("* receiver\nRs pad rx_in {300*res_scale} $ ESD\n")
+    assert slicer.series_resistor(receiver) == "{300*res_scale}"
+    receiver.write_text("* receiver\nRt pad vdd 40\n")
+    with pytest.raises(slicer.SlicerError):
+        slicer.series_resistor(receiver)
+    assert slicer.series_resistor().startswith("{")
