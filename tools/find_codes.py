@@ -2,10 +2,8 @@
 """Lane code sweeps"""
 
 import argparse
-import json
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,10 +13,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosfex import lane  # noqa: E402
+from cosfex import lane, slicer, spice  # noqa: E402
 from cosfex.raw import crossings, interpolate, read_raw  # noqa: E402
-
 from cosfex.spice import SPICEINIT  # noqa: E402
+
 PHASE_STEP = 0.5e-12
 CANCELLER_MV_PER_CODE = 1.0
 CROSSTALK_FLOOR = 2e-3
@@ -52,44 +50,25 @@ def write_setup(name, folder):
     return lane.Corner(name=name, vdd=corner["vdd"], header=header, netlist=netlist, folder=folder / "lane")
 
 
-def run_tool(arguments, folder):
-    print(f"find_codes: {' '.join(map(str, arguments))}", flush=True)
-    done = subprocess.run([sys.executable, *map(str, arguments)], cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"find_codes: {arguments[0]} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
-
-
-def figure(text, name):
-    match = re.search(rf"^{name}\s*[=:]?\s*(-?[0-9.eE+-]+)\s*$", text, re.M)
-    if not match:
-        sys.exit(f"find_codes: no {name} in the tool's output")
-    return float(match[1])
+def run_deck(corner, folder, name):
+    """Run a bench deck at this corner, with the header and cells that signoff would give it."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    text = re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{ROOT / match[2]}", text, flags=re.M)
+    deck = f"* {name} at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n{text}"
+    print(f"find_codes: running benches/{name}.sp", flush=True)
+    return spice.run(folder / name, name, deck)
 
 
 def driver_code(corner, folder):
-    output = run_tool([ROOT / "tools" / "driver_code.py", corner.header], folder)
-    return int(figure(output, "code"))
+    return int(run_deck(corner, folder, "driver").measures(["driver_code"])["driver_code"])
 
 
 def delay_step_ps(corner, folder):
-    output = run_tool([ROOT / "tools" / "delay_sweep.py", corner.header], folder)
-    return figure(output, "range_ps") / 63
+    return run_deck(corner, folder, "delay_line").measures(["range_ps"])["range_ps"] / 63
 
 
 def trim_codes(corner, folder, seed):
-    draws = lane.mismatch.draw(ROOT / "analog" / "slicer.sp", seed)
-    codes = {}
-    for slicer, values in draws.items():
-        table = folder / f"mismatch_{slicer}.json"
-        table.write_text(json.dumps(values))
-        output = run_tool([ROOT / "tools" / "trim_search.py", corner.header, ROOT / "analog" / "slicer.sp",
-                           "--mismatch", table, "--no-residual"], folder)
-        match = re.search(r"^trim code ([+-]?\d+):", output, re.M)
-        if not match:
-            sys.exit(f"find_codes: no trim code for slicer {slicer}")
-        codes[slicer] = int(match[1])
-    return codes
+    return slicer.trim_codes(corner, folder / "trim", seed)
 
 
 def launch_delay(time, vectors, stim, vdd):
