@@ -1,29 +1,25 @@
 * Delay line over 64 codes, WCK to the slicer clocks
 
-.param period=125p
 .param window=375p
-.param first_change=1260p
+.param first_change=3010p
 
 .include channel/channel.sp
 
-* supply
-vsupply vdd 0 {vdd}
+* Supply ramped from zero, and the run started from zero volts, because the operating point of
+* the clock path with its latches and divider does not solve at every corner.
+vsupply vdd 0 pwl(0 0 100p {vdd})
 
-* Forwarded clock, POD-like through 40 ohm onto the WCK pair. Each source starts at the clock's
-* mean level, so the operating point charges the receiver's coupling capacitors as the running
-* clock will; from the second period on the edges are those of the lane's source (20 ps edges,
-* rising edges starting at n*125 ps). The 10 mV offset keeps the receiver off its trip point at the
-* operating point.
-vwck wck_source 0 pwl(0 {vdd/2+0.01} 10p {vdd} 62.5p {vdd} 82.5p 0 125p 0 145p {vdd} 187.5p {vdd} r=62.5p)
-vwckb wckb_source 0 pwl(0 {vdd/2-0.01} 10p 0 62.5p 0 82.5p {vdd} 125p {vdd} 145p 0 187.5p 0 r=62.5p)
+* forwarded clock as the lane drives it, POD-like through 40 ohm onto the WCK pair
+vwck wck_source 0 pulse(0 {vdd} 0 20p 20p 42.5p 125p)
+vwckb wckb_source 0 pulse({vdd} 0 0 20p 20p 42.5p 125p)
 rwck wck_source wck_near 40
 rwckb wckb_source wckb_near 40
 xwck wck_near wckb_near wck wckb 0 wck_pair
 
 * Count the delay code up once a window, bit k toggling every 2^k windows. Code n holds from
-* first_change + (n-1)*window, and code 0 from the start, which gives the clock path 1.26 ns
-* to settle. Each change falls about 70 ps before a falling edge reaches the line, so that edge
-* and the rising edge after it cross every coded stage at the new code.
+* first_change + (n-1)*window, and code 0 from the start, which gives the receiver's self-bias
+* 3 ns to settle. Each change falls 60 to 80 ps before a falling edge reaches the line, so that
+* edge and the rising edge after it cross every coded stage at the new code.
 vd0 d0 0 pulse(0 {vdd} {first_change} 5p 5p {window-5p} {2*window})
 vd1 d1 0 pulse(0 {vdd} {first_change+window} 5p 5p {2*window-5p} {4*window})
 vd2 d2 0 pulse(0 {vdd} {first_change+3*window} 5p 5p {4*window-5p} {8*window})
@@ -72,20 +68,21 @@ xdivider cko ckob reset ck4 ck4b ck2 ck2b vdd 0 clock_divider
 + v(ckd) v(ckdb) v(cko) v(ckob) v(ck2) v(d0) v(d5) v(xdelay_line.dn5)
 
 .control
-* Steps of 2 ps shift every crossing by the same 0.7 ps against 1 ps steps, at half the CPU
-tran 1p 24.9n 0 2p
+* Steps of 2 ps shift every crossing by the same 0.7 ps against 1 ps steps, at half the CPU;
+* 4 ps steps moved single steps by up to 0.4 ps
+tran 1p 26.75n 0 2p uic
 write delay_line.raw
 
-let half = v(vdd)[0] / 2
-let pad_middle = 0.75 * v(vdd)[0]
+let half = vecmax(v(vdd)) / 2
+let pad_middle = 1.5 * half
 let period = 125p
 let window = 375p
-let first_change = 1260p
+let first_change = 3010p
 
 * Time the WCK source to the receiver output on a late edge, when the receiver's self-bias has
 * long settled. Each hop is shorter than a period, so each crossing is the next one after the
 * last; the channel is split at its middle because the whole line is nearly a period long.
-let source_edge = 197 * period
+let source_edge = 211 * period
 meas tran hop_middle when v(xwck.xp.n4)=pad_middle rise=1 td=source_edge
 meas tran hop_far when v(wck)=pad_middle rise=1 td=hop_middle
 meas tran hop_receiver when v(ckr)=half rise=1 td=hop_far

@@ -30,19 +30,22 @@ Q_LOAD = 0.14e-15
 QB_LOAD = 0.23e-15
 
 # Bench timing: the first clock edge at the buffer input, when each decision is read (about
-# 75 ps after the clock crossing, 15 ps into precharge at tt) and the end of the run. The
-# aperture runs move the clock later, so that a data edge can come well before it.
+# 75 ps after the clock crossing, 15 ps into precharge at tt) and the end of the run. The input
+# is read when the clock source starts its edge: at the clock crossing the slicer's own kickback
+# has already moved v(rx_in) - v(thr) by about 1 mV. The aperture runs move the clock later, so
+# that a data edge can come well before it.
 CLOCK_DELAY = 20e-12
 READ = 115e-12
 STOP = 120e-12
 APERTURE_DELAY = 80e-12
 STEP = 2e-12
 
-# The decision-time run's three clock edges, with the pad source stepping up in the precharge
-# before the second and down before the third
+# The decision-time run's three clock edges, with the pad source stepping up just after the
+# first evaluation ends and down after the second, so that rx_in settles before the next edge
 RESOLVE_STOP = 400e-12
-STEP_UP = CLOCK_DELAY + 100e-12
+STEP_UP = CLOCK_DELAY + 80e-12
 STEP_WIDTH = 115e-12
+PERIOD = 125e-12
 
 # aperture data edge, its swing either side of the trip level, and the span the sweep starts from
 DATA_EDGE = 30e-12
@@ -115,10 +118,9 @@ def bit_sum(shifts, code):
 def decision_block():
     """Control lines for one decision at `code`, `calmode` and pad source `level`.
 
-    The run starts from the bench's initial conditions with the clock low, so the slicer
-    precharges for about 60 ps before its one evaluation. `decision` is 1 when q ends above qb
-    after the evaluation, and `difference` is v(rx_in) - v(thr) at the clock crossing. Every
-    vector lives in the const plot.
+    Each run starts from its operating point, precharged with the clock low, and the slicer
+    evaluates once. `decision` is 1 when q ends above qb after the evaluation, and `difference`
+    is v(rx_in) - v(thr) as the clock edge starts. Every vector lives in the const plot.
     """
     return settings_block() + evaluation_block()
 
@@ -129,8 +131,8 @@ def evaluation_block():
 meas tran clock_at when v(clk)=$&half rise=1
 meas tran q_at find v(q) at=$&read_at
 meas tran qb_at find v(qb) at=$&read_at
-meas tran input_at find v(rx_in) at=$&clock_at
-meas tran threshold_at find v(thr) at=$&clock_at
+meas tran input_at find v(rx_in) at=$&quiet_at
+meas tran threshold_at find v(thr) at=$&quiet_at
 set point = $curplot
 setplot const
 let decision = {{$point}}.q_at gt {{$point}}.qb_at
@@ -259,7 +261,8 @@ def resolve_block(keep=""):
     """Control lines for the decision time at `code`, 10 mV either side of `offset`.
 
     Three evaluations in one run: below the offset, above it and below again, with the pad
-    source moving in the precharge before the second and third. The earlier evaluations' kickback
+    source moving in the precharge before the second and third. The overdrives are read as each
+    clock edge starts. The earlier evaluations' kickback
     leaves rx_in about 1 mV off its DC level, so the run is repeated once with the pad levels
     corrected by what the slicer saw. Leaves `resolve_rise` and `resolve_fall` (clock crossing to
     q crossing VDD/2, s) and the overdrives that the slicer saw. keep, if given, is a write command
@@ -277,10 +280,10 @@ meas tran clock_2 when v(clk)=$&half rise=2
 meas tran clock_3 when v(clk)=$&half rise=3
 meas tran q_up when v(q)=$&half rise=1 td=$&clock_2
 meas tran q_down when v(q)=$&half fall=1 td=$&clock_3
-meas tran input_2 find v(rx_in) at=$&clock_2
-meas tran threshold_2 find v(thr) at=$&clock_2
-meas tran input_3 find v(rx_in) at=$&clock_3
-meas tran threshold_3 find v(thr) at=$&clock_3
+meas tran input_2 find v(rx_in) at={CLOCK_DELAY + PERIOD:g}
+meas tran threshold_2 find v(thr) at={CLOCK_DELAY + PERIOD:g}
+meas tran input_3 find v(rx_in) at={CLOCK_DELAY + 2 * PERIOD:g}
+meas tran threshold_3 find v(thr) at={CLOCK_DELAY + 2 * PERIOD:g}
 meas tran q_before find v(q) at=$&clock_2
 set point = $curplot
 setplot const
@@ -318,6 +321,7 @@ let pad_step = {direction} * 2 * {DATA_SWING:g} / gain
 let trip = threshold + offset
 let read_at = {READ + APERTURE_DELAY - CLOCK_DELAY:g}
 let stop_at = {STOP + APERTURE_DELAY - CLOCK_DELAY:g}
+let quiet_at = {APERTURE_DELAY:g}
 {settings_block()}alter @vckd[pulse] = [ 0 0 {APERTURE_DELAY:g} 10p 10p 52.5p 125p ]
 alter @vckdb[pulse] = [ $&supply $&supply {APERTURE_DELAY:g} 10p 10p 52.5p 125p ]
 alter @vstep[pulse] = [ 0 $&pad_step {APERTURE_DELAY:g} {DATA_EDGE:g} {DATA_EDGE:g} 1n 2n ]
@@ -358,6 +362,7 @@ alter @vckd[pulse] = [ 0 $&supply {CLOCK_DELAY:g} 10p 10p 52.5p 125p ]
 alter @vckdb[pulse] = [ $&supply 0 {CLOCK_DELAY:g} 10p 10p 52.5p 125p ]
 let read_at = {READ:g}
 let stop_at = {STOP:g}
+let quiet_at = {CLOCK_DELAY:g}
 """
 
 
@@ -420,7 +425,7 @@ cqb qb 0 {QB_LOAD:g}
 def control(corner, network, body, draw=None):
     """The control section: bench constants, the mismatch draw, the body and a decision count."""
     lines = [".control", f"let supply = {corner.vdd:g}", "let half = supply / 2",
-             f"let read_at = {READ:g}", f"let stop_at = {STOP:g}",
+             f"let read_at = {READ:g}", f"let stop_at = {STOP:g}", f"let quiet_at = {CLOCK_DELAY:g}",
              f"let threshold = {network.threshold:.9g}", f"let gain = {network.gain:.9g}",
              f"let intercept = {network.intercept:.9g}", "let decisions = 0",
              "let level = (threshold - intercept) / gain"]
