@@ -31,8 +31,9 @@ cw_code3 code3 0 {1e-15*cap_scale*wire_scale}
 cw_code4 code4 0 {1e-15*cap_scale*wire_scale}
 cw_enable enable 0 {1e-15*cap_scale*wire_scale}
 
-* Dynamic gmin stepping took about 2 s an operating point here, source stepping 0.2 s
-.option gminsteps=0
+* The first Newton attempt fails on the BSIM-CMG thermal nodes, and dynamic gmin stepping then
+* took about 2 s an operating point here: go straight to source stepping, about 0.15 s
+.option noopiter gminsteps=0
 
 .control
 * keep the search's vectors in the const plot, which every operating point can read

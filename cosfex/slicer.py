@@ -346,7 +346,7 @@ alter @vstep[pulse] = [ 0 $&pad_step $&edge {DATA_EDGE:g} {DATA_EDGE:g} 1n 2n ]
   echo "error: a late data edge sets the decision"
 end
 let round = 0
-while round < 10
+while round < 8
   let edge = (early + late) / 2
   alter @vstep[pulse] = [ 0 $&pad_step $&edge {DATA_EDGE:g} {DATA_EDGE:g} 1n 2n ]
 {evaluation_block()}  if decision eq {after}
@@ -418,6 +418,9 @@ xdut rx_in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd 0 slicer
 cq q 0 {Q_LOAD:g}
 cqb qb 0 {QB_LOAD:g}
 
+* The first Newton attempt at each operating point fails on the BSIM-CMG thermal nodes and
+* gmin stepping solves it, so the attempt is skipped: a fifth less CPU a decision
+.option noopiter
 .nodeset v(q)=0 v(qb)={{vdd}}
 """
 
@@ -492,11 +495,11 @@ def table_body(check_codes=()):
     predicts, so that most offsets take a few decisions.
     """
     decide = decision_block()
-    lines = ["let code = 0", "let low = -0.05", "let high = 0.05", offset_block(decide),
+    lines = ["let code = 0", "let low = -0.032", "let high = 0.032", offset_block(decide),
              "let offset_zero = offset", 'echo "offset_code_0 = $&offset"', "let unit = 0.0025"]
     for code in (*TABLE_CODES, *check_codes):
         lines += [f"let code = {code}", f"let predicted = offset_zero + {code} * unit",
-                  f"let margin = max(0.0015, 0.15 * abs({code} * unit))",
+                  f"let margin = max(0.0015, 0.1 * abs({code} * unit))",
                   "let low = predicted - margin", "let high = predicted + margin",
                   offset_block(decide), f'echo "offset_code_{code} = $&offset"']
         if code < 0 and code in TABLE_CODES:
