@@ -565,15 +565,23 @@ DRAW_FIGURES = ("trim_code", "residual_offset", "resolve_rise", "resolve_fall", 
                 "overdrive_fall", "untrimmed_offset", "decisions")
 
 
+def draw_values(log, seed):
+    """One draw's figures from its ngspice log, checked for the overdrive that the slicer saw."""
+    values = spice.measures(log, DRAW_FIGURES)
+    if values["trim_code"] != round(values["trim_code"]) or abs(values["trim_code"]) > MAGNITUDE:
+        raise SlicerError(f"seed {seed}: trim code {values['trim_code']} is not a code")
+    for name, sign in (("overdrive_rise", 1), ("overdrive_fall", -1)):
+        if abs(sign * values[name] - OVERDRIVE) > 0.3e-3:
+            raise SlicerError(f"seed {seed}: the slicer saw {values[name] * 1e3:+.2f} mV, "
+                              f"not {sign * OVERDRIVE * 1e3:+.0f} mV beyond its offset")
+    return values
+
+
 def trim_draw(corner, network, folder, seed, shifts, report=print):
     """Trim one seeded draw of the slicer and measure it; returns its figures and CPU seconds."""
     draw = mismatch.draw(SLICER, seed, slicers=("dut",))["dut"]
     run = run_body(corner, network, folder, f"seed_{seed}", draw_body(shifts), draw, report=None)
-    values = run.measures(DRAW_FIGURES)
-    for name in ("overdrive_rise", "overdrive_fall"):
-        if abs(abs(values[name]) - OVERDRIVE) > 0.3e-3:
-            raise SlicerError(f"seed {seed}: the slicer saw {values[name] * 1e3:.2f} mV, "
-                              f"not {OVERDRIVE * 1e3:.0f} mV beyond its offset")
+    values = draw_values(run.log, seed)
     report(f"seed {seed}: code {int(values['trim_code']):+d}, residual "
            f"{values['residual_offset'] * 1e3:+.2f} mV, untrimmed {values['untrimmed_offset'] * 1e3:+.2f} mV, "
            f"decision {max(values['resolve_rise'], values['resolve_fall']) * 1e12:.1f} ps, "

@@ -203,3 +203,34 @@ def test_series_resistor_is_read_from_the_receiver(tmp_path):
     with pytest.raises(slicer.SlicerError):
         slicer.series_resistor(receiver)
     assert slicer.series_resistor().startswith("{")
+
+
+LOG = """trim_code = -8
+residual_offset = 0.0004
+resolve_rise = 2.6e-11
+resolve_fall = 2.8E-11
+overdrive_rise = 0.00999
+overdrive_fall = -0.01002
+untrimmed_offset = 0.0202
+decisions = 17
+"""
+
+
+def test_draw_values_are_read_from_the_log():
+    values = slicer.draw_values(LOG, 11)
+    assert values["trim_code"] == -8
+    assert values["resolve_fall"] == pytest.approx(28e-12)
+    assert values["untrimmed_offset"] == pytest.approx(20.2e-3)
+
+
+@pytest.mark.parametrize("change", [
+    ("overdrive_rise = 0.00999", "overdrive_rise = 0.0091"),
+    ("overdrive_fall = -0.01002", "overdrive_fall = 0.01002"),
+    ("trim_code = -8", "trim_code = -8.5"),
+    ("trim_code = -8", "trim_code = 40"),
+    ("resolve_rise = 2.6e-11\n", ""),
+    ("untrimmed_offset = 0.0202", "untrimmed_offset = nan"),
+])
+def test_draw_values_reject_a_garbled_log(change):
+    with pytest.raises((slicer.SlicerError, spice.SpiceError)):
+        slicer.draw_values(LOG.replace(*change), 11)
