@@ -73,6 +73,7 @@ xdivider cko ckob reset ck4 ck4b ck2 ck2b vdd 0 clock_divider
 tran 1p 26.75n 0 2p uic
 write delay_line.raw
 
+* crossing levels, and the code schedule of the .param lines, which control lines cannot read
 let half = vecmax(v(vdd)) / 2
 let pad_middle = 1.5 * half
 let period = 125p

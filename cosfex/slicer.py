@@ -262,17 +262,19 @@ def resolve_block(keep=""):
 
     Three evaluations in one run: below the offset, above it and below again, with the pad
     source moving in the precharge before the second and third. The overdrives are read as each
-    clock edge starts. The earlier evaluations' kickback
-    leaves rx_in about 1 mV off its DC level, so the run is repeated once with the pad levels
-    corrected by what the slicer saw. Leaves `resolve_rise` and `resolve_fall` (clock crossing to
-    q crossing VDD/2, s) and the overdrives that the slicer saw. keep, if given, is a write command
-    that saves each pass's waveforms.
+    clock edge starts. The earlier evaluations' kickback leaves rx_in about 1 mV off its DC
+    level, so the pad levels start with the corrections `level_shift` and `step_shift` (V at the
+    pad source) and the run is repeated, corrected by what the slicer saw, until both overdrives
+    are within 0.1 mV. Leaves `resolve_rise` and `resolve_fall` (clock crossing to q crossing
+    VDD/2, s), the overdrives that the slicer saw and the corrections that gave them. keep, if
+    given, is a write command that saves each pass's waveforms.
     """
     return f"""let calmode = 0
-let level = (threshold + offset - {OVERDRIVE:g} - intercept) / gain
-let pad_step = 2 * {OVERDRIVE:g} / gain
+let level = (threshold + offset - {OVERDRIVE:g} - intercept) / gain + level_shift
+let pad_step = 2 * {OVERDRIVE:g} / gain + step_shift
 let pass = 0
-while pass < 2
+let done = 0
+while done eq 0
 {settings_block()}alter @vstep[pulse] = [ 0 $&pad_step {STEP_UP:g} 10p 10p {STEP_WIDTH:g} 1n ]
 tran {STEP:g} {RESOLVE_STOP:g} 0 {STEP:g}
 {keep}
@@ -296,9 +298,22 @@ destroy $point
 if q_before gt half
   echo "error: q was high before the rising decision"
 end
-let level = level + (-{OVERDRIVE:g} - overdrive_fall) / gain
-let pad_step = pad_step + ({OVERDRIVE:g} - overdrive_rise + {OVERDRIVE:g} + overdrive_fall) / gain
 let pass = pass + 1
+if abs(overdrive_rise - {OVERDRIVE:g}) lt 1e-4
+  if abs(overdrive_fall + {OVERDRIVE:g}) lt 1e-4
+    let done = 1
+  end
+end
+if pass ge 3
+  let done = 1
+end
+if done eq 0
+  let level = level + (-{OVERDRIVE:g} - overdrive_fall) / gain
+  let level_shift = level_shift + (-{OVERDRIVE:g} - overdrive_fall) / gain
+  let change = ({OVERDRIVE:g} - overdrive_rise + {OVERDRIVE:g} + overdrive_fall) / gain
+  let pad_step = pad_step + change
+  let step_shift = step_shift + change
+end
 end
 alter @vstep[pulse] = [ 0 0 {STEP_UP:g} 10p 10p {STEP_WIDTH:g} 1n ]
 """
@@ -431,7 +446,7 @@ def control(corner, network, body, draw=None):
              f"let read_at = {READ:g}", f"let stop_at = {STOP:g}", f"let quiet_at = {CLOCK_DELAY:g}",
              f"let threshold = {network.threshold:.9g}", f"let gain = {network.gain:.9g}",
              f"let intercept = {network.intercept:.9g}", "let decisions = 0",
-             "let level = (threshold - intercept) / gain"]
+             "let level = (threshold - intercept) / gain", "let level_shift = 0", "let step_shift = 0"]
     lines += [f"alter @n.xdut.n{suffix}[delvtrand]={value:.6e}" for suffix, value in (draw or {}).items()]
     lines += [body, 'echo "decisions = $&decisions"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -540,17 +555,19 @@ def offset_table(corner, folder, seed=LANE_SEED, report=print):
     return tables
 
 
-def draw_body(shifts):
+def draw_body(shifts, corrections=(0.0, 0.0)):
     """Control lines for one mismatch draw: search, residual offset, decision time, untrimmed offset.
 
     shifts are the trim shifts (V) of codes -31..31 on the nominal slicer, which centre the
-    bracket of the untrimmed offset on residual - shift(trim).
+    bracket of the untrimmed offset on residual - shift(trim). corrections are the decision-time
+    run's pad corrections to start from, which the last draw's run leaves.
     """
     decide = decision_block()
     lines = [search_block(decide), 'echo "trim_code = $&trim"',
              "let code = trim", "let low = -0.004", "let high = 0.004", offset_block(decide),
              "let residual = offset", 'echo "residual_offset = $&offset"',
-             resolve_block(),
+             f"let level_shift = {corrections[0]:.6e}", f"let step_shift = {corrections[1]:.6e}",
+             resolve_block(), 'echo "level_shift = $&level_shift"', 'echo "step_shift = $&step_shift"',
              'echo "resolve_rise = $&resolve_rise"', 'echo "resolve_fall = $&resolve_fall"',
              'echo "overdrive_rise = $&overdrive_rise"', 'echo "overdrive_fall = $&overdrive_fall"',
              f"let shifts = vector({2 * MAGNITUDE + 1})"]
@@ -562,7 +579,7 @@ def draw_body(shifts):
 
 
 DRAW_FIGURES = ("trim_code", "residual_offset", "resolve_rise", "resolve_fall", "overdrive_rise",
-                "overdrive_fall", "untrimmed_offset", "decisions")
+                "overdrive_fall", "untrimmed_offset", "level_shift", "step_shift", "decisions")
 
 
 def draw_values(log, seed):
@@ -577,10 +594,11 @@ def draw_values(log, seed):
     return values
 
 
-def trim_draw(corner, network, folder, seed, shifts, report=print):
+def trim_draw(corner, network, folder, seed, shifts, corrections=(0.0, 0.0), report=print):
     """Trim one seeded draw of the slicer and measure it; returns its figures and CPU seconds."""
     draw = mismatch.draw(SLICER, seed, slicers=("dut",))["dut"]
-    run = run_body(corner, network, folder, f"seed_{seed}", draw_body(shifts), draw, report=None)
+    run = run_body(corner, network, folder, f"seed_{seed}", draw_body(shifts, corrections), draw,
+                   report=None)
     values = draw_values(run.log, seed)
     report(f"seed {seed}: code {int(values['trim_code']):+d}, residual "
            f"{values['residual_offset'] * 1e3:+.2f} mV, untrimmed {values['untrimmed_offset'] * 1e3:+.2f} mV, "
@@ -716,9 +734,11 @@ def main():
 
         # trim every draw
         draws = []
+        corrections = (0.0, 0.0)
         for seed in SEEDS:
-            values, _ = trim_draw(corner, network, corner.sub("draws"), seed, shifts, report)
+            values, _ = trim_draw(corner, network, corner.sub("draws"), seed, shifts, corrections, report)
             draws.append(values)
+            corrections = (values["level_shift"], values["step_shift"])
 
         # keep the slowest draw's waveforms
         worst = max(range(len(draws)), key=lambda index: max(draws[index]["resolve_rise"],

@@ -212,6 +212,8 @@ resolve_fall = 2.8E-11
 overdrive_rise = 0.00999
 overdrive_fall = -0.01002
 untrimmed_offset = 0.0202
+level_shift = 0.0021
+step_shift = -8e-05
 decisions = 17
 """
 
