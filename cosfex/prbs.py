@@ -1,27 +1,58 @@
-"""PRBS7 patterns"""
+"""PRBS patterns"""
 
 import numpy as np
 
 
-def prbs7(count, seed=0x7F):
-    """First count bits of PRBS7 (x^7 + x^6 + 1) from a non-zero 7-bit seed.
+def lfsr(count, degree, tap, seed):
+    """First count bits of the PRBS of x^degree + x^tap + 1 from a non-zero seed.
 
-    The register shifts towards bit 6. Each step feeds back bit 6 xor bit 5
-    into bit 0, and that new bit is the bit sent. Seed 0x7F starts
-    0000001 0000011 0000101.
+    The register shifts towards bit degree-1. Each step feeds back bit degree-1 xor bit tap-1
+    into bit 0, and that new bit is the bit sent, so bit k of the stream is bit k-degree xor
+    bit k-tap.
     """
-    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 < seed < 128:
-        raise ValueError(f"seed must be a non-zero 7-bit integer, not {seed!r}")
+    if not (isinstance(degree, int) and isinstance(tap, int) and 0 < tap < degree):
+        raise ValueError(f"x^{degree} + x^{tap} + 1 is not a polynomial this generator takes")
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 < seed < (1 << degree):
+        raise ValueError(f"seed must be a non-zero {degree}-bit integer, not {seed!r}")
     if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
         raise ValueError(f"count must be a non-negative integer, not {count!r}")
 
+    # run the register for the first degree bits
     bits = np.empty(count, dtype=np.uint8)
     state = int(seed)
-    for index in range(count):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
+    mask = (1 << degree) - 1
+    for index in range(min(count, degree)):
+        feedback = ((state >> (degree - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | feedback) & mask
         bits[index] = feedback
+
+    # continue on the recurrence, tap bits at a time
+    index = degree
+    while index < count:
+        end = min(count, index + tap)
+        bits[index:end] = bits[index - degree:end - degree] ^ bits[index - tap:end - tap]
+        index = end
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 on x^7 + x^6 + 1. Seed 0x7F starts 0000001 0000011 0000101."""
+    return lfsr(count, 7, 6, seed)
+
+
+def prbs7_reciprocal(count, seed=0x7F):
+    """PRBS7 on the reciprocal polynomial x^7 + x + 1, which sends PRBS7 backwards."""
+    return lfsr(count, 7, 1, seed)
+
+
+def prbs9(count, seed=0x1FF):
+    """PRBS9 on x^9 + x^5 + 1."""
+    return lfsr(count, 9, 5, seed)
+
+
+def prbs31(count, seed=0x7FFFFFFF):
+    """PRBS31 on x^31 + x^28 + 1."""
+    return lfsr(count, 31, 28, seed)
 
 
 def pack_words(bits, width=8):
