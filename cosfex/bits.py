@@ -56,6 +56,26 @@ def compare(sent, received, latencies, min_bits):
                       bit_errors=int(positions.size), error_positions=positions)
 
 
+def fewest_errors(sent, received, latencies):
+    """Fewest errors of received against sent over the latencies, and the first latency that gives them.
+
+    Unlike compare, a tie is no error here: this scores how well a stream fits, as when a
+    neighbour's stream is held against the received bits.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    candidates = np.unique(np.asarray(list(latencies)))
+    if candidates.size == 0 or not np.issubdtype(candidates.dtype, np.integer) or candidates[0] < 0:
+        raise BitError("latencies must be a non-empty set of non-negative integers")
+    if sent.size < received.size + candidates[-1]:
+        raise BitError(f"{sent.size} sent bits cannot cover {received.size} received bits "
+                       f"at latency {candidates[-1]}")
+    errors = np.array([np.count_nonzero(sent[latency:latency + received.size] != received)
+                       for latency in candidates])
+    best = int(np.argmin(errors))
+    return int(errors[best]), int(candidates[best])
+
+
 def words_to_bits(words, width=8):
     """Bit stream from deserialiser words, one word a row, q0 (first bit) in column 0."""
     words = np.asarray(words)

@@ -56,17 +56,7 @@ def conditioned_eye(time, volts, even_instants, odd_instants, even_bits, odd_bit
     if not (np.isfinite(vref) and np.isfinite(h1) and ui > 0 and 0 < step < ui):
         raise EyeError(f"bad vref {vref}, h1 {h1}, ui {ui} or step {step}")
 
-    # Interleave the two phases in time
-    instants = np.concatenate([even_instants, odd_instants])
-    bits = np.concatenate([even_bits, odd_bits])
-    phase = np.concatenate([np.zeros(even_instants.size, int), np.ones(odd_instants.size, int)])
-    order = np.argsort(instants, kind="stable")
-    instants, bits, phase = instants[order], bits[order], phase[order]
-    if np.any(np.diff(phase) == 0):
-        where = np.flatnonzero(np.diff(phase) == 0)[0]
-        raise EyeError(f"even and odd instants do not alternate near {instants[where]:.6g} s")
-    if np.any(np.diff(instants) <= 0):
-        raise EyeError("two instants coincide")
+    instants, bits, phase = _interleave(even_instants, odd_instants, even_bits, odd_bits)
 
     # Build offsets over +-1 UI
     half = int(round(ui / step))
@@ -114,6 +104,50 @@ def conditioned_eye(time, volts, even_instants, odd_instants, even_bits, odd_bit
     )
 
 
+@dataclass(frozen=True)
+class Margin:
+    """Result of threshold_margin, in volts: the worst of each phase and of both."""
+
+    worst: float
+    even: float
+    odd: float
+
+
+def threshold_margin(time, volts, even_instants, odd_instants, even_bits, odd_bits, thr_hi, thr_lo):
+    """Distance of each sample from the threshold that decides it, on the right side.
+
+    The sample at instant t_k is decided against thr_hi after a one and thr_lo after a zero,
+    each taken at t_k, so its margin is v(t_k) - thr for a one and thr - v(t_k) for a zero.
+    thr_hi and thr_lo are waveforms on time, or constants. The first instant has no previous
+    bit and is dropped. The worst margin is negative when a threshold sits outside the eye.
+    """
+    time, volts = _waveform(time, volts)
+    even_instants, even_bits = _instants(even_instants, even_bits, "even")
+    odd_instants, odd_bits = _instants(odd_instants, odd_bits, "odd")
+    instants, bits, phase = _interleave(even_instants, odd_instants, even_bits, odd_bits)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise EyeError(f"instants {instants[0]:.6g} s to {instants[-1]:.6g} s leave the waveform")
+
+    # Pick the threshold by the previous bit
+    levels = {}
+    for name, threshold in (("thr_hi", thr_hi), ("thr_lo", thr_lo)):
+        threshold = np.asarray(threshold, dtype=float)
+        if threshold.shape not in ((), time.shape) or not np.all(np.isfinite(threshold)):
+            raise EyeError(f"{name} must be a finite constant or a waveform on time")
+        levels[name] = np.interp(instants, time, threshold) if threshold.ndim else np.full(instants.shape, threshold)
+    deciding = np.where(bits[:-1] == 1, levels["thr_hi"][1:], levels["thr_lo"][1:])
+    sign = 2.0 * bits[1:] - 1.0
+    margins = sign * (np.interp(instants[1:], time, volts) - deciding)
+
+    worst = {}
+    for label, index in (("even", 0), ("odd", 1)):
+        chosen = margins[phase[1:] == index]
+        if chosen.size == 0:
+            raise EyeError(f"the {label} phase has no sample")
+        worst[label] = float(chosen.min())
+    return Margin(worst=min(worst.values()), even=worst["even"], odd=worst["odd"])
+
+
 def plot_eye(eye, path, traces=300):
     """Plot the conditioned eye of each phase to a small PNG."""
     from matplotlib.figure import Figure
@@ -156,6 +190,21 @@ def _open_span(offsets, margin, centre):
         fraction = margin[index - 1] / (margin[index - 1] - margin[index])
         right = offsets[index - 1] + fraction * (offsets[index] - offsets[index - 1])
     return float(left), float(right)
+
+
+def _interleave(even_instants, odd_instants, even_bits, odd_bits):
+    """Both phases in time order, with each instant's phase (0 even, 1 odd)."""
+    instants = np.concatenate([even_instants, odd_instants])
+    bits = np.concatenate([even_bits, odd_bits])
+    phase = np.concatenate([np.zeros(even_instants.size, int), np.ones(odd_instants.size, int)])
+    order = np.argsort(instants, kind="stable")
+    instants, bits, phase = instants[order], bits[order], phase[order]
+    if np.any(np.diff(phase) == 0):
+        where = np.flatnonzero(np.diff(phase) == 0)[0]
+        raise EyeError(f"even and odd instants do not alternate near {instants[where]:.6g} s")
+    if np.any(np.diff(instants) <= 0):
+        raise EyeError("two instants coincide")
+    return instants, bits, phase
 
 
 def _waveform(time, volts):
