@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cosfex.bits import BitError, compare, words_to_bits
+from cosfex.bits import BitError, compare, fewest_errors, words_to_bits
 from cosfex.prbs import prbs7
 
 
@@ -84,3 +84,26 @@ def test_words_to_bits_q0_first():
         words_to_bits(np.ones((2, 7)))
     with pytest.raises(BitError):
         words_to_bits(np.full((2, 8), 2))
+
+
+@pytest.mark.parametrize("order", [(10, 30), (30, 10)])
+def test_fewest_errors_scores_either_order(order):
+    sent = prbs7(400, seed=0x2C)
+    received = sent[30:30 + 200].copy()
+    received[[5, 77, 120]] ^= 1
+    assert fewest_errors(sent, received, order) == (3, 30)
+
+
+def test_fewest_errors_takes_ties_and_refuses_garbage():
+    sent = np.array([0, 1] * 100)
+    received = sent[:50].copy()
+    received[7] ^= 1
+    assert fewest_errors(sent, received, [2, 0]) == (1, 0)
+    with pytest.raises(BitError):
+        fewest_errors(sent, received, [])
+    with pytest.raises(BitError):
+        fewest_errors(sent, received, [-1, 0])
+    with pytest.raises(BitError):
+        fewest_errors(sent, received, [180])
+    with pytest.raises(BitError):
+        fewest_errors(sent, np.array([0, 2, 1]), [0])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cosfex.eye import EyeError, conditioned_eye, plot_eye
+from cosfex.eye import EyeError, conditioned_eye, plot_eye, threshold_margin
 from cosfex.prbs import prbs7
 
 UI = 62.5e-12
@@ -114,3 +114,46 @@ def test_plot_writes_png(tmp_path):
     plot_eye(eye, tmp_path / "eye.png")
     data = (tmp_path / "eye.png").read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) < 300_000
+
+
+def margin_inputs(bits, one_even=0.70, one_odd=0.68):
+    values = sampled(bits, one_even, one_odd)
+    return {key: values[key] for key in ("time", "volts", "even_instants", "odd_instants", "even_bits", "odd_bits")}
+
+
+@pytest.mark.parametrize("one_even, one_odd", [(0.70, 0.68), (0.68, 0.70)])
+def test_margin_about_thresholds_known_answer(one_even, one_odd):
+    # Conditioned, a one sits at one_even or one_odd and a zero at ZERO, so the thresholds at
+    # VREF +- H1 leave the ones one - VREF and the zeros VREF - ZERO.
+    margin = threshold_margin(**margin_inputs(BITS, one_even, one_odd), thr_hi=VREF + H1, thr_lo=VREF - H1)
+    print(f"margin even {margin.even * 1e3:.2f} mV, odd {margin.odd * 1e3:.2f} mV")
+    assert margin.even == pytest.approx(min(one_even - VREF, VREF - ZERO), abs=1e-6)
+    assert margin.odd == pytest.approx(min(one_odd - VREF, VREF - ZERO), abs=1e-6)
+    assert margin.worst == pytest.approx(0.12, abs=1e-6)
+
+
+def test_threshold_outside_the_eye_gives_a_negative_margin():
+    # thr_lo 10 mV below the zeros that follow a zero
+    inputs = margin_inputs(BITS)
+    margin = threshold_margin(**inputs, thr_hi=VREF + H1, thr_lo=ZERO - H1 - 0.010)
+    assert margin.worst == pytest.approx(-0.010, abs=1e-6)
+
+    # thr_hi above the ones that follow a one, given as a waveform
+    high = np.full(inputs["time"].shape, 0.70 + H1 + 0.005)
+    margin = threshold_margin(**inputs, thr_hi=high, thr_lo=VREF - H1)
+    assert margin.even == pytest.approx(-0.005, abs=1e-6)
+    assert margin.odd == pytest.approx(-0.025, abs=1e-6)
+
+
+def test_margin_picks_the_threshold_by_the_previous_bit():
+    # Swapping the thresholds must cost twice the tap on every sample
+    inputs = margin_inputs(BITS)
+    right = threshold_margin(**inputs, thr_hi=VREF + H1, thr_lo=VREF - H1)
+    swapped = threshold_margin(**inputs, thr_hi=VREF - H1, thr_lo=VREF + H1)
+    assert swapped.worst == pytest.approx(right.worst - 2 * H1, abs=1e-6)
+
+
+@pytest.mark.parametrize("thr_hi", [np.nan, np.zeros(3)])
+def test_margin_refuses_garbled_thresholds(thr_hi):
+    with pytest.raises(EyeError):
+        threshold_margin(**margin_inputs(BITS), thr_hi=thr_hi, thr_lo=VREF - H1)
