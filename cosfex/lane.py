@@ -1,9 +1,8 @@
 """Lane bench on transistors"""
 
 import argparse
+import math
 import os
-import resource
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -12,20 +11,23 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import bits as bitcompare
+from cosfex import dac
 from cosfex import energy as supplyenergy
 from cosfex import eye as conditioned
-from cosfex import mismatch
-from cosfex.prbs import prbs7
+from cosfex import mismatch, spice
+from cosfex.codes import Codes, CodeError, bits as code_bits, dac_level, sign_magnitude
+from cosfex.prbs import prbs7, prbs7_reciprocal, prbs9
 from cosfex.raw import crossings, interpolate, read_raw
-from cosfex.spice import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 WORD = 8 * UI
 CLOCK = 2 * UI
+PRBS7_PERIOD = 127
+LANE_SEED = 11
 
 VICTIM_SEED = 0x7F
-LEFT_SEED = 0x2B
+LEFT_SEED = 0x12B
 RIGHT_SEED = 0x51
 
 # bench timing, from t = 0 where the bench clocks start
@@ -33,12 +35,18 @@ RIGHT_SEED = 0x51
 # every 500 ps after. Words change near ck2's falling edge, a quarter word from either capture.
 RESET_END = 0.40e-9
 FIRST_WORD = 0.78e-9
-SETTLE = 4.0e-9
-TAIL = 0.6e-9
+SUPPLY_RAMP = 100e-12
+
+# Measure from SETTLE after the first bit leaves the TX pad, when the clock receiver's bias and
+# the delay line have settled.
+SETTLE = 2.5e-9
+EYE_UI = 258
+COMPARE_WORDS = 32
+WORDS = 39
+TAIL = 0.4e-9
 
 # 2 ps steps keep the 10 to 15 ps edges to several points each at about a third of the CPU of 0.5 ps
 MAX_STEP = 2e-12
-SUPPLY_RAMP = 100e-12
 
 # bench source impedances and edges
 CLOCK_OHM = 100.0
@@ -46,60 +54,99 @@ DATA_OHM = 200.0
 LINE_OHM = 40.0
 CLOCK_EDGE = 10e-12
 DATA_EDGE = 15e-12
-LINE_EDGE = 20e-12
+LINE_EDGE = 15e-12
 WCK_EDGE = 20e-12
+
+# A neighbour's 40 ohm source into its 200 fF pad crosses mid-swing about 2.5 ps after the
+# middle of the source ramp, so each ramp is placed that much earlier.
+PAD_LAG = 2.5e-12
+
+# word capture checks
+RAIL_FRACTION = 0.15
+STABLE = 100e-12
+
+# A neighbour launched further than this from the victim would shift its crosstalk.
+LAUNCH_TOLERANCE = 5e-12
+
+SUPPLIES = ("vtx", "vrx", "vck")
+REQUIRED = ["v(xlane.xrx.rx_in)", "v(xlane.pad_tx)", "v(left_near)", "v(right_near)",
+            "v(xlane.xrx.cko)", "v(xlane.xrx.ckob)",
+            "v(xlane.xrx.ck2)", "v(xlane.xrx.thr_hi)", "v(xlane.xrx.thr_lo)", "v(xlane.xrx.thr_err)",
+            *[f"v(q{index})" for index in range(8)], *[f"i({name})" for name in SUPPLIES]]
+SAVED = [*REQUIRED, "v(xlane.pad_rx)", "v(left_far)", "v(right_far)", "v(xlane.xrx.even)", "v(xlane.xrx.odd)"]
 
 
 class LaneError(RuntimeError):
-    """The lane run failed or gave no usable result."""
+    """The lane run failed, or its result cannot be trusted."""
 
 
+@dataclass(frozen=True)
+class Timing:
+    """Timing that the lane takes from outside, in seconds.
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
+    tx_launch runs from the first word's bench edge to its first bit at the TX pad; the
+    neighbours launch at it. aperture is the slicer's effective sampling instant after its clock
+    crossing. wck_phase delays the bench WCK.
+    """
 
-
-def corner_from_environment():
-    """The corner that signoff gives the command bench."""
-    try:
-        return Corner(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
-                      header=Path(os.environ["SIGNOFF_HEADER"]),
-                      netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                      folder=Path(os.environ["SIGNOFF_DIR"]))
-    except KeyError as missing:
-        raise LaneError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    tx_launch: float
+    aperture: float
+    wck_phase: float = 0.0
 
 
 def load_codes(corner):
+    """Codes, timing and mismatch seed from codes/lane_CORNER.toml."""
     path = ROOT / "codes" / f"lane_{corner}.toml"
     if not path.exists():
         raise LaneError(f"no code file {path.relative_to(ROOT)} for corner {corner}")
     with path.open("rb") as handle:
-        return tomllib.load(handle)
+        table = tomllib.load(handle)
+    try:
+        return codes_from_table(table)
+    except LaneError as error:
+        raise LaneError(f"{path.relative_to(ROOT)}: {error}") from None
 
 
-def code_bits(value, width):
-    if not 0 <= value < (1 << width):
-        raise LaneError(f"code {value} does not fit in {width} bits")
-    return [(value >> index) & 1 for index in range(width)]
+def codes_from_table(table):
+    """Codes, timing and mismatch seed from the tables of a code file."""
+    try:
+        receive = table["rx"]
+        vref, h1, dlev = receive["vref"], receive["h1"], receive["dlev"]
+        codes = Codes(driver=table["driver"]["code"], thr_hi=vref + h1, thr_lo=vref - h1,
+                      thr_err=vref + dlev + h1, delay=receive["delay"],
+                      cancel_left=table["canceller"]["left"], cancel_right=table["canceller"]["right"],
+                      trim=dict(table["trim"]))
+        timing = Timing(tx_launch=table["timing"]["tx_launch_ps"] * 1e-12,
+                        aperture=table["timing"]["aperture_ps"] * 1e-12,
+                        wck_phase=table["timing"]["wck_phase_ps"] * 1e-12)
+        seed = table["lane_seed"]
+    except KeyError as missing:
+        raise LaneError(f"no {missing.args[0]}") from None
+    except CodeError as error:
+        raise LaneError(str(error)) from None
+    return codes, timing, seed
 
 
-def signed_bits(value, width):
-    """Sign and magnitude bits of a signed code; sign 1 means negative."""
-    if abs(value) >= (1 << width):
-        raise LaneError(f"signed code {value} does not fit in sign and {width} bits")
-    return [int(value < 0)] + code_bits(abs(value), width)
-
-
-def dac_code(value, name):
-    if not 0 <= value <= 63:
-        raise LaneError(f"{name} DAC code {value} is outside 0..63")
-    return value
+def code_nodes(codes):
+    """Every code port of the lane, by node name."""
+    nodes = {"enable": 1, "ten": 1, "cal": codes.cal, "force_hi": codes.force_hi, "force_lo": codes.force_lo}
+    for index, bit in enumerate(code_bits(codes.driver, 5)):
+        nodes[f"code{index}"] = bit
+    for prefix, level in (("hi", codes.thr_hi), ("lo", codes.thr_lo), ("er", codes.thr_err), ("dl", codes.delay)):
+        for index, bit in enumerate(code_bits(level, 6)):
+            nodes[f"{prefix}{index}"] = bit
+    for prefix, value in (("l", codes.cancel_left), ("r", codes.cancel_right)):
+        sign, *magnitude = sign_magnitude(value, 4)
+        nodes[f"{prefix}sign"] = sign
+        for index, bit in enumerate(magnitude):
+            nodes[f"{prefix}{index}"] = bit
+    for slicer in mismatch.LANE_SLICERS:
+        # a positive trim code sets tsign
+        value = codes.trim[slicer]
+        nodes[f"{slicer}_ts"] = int(value > 0)
+        for index, bit in enumerate(code_bits(abs(value), 5)):
+            nodes[f"{slicer}_t{index}"] = bit
+    return nodes
 
 
 def pwl_bits(bits, start, period, edge, low, high):
@@ -117,8 +164,7 @@ def pwl_bits(bits, start, period, edge, low, high):
 
 def pwl_source(name, node, points, ohm):
     text = " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points)
-    lines = [f"V{name} {node}_src 0 PWL({text})", f"R{name} {node}_src {node} {ohm}"]
-    return "\n".join(lines)
+    return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} {ohm}"
 
 
 def clock_source(name, node, vdd, delay, period, edge, ohm, inverted=False):
@@ -127,38 +173,6 @@ def clock_source(name, node, vdd, delay, period, edge, ohm, inverted=False):
     return (f"V{name} {node}_src 0 PULSE({low} {high} {delay * 1e12:.3f}p {edge * 1e12:.3f}p "
             f"{edge * 1e12:.3f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)\n"
             f"R{name} {node}_src {node} {ohm}")
-
-
-def code_sources(values, vdd):
-    return "\n".join(f"Vc_{node} {node} 0 {vdd if bit else 0}" for node, bit in values.items())
-
-
-def code_nodes(codes):
-    """Every code port of the lane, by node name, from the code file."""
-    nodes = {"enable": 1, "ten": 1, "cal": 0, "force_hi": 0, "force_lo": 0}
-    for index, bit in enumerate(code_bits(codes["driver"]["code"], 5)):
-        nodes[f"code{index}"] = bit
-    receive = codes["rx"]
-    vref, h1, dlev = receive["vref"], receive["h1"], receive["dlev"]
-    levels = {"hi": dac_code(vref + h1, "thr_hi"), "lo": dac_code(vref - h1, "thr_lo"),
-              "er": dac_code(vref + dlev + h1, "thr_err")}
-    for name, level in levels.items():
-        for index, bit in enumerate(code_bits(level, 6)):
-            nodes[f"{name}{index}"] = bit
-    for index, bit in enumerate(code_bits(receive["delay"], 6)):
-        nodes[f"dl{index}"] = bit
-    for side, prefix in (("left", "l"), ("right", "r")):
-        sign, *magnitude = signed_bits(codes["canceller"][side], 4)
-        nodes[f"{prefix}sign"] = sign
-        for index, bit in enumerate(magnitude):
-            nodes[f"{prefix}{index}"] = bit
-    for slicer in mismatch.LANE_SLICERS:
-        # the slicer's trim sets tsign for positive codes
-        sign, *magnitude = signed_bits(-codes["trim"][slicer], 5)
-        nodes[f"{slicer}_ts"] = sign
-        for index, bit in enumerate(magnitude):
-            nodes[f"{slicer}_t{index}"] = bit
-    return nodes
 
 
 LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset enable code0 code1 code2 code3 code4 "
@@ -171,37 +185,34 @@ LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset enable code0 code1 code2
               "err_ts err_t0 err_t1 err_t2 err_t3 err_t4 "
               "q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vtx vrx vck vss").split()
 
-SAVED = ["v(xlane.xrx.rx_in)", "v(xlane.pad_tx)", "v(xlane.pad_rx)", "v(xlane.xrx.cko)",
-         "v(xlane.xrx.ckob)", "v(xlane.xrx.ck2)", "v(xlane.xrx.thr_hi)", "v(xlane.xrx.thr_lo)",
-         *[f"v(q{index})" for index in range(8)], "i(vtx)", "i(vrx)", "i(vck)"]
 
-
-@dataclass
+@dataclass(frozen=True)
 class Stimulus:
+    """Bits sent on the three lines, bit n of each leaving its TX pad at first_bit + n*UI."""
+
     words: int
     victim: np.ndarray
     left: np.ndarray
     right: np.ndarray
+    first_bit: float
     stop: float
 
 
-def stimulus(codes, words):
+def stimulus(words, timing):
     count = words * 8
-    launch = codes["timing"]["tx_launch_ps"] * 1e-12
-    return Stimulus(words=words, victim=prbs7(count, VICTIM_SEED),
-                    left=prbs7(count + 16, LEFT_SEED), right=prbs7(count + 16, RIGHT_SEED),
-                    stop=FIRST_WORD + words * WORD + launch + TAIL)
+    first_bit = FIRST_WORD + timing.tx_launch
+    return Stimulus(words=words, victim=prbs7(count, VICTIM_SEED), left=prbs9(count, LEFT_SEED),
+                    right=prbs7_reciprocal(count, RIGHT_SEED), first_bit=first_bit,
+                    stop=first_bit + count * UI + TAIL)
 
 
-def deck(corner, codes, stim):
+def deck(corner, codes, timing, stim, seed=LANE_SEED):
     """The lane deck at this corner: models, cells, parents, bench sources and codes.
 
     The supplies ramp from zero and the run starts from zero volts (uic), because the lane's
     operating point does not solve reliably (see the design notes).
     """
     vdd = corner.vdd
-    timing = codes["timing"]
-    launch = timing["tx_launch_ps"] * 1e-12
     lines = [f"* Cosfex lane at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / part}" for part in
               ("channel/channel.sp", "analog/transmitter.sp", "analog/receiver.sp", "analog/lane.sp")]
@@ -224,38 +235,35 @@ def deck(corner, codes, stim):
                                 pwl_bits(word_bits[:, index], FIRST_WORD, WORD, DATA_EDGE, 0.0, vdd),
                                 DATA_OHM))
 
-    # neighbours launch with the victim's first bit at the pad
-    first_bit = FIRST_WORD + launch
-    lines.append(pwl_source("left", "left_near", pwl_bits(stim.left, first_bit, UI, LINE_EDGE, 0.0, vdd),
-                            LINE_OHM))
-    lines.append(pwl_source("right", "right_near", pwl_bits(stim.right, first_bit, UI, LINE_EDGE, 0.0, vdd),
-                            LINE_OHM))
+    # neighbours, each bit at its pad with the victim's
+    for name, bits in (("left", stim.left), ("right", stim.right)):
+        points = pwl_bits(bits, stim.first_bit - PAD_LAG - LINE_EDGE / 2, UI, LINE_EDGE, 0.0, vdd)
+        lines.append(pwl_source(name, f"{name}_near", points, LINE_OHM))
     lines += ["Rleft_far left_far vnb 40", "Rright_far right_far vnb 40"]
 
     # forwarded clock, POD-like through 40 ohm
-    wck_delay = timing["wck_phase_ps"] * 1e-12
-    lines.append(clock_source("wck", "wck_near", vdd, wck_delay, CLOCK, WCK_EDGE, LINE_OHM))
-    lines.append(clock_source("wckb", "wckb_near", vdd, wck_delay, CLOCK, WCK_EDGE, LINE_OHM, inverted=True))
+    lines.append(clock_source("wck", "wck_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM))
+    lines.append(clock_source("wckb", "wckb_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
+                              inverted=True))
 
     # codes as DC levels
     nodes = code_nodes(codes)
-    lines.append(code_sources(nodes, vdd))
+    lines += [f"Vc_{node} {node} 0 {vdd if bit else 0}" for node, bit in nodes.items()]
 
     # Start each threshold at its code's level, because its 300 fF would take 6 ns at ss to
     # charge through the ladder after the supply ramp.
-    levels = {name: vdd * (64 + sum(nodes[f"{prefix}{bit}"] << bit for bit in range(6))) / 128
-              for name, prefix in (("thr_hi", "hi"), ("thr_lo", "lo"), ("thr_err", "er"))}
-    lines.append(".ic " + " ".join(f"v(xlane.xrx.{name})={level:.4f}" for name, level in levels.items()))
+    levels = {"thr_hi": codes.thr_hi, "thr_lo": codes.thr_lo, "thr_err": codes.thr_err}
+    lines.append(".ic " + " ".join(f"v(xlane.xrx.{name})={dac_level(code, vdd):.4f}"
+                                   for name, code in levels.items()))
 
     # the lane
-    ports = " ".join(LANE_PORTS)
-    lines.append(f"Xlane {ports} lane")
+    lines.append(f"Xlane {' '.join(LANE_PORTS)} lane")
 
     # seeded slicer mismatch, then the run from a supply ramp
-    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", codes["lane_seed"])
-    # a 1 Gohm and 0.1 fF shunt on every node: without them the serialiser's stack nodes stall
-    # the time step at ff
-    lines.append(".option rshunt=1e9 cshunt=1e-16")
+    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", seed)
+    # A 1 Gohm and 0.1 fF shunt on every node: without them the serialiser's stack nodes stall
+    # the time step at ff. KLU takes about a sixth off the run.
+    lines.append(".option rshunt=1e9 cshunt=1e-16 klu")
     lines.append(".save " + " ".join(SAVED))
     control = [".control", *mismatch.alter_lines(draws, "xlane.xrx"),
                f"tran {MAX_STEP * 1e12:.1f}p {stim.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic",
@@ -263,140 +271,338 @@ def deck(corner, codes, stim):
     return "\n".join(lines + control) + "\n"
 
 
-def run_ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
-    (folder / "lane.sp").write_text(text)
-    raw = folder / "lane.raw"
-    if raw.exists():
-        raw.unlink()
-    print(f"lane: running ngspice in {folder}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with (folder / "lane.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = (folder / "lane.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise LaneError(f"ngspice failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {folder / 'lane.log'}")
-    if not raw.exists():
-        raise LaneError(f"ngspice wrote no {raw}; see {folder / 'lane.log'}")
-    return raw, seconds
-
-
-def simulate(corner, codes, words):
-    """Write and run the lane deck. Returns the stimulus, the raw file and the CPU seconds."""
-    stim = stimulus(codes, words)
+def simulate(corner, codes, timing, words=WORDS, seed=LANE_SEED):
+    """Write and run the lane deck. Returns the stimulus and the finished run."""
+    stim = stimulus(words, timing)
     print(f"lane: corner {corner.name}, {stim.words} words, stop {stim.stop * 1e9:.2f} ns", flush=True)
-    raw, seconds = run_ngspice(corner.folder, deck(corner, codes, stim))
-    print(f"lane: ngspice done in {seconds:.1f} CPU s", flush=True)
-    return stim, raw, seconds
+    run = spice.run(corner.sub("lane"), "lane", deck(corner, codes, timing, stim, seed), raw="lane.raw",
+                    report=print)
+    return stim, run
 
 
-def received_words(time, vectors, vdd, start, stop, capture):
-    """Deserialiser words sampled at the chosen RX ck2 edge, inside [start, stop]."""
-    edges = crossings(time, vectors["v(xlane.xrx.ck2)"], vdd / 2, capture["edge"])
-    edges = edges[(edges > start) & (edges < stop)] + capture["offset_ps"] * 1e-12
-    if edges.size < 2:
-        raise LaneError("the RX word clock ck2 has fewer than two edges in the data window")
-    columns = [interpolate(time, vectors[f"v(q{index})"], edges) > vdd / 2 for index in range(8)]
-    return np.column_stack(columns).astype(np.uint8), edges
+def pattern_delay(time, wave, bits, first_bit, level, h1=0.0, first=1, step=0.5e-12, span=1.5e-9):
+    """Delay after first_bit of the middle of the widest span over which the wave shows the bits.
+
+    Bit n is read at first_bit + delay + (n + 1/2)*UI, against level, less h1 for a one before
+    it and plus h1 for a zero (the DFE's own decision), for every n from first on. Each trial
+    delay on a grid of step over [0, span) counts its misses, and the middle of the longest run
+    of trials with the fewest misses is returned with that count.
+    """
+    bits = np.asarray(bits)
+    index = np.arange(first, bits.size)
+    index = index[first_bit + span + (index + 1) * UI < time[-1]]
+    if index.size < 64:
+        raise LaneError(f"only {index.size} bits lie inside the waveform")
+    trials = np.arange(0.0, span, step)
+    moments = first_bit + trials[:, None] + (index[None, :] + 0.5) * UI
+    samples = np.interp(moments, time, wave) - h1 * (2.0 * bits[index - 1] - 1.0)
+    misses = np.count_nonzero((samples > level) != bits[index], axis=1)
+
+    # middle of the longest run at the fewest misses
+    best = np.flatnonzero(misses == misses.min())
+    runs = np.split(best, np.flatnonzero(np.diff(best) != 1) + 1)
+    longest = max(runs, key=len)
+    return float(trials[longest].mean()), int(misses.min()), index.size
 
 
-def eye_window(stim, launch):
-    """Instants that sample sent data at rx_in: after the settling time and an extra nanosecond,
-    which keeps the latency inside the search, and a nanosecond before the last bit leaves the
-    TX pad."""
-    return FIRST_WORD + launch + SETTLE + 1e-9, FIRST_WORD + launch + stim.words * WORD - 1e-9
+@dataclass(frozen=True)
+class Arrival:
+    """Measured timing of the run, in seconds from the first word's bench edge.
+
+    launch is the victim's first bit at its TX pad, arrival the centre of its eye at rx_in less
+    half a UI, and the neighbours' launches are taken at their near-end pads.
+    """
+
+    launch: float
+    arrival: float
+    left: float = float("nan")
+    right: float = float("nan")
+
+    @property
+    def flight(self):
+        return self.arrival - self.launch
+
+    def bit_seen(self, instants):
+        """Index of the sent bit whose eye centre at rx_in lies nearest to each instant."""
+        return np.rint((np.asarray(instants) - FIRST_WORD - self.arrival) / UI - 0.5).astype(int)
 
 
-def sampling_instants(time, vectors, vdd, start, stop):
+def measure_arrival(time, vectors, stim, start):
+    """Launch delays at the three near-end pads and eye centre at rx_in, fitted to the bits after start."""
+    first = int(math.ceil((start - stim.first_bit) / UI))
+    launches = {}
+    for name, node, bits in (("victim", "xlane.pad_tx", stim.victim), ("left", "left_near", stim.left),
+                             ("right", "right_near", stim.right)):
+        pad = vectors[f"v({node})"]
+        settled = pad[time > start]
+        middle = (settled.min() + settled.max()) / 2
+        launches[name], misses, count = pattern_delay(time, pad, bits, FIRST_WORD, middle, first=first)
+        if misses > count // 50:
+            raise LaneError(f"the {name} TX pad does not show its bits ({misses} of {count} miss at best)")
+    rx_in = vectors["v(xlane.xrx.rx_in)"]
+    level, tap = cursor_fit(time, rx_in, stim.victim, FIRST_WORD, first)
+    arrival, misses, count = pattern_delay(time, rx_in, stim.victim, FIRST_WORD, level, tap, first=first)
+    if misses > count // 50:
+        raise LaneError(f"rx_in does not show the victim's bits ({misses} of {count} miss at best)")
+    return Arrival(launch=launches["victim"], arrival=arrival, left=launches["left"], right=launches["right"])
+
+
+def cursor_fit(time, wave, bits, first_bit, first, step=1e-12, span=1.5e-9):
+    """Middle level and first post-cursor of the wave at the delay where it best follows the bits.
+
+    The levels come from the wave itself, not from the thresholds, so that a threshold outside
+    the eye still leaves the timing measurable.
+    """
+    bits = np.asarray(bits)
+    index = np.arange(first, bits.size)
+    index = index[first_bit + span + (index + 1) * UI < time[-1]]
+    symbols = 2.0 * bits[index] - 1.0
+    trials = np.arange(0.0, span, step)
+    samples = np.interp(first_bit + trials[:, None] + (index[None, :] + 0.5) * UI, time, wave)
+    best = int(np.argmax((samples - samples.mean(axis=1, keepdims=True)) @ symbols))
+    design = np.column_stack([np.ones(index.size), symbols, 2.0 * bits[index - 1] - 1.0])
+    level, cursor, tap = np.linalg.lstsq(design, samples[best], rcond=None)[0]
+    if cursor <= 0:
+        raise LaneError("rx_in does not follow the victim's bits at any delay")
+    return float(level), float(tap)
+
+
+def word_instants(time, vectors, vdd, capture, aperture):
+    """Effective sampling instant of each of q0..q7, one row per capture edge.
+
+    Counted in cko cycles from a rising edge n at which ck4 rises: dfe_select holds the even
+    decision of edge n from n + 1/2 to n + 3/2 and the odd one (ckob, n + 1/2) from n + 1 to
+    n + 2. The deserialiser retimes odd on the ck8 falling edge and takes four-bit groups at each
+    ck4 falling edge, n + 1: the odd decision of n - 2, the even of n - 1, the odd of n - 1 and
+    the even of n. Its ck2 stage moves q1..q7 at a ck2 falling edge, the halves taken at the
+    ck2 edges before it, and q0 one ck2 cycle later, so the outputs that change at the ck2
+    falling edge m + 2 and are read at the ck2 rising edge m + 4 hold the decisions of cko
+    edges m - 4 to m - 1 in time order. The RX divider moves ck2 on a cko rising edge, so q_j
+    at a capture edge holds the decision of the slicer clock crossing 16 - j UI before the last
+    cko rising edge ahead of it: even j on cko, odd j on ckob. The slicer sees rx_in at its
+    clock crossing plus the aperture offset.
+    """
     even = crossings(time, vectors["v(xlane.xrx.cko)"], vdd / 2, "rising")
     odd = crossings(time, vectors["v(xlane.xrx.ckob)"], vdd / 2, "rising")
-    inside = lambda instants: instants[(instants > start) & (instants < stop)]
-    return inside(even), inside(odd)
+    rows = []
+    for edge in capture:
+        before = np.flatnonzero(even < edge)
+        if before.size < 9:
+            raise LaneError(f"fewer than 8 cko cycles before the capture edge at {edge * 1e9:.3f} ns")
+        first = even[before[-1] - 8:before[-1] - 4]
+        later = [odd[np.flatnonzero(odd > moment)[0]] if np.any(odd > moment) else np.nan for moment in first]
+        row = np.empty(8)
+        row[0::2], row[1::2] = first, later
+        if not np.all(np.diff(row) > 0.6 * UI) or not np.all(np.diff(row) < 1.4 * UI):
+            raise LaneError(f"the slicer clocks before {edge * 1e9:.3f} ns do not alternate one UI apart")
+        rows.append(row + aperture)
+    return np.array(rows), float(np.median(capture - even[np.searchsorted(even, capture) - 1]))
 
 
-def align_instants(sent, time, rx_in, instants, vref):
-    """Sent bit of each sampling instant, from the latency that best fits the plain decisions.
+def designed_latency(arrival, instants):
+    """Latency at which the received bits must match the victim's, from the design and the run.
 
-    The search stays inside one PRBS7 period, where the latency is unique.
+    Received bit k is q_j of captured word p (k = 8p + j) and is compared with sent bit
+    k + latency. instants holds the effective sampling instant of each q_j, one row a word, as
+    the deserialiser's design gives them (word_instants). Bit n of the victim leaves the TX pad
+    at FIRST_WORD + launch + n UI, with the launch delay measured at the pad in this run, and
+    reaches the centre of its eye at rx_in one flight time later, also measured in this run.
+    Each instant sees the bit whose eye centre lies nearest, so the designed latency is the bit
+    that q0 of the first word sees. The bits seen must run on one a UI, or the mapping is wrong.
     """
-    decisions = (interpolate(time, rx_in, instants) > vref).astype(np.uint8)
-    searched = min(127, sent.size - decisions.size + 1)
-    found = bitcompare.compare(sent, decisions, range(max(searched, 1)), min_bits=32)
-    return sent[found.latency:found.latency + instants.size], found
+    seen = arrival.bit_seen(np.asarray(instants).reshape(-1))
+    if not np.array_equal(np.diff(seen), np.ones(seen.size - 1, int)):
+        raise LaneError("consecutive word outputs do not see consecutive sent bits")
+    return int(seen[0])
 
 
-def measure(corner, codes, stim, raw):
-    vdd = corner.vdd
-    launch = codes["timing"]["tx_launch_ps"] * 1e-12
-    time, vectors = read_raw(raw, SAVED)
+def captured_words(time, vectors, vdd, capture):
+    """q0..q7 read at each capture edge, each checked to sit near a rail and hold over +-STABLE."""
+    low, high = RAIL_FRACTION * vdd, (1 - RAIL_FRACTION) * vdd
+    columns = []
+    for index in range(8):
+        name = f"v(q{index})"
+        wave = vectors[name]
+        values = interpolate(time, wave, capture)
+        for edge, value in zip(capture, values):
+            if low < value < high:
+                raise LaneError(f"q{index} reads {value * 1e3:.0f} mV at the capture edge at "
+                                f"{edge * 1e9:.3f} ns, not within {RAIL_FRACTION:.0%} of a rail")
+
+            # check no crossing of VDD/2 around the edge
+            inside = (time > edge - STABLE) & (time < edge + STABLE)
+            around = np.concatenate([interpolate(time, wave, [edge - STABLE, edge + STABLE]), wave[inside]])
+            if np.any((around > vdd / 2) != (value > vdd / 2)):
+                raise LaneError(f"q{index} crosses VDD/2 within {STABLE * 1e12:.0f} ps of the capture "
+                                f"edge at {edge * 1e9:.3f} ns")
+        bits = (values > vdd / 2).astype(np.uint8)
+        if bits.min() == bits.max():
+            raise LaneError(f"q{index} stays at {bits[0]} over all {bits.size} captured words")
+        columns.append(bits)
+    return np.column_stack(columns)
+
+
+def check_bits(stim, received, designed):
+    """Compare the received bits with the victim's within one word of the designed latency.
+
+    Fails when either neighbour's stream, at any latency, fits as well as or better than the
+    victim's.
+    """
+    latest = stim.victim.size - received.size
+    latencies = range(max(designed - 8, 0), min(designed + 8, latest) + 1)
+    if designed - 8 < 0 or designed + 8 > latest:
+        raise LaneError(f"the designed latency {designed} leaves no full word of search inside "
+                        f"the {stim.victim.size} bits sent")
+    victim, _ = bitcompare.fewest_errors(stim.victim, received, latencies)
+    fits = {}
+    for name, stream in (("left", stim.left), ("right", stim.right)):
+        errors, latency = bitcompare.fewest_errors(stream, received, range(stream.size - received.size + 1))
+        fits[name] = errors
+        if errors <= victim:
+            raise LaneError(f"the received bits fit the {name} neighbour's stream at latency {latency} "
+                            f"with {errors} errors, no worse than the victim's {victim}")
+    return bitcompare.compare(stim.victim, received, latencies, min_bits=254), fits
+
+
+def phase_positions(bits_seen, phase):
+    """PRBS7 positions that one phase's samples cover."""
+    return np.unique(np.asarray(bits_seen)[phase] % PRBS7_PERIOD)
+
+
+@dataclass(frozen=True)
+class Result:
+    found: bitcompare.Comparison
+    designed: int
+    neighbour_errors: dict
+    arrival: Arrival
+    ck2_delay: float
+    eye: conditioned.Eye
+    margin: conditioned.Margin
+    instants: int
+    energy: supplyenergy.Energy
+    thresholds: dict
+
+
+def measure(vdd, timing, stim, raw):
+    """Bits, eye, margin and energy of a lane run."""
+    time, vectors = read_raw(raw, REQUIRED)
     if time[-1] < stim.stop * 0.999:
         raise LaneError(f"the transient stopped at {time[-1] * 1e9:.3f} ns, not {stim.stop * 1e9:.3f} ns")
-    start = FIRST_WORD + launch + SETTLE
-    stop = stim.stop - 0.3e-9
+    start = stim.first_bit + SETTLE
 
-    # bits from the deserialiser words
-    words, _ = received_words(time, vectors, vdd, start, stop, codes["capture"])
-    received = bitcompare.words_to_bits(words)
-    searched = stim.victim.size - received.size
-    if searched < 1:
-        raise LaneError("the sent pattern is too short for the received words")
-    found = bitcompare.compare(stim.victim, received, range(searched), min_bits=254)
-    print(f"lane: latency {found.latency} bits, errors at {list(found.error_positions[:10])}")
+    # thresholds in place over the settled run
+    window = time > start
+    thresholds = {name: float(np.mean(vectors[f"v(xlane.xrx.{name})"][window]))
+                  for name in ("thr_hi", "thr_lo", "thr_err")}
+    vref = (thresholds["thr_hi"] + thresholds["thr_lo"]) / 2
+    h1 = (thresholds["thr_hi"] - thresholds["thr_lo"]) / 2
+    arrival = measure_arrival(time, vectors, stim, start)
+    if abs(arrival.launch - timing.tx_launch) > LAUNCH_TOLERANCE:
+        raise LaneError(f"the TX pad launches at {arrival.launch * 1e12:.1f} ps, not at the "
+                        f"{timing.tx_launch * 1e12:.1f} ps that launched the neighbours")
+    for name in ("left", "right"):
+        skew = getattr(arrival, name) - arrival.launch
+        if abs(skew) > LAUNCH_TOLERANCE:
+            raise LaneError(f"the {name} neighbour reaches its pad {skew * 1e12:+.1f} ps from the victim")
 
-    # conditioned eye at the slicer clock pins
+    # words whose bits were all sampled after start
+    capture = crossings(time, vectors["v(xlane.xrx.ck2)"], vdd / 2, "rising")
+    capture = capture[(capture > start) & (capture < time[-1] - STABLE)]
+    instants, ck2_delay = word_instants(time, vectors, vdd, capture, timing.aperture)
+    kept = instants[:, 0] > start
+    instants, capture = instants[kept][:COMPARE_WORDS], capture[kept][:COMPARE_WORDS]
+    if capture.size < COMPARE_WORDS:
+        raise LaneError(f"only {capture.size} words were captured after the settling time, "
+                        f"{COMPARE_WORDS} are needed")
+    received = bitcompare.words_to_bits(captured_words(time, vectors, vdd, capture))
+    designed = designed_latency(arrival, instants)
+    found, fits = check_bits(stim, received, designed)
+
+    # conditioned eye at the effective sampling instants
+    even = crossings(time, vectors["v(xlane.xrx.cko)"], vdd / 2, "rising") + timing.aperture
+    odd = crossings(time, vectors["v(xlane.xrx.ckob)"], vdd / 2, "rising") + timing.aperture
+    end = min(start + EYE_UI * UI, time[-1] - 2 * UI, FIRST_WORD + arrival.arrival + stim.victim.size * UI)
+    even, odd = even[(even > start) & (even < end)], odd[(odd > start) & (odd < end)]
+    both = np.sort(np.concatenate([even, odd]))
+    phase_of_sample = np.isin(both[1:], odd).astype(int)
+    seen = arrival.bit_seen(both)
+    for label, index in (("even", 0), ("odd", 1)):
+        covered = phase_positions(seen[1:], phase_of_sample == index)
+        if covered.size != PRBS7_PERIOD:
+            raise LaneError(f"the {label} phase samples {covered.size} of the {PRBS7_PERIOD} PRBS7 "
+                            f"positions in {both.size} UI; extend the run")
+    if seen[0] < 1 or seen[-1] >= stim.victim.size:
+        raise LaneError("the eye window samples bits that were not sent")
+    bit_of = dict(zip(both, stim.victim[seen]))
+    even_bits = np.array([bit_of[moment] for moment in even])
+    odd_bits = np.array([bit_of[moment] for moment in odd])
     rx_in = vectors["v(xlane.xrx.rx_in)"]
-    window = (time > start) & (time < stop)
-    thr_hi = float(np.mean(vectors["v(xlane.xrx.thr_hi)"][window]))
-    thr_lo = float(np.mean(vectors["v(xlane.xrx.thr_lo)"][window]))
-    vref, h1 = (thr_hi + thr_lo) / 2, (thr_hi - thr_lo) / 2
-    even, odd = sampling_instants(time, vectors, vdd, *eye_window(stim, launch))
-    instants = np.sort(np.concatenate([even, odd]))
-    ordered, alignment = align_instants(stim.victim, time, rx_in, instants, vref)
-    bit_of = dict(zip(instants, ordered))
-    eye = conditioned.conditioned_eye(time, rx_in, even, odd, np.array([bit_of[t] for t in even]),
-                                      np.array([bit_of[t] for t in odd]), vref, h1, ui=UI)
+    eye = conditioned.conditioned_eye(time, rx_in, even, odd, even_bits, odd_bits, vref, h1, ui=UI)
+    margin = conditioned.threshold_margin(time, rx_in, even, odd, even_bits, odd_bits,
+                                          vectors["v(xlane.xrx.thr_hi)"], vectors["v(xlane.xrx.thr_lo)"])
 
-    # energy over the same window
-    supplies = {name: vectors[f"i({name})"] for name in ("vtx", "vrx", "vck")}
-    used = supplyenergy.supply_energy(time, supplies, {name: vdd for name in supplies}, start, stop,
-                                      int(round((stop - start) / UI)))
-    return found, eye, used, vref, h1, alignment
+    # energy over whole words from the settling time, while the TX still sends
+    words = int((min(time[-1], stim.first_bit + stim.victim.size * UI) - start) // WORD)
+    supplies = {name: vectors[f"i({name})"] for name in SUPPLIES}
+    used = supplyenergy.supply_energy(time, supplies, {name: vdd for name in SUPPLIES}, start,
+                                      start + words * WORD, words * 8)
+    return Result(found=found, designed=designed, neighbour_errors=fits, arrival=arrival,
+                  ck2_delay=ck2_delay, eye=eye, margin=margin, instants=both.size, energy=used,
+                  thresholds=thresholds)
+
+
+def report(result, codes, alone, vdd):
+    """Print the figures of a measured run."""
+    found, eye = result.found, result.eye
+    arrival = result.arrival
+    print(f"lane: launch {arrival.launch * 1e12:.1f} ps (neighbours {(arrival.left - arrival.launch) * 1e12:+.1f} "
+          f"and {(arrival.right - arrival.launch) * 1e12:+.1f} ps), flight {arrival.flight * 1e12:.1f} ps, "
+          f"ck2 {result.ck2_delay * 1e12:.1f} ps after its cko edge")
+    print(f"lane: designed latency {result.designed} bits, found {found.latency}, "
+          f"errors at {list(found.error_positions[:10])}")
+    print(f"lane: neighbours fit with {result.neighbour_errors['left']} (left) and "
+          f"{result.neighbour_errors['right']} (right) errors")
+    print(f"lane: eye over {result.instants} UI, even {eye.height_even * 1e3:.1f} mV {eye.width_even:.3f} UI "
+          f"centred {eye.centre_even * 1e12:+.1f} ps, odd {eye.height_odd * 1e3:.1f} mV {eye.width_odd:.3f} UI "
+          f"centred {eye.centre_odd * 1e12:+.1f} ps, margin even {result.margin.even * 1e3:.1f} mV, "
+          f"odd {result.margin.odd * 1e3:.1f} mV")
+    for name, value in result.energy.supply_pj.items():
+        print(f"energy_{name}_pj_per_bit = {value / result.energy.bits:.4f}")
+    lsb = vdd / 128
+    for name in ("thr_hi", "thr_lo", "thr_err"):
+        in_place, level = result.thresholds[name], alone[getattr(codes, name)]
+        print(f"dac_{name}_in_place_mv = {in_place * 1e3:.2f}")
+        print(f"dac_{name}_alone_mv = {level * 1e3:.2f}")
+        print(f"dac_{name}_shift_lsb = {(in_place - level) / lsb:.3f}")
+    print(f"latency_offset_bits = {found.latency - result.designed}")
+    print(f"bit_errors = {found.bit_errors}")
+    print(f"bits_compared = {found.bits_compared}")
+    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
+    print(f"eye_margin_mv = {result.margin.worst * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.width:.4f}")
+    print(f"energy_pj_per_bit = {result.energy.pj_per_bit:.4f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Cosfex lane on transistors at the signoff corner")
-    parser.add_argument("--words", type=int, default=41, help="8-bit words sent")
+    parser.add_argument("--words", type=int, default=WORDS, help="8-bit words sent")
     arguments = parser.parse_args(argv)
     try:
-        corner = corner_from_environment()
-        codes = load_codes(corner.name)
-        stim, raw, seconds = simulate(corner, codes, arguments.words)
-        found, eye, used, vref, h1, alignment = measure(corner, codes, stim, raw)
-    except (LaneError, ValueError, OSError) as error:
+        corner = spice.corner_from_environment()
+        codes, timing, seed = load_codes(corner.name)
+        alone = dac.levels_alone(corner, corner.sub("dac"), [codes.thr_hi, codes.thr_lo, codes.thr_err])
+        stim, run = simulate(corner, codes, timing, arguments.words, seed)
+        result = measure(corner.vdd, timing, stim, run.raw)
+        report(result, codes, alone, corner.vdd)
+    except (LaneError, ValueError, RuntimeError, OSError) as error:
         print(f"lane: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"lane: vref {vref * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV, plain-decision misses {alignment.bit_errors}")
-    print(f"lane: eye even {eye.height_even * 1e3:.1f} mV {eye.width_even:.3f} UI, "
-          f"odd {eye.height_odd * 1e3:.1f} mV {eye.width_odd:.3f} UI")
-    for name, value in used.supply_pj.items():
-        print(f"energy_{name}_pj_per_bit = {value / used.bits:.4f}")
-    print(f"bit_errors = {found.bit_errors}")
-    print(f"bits_compared = {found.bits_compared}")
-    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
-    print(f"eye_width_ui = {eye.width:.4f}")
-    print(f"energy_pj_per_bit = {used.pj_per_bit:.4f}")
-    print(f"cpu_seconds = {seconds:.1f}")
+    print(f"cpu_seconds = {run.cpu_seconds:.1f}")
+    print(f"cpu_seconds_per_bit = {run.cpu_seconds / stim.victim.size:.3f}")
     plot = os.environ.get("COSFEX_EYE_PNG")
     if plot:
-        conditioned.plot_eye(eye, plot)
+        conditioned.plot_eye(result.eye, plot)
         print(f"lane: eye plot written to {plot}")
     return 0
 

@@ -4,35 +4,50 @@ import numpy as np
 import pytest
 
 from cosfex import lane
+from cosfex.codes import CodeError, Codes
+from cosfex.prbs import prbs7
+
+TIMING = lane.Timing(tx_launch=500e-12, aperture=5e-12)
 
 
-def test_signed_code_is_sign_and_magnitude():
-    print("checking sign and magnitude bits")
-    assert lane.signed_bits(5, 4) == [0, 1, 0, 1, 0]
-    assert lane.signed_bits(-5, 4) == [1, 1, 0, 1, 0]
-    with pytest.raises(lane.LaneError):
-        lane.signed_bits(16, 4)
-    with pytest.raises(lane.LaneError):
-        lane.code_bits(64, 6)
+def code_value(nodes, prefix, width=6):
+    return sum(nodes[f"{prefix}{bit}"] << bit for bit in range(width))
 
 
-def test_thresholds_are_reference_plus_and_minus_tap():
-    codes = {"driver": {"code": 16}, "rx": {"vref": 32, "h1": 5, "dlev": 20, "delay": 40},
-             "canceller": {"left": -3, "right": 4},
-             "trim": {"ehi": 6, "elo": -6, "ohi": 0, "olo": 0, "err": 0}}
+def test_code_nodes_follow_the_codes():
+    print("checking the code ports of the lane")
+    codes = Codes(driver=16, thr_hi=37, thr_lo=27, thr_err=57, delay=40, cancel_left=-3, cancel_right=4,
+                  trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
     nodes = lane.code_nodes(codes)
-    assert (nodes["ehi_ts"], nodes["ehi_t1"], nodes["ehi_t2"]) == (1, 1, 1)
-    assert (nodes["elo_ts"], nodes["elo_t1"], nodes["elo_t2"]) == (0, 1, 1)
-    value = lambda prefix: sum(nodes[f"{prefix}{bit}"] << bit for bit in range(6))
-    assert value("hi") == 37
-    assert value("lo") == 27
-    assert value("er") == 57
-    assert value("dl") == 40
-    assert (nodes["lsign"], nodes["l0"], nodes["l1"]) == (1, 1, 1)
-    assert (nodes["rsign"], nodes["r2"]) == (0, 1)
-    codes["rx"]["dlev"] = 40
-    with pytest.raises(lane.LaneError):
-        lane.code_nodes(codes)
+    assert (code_value(nodes, "hi"), code_value(nodes, "lo"), code_value(nodes, "er")) == (37, 27, 57)
+    assert code_value(nodes, "dl") == 40
+    assert code_value(nodes, "code", 5) == 16
+
+    # positive trim sets tsign, negative canceller sets the sign bit
+    assert (nodes["ehi_ts"], code_value(nodes, "ehi_t", 5)) == (1, 6)
+    assert (nodes["elo_ts"], code_value(nodes, "elo_t", 5)) == (0, 6)
+    assert (nodes["olo_ts"], code_value(nodes, "olo_t", 5)) == (1, 31)
+    assert (nodes["err_ts"], code_value(nodes, "err_t", 5)) == (0, 1)
+    assert (nodes["lsign"], code_value(nodes, "l", 4)) == (1, 3)
+    assert (nodes["rsign"], code_value(nodes, "r", 4)) == (0, 4)
+    assert set(nodes) <= set(lane.LANE_PORTS)
+
+
+def test_codes_out_of_range_are_refused():
+    with pytest.raises(CodeError):
+        Codes(thr_hi=64)
+    with pytest.raises(CodeError):
+        Codes(trim={"ehi": 32, "elo": 0, "ohi": 0, "olo": 0, "err": 0})
+
+
+def test_code_file_gives_thresholds_from_reference_and_tap():
+    codes, timing, seed = lane.load_codes("tt")
+    print(f"tt codes {codes}, timing {timing}")
+    assert codes.thr_hi - codes.thr_lo == 2 * 5
+    assert codes.thr_err == codes.thr_hi + 20
+    assert 400e-12 < timing.tx_launch < 700e-12
+    assert 0 < timing.aperture < 20e-12
+    assert seed == lane.LANE_SEED
 
 
 def test_bit_stream_edges_are_at_bit_boundaries():
@@ -42,14 +57,36 @@ def test_bit_stream_edges_are_at_bit_boundaries():
                           (1.1875e-9, 0.7), (pytest.approx(1.1975e-9), 0.0)]
 
 
-def test_eye_window_ends_with_the_last_bit_at_the_pad():
-    codes = {"timing": {"tx_launch_ps": 500.0}}
-    stim = lane.stimulus(codes, 36)
-    start, stop = lane.eye_window(stim, 500e-12)
-    assert stop == pytest.approx(lane.FIRST_WORD + 500e-12 + 36 * 500e-12 - 1e-9)
-    assert start < stop
-    assert stim.victim.size == 288
-    assert not np.array_equal(stim.left[:288], stim.victim)
+def test_stimulus_sends_three_different_patterns():
+    stim = lane.stimulus(36, TIMING)
+    assert stim.victim.size == stim.left.size == stim.right.size == 288
+    assert np.array_equal(stim.victim, prbs7(288, lane.VICTIM_SEED))
+    assert stim.first_bit == pytest.approx(lane.FIRST_WORD + 500e-12)
+    assert stim.stop == pytest.approx(stim.first_bit + 288 * lane.UI + lane.TAIL)
+
+    # Check that neither neighbour is a shift of the victim over a PRBS7 period
+    victim = stim.victim[:127]
+    for stream in (stim.left, stim.right):
+        agreement = max(np.count_nonzero(stream[shift:shift + 127] == victim) for shift in range(150))
+        print(f"best agreement with the victim: {agreement} of 127")
+        assert agreement < 96
+
+
+def test_deck_launches_neighbours_with_the_victim(tmp_path):
+    from cosfex.spice import Corner
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, res_scale=1, cap_scale=1, wire_scale=1,
+                    header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+    codes, timing, seed = lane.load_codes("tt")
+    stim = lane.stimulus(8, timing)
+    text = lane.deck(corner, codes, timing, stim, seed)
+    assert ".option rshunt=1e9 cshunt=1e-16 klu" in text
+    assert f"Vc_hi0 hi0 0 {0.7 if codes.thr_hi & 1 else 0}" in text
+    left = next(line for line in text.splitlines() if line.startswith("Vleft "))
+    first_edge = float(left.split("PWL(")[1].split()[2].rstrip("p")) * 1e-12
+    first_one = int(np.argmax(stim.left))
+    assert first_edge == pytest.approx(stim.first_bit + first_one * lane.UI - lane.PAD_LAG - lane.LINE_EDGE / 2,
+                                      abs=1e-15)
+    assert "v(xlane.xrx.thr_err)" in text.split(".save")[1]
 
 
 def test_missing_code_file_fails():
@@ -57,8 +94,8 @@ def test_missing_code_file_fails():
         lane.load_codes("nokit_corner")
 
 
-def test_bench_refuses_to_run_outside_signoff(monkeypatch):
+def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(lane.LaneError):
-        lane.corner_from_environment()
+    assert lane.main([]) == 1
+    assert "run this bench through signoff" in capsys.readouterr().err

@@ -15,14 +15,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosfex import lane  # noqa: E402
+from cosfex import lane, spice  # noqa: E402
 from cosfex.raw import crossings, interpolate, read_raw  # noqa: E402
-
 from cosfex.spice import SPICEINIT  # noqa: E402
+
 PHASE_STEP = 0.5e-12
 CANCELLER_MV_PER_CODE = 1.0
 CROSSTALK_FLOOR = 2e-3
-LANE_SEED = 11
 
 
 def corner_settings(name):
@@ -49,7 +48,10 @@ def write_setup(name, folder):
     netlist = folder / "cells.spice"
     netlist.write_text("".join(f'.include "{ROOT / "analog" / cell}.sp"\n' for cell in cells))
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
-    return lane.Corner(name=name, vdd=corner["vdd"], header=header, netlist=netlist, folder=folder / "lane")
+    params = corner["params"]
+    return spice.Corner(name=name, process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
+                        res_scale=params["res_scale"], cap_scale=params["cap_scale"],
+                        wire_scale=params["wire_scale"], header=header, netlist=netlist, folder=folder)
 
 
 def run_tool(arguments, folder):
@@ -92,25 +94,6 @@ def trim_codes(corner, folder, seed):
     return codes
 
 
-def launch_delay(time, vectors, stim, vdd):
-    """Time from the first word's bench edge to its first bit at the TX pad.
-
-    The pad is sampled at the bit centres of every trial launch on a 1 ps grid, and the middle of
-    the span of launches that best reproduce the sent pattern is the bit centre. A few misses are
-    allowed, because near-end crosstalk and the power-up bits left in the serialiser reach the pad.
-    """
-    pad = vectors["v(xlane.pad_tx)"]
-    middle = (pad.min() + pad.max()) / 2
-    trials = np.arange(0.0, 1.5e-9, 1e-12)
-    centres = lane.FIRST_WORD + (np.arange(stim.victim.size) + 0.5) * lane.UI
-    misses = np.array([np.count_nonzero((interpolate(time, pad, centres + trial) > middle) != stim.victim)
-                       for trial in trials if centres[-1] + trial < time[-1]])
-    clean = np.flatnonzero(misses == misses.min())
-    if misses.min() > stim.victim.size // 20 or np.any(np.diff(clean) != 1):
-        raise SystemExit(f"find_codes: the TX pad never shows the sent pattern (fewest misses {misses.min()})")
-    return float(trials[clean].mean())
-
-
 def phase_scan(time, rx_in, even, odd, bits_even, bits_odd):
     """Fit of the conditioned samples at each phase offset: (offset, height, level, tap)."""
     instants = np.concatenate([even, odd])
@@ -136,8 +119,8 @@ def phase_scan(time, rx_in, even, odd, bits_even, bits_odd):
 def crosstalk_fit(samples, symbols, left, right, start_bit):
     """mV at the sampling instant per neighbour transition, at the lag that fits best.
 
-    The victim's own cursors are fitted in the same least-squares problem, because the
-    neighbours' PRBS7 patterns are shifted copies of the victim's and would borrow its ISI.
+    The victim's own cursors are fitted in the same least-squares problem, so that a neighbour
+    pattern that happens to correlate with the victim over a short run cannot borrow its ISI.
     """
     lags = (-1, 0, 1)
     kept = np.arange(3, samples.size - 1)
@@ -158,31 +141,34 @@ def crosstalk_fit(samples, symbols, left, right, start_bit):
     return gains
 
 
-def calibrate(corner, codes, stim, raw, step_ps):
+def calibrate(corner, codes, timing, stim, raw, step_ps):
     """Codes that centre the sampling phase and reference, set the tap and correct the canceller."""
     time, vectors = read_raw(raw, lane.SAVED)
     vdd = corner.vdd
-    launch = launch_delay(time, vectors, stim, vdd)
-    start = lane.FIRST_WORD + launch + lane.SETTLE
-    stop = stim.stop - 0.3e-9
+    start = stim.first_bit + lane.SETTLE
+    arrival = lane.measure_arrival(time, vectors, stim, start)
     rx_in = vectors["v(xlane.xrx.rx_in)"]
-    even, odd = lane.sampling_instants(time, vectors, vdd, *lane.eye_window(stim, launch))
+
+    # effective sampling instants of the settled run and the bits they see
+    end = min(time[-1] - lane.UI, lane.FIRST_WORD + arrival.arrival + (stim.victim.size - 1) * lane.UI)
+    even, odd = (crossings(time, vectors[f"v(xlane.xrx.{name})"], vdd / 2, "rising") + timing.aperture
+                 for name in ("cko", "ckob"))
+    even, odd = even[(even > start) & (even < end)], odd[(odd > start) & (odd < end)]
     instants = np.sort(np.concatenate([even, odd]))
-    window = (time > start) & (time < stop)
-    vref = float(np.mean(vectors["v(xlane.xrx.thr_hi)"][window]) + np.mean(vectors["v(xlane.xrx.thr_lo)"][window])) / 2
-    ordered, found = lane.align_instants(stim.victim, time, rx_in, instants, vref)
+    seen = arrival.bit_seen(instants)
+    ordered = stim.victim[seen]
     bit_of = dict(zip(instants, ordered))
     bits_even = np.array([bit_of[t] for t in even])
     bits_odd = np.array([bit_of[t] for t in odd])
 
     rows = phase_scan(time, rx_in, even, odd, bits_even, bits_odd)
     offset, height, level, tap = max(rows, key=lambda row: row[1])
-    print(f"find_codes: launch {launch * 1e12:.1f} ps, best phase offset {offset * 1e12:+.1f} ps, "
+    print(f"find_codes: launch {arrival.launch * 1e12:.1f} ps, best phase offset {offset * 1e12:+.1f} ps, "
           f"height {height * 1e3:.1f} mV, level {level * 1e3:.1f} mV, tap {tap * 1e3:.1f} mV", flush=True)
 
     samples = interpolate(time, rx_in, instants + offset)
     symbols = 2.0 * ordered - 1
-    crosstalk = crosstalk_fit(samples, symbols, stim.left, stim.right, found.latency)
+    crosstalk = crosstalk_fit(samples, symbols, stim.left, stim.right, int(seen[0]))
     print(f"find_codes: crosstalk at the instant, mV per transition: "
           + ", ".join(f"{side} {gain * 1e3:+.1f} at lag {lag}" for side, (lag, gain) in crosstalk.items()), flush=True)
 
@@ -202,7 +188,7 @@ def calibrate(corner, codes, stim, raw, step_ps):
             continue
         change = -int(round(gain * 1e3 / CANCELLER_MV_PER_CODE))
         updated["canceller"][side] = int(np.clip(codes["canceller"][side] + change, -15, 15))
-    updated["timing"]["tx_launch_ps"] = round(launch * 1e12, 1)
+    updated["timing"]["tx_launch_ps"] = round(arrival.launch * 1e12, 1)
     return updated
 
 
@@ -212,7 +198,7 @@ def write_codes(path, codes, corner, searched):
     text = [f"# Lane codes at {corner}, generated by tools/find_codes.py ({steps}",
             "# lane run whose rx_in samples set delay, reference, tap and canceller)", ""]
     text.append(f"lane_seed = {codes['lane_seed']}")
-    for table in ("driver", "rx", "trim", "canceller", "timing", "capture"):
+    for table in ("driver", "rx", "trim", "canceller", "timing"):
         text += ["", f"[{table}]"]
         for key, value in codes[table].items():
             text.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
@@ -222,7 +208,7 @@ def write_codes(path, codes, corner, searched):
 def main():
     parser = argparse.ArgumentParser(description="Find the lane's codes at one corner and write codes/lane_CORNER.toml")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--words", type=int, default=41)
+    parser.add_argument("--words", type=int, default=lane.WORDS)
     parser.add_argument("--start", help="code file to start from (default: the corner's own)")
     parser.add_argument("--skip-blocks", action="store_true", help="keep the driver and trim codes of the start file")
     parser.add_argument("--raw", help="analyse this earlier lane run instead of running the lane")
@@ -242,11 +228,16 @@ def main():
     step_ps = arguments.step_ps or delay_step_ps(corner, folder)
     print(f"find_codes: delay step {step_ps:.2f} ps", flush=True)
 
+    try:
+        lane_codes, timing, seed = lane.codes_from_table(codes)
+    except lane.LaneError as error:
+        sys.exit(f"find_codes: {start}: {error}")
     if arguments.raw:
-        stim, raw = lane.stimulus(codes, arguments.words), Path(arguments.raw)
+        stim, raw = lane.stimulus(arguments.words, timing), Path(arguments.raw)
     else:
-        stim, raw, _ = lane.simulate(corner, codes, arguments.words)
-    updated = calibrate(corner, codes, stim, raw, step_ps)
+        stim, run = lane.simulate(corner, lane_codes, timing, arguments.words, seed)
+        raw = run.raw
+    updated = calibrate(corner, codes, timing, stim, raw, step_ps)
     path = ROOT / "codes" / f"lane_{arguments.corner}.toml"
     write_codes(path, updated, arguments.corner, not arguments.skip_blocks)
     print(f"find_codes: wrote {path.relative_to(ROOT)}", flush=True)
