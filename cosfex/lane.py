@@ -38,12 +38,14 @@ FIRST_WORD = 0.78e-9
 SUPPLY_RAMP = 100e-12
 
 # Measure from SETTLE after the first bit leaves the TX pad, when the clock receiver's bias and
-# the delay line have settled.
+# the thresholds have settled. The eye takes 258 UI so that each phase keeps all 127 PRBS7
+# positions after the first sample is dropped, and 40 words leave a word of latency search
+# beyond the 32 compared words.
 SETTLE = 2.5e-9
 EYE_UI = 258
 COMPARE_WORDS = 32
-WORDS = 39
-TAIL = 0.4e-9
+WORDS = 40
+TAIL = 0.3e-9
 
 # 2 ps steps keep the 10 to 15 ps edges to several points each at about a third of the CPU of 0.5 ps
 MAX_STEP = 2e-12
