@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cosfex.toml
 
-.PHONY: test pytest signoff pending lane codes plots clean
+.PHONY: test pytest signoff pending lane plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,10 +23,6 @@ pending:
 # typical lane on transistors, with its eye plot
 lane:
 	COSFEX_EYE_PNG=$(CURDIR)/doc/plots/eye_tt.png signoff sim $(CONFIG) lane --corner tt
-
-# code-file sweeps, one corner at a time
-codes:
-	$(PYTHON) tools/find_codes.py --corner $(or $(CORNER),tt)
 
 plots:
 	$(PYTHON) tools/plot_channel.py
