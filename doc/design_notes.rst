@@ -171,11 +171,17 @@ Time step stalls at ff
    run then completes. This slows the lane slightly, which is the safe direction.
 
 Threshold shift in the lane
-   In the lane at tt, thr_lo settles 11 mV (2 LSB) below its code's level while thr_hi is within
-   0.1 mV, although the DAC alone is within 0.01 LSB at every code. The likely cause is the
-   average kickback current of the two low slicers into the DAC's 1.2 kohm output. The eye is
-   measured against the thresholds as simulated, so the figures hold, but the kickback budget of
-   half an LSB is not met in the lane. The slicer and DAC benches, not built yet, must show it.
+   The first lane's notes blamed slicer kickback for thr_lo sitting 2 LSB below its code's
+   level. The shift came from the code file changing under the run instead. The first typical
+   run used the start codes (vref 32, h1 6), which put thr_hi at code 38 and thr_lo at code 26.
+   The code fit then wrote vref 33 and h1 5 from that run, which keeps thr_hi at 38 and moves
+   thr_lo to 28, and the run was compared with the new file. A rerun of that deck with the start
+   codes gives thr_hi 557.68 mV against 557.81 mV for code 38, and thr_lo 492.05 mV against
+   492.19 mV for code 26, after 6 ns. Against code 28 the same thr_lo reads 12.1 mV (2.2 LSB)
+   low. The window mean was also up to 1.2 mV low because the thresholds were still charging
+   after the supply ramp, which the ``.ic`` start has since removed. The lane now prints each
+   DAC's level in place beside its level alone at the same code, and every DAC sits within
+   0.03 LSB of its level alone at tt, ss and ff.
 
 First word sent twice
    The data sources held word 0 from time zero, so the serialiser sent it once before the bench
@@ -204,6 +210,60 @@ Sampling late in the eye
    eye centre in the supply-ramp runs at tt and ss, where the lane made 4 and 17 errors with eyes
    of 39 and 35 mV. Because the StrongARM decides a few ps after its clock crossing, a late clock
    costs more than the eye at the crossing shows. The codes were centred again from those runs.
+
+Block benches
+-------------
+
+Trim bits do not add
+   The shift of the slicer trim per unit capacitor falls from 2.6 mV at one unit to 2.1 mV at
+   31 units, so a table that sums each bit's shift measured alone is 13.7 mV off at code -31
+   (bench ``slicer_trim``, tt). The offset table now interpolates the shift per unit capacitor
+   against the unit count between codes +-1, +-2, +-4, +-8, +-16 and +-31, each measured alone,
+   and is within 0.2 to 0.3 mV of codes +-5, +-10 and +-21 measured directly.
+
+Offset read at the clock crossing
+   The first slicer bench read v(rx_in) - v(thr) at the clock crossing, where the slicer's own
+   kickback has already moved it by about 1 mV, so every offset read about 1.3 mV low against
+   the kickback-free waveform of the link model. The input is now read as the clock edge starts.
+
+Offset from one evaluation
+   Each decision in the slicer bench starts precharged from the operating point and evaluates
+   once. On the nominal slicer at tt this gives 2.91 mV, against 2.51 mV after an evaluation
+   that decided 0 and 2.68 mV after one that decided 1, so the tables sit 0.2 to 0.4 mV above
+   the offsets of a slicer clocked continuously.
+
+Slicer bench started from zero volts
+   Decisions first started from zero volts (uic). At t = 0 the gate of the termination's
+   2640-fin switch coupled up to VDD and took about 1 ns to turn the switch on again, so rx_in
+   sat 60 mV low at the first clock edge. Decisions now start from the operating point with
+   ``.option noopiter``, which skips the first Newton attempt that always fails on the
+   BSIM-CMG thermal nodes and takes about a fifth off the CPU.
+
+Driver operating points
+   Each driver operating point took about 2 s of dynamic gmin stepping after the failed first
+   Newton attempt. ``.option noopiter gminsteps=0`` goes straight to source stepping, and all 32
+   codes and the termination now take about 7 s instead of 70 s.
+
+Delay-line operating point
+   The operating point of the clock path with its latches and divider solved at ss but failed
+   in gmin and source stepping at tt. The delay-line bench now ramps its supply from zero and
+   starts from zero volts, as the lane does, holds code 0 for 3 ns while the receiver's
+   self-bias settles, and times the receiver on a late edge.
+
+Delay-code settling
+   The one-fin code inverters take about 80 ps to bring dn5 down after d5 rises, at tt and ss.
+   The bench changes the code 60 to 80 ps before a falling edge reaches the line and times the
+   rising edge after it, three periods a code. The steps grow with the code (0.84 ps at code 11
+   to 12, 1.88 ps at the largest step at tt), and the line is monotonic at every corner.
+
+Delay line at ss, code 63
+   Inside the line, s3a and s7a reach only about 0.6 V of 0.665 V at ss and code 63, so the line
+   is close to its bandwidth there. The range at ss is 139 ps, against the 62.5 ps needed at ff.
+
+Reference DAC output impedance
+   At code 32 the R-2R DAC has 1.95 kohm and 314 fF at its output at tt, a 610 ps time constant,
+   so the slicer's kickback shifts thr slowly over many cycles. That shift belongs to the DAC's
+   level in place, which the lane prints, not to the slicer offset.
 
 Lane codes
 ----------
@@ -244,6 +304,40 @@ TX launch from the first rising edge
    near-end crosstalk from the neighbours reaches the TX pad, so the first rising edge gave a
    launch delay 360 ps short. ``tools/find_codes.py`` now fits the whole sent pattern to the pad
    and takes the middle of the best span of trial launches.
+
+Bit check passed on a neighbour's data
+   The neighbours sent PRBS7 on other seeds, which is the victim's sequence shifted, and the
+   latency search spanned a whole PRBS7 period, so a neighbour's stream passed the check. The
+   left neighbour now sends PRBS9 and the right PRBS7 on x^7+x+1. Their best fits to 256
+   received bits leave 106 to 108 errors at every corner. The latency is searched within one
+   word of the designed latency, and the bench fails when a neighbour fits as well as the
+   victim. The designed latency (45 bits at tt and ss, 42 at ff) equalled the latency found.
+
+Neighbours launched 13 to 16 ps off the victim
+   The code files gave TX launch delays of 541.5, 557.5 and 504.0 ps at tt, ss and ff, but the
+   pad switches at 526.2, 542.0 and 517.2 ps. The old fit set its threshold from the whole pad
+   waveform, start-up included (0.38 V instead of 0.525 V). Each lane run now fits the launch
+   at all three pads and fails beyond 5 ps. With the new patterns and aligned launches, the
+   typical conditioned eye at the clock crossing is 54.8 mV, against 28.7 mV with the old
+   neighbours measured the same way.
+
+Eye at the clock crossing
+   A data-edge sweep of one slicer puts the effective sampling instant 5.4, 6.9 and 3.4 ps
+   after the clock crossing at tt, ss and ff. The eye is now taken there, over 258 UI, so each
+   half-rate phase sees all 127 PRBS7 positions. Codes centred at the crossing leave the eye
+   centre 3 to 11 ps before the effective instant.
+
+Word capture as an ideal sampler
+   The deserialiser outputs were read at the capture edge against VDD/2, so outputs 10 mV
+   either side of mid-rail decoded as good bits. Each output must now be within 15% of a rail
+   at capture, must not cross VDD/2 within 100 ps of it, and must change over the compared
+   words. At tt every output is within 0.01 mV of a rail at capture, and the nearest crossing is
+   198 ps away.
+
+KLU
+   ``.option klu`` took 12% off the typical lane with the same time points and waveforms within
+   1 uV. A 2.5 ps maximum step saved another 6% but moved the eye margin by 1.2 mV, so the step
+   stays at 2 ps.
 
 Netlist generators
    The driver, DFE select and deserialiser netlists are written by the scripts in
