@@ -2,247 +2,230 @@
 
 .subckt fext_canceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss
 
-* constant-gm bias, gm of Nb1 about 1/Rb
-Nb1 vn vn vss vss nmos_lvt l=20n nfin=2 $ 15 uA a fin, the density of every mirror
-Nb2 vp vn rb vss nmos_lvt l=20n nfin=8 $ K = 4
-Rb rb vss {3600*res_scale} $ same kind as R_s, so the unit gm tracks 1/R_s
-Nb3 vn vp vdd vdd pmos_lvt l=20n nfin=2 $ 1:1 pmos mirror
-Nb4 vp vp vdd vdd pmos_lvt l=20n nfin=2 $ 1:1 pmos mirror
+* keeper level for idle plates
+* Every idle plate is held at 0.75*VDD, the middle of the POD swing, through its own
+* 100 kohm, so it neither floats nor couples the pad into rx_in, and a unit that turns on
+* steps by at most half the swing.
+Rkt vdd vkeep {100e3*res_scale}
+Rkb vkeep vss {300e3*res_scale}
+Ckeep vkeep vss {50e-15*cap_scale} $ holds vkeep against the plates' coupled swing
 
-* start-up
-* Nsu3 pulls vp low while vn sits at zero, so the zero-current state cannot hold.
-Nsu1 start vn vdd vdd pmos_rvt l=20n nfin=1 $ weak pull-up, off once vn is up
-Nsu2 start vn vss vss nmos_lvt l=20n nfin=4 $ overpowers Nsu1 once running
-Nsu3 vp start vss vss nmos_lvt l=20n nfin=1 $ kick only, off in operation
+* left sign decode
+Nlsbp lsign_b lsign vdd vdd pmos_lvt l=20n nfin=4 $ turns the 13 fF header gate on in about 30 ps
+Nlsbn lsign_b lsign vss vss nmos_lvt l=20n nfin=4
 
-* left sense follower and differentiator
-Nlsf lfold left ls vss nmos_slvt l=20n nfin=32 $ low Vgs keeps the sink saturated at VDD/2, 0.5 fF on the pad
-Nlsfb ls vn vss vss nmos_lvt l=20n nfin=16 $ 240 uA, above the peak capacitor current
-Cld ls lx {15e-15*cap_scale} $ sets the gain, with the mirror ratio
+* left inverting stage, powered only when lsign is set
+* Shunt feedback around an inverter whose trip point sits near 0.42 V, close to the pad's
+* average, so R1 carries little DC and the output rests near 0.3 V.
+Nlhp lvh lsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
+Nlfn lvl lsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
+Rl1 left lx {600*res_scale} $ input resistor, about 1.5% of load on the 20 ohm pad
+Rl2 linv lx {900*res_scale} $ gain about 1 with the inverter's loaded gain of 3
+Nlan linv lx lvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
+Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 34 fF bank in about 20 ps
 
-* left capacitor current into a diode, subtract path
-Nlxb lx vp vdd vdd pmos_lvt l=20n nfin=16 $ 240 uA, class-A headroom
-Nlxd lx lx vss vss nmos_lvt l=20n nfin=16 $ mirror input, 8 LSB units
+* left gate drive, nand of bit and sign
+Nlgp0a lgp0 l0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
+Nlgp0b lgp0 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp0c lgp0 l0 lgp0_m vss nmos_lvt l=20n nfin=1
+Nlgp0d lgp0_m lsign_b vss vss nmos_lvt l=20n nfin=1
+Nlgi0a lgi0 l0 vdd vdd pmos_lvt l=20n nfin=1 $ stage switch on when bit set and sign 1
+Nlgi0b lgi0 lsign vdd vdd pmos_lvt l=20n nfin=1
+Nlgi0c lgi0 l0 lgi0_m vss nmos_lvt l=20n nfin=1
+Nlgi0d lgi0_m lsign vss vss nmos_lvt l=20n nfin=1
+Nlgn0a lgn0 lgi0 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn0b lgn0 lgi0 vss vss nmos_lvt l=20n nfin=1
+Nlgp1a lgp1 l1 vdd vdd pmos_lvt l=20n nfin=1
+Nlgp1b lgp1 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp1c lgp1 l1 lgp1_m vss nmos_lvt l=20n nfin=1
+Nlgp1d lgp1_m lsign_b vss vss nmos_lvt l=20n nfin=1
+Nlgi1a lgi1 l1 vdd vdd pmos_lvt l=20n nfin=1
+Nlgi1b lgi1 lsign vdd vdd pmos_lvt l=20n nfin=1
+Nlgi1c lgi1 l1 lgi1_m vss nmos_lvt l=20n nfin=1
+Nlgi1d lgi1_m lsign vss vss nmos_lvt l=20n nfin=1
+Nlgn1a lgn1 lgi1 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn1b lgn1 lgi1 vss vss nmos_lvt l=20n nfin=1
+Nlgp2a lgp2 l2 vdd vdd pmos_lvt l=20n nfin=1
+Nlgp2b lgp2 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp2c lgp2 l2 lgp2_m vss nmos_lvt l=20n nfin=1
+Nlgp2d lgp2_m lsign_b vss vss nmos_lvt l=20n nfin=1
+Nlgi2a lgi2 l2 vdd vdd pmos_lvt l=20n nfin=1
+Nlgi2b lgi2 lsign vdd vdd pmos_lvt l=20n nfin=1
+Nlgi2c lgi2 l2 lgi2_m vss nmos_lvt l=20n nfin=1
+Nlgi2d lgi2_m lsign vss vss nmos_lvt l=20n nfin=1
+Nlgn2a lgn2 lgi2 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn2b lgn2 lgi2 vss vss nmos_lvt l=20n nfin=1
+Nlgp3a lgp3 l3 vdd vdd pmos_lvt l=20n nfin=1
+Nlgp3b lgp3 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp3c lgp3 l3 lgp3_m vss nmos_lvt l=20n nfin=1
+Nlgp3d lgp3_m lsign_b vss vss nmos_lvt l=20n nfin=1
+Nlgi3a lgi3 l3 vdd vdd pmos_lvt l=20n nfin=1
+Nlgi3b lgi3 lsign vdd vdd pmos_lvt l=20n nfin=1
+Nlgi3c lgi3 l3 lgi3_m vss nmos_lvt l=20n nfin=1
+Nlgi3d lgi3_m lsign vss vss nmos_lvt l=20n nfin=1
+Nlgn3a lgn3 lgi3 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn3b lgn3 lgi3 vss vss nmos_lvt l=20n nfin=1
 
-* left follower drain current folded into a diode, add path
-Nlfb lfold vp vdd vdd pmos_lvt l=20n nfin=40 $ follower current plus the diode bias
-Nlcg ly vss lfold vdd pmos_lvt l=20n nfin=24 $ wide, so the fold node takes the signal rather than Nfb
-Nlyd ly ly vss vss nmos_lvt l=20n nfin=16 $ matches the subtract diode
+* left bank, switched on the pad side
+* Switch fins scale with the unit so every bit lags by the same R*C, about 1.2 ps at tt.
+Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=12 $ 12 fins a unit, the rx_in share of 4 fF sets the ceiling
+Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=24
+Nlsp2 lp2 lgp2 left vdd pmos_slvt l=20n nfin=48
+Nlsp3 lp3 lgp3 left vdd pmos_slvt l=20n nfin=96
+Nlip0 lp0 lgi0 linv vdd pmos_slvt l=20n nfin=4 $ transmission gate, the stage output spans 0.15 to 0.5 V
+Nlin0 lp0 lgn0 linv vss nmos_slvt l=20n nfin=4
+Nlip1 lp1 lgi1 linv vdd pmos_slvt l=20n nfin=8
+Nlin1 lp1 lgn1 linv vss nmos_slvt l=20n nfin=8
+Nlip2 lp2 lgi2 linv vdd pmos_slvt l=20n nfin=16
+Nlin2 lp2 lgn2 linv vss nmos_slvt l=20n nfin=16
+Nlip3 lp3 lgi3 linv vdd pmos_slvt l=20n nfin=32
+Nlin3 lp3 lgn3 linv vss nmos_slvt l=20n nfin=32
+Rlk0 lp0 vkeep {100e3*res_scale} $ keeper, 0.4 ns with the plate parasitic, unseen at 8 GHz
+Rlk1 lp1 vkeep {100e3*res_scale}
+Rlk2 lp2 vkeep {100e3*res_scale}
+Rlk3 lp3 vkeep {100e3*res_scale}
+Cl0 lp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.2*tau_n at tt with R_s of 300 ohm
+Cl1 lp1 sum {4.7e-15*cap_scale}
+Cl2 lp2 sum {9.4e-15*cap_scale}
+Cl3 lp3 sum {18.8e-15*cap_scale}
 
-* left code decode, sign 1 subtracts
-Nlip lsb lsign vdd vdd pmos_lvt l=20n nfin=1 $ static code logic, minimum size
-Nlin lsb lsign vss vss nmos_lvt l=20n nfin=1
-Nlip0 lb0 l0 vdd vdd pmos_lvt l=20n nfin=1
-Nlin0 lb0 l0 vss vss nmos_lvt l=20n nfin=1
-Nlxp0a lex0_m lb0 vdd vdd pmos_lvt l=20n nfin=2
-Nlxp0b lex0 lsb lex0_m vdd pmos_lvt l=20n nfin=2
-Nlxn0a lex0 lb0 vss vss nmos_lvt l=20n nfin=1
-Nlxn0b lex0 lsb vss vss nmos_lvt l=20n nfin=1
-Nlyp0a ley0_m lb0 vdd vdd pmos_lvt l=20n nfin=2
-Nlyp0b ley0 lsign ley0_m vdd pmos_lvt l=20n nfin=2
-Nlyn0a ley0 lb0 vss vss nmos_lvt l=20n nfin=1
-Nlyn0b ley0 lsign vss vss nmos_lvt l=20n nfin=1
-Nlip1 lb1 l1 vdd vdd pmos_lvt l=20n nfin=1
-Nlin1 lb1 l1 vss vss nmos_lvt l=20n nfin=1
-Nlxp1a lex1_m lb1 vdd vdd pmos_lvt l=20n nfin=2
-Nlxp1b lex1 lsb lex1_m vdd pmos_lvt l=20n nfin=2
-Nlxn1a lex1 lb1 vss vss nmos_lvt l=20n nfin=1
-Nlxn1b lex1 lsb vss vss nmos_lvt l=20n nfin=1
-Nlyp1a ley1_m lb1 vdd vdd pmos_lvt l=20n nfin=2
-Nlyp1b ley1 lsign ley1_m vdd pmos_lvt l=20n nfin=2
-Nlyn1a ley1 lb1 vss vss nmos_lvt l=20n nfin=1
-Nlyn1b ley1 lsign vss vss nmos_lvt l=20n nfin=1
-Nlip2 lb2 l2 vdd vdd pmos_lvt l=20n nfin=1
-Nlin2 lb2 l2 vss vss nmos_lvt l=20n nfin=1
-Nlxp2a lex2_m lb2 vdd vdd pmos_lvt l=20n nfin=2
-Nlxp2b lex2 lsb lex2_m vdd pmos_lvt l=20n nfin=2
-Nlxn2a lex2 lb2 vss vss nmos_lvt l=20n nfin=1
-Nlxn2b lex2 lsb vss vss nmos_lvt l=20n nfin=1
-Nlyp2a ley2_m lb2 vdd vdd pmos_lvt l=20n nfin=2
-Nlyp2b ley2 lsign ley2_m vdd pmos_lvt l=20n nfin=2
-Nlyn2a ley2 lb2 vss vss nmos_lvt l=20n nfin=1
-Nlyn2b ley2 lsign vss vss nmos_lvt l=20n nfin=1
-Nlip3 lb3 l3 vdd vdd pmos_lvt l=20n nfin=1
-Nlin3 lb3 l3 vss vss nmos_lvt l=20n nfin=1
-Nlxp3a lex3_m lb3 vdd vdd pmos_lvt l=20n nfin=2
-Nlxp3b lex3 lsb lex3_m vdd pmos_lvt l=20n nfin=2
-Nlxn3a lex3 lb3 vss vss nmos_lvt l=20n nfin=1
-Nlxn3b lex3 lsb vss vss nmos_lvt l=20n nfin=1
-Nlyp3a ley3_m lb3 vdd vdd pmos_lvt l=20n nfin=2
-Nlyp3b ley3 lsign ley3_m vdd pmos_lvt l=20n nfin=2
-Nlyn3a ley3 lb3 vss vss nmos_lvt l=20n nfin=1
-Nlyn3b ley3 lsign vss vss nmos_lvt l=20n nfin=1
+* right sign decode
+Nrsbp rsign_b rsign vdd vdd pmos_lvt l=20n nfin=4 $ turns the 13 fF header gate on in about 30 ps
+Nrsbn rsign_b rsign vss vss nmos_lvt l=20n nfin=4
 
-* left signed binary output, source switched
-Nlxo0 lout lx lxs0 vss nmos_lvt l=20n nfin=2 $ one LSB
-Nlxs0 lxs0 lex0 vss vss nmos_lvt l=20n nfin=4 $ low degeneration
-Nlyo0 lout ly lys0 vss nmos_lvt l=20n nfin=2 $ one LSB
-Nlys0 lys0 ley0 vss vss nmos_lvt l=20n nfin=4 $ low degeneration
-Nlxo1 lout lx lxs1 vss nmos_lvt l=20n nfin=4
-Nlxs1 lxs1 lex1 vss vss nmos_lvt l=20n nfin=8 $ low degeneration
-Nlyo1 lout ly lys1 vss nmos_lvt l=20n nfin=4
-Nlys1 lys1 ley1 vss vss nmos_lvt l=20n nfin=8 $ low degeneration
-Nlxo2 lout lx lxs2 vss nmos_lvt l=20n nfin=8
-Nlxs2 lxs2 lex2 vss vss nmos_lvt l=20n nfin=16 $ low degeneration
-Nlyo2 lout ly lys2 vss nmos_lvt l=20n nfin=8
-Nlys2 lys2 ley2 vss vss nmos_lvt l=20n nfin=16 $ low degeneration
-Nlxo3 lout lx lxs3 vss nmos_lvt l=20n nfin=16
-Nlxs3 lxs3 lex3 vss vss nmos_lvt l=20n nfin=32 $ low degeneration
-Nlyo3 lout ly lys3 vss nmos_lvt l=20n nfin=16
-Nlys3 lys3 ley3 vss vss nmos_lvt l=20n nfin=32 $ low degeneration
-Rlo vdd lout {600*res_scale} $ drop stays under 0.3 V at full code
-Clc lout sum {500e-15*cap_scale} $ blocks the class-A bias from rx_in
+* right inverting stage, powered only when rsign is set
+Nrhp rvh rsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
+Nrfn rvl rsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
+Rr1 right rx {600*res_scale} $ input resistor, about 1.5% of load on the 20 ohm pad
+Rr2 rinv rx {900*res_scale} $ gain about 1 with the inverter's loaded gain of 3
+Nran rinv rx rvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
+Nrap rinv rx rvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 34 fF bank in about 20 ps
 
-* right sense follower and differentiator
-Nrsf rfold right rs vss nmos_slvt l=20n nfin=32 $ low Vgs keeps the sink saturated at VDD/2, 0.5 fF on the pad
-Nrsfb rs vn vss vss nmos_lvt l=20n nfin=16 $ 240 uA, above the peak capacitor current
-Crd rs rx {15e-15*cap_scale} $ sets the gain, with the mirror ratio
+* right gate drive, nand of bit and sign
+Nrgp0a rgp0 r0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
+Nrgp0b rgp0 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp0c rgp0 r0 rgp0_m vss nmos_lvt l=20n nfin=1
+Nrgp0d rgp0_m rsign_b vss vss nmos_lvt l=20n nfin=1
+Nrgi0a rgi0 r0 vdd vdd pmos_lvt l=20n nfin=1 $ stage switch on when bit set and sign 1
+Nrgi0b rgi0 rsign vdd vdd pmos_lvt l=20n nfin=1
+Nrgi0c rgi0 r0 rgi0_m vss nmos_lvt l=20n nfin=1
+Nrgi0d rgi0_m rsign vss vss nmos_lvt l=20n nfin=1
+Nrgn0a rgn0 rgi0 vdd vdd pmos_lvt l=20n nfin=1
+Nrgn0b rgn0 rgi0 vss vss nmos_lvt l=20n nfin=1
+Nrgp1a rgp1 r1 vdd vdd pmos_lvt l=20n nfin=1
+Nrgp1b rgp1 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp1c rgp1 r1 rgp1_m vss nmos_lvt l=20n nfin=1
+Nrgp1d rgp1_m rsign_b vss vss nmos_lvt l=20n nfin=1
+Nrgi1a rgi1 r1 vdd vdd pmos_lvt l=20n nfin=1
+Nrgi1b rgi1 rsign vdd vdd pmos_lvt l=20n nfin=1
+Nrgi1c rgi1 r1 rgi1_m vss nmos_lvt l=20n nfin=1
+Nrgi1d rgi1_m rsign vss vss nmos_lvt l=20n nfin=1
+Nrgn1a rgn1 rgi1 vdd vdd pmos_lvt l=20n nfin=1
+Nrgn1b rgn1 rgi1 vss vss nmos_lvt l=20n nfin=1
+Nrgp2a rgp2 r2 vdd vdd pmos_lvt l=20n nfin=1
+Nrgp2b rgp2 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp2c rgp2 r2 rgp2_m vss nmos_lvt l=20n nfin=1
+Nrgp2d rgp2_m rsign_b vss vss nmos_lvt l=20n nfin=1
+Nrgi2a rgi2 r2 vdd vdd pmos_lvt l=20n nfin=1
+Nrgi2b rgi2 rsign vdd vdd pmos_lvt l=20n nfin=1
+Nrgi2c rgi2 r2 rgi2_m vss nmos_lvt l=20n nfin=1
+Nrgi2d rgi2_m rsign vss vss nmos_lvt l=20n nfin=1
+Nrgn2a rgn2 rgi2 vdd vdd pmos_lvt l=20n nfin=1
+Nrgn2b rgn2 rgi2 vss vss nmos_lvt l=20n nfin=1
+Nrgp3a rgp3 r3 vdd vdd pmos_lvt l=20n nfin=1
+Nrgp3b rgp3 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp3c rgp3 r3 rgp3_m vss nmos_lvt l=20n nfin=1
+Nrgp3d rgp3_m rsign_b vss vss nmos_lvt l=20n nfin=1
+Nrgi3a rgi3 r3 vdd vdd pmos_lvt l=20n nfin=1
+Nrgi3b rgi3 rsign vdd vdd pmos_lvt l=20n nfin=1
+Nrgi3c rgi3 r3 rgi3_m vss nmos_lvt l=20n nfin=1
+Nrgi3d rgi3_m rsign vss vss nmos_lvt l=20n nfin=1
+Nrgn3a rgn3 rgi3 vdd vdd pmos_lvt l=20n nfin=1
+Nrgn3b rgn3 rgi3 vss vss nmos_lvt l=20n nfin=1
 
-* right capacitor current into a diode, subtract path
-Nrxb rx vp vdd vdd pmos_lvt l=20n nfin=16 $ 240 uA, class-A headroom
-Nrxd rx rx vss vss nmos_lvt l=20n nfin=16 $ mirror input, 8 LSB units
-
-* right follower drain current folded into a diode, add path
-Nrfb rfold vp vdd vdd pmos_lvt l=20n nfin=40 $ follower current plus the diode bias
-Nrcg ry vss rfold vdd pmos_lvt l=20n nfin=24 $ wide, so the fold node takes the signal rather than Nfb
-Nryd ry ry vss vss nmos_lvt l=20n nfin=16 $ matches the subtract diode
-
-* right code decode, sign 1 subtracts
-Nrip rsb rsign vdd vdd pmos_lvt l=20n nfin=1 $ static code logic, minimum size
-Nrin rsb rsign vss vss nmos_lvt l=20n nfin=1
-Nrip0 rb0 r0 vdd vdd pmos_lvt l=20n nfin=1
-Nrin0 rb0 r0 vss vss nmos_lvt l=20n nfin=1
-Nrxp0a rex0_m rb0 vdd vdd pmos_lvt l=20n nfin=2
-Nrxp0b rex0 rsb rex0_m vdd pmos_lvt l=20n nfin=2
-Nrxn0a rex0 rb0 vss vss nmos_lvt l=20n nfin=1
-Nrxn0b rex0 rsb vss vss nmos_lvt l=20n nfin=1
-Nryp0a rey0_m rb0 vdd vdd pmos_lvt l=20n nfin=2
-Nryp0b rey0 rsign rey0_m vdd pmos_lvt l=20n nfin=2
-Nryn0a rey0 rb0 vss vss nmos_lvt l=20n nfin=1
-Nryn0b rey0 rsign vss vss nmos_lvt l=20n nfin=1
-Nrip1 rb1 r1 vdd vdd pmos_lvt l=20n nfin=1
-Nrin1 rb1 r1 vss vss nmos_lvt l=20n nfin=1
-Nrxp1a rex1_m rb1 vdd vdd pmos_lvt l=20n nfin=2
-Nrxp1b rex1 rsb rex1_m vdd pmos_lvt l=20n nfin=2
-Nrxn1a rex1 rb1 vss vss nmos_lvt l=20n nfin=1
-Nrxn1b rex1 rsb vss vss nmos_lvt l=20n nfin=1
-Nryp1a rey1_m rb1 vdd vdd pmos_lvt l=20n nfin=2
-Nryp1b rey1 rsign rey1_m vdd pmos_lvt l=20n nfin=2
-Nryn1a rey1 rb1 vss vss nmos_lvt l=20n nfin=1
-Nryn1b rey1 rsign vss vss nmos_lvt l=20n nfin=1
-Nrip2 rb2 r2 vdd vdd pmos_lvt l=20n nfin=1
-Nrin2 rb2 r2 vss vss nmos_lvt l=20n nfin=1
-Nrxp2a rex2_m rb2 vdd vdd pmos_lvt l=20n nfin=2
-Nrxp2b rex2 rsb rex2_m vdd pmos_lvt l=20n nfin=2
-Nrxn2a rex2 rb2 vss vss nmos_lvt l=20n nfin=1
-Nrxn2b rex2 rsb vss vss nmos_lvt l=20n nfin=1
-Nryp2a rey2_m rb2 vdd vdd pmos_lvt l=20n nfin=2
-Nryp2b rey2 rsign rey2_m vdd pmos_lvt l=20n nfin=2
-Nryn2a rey2 rb2 vss vss nmos_lvt l=20n nfin=1
-Nryn2b rey2 rsign vss vss nmos_lvt l=20n nfin=1
-Nrip3 rb3 r3 vdd vdd pmos_lvt l=20n nfin=1
-Nrin3 rb3 r3 vss vss nmos_lvt l=20n nfin=1
-Nrxp3a rex3_m rb3 vdd vdd pmos_lvt l=20n nfin=2
-Nrxp3b rex3 rsb rex3_m vdd pmos_lvt l=20n nfin=2
-Nrxn3a rex3 rb3 vss vss nmos_lvt l=20n nfin=1
-Nrxn3b rex3 rsb vss vss nmos_lvt l=20n nfin=1
-Nryp3a rey3_m rb3 vdd vdd pmos_lvt l=20n nfin=2
-Nryp3b rey3 rsign rey3_m vdd pmos_lvt l=20n nfin=2
-Nryn3a rey3 rb3 vss vss nmos_lvt l=20n nfin=1
-Nryn3b rey3 rsign vss vss nmos_lvt l=20n nfin=1
-
-* right signed binary output, source switched
-Nrxo0 rout rx rxs0 vss nmos_lvt l=20n nfin=2 $ one LSB
-Nrxs0 rxs0 rex0 vss vss nmos_lvt l=20n nfin=4 $ low degeneration
-Nryo0 rout ry rys0 vss nmos_lvt l=20n nfin=2 $ one LSB
-Nrys0 rys0 rey0 vss vss nmos_lvt l=20n nfin=4 $ low degeneration
-Nrxo1 rout rx rxs1 vss nmos_lvt l=20n nfin=4
-Nrxs1 rxs1 rex1 vss vss nmos_lvt l=20n nfin=8 $ low degeneration
-Nryo1 rout ry rys1 vss nmos_lvt l=20n nfin=4
-Nrys1 rys1 rey1 vss vss nmos_lvt l=20n nfin=8 $ low degeneration
-Nrxo2 rout rx rxs2 vss nmos_lvt l=20n nfin=8
-Nrxs2 rxs2 rex2 vss vss nmos_lvt l=20n nfin=16 $ low degeneration
-Nryo2 rout ry rys2 vss nmos_lvt l=20n nfin=8
-Nrys2 rys2 rey2 vss vss nmos_lvt l=20n nfin=16 $ low degeneration
-Nrxo3 rout rx rxs3 vss nmos_lvt l=20n nfin=16
-Nrxs3 rxs3 rex3 vss vss nmos_lvt l=20n nfin=32 $ low degeneration
-Nryo3 rout ry rys3 vss nmos_lvt l=20n nfin=16
-Nrys3 rys3 rey3 vss vss nmos_lvt l=20n nfin=32 $ low degeneration
-Rro vdd rout {600*res_scale} $ drop stays under 0.3 V at full code
-Crc rout sum {500e-15*cap_scale} $ blocks the class-A bias from rx_in
+* right bank, switched on the pad side
+Nrsp0 rp0 rgp0 right vdd pmos_slvt l=20n nfin=12 $ 12 fins a unit, the rx_in share of 4 fF sets the ceiling
+Nrsp1 rp1 rgp1 right vdd pmos_slvt l=20n nfin=24
+Nrsp2 rp2 rgp2 right vdd pmos_slvt l=20n nfin=48
+Nrsp3 rp3 rgp3 right vdd pmos_slvt l=20n nfin=96
+Nrip0 rp0 rgi0 rinv vdd pmos_slvt l=20n nfin=4 $ transmission gate, the stage output spans 0.15 to 0.5 V
+Nrin0 rp0 rgn0 rinv vss nmos_slvt l=20n nfin=4
+Nrip1 rp1 rgi1 rinv vdd pmos_slvt l=20n nfin=8
+Nrin1 rp1 rgn1 rinv vss nmos_slvt l=20n nfin=8
+Nrip2 rp2 rgi2 rinv vdd pmos_slvt l=20n nfin=16
+Nrin2 rp2 rgn2 rinv vss nmos_slvt l=20n nfin=16
+Nrip3 rp3 rgi3 rinv vdd pmos_slvt l=20n nfin=32
+Nrin3 rp3 rgn3 rinv vss nmos_slvt l=20n nfin=32
+Rrk0 rp0 vkeep {100e3*res_scale} $ keeper, 0.4 ns with the plate parasitic, unseen at 8 GHz
+Rrk1 rp1 vkeep {100e3*res_scale}
+Rrk2 rp2 vkeep {100e3*res_scale}
+Rrk3 rp3 vkeep {100e3*res_scale}
+Cr0 rp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.2*tau_n at tt with R_s of 300 ohm
+Cr1 rp1 sum {4.7e-15*cap_scale}
+Cr2 rp2 sum {9.4e-15*cap_scale}
+Cr3 rp3 sum {18.8e-15*cap_scale}
 
 * wire loads
-Cw_vn vn vss {0.15e-15*cap_scale*wire_scale}
-Cw_vp vp vss {0.15e-15*cap_scale*wire_scale}
-Cw_rb rb vss {0.15e-15*cap_scale*wire_scale}
-Cw_start start vss {0.15e-15*cap_scale*wire_scale}
-Cw_lfold lfold vss {0.15e-15*cap_scale*wire_scale}
-Cw_ls ls vss {0.15e-15*cap_scale*wire_scale}
+Cw_left left vss {1e-15*cap_scale*wire_scale}
+Cw_right right vss {1e-15*cap_scale*wire_scale}
+Cw_sum sum vss {0.15e-15*cap_scale*wire_scale}
+Cw_vkeep vkeep vss {0.15e-15*cap_scale*wire_scale}
+Cw_lsign_b lsign_b vss {0.15e-15*cap_scale*wire_scale}
+Cw_lvh lvh vss {0.15e-15*cap_scale*wire_scale}
+Cw_lvl lvl vss {0.15e-15*cap_scale*wire_scale}
 Cw_lx lx vss {0.15e-15*cap_scale*wire_scale}
-Cw_ly ly vss {0.15e-15*cap_scale*wire_scale}
-Cw_lsb lsb vss {0.15e-15*cap_scale*wire_scale}
-Cw_lout lout vss {0.15e-15*cap_scale*wire_scale}
-Cw_lb0 lb0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lxs0 lxs0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lys0 lys0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex0 lex0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex0_m lex0_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley0 ley0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley0_m ley0_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_lb1 lb1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lxs1 lxs1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lys1 lys1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex1 lex1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex1_m lex1_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley1 ley1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley1_m ley1_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_lb2 lb2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lxs2 lxs2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lys2 lys2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex2 lex2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex2_m lex2_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley2 ley2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley2_m ley2_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_lb3 lb3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lxs3 lxs3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lys3 lys3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex3 lex3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lex3_m lex3_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley3 ley3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_ley3_m ley3_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rfold rfold vss {0.15e-15*cap_scale*wire_scale}
-Cw_rs rs vss {0.15e-15*cap_scale*wire_scale}
+Cw_linv linv vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp0 lgp0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp0_m lgp0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi0 lgi0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi0_m lgi0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgn0 lgn0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp1 lgp1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp1_m lgp1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi1 lgi1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi1_m lgi1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgn1 lgn1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp2 lgp2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp2_m lgp2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi2 lgi2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi2_m lgi2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgn2 lgn2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp3 lgp3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp3_m lgp3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi3 lgi3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi3_m lgi3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgn3 lgn3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lp0 lp0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lp1 lp1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lp2 lp2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lp3 lp3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rsign_b rsign_b vss {0.15e-15*cap_scale*wire_scale}
+Cw_rvh rvh vss {0.15e-15*cap_scale*wire_scale}
+Cw_rvl rvl vss {0.15e-15*cap_scale*wire_scale}
 Cw_rx rx vss {0.15e-15*cap_scale*wire_scale}
-Cw_ry ry vss {0.15e-15*cap_scale*wire_scale}
-Cw_rsb rsb vss {0.15e-15*cap_scale*wire_scale}
-Cw_rout rout vss {0.15e-15*cap_scale*wire_scale}
-Cw_rb0 rb0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rxs0 rxs0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rys0 rys0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex0 rex0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex0_m rex0_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey0 rey0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey0_m rey0_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rb1 rb1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rxs1 rxs1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rys1 rys1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex1 rex1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex1_m rex1_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey1 rey1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey1_m rey1_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rb2 rb2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rxs2 rxs2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rys2 rys2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex2 rex2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex2_m rex2_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey2 rey2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey2_m rey2_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rb3 rb3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rxs3 rxs3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rys3 rys3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex3 rex3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rex3_m rex3_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey3 rey3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rey3_m rey3_m vss {0.15e-15*cap_scale*wire_scale}
-Cw_sum sum vss {1e-15*cap_scale*wire_scale}
+Cw_rinv rinv vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp0 rgp0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp0_m rgp0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi0 rgi0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi0_m rgi0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgn0 rgn0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp1 rgp1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp1_m rgp1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi1 rgi1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi1_m rgi1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgn1 rgn1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp2 rgp2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp2_m rgp2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi2 rgi2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi2_m rgi2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgn2 rgn2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp3 rgp3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp3_m rgp3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi3 rgi3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi3_m rgi3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgn3 rgn3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rp0 rp0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rp1 rp1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rp2 rp2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rp3 rp3 vss {0.15e-15*cap_scale*wire_scale}
 .ends fext_canceller

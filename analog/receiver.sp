@@ -9,7 +9,7 @@
 
 * input network
 Xtermination pad ten vdd vss termination
-Rs pad rx_in {150*res_scale} $ secondary ESD resistor, raises the summing node impedance
+Rs pad rx_in {330*res_scale} $ secondary ESD resistor, and the canceller gain is C*(R_s + 20 ohm)
 Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}
 Xcanceller left right rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss fext_canceller
 

@@ -22,7 +22,7 @@ Nswthrp thr vss gt vdd pmos_lvt l=20n nfin=12 delvtrand={dv_swthrp} $ always on,
 * cal switch, thr onto the in-side gate
 * Rcal stands in for the series resistor ahead of rx_in, so the gate sees the
 * same kickback source impedance in cal as in normal operation.
-Rcal thr thrc {150*res_scale}
+Rcal thr thrc {330*res_scale}
 Ncalp thrc calb gi vdd pmos_lvt l=20n nfin=12 delvtrand={dv_calp} $ same as the in switch, so kickback matches in cal mode
 Ndump thr vdd gt vdd pmos_lvt l=20n nfin=12 delvtrand={dv_dump} $ off copy of the cal switch, balances gate load
 
