@@ -19,15 +19,15 @@ Nlsbn lsign_b lsign vss vss nmos_lvt l=20n nfin=4
 * average, so R1 carries little DC and the output rests near 0.3 V.
 Nlhp lvh lsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
 Nlfn lvl lsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
-Rl1 left lx {600*res_scale} $ input resistor, about 1.5% of load on the 20 ohm pad
-Rl2 linv lx {900*res_scale} $ gain about 1 with the inverter's loaded gain of 3
+Rl1 left lx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
+Rl2 linv lx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
 Nlan linv lx lvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
-Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 34 fF bank in about 20 ps
+Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
 
 * left gate drive, nand of bit and sign
-Nlgp0a lgp0 l0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
-Nlgp0b lgp0 lsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nlgp0c lgp0 l0 lgp0_m vss nmos_lvt l=20n nfin=1
+Nlgp0a lgd0 l0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
+Nlgp0b lgd0 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp0c lgd0 l0 lgp0_m vss nmos_lvt l=20n nfin=1
 Nlgp0d lgp0_m lsign_b vss vss nmos_lvt l=20n nfin=1
 Nlgi0a lgi0 l0 vdd vdd pmos_lvt l=20n nfin=1 $ stage switch on when bit set and sign 1
 Nlgi0b lgi0 lsign vdd vdd pmos_lvt l=20n nfin=1
@@ -35,9 +35,9 @@ Nlgi0c lgi0 l0 lgi0_m vss nmos_lvt l=20n nfin=1
 Nlgi0d lgi0_m lsign vss vss nmos_lvt l=20n nfin=1
 Nlgn0a lgn0 lgi0 vdd vdd pmos_lvt l=20n nfin=1
 Nlgn0b lgn0 lgi0 vss vss nmos_lvt l=20n nfin=1
-Nlgp1a lgp1 l1 vdd vdd pmos_lvt l=20n nfin=1
-Nlgp1b lgp1 lsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nlgp1c lgp1 l1 lgp1_m vss nmos_lvt l=20n nfin=1
+Nlgp1a lgd1 l1 vdd vdd pmos_lvt l=20n nfin=1
+Nlgp1b lgd1 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp1c lgd1 l1 lgp1_m vss nmos_lvt l=20n nfin=1
 Nlgp1d lgp1_m lsign_b vss vss nmos_lvt l=20n nfin=1
 Nlgi1a lgi1 l1 vdd vdd pmos_lvt l=20n nfin=1
 Nlgi1b lgi1 lsign vdd vdd pmos_lvt l=20n nfin=1
@@ -45,9 +45,9 @@ Nlgi1c lgi1 l1 lgi1_m vss nmos_lvt l=20n nfin=1
 Nlgi1d lgi1_m lsign vss vss nmos_lvt l=20n nfin=1
 Nlgn1a lgn1 lgi1 vdd vdd pmos_lvt l=20n nfin=1
 Nlgn1b lgn1 lgi1 vss vss nmos_lvt l=20n nfin=1
-Nlgp2a lgp2 l2 vdd vdd pmos_lvt l=20n nfin=1
-Nlgp2b lgp2 lsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nlgp2c lgp2 l2 lgp2_m vss nmos_lvt l=20n nfin=1
+Nlgp2a lgd2 l2 vdd vdd pmos_lvt l=20n nfin=1
+Nlgp2b lgd2 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp2c lgd2 l2 lgp2_m vss nmos_lvt l=20n nfin=1
 Nlgp2d lgp2_m lsign_b vss vss nmos_lvt l=20n nfin=1
 Nlgi2a lgi2 l2 vdd vdd pmos_lvt l=20n nfin=1
 Nlgi2b lgi2 lsign vdd vdd pmos_lvt l=20n nfin=1
@@ -55,9 +55,9 @@ Nlgi2c lgi2 l2 lgi2_m vss nmos_lvt l=20n nfin=1
 Nlgi2d lgi2_m lsign vss vss nmos_lvt l=20n nfin=1
 Nlgn2a lgn2 lgi2 vdd vdd pmos_lvt l=20n nfin=1
 Nlgn2b lgn2 lgi2 vss vss nmos_lvt l=20n nfin=1
-Nlgp3a lgp3 l3 vdd vdd pmos_lvt l=20n nfin=1
-Nlgp3b lgp3 lsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nlgp3c lgp3 l3 lgp3_m vss nmos_lvt l=20n nfin=1
+Nlgp3a lgd3 l3 vdd vdd pmos_lvt l=20n nfin=1
+Nlgp3b lgd3 lsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nlgp3c lgd3 l3 lgp3_m vss nmos_lvt l=20n nfin=1
 Nlgp3d lgp3_m lsign_b vss vss nmos_lvt l=20n nfin=1
 Nlgi3a lgi3 l3 vdd vdd pmos_lvt l=20n nfin=1
 Nlgi3b lgi3 lsign vdd vdd pmos_lvt l=20n nfin=1
@@ -67,24 +67,29 @@ Nlgn3a lgn3 lgi3 vdd vdd pmos_lvt l=20n nfin=1
 Nlgn3b lgn3 lgi3 vss vss nmos_lvt l=20n nfin=1
 
 * left bank, switched on the pad side
-* Switch fins scale with the unit so every bit lags by the same R*C, about 1.2 ps at tt.
-Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=12 $ 12 fins a unit, the rx_in share of 4 fF sets the ceiling
-Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=24
-Nlsp2 lp2 lgp2 left vdd pmos_slvt l=20n nfin=48
-Nlsp3 lp3 lgp3 left vdd pmos_slvt l=20n nfin=96
-Nlip0 lp0 lgi0 linv vdd pmos_slvt l=20n nfin=4 $ transmission gate, the stage output spans 0.15 to 0.5 V
-Nlin0 lp0 lgn0 linv vss nmos_slvt l=20n nfin=4
-Nlip1 lp1 lgi1 linv vdd pmos_slvt l=20n nfin=8
-Nlin1 lp1 lgn1 linv vss nmos_slvt l=20n nfin=8
-Nlip2 lp2 lgi2 linv vdd pmos_slvt l=20n nfin=16
-Nlin2 lp2 lgn2 linv vss nmos_slvt l=20n nfin=16
-Nlip3 lp3 lgi3 linv vdd pmos_slvt l=20n nfin=32
-Nlin3 lp3 lgn3 linv vss nmos_slvt l=20n nfin=32
-Rlk0 lp0 vkeep {100e3*res_scale} $ keeper, 0.4 ns with the plate parasitic, unseen at 8 GHz
+* Switch fins scale with the unit so every bit lags by the same R*C: 1.0 to 1.5 ps behind an
+* ideal capacitor at tt, 1.8 to 2.6 ps at ss.
+Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=15 $ 15 fins a unit; more would take the idle bank past 4 fF on rx_in
+Rlg0 lgd0 lgp0 {60e3*res_scale} $ bootstrap: 60 ps with the 1 fF gate, which then follows the channel and spares the pad
+Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=30
+Rlg1 lgd1 lgp1 {30e3*res_scale}
+Nlsp2 lp2 lgp2 left vdd pmos_slvt l=20n nfin=60
+Rlg2 lgd2 lgp2 {15e3*res_scale}
+Nlsp3 lp3 lgp3 left vdd pmos_slvt l=20n nfin=120
+Rlg3 lgd3 lgp3 {7.5e3*res_scale}
+Nlip0 lp0 lgi0 linv vdd pmos_slvt l=20n nfin=3 $ transmission gate for the stage's 0.15 to 0.5 V; small, the stage's own lag dominates
+Nlin0 lp0 lgn0 linv vss nmos_slvt l=20n nfin=3
+Nlip1 lp1 lgi1 linv vdd pmos_slvt l=20n nfin=6
+Nlin1 lp1 lgn1 linv vss nmos_slvt l=20n nfin=6
+Nlip2 lp2 lgi2 linv vdd pmos_slvt l=20n nfin=12
+Nlin2 lp2 lgn2 linv vss nmos_slvt l=20n nfin=12
+Nlip3 lp3 lgi3 linv vdd pmos_slvt l=20n nfin=24
+Nlin3 lp3 lgn3 linv vss nmos_slvt l=20n nfin=24
+Rlk0 lp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 8.5 kohm at 8 GHz, so an idle unit stays a series capacitor
 Rlk1 lp1 vkeep {100e3*res_scale}
 Rlk2 lp2 vkeep {100e3*res_scale}
 Rlk3 lp3 vkeep {100e3*res_scale}
-Cl0 lp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.2*tau_n at tt with R_s of 300 ohm
+Cl0 lp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.25*tau_n at tt with R_s of 330 ohm
 Cl1 lp1 sum {4.7e-15*cap_scale}
 Cl2 lp2 sum {9.4e-15*cap_scale}
 Cl3 lp3 sum {18.8e-15*cap_scale}
@@ -96,15 +101,15 @@ Nrsbn rsign_b rsign vss vss nmos_lvt l=20n nfin=4
 * right inverting stage, powered only when rsign is set
 Nrhp rvh rsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
 Nrfn rvl rsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
-Rr1 right rx {600*res_scale} $ input resistor, about 1.5% of load on the 20 ohm pad
-Rr2 rinv rx {900*res_scale} $ gain about 1 with the inverter's loaded gain of 3
+Rr1 right rx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
+Rr2 rinv rx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
 Nran rinv rx rvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
-Nrap rinv rx rvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 34 fF bank in about 20 ps
+Nrap rinv rx rvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
 
 * right gate drive, nand of bit and sign
-Nrgp0a rgp0 r0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
-Nrgp0b rgp0 rsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nrgp0c rgp0 r0 rgp0_m vss nmos_lvt l=20n nfin=1
+Nrgp0a rgd0 r0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
+Nrgp0b rgd0 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp0c rgd0 r0 rgp0_m vss nmos_lvt l=20n nfin=1
 Nrgp0d rgp0_m rsign_b vss vss nmos_lvt l=20n nfin=1
 Nrgi0a rgi0 r0 vdd vdd pmos_lvt l=20n nfin=1 $ stage switch on when bit set and sign 1
 Nrgi0b rgi0 rsign vdd vdd pmos_lvt l=20n nfin=1
@@ -112,9 +117,9 @@ Nrgi0c rgi0 r0 rgi0_m vss nmos_lvt l=20n nfin=1
 Nrgi0d rgi0_m rsign vss vss nmos_lvt l=20n nfin=1
 Nrgn0a rgn0 rgi0 vdd vdd pmos_lvt l=20n nfin=1
 Nrgn0b rgn0 rgi0 vss vss nmos_lvt l=20n nfin=1
-Nrgp1a rgp1 r1 vdd vdd pmos_lvt l=20n nfin=1
-Nrgp1b rgp1 rsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nrgp1c rgp1 r1 rgp1_m vss nmos_lvt l=20n nfin=1
+Nrgp1a rgd1 r1 vdd vdd pmos_lvt l=20n nfin=1
+Nrgp1b rgd1 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp1c rgd1 r1 rgp1_m vss nmos_lvt l=20n nfin=1
 Nrgp1d rgp1_m rsign_b vss vss nmos_lvt l=20n nfin=1
 Nrgi1a rgi1 r1 vdd vdd pmos_lvt l=20n nfin=1
 Nrgi1b rgi1 rsign vdd vdd pmos_lvt l=20n nfin=1
@@ -122,9 +127,9 @@ Nrgi1c rgi1 r1 rgi1_m vss nmos_lvt l=20n nfin=1
 Nrgi1d rgi1_m rsign vss vss nmos_lvt l=20n nfin=1
 Nrgn1a rgn1 rgi1 vdd vdd pmos_lvt l=20n nfin=1
 Nrgn1b rgn1 rgi1 vss vss nmos_lvt l=20n nfin=1
-Nrgp2a rgp2 r2 vdd vdd pmos_lvt l=20n nfin=1
-Nrgp2b rgp2 rsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nrgp2c rgp2 r2 rgp2_m vss nmos_lvt l=20n nfin=1
+Nrgp2a rgd2 r2 vdd vdd pmos_lvt l=20n nfin=1
+Nrgp2b rgd2 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp2c rgd2 r2 rgp2_m vss nmos_lvt l=20n nfin=1
 Nrgp2d rgp2_m rsign_b vss vss nmos_lvt l=20n nfin=1
 Nrgi2a rgi2 r2 vdd vdd pmos_lvt l=20n nfin=1
 Nrgi2b rgi2 rsign vdd vdd pmos_lvt l=20n nfin=1
@@ -132,9 +137,9 @@ Nrgi2c rgi2 r2 rgi2_m vss nmos_lvt l=20n nfin=1
 Nrgi2d rgi2_m rsign vss vss nmos_lvt l=20n nfin=1
 Nrgn2a rgn2 rgi2 vdd vdd pmos_lvt l=20n nfin=1
 Nrgn2b rgn2 rgi2 vss vss nmos_lvt l=20n nfin=1
-Nrgp3a rgp3 r3 vdd vdd pmos_lvt l=20n nfin=1
-Nrgp3b rgp3 rsign_b vdd vdd pmos_lvt l=20n nfin=1
-Nrgp3c rgp3 r3 rgp3_m vss nmos_lvt l=20n nfin=1
+Nrgp3a rgd3 r3 vdd vdd pmos_lvt l=20n nfin=1
+Nrgp3b rgd3 rsign_b vdd vdd pmos_lvt l=20n nfin=1
+Nrgp3c rgd3 r3 rgp3_m vss nmos_lvt l=20n nfin=1
 Nrgp3d rgp3_m rsign_b vss vss nmos_lvt l=20n nfin=1
 Nrgi3a rgi3 r3 vdd vdd pmos_lvt l=20n nfin=1
 Nrgi3b rgi3 rsign vdd vdd pmos_lvt l=20n nfin=1
@@ -143,24 +148,28 @@ Nrgi3d rgi3_m rsign vss vss nmos_lvt l=20n nfin=1
 Nrgn3a rgn3 rgi3 vdd vdd pmos_lvt l=20n nfin=1
 Nrgn3b rgn3 rgi3 vss vss nmos_lvt l=20n nfin=1
 
-* right bank, switched on the pad side
-Nrsp0 rp0 rgp0 right vdd pmos_slvt l=20n nfin=12 $ 12 fins a unit, the rx_in share of 4 fF sets the ceiling
-Nrsp1 rp1 rgp1 right vdd pmos_slvt l=20n nfin=24
-Nrsp2 rp2 rgp2 right vdd pmos_slvt l=20n nfin=48
-Nrsp3 rp3 rgp3 right vdd pmos_slvt l=20n nfin=96
-Nrip0 rp0 rgi0 rinv vdd pmos_slvt l=20n nfin=4 $ transmission gate, the stage output spans 0.15 to 0.5 V
-Nrin0 rp0 rgn0 rinv vss nmos_slvt l=20n nfin=4
-Nrip1 rp1 rgi1 rinv vdd pmos_slvt l=20n nfin=8
-Nrin1 rp1 rgn1 rinv vss nmos_slvt l=20n nfin=8
-Nrip2 rp2 rgi2 rinv vdd pmos_slvt l=20n nfin=16
-Nrin2 rp2 rgn2 rinv vss nmos_slvt l=20n nfin=16
-Nrip3 rp3 rgi3 rinv vdd pmos_slvt l=20n nfin=32
-Nrin3 rp3 rgn3 rinv vss nmos_slvt l=20n nfin=32
-Rrk0 rp0 vkeep {100e3*res_scale} $ keeper, 0.4 ns with the plate parasitic, unseen at 8 GHz
+* right bank, switched on the pad side, as the left
+Nrsp0 rp0 rgp0 right vdd pmos_slvt l=20n nfin=15 $ 15 fins a unit; more would take the idle bank past 4 fF on rx_in
+Rrg0 rgd0 rgp0 {60e3*res_scale} $ bootstrap: 60 ps with the 1 fF gate, which then follows the channel and spares the pad
+Nrsp1 rp1 rgp1 right vdd pmos_slvt l=20n nfin=30
+Rrg1 rgd1 rgp1 {30e3*res_scale}
+Nrsp2 rp2 rgp2 right vdd pmos_slvt l=20n nfin=60
+Rrg2 rgd2 rgp2 {15e3*res_scale}
+Nrsp3 rp3 rgp3 right vdd pmos_slvt l=20n nfin=120
+Rrg3 rgd3 rgp3 {7.5e3*res_scale}
+Nrip0 rp0 rgi0 rinv vdd pmos_slvt l=20n nfin=3 $ transmission gate for the stage's 0.15 to 0.5 V; small, the stage's own lag dominates
+Nrin0 rp0 rgn0 rinv vss nmos_slvt l=20n nfin=3
+Nrip1 rp1 rgi1 rinv vdd pmos_slvt l=20n nfin=6
+Nrin1 rp1 rgn1 rinv vss nmos_slvt l=20n nfin=6
+Nrip2 rp2 rgi2 rinv vdd pmos_slvt l=20n nfin=12
+Nrin2 rp2 rgn2 rinv vss nmos_slvt l=20n nfin=12
+Nrip3 rp3 rgi3 rinv vdd pmos_slvt l=20n nfin=24
+Nrin3 rp3 rgn3 rinv vss nmos_slvt l=20n nfin=24
+Rrk0 rp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 8.5 kohm at 8 GHz, so an idle unit stays a series capacitor
 Rrk1 rp1 vkeep {100e3*res_scale}
 Rrk2 rp2 vkeep {100e3*res_scale}
 Rrk3 rp3 vkeep {100e3*res_scale}
-Cr0 rp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.2*tau_n at tt with R_s of 300 ohm
+Cr0 rp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.25*tau_n at tt with R_s of 330 ohm
 Cr1 rp1 sum {4.7e-15*cap_scale}
 Cr2 rp2 sum {9.4e-15*cap_scale}
 Cr3 rp3 sum {18.8e-15*cap_scale}
@@ -175,21 +184,25 @@ Cw_lvh lvh vss {0.15e-15*cap_scale*wire_scale}
 Cw_lvl lvl vss {0.15e-15*cap_scale*wire_scale}
 Cw_lx lx vss {0.15e-15*cap_scale*wire_scale}
 Cw_linv linv vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgd0 lgd0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp0 lgp0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp0_m lgp0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi0 lgi0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi0_m lgi0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgn0 lgn0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgd1 lgd1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp1 lgp1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp1_m lgp1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi1 lgi1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi1_m lgi1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgn1 lgn1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgd2 lgd2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp2 lgp2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp2_m lgp2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi2 lgi2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi2_m lgi2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgn2 lgn2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgd3 lgd3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp3 lgp3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp3_m lgp3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi3 lgi3 vss {0.15e-15*cap_scale*wire_scale}
@@ -204,21 +217,25 @@ Cw_rvh rvh vss {0.15e-15*cap_scale*wire_scale}
 Cw_rvl rvl vss {0.15e-15*cap_scale*wire_scale}
 Cw_rx rx vss {0.15e-15*cap_scale*wire_scale}
 Cw_rinv rinv vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgd0 rgd0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp0 rgp0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp0_m rgp0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi0 rgi0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi0_m rgi0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgn0 rgn0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgd1 rgd1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp1 rgp1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp1_m rgp1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi1 rgi1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi1_m rgi1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgn1 rgn1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgd2 rgd2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp2 rgp2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp2_m rgp2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi2 rgi2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi2_m rgi2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgn2 rgn2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgd3 rgd3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp3 rgp3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp3_m rgp3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi3 rgi3 vss {0.15e-15*cap_scale*wire_scale}

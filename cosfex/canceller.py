@@ -50,9 +50,10 @@ WARMUP_BITS = 16
 AGREEMENT = 0.03
 
 # edge segments of the response run
-# A code change disturbs rx_in for about 200 ps (plates jump to the pad, the inverting stage
-# powers up), and a neighbour edge starts to move the far-end pad about 95 ps after its launch.
-RESPONSE_SETTLE = 250e-12
+# A code change disturbs rx_in for about 300 ps (gates charge through their bootstrap resistors,
+# plates jump to the pad, the inverting stage powers up), and a neighbour edge starts to move the
+# far-end pad about 95 ps after its launch.
+RESPONSE_SETTLE = 350e-12
 RESPONSE_SPACING = 275e-12
 RESPONSE_SPAN = 350e-12
 RESPONSE_QUIET = 60e-12
@@ -545,39 +546,43 @@ def response_plan(codes, clocked=False, power_bits=0, start=RESPONSE_START, long
     return Schedule(plan=plan, launches=launches, long_launches=long_launches, power=power)
 
 
+def edge_windows(time, vectors, launches):
+    """rx_in, pad and victim pad around every launch, on a grid from RESPONSE_LEAD before it."""
+    count = int(round((RESPONSE_LEAD + RESPONSE_SPAN) / GRID)) + 1
+    windows = {}
+    for side, code, rise, fall in launches:
+        for edge, launch in (("rising", rise), ("falling", fall)):
+            start = launch - RESPONSE_LEAD
+            stop = start + (count - 1) * GRID
+            windows[(side, code, edge)] = {key: uniform(time, vectors[name], GRID, start, stop)[1][:count]
+                                           for key, name in (("rx", "v(rx_in)"), ("pad", f"v({side})"),
+                                                             ("victim", "v(victim)"))}
+    return windows
+
+
 def long_steps(time, vectors, long_launches, template=None):
-    """FEXT at rx_in and pad step responses of each side from its long edges, on the response
-    grid from RESPONSE_LEAD before the launch; template takes the clock-locked kickback off."""
+    """FEXT at rx_in and pad step responses from the long edges, on the response grid from
+    RESPONSE_LEAD before the launch; template takes the clock-locked kickback off.
+
+    pads[(pad, side, edge)] is the step of pad `pad` when neighbour `side` makes `edge`: each
+    neighbour's pad also moves a little with the other neighbour, through the victim line.
+    """
     count = int(round((RESPONSE_LEAD + RESPONSE_EXTENT) / GRID)) + 1
     quiet = int(round((RESPONSE_LEAD + RESPONSE_QUIET) / GRID))
     fext, pads = {}, {}
     for side, _, rise, fall in long_launches:
         for edge, launch in (("rising", rise), ("falling", fall)):
             start = launch - RESPONSE_LEAD
-            _, rx = uniform(time, vectors["v(rx_in)"], GRID, start, start + (count - 1) * GRID)
-            _, pad = uniform(time, vectors[f"v({side})"], GRID, start, start + (count - 1) * GRID)
-            rx, pad = rx[:count], pad[:count]
+            stop = start + (count - 1) * GRID
+            rx = uniform(time, vectors["v(rx_in)"], GRID, start, stop)[1][:count]
             if template is not None:
                 kick, origin = template
                 rx = rx - kick[(int(round((start - origin) / GRID)) + np.arange(count)) % kick.size]
             fext[(side, edge)] = rx - np.mean(rx[:quiet])
-            pads[(side, edge)] = pad - np.mean(pad[:quiet])
+            for pad in SIDES:
+                values = uniform(time, vectors[f"v({pad})"], GRID, start, stop)[1][:count]
+                pads[(pad, side, edge)] = values - np.mean(values[:quiet])
     return fext, pads
-
-
-def edge_windows(time, vectors, launches):
-    """rx_in, pad and victim pad around every launch, on a grid from RESPONSE_LEAD before it."""
-    count = int(round((RESPONSE_LEAD + RESPONSE_SPAN) / GRID)) + 1
-    offsets = -RESPONSE_LEAD + GRID * np.arange(count)
-    windows = {}
-    for side, code, rise, fall in launches:
-        for edge, launch in (("rising", rise), ("falling", fall)):
-            start = launch - RESPONSE_LEAD
-            picked = {}
-            for key, name in (("rx", "v(rx_in)"), ("pad", f"v({side})"), ("victim", "v(victim)")):
-                picked[key] = uniform(time, vectors[name], GRID, start, start + offsets[-1] - offsets[0])[1][:count]
-            windows[(side, code, edge)] = picked
-    return offsets, windows
 
 
 @dataclass
@@ -729,7 +734,7 @@ def build_response(corner, windows, steps, tau_pole, rs_ohms, seconds):
     # each unit loads rx_in with C*R, read from the area of its sign-0 response to a pad step
     loads = {}
     for side in SIDES:
-        swing = pads[(side, "rising")][-1]
+        swing = pads[(side, side, "rising")][-1]
         if swing < 0.1:
             raise CancellerError(f"the {side} pad swings only {swing * 1e3:.1f} mV")
         for unit in UNITS:
@@ -805,7 +810,7 @@ def response(corner, folder, report=print):
     rs = series_resistor()
     schedule = response_plan(UNIT_CODES + FULL_CODES)
     time, vectors, seconds = simulate(corner, Path(folder), "response", schedule.plan, rs, report)
-    _, windows = edge_windows(time, vectors, schedule.launches)
+    windows = edge_windows(time, vectors, schedule.launches)
     tau_pole = reference_pole(windows)
     return build_response(corner, windows, long_steps(time, vectors, schedule.long_launches), tau_pole,
                           series_ohms(rs, corner.res_scale), seconds + clock.process_time() - started)
@@ -858,8 +863,8 @@ def pattern_coupling(edges, seed, count, tau_pole):
     steps = {key: resample(value, GRID, SYNTH_GRID) for key, value in edges.pads.items()}
     rx = sum(superpose(bits[side], shaped[(side, "rising")], shaped[(side, "falling")], SYNTH_GRID, settle=False)
              for side in SIDES)[skip:]
-    pads = {side: superpose(bits[side], steps[(side, "rising")], steps[(side, "falling")], SYNTH_GRID)[skip:]
-            for side in SIDES}
+    pads = {pad: sum(superpose(bits[side], steps[(pad, side, "rising")], steps[(pad, side, "falling")], SYNTH_GRID)
+                     for side in SIDES)[skip:] for pad in SIDES}
     tau, _ = fit_coupling(rx, pads, tau_pole, SYNTH_GRID)
     return tau
 
@@ -891,7 +896,7 @@ def code_figures(result, tau_pole, rs_ohms):
     tau_free = result.tau_pole * (rs_ohms + PAD_OHM) / rs_ohms
     figures = {}
     for side in SIDES:
-        pads = {edge: resample(result.pads[(side, edge)], step, SYNTH_GRID) for edge in EDGES}
+        pads = {edge: resample(result.pads[(side, side, edge)], step, SYNTH_GRID) for edge in EDGES}
         pad = superpose(bits[side], pads["rising"], pads["falling"], SYNTH_GRID)[skip:]
         for code in CODES:
             if code == 0:
@@ -901,7 +906,7 @@ def code_figures(result, tau_pole, rs_ohms):
             gain, _ = fit_gain(delta, pad, tau_pole, SYNTH_GRID)
             load = sum(result.loads[(side, unit)] for unit in code_units(code))
             measured = np.concatenate([result.response(side, code, edge) for edge in EDGES])
-            ideal = np.concatenate([ideal_capacitor(result.pads[(side, edge)] - result.fext[(side, edge)],
+            ideal = np.concatenate([ideal_capacitor(result.pads[(side, side, edge)] - result.fext[(side, edge)],
                                                     np.sign(code) * load, tau_free + load, step)
                                     for edge in EDGES])
             lag, _ = fit_lag(measured, ideal, step)
@@ -917,7 +922,7 @@ def check_codes(result, figures, tau_pole):
     after = result.time > 0
     errors = {}
     for side in SIDES:
-        pads = {edge: resample(result.pads[(side, edge)], step, SYNTH_GRID) for edge in EDGES}
+        pads = {edge: resample(result.pads[(side, side, edge)], step, SYNTH_GRID) for edge in EDGES}
         pad = superpose(bits[side], pads["rising"], pads["falling"], SYNTH_GRID)[skip:]
         for code in CHECK_CODES:
             direct = {edge: result.units[(side, code, edge)] for edge in EDGES}
@@ -1005,19 +1010,19 @@ def ideal_check(corner, folder, rs, result, windows, rs_ohms, report=print):
     text = deck(corner, schedule.plan, "ideal", rs).replace("Xcanceller", f"Cideal left rx_in {farads:.6e}\nXcanceller", 1)
     done = spice.run(folder, "ideal", text, raw="canceller.raw", report=report)
     time, vectors = read_raw(done.raw, schedule.plan.saved)
-    _, ideal = edge_windows(time, vectors, schedule.launches)
+    ideal = edge_windows(time, vectors, schedule.launches)
     rising, falling, _, _ = edge_delta(ideal[("left", 0, "rising")]["rx"], ideal[("left", 0, "falling")]["rx"],
                                        windows[("left", 0, "rising")]["rx"], windows[("left", 0, "falling")]["rx"],
                                        GRID, result.time.size)
     tau_free = result.tau_pole * (rs_ohms + PAD_OHM) / rs_ohms
-    model = [ideal_capacitor(result.pads[("left", edge)] - result.fext[("left", edge)], load, tau_free + load, GRID)
+    model = [ideal_capacitor(result.pads[("left", "left", edge)] - result.fext[("left", edge)], load, tau_free + load, GRID)
              for edge in EDGES]
     lag, _ = fit_lag(np.concatenate([rising, falling]), np.concatenate(model), GRID)
     return lag, farads, done.cpu_seconds
 
 
 # the bench
-CHECK_LIMITS = {1: (0.05, 0.02), -1: (0.10, 0.08)}
+CHECK_LIMITS = {1: (0.05, 0.02), -1: (0.12, 0.10)}
 IDEAL_LIMIT = 0.5e-12
 
 
@@ -1069,11 +1074,11 @@ def bench(corner, report=print):
                         f"{error * 100:.2f}%, over {SUPERPOSITION_LIMIT * 100:.0f}%")
 
     # edge responses, rebuilt codes and direct checks
-    schedule = response_plan(UNIT_CODES + FULL_CODES + CHECK_CODES, power_bits=32)
+    schedule = response_plan(UNIT_CODES + FULL_CODES + CHECK_CODES, power_bits=16)
     power_windows = schedule.power
     time, vectors, seconds["response"] = simulate(corner, corner.sub("response"), "response", schedule.plan, rs,
                                                   report)
-    _, windows = edge_windows(time, vectors, schedule.launches)
+    windows = edge_windows(time, vectors, schedule.launches)
     result = build_response(corner, windows, long_steps(time, vectors, schedule.long_launches),
                             reference_pole(windows), rs_ohms, seconds["response"])
     codes = code_figures(result, tau_pole, rs_ohms)

@@ -205,3 +205,15 @@ def test_response_lookup_refuses_unknown_keys():
     for side, code, edge in (("middle", 1, "rising"), ("left", 16, "rising"), ("left", 1, "up")):
         with pytest.raises(cx.CancellerError):
             result.response(side, code, edge)
+
+
+def test_edge_windows_start_before_each_launch():
+    time = np.arange(0, 3e-9, 1e-12)
+    vectors = {"v(rx_in)": time * 1e9, "v(left)": 2 * time * 1e9, "v(victim)": np.zeros(time.size)}
+    windows = cx.edge_windows(time, vectors, [("left", 3, 1e-9, 1.5e-9)])
+    rising = windows[("left", 3, "rising")]
+    assert rising["rx"][0] == pytest.approx(1.0 - cx.RESPONSE_LEAD * 1e9)
+    assert rising["pad"][0] == pytest.approx(2 * (1.0 - cx.RESPONSE_LEAD * 1e9))
+    assert windows[("left", 3, "falling")]["rx"].size == rising["rx"].size
+    with pytest.raises(KeyError):
+        cx.edge_windows(time, vectors, [("right", 1, 1e-9, 1.5e-9)])
