@@ -53,13 +53,13 @@ AGREEMENT = 0.03
 # A code change disturbs rx_in for about 300 ps (gates charge through their bootstrap resistors,
 # plates jump to the pad, the inverting stage powers up), and a neighbour edge starts to move the
 # far-end pad about 95 ps after its launch.
-RESPONSE_SETTLE = 350e-12
+RESPONSE_SETTLE = 300e-12
 RESPONSE_SPACING = 275e-12
 RESPONSE_SPAN = 350e-12
 RESPONSE_QUIET = 60e-12
 RESPONSE_LEAD = 50e-12
 RESPONSE_EXTENT = 1.0e-9
-LONG_SPACING = RESPONSE_EXTENT
+LONG_SPACING = 0.5e-9
 TAIL_FIT = 120e-12
 SYNTH_SEED = 7
 PAD_OHM = 20.0
@@ -562,26 +562,28 @@ def edge_windows(time, vectors, launches):
 
 def long_steps(time, vectors, long_launches, template=None):
     """FEXT at rx_in and pad step responses from the long edges, on the response grid from
-    RESPONSE_LEAD before the launch; template takes the clock-locked kickback off.
+    RESPONSE_LEAD before the launch and continued past LONG_SPACING by their decay; template
+    takes the clock-locked kickback off.
 
     pads[(pad, side, edge)] is the step of pad `pad` when neighbour `side` makes `edge`: each
     neighbour's pad also moves a little with the other neighbour, through the victim line.
     """
     count = int(round((RESPONSE_LEAD + RESPONSE_EXTENT) / GRID)) + 1
+    measured = int(round(LONG_SPACING / GRID)) + 1
     quiet = int(round((RESPONSE_LEAD + RESPONSE_QUIET) / GRID))
     fext, pads = {}, {}
     for side, _, rise, fall in long_launches:
         for edge, launch in (("rising", rise), ("falling", fall)):
             start = launch - RESPONSE_LEAD
-            stop = start + (count - 1) * GRID
-            rx = uniform(time, vectors["v(rx_in)"], GRID, start, stop)[1][:count]
+            stop = start + (measured - 1) * GRID
+            rx = uniform(time, vectors["v(rx_in)"], GRID, start, stop)[1][:measured]
             if template is not None:
                 kick, origin = template
-                rx = rx - kick[(int(round((start - origin) / GRID)) + np.arange(count)) % kick.size]
-            fext[(side, edge)] = rx - np.mean(rx[:quiet])
+                rx = rx - kick[(int(round((start - origin) / GRID)) + np.arange(measured)) % kick.size]
+            fext[(side, edge)], _ = extend_tail(rx - np.mean(rx[:quiet]), GRID, count)
             for pad in SIDES:
-                values = uniform(time, vectors[f"v({pad})"], GRID, start, stop)[1][:count]
-                pads[(pad, side, edge)] = values - np.mean(values[:quiet])
+                values = uniform(time, vectors[f"v({pad})"], GRID, start, stop)[1][:measured]
+                pads[(pad, side, edge)] = extend_step(values - np.mean(values[:quiet]), GRID, count)
     return fext, pads
 
 
