@@ -6,8 +6,8 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import argparse
+import json
 import re
-import resource
 import sys
 import time as clock
 from dataclasses import dataclass, field
@@ -1201,7 +1201,6 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     with (corner.folder / "canceller_figures.json").open("w") as handle:
-        import json
         json.dump({"corner": corner.name, "figures": figures}, handle, indent=1)
     for failure in failures:
         print(f"canceller: check failed: {failure}", file=sys.stderr)
