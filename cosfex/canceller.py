@@ -1028,6 +1028,25 @@ CHECK_LIMITS = {1: (0.05, 0.02), -1: (0.12, 0.10)}
 IDEAL_LIMIT = 0.5e-12
 
 
+def sign_summary(codes, tau_n):
+    """Budget figures of both signs from every code's figures, the worse side of each."""
+    gains = {side: np.array([codes[(side, code)].gain if code else 0.0 for code in CODES]) for side in SIDES}
+    positive = {side: gains[side][15:] for side in SIDES}
+    negative = {side: -gains[side][15::-1] for side in SIDES}
+    lags = {sign: max(codes[(side, code)].lag for side in SIDES for code in CODES if code * sign > 0)
+            for sign in (1, -1)}
+    return {"full_scale_ratio": min(positive[side][-1] for side in SIDES) / tau_n,
+            "full_scale_max_ratio": max(positive[side][-1] for side in SIDES) / tau_n,
+            "lsb_ratio": min(positive[side][-1] for side in SIDES) / 15 / tau_n,
+            "lsb_max_step_ratio": max(np.max(np.diff(positive[side])) for side in SIDES) / tau_n,
+            "lsb_min_ratio": min(np.min(np.diff(positive[side])) for side in SIDES) / tau_n,
+            "lag_ps": lags[1] * 1e12,
+            "lag_full_ps": max(codes[(side, 15)].lag for side in SIDES) * 1e12,
+            "opposite_full_scale_ratio": min(negative[side][-1] for side in SIDES) / tau_n,
+            "opposite_lsb_min_ratio": min(np.min(np.diff(negative[side])) for side in SIDES) / tau_n,
+            "opposite_lag_ps": lags[-1] * 1e12}
+
+
 def code_name(code):
     return f"{'p' if code > 0 else 'm'}{abs(code)}"
 
@@ -1094,19 +1113,7 @@ def bench(corner, report=print):
             figures[f"source_ratio_{side}_{'cancelling' if sign > 0 else 'opposite'}"] = result.source_ratios[(side, sign)]
 
     # summary of each sign
-    gains = {side: np.array([codes[(side, code)].gain if code else 0.0 for code in CODES]) for side in SIDES}
-    positive = {side: gains[side][15:] for side in SIDES}
-    negative = {side: -gains[side][15::-1] for side in SIDES}
-    figures["full_scale_ratio"] = min(positive[side][-1] for side in SIDES) / tau_n
-    figures["full_scale_max_ratio"] = max(positive[side][-1] for side in SIDES) / tau_n
-    figures["lsb_ratio"] = max(np.max(np.diff(positive[side])) for side in SIDES) / tau_n
-    figures["lsb_min_ratio"] = min(np.min(np.diff(positive[side])) for side in SIDES) / tau_n
-    figures["lsb_mean_ratio"] = figures["full_scale_ratio"] / 15
-    figures["lag_ps"] = max(codes[(side, code)].lag for side in SIDES for code in CODES if code > 0) * 1e12
-    figures["lag_full_ps"] = max(codes[(side, 15)].lag for side in SIDES) * 1e12
-    figures["opposite_full_scale_ratio"] = min(negative[side][-1] for side in SIDES) / tau_n
-    figures["opposite_lsb_min_ratio"] = min(np.min(np.diff(negative[side])) for side in SIDES) / tau_n
-    figures["opposite_lag_ps"] = max(codes[(side, code)].lag for side in SIDES for code in CODES if code < 0) * 1e12
+    figures.update(sign_summary(codes, tau_n))
     if figures["lsb_min_ratio"] <= 0:
         failures.append("the cancelling sign is not monotonic")
 

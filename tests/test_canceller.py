@@ -217,3 +217,22 @@ def test_edge_windows_start_before_each_launch():
     assert windows[("left", 3, "falling")]["rx"].size == rising["rx"].size
     with pytest.raises(KeyError):
         cx.edge_windows(time, vectors, [("right", 1, 1e-9, 1.5e-9)])
+
+
+@pytest.mark.parametrize("weak, strong", [("left", "right"), ("right", "left")])
+def test_sign_summary_takes_the_worse_side(weak, strong):
+    tau_n = 4e-12
+    codes = {}
+    for side, unit, lag in ((weak, 0.55e-12, 2.5e-12), (strong, 0.6e-12, 1.0e-12)):
+        for code in cx.CODES:
+            if code:
+                codes[(side, code)] = cx.CodeFigures(gain=code * unit * (1 if code > 0 else 0.5),
+                                                     lag=lag if code > 0 else 6 * lag, load=0.0)
+    summary = cx.sign_summary(codes, tau_n)
+    assert summary["full_scale_ratio"] == pytest.approx(15 * 0.55 / 4)
+    assert summary["full_scale_max_ratio"] == pytest.approx(15 * 0.6 / 4)
+    assert summary["lsb_ratio"] == pytest.approx(0.55 / 4)
+    assert summary["lsb_max_step_ratio"] == pytest.approx(0.6 / 4)
+    assert summary["lag_ps"] == pytest.approx(2.5)
+    assert summary["opposite_full_scale_ratio"] == pytest.approx(15 * 0.275 / 4)
+    assert summary["opposite_lag_ps"] == pytest.approx(15.0)
