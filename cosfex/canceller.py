@@ -563,16 +563,17 @@ def edge_windows(time, vectors, launches):
 def long_steps(time, vectors, long_launches, template=None):
     """FEXT at rx_in and pad step responses from the long edges, on the response grid from
     RESPONSE_LEAD before the launch and continued past LONG_SPACING by their decay; template
-    takes the clock-locked kickback off.
+    takes the clock-locked kickback off. The falling window still holds the slow end of the
+    rising response, which is taken off.
 
     pads[(pad, side, edge)] is the step of pad `pad` when neighbour `side` makes `edge`: each
     neighbour's pad also moves a little with the other neighbour, through the victim line.
     """
     count = int(round((RESPONSE_LEAD + RESPONSE_EXTENT) / GRID)) + 1
     measured = int(round(LONG_SPACING / GRID)) + 1
-    quiet = int(round((RESPONSE_LEAD + RESPONSE_QUIET) / GRID))
     fext, pads = {}, {}
     for side, _, rise, fall in long_launches:
+        windows = {}
         for edge, launch in (("rising", rise), ("falling", fall)):
             start = launch - RESPONSE_LEAD
             stop = start + (measured - 1) * GRID
@@ -580,10 +581,15 @@ def long_steps(time, vectors, long_launches, template=None):
             if template is not None:
                 kick, origin = template
                 rx = rx - kick[(int(round((start - origin) / GRID)) + np.arange(measured)) % kick.size]
-            fext[(side, edge)], _ = extend_tail(rx - np.mean(rx[:quiet]), GRID, count)
+            windows[edge] = {"rx": rx}
             for pad in SIDES:
-                values = uniform(time, vectors[f"v({pad})"], GRID, start, stop)[1][:measured]
-                pads[(pad, side, edge)] = extend_step(values - np.mean(values[:quiet]), GRID, count)
+                windows[edge][pad] = uniform(time, vectors[f"v({pad})"], GRID, start, stop)[1][:measured]
+        zero = np.zeros(measured)
+        fext[(side, "rising")], fext[(side, "falling")], _, _ = edge_delta(
+            windows["rising"]["rx"], windows["falling"]["rx"], zero, zero, GRID, count, LONG_SPACING)
+        for pad in SIDES:
+            pads[(pad, side, "rising")], pads[(pad, side, "falling")] = pad_steps(
+                windows["rising"][pad], windows["falling"][pad], GRID, count, LONG_SPACING)
     return fext, pads
 
 
@@ -680,14 +686,14 @@ def extend_tail(values, step, count):
     return np.concatenate([values, tail]), bool(decays)
 
 
-def edge_delta(rising, falling, rising_reference, falling_reference, step, count):
+def edge_delta(rising, falling, rising_reference, falling_reference, step, count, spacing=RESPONSE_SPACING):
     """Rising and falling responses of one code from its windows and the code-0 windows.
 
     Nothing has reached the pad before RESPONSE_QUIET, so what a window holds there is left
     over from the code change and its mean is taken off. The falling window still holds the
     tail of the rising response, which is taken off too. Both are continued to count points.
     """
-    shift = int(round(RESPONSE_SPACING / step))
+    shift = int(round(spacing / step))
     quiet = int(round((RESPONSE_LEAD + RESPONSE_QUIET) / step))
     rising = rising - rising_reference
     rising, rising_decays = extend_tail(rising - np.mean(rising[:quiet]), step, count + shift)
@@ -704,12 +710,13 @@ def extend_step(values, step, count):
     return np.concatenate([values, continued])
 
 
-def pad_steps(rising, falling, step, count):
+def pad_steps(rising, falling, step, count, spacing=RESPONSE_SPACING):
     """The pad's rising and falling step responses; the falling window still rises slowly after
     the rising edge, and that continuation is taken off."""
-    shift = int(round(RESPONSE_SPACING / step))
-    up = extend_step(rising - rising[0], step, count + shift)
-    down = falling - falling[0] - (up[shift:shift + falling.size] - up[shift])
+    shift = int(round(spacing / step))
+    quiet = int(round((RESPONSE_LEAD + RESPONSE_QUIET) / step))
+    up = extend_step(rising - np.mean(rising[:quiet]), step, count + shift)
+    down = falling - np.mean(falling[:quiet]) - (up[shift:shift + falling.size] - np.mean(up[shift:shift + quiet]))
     return up[:count], extend_step(down, step, count)
 
 
@@ -772,8 +779,8 @@ def build_response(corner, windows, steps, tau_pole, rs_ohms, seconds):
     # tau_n on long random data built from the lines' step responses
     runs = {}
     for seed in PATTERN_SEEDS:
-        for side, value in pattern_coupling(LineEdges(fext=fext, pads=pads, cpu_seconds=0.0), seed, LONG_BITS,
-                                            tau_pole).items():
+        for side, value in pattern_coupling(LineEdges(fext={0: fext, 1: fext}, pads={0: pads, 1: pads},
+                                                      cpu_seconds=0.0), seed, LONG_BITS, tau_pole).items():
             runs[(side, seed)] = value
     check_coupling({f"{side} seed {seed}": value for (side, seed), value in runs.items()})
     tau_n = float(np.mean(list(runs.values())))
@@ -785,18 +792,20 @@ def build_response(corner, windows, steps, tau_pole, rs_ohms, seconds):
 def superpose(bits, rising, falling, step, settle=True):
     """Waveform of a bit stream from its edge responses, each starting RESPONSE_LEAD early.
 
+    rising and falling are arrays, or dicts of arrays by the parity of the bit (0 even, 1 odd).
     With settle, a response holds its last value after its window (a step response); without,
     it ends at zero (a transient).
     """
+    shapes = {edge: shape if isinstance(shape, dict) else {0: shape, 1: shape}
+              for edge, shape in (("rising", rising), ("falling", falling))}
     per = UI / step
-    count = rising.size
-    length = int(round(bits.size * per)) + count
-    out = np.zeros(length)
+    count = shapes["rising"][0].size
+    out = np.zeros(int(round(bits.size * per)) + count)
     level = 0
     for index, bit in enumerate(bits):
         if bit == level:
             continue
-        shape = rising if bit else falling
+        shape = shapes["rising" if bit else "falling"][index % 2]
         begin = int(round(index * per))
         out[begin:begin + count] += shape
         if settle:
@@ -832,8 +841,8 @@ QUIET_START = 0.5e-9
 
 @dataclass
 class LineEdges:
-    """FEXT at rx_in and pad step responses of each neighbour at code 0, clocked slicers,
-    their kickback taken off, on the response grid from RESPONSE_LEAD before the launch."""
+    """FEXT at rx_in and pad step responses of each neighbour at code 0, on the response grid
+    from RESPONSE_LEAD before the launch, by the parity of the bit launched (0 even, 1 odd)."""
 
     fext: dict
     pads: dict
@@ -848,25 +857,47 @@ def clock_template(time, values, end):
     return template - template.mean(), grid[0]
 
 
+def line_edges_plan():
+    """Long edges of each side launched on the random runs' bit grid, once from an even and
+    once from an odd bit, since the slicers load rx_in differently in their two clock phases."""
+    spacing = int(round(LONG_SPACING / UI))
+    index = int(np.ceil((QUIET_START + RESPONSE_SETTLE - FIRST_BIT) / UI))
+    levels = {side: [] for side in SIDES}
+    launches = {0: [], 1: []}
+    for parity in (0, 1):
+        index += (index - parity) % 2
+        for side in SIDES:
+            rise = FIRST_BIT + index * UI
+            levels[side] += [(rise, 1), (rise + spacing * UI, 0)]
+            launches[parity].append((side, 0, rise, rise + spacing * UI))
+            index += 2 * spacing
+    plan = Plan(stop=FIRST_BIT + (index + 1) * UI, levels=levels, codes=[(0.0, 0, 0)], clocked=True)
+    return plan, launches
+
+
 def line_edges(corner, folder, rs, report=print):
-    """Step responses of both lines from a clocked run of long edges at code 0."""
-    schedule = response_plan((), clocked=True, start=QUIET_START, references=False)
-    time, vectors, seconds = simulate(corner, folder, "edges", schedule.plan, rs, report)
-    fext, pads = long_steps(time, vectors, schedule.long_launches,
-                            clock_template(time, vectors["v(rx_in)"], QUIET_START))
-    return LineEdges(fext=fext, pads=pads, cpu_seconds=seconds)
+    """Step responses of both lines, from each clock phase, from a clocked run of long edges."""
+    plan, launches = line_edges_plan()
+    time, vectors, seconds = simulate(corner, folder, "edges", plan, rs, report)
+    template = clock_template(time, vectors["v(rx_in)"], QUIET_START)
+    steps = {parity: long_steps(time, vectors, launches[parity], template) for parity in (0, 1)}
+    return LineEdges(fext={parity: steps[parity][0] for parity in steps},
+                     pads={parity: steps[parity][1] for parity in steps}, cpu_seconds=seconds)
 
 
 def pattern_coupling(edges, seed, count, tau_pole):
     """tau of each side fitted on a random pattern built from the step responses."""
     bits = random_bits(seed, WARMUP_BITS + count)
     skip = int(round(WARMUP_BITS * UI / SYNTH_GRID))
-    shaped = {key: resample(value, GRID, SYNTH_GRID) for key, value in edges.fext.items()}
-    steps = {key: resample(value, GRID, SYNTH_GRID) for key, value in edges.pads.items()}
-    rx = sum(superpose(bits[side], shaped[(side, "rising")], shaped[(side, "falling")], SYNTH_GRID, settle=False)
-             for side in SIDES)[skip:]
-    pads = {pad: sum(superpose(bits[side], steps[(pad, side, "rising")], steps[(pad, side, "falling")], SYNTH_GRID)
-                     for side in SIDES)[skip:] for pad in SIDES}
+
+    def shapes(table, key):
+        return {parity: resample(table[parity][key], GRID, SYNTH_GRID) for parity in (0, 1)}
+
+    rx = sum(superpose(bits[side], shapes(edges.fext, (side, "rising")), shapes(edges.fext, (side, "falling")),
+                       SYNTH_GRID, settle=False) for side in SIDES)[skip:]
+    pads = {pad: sum(superpose(bits[side], shapes(edges.pads, (pad, side, "rising")),
+                               shapes(edges.pads, (pad, side, "falling")), SYNTH_GRID) for side in SIDES)[skip:]
+            for pad in SIDES}
     tau, _ = fit_coupling(rx, pads, tau_pole, SYNTH_GRID)
     return tau
 
