@@ -236,3 +236,27 @@ def test_sign_summary_takes_the_worse_side(weak, strong):
     assert summary["lag_ps"] == pytest.approx(2.5)
     assert summary["opposite_full_scale_ratio"] == pytest.approx(15 * 0.275 / 4)
     assert summary["opposite_lag_ps"] == pytest.approx(15.0)
+
+
+def test_superpose_uses_the_shape_of_each_bit_parity():
+    even, odd = np.ones(800), 2 * np.ones(800)
+    per = int(round(UI / STEP))
+    for first, level in ((1, 2.0), (2, 1.0)):
+        bits = np.zeros(12, dtype=int)
+        bits[first:first + 4] = 1
+        wave = cx.superpose(bits, {0: even, 1: odd}, {0: -even, 1: -odd}, STEP)
+        assert wave[first * per + 100] == pytest.approx(level)
+        assert wave[(first + 4) * per + 100] == pytest.approx(0.0)
+
+
+def test_line_edges_sit_on_the_random_runs_bit_grid():
+    plan, launches = cx.line_edges_plan()
+    for parity in (0, 1):
+        assert [side for side, _, _, _ in launches[parity]] == list(cx.SIDES)
+        for _, _, rise, fall in launches[parity]:
+            index = (rise - cx.FIRST_BIT) / UI
+            assert index == pytest.approx(round(index))
+            assert round(index) % 2 == parity
+            assert fall - rise == pytest.approx(cx.LONG_SPACING)
+            assert rise > cx.QUIET_START
+    assert plan.clocked and plan.stop > max(fall for group in launches.values() for _, _, _, fall in group)
