@@ -125,7 +125,81 @@ Canceller gain and delay
    the 2.0 mW budget allows, because R_s is only 150 ohm. The canceller's unit current comes
    from a constant-gm bias, so the current follows the capacitor, but the voltage at rx_in is
    that current times R_s, so res_scale stays in the cancellation gain. Both points go back to
-   the plan. The canceller's bench and the fext_ratio row are not built yet.
+   the plan. The canceller was then rebuilt as pad-side switched capacitors (section
+   Canceller).
+
+Canceller
+---------
+
+Inverting stage gain
+   A self-biased inverter at VDD/2 with two 1 kohm resistors gave a gain of 0.36 on the edge
+   testbench at tt, because its gm is small near threshold and the 35 fF bank in series with
+   rx_in's 320 ohm loads its output at the edge rate. The trip point is now near 0.42 V (an lvt
+   NMOS against three times the fins of slvt PMOS), R2/R1 is 1.5, and the stage takes 0.27 mW
+   a side at tt. Its gain is about 1, and it runs 16 to 19 ps behind an ideal capacitor.
+
+Capacitively coupled inverting stage
+   An AC-coupled inverter biased through 40 kohm from its own output drooped within about
+   200 ps, because the loop gain divides the bias resistor. With a replica bias it followed the
+   data's recent average and clipped. The DC-coupled shunt-feedback stage replaced it.
+
+Floating plates
+   Without keepers the canceller's operating point failed gmin and source stepping, and the
+   1 Gohm shunt then pulled the idle LSB plate to 0.17 V. Each plate now has a 100 kohm keeper
+   to a 0.75*VDD divider, the operating point solves in gmin stepping, and idle plates sit in
+   the middle of the swing.
+
+Slow sign change
+   A one-fin sign inverter charging the 192-fin header left the inverting stage still settling
+   200 ps after a sign change. It is now four fins.
+
+Pad load and lag
+   With 12-fin pad switches the neighbour pad read 39.8 fF at 8 GHz, 12 fF of it the
+   on-switches' gate capacitance, and code 1 lagged 3.2 ps at ss. Bootstrap resistors on the
+   switch gates (60 ps with each gate) and 15-fin units give 37.7 fF at tt and a worst lag of
+   2.7 ps at ss. Read at 1 GHz, where the bootstrap no longer acts, the full-code bank loads the
+   pad with 50 to 53 fF.
+
+Lag reference
+   Driven by the pad voltage alone, the ideal capacitor that the canceller is compared with
+   appeared to lag the canceller by 2 ps, because rx_in's own crosstalk adds to the voltage
+   across the capacitor. The reference capacitor is now driven by the pad voltage less rx_in's
+   crosstalk, and an ideal-capacitor run agrees with it within 0.16 ps.
+
+Codes from units
+   Code 15 as the plain sum of its units was 7% high (16% rms), since each unit measured alone
+   loads rx_in with only its own capacitance. Restoring that loading brings the cancelling sign
+   within 3.6% rms. For the opposite sign a source impedance fitted to the full code is added,
+   which leaves up to 8.8% of gain error and 9.8% rms at ss. The opposite sign is not monotonic
+   near full code (code -15 gives less than -14 at every corner), because the stage slows with
+   its load.
+
+Spread of tau_n on random data
+   Left, right and two seeds spread 4.6% at 384 bits at tt, and superposition of the same
+   patterns gives 4.9%, so the spread is the patterns' own. tau_n is now fitted on 4096-bit
+   patterns rebuilt from measured step responses, which agree within 0.85 to 1.06% at every
+   corner, and the bench checks the rebuild against the transistor fit on the same 128-bit
+   patterns (within 1.1%; it fails above 2%).
+
+Superposition misses
+   The first superposition of line steps missed the transistor waveform by 2.5 to 3%. Each
+   neighbour's pad also carries the other neighbour's crosstalk through the victim line, which
+   showed as 5 mV spikes at the edges, and cross-pad step responses bring the match within
+   0.1%. Edges launched off the random runs' bit grid missed by a further 2.5%, because the
+   slicers load rx_in differently in their two clock phases, so steps are taken on even and odd
+   bits and superposed by parity. A 350 ps window cut off a 3 mV crosstalk tail and put tau_n
+   about 6% low. Long isolated edges fixed it, and code-change residue is kept out of the
+   windows by a 300 ps settle and warm-up segments.
+
+Canceller capacitance testbench
+   With the slicers and an operating point per ac run, the capacitance deck took 16 CPU
+   minutes. The slicers change neither port current, so the deck runs without them, one ac run
+   a code, in 40 s.
+
+Threads in numpy
+   On a busy machine the canceller's per-code figures took 200 s because numpy's BLAS ran
+   several threads. Setting ``OPENBLAS_NUM_THREADS=1`` before numpy is imported brings them to
+   13 s, and every bench script now does so.
 
 Clock path
 ----------
