@@ -199,7 +199,7 @@ Canceller capacitance testbench
 Threads in numpy
    On a busy machine the canceller's per-code figures took 200 s because numpy's BLAS ran
    several threads. Setting ``OPENBLAS_NUM_THREADS=1`` before numpy is imported brings them to
-   13 s, and every bench script now does so.
+   13 s. The bench scripts set it.
 
 Clock path
 ----------
