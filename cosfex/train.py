@@ -1,0 +1,1340 @@
+"""Logic training on the link model"""
+
+import argparse
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+from collections import deque
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from cosfex.codes import SLICERS, Codes
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ROOT / "logic"
+BENCH_TOP = LOGIC / "tests" / "cosfex_bench_top.sv"
+TOP = "cosfex_bench_top"
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+
+# bench timing in ps
+# The bench clocks first rise at ORIGIN_PS, which is t = 0 of the model: the tx_clk2 edge there
+# takes the word that the model launches as bits 0 to 7.
+ORIGIN_PS = 1000
+WORD_PS = 1000
+HALF_WORD_PS = 500
+RESET_WORDS = 16
+RESTART_STEP_PS = 125
+
+# A word reaches rx_q one 8 GHz cycle after its last sampling instant.
+DESERIALISER_PS = 125
+
+# The model is sampled up to four RX words ahead, because each call costs far more than each
+# instant. A code change then reaches the model up to 2 ns late, well inside the 8 ns that the
+# logic must wait for the DAC to settle.
+LOOKAHEAD_WORDS = 4
+
+# bounds, in simulated time
+TRAIN_BOUND_US = 30.0
+CONFIRM_WORDS = 256
+IDLE_ENTRY_WORDS = 64
+IDLE_WORDS = 16
+WAKE_BOUND_WORDS = 192
+WAKE_CLEAN_WORDS = 64
+WAKE_LIMIT_WORDS = 64
+TRAIN_LIMIT_US = 20.0
+LATENCY_SEARCH_BITS = 4096
+
+# PRBS31 (x^31 + x^28 + 1)
+# The neighbours start 2^22 and 2^23 bits after the all-ones window, where the victim's
+# generator starts at reset and at each TRAIN, so all three stay more than 2^20 bits apart.
+PRBS31_LENGTH = 31
+PRBS31_TAP = 28
+ALL_ONES = (1 << PRBS31_LENGTH) - 1
+NEIGHBOUR_JUMPS = {"left": 1 << 22, "right": 1 << 23}
+SEED_DISTANCE = 1 << 20
+SEED_CHECK_BITS = 20_000
+
+# bench top buses, fields from bit 0 up
+OBSERVE_FIELDS = (("tx_history", 16), ("rx_data", 16), ("rx_valid", 1),
+                  ("trained", 1), ("idle", 1), ("overrange", 1), ("check_failed", 1),
+                  ("timeout", 1), ("rx_clock_enable", 1), ("rx_divider_reset", 1))
+CODE_FIELDS = (("driver_code", 5), ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6),
+               ("delay_code", 6), ("cancel_left", 5), ("cancel_right", 5),
+               ("trim_ehi", 6), ("trim_elo", 6), ("trim_ohi", 6), ("trim_olo", 6),
+               ("trim_err", 6), ("cal", 1), ("force_hi", 1), ("force_lo", 1))
+STATUS = ("trained", "idle", "overrange", "check_failed", "timeout")
+
+# registers
+COMMAND = 0x01
+STATUS_REGISTER = 0x02
+H1_PRESET = 0x10
+TRAIN_WORDS = 0x1C
+COMMANDS = {"train": 0x0001, "idle": 0x0002, "wake": 0x0004}
+STATUS_BUSY = 0x0020
+H1_CLAMP = 31
+
+
+class TrainError(RuntimeError):
+    """The harness could not build, run or read a case."""
+
+
+# PRBS31
+
+def prbs31(count, window=ALL_ONES):
+    """count bits that follow a 31-bit window (bit i of window is the bit sent i + 1 bits before
+    the window's end, so bit 0 is the newest)."""
+    bits = np.empty(count + PRBS31_LENGTH, dtype=np.uint8)
+    bits[:PRBS31_LENGTH] = [(window >> (PRBS31_LENGTH - 1 - i)) & 1 for i in range(PRBS31_LENGTH)]
+
+    # The sequence also obeys the recurrence with both lags doubled (the square of its
+    # polynomial), so blocks grow as the history does.
+    position = PRBS31_LENGTH
+    end = count + PRBS31_LENGTH
+    scale = 1
+    while position < end:
+        while PRBS31_LENGTH * 2 * scale <= position:
+            scale *= 2
+        long, short = PRBS31_LENGTH * scale, PRBS31_TAP * scale
+        step = min(short, end - position)
+        bits[position:position + step] = (bits[position - long:position - long + step]
+                                          ^ bits[position - short:position - short + step])
+        position += step
+    return bits[PRBS31_LENGTH:]
+
+
+def window_after(bits):
+    """The window that the last 31 bits leave, in prbs31's numbering."""
+    tail = np.asarray(bits[-PRBS31_LENGTH:], dtype=np.int64)
+    if tail.size != PRBS31_LENGTH:
+        raise ValueError("a PRBS31 window needs 31 bits")
+    return int(sum(int(bit) << (PRBS31_LENGTH - 1 - i) for i, bit in enumerate(tail)))
+
+
+def prbs31_jump(window, steps):
+    """The window steps bits later, by powers of the one-bit step over GF(2)."""
+    size = PRBS31_LENGTH
+    step = np.zeros((size, size), dtype=np.int64)
+
+    # state vector: element i is the bit sent size - i bits ago
+    for i in range(size - 1):
+        step[i, i + 1] = 1
+    step[size - 1, 0] = 1
+    step[size - 1, size - PRBS31_TAP] = 1
+
+    state = np.array([(window >> (size - 1 - i)) & 1 for i in range(size)], dtype=np.int64)
+    power = step
+    while steps:
+        if steps & 1:
+            state = power @ state % 2
+        power = power @ power % 2
+        steps >>= 1
+    return int(sum(int(bit) << (size - 1 - i) for i, bit in enumerate(state)))
+
+
+def neighbour_windows():
+    return {side: prbs31_jump(ALL_ONES, jump) for side, jump in NEIGHBOUR_JUMPS.items()}
+
+
+def windows_of(bits):
+    """Every 31-bit window of a bit array as an integer."""
+    bits = np.asarray(bits, dtype=np.int64)
+    if bits.size < PRBS31_LENGTH:
+        return np.zeros(0, dtype=np.int64)
+    count = bits.size - PRBS31_LENGTH + 1
+    values = np.zeros(count, dtype=np.int64)
+    for i in range(PRBS31_LENGTH):
+        values = (values << 1) | bits[i:i + count]
+    return values
+
+
+def nearest_overlap(victim_bits, window, span):
+    """True when 62 bits in a row of the victim's appear in the PRBS31 that runs from span bits
+    before window to span bits after the victim's length past it.
+
+    31 bits fix a PRBS31's position, and 62 keep a random or non-PRBS pattern from matching by
+    chance.
+    """
+    victim_bits = np.asarray(victim_bits, dtype=np.uint8)
+    start = prbs31_jump(window, (1 << PRBS31_LENGTH) - 1 - span)
+    around = prbs31(2 * span + len(victim_bits), start)
+    victim = windows_of(victim_bits[:len(victim_bits) - PRBS31_LENGTH])
+    if victim.size == 0:
+        return False
+    order = np.argsort(victim)
+    ordered = victim[order]
+    others = windows_of(around)
+    found = np.clip(np.searchsorted(ordered, others), 0, ordered.size - 1)
+    for other in np.flatnonzero(ordered[found] == others):
+        mine = order[found[other]]
+        length = 2 * PRBS31_LENGTH
+        if np.array_equal(victim_bits[mine:mine + length], around[other:other + length]):
+            return True
+    return False
+
+
+# bus fields
+
+def unpack(value, fields):
+    out = {}
+    for name, width in fields:
+        out[name] = value & ((1 << width) - 1)
+        value >>= width
+    return out
+
+
+def signed_trim(field_value):
+    """{tsign, magnitude[4:0]} to a signed code; tsign 1 is a positive code."""
+    magnitude = field_value & 0x1F
+    return magnitude if field_value & 0x20 else -magnitude
+
+
+def signed_cancel(field_value):
+    """{sign, magnitude[3:0]} to a signed code; sign 1 is the inverting stage, a negative code."""
+    magnitude = field_value & 0xF
+    return -magnitude if field_value & 0x10 else magnitude
+
+
+def codes_from_bus(value):
+    raw = unpack(value, CODE_FIELDS)
+    return Codes(driver=raw["driver_code"], thr_hi=raw["thr_hi"], thr_lo=raw["thr_lo"],
+                 thr_err=raw["thr_err"], delay=raw["delay_code"],
+                 cancel_left=signed_cancel(raw["cancel_left"]),
+                 cancel_right=signed_cancel(raw["cancel_right"]),
+                 trim={slicer: signed_trim(raw[f"trim_{slicer}"]) for slicer in SLICERS},
+                 cal=raw["cal"], force_hi=raw["force_hi"], force_lo=raw["force_lo"])
+
+
+def flat_codes(codes):
+    out = {name: getattr(codes, name) for name in ("driver", "thr_hi", "thr_lo", "thr_err", "delay",
+                                                    "cancel_left", "cancel_right", "cal",
+                                                    "force_hi", "force_lo")}
+    out.update({f"trim_{slicer}": codes.trim[slicer] for slicer in SLICERS})
+    return out
+
+
+def codes_from_flat(flat):
+    flat = dict(flat)
+    trim = {slicer: flat.pop(f"trim_{slicer}") for slicer in SLICERS}
+    return Codes(trim=trim, **flat)
+
+
+# received against sent
+
+def word_bits(words, width):
+    words = np.asarray(words, dtype=np.int64)
+    return ((words[:, None] >> np.arange(width)) & 1).astype(np.uint8)
+
+
+def mismatches(rx_bits, first_cycle, tx_bits, latency):
+    """Bit errors of each received word against the sent bits latency bits earlier.
+
+    rx_bits[i] is the word of clk cycle first_cycle + i, whose bit j lines up with sent bit
+    16 * cycle + j - latency. A word with no sent bits to compare counts 16 errors.
+    """
+    rx_bits = np.asarray(rx_bits)
+    cycles = first_cycle + np.arange(rx_bits.shape[0])
+    index = 16 * cycles[:, None] + np.arange(16)[None, :] - latency
+    inside = (index >= 0) & (index < len(tx_bits))
+    sent = np.asarray(tx_bits)[np.clip(index, 0, max(len(tx_bits) - 1, 0))]
+    wrong = (sent != rx_bits) | ~inside
+    return wrong.sum(axis=1)
+
+
+def find_latency(rx_bits, first_cycle, tx_bits, search=LATENCY_SEARCH_BITS):
+    """Latency in bits at which the received words fit the sent bits best, and its errors.
+
+    Counted as mismatches() counts them, for every latency below search at once by correlating
+    the words (as +1 and -1) with the sent bits (0 where none were sent).
+    """
+    rx_bits = np.asarray(rx_bits)
+    if rx_bits.shape[0] == 0:
+        raise TrainError("no received words to align")
+    received = 2.0 * rx_bits.reshape(-1) - 1.0
+    count = received.size
+    start = 16 * first_cycle - (search - 1)
+    index = start + np.arange(count + search - 1)
+    inside = (index >= 0) & (index < len(tx_bits))
+    sent = np.where(inside, 2.0 * np.asarray(tx_bits)[np.clip(index, 0, max(len(tx_bits) - 1, 0))] - 1.0, 0.0)
+
+    # entry k of each correlation is latency search - 1 - k
+    agreement = np.correlate(sent, received, "valid")[::-1]
+    compared = np.correlate(inside.astype(float), np.ones(count), "valid")[::-1]
+    errors = np.rint((compared - agreement) / 2 + (count - compared)).astype(np.int64)
+    latency = int(np.argmin(errors))
+    return latency, int(errors[latency])
+
+
+def clean_from(errors, valid):
+    """Index of the first word after which every word is valid and error-free, or None."""
+    bad = (np.asarray(errors) > 0) | ~np.asarray(valid, dtype=bool)
+    if bad.size == 0 or bad[-1]:
+        return None
+    bad_at = np.flatnonzero(bad)
+    return int(bad_at[-1] + 1) if bad_at.size else 0
+
+
+# cocotb bench
+
+class _Bench:
+    """The logic in Icarus against one Link."""
+
+    def __init__(self, dut, case):
+        from cosfex.model import Link, Parameters
+
+        self.dut = dut
+        self.case = case
+        self.parameters = Parameters.from_json(case["parameters"])
+        self.link = Link(self.parameters, seed=case["seed"], noise=case["noise"],
+                         jitter=case["jitter"], coupling=case["coupling"])
+
+        # neighbour words, and the TX words they leave in
+        self.neighbour_words = {}
+        self.neighbour_tx = {}
+        for side, window in neighbour_windows().items():
+            words = prbs31(16 * case["max_words"], window).reshape(-1, 16)
+            self.neighbour_words[side] = (words.astype(np.int64) @ (1 << np.arange(16))).tolist()
+            self.neighbour_tx[side] = neighbour_tx_words(words)
+
+        # records, from TX word 0 taken at the origin
+        self.tx = []
+        self.launched = 0
+        self.cycles = []
+        self.observed = []
+        self.code_values = []
+        self.codes_value = None
+        self.codes = codes_from_bus(0)
+        self.status = {name: 0 for name in STATUS}
+        self.unknown = {}
+        self.waiting = None
+
+        # RX clock
+        self.rx_running = False
+        self.rx_start_task = None
+        self.rx_control = (0, 0)
+        self.divider_phase = case["divider_phase"]
+        self.restart_ps = case["restart_ps"]
+        self.framing_due = False
+        self.queue = deque()
+        self.rx_starts = []
+
+    # time
+
+    @staticmethod
+    def now_ps():
+        from cocotb.simtime import get_sim_time
+        return get_sim_time("ps")
+
+    def cycle_now(self):
+        return int((self.now_ps() - ORIGIN_PS) // WORD_PS)
+
+    def read(self, handle, name):
+        """A bus as an integer; X and Z read as 0 and are counted."""
+        value = handle.value
+        try:
+            return value.to_unsigned()
+        except ValueError:
+            text = str(value)
+            self.unknown[name] = max(self.unknown.get(name, 0), sum(c not in "01" for c in text))
+            return int("".join(c if c in "01" else "0" for c in text), 2)
+
+    # TX side and clk-domain records
+
+    async def watch_clk(self):
+        """Once a cycle, at clk's falling edge: the cycle's outputs, its two TX words, and the
+        neighbours' words for the next edge."""
+        from cocotb.triggers import FallingEdge
+
+        dut = self.dut
+        edge = FallingEdge(dut.clk)
+        while True:
+            await edge
+            value = self.read(dut.observe, "observe")
+            self.tx += [(value >> 8) & 0xFF, value & 0xFF]
+            self.observe_cycle(value >> 16)
+            cycle = self.cycle_now() + 1
+            if cycle < len(self.neighbour_words["left"]):
+                dut.neighbour_words.value = (self.neighbour_words["right"][cycle] << 16
+                                             | self.neighbour_words["left"][cycle])
+
+    def observe_cycle(self, value):
+        cycle = self.cycle_now()
+        self.cycles.append(cycle)
+        self.observed.append(value)
+        codes_value = self.read(self.dut.codes, "codes")
+        if codes_value != self.codes_value:
+            self.codes_value = codes_value
+            self.codes = codes_from_bus(codes_value)
+            self.code_values.append((cycle, codes_value))
+
+        fields = unpack(value, OBSERVE_FIELDS[1:])
+        self.status = {name: fields[name] for name in STATUS}
+        control = (fields["rx_clock_enable"], fields["rx_divider_reset"])
+        if control != self.rx_control:
+            self.rx_control = control
+            self.clock_control_changed()
+        if self.waiting is not None and self.waiting[0](fields):
+            self.waiting[1].set()
+
+    async def wait_until(self, predicate, bound_ps):
+        """Wait for a cycle whose outputs meet predicate; False at the bound."""
+        from cocotb.triggers import Event, First, Timer
+
+        event = Event()
+        self.waiting = (predicate, event)
+        timer = Timer(max(int(bound_ps), 1), unit="ps")
+        fired = await First(event.wait(), timer)
+        self.waiting = None
+        return fired is not timer
+
+    # RX clock
+
+    def clock_control_changed(self):
+        import cocotb
+
+        enable, divider_reset = self.rx_control
+        if enable and not divider_reset:
+            if not self.rx_running and self.rx_start_task is None:
+                self.rx_start_task = cocotb.start_soon(self.start_rx_clock())
+            return
+        if self.rx_start_task is not None:
+            self.rx_start_task.cancel()
+            self.rx_start_task = None
+        if self.rx_running:
+            self.dut.rx_run.value = 0
+            self.rx_running = False
+            self.queue.clear()
+
+    async def start_rx_clock(self):
+        """First rx_clk2 edge at the restart position, once the clock receiver is up."""
+        from cocotb.triggers import Timer
+
+        ready = self.now_ps() + self.parameters.restart_time * 1e12
+        grid = ORIGIN_PS + self.restart_ps
+        first = grid + math.ceil((ready - grid) / WORD_PS) * WORD_PS
+        await Timer(int(round(first - self.now_ps())), unit="ps")
+        self.queue.clear()
+        self.framing_due = True
+        self.rx_running = True
+        self.rx_starts.append((self.now_ps(), self.divider_phase, self.restart_ps))
+        self.dut.rx_run.value = 1
+        self.rx_start_task = None
+
+    async def feed_rx(self):
+        from cocotb.triggers import FallingEdge
+
+        dut = self.dut
+        edge = FallingEdge(dut.rx_clk2)
+        while True:
+            await edge
+            if not self.rx_running:
+                continue
+            if not self.queue:
+                self.refill()
+            dut.rx_word.value = self.queue.popleft()
+
+    def launch_pending(self):
+        first, end = self.launched, len(self.tx)
+        if end == first:
+            return
+        if end > len(self.neighbour_tx["left"]):
+            raise TrainError("the case ran past the neighbour words made for it")
+        self.link.launch(word_bits(self.tx[first:end], 8).reshape(-1),
+                         word_bits(self.neighbour_tx["left"][first:end], 8).reshape(-1),
+                         word_bits(self.neighbour_tx["right"][first:end], 8).reshape(-1))
+        self.launched = end
+
+    def refill(self):
+        """Sample the next RX words, as many as the launched bits cover up to the lookahead."""
+        self.launch_pending()
+        link = self.link
+        codes = self.codes
+        now = (self.now_ps() - ORIGIN_PS) * 1e-12
+
+        # on a restart, skip to the newest whole word in this divider phase
+        if self.framing_due:
+            self.framing_due = False
+            offset = 2 * self.divider_phase
+            zero, _ = link.instant_times(0, 1, codes)
+            newest = math.floor((now - DESERIALISER_PS * 1e-12 - zero[0]) / self.parameters.ui)
+            first = newest - 7
+            first -= (first - offset) % 8
+            if first < link.next_instant:
+                first = link.next_instant + (offset - link.next_instant) % 8
+            if first > link.next_instant:
+                link.sample(first - link.next_instant, codes)
+
+        margin = 8.0 * link.jitter
+        count = 0
+        for words in range(LOOKAHEAD_WORDS, 0, -1):
+            times, _ = link.instant_times(link.next_instant, 8 * words, codes)
+            if times[-1] + margin < link.covered_until():
+                count = words
+                break
+        if count == 0:
+            raise TrainError(f"the launched bits do not cover the RX word at {now * 1e9:.3f} ns")
+        decisions = link.sample(8 * count, codes)
+        weights = 1 << np.arange(8)
+        for word in range(count):
+            q = decisions.data[8 * word:8 * word + 8].astype(np.int64)
+            e = decisions.error[8 * word:8 * word + 8:2].astype(np.int64)
+            self.queue.append(int(q @ weights) | int(e @ weights[:4]) << 8)
+
+    # register bus
+
+    async def write_register(self, address, value):
+        """One write; returns the clk cycle whose edge takes it."""
+        from cocotb.triggers import FallingEdge
+
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.addr.value = address
+        dut.wdata.value = value
+        dut.write.value = 1
+        cycle = self.cycle_now() + 1
+        await FallingEdge(dut.clk)
+        dut.write.value = 0
+        return cycle
+
+    async def read_register(self, address):
+        from cocotb.triggers import FallingEdge
+
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.addr.value = address
+        dut.read.value = 1
+        await FallingEdge(dut.clk)
+        dut.read.value = 0
+        return self.read(dut.rdata, "rdata")
+
+    # case flow
+
+    def start(self, reset=0):
+        import cocotb
+
+        dut = self.dut
+        for name in ("addr", "wdata", "write", "read", "rx_run", "rx_word"):
+            getattr(dut, name).value = 0
+        dut.rst_n.value = reset
+        dut.neighbour_words.value = (self.neighbour_words["right"][0] << 16
+                                     | self.neighbour_words["left"][0])
+        cocotb.start_soon(self.watch_clk())
+        cocotb.start_soon(self.feed_rx())
+
+    async def run(self):
+        from cocotb.triggers import Timer
+
+        dut = self.dut
+        case = self.case
+        marks = {"release_cycle": RESET_WORDS}
+        self.start()
+
+        # hold reset, release between clk edges
+        await Timer(ORIGIN_PS + RESET_WORDS * WORD_PS - HALF_WORD_PS, unit="ps")
+        dut.rst_n.value = 1
+        release_ps = self.now_ps()
+        for address, value in case["writes"]:
+            await self.write_register(address, value)
+        marks["train_cycle"] = await self.write_register(COMMAND, COMMANDS["train"])
+
+        # train
+        bound_ps = case["bound_us"] * 1e6 - (self.now_ps() - release_ps)
+        marks["train_ended"] = await self.wait_until(
+            lambda f: f["trained"] or f["check_failed"] or f["timeout"], bound_ps)
+        marks["train_end_cycle"] = self.cycle_now()
+        await Timer(CONFIRM_WORDS * WORD_PS, unit="ps")
+        marks["confirm_end_cycle"] = self.cycle_now()
+        marks["train_words"] = await self.read_register(TRAIN_WORDS)
+        marks["train_status"] = await self.read_register(STATUS_REGISTER)
+
+        # idle and wake, each from its own divider phase and restart position
+        marks["wakes"] = []
+        if marks["train_ended"] and self.status["trained"]:
+            for phase, restart_ps in case["wakes"]:
+                entry = {"divider_phase": phase, "restart_ps": restart_ps}
+                entry["idle_cycle"] = await self.write_register(COMMAND, COMMANDS["idle"])
+                entry["idle_entered"] = await self.wait_until(
+                    lambda f: f["idle"] and not f["rx_clock_enable"], IDLE_ENTRY_WORDS * WORD_PS)
+                await Timer(IDLE_WORDS * WORD_PS, unit="ps")
+                self.divider_phase, self.restart_ps = phase, restart_ps
+                entry["wake_cycle"] = await self.write_register(COMMAND, COMMANDS["wake"])
+                await Timer(WAKE_BOUND_WORDS * WORD_PS, unit="ps")
+                entry["end_cycle"] = self.cycle_now()
+                entry["train_words"] = await self.read_register(TRAIN_WORDS)
+                entry["status"] = await self.read_register(STATUS_REGISTER)
+                marks["wakes"].append(entry)
+        marks["end_cycle"] = self.cycle_now()
+        return marks
+
+    def save(self, marks, sim_cpu):
+        marks["rx_starts"] = self.rx_starts
+        marks["unknown"] = self.unknown
+        marks["codes"] = [[cycle, flat_codes(codes_from_bus(value))] for cycle, value in self.code_values]
+        marks["sim_cpu_seconds"] = sim_cpu
+        Path(self.case["marks"]).write_text(json.dumps(marks))
+        count = len(self.tx)
+        np.savez_compressed(self.case["records"], cycles=np.array(self.cycles, dtype=np.int64),
+                            observed=np.array(self.observed, dtype=np.int64),
+                            tx_victim=np.array(self.tx, dtype=np.uint8),
+                            tx_left=self.neighbour_tx["left"][:count],
+                            tx_right=self.neighbour_tx["right"][:count])
+
+    async def reset_test(self):
+        """Unknown output bits of the logic while reset is held and after its release."""
+        from cocotb.triggers import Timer
+
+        dut = self.dut
+        self.start(reset=0)
+        buses = {"observe": (dut.observe, ~(0xFF << 8)), "codes": (dut.codes, -1),
+                 "rdata": (dut.rdata, -1)}
+        masks = {name: 0 for name in buses}
+        await Timer(ORIGIN_PS + RESET_WORDS // 2 * WORD_PS + 250, unit="ps")
+        for cycle in range(RESET_WORDS // 2, RESET_WORDS + self.case["reset_watch_words"]):
+            if cycle == RESET_WORDS:
+                dut.rst_n.value = 1
+            for name, (handle, keep) in buses.items():
+                text = str(handle.value)
+                unknown = int("".join("0" if c in "01" else "1" for c in text), 2)
+                masks[name] |= unknown & keep
+            await Timer(WORD_PS, unit="ps")
+        return {name: bin(mask).count("1") for name, mask in masks.items()}
+
+
+def _case_from_environment():
+    return json.loads(Path(os.environ["COSFEX_CASE"]).read_text())
+
+
+try:
+    import cocotb as _cocotb
+except ImportError:
+    _cocotb = None
+
+if _cocotb is not None:
+    @_cocotb.test()
+    async def run_case(dut):
+        start = time.process_time()
+        bench = _Bench(dut, _case_from_environment())
+        marks = await bench.run()
+        bench.save(marks, time.process_time() - start)
+
+    @_cocotb.test()
+    async def reset_case(dut):
+        case = _case_from_environment()
+        bench = _Bench(dut, case)
+        unknown = await bench.reset_test()
+        Path(case["marks"]).write_text(json.dumps({"unknown_bits": unknown}))
+
+
+# results
+
+@dataclass
+class WakeResult:
+    divider_phase: int
+    restart_ps: float
+    words: int
+    reached: bool
+    data_words: int | None
+    logic_words: int | None
+    note: str = ""
+
+
+@dataclass
+class TrainResult:
+    name: str
+    corner: str
+    codes: Codes
+    train_us: float
+    reached: bool
+    logic_train_us: float | None
+    data_clean_us: float | None
+    latency_bits: int | None
+    wake_words: int
+    wakes: list
+    status: dict
+    flag_us: dict
+    trace: dict
+    failures: list
+    sim_us: float
+    cpu_seconds: float = 0.0
+    notes: list = field(default_factory=list)
+
+    @property
+    def wake_reached(self):
+        return bool(self.wakes) and all(wake.reached for wake in self.wakes)
+
+
+def neighbour_tx_words(words):
+    """TX words of a neighbour from its clk words (rows of 16 bits, sampled on edges 0, 1, ...).
+
+    TX words are counted by the tx_clk2 edge that takes them into the serialiser. The victim's
+    word presented on clk edge k leaves as TX words 2k + 2 (low byte) and 2k + 3 (high byte), and
+    the neighbour word sampled on that edge leaves with it.
+    """
+    words = np.asarray(words, dtype=np.int64)
+    bytes_ = np.zeros(2 * len(words) + 2, dtype=np.uint8)
+    low = words[:, :8] @ (1 << np.arange(8))
+    high = words[:, 8:] @ (1 << np.arange(8))
+    bytes_[2::2] = low
+    bytes_[3::2] = high
+    return bytes_
+
+
+def decode_records(records):
+    observed = np.asarray(records["observed"], dtype=np.int64)
+    fields = {}
+    for name, width in OBSERVE_FIELDS[1:]:
+        fields[name] = observed & ((1 << width) - 1)
+        observed = observed >> width
+    fields["cycles"] = np.asarray(records["cycles"], dtype=np.int64)
+    return fields
+
+
+def seed_failures(name, marks, records):
+    """The victim's PRBS must stay more than SEED_DISTANCE bits from each neighbour's, early in
+    training and at the end of the run."""
+    sent = word_bits(records["tx_victim"], 8).reshape(-1)
+    windows = neighbour_windows()
+    failures = []
+    first = 16 * marks.get("train_cycle", marks["release_cycle"])
+    for label, position in (("after TRAIN", first), ("at the end", len(sent) - SEED_CHECK_BITS)):
+        segment = sent[position:position + SEED_CHECK_BITS]
+        for side in ("left", "right"):
+            # neighbour bit n leaves as TX bit n + 16
+            if position >= 16 and nearest_overlap(segment, prbs31_jump(windows[side], position - 16),
+                                                   SEED_DISTANCE):
+                failures.append(f"{name}: the victim's bits {label} lie within {SEED_DISTANCE} bits "
+                                f"of the {side} neighbour's PRBS31")
+    return failures
+
+
+def analyse(name, case, marks, records, corner):
+    """Judge one case from its records: the logic's own flags against the words it received."""
+    fields = decode_records(records)
+    cycles = fields["cycles"]
+    if cycles.size == 0 or np.any(np.diff(cycles) != 1):
+        raise TrainError(f"{name}: the clk-domain records are missing or not one a cycle")
+    first = int(cycles[0])
+
+    def span(start, end):
+        return slice(max(start - first, 0), max(end - first, 0))
+
+    rx = word_bits(fields["rx_data"], 16)
+    valid = fields["rx_valid"].astype(bool)
+    sent = {side: word_bits(records[f"tx_{side}"], 8).reshape(-1) for side in ("victim", "left", "right")}
+    release = marks["release_cycle"]
+    bound = case["bound_us"]
+    failures, notes = [], []
+
+    def to_us(cycle):
+        return (cycle - release) * WORD_PS * 1e-6
+
+    # the logic's report
+    training = span(release, marks["train_end_cycle"] + 1)
+    trained_at = np.flatnonzero(fields["trained"][training])
+    trained_cycle = release + int(trained_at[0]) if trained_at.size else None
+    logic_train_us = to_us(trained_cycle) if trained_cycle is not None else None
+
+    # confirm on the words received from then to the first idle command
+    stop = marks["wakes"][0]["idle_cycle"] if marks["wakes"] else marks["confirm_end_cycle"]
+    latency, confirmed, data_clean_us = None, False, None
+    if trained_cycle is not None:
+        window = span(trained_cycle, stop)
+        latency, errors = find_latency(rx[window], trained_cycle, sent["victim"])
+        valid_words = int(valid[window].sum())
+        words = valid[window].size
+        confirmed = errors == 0 and valid_words == words and words >= CONFIRM_WORDS // 2
+        if not confirmed:
+            failures.append(f"{name}: the logic reported trained at {logic_train_us:.3f} us but the "
+                            f"words after it have {errors} bit errors at the best latency "
+                            f"({latency} bits) and {words - valid_words} of {words} not valid")
+
+        # a neighbour must never fit the received words as well as the victim
+        for side in ("left", "right"):
+            _, neighbour_errors = find_latency(rx[window], trained_cycle, sent[side], search=1024)
+            if neighbour_errors <= errors:
+                failures.append(f"{name}: the {side} neighbour's bits fit the received words as well "
+                                f"as the victim's ({neighbour_errors} against {errors} errors)")
+
+        # the harness's own first error-free word at that latency
+        whole = span(release, stop)
+        clean = clean_from(mismatches(rx[whole], release, sent["victim"], latency), valid[whole])
+        if clean is not None:
+            data_clean_us = to_us(release + clean)
+    reached = confirmed
+    if not reached:
+        failures.append(f"{name}: training did not reach error-free data within {bound:g} us")
+    train_us = logic_train_us if reached else bound
+
+    # status at the end of training, and when each flag first rose
+    at_end = min(marks["confirm_end_cycle"], int(cycles[-1])) - first
+    status = {flag: int(fields[flag][at_end]) for flag in STATUS}
+    flag_us = {}
+    for flag in STATUS:
+        raised = np.flatnonzero(fields[flag][span(release, marks["confirm_end_cycle"] + 1)])
+        flag_us[flag] = to_us(release + int(raised[0])) if raised.size else None
+
+    # wakes, judged at the latency kept from training
+    wakes = []
+    for entry in marks["wakes"]:
+        wake_cycle, end = entry["wake_cycle"], entry["end_cycle"]
+        window = span(wake_cycle, end)
+        data_words = logic_words = None
+        note = []
+        if not entry["idle_entered"]:
+            note.append("never entered idle")
+        errors = mismatches(rx[window], wake_cycle, sent["victim"], latency)
+        clean = clean_from(errors, valid[window])
+        if clean is not None and (end - wake_cycle) - clean >= WAKE_CLEAN_WORDS:
+            data_words = clean
+        else:
+            tail = span(end - WAKE_CLEAN_WORDS, end)
+            moved, moved_errors = find_latency(rx[tail], end - WAKE_CLEAN_WORDS, sent["victim"])
+            if moved_errors == 0 and moved != latency:
+                note.append(f"data error-free at {moved} bits, not the kept {latency}")
+            else:
+                note.append("no error-free data at the kept latency")
+        after = entry["status"]
+        if after & 0x01 and not after & (0x02 | 0x08 | STATUS_BUSY):
+            logic_words = entry["train_words"]
+        else:
+            note.append(f"STATUS reads 0x{after:04x} after the wake")
+        woke = entry["idle_entered"] and data_words is not None and logic_words is not None
+        words = max(data_words, logic_words) if woke else WAKE_BOUND_WORDS
+        wakes.append(WakeResult(entry["divider_phase"], entry["restart_ps"], words, woke,
+                                data_words, logic_words, "; ".join(note)))
+        if not woke:
+            failures.append(f"{name}: wake from divider phase {entry['divider_phase']} at "
+                            f"{entry['restart_ps']:g} ps: {'; '.join(note)}")
+    wake_words = max((wake.words for wake in wakes), default=WAKE_BOUND_WORDS)
+    if case["wakes"] and len(wakes) < len(case["wakes"]):
+        failures.append(f"{name}: {len(case['wakes']) - len(wakes)} wake cases did not run, "
+                        "because training did not end trained")
+
+    # codes over time, and the trained set at the end of training
+    trace_cycles = [cycle for cycle, _ in marks["codes"]]
+    trace = {"time_us": [to_us(cycle) for cycle in trace_cycles]}
+    for key in marks["codes"][0][1]:
+        trace[key] = [flat[key] for _, flat in marks["codes"]]
+    kept = [flat for cycle, flat in marks["codes"] if cycle <= marks["confirm_end_cycle"]]
+    codes = codes_from_flat(kept[-1])
+
+    if marks["unknown"]:
+        failures.append(f"{name}: unknown bits on the logic's outputs during the run: {marks['unknown']}")
+    return TrainResult(name=name, corner=corner, codes=codes, train_us=train_us, reached=reached,
+                       logic_train_us=logic_train_us, data_clean_us=data_clean_us,
+                       latency_bits=latency, wake_words=wake_words, wakes=wakes, status=status,
+                       flag_us=flag_us, trace=trace, failures=failures,
+                       sim_us=(marks["end_cycle"] + 1) * WORD_PS * 1e-6, notes=notes)
+
+
+# Icarus under cocotb
+
+def logic_sources(logic=LOGIC):
+    """The logic's SystemVerilog files, packages first."""
+    sources = sorted(Path(logic).glob("*.sv"))
+    if not sources:
+        raise TrainError(f"no SystemVerilog files in {logic}")
+    packages = [path for path in sources if path.stem.endswith("_pkg")]
+    return packages + [path for path in sources if path not in packages]
+
+
+class Simulator:
+    """One Icarus build of the logic and the bench top, and the cases run on it."""
+
+    def __init__(self, folder, logic=LOGIC):
+        self.folder = Path(folder)
+        self.logic = Path(logic)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runner = None
+        self.count = 0
+
+    def build(self):
+        from cocotb_tools.runner import get_runner
+
+        runner = get_runner("icarus")
+        try:
+            runner.build(sources=[BENCH_TOP, *logic_sources(self.logic)], hdl_toplevel=TOP,
+                         build_args=["-g2012"], timescale=("1ps", "1ps"),
+                         build_dir=self.folder / "sim_build", always=True)
+        except SystemExit as error:
+            raise TrainError(f"Icarus could not build the logic (exit {error.code})") from None
+        except subprocess.CalledProcessError as error:
+            raise TrainError(f"Icarus could not build the logic (exit {error.returncode})") from None
+        self.runner = runner
+
+    def run(self, testcase, case):
+        """Run one cocotb test on case; returns its marks, records and CPU seconds."""
+        if self.runner is None:
+            self.build()
+        self.count += 1
+        folder = self.folder / f"{self.count:02d}_{case['name']}"
+        folder.mkdir(parents=True, exist_ok=True)
+        case = dict(case, marks=str(folder / "marks.json"), records=str(folder / "records.npz"))
+        case_path = folder / "case.json"
+        case_path.write_text(json.dumps(case, indent=1))
+        for stale in (folder / "marks.json", folder / "records.npz"):
+            stale.unlink(missing_ok=True)
+
+        environment = {"COSFEX_CASE": str(case_path), "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING",
+                       "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            results = self.runner.test(hdl_toplevel=TOP, test_module="cosfex.train", testcase=testcase,
+                                       build_dir=self.folder / "sim_build", test_dir=folder,
+                                       extra_env=environment, results_xml=str(folder / "results.xml"))
+        except SystemExit as error:
+            raise TrainError(f"{case['name']}: the simulation stopped (exit {error.code})") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+        from cocotb_tools.runner import get_results
+        tests, failed = get_results(results)
+        if tests != 1 or failed:
+            raise TrainError(f"{case['name']}: the cocotb test failed; its log is in {folder}")
+        if not Path(case["marks"]).exists():
+            raise TrainError(f"{case['name']}: the simulation wrote no results")
+        marks = json.loads(Path(case["marks"]).read_text())
+        records = dict(np.load(case["records"])) if Path(case["records"]).exists() else None
+        return marks, records, cpu
+
+
+def default_folder():
+    base = os.environ.get("SIGNOFF_DIR")
+    return Path(base) / "logic" if base else ROOT / "build" / "train"
+
+
+# training
+
+def eight_restarts():
+    return [RESTART_STEP_PS * position for position in range(WORD_PS // RESTART_STEP_PS)]
+
+
+def all_wakes():
+    """Every RX divider phase at every restart position."""
+    return [(phase, position) for position in eight_restarts() for phase in range(4)]
+
+
+def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
+              wakes=None, writes=(), bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0):
+    from cosfex.model import JITTER, NOISE
+
+    wakes = all_wakes() if wakes is None else list(wakes)
+    words = (RESET_WORDS + int(bound_us * 1000) + CONFIRM_WORDS + 64
+             + len(wakes) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 8))
+    return {"name": name, "parameters": str(parameters_path), "seed": seed, "coupling": coupling,
+            "noise": NOISE if noise is None else noise, "jitter": JITTER if jitter is None else jitter,
+            "wakes": wakes, "writes": [list(write) for write in writes],
+            "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
+            "max_words": words, "reset_watch_words": 128}
+
+
+def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, h1_preset=None,
+          bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0, name=None, simulator=None):
+    """Train the logic from reset against a Link on parameters, then wake it from idle.
+
+    coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
+    pairs, by default all four phases at all eight positions. Returns a TrainResult.
+    """
+    name = name or f"train_{parameters.corner}"
+    simulator = simulator or Simulator(default_folder())
+    folder = simulator.folder
+    parameters_path = folder / f"parameters_{name}.json"
+    parameters.to_json(parameters_path)
+    writes = [] if h1_preset is None else [(H1_PRESET, h1_preset & 0x3F)]
+    case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
+                     wakes=wakes, writes=writes, bound_us=bound_us, divider_phase=divider_phase,
+                     restart_ps=restart_ps)
+    marks, records, cpu = simulator.run("run_case", case)
+    result = analyse(name, case, marks, records, parameters.corner)
+    result.failures += seed_failures(name, marks, records)
+    result.cpu_seconds = cpu
+    return result
+
+
+# model eye at a set of codes
+
+@dataclass
+class Eye:
+    height: float
+    margin: float
+    margin_hi: float
+    margin_lo: float
+    shift: int
+
+
+def eye_link(parameters, coupling=1.0, bits=4096):
+    """A noiseless Link carrying PRBS31 on all three lines."""
+    from cosfex.model import Link
+
+    link = Link(parameters, noise=0.0, jitter=0.0, coupling=coupling)
+    windows = neighbour_windows()
+    count = bits + 512
+    link.launch(prbs31(count), prbs31(count, windows["left"]), prbs31(count, windows["right"]))
+    return link
+
+
+def model_eye(link, codes, instants=2048):
+    """The DFE-conditioned eye at codes' delay, thresholds and trims, without noise or jitter.
+
+    height is the smallest opening over even and odd instants and both previous bits; margin
+    is the smallest distance of a sample from its own slicer's trip point (threshold plus the
+    trimmed offset), over the hi slicer after a one and the lo slicer after a zero.
+    """
+    p = link.parameters
+    sent = link.streams["victim"].bits[:link.launched].astype(np.int64)
+    start = 256
+    times, index = link.instant_times(start, instants, codes)
+    inside = times + p.ui < link.covered_until()
+    times, index = times[inside], index[inside]
+    volts = link.waveform(times, codes)
+
+    # bit under each instant: the shift that fits the sliced samples best
+    middle = np.median(volts)
+    sliced = (volts > middle).astype(np.int64)
+    shifts = range(0, start)
+    fit = [int(np.sum(sliced == sent[index - shift])) for shift in shifts]
+    shift = int(shifts[int(np.argmax(fit))])
+    current = sent[index - shift]
+    previous = sent[index - shift - 1]
+
+    height = math.inf
+    for parity in (0, 1):
+        for before in (0, 1):
+            chosen = (index % 2 == parity) & (previous == before)
+            ones = volts[chosen & (current == 1)]
+            zeros = volts[chosen & (current == 0)]
+            if ones.size == 0 or zeros.size == 0:
+                raise TrainError("the eye pattern lacks a bit combination")
+            height = min(height, float(ones.min() - zeros.max()))
+
+    def slicer_margin(level, before):
+        margins = []
+        for parity, slicer in ((0, "e"), (1, "o")):
+            name = slicer + level
+            trip = p.dac_levels[getattr(codes, "thr_" + level)] + p.offset(name, codes.trim[name])
+            chosen = (index % 2 == parity) & (previous == before)
+            margins.append(float(np.min(np.where(current[chosen] == 1, volts[chosen] - trip,
+                                                 trip - volts[chosen]))))
+        return min(margins)
+
+    margin_hi = slicer_margin("hi", 1)
+    margin_lo = slicer_margin("lo", 0)
+    return Eye(height=height, margin=min(margin_hi, margin_lo), margin_hi=margin_hi,
+               margin_lo=margin_lo, shift=shift)
+
+
+def best_h1(link, codes):
+    """Steps of h1 from codes (thr_hi up and thr_lo down by one code a step) that give the
+    largest margin about the same reference, and the margin at each step."""
+    from dataclasses import replace
+
+    margins = {}
+    for step in range(-63, 64):
+        hi, lo = codes.thr_hi + step, codes.thr_lo - step
+        if 0 <= lo <= hi <= 63:
+            margins[step] = model_eye(link, replace(codes, thr_hi=hi, thr_lo=lo)).margin
+    best = max(margins.values())
+    return sorted(step for step, value in margins.items() if value >= best - 1e-4), margins
+
+
+def best_cancel(link, codes, side):
+    """Canceller codes on one side that give the tallest eye, the other side held."""
+    from dataclasses import replace
+
+    heights = {code: model_eye(link, replace(codes, **{f"cancel_{side}": code})).height
+               for code in range(-15, 16)}
+    best = max(heights.values())
+    return sorted(code for code, value in heights.items() if value >= best - 1e-4), heights
+
+
+# logic bench
+
+def corner_parameters(corner):
+    """The corner's parameters from its block runs, or the synthetic stand-in while those are
+    missing; the second value says which."""
+    from cosfex.model import Parameters
+
+    path = CASES / f"model_{corner}.json"
+    if path.exists():
+        return Parameters.from_json(path), f"block runs ({path.relative_to(ROOT)})"
+    return Parameters.synthetic(corner), f"synthetic stand-in ({path.relative_to(ROOT)} not written yet)"
+
+
+def sweep_wakes():
+    """RX word clock restart instants over one word, with the ones next to the clk edges."""
+    positions = list(range(0, WORD_PS, 25)) + [1, WORD_PS - 1, HALF_WORD_PS - 1, HALF_WORD_PS + 1]
+    return [(index % 4, position) for index, position in enumerate(sorted(positions))]
+
+
+def trim_misses(result, parameters):
+    """Trim codes more than one code from the code of the smallest offset magnitude."""
+    misses = []
+    for slicer in SLICERS:
+        table = np.abs(np.asarray(parameters.offsets[slicer]))
+        best = [int(code) - 31 for code in np.flatnonzero(table <= table.min() + 1e-9)]
+        trained = result.codes.trim[slicer]
+        if min(abs(code - trained) for code in best) > 1:
+            misses.append(f"{slicer} trimmed to {trained:+d}, the smallest offset is at {best}")
+    return misses
+
+
+def synthesis(folder):
+    """Run the logic's synthesis script with Yosys; a failure is returned as its reason."""
+    script = LOGIC / "synth.ys"
+    if not script.exists():
+        return f"no synthesis script at {script.relative_to(ROOT)}"
+    log = Path(folder) / "yosys.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["yosys", "-q", "-l", str(log.with_suffix(".full.log")), "-s", str(script)],
+                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    if status:
+        return f"yosys exited {status}; its log is {log}"
+    return None
+
+
+class _Tally:
+    def __init__(self):
+        self.failures = []
+
+    def case(self, name, problems, line):
+        status = "FAIL" if problems else "pass"
+        print(f"logic: {status} {name}: {line}", flush=True)
+        for problem in problems:
+            print(f"logic:   {problem}", flush=True)
+        self.failures += [f"{name}: {problem}" for problem in problems] or []
+        return not problems
+
+
+def run_bench(folder=None):
+    """Every case of the logic bench; prints a line a case and the bench's figures."""
+    start = time.process_time()
+    folder = Path(folder or default_folder())
+    folder.mkdir(parents=True, exist_ok=True)
+    simulator = Simulator(folder)
+    tally = _Tally()
+    failed_cases = 0
+    unknown_outputs = None
+    overrange_flagged = 0
+
+    def count(ok):
+        nonlocal failed_cases
+        failed_cases += 0 if ok else 1
+
+    # synthesis
+    problem = synthesis(folder)
+    count(tally.case("synthesis", [problem] if problem else [], "Yosys reads and synthesises logic/"))
+
+    # build and reset
+    try:
+        simulator.build()
+        case = make_case("reset", write_parameters(folder, "reset", corner_parameters("tt")[0]), wakes=[])
+        marks, _, cpu = simulator.run("reset_case", case)
+        unknown = marks["unknown_bits"]
+        unknown_outputs = sum(unknown.values())
+        count(tally.case("reset", [f"unknown output bits after reset: {unknown}"] if unknown_outputs else [],
+                         f"{unknown_outputs} unknown output bits from 8 cycles into reset to 128 after it, "
+                         f"{cpu:.1f} CPU s"))
+    except TrainError as error:
+        count(tally.case("reset", [str(error)], "did not run"))
+        print_figures(failed_cases + 1, None, 0, start)
+        return 1
+
+    # training at each corner, with every wake case at tt and the RX word clock sweep
+    results = {}
+    for corner in CORNERS:
+        parameters, source = corner_parameters(corner)
+        print(f"logic: corner {corner} parameters from {source}", flush=True)
+        wakes = all_wakes() + (sweep_wakes() if corner == "tt" else [])
+        try:
+            result = train(parameters, wakes=wakes, name=f"train_{corner}", simulator=simulator)
+        except TrainError as error:
+            count(tally.case(f"train_{corner}", [str(error)], "did not run"))
+            continue
+        results[corner] = result
+        wake_part = result.wakes[:len(all_wakes())]
+        wake_words = max((wake.words for wake in wake_part), default=WAKE_BOUND_WORDS)
+        problems = [failure for failure in result.failures if "wake from" not in failure]
+        problems += trim_misses(result, parameters)
+        if result.reached and result.train_us > TRAIN_LIMIT_US:
+            problems.append(f"training took {result.train_us:.2f} us, over {TRAIN_LIMIT_US:g} us")
+        count(tally.case(f"train_{corner}", problems,
+                         f"train_us {result.train_us:.3f} ({'reached' if result.reached else 'not reached'}), "
+                         f"data error-free from {fmt(result.data_clean_us)} us, latency {result.latency_bits} bits, "
+                         f"codes {describe(result.codes)}, {result.sim_us:.1f} us simulated, "
+                         f"{result.cpu_seconds:.1f} CPU s"))
+
+        # wake cases
+        for wake in wake_part:
+            problems = [] if wake.reached and wake.words <= WAKE_LIMIT_WORDS else [
+                wake.note or f"{wake.words} words, over {WAKE_LIMIT_WORDS}"]
+            count(tally.case(f"wake_{corner}_phase{wake.divider_phase}_at{wake.restart_ps:g}ps", problems,
+                             f"{wake.words} words (data {wake.data_words}, logic {wake.logic_words})"))
+        print(f"logic: corner {corner} wake_words {wake_words}", flush=True)
+
+        for wake in result.wakes[len(all_wakes()):]:
+            problems = [] if wake.reached else [wake.note]
+            count(tally.case(f"rx_clock_at{wake.restart_ps:g}ps_phase{wake.divider_phase}", problems,
+                             f"no word lost or mixed after {wake.data_words} words"
+                             if wake.reached else "words lost or mixed"))
+
+    # coupling beyond and inside the canceller's range
+    parameters, _ = corner_parameters("tt")
+    full_scale = parameters.canceller_full_scale()
+    for ratio, flagged in ((1.2, True), (0.8, False)):
+        name = f"coupling_{ratio:g}_full_scale"
+        try:
+            result = train(parameters, coupling=ratio * full_scale, wakes=[], name=name,
+                           simulator=simulator)
+        except TrainError as error:
+            count(tally.case(name, [str(error)], "did not run"))
+            continue
+        ended = any(result.flag_us[flag] is not None for flag in ("trained", "check_failed", "timeout"))
+        raised = result.flag_us["overrange"] is not None
+        problems = []
+        if flagged:
+            if raised and ended:
+                overrange_flagged = 1
+            else:
+                problems.append("overrange was not raised" if not raised else "training never ended")
+        else:
+            if raised:
+                problems.append("overrange was raised inside the canceller's range")
+            problems += [failure for failure in result.failures]
+        count(tally.case(name, problems,
+                         f"coupling {ratio * full_scale:.3f} of nominal, overrange at {fmt(result.flag_us['overrange'])} us, "
+                         f"trained at {fmt(result.flag_us['trained'])} us, check_failed at "
+                         f"{fmt(result.flag_us['check_failed'])} us, timeout at {fmt(result.flag_us['timeout'])} us, "
+                         f"cancel {result.codes.cancel_left}/{result.codes.cancel_right}, "
+                         f"{result.sim_us:.1f} us simulated, {result.cpu_seconds:.1f} CPU s"))
+
+    # h1 from a preset of 0 and from the clamp
+    link = eye_link(parameters)
+    for preset in (0, H1_CLAMP):
+        name = f"h1_from_{preset}"
+        try:
+            result = train(parameters, h1_preset=preset, wakes=[], name=name, simulator=simulator)
+        except TrainError as error:
+            count(tally.case(name, [str(error)], "did not run"))
+            continue
+        problems = list(result.failures)
+        steps, margins = best_h1(link, result.codes)
+        off = min(abs(step) for step in steps)
+        if off > 1:
+            problems.append(f"h1 is {off} codes from the model's optimum")
+        count(tally.case(name, problems,
+                         f"h1 {(result.codes.thr_hi - result.codes.thr_lo) / 2:g} codes, optimum "
+                         f"{[(result.codes.thr_hi - result.codes.thr_lo) / 2 + step for step in steps]}, "
+                         f"margin {margins[0] * 1e3:.1f} mV against {max(margins.values()) * 1e3:.1f} mV, "
+                         f"{result.sim_us:.1f} us simulated, {result.cpu_seconds:.1f} CPU s"))
+
+    if "tt" in results:
+        plot = plot_trace(results["tt"], folder / "training_trace.png")
+        print(f"logic: training trace of train_tt plotted to {plot}", flush=True)
+    print_figures(failed_cases, unknown_outputs, overrange_flagged, start)
+    return 0
+
+
+def print_figures(failures, unknown_outputs, overrange_flagged, start):
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - start + children.ru_utime + children.ru_stime
+    print(f"failures = {failures}")
+    if unknown_outputs is None:
+        print("logic: the reset test did not run, so unknown_outputs is not printed")
+    else:
+        print(f"unknown_outputs = {unknown_outputs}")
+    print(f"overrange_flagged = {overrange_flagged}")
+    print(f"cpu_seconds = {cpu:.1f}")
+
+
+def fmt(value):
+    return "never" if value is None else f"{value:.3f}"
+
+
+def describe(codes):
+    trims = ",".join(f"{codes.trim[slicer]:+d}" for slicer in SLICERS)
+    return (f"thr {codes.thr_hi}/{codes.thr_lo}/{codes.thr_err} delay {codes.delay} "
+            f"cancel {codes.cancel_left:+d}/{codes.cancel_right:+d} trim {trims}")
+
+
+def write_parameters(folder, name, parameters):
+    path = Path(folder) / f"parameters_{name}.json"
+    parameters.to_json(path)
+    return path
+
+
+def plot_trace(result, path):
+    """Codes against time from reset, one panel a group."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace = result.trace
+    end = result.sim_us
+    times = list(trace["time_us"]) + [end]
+
+    def stairs(axis, key, label=None):
+        values = list(trace[key]) + [trace[key][-1]]
+        axis.step(times, values, where="post", label=label or key)
+
+    figure, axes = plt.subplots(4, 1, figsize=(9, 9), sharex=True)
+    for key in ("thr_hi", "thr_lo", "thr_err"):
+        stairs(axes[0], key)
+    axes[0].set_ylabel("DAC code")
+    stairs(axes[1], "delay")
+    axes[1].set_ylabel("delay code")
+    stairs(axes[2], "cancel_left", "left")
+    stairs(axes[2], "cancel_right", "right")
+    axes[2].set_ylabel("canceller code")
+    for slicer in SLICERS:
+        stairs(axes[3], f"trim_{slicer}", slicer)
+    axes[3].set_ylabel("trim code")
+    axes[3].set_xlabel("time from reset release (us)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+        axis.legend(loc="upper right", fontsize=8, ncol=5)
+        if result.logic_train_us is not None:
+            axis.axvline(result.logic_train_us, color="k", linestyle=":", linewidth=1)
+    axes[0].set_title(f"Training at {result.corner} on the link model: trained at "
+                      f"{fmt(result.logic_train_us)} us (dotted), wakes after")
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Train the logic on the link model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    bench_command = commands.add_parser("bench", help="every case of the logic bench")
+    bench_command.add_argument("--folder", type=Path)
+    one = commands.add_parser("train", help="train at one corner and print the result")
+    one.add_argument("--corner", default="tt", choices=CORNERS)
+    one.add_argument("--seed", type=int, default=1)
+    one.add_argument("--coupling", type=float, default=1.0)
+    one.add_argument("--folder", type=Path)
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "bench":
+        return run_bench(arguments.folder)
+    parameters, source = corner_parameters(arguments.corner)
+    print(f"train: corner {arguments.corner} parameters from {source}", flush=True)
+    result = train(parameters, seed=arguments.seed, coupling=arguments.coupling,
+                   simulator=Simulator(arguments.folder or default_folder()))
+    print(f"train: train_us {result.train_us:.3f} ({'reached' if result.reached else 'not reached'}), "
+          f"wake_words {result.wake_words}, codes {describe(result.codes)}, "
+          f"{result.cpu_seconds:.1f} CPU s")
+    for failure in result.failures:
+        print(f"train: {failure}")
+    return 0 if not result.failures else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
