@@ -78,6 +78,7 @@ H1_PRESET = 0x10
 TRAIN_WORDS = 0x1C
 COMMANDS = {"train": 0x0001, "idle": 0x0002, "wake": 0x0004}
 STATUS_BUSY = 0x0020
+STATUS_FIFO_ERROR = 0x0080
 H1_CLAMP = 31
 
 
@@ -804,7 +805,10 @@ def analyse(name, case, marks, records, corner):
             logic_words = entry["train_words"]
         else:
             note.append(f"STATUS reads 0x{after:04x} after the wake")
-        woke = entry["idle_entered"] and data_words is not None and logic_words is not None
+        if after & STATUS_FIFO_ERROR:
+            note.append("the RX FIFO flagged an error")
+        woke = (entry["idle_entered"] and data_words is not None and logic_words is not None
+                and not after & STATUS_FIFO_ERROR)
         words = max(data_words, logic_words) if woke else WAKE_BOUND_WORDS
         wakes.append(WakeResult(entry["divider_phase"], entry["restart_ps"], words, woke,
                                 data_words, logic_words, "; ".join(note)))
@@ -1268,7 +1272,7 @@ def write_parameters(folder, name, parameters):
     return path
 
 
-def plot_trace(result, path):
+def plot_trace(result, path, footer=None):
     """Codes against time from reset, one panel a group."""
     import matplotlib
     matplotlib.use("Agg")
@@ -1302,7 +1306,9 @@ def plot_trace(result, path):
             axis.axvline(result.logic_train_us, color="k", linestyle=":", linewidth=1)
     axes[0].set_title(f"Training at {result.corner} on the link model: trained at "
                       f"{fmt(result.logic_train_us)} us (dotted), wakes after")
-    figure.tight_layout()
+    if footer:
+        figure.text(0.01, 0.005, footer, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.015, 1, 1))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=110)

@@ -188,8 +188,9 @@ def test_wake_judged_at_the_kept_latency():
     # the logic's own count sets the figure when it is the later one
     case, marks, records = _run(wakes=[dict(wake, train_words=44)])
     assert train.analyse("made_up", case, marks, records, "tt").wake_words == 44
-    case, marks, records = _run(wakes=[dict(wake, status=0x0021)])
-    assert not train.analyse("made_up", case, marks, records, "tt").wakes[0].reached
+    for status in (0x0021, 0x0081, 0x0009, 0x0000):
+        case, marks, records = _run(wakes=[dict(wake, status=status)])
+        assert not train.analyse("made_up", case, marks, records, "tt").wakes[0].reached
 
 
 def test_records_with_a_gap_fail():
