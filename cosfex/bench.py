@@ -1,0 +1,276 @@
+"""Model, lane and crosstalk benches"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cosfex.blocks import BlockError
+from cosfex.codes import Codes
+from cosfex.model import JITTER, NOISE, Link, ModelError, Parameters
+from cosfex.raw import RawError
+from cosfex.spice import ROOT, SpiceError, corner_from_environment
+
+CORNERS = ("tt", "ss", "ff")
+TARGET_BER = 1e-12
+MARGIN_BITS = 1 << 16
+MARGIN_START = 64
+CASES = ROOT / "tests" / "cases"
+EXPORT_COMMAND = "python3 -m cosfex.bench export"
+
+
+class BenchError(RuntimeError):
+    """A step of the bench cannot give its figure."""
+
+
+# patterns
+
+def prbs31(count, seed=0x7FFFFFFF):
+    """PRBS31 (x^31 + x^28 + 1) from a non-zero 31-bit seed, bit 0 of the seed sent first."""
+    if not 0 < seed < (1 << 31):
+        raise ValueError(f"seed must be a non-zero 31-bit integer, not {seed!r}")
+    bits = np.empty(count + 31, dtype=np.uint8)
+    bits[:31] = [(seed >> index) & 1 for index in range(31)]
+
+    # each new bit depends on bits 31 and 28 back, so 28 can be made at once
+    position = 31
+    while position < count + 31:
+        chunk = min(28, count + 31 - position)
+        bits[position:position + chunk] = (bits[position - 31:position - 31 + chunk]
+                                           ^ bits[position - 28:position - 28 + chunk])
+        position += chunk
+    return bits[:count]
+
+
+def margin_patterns(count):
+    """Victim and neighbours on PRBS31 from seeds far apart, so no line is a shift of another."""
+    return prbs31(count, 0x7FFFFFFF), prbs31(count, 0x2AAAAAAA), prbs31(count, 0x5A5A5A5A)
+
+
+# statistical margin
+
+def pulse_peak(parameters):
+    """Delay from a bit's launch to the middle of its isolated pulse at rx_in.
+
+    The middle is taken between the pulse's half-height points, which a flat top leaves
+    well defined.
+    """
+    link = Link(parameters, noise=0.0, jitter=0.0)
+    bits = np.zeros(64, dtype=np.uint8)
+    bits[8] = 1
+    link.launch(bits, np.zeros(64), np.zeros(64))
+    origin = parameters.tx_launch + 8 * parameters.ui
+    times = origin + np.arange(0.0, parameters.response_end, 0.25e-12)
+    times = times[times < link.covered_until()]
+    pulse = link.waveform(times, Codes()) - parameters.rx_low
+    above = times[pulse > pulse.max() / 2]
+    return float((above[0] + above[-1]) / 2 - origin)
+
+
+def conditioned_samples(parameters, codes, count=MARGIN_BITS, coupling=1.0):
+    """Noiseless rx_in at count instants of PRBS31, with each instant's bits and local slope.
+
+    The bit under instant k is the one whose pulse peaks nearest to it.
+    """
+    victim, left, right = margin_patterns(count + 2 * MARGIN_START + 64)
+    link = Link(parameters, noise=0.0, jitter=0.0, coupling=coupling)
+    link.launch(victim, left, right)
+    times, index = link.instant_times(MARGIN_START, count, codes)
+    peak = pulse_peak(parameters)
+    sent = np.rint((times - parameters.tx_launch - peak) / parameters.ui).astype(np.int64)
+    if sent.min() < 1 or times.max() + 1e-12 >= link.covered_until():
+        raise BenchError("the margin pattern does not cover its instants")
+    volts = link.waveform(times, codes)
+    step = 0.25e-12
+    slope = (link.waveform(times + step, codes) - link.waveform(times - step, codes)) / (2 * step)
+    return {"times": times, "index": index, "volts": volts, "slope": slope,
+            "current": victim[sent], "previous": victim[sent - 1]}
+
+
+def gaussian_tail(x):
+    """Q(x), the upper tail of the unit normal."""
+    return 0.5 * np.array([math.erfc(value / math.sqrt(2)) for value in np.ravel(x)]).reshape(np.shape(x))
+
+
+def shifted_error_rate(margins, sigmas, shift):
+    """Mean error rate when every margin shrinks by shift."""
+    reduced = (margins - shift) / sigmas
+    near = reduced < 12
+    if not np.any(near):
+        return 0.0
+    return float(np.sum(gaussian_tail(reduced[near])) / margins.size)
+
+
+def margin_at(margins, sigmas, target=TARGET_BER):
+    """Largest shift of a trip point at which the mean error rate stays at target, by bisection."""
+    low, high = -0.5, 0.5
+    if shifted_error_rate(margins, sigmas, low) > target:
+        return low
+    for _ in range(60):
+        middle = (low + high) / 2
+        if shifted_error_rate(margins, sigmas, middle) <= target:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def vmargin(parameters, codes, count=MARGIN_BITS, noise=NOISE, jitter=JITTER, coupling=1.0):
+    """Voltage margin at a bit error rate of 1e-12 of the DFE-conditioned eye, by slicer and side.
+
+    Each data slicer's trip point (its threshold plus its offset at its trim code) is moved up and
+    down. The samples it decides are those after a one (hi) or after a zero (lo), on its own
+    phase. Every sample errs with the Gaussian probability of its margin over
+    sqrt(noise^2 + (slope * jitter)^2), and the mean over the pattern must stay at 1e-12.
+    Returns the smallest of the eight margins and all of them, in volts.
+    """
+    samples = conditioned_samples(parameters, codes, count, coupling)
+    sigmas = np.sqrt(noise ** 2 + (samples["slope"] * jitter) ** 2)
+    margins = {}
+    for slicer in ("ehi", "elo", "ohi", "olo"):
+        level = slicer[1:]
+        parity = 0 if slicer.startswith("e") else 1
+        chosen = (samples["index"] % 2 == parity) & (samples["previous"] == (1 if level == "hi" else 0))
+        trip = parameters.dac_levels[getattr(codes, f"thr_{level}")] + parameters.offset(slicer, codes.trim[slicer])
+        ones = chosen & (samples["current"] == 1)
+        zeros = chosen & (samples["current"] == 0)
+        if not ones.any() or not zeros.any():
+            raise BenchError(f"the margin pattern gives slicer {slicer} no ones or no zeros")
+
+        # a trip point moved up costs the ones, moved down the zeros
+        up = margin_at(samples["volts"][ones] - trip, sigmas[ones])
+        down = margin_at(trip - samples["volts"][zeros], sigmas[zeros])
+        margins[f"{slicer}_up"] = up
+        margins[f"{slicer}_down"] = down
+    return min(margins.values()), margins
+
+
+# training
+
+def train(parameters, report=print):
+    """The logic trained in Icarus under cocotb against the model on PRBS31."""
+    try:
+        from cosfex import train as training
+    except ImportError:
+        raise BenchError("cosfex.train is not there yet, so the logic cannot be trained on the model") from None
+    report(f"bench: training the logic on the model at {parameters.corner}")
+    result = training.train(parameters)
+    if result.failures:
+        raise BenchError(f"training failed: {'; '.join(map(str, result.failures[:3]))}")
+    return result
+
+
+# modes
+
+def run_model(corner, report=print):
+    from cosfex import blocks
+
+    report(f"bench: block runs at {corner.name} in {corner.folder}")
+    parameters = blocks.measure(corner, report=report)
+    path = corner.folder / f"model_{corner.name}.json"
+    parameters.to_json(path)
+    report(f"bench: parameters written to {path}")
+    plot_parameters(parameters, corner.folder / "parameters.png")
+    return parameters
+
+
+def model_figures(parameters, result, report=print):
+    worst, margins = vmargin(parameters, result.codes)
+    report(f"bench: vmargin from {MARGIN_BITS} bits of PRBS31 in the model, Gaussian slicer noise "
+           f"{NOISE * 1e3:.1f} mV rms and Gaussian clock jitter {JITTER * 1e12:.2f} ps rms "
+           "through each sample's slope, extrapolated to a bit error rate of 1e-12 (an estimate)")
+    for name, value in margins.items():
+        report(f"bench: vmargin {name} {value * 1e3:.2f} mV")
+    return {"train_us": result.train_us, "wake_words": result.wake_words, "vmargin_1e12_mv": worst * 1e3}
+
+
+def run_lane(corner, parameters, codes, report=print):
+    """The corner's whole transistor deck at the trained codes, and the model at the same codes."""
+    from cosfex import lane
+
+    if not hasattr(lane, "run_trained"):
+        raise BenchError("cosfex.lane cannot yet run the transistor lane at trained codes")
+    return lane.run_trained(corner, parameters, codes, report=report)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cosfex model, lane and xtalk benches")
+    parser.add_argument("mode", choices=("model", "lane", "xtalk", "export"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "signoff"),
+                        help="export: where the signoff run folders are")
+    arguments = parser.parse_args(argv)
+    if arguments.mode == "export":
+        return export(Path(arguments.folder))
+
+    try:
+        corner = corner_from_environment()
+        parameters = run_model(corner)
+        result = train(parameters)
+        if arguments.mode == "model":
+            figures = model_figures(parameters, result)
+        elif arguments.mode == "lane":
+            figures = run_lane(corner, parameters, result.codes)
+        else:
+            raise BenchError("the xtalk bench is not built yet")
+    except (BenchError, BlockError, SpiceError, ModelError, RawError, OSError) as error:
+        print(f"bench: error: {error}", file=sys.stderr)
+        return 1
+
+    cpu = sum(parameters.cpu_seconds.values()) + getattr(result, "cpu_seconds", 0.0)
+    print(f"cpu_seconds = {cpu:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+# parameter files for the logic bench
+
+def export(folder):
+    """Copy each corner's parameters from its latest model run into tests/cases."""
+    for name in CORNERS:
+        found = sorted(folder.glob(f"*/spec/model/{name}/model_{name}.json"), key=lambda path: path.stat().st_mtime)
+        if not found:
+            print(f"export: no model_{name}.json under {folder}; run "
+                  f"'signoff sim signoff/cosfex.toml model --corner {name}' first", file=sys.stderr)
+            return 1
+        parameters = Parameters.from_json(found[-1])
+        parameters.generated_by = (f"signoff sim signoff/cosfex.toml model --corner {name}, "
+                                   f"then {EXPORT_COMMAND}")
+        target = CASES / f"model_{name}.json"
+        parameters.to_json(target)
+        print(f"export: {found[-1]} -> {target}")
+    return 0
+
+
+def plot_parameters(parameters, path):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(10, 7), dpi=100, layout="constrained")
+    axes = figure.subplots(2, 2)
+    delay = (parameters.response_start + parameters.response_step
+             * np.arange(len(parameters.victim_rise))) * 1e12
+    axes[0, 0].plot(delay, np.asarray(parameters.victim_rise) * 1e3, label="rise")
+    axes[0, 0].plot(delay, -np.asarray(parameters.victim_fall) * 1e3, label="fall, negated")
+    axes[0, 0].set_title("victim edges at rx_in (mV)", fontsize=9)
+    for side in ("left", "right"):
+        values = np.asarray(parameters.fext[side]["rise"]) * 1e3
+        axes[0, 1].plot(delay[:values.size], values, label=f"{side} FEXT")
+        for code in ("4", "8", "15"):
+            values = np.asarray(parameters.cancel[side][code]["rise"]) * 1e3
+            axes[0, 1].plot(delay[:values.size], values, linewidth=0.6, label=f"{side} code {code}")
+    axes[0, 1].set_title("neighbour rise at rx_in (mV)", fontsize=9)
+    axes[1, 0].plot(np.asarray(parameters.sampling_delay) * 1e12)
+    axes[1, 0].set_title("sampling delay per code (ps)", fontsize=9)
+    for slicer, values in parameters.offsets.items():
+        axes[1, 1].plot(range(-31, 32), np.asarray(values) * 1e3, label=slicer)
+    axes[1, 1].set_title("slicer offset per trim code (mV)", fontsize=9)
+    for axis in axes.flat:
+        axis.grid(linewidth=0.3)
+        axis.legend(fontsize=7)
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

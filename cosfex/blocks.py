@@ -1,0 +1,781 @@
+"""Block runs for the link model"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cosfex import lane as lanebench
+from cosfex import mismatch
+from cosfex.model import EDGES, SIDES, UI
+from cosfex.raw import crossings, read_raw
+from cosfex.spice import ROOT, Corner, run
+
+LANE_SEED = 11
+
+# model response grid, from the start of a bit
+RESPONSE_START = -20e-12
+RESPONSE_STEP = 1e-12
+RESPONSE_LENGTH = 600e-12
+AC_LENGTH = 500e-12
+TAPER = 100e-12
+
+# edge runs: each event settles for WINDOW before the next one
+WINDOW = 10 * UI
+MAX_STEP = 2e-12
+GRID = 0.25e-12
+QUIET = 260e-12
+SLICER_CLOCK_OHM = 100.0
+SLICER_CLOCK_EDGE = 12e-12
+SLICER_CLOCK_DELAY = 20e-12
+THRESHOLD_OHM = 1200.0
+THRESHOLD_CAP = 300e-15
+
+# clock run: WCK starts on the bench clock grid after the operating point
+CLOCK_START = 250e-12
+CLOCK_RUN = 2e-9
+CLOCK_STEP = 4e-12
+CLOCK_SETTLED = 1e-12
+
+# victim bits, counted from the first bit of the first word
+VICTIM_RISE_BIT = 4
+VICTIM_FALL_BIT = VICTIM_RISE_BIT + 10
+
+# neighbour edges in the FEXT run, after a start-up of FEXT_START
+FEXT_START = 0.5e-9
+FEXT_ORDER = ("left_rise", "right_rise", "left_fall", "right_fall")
+
+# cell ports the decks wire by position
+PORTS = {
+    "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable code0 code1 code2 code3 code4 pad vdd vss",
+    "driver": "data enable code0 code1 code2 code3 code4 pad vdd vss",
+    "termination": "pad enable vdd vss",
+    "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss",
+    "slicer": "in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd vss",
+    "dfe_select": "eh ehb el elb oh ohb ol olb ck ckb force_hi force_lo even odd vdd vss",
+}
+
+
+class BlockError(RuntimeError):
+    """A block run gave no usable parameter."""
+
+
+@dataclass
+class Edges:
+    """The victim's edge responses and launch, from the victim run."""
+
+    tx_launch: float
+    pulse_skew: float
+    rx_low: float
+    swing: float
+    rise: np.ndarray
+    fall: np.ndarray
+    kickback_mv: float
+    cpu_seconds: float
+
+
+@dataclass
+class Crosstalk:
+    """Each neighbour's FEXT edge responses at rx_in, from the FEXT run."""
+
+    responses: dict
+    cpu_seconds: float
+
+
+# netlist checks
+
+def check_ports(root=ROOT):
+    """Fail when a cell's ports differ from those the decks wire, rather than mis-wire it."""
+    for cell, ports in PORTS.items():
+        text = (root / "analog" / f"{cell}.sp").read_text()
+        match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$((?:\n\+.*$)*)", text, re.M)
+        if not match:
+            raise BlockError(f"analog/{cell}.sp has no subcircuit {cell}")
+        found = " ".join((match[1] + match[2].replace("\n+", " ")).split())
+        found = " ".join(word for word in found.split() if "=" not in word)
+        if found != ports:
+            raise BlockError(f"{cell} ports are now '{found}', the block runs wire '{ports}'")
+
+
+def input_network(root=ROOT):
+    """R_s and the rx_in wire load, as the receiver has them."""
+    text = (root / "analog" / "receiver.sp").read_text()
+    lines = [line for line in text.splitlines() if re.match(r"^(Rs|Cw_rx_in)\s", line)]
+    if len(lines) != 2:
+        raise BlockError("analog/receiver.sp no longer holds one Rs and one Cw_rx_in line")
+    return [re.sub(r"\bpad\b", "pad_rx", line) for line in lines]
+
+
+# deck parts
+
+def supplies(vdd, names):
+    ramp = f"PWL(0 0 {lanebench.SUPPLY_RAMP * 1e12:.0f}p {vdd})"
+    return [f"V{name} v{name} 0 {ramp}" for name in names] + ["Vss vss 0 0"]
+
+
+def neighbour_sources(vdd, events):
+    """Bench neighbours through 40 ohm with the lane's edges, far ends to the supply."""
+    lines = []
+    for side in SIDES:
+        points = [(0.0, 0.0)]
+        rise, fall = events.get(f"{side}_rise"), events.get(f"{side}_fall")
+        if rise is not None:
+            points += [(rise, 0.0), (rise + lanebench.LINE_EDGE, vdd)]
+        if fall is not None:
+            points += [(fall, vdd), (fall + lanebench.LINE_EDGE, 0.0)]
+        lines.append(lanebench.pwl_source(side, f"{side}_near", points, lanebench.LINE_OHM))
+        lines.append(f"R{side}_far {side}_far vnb {lanebench.LINE_OHM}")
+    return lines
+
+
+def receiver_load(vdd):
+    """Termination, R_s, canceller at code 0 and five slicers into dfe_select.
+
+    Every slicer threshold sits at VDD, above any rx_in level, so no slicer ever changes its
+    decision. Its kickback then only depends on the rx_in level and repeats with the slicer clock,
+    and the extraction removes it.
+    """
+    lines = [f"Vten ten 0 {vdd}", "Xtermination pad_rx ten vrx vss termination", *input_network()]
+    cancel = ("lsign", "l0", "l1", "l2", "l3", "rsign", "r0", "r1", "r2", "r3")
+    lines += [f"Vcancel_{name} c_{name} 0 0" for name in cancel]
+    lines.append("Xcanceller left_far right_far rx_in " + " ".join(f"c_{name}" for name in cancel)
+                 + " vrx vss fext_canceller")
+
+    # slicer clocks and thresholds
+    for name, inverted in (("cko", False), ("ckob", True)):
+        lines.append(lanebench.clock_source(name, name, vdd, SLICER_CLOCK_DELAY, lanebench.CLOCK,
+                                            SLICER_CLOCK_EDGE, SLICER_CLOCK_OHM, inverted=inverted))
+    lines += [f"Vthr thr_src 0 {vdd}", f"Rthr thr_src thr {THRESHOLD_OHM}", f"Cthr thr 0 {THRESHOLD_CAP}",
+              "Vcal cal 0 0", "Vforce force 0 0", "Vtrim trim 0 0"]
+
+    # slicers, the four data slicers into dfe_select
+    outputs = {"ehi": "eh ehb", "elo": "el elb", "ohi": "oh ohb", "olo": "ol olb", "err": "er erb"}
+    for slicer in mismatch.LANE_SLICERS:
+        clock = "cko" if slicer.startswith("e") else "ckob"
+        lines.append(f"X{slicer} rx_in thr {clock} cal trim trim trim trim trim trim {outputs[slicer]} "
+                     "vrx vss slicer")
+    lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force force even odd vrx vss dfe_select")
+    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
+    lines.append(f".ic v(thr)={vdd}")
+    return lines
+
+
+def run_control(name, stop, saved):
+    """Seeded slicer mismatch, then a transient from zero volts under a supply ramp."""
+    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED)
+    alters = [line.replace("@n.top.", "@n.") for line in mismatch.alter_lines(draws, "top")]
+
+    # A 1 Gohm and 0.1 fF shunt on every node, as in the lane deck, keeps the time step from
+    # stalling in the serialiser's stacks.
+    return [".option rshunt=1e9 cshunt=1e-16", ".save " + " ".join(saved), ".control", *alters,
+            f"tran {MAX_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic",
+            f"write {name}.raw {' '.join(saved)}", "quit", ".endc", ".end"]
+
+
+def header(corner, title):
+    return [f"* {title} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
+            f".include {ROOT / 'channel' / 'channel.sp'}"]
+
+
+# victim run
+
+def victim_bits():
+    bits = np.zeros(8 * math.ceil((VICTIM_FALL_BIT + 11) / 8), dtype=np.uint8)
+    bits[VICTIM_RISE_BIT:VICTIM_FALL_BIT] = 1
+    return bits
+
+
+def victim_deck(corner, driver_code, launch_guess):
+    """Transmitter at its calibrated code, channel and receiver load, one isolated pulse."""
+    vdd = corner.vdd
+    lines = header(corner, "Cosfex victim edges") + [f".include {ROOT / 'analog' / 'transmitter.sp'}"]
+    lines += supplies(vdd, ("tx", "rx", "nb"))
+
+    # transmit clocks, reset and words as the lane bench gives them
+    for name, inverted in (("ck8", False), ("ck8b", True)):
+        lines.append(lanebench.clock_source(name, name, vdd, 0.0, lanebench.CLOCK, lanebench.CLOCK_EDGE,
+                                            lanebench.CLOCK_OHM, inverted=inverted))
+    reset = [(0.0, vdd), (lanebench.RESET_END, vdd), (lanebench.RESET_END + lanebench.CLOCK_EDGE, 0.0)]
+    lines.append(lanebench.pwl_source("txreset", "txreset", reset, lanebench.DATA_OHM))
+    words = victim_bits().reshape(-1, 8)
+    for index in range(8):
+        points = lanebench.pwl_bits(words[:, index], lanebench.FIRST_WORD, lanebench.WORD,
+                                    lanebench.DATA_EDGE, 0.0, vdd)
+        lines.append(lanebench.pwl_source(f"d{index}", f"d{index}", points, lanebench.DATA_OHM))
+    lines.append(f"Venable enable 0 {vdd}")
+    lines += [f"Vcode{bit} code{bit} 0 {vdd if (driver_code >> bit) & 1 else 0}" for bit in range(5)]
+
+    lines += neighbour_sources(vdd, {})
+    lines.append("Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset enable code0 code1 code2 code3 code4 "
+                 "pad_tx vtx vss transmitter")
+    lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
+    lines += receiver_load(vdd)
+
+    stop = lanebench.FIRST_WORD + launch_guess + VICTIM_FALL_BIT * UI + WINDOW
+    saved = ["v(pad_tx)", "v(pad_rx)", "v(rx_in)"]
+    return "\n".join(lines + run_control("victim", stop, saved)) + "\n", stop
+
+
+def measure_victim(corner, driver_code, launch_guess=0.55e-9, report=print):
+    check_ports()
+    text, stop = victim_deck(corner, driver_code, launch_guess)
+    done = run(corner.sub("victim"), "victim", text, raw="victim.raw", report=report)
+    time, vectors = read_raw(done.raw, ["v(pad_tx)", "v(rx_in)"])
+    if time[-1] < stop * 0.999:
+        raise BlockError(f"the victim run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
+    edges = victim_edges(time, vectors["v(pad_tx)"], vectors["v(rx_in)"])
+    plot_victim(done.folder / "victim.png", time, vectors, edges)
+    return Edges(**{**edges, "cpu_seconds": done.cpu_seconds})
+
+
+def victim_edges(time, pad, rx_in):
+    """TX launch from the pad crossings, and kickback-free edge responses at rx_in."""
+    grid = np.arange(time[0], time[-1], GRID)
+    pad_grid = np.interp(grid, time, pad)
+    volts = np.interp(grid, time, rx_in)
+
+    # launch: the pad's middle crossing of each edge, taken back to bit 0
+    first = lanebench.FIRST_WORD
+    after = pad_grid[grid > first]
+    middle = (np.percentile(after, 5) + np.percentile(after, 95)) / 2
+    rise_times = crossings(time, pad, middle, "rising")
+    fall_times = crossings(time, pad, middle, "falling")
+
+    # the serialiser's power-up bits fall before the pulse
+    rise_times = rise_times[rise_times > first]
+    fall_times = fall_times[fall_times > (rise_times[0] if rise_times.size else grid[-1])]
+    if rise_times.size != 1 or fall_times.size != 1:
+        raise BlockError(f"the TX pad shows {rise_times.size} rising edges after the first word and "
+                         f"{fall_times.size} falling edges after that, not one of each")
+    tx_launch = ((rise_times[0] - VICTIM_RISE_BIT * UI) + (fall_times[0] - VICTIM_FALL_BIT * UI)) / 2
+    skew = (rise_times[0] - VICTIM_RISE_BIT * UI) - (fall_times[0] - VICTIM_FALL_BIT * UI)
+    if abs(skew) > UI / 2:
+        raise BlockError(f"the rising and falling pad edges disagree on the launch by {skew * 1e12:.1f} ps")
+
+    # responses with the slicers' kickback taken out
+    rise_at = tx_launch + VICTIM_RISE_BIT * UI
+    fall_at = tx_launch + VICTIM_FALL_BIT * UI
+    low_kick = kickback(grid, volts, rise_at + RESPONSE_START - QUIET, rise_at + RESPONSE_START)
+    high_kick = kickback(grid, volts, fall_at + RESPONSE_START - QUIET, fall_at + RESPONSE_START)
+    end_kick = kickback(grid, volts, grid[-1] - QUIET, grid[-1])
+    rx_low = _mean(grid, volts - low_kick(grid), rise_at + RESPONSE_START - QUIET, rise_at + RESPONSE_START)
+    rx_high = _mean(grid, volts - high_kick(grid), fall_at + RESPONSE_START - QUIET, fall_at + RESPONSE_START)
+    swing = rx_high - rx_low
+    if swing < 0.05:
+        raise BlockError(f"rx_in swings {swing * 1e3:.1f} mV between the victim's levels")
+    rise = response(grid, volts, rise_at, low_kick, high_kick, rx_low, rx_high, RESPONSE_LENGTH)
+    fall = response(grid, volts, fall_at, high_kick, end_kick, rx_high, rx_low, RESPONSE_LENGTH)
+    rise, fall = settle(rise, swing), settle(fall, -swing)
+    kick = max(np.ptp(low_kick.profile), np.ptp(high_kick.profile)) * 1e3
+    return {"tx_launch": float(tx_launch), "pulse_skew": float(skew), "rx_low": float(rx_low), "swing": float(swing),
+            "rise": rise, "fall": fall, "kickback_mv": float(kick)}
+
+
+def _mean(grid, values, start, stop):
+    chosen = (grid >= start) & (grid < stop)
+    if np.count_nonzero(chosen) < 10:
+        raise BlockError(f"no waveform between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(values[chosen].mean())
+
+
+# kickback
+
+class Kickback:
+    """The slicers' kickback at rx_in: a zero-mean profile that repeats with the slicer clock."""
+
+    def __init__(self, profile):
+        self.profile = profile
+
+    def __call__(self, times):
+        bins = self.profile.size
+        phase = np.round(((times - SLICER_CLOCK_DELAY) % lanebench.CLOCK) / lanebench.CLOCK * bins)
+        return self.profile[phase.astype(np.int64) % bins]
+
+
+def kickback(grid, volts, start, stop):
+    """Fold a quiet stretch on the slicer clock period after removing its slow part.
+
+    The slow part is the one-period moving average, which holds no trace of anything that repeats
+    with that period, so what is left is the kickback alone.
+    """
+    period = lanebench.CLOCK
+    chosen = (grid >= start - period / 2) & (grid < stop + period / 2)
+    if (stop - start) < 2 * period or np.count_nonzero(chosen) < 4:
+        raise BlockError("a kickback stretch must hold two slicer clock periods of waveform")
+    values = volts[chosen]
+    width = int(round(period / GRID))
+    average = np.convolve(values, np.ones(width) / width, mode="same")
+    inside = slice(width // 2, values.size - width // 2)
+    residue = (values - average)[inside]
+    times = grid[chosen][inside]
+    bins = width
+    phase = np.round(((times - SLICER_CLOCK_DELAY) % period) / period * bins).astype(np.int64) % bins
+    counts = np.bincount(phase, minlength=bins)
+    if np.any(counts == 0):
+        raise BlockError("the kickback stretch leaves a clock phase unsampled")
+    profile = np.bincount(phase, residue, minlength=bins) / counts
+    return Kickback(profile - profile.mean())
+
+
+def response(grid, volts, origin, before, after, start_level, end_level, length):
+    """rx_in change after an edge at origin, with the kickback blended from one level to the other.
+
+    The change is taken from the level just before the response grid starts, so that a slow
+    tail left by the event before does not shift the whole table.
+    """
+    times = origin + RESPONSE_START + RESPONSE_STEP * np.arange(int(round(length / RESPONSE_STEP)) + 1)
+    raw = np.interp(times, grid, volts)
+    progress = np.clip((raw - before(times) - start_level) / (end_level - start_level), 0.0, 1.0)
+    clean = raw - (1 - progress) * before(times) - progress * after(times)
+    lead = origin + RESPONSE_START - np.arange(1, 31) * RESPONSE_STEP
+    base = float(np.mean(np.interp(lead, grid, volts) - before(lead)))
+    return clean - base
+
+
+def settle(table, final):
+    """Bend the last TAPER of a response onto its settled value, so superposition cannot drift."""
+    table = np.asarray(table, dtype=float).copy()
+    count = int(round(TAPER / RESPONSE_STEP))
+    ramp = 0.5 - 0.5 * np.cos(np.linspace(0.0, np.pi, count))
+    table[-count:] += (final - table[-1]) * ramp
+    table[-1] = final
+    return table
+
+
+# FEXT run
+
+def fext_events():
+    return {name: FEXT_START + index * WINDOW for index, name in enumerate(FEXT_ORDER)}
+
+
+def fext_deck(corner, driver_code):
+    """The quiet victim's driver, channel and receiver load, each neighbour edge on its own."""
+    vdd = corner.vdd
+    lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"))
+    events = fext_events()
+    lines += neighbour_sources(vdd, events)
+
+    # the victim's driver holds its line low
+    lines.append(lanebench.pwl_source("serial", "serial", [(0.0, 0.0)], lanebench.DATA_OHM))
+    lines.append(f"Venable enable 0 {vdd}")
+    lines += [f"Vcode{bit} code{bit} 0 {vdd if (driver_code >> bit) & 1 else 0}" for bit in range(5)]
+    lines.append("Xdriver serial enable code0 code1 code2 code3 code4 pad_tx vtx vss driver")
+    lines.append("Cw_serial serial vss {1e-15*cap_scale*wire_scale}")
+    lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
+    lines += receiver_load(vdd)
+
+    stop = events[FEXT_ORDER[-1]] + WINDOW
+    saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
+    return "\n".join(lines + run_control("fext", stop, saved)) + "\n", stop
+
+
+def measure_fext(corner, driver_code, report=print):
+    check_ports()
+    text, stop = fext_deck(corner, driver_code)
+    done = run(corner.sub("fext"), "fext", text, raw="fext.raw", report=report)
+    time, vectors = read_raw(done.raw, ["v(rx_in)", "v(left_far)", "v(right_far)"])
+    if time[-1] < stop * 0.999:
+        raise BlockError(f"the FEXT run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
+    responses = fext_responses(time, vectors["v(rx_in)"])
+    plot_fext(done.folder / "fext.png", time, vectors, responses)
+    return Crosstalk(responses=responses, cpu_seconds=done.cpu_seconds)
+
+
+def fext_responses(time, rx_in):
+    grid = np.arange(time[0], time[-1], GRID)
+    volts = np.interp(grid, time, rx_in)
+    events = fext_events()
+    responses = {side: {} for side in SIDES}
+    for name, origin in events.items():
+        side, edge = name.split("_")
+        quiet = kickback(grid, volts, origin + RESPONSE_START - QUIET, origin + RESPONSE_START)
+        level = _mean(grid, volts - quiet(grid), origin + RESPONSE_START - QUIET, origin + RESPONSE_START)
+        table = response(grid, volts, origin, quiet, quiet, level, level + 1.0, AC_LENGTH)
+        responses[side][edge] = settle(table, 0.0)
+    return responses
+
+
+# clock path start-up
+
+def clock_deck(corner, code, stop):
+    """WCK pair, clock receiver, delay line and clock buffer into the slicers and dfe_select.
+
+    WCK is parked with both lines high, where the termination leaves a stopped POD clock, and
+    starts at CLOCK_START on the bench clock grid.
+    """
+    vdd = corner.vdd
+    lines = header(corner, "Cosfex clock path start-up") + ["Vck vck 0 {vdd}", "Vrx vrx 0 {vdd}",
+                                                              "Vss vss 0 0"]
+    for name, inverted in (("wck", False), ("wckb", True)):
+        low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+        width = lanebench.CLOCK / 2 - lanebench.WCK_EDGE
+        lines += [f"V{name}_park {name}_park 0 PWL(0 {vdd} {CLOCK_START * 1e12:.3f}p {vdd} "
+                  f"{CLOCK_START * 1e12 + 0.001:.3f}p {low})",
+                  f"V{name} {name}_src {name}_park PULSE(0 {high - low} {CLOCK_START * 1e12:.3f}p "
+                  f"{lanebench.WCK_EDGE * 1e12:.3f}p {lanebench.WCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p "
+                  f"{lanebench.CLOCK * 1e12:.3f}p)",
+                  f"R{name} {name}_src {name}_near {lanebench.LINE_OHM}"]
+    lines.append("Xwck wck_near wckb_near wck_far wckb_far vss wck_pair")
+    lines += [f"Vdl{bit} dl{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
+    lines += ["Xclock_receiver wck_far wckb_far ckr ckrb vck vss clock_receiver",
+              "Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line",
+              "Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer"]
+
+    # slicer and dfe_select clock pins with the slicers at rest below their thresholds
+    lines += [f"Vin rx_in 0 {0.6 * vdd}", f"Vthr thr 0 {0.75 * vdd}", "Vcal cal 0 0", "Vforce force 0 0",
+              "Vtrim trim 0 0"]
+    outputs = {"ehi": "eh ehb", "elo": "el elb", "ohi": "oh ohb", "olo": "ol olb", "err": "er erb"}
+    for slicer in mismatch.LANE_SLICERS:
+        clock = "cko" if slicer.startswith("e") else "ckob"
+        lines.append(f"X{slicer} rx_in thr {clock} cal trim trim trim trim trim trim {outputs[slicer]} "
+                     "vrx vss slicer")
+    lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force force even odd vrx vss dfe_select")
+    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
+
+    saved = ["v(cko)", "v(ckob)", "v(wck_far)", "v(wckb_far)"]
+    control = [".save " + " ".join(saved), ".control",
+               f"tran {CLOCK_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {CLOCK_STEP * 1e12:.1f}p",
+               f"write clock.raw {' '.join(saved)}", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def measure_clock(corner, code=32, report=print):
+    """Duty cycle, odd-phase skew and start-up time of the clock path from a stopped WCK."""
+    stop = CLOCK_START + CLOCK_RUN
+    done = run(corner.sub("clock"), "clock", clock_deck(corner, code, stop), raw="clock.raw", report=report)
+    time, vectors = read_raw(done.raw, ["v(cko)", "v(ckob)", "v(wck_far)"])
+    if time[-1] < stop * 0.999:
+        raise BlockError(f"the clock run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
+    found = clock_start(time, vectors["v(cko)"], vectors["v(ckob)"], corner.vdd)
+    plot_clock(done.folder / "clock.png", time, vectors, found)
+    return {**found, "cpu_seconds": done.cpu_seconds}
+
+
+def clock_start(time, cko, ckob, vdd, tolerance=CLOCK_SETTLED):
+    """Start-up time, duty cycle and odd skew from the slicer clocks after WCK starts.
+
+    The clock counts as started from the first cko rising edge after which every edge stays
+    within tolerance of the phase of the last eight.
+    """
+    rising = crossings(time, cko, vdd / 2, "rising")
+    falling = crossings(time, cko, vdd / 2, "falling")
+    odd = crossings(time, ckob, vdd / 2, "rising")
+    rising = rising[rising > CLOCK_START]
+    if rising.size < 12:
+        raise BlockError(f"cko has {rising.size} rising edges after WCK starts")
+    period = lanebench.CLOCK
+    phase = (rising - CLOCK_START) % period
+    phase = np.unwrap(phase / period * 2 * np.pi) / (2 * np.pi) * period
+    steady = float(np.mean(phase[-8:]))
+    if np.ptp(phase[-8:]) > tolerance:
+        raise BlockError(f"cko has not settled by the end of the run ({np.ptp(phase[-8:]) * 1e12:.2f} ps "
+                         "over the last eight edges)")
+    wrong = np.flatnonzero(np.abs(phase - steady) > tolerance)
+    first = wrong[-1] + 1 if wrong.size else 0
+    restart = float(rising[first] - CLOCK_START)
+
+    # duty and odd skew over the last eight periods
+    last = rising[-9:-1]
+    highs = np.array([falling[falling > edge][0] - edge for edge in last])
+    skews = np.array([odd[odd > edge][0] - edge - period / 2 for edge in last])
+    return {"restart_time": restart, "duty_cycle": float(np.mean(highs) / period),
+            "odd_skew": float(np.mean(skews)), "clock_phase": steady}
+
+
+# block benches and runs of other blocks
+
+def run_deck_bench(corner, name, figures, optional=(), report=print):
+    """Run benches/name.sp as signoff would, with the corner's models and cells, and read figures.
+
+    The deck's own model and cell includes are dropped, as signoff drops them.
+    """
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.exists():
+        raise BlockError(f"{path.relative_to(ROOT)} does not exist yet")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BlockError(f"{path.relative_to(ROOT)} has no title line")
+    kept = [line for line in lines[1:]
+            if not re.match(r"^\s*\.(include|lib)\b.*(analog/|7nm_|\.pm\b)", line, re.I)]
+    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}", *kept]) + "\n"
+    done = run(corner.sub(name), name, text, report=report)
+    return done.measures(figures, optional), done.cpu_seconds, done.log
+
+
+def driver_calibration(corner, report=print):
+    """Calibrated driver code and the impedances at it, from the driver bench."""
+    values, seconds, _ = run_deck_bench(corner, "driver", ["driver_code", "pulldown_ohm", "pullup_ohm"],
+                                        optional=["termination_ohm"], report=report)
+    code = values["driver_code"]
+    if code != int(code) or not 0 <= code <= 31:
+        raise BlockError(f"the driver bench chose code {code}")
+    if "termination_ohm" not in values:
+        raise BlockError("the driver bench printed no termination_ohm")
+    return {"driver_code": int(code), "driver_pulldown_ohm": values["pulldown_ohm"],
+            "driver_pullup_ohm": values["pullup_ohm"], "termination_ohm": values["termination_ohm"],
+            "cpu_seconds": seconds}
+
+
+def sampling_delays(corner, report=print):
+    """Sampling delay per delay code from the WCK bench edge, in seconds, from the delay bench.
+
+    The bench prints one figure a code, sampling_delay_ps_CODE, in picoseconds.
+    """
+    names = [f"sampling_delay_ps_{code}" for code in range(64)]
+    values, seconds, _ = run_deck_bench(corner, "delay_line", names, report=report)
+    delays = np.array([values[name] for name in names]) * 1e-12
+    if np.any(np.diff(delays) <= 0):
+        raise BlockError("the sampling delay is not monotonic in the delay code")
+    return {"sampling_delay": delays.tolist(), "cpu_seconds": seconds}
+
+
+def foreign(module, function, owner):
+    """A block run that another block's own module provides."""
+    import importlib
+
+    try:
+        found = getattr(importlib.import_module(f"cosfex.{module}"), function)
+    except (ImportError, AttributeError):
+        raise BlockError(f"cosfex.{module}.{function} is not there yet ({owner})") from None
+    return found
+
+
+def canceller_tables(corner, report=print):
+    """Each code's added rx_in response to a neighbour edge, on the model grid, and tau_n.
+
+    cosfex.canceller.response(corner) gives tau_n (s), start and step (s) of its tables and
+    responses[side][code][edge] for codes -15..15 but 0: the rx_in change that
+    the code adds to the code-0 response, timed from the neighbour's bench edge.
+    """
+    response = foreign("canceller", "response", "canceller block")
+    before = children_cpu()
+    result = response(corner)
+    seconds = children_cpu() - before
+    try:
+        tau_n, start, step = float(result["tau_n"]), float(result["start"]), float(result["step"])
+        responses = result["responses"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BlockError(f"the canceller response lacks {error}") from None
+    times = RESPONSE_START + RESPONSE_STEP * np.arange(int(round(AC_LENGTH / RESPONSE_STEP)) + 1)
+    tables = {}
+    for side in SIDES:
+        tables[side] = {}
+        for code in range(-15, 16):
+            if code == 0:
+                continue
+            entry = responses.get(side, {}).get(code, responses.get(side, {}).get(str(code)))
+            if entry is None:
+                raise BlockError(f"the canceller response has no {side} code {code}")
+            tables[side][str(code)] = {}
+            for edge in EDGES:
+                values = np.asarray(entry[edge], dtype=float)
+                grid = start + step * np.arange(values.size)
+                resampled = np.interp(times, grid, values, left=0.0, right=values[-1])
+                tables[side][str(code)][edge] = settle(resampled, 0.0)
+    return {"tau_n": tau_n, "cancel": tables, "cpu_seconds": seconds}
+
+
+def slicer_tables(corner, report=print):
+    """Offset per trim code of each lane slicer at the lane seed, and the aperture offset."""
+    offset_table = foreign("slicer", "offset_table", "blocks")
+    aperture_offset = foreign("slicer", "aperture_offset", "blocks")
+    before = children_cpu()
+    table = offset_table(corner)
+    aperture = aperture_offset(corner)
+    seconds = children_cpu() - before
+    try:
+        offsets = {slicer: [float(value) for value in table[slicer]] for slicer in mismatch.LANE_SLICERS}
+        aperture = float(aperture)
+    except (KeyError, TypeError, ValueError) as error:
+        raise BlockError(f"the slicer runs lack {error}") from None
+    if any(len(values) != 63 for values in offsets.values()):
+        raise BlockError("a slicer offset table does not hold the 63 trim codes")
+    return {"offsets": offsets, "aperture": aperture, "cpu_seconds": seconds}
+
+
+def dac_levels(corner, report=print):
+    """Each DAC code's level alone, in volts."""
+    levels_alone = foreign("dac", "levels_alone", "lane")
+    before = children_cpu()
+    levels = levels_alone(corner, corner.sub("dac"), range(64))
+    seconds = children_cpu() - before
+    missing = [code for code in range(64) if code not in levels]
+    if missing:
+        raise BlockError(f"the DAC run gave no level for codes {missing[:8]}")
+    return {"dac_levels": [float(levels[code]) for code in range(64)], "cpu_seconds": seconds}
+
+
+def children_cpu():
+    """CPU seconds of every finished child process, ngspice runs included."""
+    import resource
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# all runs of one corner
+
+def measure(corner, report=print):
+    """Every model parameter of the corner from its block runs, one ngspice run after another."""
+    check_ports()
+    cpu = {}
+    sources = {}
+
+    def step(name, source, function, *arguments):
+        report(f"blocks: {name} ({source})")
+        result = function(corner, *arguments, report=report) if arguments else function(corner, report=report)
+        seconds = result["cpu_seconds"] if isinstance(result, dict) else result.cpu_seconds
+        cpu[name] = round(float(seconds), 1)
+        sources[name] = source
+        report(f"blocks: {name} took {seconds:.1f} CPU s")
+        return result
+
+    driver = step("driver", "benches/driver.sp", driver_calibration)
+    victim = step("victim", "transmitter, channel, termination, R_s, canceller at code 0, five slicers",
+                  measure_victim, driver["driver_code"])
+    crosstalk = step("fext", "bench neighbours, channel, quiet victim driver, the same receiver load",
+                     measure_fext, driver["driver_code"])
+    cancel = step("canceller", "cosfex.canceller.response", canceller_tables)
+    delays = step("delay", "benches/delay_line.sp", sampling_delays)
+    slicers = step("slicer", "cosfex.slicer.offset_table and aperture_offset", slicer_tables)
+    levels = step("dac", "cosfex.dac.levels_alone", dac_levels)
+    clock = step("clock", "WCK pair, clock receiver, delay line, clock buffer into the slicers", measure_clock)
+    report(f"blocks: {sum(cpu.values()):.1f} CPU s in all")
+
+    from cosfex.model import Parameters
+
+    return Parameters(
+        corner=corner.name, vdd=corner.vdd, ui=UI, tx_launch=victim.tx_launch,
+        response_start=RESPONSE_START, response_step=RESPONSE_STEP, rx_low=victim.rx_low,
+        victim_rise=victim.rise, victim_fall=victim.fall, fext=crosstalk.responses,
+        cancel=cancel["cancel"], tau_n=cancel["tau_n"], sampling_delay=delays["sampling_delay"],
+        odd_skew=clock["odd_skew"], aperture=slicers["aperture"], offsets=slicers["offsets"],
+        dac_levels=levels["dac_levels"], driver_code=driver["driver_code"],
+        driver_pullup_ohm=driver["driver_pullup_ohm"], driver_pulldown_ohm=driver["driver_pulldown_ohm"],
+        termination_ohm=driver["termination_ohm"], duty_cycle=clock["duty_cycle"],
+        restart_time=clock["restart_time"],
+        generated_by=f"python3 -m cosfex.bench (block runs at {corner.name})",
+        sources=sources, cpu_seconds=cpu)
+
+
+# plots
+
+def plot_victim(path, time, vectors, edges):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9, 6), dpi=100, layout="constrained")
+    top, bottom = figure.subplots(2, 1)
+    top.plot(time * 1e9, vectors["v(pad_tx)"], label="pad_tx", linewidth=0.8)
+    top.plot(time * 1e9, vectors["v(rx_in)"], label="rx_in", linewidth=0.8)
+    top.set_xlabel("time (ns)")
+    top.set_ylabel("V")
+    top.legend(fontsize=8)
+    delay = (RESPONSE_START + RESPONSE_STEP * np.arange(edges["rise"].size)) * 1e12
+    bottom.plot(delay, edges["rise"] * 1e3, label="rise")
+    bottom.plot(delay, -edges["fall"] * 1e3, label="fall, negated")
+    bottom.set_xlabel("time from the bit's launch (ps)")
+    bottom.set_ylabel("rx_in change (mV)")
+    bottom.set_title(f"tx_launch {edges['tx_launch'] * 1e12:.1f} ps, swing {edges['swing'] * 1e3:.1f} mV, "
+                     f"kickback {edges['kickback_mv']:.1f} mV peak to peak", fontsize=9)
+    bottom.legend(fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(linewidth=0.3)
+    figure.savefig(path)
+
+
+def plot_clock(path, time, vectors, found):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9, 4), dpi=100, layout="constrained")
+    axis = figure.subplots(1, 1)
+    for name in ("v(wck_far)", "v(cko)", "v(ckob)"):
+        axis.plot(time * 1e9, vectors[name], label=name, linewidth=0.6)
+    axis.axvline((CLOCK_START + found["restart_time"]) * 1e9, color="black", linestyle=":")
+    axis.set_xlabel("time (ns)")
+    axis.set_title(f"start-up {found['restart_time'] * 1e9:.2f} ns, duty {found['duty_cycle'] * 100:.1f}%, "
+                   f"odd skew {found['odd_skew'] * 1e12:.2f} ps", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.savefig(path)
+
+
+def plot_fext(path, time, vectors, responses):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9, 6), dpi=100, layout="constrained")
+    top, bottom = figure.subplots(2, 1)
+    for name in ("v(rx_in)", "v(left_far)", "v(right_far)"):
+        top.plot(time * 1e9, vectors[name], label=name, linewidth=0.8)
+    top.set_xlabel("time (ns)")
+    top.legend(fontsize=8)
+    for side in SIDES:
+        for edge in EDGES:
+            values = responses[side][edge] * (1 if edge == "rise" else -1)
+            delay = (RESPONSE_START + RESPONSE_STEP * np.arange(values.size)) * 1e12
+            bottom.plot(delay, values * 1e3, label=f"{side} {edge}" + (", negated" if edge == "fall" else ""))
+    bottom.set_xlabel("time from the neighbour's edge (ps)")
+    bottom.set_ylabel("rx_in change (mV)")
+    bottom.legend(fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(linewidth=0.3)
+    figure.savefig(path)
+
+
+# hand runs
+
+def corner_by_name(name, folder):
+    """Header and cell list as signoff writes them, for a run by hand outside signoff."""
+    with (ROOT / "signoff" / "cosfex.limits.toml").open("rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+    if name not in corners:
+        raise BlockError(f"no corner {name} in the limits")
+    entry = corners[name]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path("/opt/pdk")
+    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    header_file = folder / "header.spice"
+    header_file.write_text("\n".join(lines) + "\n")
+    with (ROOT / "signoff" / "cosfex.toml").open("rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f'.include "{ROOT / "analog" / cell}.sp"\n' for cell in cells))
+    return Corner(name=name, process=entry["process"], vdd=entry["vdd"], temp=entry["temp"],
+                  res_scale=entry["params"]["res_scale"], cap_scale=entry["params"]["cap_scale"],
+                  wire_scale=entry["params"]["wire_scale"], header=header_file, netlist=netlist,
+                  folder=folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block runs of the link model, by hand")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--run", choices=("victim", "fext", "clock"), default="victim")
+    parser.add_argument("--driver-code", type=int, default=16)
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder or ROOT / "build" / "blocks" / arguments.corner)
+    corner = corner_by_name(arguments.corner, folder)
+    if arguments.run == "victim":
+        edges = measure_victim(corner, arguments.driver_code)
+        print(f"tx_launch = {edges.tx_launch * 1e12:.2f} ps, swing {edges.swing * 1e3:.1f} mV, "
+              f"rx_low {edges.rx_low * 1e3:.1f} mV, kickback {edges.kickback_mv:.1f} mV")
+    elif arguments.run == "clock":
+        found = measure_clock(corner)
+        print(", ".join(f"{name} {value:.4g}" for name, value in found.items()))
+    else:
+        crosstalk = measure_fext(corner, arguments.driver_code)
+        for side in SIDES:
+            for edge in EDGES:
+                values = crosstalk.responses[side][edge]
+                print(f"{side} {edge}: peak {values.min() * 1e3:.2f} / {values.max() * 1e3:.2f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+"""Model bench: patterns, statistical margin and parameter files"""
+
+import math
+
+import numpy as np
+import pytest
+
+from cosfex import bench
+from cosfex.codes import Codes
+from cosfex.model import Link, Parameters
+
+Q_1E12 = 7.0345
+
+
+def lfsr31(count, seed):
+    state = [(seed >> index) & 1 for index in range(31)]
+    out = []
+    for _ in range(count):
+        bit = state[-31] ^ state[-28]
+        state.append(bit)
+        out.append(bit)
+    return state[:31] + out
+
+
+def test_prbs31_follows_its_polynomial():
+    print("checking b[n] = b[n-31] xor b[n-28] against a plain shift register")
+    bits = bench.prbs31(400, 0x1234567)
+    assert list(bits) == lfsr31(400 - 31, 0x1234567)
+    assert 0.45 < bench.prbs31(20000).mean() < 0.55
+    with pytest.raises(ValueError):
+        bench.prbs31(10, 0)
+
+
+def flat_parameters():
+    """No ISI worth the name: a 2 ps edge, no tail, zero offsets."""
+    offsets = {slicer: [0.0] * 63 for slicer in ("ehi", "elo", "ohi", "olo", "err")}
+    return Parameters.synthetic(tail=0.0, edge_sigma=2e-12, offsets=offsets)
+
+
+def centred_delay_code(parameters):
+    peak = bench.pulse_peak(parameters)
+    phases = [(parameters.tx_launch + peak - delay - parameters.aperture) % parameters.ui
+              for delay in parameters.sampling_delay]
+    return int(np.argmin([min(phase, parameters.ui - phase) for phase in phases]))
+
+
+def test_pulse_peak_of_the_synthetic_channel():
+    parameters = Parameters.synthetic(tail=0.0)
+    assert bench.pulse_peak(parameters) == pytest.approx(130e-12 + 62.5e-12 / 2, abs=1.5e-12)
+
+
+def test_margin_of_a_flat_eye_is_its_opening_less_seven_sigma():
+    print("flat eye: every margin is its distance to the trip point less 7.03 sigma")
+    parameters = flat_parameters()
+    codes = Codes(delay=centred_delay_code(parameters), thr_hi=40, thr_lo=24,
+                  cancel_left=7, cancel_right=7)
+    low, high = parameters.rx_low, parameters.rx_low + parameters.swing
+    worst, margins = bench.vmargin(parameters, codes, count=4096)
+    expected = {
+        "ehi_up": high - parameters.dac_levels[40], "ehi_down": parameters.dac_levels[40] - low,
+        "elo_up": high - parameters.dac_levels[24], "elo_down": parameters.dac_levels[24] - low,
+    }
+    for name, opening in expected.items():
+        print(f"{name}: {margins[name] * 1e3:.2f} mV against {(opening - Q_1E12 * 1e-3) * 1e3:.2f} mV")
+        assert margins[name] == pytest.approx(opening - Q_1E12 * 1e-3, abs=0.1e-3)
+    assert worst == pytest.approx(min(expected.values()) - Q_1E12 * 1e-3, abs=0.1e-3)
+
+    # twice the noise costs seven more millivolts
+    double, _ = bench.vmargin(parameters, codes, count=4096, noise=2e-3)
+    assert worst - double == pytest.approx(Q_1E12 * 1e-3, abs=0.1e-3)
+
+
+def test_jitter_costs_margin_only_on_a_slope():
+    parameters = flat_parameters()
+    code = centred_delay_code(parameters)
+    codes = Codes(delay=code, thr_hi=36, thr_lo=28, cancel_left=7, cancel_right=7)
+    centre, _ = bench.vmargin(parameters, codes, count=2048, jitter=5e-12)
+    still, _ = bench.vmargin(parameters, codes, count=2048, jitter=0.0)
+    assert centre == pytest.approx(still, abs=0.05e-3)
+    # 17 codes of 1.6 ps put the instants 4 ps, two edge sigmas, inside the eye's edge
+    moved = code + 17 if code + 17 <= 63 else code - 17
+    edge = Codes(delay=moved, thr_hi=36, thr_lo=28, cancel_left=7, cancel_right=7)
+    slow, _ = bench.vmargin(parameters, edge, count=2048, jitter=0.0)
+    shaken, _ = bench.vmargin(parameters, edge, count=2048, jitter=5e-12)
+    assert shaken < slow - 1e-3
+
+
+def test_offsets_and_sides_pick_the_worst_margin():
+    parameters = flat_parameters()
+    codes = Codes(delay=centred_delay_code(parameters), thr_hi=36, thr_lo=28, cancel_left=7, cancel_right=7)
+    _, plain = bench.vmargin(parameters, codes, count=2048)
+    for slicer, shift in (("ohi", 5e-3), ("elo", -5e-3)):
+        offsets = {name: [0.0] * 63 for name in ("ehi", "elo", "ohi", "olo", "err")}
+        offsets[slicer] = [shift] * 63
+        moved = Parameters.synthetic(tail=0.0, edge_sigma=2e-12, offsets=offsets)
+        worst, margins = bench.vmargin(moved, codes, count=2048)
+        side = "up" if shift > 0 else "down"
+        print(f"{slicer} offset {shift * 1e3:+.0f} mV: {side} margin {margins[f'{slicer}_{side}'] * 1e3:.2f} mV")
+        assert margins[f"{slicer}_{side}"] == pytest.approx(plain[f"{slicer}_{side}"] - 5e-3, abs=0.05e-3)
+        assert worst == pytest.approx(min(margins.values()))
+
+
+def test_closed_eye_gives_a_negative_margin():
+    parameters = flat_parameters()
+    codes = Codes(delay=centred_delay_code(parameters), thr_hi=63, thr_lo=28, cancel_left=7, cancel_right=7)
+    worst, margins = bench.vmargin(parameters, codes, count=2048)
+    assert margins["ehi_up"] < 0
+    assert worst == margins["ehi_up"] or worst < margins["ehi_up"]
+
+
+def test_model_bench_fails_without_training(monkeypatch, tmp_path, capsys):
+    print("bench model must fail loudly while cosfex.train is missing")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    for name, value in (("PROCESS", "tt"), ("VDD", "0.7"), ("TEMP", "25"), ("RES_SCALE", "1"),
+                        ("CAP_SCALE", "1"), ("WIRE_SCALE", "1"), ("HEADER", str(tmp_path / "h")),
+                        ("NETLIST", str(tmp_path / "n")), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setattr(bench, "run_model", lambda corner, report=print: Parameters.synthetic())
+    import sys
+    monkeypatch.setitem(sys.modules, "cosfex.train", None)
+    assert bench.main(["model"]) == 1
+    assert "cosfex.train" in capsys.readouterr().err
+
+
+def test_export_writes_each_corner_with_its_command(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "CASES", tmp_path / "cases")
+    (tmp_path / "cases").mkdir()
+    runs = tmp_path / "signoff"
+    for corner in bench.CORNERS:
+        folder = runs / "cosfex.sim.model" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        Parameters.synthetic(corner=corner).to_json(folder / f"model_{corner}.json")
+    assert bench.export(runs) == 0
+    for corner in bench.CORNERS:
+        written = Parameters.from_json(tmp_path / "cases" / f"model_{corner}.json")
+        assert written.corner == corner
+        assert f"--corner {corner}" in written.generated_by
+        assert bench.EXPORT_COMMAND in written.generated_by
+
+
+def test_export_fails_on_a_missing_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "CASES", tmp_path)
+    folder = tmp_path / "signoff" / "x" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    Parameters.synthetic().to_json(folder / "model_tt.json")
+    assert bench.export(tmp_path / "signoff") == 1
+
+
+def test_gaussian_tail():
+    assert bench.gaussian_tail(np.array([0.0]))[0] == pytest.approx(0.5)
+    assert bench.gaussian_tail(np.array([Q_1E12]))[0] == pytest.approx(1e-12, rel=1e-3)
+    assert math.isclose(bench.margin_at(np.full(10, 0.01), np.full(10, 1e-3)), 0.01 - Q_1E12 * 1e-3,
+                        abs_tol=1e-6)

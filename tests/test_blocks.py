@@ -1,0 +1,208 @@
+"""Block-run extraction on waveforms with known answers"""
+
+import shutil
+import sys
+import types
+
+import numpy as np
+import pytest
+
+from cosfex import blocks
+from cosfex import lane as lanebench
+from cosfex.model import UI, Parameters
+from cosfex.spice import ROOT
+
+STEP = 0.25e-12
+LAUNCH = 0.55e-9
+
+
+def smooth_step(times, width=12e-12):
+    return 0.5 * (1 + np.tanh(times / width))
+
+
+def kick(times, levels, low=0.4, high=0.6):
+    """Slicer kickback: a zero-mean bipolar blip after each slicer clock edge, larger when high."""
+    phase = (times - blocks.SLICER_CLOCK_DELAY) % (lanebench.CLOCK / 2)
+    blip = np.exp(-((phase - 6e-12) / 2e-12) ** 2) - np.exp(-((phase - 14e-12) / 2e-12) ** 2)
+    return blip * (8e-3 + 12e-3 * (levels - low) / (high - low))
+
+
+def victim_waveforms(swing=0.2, low=0.4, rise_delay=95e-12, fall_delay=100e-12):
+    times = np.arange(0.0, 3.2e-9, STEP)
+    rise_at = lanebench.FIRST_WORD + LAUNCH + blocks.VICTIM_RISE_BIT * UI
+    fall_at = lanebench.FIRST_WORD + LAUNCH + blocks.VICTIM_FALL_BIT * UI
+
+    # the pad crosses its middle at each launch, after the power-up bits end at 0.8 ns
+    pad = 0.35 + 0.35 * (smooth_step(times - 0.1e-9) - smooth_step(times - 0.8e-9)
+                         + smooth_step(times - rise_at) - smooth_step(times - fall_at))
+    levels = low + swing * (smooth_step(times - rise_at - rise_delay, 20e-12)
+                            - smooth_step(times - fall_at - fall_delay, 20e-12))
+    return times, pad, levels + kick(times, levels, low, low + swing), rise_at, fall_at
+
+
+def test_victim_edges_recover_launch_swing_and_both_edges():
+    print("isolated pulse with a level-dependent kickback of up to 20 mV")
+    times, pad, rx_in, rise_at, fall_at = victim_waveforms()
+    edges = blocks.victim_edges(times, pad, rx_in)
+    delay = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(edges["rise"].size)
+    rise = 0.2 * smooth_step(delay - 95e-12, 20e-12)
+    fall = -0.2 * smooth_step(delay - 100e-12, 20e-12)
+    print(f"launch {edges['tx_launch'] * 1e12:.2f} ps, swing {edges['swing'] * 1e3:.2f} mV, "
+          f"rise error {np.abs(edges['rise'] - rise).max() * 1e3:.3f} mV, "
+          f"fall error {np.abs(edges['fall'] - fall).max() * 1e3:.3f} mV")
+    assert edges["tx_launch"] == pytest.approx(lanebench.FIRST_WORD + LAUNCH, abs=0.2e-12)
+    assert edges["swing"] == pytest.approx(0.2, abs=0.3e-3)
+    assert edges["rx_low"] == pytest.approx(0.4, abs=0.3e-3)
+    assert np.abs(edges["rise"] - rise).max() < 1e-3
+    assert np.abs(edges["fall"] - fall).max() < 1e-3
+    assert edges["rise"][-1] == -edges["fall"][-1] == pytest.approx(edges["swing"])
+    assert 15 < edges["kickback_mv"] < 60
+
+
+def test_victim_edges_fail_without_a_pulse():
+    times, pad, rx_in, _, _ = victim_waveforms()
+    flat = np.where(times > 0.9e-9, 0.35, pad)
+    with pytest.raises(blocks.BlockError):
+        blocks.victim_edges(times, flat, rx_in)
+
+
+def test_fext_responses_keep_side_and_edge_apart():
+    print("four neighbour events of unequal size, each a derivative, with kickback")
+    times = np.arange(0.0, 3.2e-9, STEP)
+    sizes = {"left_rise": -20e-3, "right_rise": -14e-3, "left_fall": 17e-3, "right_fall": 11e-3}
+    levels = np.full(times.size, 0.4)
+    for name, origin in blocks.fext_events().items():
+        pulse = np.exp(-((times - origin - 130e-12) / 15e-12) ** 2)
+        levels += sizes[name] * pulse
+    responses = blocks.fext_responses(times, levels + kick(times, levels))
+    delay = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(responses["left"]["rise"].size)
+    for name, size in sizes.items():
+        side, edge = name.split("_")
+        expected = size * np.exp(-((delay - 130e-12) / 15e-12) ** 2)
+        error = np.abs(responses[side][edge] - expected).max()
+        print(f"{name}: peak {responses[side][edge][np.argmax(np.abs(expected))] * 1e3:+.2f} mV, error {error * 1e3:.3f} mV")
+        assert error < 0.5e-3
+        assert responses[side][edge][-1] == 0.0
+
+
+def clock_waves(start_delay=0.6e-9, duty=0.52, skew=0.8e-12, settle=0.1e-9, stop=2.25e-9):
+    times = np.arange(0.0, stop, STEP)
+    period = lanebench.CLOCK
+    begin = blocks.CLOCK_START + start_delay
+    edges = begin + period * np.arange(int((stop - begin) / period) + 1)
+
+    # each edge starts 20 ps late and settles with the given time constant
+    edges = edges + 20e-12 * np.exp(-(edges - begin) / settle)
+    cko = np.zeros(times.size)
+    ckob = np.zeros(times.size)
+    for edge in edges:
+        cko[(times >= edge) & (times < edge + duty * period)] = 0.7
+        odd = edge + period / 2 + skew
+        ckob[(times >= odd) & (times < odd + period / 2)] = 0.7
+    return times, cko, ckob, edges, begin
+
+
+def test_clock_start_finds_settling_duty_and_skew():
+    times, cko, ckob, edges, begin = clock_waves()
+    found = blocks.clock_start(times, cko, ckob, 0.7)
+    late = edges - (begin + lanebench.CLOCK * np.arange(edges.size))
+    first = np.flatnonzero(late <= blocks.CLOCK_SETTLED)[0]
+    print(f"start-up {found['restart_time'] * 1e9:.3f} ns against {(edges[first] - blocks.CLOCK_START) * 1e9:.3f} ns")
+    assert found["restart_time"] == pytest.approx(edges[first] - blocks.CLOCK_START, abs=STEP)
+    assert found["duty_cycle"] == pytest.approx(0.52, abs=0.004)
+    assert found["odd_skew"] == pytest.approx(0.8e-12, abs=0.3e-12)
+
+
+def test_clock_that_never_settles_fails():
+    times, cko, ckob, _, _ = clock_waves(settle=5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.clock_start(times, cko, ckob, 0.7)
+
+
+def test_settle_ends_on_its_value():
+    table = np.linspace(0.0, 0.19, 600)
+    bent = blocks.settle(table, 0.2)
+    assert bent[-1] == 0.2
+    assert np.array_equal(bent[:400], table[:400])
+
+
+def test_ports_match_the_cells_and_a_changed_port_fails(tmp_path):
+    blocks.check_ports()
+    copy = tmp_path / "analog"
+    shutil.copytree(ROOT / "analog", copy)
+    text = (copy / "termination.sp").read_text()
+    (copy / "termination.sp").write_text(text.replace(".subckt termination pad enable vdd vss",
+                                                      ".subckt termination pad t0 t1 t2 t3 t4 vdd vss"))
+    with pytest.raises(blocks.BlockError):
+        blocks.check_ports(tmp_path)
+    assert any(line.startswith("Rs pad_rx rx_in") for line in blocks.input_network())
+
+
+def test_missing_block_runs_fail(monkeypatch):
+    monkeypatch.setitem(sys.modules, "cosfex.slicer", None)
+    with pytest.raises(blocks.BlockError):
+        blocks.foreign("slicer", "offset_table", "blocks")
+    corner = types.SimpleNamespace(name="tt", header="h", netlist="n", sub=lambda name: None)
+    monkeypatch.setattr(blocks, "ROOT", ROOT / "tests" / "cases")
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck_bench(corner, "nokit_bench", ["x"])
+
+
+def stand_in_canceller(tau_n=4.7e-12, step=0.5e-12, start=-10e-12, drop=None):
+    delay = start + step * np.arange(1000)
+    shape = np.exp(-((delay - 130e-12) / 15e-12) ** 2)
+    responses = {side: {code: {"rise": code * 1e-3 * shape * (2 if side == "right" else 1),
+                               "fall": -code * 1e-3 * shape * (2 if side == "right" else 1)}
+                        for code in range(-15, 16) if code and code != drop}
+                 for side in ("left", "right")}
+    return lambda corner: {"tau_n": tau_n, "start": start, "step": step, "responses": responses}
+
+
+def test_canceller_tables_are_resampled_onto_the_model_grid(monkeypatch):
+    module = types.ModuleType("cosfex.canceller")
+    module.response = stand_in_canceller()
+    monkeypatch.setitem(sys.modules, "cosfex.canceller", module)
+    found = blocks.canceller_tables(None)
+    delay = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(len(found["cancel"]["left"]["3"]["rise"]))
+    peak = int(np.argmin(np.abs(delay - 130e-12)))
+    assert found["tau_n"] == 4.7e-12
+    assert found["cancel"]["left"]["3"]["rise"][peak] == pytest.approx(3e-3, rel=1e-3)
+    assert found["cancel"]["right"]["-5"]["fall"][peak] == pytest.approx(10e-3, rel=1e-3)
+    module.response = stand_in_canceller(drop=7)
+    with pytest.raises(blocks.BlockError):
+        blocks.canceller_tables(None)
+
+
+def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
+    print("every block run stood in by a known value, unequal where two could swap")
+    synthetic = Parameters.synthetic()
+    corner = types.SimpleNamespace(name="ss", vdd=0.665, folder=tmp_path)
+    edges = blocks.Edges(tx_launch=1.3e-9, pulse_skew=1e-12, rx_low=0.41,
+                         swing=synthetic.swing, rise=np.asarray(synthetic.victim_rise),
+                         fall=np.asarray(synthetic.victim_fall), kickback_mv=10.0, cpu_seconds=90.0)
+    crosstalk = blocks.Crosstalk(responses=synthetic.fext, cpu_seconds=50.0)
+    stand_ins = {
+        "driver_calibration": {"driver_code": 21, "driver_pulldown_ohm": 39.0, "driver_pullup_ohm": 41.0,
+                               "termination_ohm": 42.0, "cpu_seconds": 2.0},
+        "measure_victim": edges,
+        "measure_fext": crosstalk,
+        "canceller_tables": {"tau_n": 4.4e-12, "cancel": synthetic.cancel, "cpu_seconds": 60.0},
+        "sampling_delays": {"sampling_delay": [300e-12 + 2e-12 * code for code in range(64)],
+                            "cpu_seconds": 40.0},
+        "slicer_tables": {"offsets": synthetic.offsets, "aperture": 6e-12, "cpu_seconds": 30.0},
+        "dac_levels": {"dac_levels": [0.665 * (64 + code) / 128 for code in range(64)], "cpu_seconds": 5.0},
+        "measure_clock": {"restart_time": 0.8e-9, "duty_cycle": 0.51, "odd_skew": -0.5e-12,
+                          "clock_phase": 0.0, "cpu_seconds": 35.0},
+    }
+    for name, value in stand_ins.items():
+        monkeypatch.setattr(blocks, name, lambda corner, *arguments, value=value, report=print: value)
+    parameters = blocks.measure(corner)
+    assert (parameters.corner, parameters.vdd, parameters.driver_code) == ("ss", 0.665, 21)
+    assert (parameters.driver_pulldown_ohm, parameters.driver_pullup_ohm) == (39.0, 41.0)
+    assert parameters.termination_ohm == 42.0
+    assert (parameters.tx_launch, parameters.rx_low) == (1.3e-9, 0.41)
+    assert (parameters.aperture, parameters.odd_skew, parameters.duty_cycle) == (6e-12, -0.5e-12, 0.51)
+    assert (parameters.tau_n, parameters.restart_time) == (4.4e-12, 0.8e-9)
+    assert parameters.sampling_delay[5] == pytest.approx(310e-12)
+    assert sum(parameters.cpu_seconds.values()) == pytest.approx(312.0)
+    assert "ss" in parameters.generated_by
