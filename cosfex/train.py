@@ -41,6 +41,7 @@ DESERIALISER_PS = 125
 LOOKAHEAD_WORDS = 4
 
 # bounds, in simulated time
+START_WORDS = 256
 TRAIN_BOUND_US = 30.0
 CONFIRM_WORDS = 256
 IDLE_ENTRY_WORDS = 64
@@ -49,6 +50,9 @@ WAKE_BOUND_WORDS = 192
 WAKE_CLEAN_WORDS = 64
 WAKE_LIMIT_WORDS = 64
 TRAIN_LIMIT_US = 20.0
+ADAPT_BOUND_US = 20.0
+ADAPT_POLL_WORDS = 8
+ADAPT_CONFIRM_WORDS = 128
 LATENCY_SEARCH_BITS = 4096
 
 # PRBS31 (x^31 + x^28 + 1)
@@ -72,12 +76,17 @@ CODE_FIELDS = (("driver_code", 5), ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6),
 STATUS = ("trained", "idle", "overrange", "check_failed", "timeout")
 
 # registers
+ID_REGISTER = 0x00
+IDENTITY = 0xC0F5
 COMMAND = 0x01
 STATUS_REGISTER = 0x02
+H1_REGISTER = 0x06
 H1_PRESET = 0x10
+LAG_REGISTER = 0x13
 TRAIN_WORDS = 0x1C
-COMMANDS = {"train": 0x0001, "idle": 0x0002, "wake": 0x0004}
+COMMANDS = {"train": 0x0001, "idle": 0x0002, "wake": 0x0004, "adapt": 0x0008}
 STATUS_BUSY = 0x0020
+STATUS_RX_VALID = 0x0040
 STATUS_FIFO_ERROR = 0x0080
 H1_CLAMP = 31
 
@@ -540,6 +549,15 @@ class _Bench:
         await Timer(ORIGIN_PS + RESET_WORDS * WORD_PS - HALF_WORD_PS, unit="ps")
         dut.rst_n.value = 1
         release_ps = self.now_ps()
+
+        # TRAIN is taken once the register block reads its ID and the receive path is up
+        marks["ready"] = False
+        for _ in range(START_WORDS // 4):
+            if (await self.read_register(ID_REGISTER) == IDENTITY
+                    and not await self.read_register(STATUS_REGISTER) & STATUS_BUSY):
+                marks["ready"] = True
+                break
+            await Timer(WORD_PS, unit="ps")
         for address, value in case["writes"]:
             await self.write_register(address, value)
         marks["train_cycle"] = await self.write_register(COMMAND, COMMANDS["train"])
@@ -553,6 +571,7 @@ class _Bench:
         marks["confirm_end_cycle"] = self.cycle_now()
         marks["train_words"] = await self.read_register(TRAIN_WORDS)
         marks["train_status"] = await self.read_register(STATUS_REGISTER)
+        marks["lags"] = await self.read_register(LAG_REGISTER)
 
         # idle and wake, each from its own divider phase and restart position
         marks["wakes"] = []
@@ -570,6 +589,26 @@ class _Bench:
                 entry["train_words"] = await self.read_register(TRAIN_WORDS)
                 entry["status"] = await self.read_register(STATUS_REGISTER)
                 marks["wakes"].append(entry)
+
+        # LMS again from a written tap: H1, then ADAPT, until STATUS.busy clears
+        marks["adapts"] = []
+        if marks["train_ended"]:
+            for h1 in case["adapts"]:
+                entry = {"h1": h1}
+                await self.write_register(H1_REGISTER, h1 & 0x3F)
+                entry["start_cycle"] = await self.write_register(COMMAND, COMMANDS["adapt"])
+                entry["ended"] = False
+                for _ in range(int(case["adapt_bound_us"] * 1000) // ADAPT_POLL_WORDS):
+                    await Timer(ADAPT_POLL_WORDS * WORD_PS, unit="ps")
+                    if not await self.read_register(STATUS_REGISTER) & STATUS_BUSY:
+                        entry["ended"] = True
+                        break
+                entry["end_cycle"] = self.cycle_now()
+                await Timer(ADAPT_CONFIRM_WORDS * WORD_PS, unit="ps")
+                entry["confirm_end_cycle"] = self.cycle_now()
+                entry["train_words"] = await self.read_register(TRAIN_WORDS)
+                entry["status"] = await self.read_register(STATUS_REGISTER)
+                marks["adapts"].append(entry)
         marks["end_cycle"] = self.cycle_now()
         return marks
 
@@ -646,6 +685,16 @@ class WakeResult:
 
 
 @dataclass
+class AdaptResult:
+    h1_start: int
+    codes: Codes
+    reached: bool
+    words: int | None
+    status: int
+    note: str = ""
+
+
+@dataclass
 class TrainResult:
     name: str
     corner: str
@@ -653,10 +702,13 @@ class TrainResult:
     train_us: float
     reached: bool
     logic_train_us: float | None
+    train_words: int | None
+    lags: tuple | None
     data_clean_us: float | None
     latency_bits: int | None
     wake_words: int
     wakes: list
+    adapts: list
     status: dict
     flag_us: dict
     trace: dict
@@ -684,6 +736,13 @@ def neighbour_tx_words(words):
     bytes_[2::2] = low
     bytes_[3::2] = high
     return bytes_
+
+
+def lag_pair(value):
+    """LAG register to (left, right) lags in bits, two's complement nibbles."""
+    def nibble(bits):
+        return bits - 16 if bits & 0x8 else bits
+    return nibble(value & 0xF), nibble((value >> 4) & 0xF)
 
 
 def decode_records(records):
@@ -767,6 +826,8 @@ def analyse(name, case, marks, records, corner):
         clean = clean_from(mismatches(rx[whole], release, sent["victim"], latency), valid[whole])
         if clean is not None:
             data_clean_us = to_us(release + clean)
+    if not marks.get("ready", True):
+        failures.append(f"{name}: STATUS.busy never cleared after reset, so TRAIN may be lost")
     reached = confirmed
     if not reached:
         failures.append(f"{name}: training did not reach error-free data within {bound:g} us")
@@ -801,10 +862,12 @@ def analyse(name, case, marks, records, corner):
             else:
                 note.append("no error-free data at the kept latency")
         after = entry["status"]
-        if after & 0x01 and not after & (0x02 | 0x08 | STATUS_BUSY):
+        if after & STATUS_RX_VALID and not after & (0x02 | 0x08 | 0x10 | STATUS_BUSY):
             logic_words = entry["train_words"]
         else:
             note.append(f"STATUS reads 0x{after:04x} after the wake")
+        if not after & 0x01:
+            note.append("STATUS.trained is clear")
         if after & STATUS_FIFO_ERROR:
             note.append("the RX FIFO flagged an error")
         woke = (entry["idle_entered"] and data_words is not None and logic_words is not None
@@ -820,19 +883,44 @@ def analyse(name, case, marks, records, corner):
         failures.append(f"{name}: {len(case['wakes']) - len(wakes)} wake cases did not run, "
                         "because training did not end trained")
 
+    def codes_at(cycle):
+        kept = [flat for changed, flat in marks["codes"] if changed <= cycle]
+        return codes_from_flat(kept[-1])
+
+    # LMS runs again from a written tap, each judged by its own check and by the words after it
+    adapts = []
+    for entry in marks.get("adapts", []):
+        note = []
+        after = entry["status"]
+        if not entry["ended"]:
+            note.append(f"still busy after {case['adapt_bound_us']:g} us")
+        if not after & 0x01 or after & (0x08 | 0x10):
+            note.append(f"STATUS reads 0x{after:04x} after ADAPT")
+        window = span(entry["end_cycle"], entry["confirm_end_cycle"])
+        if latency is None:
+            errors = find_latency(rx[window], entry["end_cycle"], sent["victim"])[1]
+        else:
+            errors = int(mismatches(rx[window], entry["end_cycle"], sent["victim"], latency).sum())
+        if errors:
+            note.append(f"{errors} bit errors in the {ADAPT_CONFIRM_WORDS} words after it")
+        adapts.append(AdaptResult(entry["h1"], codes_at(entry["end_cycle"]), not note,
+                                  entry["train_words"], after, "; ".join(note)))
+
     # codes over time, and the trained set at the end of training
     trace_cycles = [cycle for cycle, _ in marks["codes"]]
     trace = {"time_us": [to_us(cycle) for cycle in trace_cycles]}
     for key in marks["codes"][0][1]:
         trace[key] = [flat[key] for _, flat in marks["codes"]]
-    kept = [flat for cycle, flat in marks["codes"] if cycle <= marks["confirm_end_cycle"]]
-    codes = codes_from_flat(kept[-1])
+    codes = codes_at(marks["confirm_end_cycle"])
 
     if marks["unknown"]:
         failures.append(f"{name}: unknown bits on the logic's outputs during the run: {marks['unknown']}")
     return TrainResult(name=name, corner=corner, codes=codes, train_us=train_us, reached=reached,
-                       logic_train_us=logic_train_us, data_clean_us=data_clean_us,
-                       latency_bits=latency, wake_words=wake_words, wakes=wakes, status=status,
+                       logic_train_us=logic_train_us, train_words=marks.get("train_words"),
+                       lags=lag_pair(marks["lags"]) if "lags" in marks else None,
+                       data_clean_us=data_clean_us,
+                       latency_bits=latency, wake_words=wake_words, wakes=wakes, adapts=adapts,
+                       status=status,
                        flag_us=flag_us, trace=trace, failures=failures,
                        sim_us=(marks["end_cycle"] + 1) * WORD_PS * 1e-6, notes=notes)
 
@@ -925,25 +1013,30 @@ def all_wakes():
 
 
 def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
-              wakes=None, writes=(), bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0):
+              wakes=None, adapts=(), writes=(), bound_us=TRAIN_BOUND_US, divider_phase=0,
+              restart_ps=0):
     from cosfex.model import JITTER, NOISE
 
     wakes = all_wakes() if wakes is None else list(wakes)
-    words = (RESET_WORDS + int(bound_us * 1000) + CONFIRM_WORDS + 64
-             + len(wakes) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 8))
+    words = (RESET_WORDS + START_WORDS + int(bound_us * 1000) + CONFIRM_WORDS + 64
+             + len(wakes) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 8)
+             + len(adapts) * (int(ADAPT_BOUND_US * 1000) + ADAPT_CONFIRM_WORDS + 64))
     return {"name": name, "parameters": str(parameters_path), "seed": seed, "coupling": coupling,
             "noise": NOISE if noise is None else noise, "jitter": JITTER if jitter is None else jitter,
-            "wakes": wakes, "writes": [list(write) for write in writes],
+            "wakes": wakes, "adapts": list(adapts), "adapt_bound_us": ADAPT_BOUND_US,
+            "writes": [list(write) for write in writes],
             "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
             "max_words": words, "reset_watch_words": 128}
 
 
-def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, h1_preset=None,
-          bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0, name=None, simulator=None):
+def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts=(),
+          h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0, name=None,
+          simulator=None):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
-    pairs, by default all four phases at all eight positions. Returns a TrainResult.
+    pairs, by default all four phases at all eight positions. adapts lists H1 codes from which
+    the LMS runs again (ADAPT) after the wakes. Returns a TrainResult.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
@@ -952,8 +1045,8 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     parameters.to_json(parameters_path)
     writes = [] if h1_preset is None else [(H1_PRESET, h1_preset & 0x3F)]
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
-                     wakes=wakes, writes=writes, bound_us=bound_us, divider_phase=divider_phase,
-                     restart_ps=restart_ps)
+                     wakes=wakes, adapts=adapts, writes=writes, bound_us=bound_us,
+                     divider_phase=divider_phase, restart_ps=restart_ps)
     marks, records, cpu = simulator.run("run_case", case)
     result = analyse(name, case, marks, records, parameters.corner)
     result.failures += seed_failures(name, marks, records)
@@ -1088,15 +1181,19 @@ def trim_misses(result, parameters):
     return misses
 
 
-def synthesis(folder):
-    """Run the logic's synthesis script with Yosys; a failure is returned as its reason."""
-    script = LOGIC / "synth.ys"
+def synthesis(folder, logic=LOGIC):
+    """Run the logic's synthesis script with Yosys from the folder above logic; a failure is
+    returned as its reason."""
+    logic = Path(logic)
+    script = logic / "synth.ys"
     if not script.exists():
-        return f"no synthesis script at {script.relative_to(ROOT)}"
+        return f"no synthesis script at {script}"
+    (logic.parent / "build" / "logic").mkdir(parents=True, exist_ok=True)
     log = Path(folder) / "yosys.log"
     with open(log, "w") as handle:
-        status = subprocess.run(["yosys", "-q", "-l", str(log.with_suffix(".full.log")), "-s", str(script)],
-                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(["yosys", "-q", "-l", str(Path(folder) / "yosys.full.log"), "-s",
+                                 str(script)], cwd=logic.parent, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
     if status:
         return f"yosys exited {status}; its log is {log}"
     return None
@@ -1115,12 +1212,12 @@ class _Tally:
         return not problems
 
 
-def run_bench(folder=None):
+def run_bench(folder=None, logic=LOGIC):
     """Every case of the logic bench; prints a line a case and the bench's figures."""
     start = time.process_time()
     folder = Path(folder or default_folder())
     folder.mkdir(parents=True, exist_ok=True)
-    simulator = Simulator(folder)
+    simulator = Simulator(folder, logic)
     tally = _Tally()
     failed_cases = 0
     unknown_outputs = None
@@ -1131,7 +1228,7 @@ def run_bench(folder=None):
         failed_cases += 0 if ok else 1
 
     # synthesis
-    problem = synthesis(folder)
+    problem = synthesis(folder, logic)
     count(tally.case("synthesis", [problem] if problem else [], "Yosys reads and synthesises logic/"))
 
     # build and reset
@@ -1149,43 +1246,74 @@ def run_bench(folder=None):
         print_figures(failed_cases + 1, None, 0, start)
         return 1
 
-    # training at each corner, with every wake case at tt and the RX word clock sweep
+    # training at each corner; at tt every wake case and the RX word clock sweep after it
     results = {}
     for corner in CORNERS:
         parameters, source = corner_parameters(corner)
         print(f"logic: corner {corner} parameters from {source}", flush=True)
-        wakes = all_wakes() + (sweep_wakes() if corner == "tt" else [])
+        wake_cases = all_wakes() if corner == "tt" else []
+        sweep_cases = sweep_wakes() if corner == "tt" else []
+        adapts = (0, H1_CLAMP) if corner == "tt" else ()
         try:
-            result = train(parameters, wakes=wakes, name=f"train_{corner}", simulator=simulator)
+            result = train(parameters, wakes=wake_cases + sweep_cases, adapts=adapts,
+                           name=f"train_{corner}", simulator=simulator)
         except TrainError as error:
             count(tally.case(f"train_{corner}", [str(error)], "did not run"))
             continue
         results[corner] = result
-        wake_part = result.wakes[:len(all_wakes())]
-        wake_words = max((wake.words for wake in wake_part), default=WAKE_BOUND_WORDS)
-        problems = [failure for failure in result.failures if "wake from" not in failure]
+        problems = [failure for failure in result.failures if "wake" not in failure]
         problems += trim_misses(result, parameters)
         if result.reached and result.train_us > TRAIN_LIMIT_US:
             problems.append(f"training took {result.train_us:.2f} us, over {TRAIN_LIMIT_US:g} us")
         count(tally.case(f"train_{corner}", problems,
                          f"train_us {result.train_us:.3f} ({'reached' if result.reached else 'not reached'}), "
-                         f"data error-free from {fmt(result.data_clean_us)} us, latency {result.latency_bits} bits, "
-                         f"codes {describe(result.codes)}, {result.sim_us:.1f} us simulated, "
-                         f"{result.cpu_seconds:.1f} CPU s"))
+                         f"TRAIN_WORDS {result.train_words}, lags {result.lags}, "
+                         f"data error-free from {fmt(result.data_clean_us)} us, "
+                         f"latency {result.latency_bits} bits, codes {describe(result.codes)}, "
+                         f"{result.sim_us:.1f} us simulated, {result.cpu_seconds:.1f} CPU s"))
 
-        # wake cases
-        for wake in wake_part:
+        # wake cases, then the sweep; a case that did not run fails
+        ran = result.wakes
+        for wake in ran[:len(wake_cases)]:
             problems = [] if wake.reached and wake.words <= WAKE_LIMIT_WORDS else [
                 wake.note or f"{wake.words} words, over {WAKE_LIMIT_WORDS}"]
-            count(tally.case(f"wake_{corner}_phase{wake.divider_phase}_at{wake.restart_ps:g}ps", problems,
-                             f"{wake.words} words (data {wake.data_words}, logic {wake.logic_words})"))
-        print(f"logic: corner {corner} wake_words {wake_words}", flush=True)
-
-        for wake in result.wakes[len(all_wakes()):]:
+            count(tally.case(f"wake_phase{wake.divider_phase}_at{wake.restart_ps:g}ps", problems,
+                             f"{wake.words} words (data {fmt_words(wake.data_words)}, "
+                             f"logic {fmt_words(wake.logic_words)})"))
+        for wake in ran[len(wake_cases):]:
             problems = [] if wake.reached else [wake.note]
             count(tally.case(f"rx_clock_at{wake.restart_ps:g}ps_phase{wake.divider_phase}", problems,
-                             f"no word lost or mixed after {wake.data_words} words"
+                             f"no word lost or mixed from {wake.data_words} words after the wake"
                              if wake.reached else "words lost or mixed"))
+        missing = len(wake_cases) + len(sweep_cases) - len(ran)
+        if missing:
+            failed_cases += missing
+            print(f"logic: FAIL {missing} wake and RX clock cases did not run, because training did "
+                  "not end trained", flush=True)
+        if wake_cases:
+            worst = max((wake.words for wake in ran[:len(wake_cases)]), default=WAKE_BOUND_WORDS)
+            print(f"logic: wake_words {worst if not missing else WAKE_BOUND_WORDS} "
+                  f"(worst of {len(wake_cases)} wake cases)", flush=True)
+
+        # h1 from 0 and from the clamp, judged against the model's eye at the codes it ends with
+        if adapts:
+            link = eye_link(parameters)
+        for index, h1 in enumerate(adapts):
+            name = f"h1_from_{h1}"
+            if index >= len(result.adapts):
+                count(tally.case(name, ["did not run, because training never ended"], "not run"))
+                continue
+            adapt = result.adapts[index]
+            problems = [adapt.note] if not adapt.reached else []
+            steps, margins = best_h1(link, adapt.codes)
+            trained_h1 = (adapt.codes.thr_hi - adapt.codes.thr_lo) / 2
+            if min(abs(step) for step in steps) > 1:
+                problems.append(f"h1 ends {min(abs(step) for step in steps)} codes from the model's optimum")
+            count(tally.case(name, problems,
+                             f"ADAPT from H1 {h1}: h1 {trained_h1:g} codes, model optimum "
+                             f"{[trained_h1 + step for step in steps]}, margin {margins[0] * 1e3:.1f} mV "
+                             f"against {max(margins.values()) * 1e3:.1f} mV, TRAIN_WORDS {adapt.words}, "
+                             f"codes {describe(adapt.codes)}"))
 
     # coupling beyond and inside the canceller's range
     parameters, _ = corner_parameters("tt")
@@ -1217,26 +1345,6 @@ def run_bench(folder=None):
                          f"cancel {result.codes.cancel_left}/{result.codes.cancel_right}, "
                          f"{result.sim_us:.1f} us simulated, {result.cpu_seconds:.1f} CPU s"))
 
-    # h1 from a preset of 0 and from the clamp
-    link = eye_link(parameters)
-    for preset in (0, H1_CLAMP):
-        name = f"h1_from_{preset}"
-        try:
-            result = train(parameters, h1_preset=preset, wakes=[], name=name, simulator=simulator)
-        except TrainError as error:
-            count(tally.case(name, [str(error)], "did not run"))
-            continue
-        problems = list(result.failures)
-        steps, margins = best_h1(link, result.codes)
-        off = min(abs(step) for step in steps)
-        if off > 1:
-            problems.append(f"h1 is {off} codes from the model's optimum")
-        count(tally.case(name, problems,
-                         f"h1 {(result.codes.thr_hi - result.codes.thr_lo) / 2:g} codes, optimum "
-                         f"{[(result.codes.thr_hi - result.codes.thr_lo) / 2 + step for step in steps]}, "
-                         f"margin {margins[0] * 1e3:.1f} mV against {max(margins.values()) * 1e3:.1f} mV, "
-                         f"{result.sim_us:.1f} us simulated, {result.cpu_seconds:.1f} CPU s"))
-
     if "tt" in results:
         plot = plot_trace(results["tt"], folder / "training_trace.png")
         print(f"logic: training trace of train_tt plotted to {plot}", flush=True)
@@ -1254,6 +1362,10 @@ def print_figures(failures, unknown_outputs, overrange_flagged, start):
         print(f"unknown_outputs = {unknown_outputs}")
     print(f"overrange_flagged = {overrange_flagged}")
     print(f"cpu_seconds = {cpu:.1f}")
+
+
+def fmt_words(value):
+    return "never" if value is None else str(value)
 
 
 def fmt(value):
@@ -1304,8 +1416,12 @@ def plot_trace(result, path, footer=None):
         axis.legend(loc="upper right", fontsize=8, ncol=5)
         if result.logic_train_us is not None:
             axis.axvline(result.logic_train_us, color="k", linestyle=":", linewidth=1)
-    axes[0].set_title(f"Training at {result.corner} on the link model: trained at "
-                      f"{fmt(result.logic_train_us)} us (dotted), wakes after")
+    if result.logic_train_us is None:
+        title = f"Training at {result.corner} on the link model: not trained"
+    else:
+        title = (f"Training at {result.corner} on the link model: trained at "
+                 f"{result.logic_train_us:.3f} us (dotted), then idle and wake cases")
+    axes[0].set_title(title)
     if footer:
         figure.text(0.01, 0.005, footer, fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.015, 1, 1))
@@ -1321,6 +1437,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     bench_command = commands.add_parser("bench", help="every case of the logic bench")
     bench_command.add_argument("--folder", type=Path)
+    bench_command.add_argument("--logic", type=Path, default=LOGIC,
+                               help="the logic folder to simulate, for a patched copy")
     one = commands.add_parser("train", help="train at one corner and print the result")
     one.add_argument("--corner", default="tt", choices=CORNERS)
     one.add_argument("--seed", type=int, default=1)
@@ -1329,7 +1447,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command == "bench":
-        return run_bench(arguments.folder)
+        return run_bench(arguments.folder, arguments.logic.resolve())
     parameters, source = corner_parameters(arguments.corner)
     print(f"train: corner {arguments.corner} parameters from {source}", flush=True)
     result = train(parameters, seed=arguments.seed, coupling=arguments.coupling,

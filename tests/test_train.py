@@ -167,7 +167,7 @@ def test_a_neighbour_stream_fails_the_run():
 
 def test_wake_judged_at_the_kept_latency():
     wake = {"divider_phase": 1, "restart_ps": 250, "idle_entered": True, "idle_cycle": 700,
-            "wake_cycle": 800, "end_cycle": 1100, "train_words": 25, "status": 0x0001}
+            "wake_cycle": 800, "end_cycle": 1100, "train_words": 25, "status": 0x0041}
     case, marks, records = _run(wakes=[wake])
 
     # words lost after the wake command until cycle 830
@@ -188,9 +188,12 @@ def test_wake_judged_at_the_kept_latency():
     # the logic's own count sets the figure when it is the later one
     case, marks, records = _run(wakes=[dict(wake, train_words=44)])
     assert train.analyse("made_up", case, marks, records, "tt").wake_words == 44
-    for status in (0x0021, 0x0081, 0x0009, 0x0000):
+    for status in (0x0061, 0x00C1, 0x0049, 0x0051, 0x0001):
         case, marks, records = _run(wakes=[dict(wake, status=status)])
         assert not train.analyse("made_up", case, marks, records, "tt").wakes[0].reached
+    case, marks, records = _run(wakes=[dict(wake, status=0x0040)])
+    result = train.analyse("made_up", case, marks, records, "tt")
+    assert result.wakes[0].reached and "trained is clear" in result.wakes[0].note
 
 
 def test_records_with_a_gap_fail():
@@ -220,3 +223,29 @@ def test_seed_check_on_the_bench_count():
     failures = train.seed_failures("made_up", marks, records)
     print(failures)
     assert len(failures) == 2 and all("left" in failure for failure in failures)
+
+
+def test_adapt_judged_by_its_status_and_the_words_after_it():
+    case, marks, records = _run()
+    case["adapt_bound_us"] = 20.0
+    entry = {"h1": 0, "start_cycle": 800, "ended": True, "end_cycle": 900, "confirm_end_cycle": 1028,
+             "train_words": 90, "status": 0x0001}
+    marks["codes"].append([850, train.flat_codes(Codes(thr_hi=40, thr_lo=30))])
+    marks["adapts"] = [entry]
+    result = train.analyse("made_up", case, marks, records, "tt")
+    adapt = result.adapts[0]
+    assert adapt.reached and adapt.codes.thr_hi == 40 and adapt.words == 90
+    assert result.codes.thr_hi == 32
+
+    for change in ({"status": 0x0009}, {"status": 0x0011}, {"ended": False}):
+        marks["adapts"] = [dict(entry, **change)]
+        assert not train.analyse("made_up", case, marks, records, "tt").adapts[0].reached
+    marks["adapts"] = [entry]
+    records["observed"][950] ^= 0x0004
+    assert "1 bit errors" in train.analyse("made_up", case, marks, records, "tt").adapts[0].note
+
+
+def test_lag_register():
+    assert train.lag_pair(0x00) == (0, 0)
+    assert train.lag_pair(0x3C) == (-4, 3)
+    assert train.lag_pair(0xF1) == (1, -1)
