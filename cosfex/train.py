@@ -12,9 +12,13 @@ from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
+# A bench gets one core, so numpy's BLAS must not start a thread pool here or in the simulator.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 
-from cosfex.codes import SLICERS, Codes
+import numpy as np  # noqa: E402
+
+from cosfex.codes import SLICERS, Codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "logic"
@@ -41,8 +45,10 @@ DESERIALISER_PS = 125
 LOOKAHEAD_WORDS = 4
 
 # bounds, in simulated time
+# A training that has not ended error-free by its bound reports the bound as train_us, which lies
+# above the specification's 20 us, so that the row fails.
 START_WORDS = 256
-TRAIN_BOUND_US = 30.0
+TRAIN_BOUND_US = 22.0
 CONFIRM_WORDS = 256
 IDLE_ENTRY_WORDS = 64
 IDLE_WORDS = 16
@@ -333,6 +339,7 @@ class _Bench:
         self.framing_due = False
         self.queue = deque()
         self.rx_starts = []
+        self.framings = []
 
     # time
 
@@ -462,6 +469,8 @@ class _Bench:
 
     def refill(self):
         """Sample the next RX words, as many as the launched bits cover up to the lookahead."""
+        from cosfex.model import JITTER_CLIP
+
         self.launch_pending()
         link = self.link
         codes = self.codes
@@ -479,8 +488,10 @@ class _Bench:
                 first = link.next_instant + (offset - link.next_instant) % 8
             if first > link.next_instant:
                 link.sample(first - link.next_instant, codes)
+            last, _ = link.instant_times(first + 7, 1, codes)
+            self.framings.append((self.now_ps(), round((now - last[0]) * 1e12, 1)))
 
-        margin = 8.0 * link.jitter
+        margin = JITTER_CLIP * link.jitter
         count = 0
         for words in range(LOOKAHEAD_WORDS, 0, -1):
             times, _ = link.instant_times(link.next_instant, 8 * words, codes)
@@ -573,47 +584,61 @@ class _Bench:
         marks["train_status"] = await self.read_register(STATUS_REGISTER)
         marks["lags"] = await self.read_register(LAG_REGISTER)
 
-        # idle and wake, each from its own divider phase and restart position
+        # ADAPT cases that must not disturb the wakes, the wakes, then the rest
         marks["wakes"] = []
-        if marks["train_ended"] and self.status["trained"]:
-            for phase, restart_ps in case["wakes"]:
-                entry = {"divider_phase": phase, "restart_ps": restart_ps}
-                entry["idle_cycle"] = await self.write_register(COMMAND, COMMANDS["idle"])
-                entry["idle_entered"] = await self.wait_until(
-                    lambda f: f["idle"] and not f["rx_clock_enable"], IDLE_ENTRY_WORDS * WORD_PS)
-                await Timer(IDLE_WORDS * WORD_PS, unit="ps")
-                self.divider_phase, self.restart_ps = phase, restart_ps
-                entry["wake_cycle"] = await self.write_register(COMMAND, COMMANDS["wake"])
-                await Timer(WAKE_BOUND_WORDS * WORD_PS, unit="ps")
-                entry["end_cycle"] = self.cycle_now()
-                entry["train_words"] = await self.read_register(TRAIN_WORDS)
-                entry["status"] = await self.read_register(STATUS_REGISTER)
-                marks["wakes"].append(entry)
-
-        # LMS again from a written tap: H1, then ADAPT, until STATUS.busy clears
         marks["adapts"] = []
         if marks["train_ended"]:
-            for h1 in case["adapts"]:
-                entry = {"h1": h1}
-                await self.write_register(H1_REGISTER, h1 & 0x3F)
-                entry["start_cycle"] = await self.write_register(COMMAND, COMMANDS["adapt"])
-                entry["ended"] = False
-                for _ in range(int(case["adapt_bound_us"] * 1000) // ADAPT_POLL_WORDS):
-                    await Timer(ADAPT_POLL_WORDS * WORD_PS, unit="ps")
-                    if not await self.read_register(STATUS_REGISTER) & STATUS_BUSY:
-                        entry["ended"] = True
-                        break
-                entry["end_cycle"] = self.cycle_now()
-                await Timer(ADAPT_CONFIRM_WORDS * WORD_PS, unit="ps")
-                entry["confirm_end_cycle"] = self.cycle_now()
-                entry["train_words"] = await self.read_register(TRAIN_WORDS)
-                entry["status"] = await self.read_register(STATUS_REGISTER)
-                marks["adapts"].append(entry)
+            for h1 in case["adapts_first"]:
+                marks["adapts"].append(await self.adapt_case(h1))
+        if marks["train_ended"] and self.status["trained"]:
+            for phase, restart_ps in case["wakes"]:
+                marks["wakes"].append(await self.wake_case(phase, restart_ps))
+        if marks["train_ended"]:
+            for h1 in case["adapts_last"]:
+                marks["adapts"].append(await self.adapt_case(h1))
         marks["end_cycle"] = self.cycle_now()
         return marks
 
+    async def wake_case(self, phase, restart_ps):
+        """Idle, then wake with the RX divider restarting in phase at restart_ps in the word."""
+        from cocotb.triggers import Timer
+
+        entry = {"divider_phase": phase, "restart_ps": restart_ps}
+        entry["idle_cycle"] = await self.write_register(COMMAND, COMMANDS["idle"])
+        entry["idle_entered"] = await self.wait_until(
+            lambda f: f["idle"] and not f["rx_clock_enable"], IDLE_ENTRY_WORDS * WORD_PS)
+        await Timer(IDLE_WORDS * WORD_PS, unit="ps")
+        self.divider_phase, self.restart_ps = phase, restart_ps
+        entry["wake_cycle"] = await self.write_register(COMMAND, COMMANDS["wake"])
+        await Timer(WAKE_BOUND_WORDS * WORD_PS, unit="ps")
+        entry["end_cycle"] = self.cycle_now()
+        entry["train_words"] = await self.read_register(TRAIN_WORDS)
+        entry["status"] = await self.read_register(STATUS_REGISTER)
+        return entry
+
+    async def adapt_case(self, h1):
+        """The LMS again from a written tap: H1, then ADAPT, until STATUS.busy clears."""
+        from cocotb.triggers import Timer
+
+        entry = {"h1": h1}
+        await self.write_register(H1_REGISTER, h1 & 0x3F)
+        entry["start_cycle"] = await self.write_register(COMMAND, COMMANDS["adapt"])
+        entry["ended"] = False
+        for _ in range(int(self.case["adapt_bound_us"] * 1000) // ADAPT_POLL_WORDS):
+            await Timer(ADAPT_POLL_WORDS * WORD_PS, unit="ps")
+            if not await self.read_register(STATUS_REGISTER) & STATUS_BUSY:
+                entry["ended"] = True
+                break
+        entry["end_cycle"] = self.cycle_now()
+        await Timer(ADAPT_CONFIRM_WORDS * WORD_PS, unit="ps")
+        entry["confirm_end_cycle"] = self.cycle_now()
+        entry["train_words"] = await self.read_register(TRAIN_WORDS)
+        entry["status"] = await self.read_register(STATUS_REGISTER)
+        return entry
+
     def save(self, marks, sim_cpu):
         marks["rx_starts"] = self.rx_starts
+        marks["framings"] = self.framings
         marks["unknown"] = self.unknown
         marks["codes"] = [[cycle, flat_codes(codes_from_bus(value))] for cycle, value in self.code_values]
         marks["sim_cpu_seconds"] = sim_cpu
@@ -800,8 +825,8 @@ def analyse(name, case, marks, records, corner):
     trained_cycle = release + int(trained_at[0]) if trained_at.size else None
     logic_train_us = to_us(trained_cycle) if trained_cycle is not None else None
 
-    # confirm on the words received from then to the first idle command
-    stop = marks["wakes"][0]["idle_cycle"] if marks["wakes"] else marks["confirm_end_cycle"]
+    # confirm on the words received from then to the end of the confirmation window
+    stop = marks["confirm_end_cycle"]
     latency, confirmed, data_clean_us = None, False, None
     if trained_cycle is not None:
         window = span(trained_cycle, stop)
@@ -850,15 +875,24 @@ def analyse(name, case, marks, records, corner):
         note = []
         if not entry["idle_entered"]:
             note.append("never entered idle")
-        errors = mismatches(rx[window], wake_cycle, sent["victim"], latency)
+        kept = latency
+        before = span(entry["idle_cycle"] - WAKE_CLEAN_WORDS, entry["idle_cycle"])
+        if latency is not None:
+            found, before_errors = find_latency(rx[before], entry["idle_cycle"] - WAKE_CLEAN_WORDS,
+                                                sent["victim"])
+            if before_errors == 0 and valid[before].all():
+                kept = found
+            else:
+                note.append("the words before the idle command were not error-free")
+        errors = mismatches(rx[window], wake_cycle, sent["victim"], kept)
         clean = clean_from(errors, valid[window])
         if clean is not None and (end - wake_cycle) - clean >= WAKE_CLEAN_WORDS:
             data_words = clean
         else:
             tail = span(end - WAKE_CLEAN_WORDS, end)
             moved, moved_errors = find_latency(rx[tail], end - WAKE_CLEAN_WORDS, sent["victim"])
-            if moved_errors == 0 and moved != latency:
-                note.append(f"data error-free at {moved} bits, not the kept {latency}")
+            if moved_errors == 0 and moved != kept:
+                note.append(f"data error-free at {moved} bits, not the kept {kept}")
             else:
                 note.append("no error-free data at the kept latency")
         after = entry["status"]
@@ -870,6 +904,13 @@ def analyse(name, case, marks, records, corner):
             note.append("STATUS.trained is clear")
         if after & STATUS_FIFO_ERROR:
             note.append("the RX FIFO flagged an error")
+        # the time from a word's last instant to its rx_clk2 edge, against training's
+        framings = [latency for time_ps, latency in marks.get("framings", [])
+                    if time_ps >= ORIGIN_PS + wake_cycle * WORD_PS]
+        first_framing = marks.get("framings", [[0, None]])[0][1]
+        if framings and first_framing is not None and framings[0] != first_framing:
+            note.append(f"words reach rx_q {framings[0]:.0f} ps after their last instant, "
+                        f"{first_framing:.0f} ps in training")
         woke = (entry["idle_entered"] and data_words is not None and logic_words is not None
                 and not after & STATUS_FIFO_ERROR)
         words = max(data_words, logic_words) if woke else WAKE_BOUND_WORDS
@@ -974,6 +1015,7 @@ class Simulator:
             stale.unlink(missing_ok=True)
 
         environment = {"COSFEX_CASE": str(case_path), "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING",
+                       "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
                        "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
@@ -1013,30 +1055,33 @@ def all_wakes():
 
 
 def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
-              wakes=None, adapts=(), writes=(), bound_us=TRAIN_BOUND_US, divider_phase=0,
-              restart_ps=0):
+              wakes=None, adapts_first=(), adapts_last=(), writes=(), bound_us=TRAIN_BOUND_US,
+              divider_phase=0, restart_ps=0):
     from cosfex.model import JITTER, NOISE
 
     wakes = all_wakes() if wakes is None else list(wakes)
     words = (RESET_WORDS + START_WORDS + int(bound_us * 1000) + CONFIRM_WORDS + 64
              + len(wakes) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 8)
-             + len(adapts) * (int(ADAPT_BOUND_US * 1000) + ADAPT_CONFIRM_WORDS + 64))
+             + (len(adapts_first) + len(adapts_last))
+             * (int(ADAPT_BOUND_US * 1000) + ADAPT_CONFIRM_WORDS + 64))
     return {"name": name, "parameters": str(parameters_path), "seed": seed, "coupling": coupling,
             "noise": NOISE if noise is None else noise, "jitter": JITTER if jitter is None else jitter,
-            "wakes": wakes, "adapts": list(adapts), "adapt_bound_us": ADAPT_BOUND_US,
+            "wakes": wakes, "adapts_first": list(adapts_first), "adapts_last": list(adapts_last),
+            "adapt_bound_us": ADAPT_BOUND_US,
             "writes": [list(write) for write in writes],
             "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
             "max_words": words, "reset_watch_words": 128}
 
 
-def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts=(),
-          h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0, name=None,
-          simulator=None):
+def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts_first=(),
+          adapts_last=(), h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0,
+          name=None, simulator=None):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
-    pairs, by default all four phases at all eight positions. adapts lists H1 codes from which
-    the LMS runs again (ADAPT) after the wakes. Returns a TrainResult.
+    pairs, by default all four phases at all eight positions. adapts_first and adapts_last list
+    H1 codes from which the LMS runs again (ADAPT), before and after the wakes. Returns a
+    TrainResult.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
@@ -1045,7 +1090,8 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     parameters.to_json(parameters_path)
     writes = [] if h1_preset is None else [(H1_PRESET, h1_preset & 0x3F)]
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
-                     wakes=wakes, adapts=adapts, writes=writes, bound_us=bound_us,
+                     wakes=wakes, adapts_first=adapts_first, adapts_last=adapts_last,
+                     writes=writes, bound_us=bound_us,
                      divider_phase=divider_phase, restart_ps=restart_ps)
     marks, records, cpu = simulator.run("run_case", case)
     result = analyse(name, case, marks, records, parameters.corner)
@@ -1255,8 +1301,8 @@ def run_bench(folder=None, logic=LOGIC):
         sweep_cases = sweep_wakes() if corner == "tt" else []
         adapts = (0, H1_CLAMP) if corner == "tt" else ()
         try:
-            result = train(parameters, wakes=wake_cases + sweep_cases, adapts=adapts,
-                           name=f"train_{corner}", simulator=simulator)
+            result = train(parameters, wakes=wake_cases + sweep_cases, adapts_first=adapts[:1],
+                           adapts_last=adapts[1:], name=f"train_{corner}", simulator=simulator)
         except TrainError as error:
             count(tally.case(f"train_{corner}", [str(error)], "did not run"))
             continue
@@ -1279,7 +1325,8 @@ def run_bench(folder=None, logic=LOGIC):
                 wake.note or f"{wake.words} words, over {WAKE_LIMIT_WORDS}"]
             count(tally.case(f"wake_phase{wake.divider_phase}_at{wake.restart_ps:g}ps", problems,
                              f"{wake.words} words (data {fmt_words(wake.data_words)}, "
-                             f"logic {fmt_words(wake.logic_words)})"))
+                             f"logic {fmt_words(wake.logic_words)})"
+                             + (f"; {wake.note}" if wake.note and not problems else "")))
         for wake in ran[len(wake_cases):]:
             problems = [] if wake.reached else [wake.note]
             count(tally.case(f"rx_clock_at{wake.restart_ps:g}ps_phase{wake.divider_phase}", problems,
