@@ -36,11 +36,15 @@ SLICER_CLOCK_DELAY = 20e-12
 THRESHOLD_OHM = 1200.0
 THRESHOLD_CAP = 300e-15
 
-# clock run: WCK starts on the bench clock grid after the operating point
+# clock run: WCK starts on the bench clock grid after the operating point, and the clock counts
+# as started within CLOCK_SETTLED, about one delay step at ss, of the phase it settles to
 CLOCK_START = 250e-12
-CLOCK_RUN = 2e-9
+CLOCK_RUN = 2.5e-9
 CLOCK_STEP = 4e-12
-CLOCK_SETTLED = 1e-12
+CLOCK_SETTLED = 2e-12
+
+# rx_in must settle within this before each event, or the window is too short for the receiver
+DRIFT_LIMIT = 2e-3
 
 # victim bits, counted from the first bit of the first word
 VICTIM_RISE_BIT = 4
@@ -71,6 +75,7 @@ class Edges:
 
     tx_launch: float
     pulse_skew: float
+    drift: dict
     rx_low: float
     swing: float
     rise: np.ndarray
@@ -84,6 +89,7 @@ class Crosstalk:
     """Each neighbour's FEXT edge responses at rx_in, from the FEXT run."""
 
     responses: dict
+    drift: dict
     cpu_seconds: float
 
 
@@ -172,7 +178,7 @@ def run_control(name, stop, saved):
 
     # A 1 Gohm and 0.1 fF shunt on every node, as in the lane deck, keeps the time step from
     # stalling in the serialiser's stacks.
-    return [".option rshunt=1e9 cshunt=1e-16", ".save " + " ".join(saved), ".control", *alters,
+    return [".option klu rshunt=1e9 cshunt=1e-16", ".save " + " ".join(saved), ".control", *alters,
             f"tran {MAX_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic",
             f"write {name}.raw {' '.join(saved)}", "quit", ".endc", ".end"]
 
@@ -230,6 +236,7 @@ def measure_victim(corner, driver_code, launch_guess=0.55e-9, report=print):
         raise BlockError(f"the victim run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
     edges = victim_edges(time, vectors["v(pad_tx)"], vectors["v(rx_in)"])
     plot_victim(done.folder / "victim.png", time, vectors, edges)
+    check_drift("victim", edges["drift"], report)
     return Edges(**{**edges, "cpu_seconds": done.cpu_seconds})
 
 
@@ -272,8 +279,28 @@ def victim_edges(time, pad, rx_in):
     fall = response(grid, volts, fall_at, high_kick, end_kick, rx_high, rx_low, RESPONSE_LENGTH)
     rise, fall = settle(rise, swing), settle(fall, -swing)
     kick = max(np.ptp(low_kick.profile), np.ptp(high_kick.profile)) * 1e3
-    return {"tx_launch": float(tx_launch), "pulse_skew": float(skew), "rx_low": float(rx_low), "swing": float(swing),
+    drifts = {"rise": drift(grid, volts, low_kick, rise_at), "fall": drift(grid, volts, high_kick, fall_at)}
+    return {"tx_launch": float(tx_launch), "pulse_skew": float(skew), "drift": drifts, "rx_low": float(rx_low), "swing": float(swing),
             "rise": rise, "fall": fall, "kickback_mv": float(kick)}
+
+
+def check_drift(run_name, drifts, report):
+    """Refuse responses cut from a level that was still moving before its event."""
+    for name, value in drifts.items():
+        report(f"{run_name}: rx_in moved {value * 1e3:+.2f} mV in the quiet stretch before {name}")
+    worst = max(drifts, key=lambda name: abs(drifts[name]))
+    if abs(drifts[worst]) > DRIFT_LIMIT:
+        raise BlockError(f"rx_in was still moving by {drifts[worst] * 1e3:+.1f} mV before {worst} in the "
+                         f"{run_name} run, more than {DRIFT_LIMIT * 1e3:.0f} mV: the receiver does not "
+                         "settle within the edge window")
+
+
+def drift(grid, volts, kick, origin):
+    """Change of the kickback-free level across the quiet stretch before an event, in volts."""
+    start, stop = origin + RESPONSE_START - QUIET, origin + RESPONSE_START
+    clean = volts - kick(grid)
+    edge = lanebench.CLOCK / 2
+    return _mean(grid, clean, stop - edge, stop) - _mean(grid, clean, start, start + edge)
 
 
 def _mean(grid, values, start, stop):
@@ -381,9 +408,10 @@ def measure_fext(corner, driver_code, report=print):
     time, vectors = read_raw(done.raw, ["v(rx_in)", "v(left_far)", "v(right_far)"])
     if time[-1] < stop * 0.999:
         raise BlockError(f"the FEXT run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
-    responses = fext_responses(time, vectors["v(rx_in)"])
+    responses, drifts = fext_responses(time, vectors["v(rx_in)"])
     plot_fext(done.folder / "fext.png", time, vectors, responses)
-    return Crosstalk(responses=responses, cpu_seconds=done.cpu_seconds)
+    check_drift("fext", drifts, report)
+    return Crosstalk(responses=responses, drift=drifts, cpu_seconds=done.cpu_seconds)
 
 
 def fext_responses(time, rx_in):
@@ -391,13 +419,15 @@ def fext_responses(time, rx_in):
     volts = np.interp(grid, time, rx_in)
     events = fext_events()
     responses = {side: {} for side in SIDES}
+    drifts = {}
     for name, origin in events.items():
         side, edge = name.split("_")
         quiet = kickback(grid, volts, origin + RESPONSE_START - QUIET, origin + RESPONSE_START)
+        drifts[name] = drift(grid, volts, quiet, origin)
         level = _mean(grid, volts - quiet(grid), origin + RESPONSE_START - QUIET, origin + RESPONSE_START)
         table = response(grid, volts, origin, quiet, quiet, level, level + 1.0, AC_LENGTH)
         responses[side][edge] = settle(table, 0.0)
-    return responses
+    return responses, drifts
 
 
 # clock path start-up
@@ -438,7 +468,7 @@ def clock_deck(corner, code, stop):
     lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
 
     saved = ["v(cko)", "v(ckob)", "v(wck_far)", "v(wckb_far)"]
-    control = [".save " + " ".join(saved), ".control",
+    control = [".option klu", ".save " + " ".join(saved), ".control",
                f"tran {CLOCK_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {CLOCK_STEP * 1e12:.1f}p",
                f"write clock.raw {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -459,32 +489,60 @@ def measure_clock(corner, code=32, report=print):
 def clock_start(time, cko, ckob, vdd, tolerance=CLOCK_SETTLED):
     """Start-up time, duty cycle and odd skew from the slicer clocks after WCK starts.
 
-    The clock counts as started from the first cko rising edge after which every edge stays
-    within tolerance of the phase of the last eight.
+    The AC-coupled receiver's bias keeps pulling the phase for a while after the edges come
+    back, so the edges' phase is fitted as a settling exponential and the clock counts as
+    started from the first edge within tolerance of the phase it settles to. The last edge of
+    the run must be that close too, so the fit never extrapolates far.
     """
     rising = crossings(time, cko, vdd / 2, "rising")
     falling = crossings(time, cko, vdd / 2, "falling")
     odd = crossings(time, ckob, vdd / 2, "rising")
     rising = rising[rising > CLOCK_START]
-    if rising.size < 12:
-        raise BlockError(f"cko has {rising.size} rising edges after WCK starts")
     period = lanebench.CLOCK
-    phase = (rising - CLOCK_START) % period
-    phase = np.unwrap(phase / period * 2 * np.pi) / (2 * np.pi) * period
-    steady = float(np.mean(phase[-8:]))
-    if np.ptp(phase[-8:]) > tolerance:
-        raise BlockError(f"cko has not settled by the end of the run ({np.ptp(phase[-8:]) * 1e12:.2f} ps "
-                         "over the last eight edges)")
-    wrong = np.flatnonzero(np.abs(phase - steady) > tolerance)
+    if rising.size < 8 or np.any(np.abs(np.diff(rising[-7:]) - period) > 0.05 * period):
+        raise BlockError(f"cko does not run at the WCK period by the end of the run "
+                         f"({rising.size} rising edges after WCK starts)")
+
+    # phase of each edge against the bench clock, from the first edge near the final phase
+    phase = np.unwrap((rising - CLOCK_START) % period / period * 2 * np.pi) / (2 * np.pi) * period
+    phase -= np.round((phase - phase[-1]) / period) * period
+    running = np.flatnonzero(np.abs(phase - phase[-1]) < 2 * tolerance)
+    first_running = running[0] if running.size else rising.size - 1
+    if np.any(np.diff(running) != 1):
+        first_running = running[np.flatnonzero(np.diff(running) != 1)[-1] + 1]
+    settled, fit_error = settling_fit(rising[first_running:], phase[first_running:])
+    if abs(phase[-1] - settled) > tolerance or fit_error > 0.25e-12:
+        raise BlockError(f"cko has not settled by the end of the run: last edge "
+                         f"{(phase[-1] - settled) * 1e12:+.2f} ps from the fitted phase, fit error "
+                         f"{fit_error * 1e12:.2f} ps rms")
+    wrong = np.flatnonzero(np.abs(phase - settled) > tolerance)
     first = wrong[-1] + 1 if wrong.size else 0
     restart = float(rising[first] - CLOCK_START)
 
-    # duty and odd skew over the last eight periods
-    last = rising[-9:-1]
+    # duty and odd skew over the last six periods
+    last = rising[-7:-1]
     highs = np.array([falling[falling > edge][0] - edge for edge in last])
     skews = np.array([odd[odd > edge][0] - edge - period / 2 for edge in last])
     return {"restart_time": restart, "duty_cycle": float(np.mean(highs) / period),
-            "odd_skew": float(np.mean(skews)), "clock_phase": steady}
+            "odd_skew": float(np.mean(skews)), "clock_phase": float(settled)}
+
+
+def settling_fit(times, phase):
+    """Final value of phase(t) = final - step * exp(-t / tau), and the fit's rms error.
+
+    tau is searched on a grid and final and step are then a linear least-squares fit.
+    """
+    if times.size < 4:
+        raise BlockError("too few running cko edges to fit their settling")
+    elapsed = times - times[0]
+    best = None
+    for tau in np.geomspace(20e-12, 20e-9, 120):
+        design = np.column_stack([np.ones(times.size), -np.exp(-elapsed / tau)])
+        solution, *_ = np.linalg.lstsq(design, phase, rcond=None)
+        error = float(np.sqrt(np.mean((design @ solution - phase) ** 2)))
+        if best is None or error < best[1]:
+            best = (float(solution[0]), error)
+    return best
 
 
 # block benches and runs of other blocks

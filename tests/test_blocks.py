@@ -74,7 +74,8 @@ def test_fext_responses_keep_side_and_edge_apart():
     for name, origin in blocks.fext_events().items():
         pulse = np.exp(-((times - origin - 130e-12) / 15e-12) ** 2)
         levels += sizes[name] * pulse
-    responses = blocks.fext_responses(times, levels + kick(times, levels))
+    responses, drifts = blocks.fext_responses(times, levels + kick(times, levels))
+    assert max(abs(value) for value in drifts.values()) < 0.2e-3
     delay = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(responses["left"]["rise"].size)
     for name, size in sizes.items():
         side, edge = name.split("_")
@@ -85,7 +86,7 @@ def test_fext_responses_keep_side_and_edge_apart():
         assert responses[side][edge][-1] == 0.0
 
 
-def clock_waves(start_delay=0.6e-9, duty=0.52, skew=0.8e-12, settle=0.1e-9, stop=2.25e-9):
+def clock_waves(start_delay=0.6e-9, duty=0.52, skew=0.8e-12, settle=0.1e-9, stop=2.75e-9):
     times = np.arange(0.0, stop, STEP)
     period = lanebench.CLOCK
     begin = blocks.CLOCK_START + start_delay
@@ -177,10 +178,10 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
     print("every block run stood in by a known value, unequal where two could swap")
     synthetic = Parameters.synthetic()
     corner = types.SimpleNamespace(name="ss", vdd=0.665, folder=tmp_path)
-    edges = blocks.Edges(tx_launch=1.3e-9, pulse_skew=1e-12, rx_low=0.41,
+    edges = blocks.Edges(tx_launch=1.3e-9, pulse_skew=1e-12, drift={}, rx_low=0.41,
                          swing=synthetic.swing, rise=np.asarray(synthetic.victim_rise),
                          fall=np.asarray(synthetic.victim_fall), kickback_mv=10.0, cpu_seconds=90.0)
-    crosstalk = blocks.Crosstalk(responses=synthetic.fext, cpu_seconds=50.0)
+    crosstalk = blocks.Crosstalk(responses=synthetic.fext, drift={}, cpu_seconds=50.0)
     stand_ins = {
         "driver_calibration": {"driver_code": 21, "driver_pulldown_ohm": 39.0, "driver_pullup_ohm": 41.0,
                                "termination_ohm": 42.0, "cpu_seconds": 2.0},
@@ -206,3 +207,16 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
     assert parameters.sampling_delay[5] == pytest.approx(310e-12)
     assert sum(parameters.cpu_seconds.values()) == pytest.approx(312.0)
     assert "ss" in parameters.generated_by
+
+
+def test_a_level_still_moving_before_an_event_is_refused():
+    print("an rx_in tail of 300 ps time constant left over from power-up must be refused")
+    times, pad, rx_in, rise_at, _ = victim_waveforms()
+    tail = 40e-3 * np.exp(-(times - 0.8e-9) / 300e-12) * (times > 0.8e-9)
+    edges = blocks.victim_edges(times, pad, rx_in + tail)
+    print(f"drift before the rise {edges['drift']['rise'] * 1e3:+.2f} mV")
+    assert edges["drift"]["rise"] < -blocks.DRIFT_LIMIT
+    with pytest.raises(blocks.BlockError):
+        blocks.check_drift("victim", edges["drift"], print)
+    clean = blocks.victim_edges(times, pad, rx_in)
+    blocks.check_drift("victim", clean["drift"], print)
