@@ -147,6 +147,31 @@ def vmargin(parameters, codes, count=MARGIN_BITS, noise=NOISE, jitter=JITTER, co
     return min(margins.values()), margins
 
 
+# eye at trained codes
+
+def model_eye(parameters, codes, victim, left, right, first, count):
+    """The model's DFE-conditioned eye at codes, measured as the lane measures its transistor eye.
+
+    The instants are the model's own from instant first on, count of them, each on the bit whose
+    pulse peaks nearest, and the thresholds are the DAC levels of the codes.
+    """
+    from cosfex import eye as conditioned
+
+    link = Link(parameters, noise=0.0, jitter=0.0)
+    link.launch(victim, left, right)
+    times, index = link.instant_times(first, count, codes)
+    sent = np.rint((times - parameters.tx_launch - pulse_peak(parameters)) / parameters.ui).astype(np.int64)
+    if sent.min() < 1 or sent.max() >= victim.size or times.max() + 2 * parameters.ui >= link.covered_until():
+        raise BenchError("the launched pattern does not cover the eye's instants")
+    dense = np.arange(times[0] - 2 * parameters.ui, times[-1] + 2 * parameters.ui, 0.25e-12)
+    volts = link.waveform(dense, codes)
+    even = index % 2 == 0
+    high, low = parameters.dac_levels[codes.thr_hi], parameters.dac_levels[codes.thr_lo]
+    return conditioned.conditioned_eye(dense, volts, times[even], times[~even], victim[sent[even]],
+                                       victim[sent[~even]], (high + low) / 2, (high - low) / 2,
+                                       ui=parameters.ui)
+
+
 # training
 
 def train(parameters, report=print):
@@ -187,12 +212,33 @@ def model_figures(parameters, result, report=print):
 
 
 def run_lane(corner, parameters, codes, report=print):
-    """The corner's whole transistor deck at the trained codes, and the model at the same codes."""
+    """The corner's whole transistor deck at the trained codes, and the model's eye beside it.
+
+    cosfex.lane.run_trained(corner, codes, tx_launch, aperture) runs the lane deck with the
+    neighbours launched at the model's TX launch, and gives its figures, the three sent patterns
+    (from the first bit of the first word) and the span of its eye's instants. The model's eye
+    is measured the same way over the same span.
+    """
     from cosfex import lane
 
-    if not hasattr(lane, "run_trained"):
+    runner = getattr(lane, "run_trained", None)
+    if runner is None:
         raise BenchError("cosfex.lane cannot yet run the transistor lane at trained codes")
-    return lane.run_trained(corner, parameters, codes, report=report)
+    measured = runner(corner, codes, tx_launch=parameters.tx_launch, aperture=parameters.aperture,
+                      report=report)
+    start, stop = measured["eye_span"]
+    base = parameters.sampling_delay[codes.delay] + parameters.aperture
+    first = int(math.ceil((start - base) / parameters.ui))
+    count = int(math.floor((stop - base) / parameters.ui)) - first
+    model = model_eye(parameters, codes, measured["victim"], measured["left"], measured["right"], first, count)
+    figures = dict(measured["figures"])
+    lane_height = figures["eye_height_mv"] * 1e-3
+    if lane_height <= 0:
+        raise BenchError(f"the transistor eye is closed ({lane_height * 1e3:.1f} mV), so the model cannot be "
+                         "compared with it")
+    report(f"bench: model eye {model.height * 1e3:.2f} mV, {model.width:.3f} UI at the trained codes")
+    figures["eye_height_error_pct"] = abs(model.height - lane_height) / lane_height * 100
+    return figures
 
 
 def main(argv=None):

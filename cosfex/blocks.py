@@ -139,7 +139,7 @@ def neighbour_sources(vdd, events):
     return lines
 
 
-def receiver_load(vdd):
+def receiver_load(vdd, cancel=(0, 0)):
     """Termination, R_s, canceller at code 0 and five slicers into dfe_select.
 
     Every slicer threshold sits at VDD, above any rx_in level, so no slicer ever changes its
@@ -147,10 +147,13 @@ def receiver_load(vdd):
     and the extraction removes it.
     """
     lines = [f"Vten ten 0 {vdd}", "Xtermination pad_rx ten vrx vss termination", *input_network()]
-    cancel = ("lsign", "l0", "l1", "l2", "l3", "rsign", "r0", "r1", "r2", "r3")
-    lines += [f"Vcancel_{name} c_{name} 0 0" for name in cancel]
-    lines.append("Xcanceller left_far right_far rx_in " + " ".join(f"c_{name}" for name in cancel)
-                 + " vrx vss fext_canceller")
+    names = []
+    for prefix, code in zip(("l", "r"), cancel):
+        bits = [int(code < 0)] + [(abs(code) >> bit) & 1 for bit in range(4)]
+        for name, bit in zip((f"{prefix}sign", f"{prefix}0", f"{prefix}1", f"{prefix}2", f"{prefix}3"), bits):
+            lines.append(f"Vcancel_{name} c_{name} 0 {vdd if bit else 0}")
+            names.append(f"c_{name}")
+    lines.append("Xcanceller left_far right_far rx_in " + " ".join(names) + " vrx vss fext_canceller")
 
     # slicer clocks and thresholds
     for name, inverted in (("cko", False), ("ckob", True)):
@@ -380,7 +383,7 @@ def fext_events():
     return {name: FEXT_START + index * WINDOW for index, name in enumerate(FEXT_ORDER)}
 
 
-def fext_deck(corner, driver_code):
+def fext_deck(corner, driver_code, cancel=(0, 0)):
     """The quiet victim's driver, channel and receiver load, each neighbour edge on its own."""
     vdd = corner.vdd
     lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"))
@@ -394,17 +397,17 @@ def fext_deck(corner, driver_code):
     lines.append("Xdriver serial enable code0 code1 code2 code3 code4 pad_tx vtx vss driver")
     lines.append("Cw_serial serial vss {1e-15*cap_scale*wire_scale}")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
-    lines += receiver_load(vdd)
+    lines += receiver_load(vdd, cancel)
 
     stop = events[FEXT_ORDER[-1]] + WINDOW
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
     return "\n".join(lines + run_control("fext", stop, saved)) + "\n", stop
 
 
-def measure_fext(corner, driver_code, report=print):
+def measure_fext(corner, driver_code, report=print, cancel=(0, 0), folder="fext"):
     check_ports()
-    text, stop = fext_deck(corner, driver_code)
-    done = run(corner.sub("fext"), "fext", text, raw="fext.raw", report=report)
+    text, stop = fext_deck(corner, driver_code, cancel)
+    done = run(corner.sub(folder), "fext", text, raw="fext.raw", report=report)
     time, vectors = read_raw(done.raw, ["v(rx_in)", "v(left_far)", "v(right_far)"])
     if time[-1] < stop * 0.999:
         raise BlockError(f"the FEXT run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
@@ -816,6 +819,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--run", choices=("victim", "fext", "clock"), default="victim")
     parser.add_argument("--driver-code", type=int, default=16)
+    parser.add_argument("--cancel", type=int, nargs=2, default=(0, 0), help="fext: canceller codes")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or ROOT / "build" / "blocks" / arguments.corner)
     corner = corner_by_name(arguments.corner, folder)
@@ -827,7 +831,8 @@ def main(argv=None):
         found = measure_clock(corner)
         print(", ".join(f"{name} {value:.4g}" for name, value in found.items()))
     else:
-        crosstalk = measure_fext(corner, arguments.driver_code)
+        folder = "fext" if tuple(arguments.cancel) == (0, 0) else "fext_{}_{}".format(*arguments.cancel)
+        crosstalk = measure_fext(corner, arguments.driver_code, cancel=tuple(arguments.cancel), folder=folder)
         for side in SIDES:
             for edge in EDGES:
                 values = crosstalk.responses[side][edge]

@@ -151,3 +151,60 @@ def test_gaussian_tail():
     assert bench.gaussian_tail(np.array([Q_1E12]))[0] == pytest.approx(1e-12, rel=1e-3)
     assert math.isclose(bench.margin_at(np.full(10, 0.01), np.full(10, 1e-3)), 0.01 - Q_1E12 * 1e-3,
                         abs_tol=1e-6)
+
+
+def test_model_eye_of_a_flat_channel_is_its_swing():
+    print("no ISI and the canceller at its match: the conditioned eye is the swing less 2 h1")
+    parameters = flat_parameters()
+    code = centred_delay_code(parameters)
+    rng = np.random.default_rng(3)
+    victim, left, right = (rng.integers(0, 2, 700).astype(np.uint8) for _ in range(3))
+    for hi, lo in ((32, 32), (36, 28)):
+        codes = Codes(delay=code, thr_hi=hi, thr_lo=lo, cancel_left=7, cancel_right=7)
+        eye = bench.model_eye(parameters, codes, victim, left, right, first=40, count=600)
+        h1 = (parameters.dac_levels[hi] - parameters.dac_levels[lo]) / 2
+        print(f"h1 {h1 * 1e3:.2f} mV: eye {eye.height * 1e3:.2f} mV, width {eye.width:.3f} UI")
+        assert eye.height == pytest.approx(parameters.swing - 2 * h1, abs=0.2e-3)
+
+    # on slower edges the FEXT reaches the instants, and the canceller at its match removes it
+    slow = Parameters.synthetic(tail=0.0)
+    code = centred_delay_code(slow)
+    heights = {cancel: bench.model_eye(slow, Codes(delay=code, cancel_left=cancel, cancel_right=cancel),
+                                       victim, left, right, first=40, count=600).height
+               for cancel in (0, 7)}
+    print(f"slow edges: eye {heights[0] * 1e3:.2f} mV with the canceller off, {heights[7] * 1e3:.2f} mV at its match")
+    assert heights[7] > heights[0] + 5e-3
+
+
+def test_lane_mode_compares_the_model_eye_with_the_transistor_eye(monkeypatch):
+    print("a stand-in transistor lane whose eye is 10% taller than the model's")
+    parameters = flat_parameters()
+    codes = Codes(delay=centred_delay_code(parameters), thr_hi=36, thr_lo=28, cancel_left=7, cancel_right=7)
+    rng = np.random.default_rng(5)
+    victim, left, right = (rng.integers(0, 2, 400).astype(np.uint8) for _ in range(3))
+    span = (parameters.tx_launch + 40 * parameters.ui, parameters.tx_launch + 340 * parameters.ui)
+    base = parameters.sampling_delay[codes.delay] + parameters.aperture
+    first = int(math.ceil((span[0] - base) / parameters.ui))
+    expected = bench.model_eye(parameters, codes, victim, left, right, first,
+                               int(math.floor((span[1] - base) / parameters.ui)) - first).height
+    lane_height = 1.1 * expected
+
+    def run_trained(corner, codes, tx_launch, aperture, report=print):
+        assert tx_launch == parameters.tx_launch and aperture == parameters.aperture
+        return {"figures": {"bit_errors": 0, "eye_height_mv": lane_height * 1e3, "phase_error_ps": 1.5},
+                "victim": victim, "left": left, "right": right, "eye_span": span}
+
+    import types
+    import sys
+    module = types.ModuleType("cosfex.lane")
+    module.run_trained = run_trained
+    monkeypatch.setitem(sys.modules, "cosfex.lane", module)
+    monkeypatch.setattr("cosfex.lane", module, raising=False)
+    figures = bench.run_lane(None, parameters, codes)
+    print(f"eye_height_error_pct {figures['eye_height_error_pct']:.2f}")
+    assert figures["eye_height_error_pct"] == pytest.approx(100 * 0.1 / 1.1, abs=0.05)
+    assert figures["phase_error_ps"] == 1.5
+
+    lane_height = -0.01
+    with pytest.raises(bench.BenchError):
+        bench.run_lane(None, parameters, codes)
