@@ -324,25 +324,40 @@ class Decisions:
 
 
 class _Stream:
-    """Launched bits of one line, grown in place."""
+    """Launched bits of one line and their transitions, grown in place.
 
-    def __init__(self):
-        self.bits = np.zeros(4096, dtype=np.int8)
+    The arrays start with pad zeros, so that an index before the first launched bit reads 0
+    without a test.
+    """
+
+    def __init__(self, pad):
+        self.pad = pad
+        self.levels = np.zeros(4096 + pad, dtype=np.int8)
+        self.steps = np.zeros(4096 + pad, dtype=np.int8)
         self.count = 0
 
+    @property
+    def bits(self):
+        return self.levels[self.pad:self.pad + self.count]
+
     def append(self, bits):
-        needed = self.count + bits.size
-        if needed > self.bits.size:
-            grown = np.zeros(max(needed, 2 * self.bits.size), dtype=np.int8)
-            grown[:self.count] = self.bits[:self.count]
-            self.bits = grown
-        self.bits[self.count:needed] = bits
-        self.count = needed
+        start = self.pad + self.count
+        needed = start + bits.size
+        if needed > self.levels.size:
+            size = max(needed, 2 * self.levels.size)
+            self.levels = np.concatenate([self.levels, np.zeros(size - self.levels.size, np.int8)])
+            self.steps = np.concatenate([self.steps, np.zeros(size - self.steps.size, np.int8)])
+        self.levels[start:needed] = bits
+        self.steps[start:needed] = bits - self.levels[start - 1:needed - 1]
+        self.count += bits.size
 
     def at(self, index):
         """Bit at each index, 0 before the first launched bit."""
-        safe = np.clip(index, 0, max(self.count - 1, 0))
-        return np.where(index >= 0, self.bits[safe], 0)
+        return self.levels[index + self.pad]
+
+    def step(self, index):
+        """+1 for a rise, -1 for a fall, 0 for no transition, at each index."""
+        return self.steps[index + self.pad]
 
 
 class Link:
@@ -359,18 +374,18 @@ class Link:
         self.jitter = float(jitter)
         self.coupling = float(coupling)
         self.random = np.random.default_rng(seed)
-        self.streams = {"victim": _Stream(), "left": _Stream(), "right": _Stream()}
         self.next_instant = 0
         self.previous = 0
 
-        # tables on one grid
+        # tables on one grid, rise in row 0 and fall in row 1
         p = parameters
         self.start = p.response_start
         self.step = p.response_step
         self.points = len(p.victim_rise)
         self.span = int(math.ceil((p.response_end - p.response_start) / p.ui))
-        self.victim = {"rise": np.asarray(p.victim_rise, float), "fall": np.asarray(p.victim_fall, float)}
-        self.fext = {side: {edge: self.coupling * self._padded(p.fext[side][edge]) for edge in EDGES}
+        self.streams = {name: _Stream(self.span + 2) for name in ("victim", "left", "right")}
+        self.victim = np.vstack([p.victim_rise, p.victim_fall]).astype(float)
+        self.fext = {side: self.coupling * np.vstack([self._padded(p.fext[side][edge]) for edge in EDGES])
                      for side in SIDES}
         self.neighbour_tables = {}
 
@@ -469,12 +484,10 @@ class Link:
         if key not in self.neighbour_tables:
             tables = {}
             for side, code in zip(SIDES, key):
-                tables[side] = {}
-                for edge in EDGES:
-                    table = self.fext[side][edge].copy()
-                    if code:
-                        table += self._padded(self.parameters.cancel[side][str(code)][edge])
-                    tables[side][edge] = table
+                tables[side] = self.fext[side].copy()
+                if code:
+                    cancel = self.parameters.cancel[side][str(code)]
+                    tables[side] += np.vstack([self._padded(cancel[edge]) for edge in EDGES])
             self.neighbour_tables[key] = tables
         return self.neighbour_tables[key]
 
@@ -484,30 +497,25 @@ class Link:
         bit_index = newest[:, None] - np.arange(self.span)[None, :]
         delay = times[:, None] - (p.tx_launch + bit_index * p.ui)
 
-        # interpolate every table at once
+        # interpolation weights, shared by every table
         position = np.clip((delay - self.start) / self.step, 0.0, self.points - 1.0)
         lower = np.minimum(position.astype(np.int64), self.points - 2)
         fraction = position - lower
 
-        def lookup(table):
-            return table[lower] * (1 - fraction) + table[lower + 1] * fraction
+        def superpose(stream, tables):
+            step = stream.step(bit_index)
+            row = (step < 0).astype(np.int64)
+            values = tables[row, lower] * (1 - fraction) + tables[row, lower + 1] * fraction
+            return np.sum(np.where(step != 0, values, 0.0), axis=1)
 
         # victim, with the bits that left the window as a settled level
-        stream = self.streams["victim"]
-        transition = stream.at(bit_index) - stream.at(bit_index - 1)
-        settled = stream.at(newest - self.span) * p.swing
-        volts = p.rx_low + settled + np.sum(
-            np.where(transition > 0, lookup(self.victim["rise"]),
-                     np.where(transition < 0, lookup(self.victim["fall"]), 0.0)), axis=1)
+        victim = self.streams["victim"]
+        volts = p.rx_low + victim.at(newest - self.span) * p.swing + superpose(victim, self.victim)
 
         # neighbours with their cancellers
         tables = self._neighbour_tables(codes)
         for side in SIDES:
-            stream = self.streams[side]
-            transition = stream.at(bit_index) - stream.at(bit_index - 1)
-            volts += np.sum(np.where(transition > 0, lookup(tables[side]["rise"]),
-                                     np.where(transition < 0, lookup(tables[side]["fall"]), 0.0)),
-                            axis=1)
+            volts += superpose(self.streams[side], tables[side])
         return volts
 
 
