@@ -585,9 +585,10 @@ def driver_calibration(corner, report=print):
 def sampling_delays(corner, report=print):
     """Sampling delay per delay code from the WCK bench edge, in seconds, from the delay bench.
 
-    The bench prints one figure a code, sampling_delay_ps_CODE, in picoseconds.
+    The bench prints one figure a code, delay_code_CODE_ps, the cko rising crossing from the WCK
+    source edge.
     """
-    names = [f"sampling_delay_ps_{code}" for code in range(64)]
+    names = [f"delay_code_{code}_ps" for code in range(64)]
     values, seconds, _ = run_deck_bench(corner, "delay_line", names, report=report)
     delays = np.array([values[name] for name in names]) * 1e-12
     if np.any(np.diff(delays) <= 0):
@@ -646,8 +647,8 @@ def slicer_tables(corner, report=print):
     offset_table = foreign("slicer", "offset_table", "blocks")
     aperture_offset = foreign("slicer", "aperture_offset", "blocks")
     before = children_cpu()
-    table = offset_table(corner)
-    aperture = aperture_offset(corner)
+    table = offset_table(corner, corner.sub("slicer"), seed=LANE_SEED, report=report)
+    aperture = aperture_offset(corner, corner.sub("aperture"), report=report)
     seconds = children_cpu() - before
     try:
         offsets = {slicer: [float(value) for value in table[slicer]] for slicer in mismatch.LANE_SLICERS}
