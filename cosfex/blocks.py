@@ -50,8 +50,8 @@ DRIFT_LIMIT = 2e-3
 VICTIM_RISE_BIT = 4
 VICTIM_FALL_BIT = VICTIM_RISE_BIT + 10
 
-# neighbour edges in the FEXT run, after a start-up of FEXT_START
-FEXT_START = 0.5e-9
+# neighbour edges in the FEXT run, the first one a quiet stretch after the operating point
+FEXT_START = 0.3e-9
 FEXT_ORDER = ("left_rise", "right_rise", "left_fall", "right_fall")
 
 # cell ports the decks wire by position
@@ -119,9 +119,9 @@ def input_network(root=ROOT):
 
 # deck parts
 
-def supplies(vdd, names):
-    ramp = f"PWL(0 0 {lanebench.SUPPLY_RAMP * 1e12:.0f}p {vdd})"
-    return [f"V{name} v{name} 0 {ramp}" for name in names] + ["Vss vss 0 0"]
+def supplies(vdd, names, ramp=True):
+    level = f"PWL(0 0 {lanebench.SUPPLY_RAMP * 1e12:.0f}p {vdd})" if ramp else f"{vdd}"
+    return [f"V{name} v{name} 0 {level}" for name in names] + ["Vss vss 0 0"]
 
 
 def neighbour_sources(vdd, events):
@@ -174,15 +174,16 @@ def receiver_load(vdd, cancel=(0, 0)):
     return lines
 
 
-def run_control(name, stop, saved):
-    """Seeded slicer mismatch, then a transient from zero volts under a supply ramp."""
+def run_control(name, stop, saved, ramp=True):
+    """Seeded slicer mismatch, then a transient from zero volts under a supply ramp, or from the
+    operating point."""
     draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED)
     alters = [line.replace("@n.top.", "@n.") for line in mismatch.alter_lines(draws, "top")]
 
     # A 1 Gohm and 0.1 fF shunt on every node, as in the lane deck, keeps the time step from
     # stalling in the serialiser's stacks.
     return [".option klu rshunt=1e9 cshunt=1e-16", ".save " + " ".join(saved), ".control", *alters,
-            f"tran {MAX_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic",
+            f"tran {MAX_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p" + (" uic" if ramp else ""),
             f"write {name}.raw {' '.join(saved)}", "quit", ".endc", ".end"]
 
 
@@ -386,7 +387,9 @@ def fext_events():
 def fext_deck(corner, driver_code, cancel=(0, 0)):
     """The quiet victim's driver, channel and receiver load, each neighbour edge on its own."""
     vdd = corner.vdd
-    lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"))
+    # Without the serialiser's latches and divider the operating point solves, so the run starts
+    # settled and the first neighbour edge can come early.
+    lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"), ramp=False)
     events = fext_events()
     lines += neighbour_sources(vdd, events)
 
@@ -401,7 +404,7 @@ def fext_deck(corner, driver_code, cancel=(0, 0)):
 
     stop = events[FEXT_ORDER[-1]] + WINDOW
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
-    return "\n".join(lines + run_control("fext", stop, saved)) + "\n", stop
+    return "\n".join(lines + run_control("fext", stop, saved, ramp=False)) + "\n", stop
 
 
 def measure_fext(corner, driver_code, report=print, cancel=(0, 0), folder="fext"):
