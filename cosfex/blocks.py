@@ -43,7 +43,8 @@ CLOCK_RUN = 2.5e-9
 CLOCK_STEP = 4e-12
 CLOCK_SETTLED = 2e-12
 
-# rx_in must settle within this before each event, or the window is too short for the receiver
+# rx_in may move by no more than this over the clock period before an event, or the window is too
+# short for the receiver
 DRIFT_LIMIT = 2e-3
 
 # victim bits, counted from the first bit of the first word
@@ -300,11 +301,15 @@ def check_drift(run_name, drifts, report):
 
 
 def drift(grid, volts, kick, origin):
-    """Change of the kickback-free level across the quiet stretch before an event, in volts."""
-    start, stop = origin + RESPONSE_START - QUIET, origin + RESPONSE_START
+    """Change of the kickback-free level over the slicer clock period before an event, in volts.
+
+    The quiet stretch as a whole may still hold the last of the previous event's own response,
+    which its table keeps, so only its end is judged.
+    """
+    stop = origin + RESPONSE_START
     clean = volts - kick(grid)
-    edge = lanebench.CLOCK / 2
-    return _mean(grid, clean, stop - edge, stop) - _mean(grid, clean, start, start + edge)
+    half = lanebench.CLOCK / 2
+    return _mean(grid, clean, stop - half, stop) - _mean(grid, clean, stop - 2 * half, stop - half)
 
 
 def _mean(grid, values, start, stop):
@@ -799,7 +804,7 @@ def corner_by_name(name, folder):
     if name not in corners:
         raise BlockError(f"no corner {name} in the limits")
     entry = corners[name]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path("/opt/pdk")
     lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",

@@ -210,9 +210,9 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
 
 
 def test_a_level_still_moving_before_an_event_is_refused():
-    print("an rx_in tail of 300 ps time constant left over from power-up must be refused")
+    print("an rx_in tail of 500 ps time constant left over from power-up must be refused")
     times, pad, rx_in, rise_at, _ = victim_waveforms()
-    tail = 40e-3 * np.exp(-(times - 0.8e-9) / 300e-12) * (times > 0.8e-9)
+    tail = 100e-3 * np.exp(-(times - 0.8e-9) / 500e-12) * (times > 0.8e-9)
     edges = blocks.victim_edges(times, pad, rx_in + tail)
     print(f"drift before the rise {edges['drift']['rise'] * 1e3:+.2f} mV")
     assert edges["drift"]["rise"] < -blocks.DRIFT_LIMIT
