@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -181,6 +182,10 @@ def train(parameters, report=print):
     except ImportError:
         raise BenchError("cosfex.train is not there yet, so the logic cannot be trained on the model") from None
     report(f"bench: training the logic on the model at {parameters.corner}")
+
+    # The simulator's Python runs in its own folder and must still import the project.
+    paths = [str(ROOT), *filter(None, os.environ.get("PYTHONPATH", "").split(os.pathsep))]
+    os.environ["PYTHONPATH"] = os.pathsep.join(dict.fromkeys(paths))
     result = training.train(parameters)
     if result.failures:
         raise BenchError(f"training failed: {'; '.join(map(str, result.failures[:3]))}")
