@@ -187,8 +187,11 @@ def train(parameters, report=print):
     paths = [str(ROOT), *filter(None, os.environ.get("PYTHONPATH", "").split(os.pathsep))]
     os.environ["PYTHONPATH"] = os.pathsep.join(dict.fromkeys(paths))
     result = training.train(parameters)
-    if result.failures:
-        raise BenchError(f"training failed: {'; '.join(map(str, result.failures[:3]))}")
+
+    # A training that misses is a result: its figures carry the bounds and fail their rows.
+    for failure in result.failures:
+        report(f"bench: training: {failure}")
+    report(f"bench: trained codes {result.codes}")
     return result
 
 

@@ -1,10 +1,10 @@
 """Bit-by-bit link model
 
-Noise and jitter are not in the ngspice runs, because a transient there is noiseless, so the model
-adds them: every slicer decision sees its own Gaussian input noise of NOISE volts rms, and every
-sampling instant moves by Gaussian clock jitter of JITTER seconds rms, shared by the slicers that
-one clock edge fires. Both are drawn from one generator seeded by the Link's seed. A bit error
-rate from this model is an estimate under these two assumptions.
+The model adds the noise and jitter that a noiseless ngspice transient leaves out: each slicer
+decision sees Gaussian input noise of 1 mV rms of its own, and each sampling instant moves by
+Gaussian clock jitter of 0.5 ps rms, shared by the slicers that one clock edge fires. Both come
+from one generator seeded by the Link's seed. An error rate from the model is an estimate under
+these two assumptions.
 """
 
 import json
