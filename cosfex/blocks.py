@@ -36,18 +36,23 @@ SLICER_CLOCK_DELAY = 20e-12
 THRESHOLD_OHM = 1200.0
 THRESHOLD_CAP = 300e-15
 
-# clock run: WCK starts on the bench clock grid after the operating point
+# clock run: WCK starts on the bench clock grid after the operating point, and the clock counts
+# as started within CLOCK_SETTLED, about one delay step at ss, of the phase it settles to
 CLOCK_START = 250e-12
-CLOCK_RUN = 2e-9
+CLOCK_RUN = 2.5e-9
 CLOCK_STEP = 4e-12
-CLOCK_SETTLED = 1e-12
+CLOCK_SETTLED = 2e-12
+
+# rx_in may move by no more than this over the clock period before an event, or the window is too
+# short for the receiver
+DRIFT_LIMIT = 2e-3
 
 # victim bits, counted from the first bit of the first word
 VICTIM_RISE_BIT = 4
 VICTIM_FALL_BIT = VICTIM_RISE_BIT + 10
 
-# neighbour edges in the FEXT run, after a start-up of FEXT_START
-FEXT_START = 0.5e-9
+# neighbour edges in the FEXT run, the first one a quiet stretch after the operating point
+FEXT_START = 0.3e-9
 FEXT_ORDER = ("left_rise", "right_rise", "left_fall", "right_fall")
 
 # cell ports the decks wire by position
@@ -71,6 +76,7 @@ class Edges:
 
     tx_launch: float
     pulse_skew: float
+    drift: dict
     rx_low: float
     swing: float
     rise: np.ndarray
@@ -84,6 +90,7 @@ class Crosstalk:
     """Each neighbour's FEXT edge responses at rx_in, from the FEXT run."""
 
     responses: dict
+    drift: dict
     cpu_seconds: float
 
 
@@ -113,9 +120,9 @@ def input_network(root=ROOT):
 
 # deck parts
 
-def supplies(vdd, names):
-    ramp = f"PWL(0 0 {lanebench.SUPPLY_RAMP * 1e12:.0f}p {vdd})"
-    return [f"V{name} v{name} 0 {ramp}" for name in names] + ["Vss vss 0 0"]
+def supplies(vdd, names, ramp=True):
+    level = f"PWL(0 0 {lanebench.SUPPLY_RAMP * 1e12:.0f}p {vdd})" if ramp else f"{vdd}"
+    return [f"V{name} v{name} 0 {level}" for name in names] + ["Vss vss 0 0"]
 
 
 def neighbour_sources(vdd, events):
@@ -133,7 +140,7 @@ def neighbour_sources(vdd, events):
     return lines
 
 
-def receiver_load(vdd):
+def receiver_load(vdd, cancel=(0, 0)):
     """Termination, R_s, canceller at code 0 and five slicers into dfe_select.
 
     Every slicer threshold sits at VDD, above any rx_in level, so no slicer ever changes its
@@ -141,10 +148,13 @@ def receiver_load(vdd):
     and the extraction removes it.
     """
     lines = [f"Vten ten 0 {vdd}", "Xtermination pad_rx ten vrx vss termination", *input_network()]
-    cancel = ("lsign", "l0", "l1", "l2", "l3", "rsign", "r0", "r1", "r2", "r3")
-    lines += [f"Vcancel_{name} c_{name} 0 0" for name in cancel]
-    lines.append("Xcanceller left_far right_far rx_in " + " ".join(f"c_{name}" for name in cancel)
-                 + " vrx vss fext_canceller")
+    names = []
+    for prefix, code in zip(("l", "r"), cancel):
+        bits = [int(code < 0)] + [(abs(code) >> bit) & 1 for bit in range(4)]
+        for name, bit in zip((f"{prefix}sign", f"{prefix}0", f"{prefix}1", f"{prefix}2", f"{prefix}3"), bits):
+            lines.append(f"Vcancel_{name} c_{name} 0 {vdd if bit else 0}")
+            names.append(f"c_{name}")
+    lines.append("Xcanceller left_far right_far rx_in " + " ".join(names) + " vrx vss fext_canceller")
 
     # slicer clocks and thresholds
     for name, inverted in (("cko", False), ("ckob", True)):
@@ -165,15 +175,16 @@ def receiver_load(vdd):
     return lines
 
 
-def run_control(name, stop, saved):
-    """Seeded slicer mismatch, then a transient from zero volts under a supply ramp."""
+def run_control(name, stop, saved, ramp=True):
+    """Seeded slicer mismatch, then a transient from zero volts under a supply ramp, or from the
+    operating point."""
     draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED)
     alters = [line.replace("@n.top.", "@n.") for line in mismatch.alter_lines(draws, "top")]
 
     # A 1 Gohm and 0.1 fF shunt on every node, as in the lane deck, keeps the time step from
     # stalling in the serialiser's stacks.
-    return [".option rshunt=1e9 cshunt=1e-16", ".save " + " ".join(saved), ".control", *alters,
-            f"tran {MAX_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic",
+    return [".option klu rshunt=1e9 cshunt=1e-16", ".save " + " ".join(saved), ".control", *alters,
+            f"tran {MAX_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p" + (" uic" if ramp else ""),
             f"write {name}.raw {' '.join(saved)}", "quit", ".endc", ".end"]
 
 
@@ -230,6 +241,7 @@ def measure_victim(corner, driver_code, launch_guess=0.55e-9, report=print):
         raise BlockError(f"the victim run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
     edges = victim_edges(time, vectors["v(pad_tx)"], vectors["v(rx_in)"])
     plot_victim(done.folder / "victim.png", time, vectors, edges)
+    check_drift("victim", edges["drift"], report)
     return Edges(**{**edges, "cpu_seconds": done.cpu_seconds})
 
 
@@ -272,8 +284,32 @@ def victim_edges(time, pad, rx_in):
     fall = response(grid, volts, fall_at, high_kick, end_kick, rx_high, rx_low, RESPONSE_LENGTH)
     rise, fall = settle(rise, swing), settle(fall, -swing)
     kick = max(np.ptp(low_kick.profile), np.ptp(high_kick.profile)) * 1e3
-    return {"tx_launch": float(tx_launch), "pulse_skew": float(skew), "rx_low": float(rx_low), "swing": float(swing),
+    drifts = {"rise": drift(grid, volts, low_kick, rise_at), "fall": drift(grid, volts, high_kick, fall_at)}
+    return {"tx_launch": float(tx_launch), "pulse_skew": float(skew), "drift": drifts, "rx_low": float(rx_low), "swing": float(swing),
             "rise": rise, "fall": fall, "kickback_mv": float(kick)}
+
+
+def check_drift(run_name, drifts, report):
+    """Refuse responses cut from a level that was still moving before its event."""
+    for name, value in drifts.items():
+        report(f"{run_name}: rx_in moved {value * 1e3:+.2f} mV in the quiet stretch before {name}")
+    worst = max(drifts, key=lambda name: abs(drifts[name]))
+    if abs(drifts[worst]) > DRIFT_LIMIT:
+        raise BlockError(f"rx_in was still moving by {drifts[worst] * 1e3:+.1f} mV before {worst} in the "
+                         f"{run_name} run, more than {DRIFT_LIMIT * 1e3:.0f} mV: the receiver does not "
+                         "settle within the edge window")
+
+
+def drift(grid, volts, kick, origin):
+    """Change of the kickback-free level over the slicer clock period before an event, in volts.
+
+    The quiet stretch as a whole may still hold the last of the previous event's own response,
+    which its table keeps, so only its end is judged.
+    """
+    stop = origin + RESPONSE_START
+    clean = volts - kick(grid)
+    half = lanebench.CLOCK / 2
+    return _mean(grid, clean, stop - half, stop) - _mean(grid, clean, stop - 2 * half, stop - half)
 
 
 def _mean(grid, values, start, stop):
@@ -353,10 +389,12 @@ def fext_events():
     return {name: FEXT_START + index * WINDOW for index, name in enumerate(FEXT_ORDER)}
 
 
-def fext_deck(corner, driver_code):
+def fext_deck(corner, driver_code, cancel=(0, 0)):
     """The quiet victim's driver, channel and receiver load, each neighbour edge on its own."""
     vdd = corner.vdd
-    lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"))
+    # Without the serialiser's latches and divider the operating point solves, so the run starts
+    # settled and the first neighbour edge can come early.
+    lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"), ramp=False)
     events = fext_events()
     lines += neighbour_sources(vdd, events)
 
@@ -367,23 +405,24 @@ def fext_deck(corner, driver_code):
     lines.append("Xdriver serial enable code0 code1 code2 code3 code4 pad_tx vtx vss driver")
     lines.append("Cw_serial serial vss {1e-15*cap_scale*wire_scale}")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
-    lines += receiver_load(vdd)
+    lines += receiver_load(vdd, cancel)
 
     stop = events[FEXT_ORDER[-1]] + WINDOW
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
-    return "\n".join(lines + run_control("fext", stop, saved)) + "\n", stop
+    return "\n".join(lines + run_control("fext", stop, saved, ramp=False)) + "\n", stop
 
 
-def measure_fext(corner, driver_code, report=print):
+def measure_fext(corner, driver_code, report=print, cancel=(0, 0), folder="fext"):
     check_ports()
-    text, stop = fext_deck(corner, driver_code)
-    done = run(corner.sub("fext"), "fext", text, raw="fext.raw", report=report)
+    text, stop = fext_deck(corner, driver_code, cancel)
+    done = run(corner.sub(folder), "fext", text, raw="fext.raw", report=report)
     time, vectors = read_raw(done.raw, ["v(rx_in)", "v(left_far)", "v(right_far)"])
     if time[-1] < stop * 0.999:
         raise BlockError(f"the FEXT run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
-    responses = fext_responses(time, vectors["v(rx_in)"])
+    responses, drifts = fext_responses(time, vectors["v(rx_in)"])
     plot_fext(done.folder / "fext.png", time, vectors, responses)
-    return Crosstalk(responses=responses, cpu_seconds=done.cpu_seconds)
+    check_drift("fext", drifts, report)
+    return Crosstalk(responses=responses, drift=drifts, cpu_seconds=done.cpu_seconds)
 
 
 def fext_responses(time, rx_in):
@@ -391,13 +430,15 @@ def fext_responses(time, rx_in):
     volts = np.interp(grid, time, rx_in)
     events = fext_events()
     responses = {side: {} for side in SIDES}
+    drifts = {}
     for name, origin in events.items():
         side, edge = name.split("_")
         quiet = kickback(grid, volts, origin + RESPONSE_START - QUIET, origin + RESPONSE_START)
+        drifts[name] = drift(grid, volts, quiet, origin)
         level = _mean(grid, volts - quiet(grid), origin + RESPONSE_START - QUIET, origin + RESPONSE_START)
         table = response(grid, volts, origin, quiet, quiet, level, level + 1.0, AC_LENGTH)
         responses[side][edge] = settle(table, 0.0)
-    return responses
+    return responses, drifts
 
 
 # clock path start-up
@@ -438,7 +479,7 @@ def clock_deck(corner, code, stop):
     lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
 
     saved = ["v(cko)", "v(ckob)", "v(wck_far)", "v(wckb_far)"]
-    control = [".save " + " ".join(saved), ".control",
+    control = [".option klu", ".save " + " ".join(saved), ".control",
                f"tran {CLOCK_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {CLOCK_STEP * 1e12:.1f}p",
                f"write clock.raw {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -459,32 +500,60 @@ def measure_clock(corner, code=32, report=print):
 def clock_start(time, cko, ckob, vdd, tolerance=CLOCK_SETTLED):
     """Start-up time, duty cycle and odd skew from the slicer clocks after WCK starts.
 
-    The clock counts as started from the first cko rising edge after which every edge stays
-    within tolerance of the phase of the last eight.
+    The AC-coupled receiver's bias keeps pulling the phase for a while after the edges come
+    back, so the edges' phase is fitted as a settling exponential and the clock counts as
+    started from the first edge within tolerance of the phase it settles to. The last edge of
+    the run must be that close too, so the fit never extrapolates far.
     """
     rising = crossings(time, cko, vdd / 2, "rising")
     falling = crossings(time, cko, vdd / 2, "falling")
     odd = crossings(time, ckob, vdd / 2, "rising")
     rising = rising[rising > CLOCK_START]
-    if rising.size < 12:
-        raise BlockError(f"cko has {rising.size} rising edges after WCK starts")
     period = lanebench.CLOCK
-    phase = (rising - CLOCK_START) % period
-    phase = np.unwrap(phase / period * 2 * np.pi) / (2 * np.pi) * period
-    steady = float(np.mean(phase[-8:]))
-    if np.ptp(phase[-8:]) > tolerance:
-        raise BlockError(f"cko has not settled by the end of the run ({np.ptp(phase[-8:]) * 1e12:.2f} ps "
-                         "over the last eight edges)")
-    wrong = np.flatnonzero(np.abs(phase - steady) > tolerance)
+    if rising.size < 8 or np.any(np.abs(np.diff(rising[-7:]) - period) > 0.05 * period):
+        raise BlockError(f"cko does not run at the WCK period by the end of the run "
+                         f"({rising.size} rising edges after WCK starts)")
+
+    # phase of each edge against the bench clock, from the first edge near the final phase
+    phase = np.unwrap((rising - CLOCK_START) % period / period * 2 * np.pi) / (2 * np.pi) * period
+    phase -= np.round((phase - phase[-1]) / period) * period
+    running = np.flatnonzero(np.abs(phase - phase[-1]) < 2 * tolerance)
+    first_running = running[0] if running.size else rising.size - 1
+    if np.any(np.diff(running) != 1):
+        first_running = running[np.flatnonzero(np.diff(running) != 1)[-1] + 1]
+    settled, fit_error = settling_fit(rising[first_running:], phase[first_running:])
+    if abs(phase[-1] - settled) > tolerance or fit_error > 0.25e-12:
+        raise BlockError(f"cko has not settled by the end of the run: last edge "
+                         f"{(phase[-1] - settled) * 1e12:+.2f} ps from the fitted phase, fit error "
+                         f"{fit_error * 1e12:.2f} ps rms")
+    wrong = np.flatnonzero(np.abs(phase - settled) > tolerance)
     first = wrong[-1] + 1 if wrong.size else 0
     restart = float(rising[first] - CLOCK_START)
 
-    # duty and odd skew over the last eight periods
-    last = rising[-9:-1]
+    # duty and odd skew over the last six periods
+    last = rising[-7:-1]
     highs = np.array([falling[falling > edge][0] - edge for edge in last])
     skews = np.array([odd[odd > edge][0] - edge - period / 2 for edge in last])
     return {"restart_time": restart, "duty_cycle": float(np.mean(highs) / period),
-            "odd_skew": float(np.mean(skews)), "clock_phase": steady}
+            "odd_skew": float(np.mean(skews)), "clock_phase": float(settled)}
+
+
+def settling_fit(times, phase):
+    """Final value of phase(t) = final - step * exp(-t / tau), and the fit's rms error.
+
+    tau is searched on a grid and final and step are then a linear least-squares fit.
+    """
+    if times.size < 4:
+        raise BlockError("too few running cko edges to fit their settling")
+    elapsed = times - times[0]
+    best = None
+    for tau in np.geomspace(20e-12, 20e-9, 120):
+        design = np.column_stack([np.ones(times.size), -np.exp(-elapsed / tau)])
+        solution, *_ = np.linalg.lstsq(design, phase, rcond=None)
+        error = float(np.sqrt(np.mean((design @ solution - phase) ** 2)))
+        if best is None or error < best[1]:
+            best = (float(solution[0]), error)
+    return best
 
 
 # block benches and runs of other blocks
@@ -524,9 +593,10 @@ def driver_calibration(corner, report=print):
 def sampling_delays(corner, report=print):
     """Sampling delay per delay code from the WCK bench edge, in seconds, from the delay bench.
 
-    The bench prints one figure a code, sampling_delay_ps_CODE, in picoseconds.
+    The bench prints one figure a code, delay_code_CODE_ps, the cko rising crossing from the WCK
+    source edge.
     """
-    names = [f"sampling_delay_ps_{code}" for code in range(64)]
+    names = [f"delay_code_{code}_ps" for code in range(64)]
     values, seconds, _ = run_deck_bench(corner, "delay_line", names, report=report)
     delays = np.array([values[name] for name in names]) * 1e-12
     if np.any(np.diff(delays) <= 0):
@@ -585,8 +655,8 @@ def slicer_tables(corner, report=print):
     offset_table = foreign("slicer", "offset_table", "blocks")
     aperture_offset = foreign("slicer", "aperture_offset", "blocks")
     before = children_cpu()
-    table = offset_table(corner)
-    aperture = aperture_offset(corner)
+    table = offset_table(corner, corner.sub("slicer"), seed=LANE_SEED, report=report)
+    aperture = aperture_offset(corner, corner.sub("aperture"), report=report)
     seconds = children_cpu() - before
     try:
         offsets = {slicer: [float(value) for value in table[slicer]] for slicer in mismatch.LANE_SLICERS}
@@ -734,7 +804,7 @@ def corner_by_name(name, folder):
     if name not in corners:
         raise BlockError(f"no corner {name} in the limits")
     entry = corners[name]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path("/opt/pdk")
     lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
@@ -758,6 +828,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--run", choices=("victim", "fext", "clock"), default="victim")
     parser.add_argument("--driver-code", type=int, default=16)
+    parser.add_argument("--cancel", type=int, nargs=2, default=(0, 0), help="fext: canceller codes")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or ROOT / "build" / "blocks" / arguments.corner)
     corner = corner_by_name(arguments.corner, folder)
@@ -769,7 +840,8 @@ def main(argv=None):
         found = measure_clock(corner)
         print(", ".join(f"{name} {value:.4g}" for name, value in found.items()))
     else:
-        crosstalk = measure_fext(corner, arguments.driver_code)
+        folder = "fext" if tuple(arguments.cancel) == (0, 0) else "fext_{}_{}".format(*arguments.cancel)
+        crosstalk = measure_fext(corner, arguments.driver_code, cancel=tuple(arguments.cancel), folder=folder)
         for side in SIDES:
             for edge in EDGES:
                 values = crosstalk.responses[side][edge]
