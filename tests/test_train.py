@@ -5,6 +5,7 @@ import pytest
 
 from cosfex import train
 from cosfex.codes import Codes
+from cosfex.model import Parameters
 
 
 def test_prbs31_first_bits_from_all_ones():
@@ -249,3 +250,18 @@ def test_lag_register():
     assert train.lag_pair(0x00) == (0, 0)
     assert train.lag_pair(0x3C) == (-4, 3)
     assert train.lag_pair(0xF1) == (1, -1)
+
+
+def test_reset_test_counts_each_unknown_output_bit(tmp_path):
+    # trim_olo (6 bits), tx_d[3:0] and timeout stay unknown in this stand-in
+    logic = train.ROOT / "tests" / "cases" / "logic_unknown"
+    simulator = train.Simulator(tmp_path, logic)
+    parameters = train.write_parameters(tmp_path, "reset", Parameters.synthetic())
+    marks, _, _ = simulator.run("reset_case", train.make_case("reset", parameters, wakes=[]))
+    print(f"unknown bits by bus: {marks['unknown_bits']}")
+    assert marks["unknown_bits"] == {"observe": 4 + 1, "codes": 6, "rdata": 0}
+
+
+def test_missing_logic_fails(tmp_path):
+    with pytest.raises(train.TrainError):
+        train.Simulator(tmp_path, tmp_path / "nowhere").build()
