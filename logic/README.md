@@ -38,6 +38,9 @@ flip-flop has an asynchronous reset.
 
 Every output comes straight from a flip-flop, so it is known from the first cycle of reset.
 
+The code-to-word pipeline that the probe measures (LATENCY[4:0]) must be below 31 words, and the
+reference lag below 32 words, or training times out in the reset or lock phase.
+
 The word that the transmit generator presents after the rising edge k of `clk` leaves as its low
 byte on `tx_d` from the `tx_clk2` edge in the middle of cycle k, and as its high byte from the edge
 that coincides with edge k+1. The neighbour words sampled on edge k must be the words launched
@@ -69,7 +72,7 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 | 0x11 | ALIGN | RW code | 0x0207 | [4:0] aligner position, [12:8] reference lag in words |
 | 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words, [12:8] neighbour delay in words |
 | 0x13 | LAG | RO | 0 | [3:0] left lag, [7:4] right lag, in bits, two's complement |
-| 0x14 | SCAN | RW | 0x0083 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
+| 0x14 | SCAN | RW | 0x0063 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
 | 0x15 | BIST_POINT | RW | 0x2020 | [5:0] reference, [13:8] delay for BIST_POINT |
 | 0x16 | BIST_DWELL | RW | 8 | [7:0] words counted at each BIST point |
 | 0x17 | BIST_ERRORS | RO | 0 | checker errors at the last BIST_POINT, saturating |
@@ -103,8 +106,8 @@ its full count.
 | trim | each slicer in turn, in cal mode with dfe_select forced, by the shared trim search, each output the majority of 32 samples | 1200 |
 | coarse centring | margin scan centre from VREF towards delay code 32; DLEV starts two codes above the eye top | 2000 |
 | lock | finds the reference lag and bit offset at which the aligned words match the reference copy of the pattern in two successive words | 200 |
-| lag search | LMS on H1 and DLEV; once both have settled, three passes of 256 words try neighbour lags -4..4 and keep the most negative correlation | 3500 |
-| LMS | H1, DLEV and both gains in 32-word blocks; overrange is judged at the end | 4000 |
+| lag search | LMS on H1 and DLEV; once both have settled, three passes of 192 used words try the neighbour lags -4..-2, -1..1 and 2..4 and keep the most negative correlation | 3500 |
+| LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 16 gain updates and 8 level updates; overrange is judged at the end | 4000 |
 | re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
 | check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
 
@@ -116,7 +119,16 @@ The LMS alternates thr_err between the 11 level (VREF + DLEV + H1) and the 01 le
 earlier, so the block boundaries are delayed by that pipeline, and the first 10 and the last word
 of each delayed block are not used. H1 moves by the difference of the two block signs and DLEV by
 their sum, once a pair of blocks. Each gain moves by one code once a block, against the sign of
-the correlation between the error signs and the neighbour's transitions at its lag.
+the correlation between the error signs and the neighbour's transitions at its lag. Unit steps
+dither about the optimum by a code or two, so the last 768 words of the LMS phase are averaged
+and the rounded averages are kept.
+
+The lag search keeps the most negative correlation, the sign that a positive canceller code
+cancels, because a transition one bit away from the true lag correlates at about minus half the
+true value and would otherwise compete with it. It starts only when H1 and DLEV have moved by at
+most one code over their last three updates, because the error signs carry no crosstalk while the
+error threshold is far from the data level. From an H1 preset at the clamp the lag phase takes
+about 3,100 words, from a preset near the tap about 1,900.
 
 `overrange` is raised when a canceller gain has sat at +15 or -15 for the last 32 updates of the
 LMS phase, whatever the check then says. A check that sees any bit error sets `check_failed` and
@@ -159,21 +171,24 @@ of one point. The trained codes return when the scan ends.
 
 | Module | Function | Generic cells |
 |---|---|---|
-| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 1,587 of its own |
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,555 of its own |
 | cosfex_regs | register block | 817 |
-| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,335 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,365 |
 | cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
 | cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
 | cosfex_align | 32-bit window, 16 offsets, 0 or 1 word of delay | 324 |
 | cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 254 each |
 | cosfex_prbs_check | self-synchronising error count and frame offset against the reference | 1,582 |
-| cosfex_trim | trim search, one slicer at a time | 712 |
-| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 3,355 |
-| cosfex_lms | sign-sign LMS and lag search | 3,285 |
-| total | | 15,034 |
+| cosfex_trim | trim search, one slicer at a time | 704 |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,660 |
+| cosfex_lms | sign-sign LMS and lag search | 4,161 |
+| total | | 15,237, of them 2,991 flip-flops |
 
 The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
-widest arithmetic is a 16-bit saturating count.
+widest arithmetic is a 16-bit saturating count. The longest path of the flattened generic netlist
+is 37 two-input gates (`ltp -noff`), in the LMS block update, so no path needs more than a cycle
+at 1 GHz. Placing a scan centre takes eleven cycles
+for that reason.
 
 ## Synthesis and tests
 
@@ -182,7 +197,8 @@ Run from the project root:
     yosys -s logic/synth.ys
 
 It reads the sources with `read_slang`, refuses unknown modules, synthesises to generic cells,
-fails on any latch and writes the cell counts to `build/logic/synth_stat.txt`.
+fails on any latch and on any problem that `check` finds, and prints the cell counts of every
+module.
 
 The module tests run under pytest and drive each module in Icarus through cocotb:
 
@@ -200,4 +216,12 @@ The module tests run under pytest and drive each module in Icarus through cocotb
 | test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out |
 | test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes |
 | test_cosfex_logic_unit | every output known after reset; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
-| tests/test_margin_scan.py | centre within one code for delay ranges of 1 to 2 UI with the eye at 16 places across a UI, closed eye, nearest copy, 2-D scan and single point |
+| test_synth_unit | the design synthesises with no problem; a planted latch and an unknown module each make the script fail |
+| tests/test_margin_scan.py | centre within one code for delay ranges of 1 to 2 UI with the eye at 16 places across a UI, eyes 20 and 8 codes tall, closed eye, nearest copy, 2-D scan and single point; one listed miss |
+
+A wider survey of the centring (ranges of 1 to 2 UI in steps of 0.05 UI, eye widths of 0.35, 0.5
+and 0.65 UI, eyes 8 and 20 codes tall, 32 places across a UI, 4,032 eyes) found the reference
+centre exact every time and the delay centre within one code in all but 4 eyes. Those were eyes 8
+codes tall, split across the ends of a 1.05 to 1.15 UI range, where no level shows a complete copy
+and the codes per UI are bounded only by the range; the worst was 1.9 codes off. One of them is
+kept in `tests/test_margin_scan.py` as an expected failure.
