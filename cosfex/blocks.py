@@ -571,6 +571,10 @@ def run_deck_bench(corner, name, figures, optional=(), report=print):
         raise BlockError(f"{path.relative_to(ROOT)} has no title line")
     kept = [line for line in lines[1:]
             if not re.match(r"^\s*\.(include|lib)\b.*(analog/|7nm_|\.pm\b)", line, re.I)]
+
+    # the deck names its other files from the project's root
+    kept = [re.sub(r"^(\s*\.include\s+)(?![/\"'])(\S+)", lambda match: f"{match[1]}{ROOT / match[2]}", line,
+                   flags=re.I) for line in kept]
     text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}", *kept]) + "\n"
     done = run(corner.sub(name), name, text, report=report)
     return done.measures(figures, optional), done.cpu_seconds, done.log

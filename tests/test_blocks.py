@@ -220,3 +220,24 @@ def test_a_level_still_moving_before_an_event_is_refused():
         blocks.check_drift("victim", edges["drift"], print)
     clean = blocks.victim_edges(times, pad, rx_in)
     blocks.check_drift("victim", clean["drift"], print)
+
+
+def test_deck_bench_runs_with_the_corner_files_and_the_project_includes(tmp_path, monkeypatch):
+    print("a deck bench that includes a project file by a relative path and prints one figure")
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "parts").mkdir()
+    (root / "parts" / "load.sp").write_text("* load\nRload out 0 {rload}\n")
+    (root / "benches" / "tiny.sp").write_text(
+        "* Tiny bench\n.include parts/load.sp\n.include analog/nokit.sp\nVin in 0 {vdd}\nRs in out 1k\n"
+        ".control\nop\nlet value = v(out)\necho \"out_volts = $&value\"\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=0.7\n.param rload=3k\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    corner = types.SimpleNamespace(name="tt", header=header, netlist=netlist, sub=lambda name: tmp_path / name)
+    monkeypatch.setattr(blocks, "ROOT", root)
+    values, seconds, _ = blocks.run_deck_bench(corner, "tiny", ["out_volts"])
+    assert values["out_volts"] == pytest.approx(0.7 * 3 / 4, rel=1e-6)
+    with pytest.raises(Exception):
+        blocks.run_deck_bench(corner, "tiny", ["missing_figure"])
