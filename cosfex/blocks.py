@@ -22,7 +22,7 @@ LANE_SEED = 11
 RESPONSE_START = -20e-12
 RESPONSE_STEP = 1e-12
 RESPONSE_LENGTH = 600e-12
-AC_LENGTH = 500e-12
+AC_LENGTH = 600e-12
 TAPER = 100e-12
 
 # edge runs: each event settles for WINDOW before the next one
@@ -622,35 +622,38 @@ def foreign(module, function, owner):
 def canceller_tables(corner, report=print):
     """Each code's added rx_in response to a neighbour edge, on the model grid, and tau_n.
 
-    cosfex.canceller.response(corner) gives tau_n (s), start and step (s) of its tables and
-    responses[side][code][edge] for codes -15..15 but 0: the rx_in change that
-    the code adds to the code-0 response, timed from the neighbour's bench edge.
+    cosfex.canceller.response(corner, folder) gives tau_n, the grid time (s, 0 at the start of
+    the neighbour's source ramp) and response(side, code, edge): the rx_in voltage at the code
+    less that at code 0, for edge "rising" or "falling".
     """
     response = foreign("canceller", "response", "canceller block")
     before = children_cpu()
-    result = response(corner)
+    result = response(corner, corner.sub("canceller"), report=report)
     seconds = children_cpu() - before
     try:
-        tau_n, start, step = float(result["tau_n"]), float(result["start"]), float(result["step"])
-        responses = result["responses"]
-    except (KeyError, TypeError, ValueError) as error:
+        tau_n = float(result.tau_n)
+        grid = np.asarray(result.time, dtype=float)
+    except (AttributeError, TypeError, ValueError) as error:
         raise BlockError(f"the canceller response lacks {error}") from None
     times = RESPONSE_START + RESPONSE_STEP * np.arange(int(round(AC_LENGTH / RESPONSE_STEP)) + 1)
+    if grid[0] > times[0] or grid[-1] < times[-1]:
+        raise BlockError(f"the canceller responses span {grid[0] * 1e12:.0f} to {grid[-1] * 1e12:.0f} ps, "
+                         f"not the model's {times[0] * 1e12:.0f} to {times[-1] * 1e12:.0f} ps")
     tables = {}
     for side in SIDES:
         tables[side] = {}
         for code in range(-15, 16):
             if code == 0:
                 continue
-            entry = responses.get(side, {}).get(code, responses.get(side, {}).get(str(code)))
-            if entry is None:
-                raise BlockError(f"the canceller response has no {side} code {code}")
             tables[side][str(code)] = {}
-            for edge in EDGES:
-                values = np.asarray(entry[edge], dtype=float)
-                grid = start + step * np.arange(values.size)
-                resampled = np.interp(times, grid, values, left=0.0, right=values[-1])
-                tables[side][str(code)][edge] = settle(resampled, 0.0)
+            for edge, theirs in (("rise", "rising"), ("fall", "falling")):
+                try:
+                    values = np.asarray(result.response(side, code, theirs), dtype=float)
+                except Exception as error:
+                    raise BlockError(f"the canceller response has no {side} code {code} {theirs}: {error}") from None
+                if values.shape != grid.shape:
+                    raise BlockError(f"the {side} code {code} {theirs} response is not on its grid")
+                tables[side][str(code)][edge] = settle(np.interp(times, grid, values), 0.0)
     return {"tau_n": tau_n, "cancel": tables, "cpu_seconds": seconds}
 
 

@@ -149,29 +149,40 @@ def test_missing_block_runs_fail(monkeypatch):
         blocks.run_deck_bench(corner, "nokit_bench", ["x"])
 
 
-def stand_in_canceller(tau_n=4.7e-12, step=0.5e-12, start=-10e-12, drop=None):
-    delay = start + step * np.arange(1000)
-    shape = np.exp(-((delay - 130e-12) / 15e-12) ** 2)
-    responses = {side: {code: {"rise": code * 1e-3 * shape * (2 if side == "right" else 1),
-                               "fall": -code * 1e-3 * shape * (2 if side == "right" else 1)}
-                        for code in range(-15, 16) if code and code != drop}
-                 for side in ("left", "right")}
-    return lambda corner: {"tau_n": tau_n, "start": start, "step": step, "responses": responses}
+class StandInCanceller:
+    """Responses shaped as cosfex.canceller gives them: a Gaussian of code mV, twice as large
+    on the right, negated on the falling edge."""
+
+    def __init__(self, tau_n=4.7e-12, step=0.1e-12, lead=50e-12, drop=None):
+        self.tau_n = tau_n
+        self.time = -lead + step * np.arange(int(round((lead + 1e-9) / step)) + 1)
+        self.drop = drop
+
+    def response(self, side, code, edge):
+        if code == self.drop:
+            raise KeyError(code)
+        shape = np.exp(-((self.time - 130e-12) / 15e-12) ** 2)
+        return code * 1e-3 * shape * (2 if side == "right" else 1) * (1 if edge == "rising" else -1)
 
 
 def test_canceller_tables_are_resampled_onto_the_model_grid(monkeypatch):
     module = types.ModuleType("cosfex.canceller")
-    module.response = stand_in_canceller()
+    module.response = lambda corner, folder, report=print: StandInCanceller()
     monkeypatch.setitem(sys.modules, "cosfex.canceller", module)
-    found = blocks.canceller_tables(None)
+    corner = types.SimpleNamespace(sub=lambda name: None)
+    found = blocks.canceller_tables(corner)
     delay = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(len(found["cancel"]["left"]["3"]["rise"]))
     peak = int(np.argmin(np.abs(delay - 130e-12)))
     assert found["tau_n"] == 4.7e-12
     assert found["cancel"]["left"]["3"]["rise"][peak] == pytest.approx(3e-3, rel=1e-3)
     assert found["cancel"]["right"]["-5"]["fall"][peak] == pytest.approx(10e-3, rel=1e-3)
-    module.response = stand_in_canceller(drop=7)
+    assert found["cancel"]["left"]["3"]["rise"][-1] == 0.0
+    module.response = lambda corner, folder, report=print: StandInCanceller(drop=7)
     with pytest.raises(blocks.BlockError):
-        blocks.canceller_tables(None)
+        blocks.canceller_tables(corner)
+    module.response = lambda corner, folder, report=print: StandInCanceller(lead=5e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.canceller_tables(corner)
 
 
 def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
