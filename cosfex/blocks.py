@@ -63,6 +63,9 @@ PORTS = {
     "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss",
     "slicer": "in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd vss",
     "dfe_select": "eh ehb el elb oh ohb ol olb ck ckb force_hi force_lo even odd vdd vss",
+    "clock_receiver": "wck wckb ck ckb vdd vss",
+    "delay_line": "ck ckb d0 d1 d2 d3 d4 d5 ckd ckdb vdd vss",
+    "clock_buffer": "ck ckb cko ckob vdd vss",
 }
 
 
@@ -487,6 +490,7 @@ def clock_deck(corner, code, stop):
 
 def measure_clock(corner, code=32, report=print):
     """Duty cycle, odd-phase skew and start-up time of the clock path from a stopped WCK."""
+    check_ports()
     stop = CLOCK_START + CLOCK_RUN
     done = run(corner.sub("clock"), "clock", clock_deck(corner, code, stop), raw="clock.raw", report=report)
     time, vectors = read_raw(done.raw, ["v(cko)", "v(ckob)", "v(wck_far)"])
