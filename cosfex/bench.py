@@ -222,31 +222,38 @@ def model_figures(parameters, result, report=print):
 def run_lane(corner, parameters, codes, report=print):
     """The corner's whole transistor deck at the trained codes, and the model's eye beside it.
 
-    cosfex.lane.run_trained(corner, codes, tx_launch, aperture) runs the lane deck with the
-    neighbours launched at the model's TX launch, and gives its figures, the three sent patterns
-    (from the first bit of the first word) and the span of its eye's instants. The model's eye
-    is measured the same way over the same span.
+    The lane launches its neighbours at the model's TX launch and takes the eye at the model's
+    aperture; the model's eye is measured the same way, on the same patterns, over the same span
+    of instants. The lane prints its own figures; this returns the two that compare.
     """
     from cosfex import lane
 
-    runner = getattr(lane, "run_trained", None)
-    if runner is None:
-        raise BenchError("cosfex.lane cannot yet run the transistor lane at trained codes")
-    measured = runner(corner, codes, tx_launch=parameters.tx_launch, aperture=parameters.aperture,
-                      report=report)
-    start, stop = measured["eye_span"]
+    needed = ("Timing", "simulate", "measure", "report", "FIRST_WORD", "SETTLE", "EYE_UI")
+    missing = [name for name in needed if not hasattr(lane, name)]
+    if missing:
+        raise BenchError(f"cosfex.lane cannot yet run at trained codes (it lacks {', '.join(missing)})")
+    timing = lane.Timing(tx_launch=parameters.tx_launch - lane.FIRST_WORD, aperture=parameters.aperture)
+    stim, done = lane.simulate(corner, codes, timing)
+    result = lane.measure(corner.vdd, timing, stim, done.raw)
+    lane.report(result, codes, parameters.dac_levels, corner.vdd)
+
+    # model eye over the lane's span of instants
+    start = stim.first_bit + lane.SETTLE
+    stop = start + lane.EYE_UI * parameters.ui
     base = parameters.sampling_delay[codes.delay] + parameters.aperture
     first = int(math.ceil((start - base) / parameters.ui))
-    count = int(math.floor((stop - base) / parameters.ui)) - first
-    model = model_eye(parameters, codes, measured["victim"], measured["left"], measured["right"], first, count)
-    figures = dict(measured["figures"])
-    lane_height = figures["eye_height_mv"] * 1e-3
-    if lane_height <= 0:
-        raise BenchError(f"the transistor eye is closed ({lane_height * 1e3:.1f} mV), so the model cannot be "
+    count = int(math.ceil((stop - base) / parameters.ui)) - first
+    model = model_eye(parameters, codes, stim.victim, stim.left[:stim.victim.size],
+                      stim.right[:stim.victim.size], first, count)
+    eye = result.eye
+    report(f"bench: model eye {model.height * 1e3:.2f} mV, {model.width:.3f} UI, transistor eye "
+           f"{eye.height * 1e3:.2f} mV, {eye.width:.3f} UI, at the trained codes")
+    if eye.height <= 0:
+        raise BenchError(f"the transistor eye is closed ({eye.height * 1e3:.1f} mV), so the model cannot be "
                          "compared with it")
-    report(f"bench: model eye {model.height * 1e3:.2f} mV, {model.width:.3f} UI at the trained codes")
-    figures["eye_height_error_pct"] = abs(model.height - lane_height) / lane_height * 100
-    return figures
+    return {"eye_height_error_pct": abs(model.height - eye.height) / eye.height * 100,
+            "phase_error_ps": max(abs(eye.centre_even), abs(eye.centre_odd)) * 1e12,
+            "lane_cpu_seconds": done.cpu_seconds}
 
 
 def main(argv=None):
@@ -272,7 +279,8 @@ def main(argv=None):
         print(f"bench: error: {error}", file=sys.stderr)
         return 1
 
-    cpu = sum(parameters.cpu_seconds.values()) + getattr(result, "cpu_seconds", 0.0)
+    cpu = (sum(parameters.cpu_seconds.values()) + getattr(result, "cpu_seconds", 0.0)
+           + figures.pop("lane_cpu_seconds", 0.0))
     print(f"cpu_seconds = {cpu:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

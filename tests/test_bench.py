@@ -177,34 +177,54 @@ def test_model_eye_of_a_flat_channel_is_its_swing():
 
 
 def test_lane_mode_compares_the_model_eye_with_the_transistor_eye(monkeypatch):
-    print("a stand-in transistor lane whose eye is 10% taller than the model's")
+    print("a stand-in transistor lane whose eye is 10% taller than the model's, centred 1.5 ps off")
+    import sys
+    import types
+
     parameters = flat_parameters()
     codes = Codes(delay=centred_delay_code(parameters), thr_hi=36, thr_lo=28, cancel_left=7, cancel_right=7)
     rng = np.random.default_rng(5)
     victim, left, right = (rng.integers(0, 2, 400).astype(np.uint8) for _ in range(3))
-    span = (parameters.tx_launch + 40 * parameters.ui, parameters.tx_launch + 340 * parameters.ui)
-    base = parameters.sampling_delay[codes.delay] + parameters.aperture
-    first = int(math.ceil((span[0] - base) / parameters.ui))
-    expected = bench.model_eye(parameters, codes, victim, left, right, first,
-                               int(math.floor((span[1] - base) / parameters.ui)) - first).height
-    lane_height = 1.1 * expected
-
-    def run_trained(corner, codes, tx_launch, aperture, report=print):
-        assert tx_launch == parameters.tx_launch and aperture == parameters.aperture
-        return {"figures": {"bit_errors": 0, "eye_height_mv": lane_height * 1e3, "phase_error_ps": 1.5},
-                "victim": victim, "left": left, "right": right, "eye_span": span}
-
-    import types
-    import sys
     module = types.ModuleType("cosfex.lane")
-    module.run_trained = run_trained
+    module.FIRST_WORD, module.SETTLE, module.EYE_UI = 0.78e-9, 2.5e-9, 258
+    first_bit = parameters.tx_launch
+    start = first_bit + module.SETTLE
+    base = parameters.sampling_delay[codes.delay] + parameters.aperture
+    first = int(math.ceil((start - base) / parameters.ui))
+    count = int(math.ceil((start + 258 * parameters.ui - base) / parameters.ui)) - first
+    expected = bench.model_eye(parameters, codes, victim, left, right, first, count).height
+    state = {"height": 1.1 * expected}
+    module.Timing = lambda tx_launch, aperture: types.SimpleNamespace(tx_launch=tx_launch, aperture=aperture)
+
+    def simulate(corner, codes, timing):
+        assert timing.tx_launch == pytest.approx(parameters.tx_launch - module.FIRST_WORD)
+        assert timing.aperture == parameters.aperture
+        stim = types.SimpleNamespace(first_bit=module.FIRST_WORD + timing.tx_launch, victim=victim,
+                                     left=left, right=right)
+        return stim, types.SimpleNamespace(raw=None, cpu_seconds=1000.0)
+
+    module.simulate = simulate
+    module.measure = lambda vdd, timing, stim, raw: types.SimpleNamespace(
+        eye=types.SimpleNamespace(height=state["height"], width=0.5, centre_even=1.5e-12, centre_odd=-0.5e-12))
+    module.report = lambda result, codes, alone, vdd: print("lane figures")
     monkeypatch.setitem(sys.modules, "cosfex.lane", module)
     monkeypatch.setattr("cosfex.lane", module, raising=False)
-    figures = bench.run_lane(None, parameters, codes)
-    print(f"eye_height_error_pct {figures['eye_height_error_pct']:.2f}")
+    corner = types.SimpleNamespace(vdd=0.7)
+    figures = bench.run_lane(corner, parameters, codes)
+    print(f"eye_height_error_pct {figures['eye_height_error_pct']:.2f}, phase_error_ps {figures['phase_error_ps']:.2f}")
     assert figures["eye_height_error_pct"] == pytest.approx(100 * 0.1 / 1.1, abs=0.05)
-    assert figures["phase_error_ps"] == 1.5
+    assert figures["phase_error_ps"] == pytest.approx(1.5)
 
-    lane_height = -0.01
+    state["height"] = -0.01
     with pytest.raises(bench.BenchError):
-        bench.run_lane(None, parameters, codes)
+        bench.run_lane(corner, parameters, codes)
+
+
+def test_lane_mode_without_the_lane_runner_fails(monkeypatch):
+    import sys
+    import types
+
+    monkeypatch.setitem(sys.modules, "cosfex.lane", types.ModuleType("cosfex.lane"))
+    monkeypatch.setattr("cosfex.lane", sys.modules["cosfex.lane"], raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.run_lane(None, flat_parameters(), Codes())
