@@ -49,4 +49,5 @@ def run(top, test_module, test_dir, parameters=None, env=None, name=None, precis
         build_dir=build_dir,
         extra_env=env or {},
         seed=1,
+        results_xml=str(build_dir / "results.xml"),
     )
