@@ -5,7 +5,9 @@
 module cosfex_lms #(
     parameter int DISCARD_WORDS = 9,
     parameter int GUARD_WORDS   = 1,
-    parameter int PASS_WORDS    = 192
+    parameter int PASS_WORDS    = 192,
+    parameter int FRACTION_BITS = 2,
+    parameter int COARSE_UPDATES = 32
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,7 +23,7 @@ module cosfex_lms #(
     input  logic [4:0]  right_initial,
     input  logic [4:0]  latency,
 
-    input  logic [15:0] data,
+    input  logic [15:0] pattern,
     input  logic [15:0] error,
     input  logic [15:0] error_mask,
     input  logic [15:0] left_next,
@@ -41,20 +43,35 @@ module cosfex_lms #(
     output logic        right_saturated
 );
 
+    // A gain accumulator counts in 1/2^FRACTION_BITS of a code and reaches three quarters of a
+    // code past full scale, where its code stays at 15. It moves a whole code an update for the
+    // first COARSE_UPDATES updates after a load, then one fraction step.
+    localparam int ONE        = 1 << FRACTION_BITS;
+    localparam int GAIN_LIMIT = 16 * ONE - 1;
+    localparam int FULL_SCALE = 15 * ONE - ONE / 2;
+
     // block timing at the threshold output and at the words
     logic [4:0]  block_word;
     logic [5:0]  words_seen;
+    logic [5:0]  word_delay;
     logic [4:0]  delayed_word;
     logic        delayed_high;
     logic        delayed_valid;
     logic        used;
 
-    // inputs and block timing, registered together
-    logic [15:0] data_word;
+    // inputs, registered while the engine runs; the pattern word lines up with the error
+    // word of the cycle before it
+    logic [15:0] pattern_word;
+    logic        pattern_last;
+    logic [15:0] error_previous;
     logic [15:0] error_word;
-    logic [15:0] mask_word;
+    logic        odd_word;
     logic [15:0] left_word;
+    logic [15:0] left_current;
+    logic [15:0] left_previous;
     logic [15:0] right_word;
+    logic [15:0] right_current;
+    logic [15:0] right_previous;
     logic        use_word;
     logic        high_word;
     logic        end_word;
@@ -64,33 +81,8 @@ module cosfex_lms #(
     logic        high_sums;
     logic        end_sums;
     logic signed [4:0] level_sums;
-    logic signed [5:0] left_sums  [3];
-    logic signed [5:0] right_sums [3];
-
-    // word sums
-    logic [15:0] left_current;
-    logic [15:0] left_previous;
-    logic [15:0] right_current;
-    logic [15:0] right_previous;
-    logic        data_last;
-    logic [15:0] previous_bits;
-    logic [15:0] selected;
-    logic [15:0] above;
-    logic [15:0] below;
-    logic [24:0] left_window;
-    logic [24:0] right_window;
-    logic [24:0] left_even;
-    logic [24:0] right_even;
-    logic [7:0]  above_8;
-    logic [7:0]  below_8;
-    logic signed [4:0] level_sum;
-    logic signed [5:0] left_trial  [3];
-    logic signed [5:0] right_trial [3];
-    logic signed [4:0] left_level  [4];
-    logic signed [4:0] right_level [4];
-    logic [24:0] left_shifted;
-    logic [24:0] right_shifted;
-    logic        odd;
+    logic signed [4:0] left_sums  [3];
+    logic signed [4:0] right_sums [3];
 
     // accumulators
     logic signed [9:0]  level_block;
@@ -101,8 +93,10 @@ module cosfex_lms #(
     logic signed [1:0]  sign_high;
     logic signed [6:0]  h1_value;
     logic signed [6:0]  dlev_value;
-    logic signed [5:0]  left_gain;
-    logic signed [5:0]  right_gain;
+    logic signed [7:0]  left_gain;
+    logic signed [7:0]  right_gain;
+    logic [5:0]  coarse_count;
+    logic        gains_moved;
     logic [5:0]  left_full_count;
     logic [5:0]  right_full_count;
     logic [1:0]  pass;
@@ -115,15 +109,15 @@ module cosfex_lms #(
     logic        average_1;
     logic [4:0]  gain_updates;
     logic [3:0]  level_updates;
-    logic signed [9:0]  left_total;
-    logic signed [9:0]  right_total;
+    logic signed [11:0] left_total;
+    logic signed [11:0] right_total;
     logic signed [10:0] h1_total;
     logic signed [10:0] dlev_total;
     logic signed [1:0] level_sign;
     logic signed [2:0] difference;
     logic signed [2:0] total;
-    logic signed [5:0] left_next_gain;
-    logic signed [5:0] right_next_gain;
+    logic signed [7:0] left_next_gain;
+    logic signed [7:0] right_next_gain;
     logic signed [11:0] left_strongest;
     logic signed [11:0] right_strongest;
     logic [3:0]  left_choice;
@@ -153,80 +147,107 @@ module cosfex_lms #(
         return $signed({1'b0, ones(up)}) - $signed({1'b0, ones(down)});
     endfunction
 
-    function automatic logic signed [1:0] sign_of(input logic signed [9:0] value);
+    function automatic logic signed [1:0] sign_of(input logic signed [11:0] value);
         return (value > 0) ? 2'sd1 : (value < 0) ? -2'sd1 : 2'sd0;
     endfunction
 
-    function automatic logic [7:0] every_other(input logic [24:0] window, input int first);
-        logic [7:0] bits;
-        for (int k = 0; k < 8; k++)
-            bits[k] = window[2 * k + first];
-        return bits;
+    // Error signs of the samples whose bit and previous bit, taken from the pattern, fit the
+    // block's pattern, folded onto the eight error slicer positions: {above, below}
+    function automatic logic [15:0] signs(input logic [15:0] bits, input logic last,
+                                          input logic [15:0] errors, input logic odd,
+                                          input logic high);
+        logic [7:0] above;
+        logic [7:0] below;
+        logic       current;
+        logic       previous;
+        logic       selected;
+        for (int k = 0; k < 8; k++) begin
+            current  = odd ? bits[2 * k + 1] : bits[2 * k];
+            previous = odd ? bits[2 * k] : (k == 0) ? last : bits[2 * k - 1];
+            selected = current && (previous == high);
+            above[k] = selected && (odd ? errors[2 * k + 1] : errors[2 * k]);
+            below[k] = selected && !(odd ? errors[2 * k + 1] : errors[2 * k]);
+        end
+        return {above, below};
+    endfunction
+
+    // Correlation of the signs with the neighbour's transitions between window bits 2k and
+    // 2k+1 of each slicer position k: a rise counts +1, a fall -1
+    function automatic logic signed [4:0] correlation(input logic [15:0] sign_bits,
+                                                      input logic [16:0] window);
+        logic [7:0] rise;
+        logic [7:0] fall;
+        for (int k = 0; k < 8; k++) begin
+            rise[k] = window[2 * k + 1] && !window[2 * k];
+            fall[k] = !window[2 * k + 1] && window[2 * k];
+        end
+        return signed_ones((sign_bits[15:8] & rise) | (sign_bits[7:0] & fall),
+                           (sign_bits[15:8] & fall) | (sign_bits[7:0] & rise));
+    endfunction
+
+    // Neighbour bit n+m of the word sits at window position n+m+5; odd error positions see
+    // the window one bit later
+    function automatic logic [24:0] window_of(input logic [15:0] next, input logic [15:0] current,
+                                              input logic [15:0] previous, input logic odd);
+        logic [24:0] window;
+        window = {next[3:0], current, previous[15:11]};
+        return odd ? {1'b0, window[24:1]} : window;
+    endfunction
+
+    // code of a gain accumulator, rounded half away from zero and held at full scale
+    function automatic logic signed [5:0] code_of(input logic signed [7:0] gain);
+        logic [7:0] magnitude;
+        magnitude = (gain < 0) ? 8'(-gain) : 8'(gain);
+        magnitude = (magnitude + 8'(ONE / 2)) >> FRACTION_BITS;
+        if (magnitude > 8'd15)
+            magnitude = 8'd15;
+        return (gain < 0) ? -6'(magnitude) : 6'(magnitude);
     endfunction
 
     function automatic logic [4:0] sign_magnitude(input logic signed [5:0] value);
         return (value < 0) ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
     endfunction
 
-    // Words reaching the LMS carry the threshold that was set latency words earlier
-    assign delayed_word  = block_word - latency;
-    assign delayed_high  = phase_high ^ (block_word < latency);
-    assign delayed_valid = words_seen >= 6'(latency);
+    function automatic logic signed [7:0] gain_of(input logic [4:0] code);
+        return code[4] ? -8'(code[3:0]) * 8'(ONE) : 8'(code[3:0]) * 8'(ONE);
+    endfunction
+
+    function automatic logic signed [7:0] clamp_gain(input logic signed [8:0] value);
+        if (value > 9'sd0 + 9'(GAIN_LIMIT))
+            return 8'(GAIN_LIMIT);
+        if (value < -9'sd0 - 9'(GAIN_LIMIT))
+            return -8'(GAIN_LIMIT);
+        return value[7:0];
+    endfunction
+
+    // Error words reach the LMS a word after the codes reach the aligner, so the thresholds
+    // they carry were set latency + 1 words earlier
+    assign word_delay    = 6'(latency) + 6'd1;
+    assign delayed_word  = block_word - word_delay[4:0];
+    assign delayed_high  = phase_high ^ (6'(block_word) < word_delay);
+    assign delayed_valid = words_seen >= word_delay;
     assign used          = enable && delayed_valid &&
                            delayed_word >= 5'(DISCARD_WORDS + GUARD_WORDS) &&
                            delayed_word < 5'(32 - GUARD_WORDS);
 
-    // Samples of a one after a one (high phase) or after a zero, on error slicer bits
-    assign previous_bits = {data_word[14:0], data_last};
-    assign selected      = mask_word & data_word & (high_word ? previous_bits : ~previous_bits);
-    assign above         = selected & error_word;
-    assign below         = selected & ~error_word;
-
-    // Only the eight error slicer positions of a word carry a sign, so fold the word and
-    // the neighbour windows onto them
-    assign odd = mask_word[1];
-    always_comb begin
-        for (int k = 0; k < 8; k++) begin
-            above_8[k] = odd ? above[2 * k + 1] : above[2 * k];
-            below_8[k] = odd ? below[2 * k + 1] : below[2 * k];
-        end
-    end
-    assign level_sum = signed_ones(above_8, below_8);
-
-    // Neighbour bit n+m sits at window position n+m+5
-    assign left_window  = {left_word[3:0], left_current, left_previous[15:11]};
-    assign right_window = {right_word[3:0], right_current, right_previous[15:11]};
-    assign left_even    = odd ? {1'b0, left_window[24:1]} : left_window;
-    assign right_even   = odd ? {1'b0, right_window[24:1]} : right_window;
-
-    // The lag search tries three lags a pass (-4..-2, -1..1, 2..4); afterwards the first
-    // trial is the chosen lag. Trial j correlates with bit j+1 less bit j of the window.
-    assign left_shifted  = left_even >> (searching ? 4'(3 * pass) : left_index);
-    assign right_shifted = right_even >> (searching ? 4'(3 * pass) : right_index);
-    always_comb begin
-        for (int shift = 0; shift < 4; shift++) begin
-            left_level[shift]  = signed_ones(above_8 & every_other(left_shifted, shift),
-                                             below_8 & every_other(left_shifted, shift));
-            right_level[shift] = signed_ones(above_8 & every_other(right_shifted, shift),
-                                             below_8 & every_other(right_shifted, shift));
-        end
-        for (int trial = 0; trial < 3; trial++) begin
-            left_trial[trial]  = 6'(left_level[trial + 1]) - 6'(left_level[trial]);
-            right_trial[trial] = 6'(right_level[trial + 1]) - 6'(right_level[trial]);
-        end
-    end
-
-    // block timing and neighbour words
+    // The word registers and their sums only move while the engine runs, so the engine costs
+    // nothing when idle; the sums are formed inside the clocked block for the same reason.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             block_word     <= '0;
             words_seen     <= '0;
             phase_high     <= 1'b1;
-            data_word      <= '0;
+            pattern_word   <= '0;
+            pattern_last   <= 1'b0;
+            error_previous <= '0;
             error_word     <= '0;
-            mask_word      <= '0;
+            odd_word       <= 1'b0;
             left_word      <= '0;
+            left_current   <= '0;
+            left_previous  <= '0;
             right_word     <= '0;
+            right_current  <= '0;
+            right_previous <= '0;
             use_word       <= 1'b0;
             high_word      <= 1'b0;
             end_word       <= 1'b0;
@@ -238,33 +259,56 @@ module cosfex_lms #(
                 left_sums[trial]  <= '0;
                 right_sums[trial] <= '0;
             end
-            left_current   <= '0;
-            left_previous  <= '0;
-            right_current  <= '0;
-            right_previous <= '0;
-            data_last      <= 1'b0;
-        end else begin
-            data_word      <= data;
-            error_word     <= error;
-            mask_word      <= error_mask;
-            left_word      <= left_next;
-            right_word     <= right_next;
-            use_word       <= used;
-            high_word      <= delayed_high;
-            end_word       <= enable && delayed_valid && delayed_word == 5'd31;
-            use_sums       <= use_word;
-            high_sums      <= high_word;
-            end_sums       <= end_word;
-            level_sums     <= level_sum;
-            for (int trial = 0; trial < 3; trial++) begin
-                left_sums[trial]  <= left_trial[trial];
-                right_sums[trial] <= right_trial[trial];
+        end else if (enable || use_word || end_word || use_sums || end_sums) begin
+            logic [15:0] sign_bits;
+            logic [24:0] left_window;
+            logic [24:0] right_window;
+            logic [4:0]  left_shift;
+            logic [4:0]  right_shift;
+
+            // sums of the word registered last cycle
+            use_sums  <= use_word;
+            high_sums <= high_word;
+            end_sums  <= end_word;
+            if (use_word) begin
+                sign_bits    = signs(pattern_word, pattern_last, error_word, odd_word, high_word);
+                left_window  = window_of(left_word, left_current, left_previous, odd_word);
+                right_window = window_of(right_word, right_current, right_previous, odd_word);
+
+                // The lag search tries three lags a pass (-4..-2, -1..1, 2..4); afterwards the
+                // first trial is the chosen lag
+                left_shift   = searching ? 5'(3 * pass) : 5'(left_index);
+                right_shift  = searching ? 5'(3 * pass) : 5'(right_index);
+                left_window  = left_window >> left_shift;
+                right_window = right_window >> right_shift;
+                level_sums   <= signed_ones(sign_bits[15:8], sign_bits[7:0]);
+                left_sums[0]  <= correlation(sign_bits, left_window[16:0]);
+                right_sums[0] <= correlation(sign_bits, right_window[16:0]);
+                if (searching) begin
+                    left_sums[1]  <= correlation(sign_bits, left_window[17:1]);
+                    right_sums[1] <= correlation(sign_bits, right_window[17:1]);
+                    left_sums[2]  <= correlation(sign_bits, left_window[18:2]);
+                    right_sums[2] <= correlation(sign_bits, right_window[18:2]);
+                end
             end
-            left_current   <= left_word;
-            left_previous  <= left_current;
-            right_current  <= right_word;
-            right_previous <= right_current;
-            data_last      <= data_word[15];
+
+            // the word and its block timing
+            use_word  <= used;
+            high_word <= delayed_high;
+            end_word  <= enable && delayed_valid && delayed_word == 5'd31;
+            if (enable) begin
+                pattern_word   <= pattern;
+                pattern_last   <= pattern_word[15];
+                error_previous <= error;
+                error_word     <= error_previous;
+                odd_word       <= error_mask[1];
+                left_word      <= left_next;
+                left_current   <= left_word;
+                left_previous  <= left_current;
+                right_word     <= right_next;
+                right_current  <= right_word;
+                right_previous <= right_current;
+            end
 
             if (!enable) begin
                 block_word <= '0;
@@ -282,8 +326,8 @@ module cosfex_lms #(
 
     assign h1           = h1_value[5:0];
     assign dlev         = dlev_value[5:0];
-    assign cancel_left  = sign_magnitude(left_gain);
-    assign cancel_right = sign_magnitude(right_gain);
+    assign cancel_left  = sign_magnitude(code_of(left_gain));
+    assign cancel_right = sign_magnitude(code_of(right_gain));
 
     // Correlation with a neighbour transition at lag k is the sum at k+5 less the sum at k+4
     always_ff @(posedge clk or negedge rst_n) begin
@@ -296,6 +340,8 @@ module cosfex_lms #(
             dlev_value       <= 7'sd20;
             left_gain        <= '0;
             right_gain       <= '0;
+            coarse_count     <= '0;
+            gains_moved      <= 1'b0;
             left_full_count  <= '0;
             right_full_count <= '0;
             update_levels    <= 1'b0;
@@ -330,13 +376,15 @@ module cosfex_lms #(
         end else begin
             update_levels <= 1'b0;
             update_gains  <= 1'b0;
+            gains_moved   <= 1'b0;
             lag_done      <= 1'b0;
 
             if (load) begin
                 h1_value         <= 7'(signed'(h1_initial));
                 dlev_value       <= 7'({1'b0, dlev_initial});
-                left_gain        <= left_initial[4] ? -6'(left_initial[3:0]) : 6'(left_initial[3:0]);
-                right_gain       <= right_initial[4] ? -6'(right_initial[3:0]) : 6'(right_initial[3:0]);
+                left_gain        <= gain_of(left_initial);
+                right_gain       <= gain_of(right_initial);
+                coarse_count     <= '0;
                 left_full_count  <= '0;
                 right_full_count <= '0;
                 level_block      <= '0;
@@ -406,34 +454,43 @@ module cosfex_lms #(
                         end
                     end
 
-                    // A gain rises when the error sign runs against the neighbour's edges
+                    // A gain rises when the error sign runs against the neighbour's edges. The
+                    // fraction dithers while the code stays, at the clamp too, so a gain that
+                    // the coupling drives past full scale keeps code 15 at every update.
                     if (adapt_gains) begin
-                        left_gain  <= left_next_gain;
-                        right_gain <= right_next_gain;
-                        if (average && gain_updates != 5'd16) begin
-                            gain_updates <= gain_updates + 5'd1;
-                            left_total   <= left_total + 10'(left_next_gain);
-                            right_total  <= right_total + 10'(right_next_gain);
-                        end
-                        if (left_next_gain == 6'sd15 || left_next_gain == -6'sd15) begin
-                            if (left_full_count != 6'd63)
-                                left_full_count <= left_full_count + 6'd1;
-                        end else begin
-                            left_full_count <= '0;
-                        end
-                        if (right_next_gain == 6'sd15 || right_next_gain == -6'sd15) begin
-                            if (right_full_count != 6'd63)
-                                right_full_count <= right_full_count + 6'd1;
-                        end else begin
-                            right_full_count <= '0;
-                        end
+                        left_gain   <= left_next_gain;
+                        right_gain  <= right_next_gain;
+                        gains_moved <= 1'b1;
+                        if (coarse_count != 6'(COARSE_UPDATES))
+                            coarse_count <= coarse_count + 6'd1;
                         update_gains <= 1'b1;
                     end
                 end
             end
 
-            // Sign-sign steps dither about the optimum, so the codes kept are the averages of
-            // the last 16 gain updates and 8 level updates, rounded
+            // count and sum the new gains a cycle after each update, to keep the path short
+            if (gains_moved && !load) begin
+                if (average && gain_updates != 5'd16) begin
+                    gain_updates <= gain_updates + 5'd1;
+                    left_total   <= left_total + 12'(left_gain);
+                    right_total  <= right_total + 12'(right_gain);
+                end
+                if (left_gain >= 8'(FULL_SCALE) || left_gain <= -8'(FULL_SCALE)) begin
+                    if (left_full_count != 6'd63)
+                        left_full_count <= left_full_count + 6'd1;
+                end else begin
+                    left_full_count <= '0;
+                end
+                if (right_gain >= 8'(FULL_SCALE) || right_gain <= -8'(FULL_SCALE)) begin
+                    if (right_full_count != 6'd63)
+                        right_full_count <= right_full_count + 6'd1;
+                end else begin
+                    right_full_count <= '0;
+                end
+            end
+
+            // The codes kept are the averages of the last 16 gain updates and 8 level
+            // updates, rounded
             average_1 <= average;
             if (average && !average_1) begin
                 gain_updates  <= '0;
@@ -445,8 +502,8 @@ module cosfex_lms #(
             end
             if (apply_average) begin
                 if (gain_updates == 5'd16) begin
-                    left_gain    <= 6'((left_total + 10'sd8) >>> 4);
-                    right_gain   <= 6'((right_total + 10'sd8) >>> 4);
+                    left_gain    <= 8'((left_total + 12'sd8) >>> 4);
+                    right_gain   <= 8'((right_total + 12'sd8) >>> 4);
                     update_gains <= 1'b1;
                 end
                 if (level_updates == 4'd8) begin
@@ -484,19 +541,13 @@ module cosfex_lms #(
 
     // updates at the end of a block
     always_comb begin
-        level_sign      = sign_of(level_block);
+        logic signed [8:0] step;
+        step            = (coarse_count == 6'(COARSE_UPDATES)) ? 9'sd1 : 9'(ONE);
+        level_sign      = sign_of(12'(level_block));
         difference      = 3'(sign_high) - 3'(level_sign);
         total           = 3'(sign_high) + 3'(level_sign);
-        left_next_gain  = left_gain - 6'(sign_of(left_block));
-        right_next_gain = right_gain - 6'(sign_of(right_block));
-        if (left_next_gain > 6'sd15)
-            left_next_gain = 6'sd15;
-        if (left_next_gain < -6'sd15)
-            left_next_gain = -6'sd15;
-        if (right_next_gain > 6'sd15)
-            right_next_gain = 6'sd15;
-        if (right_next_gain < -6'sd15)
-            right_next_gain = -6'sd15;
+        left_next_gain  = clamp_gain(9'(left_gain) - 9'(sign_of(12'(left_block))) * step);
+        right_next_gain = clamp_gain(9'(right_gain) - 9'(sign_of(12'(right_block))) * step);
     end
 
     // strongest cancelling lag so far, after this pass: the pass's smallest sum, the first

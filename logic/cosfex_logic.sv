@@ -80,7 +80,8 @@ module cosfex_logic (
     logic [5:0]  vref, h1, dlev, delay;
     logic [4:0]  cancel_left_code, cancel_right_code;
     logic [29:0] trim;
-    logic [4:0]  align, reference_lag, pipeline, neighbour_delay;
+    logic [5:0]  align;
+    logic [4:0]  reference_lag, pipeline, neighbour_delay, word_pipeline;
     logic [15:0] status;
     logic [15:0] errors;
 
@@ -104,7 +105,9 @@ module cosfex_logic (
     logic        train_update_vref, train_update_delay, train_update_dlev, train_update_h1;
     logic [5:0]  train_vref, train_delay, train_dlev, train_h1;
     logic        update_align, update_latency, update_trim, clear_gains;
-    logic [4:0]  new_align, new_reference_lag, new_pipeline, new_neighbour_delay;
+    logic [5:0]  new_align;
+    logic [4:0]  new_reference_lag, new_pipeline, new_neighbour_delay;
+    logic        frame_search;
 
     // data path
     logic [15:0] tx_word, reference_word;
@@ -112,6 +115,7 @@ module cosfex_logic (
     logic        rx_running, fifo_full, fifo_empty;
     logic [15:0] aligned_data, aligned_error;
     logic [4:0]  mismatches, reference_errors;
+    logic        steady;
     logic        match;
     logic [5:0]  match_offset;
 
@@ -187,7 +191,7 @@ module cosfex_logic (
         .update_delay(train_update_delay), .new_delay(train_delay),
         .update_dlev(train_update_dlev), .new_dlev(train_dlev),
         .update_h1(train_update_h1), .new_h1(train_h1),
-        .update_align, .new_align, .new_reference_lag,
+        .frame_search, .update_align, .new_align, .new_reference_lag,
         .update_latency, .new_pipeline, .new_neighbour_delay,
         .update_trim, .clear_gains,
         .busy, .sequence_idle, .phase,
@@ -226,9 +230,9 @@ module cosfex_logic (
     );
 
     cosfex_prbs_check pattern_checker (
-        .clk, .rst_n(rst_sync_n), .select(prbs_select),
+        .clk, .rst_n(rst_sync_n), .select(prbs_select), .search(frame_search),
         .word(aligned_data), .reference(reference_word),
-        .mismatches, .reference_errors, .match, .match_offset
+        .mismatches, .steady, .reference_errors, .match, .match_offset
     );
 
     cosfex_trim trimmer (
@@ -246,7 +250,7 @@ module cosfex_logic (
         .start_ref(scan_start_ref), .target_delay(scan_target),
         .point_ref(bist_ref), .point_delay(bist_delay),
         .count_words(scan_count), .point_words(bist_dwell),
-        .pipeline, .error_limit, .mismatches,
+        .pipeline(word_pipeline), .error_limit, .mismatches, .steady,
         .busy(), .done(scan_done), .found(scan_found),
         .scan_ref, .scan_delay,
         .result_ref(scan_result_ref), .result_delay(scan_result_delay), .result_top(scan_top),
@@ -254,6 +258,9 @@ module cosfex_logic (
         .pass_points(bist_pass), .width(bist_width), .height(bist_height),
         .point_errors(bist_errors)
     );
+
+    // The pipeline is measured with the aligner at position 0, where it adds two words
+    assign word_pipeline = pipeline - ((align[5:4] == 2'd3) ? 5'd2 : 5'(align[5:4]));
 
     // neighbour words, delayed to line up with the aligned words
     logic [31:0] neighbour_memory [NEIGHBOUR_WORDS];
@@ -277,8 +284,8 @@ module cosfex_logic (
         .adapt_gains(lms_adapt_gains), .average(lms_average), .apply_average(lms_apply_average),
         .h1_initial(h1), .dlev_initial(dlev),
         .left_initial(cancel_left_code), .right_initial(cancel_right_code),
-        .latency(pipeline),
-        .data(aligned_data), .error(aligned_error),
+        .latency(word_pipeline),
+        .pattern(reference_word), .error(aligned_error),
         .error_mask(align[0] ? 16'hAAAA : 16'h5555),
         .left_next(neighbour_word[15:0]), .right_next(neighbour_word[31:16]),
         .phase_high, .h1(lms_h1), .dlev(lms_dlev),

@@ -5,7 +5,8 @@
 module cosfex_margin_scan #(
     parameter int SETTLE_WORDS = 8,
     parameter int GUARD_WORDS  = 3,
-    parameter int CHECK_DELAY  = 1
+    parameter int CHECK_DELAY  = 1,
+    parameter int MIN_RUN      = 3
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -22,6 +23,7 @@ module cosfex_margin_scan #(
     input  logic [4:0]  pipeline,
     input  logic [3:0]  error_limit,
     input  logic [4:0]  mismatches,
+    input  logic        steady,
 
     output logic        busy,
     output logic        done,
@@ -82,6 +84,7 @@ module cosfex_margin_scan #(
     logic [8:0]  collect_slot;
     logic [5:0]  collect_value;
     logic [15:0] collect_sum;
+    logic        collect_moved;
     logic        point_pass;
     logic        point_end;
 
@@ -145,7 +148,10 @@ module cosfex_margin_scan #(
     assign mismatch_sum = (collect_sum > 16'hFFFF - 16'd16) ? 16'hFFFF
                                                            : collect_sum + 16'(mismatches);
     assign point_end    = collecting && collect_slot == slot_length - 9'd1;
-    assign point_pass   = mismatch_sum <= 16'(error_limit);
+
+    // The self-synchronising checker predicts no error on words of zeros, so a point at which
+    // no counted word had a transition fails
+    assign point_pass   = mismatch_sum <= 16'(error_limit) && (collect_moved || !steady);
 
     // runs of passing codes, with a virtual fail after code 63
     assign walk_bit     = (walk < 7'd64) ? passes[walk[5:0]] : 1'b0;
@@ -188,6 +194,7 @@ module cosfex_margin_scan #(
             collect_slot   <= '0;
             collect_value  <= '0;
             collect_sum    <= '0;
+            collect_moved  <= 1'b0;
             scan_ref       <= 6'd32;
             scan_delay     <= 6'd32;
         end else if (abort) begin
@@ -227,18 +234,22 @@ module cosfex_margin_scan #(
                 // count the words that reflect one code, after the pipeline and guard
                 if (!collecting) begin
                     if (collect_wait == '0) begin
-                        collecting   <= 1'b1;
-                        collect_slot <= 9'd1;
-                        collect_sum  <= '0;
+                        collecting    <= 1'b1;
+                        collect_slot  <= 9'd1;
+                        collect_sum   <= '0;
+                        collect_moved <= 1'b0;
                     end else begin
                         collect_wait <= collect_wait - 6'd1;
                     end
                 end else begin
-                    if (collect_slot >= 9'(GUARD_WORDS))
-                        collect_sum <= mismatch_sum;
+                    if (collect_slot >= 9'(GUARD_WORDS)) begin
+                        collect_sum   <= mismatch_sum;
+                        collect_moved <= collect_moved || !steady;
+                    end
                     if (point_end) begin
-                        collect_slot <= '0;
-                        collect_sum  <= '0;
+                        collect_slot  <= '0;
+                        collect_sum   <= '0;
+                        collect_moved <= 1'b0;
                         collect_value <= sweep_down ? collect_value - 6'd1 : collect_value + 6'd1;
                         if (collect_value == sweep_last ||
                             (sweep_stop && seen_pass && !point_pass)) begin
@@ -424,34 +435,40 @@ module cosfex_margin_scan #(
                         if (walk_bit && !in_run) begin
                             in_run    <= 1'b1;
                             run_start <= walk;
-                            any_pass  <= 1'b1;
-                            if (walk != 7'd0 && opens != 2'd2) begin
-                                opens <= opens + 2'd1;
-                                if (opens == 2'd0)
-                                    open_0 <= walk;
-                                else
-                                    open_1 <= walk;
-                            end
                         end else if (!walk_bit && in_run) begin
                             in_run <= 1'b0;
-                            if (run_start == 7'd0)
-                                piece_end <= walk;
-                            if (walk == 7'd64) begin
-                                piece_start <= run_start;
-                            end else if (closes != 2'd2) begin
-                                closes <= closes + 2'd1;
-                                if (closes == 2'd0)
-                                    close_0 <= walk;
-                                else
-                                    close_1 <= walk;
-                            end
-                            if (run_start != 7'd0 && walk != 7'd64 &&
-                                (run_width > best_width ||
-                                 (run_width == best_width && run_distance < best_distance))) begin
-                                best_valid    <= 1'b1;
-                                best_width    <= run_width;
-                                best_centre2  <= run_centre2;
-                                best_distance <= run_distance;
+
+                            // A run inside the range narrower than MIN_RUN codes is noise at an
+                            // eye edge, and would give a false codes per UI; the pieces at the
+                            // two ends count at any width
+                            if (run_start == 7'd0 || walk == 7'd64 || run_width >= 7'(MIN_RUN)) begin
+                                any_pass <= 1'b1;
+                                if (run_start == 7'd0) begin
+                                    piece_end <= walk;
+                                end else if (opens != 2'd2) begin
+                                    opens <= opens + 2'd1;
+                                    if (opens == 2'd0)
+                                        open_0 <= run_start;
+                                    else
+                                        open_1 <= run_start;
+                                end
+                                if (walk == 7'd64) begin
+                                    piece_start <= run_start;
+                                end else if (closes != 2'd2) begin
+                                    closes <= closes + 2'd1;
+                                    if (closes == 2'd0)
+                                        close_0 <= walk;
+                                    else
+                                        close_1 <= walk;
+                                end
+                                if (run_start != 7'd0 && walk != 7'd64 &&
+                                    (run_width > best_width ||
+                                     (run_width == best_width && run_distance < best_distance))) begin
+                                    best_valid    <= 1'b1;
+                                    best_width    <= run_width;
+                                    best_centre2  <= run_centre2;
+                                    best_distance <= run_distance;
+                                end
                             end
                         end
                     end else begin

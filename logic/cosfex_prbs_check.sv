@@ -6,9 +6,11 @@ module cosfex_prbs_check (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [1:0]  select,
+    input  logic        search,
     input  logic [15:0] word,
     input  logic [15:0] reference,
     output logic [4:0]  mismatches,
+    output logic        steady,
     output logic [4:0]  reference_errors,
     output logic        match,
     output logic [5:0]  match_offset
@@ -16,11 +18,9 @@ module cosfex_prbs_check (
 
     logic [15:0] word_1;
     logic [15:0] word_2;
-    logic [47:0] window;
-    logic [15:0] predicted;
-    logic [32:0] candidate_match;
-    logic        any_match;
-    logic [5:0]  best_offset;
+    logic [15:0] word_3;
+    logic [15:0] word_4;
+    logic [15:0] reference_1;
 
     // population count as an adder tree, to keep the path short
     function automatic logic [4:0] ones(input logic [15:0] bits);
@@ -36,55 +36,84 @@ module cosfex_prbs_check (
         return {1'b0, octet[0]} + {1'b0, octet[1]};
     endfunction
 
-    assign window = {word, word_1, word_2};
-
-    // predict each bit from the received bits before it
-    always_comb begin
+    // each bit of the word predicted from the received bits before it
+    function automatic logic [15:0] predicted(input logic [47:0] window, input logic [1:0] polynomial);
+        logic [15:0] bits;
         for (int j = 0; j < 16; j++) begin
-            case (select)
-                2'd0:    predicted[j] = window[25 + j] ^ window[26 + j];
-                2'd1:    predicted[j] = window[17 + j] ^ window[18 + j];
-                default: predicted[j] = window[1 + j] ^ window[4 + j];
+            case (polynomial)
+                2'd0:    bits[j] = window[25 + j] ^ window[26 + j];
+                2'd1:    bits[j] = window[17 + j] ^ window[18 + j];
+                default: bits[j] = window[1 + j] ^ window[4 + j];
             endcase
         end
-    end
+        return bits;
+    endfunction
 
-    // Candidate c (index c + 16) is the aligned stream moved by c bits against the
-    // reference word, which lines up with word_1 at c = 0
-    always_comb begin
-        for (int index = 0; index <= 32; index++)
-            candidate_match[index] = window[index +: 16] == reference;
-    end
+    // Candidate c is the aligned stream moved by c bits against the reference, which lines up
+    // with word_1 at c = 0. The candidates are ordered nearest c = 0 first (0, -1, 1, -2, 2, ..),
+    // and the first match is found in groups of eight and then across the groups, to keep the
+    // path short.
+    function automatic logic [7:0] first_of(input logic [7:0] bits);
+        logic [7:0] earlier;
+        earlier = bits << 1;
+        earlier = earlier | (earlier << 1);
+        earlier = earlier | (earlier << 2);
+        earlier = earlier | (earlier << 4);
+        return bits & ~earlier;
+    endfunction
 
-    // take the match nearest c = 0
-    always_comb begin
-        any_match   = |candidate_match;
-        best_offset = '0;
-        for (int shift = 16; shift >= 1; shift--) begin
-            if (candidate_match[16 + shift])
-                best_offset = 6'(shift);
-            if (candidate_match[16 - shift])
-                best_offset = 6'(-shift);
+    function automatic logic [6:0] frame(input logic [79:0] window, input logic [15:0] expected);
+        logic [63:0] hits;
+        logic [63:0] ordered;
+        logic [7:0]  group_any;
+        logic [5:0]  group_offset [8];
+        logic [7:0]  first;
+        logic [5:0]  offset;
+        for (int i = 0; i < 64; i++)
+            hits[i] = window[i +: 16] == expected;
+        for (int k = 0; k < 64; k++)
+            ordered[k] = hits[(k % 2 == 1) ? 32 - (k + 1) / 2 : 32 + k / 2];
+        for (int g = 0; g < 8; g++) begin
+            group_any[g]    = |ordered[8 * g +: 8];
+            first           = first_of(ordered[8 * g +: 8]);
+            group_offset[g] = '0;
+            for (int k = 0; k < 8; k++)
+                group_offset[g] = group_offset[g] | ({6{first[k]}} &
+                    6'((((8 * g + k) % 2) == 1) ? -(8 * g + k + 1) / 2 : (8 * g + k) / 2));
         end
-        if (candidate_match[16])
-            best_offset = '0;
-    end
+        first  = first_of(group_any);
+        offset = '0;
+        for (int g = 0; g < 8; g++)
+            offset = offset | ({6{first[g]}} & group_offset[g]);
+        return {|hits, offset};
+    endfunction
 
+    // The frame search is registered only while the sequencer looks for a frame
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word_1           <= '0;
             word_2           <= '0;
+            word_3           <= '0;
+            word_4           <= '0;
+            reference_1      <= '0;
             mismatches       <= '0;
+            steady           <= 1'b0;
             reference_errors <= '0;
             match            <= 1'b0;
             match_offset     <= '0;
         end else begin
             word_1           <= word;
             word_2           <= word_1;
-            mismatches       <= ones(word ^ predicted);
+            word_3           <= word_2;
+            word_4           <= word_3;
+            reference_1      <= reference;
+            mismatches       <= ones(word ^ predicted({word, word_1, word_2}, select));
+            steady           <= word == 16'h0000 || word == 16'hFFFF;
             reference_errors <= ones(word_1 ^ reference);
-            match            <= any_match;
-            match_offset     <= best_offset;
+            if (search)
+                {match, match_offset} <= frame({word, word_1, word_2, word_3, word_4}, reference_1);
+            else
+                match <= 1'b0;
         end
     end
 

@@ -53,7 +53,7 @@ module cosfex_regs (
     input  logic        update_trim,
     input  logic [29:0] new_trim,
     input  logic        update_align,
-    input  logic [4:0]  new_align,
+    input  logic [5:0]  new_align,
     input  logic [4:0]  new_reference_lag,
     input  logic        update_latency,
     input  logic [4:0]  new_pipeline,
@@ -65,7 +65,7 @@ module cosfex_regs (
     output logic [4:0]  cancel_left,
     output logic [4:0]  cancel_right,
     output logic [29:0] trim,
-    output logic [4:0]  align,
+    output logic [5:0]  align,
     output logic [4:0]  reference_lag,
     output logic [4:0]  pipeline,
     output logic [4:0]  neighbour_delay,
@@ -171,7 +171,7 @@ module cosfex_regs (
             cancel_left     <= '0;
             cancel_right    <= '0;
             trim            <= '0;
-            align           <= 5'd7;
+            align           <= '0;
             reference_lag   <= 5'd2;
             pipeline        <= 5'd12;
             neighbour_delay <= 5'd8;
@@ -217,7 +217,7 @@ module cosfex_regs (
                 align         <= new_align;
                 reference_lag <= new_reference_lag;
             end else if (code_write && addr == A_ALIGN) begin
-                align         <= wdata[4:0];
+                align         <= wdata[5:0];
                 reference_lag <= wdata[12:8];
             end
 
@@ -253,7 +253,7 @@ module cosfex_regs (
                 8'h0E:          rdata <= {10'd0, trim[23:18]};
                 8'h0F:          rdata <= {10'd0, trim[29:24]};
                 A_H1_PRESET:    rdata <= {10'd0, h1_preset};
-                A_ALIGN:        rdata <= {3'd0, reference_lag, 3'd0, align};
+                A_ALIGN:        rdata <= {3'd0, reference_lag, 2'd0, align};
                 A_LATENCY:      rdata <= {3'd0, neighbour_delay, 3'd0, pipeline};
                 A_LAG:          rdata <= {8'd0, lags};
                 A_SCAN:         rdata <= scan;

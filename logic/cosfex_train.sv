@@ -31,7 +31,7 @@ module cosfex_train #(
     input  logic [5:0]  vref,
     input  logic [5:0]  delay,
     input  logic [5:0]  h1_preset,
-    input  logic [4:0]  align,
+    input  logic [5:0]  align,
     input  logic [4:0]  reference_lag,
     input  logic [4:0]  pipeline,
     input  logic [3:0]  coarse_count,
@@ -96,8 +96,9 @@ module cosfex_train #(
     output logic [5:0]  new_dlev,
     output logic        update_h1,
     output logic [5:0]  new_h1,
+    output logic        frame_search,
     output logic        update_align,
-    output logic [4:0]  new_align,
+    output logic [5:0]  new_align,
     output logic [4:0]  new_reference_lag,
     output logic        update_latency,
     output logic [4:0]  new_pipeline,
@@ -156,7 +157,8 @@ module cosfex_train #(
     logic [2:0]  zero_words;
     logic [4:0]  hold_count;
     logic [4:0]  lag;
-    logic [4:0]  position;
+    logic [5:0]  position;
+    logic [5:0]  kept_position;
     logic [2:0]  step_words;
     logic [5:0]  hold_off;
     logic [1:0]  confirm_words;
@@ -166,7 +168,7 @@ module cosfex_train #(
     logic        check_errors;
     logic        training;
     logic signed [7:0] level;
-    logic signed [6:0] moved;
+    logic signed [7:0] moved;
     logic              past_end;
     logic              before_start;
 
@@ -177,15 +179,17 @@ module cosfex_train #(
     assign reference_hold = hold_count != 5'd0;
     assign level   = 8'(scan_top) + 8'sd2 - 8'(scan_ref);
 
-    // new aligner position from the frame offset, folded back by a word when outside 0..31
+    assign frame_search = state == P_LOCK || state == P_CHECK || state == P_WAKE;
+
+    // new aligner position from the frame offset, folded back by a word when outside 0..47
     always_comb begin
-        moved  = 7'(signed'({2'b00, position})) + 7'(signed'(match_offset));
-        past_end = moved > 7'sd31;
-        before_start = moved < 7'sd0;
+        moved  = 8'(signed'({2'b00, position})) + 8'(signed'(match_offset));
+        past_end = moved > 8'sd47;
+        before_start = moved < 8'sd0;
         if (past_end)
-            moved = moved - 7'sd16;
+            moved = moved - 8'sd16;
         else if (before_start)
-            moved = moved + 7'sd16;
+            moved = moved + 8'sd16;
     end
 
     function automatic logic [12:0] limit_of(input phase_t next);
@@ -233,7 +237,8 @@ module cosfex_train #(
             zero_words          <= '0;
             hold_count          <= '0;
             lag                 <= 5'd2;
-            position            <= 5'd7;
+            position            <= '0;
+            kept_position       <= 6'd16;
             step_words          <= '0;
             hold_off            <= '0;
             confirm_words       <= '0;
@@ -367,9 +372,9 @@ module cosfex_train #(
                             clear_gains   <= 1'b1;
                             hold_count    <= 5'd3;
                             lag           <= 5'd2;
-                            position      <= 5'd7;
+                            position      <= '0;
                             update_align  <= 1'b1;
-                            new_align     <= 5'd7;
+                            new_align     <= '0;
                             new_reference_lag <= 5'd2;
                             update_h1     <= 1'b1;
                             new_h1        <= h1_preset;
@@ -384,17 +389,22 @@ module cosfex_train #(
                             zero_words    <= '0;
                             enter(P_RESET);
                         end else if (cmd_adapt) begin
-                            training     <= 1'b1;
-                            rx_valid     <= 1'b0;
-                            overrange    <= 1'b0;
-                            check_failed <= 1'b0;
-                            timeout      <= 1'b0;
-                            train_words  <= '0;
-                            position     <= align;
-                            lag          <= reference_lag;
-                            lock_step    <= L_SEARCH;
-                            step_words   <= '0;
-                            enter(P_LOCK);
+                            // The LMS takes its patterns from the reference, which keeps the
+                            // frame found in training, so it needs no lock and recovers from
+                            // codes at which every decision is wrong
+                            training        <= 1'b1;
+                            rx_valid        <= 1'b0;
+                            overrange       <= 1'b0;
+                            check_failed    <= 1'b0;
+                            timeout         <= 1'b0;
+                            train_words     <= '0;
+                            position        <= align;
+                            lag             <= reference_lag;
+                            lms_load        <= 1'b1;
+                            lms_enable      <= 1'b1;
+                            lms_lag_search  <= 1'b1;
+                            lms_adapt_gains <= 1'b0;
+                            enter(P_LAG);
                         end else if (cmd_idle) begin
                             in_idle          <= 1'b1;
                             rx_valid         <= 1'b0;
@@ -506,10 +516,12 @@ module cosfex_train #(
                             hold_off   <= hold_off - 6'd1;
                             step_words <= '0;
                         end else if (expired) begin
-                            if (state == P_LOCK || state == P_WAKE) begin
+                            if (state == P_WAKE) begin
+                                // a wake that finds no frame keeps the trained codes
                                 timeout <= 1'b1;
-                                if (state == P_WAKE)
-                                    rx_valid <= 1'b0;
+                                state   <= P_READY;
+                            end else if (state == P_LOCK) begin
+                                timeout <= 1'b1;
                                 finish(1'b0);
                             end else begin
                                 check_failed <= 1'b1;
@@ -517,17 +529,18 @@ module cosfex_train #(
                             end
                         end else begin
                             case (lock_step)
-                                // A frame seen in two successive words is taken; in training
-                                // a try that finds none adds a word to the reference lag
+                                // A frame seen in two successive words is taken, because a
+                                // window still holding words from before a restart can match
+                                // once; in training a try that finds none adds a word to the
+                                // reference lag
                                 L_SEARCH: begin
                                     if (step_words != 3'd7)
                                         step_words <= step_words + 3'd1;
-                                    if (!rx_running || step_words < 3'd6 && state == P_WAKE) begin
+                                    if (!rx_running || step_words < 3'd7 && state == P_WAKE) begin
                                         have_candidate <= 1'b0;
                                         if (!rx_running)
                                             step_words <= '0;
-                                    end else if (match && (state == P_WAKE ||
-                                                 have_candidate && candidate == match_offset)) begin
+                                    end else if (match && have_candidate && candidate == match_offset) begin
                                         // A frame past_end the window moves the reference in
                                         // training, or the FIFO by one word otherwise
                                         if (past_end && state == P_LOCK) begin
@@ -536,9 +549,9 @@ module cosfex_train #(
                                         end
                                         slip_skip <= past_end && state != P_LOCK;
                                         slip_hold <= before_start;
-                                        position          <= 5'(moved);
+                                        position          <= 6'(moved);
                                         update_align      <= 1'b1;
-                                        new_align         <= 5'(moved);
+                                        new_align         <= 6'(moved);
                                         new_reference_lag <= (past_end && state == P_LOCK) ? lag + 5'd1 : lag;
                                         have_candidate    <= 1'b0;
                                         step_words        <= '0;
@@ -548,7 +561,7 @@ module cosfex_train #(
                                         candidate      <= match_offset;
                                     end else begin
                                         have_candidate <= 1'b0;
-                                        if (state == P_LOCK && step_words >= 3'd5 && lag != 5'd31) begin
+                                        if (state == P_LOCK && step_words >= 3'd6 && lag != 5'd31) begin
                                             hold_count <= hold_count + 5'd1 - 5'(hold_count != 5'd0);
                                             lag        <= lag + 5'd1;
                                             step_words <= '0;
@@ -560,7 +573,7 @@ module cosfex_train #(
                                 L_SETTLE: begin
                                     step_words    <= step_words + 3'd1;
                                     confirm_words <= '0;
-                                    if (step_words == 3'd6)
+                                    if (step_words == 3'd7)
                                         lock_step <= L_CONFIRM;
                                 end
 
@@ -570,7 +583,7 @@ module cosfex_train #(
                                         if (confirm_words == 2'd1) begin
                                             update_latency      <= 1'b1;
                                             new_pipeline        <= pipeline;
-                                            new_neighbour_delay <= lag - 5'd1;
+                                            new_neighbour_delay <= lag;
                                             update_align        <= 1'b1;
                                             new_align           <= position;
                                             new_reference_lag   <= lag;
@@ -584,7 +597,10 @@ module cosfex_train #(
                                                     lms_adapt_gains <= 1'b0;
                                                     enter(P_LAG);
                                                 end
-                                                P_CHECK: lock_step <= L_COUNT;
+                                                P_CHECK: begin
+                                                    kept_position <= position;
+                                                    lock_step     <= L_COUNT;
+                                                end
                                                 default: begin
                                                     in_idle  <= 1'b0;
                                                     rx_valid <= 1'b1;
@@ -593,8 +609,15 @@ module cosfex_train #(
                                             endcase
                                         end
                                     end else begin
-                                        step_words <= '0;
-                                        lock_step  <= L_SEARCH;
+                                        // A word slip and a change of the aligner's word delay
+                                        // leave a few mixed windows, so the frame gets four
+                                        // more words before the search starts again
+                                        confirm_words <= '0;
+                                        step_words    <= step_words + 3'd1;
+                                        if (step_words == 3'd4) begin
+                                            step_words <= '0;
+                                            lock_step  <= L_SEARCH;
+                                        end
                                     end
                                 end
 
@@ -645,8 +668,14 @@ module cosfex_train #(
                         end
                     end
 
+                    // Every wake starts from the frame kept in training, so its result does not
+                    // depend on the restarts before it
                     P_IDLE: begin
                         if (cmd_wake) begin
+                            position          <= kept_position;
+                            update_align      <= 1'b1;
+                            new_align         <= kept_position;
+                            new_reference_lag <= reference_lag;
                             in_idle          <= 1'b0;
                             timeout          <= 1'b0;
                             train_words      <= '0;

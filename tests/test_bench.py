@@ -1,6 +1,8 @@
 """Model bench: patterns, statistical margin and parameter files"""
 
 import math
+import os
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -108,18 +110,32 @@ def test_closed_eye_gives_a_negative_margin():
     assert worst == margins["ehi_up"] or worst < margins["ehi_up"]
 
 
-def test_model_bench_fails_without_training(monkeypatch, tmp_path, capsys):
-    print("bench model must fail loudly while cosfex.train is missing")
+def test_model_bench_reports_a_training_miss_through_its_figures(monkeypatch, tmp_path, capsys):
+    print("bench model prints a training miss as its bounds and puts the project on the simulator's path")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     for name, value in (("PROCESS", "tt"), ("VDD", "0.7"), ("TEMP", "25"), ("RES_SCALE", "1"),
                         ("CAP_SCALE", "1"), ("WIRE_SCALE", "1"), ("HEADER", str(tmp_path / "h")),
                         ("NETLIST", str(tmp_path / "n")), ("DIR", str(tmp_path))):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setenv("PYTHONPATH", "elsewhere")
     monkeypatch.setattr(bench, "run_model", lambda corner, report=print: Parameters.synthetic())
-    import sys
-    monkeypatch.setitem(sys.modules, "cosfex.train", None)
-    assert bench.main(["model"]) == 1
-    assert "cosfex.train" in capsys.readouterr().err
+
+    from cosfex import train as training
+    seen = {}
+
+    def missed(parameters):
+        seen["path"] = os.environ["PYTHONPATH"].split(os.pathsep)
+        return SimpleNamespace(failures=["train_tt: training did not reach error-free data within 22 us"],
+                               codes=Codes(), train_us=training.TRAIN_BOUND_US,
+                               wake_words=training.WAKE_BOUND_WORDS, cpu_seconds=1.0)
+
+    monkeypatch.setattr(training, "train", missed)
+    assert bench.main(["model"]) == 0
+    out = capsys.readouterr().out
+    assert seen["path"][0] == str(bench.ROOT) and "elsewhere" in seen["path"]
+    assert "bench: training: train_tt: training did not reach error-free data" in out
+    assert f"train_us = {training.TRAIN_BOUND_US:.4f}" in out
+    assert f"wake_words = {training.WAKE_BOUND_WORDS:.4f}" in out
 
 
 def test_export_writes_each_corner_with_its_command(tmp_path, monkeypatch):

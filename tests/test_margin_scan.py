@@ -56,6 +56,7 @@ async def start(dut):
     dut.pipeline.value = PIPELINE
     dut.error_limit.value = 0
     dut.mismatches.value = 0
+    dut.steady.value = 0
     await ClockCycles(dut.clk, 3)
     dut.rst_n.value = 1
     await ClockCycles(dut.clk, 2)

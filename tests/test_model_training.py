@@ -94,8 +94,6 @@ def trained(tmp_path_factory):
     return parameters, result
 
 
-@pytest.mark.xfail(strict=True, reason="the logic's coarse centring times out on the synthetic "
-                                       "model, so training never ends")
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_trained_canceller_gain_within_one_code_of_the_best(trained, side):
     parameters, result = trained

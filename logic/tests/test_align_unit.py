@@ -32,7 +32,7 @@ async def every_position(dut):
     dut.rst_n.value = 1
 
     starts = []
-    for position in range(32):
+    for position in range(48):
         dut.position.value = position
         outputs = []
         for k in range(20):
@@ -50,9 +50,9 @@ async def every_position(dut):
             assert outputs[k][1] == word_at(ERRORS, found[0] + 16 * (k - 10))
     dut._log.info(f"output word 10 starts at input bits {starts}")
 
-    # one more bit of lateness for each step of position, over two words
-    assert [start - starts[0] for start in starts] == list(range(32))
-    assert starts[0] == 16 * 8
+    # one more bit of lateness for each step of position, over three words
+    assert [start - starts[0] for start in starts] == list(range(48))
+    assert starts[0] == 16 * 7
 
 
 def test_align():

@@ -68,7 +68,7 @@ async def start(dut):
     for name in ("load", "enable", "lag_search", "adapt_gains", "average", "apply_average"):
         getattr(dut, name).value = 0
     dut.latency.value = LATENCY
-    dut.data.value = 0
+    dut.pattern.value = 0
     dut.error.value = 0
     dut.error_mask.value = 0x5555
     dut.left_next.value = 0
@@ -98,10 +98,11 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
         outputs = (int(dut.phase_high.value), signed6(int(dut.h1.value)), int(dut.dlev.value),
                    (gain(int(dut.cancel_left.value)), gain(int(dut.cancel_right.value))))
         history.append(outputs)
-        dut.data.value = word(lane.data, index)
+        # the pattern is the reference copy, which lines up with the error word before it
+        dut.pattern.value = word(lane.data, index - 1)
         dut.error.value = lane.errors(index, *history[0]) if len(history) > LATENCY else 0
-        dut.left_next.value = word(lane.neighbours[0], index + 1)
-        dut.right_next.value = word(lane.neighbours[1], index + 1)
+        dut.left_next.value = word(lane.neighbours[0], index)
+        dut.right_next.value = word(lane.neighbours[1], index)
         await FallingEdge(dut.clk)
         dut.load.value = 0
         if int(dut.lag_done.value):
@@ -160,6 +161,21 @@ async def saturates(dut):
 
 
 @cocotb.test()
+async def near_full_scale(dut):
+    """A coupling of 1.2 times full scale keeps its gain at +15 through the dither and is
+    flagged; one of 0.8 times full scale settles within a code of 12 and is not."""
+    await start(dut)
+    lane = Lane(11, level=22, tap=7, coupling=(18, 12), lags=(0, 1))
+    trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0))
+    last = [row[2] for row in trace[-800:-1]]
+    dut._log.info(f"gains {trace[-1][2]} at couplings 18 and 12, lags {lags}; over the last 800 words "
+                  f"left {min(g[0] for g in last)}..{max(g[0] for g in last)}, "
+                  f"right {min(g[1] for g in last)}..{max(g[1] for g in last)}")
+    assert trace[-1][2][0] == 15 and abs(trace[-1][2][1] - 12) <= 1
+    assert int(dut.left_saturated.value) == 1 and int(dut.right_saturated.value) == 0
+
+
+@cocotb.test()
 async def single_signs(dut):
     """Errors always above the 11 level and below the 01 level walk h1 up one code a block pair."""
     await start(dut)
@@ -181,4 +197,4 @@ def test_lms(preset, odd):
 
 def test_lms_saturation_and_signs():
     run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
-        env={"COCOTB_TEST_FILTER": "saturates|single_signs"})
+        env={"COCOTB_TEST_FILTER": "saturates|near_full_scale|single_signs"})

@@ -21,6 +21,7 @@ async def start(dut, select=2):
     cocotb.start_soon(Clock(dut.clk, 1, unit="ns").start())
     dut.rst_n.value = 0
     dut.select.value = select
+    dut.search.value = 1
     dut.word.value = 0
     dut.reference.value = 0
     await ClockCycles(dut.clk, 2)
@@ -61,26 +62,37 @@ async def counts_garbled(dut):
     """Words that are not the pattern give about half their bits as mismatches."""
     await start(dut)
     generator = random.Random(5)
-    outputs = await feed(dut, [(generator.getrandbits(16), 0) for _ in range(200)])
+    outputs = await feed(dut, [(generator.getrandbits(16), generator.getrandbits(16)) for _ in range(200)])
     total = sum(out[0] for out in outputs[3:])
-    dut._log.info(f"random words: {total} mismatches in {16 * 197} bits")
+    matches = sum(out[2] for out in outputs[6:])
+    dut._log.info(f"random words: {total} mismatches in {16 * 197} bits, {matches} frame matches in 194 words")
+
+    # 64 candidates of 16 bits match a random word with a chance of 0.1%
     assert 0.4 * 16 * 197 < total < 0.6 * 16 * 197
-    assert not any(out[2] for out in outputs[3:])
+    assert matches <= 2
 
 
 @cocotb.test()
 async def finds_offset(dut):
-    """A stream moved by s bits against the reference locks at offset -s, for s in -16..16."""
+    """A stream moved by s bits against the reference locks at offset -s, for s in -31..32."""
     await start(dut)
-    for shift in range(-16, 17):
-        inputs = [(word_at(STREAM, 16 * k + 32 + shift), word_at(STREAM, 16 * (k - 1) + 32))
+    for shift in range(-31, 33):
+        inputs = [(word_at(STREAM, 16 * k + 48 + shift), word_at(STREAM, 16 * (k - 1) + 48))
                   for k in range(1, 12)]
         outputs = await feed(dut, inputs)
         match, offset = outputs[-1][2], outputs[-1][3]
         assert match == 1 and offset == -shift, f"shift {shift}: match {match}, offset {offset}"
-        expected = word_at(STREAM, 16 * 10 + 32 + shift) ^ word_at(STREAM, 16 * 10 + 32)
+        expected = word_at(STREAM, 16 * 10 + 48 + shift) ^ word_at(STREAM, 16 * 10 + 48)
         assert outputs[-1][1] == bin(expected).count("1")
-    dut._log.info("offsets -16..16 found")
+    dut._log.info("offsets -32..31 found")
+
+    # a stream 33 bits late is outside the window, and no search gives no match
+    inputs = [(word_at(STREAM, 16 * k + 48 - 33), word_at(STREAM, 16 * (k - 1) + 48)) for k in range(1, 12)]
+    assert (await feed(dut, inputs))[-1][2] == 0
+    dut.search.value = 0
+    inputs = [(word_at(STREAM, 16 * k + 48), word_at(STREAM, 16 * (k - 1) + 48)) for k in range(1, 12)]
+    assert (await feed(dut, inputs))[-1][2] == 0
+    dut._log.info("no match 33 bits away or without a search")
 
 
 @cocotb.test()

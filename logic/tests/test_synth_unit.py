@@ -41,11 +41,10 @@ def test_latch_fails(tmp_path):
     def latch(name, text):
         if name != "cosfex_align.sv":
             return text
-        text = text.replace("    // select 16 bits at the offset",
+        text = text.replace("    always_ff @(posedge clk",
                             "    logic held;\n    always_latch if (position[0]) held = data_in[0];\n\n"
-                            "    // select 16 bits at the offset")
-        return text.replace("data_out                <= position[4] ? data_selected : data_selected_previous;",
-                            "data_out <= (position[4] ? data_selected : data_selected_previous) ^ {15'd0, held};")
+                            "    always_ff @(posedge clk")
+        return text.replace("data_out  <= data_now;", "data_out  <= data_now ^ {15'd0, held};")
     code, log = synthesise(tmp_path, latch)
     print(f"planted latch: exit code {code}")
     assert code != 0 and "Assertion failed" in log
