@@ -55,6 +55,8 @@ IDLE_WORDS = 16
 WAKE_BOUND_WORDS = 192
 WAKE_CLEAN_WORDS = 64
 WAKE_LIMIT_WORDS = 64
+WAKE_MARGIN_WORDS = 16
+WAKE_ORDER_SEED = 3
 TRAIN_LIMIT_US = 20.0
 ADAPT_BOUND_US = 20.0
 ADAPT_POLL_WORDS = 8
@@ -74,7 +76,14 @@ SEED_CHECK_BITS = 20_000
 # bench top buses, fields from bit 0 up
 OBSERVE_FIELDS = (("tx_history", 16), ("rx_data", 16), ("rx_valid", 1),
                   ("trained", 1), ("idle", 1), ("overrange", 1), ("check_failed", 1),
-                  ("timeout", 1), ("rx_clock_enable", 1), ("rx_divider_reset", 1))
+                  ("timeout", 1), ("rx_clock_enable", 1), ("rx_divider_reset", 1),
+                  ("codes_changed", 1))
+
+# bit positions in the observe bus above the TX history
+CLOCK_ENABLE_BIT = 22
+DIVIDER_RESET_BIT = 23
+CODES_CHANGED_BIT = 24
+OBSERVED_MASK = (1 << CODES_CHANGED_BIT) - 1
 CODE_FIELDS = (("driver_code", 5), ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6),
                ("delay_code", 6), ("cancel_left", 5), ("cancel_right", 5),
                ("trim_ehi", 6), ("trim_elo", 6), ("trim_ohi", 6), ("trim_olo", 6),
@@ -313,10 +322,12 @@ class _Bench:
         # neighbour words, and the TX words they leave in
         self.neighbour_words = {}
         self.neighbour_tx = {}
+        self.neighbour_bits = {}
         for side, window in neighbour_windows().items():
             words = prbs31(16 * case["max_words"], window).reshape(-1, 16)
             self.neighbour_words[side] = (words.astype(np.int64) @ (1 << np.arange(16))).tolist()
             self.neighbour_tx[side] = neighbour_tx_words(words)
+            self.neighbour_bits[side] = np.unpackbits(self.neighbour_tx[side], bitorder="little")
 
         # records, from TX word 0 taken at the origin
         self.tx = []
@@ -326,7 +337,6 @@ class _Bench:
         self.code_values = []
         self.codes_value = None
         self.codes = codes_from_bus(0)
-        self.status = {name: 0 for name in STATUS}
         self.unknown = {}
         self.waiting = None
 
@@ -383,21 +393,25 @@ class _Bench:
     def observe_cycle(self, value):
         cycle = self.cycle_now()
         self.cycles.append(cycle)
-        self.observed.append(value)
-        codes_value = self.read(self.dut.codes, "codes")
-        if codes_value != self.codes_value:
-            self.codes_value = codes_value
-            self.codes = codes_from_bus(codes_value)
-            self.code_values.append((cycle, codes_value))
+        self.observed.append(value & OBSERVED_MASK)
+        if value >> CODES_CHANGED_BIT & 1 or self.codes_value is None:
+            codes_value = self.read(self.dut.codes, "codes")
+            if codes_value != self.codes_value:
+                self.codes_value = codes_value
+                self.codes = codes_from_bus(codes_value)
+                self.code_values.append((cycle, codes_value))
 
-        fields = unpack(value, OBSERVE_FIELDS[1:])
-        self.status = {name: fields[name] for name in STATUS}
-        control = (fields["rx_clock_enable"], fields["rx_divider_reset"])
+        control = (value >> CLOCK_ENABLE_BIT & 1, value >> DIVIDER_RESET_BIT & 1)
         if control != self.rx_control:
             self.rx_control = control
             self.clock_control_changed()
-        if self.waiting is not None and self.waiting[0](fields):
+        if self.waiting is not None and self.waiting[0](unpack(value, OBSERVE_FIELDS[1:])):
             self.waiting[1].set()
+
+    @property
+    def status(self):
+        fields = unpack(self.observed[-1] if self.observed else 0, OBSERVE_FIELDS[1:])
+        return {name: fields[name] for name in STATUS}
 
     async def wait_until(self, predicate, bound_ps):
         """Wait for a cycle whose outputs meet predicate; False at the bound."""
@@ -462,9 +476,9 @@ class _Bench:
             return
         if end > len(self.neighbour_tx["left"]):
             raise TrainError("the case ran past the neighbour words made for it")
-        self.link.launch(word_bits(self.tx[first:end], 8).reshape(-1),
-                         word_bits(self.neighbour_tx["left"][first:end], 8).reshape(-1),
-                         word_bits(self.neighbour_tx["right"][first:end], 8).reshape(-1))
+        victim = np.unpackbits(np.array(self.tx[first:end], dtype=np.uint8), bitorder="little")
+        self.link.launch(victim, self.neighbour_bits["left"][8 * first:8 * end],
+                         self.neighbour_bits["right"][8 * first:8 * end])
         self.launched = end
 
     def refill(self):
@@ -492,20 +506,15 @@ class _Bench:
             self.framings.append((self.now_ps(), round((now - last[0]) * 1e12, 1)))
 
         margin = JITTER_CLIP * link.jitter
-        count = 0
-        for words in range(LOOKAHEAD_WORDS, 0, -1):
-            times, _ = link.instant_times(link.next_instant, 8 * words, codes)
-            if times[-1] + margin < link.covered_until():
-                count = words
-                break
+        times, _ = link.instant_times(link.next_instant, 8 * LOOKAHEAD_WORDS, codes)
+        covered = times[7::8] + margin < link.covered_until()
+        count = int(np.flatnonzero(covered)[-1]) + 1 if covered.any() else 0
         if count == 0:
             raise TrainError(f"the launched bits do not cover the RX word at {now * 1e9:.3f} ns")
         decisions = link.sample(8 * count, codes)
-        weights = 1 << np.arange(8)
-        for word in range(count):
-            q = decisions.data[8 * word:8 * word + 8].astype(np.int64)
-            e = decisions.error[8 * word:8 * word + 8:2].astype(np.int64)
-            self.queue.append(int(q @ weights) | int(e @ weights[:4]) << 8)
+        data = np.packbits(decisions.data.reshape(-1, 8), axis=1, bitorder="little")[:, 0]
+        error = np.packbits(decisions.error.reshape(-1, 4, 2)[:, :, 0], axis=1, bitorder="little")[:, 0]
+        self.queue.extend((data.astype(np.int64) | error.astype(np.int64) << 8).tolist())
 
     # register bus
 
@@ -610,7 +619,17 @@ class _Bench:
         await Timer(IDLE_WORDS * WORD_PS, unit="ps")
         self.divider_phase, self.restart_ps = phase, restart_ps
         entry["wake_cycle"] = await self.write_register(COMMAND, COMMANDS["wake"])
-        await Timer(WAKE_BOUND_WORDS * WORD_PS, unit="ps")
+
+        # Once the logic reports, WAKE_CLEAN_WORDS more words show the data staying clean; a
+        # wake that is clean within WAKE_LIMIT_WORDS always keeps that many words to judge.
+        start_ps = self.now_ps()
+        await self.wait_until(lambda f: f["rx_valid"] or f["timeout"], WAKE_BOUND_WORDS * WORD_PS)
+        reported = self.now_ps() - start_ps
+        rest = max(reported + (WAKE_CLEAN_WORDS + WAKE_MARGIN_WORDS) * WORD_PS,
+                   (WAKE_LIMIT_WORDS + WAKE_CLEAN_WORDS) * WORD_PS)
+        rest = min(rest, WAKE_BOUND_WORDS * WORD_PS) - reported
+        if rest > 0:
+            await Timer(int(rest), unit="ps")
         entry["end_cycle"] = self.cycle_now()
         entry["train_words"] = await self.read_register(TRAIN_WORDS)
         entry["status"] = await self.read_register(STATUS_REGISTER)
@@ -656,7 +675,7 @@ class _Bench:
 
         dut = self.dut
         self.start(reset=0)
-        buses = {"observe": (dut.observe, ~(0xFF << 8)), "codes": (dut.codes, -1),
+        buses = {"observe": (dut.observe, ~(0xFF << 8) & (OBSERVED_MASK << 16 | 0xFFFF)), "codes": (dut.codes, -1),
                  "rdata": (dut.rdata, -1)}
         masks = {name: 0 for name in buses}
         await Timer(ORIGIN_PS + RESET_WORDS // 2 * WORD_PS + 250, unit="ps")
@@ -1209,6 +1228,15 @@ def corner_parameters(corner):
     return Parameters.synthetic(corner), f"synthetic stand-in ({path.relative_to(ROOT)} not written yet)"
 
 
+def shuffled_wakes():
+    """Every wake case in a fixed random order, so that each follows other cases than before."""
+    import random
+
+    cases = all_wakes()
+    random.Random(WAKE_ORDER_SEED).shuffle(cases)
+    return cases
+
+
 def sweep_wakes():
     """RX word clock restart instants over one word, with the ones next to the clk edges."""
     positions = list(range(0, WORD_PS, 25)) + [1, WORD_PS - 1, HALF_WORD_PS - 1, HALF_WORD_PS + 1]
@@ -1292,17 +1320,20 @@ def run_bench(folder=None, logic=LOGIC):
         print_figures(failed_cases + 1, None, 0, start)
         return 1
 
-    # training at each corner; at tt every wake case and the RX word clock sweep after it
+    # training at each corner with every wake case; at tt also the RX word clock sweep and the
+    # wake cases again in another order
     results = {}
     for corner in CORNERS:
         parameters, source = corner_parameters(corner)
         print(f"logic: corner {corner} parameters from {source}", flush=True)
-        wake_cases = all_wakes() if corner == "tt" else []
-        sweep_cases = sweep_wakes() if corner == "tt" else []
+        groups = [("wake", all_wakes())]
+        if corner == "tt":
+            groups += [("sweep", sweep_wakes()), ("wake again", shuffled_wakes())]
         adapts = (0, H1_CLAMP) if corner == "tt" else ()
         try:
-            result = train(parameters, wakes=wake_cases + sweep_cases, adapts_first=adapts[:1],
-                           adapts_last=adapts[1:], name=f"train_{corner}", simulator=simulator)
+            result = train(parameters, wakes=[wake for _, cases in groups for wake in cases],
+                           adapts_first=adapts[:1], adapts_last=adapts[1:], name=f"train_{corner}",
+                           simulator=simulator)
         except TrainError as error:
             count(tally.case(f"train_{corner}", [str(error)], "did not run"))
             continue
@@ -1316,31 +1347,32 @@ def run_bench(folder=None, logic=LOGIC):
                          f"TRAIN_WORDS {result.train_words}, lags {result.lags}, "
                          f"data error-free from {fmt(result.data_clean_us)} us, "
                          f"latency {result.latency_bits} bits, codes {describe(result.codes)}, "
-                         f"{result.sim_us:.1f} us simulated, {result.cpu_seconds:.1f} CPU s"))
+                         f"{result.sim_us:.1f} us simulated with the cases below, "
+                         f"{result.cpu_seconds:.1f} CPU s"))
 
-        # wake cases, then the sweep; a case that did not run fails
-        ran = result.wakes
-        for wake in ran[:len(wake_cases)]:
-            problems = [] if wake.reached and wake.words <= WAKE_LIMIT_WORDS else [
-                wake.note or f"{wake.words} words, over {WAKE_LIMIT_WORDS}"]
-            count(tally.case(f"wake_phase{wake.divider_phase}_at{wake.restart_ps:g}ps", problems,
-                             f"{wake.words} words (data {fmt_words(wake.data_words)}, "
-                             f"logic {fmt_words(wake.logic_words)})"
-                             + (f"; {wake.note}" if wake.note and not problems else "")))
-        for wake in ran[len(wake_cases):]:
-            problems = [] if wake.reached else [wake.note]
-            count(tally.case(f"rx_clock_at{wake.restart_ps:g}ps_phase{wake.divider_phase}", problems,
-                             f"no word lost or mixed from {wake.data_words} words after the wake"
-                             if wake.reached else "words lost or mixed"))
-        missing = len(wake_cases) + len(sweep_cases) - len(ran)
-        if missing:
-            failed_cases += missing
-            print(f"logic: FAIL {missing} wake and RX clock cases did not run, because training did "
-                  "not end trained", flush=True)
-        if wake_cases:
-            worst = max((wake.words for wake in ran[:len(wake_cases)]), default=WAKE_BOUND_WORDS)
-            print(f"logic: wake_words {worst if not missing else WAKE_BOUND_WORDS} "
-                  f"(worst of {len(wake_cases)} wake cases)", flush=True)
+        # wake cases in their groups; a case that did not run fails
+        ran = list(result.wakes)
+        worst = 0
+        for group, cases in groups:
+            done, ran = ran[:len(cases)], ran[len(cases):]
+            for wake in done:
+                problems = [] if wake.reached and wake.words <= WAKE_LIMIT_WORDS else [
+                    wake.note or f"{wake.words} words, over {WAKE_LIMIT_WORDS}"]
+                place = f"phase{wake.divider_phase}_at{wake.restart_ps:g}ps"
+                name = {"wake": f"wake_{place}", "sweep": f"rx_clock_{place}",
+                        "wake again": f"wake_again_{place}"}[group]
+                count(tally.case(name, problems,
+                                 f"{wake.words} words (data {fmt_words(wake.data_words)}, "
+                                 f"logic {fmt_words(wake.logic_words)})"
+                                 + (f"; {wake.note}" if wake.note and not problems else "")))
+                worst = max(worst, wake.words)
+            if len(done) < len(cases):
+                failed_cases += len(cases) - len(done)
+                worst = WAKE_BOUND_WORDS
+                print(f"logic: FAIL {len(cases) - len(done)} {group} cases did not run, because "
+                      "training did not end trained", flush=True)
+        print(f"logic: wake_words {worst} at {corner} (worst of "
+              f"{sum(len(cases) for _, cases in groups)} wake cases)", flush=True)
 
         # h1 from 0 and from the clamp, judged against the model's eye at the codes it ends with
         if adapts:

@@ -44,8 +44,8 @@ module cosfex_lms #(
 );
 
     // A gain accumulator counts in 1/2^FRACTION_BITS of a code and reaches three quarters of a
-    // code past full scale, where its code stays at 15. It moves a whole code an update for the
-    // first COARSE_UPDATES updates after a load, then one fraction step.
+    // code past full scale, where its code stays at 15. After a load with a lag search it moves
+    // a whole code an update for COARSE_UPDATES updates, and one fraction step otherwise.
     localparam int ONE        = 1 << FRACTION_BITS;
     localparam int GAIN_LIMIT = 16 * ONE - 1;
     localparam int FULL_SCALE = 15 * ONE - ONE / 2;
@@ -102,6 +102,7 @@ module cosfex_lms #(
     logic [1:0]  pass;
     logic [8:0]  pass_used;
     logic        searching;
+    logic        keeping_lags;
     logic signed [11:0] left_best;
     logic signed [11:0] right_best;
     logic        settled;
@@ -130,25 +131,23 @@ module cosfex_lms #(
     logic [3:0]  left_index;
     logic [3:0]  right_index;
 
-    // population count as an adder tree, to keep the path short
-    function automatic logic [3:0] ones(input logic [7:0] bits);
-        logic [1:0] pair_0, pair_1, pair_2, pair_3;
-        logic [2:0] quad_0, quad_1;
-        pair_0 = {1'b0, bits[0]} + {1'b0, bits[1]};
-        pair_1 = {1'b0, bits[2]} + {1'b0, bits[3]};
-        pair_2 = {1'b0, bits[4]} + {1'b0, bits[5]};
-        pair_3 = {1'b0, bits[6]} + {1'b0, bits[7]};
-        quad_0 = {1'b0, pair_0} + {1'b0, pair_1};
-        quad_1 = {1'b0, pair_2} + {1'b0, pair_3};
-        return {1'b0, quad_0} + {1'b0, quad_1};
-    endfunction
-
+    // ones of each set less ones of the other; $countones only ever gets a variable, because
+    // Icarus counts an expression given to it wrongly
     function automatic logic signed [4:0] signed_ones(input logic [7:0] up, input logic [7:0] down);
-        return $signed({1'b0, ones(up)}) - $signed({1'b0, ones(down)});
+        return 5'($countones(up)) - 5'($countones(down));
     endfunction
 
     function automatic logic signed [1:0] sign_of(input logic signed [11:0] value);
         return (value > 0) ? 2'sd1 : (value < 0) ? -2'sd1 : 2'sd0;
+    endfunction
+
+    // bits 0, 2, .. 14 and bits 1, 3, .. 15 of a word
+    function automatic logic [7:0] evens(input logic [15:0] bits);
+        return {bits[14], bits[12], bits[10], bits[8], bits[6], bits[4], bits[2], bits[0]};
+    endfunction
+
+    function automatic logic [7:0] odds(input logic [15:0] bits);
+        return {bits[15], bits[13], bits[11], bits[9], bits[7], bits[5], bits[3], bits[1]};
     endfunction
 
     // Error signs of the samples whose bit and previous bit, taken from the pattern, fit the
@@ -156,31 +155,29 @@ module cosfex_lms #(
     function automatic logic [15:0] signs(input logic [15:0] bits, input logic last,
                                           input logic [15:0] errors, input logic odd,
                                           input logic high);
-        logic [7:0] above;
-        logic [7:0] below;
-        logic       current;
-        logic       previous;
-        logic       selected;
-        for (int k = 0; k < 8; k++) begin
-            current  = odd ? bits[2 * k + 1] : bits[2 * k];
-            previous = odd ? bits[2 * k] : (k == 0) ? last : bits[2 * k - 1];
-            selected = current && (previous == high);
-            above[k] = selected && (odd ? errors[2 * k + 1] : errors[2 * k]);
-            below[k] = selected && !(odd ? errors[2 * k + 1] : errors[2 * k]);
-        end
-        return {above, below};
+        logic [7:0] even_bits;
+        logic [7:0] odd_bits;
+        logic [7:0] current;
+        logic [7:0] previous;
+        logic [7:0] error_bits;
+        logic [7:0] selected;
+        even_bits  = evens(bits);
+        odd_bits   = odds(bits);
+        current    = odd ? odd_bits : even_bits;
+        previous   = odd ? even_bits : {odd_bits[6:0], last};
+        error_bits = odd ? odds(errors) : evens(errors);
+        selected   = current & (high ? previous : ~previous);
+        return {selected & error_bits, selected & ~error_bits};
     endfunction
 
     // Correlation of the signs with the neighbour's transitions between window bits 2k and
     // 2k+1 of each slicer position k: a rise counts +1, a fall -1
     function automatic logic signed [4:0] correlation(input logic [15:0] sign_bits,
-                                                      input logic [16:0] window);
+                                                      input logic [15:0] window);
         logic [7:0] rise;
         logic [7:0] fall;
-        for (int k = 0; k < 8; k++) begin
-            rise[k] = window[2 * k + 1] && !window[2 * k];
-            fall[k] = !window[2 * k + 1] && window[2 * k];
-        end
+        rise = odds(window) & ~evens(window);
+        fall = ~odds(window) & evens(window);
         return signed_ones((sign_bits[15:8] & rise) | (sign_bits[7:0] & fall),
                            (sign_bits[15:8] & fall) | (sign_bits[7:0] & rise));
     endfunction
@@ -282,13 +279,13 @@ module cosfex_lms #(
                 left_window  = left_window >> left_shift;
                 right_window = right_window >> right_shift;
                 level_sums   <= signed_ones(sign_bits[15:8], sign_bits[7:0]);
-                left_sums[0]  <= correlation(sign_bits, left_window[16:0]);
-                right_sums[0] <= correlation(sign_bits, right_window[16:0]);
+                left_sums[0]  <= correlation(sign_bits, left_window[15:0]);
+                right_sums[0] <= correlation(sign_bits, right_window[15:0]);
                 if (searching) begin
-                    left_sums[1]  <= correlation(sign_bits, left_window[17:1]);
-                    right_sums[1] <= correlation(sign_bits, right_window[17:1]);
-                    left_sums[2]  <= correlation(sign_bits, left_window[18:2]);
-                    right_sums[2] <= correlation(sign_bits, right_window[18:2]);
+                    left_sums[1]  <= correlation(sign_bits, left_window[16:1]);
+                    right_sums[1] <= correlation(sign_bits, right_window[16:1]);
+                    left_sums[2]  <= correlation(sign_bits, left_window[17:2]);
+                    right_sums[2] <= correlation(sign_bits, right_window[17:2]);
                 end
             end
 
@@ -359,6 +356,7 @@ module cosfex_lms #(
             pass             <= '0;
             pass_used        <= '0;
             searching        <= 1'b0;
+            keeping_lags     <= 1'b0;
             counting         <= 1'b0;
             updates          <= '0;
             for (int turn = 0; turn < 3; turn++) begin
@@ -384,7 +382,7 @@ module cosfex_lms #(
                 dlev_value       <= 7'({1'b0, dlev_initial});
                 left_gain        <= gain_of(left_initial);
                 right_gain       <= gain_of(right_initial);
-                coarse_count     <= '0;
+                coarse_count     <= lag_search ? '0 : 6'(COARSE_UPDATES);
                 left_full_count  <= '0;
                 right_full_count <= '0;
                 level_block      <= '0;
@@ -394,6 +392,7 @@ module cosfex_lms #(
                 pass             <= '0;
                 pass_used        <= '0;
                 searching        <= lag_search;
+                keeping_lags     <= !lag_search;
                 counting         <= 1'b0;
                 updates          <= '0;
                 if (lag_search) begin
@@ -532,6 +531,12 @@ module cosfex_lms #(
                 end else begin
                     pass <= pass + 2'd1;
                 end
+            end
+
+            // Without a search the lags kept are done once h1 and dlev have settled
+            if (!load && keeping_lags && settled) begin
+                keeping_lags <= 1'b0;
+                lag_done     <= 1'b1;
             end
 
             left_lag  <= left_index - 4'd4;

@@ -22,30 +22,19 @@ module cosfex_prbs_check (
     logic [15:0] word_4;
     logic [15:0] reference_1;
 
-    // population count as an adder tree, to keep the path short
+    // Icarus counts an expression given to $countones wrongly, so it only ever gets a variable
     function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [1:0] pair [8];
-        logic [2:0] quad [4];
-        logic [3:0] octet [2];
-        for (int k = 0; k < 8; k++)
-            pair[k] = {1'b0, bits[2 * k]} + {1'b0, bits[2 * k + 1]};
-        for (int k = 0; k < 4; k++)
-            quad[k] = {1'b0, pair[2 * k]} + {1'b0, pair[2 * k + 1]};
-        for (int k = 0; k < 2; k++)
-            octet[k] = {1'b0, quad[2 * k]} + {1'b0, quad[2 * k + 1]};
-        return {1'b0, octet[0]} + {1'b0, octet[1]};
+        return 5'($countones(bits));
     endfunction
 
     // each bit of the word predicted from the received bits before it
     function automatic logic [15:0] predicted(input logic [47:0] window, input logic [1:0] polynomial);
         logic [15:0] bits;
-        for (int j = 0; j < 16; j++) begin
-            case (polynomial)
-                2'd0:    bits[j] = window[25 + j] ^ window[26 + j];
-                2'd1:    bits[j] = window[17 + j] ^ window[18 + j];
-                default: bits[j] = window[1 + j] ^ window[4 + j];
-            endcase
-        end
+        case (polynomial)
+            2'd0:    bits = window[40:25] ^ window[41:26];
+            2'd1:    bits = window[32:17] ^ window[33:18];
+            default: bits = window[16:1] ^ window[19:4];
+        endcase
         return bits;
     endfunction
 

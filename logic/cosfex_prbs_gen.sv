@@ -15,18 +15,25 @@ module cosfex_prbs_gen (
     logic [46:0] stream;
 
     // Bit j of the next word follows x^7+x^6+1, x^15+x^14+1 or x^31+x^28+1 on the
-    // stream, history[30] being the latest bit sent
+    // stream, history[30] being the latest bit sent. The shorter polynomials feed on bits of
+    // the same word, so those words are built in pieces.
     function automatic logic [46:0] extend(input logic [30:0] past, input logic [1:0] polynomial);
-        logic [46:0] bits;
-        bits = {16'd0, past};
-        for (int j = 0; j < 16; j++) begin
-            case (polynomial)
-                2'd0:    bits[31 + j] = bits[24 + j] ^ bits[25 + j];
-                2'd1:    bits[31 + j] = bits[16 + j] ^ bits[17 + j];
-                default: bits[31 + j] = bits[j] ^ bits[3 + j];
-            endcase
-        end
-        return bits;
+        logic [15:0] next;
+        case (polynomial)
+            2'd0: begin
+                next[5:0]   = past[29:24] ^ past[30:25];
+                next[6]     = past[30] ^ next[0];
+                next[12:7]  = next[5:0] ^ next[6:1];
+                next[15:13] = next[8:6] ^ next[9:7];
+            end
+            2'd1: begin
+                next[13:0]  = past[29:16] ^ past[30:17];
+                next[14]    = past[30] ^ next[0];
+                next[15]    = next[0] ^ next[1];
+            end
+            default: next = past[15:0] ^ past[18:3];
+        endcase
+        return {next, past};
     endfunction
 
     assign stream = extend(history, select);

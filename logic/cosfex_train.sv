@@ -391,7 +391,8 @@ module cosfex_train #(
                         end else if (cmd_adapt) begin
                             // The LMS takes its patterns from the reference, which keeps the
                             // frame found in training, so it needs no lock and recovers from
-                            // codes at which every decision is wrong
+                            // codes at which every decision is wrong. The neighbour lags are
+                            // kept too: with the gains near their best no lag stands out.
                             training        <= 1'b1;
                             rx_valid        <= 1'b0;
                             overrange       <= 1'b0;
@@ -402,7 +403,7 @@ module cosfex_train #(
                             lag             <= reference_lag;
                             lms_load        <= 1'b1;
                             lms_enable      <= 1'b1;
-                            lms_lag_search  <= 1'b1;
+                            lms_lag_search  <= 1'b0;
                             lms_adapt_gains <= 1'b0;
                             enter(P_LAG);
                         end else if (cmd_idle) begin

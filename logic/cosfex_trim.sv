@@ -39,23 +39,13 @@ module cosfex_trim #(
     logic [4:0]  trial;
     logic [15:0] observed;
     logic [15:0] mask;
-    logic [4:0]  ones_now;
     logic        output_high;
     logic        next_positive;
     logic [4:0]  next_magnitude;
 
-    // population count as an adder tree, to keep the path short
+    // Icarus counts an expression given to $countones wrongly, so it only ever gets a variable
     function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [1:0] pair [8];
-        logic [2:0] quad [4];
-        logic [3:0] octet [2];
-        for (int k = 0; k < 8; k++)
-            pair[k] = {1'b0, bits[2 * k]} + {1'b0, bits[2 * k + 1]};
-        for (int k = 0; k < 4; k++)
-            quad[k] = {1'b0, pair[2 * k]} + {1'b0, pair[2 * k + 1]};
-        for (int k = 0; k < 2; k++)
-            octet[k] = {1'b0, quad[2 * k]} + {1'b0, quad[2 * k + 1]};
-        return {1'b0, octet[0]} + {1'b0, octet[1]};
+        return 5'($countones(bits));
     endfunction
 
     // trial magnitude for steps 1..5, bits 4 down to 0
@@ -64,8 +54,6 @@ module cosfex_trim #(
     // slicers ehi, elo, ohi, olo, err; even bits come first in each byte
     assign observed = (slicer == 3'd4) ? error_word : data_word;
     assign mask     = (slicer == 3'd2 || slicer == 3'd3) ? 16'hAAAA : 16'h5555;
-
-    assign ones_now = ones(observed & mask);
 
     assign output_high = sample_ones > 9'(SAMPLE_WORDS * 4);
 
@@ -139,7 +127,7 @@ module cosfex_trim #(
 
                 // majority over several words of samples
                 S_COUNT: begin
-                    sample_ones <= sample_ones + 9'(ones_now);
+                    sample_ones <= sample_ones + 9'(ones(observed & mask));
                     word_count <= word_count + 4'd1;
                     if (word_count == 4'(SAMPLE_WORDS - 1))
                         state <= S_DECIDE;

@@ -11,7 +11,7 @@ module cosfex_bench_top (
     input  logic [11:0] rx_word,
     input  logic [31:0] neighbour_words,
     output logic [15:0] rdata,
-    output logic [39:0] observe,
+    output logic [40:0] observe,
     output logic [71:0] codes
 );
 
@@ -65,8 +65,14 @@ module cosfex_bench_top (
 
     always @(negedge tx_clk2) tx_history <= {tx_history[7:0], tx_d};
 
-    assign observe = {rx_divider_reset, rx_clock_enable, timeout, check_failed, overrange, idle,
-                      trained, rx_valid, rx_data, tx_history};
+    // codes as they were before the last rising edge of clk, so the harness reads them only when
+    // they change
+    logic [71:0] codes_before = '0;
+
+    always @(posedge clk) codes_before <= codes;
+
+    assign observe = {codes != codes_before, rx_divider_reset, rx_clock_enable, timeout, check_failed,
+                      overrange, idle, trained, rx_valid, rx_data, tx_history};
     assign codes = {force_lo, force_hi, cal, trim_err, trim_olo, trim_ohi, trim_elo, trim_ehi,
                     cancel_right, cancel_left, delay_code, thr_err, thr_lo, thr_hi, driver_code};
 
