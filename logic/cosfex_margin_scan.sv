@@ -438,10 +438,12 @@ module cosfex_margin_scan #(
                         end else if (!walk_bit && in_run) begin
                             in_run <= 1'b0;
 
-                            // A run inside the range narrower than MIN_RUN codes is noise at an
-                            // eye edge, and would give a false codes per UI; the pieces at the
-                            // two ends count at any width
-                            if (run_start == 7'd0 || walk == 7'd64 || run_width >= 7'(MIN_RUN)) begin
+                            // In the first scan, through the eye's middle, a run inside the
+                            // range narrower than MIN_RUN codes is noise at an eye edge and would
+                            // give a false codes per UI; the pieces at the two ends, and runs at
+                            // the narrower levels near the eye top, count at any width
+                            if (run_start == 7'd0 || walk == 7'd64 || mode != M_ANALYSE0 ||
+                                run_width >= 7'(MIN_RUN)) begin
                                 any_pass <= 1'b1;
                                 if (run_start == 7'd0) begin
                                     piece_end <= walk;

@@ -6,7 +6,7 @@ module cosfex_train #(
     parameter int RESET_WORDS    = 100,
     parameter int TRIM_WORDS     = 1200,
     parameter int COARSE_WORDS   = 2000,
-    parameter int LOCK_WORDS     = 200,
+    parameter int LOCK_WORDS     = 250,
     parameter int LAG_WORDS      = 3500,
     parameter int LMS_WORDS      = 4000,
     parameter int RECENTRE_WORDS = 3100,

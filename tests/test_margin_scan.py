@@ -35,6 +35,10 @@ class SyntheticEye:
             return 0
         return min(16, 1 + int(40 * (distance - half_width)))
 
+    def steady(self, ref, code):
+        """True where every word has no transition; only the stuck eye below has such points."""
+        return False
+
     def delay_error(self, code):
         """Distance in codes from code to the nearest copy of the centre."""
         phase = (code - self.centre) / self.codes_per_ui
@@ -70,6 +74,7 @@ async def drive(dut, eye, cycles_limit):
         history.append((int(dut.scan_ref.value), int(dut.scan_delay.value)))
         codes = list(history)[:3]
         dut.mismatches.value = max(eye.errors(ref, code) for ref, code in codes)
+        dut.steady.value = int(all(eye.steady(ref, code) for ref, code in codes))
         if int(dut.done.value):
             return cycle
     raise AssertionError(f"no result within {cycles_limit} words")
@@ -121,6 +126,36 @@ async def centre_one_case(dut):
     ref, delay, found, words = await centre_one(dut, eye)
     dut._log.info(f"range {ranges} UI, centre {eye.centre}: delay {delay} "
                   f"({eye.delay_error(delay):.2f} off), ref {ref}, {words} words")
+    assert found and eye.delay_error(delay) <= 1 and abs(ref - 30) <= 1
+
+
+class StuckEye(SyntheticEye):
+    """An eye with a one-code pass just past its late edge, as noise gives it, and words of zeros,
+    which the checker counts as error-free, at every reference above the eye."""
+
+    def __init__(self, codes_per_ui, centre, blip, **shape):
+        super().__init__(codes_per_ui, centre, **shape)
+        self.blip = blip
+
+    def errors(self, ref, code):
+        if self.steady(ref, code) or code == self.blip and abs(ref - self.ref_centre) <= 3:
+            return 0
+        return super().errors(ref, code)
+
+    def steady(self, ref, code):
+        return ref > self.ref_centre + self.half_height
+
+
+@cocotb.test()
+async def edge_noise_and_stuck_words(dut):
+    """A one-code pass beside the eye gives no false codes per UI, and words of zeros above the
+    eye pass no point: the eye met on the link model, where both moved the centre to a closed
+    delay and the reference to the top of the DAC."""
+    await start(dut)
+    eye = StuckEye(40, 22.5, blip=30, width_ui=0.3, ref_centre=30, half_height=6)
+    ref, delay, found, words = await centre_one(dut, eye)
+    dut._log.info(f"eye at 22.5 with a pass at 30: delay {delay}, ref {ref}, found {found}, "
+                  f"codes per UI {int(dut.codes_per_ui.value)}, {words} words")
     assert found and eye.delay_error(delay) <= 1 and abs(ref - 30) <= 1
 
 
@@ -214,7 +249,7 @@ def test_flat_split_eye_miss():
 
 def test_scan_engine_cases():
     from simulate import run
-    print("closed eye, nearest copy, 2-D scan and single point")
+    print("noise beside the eye and words of zeros, closed eye, nearest copy, 2-D scan and single point")
     run("cosfex_margin_scan", "test_margin_scan", Path(__file__).parent,
-        env={"COCOTB_TEST_FILTER": "closed_eye|nearest_copy|bist_scan|bist_point"},
+        env={"COCOTB_TEST_FILTER": "edge_noise_and_stuck_words|closed_eye|nearest_copy|bist_scan|bist_point"},
         name="margin_scan_cases")

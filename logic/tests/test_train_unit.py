@@ -10,7 +10,7 @@ from simulate import run
 
 PHASE = {"ready": 0, "reset": 1, "trim": 2, "coarse": 3, "lock": 4, "lag": 5, "lms": 6,
          "recentre": 7, "check": 8, "idle": 9, "wake": 10}
-LIMITS = {"reset": 100, "trim": 1200, "coarse": 2000, "lock": 200, "lag": 3500, "lms": 4000,
+LIMITS = {"reset": 100, "trim": 1200, "coarse": 2000, "lock": 250, "lag": 3500, "lms": 4000,
           "recentre": 3100, "check": 500, "wake": 64}
 INPUTS = ("cmd_train", "cmd_idle", "cmd_wake", "cmd_adapt", "cmd_bist_scan", "cmd_bist_point",
           "cmd_abort", "cmd_clear", "fifo_full", "fifo_empty", "match", "match_offset",

@@ -69,8 +69,8 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 | 0x0A | CANCEL_RIGHT | RW code | 0 | [4:0] {sign, magnitude} |
 | 0x0B..0x0F | TRIM_EHI, TRIM_ELO, TRIM_OHI, TRIM_OLO, TRIM_ERR | RW code | 0 | [5:0] {tsign, magnitude} |
 | 0x10 | H1_PRESET | RW | 8 | [5:0] loaded into H1 by TRAIN |
-| 0x11 | ALIGN | RW code | 0x0207 | [4:0] aligner position, [12:8] reference lag in words |
-| 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words, [12:8] neighbour delay in words |
+| 0x11 | ALIGN | RW code | 0x0200 | [5:0] aligner position 0..47, [12:8] reference lag in words |
+| 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words with the aligner at position 0, [12:8] neighbour delay in words |
 | 0x13 | LAG | RO | 0 | [3:0] left lag, [7:4] right lag, in bits, two's complement |
 | 0x14 | SCAN | RW | 0x0063 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
 | 0x15 | BIST_POINT | RW | 0x2020 | [5:0] reference, [13:8] delay for BIST_POINT |
@@ -86,10 +86,12 @@ The thresholds are thr_hi = VREF + H1, thr_lo = VREF - H1 and thr_err = VREF + D
 DLEV - H1 in the LMS blocks for patterns 01), each clamped to 0..63. During a scan the scanned
 reference takes the place of VREF.
 
-The aligner position p takes the word on `rx_data` from p bits after the start of the raw word
-received two words earlier, so positions 0..15 carry one word more delay than 16..31. The
-reference lag is the number of words by which the reference copy of the pattern runs behind the
-transmitted one, and `rx_data` then repeats the transmitted words one word less than that later.
+The aligner position p takes the word on `rx_data` from bit p mod 16 of the window over the last
+two raw words, delayed by two words for p 0..15, one word for 16..31 and none for 32..47, so each
+step of p takes the stream one bit later. The scan and the LMS use the pipeline in LATENCY[4:0]
+less the words that the aligner's present position saves against position 0. The reference lag
+is the number of words by which the reference copy of the pattern runs behind the transmitted
+one, and `rx_data` then repeats the transmitted words one word less than that later.
 A lag k in LAG means that the victim's error at bit n is correlated with the neighbour's
 transition between bits n+k-1 and n+k.
 
@@ -102,39 +104,61 @@ its full count.
 
 | Phase | Work | Limit (words) |
 |---|---|---|
-| reset | restarts the RX clock path and FIFO, then measures the code-to-word pipeline: every slicer in cal mode at trim +31 decides 0, the trims switch to -31 and the words until the first ones reach the aligner give LATENCY[4:0] | 100 |
+| reset | restarts the RX clock path and FIFO, then measures the code-to-word pipeline: every slicer in cal mode at trim +31 decides 0, the trims switch to -31 and the words until the first ones leave the aligner at position 0 give LATENCY[4:0] | 100 |
 | trim | each slicer in turn, in cal mode with dfe_select forced, by the shared trim search, each output the majority of 32 samples | 1200 |
 | coarse centring | margin scan centre from VREF towards delay code 32; DLEV starts two codes above the eye top | 2000 |
-| lock | finds the reference lag and bit offset at which the aligned words match the reference copy of the pattern in two successive words | 200 |
+| lock | from aligner position 0, adds a word to the reference lag every 7 words until the aligned words match the reference copy of the pattern at one offset in two successive words | 250 |
 | lag search | LMS on H1 and DLEV; once both have settled, three passes of 192 used words try the neighbour lags -4..-2, -1..1 and 2..4 and keep the most negative correlation | 3500 |
 | LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 16 gain updates and 8 level updates; overrange is judged at the end | 4000 |
 | re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
 | check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
 
-The limits add up to 14,600 words (14.6 us). Against the behavioural lane of the unit tests a
-training takes about 8,600 words.
+The limits add up to 14,650 words (14.65 us). The lock searches offsets of -32..31 bits, and the
+lag rises a word at a try, so the first match from position 0 lies at an offset of 16..31 and the
+frame is kept at a position of 16..31, in the middle of the aligner's range, which leaves a word
+either way for the restarts after it.
+
+A training on the link model with its synthetic parameters (`python3 -m cosfex.train bench`)
+took these words a phase: reset 42, trim 602, coarse centring 570, lock 117, lag search 2,117,
+LMS 4,000, re-centring 924 and check 286, 8,658 in all (8.68 us). Against the behavioural lane
+of the unit tests a training takes about 8,300 words.
 
 The LMS alternates thr_err between the 11 level (VREF + DLEV + H1) and the 01 level (VREF + DLEV
-- H1) every 32 words. The words that reach the LMS carry the threshold set LATENCY[4:0] words
-earlier, so the block boundaries are delayed by that pipeline, and the first 10 and the last word
-of each delayed block are not used. H1 moves by the difference of the two block signs and DLEV by
-their sum, once a pair of blocks. Each gain moves by one code once a block, against the sign of
-the correlation between the error signs and the neighbour's transitions at its lag. Unit steps
-dither about the optimum by a code or two, so the last 768 words of the LMS phase are averaged
-and the rounded averages are kept.
+- H1) every 32 words. The pattern of each sample (11 or 01) is taken from the reference copy of
+the PRBS, which stays locked whatever the slicers decide, and not from the received decisions.
+The LMS therefore recovers from codes at which every decision is wrong, such as H1 at the clamp,
+where thr_hi sits at 63 and thr_lo near 0. The reference word lines up with the aligned word
+before it, so the error words are delayed by one word to meet it and the neighbour delay is the
+reference lag. The error words carry the threshold set LATENCY[4:0] + 1 words earlier, so the
+block boundaries are delayed by that pipeline, and the first 10 and the last word of each
+delayed block are not used. H1 moves by the difference of the two block signs and DLEV by their
+sum, once a pair of blocks. The last 768 words of the LMS phase are averaged and the rounded
+averages are kept.
+
+Each canceller gain is an accumulator in quarter codes, which moves once a block against the
+sign of the correlation between the error signs and the neighbour's transitions at its lag. After
+the lag search of a training it moves a whole code for 32 updates, to reach a coupling near full
+scale early in the phase, and a quarter code after that. The code applied is the accumulator
+rounded, and the accumulator may run three quarters of a code past full scale, where the code
+stays at 15. The code then holds at the clamp while sign-sign steps dither the fraction, which
+unit steps on the code itself could not do.
 
 The lag search keeps the most negative correlation, the sign that a positive canceller code
 cancels, because a transition one bit away from the true lag correlates at about minus half the
 true value and would otherwise compete with it. It starts only when H1 and DLEV have moved by at
 most one code over their last three updates, because the error signs carry no crosstalk while the
-error threshold is far from the data level. From an H1 preset at the clamp the lag phase takes
-about 3,100 words, from a preset near the tap about 1,900.
+error threshold is far from the data level.
 
-`overrange` is raised when a canceller gain has sat at +15 or -15 for the last 32 updates of the
-LMS phase, whatever the check then says. A check that sees any bit error sets `check_failed` and
-leaves `trained` clear.
+`overrange` is raised when a canceller gain code has sat at +15 or -15 for the last 32 updates
+of the LMS phase, whatever the check then says. A coupling of 1.2 times the canceller's full
+scale keeps its code at 15 through the last updates, and one of 0.8 times settles near code 12.
+A check that sees any bit error sets `check_failed` and leaves `trained` clear.
 
-ADAPT runs the same sequence from the lock phase, keeping the trims and the centring.
+ADAPT runs the sequence from the lag phase on the frame, trims, centring and neighbour lags kept
+from training, with no lock, so it works from any written H1. Its LAG phase only waits for H1 and
+DLEV to settle, because with the gains near their best no lag stands out, and its gains move in
+quarter codes from their kept values. On the synthetic link model ADAPT from H1 0 took 5,482
+words and from H1 31 took 7,239, and both ended within one code of the model's best H1.
 
 ## Idle and wake
 
@@ -142,20 +166,39 @@ IDLE stops the clock receiver (`rx_clock_enable` = 0), holds the RX divider and 
 reset, and clears `rx_valid`. Every code, the aligner position and the reference lag are kept,
 and the reference copy of the pattern keeps running with the transmitter.
 
-WAKE enables the clock receiver, releases the divider after 4 words and the FIFO after 16, and
-reads from the FIFO once 3 words are in it. When the aligned words are ready the checker compares
-them with the reference in one step over offsets of -16..16 bits and the aligner moves by that
-offset. A position that would leave 0..31 is folded back by 16 bits with a one-word slip of the
-FIFO, so the latency of `rx_data` is the one found in training. Two matching words confirm the
-frame and `rx_valid` rises. The wake limit is 64 words; against the behavioural lane every one of
-the eight restart positions of the RX word clock took 41 words.
+WAKE returns the aligner to the position kept from the last training or ADAPT, enables the clock
+receiver, releases the divider after 4 words and the FIFO after 16, and reads from the FIFO once 3
+words are in it. Seven words later the checker compares the aligned words with the reference in
+one step over offsets of -32..31 bits, and the aligner moves by the offset seen in two successive
+words. A position that would leave 0..47 is folded back by 16 bits with a one-word slip of the
+FIFO, so the latency of `rx_data` is the one found in training. After seven words for the new
+position to reach the checker, two matching words confirm the frame and `rx_valid` rises; the
+confirmation waits up to four more words, because a slip and a change of the aligner's word delay
+leave a few mixed windows.
+
+A restart moves the received words by up to 16 bits of byte framing and pairing and by a word
+where the FIFO's read start crosses a `clk` edge, about 32 bits in all. Every wake therefore
+starts from the kept position, and its result does not depend on the wakes before it; a wake
+that started from the position of the previous one would carry that wake's FIFO slip, which the
+restart undoes, and could need more than the search covers.
+
+The wake limit is 64 words. A wake that finds no frame within it sets `timeout` and leaves
+`rx_valid` clear, and keeps the trained codes and `trained`. On the synthetic link model every one
+of the four RX divider phases at the eight restart positions, the RX word clock swept over a word
+in 25 ps steps, and the 32 cases again in another order reached error-free data at the kept
+latency within 47 words (44 to 47). Against the behavioural lane every one of the eight restart
+positions took 44 words.
 
 ## Margin scan and BIST
 
 The margin scan sets a reference and a delay code, waits for the pipeline, skips 3 guard words
 and counts the checker's mismatches over the words set in SCAN. A point passes when its count is
-at most SCAN[11:8]. Centring makes a delay scan at the start reference. A complete passing run
-gives the delay centre; of its copies one UI apart, the one nearest the target delay is taken.
+at most SCAN[11:8] and at least one counted word had a transition: the self-synchronising checker
+predicts no error on words of zeros, which every point above the eye gives. Centring makes a
+delay scan at the start reference. A run of passing codes narrower than 3 codes inside the range
+is noise at an eye edge and is ignored; it would otherwise give a false codes per UI. A complete
+passing run gives the delay centre; of its copies one UI apart, the one nearest the target delay
+is taken.
 The delay range is longer than one UI at most corners, so an eye can be split across the two ends
 of the range. The scan then reads the eye top at delay codes 0 and 63 and repeats the delay scan
 one code above the lower top, where the narrower eye is complete. When no complete run appears
@@ -171,24 +214,30 @@ of one point. The trained codes return when the scan ends.
 
 | Module | Function | Generic cells |
 |---|---|---|
-| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,555 of its own |
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,569 of its own |
 | cosfex_regs | register block | 817 |
-| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,365 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,394 |
 | cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
 | cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
-| cosfex_align | 32-bit window, 16 offsets, 0 or 1 word of delay | 324 |
-| cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 254 each |
-| cosfex_prbs_check | self-synchronising error count and frame offset against the reference | 1,582 |
-| cosfex_trim | trim search, one slicer at a time | 704 |
-| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,660 |
-| cosfex_lms | sign-sign LMS and lag search | 4,161 |
-| total | | 15,237, of them 2,991 flip-flops |
+| cosfex_align | 32-bit window, 16 offsets, 0, 1 or 2 words of delay | 486 |
+| cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 246 each |
+| cosfex_prbs_check | self-synchronising error count and frame offset against the reference over -32..31 bits | 2,824 |
+| cosfex_trim | trim search, one slicer at a time | 690 |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,717 |
+| cosfex_lms | sign-sign LMS and lag search | 4,410 |
+| total | | 16,960, of them 3,099 flip-flops |
 
 The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
-widest arithmetic is a 16-bit saturating count. The longest path of the flattened generic netlist
-is 37 two-input gates (`ltp -noff`), in the LMS block update, so no path needs more than a cycle
-at 1 GHz. Placing a scan centre takes eleven cycles
-for that reason.
+widest arithmetic is a 16-bit saturating count. Flattened, mapped by `abc` to two-input gates and
+measured by `ltp -noff`, the longest path is 38 gates, from the lag sums to the chosen lag in the
+LMS, so no path needs more than a cycle at 1 GHz. Placing a scan centre takes eleven cycles and
+the frame search encodes its nearest match in groups of eight for that reason.
+
+The engines form their sums inside their clocked blocks and hold their input registers while
+they do not run, and every population count is `$countones` of a variable (Icarus counts an
+expression given to it wrongly). The hardware is the same, but Icarus evaluates the logic only
+when it is used: a training on the link model costs about 12 CPU seconds, and one with the 32
+wake cases about 22.
 
 ## Synthesis and tests
 
@@ -207,12 +256,12 @@ The module tests run under pytest and drive each module in Icarus through cocotb
 | Test | What it shows |
 |---|---|
 | test_prbs_gen_unit | PRBS7, 15 and 31 words match a Python reference (which matches the project's PRBS7), restart on load, hold |
-| test_prbs_check_unit | three mismatches for each isolated bit error, about half the bits for random words, frame offsets -16..16 found |
-| test_align_unit | all 32 positions give the stream from one more bit each, data and error lanes alike |
+| test_prbs_check_unit | three mismatches for each isolated bit error, about half the bits for random words, frame offsets -32..31 found, none 33 bits away or without a search |
+| test_align_unit | all 48 positions give the stream from one more bit each, data and error lanes alike |
 | test_tx_gearbox_unit | bytes in order and the low byte in the middle of the cycle, with `clk` 40 ps either side of `tx_clk2` |
 | test_rx_gearbox_unit | no word lost or mixed at 16 RX phases with the RX clock exact and 300 ppm either way; slips; restart; a 1% offset raises a flag |
 | test_trim_unit | ten slicers with known offset tables end within one code of their best code; offsets beyond the range end at the rail |
-| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; lags found; a gain pinned at +15 is flagged |
+| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; lags found; a gain pinned at +15 is flagged; a coupling of 1.2 times full scale keeps its code at 15 and is flagged while one of 0.8 times settles within a code of 12 |
 | test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out |
 | test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes |
 | test_cosfex_logic_unit | every output known after reset; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
