@@ -81,7 +81,7 @@ module cosfex_logic (
     logic [4:0]  cancel_left_code, cancel_right_code;
     logic [29:0] trim;
     logic [5:0]  align;
-    logic [4:0]  reference_lag, pipeline, neighbour_delay, word_pipeline;
+    logic [4:0]  reference_lag, pipeline, neighbour_delay;
     logic [15:0] status;
     logic [15:0] errors;
 
@@ -250,7 +250,7 @@ module cosfex_logic (
         .start_ref(scan_start_ref), .target_delay(scan_target),
         .point_ref(bist_ref), .point_delay(bist_delay),
         .count_words(scan_count), .point_words(bist_dwell),
-        .pipeline(word_pipeline), .error_limit, .mismatches, .steady,
+        .pipeline, .error_limit, .mismatches, .steady,
         .busy(), .done(scan_done), .found(scan_found),
         .scan_ref, .scan_delay,
         .result_ref(scan_result_ref), .result_delay(scan_result_delay), .result_top(scan_top),
@@ -258,9 +258,6 @@ module cosfex_logic (
         .pass_points(bist_pass), .width(bist_width), .height(bist_height),
         .point_errors(bist_errors)
     );
-
-    // The pipeline is measured with the aligner at position 0, where it adds two words
-    assign word_pipeline = pipeline - ((align[5:4] == 2'd3) ? 5'd2 : 5'(align[5:4]));
 
     // neighbour words, delayed to line up with the aligned words
     logic [31:0] neighbour_memory [NEIGHBOUR_WORDS];
@@ -284,7 +281,7 @@ module cosfex_logic (
         .adapt_gains(lms_adapt_gains), .average(lms_average), .apply_average(lms_apply_average),
         .h1_initial(h1), .dlev_initial(dlev),
         .left_initial(cancel_left_code), .right_initial(cancel_right_code),
-        .latency(word_pipeline),
+        .latency(pipeline),
         .pattern(reference_word), .error(aligned_error),
         .error_mask(align[0] ? 16'hAAAA : 16'h5555),
         .left_next(neighbour_word[15:0]), .right_next(neighbour_word[31:16]),

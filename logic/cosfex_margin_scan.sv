@@ -6,7 +6,8 @@ module cosfex_margin_scan #(
     parameter int SETTLE_WORDS = 8,
     parameter int GUARD_WORDS  = 3,
     parameter int CHECK_DELAY  = 1,
-    parameter int MIN_RUN      = 3
+    parameter int MIN_RUN      = 3,
+    parameter int MIN_UI_CODES = 24
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -153,15 +154,28 @@ module cosfex_margin_scan #(
     // no counted word had a transition fails
     assign point_pass   = mismatch_sum <= 16'(error_limit) && (collect_moved || !steady);
 
-    // runs of passing codes, with a virtual fail after code 63
-    assign walk_bit     = (walk < 7'd64) ? passes[walk[5:0]] : 1'b0;
+    // Runs of passing codes, with a virtual fail after code 63. The first scan, through the
+    // eye's middle, takes a single failing code between two passing ones as noise and passes it.
+    always_comb begin
+        walk_bit = (walk < 7'd64) ? passes[walk[5:0]] : 1'b0;
+        if (mode == M_ANALYSE0 && walk != 7'd0 && walk < 7'd63 &&
+            passes[walk[5:0] - 6'd1] && passes[walk[5:0] + 6'd1])
+            walk_bit = 1'b1;
+    end
     assign run_width    = walk - run_start;
     assign run_centre2  = 8'(run_start) + 8'(walk) - 8'd1;
     assign run_distance = (run_centre2 > {1'b0, target_delay, 1'b0})
                               ? run_centre2 - {1'b0, target_delay, 1'b0}
                               : {1'b0, target_delay, 1'b0} - run_centre2;
-    assign measured     = (opens == 2'd2)  ? open_1 - open_0 :
-                          (closes == 2'd2) ? close_1 - close_0 : 7'd0;
+
+    // A delay range of one to two UI gives 32 to 64 codes per UI, so two edges much closer
+    // than that are not a UI apart
+    always_comb begin
+        measured = (opens == 2'd2)  ? open_1 - open_0 :
+                   (closes == 2'd2) ? close_1 - close_0 : 7'd0;
+        if (measured < 7'(MIN_UI_CODES))
+            measured = 7'd0;
+    end
 
     // Codes per UI for a join come from the narrowest split level: the far copy of each
     // piece lies beyond the range, which bounds them from below, and the range of at least

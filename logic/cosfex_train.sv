@@ -582,8 +582,14 @@ module cosfex_train #(
                                     if (match && match_offset == 6'd0) begin
                                         confirm_words <= confirm_words + 2'd1;
                                         if (confirm_words == 2'd1) begin
+                                            // The probe measured the pipeline at position 0;
+                                            // the frame found in training saves the aligner's
+                                            // words of delay above its position, and later
+                                            // frames keep the latency, so they keep it too
                                             update_latency      <= 1'b1;
-                                            new_pipeline        <= pipeline;
+                                            new_pipeline        <= (state == P_LOCK)
+                                                ? pipeline - ((position[5:4] == 2'd3) ? 5'd2 : 5'(position[5:4]))
+                                                : pipeline;
                                             new_neighbour_delay <= lag;
                                             update_align        <= 1'b1;
                                             new_align           <= position;

@@ -70,7 +70,7 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 | 0x0B..0x0F | TRIM_EHI, TRIM_ELO, TRIM_OHI, TRIM_OLO, TRIM_ERR | RW code | 0 | [5:0] {tsign, magnitude} |
 | 0x10 | H1_PRESET | RW | 8 | [5:0] loaded into H1 by TRAIN |
 | 0x11 | ALIGN | RW code | 0x0200 | [5:0] aligner position 0..47, [12:8] reference lag in words |
-| 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words with the aligner at position 0, [12:8] neighbour delay in words |
+| 0x12 | LATENCY | RW code | 0x080C | [4:0] code-to-word pipeline in words, [12:8] neighbour delay in words |
 | 0x13 | LAG | RO | 0 | [3:0] left lag, [7:4] right lag, in bits, two's complement |
 | 0x14 | SCAN | RW | 0x0063 | [3:0] words counted a point in coarse centring, [7:4] in re-centring, [11:8] errors allowed at a passing point |
 | 0x15 | BIST_POINT | RW | 0x2020 | [5:0] reference, [13:8] delay for BIST_POINT |
@@ -88,8 +88,9 @@ reference takes the place of VREF.
 
 The aligner position p takes the word on `rx_data` from bit p mod 16 of the window over the last
 two raw words, delayed by two words for p 0..15, one word for 16..31 and none for 32..47, so each
-step of p takes the stream one bit later. The scan and the LMS use the pipeline in LATENCY[4:0]
-less the words that the aligner's present position saves against position 0. The reference lag
+step of p takes the stream one bit later. The probe measures the pipeline at position 0, and the
+lock in training takes off the words that the frame's position saves. Later frames (the check's
+and every wake's) keep the latency of `rx_data`, so they keep the pipeline too. The reference lag
 is the number of words by which the reference copy of the pattern runs behind the transmitted
 one, and `rx_data` then repeats the transmitted words one word less than that later.
 A lag k in LAG means that the victim's error at bit n is correlated with the neighbour's
@@ -195,10 +196,12 @@ The margin scan sets a reference and a delay code, waits for the pipeline, skips
 and counts the checker's mismatches over the words set in SCAN. A point passes when its count is
 at most SCAN[11:8] and at least one counted word had a transition: the self-synchronising checker
 predicts no error on words of zeros, which every point above the eye gives. Centring makes a
-delay scan at the start reference. A run of passing codes narrower than 3 codes inside the range
-is noise at an eye edge and is ignored; it would otherwise give a false codes per UI. A complete
-passing run gives the delay centre; of its copies one UI apart, the one nearest the target delay
-is taken.
+delay scan at the start reference. In that first scan a single failing code between two passing
+ones is taken as passing, and a run narrower than 3 codes inside the range is ignored, because
+noise at the eye edges would otherwise split the eye or add a run and give a false codes per UI.
+Two edges fewer than 24 codes apart are not taken as a UI either, because the delay range of one
+to two UI gives 32 to 64 codes per UI. A complete passing run gives the delay centre; of its
+copies one UI apart, the one nearest the target delay is taken.
 The delay range is longer than one UI at most corners, so an eye can be split across the two ends
 of the range. The scan then reads the eye top at delay codes 0 and 63 and repeats the delay scan
 one code above the lower top, where the narrower eye is complete. When no complete run appears
