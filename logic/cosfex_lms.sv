@@ -16,6 +16,7 @@ module cosfex_lms #(
     input  logic        lag_search,
     input  logic        adapt_gains,
     input  logic        average,
+    input  logic        average_gains,
     input  logic        apply_average,
     input  logic [5:0]  h1_initial,
     input  logic [5:0]  dlev_initial,
@@ -108,10 +109,11 @@ module cosfex_lms #(
     logic        settled;
     logic        counting;
     logic        average_1;
-    logic [4:0]  gain_updates;
+    logic        average_gains_1;
+    logic [6:0]  gain_updates;
     logic [3:0]  level_updates;
-    logic signed [11:0] left_total;
-    logic signed [11:0] right_total;
+    logic signed [13:0] left_total;
+    logic signed [13:0] right_total;
     logic signed [10:0] h1_total;
     logic signed [10:0] dlev_total;
     logic signed [1:0] level_sign;
@@ -347,6 +349,7 @@ module cosfex_lms #(
             right_lag        <= '0;
             lag_done         <= 1'b0;
             average_1        <= 1'b0;
+            average_gains_1  <= 1'b0;
             gain_updates     <= '0;
             level_updates    <= '0;
             left_total       <= '0;
@@ -469,10 +472,10 @@ module cosfex_lms #(
 
             // count and sum the new gains a cycle after each update, to keep the path short
             if (gains_moved && !load) begin
-                if (average && gain_updates != 5'd16) begin
-                    gain_updates <= gain_updates + 5'd1;
-                    left_total   <= left_total + 12'(left_gain);
-                    right_total  <= right_total + 12'(right_gain);
+                if (average_gains && gain_updates != 7'd64) begin
+                    gain_updates <= gain_updates + 7'd1;
+                    left_total   <= left_total + 14'(left_gain);
+                    right_total  <= right_total + 14'(right_gain);
                 end
                 if (left_gain >= 8'(FULL_SCALE) || left_gain <= -8'(FULL_SCALE)) begin
                     if (left_full_count != 6'd63)
@@ -488,21 +491,25 @@ module cosfex_lms #(
                 end
             end
 
-            // The codes kept are the averages of the last 16 gain updates and 8 level
-            // updates, rounded
-            average_1 <= average;
+            // The codes kept are the averages of the last 64 gain updates and 8 level
+            // updates, rounded. The gains take the longer window because at a weak coupling
+            // their fraction wanders for tens of updates about its best value.
+            average_1       <= average;
+            average_gains_1 <= average_gains;
             if (average && !average_1) begin
-                gain_updates  <= '0;
                 level_updates <= '0;
-                left_total    <= '0;
-                right_total   <= '0;
                 h1_total      <= '0;
                 dlev_total    <= '0;
             end
+            if (average_gains && !average_gains_1) begin
+                gain_updates <= '0;
+                left_total   <= '0;
+                right_total  <= '0;
+            end
             if (apply_average) begin
-                if (gain_updates == 5'd16) begin
-                    left_gain    <= 8'((left_total + 12'sd8) >>> 4);
-                    right_gain   <= 8'((right_total + 12'sd8) >>> 4);
+                if (gain_updates == 7'd64) begin
+                    left_gain    <= 8'((left_total + 14'sd32) >>> 6);
+                    right_gain   <= 8'((right_total + 14'sd32) >>> 6);
                     update_gains <= 1'b1;
                 end
                 if (level_updates == 4'd8) begin

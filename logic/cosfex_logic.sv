@@ -101,7 +101,7 @@ module cosfex_logic (
     logic [5:0]  scan_start_ref, scan_target;
     logic [3:0]  scan_count;
     logic        lms_load, lms_enable, lms_lag_search, lms_adapt_gains;
-    logic        lms_average, lms_apply_average;
+    logic        lms_average, lms_average_gains, lms_apply_average;
     logic        train_update_vref, train_update_delay, train_update_dlev, train_update_h1;
     logic [5:0]  train_vref, train_delay, train_dlev, train_h1;
     logic        update_align, update_latency, update_trim, clear_gains;
@@ -186,7 +186,7 @@ module cosfex_logic (
         .scan_centre, .scan_2d, .scan_point, .scan_start_ref, .scan_target, .scan_count, .scanning,
         .lag_done, .left_saturated, .right_saturated,
         .lms_load, .lms_enable, .lms_lag_search, .lms_adapt_gains,
-        .lms_average, .lms_apply_average,
+        .lms_average, .lms_average_gains, .lms_apply_average,
         .update_vref(train_update_vref), .new_vref(train_vref),
         .update_delay(train_update_delay), .new_delay(train_delay),
         .update_dlev(train_update_dlev), .new_dlev(train_dlev),
@@ -278,7 +278,8 @@ module cosfex_logic (
     cosfex_lms adaptation (
         .clk, .rst_n(rst_sync_n),
         .load(lms_load), .enable(lms_enable), .lag_search(lms_lag_search),
-        .adapt_gains(lms_adapt_gains), .average(lms_average), .apply_average(lms_apply_average),
+        .adapt_gains(lms_adapt_gains), .average(lms_average), .average_gains(lms_average_gains),
+        .apply_average(lms_apply_average),
         .h1_initial(h1), .dlev_initial(dlev),
         .left_initial(cancel_left_code), .right_initial(cancel_right_code),
         .latency(pipeline),

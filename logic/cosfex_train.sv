@@ -85,6 +85,7 @@ module cosfex_train #(
     output logic        lms_lag_search,
     output logic        lms_adapt_gains,
     output logic        lms_average,
+    output logic        lms_average_gains,
     output logic        lms_apply_average,
 
     // register updates
@@ -269,6 +270,7 @@ module cosfex_train #(
             lms_lag_search      <= 1'b0;
             lms_adapt_gains     <= 1'b0;
             lms_average         <= 1'b0;
+            lms_average_gains   <= 1'b0;
             lms_apply_average   <= 1'b0;
             update_vref         <= 1'b0;
             new_vref            <= '0;
@@ -659,9 +661,11 @@ module cosfex_train #(
 
                     // The LMS phase always runs its full count, and overrange is judged at its end
                     P_LMS: begin
-                        lms_average <= phase_words >= 13'(LMS_WORDS - 768);
+                        lms_average       <= phase_words >= 13'(LMS_WORDS - 768);
+                        lms_average_gains <= phase_words >= 13'(LMS_WORDS - 2048);
                         if (expired) begin
                             lms_average       <= 1'b0;
+                            lms_average_gains <= 1'b0;
                             lms_apply_average <= 1'b1;
                             overrange       <= left_saturated || right_saturated;
                             lms_enable      <= 1'b0;

@@ -65,7 +65,7 @@ class Lane:
 async def start(dut):
     cocotb.start_soon(Clock(dut.clk, 1, unit="ns").start())
     dut.rst_n.value = 0
-    for name in ("load", "enable", "lag_search", "adapt_gains", "average", "apply_average"):
+    for name in ("load", "enable", "lag_search", "adapt_gains", "average", "average_gains", "apply_average"):
         getattr(dut, name).value = 0
     dut.latency.value = LATENCY
     dut.pattern.value = 0
@@ -114,12 +114,14 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
         elif index == search_words and lag_seen is None and search:
             raise AssertionError(f"no lag found within {search_words} words")
         dut.average.value = int(lag_seen is not None and index >= end - 768)
+        dut.average_gains.value = int(lag_seen is not None and index >= end - 2048)
         trace.append(outputs[1:])
 
     # the codes kept are the averages over the last updates
     dut.enable.value = 0
     dut.adapt_gains.value = 0
     dut.average.value = 0
+    dut.average_gains.value = 0
     dut.apply_average.value = 1
     await FallingEdge(dut.clk)
     dut.apply_average.value = 0

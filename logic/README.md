@@ -110,7 +110,7 @@ its full count.
 | coarse centring | margin scan centre from VREF towards delay code 32; DLEV starts two codes above the eye top | 2000 |
 | lock | from aligner position 0, adds a word to the reference lag every 7 words until the aligned words match the reference copy of the pattern at one offset in two successive words | 250 |
 | lag search | LMS on H1 and DLEV; once both have settled, three passes of 192 used words try the neighbour lags -4..-2, -1..1 and 2..4 and keep the most negative correlation | 3500 |
-| LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 16 gain updates and 8 level updates; overrange is judged at the end | 4000 |
+| LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 64 gain updates and 8 level updates; overrange is judged at the end | 4000 |
 | re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
 | check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
 
@@ -133,8 +133,10 @@ before it, so the error words are delayed by one word to meet it and the neighbo
 reference lag. The error words carry the threshold set LATENCY[4:0] + 1 words earlier, so the
 block boundaries are delayed by that pipeline, and the first 10 and the last word of each
 delayed block are not used. H1 moves by the difference of the two block signs and DLEV by their
-sum, once a pair of blocks. The last 768 words of the LMS phase are averaged and the rounded
-averages are kept.
+sum, once a pair of blocks. H1 and DLEV are averaged over their last 8 updates (the last 768
+words of the LMS phase) and the gains over their last 64 updates (the last 2,048 words), and the
+rounded averages are kept. The gains take the longer window because at a weak coupling the
+error signs pull them back only slowly and their fraction wanders for tens of updates.
 
 Each canceller gain is an accumulator in quarter codes, which moves once a block against the
 sign of the correlation between the error signs and the neighbour's transitions at its lag. After
@@ -158,8 +160,10 @@ A check that sees any bit error sets `check_failed` and leaves `trained` clear.
 ADAPT runs the sequence from the lag phase on the frame, trims, centring and neighbour lags kept
 from training, with no lock, so it works from any written H1. Its LAG phase only waits for H1 and
 DLEV to settle, because with the gains near their best no lag stands out, and its gains move in
-quarter codes from their kept values. On the synthetic link model ADAPT from H1 0 took 5,482
-words and from H1 31 took 7,239, and both ended within one code of the model's best H1.
+quarter codes from their kept values. On the synthetic link model ADAPT from H1 0 took about
+5,400 words and from H1 31 about 7,250, and both ended within one code of the model's best H1.
+In five runs the gains ended at 6 to 8 (left) and 7 to 8 (right), where the tallest eye is at 7
+to 8 and 6 to 7; at nominal coupling that eye changes by about 3 mV over the whole gain range.
 
 ## Idle and wake
 
