@@ -120,8 +120,8 @@ frame is kept at a position of 16..31, in the middle of the aligner's range, whi
 either way for the restarts after it.
 
 A training on the link model with its synthetic parameters (`python3 -m cosfex.train bench`)
-took these words a phase: reset 42, trim 602, coarse centring 570, lock 117, lag search 2,117,
-LMS 4,000, re-centring 924 and check 286, 8,658 in all (8.68 us). Against the behavioural lane
+took these words a phase: reset 42, trim 602, coarse centring 594, lock 117, lag search 1,861,
+LMS 4,000, re-centring 915 and check 285, 8,416 in all (8.44 us). Against the behavioural lane
 of the unit tests a training takes about 8,300 words.
 
 The LMS alternates thr_err between the 11 level (VREF + DLEV + H1) and the 01 level (VREF + DLEV
@@ -221,30 +221,31 @@ of one point. The trained codes return when the scan ends.
 
 | Module | Function | Generic cells |
 |---|---|---|
-| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,569 of its own |
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,553 of its own |
 | cosfex_regs | register block | 817 |
-| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,394 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,422 |
 | cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
 | cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
 | cosfex_align | 32-bit window, 16 offsets, 0, 1 or 2 words of delay | 486 |
 | cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 246 each |
-| cosfex_prbs_check | self-synchronising error count and frame offset against the reference over -32..31 bits | 2,824 |
-| cosfex_trim | trim search, one slicer at a time | 690 |
-| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,717 |
-| cosfex_lms | sign-sign LMS and lag search | 4,410 |
-| total | | 16,960, of them 3,099 flip-flops |
+| cosfex_prbs_check | self-synchronising error count and frame offset against the reference over -32..31 bits | 2,833 |
+| cosfex_trim | trim search, one slicer at a time | 692 |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,931 |
+| cosfex_lms | sign-sign LMS and lag search | 4,420 |
+| total | | 17,207, of them 3,108 flip-flops |
 
 The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
 widest arithmetic is a 16-bit saturating count. Flattened, mapped by `abc` to two-input gates and
-measured by `ltp -noff`, the longest path is 38 gates, from the lag sums to the chosen lag in the
-LMS, so no path needs more than a cycle at 1 GHz. Placing a scan centre takes eleven cycles and
+measured by `ltp -noff`, the longest path is 38 gates, from a point's error sum to the BIST pass
+count in the margin scan, as long as the LMS's compare of its lag sums, so no path needs more than
+a cycle at 1 GHz. Placing a scan centre takes eleven cycles and
 the frame search encodes its nearest match in groups of eight for that reason.
 
 The engines form their sums inside their clocked blocks and hold their input registers while
 they do not run, and every population count is `$countones` of a variable (Icarus counts an
 expression given to it wrongly). The hardware is the same, but Icarus evaluates the logic only
-when it is used: a training on the link model costs about 12 CPU seconds, and one with the 32
-wake cases about 22.
+when it is used: a training on the link model costs about 13 CPU seconds of simulation, and one
+with the 32 wake cases about 16 to 19, with about 3 more for the harness's checks.
 
 ## Synthesis and tests
 
