@@ -675,7 +675,8 @@ class _Bench:
 
         dut = self.dut
         self.start(reset=0)
-        buses = {"observe": (dut.observe, ~(0xFF << 8) & (OBSERVED_MASK << 16 | 0xFFFF)), "codes": (dut.codes, -1),
+        outputs = ~(0xFF << 8) & (OBSERVED_MASK << 16 | 0xFFFF)
+        buses = {"observe": (dut.observe, outputs), "codes": (dut.codes, -1),
                  "rdata": (dut.rdata, -1)}
         masks = {name: 0 for name in buses}
         await Timer(ORIGIN_PS + RESET_WORDS // 2 * WORD_PS + 250, unit="ps")

@@ -589,9 +589,9 @@ module cosfex_train #(
                                             // words of delay above its position, and later
                                             // frames keep the latency, so they keep it too
                                             update_latency      <= 1'b1;
-                                            new_pipeline        <= (state == P_LOCK)
-                                                ? pipeline - ((position[5:4] == 2'd3) ? 5'd2 : 5'(position[5:4]))
-                                                : pipeline;
+                                            new_pipeline        <= (state != P_LOCK) ? pipeline :
+                                                (position[5:4] == 2'd3) ? pipeline - 5'd2 :
+                                                pipeline - 5'(position[5:4]);
                                             new_neighbour_delay <= lag;
                                             update_align        <= 1'b1;
                                             new_align           <= position;
