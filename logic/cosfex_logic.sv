@@ -80,7 +80,8 @@ module cosfex_logic (
     logic [5:0]  vref, h1, dlev, delay;
     logic [4:0]  cancel_left_code, cancel_right_code;
     logic [29:0] trim;
-    logic [4:0]  align, reference_lag, pipeline, neighbour_delay;
+    logic [5:0]  align;
+    logic [4:0]  reference_lag, pipeline, neighbour_delay;
     logic [15:0] status;
     logic [15:0] errors;
 
@@ -100,11 +101,13 @@ module cosfex_logic (
     logic [5:0]  scan_start_ref, scan_target;
     logic [3:0]  scan_count;
     logic        lms_load, lms_enable, lms_lag_search, lms_adapt_gains;
-    logic        lms_average, lms_apply_average;
+    logic        lms_average, lms_average_gains, lms_apply_average;
     logic        train_update_vref, train_update_delay, train_update_dlev, train_update_h1;
     logic [5:0]  train_vref, train_delay, train_dlev, train_h1;
     logic        update_align, update_latency, update_trim, clear_gains;
-    logic [4:0]  new_align, new_reference_lag, new_pipeline, new_neighbour_delay;
+    logic [5:0]  new_align;
+    logic [4:0]  new_reference_lag, new_pipeline, new_neighbour_delay;
+    logic        frame_search;
 
     // data path
     logic [15:0] tx_word, reference_word;
@@ -112,6 +115,7 @@ module cosfex_logic (
     logic        rx_running, fifo_full, fifo_empty;
     logic [15:0] aligned_data, aligned_error;
     logic [4:0]  mismatches, reference_errors;
+    logic        steady;
     logic        match;
     logic [5:0]  match_offset;
 
@@ -182,12 +186,12 @@ module cosfex_logic (
         .scan_centre, .scan_2d, .scan_point, .scan_start_ref, .scan_target, .scan_count, .scanning,
         .lag_done, .left_saturated, .right_saturated,
         .lms_load, .lms_enable, .lms_lag_search, .lms_adapt_gains,
-        .lms_average, .lms_apply_average,
+        .lms_average, .lms_average_gains, .lms_apply_average,
         .update_vref(train_update_vref), .new_vref(train_vref),
         .update_delay(train_update_delay), .new_delay(train_delay),
         .update_dlev(train_update_dlev), .new_dlev(train_dlev),
         .update_h1(train_update_h1), .new_h1(train_h1),
-        .update_align, .new_align, .new_reference_lag,
+        .frame_search, .update_align, .new_align, .new_reference_lag,
         .update_latency, .new_pipeline, .new_neighbour_delay,
         .update_trim, .clear_gains,
         .busy, .sequence_idle, .phase,
@@ -226,9 +230,9 @@ module cosfex_logic (
     );
 
     cosfex_prbs_check pattern_checker (
-        .clk, .rst_n(rst_sync_n), .select(prbs_select),
+        .clk, .rst_n(rst_sync_n), .select(prbs_select), .search(frame_search),
         .word(aligned_data), .reference(reference_word),
-        .mismatches, .reference_errors, .match, .match_offset
+        .mismatches, .steady, .reference_errors, .match, .match_offset
     );
 
     cosfex_trim trimmer (
@@ -246,7 +250,7 @@ module cosfex_logic (
         .start_ref(scan_start_ref), .target_delay(scan_target),
         .point_ref(bist_ref), .point_delay(bist_delay),
         .count_words(scan_count), .point_words(bist_dwell),
-        .pipeline, .error_limit, .mismatches,
+        .pipeline, .error_limit, .mismatches, .steady,
         .busy(), .done(scan_done), .found(scan_found),
         .scan_ref, .scan_delay,
         .result_ref(scan_result_ref), .result_delay(scan_result_delay), .result_top(scan_top),
@@ -274,11 +278,12 @@ module cosfex_logic (
     cosfex_lms adaptation (
         .clk, .rst_n(rst_sync_n),
         .load(lms_load), .enable(lms_enable), .lag_search(lms_lag_search),
-        .adapt_gains(lms_adapt_gains), .average(lms_average), .apply_average(lms_apply_average),
+        .adapt_gains(lms_adapt_gains), .average(lms_average), .average_gains(lms_average_gains),
+        .apply_average(lms_apply_average),
         .h1_initial(h1), .dlev_initial(dlev),
         .left_initial(cancel_left_code), .right_initial(cancel_right_code),
         .latency(pipeline),
-        .data(aligned_data), .error(aligned_error),
+        .pattern(reference_word), .error(aligned_error),
         .error_mask(align[0] ? 16'hAAAA : 16'h5555),
         .left_next(neighbour_word[15:0]), .right_next(neighbour_word[31:16]),
         .phase_high, .h1(lms_h1), .dlev(lms_dlev),
