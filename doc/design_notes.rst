@@ -339,6 +339,109 @@ Reference DAC output impedance
    so the slicer's kickback shifts thr slowly over many cycles. That shift belongs to the DAC's
    level in place, which the lane prints, not to the slicer offset.
 
+Logic
+-----
+
+Lag search picked the wrong lag
+   Choosing the largest correlation magnitude took an adjacent lag in the top-level test (left
+   lag 2 instead of 0), and the left gain ran to -7 instead of +4. A transition one bit off
+   correlates at about -1/2 of the true value, and with dlev still 8 codes off, the true lag's
+   margin was about 2 sigma. The search now keeps the most negative correlation, starts only
+   after h1 and dlev have settled (a net move of at most one code over three updates), and
+   uses 192 words a pass.
+
+Lag search budget
+   Only about two error samples a word are usable, so nine lags in 300 words gave a pass sum of
+   about -24 +- 8. The search now runs three passes of three lags, both neighbours together,
+   within a 3,500-word limit.
+
+LMS size
+   The first LMS had twenty parallel correlators and cost 9.4k cells. Three lags a pass on the
+   eight error-slicer positions brought it to 4.2k.
+
+Sign-sign dither in the final gain
+   Whole-code sign-sign steps left the right gain at 7 against 9 at the end of a unit test. The
+   LMS keeps the rounded average of its last updates, and the codes then come out exact.
+
+Check phase lost the frame
+   The check's relock stepped the reference lag while the re-centred codes were still flowing
+   through the pipeline, so the frame was lost and the check failed. The check now waits for
+   the pipeline and six words before it searches, and it never steps the lag.
+
+Centring on split eyes
+   Joining the delay range's ends by a guessed UI, or reading the eye top at the wrong end of the
+   range, missed 177 of 8,064 eyes in a prototype of the scan (ranges of 1.05 to 1.45 UI). The
+   delay scan is now repeated one code above the lower of the two end tops, and the ends are
+   joined by a codes-per-UI bound only when no complete eye appears. Four of 4,032 flat eyes,
+   split across the ends of a 1.05 to 1.15 UI range, still centre up to 1.9 codes off, and one
+   of them stays in the tests as a listed miss.
+
+Paths too long for 1 GHz
+   The join arithmetic was 92 gate levels deep and the LMS 55. The centre is now placed over 11
+   cycles, the LMS inputs and word sums are registered, popcounts are adder trees, and a
+   +-32-bit frame search finds the nearest match in groups of eight. The deepest path of the
+   flattened design is 38 two-input gates.
+
+LMS window and pipeline
+   Discarding 9 words after each error-threshold switch covers the DAC settling but not the
+   pipeline from threshold to words. The LMS blocks are delayed by the pipeline, which the logic
+   measures in cal mode by switching every trim from +31 (words of zeros) to -31 (words of
+   ones).
+
+Coarse centring at a closed delay
+   On the model at tt, the first delay scan at reference 32 passed codes 17 to 28, failed 29 and
+   passed 30 alone. The scan took the run starts 17 and 30 as one UI of 13 codes and moved the
+   centre to the copy at 35, where the eye is closed, and the reference scan there passed only
+   at reference 59, because every slicer decided 0 and the self-synchronising checker predicts
+   no error on words of zeros. In the first delay scan a single failing code between passing
+   ones now counts as passing, runs narrower than 3 codes are ignored, two edges closer than 24
+   codes are not taken as a UI, and a point at which no counted word had a transition fails.
+   Coarse centring now places delay 22 at tt on the synthetic model, and the case at 0.8 times
+   the canceller's full scale, which failed the same way, trains.
+
+Overrange under sign-sign dither
+   At 1.2 times the canceller's full scale, whole-code steps at the clamp dithered between 14
+   and 15, so no gain sat at 15 for 32 updates and the flag never rose. Each gain is now an
+   accumulator in quarter codes that can run three quarters of a code past full scale while
+   its code is held at 15. It takes whole-code steps for 32 updates after the lag search, then
+   quarter steps, and the gain kept is the average of its last 64 updates. 1.2 times full scale
+   now flags with both gains at 15, and 0.8 times ends at 11 with no flag.
+
+h1 from the clamp
+   With h1 at 31, thr_hi sits at code 63 and thr_lo at 3, every decision is wrong and the lock
+   fails, so an LMS that takes its 11 and 01 patterns from the decisions cannot recover. The LMS
+   now takes them from the checker's reference copy (a flywheel that stays locked through
+   decision errors), with the error words delayed one word to meet it. ADAPT from 0 and from 31
+   both end within one code of the model's best h1.
+
+Wake depended on the wake before it
+   Each wake started from the previous wake's aligner position, whose FIFO slip the restart had
+   undone. A restart moves the words by up to about 32 bits (16 of byte framing and pairing,
+   and a word at the FIFO crossing), beyond a +-16-bit search, and a timed-out wake cleared
+   ``trained``. Every wake now starts from the position kept at the last check, the frame search
+   covers -32 to 31 bits, the aligner has 0 to 2 words of delay, a frame must be seen in two
+   successive words (a window still holding words from before the idle once matched at a false
+   offset), and a failed wake keeps the codes and ``trained``. Wakes from every divider phase and
+   restart position take 45 to 47 words in three orders.
+
+Simulation cost of the logic
+   Wide popcount functions and loops in continuous assignments re-evaluated several times a
+   cycle, so an idle logic cost 3.55 ms of Icarus CPU a cycle and a training about 55 s. With the
+   same hardware, sums formed in the clocked blocks only while an engine runs, ``$countones`` on
+   variables and word-wide XORs for the PRBS words, an idle cycle costs 0.14 ms and a training
+   about 12 s. Icarus counts ``$countones`` of an expression wrongly, so it is given only
+   variables.
+
+Training harness
+   The first harness wrote TRAIN two cycles after reset release, while the register block was
+   still in its synchronised reset, and the command was dropped, so a 25 us run ended with every
+   trim at 0. The harness now reads the ID register and waits for the busy status to clear. A
+   single 31-bit window compare of the neighbours' PRBS31 against the victim's flagged chance
+   matches on random words, so the seed check requires 62 bits in a row. Sampling one RX word a
+   model call cost about 1 ms of CPU a simulated ns; sampling up to four words ahead costs a
+   quarter of that, and a code change then reaches the model at most 2 ns late, inside the DAC
+   settling that the logic waits for anyway.
+
 Lane codes
 ----------
 
