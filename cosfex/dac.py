@@ -13,7 +13,10 @@ def deck(corner, codes):
     lines = [f"* Reference DAC alone at {corner.name}", f".include {corner.header}",
              f".include {corner.netlist}", f"Vdd vdd 0 {corner.vdd}", "Vss vss 0 0"]
     lines += [f"Vn{index} n{index} 0 0" for index in range(6)]
-    lines += ["Xdac n0 n1 n2 n3 n4 n5 out vdd vss ref_dac", ".control"]
+
+    # Gmin stepping settled codes 1 and 41 to 43 at tt about 0.33 V below their taps, so every
+    # operating point goes straight to source stepping.
+    lines += ["Xdac n0 n1 n2 n3 n4 n5 out vdd vss ref_dac", ".option noopiter gminsteps=0", ".control"]
     for code in codes:
         for index, bit in enumerate(bits(code, 6)):
             lines.append(f"alter vn{index} dc={corner.vdd if bit else 0}")

@@ -36,6 +36,16 @@ def test_levels_follow_the_ladder(tmp_path):
     assert levels[26] - levels[21] == pytest.approx(5 * lsb, abs=lsb / 4)
 
 
+def test_codes_that_gmin_stepping_missed(tmp_path):
+    print("running the DAC alone at codes 1 and 41 to 43")
+    corner = typical(tmp_path)
+    levels = dac.levels_alone(corner, tmp_path / "dac", [1, 41, 42, 43])
+    lsb = 0.7 / 128
+    for code, volts in levels.items():
+        print(f"code {code}: {volts * 1e3:.2f} mV")
+        assert volts == pytest.approx(0.7 * (64 + code) / 128, abs=lsb / 2)
+
+
 def test_bad_codes_fail(tmp_path):
     corner = typical(tmp_path)
     with pytest.raises(CodeError):
