@@ -541,62 +541,55 @@ def offset_table(corner, folder, seed=LANE_SEED, report=print):
     """{slicer: offsets in V of trim codes -31..31} for the five lane slicers at the lane seed.
 
     Each slicer gets the draw the lane gives it. Its table is its offset at code 0 plus the shift
-    that shift_table interpolates from its own shifts at each bit alone and at the full code. The
-    first slicer's shifts, scaled by sign to each later slicer's shift at the full code, centre
-    the later slicers' brackets.
+    that shift_table interpolates from its own shifts at each bit alone and at the full code.
     """
     folder = Path(folder)
     network = input_network(corner, folder / "network", report)
     draws = mismatch.draw(SLICER, seed)
     tables = {}
-    guide = None
+    codes = (0, *TABLE_CODES)
     for name, draw in draws.items():
-        if guide is None:
-            offsets, run = measure_table(corner, network, folder / name, name, draw, report=report)
-            guide = {code: offsets[code] - offsets[0] for code in TABLE_CODES}
-        else:
-            body = guided_body(guide)
-            run = run_body(corner, network, folder / name, name, body, draw, report)
-            codes = (0, *TABLE_CODES)
-            values = run.measures([f"offset_code_{code}" for code in codes])
-            offsets = {code: values[f"offset_code_{code}"] for code in codes}
+        run = run_body(corner, network, folder / name, name, guided_body(), draw, report)
+        values = run.measures([f"offset_code_{code}" for code in codes] + ["decisions"])
+        offsets = {code: values[f"offset_code_{code}"] for code in codes}
         tables[name] = build_table(offsets)
-        report(f"{name}: untrimmed offset {offsets[0] * 1e3:+.2f} mV, "
-               f"{int(run.measures(['decisions'])['decisions'])} decisions")
+        report(f"{name}: untrimmed offset {offsets[0] * 1e3:+.2f} mV, {int(values['decisions'])} decisions")
     return tables
 
 
-# Bracket half-width around a guided prediction: the first slicer's shifts, scaled by sign at
-# the full code, came within 0.32 mV of each other lane slicer's own at tt. Two bisection
-# rounds then reach the 0.2 mV resolution, and a miss widens the bracket.
+# Trim shift per unit capacitor (V) at 1, 2, 4, 8, 16 and 31 units, by sign, of a lane slicer at
+# tt. Only its ratios are used, to centre each code's bracket on the shift of the code before.
+GUIDE = {1: (2.63e-3, 2.655e-3, 2.625e-3, 2.554e-3, 2.459e-3, 2.231e-3),
+         -1: (2.75e-3, 2.715e-3, 2.655e-3, 2.561e-3, 2.351e-3, 2.019e-3)}
+
+# Half-width of a bracket centred on a prediction. The lane slicers' shifts at tt followed the
+# guide's ratios within 0.3 mV, so two bisection rounds reach the 0.2 mV resolution, and a miss
+# widens the bracket.
 GUIDED_MARGIN = 0.39e-3
 
 
-def guided_body(shifts, decide=None):
-    """Control lines for the offsets at code 0 and TABLE_CODES, the brackets centred on shifts.
+def guided_body(decide=None):
+    """Control lines for the offsets at code 0 and TABLE_CODES, each bracket centred on a
+    prediction.
 
-    shifts maps TABLE_CODES to the first slicer's offset(code) - offset(0). The full codes come
-    first and give the scale of each sign, code -31 on a bracket centred on the scale of +31.
-    decide is the control text of one decision, by default one evaluation of the bench.
+    Codes +-1 are bracketed on the guide's shift, and each larger code of a sign on the shift
+    measured at the code before it, scaled by the guide. decide is the control text of one
+    decision, by default one evaluation of the bench.
     """
     decide = decide or decision_block()
     lines = ["let code = 0", "let low = -0.032", "let high = 0.032", offset_block(decide),
              "let offset_zero = offset", 'echo "offset_code_0 = $&offset"']
-    lines += [f"let code = {MAGNITUDE}", f"let predicted = offset_zero + {shifts[MAGNITUDE]:.6e}",
-              f"let margin = {0.1 * abs(shifts[MAGNITUDE]):.6e}",
-              "let low = predicted - margin", "let high = predicted + margin", offset_block(decide),
-              f'echo "offset_code_{MAGNITUDE} = $&offset"',
-              f"let scale_plus = (offset - offset_zero) / {shifts[MAGNITUDE]:.6e}",
-              f"let code = {-MAGNITUDE}", f"let predicted = offset_zero + scale_plus * {shifts[-MAGNITUDE]:.6e}",
-              f"let margin = max(0.0015, {0.03 * abs(shifts[-MAGNITUDE]):.6e})",
-              "let low = predicted - margin", "let high = predicted + margin", offset_block(decide),
-              f'echo "offset_code_{-MAGNITUDE} = $&offset"',
-              f"let scale_minus = (offset - offset_zero) / {shifts[-MAGNITUDE]:.6e}"]
-    for code in BIT_CODES:
-        scale = "scale_plus" if code > 0 else "scale_minus"
-        lines += [f"let code = {code}", f"let predicted = offset_zero + {scale} * {shifts[code]:.6e}",
-                  f"let low = predicted - {GUIDED_MARGIN:g}", f"let high = predicted + {GUIDED_MARGIN:g}",
-                  offset_block(decide), f'echo "offset_code_{code} = $&offset"']
+    units = sorted({abs(code) for code in TABLE_CODES})
+    for sign in (1, -1):
+        lines += [f"let code = {sign}", f"let predicted = offset_zero + {sign * GUIDE[sign][0]:.6e}",
+                  "let low = predicted - 0.0015", "let high = predicted + 0.0015", offset_block(decide),
+                  f'echo "offset_code_{sign} = $&offset"']
+        for before, unit in zip(units, units[1:]):
+            ratio = unit * GUIDE[sign][units.index(unit)] / (before * GUIDE[sign][units.index(before)])
+            lines += [f"let code = {sign * unit}", f"let predicted = offset_zero + (offset - offset_zero) * {ratio:.6f}",
+                      f"let margin = max({GUIDED_MARGIN:g}, 0.01 * abs(predicted - offset_zero))",
+                      "let low = predicted - margin", "let high = predicted + margin", offset_block(decide),
+                      f'echo "offset_code_{sign * unit} = $&offset"']
     return "\n".join(lines) + "\n"
 
 

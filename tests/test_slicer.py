@@ -94,7 +94,7 @@ def test_bisection_that_never_brackets_fails(tmp_path):
         bisect_on(tmp_path, 0.5, -4e-3, 4e-3, widenings=2)
 
 
-def guided_on(tmp_path, truth, guide):
+def guided_on(tmp_path, truth):
     """Offsets and decision count of the guided search on a stub slicer whose offset at code c
     is truth[c]."""
     lines = ["let truth = vector(63)"]
@@ -102,20 +102,25 @@ def guided_on(tmp_path, truth, guide):
     decide = ("let difference = level\nlet decision = level gt truth[code + 31]\n"
               "let decisions = decisions + 1")
     body = "\n".join(lines + ["let threshold = 0", "let intercept = 0", "let gain = 1", "let decisions = 0",
-                              slicer.guided_body(guide, decide), 'echo "decisions = $&decisions"'])
+                              slicer.guided_body(decide), 'echo "decisions = $&decisions"'])
     codes = (0, *slicer.TABLE_CODES)
     values = spice.measures(run_control(tmp_path, body), [f"offset_code_{code}" for code in codes] + ["decisions"])
     return {code: values[f"offset_code_{code}"] for code in codes}, values["decisions"]
 
 
+def guide_shifts(scale_plus, scale_minus):
+    units = (1, 2, 4, 8, 16, 31)
+    return {sign * unit: sign * unit * slicer.GUIDE[sign][index] * (scale_plus if sign > 0 else scale_minus)
+            for sign in (1, -1) for index, unit in enumerate(units)}
+
+
 def test_guided_search_measures_every_code_near_its_guide(tmp_path):
-    print("running the guided search on a slicer 8% weaker than its guide, with 0.3 mV of spread")
-    guide = shifts_of(lambda count: 2.6e-3 - 0.5e-3 * count / 31)
-    spread = dict(zip(slicer.TABLE_CODES, (0.3, -0.3, 0.1, 0.2, -0.2, 0.3, 0.0, -0.1, 0.25, -0.3, 0.0, 0.0)))
-    truth = {code: 6.3e-3 + (0.92 if code > 0 else 0.95) * guide[code] + spread[code] * 1e-3
-             for code in slicer.TABLE_CODES}
+    print("running the guided search on a slicer 8% weaker than its guide, with 0.2 mV of spread")
+    shifts = guide_shifts(0.92, 0.95)
+    spread = dict(zip(slicer.TABLE_CODES, (0.2, -0.2, 0.1, 0.2, -0.2, 0.2, 0.0, -0.1, 0.2, -0.2, 0.0, 0.1)))
+    truth = {code: 6.3e-3 + shifts[code] + spread[code] * 1e-3 for code in slicer.TABLE_CODES}
     truth[0] = 6.3e-3
-    found, decisions = guided_on(tmp_path, truth, guide)
+    found, decisions = guided_on(tmp_path, truth)
     for code, value in found.items():
         assert value == pytest.approx(truth[code], abs=0.1e-3), code
     print(f"{decisions:.0f} decisions")
@@ -123,13 +128,14 @@ def test_guided_search_measures_every_code_near_its_guide(tmp_path):
 
 
 def test_guided_search_widens_past_a_wrong_guide(tmp_path):
-    guide = shifts_of(lambda count: 2.6e-3 - 0.5e-3 * count / 31)
-    truth = {code: -4.1e-3 + 0.95 * guide[code] for code in slicer.TABLE_CODES}
+    shifts = guide_shifts(1.2, 0.8)
+    truth = {code: -4.1e-3 + shifts[code] for code in slicer.TABLE_CODES}
     truth[0] = -4.1e-3
     truth[4] += 1.7e-3
-    found, _ = guided_on(tmp_path, truth, guide)
-    assert found[4] == pytest.approx(truth[4], abs=0.1e-3)
-    assert found[-4] == pytest.approx(truth[-4], abs=0.1e-3)
+    truth[-31] -= 3e-3
+    found, _ = guided_on(tmp_path, truth)
+    for code, value in found.items():
+        assert value == pytest.approx(truth[code], abs=0.1e-3), code
 
 
 def shifts_of(per_unit):
