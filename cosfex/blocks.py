@@ -560,6 +560,239 @@ def settling_fit(times, phase):
     return best
 
 
+# delay sweep
+
+# The whole cko and ckob load (five slicers, dfe_select, deserialiser and divider) as the
+# capacitance (F) that crosses VDD/2 with it, at each process corner (python3 -m cosfex.blocks
+# --run pins). It moves by a fifth between the corners.
+PIN_LOAD = {"tt": (7.31e-15, 5.15e-15), "ss": (6.25e-15, 4.40e-15), "ff": (8.56e-15, 6.01e-15)}
+
+# The sweep starts as the clock start-up run: WCK parked with both lines high, where the
+# termination leaves a stopped POD clock, starts at CLOCK_START on the bench clock grid with the
+# code at START_CODE. The receiver's bias still moves the line delay by 0.2 ps at ss at the end of
+# that run, so the codes step from a nanosecond later, each change 10 ps into a WCK period, 60
+# to 80 ps before a falling edge reaches the line, as in the delay-line bench.
+START_CODE = 32
+SWEEP_FIRST = CLOCK_START + CLOCK_RUN + 8 * 125e-12 + 10e-12
+SWEEP_EDGE = 5e-12
+SWEEP_HOPS = 8
+
+
+def pin_charge_deck(corner):
+    """The clock buffer from bench edges into the whole slicer clock load, each group through an
+    ammeter, from a supply ramp because the divider's operating point does not solve."""
+    lines = header(corner, "Cosfex clock pin charge") + [
+        f"Vck vck 0 PWL(0 0 {lanebench.SUPPLY_RAMP * 1e12:.0f}p {corner.vdd})", "Vss vss 0 0"]
+    for name, inverted in (("ckd", False), ("ckdb", True)):
+        lines.append(lanebench.clock_source(name, name, corner.vdd, 520e-12, lanebench.CLOCK,
+                                            SLICER_CLOCK_EDGE, SLICER_CLOCK_OHM, inverted=inverted))
+    lines += ["Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer",
+              "Vdata data 0 {0.75*vdd}", "Rdata data rx_in {150*res_scale}",
+              *[f"Vthr_{name} thr_{name} 0 {{vdd*{level}/128}}" for name, level in (("hi", 101), ("lo", 91), ("err", 116))],
+              "Vlow low 0 0", f"Vreset reset_src 0 PWL(0 {corner.vdd} 500p {corner.vdd} 510p 0)",
+              "Rreset reset_src reset 200"]
+    for pin in ("cko", "ckob"):
+        lines += [f"Vpin_{pin}_{group} {pin} {pin}_{group} 0" for group in ("slicers", "dfe", "divider")]
+    lines.append("Vpin_cko_deserialiser cko cko_deserialiser 0")
+    for slicer in mismatch.LANE_SLICERS:
+        pin = "cko_slicers" if slicer.startswith("e") else "ckob_slicers"
+        threshold = {"ehi": "thr_hi", "ohi": "thr_hi", "elo": "thr_lo", "olo": "thr_lo", "err": "thr_err"}[slicer]
+        lines.append(f"X{slicer} rx_in {threshold} {pin} low low low low low low low {slicer}_q {slicer}_qb "
+                     "vck vss slicer")
+    lines += ["Xdfe ehi_q ehi_qb elo_q elo_qb ohi_q ohi_qb olo_q olo_qb cko_dfe ckob_dfe low low even odd "
+              "vck vss dfe_select",
+              "Xdeserialiser even odd err_q cko_deserialiser ck4 ck2 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 "
+              "vck vss deserialiser",
+              "Xdivider cko_divider ckob_divider reset ck4 ck4b ck2 ck2b vck vss clock_divider"]
+    saved = ["v(cko)", "v(ckob)"] + [f"i(vpin_{pin}_{group})" for pin, group in PIN_GROUPS]
+    lines += [".option klu", ".save " + " ".join(saved), ".control",
+              f"tran 1p 2020p 0 {MAX_STEP * 1e12:.1f}p uic", f"write pins.raw {' '.join(saved)}", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PIN_GROUPS = (("cko", "slicers"), ("cko", "dfe"), ("cko", "deserialiser"), ("cko", "divider"),
+              ("ckob", "slicers"), ("ckob", "dfe"), ("ckob", "divider"))
+
+
+def pin_charge(corner, report=print):
+    """Clock pin load of cko and ckob as capacitance (F): the charge that each rising edge draws
+    from 5% of VDD up to its VDD/2 crossing, over that swing, so that a capacitor of that size
+    crosses VDD/2 when the real load does."""
+    done = run(corner.sub("pins"), "pins", pin_charge_deck(corner), raw="pins.raw", report=report)
+    names = ["v(cko)", "v(ckob)"] + [f"i(vpin_{pin}_{group})" for pin, group in PIN_GROUPS]
+    time, vectors = read_raw(done.raw, names)
+    step = 0.05e-12
+    grid = np.arange(1.2e-9, 2.0e-9, step)
+    loads = {}
+    for pin in ("cko", "ckob"):
+        rises = crossings(time, vectors[f"v({pin})"], corner.vdd / 2, "rising")
+        rises = rises[(rises > grid[0] + 30e-12) & (rises < grid[-1])]
+        if rises.size < 4:
+            raise BlockError(f"{pin} has {rises.size} rising edges in the pin charge run")
+        current = sum(np.interp(grid, time, vectors[f"i(vpin_{pin}_{group})"])
+                      for name, group in PIN_GROUPS if name == pin)
+        volts = np.interp(grid, time, vectors[f"v({pin})"])
+        values = []
+        for rise in rises:
+            low = np.flatnonzero((grid < rise) & (volts < 0.05 * corner.vdd))
+            if not low.size:
+                raise BlockError(f"{pin} never falls below 5% of VDD before its edge at {rise * 1e9:.3f} ns")
+            chosen = (grid >= grid[low[-1]]) & (grid <= rise)
+            values.append(np.trapezoid(current[chosen], dx=step) / (corner.vdd / 2 - volts[low[-1]]))
+        loads[pin] = float(np.mean(values))
+    return loads
+
+
+def sweep_schedule():
+    """The codes that the sweep sets, in order, the time each one is set, and the WCK periods
+    that each waits before the rising edge that times it.
+
+    Bits 0 and 1 load only stages 1 to 3 and bit 2 only stages 7 to 10, so the shift that bits 0
+    and 1 add does not depend on bit 2. The sweep sets the five codes of each setting of bits 3 to
+    5 whose bits 2 to 0 are 000, 001, 011, 010 and 100, and the other 24 codes are built from them
+    (within 0.12 ps of a sweep of all 64 codes at tt). A change of bits 0 and 1 alone comes two
+    periods after the last, when the rising edge being timed has left stages 1 to 3, and a change
+    of bit 2 three periods after, as every code does in the delay-line bench. A change of bits 3
+    to 5 is timed two periods later, because at ss the line does not reach the rails at the
+    highest codes and the first edges still carry the previous code's load (code 60 read 0.7 ps
+    late on its first edge and 0.35 ps late on its second).
+    """
+    lower = (0b000, 0b001, 0b011, 0b010, 0b100)
+    codes = []
+    for index, upper in enumerate(index ^ (index >> 1) for index in range(8)):
+        codes += [upper << 3 | bits for bits in (lower if index % 2 == 0 else lower[::-1])]
+    waits = [2 * int((before ^ after) >= 8) for before, after in zip([START_CODE, *codes], codes)]
+    times = [SWEEP_FIRST]
+    for index, (before, after) in enumerate(zip(codes, codes[1:])):
+        times.append(times[-1] + ((2 if (before ^ after) < 4 else 3) + waits[index]) * lanebench.CLOCK)
+    return codes, times, waits
+
+
+def fill_codes(measured):
+    """Every code's delay from the swept ones: bits 1 and 0 add what they add with bit 2 clear."""
+    delays = np.full(64, np.nan)
+    for code, value in measured.items():
+        delays[code] = value
+    for code in range(64):
+        if code & 4 and code & 3:
+            delays[code] = measured[code & ~4] + measured[code & ~3] - measured[code & ~7]
+    if np.any(np.isnan(delays)):
+        raise BlockError("the delay sweep left codes without a delay")
+    return delays
+
+
+def sweep_deck(corner):
+    """WCK pair, clock receiver, delay line and clock buffer into the clock pin charge: the
+    start-up from a stopped WCK at START_CODE, then the delay code through the swept codes."""
+    vdd = corner.vdd
+    if corner.process not in PIN_LOAD:
+        raise BlockError(f"no clock pin charge for process corner {corner.process}")
+    cko_load, ckob_load = PIN_LOAD[corner.process]
+    codes, times, _ = sweep_schedule()
+    lines = header(corner, "Cosfex delay sweep") + ["Vck vck 0 {vdd}", "Vss vss 0 0"]
+    for name, inverted in (("wck", False), ("wckb", True)):
+        low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+        width = lanebench.CLOCK / 2 - lanebench.WCK_EDGE
+        lines += [f"V{name}_park {name}_park 0 PWL(0 {vdd} {CLOCK_START * 1e12:.3f}p {vdd} "
+                  f"{CLOCK_START * 1e12 + 0.001:.3f}p {low})",
+                  f"V{name} {name}_src {name}_park PULSE(0 {high - low} {CLOCK_START * 1e12:.3f}p "
+                  f"{lanebench.WCK_EDGE * 1e12:.3f}p {lanebench.WCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p "
+                  f"{lanebench.CLOCK * 1e12:.3f}p)",
+                  f"R{name} {name}_src {name}_near {lanebench.LINE_OHM}"]
+    lines.append("Xwck wck_near wckb_near wck wckb vss wck_pair")
+
+    # code bits, each from a bench source straight onto its wire load
+    for bit in range(6):
+        level = (START_CODE >> bit) & 1
+        points = [(0.0, level * vdd)]
+        for code, moment in zip(codes, times):
+            if (code >> bit) & 1 != level:
+                points += [(moment, level * vdd), (moment + SWEEP_EDGE, (1 - level) * vdd)]
+                level = 1 - level
+        text = " ".join(f"{moment * 1e12:.3f}p {volts:.4f}" for moment, volts in points)
+        lines += [f"Vdl{bit} dl{bit} 0 PWL({text})", f"Cw_dl{bit} dl{bit} vss {{1e-15*cap_scale*wire_scale}}"]
+    lines += ["Xclock_receiver wck wckb ckr ckrb vck vss clock_receiver",
+              "Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line",
+              "Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer",
+              f"Cload cko vss {cko_load:.4g}", f"Cloadb ckob vss {ckob_load:.4g}"]
+
+    stop = times[-1] + 4 * lanebench.CLOCK
+    saved = ["v(xwck.xp.n4)", "v(wck)", "v(ckr)", "v(xdelay_line.s3a)", "v(xdelay_line.s7a)", "v(ckd)",
+             "v(cko)", "v(ckob)"]
+    control = [".option klu", ".save " + " ".join(saved), ".control",
+               f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p",
+               f"write sweep.raw {' '.join(saved)}", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", stop
+
+
+def sweep_delays(time, vectors, vdd):
+    """Sampling delay of every code, the WCK source edge to the cko rising crossing.
+
+    Each code is timed from the receiver output to cko in hops through the line, each shorter
+    than a period, on the rising edge after the first falling edge that follows its change and
+    its wait. The
+    source to receiver delay is timed the same way on the last SWEEP_HOPS source edges.
+    """
+    half = vdd / 2
+    edges = {name: (crossings(time, vectors[name], half, "rising"), crossings(time, vectors[name], half, "falling"))
+             for name in ("v(ckr)", "v(xdelay_line.s3a)", "v(xdelay_line.s7a)", "v(ckd)", "v(cko)")}
+
+    def after(name, moment, sense="rising"):
+        found = edges[name][0 if sense == "rising" else 1]
+        found = found[found > moment]
+        if not found.size:
+            raise BlockError(f"{name} has no {sense} crossing after {moment * 1e9:.3f} ns in the delay sweep")
+        return found[0]
+
+    codes, times, waits = sweep_schedule()
+    measured = {}
+    for code, moment, wait in zip(codes, times, waits):
+        rise = after("v(ckr)", after("v(ckr)", moment + 40e-12 + wait * lanebench.CLOCK, "falling"))
+        hop = rise
+        for name in ("v(xdelay_line.s3a)", "v(xdelay_line.s7a)", "v(ckd)", "v(cko)"):
+            hop = after(name, hop)
+        measured[code] = hop - rise
+    line = fill_codes(measured)
+
+    # source to receiver on late edges, through the middle and far end of the WCK line
+    pad_middle = 0.75 * vdd
+    middle = crossings(time, vectors["v(xwck.xp.n4)"], pad_middle, "rising")
+    far = crossings(time, vectors["v(wck)"], pad_middle, "rising")
+    period = lanebench.CLOCK
+    last = int((times[-1] - CLOCK_START) // period)
+    hops = []
+    for index in range(last - SWEEP_HOPS, last):
+        source = CLOCK_START + index * period
+        mid = middle[middle > source][0]
+        end = far[far > mid][0]
+        hops.append(after("v(ckr)", end) - source)
+    hops = np.array(hops)
+    if np.ptp(hops) > 0.2e-12:
+        raise BlockError(f"the WCK to receiver delay still moves by {np.ptp(hops) * 1e12:.2f} ps over the last "
+                         f"{SWEEP_HOPS} periods of the delay sweep")
+    return float(hops.mean()) + line, float(hops.mean())
+
+
+def delay_sweep(corner, report=print):
+    check_ports()
+    text, stop = sweep_deck(corner)
+    done = run(corner.sub("sweep"), "sweep", text, raw="sweep.raw", report=report)
+    names = ["v(xwck.xp.n4)", "v(wck)", "v(ckr)", "v(xdelay_line.s3a)", "v(xdelay_line.s7a)",
+             "v(ckd)", "v(cko)", "v(ckob)"]
+    time, vectors = read_raw(done.raw, names)
+    if time[-1] < stop * 0.999:
+        raise BlockError(f"the delay sweep stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
+    delays, receiver = sweep_delays(time, vectors, corner.vdd)
+    plot_sweep(done.folder / "sweep.png", time, vectors, delays)
+    start = time <= CLOCK_START + CLOCK_RUN
+    found = clock_start(time[start], vectors["v(cko)"][start], vectors["v(ckob)"][start], corner.vdd)
+    plot_clock(done.folder / "clock.png", time[start], {"v(wck_far)": vectors["v(wck)"][start],
+                                                         "v(cko)": vectors["v(cko)"][start],
+                                                         "v(ckob)": vectors["v(ckob)"][start]}, found)
+    return {"delays": delays, "receiver": receiver, "clock": found, "cpu_seconds": done.cpu_seconds}
+
+
 # block benches and runs of other blocks
 
 def run_deck_bench(corner, name, figures, optional=(), report=print):
@@ -599,17 +832,19 @@ def driver_calibration(corner, report=print):
 
 
 def sampling_delays(corner, report=print):
-    """Sampling delay per delay code from the WCK bench edge, in seconds, from the delay bench.
-
-    The bench prints one figure a code, delay_code_CODE_ps, the cko rising crossing from the WCK
-    source edge.
-    """
-    names = [f"delay_code_{code}_ps" for code in range(64)]
-    values, seconds, _ = run_deck_bench(corner, "delay_line", names, report=report)
-    delays = np.array([values[name] for name in names]) * 1e-12
+    """Sampling delay per delay code from the WCK source edge (s), and the clock path's start-up
+    time, duty cycle and odd skew at START_CODE, from the delay sweep."""
+    swept = delay_sweep(corner, report=report)
+    delays = swept["delays"]
     if np.any(np.diff(delays) <= 0):
         raise BlockError("the sampling delay is not monotonic in the delay code")
-    return {"sampling_delay": delays.tolist(), "cpu_seconds": seconds}
+    report(f"delay: WCK to receiver {swept['receiver'] * 1e12:.2f} ps, codes 0 to 63 from "
+           f"{delays[0] * 1e12:.2f} to {delays[-1] * 1e12:.2f} ps, largest step "
+           f"{np.diff(delays).max() * 1e12:.2f} ps")
+    clock = swept["clock"]
+    report(f"clock: start-up {clock['restart_time'] * 1e9:.3f} ns, duty {clock['duty_cycle'] * 100:.2f}%, "
+           f"odd skew {clock['odd_skew'] * 1e12:+.2f} ps")
+    return {"sampling_delay": delays.tolist(), **clock, "cpu_seconds": swept["cpu_seconds"]}
 
 
 def foreign(module, function, owner):
@@ -722,10 +957,10 @@ def measure(corner, report=print):
     crosstalk = step("fext", "bench neighbours, channel, quiet victim driver, the same receiver load",
                      measure_fext, driver["driver_code"])
     cancel = step("canceller", "cosfex.canceller.response", canceller_tables)
-    delays = step("delay", "benches/delay_line.sp", sampling_delays)
+    delays = step("delay", "WCK pair from a stopped start, clock receiver, delay line, clock buffer into "
+                  "the clock pin charge", sampling_delays)
     slicers = step("slicer", "cosfex.slicer.offset_table and aperture_offset", slicer_tables)
     levels = step("dac", "cosfex.dac.levels_alone", dac_levels)
-    clock = step("clock", "WCK pair, clock receiver, delay line, clock buffer into the slicers", measure_clock)
     report(f"blocks: {sum(cpu.values()):.1f} CPU s in all")
 
     from cosfex.model import Parameters
@@ -735,11 +970,11 @@ def measure(corner, report=print):
         response_start=RESPONSE_START, response_step=RESPONSE_STEP, rx_low=victim.rx_low,
         victim_rise=victim.rise, victim_fall=victim.fall, fext=crosstalk.responses,
         cancel=cancel["cancel"], tau_n=cancel["tau_n"], sampling_delay=delays["sampling_delay"],
-        odd_skew=clock["odd_skew"], aperture=slicers["aperture"], offsets=slicers["offsets"],
+        odd_skew=delays["odd_skew"], aperture=slicers["aperture"], offsets=slicers["offsets"],
         dac_levels=levels["dac_levels"], driver_code=driver["driver_code"],
         driver_pullup_ohm=driver["driver_pullup_ohm"], driver_pulldown_ohm=driver["driver_pulldown_ohm"],
-        termination_ohm=driver["termination_ohm"], duty_cycle=clock["duty_cycle"],
-        restart_time=clock["restart_time"],
+        termination_ohm=driver["termination_ohm"], duty_cycle=delays["duty_cycle"],
+        restart_time=delays["restart_time"],
         generated_by=f"python3 -m cosfex.bench (block runs at {corner.name})",
         sources=sources, cpu_seconds=cpu)
 
@@ -781,6 +1016,27 @@ def plot_clock(path, time, vectors, found):
     axis.set_title(f"start-up {found['restart_time'] * 1e9:.2f} ns, duty {found['duty_cycle'] * 100:.1f}%, "
                    f"odd skew {found['odd_skew'] * 1e12:.2f} ps", fontsize=9)
     axis.legend(fontsize=8)
+    figure.savefig(path)
+
+
+def plot_sweep(path, time, vectors, delays):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9, 6), dpi=100, layout="constrained")
+    top, bottom = figure.subplots(2, 1)
+    codes, times, _ = sweep_schedule()
+    for name in ("v(ckr)", "v(xdelay_line.s3a)", "v(xdelay_line.s7a)", "v(ckd)", "v(cko)"):
+        top.plot((time - times[-1]) * 1e12, vectors[name], label=name, linewidth=0.8)
+    top.set_xlim(-100, 500)
+    top.set_xlabel(f"time from the change to code {codes[-1]} (ps)")
+    top.legend(fontsize=8)
+    bottom.plot(np.arange(64), delays * 1e12, ".-", linewidth=0.6)
+    bottom.plot(codes, delays[codes] * 1e12, "o", fillstyle="none", label="swept")
+    bottom.set_xlabel("delay code")
+    bottom.set_ylabel("WCK source to cko (ps)")
+    bottom.legend(fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(linewidth=0.3)
     figure.savefig(path)
 
 
@@ -837,7 +1093,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs of the link model, by hand")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--run", choices=("victim", "fext", "clock"), default="victim")
+    parser.add_argument("--run", choices=("victim", "fext", "clock", "pins"), default="victim")
     parser.add_argument("--driver-code", type=int, default=16)
     parser.add_argument("--cancel", type=int, nargs=2, default=(0, 0), help="fext: canceller codes")
     arguments = parser.parse_args(argv)
@@ -847,6 +1103,9 @@ def main(argv=None):
         edges = measure_victim(corner, arguments.driver_code)
         print(f"tx_launch = {edges.tx_launch * 1e12:.2f} ps, swing {edges.swing * 1e3:.1f} mV, "
               f"rx_low {edges.rx_low * 1e3:.1f} mV, kickback {edges.kickback_mv:.1f} mV")
+    elif arguments.run == "pins":
+        loads = pin_charge(corner)
+        print(f"cko {loads['cko'] * 1e15:.2f} fF, ckob {loads['ckob'] * 1e15:.2f} fF")
     elif arguments.run == "clock":
         found = measure_clock(corner)
         print(", ".join(f"{name} {value:.4g}" for name, value in found.items()))

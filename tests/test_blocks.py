@@ -120,6 +120,123 @@ def test_clock_that_never_settles_fails():
         blocks.clock_start(times, cko, ckob, 0.7)
 
 
+def line_delay(code):
+    """A delay-line shape whose bits 1 and 0 add a shift that depends on bits 3 to 5 only."""
+    upper, bit2, lower = code >> 3, (code >> 2) & 1, code & 3
+    return 150e-12 + 1.6e-12 * code + 0.03e-12 * upper * lower + 0.05e-12 * upper * bit2
+
+
+def square(times, rises, width=62.5e-12, edge=5e-12):
+    """A 0.7 V clock with linear edges that crosses 0.35 V at each of rises and width later."""
+    values = np.zeros(times.size)
+    for rise in rises:
+        values += np.clip((times - rise) / edge + 0.5, 0, 1) - np.clip((times - rise - width) / edge + 0.5, 0, 1)
+    return 0.7 * values
+
+
+def sweep_waves(receiver=147e-12, drift=0.0, drop_cko_after=None):
+    codes, times, _ = blocks.sweep_schedule()
+    stop = times[-1] + 4 * lanebench.CLOCK
+    grid = np.arange(0.0, stop, STEP)
+    period = lanebench.CLOCK
+    sources = blocks.CLOCK_START + period * np.arange(int((stop - blocks.CLOCK_START) / period))
+
+    # WCK through the line's middle and far end, then the receiver, which may still be drifting
+    late = receiver + drift * (sources - sources[0]) / (sources[-1] - sources[0])
+    ckr = sources + late
+
+    # each rising edge crosses the line at the code set when it reached the receiver
+    changes = np.array(times)
+    active = [codes[max(np.searchsorted(changes, moment) - 1, 0)] for moment in ckr]
+    delays = np.array([line_delay(code) for code in active])
+    vectors = {"v(xwck.xp.n4)": square(grid, sources + 40e-12), "v(wck)": square(grid, sources + 80e-12),
+               "v(ckr)": square(grid, ckr), "v(xdelay_line.s3a)": square(grid, ckr + 0.3 * delays),
+               "v(xdelay_line.s7a)": square(grid, ckr + 0.6 * delays), "v(ckd)": square(grid, ckr + 0.9 * delays)}
+    cko = ckr + delays
+    if drop_cko_after is not None:
+        cko = cko[cko < drop_cko_after]
+    vectors["v(cko)"] = square(grid, cko)
+    return grid, vectors
+
+
+def test_sweep_times_every_code_from_its_own_edge():
+    grid, vectors = sweep_waves()
+    delays, receiver = blocks.sweep_delays(grid, vectors, 0.7)
+    expected = 147e-12 + np.array([line_delay(code) for code in range(64)])
+    print(f"receiver {receiver * 1e12:.3f} ps, worst code error {np.abs(delays - expected).max() * 1e12:.3f} ps")
+    assert receiver == pytest.approx(147e-12, abs=0.05e-12)
+    assert np.abs(delays - expected).max() < 0.05e-12
+
+    # a delay off by a code, or read on the wrong edge, would show here
+    assert delays[40] - delays[8] == pytest.approx(line_delay(40) - line_delay(8), abs=0.05e-12)
+    assert delays[7] - delays[3] == pytest.approx(line_delay(7) - line_delay(3), abs=0.05e-12)
+
+
+def test_sweep_sets_each_code_once_and_waits_for_the_late_stages():
+    codes, times, waits = blocks.sweep_schedule()
+    assert len(codes) == len(set(codes)) == 40
+    gaps = np.round(np.diff(times) / lanebench.CLOCK)
+    assert waits == [2 * int((before ^ after) >= 8) for before, after in zip([blocks.START_CODE, *codes], codes)]
+    for before, after, gap, wait in zip(codes, codes[1:], gaps, waits):
+        assert gap == (2 if (before ^ after) < 4 else 3) + wait, (before, after)
+
+
+def test_fill_codes_rebuilds_bit_two_with_the_low_bits():
+    codes, _, _ = blocks.sweep_schedule()
+    filled = blocks.fill_codes({code: line_delay(code) for code in codes})
+    assert np.abs(filled - np.array([line_delay(code) for code in range(64)])).max() < 1e-18
+    with pytest.raises(KeyError):
+        blocks.fill_codes({code: line_delay(code) for code in codes[:-1]})
+
+
+def test_sweep_with_a_drifting_receiver_fails():
+    grid, vectors = sweep_waves(drift=4e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.sweep_delays(grid, vectors, 0.7)
+
+
+def test_sweep_with_missing_edges_fails():
+    grid, vectors = sweep_waves(drop_cko_after=5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.sweep_delays(grid, vectors, 0.7)
+
+
+def pin_waves(capacitance, stop=2.1e-9, edges=True):
+    times = np.arange(0.0, stop, STEP)
+    phase = (times - 0.5e-9) % lanebench.CLOCK
+    volts = 0.7 * np.clip(phase / 12e-12, 0, 1) * (phase < lanebench.CLOCK / 2)
+    if not edges:
+        volts = np.full(times.size, 0.35)
+    current = capacitance * np.gradient(volts, times)
+    vectors = {"v(cko)": volts, "v(ckob)": volts}
+    for pin, group in blocks.PIN_GROUPS:
+        share = {"slicers": 0.8, "divider": 0.2}.get(group, 0.0)
+        vectors[f"i(vpin_{pin}_{group})"] = share * current
+    return times, vectors
+
+
+def test_pin_charge_reads_the_capacitance_that_crosses_with_the_load(monkeypatch, tmp_path):
+    corner = types.SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice",
+                                   sub=lambda name: tmp_path)
+    times, vectors = pin_waves(7.3e-15)
+    monkeypatch.setattr(blocks, "run", lambda *arguments, **options: types.SimpleNamespace(raw=None))
+    monkeypatch.setattr(blocks, "read_raw", lambda path, names: (times, vectors))
+    loads = blocks.pin_charge(corner)
+    print(f"cko {loads['cko'] * 1e15:.3f} fF, ckob {loads['ckob'] * 1e15:.3f} fF")
+    assert loads["cko"] == pytest.approx(7.3e-15, rel=0.02)
+    assert loads["ckob"] == pytest.approx(7.3e-15, rel=0.02)
+
+
+def test_pin_charge_without_edges_fails(monkeypatch, tmp_path):
+    corner = types.SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice",
+                                   sub=lambda name: tmp_path)
+    times, vectors = pin_waves(7.3e-15, edges=False)
+    monkeypatch.setattr(blocks, "run", lambda *arguments, **options: types.SimpleNamespace(raw=None))
+    monkeypatch.setattr(blocks, "read_raw", lambda path, names: (times, vectors))
+    with pytest.raises(blocks.BlockError):
+        blocks.pin_charge(corner)
+
+
 def test_settle_ends_on_its_value():
     table = np.linspace(0.0, 0.19, 600)
     bent = blocks.settle(table, 0.2)
@@ -200,11 +317,10 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
         "measure_fext": crosstalk,
         "canceller_tables": {"tau_n": 4.4e-12, "cancel": synthetic.cancel, "cpu_seconds": 60.0},
         "sampling_delays": {"sampling_delay": [300e-12 + 2e-12 * code for code in range(64)],
-                            "cpu_seconds": 40.0},
+                            "restart_time": 0.8e-9, "duty_cycle": 0.51, "odd_skew": -0.5e-12,
+                            "clock_phase": 0.0, "cpu_seconds": 75.0},
         "slicer_tables": {"offsets": synthetic.offsets, "aperture": 6e-12, "cpu_seconds": 30.0},
         "dac_levels": {"dac_levels": [0.665 * (64 + code) / 128 for code in range(64)], "cpu_seconds": 5.0},
-        "measure_clock": {"restart_time": 0.8e-9, "duty_cycle": 0.51, "odd_skew": -0.5e-12,
-                          "clock_phase": 0.0, "cpu_seconds": 35.0},
     }
     for name, value in stand_ins.items():
         monkeypatch.setattr(blocks, name, lambda corner, *arguments, value=value, report=print: value)
