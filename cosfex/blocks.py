@@ -569,11 +569,11 @@ PIN_LOAD = {"tt": (7.31e-15, 5.15e-15), "ss": (6.25e-15, 4.40e-15), "ff": (8.56e
 
 # The sweep starts as the clock start-up run: WCK parked with both lines high, where the
 # termination leaves a stopped POD clock, starts at CLOCK_START on the bench clock grid with the
-# code at START_CODE. The receiver's bias still moves the line delay by 0.2 ps at ss at the end of
-# that run, so the codes step from a nanosecond later, each change 10 ps into a WCK period, 60
-# to 80 ps before a falling edge reaches the line, as in the delay-line bench.
+# code at START_CODE. The codes then step from the end of that run, each change 10 ps into a WCK
+# period, 60 to 80 ps before a falling edge reaches the line, as in the delay-line bench. The
+# receiver's bias still moves the first codes by up to 0.25 ps at ss.
 START_CODE = 32
-SWEEP_FIRST = CLOCK_START + CLOCK_RUN + 8 * 125e-12 + 10e-12
+SWEEP_FIRST = CLOCK_START + CLOCK_RUN + 10e-12
 SWEEP_EDGE = 5e-12
 SWEEP_HOPS = 8
 
@@ -654,15 +654,15 @@ def sweep_schedule():
     (within 0.12 ps of a sweep of all 64 codes at tt). A change of bits 0 and 1 alone comes two
     periods after the last, when the rising edge being timed has left stages 1 to 3, and a change
     of bit 2 three periods after, as every code does in the delay-line bench. A change of bits 3
-    to 5 is timed two periods later, because at ss the line does not reach the rails at the
-    highest codes and the first edges still carry the previous code's load (code 60 read 0.7 ps
-    late on its first edge and 0.35 ps late on its second).
+    to 5 is timed one period later, because at ss the line does not reach the rails at the
+    highest codes and the first edges still carry the previous code's load (code 60 read 0.35 ps
+    later on its first edge than on its second and third).
     """
     lower = (0b000, 0b001, 0b011, 0b010, 0b100)
     codes = []
     for index, upper in enumerate(index ^ (index >> 1) for index in range(8)):
         codes += [upper << 3 | bits for bits in (lower if index % 2 == 0 else lower[::-1])]
-    waits = [2 * int((before ^ after) >= 8) for before, after in zip([START_CODE, *codes], codes)]
+    waits = [int((before ^ after) >= 8) for before, after in zip([START_CODE, *codes], codes)]
     times = [SWEEP_FIRST]
     for index, (before, after) in enumerate(zip(codes, codes[1:])):
         times.append(times[-1] + ((2 if (before ^ after) < 4 else 3) + waits[index]) * lanebench.CLOCK)

@@ -176,7 +176,7 @@ def test_sweep_sets_each_code_once_and_waits_for_the_late_stages():
     codes, times, waits = blocks.sweep_schedule()
     assert len(codes) == len(set(codes)) == 40
     gaps = np.round(np.diff(times) / lanebench.CLOCK)
-    assert waits == [2 * int((before ^ after) >= 8) for before, after in zip([blocks.START_CODE, *codes], codes)]
+    assert waits == [int((before ^ after) >= 8) for before, after in zip([blocks.START_CODE, *codes], codes)]
     for before, after, gap, wait in zip(codes, codes[1:], gaps, waits):
         assert gap == (2 if (before ^ after) < 4 else 3) + wait, (before, after)
 
