@@ -20,7 +20,12 @@ def deck(corner, codes):
     for code in codes:
         for index, bit in enumerate(bits(code, 6)):
             lines.append(f"alter vn{index} dc={corner.vdd if bit else 0}")
-        lines += ["op", f"let level_{code} = v(out)", f"print level_{code}"]
+        lines += ["op", "set point = $curplot", "setplot const", f"let level_{code} = {{$point}}.out",
+                  "destroy $point"]
+
+    # Print every level after the last operating point: a line printed between two of them can be
+    # split in the log by the solver's notes, which ngspice writes unbuffered.
+    lines += [f'echo "level_{code} = $&level_{code}"' for code in codes]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
