@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -148,6 +149,58 @@ def vmargin(parameters, codes, count=MARGIN_BITS, noise=NOISE, jitter=JITTER, co
     return min(margins.values()), margins
 
 
+# two-dimensional margin scan
+
+SCAN_BITS = 4096
+SCAN_STEPS = 24
+
+
+def margin_scan(parameters, codes, count=SCAN_BITS, steps=SCAN_STEPS):
+    """Errors of the DFE-selected data over every delay code and a threshold shift.
+
+    Both data thresholds move together by -steps..steps DAC codes about their trained levels, as
+    the logic's scan moves them; the data bit is the hi slicer's decision after a one and the lo
+    slicer's after a zero, each with its offset at its trim code. The model is noiseless here, so
+    a cell counts the errors of count bits of PRBS31. Returns the shifts in volts and the error
+    counts, one row a delay code.
+    """
+    lsb = parameters.vdd / 128
+    shifts = np.arange(-steps, steps + 1) * lsb
+    errors = np.zeros((64, shifts.size), dtype=np.int64)
+    for delay in range(64):
+        samples = conditioned_samples(parameters, replace(codes, delay=delay), count)
+        odd = samples["index"] % 2 == 1
+        after_one = samples["previous"] == 1
+        trip = np.empty(samples["volts"].size)
+        for slicer in ("ehi", "elo", "ohi", "olo"):
+            level = slicer[1:]
+            chosen = (odd == slicer.startswith("o")) & (after_one == (level == "hi"))
+            trip[chosen] = (parameters.dac_levels[getattr(codes, f"thr_{level}")]
+                            + parameters.offset(slicer, codes.trim[slicer]))
+        decided = samples["volts"][:, None] > trip[:, None] + shifts[None, :]
+        errors[delay] = np.count_nonzero(decided != (samples["current"][:, None] == 1), axis=0)
+    return shifts, errors
+
+
+def plot_margin_scan(shifts, errors, codes, count, corner, path):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(7, 4), dpi=100, layout="constrained")
+    axis = figure.subplots()
+    rate = np.log10(np.maximum(errors, 0.5) / count)
+    image = axis.imshow(rate.T, origin="lower", aspect="auto", cmap="viridis",
+                        extent=(-0.5, 63.5, shifts[0] * 1e3, shifts[-1] * 1e3))
+    axis.contour(np.arange(64), shifts * 1e3, (errors == 0).T.astype(float), levels=[0.5], colors="white",
+                 linewidths=0.8)
+    axis.plot([codes.delay], [0.0], marker="+", color="red", markersize=12)
+    axis.set_xlabel("delay code")
+    axis.set_ylabel("data threshold shift (mV)")
+    axis.set_title(f"model margin scan at {corner}, {count} bits of PRBS31 a cell, noiseless; "
+                   "white: error-free", fontsize=9)
+    figure.colorbar(image, ax=axis, label="log10 error rate")
+    figure.savefig(path)
+
+
 # eye at trained codes
 
 def model_eye(parameters, codes, victim, left, right, first, count):
@@ -209,7 +262,13 @@ def run_model(corner, report=print):
     return parameters
 
 
-def model_figures(parameters, result, report=print):
+def model_figures(parameters, result, folder, report=print):
+    shifts, errors = margin_scan(parameters, result.codes)
+    open_codes = np.flatnonzero(errors[:, shifts.size // 2] == 0)
+    report(f"bench: margin scan, delay codes open at the trained thresholds: "
+           f"{open_codes.min() if open_codes.size else '-'} to {open_codes.max() if open_codes.size else '-'}, "
+           f"trained delay code {result.codes.delay}")
+    plot_margin_scan(shifts, errors, result.codes, SCAN_BITS, parameters.corner, folder / "margin_scan.png")
     worst, margins = vmargin(parameters, result.codes)
     report(f"bench: vmargin from {MARGIN_BITS} bits of PRBS31 in the model, Gaussian slicer noise "
            f"{NOISE * 1e3:.1f} mV rms and Gaussian clock jitter {JITTER * 1e12:.2f} ps rms "
@@ -227,6 +286,7 @@ def run_lane(corner, parameters, codes, report=print):
     of instants. The lane prints its own figures; this returns the two that compare.
     """
     from cosfex import lane
+    from cosfex.eye import plot_eye
 
     needed = ("Timing", "simulate", "measure", "report", "FIRST_WORD", "SETTLE", "EYE_UI")
     missing = [name for name in needed if not hasattr(lane, name)]
@@ -236,6 +296,8 @@ def run_lane(corner, parameters, codes, report=print):
     stim, done = lane.simulate(corner, codes, timing)
     result = lane.measure(corner.vdd, timing, stim, done.raw)
     lane.report(result, codes, parameters.dac_levels, corner.vdd)
+    plot_eye(result.eye, corner.folder / "eye.png")
+    report(f"bench: eye plot written to {corner.folder / 'eye.png'}")
 
     # model eye over the lane's span of instants
     start = stim.first_bit + lane.SETTLE
@@ -270,7 +332,7 @@ def main(argv=None):
         parameters = run_model(corner)
         result = train(parameters)
         if arguments.mode == "model":
-            figures = model_figures(parameters, result)
+            figures = model_figures(parameters, result, corner.folder)
         elif arguments.mode == "lane":
             figures = run_lane(corner, parameters, result.codes)
         else:
