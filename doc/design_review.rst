@@ -1,18 +1,27 @@
 Design review
 =============
 
-The lane plan was reviewed once before design work by reading, with arithmetic and small
-numpy estimates of the channel. A second reading of the plan and the specification added
-cases D1 to D3. No circuit was simulated for either reading. The first transistor lane was
-then reviewed from its netlists, its bench and its typical waveforms (L1 to L8), and the
-revised plan was read again, with two feasibility runs of the canceller (S1 to S6). The table
-gives each failing case, its severity, the fix (or the reason for none) and the test or run
-that covers it now. "Not built yet" means the part that carries the fix comes later. Those
-entries stand in ``signoff/pending``.
+The table lists every finding of the design reviews with the case that fails, its severity,
+the fix as built and the test or bench run that covers it now. R1 to R10 come from a reading of
+the lane plan and the specification before any design work, with arithmetic and small numpy
+estimates of the channel, and D1 to D3 from a second reading of the same two documents. No
+circuit was simulated for either reading. L1 to L8 come from the first transistor lane, read
+from its netlists, its channel, its lane bench and measurements and the typical lane's
+waveforms, with single-block runs where a number was in doubt and an independent ac and FFT
+check of the channel. S1 to S6 come from revision 2 of the plan. S1 to S5 were worked by
+arithmetic, a numpy ABCD estimate of the victim line and a cycle model of the FIFO. S6 comes
+from two feasibility runs of the canceller on transistors in ngspice at tt, ss and ff, with
+rough circuits and ideal bias that are not part of the design.
+
+A test is named by its file and function, and a bench by its corners and the rows of the
+locked limits that it prints. Bench logic trains on the link model's parameters of tt, ss and
+ff, and on a synthetic stand-in of a corner while that corner's parameters from block runs are
+not yet written to the test cases. "Not built yet" names the part of the work that carries the
+fix, and the finding stays in the project's list of pending rows until that part lands.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 27 8 28 32
 
    * - #
      - Failing case
@@ -20,92 +29,390 @@ entries stand in ``signoff/pending``.
      - Fix
      - Covered by
    * - R1
-     - A model that slices with one fixed residual offset makes every trim search end at
-       +-31, about 124 mV of offset against a half-eye of 35 to 50 mV.
+     - The model sliced with one fixed residual offset, so in cal mode the trim search saw the
+       same sign at every code and ended at +-31. On transistors that is about 124 mV of offset
+       against a half-eye of 35 to 50 mV, and every corner makes bit errors.
      - high
-     - The model will take each lane slicer's untrimmed offset and its offset per trim code
-       from block runs at the lane seed. The lane's slicers carry that seeded draw now
-       (``cosfex/mismatch.py``), and their trim codes come from a search on the same draw
-       (``tools/trim_search.py``).
-     - Lane bench at tt (met). Model test and the reversed-trim fault: not built yet.
+     - Block runs measure each of the five lane slicers at the lane seed, its untrimmed offset
+       and its offset per trim code on each sign, and the model slices against that table. The
+       lane deck carries the same seeded mismatch draw, so the codes that the logic's trim
+       search finds on the model hold on the transistors.
+     - * tests/test_model.py::test_trim_search_converges_on_a_known_offset_table
+       * tests/test_model_training.py::test_trim_search_converges_on_a_known_offset_table
+       * tests/test_model_training.py::test_reversed_trim_sign_walks_to_a_rail
+       * tests/test_mismatch.py::test_same_seed_same_draw_and_slicers_differ
+       * bench logic, cases train_tt, train_ss and train_ff (every trim within one code of the
+         smallest offset), row logic_failures
+       * bench lane at tt, ss and ff, rows lane_errors and lane_bits
+       * PENDING(reversed_trim_sign fault)
    * - R2
-     - The model has no absolute timing, so a trained delay code can miss the transistor eye
-       by 16 to 32 ps at ss.
+     - The model had no absolute timing. TX launch delay, WCK insertion delay and slicer
+       aperture differ by two or three gate delays, 16 to 32 ps at ss, against an eye of about
+       +-11 ps at 0.35 UI, so a delay code trained on the model misses the transistor eye. A
+       10 ps error costs about 20 mV of eye at ss.
      - high
-     - Model timing will be measured from the bench 8 GHz edge. The lane bench measures the
-       eye at the real slicer clock crossings and launches the neighbours at the victim's
-       measured TX launch delay.
-     - Lane bench eye figures at every corner. phase_error_ps and model_agreement: not built
-       yet.
+     - Every model time is measured from the bench 8 GHz edge. The TX launch delay runs
+       through the serialiser's last stage and the driver, the sampling delay of each delay
+       code runs from the WCK pad to the slicer clock on its real load (bench delay_line), and
+       the slicer's aperture offset comes from a data-edge sweep. The lane launches its
+       neighbours at the model's TX launch and takes its eye at the model's aperture. It fails
+       when its own TX pad launches more than 5 ps away, and it prints phase_error_ps.
+     - * tests/test_blocks.py::test_victim_edges_recover_launch_swing_and_both_edges
+       * tests/test_blocks.py::test_measure_wires_each_run_to_its_parameter
+       * tests/test_lane_measure.py::test_wrong_launch_fails
+       * tests/test_bench.py::test_lane_mode_compares_the_model_eye_with_the_transistor_eye
+       * bench lane at ss, rows eye_height_ss and eye_width_ss
+       * bench lane at tt, ss and ff, stretch row phase_agreement
+       * PENDING(model agreement)
    * - R3
-     - One static error threshold drives h1 to the clamp within about 32 updates.
+     - With one static error threshold, the two clusters of samples of a current one lie on
+       either side of it and sign(e)·d(k-1) is +1 on about 99% of samples. h1 then climbs to
+       its clamp within about 32 updates, thr_hi reaches code 63 and every bit after a one
+       reads as zero.
      - high
-     - The LMS will alternate thr_err between vref + dlev + h1 and vref + dlev - h1 in
-       32-word blocks. The error slicer and its own DAC are in the lane now.
-     - Not built yet (logic).
+     - The LMS alternates thr_err between vref + dlev + h1 (pattern 11) and vref + dlev - h1
+       (pattern 01) in 32-word blocks and discards 9 words after each switch. h1 follows the
+       difference of the two error signs and dlev their sum. The patterns come from the PRBS
+       checker's reference copy, which stays locked when every decision is wrong, so the LMS
+       also recovers from h1 at its clamp.
+     - * logic/tests/test_lms_unit.py::test_lms (h1 from 0 and from the clamp at 31, errors on
+         even and on odd positions)
+       * logic/tests/test_lms_unit.py::test_lms_saturation_and_signs
+       * bench logic, cases h1_from_0 and h1_from_31 (h1 within one code of the model's
+         optimum), row logic_failures
    * - R4
-     - The canceller's lag is not in the model, so the trained gain is wrong on transistors.
+     - The model's ideal differentiator trains the nominal canceller code. With 5 to 10 ps of
+       lag in the canceller, that code leaves an eye-loss ratio of 0.45 to 1.7 with aligned
+       neighbours, against a limit of 0.5, where the best transistor code gives 0.13 to 0.29.
      - high
-     - The canceller is built with its delay budget (within 3 ps of the victim's pad-to-rx_in
-       delay). The model will use its measured gain and delay per code.
-     - fext_ratio bench: not built yet.
+     - The canceller is a bank of capacitors from each neighbour's pad into rx_in, with no
+       active stage in the cancelling sign and a lag budget of 3 ps at ss. The model adds each
+       code's measured rx_in response from the canceller's block run, and training runs PRBS31
+       on all three lines from seeds at least 2^20 bits apart.
+     - * tests/test_blocks.py::test_canceller_tables_are_resampled_onto_the_model_grid
+       * tests/test_model_training.py::test_trained_canceller_gain_within_one_code_of_the_best
+       * tests/test_train.py::test_neighbours_are_far_from_the_victim_and_a_near_copy_is_caught
+       * bench canceller at tt, ss and ff (lag of every code, lag_ps)
+       * PENDING(xtalk bench)
    * - R5
-     - Overrange needs a closed eye, so 3x nominal coupling raises no flag.
+     - At 3 times the nominal coupling with full scale at 2 times, both gains pin at +-15 but
+       the residual costs only 20 to 40 mV of a 105 mV eye. The check passes and no flag is
+       raised, because the old rule fired only above about 5 times.
      - medium
-     - The flag will be raised when a gain has sat at +-15 for the last 32 LMS updates.
-     - Not built yet (logic).
+     - overrange is raised when a canceller gain has sat at +-15 for the last 32 updates of
+       the LMS phase, whatever the check then says, and a failed check has its own status
+       bit. Each gain is an accumulator in quarter codes that can run past full scale, so the
+       sign-sign dither at the clamp cannot hide a pinned gain.
+     - * logic/tests/test_train_unit.py::test_train (cases overrange_at_lms_end and
+         check_fails)
+       * logic/tests/test_lms_unit.py::test_lms_saturation_and_signs (1.2 times full scale is
+         flagged, 0.8 times is not)
+       * logic/tests/test_cosfex_logic_unit.py::test_train_and_wake (left coupling of 18 codes)
+       * bench logic, cases coupling_1.2_full_scale and coupling_0.8_full_scale, rows
+         logic_overrange_flag and logic_failures
+       * fault timeout_never_expires, row logic_overrange_flag
    * - R6
-     - A runt WCK edge moves the RX divider by one 8 GHz cycle and wake does not see it.
+     - A runt edge on a WCK restart, or a reset released near an edge, moves the RX divider
+       by one 8 GHz cycle, so every word rotates by 2 bits. The self-synchronising checker
+       relocks within 7 bits and wake passes on wrong data.
      - high
-     - The latency is kept with the codes, and wake checks at it. Extended by D1.
-     - Not built yet (logic, model).
+     - The latency found in training is kept with the codes. Wake restarts the clock path,
+       takes the new alignment in one step from the PRBS checker's lock offset and confirms it
+       in two successive words. The bench judges every wake at the kept latency, so data at any
+       other latency never counts as clean.
+     - * tests/test_train.py::test_wake_judged_at_the_kept_latency
+       * logic/tests/test_train_unit.py::test_train (case idle_and_wake)
+       * bench logic, cases wake_phase0_at0ps to wake_phase3_at875ps (all four RX divider
+         phases at eight restart positions, on the parameters of tt, ss and ff), row
+         logic_failures
+       * bench model at tt, ss and ff, row wake_time
    * - R7
-     - A misnamed clock port makes every register unclocked and the flow rows pass.
+     - A misnamed clock port makes OpenSTA create a virtual clock with only a warning, every
+       register is unclocked, slack reads INF and all five flow rows pass.
      - medium
-     - The flow script will fail on any unclocked register, and the planted slip types the
-       period in ns.
-     - Not built yet (flow).
+     - The flow script must fail on any unclocked register, and the planted slip keeps the
+       clock bound but types its period in ns where the ASAP7 constraints take ps.
+     - Not built yet (the logic's OpenROAD flow and its fault flow_period_in_ns, fourth part of
+       the work).
    * - R8
-     - Block runs repeat ten times and the slow lane can pass 30 minutes.
+     - Benches share no results, so the block runs repeat for lane and model at three corners,
+       for xtalk and for every fault rerun. With 5 to 15 CPU minutes of block runs and 6 to
+       16 minutes of lane deck, the ss lane bench needs 22 to 32 minutes on one core against a
+       default limit of 30.
      - medium
-     - Bench lane has 60 minutes and the lane prints the CPU seconds it used. The deck starts
-       from a supply ramp, not from its operating point, which did not solve reliably (see the
-       design notes), and costs about 1,500 CPU seconds a corner.
-     - Lane bench (cpu_seconds at each corner).
+     - Bench lane and bench model have 60 minutes each, bench delay_line 40, and benches
+       slicer_trim, canceller and logic 30. Bench lane and bench model print the CPU seconds of their block runs, training and lane deck together.
+       The lane deck starts from a supply ramp, because the whole lane's operating point did
+       not solve reliably, and runs with KLU and a 2 ps maximum step (Design notes, section
+       Lane).
+     - * tests/test_blocks.py::test_measure_wires_each_run_to_its_parameter (CPU seconds of
+         every block run added up)
+       * tests/test_lane.py::test_deck_launches_neighbours_with_the_victim (KLU in the deck)
+       * bench lane and bench model at tt, ss and ff (cpu_seconds, inside their 60 minutes)
    * - R9
-     - With gain following res_scale x cap_scale, the canceller's range and resolution
-       cannot both hold over corners.
+     - Revision 1's canceller gain followed res_scale × cap_scale, 0.77 at ff to 1.25 at ss.
+       With 15 steps, a full scale of at least 2 times nominal and an LSB of at most a sixth
+       of it allow a spread of only 1.25, against 1.62.
      - medium
-     - The canceller's unit current comes from a constant-gm bias on a resistor like R_s.
-     - Canceller bench over codes: not built yet.
+     - Revision 2's gain is C·(R_s + 20 Ω) and still spreads with res_scale × cap_scale, so
+       the budgets are set in multiples of τ_n: full scale at least 1.6·τ_n at ff and an LSB
+       of at most τ_n/5 at ss. Full scale is sized between 2.1 and 2.37·τ_n at tt, the window in
+       which both hold over the corners.
+     - * tests/test_canceller.py::test_sign_summary_takes_the_worse_side
+       * bench canceller at tt, ss and ff (full_scale_ratio, lsb_ratio and lsb_min_ratio,
+         printed with no row, and the bench fails when the cancelling sign is not monotonic)
    * - R10
-     - Lesser points: the eye sum, the divider's top frequency, the cal switch's common
-       mode, a 1 UI delay range at ff, the LMS lag, the WCK termination's power, the DAC's
-       settling and the StrongARM's evaluation time.
+     - Lesser points. The eye sum was 69 mV, not 70. The divider was budgeted to 9 GHz, below
+       the 10 GHz of the 20 Gb/s stretch. A cal switch that shorts rx_in to a DAC trims at the
+       wrong common mode. At ff the delay range is exactly 1 UI, so the eye can straddle codes
+       0 and 63. The LMS needs the lag between rx_error and the neighbours' data. The WCK
+       termination draws about 6 mW. A six-deep DAC tap tree cannot settle in 8 ns with the
+       capacitance that kickback needs. The half-rate StrongARM evaluates for only about 60 ps
+       at 48% duty.
      - low
-     - The divider is built for 11 GHz, the cal switch connects the slicer's own gate to
-       thr, the DAC has a flat one-level decoder, and the WCK termination is counted in the
-       lane's energy. The wrap of the delay scan is taken up by D2.
-     - Lane bench energy at tt. The rest: the block benches, not built yet.
+     - The eye sum is corrected in the plan. The divider is sized for 11 GHz at ss. cal
+       connects the slicer's own input gate to thr. The margin scan joins the ends of the delay
+       range as D2 describes. The LMS searches the lag over +-4 bits. The WCK termination is
+       counted in the lane's energy. The DAC is an R-2R ladder with a decoupled output in place
+       of the tap tree. The slicer must resolve 10 mV within 60 ps at ss, inside its evaluation
+       half-cycle.
+     - * divider: no bench runs it above 8 GHz yet (bench lane20g is not built)
+       * cal switch: bench slicer_trim at tt, ss and ff, rows slicer_offset and
+         slicer_samples
+       * delay range: bench delay_line at ff, row delay_range, and the cases of D2
+       * lag search: logic/tests/test_lms_unit.py::test_lms (both lags found)
+       * WCK termination: bench lane at tt, row lane_energy
+       * DAC settling: bench ref_dac at tt, ss and ff (settle_ns, printed with no row)
+       * StrongARM: bench slicer_trim at ss, row slicer_resolve
+       * PENDING(slicer_tail_one_fin fault)
    * - D1
-     - Wake checks only at the kept latency and slips by whole words. An RX divider that
+     - Wake checked only at the kept latency and slipped by whole words. An RX divider that
        restarts 2, 4 or 6 bits away leaves every word misframed.
      - high
-     - Wake must find the latency at any bit offset and apply that slip to the words within
-       64 words. The model's wake case must run from all four RX divider phases.
-     - Not built yet (logic, model). The lane bench itself compares bits at any bit offset.
+     - The alignment is made after the FIFO, on clk, over a window that selects any bit offset
+       with 0 to 2 words of delay. Wake starts from the position kept at the last check,
+       searches -32 to 31 bits around it and needs the frame in two successive words.
+     - * logic/tests/test_align_unit.py::test_align (all 48 positions)
+       * logic/tests/test_cosfex_logic_unit.py::test_train_and_wake (eight restart positions,
+         each back at the trained latency)
+       * bench logic, cases wake_phase0_at0ps to wake_phase3_at875ps on tt, ss and ff and
+         wake_again_* at tt, row logic_failures
+       * bench model at tt, ss and ff, row wake_time
    * - D2
      - Joining delay code 63 to code 0 puts the centre of a wrapped eye at code 63 or 0 when
-       the range is longer than 1 UI.
+       the delay range is longer than 1 UI.
      - medium
-     - The margin scan must join the two ends only after offsetting them by the measured
-       number of codes per UI, and its pytest cases must sweep the eye across a full UI for
-       ranges from 1 to 2 UI.
-     - Not built yet (logic).
+     - The margin scan measures the codes per UI from the two eye edges it finds and joins the
+       ends only after that offset, or by a codes-per-UI bound when no complete eye appears. A
+       flat eye 8 codes tall split across the ends of a 1.05 to 1.15 UI range can still centre
+       up to 1.9 codes off (Design notes, section Logic).
+     - * tests/test_margin_scan.py::test_centre_over_one_ui (ranges of 1 to 2 UI, the eye at
+         16 positions over a UI, centred within one code)
+       * tests/test_margin_scan.py::test_scan_engine_cases
+       * tests/test_margin_scan.py::test_flat_split_eye_miss (the known miss, an expected
+         failure)
+       * bench logic, cases train_tt, train_ss and train_ff
    * - D3
-     - The 2:1 gearbox between the 2 GHz words and the 1 GHz logic belongs to no block, and
-       its clock crossing is undefined in both directions.
+     - The 2:1 gearbox between the 2 GHz words and the 1 GHz logic belonged to no block, and
+       its clock crossing was undefined in both directions.
      - medium
-     - The gearbox must be a real block with slip control and a defined clock relation or a
-       small FIFO, tested with the RX word clock swept over a full word period.
-     - Not built yet (logic). The lane bench feeds and reads 2 GHz words directly.
+     - Both gearboxes are logic modules of their own. The TX gearbox runs at a fixed phase
+       from clk. The RX gearbox captures on the RX 2 GHz clock, pairs the bytes into 16-bit
+       words and crosses into clk through an asynchronous FIFO with Gray pointers, with hold
+       and skip slips and a restart.
+     - * logic/tests/test_rx_gearbox_unit.py::test_rx_gearbox
+       * logic/tests/test_rx_gearbox_unit.py::test_rx_gearbox_slips
+       * logic/tests/test_tx_gearbox_unit.py::test_tx_gearbox
+       * bench logic, cases rx_clock_* (RX word clock restarted at 44 instants over a word, on
+         the parameters of tt), row logic_failures
+   * - L1
+     - The neighbours sent PRBS7 on other seeds, which is the victim's sequence shifted. Fed
+       a neighbour's stream, the bit check found a latency with no errors, so a swapped
+       channel port would sign off, and the crosstalk fit absorbed the victim's post-cursors 4
+       to 7.
+     - high
+     - The victim sends PRBS7, the left neighbour PRBS9 and the right neighbour PRBS7 on the
+       reciprocal polynomial, none of them a shift of the victim's. The check fails when either
+       neighbour's stream fits the received bits as well as the victim's or rx_in does not show
+       the victim, and the alignment is searched within one word of the designed latency
+       (Cosfex lane architecture, section Channel). In training all three lines run PRBS31
+       from seeds far apart.
+     - * tests/test_lane_measure.py::test_neighbour_stream_fails
+       * tests/test_lane_measure.py::test_port_swapped_lane_fails
+       * tests/test_lane_measure.py::test_designed_latency_window_is_one_word
+       * tests/test_lane.py::test_stimulus_sends_three_different_patterns
+       * tests/test_prbs.py::test_reciprocal_prbs7_is_prbs7_backwards_and_no_shift_of_it
+       * tests/test_train.py::test_a_neighbour_stream_fails_the_run
+   * - L2
+     - The -20 dB FEXT of the specification is against the near-end incident wave, but the
+       canceller differentiates the neighbour's far-end pad voltage, which has lost 8 dB. It
+       must match about -12 dB at 8 GHz, a τ_n of 4 to 5 ps, not 2 ps. The first canceller
+       reached about a quarter of τ_n, lagged the victim's FEXT by 10 to 21 ps, and its fitted
+       codes changed sign between corners on a symmetric channel.
+     - high
+     - The canceller bench measures τ_n on the channel before any sizing, and every canceller
+       budget is a multiple of it. Each neighbour has a binary bank of capacitors from its pad
+       into rx_in, switched on the pad side, with no added delay, and full scale is sized
+       between 2.1 and 2.37·τ_n at tt. The codes come from training.
+     - * tests/test_canceller.py::test_known_coupling_through_a_known_pole
+       * bench canceller at tt, ss and ff (tau_n_ps, full_scale_ratio, lsb_ratio and lag_ps)
+       * bench logic, cases coupling_0.8_full_scale and coupling_1.2_full_scale
+       * PENDING(xtalk bench)
+   * - L3
+     - The eye height was the opening alone, so with vref 5 mV outside the eye it still read
+       330 mV. It was read at the clock crossings, though the slicer decides a few ps later
+       (runs with 39 and 35 mV at the crossing made 4 and 17 errors), and each phase saw only
+       116 of the 127 PRBS7 positions.
+     - high
+     - The eye is taken at the slicer clock crossing plus the aperture offset from the
+       slicer's block run, over 258 UI, and the lane fails when a phase misses any of the 127
+       positions. The margin of the eye about the simulated thresholds is printed beside the
+       height.
+     - * tests/test_lane_measure.py::test_threshold_outside_the_eye_gives_a_negative_margin
+       * tests/test_eye.py::test_threshold_outside_the_eye_gives_a_negative_margin
+       * tests/test_lane_measure.py::test_eye_follows_the_aperture
+       * tests/test_lane_measure.py::test_good_lane_passes_with_its_eye
+       * bench lane at tt, ss and ff (eye_margin_mv beside eye_height_mv)
+   * - L4
+     - Word capture was an ideal sampler, so outputs 10 mV either side of VDD/2 decoded as
+       264 good bits.
+     - high
+     - Each word output must sit within 15% of a rail at its capture edge and must not cross
+       VDD/2 within 100 ps of it. An output that never changes fails, and so does a supply
+       current missing from the run.
+     - * tests/test_lane_measure.py::test_mid_rail_output_fails
+       * tests/test_lane_measure.py::test_stuck_output_fails
+       * tests/test_lane_measure.py::test_neighbour_stream_fails
+       * tests/test_lane_measure.py::test_misnamed_supply_fails
+       * The 100 ps stability check has no case of its own.
+   * - L5
+     - The vref, h1, delay, canceller and launch codes of the first lane came from a fit whose
+       log was not kept, the code files' headers were changed after the fit, and the
+       canceller's step of 1 mV a code was a typed-in value.
+     - medium
+     - Bench lane runs the block runs, builds the model, trains the logic on it in Icarus and
+       runs the corner's transistor deck at the trained codes, all in one run. The TX launch
+       delay is measured in every lane run and checked against the model's.
+     - * tests/test_bench.py::test_lane_mode_compares_the_model_eye_with_the_transistor_eye
+       * tests/test_bench.py::test_lane_mode_without_the_lane_runner_fails
+       * tests/test_lane_measure.py::test_wrong_launch_fails
+       * bench lane at tt, ss and ff, rows lane_errors, lane_bits and model_agreement
+       * PENDING(lane at trained codes)
+   * - L6
+     - 37.5 Ω·res_scale plus the enable switch gives 46.8 Ω at ss and 33.8 Ω at ff, outside
+       40 Ω +-15%, and the resistor alone spreads by +-15%.
+     - medium
+     - A coded termination, calibrated with the driver.
+     - Not built yet (coded termination, third part of the work). Bench driver prints
+       termination_ohm at each corner meanwhile.
+   * - L7
+     - thr_lo sat 2 LSB below its code's level in the first lane. Slicer kickback was blamed,
+       but two clocked slicers with a random input moved the DAC output by under 0.1 mV on
+       average at tt.
+     - low
+     - The shift came from the code file changing under the run, not from the circuit (Design
+       notes, section Lane). The thresholds now start at their codes' levels, and the lane
+       prints each DAC's level in place beside its level alone at the same code.
+     - * bench lane at tt, ss and ff (dac_thr_hi_shift_lsb, dac_thr_lo_shift_lsb and
+         dac_thr_err_shift_lsb, printed against the 1/2 LSB budget with no row)
+       * bench ref_dac at tt, ss and ff (kickback_lsb, printed with no row)
+       * tests/test_ref_dac_post.py::test_kickback_mean_and_peak
+   * - L8
+     - Lesser points. The WCK termination burns 6.1 mW through two 40 Ω legs to VDD,
+       although the receiver is AC coupled. One driver code sets both the pull-up and the
+       pull-down, whose ratio already differs by 5% at ss. The divider's reset and its
+       complement reach the master one inverter apart, so a release 12 ps before an edge
+       leaves q4 and q4b equal for 13 ps. The hold of dfe_select at ff is about five gate
+       delays against the cko/ckob skew. The clock buffer's loads differ (23 against 18 fF).
+       The clock receiver draws crowbar current when WCK stops.
+     - low
+     - Differential WCK termination, separate pull-up and pull-down codes, the divider reset
+       retimed on its own clock, the hold of dfe_select checked with +-5 ps of skew, balanced
+       clock-buffer loads and a receiver gated in idle.
+     - Not built yet (differential WCK termination, split driver codes, divider reset
+       retiming and clock receiver idle, third part of the work). Meanwhile bench delay_line
+       prints cko_ckob_skew_max_ps into the real loads, and bench lane at tt counts the WCK
+       termination in row lane_energy.
+   * - S1
+     - The far-end pad is about 19 Ω at 8 GHz, so each coupling capacitor loads rx_in. At the
+       trained code the rx_in time constant becomes about 15 ps, and 25 to 32 ps with the
+       unused units attached. A linear estimate takes the ss eye from 82 mV to 75 mV, or to
+       49 mV with full arrays.
+     - high
+     - The switches sit on the pad side of each unit, so their parasitics load the 200 fF pad
+       rather than rx_in, and R_s is 330 Ω. The load of the trained capacitance on rx_in is
+       inherent, and the DFE takes the first post-cursor that it adds.
+     - * bench canceller at tt, ss and ff (rx_in_cap_off_ff, rx_in capacitance at every code,
+         pad_cap_full_ff, lag_ps at ss)
+       * bench lane at ss, row eye_height_ss
+   * - S2
+     - In a 4-entry asynchronous FIFO the pointers' round trip through two synchronisers each
+       way frees a slot only 6 or 7 RX edges after it was written. At one word a cycle four
+       writes alternate with three drops, and 43% of the words are lost at every phase.
+     - high
+     - The FIFO has 8 entries, reads start at a fixed fill, and full and empty are error flags
+       only.
+     - * logic/tests/test_rx_gearbox_unit.py::test_rx_gearbox (16 RX phases over a word at
+         three clock periods, no word lost and no flag)
+       * logic/tests/test_rx_gearbox_unit.py::test_rx_gearbox_slips (a 1% frequency offset
+         raises a flag)
+       * bench logic, cases rx_clock_* on the parameters of tt, row logic_failures
+   * - S3
+     - A trial slip on the RX side costs at least 5 words, so 16 trials take up to 80 words,
+       96 with settling, against 64. A restart 250 ps later can move a word across a clk edge,
+       which adds 16 bits of latency that no slip of 0 to 15 undoes.
+     - high
+     - The alignment is made on clk after the FIFO, by 48 positions over a 32-bit window with
+       0 to 2 words of delay, and wake takes it in one step from the PRBS checker's lock
+       offset, searched -32 to 31 bits around the kept position.
+     - * logic/tests/test_align_unit.py::test_align
+       * bench logic, cases wake_phase0_at0ps to wake_phase3_at875ps on tt, ss and ff, and
+         cases rx_clock_* at tt with restarts 1 ps either side of the clk edges, row
+         logic_failures
+       * bench model at tt, ss and ff, row wake_time
+   * - S4
+     - 256 instants a phase need about 76 words, 48 CPU minutes at 4.7 s a bit and 56 with
+       training, against 60. Five xtalk runs of 1016 bits at about 0.75 s a bit take 63
+       minutes against a default of 30.
+     - medium
+     - The eye needs only 254 UI, where each phase sees all 127 PRBS7 positions, and the lane
+       takes 258 UI from 40 words. The lane deck runs with KLU and a 2 ps maximum step, and
+       each DAC is an R-2R ladder of 26 transistors (Design notes, sections Lane and
+       Receiver). The xtalk bench
+       is planned with 508 bits a run and its own minutes.
+     - * tests/test_lane_measure.py::test_good_lane_passes_with_its_eye (at least 255
+         instants and 32 compared words)
+       * bench lane at tt, ss and ff (cpu_seconds, inside its 60 minutes)
+       * PENDING(xtalk bench)
+   * - S5
+     - The transient fit (4.05 ps) and the 8 GHz ratio (4.9 ps) differ by 21%, and the
+       full-scale window is 13% wide, so a canceller sized on one misses on the other, with
+       1.41·τ_n at ff or an ss LSB of τ_n/4.4.
+     - medium
+     - τ_n is defined once, as the least-squares coefficient that fits the victim's FEXT at
+       rx_in to -τ·dV/dt of the neighbour's pad voltage through the same rx_in pole, over the
+       whole waveform. The canceller bench fits it on 4096-bit patterns rebuilt from measured
+       step responses, fails when that rebuild misses the transistor fit by more than 2%, and
+       fails when left, right and two seeds spread by more than 3%.
+     - * tests/test_canceller.py::test_known_coupling_through_a_known_pole
+       * tests/test_canceller.py::test_a_factor_of_two_in_the_pole_is_seen
+       * tests/test_canceller.py::test_swapped_sign_comes_back_negative_and_is_refused
+       * bench canceller at tt, ss and ff (tau_n_ps, tau_n_spread_pct and
+         superposition_error_pct)
+       * PENDING(xtalk bench)
+   * - S6
+     - The gm-cell canceller of revision 2, with one neighbour at full code and 2.8 mA a tail,
+       met its full scale (9.9 ps at tt, 7.8 ps at ff) but lagged 4.1 ps at ss in small
+       signal. Its rising and falling edges fitted at +10.8 and -3.6 ps, because the pad-side
+       device leaves saturation near VDD, and it put 13 fF a neighbour on rx_in against about
+       3. At 8 mW a neighbour the small-signal lag came to 2.5 ps, but the edges did not.
+     - high
+     - Each neighbour drives a bank of capacitors from its pad into rx_in, switched on the
+       pad side with bootstrapped switch gates and a keeper on every floating plate, and R_s
+       is 330 Ω. The opposite sign drives the bank from a linear inverting stage whose lag is
+       stated. That sign is not monotonic near full code (Design notes, section Canceller).
+     - * tests/test_canceller.py::test_lag_of_a_delayed_copy
+       * tests/test_canceller.py::test_sign_summary_takes_the_worse_side
+       * bench canceller at tt, ss and ff (lag_ps, opposite_lag_ps, full_scale_ratio,
+         lsb_ratio, rx_in_cap_off_ff, pad_cap_full_ff, opposite_pad_cap_full_ff and power_mw)
+       * PENDING(xtalk bench)
