@@ -11,6 +11,7 @@ import numpy as np
 
 from cosfex.blocks import BlockError
 from cosfex.codes import Codes
+from cosfex.eye import plot_eye
 from cosfex.model import JITTER, NOISE, Link, ModelError, Parameters
 from cosfex.raw import RawError
 from cosfex.spice import ROOT, SpiceError, corner_from_environment
@@ -263,7 +264,7 @@ def run_model(corner, report=print):
 
 
 def model_figures(parameters, result, folder, report=print):
-    shifts, errors = margin_scan(parameters, result.codes)
+    shifts, errors = margin_scan(parameters, result.codes, SCAN_BITS)
     open_codes = np.flatnonzero(errors[:, shifts.size // 2] == 0)
     report(f"bench: margin scan, delay codes open at the trained thresholds: "
            f"{open_codes.min() if open_codes.size else '-'} to {open_codes.max() if open_codes.size else '-'}, "
@@ -286,7 +287,6 @@ def run_lane(corner, parameters, codes, report=print):
     of instants. The lane prints its own figures; this returns the two that compare.
     """
     from cosfex import lane
-    from cosfex.eye import plot_eye
 
     needed = ("Timing", "simulate", "measure", "report", "FIRST_WORD", "SETTLE", "EYE_UI")
     missing = [name for name in needed if not hasattr(lane, name)]

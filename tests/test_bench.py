@@ -130,12 +130,25 @@ def test_model_bench_reports_a_training_miss_through_its_figures(monkeypatch, tm
                                wake_words=training.WAKE_BOUND_WORDS, cpu_seconds=1.0)
 
     monkeypatch.setattr(training, "train", missed)
+    monkeypatch.setattr(bench, "SCAN_BITS", 256)
     assert bench.main(["model"]) == 0
+    assert (tmp_path / "margin_scan.png").stat().st_size > 0
     out = capsys.readouterr().out
     assert seen["path"][0] == str(bench.ROOT) and "elsewhere" in seen["path"]
     assert "bench: training: train_tt: training did not reach error-free data" in out
     assert f"train_us = {training.TRAIN_BOUND_US:.4f}" in out
     assert f"wake_words = {training.WAKE_BOUND_WORDS:.4f}" in out
+
+
+def test_margin_scan_is_open_inside_the_eye_and_closed_far_outside():
+    print("margin scan: the synthetic eye is error-free at its best delay and fails 40 codes off its thresholds")
+    parameters = Parameters.synthetic("tt")
+    codes = Codes(delay=20)
+    shifts, errors = bench.margin_scan(parameters, codes, count=512, steps=40)
+    assert errors.shape == (64, 81) and math.isclose(shifts[-1], 40 * parameters.vdd / 128)
+    centre = errors[:, 40]
+    assert np.any(centre == 0) and np.any(centre > 0)
+    assert np.all(errors[:, 0] > 0) and np.all(errors[:, -1] > 0)
 
 
 def test_export_writes_each_corner_with_its_command(tmp_path, monkeypatch):
@@ -192,7 +205,7 @@ def test_model_eye_of_a_flat_channel_is_its_swing():
     assert heights[7] > heights[0] + 5e-3
 
 
-def test_lane_mode_compares_the_model_eye_with_the_transistor_eye(monkeypatch):
+def test_lane_mode_compares_the_model_eye_with_the_transistor_eye(monkeypatch, tmp_path):
     print("a stand-in transistor lane whose eye is 10% taller than the model's, centred 1.5 ps off")
     import sys
     import types
@@ -225,8 +238,11 @@ def test_lane_mode_compares_the_model_eye_with_the_transistor_eye(monkeypatch):
     module.report = lambda result, codes, alone, vdd: print("lane figures")
     monkeypatch.setitem(sys.modules, "cosfex.lane", module)
     monkeypatch.setattr("cosfex.lane", module, raising=False)
-    corner = types.SimpleNamespace(vdd=0.7)
+    plotted = []
+    monkeypatch.setattr(bench, "plot_eye", lambda eye, path: plotted.append(path))
+    corner = types.SimpleNamespace(vdd=0.7, folder=tmp_path)
     figures = bench.run_lane(corner, parameters, codes)
+    assert plotted == [tmp_path / "eye.png"]
     print(f"eye_height_error_pct {figures['eye_height_error_pct']:.2f}, phase_error_ps {figures['phase_error_ps']:.2f}")
     assert figures["eye_height_error_pct"] == pytest.approx(100 * 0.1 / 1.1, abs=0.05)
     assert figures["phase_error_ps"] == pytest.approx(1.5)
