@@ -1,6 +1,7 @@
 """Model, lane and crosstalk benches"""
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -293,7 +294,10 @@ def run_lane(corner, parameters, codes, report=print):
     if missing:
         raise BenchError(f"cosfex.lane cannot yet run at trained codes (it lacks {', '.join(missing)})")
     timing = lane.Timing(tx_launch=parameters.tx_launch - lane.FIRST_WORD, aperture=parameters.aperture)
+    write_codes(corner.folder / "codes.json", codes, timing)
     stim, done = lane.simulate(corner, codes, timing)
+    report(f"bench: lane deck took {done.cpu_seconds:.1f} CPU s, "
+           f"{done.cpu_seconds / stim.victim.size:.2f} s a bit")
     result = lane.measure(corner.vdd, timing, stim, done.raw)
     lane.report(result, codes, parameters.dac_levels, corner.vdd)
     plot_eye(result.eye, corner.folder / "eye.png")
@@ -316,6 +320,21 @@ def run_lane(corner, parameters, codes, report=print):
     return {"eye_height_error_pct": abs(model.height - eye.height) / eye.height * 100,
             "phase_error_ps": max(abs(eye.centre_even), abs(eye.centre_odd)) * 1e12,
             "lane_cpu_seconds": done.cpu_seconds}
+
+
+def write_codes(path, codes, timing):
+    """The trained codes and the lane's timing, for plots of the run."""
+    path.write_text(json.dumps({"generated_by": "python3 -m cosfex.bench lane (codes trained on the model)",
+                                "codes": codes.as_dict(), "tx_launch": timing.tx_launch,
+                                "aperture": timing.aperture, "wck_phase": timing.wck_phase}, indent=1))
+
+
+def read_codes(path):
+    from cosfex import lane
+
+    table = json.loads(Path(path).read_text())
+    return Codes(**table["codes"]), lane.Timing(tx_launch=table["tx_launch"], aperture=table["aperture"],
+                                               wck_phase=table["wck_phase"])
 
 
 def main(argv=None):

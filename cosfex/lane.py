@@ -1,21 +1,16 @@
 """Lane bench on transistors"""
 
-import argparse
 import math
-import os
-import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from cosfex import bits as bitcompare
-from cosfex import dac
 from cosfex import energy as supplyenergy
 from cosfex import eye as conditioned
 from cosfex import mismatch, spice
-from cosfex.codes import Codes, CodeError, bits as code_bits, dac_level, sign_magnitude
+from cosfex.codes import bits as code_bits, dac_level, sign_magnitude
 from cosfex.prbs import prbs7, prbs7_reciprocal, prbs9
 from cosfex.raw import crossings, interpolate, read_raw
 
@@ -94,39 +89,6 @@ class Timing:
     tx_launch: float
     aperture: float
     wck_phase: float = 0.0
-
-
-def load_codes(corner):
-    """Codes, timing and mismatch seed from codes/lane_CORNER.toml."""
-    path = ROOT / "codes" / f"lane_{corner}.toml"
-    if not path.exists():
-        raise LaneError(f"no code file {path.relative_to(ROOT)} for corner {corner}")
-    with path.open("rb") as handle:
-        table = tomllib.load(handle)
-    try:
-        return codes_from_table(table)
-    except LaneError as error:
-        raise LaneError(f"{path.relative_to(ROOT)}: {error}") from None
-
-
-def codes_from_table(table):
-    """Codes, timing and mismatch seed from the tables of a code file."""
-    try:
-        receive = table["rx"]
-        vref, h1, dlev = receive["vref"], receive["h1"], receive["dlev"]
-        codes = Codes(driver=table["driver"]["code"], thr_hi=vref + h1, thr_lo=vref - h1,
-                      thr_err=vref + dlev + h1, delay=receive["delay"],
-                      cancel_left=table["canceller"]["left"], cancel_right=table["canceller"]["right"],
-                      trim=dict(table["trim"]))
-        timing = Timing(tx_launch=table["timing"]["tx_launch_ps"] * 1e-12,
-                        aperture=table["timing"]["aperture_ps"] * 1e-12,
-                        wck_phase=table["timing"]["wck_phase_ps"] * 1e-12)
-        seed = table["lane_seed"]
-    except KeyError as missing:
-        raise LaneError(f"no {missing.args[0]}") from None
-    except CodeError as error:
-        raise LaneError(str(error)) from None
-    return codes, timing, seed
 
 
 def code_nodes(codes):
@@ -583,31 +545,3 @@ def report(result, codes, alone, vdd):
     print(f"eye_margin_mv = {result.margin.worst * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
     print(f"energy_pj_per_bit = {result.energy.pj_per_bit:.4f}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Cosfex lane on transistors at the signoff corner")
-    parser.add_argument("--words", type=int, default=WORDS, help="8-bit words sent")
-    arguments = parser.parse_args(argv)
-    try:
-        corner = spice.corner_from_environment()
-        codes, timing, seed = load_codes(corner.name)
-        alone = dac.levels_alone(corner, corner.sub("dac"), [codes.thr_hi, codes.thr_lo, codes.thr_err])
-        stim, run = simulate(corner, codes, timing, arguments.words, seed)
-        result = measure(corner.vdd, timing, stim, run.raw)
-        report(result, codes, alone, corner.vdd)
-    except (LaneError, ValueError, RuntimeError, OSError) as error:
-        print(f"lane: error: {error}", file=sys.stderr)
-        return 1
-
-    print(f"cpu_seconds = {run.cpu_seconds:.1f}")
-    print(f"cpu_seconds_per_bit = {run.cpu_seconds / stim.victim.size:.3f}")
-    plot = os.environ.get("COSFEX_EYE_PNG")
-    if plot:
-        conditioned.plot_eye(result.eye, plot)
-        print(f"lane: eye plot written to {plot}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -223,7 +223,8 @@ def test_lane_mode_compares_the_model_eye_with_the_transistor_eye(monkeypatch, t
     count = int(math.ceil((start + 258 * parameters.ui - base) / parameters.ui)) - first
     expected = bench.model_eye(parameters, codes, victim, left, right, first, count).height
     state = {"height": 1.1 * expected}
-    module.Timing = lambda tx_launch, aperture: types.SimpleNamespace(tx_launch=tx_launch, aperture=aperture)
+    module.Timing = lambda tx_launch, aperture: types.SimpleNamespace(tx_launch=tx_launch, aperture=aperture,
+                                                                       wck_phase=0.0)
 
     def simulate(corner, codes, timing):
         assert timing.tx_launch == pytest.approx(parameters.tx_launch - module.FIRST_WORD)
@@ -260,3 +261,12 @@ def test_lane_mode_without_the_lane_runner_fails(monkeypatch):
     monkeypatch.setattr("cosfex.lane", sys.modules["cosfex.lane"], raising=False)
     with pytest.raises(bench.BenchError):
         bench.run_lane(None, flat_parameters(), Codes())
+
+
+def test_trained_codes_file_reads_back(tmp_path):
+    from cosfex import lane
+
+    codes = Codes(thr_hi=37, thr_lo=27, delay=41, cancel_left=-3, cancel_right=9).with_trim(ehi=-7, olo=2)
+    timing = lane.Timing(tx_launch=0.51e-9, aperture=5.5e-12)
+    bench.write_codes(tmp_path / "codes.json", codes, timing)
+    assert bench.read_codes(tmp_path / "codes.json") == (codes, timing)

@@ -8,6 +8,8 @@ from cosfex.codes import CodeError, Codes
 from cosfex.prbs import prbs7
 
 TIMING = lane.Timing(tx_launch=500e-12, aperture=5e-12)
+TRAINED = Codes(driver=16, thr_hi=37, thr_lo=27, thr_err=57, delay=40, cancel_left=3, cancel_right=4,
+                trim={"ehi": -7, "elo": -2, "ohi": 0, "olo": 1, "err": 3})
 
 
 def code_value(nodes, prefix, width=6):
@@ -40,16 +42,6 @@ def test_codes_out_of_range_are_refused():
         Codes(trim={"ehi": 32, "elo": 0, "ohi": 0, "olo": 0, "err": 0})
 
 
-def test_code_file_gives_thresholds_from_reference_and_tap():
-    codes, timing, seed = lane.load_codes("tt")
-    print(f"tt codes {codes}, timing {timing}")
-    assert codes.thr_hi - codes.thr_lo == 2 * 5
-    assert codes.thr_err == codes.thr_hi + 20
-    assert 400e-12 < timing.tx_launch < 700e-12
-    assert 0 < timing.aperture < 20e-12
-    assert seed == lane.LANE_SEED
-
-
 def test_bit_stream_edges_are_at_bit_boundaries():
     points = lane.pwl_bits(np.array([0, 1, 1, 0]), 1e-9, 62.5e-12, 10e-12, 0.0, 0.7)
     assert points[0] == (0.0, 0.0)
@@ -76,9 +68,9 @@ def test_deck_launches_neighbours_with_the_victim(tmp_path):
     from cosfex.spice import Corner
     corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, res_scale=1, cap_scale=1, wire_scale=1,
                     header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
-    codes, timing, seed = lane.load_codes("tt")
+    codes, timing = TRAINED, TIMING
     stim = lane.stimulus(8, timing)
-    text = lane.deck(corner, codes, timing, stim, seed)
+    text = lane.deck(corner, codes, timing, stim, lane.LANE_SEED)
     assert ".option rshunt=1e9 cshunt=1e-16 klu" in text
     assert f"Vc_hi0 hi0 0 {0.7 if codes.thr_hi & 1 else 0}" in text
     left = next(line for line in text.splitlines() if line.startswith("Vleft "))
@@ -87,15 +79,3 @@ def test_deck_launches_neighbours_with_the_victim(tmp_path):
     assert first_edge == pytest.approx(stim.first_bit + first_one * lane.UI - lane.PAD_LAG - lane.LINE_EDGE / 2,
                                       abs=1e-15)
     assert "v(xlane.xrx.thr_err)" in text.split(".save")[1]
-
-
-def test_missing_code_file_fails():
-    with pytest.raises(lane.LaneError):
-        lane.load_codes("nokit_corner")
-
-
-def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER"):
-        monkeypatch.delenv(name, raising=False)
-    assert lane.main([]) == 1
-    assert "run this bench through signoff" in capsys.readouterr().err

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cosfex import lane  # noqa: E402
+from cosfex.bench import read_codes  # noqa: E402
 from cosfex import eye as conditioned  # noqa: E402
 from cosfex.codes import dac_level  # noqa: E402
 from cosfex.raw import crossings, read_raw  # noqa: E402
@@ -18,7 +19,7 @@ from cosfex.raw import crossings, read_raw  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="Plot rx_in, thresholds, word outputs and eye of a lane run")
-    parser.add_argument("folder", type=Path, help="run folder holding lane.raw")
+    parser.add_argument("folder", type=Path, help="run folder of bench lane, holding codes.json and lane/lane.raw")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--words", type=int, default=lane.WORDS)
@@ -27,9 +28,9 @@ def main():
 
     from matplotlib.figure import Figure
 
-    codes, timing, _ = lane.load_codes(arguments.corner)
+    codes, timing = read_codes(arguments.folder / "codes.json")
     stim = lane.stimulus(arguments.words, timing)
-    raw = arguments.folder / "lane.raw"
+    raw = arguments.folder / "lane" / "lane.raw"
     result = lane.measure(arguments.vdd, timing, stim, raw)
     time, vectors = read_raw(raw, lane.REQUIRED)
     vdd = arguments.vdd
