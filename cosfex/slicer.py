@@ -120,7 +120,10 @@ def decision_block():
 
     Each run starts from its operating point, precharged with the clock low, and the slicer
     evaluates once. `decision` is 1 when q ends above qb after the evaluation, and `difference`
-    is v(rx_in) - v(thr) as the clock edge starts. Every vector lives in the const plot.
+    is v(rx_in) - v(thr) as the clock edge starts. `swing` is the largest difference between the
+    StrongARM outputs oa and ob in the run, and `decided` is 1 when it passed VDD/2, so that the
+    slicer regenerated before it precharged again. Otherwise q and qb hold whatever the SR latch
+    drifts to. Every vector lives in the const plot.
     """
     return settings_block() + evaluation_block()
 
@@ -133,10 +136,13 @@ meas tran q_at find v(q) at=$&read_at
 meas tran qb_at find v(qb) at=$&read_at
 meas tran input_at find v(rx_in) at=$&quiet_at
 meas tran threshold_at find v(thr) at=$&quiet_at
+let swing = vecmax(abs(v(xdut.oa) - v(xdut.ob)))
 set point = $curplot
 setplot const
 let decision = {{$point}}.q_at gt {{$point}}.qb_at
 let difference = {{$point}}.input_at - {{$point}}.threshold_at
+let swing = {{$point}}.swing
+let decided = swing gt half
 let clock_crossing = {{$point}}.clock_at
 destroy $point
 let decisions = decisions + 1
@@ -165,19 +171,32 @@ alter vpad dc = $&level
 def search_block(decide):
     """Control lines for the logic's trim search in cal mode; the code is left in `trim`.
 
-    decide is the control text of one decision at `code` that sets `decision`.
+    decide is the control text of one decision at `code` that sets `decision` and `decided`.
+    In cal mode the slicer sees no input, so an evaluation that does not regenerate is a tie at
+    a code whose offset is within microvolts of zero, and the latch's reading is kept as the
+    logic would keep it. The codes tried differ by a trim step or more, so a second such
+    evaluation means the slicer is not deciding, and the run stops with an error.
     """
+    tally = """if decided eq 0
+  let undecided = undecided + 1
+  if undecided gt 1
+    echo "error: no decision within the clock window at code $&code in cal mode, nor at an earlier code of the trim search (oa and ob parted by only $&swing V): the slicer cannot be trimmed"
+    quit
+  end
+end
+"""
     return f"""let calmode = 1
 let code = 0
+let undecided = 0
 {decide}
-let first = decision
+{tally}let first = decision
 let sign = 2 * first - 1
 let found = 0
 let trial_bit = {BITS - 1}
 while trial_bit >= 0
   let code = sign * (found + 2^trial_bit)
 {decide}
-  if decision eq first
+{tally}  if decision eq first
     let found = found + 2^trial_bit
   end
   let trial_bit = trial_bit - 1
@@ -193,64 +212,104 @@ def offset_block(decide, resolution=0.2e-3, widenings=6):
     no decision fell on is then tried, and the bracket moves past it when the slicer disagrees,
     so a wrong guess costs decisions but not the answer. The offset is the mean of the two
     differences measured at the bracket's ends.
+
+    An evaluation that does not regenerate is a tie within microvolts of the trip point, so the
+    bracket closes to `resolution` around it and only its ends are tried. The slicer must decide
+    there, and a second undecided evaluation stops the run with an error.
     """
+    def tie(at):
+        return f"""if tied eq 1
+  echo "error: no decision within the clock window at code $&code, twice in one offset search, the last at $&difference V from v(thr) (oa and ob parted by only $&swing V): the slicer does not decide"
+  quit
+end
+let tied = 1
+let low = {at} - {resolution / 2:g}
+let high = {at} + {resolution / 2:g}
+let seen_low = 0
+let seen_high = 0
+let settled = 0
+"""
+
+    def indent(text, spaces):
+        return "".join(" " * spaces + line if line else line for line in text.splitlines(True))
+
     return f"""let calmode = 0
 let seen_low = 0
 let seen_high = 0
+let tied = 0
+let difference_low = 0
+let difference_high = 0
 let width = high - low
 let passes = 0
 let settled = 0
 while settled eq 0
   let rounds = ceil(ln((high - low) / {resolution:g}) / ln(2))
+  if tied eq 1
+    if high - low lt {1.5 * resolution:g}
+      let rounds = 0
+    end
+  end
   let round = 0
   while round < rounds
     let target = (low + high) / 2
     let level = (threshold + target - intercept) / gain
 {decide}
-    if decision eq 1
-      let high = target
-      let difference_high = difference
-      let seen_high = 1
+    if decided eq 0
+{indent(tie("target"), 6)}      let round = rounds
     else
-      let low = target
-      let difference_low = difference
-      let seen_low = 1
+      if decision eq 1
+        let high = target
+        let difference_high = difference
+        let seen_high = 1
+      else
+        let low = target
+        let difference_low = difference
+        let seen_low = 1
+      end
     end
     let round = round + 1
   end
   let settled = 1
   if seen_low eq 0
+    let end_at = low
     let level = (threshold + low - intercept) / gain
 {decide}
-    if decision eq 1
-      let settled = 0
-      let high = low
-      let difference_high = difference
-      let low = low - width
-      let width = 2 * width
-    else
-      let difference_low = difference
-      let seen_low = 1
+    if decided eq 0
+{indent(tie("end_at"), 6)}    else
+      if decision eq 1
+        let settled = 0
+        let high = low
+        let difference_high = difference
+        let low = low - width
+        let width = 2 * width
+      else
+        let difference_low = difference
+        let seen_low = 1
+      end
     end
   end
   if seen_high eq 0
+    let end_at = high
     let level = (threshold + high - intercept) / gain
 {decide}
-    if decision eq 0
-      let settled = 0
-      let low = high
-      let difference_low = difference
-      let high = high + width
-      let width = 2 * width
-    else
-      let difference_high = difference
-      let seen_high = 1
+    if decided eq 0
+{indent(tie("end_at"), 6)}    else
+      if decision eq 0
+        let settled = 0
+        let low = high
+        let difference_low = difference
+        let high = high + width
+        let width = 2 * width
+      else
+        let difference_high = difference
+        let seen_high = 1
+      end
     end
   end
   let passes = passes + 1
   if passes gt {widenings}
     echo "error: no offset found at code $&code"
-    let settled = 1
+    quit
   end
 end
 let offset = (difference_low + difference_high) / 2
@@ -268,6 +327,11 @@ def resolve_block(keep=""):
     are within 0.1 mV. Leaves `resolve_rise` and `resolve_fall` (clock crossing to q crossing
     VDD/2, s), the overdrives that the slicer saw and the corrections that gave them. keep, if
     given, is a write command that saves each pass's waveforms.
+
+    A decision counts when q crosses VDD/2 before the clock falls, and oa (rising) or ob
+    (falling) fell below VDD/2 on the way, because the slicer precharges after that and q would
+    only follow the latch drifting. Otherwise the time is that evaluation window, a lower bound,
+    and `resolve_bound` is 1.
     """
     return f"""let calmode = 0
 let level = (threshold + offset - {OVERDRIVE:g} - intercept) / gain + level_shift
@@ -280,17 +344,35 @@ tran {STEP:g} {RESOLVE_STOP:g} 0 {STEP:g}
 {keep}
 meas tran clock_2 when v(clk)=$&half rise=2
 meas tran clock_3 when v(clk)=$&half rise=3
-meas tran q_up when v(q)=$&half rise=1 td=$&clock_2
-meas tran q_down when v(q)=$&half fall=1 td=$&clock_3
+meas tran window_2 when v(clk)=$&half fall=2
+meas tran window_3 when v(clk)=$&half fall=3
 meas tran input_2 find v(rx_in) at={CLOCK_DELAY + PERIOD:g}
 meas tran threshold_2 find v(thr) at={CLOCK_DELAY + PERIOD:g}
 meas tran input_3 find v(rx_in) at={CLOCK_DELAY + 2 * PERIOD:g}
 meas tran threshold_3 find v(thr) at={CLOCK_DELAY + 2 * PERIOD:g}
 meas tran q_before find v(q) at=$&clock_2
+meas tran q_end_2 find v(q) at=$&window_2
+meas tran q_start_3 find v(q) at=$&clock_3
+meas tran q_end_3 find v(q) at=$&window_3
+meas tran oa_low min v(xdut.oa) from=$&clock_2 to=$&window_2
+meas tran ob_low min v(xdut.ob) from=$&clock_3 to=$&window_3
+let made_rise = (q_before lt half) * (q_end_2 gt half) * (oa_low lt half)
+let made_fall = (q_start_3 gt half) * (q_end_3 lt half) * (ob_low lt half)
+if made_rise eq 1
+  meas tran q_up when v(q)=$&half rise=1 td=$&clock_2
+else
+  let q_up = window_2
+end
+if made_fall eq 1
+  meas tran q_down when v(q)=$&half fall=1 td=$&clock_3
+else
+  let q_down = window_3
+end
 set point = $curplot
 setplot const
 let resolve_rise = {{$point}}.q_up - {{$point}}.clock_2
 let resolve_fall = {{$point}}.q_down - {{$point}}.clock_3
+let resolve_bound = 1 - {{$point}}.made_rise * {{$point}}.made_fall
 let overdrive_rise = {{$point}}.input_2 - {{$point}}.threshold_2 - offset
 let overdrive_fall = {{$point}}.input_3 - {{$point}}.threshold_3 - offset
 let q_before = {{$point}}.q_before
@@ -578,8 +660,9 @@ def draw_body(shifts, corrections=(0.0, 0.0)):
     return "\n".join(lines) + "\n"
 
 
-DRAW_FIGURES = ("trim_code", "residual_offset", "resolve_rise", "resolve_fall", "overdrive_rise",
-                "overdrive_fall", "untrimmed_offset", "level_shift", "step_shift", "decisions")
+DRAW_FIGURES = ("trim_code", "residual_offset", "resolve_rise", "resolve_fall", "resolve_bound",
+                "overdrive_rise", "overdrive_fall", "untrimmed_offset", "level_shift", "step_shift",
+                "decisions")
 
 
 def draw_values(log, seed):
@@ -587,6 +670,8 @@ def draw_values(log, seed):
     values = spice.measures(log, DRAW_FIGURES)
     if values["trim_code"] != round(values["trim_code"]) or abs(values["trim_code"]) > MAGNITUDE:
         raise SlicerError(f"seed {seed}: trim code {values['trim_code']} is not a code")
+    if values["resolve_bound"] not in (0, 1):
+        raise SlicerError(f"seed {seed}: resolve_bound {values['resolve_bound']} is not a flag")
     for name, sign in (("overdrive_rise", 1), ("overdrive_fall", -1)):
         if abs(sign * values[name] - OVERDRIVE) > 0.3e-3:
             raise SlicerError(f"seed {seed}: the slicer saw {values[name] * 1e3:+.2f} mV, "
@@ -600,10 +685,12 @@ def trim_draw(corner, network, folder, seed, shifts, corrections=(0.0, 0.0), rep
     run = run_body(corner, network, folder, f"seed_{seed}", draw_body(shifts, corrections), draw,
                    report=None)
     values = draw_values(run.log, seed)
+    resolve = max(values["resolve_rise"], values["resolve_fall"]) * 1e12
+    decision = (f"no decision within the {resolve:.1f} ps window" if values["resolve_bound"]
+                else f"decision {resolve:.1f} ps")
     report(f"seed {seed}: code {int(values['trim_code']):+d}, residual "
            f"{values['residual_offset'] * 1e3:+.2f} mV, untrimmed {values['untrimmed_offset'] * 1e3:+.2f} mV, "
-           f"decision {max(values['resolve_rise'], values['resolve_fall']) * 1e12:.1f} ps, "
-           f"{int(values['decisions'])} decisions, {run.cpu_seconds:.1f} CPU s")
+           f"{decision}, {int(values['decisions'])} decisions, {run.cpu_seconds:.1f} CPU s")
     return values, run.cpu_seconds
 
 
@@ -754,6 +841,14 @@ def main():
     report(f"slicer_trim: {usage.ru_utime + usage.ru_stime:.0f} CPU s in ngspice")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}", flush=True)
+
+    # fail a decision time that is only a window
+    bounded = [seed for seed, draw in zip(SEEDS, draws) if draw["resolve_bound"]]
+    if bounded:
+        print(f"error: resolve_ps = {figures['resolve_ps']:.4g} is a lower bound: seeds "
+              f"{', '.join(map(str, bounded))} made no decision on q within the evaluation window",
+              file=sys.stderr, flush=True)
+        return 1
     return 0
 
 

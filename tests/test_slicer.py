@@ -14,14 +14,17 @@ def run_control(tmp_path, body):
     return spice.run(tmp_path, "control", deck, report=None).log
 
 
-def search_on(tmp_path, offsets):
+def search_on(tmp_path, offsets, undecided=()):
     """Trim code and the codes tried, for a slicer whose cal-mode offset at code c is offsets[c + 31].
 
     In cal mode both inputs are equal, so the slicer decides 1 exactly when its offset is negative.
+    At the codes in undecided it does not regenerate, and its latch reads as the table says.
     """
-    lines = ["let table = vector(63)"]
+    lines = ["let table = vector(63)", "let ties = vector(63)", "let swing = 0.02"]
     lines += [f"let table[{index}] = {int(value < 0)}" for index, value in enumerate(offsets)]
-    decide = 'let decision = table[code + 31]\necho "tried = $&code"'
+    lines += [f"let ties[{index}] = {int(index - 31 in undecided)}" for index in range(63)]
+    decide = ('let decision = table[code + 31]\nlet decided = 1 - ties[code + 31]\n'
+              'echo "tried = $&code"')
     log = run_control(tmp_path, "\n".join(lines) + "\n" + slicer.search_block(decide)
                       + '\necho "trim_code = $&trim"')
     tried = [int(float(line.split("=")[1])) for line in log.splitlines() if line.startswith("tried =")]
@@ -61,13 +64,17 @@ def test_search_follows_the_logic_on_a_table_that_is_not_monotonic(tmp_path):
     assert code == -6
 
 
-def bisect_on(tmp_path, true_offset, low, high, widenings=6):
+def bisect_on(tmp_path, true_offset, low, high, widenings=6, band=0.0):
     """Offset the bisection finds on a slicer that decides 1 above true_offset, and its decisions.
 
     The stub takes rx_in as the pad level itself (gain 1, no intercept) against a zero threshold.
+    It does not regenerate within band (V) of its offset.
     """
-    decide = "let difference = level\nlet decision = level gt true_offset\nlet decisions = decisions + 1"
-    body = "\n".join([f"let true_offset = {true_offset}", "let threshold = 0", "let intercept = 0",
+    decide = ("let difference = level\nlet decision = level gt true_offset\n"
+              "let decided = abs(level - true_offset) gt band\nlet swing = 0.02\n"
+              "let decisions = decisions + 1")
+    body = "\n".join([f"let true_offset = {true_offset}", f"let band = {band}",
+                      "let threshold = 0", "let intercept = 0",
                       "let gain = 1", "let decisions = 0", "let code = 0",
                       f"let low = {low}", f"let high = {high}",
                       slicer.offset_block(decide, widenings=widenings),
@@ -92,6 +99,33 @@ def test_bisection_widens_past_a_wrong_bracket(tmp_path, true_offset):
 def test_bisection_that_never_brackets_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no offset found"):
         bisect_on(tmp_path, 0.5, -4e-3, 4e-3, widenings=2)
+
+
+@pytest.mark.parametrize("true_offset", [0.0, -4e-3, 4e-3, 2e-3 + 1e-7])
+def test_bisection_takes_a_tie_as_the_trip_point(tmp_path, true_offset):
+    # the first target, either end and a later target each fall within 1 uV of the offset
+    print(f"bisecting a slicer that ties within 1 uV of {true_offset * 1e3:+.4f} mV")
+    found, decisions = bisect_on(tmp_path, true_offset, -4e-3, 4e-3, band=1e-6)
+    assert found == pytest.approx(true_offset, abs=0.1e-3)
+    assert decisions <= 12
+
+
+def test_bisection_of_a_slicer_that_never_regenerates_fails(tmp_path):
+    print("bisecting a slicer that never regenerates")
+    with pytest.raises(spice.SpiceError, match="the slicer does not decide"):
+        bisect_on(tmp_path, 1e-3, -4e-3, 4e-3, band=1.0)
+
+
+def test_search_keeps_the_latch_at_a_tie(tmp_path):
+    code, tried = search_on(tmp_path, linear(7.3e-3), undecided=(-4,))
+    assert tried == [0, -16, -8, -4, -2, -3]
+    assert code == -3
+
+
+def test_search_of_a_slicer_that_never_regenerates_fails(tmp_path):
+    print("running the trim search on a slicer that never regenerates")
+    with pytest.raises(spice.SpiceError, match="the slicer cannot be trimmed"):
+        search_on(tmp_path, linear(7.3e-3), undecided=tuple(range(-31, 32)))
 
 
 def shifts_of(per_unit):
@@ -209,6 +243,7 @@ LOG = """trim_code = -8
 residual_offset = 0.0004
 resolve_rise = 2.6e-11
 resolve_fall = 2.8E-11
+resolve_bound = 0
 overdrive_rise = 0.00999
 overdrive_fall = -0.01002
 untrimmed_offset = 0.0202
@@ -231,8 +266,78 @@ def test_draw_values_are_read_from_the_log():
     ("trim_code = -8", "trim_code = -8.5"),
     ("trim_code = -8", "trim_code = 40"),
     ("resolve_rise = 2.6e-11\n", ""),
+    ("resolve_bound = 0", "resolve_bound = 0.5"),
     ("untrimmed_offset = 0.0202", "untrimmed_offset = nan"),
 ])
 def test_draw_values_reject_a_garbled_log(change):
     with pytest.raises((slicer.SlicerError, spice.SpiceError)):
         slicer.draw_values(LOG.replace(*change), 11)
+
+
+def resolve_on(tmp_path, q_wave, oa_wave, ob_wave):
+    """resolve_rise, resolve_fall and resolve_bound of resolve_block on a stub whose q, oa and ob
+    follow the given PWL points, with the clock crossing VDD/2 at 150 and 275 ps (rising) and
+    212.5 and 337.5 ps (falling). rx_in is the pad source itself against thr at 0.5 V."""
+    deck = f"""* resolve stub
+.subckt core vdd
+voa oa 0 pwl({oa_wave})
+vob ob 0 pwl({ob_wave})
+.ends
+xdut vdd core
+vdd vdd 0 0.7
+vclk clk 0 pulse(0 0.7 20p 10p 10p 52.5p 125p)
+vq q 0 pwl({q_wave})
+vqb qb 0 0
+vthr thr 0 0.5
+vpad pad_dc 0 dc 0.5
+vstep rx_in pad_dc pulse(0 0 {slicer.STEP_UP:g} 10p 10p {slicer.STEP_WIDTH:g} 1n)
+vcal cal 0 0
+vtsign tsign 0 0
+{chr(10).join(f"vt{bit} t{bit} 0 0" for bit in range(slicer.BITS))}
+rload rx_in 0 1k
+.control
+let supply = 0.7
+let half = 0.35
+let threshold = 0.5
+let gain = 1
+let intercept = 0
+let offset = 0
+let code = 0
+let level_shift = 0
+let step_shift = 0
+{slicer.resolve_block()}
+echo "resolve_rise = $&resolve_rise"
+echo "resolve_fall = $&resolve_fall"
+echo "resolve_bound = $&resolve_bound"
+.endc
+.end
+"""
+    log = spice.run(tmp_path, "resolve", deck, report=None).log
+    return spice.measures(log, ["resolve_rise", "resolve_fall", "resolve_bound"])
+
+
+HIGH = "0 0.7 1n 0.7"
+
+
+def test_resolve_times_a_decision_in_its_window(tmp_path):
+    print("timing a stub decision 25 ps after each clock crossing")
+    q_wave = "0 0 170p 0 180p 0.7 295p 0.7 305p 0 1n 0"
+    oa_wave = "0 0.7 165p 0.7 170p 0 215p 0 220p 0.7 1n 0.7"
+    ob_wave = "0 0.7 290p 0.7 295p 0 340p 0 345p 0.7 1n 0.7"
+    values = resolve_on(tmp_path, q_wave, oa_wave, ob_wave)
+    assert values["resolve_rise"] == pytest.approx(25e-12, abs=0.5e-12)
+    assert values["resolve_fall"] == pytest.approx(25e-12, abs=0.5e-12)
+    assert values["resolve_bound"] == 0
+
+
+@pytest.mark.parametrize("q_wave, oa_wave", [
+    ("0 0 1n 0", HIGH),
+    # q drifts up late in the window while oa stays high: the latch, not a decision
+    ("0 0 190p 0 210p 0.7 1n 0.7", HIGH),
+    # oa falls but q only crosses after the clock falls
+    ("0 0 205p 0 225p 0.7 1n 0.7", "0 0.7 200p 0.7 205p 0 215p 0 220p 0.7 1n 0.7"),
+])
+def test_resolve_without_a_decision_in_its_window_is_a_bound(tmp_path, q_wave, oa_wave):
+    values = resolve_on(tmp_path, q_wave, oa_wave, HIGH)
+    assert values["resolve_bound"] == 1
+    assert max(values["resolve_rise"], values["resolve_fall"]) == pytest.approx(62.5e-12, abs=0.5e-12)
