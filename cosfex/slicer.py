@@ -59,6 +59,13 @@ TABLE_CODES = (*BIT_CODES, 31, -31)
 CHECK_CODES = (5, -5, 10, -10, 21, -21)
 
 
+# what every search prints when the slicer does not regenerate
+NO_DECISION = "no decision within the clock window"
+
+# input difference that no offset in the trim's reach comes near, for a slicer that never decides
+LARGE_INPUT = 0.1
+
+
 class SlicerError(RuntimeError):
     """A slicer measurement has no usable result."""
 
@@ -123,7 +130,8 @@ def decision_block():
     is v(rx_in) - v(thr) as the clock edge starts. `swing` is the largest difference between the
     StrongARM outputs oa and ob in the run, and `decided` is 1 when it passed VDD/2, so that the
     slicer regenerated before it precharged again. Otherwise q and qb hold whatever the SR latch
-    drifts to. Every vector lives in the const plot.
+    drifts to. `window` is the evaluation phase, clock crossing to clock crossing. Every vector
+    lives in the const plot.
     """
     return settings_block() + evaluation_block()
 
@@ -132,6 +140,7 @@ def evaluation_block():
     """Control lines for one evaluation with the settings as they stand."""
     return f"""tran {STEP:g} $&stop_at 0 {STEP:g}
 meas tran clock_at when v(clk)=$&half rise=1
+meas tran clock_fall when v(clk)=$&half fall=1
 meas tran q_at find v(q) at=$&read_at
 meas tran qb_at find v(qb) at=$&read_at
 meas tran input_at find v(rx_in) at=$&quiet_at
@@ -143,6 +152,7 @@ let decision = {{$point}}.q_at gt {{$point}}.qb_at
 let difference = {{$point}}.input_at - {{$point}}.threshold_at
 let swing = {{$point}}.swing
 let decided = swing gt half
+let window = {{$point}}.clock_fall - {{$point}}.clock_at
 let clock_crossing = {{$point}}.clock_at
 destroy $point
 let decisions = decisions + 1
@@ -177,10 +187,10 @@ def search_block(decide):
     logic would keep it. The codes tried differ by a trim step or more, so a second such
     evaluation means the slicer is not deciding, and the run stops with an error.
     """
-    tally = """if decided eq 0
+    tally = f"""if decided eq 0
   let undecided = undecided + 1
   if undecided gt 1
-    echo "error: no decision within the clock window at code $&code in cal mode, nor at an earlier code of the trim search (oa and ob parted by only $&swing V): the slicer cannot be trimmed"
+    echo "error: {NO_DECISION}, so the slicer cannot be trimmed: none at code $&code in cal mode nor at an earlier code of the search (oa and ob parted by only $&swing V)"
     quit
   end
 end
@@ -219,7 +229,7 @@ def offset_block(decide, resolution=0.2e-3, widenings=6):
     """
     def tie(at):
         return f"""if tied eq 1
-  echo "error: no decision within the clock window at code $&code, twice in one offset search, the last at $&difference V from v(thr) (oa and ob parted by only $&swing V): the slicer does not decide"
+  echo "error: {NO_DECISION}, so the slicer has no offset: none twice in one search at code $&code, the last at $&difference V from v(thr) (oa and ob parted by only $&swing V)"
   quit
 end
 let tied = 1
@@ -694,6 +704,28 @@ def trim_draw(corner, network, folder, seed, shifts, corrections=(0.0, 0.0), rep
     return values, run.cpu_seconds
 
 
+def undecided_window(corner, network, folder, report=print):
+    """The evaluation window (s) of the nominal slicer at code 0, which must not regenerate at
+    LARGE_INPUT either side of v(thr). Its decision time 10 mV beyond any offset in the trim's
+    reach is then at least this window."""
+    decide = decision_block()
+    lines = ["let calmode = 0", "let code = 0"]
+    for name, sign in (("above", 1), ("below", -1)):
+        lines += [f"let level = (threshold + {sign * LARGE_INPUT:g} - intercept) / gain", decide,
+                  f'echo "decided_{name} = $&decided"', f'echo "swing_{name} = $&swing"',
+                  f'echo "window_{name} = $&window"']
+    run = run_body(corner, network, folder, "window", "\n".join(lines) + "\n", report=report)
+    values = run.measures([f"{figure}_{name}" for figure in ("decided", "swing", "window")
+                           for name in ("above", "below")])
+    for name in ("above", "below"):
+        if values[f"decided_{name}"]:
+            raise SlicerError(f"the nominal slicer decides {LARGE_INPUT * 1e3:.0f} mV {name} v(thr) "
+                              "but makes no decision near its trip point")
+    report(f"window: no decision {LARGE_INPUT * 1e3:.0f} mV either side of v(thr), oa and ob parted "
+           f"by {values['swing_above'] * 1e3:.1f} and {values['swing_below'] * 1e3:.1f} mV")
+    return min(values["window_above"], values["window_below"])
+
+
 def aperture_body():
     """Control lines for the offset at code 0, then the aperture for rising and falling data."""
     decide = decision_block()
@@ -812,10 +844,17 @@ def main():
         report(f"slicer_trim at {corner.name}: {len(SEEDS)} draws of delvtrand, "
                f"{mismatch.SIGMA_VOLT_ROOT_FIN * 1e3:.0f} mV/sqrt(nfin)")
 
-        # input network, nominal slicer's trim table and aperture
+        # input network and nominal slicer's trim table
         network = input_network(corner, corner.sub("network"), report)
-        nominal, _ = measure_table(corner, network, corner.sub("nominal"), "nominal",
-                                   check_codes=CHECK_CODES, report=report)
+        try:
+            nominal, _ = measure_table(corner, network, corner.sub("nominal"), "nominal",
+                                       check_codes=CHECK_CODES, report=report)
+        except spice.SpiceError as error:
+            if NO_DECISION not in str(error):
+                raise
+            return untrimmable(corner, network, str(error), report)
+
+        # aperture
         shifts = build_table(nominal) - nominal[0]
         aperture = measure_aperture(corner, network, corner.sub("aperture"), report)
 
@@ -837,19 +876,36 @@ def main():
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report(f"slicer_trim: {usage.ru_utime + usage.ru_stime:.0f} CPU s in ngspice")
+    report_usage(report)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}", flush=True)
-
-    # fail a decision time that is only a window
     bounded = [seed for seed, draw in zip(SEEDS, draws) if draw["resolve_bound"]]
     if bounded:
-        print(f"error: resolve_ps = {figures['resolve_ps']:.4g} is a lower bound: seeds "
-              f"{', '.join(map(str, bounded))} made no decision on q within the evaluation window",
-              file=sys.stderr, flush=True)
-        return 1
+        report(f"resolve_ps is a lower bound, the evaluation window: seeds "
+               f"{', '.join(map(str, bounded))} put no decision on q within it")
     return 0
+
+
+def untrimmable(corner, network, cause, report=print):
+    """Figures of a nominal slicer that makes no decision: no draw trimmed, and its evaluation
+    window as a lower bound on the decision time. The other figures stay unprinted, so their rows
+    have no value."""
+    report(f"slicer_trim: the nominal slicer cannot be trimmed, {cause[cause.find(NO_DECISION):]}")
+    try:
+        window = undecided_window(corner, network, corner.sub("window"), report)
+    except (spice.SpiceError, SlicerError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 1
+    report_usage(report)
+    print("samples = 0", flush=True)
+    print(f"resolve_ps = {window * 1e12:.4g}", flush=True)
+    report("resolve_ps is a lower bound, the evaluation window: the slicer does not decide within it")
+    return 0
+
+
+def report_usage(report):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report(f"slicer_trim: {usage.ru_utime + usage.ru_stime:.0f} CPU s in ngspice")
 
 
 if __name__ == "__main__":

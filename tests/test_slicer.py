@@ -112,7 +112,7 @@ def test_bisection_takes_a_tie_as_the_trip_point(tmp_path, true_offset):
 
 def test_bisection_of_a_slicer_that_never_regenerates_fails(tmp_path):
     print("bisecting a slicer that never regenerates")
-    with pytest.raises(spice.SpiceError, match="the slicer does not decide"):
+    with pytest.raises(spice.SpiceError, match=f"{slicer.NO_DECISION}, so the slicer has no offset"):
         bisect_on(tmp_path, 1e-3, -4e-3, 4e-3, band=1.0)
 
 
@@ -124,7 +124,7 @@ def test_search_keeps_the_latch_at_a_tie(tmp_path):
 
 def test_search_of_a_slicer_that_never_regenerates_fails(tmp_path):
     print("running the trim search on a slicer that never regenerates")
-    with pytest.raises(spice.SpiceError, match="the slicer cannot be trimmed"):
+    with pytest.raises(spice.SpiceError, match=f"{slicer.NO_DECISION}, so the slicer cannot be trimmed"):
         search_on(tmp_path, linear(7.3e-3), undecided=tuple(range(-31, 32)))
 
 
