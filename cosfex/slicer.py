@@ -661,7 +661,8 @@ def draw_body(shifts, corrections=(0.0, 0.0)):
              f"let level_shift = {corrections[0]:.6e}", f"let step_shift = {corrections[1]:.6e}",
              resolve_block(), 'echo "level_shift = $&level_shift"', 'echo "step_shift = $&step_shift"',
              'echo "resolve_rise = $&resolve_rise"', 'echo "resolve_fall = $&resolve_fall"',
-             'echo "overdrive_rise = $&overdrive_rise"', 'echo "overdrive_fall = $&overdrive_fall"',
+             'echo "resolve_bound = $&resolve_bound"', 'echo "overdrive_rise = $&overdrive_rise"',
+             'echo "overdrive_fall = $&overdrive_fall"',
              f"let shifts = vector({2 * MAGNITUDE + 1})"]
     lines += [f"let shifts[{index}] = {value:.6e}" for index, value in enumerate(shifts)]
     lines += [f"let predicted = residual - shifts[trim + {MAGNITUDE}]",

@@ -253,6 +253,14 @@ decisions = 17
 """
 
 
+def test_draw_body_prints_every_draw_figure():
+    body = slicer.draw_body(np.zeros(63)) + slicer.control(
+        spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, "h", "n", "f"),
+        slicer.Network(0.5, 3000, 3e-13, 0.5, 0.35), "")
+    for name in slicer.DRAW_FIGURES:
+        assert f'echo "{name} = $&' in body, name
+
+
 def test_draw_values_are_read_from_the_log():
     values = slicer.draw_values(LOG, 11)
     assert values["trim_code"] == -8
