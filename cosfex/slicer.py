@@ -641,12 +641,27 @@ def offset_table(corner, folder, seed=LANE_SEED, report=print):
     tables = {}
     codes = (0, *TABLE_CODES)
     for name, draw in draws.items():
-        run = run_body(corner, network, folder / name, name, guided_body(), draw, report)
+        run = run_body(corner, network, folder / name, name, early_clock() + guided_body(), draw, report)
         values = run.measures([f"offset_code_{code}" for code in codes] + ["decisions"])
         offsets = {code: values[f"offset_code_{code}"] for code in codes}
         tables[name] = build_table(offsets)
         report(f"{name}: untrimmed offset {offsets[0] * 1e3:+.2f} mV, {int(values['decisions'])} decisions")
     return tables
+
+
+# Each decision starts from its operating point, where nothing moves before the clock edge, so
+# the offset tables start the edge at 5 ps instead of CLOCK_DELAY: the same offsets at an eighth
+# less CPU (lane slicer elo at tt)
+EARLY_CLOCK = 5e-12
+
+
+def early_clock():
+    """Control lines that move the bench clock edge, and the reads that follow it, to EARLY_CLOCK."""
+    shift = CLOCK_DELAY - EARLY_CLOCK
+    return "\n".join([f"alter @vckd[pulse] = [ 0 $&supply {EARLY_CLOCK:g} 10p 10p 52.5p 125p ]",
+                      f"alter @vckdb[pulse] = [ $&supply 0 {EARLY_CLOCK:g} 10p 10p 52.5p 125p ]",
+                      f"let read_at = {READ - shift:g}", f"let stop_at = {STOP - shift:g}",
+                      f"let quiet_at = {EARLY_CLOCK:g}"]) + "\n"
 
 
 # Trim shift per unit capacitor (V) at 1, 2, 4, 8, 16 and 31 units, by sign, of a lane slicer at

@@ -393,3 +393,12 @@ def test_resolve_without_a_decision_in_its_window_is_a_bound(tmp_path, q_wave, o
     values = resolve_on(tmp_path, q_wave, oa_wave, HIGH)
     assert values["resolve_bound"] == 1
     assert max(values["resolve_rise"], values["resolve_fall"]) == pytest.approx(62.5e-12, abs=0.5e-12)
+
+
+def test_early_clock_keeps_each_read_as_far_from_the_edge():
+    lines = dict(line.split(" = ") for line in slicer.early_clock().splitlines() if line.startswith("let "))
+    quiet, read, stop = (float(lines[f"let {name}"]) for name in ("quiet_at", "read_at", "stop_at"))
+    assert quiet == pytest.approx(slicer.EARLY_CLOCK)
+    assert read - quiet == pytest.approx(slicer.READ - slicer.CLOCK_DELAY)
+    assert stop - quiet == pytest.approx(slicer.STOP - slicer.CLOCK_DELAY)
+    assert f" {slicer.EARLY_CLOCK:g} 10p 10p 52.5p 125p" in slicer.early_clock()
