@@ -96,7 +96,6 @@ IDENTITY = 0xC0F5
 COMMAND = 0x01
 STATUS_REGISTER = 0x02
 H1_REGISTER = 0x06
-DRIVER_REGISTER = 0x04
 H1_PRESET = 0x10
 LAG_REGISTER = 0x13
 TRAIN_WORDS = 0x1C
@@ -1109,10 +1108,7 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     folder = simulator.folder
     parameters_path = folder / f"parameters_{name}.json"
     parameters.to_json(parameters_path)
-    # The driver code comes from the impedance calibration, as a controller writes it before training
-    writes = [(DRIVER_REGISTER, parameters.driver_code)]
-    if h1_preset is not None:
-        writes.append((H1_PRESET, h1_preset & 0x3F))
+    writes = [] if h1_preset is None else [(H1_PRESET, h1_preset & 0x3F)]
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
                      wakes=wakes, adapts_first=adapts_first, adapts_last=adapts_last,
                      writes=writes, bound_us=bound_us,

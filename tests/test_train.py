@@ -265,22 +265,3 @@ def test_reset_test_counts_each_unknown_output_bit(tmp_path):
 def test_missing_logic_fails(tmp_path):
     with pytest.raises(train.TrainError):
         train.Simulator(tmp_path, tmp_path / "nowhere").build()
-
-
-def test_training_starts_from_the_calibrated_driver_code(tmp_path, monkeypatch):
-    print("the harness writes the driver code of the impedance calibration before TRAIN")
-    parameters = Parameters.synthetic("ss")
-    parameters.driver_code = 24
-    seen = {}
-
-    class Stopped(Exception):
-        pass
-
-    def run(self, testcase, case):
-        seen.update(case)
-        raise Stopped
-
-    monkeypatch.setattr(train.Simulator, "run", run)
-    with pytest.raises(Stopped):
-        train.train(parameters, simulator=train.Simulator(tmp_path), h1_preset=5)
-    assert seen["writes"] == [[train.DRIVER_REGISTER, 24], [train.H1_PRESET, 5]]
