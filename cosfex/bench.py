@@ -280,6 +280,12 @@ def model_figures(parameters, result, folder, report=print):
     return {"train_us": result.train_us, "wake_words": result.wake_words, "vmargin_1e12_mv": worst * 1e3}
 
 
+def lane_codes(parameters, codes):
+    """The trained codes with the driver code of the impedance calibration, which the controller
+    writes and training leaves alone."""
+    return replace(codes, driver=parameters.driver_code)
+
+
 def run_lane(corner, parameters, codes, report=print):
     """The corner's whole transistor deck at the trained codes, and the model's eye beside it.
 
@@ -353,7 +359,7 @@ def main(argv=None):
         if arguments.mode == "model":
             figures = model_figures(parameters, result, corner.folder)
         elif arguments.mode == "lane":
-            figures = run_lane(corner, parameters, result.codes)
+            figures = run_lane(corner, parameters, lane_codes(parameters, result.codes))
         else:
             raise BenchError("the xtalk bench is not built yet")
     except (BenchError, BlockError, SpiceError, ModelError, RawError, OSError) as error:

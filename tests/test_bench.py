@@ -2,6 +2,7 @@
 
 import math
 import os
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -270,3 +271,10 @@ def test_trained_codes_file_reads_back(tmp_path):
     timing = lane.Timing(tx_launch=0.51e-9, aperture=5.5e-12)
     bench.write_codes(tmp_path / "codes.json", codes, timing)
     assert bench.read_codes(tmp_path / "codes.json") == (codes, timing)
+
+
+def test_lane_takes_the_calibrated_driver_code():
+    parameters = Parameters.synthetic("ss")
+    parameters.driver_code = 24
+    trained = Codes(thr_hi=39, thr_lo=25, delay=29, cancel_left=2)
+    assert bench.lane_codes(parameters, trained) == replace(trained, driver=24)
