@@ -62,6 +62,25 @@ Cw_lh_x lh_x vss {0.15e-15*cap_scale*wire_scale}
 Cw_lh_y lh_y vss {0.15e-15*cap_scale*wire_scale}
 Cw_mx mx vss {0.15e-15*cap_scale*wire_scale}
 
+* Stack nodes carry the diffusion and wire capacitance that the kit's models leave out; with
+* none the lane's time step collapses at ff when a data word changes under a closed latch.
+Cs_la_s1 la_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_la_s2 la_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_la_s3 la_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_la_s4 la_s4 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lb_s1 lb_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lb_s2 lb_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lb_s3 lb_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lb_s4 lb_s4 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lh_s1 lh_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lh_s2 lh_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lh_s3 lh_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_lh_s4 lh_s4 vss {0.05e-15*cap_scale*wire_scale}
+Cs_mx_s1 mx_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_mx_s2 mx_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_mx_s3 mx_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_mx_s4 mx_s4 vss {0.05e-15*cap_scale*wire_scale}
+
 .ends serialiser_mux2
 
 .subckt serialiser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b ck4 ck4b ck2 ck2b out vdd vss
@@ -141,5 +160,23 @@ Cw_fh_x fh_x vss {0.15e-15*cap_scale*wire_scale}
 Cw_fh_y fh_y vss {0.15e-15*cap_scale*wire_scale}
 Cw_fm fm vss {0.15e-15*cap_scale*wire_scale}
 Cw_out out vss {1e-15*cap_scale*wire_scale}
+
+* stack nodes, as in the 2:1 cell
+Cs_fa_s1 fa_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fa_s2 fa_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fa_s3 fa_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fa_s4 fa_s4 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fb_s1 fb_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fb_s2 fb_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fb_s3 fb_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fb_s4 fb_s4 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fh_s1 fh_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fh_s2 fh_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fh_s3 fh_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fh_s4 fh_s4 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fm_s1 fm_s1 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fm_s2 fm_s2 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fm_s3 fm_s3 vss {0.05e-15*cap_scale*wire_scale}
+Cs_fm_s4 fm_s4 vss {0.05e-15*cap_scale*wire_scale}
 
 .ends serialiser

@@ -225,9 +225,9 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
 
     # seeded slicer mismatch, then the run from a supply ramp
     draws = mismatch.draw(ROOT / "analog" / "slicer.sp", seed)
-    # A 1 Gohm and 0.1 fF shunt on every node: without them the serialiser's stack nodes stall
-    # the time step at ff. KLU takes about a sixth off the run.
-    lines.append(".option rshunt=1e9 cshunt=1e-16 klu")
+    # A 1 Gohm shunt on every node gives each a DC path. No shunt capacitance: 0.1 fF on every
+    # node slowed the clock path by 11.5 ps at tt. KLU takes about a sixth off the run.
+    lines.append(".option rshunt=1e9 klu")
     lines.append(".save " + " ".join(SAVED))
     control = [".control", *mismatch.alter_lines(draws, "xlane.xrx"),
                f"tran {MAX_STEP * 1e12:.1f}p {stim.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic",

@@ -445,28 +445,24 @@ Training harness
 Lane codes
 ----------
 
-The code files in ``codes/`` were written by ``tools/find_codes.py`` from these sweeps, all on
-the schematic at each corner, with the lane seed 11:
+The lane's codes come from the logic trained on the link model inside each run of bench lane, and
+the driver code from the impedance calibration of the same run. The code files of the first lane,
+fitted outside the bench from lane sweeps, were removed with their fit (``tools/find_codes.py``).
 
-- Driver code search (``tools/driver_code.py``, 32 codes at VDD/2): code 16 at tt (39.5 ohm
-  pull-down, 39.9 ohm pull-up), 24 at ss (39.4 and 41.5 ohm), 10 at ff (40.1 and 39.5 ohm).
-- Trim search (``tools/trim_search.py``, binary search in cal mode on each of the five slicers at
-  its lane-seed draw): ehi -7, elo -2, ohi 0, olo +1, err +3 at tt, with residual offsets from
-  -2.25 to +2.75 mV. At ss -8, -2, 0, +1, +4, and at ff -8, -2, -1, +1, +3.
-- Delay sweep (``tools/delay_sweep.py``, 64 codes): mean step 1.57 ps at tt, 2.22 ps at ss and
-  1.12 ps at ff.
-- Lane runs at each corner, from whose rx_in samples at the slicer clock crossings a
-  least-squares fit over the sampling phase gives the phase of the widest conditioned eye (the
-  delay code), the eye's middle level (the reference code) and the first post-cursor (h1), and a
-  joint fit with the neighbours' transitions gives the canceller correction. Each corner's file
-  says which run it came from.
+Eye height at ss with fitted codes
+   The slow lane's conditioned eye was 34.7 mV against the 40 mV of the specification, in the
+   run of ``.ci/run`` on 2026-12-19, with 0 errors in 264 bits. This was the first recorded
+   attempt. Its codes came from one lane sweep, the canceller reached only about half its planned
+   range, and the eye was read at the clock crossing.
 
-Eye height at ss
-   The slow lane's conditioned eye is 34.7 mV against the 40 mV of the specification, in the
-   run of ``.ci/run`` on 2026-12-19, with 0 errors in 264 bits. This is the first recorded
-   attempt. Its codes come from one lane sweep, the canceller reaches only about half its planned
-   range, and the kickback of the slicers shows as a dip in rx_in at every sampling instant
-   (``doc/plots/eye_tt.png``). The row stays open in ``signoff/pending``.
+Driver code written ahead of training
+   Writing the calibrated driver code to DRIVER before TRAIN started training a few words later,
+   and at ff training then ended on its time-out with the delay and canceller codes at reset,
+   while the same parameters trained in 10.06 us without the write. On the synthetic typical
+   parameters the right canceller gain also ended two codes from its best instead of one. The
+   cause inside the sequencer is not found yet. The lane now takes the calibrated driver code
+   beside the trained codes, and training starts as before. At ss the first trained lane had run
+   with the reset code 16 instead of the calibrated 24.
 
 Lane bench
 ----------

@@ -71,7 +71,7 @@ def test_deck_launches_neighbours_with_the_victim(tmp_path):
     codes, timing = TRAINED, TIMING
     stim = lane.stimulus(8, timing)
     text = lane.deck(corner, codes, timing, stim, lane.LANE_SEED)
-    assert ".option rshunt=1e9 cshunt=1e-16 klu" in text
+    assert ".option rshunt=1e9 klu" in text and "cshunt" not in text
     assert f"Vc_hi0 hi0 0 {0.7 if codes.thr_hi & 1 else 0}" in text
     left = next(line for line in text.splitlines() if line.startswith("Vleft "))
     first_edge = float(left.split("PWL(")[1].split()[2].rstrip("p")) * 1e-12
