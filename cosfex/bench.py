@@ -274,7 +274,8 @@ def main(argv=None):
         elif arguments.mode == "lane":
             figures = run_lane(corner, parameters, result.codes)
         else:
-            raise BenchError("the xtalk bench is not built yet")
+            from cosfex import xtalk
+            figures = xtalk.run(corner, parameters, result.codes)
     except (BenchError, BlockError, SpiceError, ModelError, RawError, OSError) as error:
         print(f"bench: error: {error}", file=sys.stderr)
         return 1
