@@ -93,20 +93,20 @@ def receiver_input(vdd, codes, clock_delay):
     used = [node for node in nodes if not re.fullmatch(r"enable|code\d|dl\d", node)]
     lines = [f"Vc_{node} {node} 0 {vdd if nodes[node] else 0}" for node in used]
 
-    # input network
+    # wire the input network
     lines += ["Xtermination pad_rx ten vrx vss termination", *blocks.input_network(),
               "Xcanceller left_far right_far rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vrx vss fext_canceller"]
     for net, prefix in DACS:
         lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} {net} vrx vss ref_dac")
 
-    # slicer clocks
+    # clock the slicers from the bench
     start = (clock_delay - lane.CLOCK_EDGE / 2) % lane.CLOCK
     for name, inverted in (("cko", False), ("ckob", True)):
         lines.append(lane.clock_source(name, name, vdd, start, lane.CLOCK, lane.CLOCK_EDGE, lane.CLOCK_OHM,
                                        inverted=inverted))
         lines.append(f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}")
 
-    # slicers and their next stage
+    # load the slicers with their next stage
     for slicer, threshold, clock, outputs in SLICERS:
         trims = " ".join(f"{slicer}_t{bit}" for bit in range(5))
         lines.append(f"X{slicer} rx_in {threshold} {clock} cal {slicer}_ts {trims} {outputs} vrx vss slicer")
@@ -198,7 +198,7 @@ def measure(name, time, vectors, victim, vdd, aperture):
     if misses > count // 50:
         raise XtalkError(f"{name}: rx_in does not show the victim's bits ({misses} of {count} miss at best)")
 
-    # instants that see sent bits, widened by the eye's +-1 UI and the phase search inside the run
+    # keep instants that see sent bits and stay inside the run when widened by the search
     arrival = FIRST_BIT + delay + UI / 2
     start = max(arrival + HISTORY * UI, time[0] + 3 * UI)
     stop = min(arrival + (victim.size - TAIL_BITS) * UI, time[-1] - 3 * UI)
@@ -216,13 +216,13 @@ def measure(name, time, vectors, victim, vdd, aperture):
     bits = victim[seen]
     centre = float(np.mean(arrival + seen * UI - both))
 
-    # thresholds in place over the window
+    # average the thresholds in place
     window = (time > start) & (time < stop)
     high = float(np.mean(vectors["v(thr_hi)"][window]))
     low = float(np.mean(vectors["v(thr_lo)"][window]))
     vref, h1 = (high + low) / 2, (high - low) / 2
 
-    # heights over the phase, then the eye at the best one
+    # sweep the phase, then take the eye at the best one
     try:
         swept = conditioned.conditioned_eye(time, rx_in, even, odd, bits[phase == 0], bits[phase == 1], vref, h1, ui=UI)
         heights = phase_heights(swept)
@@ -301,11 +301,12 @@ def run(corner, parameters, codes, bits=BITS, report=print):
     skew = max(ratios, key=ratios.get)
     path = corner.folder / "xtalk_eyes.png"
     plot_eyes(path, [eyes["quiet"], eyes[f"trained_{skew}"], eyes[f"off_{skew}"]],
-              f"{corner.name}, neighbours {skew}, ratio {ratios[skew]:.3f}")
+              f"bench xtalk at {corner.name}, schematic, {bits} bits a run, neighbours {skew}, "
+              f"loss ratio {ratios[skew]:.3f}")
     report(f"xtalk: eyes plotted to {path}")
     report(f"xtalk: {bits} bits a run, five runs, {cpu:.0f} CPU s")
 
-    # bench.main adds the deck CPU under this name
+    # hand the runs' CPU to bench.main under the name it adds
     figures["lane_cpu_seconds"] = cpu
     return figures
 
@@ -314,7 +315,7 @@ def plot_eyes(path, eyes, title, traces=300):
     from matplotlib.figure import Figure
 
     figure = Figure(figsize=(9, 3), dpi=90, layout="constrained")
-    axes = figure.subplots(1, len(eyes), sharey=True)
+    axes = figure.subplots(1, len(eyes), sharey=True, squeeze=False)[0]
     for axis, measured in zip(axes, eyes):
         eye = measured.eye
         offsets = eye.offsets * 1e12
@@ -325,8 +326,8 @@ def plot_eyes(path, eyes, title, traces=300):
         axis.axvline(0, color="black", linewidth=0.6, linestyle=":")
         axis.set_title(f"{measured.name}: {measured.height * 1e3:.1f} mV at {measured.phase * 1e12:+.1f} ps",
                        fontsize=8)
-        axis.set_xlabel("offset from best phase (ps)", fontsize=7)
+        axis.set_xlabel("offset from the run's best phase (ps)", fontsize=7)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("conditioned rx_in (mV)", fontsize=7)
-    figure.suptitle(f"schematic, {title}", fontsize=8)
+    figure.suptitle(title, fontsize=8)
     figure.savefig(path)
