@@ -325,7 +325,7 @@ def run_lane(corner, parameters, codes, report=print):
                          "compared with it")
     return {"eye_height_error_pct": abs(model.height - eye.height) / eye.height * 100,
             "phase_error_ps": max(abs(eye.centre_even), abs(eye.centre_odd)) * 1e12,
-            "lane_cpu_seconds": done.cpu_seconds}
+            "deck_cpu_seconds": done.cpu_seconds}
 
 
 def write_codes(path, codes, timing):
@@ -368,7 +368,7 @@ def main(argv=None):
         return 1
 
     cpu = (sum(parameters.cpu_seconds.values()) + getattr(result, "cpu_seconds", 0.0)
-           + figures.pop("lane_cpu_seconds", 0.0))
+           + figures.pop("deck_cpu_seconds", 0.0))
     print(f"cpu_seconds = {cpu:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

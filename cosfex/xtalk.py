@@ -307,7 +307,7 @@ def run(corner, parameters, codes, bits=BITS, report=print):
     report(f"xtalk: {bits} bits a run, five runs, {cpu:.0f} CPU s")
 
     # hand the runs' CPU to bench.main under the name it adds
-    figures["lane_cpu_seconds"] = cpu
+    figures["deck_cpu_seconds"] = cpu
     return figures
 
 
