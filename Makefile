@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cosfex.toml
 
-.PHONY: test pytest signoff pending lane plots clean
+.PHONY: test pytest signoff pending lane margin-scan model-cases plots clean
 
 # The logic's module tests run on one core beside the sign-off run, and either failing fails.
 test:
@@ -25,12 +25,29 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# typical lane on transistors, with its eye plot
+CORNER ?= ss
+RUNS := build/signoff
+
+# the lane on transistors at one corner, trained on the model, with its eye plot
 lane:
-	COSFEX_EYE_PNG=$(CURDIR)/doc/plots/eye_tt.png signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+	cp $(RUNS)/cosfex.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
+
+# the model's margin scan at the typical corner
+margin-scan:
+	signoff sim $(CONFIG) model --corner tt
+	cp $(RUNS)/cosfex.sim.model/spec/model/tt/margin_scan.png doc/plots/margin_scan_tt.png
+
+# each corner's model parameters for the logic bench and the training tests
+model-cases:
+	for corner in tt ss ff; do signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    rm -rf build/cases/$$corner; mkdir -p build/cases; \
+	    cp -r $(RUNS)/cosfex.sim.model build/cases/$$corner; done
+	$(PYTHON) -m cosfex.bench export --folder build/cases
 
 plots:
 	$(PYTHON) tools/plot_channel.py
+	$(PYTHON) tools/plot_training_trace.py
 
 clean:
 	rm -rf build
