@@ -519,3 +519,42 @@ Netlist generators
    line and canceller netlists were also generated, but with parameter sets that were not
    recorded, so those three files are kept by hand from now on. The R-2R reference DAC is
    written by hand, and its old generator was removed with the tap decoder.
+
+Shunt capacitance on every node
+   The lane deck and the victim and FEXT block runs carried ``.option cshunt=1e-16``, which the
+   serialiser's stack nodes needed to converge at ff. It also put 0.1 fF on every node of the
+   clock path: at tt and delay code 47 the clock run reads cko 26.8 ps after its WCK edge (modulo
+   the 125 ps period), 38.3 ps with the shunt, and the first trained lane sampled 12.1 ps late
+   (phase_error_ps 12.1 at tt and 13.3 at ss, model_agreement 23% at tt and 46% at ss). Without
+   the shunt the same typical deck gave an eye of 141.6 mV against the model's 143.7 mV, centred
+   1.0 ps from the trained instant. The ff deck without the shunt stopped on "Timestep too small"
+   1.4 ps after a data word changed, also with ``method=gear``, a higher gmin, 1 fF on the bench
+   clock and data pins, slower data edges or a shunt of 0.01 fF. The serialiser's stack nodes
+   now carry 0.05 fF each, for the diffusion and wiring that the kit's models leave out, and the
+   ff lane runs to its end with no shunt capacitance anywhere.
+
+Split figure in the log
+   With source stepping at ff, the DAC deck's line ``level_27 = 5.22619...`` was cut by an
+   unbuffered "Note: Starting source stepping" line, and the measure reader took 5.0 V. ngspice
+   writes its buffered standard output and unbuffered notes to one log. The DAC deck now keeps
+   each level and echoes them all after the last operating point. Any deck that prints between
+   analyses can meet the same split.
+
+Crosstalk bench at aligned neighbours
+   The first run of bench xtalk at tt (five runs of 512 bits, with the 0.1 fF node shunt of the
+   time) gave fext_loss_ratio 1.27 against 0.5: with aligned neighbours the eye with the canceller
+   off (142.2 mV at its best phase) stood above the eye at the trained gains (139.9 mV), against
+   151.0 mV with quiet neighbours. With neighbours half a UI late the ratio was 0.14. The bank's
+   load on rx_in costs about 4 mV of eye with quiet neighbours, and aligned crosstalk falls on the
+   victim's edges, where the eye loses width more than height. This is the first recorded
+   attempt at fext_ratio.
+
+Overrange case on block-run parameters
+   On the typical block-run parameters the canceller's full scale by the whole-waveform fit is
+   2.46 times the nominal coupling, but at the sampling instants it reaches further: the tallest
+   model eye takes code 15 only from 4.2 times the nominal coupling. At 1.2 times the fitted full
+   scale (2.96) training ended with both gains at 11, and at 5.0 times the nominal coupling at 14,
+   so overrange was never raised and logic_overrange_flag reads 0. On the synthetic parameters
+   the two scales agreed and the case passed. With the flag case inside the canceller's real
+   reach, the time-out fault cannot turn that row from pass to fail. The same parameters train
+   the left gain to +5 against the tallest eye at +3.
