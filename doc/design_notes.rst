@@ -531,7 +531,7 @@ Shunt capacitance on every node
    1.4 ps after a data word changed, also with ``method=gear``, a higher gmin, 1 fF on the bench
    clock and data pins, slower data edges or a shunt of 0.01 fF. The serialiser's stack nodes
    now carry 0.05 fF each, for the diffusion and wiring that the kit's models leave out, and the
-   ff lane runs to its end with no shunt capacitance anywhere.
+   lane deck and the block runs carry no shunt capacitance.
 
 Split figure in the log
    With source stepping at ff, the DAC deck's line ``level_27 = 5.22619...`` was cut by an
