@@ -42,6 +42,9 @@ COMPARE_WORDS = 32
 WORDS = 40
 TAIL = 0.3e-9
 
+# a B source holds its last level this long
+HOLD = 1e-6
+
 # 2 ps steps keep the 10 to 15 ps edges to several points each at about a third of the CPU of 0.5 ps
 MAX_STEP = 2e-12
 
@@ -126,13 +129,40 @@ def pwl_bits(bits, start, period, edge, low, high):
     return points
 
 
-def pwl_source(name, node, points, ohm):
-    text = " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points)
-    return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} {ohm}"
+def pwl_source(name, node, points, ohm, breakpoints=True):
+    """A PWL source behind its resistor.
+
+    Without breakpoints the source is a B source of time. ngspice then steps over its corners
+    under the truncation error alone, instead of cutting the step to a tenth at each one.
+    """
+    if breakpoints:
+        text = " ".join(f"{time * 1e12:.3f}p {volts:.4f}" for time, volts in points)
+        source = f"V{name} {node}_src 0 PWL({text})"
+    else:
+        # pwl() extrapolates past its last point, so hold the last level
+        held = [*points, (points[-1][0] + HOLD, points[-1][1])]
+        text = ", ".join(f"{time * 1e12:.3f}p,{volts:.4f}" for time, volts in held)
+        source = f"B{name} {node}_src 0 V=pwl(time, {text})"
+    return f"{source}\nR{name} {node}_src {node} {ohm}"
 
 
-def clock_source(name, node, vdd, delay, period, edge, ohm, inverted=False):
+def clock_points(delay, period, edge, low, high, stop):
+    """PWL points of a clock of 50% duty cycle up to stop, its first rising edge at delay."""
+    points = [(0.0, low)]
+    start = delay
+    while start < stop:
+        points += [(start, low), (start + edge, high), (start + period / 2, high),
+                   (start + period / 2 + edge, low)]
+        start += period
+    return points if points[1][0] > 0 else points[1:]
+
+
+def clock_source(name, node, vdd, delay, period, edge, ohm, inverted=False, stop=None):
+    """A clock behind its resistor; given a stop, it is written without breakpoints."""
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    if stop is not None:
+        return pwl_source(name, node, clock_points(delay, period, edge, low, high, stop), ohm,
+                          breakpoints=False)
     width = period / 2 - edge
     return (f"V{name} {node}_src 0 PULSE({low} {high} {delay * 1e12:.3f}p {edge * 1e12:.3f}p "
             f"{edge * 1e12:.3f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)\n"
@@ -185,30 +215,37 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
     supply = f"PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"
     lines += [f"V{name} v{name} 0 {supply}" for name in ("tx", "rx", "ck", "nb")] + ["Vss vss 0 0"]
 
+    # Write every bench source without breakpoints. About 90 source corners a nanosecond each cut
+    # the step to 0.2 ps, which cost 45% more time points than the 2 ps maximum step alone; the
+    # lane run at tt kept its eye within 0.3 mV without them.
+    stop = stim.stop
+
     # transmit clocks and reset
-    lines.append(clock_source("ck8", "ck8", vdd, 0.0, CLOCK, CLOCK_EDGE, CLOCK_OHM))
-    lines.append(clock_source("ck8b", "ck8b", vdd, 0.0, CLOCK, CLOCK_EDGE, CLOCK_OHM, inverted=True))
+    lines.append(clock_source("ck8", "ck8", vdd, 0.0, CLOCK, CLOCK_EDGE, CLOCK_OHM, stop=stop))
+    lines.append(clock_source("ck8b", "ck8b", vdd, 0.0, CLOCK, CLOCK_EDGE, CLOCK_OHM, inverted=True,
+                              stop=stop))
     reset = [(0.0, vdd), (RESET_END, vdd), (RESET_END + CLOCK_EDGE, 0.0)]
-    lines.append(pwl_source("txreset", "txreset", reset, DATA_OHM))
-    lines.append(pwl_source("rxreset", "rxreset", reset, DATA_OHM))
+    lines.append(pwl_source("txreset", "txreset", reset, DATA_OHM, breakpoints=False))
+    lines.append(pwl_source("rxreset", "rxreset", reset, DATA_OHM, breakpoints=False))
 
     # data words, d0 first, one word every 500 ps
     word_bits = stim.victim.reshape(-1, 8)
     for index in range(8):
         lines.append(pwl_source(f"d{index}", f"d{index}",
                                 pwl_bits(word_bits[:, index], FIRST_WORD, WORD, DATA_EDGE, 0.0, vdd),
-                                DATA_OHM))
+                                DATA_OHM, breakpoints=False))
 
     # neighbours, each bit at its pad with the victim's
     for name, bits in (("left", stim.left), ("right", stim.right)):
         points = pwl_bits(bits, stim.first_bit - PAD_LAG - LINE_EDGE / 2, UI, LINE_EDGE, 0.0, vdd)
-        lines.append(pwl_source(name, f"{name}_near", points, LINE_OHM))
+        lines.append(pwl_source(name, f"{name}_near", points, LINE_OHM, breakpoints=False))
     lines += ["Rleft_far left_far vnb 40", "Rright_far right_far vnb 40"]
 
     # forwarded clock, POD-like through 40 ohm
-    lines.append(clock_source("wck", "wck_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM))
+    lines.append(clock_source("wck", "wck_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
+                              stop=stop))
     lines.append(clock_source("wckb", "wckb_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
-                              inverted=True))
+                              inverted=True, stop=stop))
 
     # codes as DC levels
     nodes = code_nodes(codes)

@@ -73,9 +73,65 @@ def test_deck_launches_neighbours_with_the_victim(tmp_path):
     text = lane.deck(corner, codes, timing, stim, lane.LANE_SEED)
     assert ".option rshunt=1e9 klu" in text and "cshunt" not in text
     assert f"Vc_hi0 hi0 0 {0.7 if codes.thr_hi & 1 else 0}" in text
-    left = next(line for line in text.splitlines() if line.startswith("Vleft "))
-    first_edge = float(left.split("PWL(")[1].split()[2].rstrip("p")) * 1e-12
+    left = next(line for line in text.splitlines() if line.startswith("Bleft "))
+    first_edge = float(left.split("pwl(time, ")[1].split(", ")[1].split(",")[0].rstrip("p")) * 1e-12
     first_one = int(np.argmax(stim.left))
     assert first_edge == pytest.approx(stim.first_bit + first_one * lane.UI - lane.PAD_LAG - lane.LINE_EDGE / 2,
                                       abs=1e-15)
     assert "v(xlane.xrx.thr_err)" in text.split(".save")[1]
+
+
+def pwl_table(line):
+    pairs = line.split("pwl(time, ")[1].rstrip(")").split(", ")
+    return [(float(time.rstrip("p")) * 1e-12, float(volts)) for time, volts in (pair.split(",") for pair in pairs)]
+
+
+def test_bench_sources_have_no_breakpoints(tmp_path):
+    from cosfex.spice import Corner
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, res_scale=1, cap_scale=1, wire_scale=1,
+                    header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+    stim = lane.stimulus(8, TIMING)
+    lines = lane.deck(corner, TRAINED, TIMING, stim, lane.LANE_SEED).splitlines()
+
+    # only the supplies keep PWL corners, and no PULSE is left
+    print("sources with breakpoints:", [line.split()[0] for line in lines if "PWL(" in line])
+    assert {line.split()[0] for line in lines if "PWL(" in line} == {"Vtx", "Vrx", "Vck", "Vnb"}
+    assert not any("PULSE(" in line for line in lines)
+    names = {line.split()[0] for line in lines if line.startswith("B")}
+    assert names == {"Bck8", "Bck8b", "Btxreset", "Brxreset", "Bleft", "Bright", "Bwck", "Bwckb",
+                     *[f"Bd{index}" for index in range(8)]}
+
+    # every table runs past the stop and ends flat
+    for line in lines:
+        if line.startswith("B"):
+            table = pwl_table(line)
+            assert table[-1][0] > stim.stop and table[-1][1] == table[-2][1]
+            assert all(later[0] >= earlier[0] for earlier, later in zip(table, table[1:]))
+
+
+def test_clock_points_follow_the_pulse():
+    points = lane.clock_points(5e-12, 125e-12, 10e-12, 0.0, 0.7, 300e-12)
+    times = np.array([time for time, _ in points])
+    volts = np.array([volts for _, volts in points])
+    grid = np.arange(0.0, 300e-12, 0.5e-12)
+    wave = np.interp(grid, times, volts)
+
+    # a PULSE(0 0.7 5p 10p 10p 52.5p 125p) sampled on the same grid
+    phase = (grid - 5e-12) % 125e-12
+    pulse = np.select([grid < 5e-12, phase < 10e-12, phase < 62.5e-12, phase < 72.5e-12],
+                      [0.0, 0.7 * phase / 10e-12, 0.7, 0.7 * (1 - (phase - 62.5e-12) / 10e-12)], 0.0)
+    assert np.max(np.abs(wave - pulse)) < 1e-9
+    assert times[-1] > 300e-12 - 125e-12
+
+    # inverted, from time zero
+    points = lane.clock_points(0.0, 125e-12, 10e-12, 0.7, 0.0, 200e-12)
+    assert points[:3] == [(0.0, 0.7), (10e-12, 0.0), (62.5e-12, 0.0)]
+
+
+def test_source_without_breakpoints_holds_its_last_level():
+    text = lane.pwl_source("x", "x", [(0.0, 0.0), (1e-9, 0.0), (1.015e-9, 0.7)], 40.0, breakpoints=False)
+    source, resistor = text.splitlines()
+    assert source.startswith("Bx x_src 0 V=pwl(time, ")
+    assert pwl_table(source)[-1] == (pytest.approx(1.015e-9 + lane.HOLD), 0.7)
+    assert resistor == "Rx x_src x 40.0"
+    assert lane.pwl_source("x", "x", [(0.0, 0.0), (1e-9, 0.7)], 40.0).startswith("Vx x_src 0 PWL(0.000p")
