@@ -77,17 +77,18 @@ def line_sources(vdd, victim, left, right, skew):
     for name, bits, delay in (("victim", victim, 0.0), ("left", left, skew), ("right", right, skew)):
         start = FIRST_BIT + delay - lane.PAD_LAG - lane.LINE_EDGE / 2
         points = lane.pwl_bits(bits, start, UI, lane.LINE_EDGE, 0.0, vdd)
-        lines.append(lane.pwl_source(name, f"{name}_near", points, lane.LINE_OHM))
+        lines.append(lane.pwl_source(name, f"{name}_near", points, lane.LINE_OHM, breakpoints=False))
     lines += [f"R{side}_far {side}_far vnb {lane.LINE_OHM}" for side in ("left", "right")]
     lines.append("Xchannel left_near victim_near right_near left_far pad_rx right_far vss channel")
     return lines
 
 
-def receiver_input(vdd, codes, clock_delay):
+def receiver_input(vdd, codes, clock_delay, stop):
     """Termination, R_s, canceller, the three DACs and five slicers into dfe_select, at codes.
 
     The slicer clocks are bench sources with the lane's clock edges and impedance; the even clock
-    crosses mid-swing clock_delay after t = 0 and every 2 UI after.
+    crosses mid-swing clock_delay after t = 0 and every 2 UI after, until stop. Every bench source
+    is written without breakpoints, as in the lane deck.
     """
     nodes = lane.code_nodes(codes)
     used = [node for node in nodes if not re.fullmatch(r"enable|code\d|dl\d", node)]
@@ -103,7 +104,7 @@ def receiver_input(vdd, codes, clock_delay):
     start = (clock_delay - lane.CLOCK_EDGE / 2) % lane.CLOCK
     for name, inverted in (("cko", False), ("ckob", True)):
         lines.append(lane.clock_source(name, name, vdd, start, lane.CLOCK, lane.CLOCK_EDGE, lane.CLOCK_OHM,
-                                       inverted=inverted))
+                                       inverted=inverted, stop=stop))
         lines.append(f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}")
 
     # load the slicers with their next stage
@@ -124,7 +125,7 @@ def deck(corner, codes, setup, clock_delay, stop, bits=BITS):
     lines = blocks.header(corner, f"Cosfex crosstalk {setup.name}")
     lines += blocks.supplies(corner.vdd, ("rx", "nb"), ramp=False)
     lines += line_sources(corner.vdd, victim, left, right, setup.skew)
-    lines += receiver_input(corner.vdd, run_codes, clock_delay)
+    lines += receiver_input(corner.vdd, run_codes, clock_delay, stop)
     return "\n".join(lines + blocks.run_control("xtalk", stop, SAVED, ramp=False)) + "\n"
 
 

@@ -204,8 +204,10 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 
 
 def first_ramp(text, source):
-    points = re.search(rf"^V{source} \S+ 0 PWL\(([^)]*)\)", text, re.M).group(1).split()
-    times = [float(value.rstrip("p")) * 1e-12 for value in points[0::2]]
+    pairs = re.search(rf"^B{source} \S+ 0 V=pwl\(time, ([^)]*)\)", text, re.M).group(1).split(", ")
+    times = [float(pair.split(",")[0].rstrip("p")) * 1e-12 for pair in pairs]
+    # the last point only holds the final level
+    times = times[:-1]
     return times[1] if len(times) > 1 else None
 
 
