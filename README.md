@@ -3,15 +3,17 @@
 Cosfex is the data-bit slice of a GDDR-style memory-controller PHY on the ASAP7 predictive
 FinFET kit at 0.7 V. One single-ended pin carries NRZ data at 16 Gb/s with pseudo-open-drain
 (POD) signalling, and an 8 GHz differential clock (WCK) is forwarded beside it. The receiver
-cancels the far-end crosstalk of the two neighbouring lines with a differentiated copy of each
-neighbour's pad voltage, and slices the data at half rate with a loop-unrolled one-tap DFE.
-Every block of the data and clock paths is a hand-written transistor-level SPICE subcircuit,
-simulated in ngspice through the project's own coupled three-line channel model.
+cancels the far-end crosstalk of the two neighbouring lines with binary capacitor banks from each
+neighbour's pad into its input node, behind a 330 ohm series resistor, and slices the data at half
+rate with a loop-unrolled one-tap DFE. The lane logic, in SystemVerilog, trims the slicers, centres
+the sampling point with a margin scan, and trains the DFE tap and both canceller gains by
+sign-sign LMS. Every block of the data and clock paths is a hand-written transistor-level SPICE
+subcircuit, simulated in ngspice through the project's own coupled three-line channel model.
 
 ```
  bench 8 GHz ──► clock_divider ──┐ 4 and 2 GHz
  d0..d7 at 2 GHz ──► serialiser ─┴► driver ─► pad ═╗ channel: 3 coupled RLGC lines ╔═ pad ─┬─ termination (40 ohm to VDD)
-                                 left neighbour ───╫───────────────────────────────╫──┐    R_s 150 ohm
+                                 left neighbour ───╫───────────────────────────────╫──┐    R_s 330 ohm
                                 right neighbour ───╨───────────────────────────────╨─┐│    │
                                                        fext_canceller ◄──────────────┴┴──► rx_in ─► slicer x5 ─► dfe_select ─► deserialiser ─► q0..q7, e0..e3
  WCK/WCKB ═ clock pair ═► clock_receiver ─► delay_line ─► clock_buffer ─► slicers, dfe_select, deserialiser      ▲
@@ -20,21 +22,23 @@ simulated in ngspice through the project's own coupled three-line channel model.
 
 ## Results
 
-Every lane figure below comes from one `signoff run signoff/cosfex.toml` of `.ci/run` in a
-clean clone on 2026-12-19, from the schematic: every block as ASAP7 transistors in ngspice, no
-layout, 41 PRBS7 words sent with both neighbours toggling. The channel figures come from the
-channel model's own ac test (`tests/test_channel.py`).
+Every figure below comes from the schematic: every block as ASAP7 transistors in ngspice, no
+layout, unless the table says it comes from the link model. The lane figures come from bench lane
+(`signoff sim signoff/cosfex.toml lane --corner C`) at commit RUNCOMMIT on 2026-12-20: each run
+measures the blocks, trains the logic in Icarus on the link model built from those runs, and then
+simulates the whole lane at the trained codes with 40 PRBS7 words and both neighbours toggling.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bit errors in bits compared | 0 in 264 | 0 in 264 | 0 in 264 | 0 in at least 254 |
-| DFE-conditioned eye height at rx_in | 28.6 mV | 34.7 mV | 50.7 mV | at least 40 mV at ss (not met) |
-| DFE-conditioned eye width at rx_in | 0.427 UI | 0.432 UI | 0.488 UI | at least 0.35 UI at ss |
-| energy per bit, all three IP supplies | 0.717 pJ | 0.602 pJ | 0.843 pJ | at most 2.0 pJ at tt |
-| of which clock path with WCK termination | 0.413 pJ | 0.345 pJ | 0.482 pJ | |
-| of which receiver with data termination | 0.281 pJ | 0.227 pJ | 0.345 pJ | |
-| of which transmitter | 0.023 pJ | 0.030 pJ | 0.017 pJ | |
-| CPU time of the lane deck | 1526 s | 1501 s | 1579 s | |
+LANEROWS
+
+| Link model and logic | tt | ss | ff | Limit |
+|---|---|---|---|---|
+MODELROWS
+
+| Blocks | tt | ss | ff | Limit |
+|---|---|---|---|---|
+BLOCKROWS
 
 | Channel (model, tt) | Value | Target |
 |---|---|---|
@@ -42,19 +46,29 @@ channel model's own ac test (`tests/test_channel.py`).
 | FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
 
 A single lane run proves no low error rate, and ngspice's devices are noiseless in transient:
-the bit counts above are all that was compared. The eye is measured at the slicer clock
-crossings, and the typical eye is plotted in `doc/plots/eye_tt.png`. The channel's loss and
-coupling are plotted in `doc/plots/channel.png`.
+the bit counts above are all that was compared. The eye is the DFE-conditioned eye on rx_in at
+the effective sampling instants (slicer clock crossing plus the aperture offset that the block
+runs measure), over 258 UI. vmargin_1e12_mv is an estimate from the model with 1 mV rms of
+Gaussian slicer noise and 0.5 ps rms of Gaussian clock jitter, extrapolated to a bit error rate
+of 1e-12. The plots in `doc/plots/` are the eye at ss (`eye_ss.png`, bench lane at ss), the
+model's margin scan at tt (`margin_scan_tt.png`, bench model at tt), the training trace at tt
+(`training_trace.png`, logic trained on the tt block-run parameters), the canceller's gain per
+code (`canceller_gain.png`, bench canceller at tt, ss and ff), the crosstalk eyes
+(`xtalk_eyes.png`, bench xtalk at tt) and the channel (`channel.png`, channel model).
 
 ## Setting up
 
-You need ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3.11
-with numpy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the
-project's sign-off command. Two commands cover normal use:
+You need ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus
+Verilog 13 and Yosys for the logic, Python 3.11 with numpy, matplotlib, pytest and cocotb
+(`pip install -r requirements.txt`), and `signoff`, the project's sign-off command. These commands
+cover normal use:
 
 ```
-make lane    # the typical lane on transistors, and its eye plot in doc/plots/eye_tt.png
-make test    # every test, then signoff run on signoff/cosfex.toml, then signoff/pending
+make test                 # every test, then signoff run on signoff/cosfex.toml beside the logic's module tests, then signoff/pending
+make lane CORNER=ss       # the lane at one corner on transistors, and its eye plot in doc/plots/eye_CORNER.png
+make margin-scan          # the model's margin scan at tt in doc/plots/margin_scan_tt.png
+make model-cases          # each corner's model parameters from bench model, exported to tests/cases
+make plots                # the channel plot and the training trace
 ```
 
 `signoff` judges every row of the specification that is locked in `signoff/cosfex.limits.toml`.
@@ -68,27 +82,31 @@ fails CI. `.ci/run` installs the Python packages in a virtual environment and ru
 |---|---|
 | `analog/` | the twelve leaf blocks, one subcircuit a file, and the parents `transmitter.sp`, `receiver.sp` and `lane.sp` |
 | `channel/` | the coupled three-line channel, its pads and the WCK pair |
-| `cosfex/` | the lane bench and its measurements (raw reader, PRBS, bit comparison, eye, energy) |
-| `codes/` | the lane's codes for each corner, written by `tools/find_codes.py` |
-| `tools/` | code sweeps (driver, trim, delay) and the channel plot |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `benches/` | the plain ngspice decks of the block benches (driver, delay line, reference DAC) |
+| `cosfex/` | the link model (`model.py`), the block runs that feed it (`blocks.py`), the bench script (`bench.py`: model, lane, xtalk), the lane and crosstalk decks, the slicer and canceller benches, the training harness (`train.py`) and the measurements |
+| `logic/` | the lane logic in SystemVerilog, one module a file, its register map and its module tests |
+| `tools/` | plots and the netlist generators that a designer runs by hand |
+| `tests/` | pytest cases, their inputs in `tests/cases/` (the model parameters of each corner, written by `make model-cases`), and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
 ## The lane bench
 
-`python3 -m cosfex.lane`, run by `signoff` as bench `lane` at each corner, writes the whole lane
-deck from the corner's header and the twelve cells, and runs ngspice once, starting from a
-supply ramp with each threshold at its code's level. The bench feeds the serialiser PRBS7 words at 2 GHz and the 8 GHz clocks through source
-resistors with 10 to 15 ps edges, drives WCK through the clock pair, and toggles both neighbours
-on their own PRBS7 seeds through 40 ohm, launched with the victim's first bit at the pad. Each
-slicer carries a seeded mismatch draw (delvtrand, sigma 30 mV/sqrt(nfin) a device). The bench
-compares the deserialiser's words with the bits sent after a latency search at any bit offset,
-and measures the DFE-conditioned eye on rx_in at the slicer clock crossings and the energy drawn
-from the three IP supplies (transmitter, receiver, clock path, with both terminations).
-
-The codes (driver impedance, slicer trim, thresholds, delay and canceller gains) come from
-`codes/lane_CORNER.toml`, found by `make codes CORNER=tt`. Training on the link model will
-replace these files.
+`python3 -m cosfex.bench lane`, run by `signoff` as bench `lane` at each corner, first runs the
+block runs of `cosfex/blocks.py` through the corner's header and cells: driver calibration, victim
+edges, FEXT of each neighbour, canceller response per code, sampling delay per delay code with the
+clock start-up, slicer offsets per trim code at the lane's mismatch seed with the aperture offset,
+and the DAC levels. The link model is built from them, and the logic trains on it in Icarus under
+cocotb (trim, centring by the margin scan, LMS of h1, data level and both canceller gains, check,
+idle and wake). The whole lane deck then runs once at the trained codes, with the driver code of
+the calibration. The deck feeds the serialiser PRBS7 words and the 8 GHz clocks, drives WCK through
+the clock pair, and sends PRBS9 on the left neighbour and reciprocal PRBS7 on the right, launched
+with the victim's first bit at the pad. The bench compares the deserialiser's words with the bits
+sent within one word of the designed latency, fails if a neighbour's stream fits as well, checks
+every word output against the rails at its capture edge, measures the eye and the energy from the
+three IP supplies with both terminations, and prints the model's eye at the same codes beside it
+(eye_height_error_pct) and the distance from the trained instant to the transistor eye's centre
+(phase_error_ps). Bench model stops after training, and bench xtalk runs the receiver's input
+network and the channel with bench-driven lines instead of the lane.
 
 ## Status
 
