@@ -44,7 +44,8 @@ fix, and the finding stays in the project's list of pending rows until that part
        * bench logic, cases train_tt, train_ss and train_ff (every trim within one code of the
          smallest offset), row logic_failures
        * bench lane at tt, ss and ff, rows lane_errors and lane_bits
-       * PENDING(reversed_trim_sign fault)
+       * fault reversed_trim_sign in bench model, row train_time (train_us 22 at tt with the
+         patch, against 8.3 without it, by signoff sim on a patched copy)
    * - R2
      - The model had no absolute timing. TX launch delay, WCK insertion delay and slicer
        aperture differ by two or three gate delays, 16 to 32 ps at ss, against an eye of about
@@ -63,7 +64,7 @@ fix, and the finding stays in the project's list of pending rows until that part
        * tests/test_bench.py::test_lane_mode_compares_the_model_eye_with_the_transistor_eye
        * bench lane at ss, rows eye_height_ss and eye_width_ss
        * bench lane at tt, ss and ff, stretch row phase_agreement
-       * PENDING(model agreement)
+       * bench lane at tt, ss and ff, row model_agreement
    * - R3
      - With one static error threshold, the two clusters of samples of a current one lie on
        either side of it and sign(e)·d(k-1) is +1 on about 99% of samples. h1 then climbs to
@@ -91,9 +92,11 @@ fix, and the finding stays in the project's list of pending rows until that part
        on all three lines from seeds at least 2^20 bits apart.
      - * tests/test_blocks.py::test_canceller_tables_are_resampled_onto_the_model_grid
        * tests/test_model_training.py::test_trained_canceller_gain_within_one_code_of_the_best
+         (the right gain passes; the left gain, two codes from the tallest eye on the typical
+         block-run parameters, is a listed miss)
        * tests/test_train.py::test_neighbours_are_far_from_the_victim_and_a_near_copy_is_caught
        * bench canceller at tt, ss and ff (lag of every code, lag_ps)
-       * PENDING(xtalk bench)
+       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
    * - R5
      - At 3 times the nominal coupling with full scale at 2 times, both gains pin at +-15 but
        the residual costs only 20 to 40 mV of a 105 mV eye. The check passes and no flag is
@@ -109,7 +112,10 @@ fix, and the finding stays in the project's list of pending rows until that part
          flagged, 0.8 times is not)
        * logic/tests/test_cosfex_logic_unit.py::test_train_and_wake (left coupling of 18 codes)
        * bench logic, cases coupling_1.2_full_scale and coupling_0.8_full_scale, rows
-         logic_overrange_flag and logic_failures
+         logic_overrange_flag and logic_failures. On the typical block-run parameters the
+         flag case misses: 1.2 times the whole-waveform full scale lies inside the range that
+         code 15 covers at the sampling instants (Design notes, Overrange case on block-run
+         parameters), so both rows and the fault below stand in the project's pending list.
        * fault timeout_never_expires, row logic_overrange_flag
    * - R6
      - A runt edge on a WCK restart, or a reset released near an edge, moves the RX divider
@@ -184,7 +190,7 @@ fix, and the finding stays in the project's list of pending rows until that part
        * WCK termination: bench lane at tt, row lane_energy
        * DAC settling: bench ref_dac at tt, ss and ff (settle_ns, printed with no row)
        * StrongARM: bench slicer_trim at ss, row slicer_resolve
-       * PENDING(slicer_tail_one_fin fault)
+       * fault slicer_tail_one_fin in bench slicer_trim at ss, row slicer_resolve
    * - D1
      - Wake checked only at the kept latency and slipped by whole words. An RX divider that
        restarts 2, 4 or 6 bits away leaves every word misframed.
@@ -257,7 +263,7 @@ fix, and the finding stays in the project's list of pending rows until that part
      - * tests/test_canceller.py::test_known_coupling_through_a_known_pole
        * bench canceller at tt, ss and ff (tau_n_ps, full_scale_ratio, lsb_ratio and lag_ps)
        * bench logic, cases coupling_0.8_full_scale and coupling_1.2_full_scale
-       * PENDING(xtalk bench)
+       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
    * - L3
      - The eye height was the opening alone, so with vref 5 mV outside the eye it still read
        330 mV. It was read at the clock crossings, though the slicer decides a few ps later
@@ -297,7 +303,8 @@ fix, and the finding stays in the project's list of pending rows until that part
        * tests/test_bench.py::test_lane_mode_without_the_lane_runner_fails
        * tests/test_lane_measure.py::test_wrong_launch_fails
        * bench lane at tt, ss and ff, rows lane_errors, lane_bits and model_agreement
-       * PENDING(lane at trained codes)
+       * the lane deck takes no code from a file: bench lane writes the codes of its own
+         training to its run folder (tests/test_bench.py::test_trained_codes_file_reads_back)
    * - L6
      - 37.5 Ω·res_scale plus the enable switch gives 46.8 Ω at ss and 33.8 Ω at ff, outside
        40 Ω +-15%, and the resistor alone spreads by +-15%.
@@ -383,7 +390,7 @@ fix, and the finding stays in the project's list of pending rows until that part
      - * tests/test_lane_measure.py::test_good_lane_passes_with_its_eye (at least 255
          instants and 32 compared words)
        * bench lane at tt, ss and ff (cpu_seconds, inside its 60 minutes)
-       * PENDING(xtalk bench)
+       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
    * - S5
      - The transient fit (4.05 ps) and the 8 GHz ratio (4.9 ps) differ by 21%, and the
        full-scale window is 13% wide, so a canceller sized on one misses on the other, with
@@ -399,7 +406,7 @@ fix, and the finding stays in the project's list of pending rows until that part
        * tests/test_canceller.py::test_swapped_sign_comes_back_negative_and_is_refused
        * bench canceller at tt, ss and ff (tau_n_ps, tau_n_spread_pct and
          superposition_error_pct)
-       * PENDING(xtalk bench)
+       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
    * - S6
      - The gm-cell canceller of revision 2, with one neighbour at full code and 2.8 mA a tail,
        met its full scale (9.9 ps at tt, 7.8 ps at ff) but lagged 4.1 ps at ss in small
@@ -415,4 +422,4 @@ fix, and the finding stays in the project's list of pending rows until that part
        * tests/test_canceller.py::test_sign_summary_takes_the_worse_side
        * bench canceller at tt, ss and ff (lag_ps, opposite_lag_ps, full_scale_ratio,
          lsb_ratio, rx_in_cap_off_ff, pad_cap_full_ff, opposite_pad_cap_full_ff and power_mw)
-       * PENDING(xtalk bench)
+       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
