@@ -558,3 +558,44 @@ Overrange case on block-run parameters
    the two scales agreed and the case passed. With the flag case inside the canceller's real
    reach, the time-out fault cannot turn that row from pass to fail. The same parameters train
    the left gain to +5 against the tallest eye at +3.
+
+Breakpoints of the bench sources
+   The lane deck took 15,912 time points where its 2 ps maximum step alone needs about 10,800.
+   Every corner of a PWL or PULSE source is a breakpoint, after which ngspice cuts the step to a
+   tenth, and the bench sources put about 90 corners into every nanosecond. The lane and crosstalk
+   decks now write their bench sources as B sources of time, and the typical lane deck at the same
+   codes ran in 1,046 CPU s instead of 1,379 s with its eye within 0.2 mV and the same energy.
+   Gear integration cost more iterations and moved the eye by 1.6 mV, and a 1.5 ns settle left
+   the thresholds 1 to 3 mV short of their levels after the supply ramp, so neither was kept.
+
+Block runs within their budget
+   The block runs took about 1,380 CPU s a corner, 910 s of it in the whole delay-line deck. The
+   sampling delay now comes from one sweep of 40 delay codes on the clock path loaded by the
+   capacitance that crosses VDD/2 with the real clock pins, started as the clock start-up run; the
+   other 24 codes add what bits 1 and 0 add with bit 2 clear. Every code is within 0.36 ps of the
+   delay-line bench at each corner. Full-swing capacitors read 0.18 to 0.25 ps late, and a load
+   taken from tt read 0.58 ps late at ss, so the load is measured per corner. The first edge after
+   a change of bits 3 to 5 still carries the previous code's load at ss (code 60 read 0.95 ps
+   late), so the sweep waits one period after such a change. A larger maximum step saved no CPU,
+   because the edges set the step. The block runs now take 470 to 500 CPU s a corner.
+
+DAC levels alone from gmin stepping
+   Dynamic gmin stepping settled the reference DAC alone at codes 1 and 41 to 43 at tt on wrong
+   operating points, 0.33 V below their taps, and a typical model carried them. Source stepping
+   puts every code within 7 uV of its tap, and a test fails on the old deck.
+
+Slow slicer in the trim bench
+   With the slicer tail cut to one fin, its two output nodes stay within 0.09 V of each other for
+   400 ps even at 100 mV of input, the output latch drifts on its own, and the bench read that
+   drift as decisions: an offset of -95 mV at code 0, then "no offset found" after 691 CPU s. Each
+   evaluation now records whether the outputs parted by VDD/2 within the clock window. A healthy
+   slicer also fails to decide within 1 to 10 uV of its trip point, so one undecided evaluation
+   counts as the trip point, and a second stops the search with its cause. A slicer that decides
+   at no input prints no trimmed draw and its clock window, 64.0 ps at ss, as a lower bound on the
+   decision time. In ngspice's control language an ``if`` on a vector that does not exist only
+   warns and takes the false branch, so the search tests set the flag on every path.
+
+Pipe closed under pipefail
+   ``.ci/run`` printed the tool versions through ``head``, which closes the pipe after its lines,
+   and with ``pipefail`` ngspice's SIGPIPE ended the run at once with exit code 141. The versions
+   now go through ``sed``, which reads the whole output.
