@@ -89,9 +89,9 @@ Cw_ckob ckob vss {3e-15*cap_scale*wire_scale}
 Cw_pad pad vss {1e-15*cap_scale*wire_scale}
 Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}
 
-* 0.1 fF on every node, as in the lane: without it the ff run stalls on the time step at the
-* first large step after the start
-.option cshunt=1e-16
+* A 1 Gohm shunt on every node, as in the lane: with 0.1 fF on every node instead, the sweep
+* stalled on the time step 0.47 ns after its start at tt and ff, and with neither at ff
+.option rshunt=1e9
 
 * DAC outputs start at their levels, the rest at zero
 .ic v(sweep)={vdd/2} v(thr)={vdd*(64+kick_code)/128} v(alone)={vdd*(64+kick_code)/128}
