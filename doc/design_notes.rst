@@ -599,3 +599,8 @@ Pipe closed under pipefail
    ``.ci/run`` printed the tool versions through ``head``, which closes the pipe after its lines,
    and with ``pipefail`` ngspice's SIGPIPE ended the run at once with exit code 141. The versions
    now go through ``sed``, which reads the whole output.
+
+Reference DAC bench at tt and ff
+   With 0.1 fF shunted on every node, the reference DAC bench's code sweep stopped on "Timestep
+   too small" 0.47 ns after its start at tt and ff, and with no shunt at all at ff. A 1 Gohm shunt
+   on every node, as the lane deck uses, lets the sweep run at every corner.
