@@ -24,21 +24,46 @@ subcircuit, simulated in ngspice through the project's own coupled three-line ch
 
 Every figure below comes from the schematic: every block as ASAP7 transistors in ngspice, no
 layout, unless the table says it comes from the link model. The lane figures come from bench lane
-(`signoff sim signoff/cosfex.toml lane --corner C`) at commit RUNCOMMIT on 2026-12-20: each run
+(`signoff sim signoff/cosfex.toml lane --corner C`) at commit 80ad46b on 2026-12-20: each run
 measures the blocks, trains the logic in Icarus on the link model built from those runs, and then
 simulates the whole lane at the trained codes with 40 PRBS7 words and both neighbours toggling.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-LANEROWS
+| bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in at least 254 |
+| DFE-conditioned eye height at rx_in | 132.8 mV | 115.3 mV | 130.7 mV | at least 40 mV at ss |
+| eye margin about the simulated thresholds | 52.0 mV | 51.4 mV | 60.4 mV | |
+| DFE-conditioned eye width at rx_in | 0.792 UI | 0.827 UI | 0.798 UI | at least 0.35 UI at ss |
+| model eye against transistor eye (eye_height_error_pct) | 9.6% | 19.3% | 5.0% | at most 20% |
+| trained instant to the eye's centre (phase_error_ps) | 6.2 ps | 8.6 ps | 3.7 ps | at most 4 ps (stretch, missed at tt and ss) |
+| energy per bit, all three IP supplies | 0.654 pJ | 0.553 pJ | 0.753 pJ | at most 2.0 pJ at tt |
+| of which clock path with WCK termination | 0.412 pJ | 0.343 pJ | 0.480 pJ | |
+| of which receiver with data termination | 0.220 pJ | 0.182 pJ | 0.258 pJ | |
+| of which transmitter | 0.022 pJ | 0.029 pJ | 0.015 pJ | |
+| trained codes: delay, thr_hi/thr_lo, canceller left/right | 43, 39/25, +5/+4 | 26, 39/25, +4/+3 | 11, 41/31, +3/+4 | |
+| CPU of the lane deck, and of the whole bench | 1028 s, 1492 s | 1042 s, 1496 s | 1096 s, 1571 s | |
 
 | Link model and logic | tt | ss | ff | Limit |
 |---|---|---|---|---|
-MODELROWS
+| training time from reset (model, train_us) | 8.27 us | 8.28 us | 10.11 us | at most 20 us |
+| wake from idle, worst of 32 cases (model, wake_words) | 46 words | 46 words | 45 words | at most 64 words |
+| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 59.9 mV | 59.2 mV | 59.4 mV | at least 20 mV (stretch) |
+| CPU of bench model (block runs and training) | 525 s | 506 s | 533 s | |
+| logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 1, 0, 0 | | | 0, 0, 1 (two missed) |
+| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | XTALKRATIO | | | at most 0.5 at tt |
 
 | Blocks | tt | ss | ff | Limit |
 |---|---|---|---|---|
-BLOCKROWS
+| slicer residual offset after trim, worst of 30 draws | 3.47 mV | 3.13 mV | 3.21 mV | at most 8 mV |
+| slicer decision time 10 mV beyond the residual | 29.3 ps | 41.7 ps | 21.4 ps | at most 60 ps at ss |
+| slicer trim LSB and range | 2.01, 59.3 mV | 2.05, 60.3 mV | 2.03, 60.1 mV | |
+| DELAYROWS
+| driver pull-down and pull-up at VDD/2, calibrated code | 39.5, 39.9 ohm (16) | 39.4, 41.5 ohm (24) | 40.1, 39.5 ohm (10) | 36 to 44 ohm |
+| termination (fixed) | 40.0 ohm | 46.8 ohm | 33.8 ohm | 40 ohm +-15% (plan budget, missed) |
+| canceller tau_n, full scale over tau_n, LSB over tau_n | 4.33 ps, 2.22, 0.148 | 4.56 ps, 2.42, 0.161 | 3.99 ps, 1.96, 0.131 | plan: full scale at least 1.6 at ff, LSB at most 0.2 at ss |
+| canceller worst lag, opposite-sign full scale and lag | 1.56 ps, 1.13, 18.7 ps | 2.66 ps, 0.82, 23.5 ps | 1.06 ps, 1.25, 15.6 ps | plan: lag at most 3 ps at ss |
+| canceller capacitance on rx_in (bank off), on the pad (full code), power | 3.1 fF, 37.7 fF, 0.54 mW | 3.0 fF, 32.1 fF, 0.40 mW | 3.3 fF, 33.0 fF, 0.84 mW | plan: 4 fF, 40 fF, 1 mW |
+| reference DAC INL and largest step | 0.002, 1.003 LSB | 0.053, 1.003 LSB | 0.022, 1.011 LSB | |
 
 | Channel (model, tt) | Value | Target |
 |---|---|---|
