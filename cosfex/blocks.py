@@ -445,15 +445,9 @@ def fext_responses(time, rx_in):
 
 # clock path start-up
 
-def clock_deck(corner, code, stop):
-    """WCK pair, clock receiver, delay line and clock buffer into the slicers and dfe_select.
-
-    WCK is parked with both lines high, where the termination leaves a stopped POD clock, and
-    starts at CLOCK_START on the bench clock grid.
-    """
-    vdd = corner.vdd
-    lines = header(corner, "Cosfex clock path start-up") + ["Vck vck 0 {vdd}", "Vrx vrx 0 {vdd}",
-                                                              "Vss vss 0 0"]
+def wck_start(vdd):
+    """WCK and WCKB through 40 ohm, parked with both lines high and started at CLOCK_START."""
+    lines = []
     for name, inverted in (("wck", False), ("wckb", True)):
         low, high = (vdd, 0.0) if inverted else (0.0, vdd)
         width = lanebench.CLOCK / 2 - lanebench.WCK_EDGE
@@ -463,6 +457,19 @@ def clock_deck(corner, code, stop):
                   f"{lanebench.WCK_EDGE * 1e12:.3f}p {lanebench.WCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p "
                   f"{lanebench.CLOCK * 1e12:.3f}p)",
                   f"R{name} {name}_src {name}_near {lanebench.LINE_OHM}"]
+    return lines
+
+
+def clock_deck(corner, code, stop):
+    """WCK pair, clock receiver, delay line and clock buffer into the slicers and dfe_select.
+
+    WCK is parked with both lines high, where the termination leaves a stopped POD clock, and
+    starts at CLOCK_START on the bench clock grid.
+    """
+    vdd = corner.vdd
+    lines = header(corner, "Cosfex clock path start-up") + ["Vck vck 0 {vdd}", "Vrx vrx 0 {vdd}",
+                                                              "Vss vss 0 0"]
+    lines += wck_start(vdd)
     lines.append("Xwck wck_near wckb_near wck_far wckb_far vss wck_pair")
     lines += [f"Vdl{bit} dl{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
     lines += ["Xclock_receiver wck_far wckb_far ckr ckrb vck vss clock_receiver",
@@ -690,15 +697,7 @@ def sweep_deck(corner):
     cko_load, ckob_load = PIN_LOAD[corner.process]
     codes, times, _ = sweep_schedule()
     lines = header(corner, "Cosfex delay sweep") + ["Vck vck 0 {vdd}", "Vss vss 0 0"]
-    for name, inverted in (("wck", False), ("wckb", True)):
-        low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-        width = lanebench.CLOCK / 2 - lanebench.WCK_EDGE
-        lines += [f"V{name}_park {name}_park 0 PWL(0 {vdd} {CLOCK_START * 1e12:.3f}p {vdd} "
-                  f"{CLOCK_START * 1e12 + 0.001:.3f}p {low})",
-                  f"V{name} {name}_src {name}_park PULSE(0 {high - low} {CLOCK_START * 1e12:.3f}p "
-                  f"{lanebench.WCK_EDGE * 1e12:.3f}p {lanebench.WCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p "
-                  f"{lanebench.CLOCK * 1e12:.3f}p)",
-                  f"R{name} {name}_src {name}_near {lanebench.LINE_OHM}"]
+    lines += wck_start(vdd)
     lines.append("Xwck wck_near wckb_near wck wckb vss wck_pair")
 
     # code bits, each from a bench source straight onto its wire load

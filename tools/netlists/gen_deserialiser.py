@@ -11,7 +11,7 @@ def write_netlist(text):
     print(f"wrote {NETLIST}")
 
 
-"""Write deserialiser.sp: latch helper plus the retiming tree."""
+"""Write deserialiser.sp: latch cell plus the retiming tree."""
 import re
 
 latch = """* Clocked-inverter latch, transparent while clk high, inverting
