@@ -547,10 +547,9 @@ Crosstalk bench at aligned neighbours
    151.0 mV with quiet neighbours. With neighbours half a UI late the ratio was 0.14. The bank's
    load on rx_in costs about 4 mV of eye with quiet neighbours, and aligned crosstalk falls on the
    victim's edges, where the eye loses width more than height. Without the node shunt the same
-   bench gave 0.49 at aligned neighbours (152.6 mV quiet, 150.3 mV trained, 147.8 mV off, each
-   at its own best phase) and 0.09 half a UI late, inside the 0.5 of the specification by a few
-   tenths of a millivolt of eye: the row is met on a margin that small changes of the input
-   network can undo.
+   bench gave 0.487 at aligned neighbours (152.6 mV quiet, 150.3 mV trained, 147.8 mV off, each
+   at its own best phase) and 0.087 half a UI late. The row is met by about 0.07 mV of eye, a
+   margin that small changes of the input network can undo.
 
 Overrange case on block-run parameters
    On the typical block-run parameters the canceller's full scale by the whole-waveform fit is

@@ -50,14 +50,14 @@ simulates the whole lane at the trained codes with 40 PRBS7 words and both neigh
 | voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 59.9 mV | 59.2 mV | 59.4 mV | at least 20 mV (stretch) |
 | CPU of bench model (block runs and training) | 525 s | 506 s | 533 s | |
 | logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 1, 0, 0 | | | 0, 0, 1 (two missed) |
-| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | XTALKRATIO | | | at most 0.5 at tt |
+| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | 0.487 (aligned; 0.087 half a UI late) | | | at most 0.5 at tt |
 
 | Blocks | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | slicer residual offset after trim, worst of 30 draws | 3.47 mV | 3.13 mV | 3.21 mV | at most 8 mV |
 | slicer decision time 10 mV beyond the residual | 29.3 ps | 41.7 ps | 21.4 ps | at most 60 ps at ss |
 | slicer trim LSB and range | 2.01, 59.3 mV | 2.05, 60.3 mV | 2.03, 60.1 mV | |
-| DELAYROWS
+| delay step largest and smallest, range over 64 codes | 1.88, 0.84, 98.0 ps | 2.73, 1.20, 139.2 ps | 1.36, 0.64, 69.4 ps | step at most 4 ps at ss, range at least 62.5 ps at ff |
 | driver pull-down and pull-up at VDD/2, calibrated code | 39.5, 39.9 ohm (16) | 39.4, 41.5 ohm (24) | 40.1, 39.5 ohm (10) | 36 to 44 ohm |
 | termination (fixed) | 40.0 ohm | 46.8 ohm | 33.8 ohm | 40 ohm +-15% (plan budget, missed) |
 | canceller tau_n, full scale over tau_n, LSB over tau_n | 4.33 ps, 2.22, 0.148 | 4.56 ps, 2.42, 0.161 | 3.99 ps, 1.96, 0.131 | plan: full scale at least 1.6 at ff, LSB at most 0.2 at ss |
@@ -69,6 +69,12 @@ simulates the whole lane at the trained codes with 40 PRBS7 words and both neigh
 |---|---|---|
 | victim S21 at 8 GHz, 40 ohm ports, no pads | -8.00 dB | -8 +-0.5 dB |
 | FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
+
+The model rows come from bench model at commit e58e4cb, the logic bench from commit 5af732b on
+the exported model parameters, bench xtalk from commit 80ad46b (CPU 2545 s), and the block rows
+from the block benches at commit 8626db2 (reference DAC) and 5097c95 (the others), all on
+2026-12-20 and from the schematic unless marked as the model. Bench model's CPU covers its
+block runs and training.
 
 A single lane run proves no low error rate, and ngspice's devices are noiseless in transient:
 the bit counts above are all that was compared. The eye is the DFE-conditioned eye on rx_in at
