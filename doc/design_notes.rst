@@ -606,3 +606,18 @@ Reference DAC bench at tt and ff
    With 0.1 fF shunted on every node, the reference DAC bench's code sweep stopped on "Timestep
    too small" 0.47 ns after its start at tt and ff, and with no shunt at all at ff. A 1 Gohm shunt
    on every node, as the lane deck uses, lets the sweep run at every corner.
+
+Deck benches without schematics
+   The first full sign-off run of the trained lane (``.ci/run`` on a clean clone of e99dee7,
+   68.6 minutes of wall time with a second run sharing the machine for its last 16 minutes)
+   reported an error on the driver and delay-line rows at tt: for the deck benches sign-off needs
+   each cell's schematic, and the library named only the netlists. The library now names
+   ``analog/{cell}.sp`` as both; a run of the driver rows alone then passed.
+
+Reversed-trim fault at ff
+   In the same run the reversed-trim fault raised train_us to 22 us at tt and ss, but at ff the
+   patched slicer offset-table run stopped on "Timestep too small" at the pad node 28 ps into one
+   decision, so train_time had no ff value and the fault was not counted. The unpatched ff
+   offset-table runs converge. The search's pad levels differ with the reversed trim, and the
+   deck meets a level where the first clock edge stalls the time step. Not mended yet; the fault
+   stands in the pending list.
