@@ -553,13 +553,24 @@ Crosstalk bench at aligned neighbours
 
 Overrange case on block-run parameters
    On the typical block-run parameters the canceller's full scale by the whole-waveform fit is
-   2.46 times the nominal coupling, but at the sampling instants it reaches further: the tallest
-   model eye takes code 15 only from 4.2 times the nominal coupling. At 1.2 times the fitted full
-   scale (2.96) training ended with both gains at 11, and at 5.0 times the nominal coupling at 14,
-   so overrange was never raised and logic_overrange_flag reads 0. On the synthetic parameters
-   the two scales agreed and the case passed. With the flag case inside the canceller's real
-   reach, the time-out fault cannot turn that row from pass to fail. The same parameters train
-   the left gain to +5 against the tallest eye at +3.
+   2.46 times the nominal coupling, but the LMS nulls the crosstalk at the sampling instants,
+   and there code 15 reaches further. At 1.2 times the fitted full scale (2.96) training ended
+   with both gains at 11 and no overrange, so logic_overrange_flag read 0, and the time-out
+   fault could not turn it from pass to fail. On the synthetic parameters the canceller has the
+   crosstalk's shape and the two scales agree. Cause: about a fifth of the FEXT is not a
+   derivative, and near the eye's centre, where the neighbour's pad has nearly settled, that
+   part is most of what is left, so the code that nulls it there is 0.3 to 0.7 of the
+   whole-waveform one. Fix: the logic bench computes the reach at the sampling instants, the
+   coupling at which code 15 is the least-squares null of one side's crosstalk at the instants
+   of each delay code within an eighth of a UI of the typical trained delay (3.93 to 6.02 times
+   the nominal at tt, delay codes 39 to 47), and runs the flag case at 1.2 times its top and
+   the no-flag case at 0.8 times its bottom. Over couplings 1 to 8 the centring placed the phase
+   at delay codes 43 to 47. At 7.23 both gains pinned at 15 and overrange rose at 7.49 us; at
+   3.15 they trained to 12/11 without it (logic bench, block-run parameters at tt). The case on
+   the whole-waveform full scale stays, as a listed miss that the bench prints and does not
+   count. At 11 times the nominal the eye with the canceller off is closed and training
+   times out before its LMS phase, so the flag case cannot sit far above the reach either. The
+   same parameters train the left gain to +5 against the tallest eye at +3.
 
 Breakpoints of the bench sources
    The lane deck took 15,912 time points where its 2 ps maximum step alone needs about 10,800.

@@ -111,11 +111,14 @@ fix, and the finding stays in the project's list of pending rows until that part
        * logic/tests/test_lms_unit.py::test_lms_saturation_and_signs (1.2 times full scale is
          flagged, 0.8 times is not)
        * logic/tests/test_cosfex_logic_unit.py::test_train_and_wake (left coupling of 18 codes)
-       * bench logic, cases coupling_1.2_full_scale and coupling_0.8_full_scale, rows
-         logic_overrange_flag and logic_failures. On the typical block-run parameters the
-         flag case misses: 1.2 times the whole-waveform full scale lies inside the range that
-         code 15 covers at the sampling instants (Design notes, Overrange case on block-run
-         parameters), so both rows and the fault below stand in the project's pending list.
+       * bench logic, cases coupling_1.2_sampling_reach (flagged) and
+         coupling_0.8_sampling_reach (not flagged), on the canceller's reach at the sampling
+         instants over the phases within an eighth of a UI of the typical trained delay, rows
+         logic_overrange_flag and logic_failures
+       * bench logic, cases coupling_1.2_full_scale and coupling_0.8_full_scale, on the
+         whole-waveform full scale. The flag case is a listed miss: 1.2 times that full scale
+         lies inside what code 15 covers at the sampling instants (Design notes, Overrange case
+         on block-run parameters), and it stands in the project's pending list.
        * fault timeout_never_expires, row logic_overrange_flag
    * - R6
      - A runt edge on a WCK restart, or a reset released near an edge, moves the RX divider

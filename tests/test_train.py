@@ -265,3 +265,33 @@ def test_reset_test_counts_each_unknown_output_bit(tmp_path):
 def test_missing_logic_fails(tmp_path):
     with pytest.raises(train.TrainError):
         train.Simulator(tmp_path, tmp_path / "nowhere").build()
+
+
+def test_sampling_reach_of_a_canceller_shaped_like_its_crosstalk():
+    # On the synthetic channel code c adds c/7 of the FEXT with the opposite sign at every
+    # instant, so code 15 nulls 15/7 of the nominal coupling at every phase, as the whole-waveform
+    # fit also gives.
+    parameters = Parameters.synthetic()
+    reach = train.sampling_reach(parameters, 20, bits=1024)
+    print(f"synthetic reach {reach.low:.4f} to {reach.high:.4f} over delay codes {reach.codes}, "
+          f"full scale {parameters.canceller_full_scale():.4f}")
+    assert reach.codes == list(range(16, 25))
+    assert reach.low == pytest.approx(15 / 7, rel=1e-6)
+    assert reach.high == pytest.approx(15 / 7, rel=1e-6)
+    assert parameters.canceller_full_scale() == pytest.approx(15 / 7, rel=1e-6)
+
+
+def test_sampling_reach_spans_the_phase_on_the_typical_block_runs():
+    parameters = Parameters.from_json(train.CASES / "model_tt.json")
+    reach = train.sampling_reach(parameters, 43, bits=1024)
+    print(f"typical reach {reach.low:.3f} to {reach.high:.3f} over delay codes {reach.codes}")
+    assert reach.codes[0] < 43 < reach.codes[-1]
+    assert 1.0 < reach.low < reach.high
+
+
+def test_a_listed_miss_is_printed_and_a_listed_pass_counts(capsys):
+    tally = train._Tally()
+    assert tally.listed("case_a", ["overrange was not raised"], "line", "reason") is True
+    assert tally.listed("case_b", [], "line", "reason") is False
+    out = capsys.readouterr().out
+    assert "MISS case_a (listed: reason)" in out and "FAIL case_b" in out
