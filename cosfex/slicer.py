@@ -525,9 +525,11 @@ xdut rx_in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd 0 slicer
 cq q 0 {Q_LOAD:g}
 cqb qb 0 {QB_LOAD:g}
 
-* The first Newton attempt at each operating point fails on the BSIM-CMG thermal nodes and
-* gmin stepping solves it, so the attempt is skipped: a fifth less CPU a decision
-.option noopiter
+* The first Newton attempt at each operating point fails on the BSIM-CMG thermal nodes, so the
+* attempt is skipped: a fifth less CPU a decision. Source stepping solves it: gmin stepping once
+* settled a reversed trim bank at ff and full code on a point drawing 4e6 A from the supply,
+* and the evaluation from there stopped on its time step
+.option noopiter gminsteps=0
 .nodeset v(q)=0 v(qb)={{vdd}}
 """
 

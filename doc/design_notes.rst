@@ -628,7 +628,11 @@ Deck benches without schematics
 Reversed-trim fault at ff
    In the same run the reversed-trim fault raised train_us to 22 us at tt and ss, but at ff the
    patched slicer offset-table run stopped on "Timestep too small" at the pad node 28 ps into one
-   decision, so train_time had no ff value and the fault was not counted. The unpatched ff
-   offset-table runs converge. The search's pad levels differ with the reversed trim, and the
-   deck meets a level where the first clock edge stalls the time step. Not mended yet; the fault
-   stands in the pending list.
+   decision, so train_time had no ff value and the fault was not counted. Cause: with the first
+   Newton attempt skipped, gmin stepping settled the first decision at full positive code on an
+   operating point that drew 4e6 A from the supply, and the transient from there stalled. Fix:
+   the slicer decks find their operating points by source stepping (``gminsteps=0``). The five
+   lane slicers' offset tables then stay within 0.31 mV of the old ones at every corner (their
+   bisection resolution is 0.2 mV a bracket end), bench slicer_trim at tt prints the same 3.472
+   mV and 29.32 ps in 216 CPU s, and bench model on the patched copy at ff reads train_us 22
+   (``signoff sim ... model --corner ff``).

@@ -44,8 +44,8 @@ fix, and the finding stays in the project's list of pending rows until that part
        * bench logic, cases train_tt, train_ss and train_ff (every trim within one code of the
          smallest offset), row logic_failures
        * bench lane at tt, ss and ff, rows lane_errors and lane_bits
-       * fault reversed_trim_sign in bench model, row train_time (train_us 22 at tt with the
-         patch, against 8.3 without it, by signoff sim on a patched copy)
+       * fault reversed_trim_sign in bench model, row train_time (train_us 22 at tt and ff with
+         the patch, against 8.3 and 10.1 without it, by signoff sim on a patched copy)
    * - R2
      - The model had no absolute timing. TX launch delay, WCK insertion delay and slicer
        aperture differ by two or three gate delays, 16 to 32 ps at ss, against an eye of about

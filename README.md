@@ -49,7 +49,8 @@ simulates the whole lane at the trained codes with 40 PRBS7 words and both neigh
 | wake from idle, worst of 32 cases (model, wake_words) | 46 words | 46 words | 45 words | at most 64 words |
 | voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 59.9 mV | 59.2 mV | 59.4 mV | at least 20 mV (stretch) |
 | CPU of bench model (block runs and training) | 525 s | 506 s | 533 s | |
-| logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 1, 0, 0 | | | 0, 0, 1 (two missed) |
+| logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 0, 0, 1 | | | 0, 0, 1 |
+| canceller reach at the sampling instants, delay codes within 1/8 UI of the trained one (logic bench, model) | 3.93 to 6.02 of nominal | | | overrange flagged at 1.2 times the top (7.23), not at 0.8 times the bottom (3.15) |
 | fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | 0.487 (aligned; 0.087 half a UI late) | | | at most 0.5 at tt |
 
 | Blocks | tt | ss | ff | Limit |
@@ -70,11 +71,12 @@ simulates the whole lane at the trained codes with 40 PRBS7 words and both neigh
 | victim S21 at 8 GHz, 40 ohm ports, no pads | -8.00 dB | -8 +-0.5 dB |
 | FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
 
-The model rows come from bench model at commit e58e4cb, the logic bench from commit 5af732b on
-the exported model parameters, bench xtalk from commit 80ad46b (CPU 2545 s), and the block rows
-from the block benches at commit 8626db2 (reference DAC) and 5097c95 (the others), all on
-2026-12-20 and from the schematic unless marked as the model. Bench model's CPU covers its
-block runs and training.
+The model rows come from bench model at commit e58e4cb, the logic bench from commit 5cea388 on the
+exported model parameters (154 CPU s; its case at 1.2 times the whole-waveform full scale of 2.46
+is a listed miss, both gains at 11 without overrange), bench xtalk from commit 80ad46b (CPU 2545
+s), and the block rows from the block benches at commit 8626db2 (reference DAC) and 5097c95 (the
+others), all on 2026-12-20 and from the schematic unless marked as the model. Bench model's CPU
+covers its block runs and training.
 
 A single lane run proves no low error rate, and ngspice's devices are noiseless in transient:
 the bit counts above are all that was compared. The eye is the DFE-conditioned eye on rx_in at
