@@ -5,7 +5,8 @@
 module cosfex_lms #(
     parameter int DISCARD_WORDS = 9,
     parameter int GUARD_WORDS   = 1,
-    parameter int PASS_WORDS    = 192,
+    parameter int SEARCH_PAIRS  = 20,
+    parameter int PROBE_CODES   = 15,
     parameter int FRACTION_BITS = 2,
     parameter int COARSE_UPDATES = 32
 ) (
@@ -51,6 +52,13 @@ module cosfex_lms #(
     localparam int GAIN_LIMIT = 16 * ONE - 1;
     localparam int FULL_SCALE = 15 * ONE - ONE / 2;
 
+    // every lag of -4..4 is summed over the whole search
+    localparam int LAGS      = 9;
+    localparam int PAIR_USED = 2 * (32 - DISCARD_WORDS - 2 * GUARD_WORDS);
+    localparam int SUM_BITS  = $clog2(16 * PAIR_USED * SEARCH_PAIRS + 1) + 1;
+    localparam int PAIR_BITS = $clog2(SEARCH_PAIRS + 1);
+    localparam int PROBE     = PROBE_CODES * ONE;
+
     // block timing at the threshold output and at the words
     logic [4:0]  block_word;
     logic [5:0]  words_seen;
@@ -82,15 +90,17 @@ module cosfex_lms #(
     logic        high_sums;
     logic        end_sums;
     logic signed [4:0] level_sums;
-    logic signed [4:0] left_sums  [3];
-    logic signed [4:0] right_sums [3];
+    logic signed [4:0] left_sum;
+    logic signed [4:0] right_sum;
+    logic signed [5:0] left_trials  [LAGS];
+    logic signed [5:0] right_trials [LAGS];
 
     // accumulators
     logic signed [9:0]  level_block;
     logic signed [9:0]  left_block;
     logic signed [9:0]  right_block;
-    logic signed [11:0] left_lag_sum  [3];
-    logic signed [11:0] right_lag_sum [3];
+    logic signed [SUM_BITS-1:0] left_lag_sum  [LAGS];
+    logic signed [SUM_BITS-1:0] right_lag_sum [LAGS];
     logic signed [1:0]  sign_high;
     logic signed [6:0]  h1_value;
     logic signed [6:0]  dlev_value;
@@ -100,12 +110,17 @@ module cosfex_lms #(
     logic        gains_moved;
     logic [5:0]  left_full_count;
     logic [5:0]  right_full_count;
-    logic [1:0]  pass;
-    logic [8:0]  pass_used;
+    logic [PAIR_BITS-1:0] search_pairs;
+    logic        probing;
+    logic        probe_last;
+    logic        delayed_probe;
+    logic        probe_word;
     logic        searching;
+    logic        choosing;
+    logic [3:0]  candidate;
     logic        keeping_lags;
-    logic signed [11:0] left_best;
-    logic signed [11:0] right_best;
+    logic signed [SUM_BITS-1:0] left_best;
+    logic signed [SUM_BITS-1:0] right_best;
     logic        settled;
     logic        counting;
     logic        average_1;
@@ -121,10 +136,8 @@ module cosfex_lms #(
     logic signed [2:0] total;
     logic signed [7:0] left_next_gain;
     logic signed [7:0] right_next_gain;
-    logic signed [11:0] left_strongest;
-    logic signed [11:0] right_strongest;
-    logic [3:0]  left_choice;
-    logic [3:0]  right_choice;
+    logic signed [SUM_BITS-1:0] left_candidate_sum;
+    logic signed [SUM_BITS-1:0] right_candidate_sum;
     logic [1:0]  updates;
     logic signed [6:0] h1_before   [3];
     logic signed [6:0] dlev_before [3];
@@ -135,6 +148,11 @@ module cosfex_lms #(
 
     // ones of each set less ones of the other; $countones only ever gets a variable, because
     // Icarus counts an expression given to it wrongly
+    // a search word counts twice at the gains and once less with the probe added
+    function automatic logic signed [5:0] weighted(input logic signed [4:0] value, input logic probe);
+        return probe ? -6'(value) : 6'(value) <<< 1;
+    endfunction
+
     function automatic logic signed [4:0] signed_ones(input logic [7:0] up, input logic [7:0] down);
         return 5'($countones(up)) - 5'($countones(down));
     endfunction
@@ -225,6 +243,7 @@ module cosfex_lms #(
     assign delayed_word  = block_word - word_delay[4:0];
     assign delayed_high  = phase_high ^ (6'(block_word) < word_delay);
     assign delayed_valid = words_seen >= word_delay;
+    assign delayed_probe = (6'(block_word) < word_delay) ? probe_last : probing;
     assign used          = enable && delayed_valid &&
                            delayed_word >= 5'(DISCARD_WORDS + GUARD_WORDS) &&
                            delayed_word < 5'(32 - GUARD_WORDS);
@@ -250,20 +269,22 @@ module cosfex_lms #(
             use_word       <= 1'b0;
             high_word      <= 1'b0;
             end_word       <= 1'b0;
+            probe_word     <= 1'b0;
+            probe_last     <= 1'b0;
             use_sums       <= 1'b0;
             high_sums      <= 1'b0;
             end_sums       <= 1'b0;
             level_sums     <= '0;
-            for (int trial = 0; trial < 3; trial++) begin
-                left_sums[trial]  <= '0;
-                right_sums[trial] <= '0;
+            left_sum       <= '0;
+            right_sum      <= '0;
+            for (int trial = 0; trial < LAGS; trial++) begin
+                left_trials[trial]  <= '0;
+                right_trials[trial] <= '0;
             end
         end else if (enable || use_word || end_word || use_sums || end_sums) begin
             logic [15:0] sign_bits;
             logic [24:0] left_window;
             logic [24:0] right_window;
-            logic [4:0]  left_shift;
-            logic [4:0]  right_shift;
 
             // sums of the word registered last cycle
             use_sums  <= use_word;
@@ -274,27 +295,26 @@ module cosfex_lms #(
                 left_window  = window_of(left_word, left_current, left_previous, odd_word);
                 right_window = window_of(right_word, right_current, right_previous, odd_word);
 
-                // The lag search tries three lags a pass (-4..-2, -1..1, 2..4); afterwards the
-                // first trial is the chosen lag
-                left_shift   = searching ? 5'(3 * pass) : 5'(left_index);
-                right_shift  = searching ? 5'(3 * pass) : 5'(right_index);
-                left_window  = left_window >> left_shift;
-                right_window = right_window >> right_shift;
-                level_sums   <= signed_ones(sign_bits[15:8], sign_bits[7:0]);
-                left_sums[0]  <= correlation(sign_bits, left_window[15:0]);
-                right_sums[0] <= correlation(sign_bits, right_window[15:0]);
+                level_sums <= signed_ones(sign_bits[15:8], sign_bits[7:0]);
+                left_sum   <= correlation(sign_bits, 16'(left_window >> left_index));
+                right_sum  <= correlation(sign_bits, 16'(right_window >> right_index));
+
+                // every lag on the same words
                 if (searching) begin
-                    left_sums[1]  <= correlation(sign_bits, left_window[16:1]);
-                    right_sums[1] <= correlation(sign_bits, right_window[16:1]);
-                    left_sums[2]  <= correlation(sign_bits, left_window[17:2]);
-                    right_sums[2] <= correlation(sign_bits, right_window[17:2]);
+                    for (int trial = 0; trial < LAGS; trial++) begin
+                        left_trials[trial]  <= weighted(correlation(sign_bits, 16'(left_window >> trial)),
+                                                        probe_word);
+                        right_trials[trial] <= weighted(correlation(sign_bits, 16'(right_window >> trial)),
+                                                        probe_word);
+                    end
                 end
             end
 
             // the word and its block timing
-            use_word  <= used;
-            high_word <= delayed_high;
-            end_word  <= enable && delayed_valid && delayed_word == 5'd31;
+            use_word   <= used;
+            high_word  <= delayed_high;
+            probe_word <= delayed_probe;
+            end_word   <= enable && delayed_valid && delayed_word == 5'd31;
             if (enable) begin
                 pattern_word   <= pattern;
                 pattern_last   <= pattern_word[15];
@@ -313,10 +333,13 @@ module cosfex_lms #(
                 block_word <= '0;
                 words_seen <= '0;
                 phase_high <= 1'b1;
+                probe_last <= 1'b0;
             end else begin
                 block_word <= block_word + 5'd1;
-                if (block_word == 5'd31)
+                if (block_word == 5'd31) begin
                     phase_high <= !phase_high;
+                    probe_last <= probing;
+                end
                 if (words_seen != 6'd63)
                     words_seen <= words_seen + 6'd1;
             end
@@ -356,9 +379,11 @@ module cosfex_lms #(
             right_total      <= '0;
             h1_total         <= '0;
             dlev_total       <= '0;
-            pass             <= '0;
-            pass_used        <= '0;
+            search_pairs     <= '0;
+            probing          <= 1'b0;
             searching        <= 1'b0;
+            choosing         <= 1'b0;
+            candidate        <= '0;
             keeping_lags     <= 1'b0;
             counting         <= 1'b0;
             updates          <= '0;
@@ -370,7 +395,7 @@ module cosfex_lms #(
             right_best       <= '0;
             left_index       <= 4'd4;
             right_index      <= 4'd4;
-            for (int trial = 0; trial < 3; trial++) begin
+            for (int trial = 0; trial < LAGS; trial++) begin
                 left_lag_sum[trial]  <= '0;
                 right_lag_sum[trial] <= '0;
             end
@@ -392,9 +417,11 @@ module cosfex_lms #(
                 left_block       <= '0;
                 right_block      <= '0;
                 sign_high        <= '0;
-                pass             <= '0;
-                pass_used        <= '0;
+                search_pairs     <= '0;
+                probing          <= 1'b0;
                 searching        <= lag_search;
+                choosing         <= 1'b0;
+                candidate        <= '0;
                 keeping_lags     <= !lag_search;
                 counting         <= 1'b0;
                 updates          <= '0;
@@ -404,7 +431,7 @@ module cosfex_lms #(
                 end
                 left_best        <= '0;
                 right_best       <= '0;
-                for (int trial = 0; trial < 3; trial++) begin
+                for (int trial = 0; trial < LAGS; trial++) begin
                     left_lag_sum[trial]  <= '0;
                     right_lag_sum[trial] <= '0;
                 end
@@ -412,15 +439,13 @@ module cosfex_lms #(
                 // accumulate the used words of the block
                 if (use_sums) begin
                     level_block <= level_block + 10'(level_sums);
-                    left_block  <= left_block + 10'(left_sums[0]);
-                    right_block <= right_block + 10'(right_sums[0]);
-                    if (searching && (settled || counting)) begin
-                        counting <= 1'b1;
-                        for (int trial = 0; trial < 3; trial++) begin
-                            left_lag_sum[trial]  <= left_lag_sum[trial] + 12'(left_sums[trial]);
-                            right_lag_sum[trial] <= right_lag_sum[trial] + 12'(right_sums[trial]);
+                    left_block  <= left_block + 10'(left_sum);
+                    right_block <= right_block + 10'(right_sum);
+                    if (searching && counting) begin
+                        for (int trial = 0; trial < LAGS; trial++) begin
+                            left_lag_sum[trial]  <= left_lag_sum[trial] + SUM_BITS'(left_trials[trial]);
+                            right_lag_sum[trial] <= right_lag_sum[trial] + SUM_BITS'(right_trials[trial]);
                         end
-                        pass_used <= pass_used + 9'd1;
                     end
                 end
 
@@ -449,6 +474,13 @@ module cosfex_lms #(
                         end
                         if (updates != 2'd3)
                             updates <= updates + 2'd1;
+
+                        // the search counts whole block pairs from the first one after h1
+                        // and dlev settle
+                        if (searching && counting)
+                            search_pairs <= search_pairs + 1'b1;
+                        else if (searching && settled)
+                            counting <= 1'b1;
                         if (average && level_updates != 4'd8) begin
                             level_updates <= level_updates + 4'd1;
                             h1_total      <= h1_total + 11'(h1_value);
@@ -519,24 +551,47 @@ module cosfex_lms #(
                 end
             end
 
-            // A transition one bit off correlates at minus half the true value, so the lag
-            // kept is the most negative sum, the sign that a positive canceller code cancels
-            if (!load && searching && pass_used == 9'(PASS_WORDS)) begin
-                for (int trial = 0; trial < 3; trial++) begin
-                    left_lag_sum[trial]  <= '0;
-                    right_lag_sum[trial] <= '0;
+            // Every other block pair of the search runs with both gains raised by the probe, at
+            // the edge where the thresholds change, so the discarded words cover the step
+            if (!load && searching && enable && block_word == 5'd31 && !phase_high) begin
+                probing      <= !probing;
+                left_gain    <= clamp_gain(probing ? 9'(left_gain) - 9'(PROBE) : 9'(left_gain) + 9'(PROBE));
+                right_gain   <= clamp_gain(probing ? 9'(right_gain) - 9'(PROBE) : 9'(right_gain) + 9'(PROBE));
+                update_gains <= 1'b1;
+            end
+
+            // Each sum is the correlation at the gains plus its difference from that with the
+            // probe added, and the lag kept is the most negative sum. The difference is the
+            // canceller's own response, which peaks at the lag where a positive code cancels,
+            // whereas the FEXT alone can correlate as much one bit away at some sampling
+            // phases, where a gain adapted on it runs to the clamp. A coupling far beyond the
+            // probe saturates the error signs and hides the difference, and the correlation
+            // then decides. The sums are compared one lag a cycle, the first of equal ones
+            // kept, to keep a nine-way compare out of a single cycle.
+            if (!load && searching && search_pairs == PAIR_BITS'(SEARCH_PAIRS)) begin
+                searching    <= 1'b0;
+                counting     <= 1'b0;
+                choosing     <= 1'b1;
+                candidate    <= '0;
+                probing      <= 1'b0;
+                left_gain    <= probing ? clamp_gain(9'(left_gain) - 9'(PROBE)) : left_gain;
+                right_gain   <= probing ? clamp_gain(9'(right_gain) - 9'(PROBE)) : right_gain;
+                update_gains <= 1'b1;
+            end
+            if (!load && choosing) begin
+                if (candidate == 4'd0 || left_candidate_sum < left_best) begin
+                    left_best  <= left_candidate_sum;
+                    left_index <= candidate;
                 end
-                left_best   <= left_strongest;
-                right_best  <= right_strongest;
-                left_index  <= left_choice;
-                right_index <= right_choice;
-                pass_used   <= '0;
-                if (pass == 2'd2) begin
-                    searching <= 1'b0;
-                    counting  <= 1'b0;
-                    lag_done  <= 1'b1;
+                if (candidate == 4'd0 || right_candidate_sum < right_best) begin
+                    right_best  <= right_candidate_sum;
+                    right_index <= candidate;
+                end
+                if (candidate == 4'(LAGS - 1)) begin
+                    choosing <= 1'b0;
+                    lag_done <= 1'b1;
                 end else begin
-                    pass <= pass + 2'd1;
+                    candidate <= candidate + 4'd1;
                 end
             end
 
@@ -562,28 +617,8 @@ module cosfex_lms #(
         right_next_gain = clamp_gain(9'(right_gain) - 9'(sign_of(12'(right_block))) * step);
     end
 
-    // strongest cancelling lag so far, after this pass: the pass's smallest sum, the first
-    // of equal ones, replaces the best when it is smaller
-    always_comb begin
-        logic [1:0] left_least;
-        logic [1:0] right_least;
-        left_least  = (left_lag_sum[0] <= left_lag_sum[1] && left_lag_sum[0] <= left_lag_sum[2]) ? 2'd0 :
-                      (left_lag_sum[1] <= left_lag_sum[2]) ? 2'd1 : 2'd2;
-        right_least = (right_lag_sum[0] <= right_lag_sum[1] && right_lag_sum[0] <= right_lag_sum[2]) ? 2'd0 :
-                      (right_lag_sum[1] <= right_lag_sum[2]) ? 2'd1 : 2'd2;
-        left_strongest  = left_best;
-        right_strongest = right_best;
-        left_choice     = left_index;
-        right_choice    = right_index;
-        if (left_lag_sum[left_least] < left_best) begin
-            left_strongest = left_lag_sum[left_least];
-            left_choice    = 4'(3 * pass) + 4'(left_least);
-        end
-        if (right_lag_sum[right_least] < right_best) begin
-            right_strongest = right_lag_sum[right_least];
-            right_choice    = 4'(3 * pass) + 4'(right_least);
-        end
-    end
+    assign left_candidate_sum  = left_lag_sum[candidate];
+    assign right_candidate_sum = right_lag_sum[candidate];
 
     // The lag search starts once h1 and dlev have moved by at most a code over three updates
     assign h1_drift   = 8'(h1_value) - 8'(h1_before[2]);
