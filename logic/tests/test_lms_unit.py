@@ -31,7 +31,7 @@ class Lane:
     """Samples of ones in DAC codes: level c0 and tap c1 about the reference, FEXT k times the
     neighbour transition at its lag, less the canceller's gain times the same transition."""
 
-    def __init__(self, seed, level, tap, coupling, lags, odd=False, noise=0.5, words=12000):
+    def __init__(self, seed, level, tap, coupling, lags, odd=False, noise=0.5, words=12000, spread=None):
         generator = np.random.default_rng(seed)
         self.generator = generator
         self.data = generator.integers(0, 2, 16 * words)
@@ -39,6 +39,8 @@ class Lane:
         self.level, self.tap, self.coupling, self.lags = level, tap, coupling, lags
         self.mask = 0xAAAA if odd else 0x5555
         self.noise = noise
+        # FEXT of one side at further lags, which the canceller does not reach: {side: {lag: k}}
+        self.spread = spread or {}
 
     def errors(self, index, phase_high, h1, dlev, gains):
         threshold_11 = dlev + h1
@@ -57,6 +59,8 @@ class Lane:
                 stream = self.neighbours[side]
                 transition = int(stream[n + lag]) - int(stream[n + lag - 1])
                 sample += (gains[side] - self.coupling[side]) * transition
+                for other, coupling in self.spread.get(side, {}).items():
+                    sample -= coupling * (int(stream[n + other]) - int(stream[n + other - 1]))
             sample += self.generator.normal(0, self.noise)
             result |= int(sample > threshold) << bit
         return result
@@ -178,6 +182,21 @@ async def near_full_scale(dut):
 
 
 @cocotb.test()
+async def follows_the_canceller(dut):
+    """FEXT that correlates more one bit later than at the canceller's lag, as at the fast
+    corner's later sampling phases: the lag kept is the canceller's, whose gain settles inside
+    the range, where a search on the FEXT alone takes the later lag and runs the gain to +15."""
+    await start(dut)
+    lane = Lane(5, level=22, tap=7, coupling=(4, 6), lags=(0, -1), spread={0: {1: 6}})
+    trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0))
+    gains = trace[-1][2]
+    dut._log.info(f"gains {gains}, lags {lags} (0, -1), left FEXT 4 codes at lag 0 and 6 at lag 1")
+    assert lags == (0, -1)
+    assert abs(gains[0]) <= 3 and abs(gains[1] - 6) <= 1
+    assert int(dut.left_saturated.value) == 0 and int(dut.right_saturated.value) == 0
+
+
+@cocotb.test()
 async def single_signs(dut):
     """Errors always above the 11 level and below the 01 level walk h1 up one code a block pair."""
     await start(dut)
@@ -200,3 +219,9 @@ def test_lms(preset, odd):
 def test_lms_saturation_and_signs():
     run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
         env={"COCOTB_TEST_FILTER": "saturates|near_full_scale|single_signs"})
+
+
+def test_lms_lag_of_the_canceller():
+    print("FEXT one bit past the canceller's lag: the search keeps the canceller's lag")
+    run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
+        env={"COCOTB_TEST_FILTER": "follows_the_canceller"})
