@@ -70,6 +70,10 @@ WAKE_LIMIT_WORDS = 64
 WAKE_MARGIN_WORDS = 16
 WAKE_ORDER_SEED = 3
 TRAIN_LIMIT_US = 20.0
+
+# TRAIN held back by these words at the fast corner, whose neighbour lags and flags must not depend
+# on the word at which TRAIN arrives
+LATE_TRAIN_WORDS = (1, 3, 7, 13)
 ADAPT_BOUND_US = 20.0
 ADAPT_POLL_WORDS = 8
 ADAPT_CONFIRM_WORDS = 128
@@ -107,11 +111,14 @@ ID_REGISTER = 0x00
 IDENTITY = 0xC0F5
 COMMAND = 0x01
 STATUS_REGISTER = 0x02
+DRIVER_REGISTER = 0x04
 H1_REGISTER = 0x06
 H1_PRESET = 0x10
 LAG_REGISTER = 0x13
 TRAIN_WORDS = 0x1C
 COMMANDS = {"train": 0x0001, "idle": 0x0002, "wake": 0x0004, "adapt": 0x0008}
+PHASES = ("ready", "reset", "trim", "coarse", "lock", "lag", "lms", "recentre", "check", "idle",
+          "wake", "bist", "start")
 STATUS_BUSY = 0x0020
 STATUS_RX_VALID = 0x0040
 STATUS_FIFO_ERROR = 0x0080
@@ -352,6 +359,14 @@ class _Bench:
         self.unknown = {}
         self.waiting = None
 
+        # read the sequencer phase through the bench top's hierarchy
+        try:
+            self.phase_handle = dut.logic_top.sequencer.phase
+        except AttributeError:
+            self.phase_handle = None
+        self.phase = None
+        self.phases = []
+
         # RX clock
         self.rx_running = False
         self.rx_start_task = None
@@ -412,6 +427,12 @@ class _Bench:
                 self.codes_value = codes_value
                 self.codes = codes_from_bus(codes_value)
                 self.code_values.append((cycle, codes_value))
+
+        if self.phase_handle is not None:
+            phase = self.read(self.phase_handle, "phase")
+            if phase != self.phase:
+                self.phase = phase
+                self.phases.append((cycle, phase))
 
         control = (value >> CLOCK_ENABLE_BIT & 1, value >> DIVIDER_RESET_BIT & 1)
         if control != self.rx_control:
@@ -570,7 +591,7 @@ class _Bench:
         cocotb.start_soon(self.feed_rx())
 
     async def run(self):
-        from cocotb.triggers import Timer
+        from cocotb.triggers import FallingEdge, Timer
 
         dut = self.dut
         case = self.case
@@ -590,6 +611,9 @@ class _Bench:
                 marks["ready"] = True
                 break
             await Timer(WORD_PS, unit="ps")
+        # hold TRAIN back by the case's delay, as a controller may
+        for _ in range(case.get("delay_words", 0)):
+            await FallingEdge(dut.clk)
         for address, value in case["writes"]:
             await self.write_register(address, value)
         marks["train_cycle"] = await self.write_register(COMMAND, COMMANDS["train"])
@@ -670,6 +694,7 @@ class _Bench:
     def save(self, marks, sim_cpu):
         marks["rx_starts"] = self.rx_starts
         marks["framings"] = self.framings
+        marks["phases"] = self.phases
         marks["unknown"] = self.unknown
         marks["codes"] = [[cycle, flat_codes(codes_from_bus(value))] for cycle, value in self.code_values]
         marks["sim_cpu_seconds"] = sim_cpu
@@ -773,6 +798,16 @@ class TrainResult:
     sim_us: float
     cpu_seconds: float = 0.0
     notes: list = field(default_factory=list)
+    phases: list = field(default_factory=list)
+
+    def phase_at(self, time_us):
+        """The sequencer phase in force at time_us, None before the first record."""
+        phase = None
+        for start, value in self.phases:
+            if start > time_us:
+                break
+            phase = value
+        return phase
 
     @property
     def wake_reached(self):
@@ -995,7 +1030,8 @@ def analyse(name, case, marks, records, corner):
                        latency_bits=latency, wake_words=wake_words, wakes=wakes, adapts=adapts,
                        status=status,
                        flag_us=flag_us, trace=trace, failures=failures,
-                       sim_us=(marks["end_cycle"] + 1) * WORD_PS * 1e-6, notes=notes)
+                       sim_us=(marks["end_cycle"] + 1) * WORD_PS * 1e-6, notes=notes,
+                       phases=[(to_us(cycle), phase) for cycle, phase in marks.get("phases", [])])
 
 
 # Icarus under cocotb
@@ -1088,11 +1124,11 @@ def all_wakes():
 
 def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
               wakes=None, adapts_first=(), adapts_last=(), writes=(), bound_us=TRAIN_BOUND_US,
-              divider_phase=0, restart_ps=0):
+              divider_phase=0, restart_ps=0, delay_words=0):
     from cosfex.model import JITTER, NOISE
 
     wakes = all_wakes() if wakes is None else list(wakes)
-    words = (RESET_WORDS + START_WORDS + int(bound_us * 1000) + CONFIRM_WORDS + 64
+    words = (RESET_WORDS + START_WORDS + delay_words + int(bound_us * 1000) + CONFIRM_WORDS + 64
              + len(wakes) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 8)
              + (len(adapts_first) + len(adapts_last))
              * (int(ADAPT_BOUND_US * 1000) + ADAPT_CONFIRM_WORDS + 64))
@@ -1102,29 +1138,33 @@ def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=No
             "adapt_bound_us": ADAPT_BOUND_US,
             "writes": [list(write) for write in writes],
             "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
-            "max_words": words, "reset_watch_words": 128}
+            "delay_words": delay_words, "max_words": words, "reset_watch_words": 128}
 
 
 def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts_first=(),
           adapts_last=(), h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0,
-          name=None, simulator=None):
+          name=None, simulator=None, writes=(), delay_words=0):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
     pairs, by default all four phases at all eight positions. adapts_first and adapts_last list
-    H1 codes from which the LMS runs again (ADAPT), before and after the wakes. Returns a
-    TrainResult.
+    H1 codes from which the LMS runs again (ADAPT), before and after the wakes. writes lists
+    (address, value) register writes made before TRAIN, and delay_words holds TRAIN back by that
+    many words after the logic is ready. Returns a TrainResult.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
     folder = simulator.folder
     parameters_path = folder / f"parameters_{name}.json"
     parameters.to_json(parameters_path)
-    writes = [] if h1_preset is None else [(H1_PRESET, h1_preset & 0x3F)]
+    # The driver code comes from the impedance calibration, as a controller writes it before training
+    writes = [(DRIVER_REGISTER, parameters.driver_code), *writes]
+    if h1_preset is not None:
+        writes.append((H1_PRESET, h1_preset & 0x3F))
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
                      wakes=wakes, adapts_first=adapts_first, adapts_last=adapts_last,
                      writes=writes, bound_us=bound_us,
-                     divider_phase=divider_phase, restart_ps=restart_ps)
+                     divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words)
     marks, records, cpu = simulator.run("run_case", case)
     result = analyse(name, case, marks, records, parameters.corner)
     result.failures += seed_failures(name, marks, records)
@@ -1505,6 +1545,32 @@ def run_bench(folder=None, logic=LOGIC):
         else:
             count(tally.case(name, problems, line))
     overrange_flagged = int(bool(flags) and all(flags))
+
+    # train again at the fast corner with TRAIN a few words later; the lags must not move
+    parameters, _ = corner_parameters("ff")
+    for words in LATE_TRAIN_WORDS:
+        name = f"train_ff_late_{words}"
+        try:
+            result = train(parameters, wakes=[], delay_words=words, name=name, simulator=simulator)
+        except TrainError as error:
+            count(tally.case(name, [str(error)], "did not run"))
+            continue
+        problems = list(result.failures) + trim_misses(result, parameters)
+        for flag in ("timeout", "overrange", "check_failed"):
+            if result.flag_us[flag] is not None:
+                phase = result.phase_at(result.flag_us[flag] - 0.002)
+                problems.append(f"{flag} at {result.flag_us[flag]:.3f} us in phase "
+                                f"{PHASES[phase] if phase is not None and phase < len(PHASES) else phase}")
+        if result.reached and result.train_us > TRAIN_LIMIT_US:
+            problems.append(f"training took {result.train_us:.2f} us, over {TRAIN_LIMIT_US:g} us")
+        if "ff" in results and result.lags != results["ff"].lags:
+            problems.append(f"lags {result.lags}, not the {results['ff'].lags} of train_ff")
+        elif "ff" not in results:
+            problems.append("train_ff did not run, so its lags are unknown")
+        count(tally.case(name, problems,
+                         f"TRAIN {words} words later: train_us {result.train_us:.3f} "
+                         f"({'reached' if result.reached else 'not reached'}), lags {result.lags}, "
+                         f"codes {describe(result.codes)}, {result.cpu_seconds:.1f} CPU s"))
 
     if "tt" in results:
         plot = plot_trace(results["tt"], folder / "training_trace.png")

@@ -295,3 +295,48 @@ def test_a_listed_miss_is_printed_and_a_listed_pass_counts(capsys):
     assert tally.listed("case_b", [], "line", "reason") is False
     out = capsys.readouterr().out
     assert "MISS case_a (listed: reason)" in out and "FAIL case_b" in out
+
+
+def _case_of_train(tmp_path, monkeypatch, **arguments):
+    seen = {}
+
+    class Stopped(Exception):
+        pass
+
+    def run(self, testcase, case):
+        seen.update(case)
+        raise Stopped
+
+    monkeypatch.setattr(train.Simulator, "run", run)
+    parameters = Parameters.synthetic("ss")
+    parameters.driver_code = 24
+    with pytest.raises(Stopped):
+        train.train(parameters, simulator=train.Simulator(tmp_path), **arguments)
+    return seen
+
+
+def test_training_starts_from_the_calibrated_driver_code(tmp_path, monkeypatch):
+    print("the harness writes the driver code of the impedance calibration before TRAIN")
+    case = _case_of_train(tmp_path, monkeypatch, h1_preset=5)
+    assert case["writes"] == [[train.DRIVER_REGISTER, 24], [train.H1_PRESET, 5]]
+    assert case["delay_words"] == 0
+
+
+def test_train_can_be_held_back_by_whole_words(tmp_path, monkeypatch):
+    early = _case_of_train(tmp_path, monkeypatch)
+    late = _case_of_train(tmp_path, monkeypatch, delay_words=13)
+    print(f"TRAIN 13 words later: {late['max_words'] - early['max_words']} more words of neighbour data")
+    assert late["delay_words"] == 13
+    assert late["max_words"] == early["max_words"] + 13
+
+
+def test_phase_at_a_time_reads_the_phase_records():
+    result = train.TrainResult(
+        name="x", corner="ff", codes=None, train_us=0.0, reached=False, logic_train_us=None,
+        train_words=None, lags=None, data_clean_us=None, latency_bits=None, wake_words=0, wakes=[],
+        adapts=[], status={}, flag_us={}, trace={}, failures=[], sim_us=0.0,
+        phases=[(-0.05, 12), (0.0, 0), (0.5, 1), (0.6, 2), (2.0, 0)])
+    assert result.phase_at(-0.1) is None
+    assert train.PHASES[result.phase_at(0.55)] == "reset"
+    assert train.PHASES[result.phase_at(1.99)] == "trim"
+    assert train.PHASES[result.phase_at(5.0)] == "ready"
