@@ -458,11 +458,22 @@ Eye height at ss with fitted codes
 Driver code written ahead of training
    Writing the calibrated driver code to DRIVER before TRAIN started training a few words later,
    and at ff training then ended on its time-out with the delay and canceller codes at reset,
-   while the same parameters trained in 10.06 us without the write. On the synthetic typical
-   parameters the right canceller gain also ended two codes from its best instead of one. The
-   cause inside the sequencer is not found yet. The lane now takes the calibrated driver code
-   beside the trained codes, and training starts as before. At ss the first trained lane had run
-   with the reset code 16 instead of the calibrated 24.
+   while the same parameters trained in 10.06 us without the write. With the ff parameters
+   exported later, TRAIN held back by 0 to 16 words never timed out, but at 1 and 5 words the
+   right gain pinned at +15 and raised overrange at the nominal coupling, at 11 words the check
+   failed, and six more offsets at ff and five of nine at ss kept wrong neighbour lags; four of
+   six other seeds at ff did the same. Every one of these went wrong in the lag search. Cause:
+   the search tried three lags a pass on 192 words each, and the noise on a sum (about 14
+   counts) was close to the true lag's signal (15 to 66), so the TRAIN word only chose which
+   noise won. At ff, coarse centring also placed some trainings late (delay 17), where the
+   crosstalk correlates about as much one bit after the canceller's lag, at which the canceller's
+   own response has the other sign, so the gain ran to the clamp. Summing every lag on the same
+   words still left 2 of 17 ff offsets wrong. Fix: the search sums all nine lags over 20 block
+   pairs with both gains raised by 15 codes on alternate pairs, and keeps the lag whose sum
+   with the canceller's own response is most negative. Bench logic now trains at ff with TRAIN
+   1, 3, 7 and 13 words late (10.37 to 10.60 us, lags 0 and 0 each time), and the harness writes
+   the calibrated driver code before TRAIN as a controller does. The LMS grew from 4,426 to
+   8,656 generic cells, and training from 8.27 to 8.76 us at tt.
 
 Lane bench
 ----------

@@ -189,7 +189,10 @@ fix, and the finding stays in the project's list of pending rows until that part
        * cal switch: bench slicer_trim at tt, ss and ff, rows slicer_offset and
          slicer_samples
        * delay range: bench delay_line at ff, row delay_range, and the cases of D2
-       * lag search: logic/tests/test_lms_unit.py::test_lms (both lags found)
+       * lag search: logic/tests/test_lms_unit.py::test_lms (both lags found) and
+         ::test_lms_lag_of_the_canceller (the canceller's lag kept with crosstalk one bit past
+         it); bench logic, cases train_ff_late_1, 3, 7 and 13 (lags as in train_ff with TRAIN
+         started later), row logic_failures
        * WCK termination: bench lane at tt, row lane_energy
        * DAC settling: bench ref_dac at tt, ss and ff (settle_ns, printed with no row)
        * StrongARM: bench slicer_trim at ss, row slicer_resolve

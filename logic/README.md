@@ -109,7 +109,7 @@ its full count.
 | trim | each slicer in turn, in cal mode with dfe_select forced, by the shared trim search, each output the majority of 32 samples | 1200 |
 | coarse centring | margin scan centre from VREF towards delay code 32; DLEV starts two codes above the eye top | 2000 |
 | lock | from aligner position 0, adds a word to the reference lag every 7 words until the aligned words match the reference copy of the pattern at one offset in two successive words | 250 |
-| lag search | LMS on H1 and DLEV; once both have settled, three passes of 192 used words try the neighbour lags -4..-2, -1..1 and 2..4 and keep the most negative correlation | 3500 |
+| lag search | LMS on H1 and DLEV; once both have settled, 20 block pairs sum every neighbour lag of -4..4 on the same words, with both gains raised by 15 codes on alternate pairs, and the lag with the most negative sum is kept | 3500 |
 | LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 64 gain updates and 8 level updates; overrange is judged at the end | 4000 |
 | re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
 | check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
@@ -119,9 +119,9 @@ lag rises a word at a try, so the first match from position 0 lies at an offset 
 frame is kept at a position of 16..31, in the middle of the aligner's range, which leaves a word
 either way for the restarts after it.
 
-A training on the link model with its synthetic parameters (`python3 -m cosfex.train bench`)
-took these words a phase: reset 42, trim 602, coarse centring 594, lock 117, lag search 1,861,
-LMS 4,000, re-centring 915 and check 285, 8,416 in all (8.44 us). Against the behavioural lane
+A training on the link model with the typical block-run parameters (bench logic, train_tt)
+took these words a phase: reset 44, trim 660, coarse centring 690, lock 119, lag search 1,947,
+LMS 4,000, re-centring 984 and check 287, 8,731 in all (8.76 us). Against the behavioural lane
 of the unit tests a training takes about 8,300 words.
 
 The LMS alternates thr_err between the 11 level (VREF + DLEV + H1) and the 01 level (VREF + DLEV
@@ -146,15 +146,25 @@ rounded, and the accumulator may run three quarters of a code past full scale, w
 stays at 15. The code then holds at the clamp while sign-sign steps dither the fraction, which
 unit steps on the code itself could not do.
 
-The lag search keeps the most negative correlation, the sign that a positive canceller code
-cancels, because a transition one bit away from the true lag correlates at about minus half the
-true value and would otherwise compete with it. It starts only when H1 and DLEV have moved by at
+The lag search keeps the most negative sum, the sign that a positive canceller code cancels.
+Each lag's sum is twice the correlation at the loaded gains less the correlation with the 15-code
+probe, which is the correlation plus the canceller's own response at that lag. The probe is what
+picks the lag at which the canceller acts: at a late sampling phase the crosstalk correlates about
+as strongly one bit after the canceller's lag, where the canceller's own response has the other
+sign, and a gain adapted there runs to the clamp. A coupling far beyond the probe hides the
+response in saturated error signs, and the correlation then decides. The nine sums are compared
+one lag a cycle, and the gains return to their loaded values when the search ends. It starts only when H1 and DLEV have moved by at
 most one code over their last three updates, because the error signs carry no crosstalk while the
 error threshold is far from the data level.
 
 `overrange` is raised when a canceller gain code has sat at +15 or -15 for the last 32 updates
 of the LMS phase, whatever the check then says. A coupling of 1.2 times the canceller's full
 scale keeps its code at 15 through the last updates, and one of 0.8 times settles near code 12.
+Against the link model the scale that counts is the canceller's reach at the sampling instants,
+since the error signs see the crosstalk only there. On the typical block-run parameters code 15
+reaches 3.9 to 6.0 times the nominal coupling at the phases within an eighth of a UI of the
+trained one, further than the 2.46 of the whole-waveform fit, so bench logic flags at 1.2 times
+the top of that span and not at 0.8 times its bottom.
 A check that sees any bit error sets `check_failed` and leaves `trained` clear.
 
 ADAPT runs the sequence from the lag phase on the frame, trims, centring and neighbour lags kept
@@ -221,24 +231,24 @@ of one point. The trained codes return when the scan ends.
 
 | Module | Function | Generic cells |
 |---|---|---|
-| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,553 of its own |
-| cosfex_regs | register block | 817 |
-| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,422 |
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,555 of its own |
+| cosfex_regs | register block | 821 |
+| cosfex_train | sequencer, phase counters, probe, lock and wake | 1,445 |
 | cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
 | cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
 | cosfex_align | 32-bit window, 16 offsets, 0, 1 or 2 words of delay | 486 |
 | cosfex_prbs_gen | PRBS7, 15 or 31, 16 bits a word (two instances) | 246 each |
 | cosfex_prbs_check | self-synchronising error count and frame offset against the reference over -32..31 bits | 2,833 |
 | cosfex_trim | trim search, one slicer at a time | 692 |
-| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,931 |
-| cosfex_lms | sign-sign LMS and lag search | 4,420 |
-| total | | 17,207, of them 3,108 flip-flops |
+| cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,907 |
+| cosfex_lms | sign-sign LMS and lag search | 8,656 |
+| total | | 21,448, of them 3,402 flip-flops |
 
 The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
 widest arithmetic is a 16-bit saturating count. Flattened, mapped by `abc` to two-input gates and
-measured by `ltp -noff`, the longest path is 38 gates, from a point's error sum to the BIST pass
-count in the margin scan, as long as the LMS's compare of its lag sums, so no path needs more than
-a cycle at 1 GHz. Placing a scan centre takes eleven cycles and
+measured by `ltp -noff`, the longest path is 34 gates, from the BIST dwell register to the
+margin scan's pass count, and the LMS's longest is 27 gates since it compares its lag sums one
+lag a cycle, so no path needs more than a cycle at 1 GHz. Placing a scan centre takes eleven cycles and
 the frame search encodes its nearest match in groups of eight for that reason.
 
 The engines form their sums inside their clocked blocks and hold their input registers while
@@ -269,7 +279,7 @@ The module tests run under pytest and drive each module in Icarus through cocotb
 | test_tx_gearbox_unit | bytes in order and the low byte in the middle of the cycle, with `clk` 40 ps either side of `tx_clk2` |
 | test_rx_gearbox_unit | no word lost or mixed at 16 RX phases with the RX clock exact and 300 ppm either way; slips; restart; a 1% offset raises a flag |
 | test_trim_unit | ten slicers with known offset tables end within one code of their best code; offsets beyond the range end at the rail |
-| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; lags found; a gain pinned at +15 is flagged; a coupling of 1.2 times full scale keeps its code at 15 and is flagged while one of 0.8 times settles within a code of 12 |
+| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; lags found; with crosstalk one bit past the canceller's lag the search keeps the canceller's lag and the gain stays off the clamp; a gain pinned at +15 is flagged; a coupling of 1.2 times full scale keeps its code at 15 and is flagged while one of 0.8 times settles within a code of 12 |
 | test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out |
 | test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes |
 | test_cosfex_logic_unit | every output known after reset; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
