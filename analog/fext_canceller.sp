@@ -2,27 +2,9 @@
 
 .subckt fext_canceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss
 
-* keeper level for idle plates
-* Every idle plate is held at 0.75*VDD, the middle of the POD swing, through its own
-* 100 kohm, so it neither floats nor couples the pad into rx_in, and a unit that turns on
-* steps by at most half the swing.
-Rkt vdd vkeep {100e3*res_scale}
-Rkb vkeep vss {300e3*res_scale}
-Ckeep vkeep vss {50e-15*cap_scale} $ holds vkeep against the plates' coupled swing
-
 * left sign decode
 Nlsbp lsign_b lsign vdd vdd pmos_lvt l=20n nfin=4 $ turns the 13 fF header gate on in about 30 ps
 Nlsbn lsign_b lsign vss vss nmos_lvt l=20n nfin=4
-
-* left inverting stage, powered only when lsign is set
-* Shunt feedback around an inverter whose trip point sits near 0.42 V, close to the pad's
-* average, so R1 carries little DC and the output rests near 0.3 V.
-Nlhp lvh lsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
-Nlfn lvl lsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
-Rl1 left lx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
-Rl2 linv lx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
-Nlan linv lx lvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
-Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
 
 * left gate drive, nand of bit and sign
 Nlgp0a lgd0 l0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
@@ -66,45 +48,9 @@ Nlgi3d lgi3_m lsign vss vss nmos_lvt l=20n nfin=1
 Nlgn3a lgn3 lgi3 vdd vdd pmos_lvt l=20n nfin=1
 Nlgn3b lgn3 lgi3 vss vss nmos_lvt l=20n nfin=1
 
-* left bank, switched on the pad side
-* Switch fins scale with the unit so every bit lags by the same R*C: 1.0 to 1.5 ps behind an
-* ideal capacitor at tt, 1.8 to 2.6 ps at ss.
-Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=15 $ 15 fins a unit; more would take the idle bank past 4 fF on rx_in
-Rlg0 lgd0 lgp0 {60e3*res_scale} $ bootstrap: 60 ps with the 1 fF gate, which then follows the channel and spares the pad
-Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=30
-Rlg1 lgd1 lgp1 {30e3*res_scale}
-Nlsp2 lp2 lgp2 left vdd pmos_slvt l=20n nfin=60
-Rlg2 lgd2 lgp2 {15e3*res_scale}
-Nlsp3 lp3 lgp3 left vdd pmos_slvt l=20n nfin=120
-Rlg3 lgd3 lgp3 {7.5e3*res_scale}
-Nlip0 lp0 lgi0 linv vdd pmos_slvt l=20n nfin=3 $ transmission gate for the stage's 0.15 to 0.5 V; small, the stage's own lag dominates
-Nlin0 lp0 lgn0 linv vss nmos_slvt l=20n nfin=3
-Nlip1 lp1 lgi1 linv vdd pmos_slvt l=20n nfin=6
-Nlin1 lp1 lgn1 linv vss nmos_slvt l=20n nfin=6
-Nlip2 lp2 lgi2 linv vdd pmos_slvt l=20n nfin=12
-Nlin2 lp2 lgn2 linv vss nmos_slvt l=20n nfin=12
-Nlip3 lp3 lgi3 linv vdd pmos_slvt l=20n nfin=24
-Nlin3 lp3 lgn3 linv vss nmos_slvt l=20n nfin=24
-Rlk0 lp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 8.5 kohm at 8 GHz, so an idle unit stays a series capacitor
-Rlk1 lp1 vkeep {100e3*res_scale}
-Rlk2 lp2 vkeep {100e3*res_scale}
-Rlk3 lp3 vkeep {100e3*res_scale}
-Cl0 lp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.25*tau_n at tt with R_s of 330 ohm
-Cl1 lp1 sum {4.7e-15*cap_scale}
-Cl2 lp2 sum {9.4e-15*cap_scale}
-Cl3 lp3 sum {18.8e-15*cap_scale}
-
 * right sign decode
 Nrsbp rsign_b rsign vdd vdd pmos_lvt l=20n nfin=4 $ turns the 13 fF header gate on in about 30 ps
 Nrsbn rsign_b rsign vss vss nmos_lvt l=20n nfin=4
-
-* right inverting stage, powered only when rsign is set
-Nrhp rvh rsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
-Nrfn rvl rsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
-Rr1 right rx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
-Rr2 rinv rx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
-Nran rinv rx rvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
-Nrap rinv rx rvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
 
 * right gate drive, nand of bit and sign
 Nrgp0a rgd0 r0 vdd vdd pmos_lvt l=20n nfin=1 $ pad switch on when bit set and sign 0
@@ -148,6 +94,89 @@ Nrgi3d rgi3_m rsign vss vss nmos_lvt l=20n nfin=1
 Nrgn3a rgn3 rgi3 vdd vdd pmos_lvt l=20n nfin=1
 Nrgn3b rgn3 rgi3 vss vss nmos_lvt l=20n nfin=1
 
+* bank and inverting stages
+Xcore left right sum lsign lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
++ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 linv rinv vdd vss
++ fext_canceller_core
+
+* wire loads
+Cw_lgp0_m lgp0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi0_m lgi0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp1_m lgp1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi1_m lgi1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp2_m lgp2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi2_m lgi2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgp3_m lgp3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_lgi3_m lgi3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp0_m rgp0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi0_m rgi0_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp1_m rgp1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi1_m rgi1_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp2_m rgp2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi2_m rgi2_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgp3_m rgp3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_rgi3_m rgi3_m vss {0.15e-15*cap_scale*wire_scale}
+.ends fext_canceller
+
+* The lane takes the decoded gate levels from the logic, so it instantiates this core alone.
+* linv and rinv come out as ports so that benches probe them in either subcircuit.
+.subckt fext_canceller_core left right sum lsign lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
++ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 linv rinv vdd vss
+
+* keeper level for idle plates
+* Every idle plate is held at 0.75*VDD, the middle of the POD swing, through its own
+* 100 kohm, so it neither floats nor couples the pad into rx_in, and a unit that turns on
+* steps by at most half the swing.
+Rkt vdd vkeep {100e3*res_scale}
+Rkb vkeep vss {300e3*res_scale}
+Ckeep vkeep vss {50e-15*cap_scale} $ holds vkeep against the plates' coupled swing
+
+* left inverting stage, powered only when lsign is set
+* Shunt feedback around an inverter whose trip point sits near 0.42 V, close to the pad's
+* average, so R1 carries little DC and the output rests near 0.3 V.
+Nlhp lvh lsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
+Nlfn lvl lsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
+Rl1 left lx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
+Rl2 linv lx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
+Nlan linv lx lvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
+Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
+
+* left bank, switched on the pad side
+* Switch fins scale with the unit so every bit lags by the same R*C: 1.0 to 1.5 ps behind an
+* ideal capacitor at tt, 1.8 to 2.6 ps at ss.
+Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=15 $ 15 fins a unit; more would take the idle bank past 4 fF on rx_in
+Rlg0 lgd0 lgp0 {60e3*res_scale} $ bootstrap: 60 ps with the 1 fF gate, which then follows the channel and spares the pad
+Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=30
+Rlg1 lgd1 lgp1 {30e3*res_scale}
+Nlsp2 lp2 lgp2 left vdd pmos_slvt l=20n nfin=60
+Rlg2 lgd2 lgp2 {15e3*res_scale}
+Nlsp3 lp3 lgp3 left vdd pmos_slvt l=20n nfin=120
+Rlg3 lgd3 lgp3 {7.5e3*res_scale}
+Nlip0 lp0 lgi0 linv vdd pmos_slvt l=20n nfin=3 $ transmission gate for the stage's 0.15 to 0.5 V; small, the stage's own lag dominates
+Nlin0 lp0 lgn0 linv vss nmos_slvt l=20n nfin=3
+Nlip1 lp1 lgi1 linv vdd pmos_slvt l=20n nfin=6
+Nlin1 lp1 lgn1 linv vss nmos_slvt l=20n nfin=6
+Nlip2 lp2 lgi2 linv vdd pmos_slvt l=20n nfin=12
+Nlin2 lp2 lgn2 linv vss nmos_slvt l=20n nfin=12
+Nlip3 lp3 lgi3 linv vdd pmos_slvt l=20n nfin=24
+Nlin3 lp3 lgn3 linv vss nmos_slvt l=20n nfin=24
+Rlk0 lp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 8.5 kohm at 8 GHz, so an idle unit stays a series capacitor
+Rlk1 lp1 vkeep {100e3*res_scale}
+Rlk2 lp2 vkeep {100e3*res_scale}
+Rlk3 lp3 vkeep {100e3*res_scale}
+Cl0 lp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.25*tau_n at tt with R_s of 330 ohm
+Cl1 lp1 sum {4.7e-15*cap_scale}
+Cl2 lp2 sum {9.4e-15*cap_scale}
+Cl3 lp3 sum {18.8e-15*cap_scale}
+
+* right inverting stage, powered only when rsign is set
+Nrhp rvh rsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
+Nrfn rvl rsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
+Rr1 right rx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
+Rr2 rinv rx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
+Nran rinv rx rvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
+Nrap rinv rx rvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
+
 * right bank, switched on the pad side, as the left
 Nrsp0 rp0 rgp0 right vdd pmos_slvt l=20n nfin=15 $ 15 fins a unit; more would take the idle bank past 4 fF on rx_in
 Rrg0 rgd0 rgp0 {60e3*res_scale} $ bootstrap: 60 ps with the 1 fF gate, which then follows the channel and spares the pad
@@ -186,27 +215,19 @@ Cw_lx lx vss {0.15e-15*cap_scale*wire_scale}
 Cw_linv linv vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgd0 lgd0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp0 lgp0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgp0_m lgp0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi0 lgi0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgi0_m lgi0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgn0 lgn0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgd1 lgd1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp1 lgp1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgp1_m lgp1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi1 lgi1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgi1_m lgi1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgn1 lgn1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgd2 lgd2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp2 lgp2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgp2_m lgp2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi2 lgi2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgi2_m lgi2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgn2 lgn2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgd3 lgd3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgp3 lgp3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgp3_m lgp3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi3 lgi3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_lgi3_m lgi3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgn3 lgn3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lp0 lp0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_lp1 lp1 vss {0.15e-15*cap_scale*wire_scale}
@@ -219,30 +240,22 @@ Cw_rx rx vss {0.15e-15*cap_scale*wire_scale}
 Cw_rinv rinv vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgd0 rgd0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp0 rgp0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgp0_m rgp0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi0 rgi0 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgi0_m rgi0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgn0 rgn0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgd1 rgd1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp1 rgp1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgp1_m rgp1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi1 rgi1 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgi1_m rgi1_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgn1 rgn1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgd2 rgd2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp2 rgp2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgp2_m rgp2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi2 rgi2 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgi2_m rgi2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgn2 rgn2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgd3 rgd3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp3 rgp3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgp3_m rgp3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi3 rgi3 vss {0.15e-15*cap_scale*wire_scale}
-Cw_rgi3_m rgi3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgn3 rgn3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rp0 rp0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rp1 rp1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rp2 rp2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rp3 rp3 vss {0.15e-15*cap_scale*wire_scale}
-.ends fext_canceller
+.ends fext_canceller_core

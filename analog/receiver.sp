@@ -1,22 +1,30 @@
 * Receiver
 .subckt receiver pad left right wck wckb reset ten cal force_hi force_lo
-+ hi0 hi1 hi2 hi3 hi4 hi5 lo0 lo1 lo2 lo3 lo4 lo5 er0 er1 er2 er3 er4 er5
-+ dl0 dl1 dl2 dl3 dl4 dl5 lsign l0 l1 l2 l3 rsign r0 r1 r2 r3
++ hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5
++ erb0 erb1 erb2 erb3 erb4 erb5
++ dl0 dl1 dl2 dl3 dl4 dl5
++ lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
++ rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3
 + ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4
 + ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4
 + err_ts err_t0 err_t1 err_t2 err_t3 err_t4
 + q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vdd vck vss
 
+* The logic's registers give the DACs their complement codes and the canceller its decoded
+* gate levels, so no static decoder runs in the lane.
+
 * input network
 Xtermination pad ten vdd vss termination
 Rs pad rx_in {330*res_scale} $ secondary ESD resistor, and the canceller gain is C*(R_s + 20 ohm)
 Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}
-Xcanceller left right rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss fext_canceller
+Xcanceller left right rx_in lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
++ rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 linv rinv vdd vss
++ fext_canceller_core
 
 * thresholds
-Xdac_hi hi0 hi1 hi2 hi3 hi4 hi5 thr_hi vdd vss ref_dac
-Xdac_lo lo0 lo1 lo2 lo3 lo4 lo5 thr_lo vdd vss ref_dac
-Xdac_err er0 er1 er2 er3 er4 er5 thr_err vdd vss ref_dac
+Xdac_hi hib0 hib1 hib2 hib3 hib4 hib5 thr_hi vdd vss ref_dac_core
+Xdac_lo lob0 lob1 lob2 lob3 lob4 lob5 thr_lo vdd vss ref_dac_core
+Xdac_err erb0 erb1 erb2 erb3 erb4 erb5 thr_err vdd vss ref_dac_core
 
 * clock path
 Xclock_receiver wck wckb ckr ckrb vck vss clock_receiver

@@ -16,6 +16,13 @@ Nbp4 nb4 n4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, light load on the logic
 Nbn5 nb5 n5 vss vss nmos_lvt l=20n nfin=1 $ static code, light load on the logic
 Nbp5 nb5 n5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, light load on the logic
 
+* ladder
+Xladder nb0 nb1 nb2 nb3 nb4 nb5 out vdd vss ref_dac_core
+.ends ref_dac
+
+* The lane takes the complement codes from the logic, so it instantiates the ladder alone.
+.subckt ref_dac_core nb0 nb1 nb2 nb3 nb4 nb5 out vdd vss
+
 * leg switches
 * The switch is in series with each 6 kohm leg, and its resistance grows faster than res_scale
 * towards ss (NMOS 1.37 and PMOS 1.50 times tt, against 1.15). The mismatch lowers code 0 by
@@ -82,4 +89,4 @@ Cw_a3 a3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_a4 a4 vss {0.15e-15*cap_scale*wire_scale}
 Cw_a5 a5 vss {0.15e-15*cap_scale*wire_scale}
 
-.ends ref_dac
+.ends ref_dac_core

@@ -116,6 +116,35 @@ def code_nodes(codes):
     return nodes
 
 
+def lane_nodes(codes):
+    """The lane's code ports, by node name.
+
+    The lane takes from the logic's registers what a static decoder would make: the driver's
+    segment enables in both polarities, the complement codes of the three DACs and the
+    canceller's gate levels. A pad switch (gd) is on when its
+    gate is low, which needs its bit set and the sign clear. A stage switch (gi low, gn high)
+    needs its bit and the sign both set.
+    """
+    nodes = code_nodes(codes)
+    enable = nodes.pop("enable")
+    nodes["en_base"], nodes["en_baseb"] = enable, 1 - enable
+    for index in range(5):
+        bit = nodes.pop(f"code{index}") & enable
+        nodes[f"en_s{index}"], nodes[f"en_s{index}b"] = bit, 1 - bit
+    for prefix in ("hi", "lo", "er"):
+        for index in range(6):
+            nodes[f"{prefix}b{index}"] = 1 - nodes.pop(f"{prefix}{index}")
+    for side in ("l", "r"):
+        sign = nodes[f"{side}sign"]
+        nodes[f"{side}signb"] = 1 - sign
+        for index in range(4):
+            bit = nodes.pop(f"{side}{index}")
+            nodes[f"{side}gd{index}"] = 1 - (bit & (1 - sign))
+            nodes[f"{side}gi{index}"] = 1 - (bit & sign)
+            nodes[f"{side}gn{index}"] = bit & sign
+    return nodes
+
+
 def pwl_bits(bits, start, period, edge, low, high):
     """PWL points of an NRZ bit stream, low before start, each edge a straight ramp of the given 0-100% time."""
     points = [(0.0, low)]
@@ -169,11 +198,16 @@ def clock_source(name, node, vdd, delay, period, edge, ohm, inverted=False, stop
             f"R{name} {node}_src {node} {ohm}")
 
 
-LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset enable code0 code1 code2 code3 code4 "
+DRIVER_ENABLES = [f"en_{segment}{polarity}" for segment in ("base", "s0", "s1", "s2", "s3", "s4")
+                  for polarity in ("", "b")]
+
+LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset "
+              f"{' '.join(DRIVER_ENABLES)} "
               "left_near right_near left_far right_far wck_near wckb_near rxreset ten cal "
-              "force_hi force_lo hi0 hi1 hi2 hi3 hi4 hi5 lo0 lo1 lo2 lo3 lo4 lo5 "
-              "er0 er1 er2 er3 er4 er5 dl0 dl1 dl2 dl3 dl4 dl5 "
-              "lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 "
+              "force_hi force_lo hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5 "
+              "erb0 erb1 erb2 erb3 erb4 erb5 dl0 dl1 dl2 dl3 dl4 dl5 "
+              "lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3 "
+              "rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 "
               "ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4 "
               "ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4 "
               "err_ts err_t0 err_t1 err_t2 err_t3 err_t4 "
@@ -247,8 +281,8 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
     lines.append(clock_source("wckb", "wckb_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
                               inverted=True, stop=stop))
 
-    # codes as DC levels
-    nodes = code_nodes(codes)
+    # codes as DC levels, decoded as the logic's registers give them
+    nodes = lane_nodes(codes)
     lines += [f"Vc_{node} {node} 0 {vdd if bit else 0}" for node, bit in nodes.items()]
 
     # Start each threshold at its code's level, because its 300 fF would take 6 ns at ss to

@@ -32,7 +32,35 @@ def test_code_nodes_follow_the_codes():
     assert (nodes["err_ts"], code_value(nodes, "err_t", 5)) == (0, 1)
     assert (nodes["lsign"], code_value(nodes, "l", 4)) == (1, 3)
     assert (nodes["rsign"], code_value(nodes, "r", 4)) == (0, 4)
-    assert set(nodes) <= set(lane.LANE_PORTS)
+
+
+def test_lane_nodes_decode_the_codes():
+    print("checking the decoded code ports of the lane")
+    codes = Codes(driver=0b10110, thr_hi=37, thr_lo=27, thr_err=57, delay=40, cancel_left=-3, cancel_right=4,
+                  trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
+    nodes = lane.lane_nodes(codes)
+    assert set(nodes) == set(lane.LANE_PORTS) - {*lane.LANE_PORTS[:11], "left_near", "right_near", "left_far",
+                                                 "right_far", "wck_near", "wckb_near", "rxreset",
+                                                 *[f"q{index}" for index in range(8)],
+                                                 *[f"e{index}" for index in range(4)], "vtx", "vrx", "vck", "vss"}
+
+    # driver segments follow code and enable, each with its complement
+    assert (nodes["en_base"], nodes["en_baseb"]) == (1, 0)
+    assert [nodes[f"en_s{index}"] for index in range(5)] == [0, 1, 1, 0, 1]
+    assert all(nodes[f"en_s{index}b"] == 1 - nodes[f"en_s{index}"] for index in range(5))
+
+    # the DACs take complement codes
+    assert (code_value(nodes, "hib"), code_value(nodes, "lob"), code_value(nodes, "erb")) == (63 - 37, 63 - 27,
+                                                                                          63 - 57)
+
+    # left -3 turns on the stage switches of bits 0 and 1, right +4 the pad switch of bit 2
+    assert (nodes["lsign"], nodes["lsignb"], nodes["rsign"], nodes["rsignb"]) == (1, 0, 0, 1)
+    assert [nodes[f"lgd{index}"] for index in range(4)] == [1, 1, 1, 1]
+    assert [nodes[f"lgi{index}"] for index in range(4)] == [0, 0, 1, 1]
+    assert [nodes[f"lgn{index}"] for index in range(4)] == [1, 1, 0, 0]
+    assert [nodes[f"rgd{index}"] for index in range(4)] == [1, 1, 0, 1]
+    assert [nodes[f"rgi{index}"] for index in range(4)] == [1, 1, 1, 1]
+    assert [nodes[f"rgn{index}"] for index in range(4)] == [0, 0, 0, 0]
 
 
 def test_codes_out_of_range_are_refused():
@@ -72,7 +100,8 @@ def test_deck_launches_neighbours_with_the_victim(tmp_path):
     stim = lane.stimulus(8, timing)
     text = lane.deck(corner, codes, timing, stim, lane.LANE_SEED)
     assert ".option rshunt=1e9 klu" in text and "cshunt" not in text
-    assert f"Vc_hi0 hi0 0 {0.7 if codes.thr_hi & 1 else 0}" in text
+    assert f"Vc_hib0 hib0 0 {0 if codes.thr_hi & 1 else 0.7}" in text
+    assert f"Vc_en_s4 en_s4 0 {0.7 if codes.driver & 16 else 0}" in text
     left = next(line for line in text.splitlines() if line.startswith("Bleft "))
     first_edge = float(left.split("pwl(time, ")[1].split(", ")[1].split(",")[0].rstrip("p")) * 1e-12
     first_one = int(np.argmax(stim.left))
