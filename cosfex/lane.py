@@ -95,7 +95,7 @@ class Timing:
 
 
 def code_nodes(codes):
-    """Every code port of the lane, by node name."""
+    """Every code as the logic's registers hold it, by node name."""
     nodes = {"enable": 1, "ten": 1, "cal": codes.cal, "force_hi": codes.force_hi, "force_lo": codes.force_lo}
     for index, bit in enumerate(code_bits(codes.driver, 5)):
         nodes[f"code{index}"] = bit
@@ -121,9 +121,8 @@ def lane_nodes(codes):
 
     The lane takes from the logic's registers what a static decoder would make: the driver's
     segment enables in both polarities, the complement codes of the three DACs and the
-    canceller's gate levels. A pad switch (gd) is on when its
-    gate is low, which needs its bit set and the sign clear. A stage switch (gi low, gn high)
-    needs its bit and the sign both set.
+    canceller's gate levels. A pad switch (gd) is on when its gate is low, which needs its bit
+    set and the sign clear. A stage switch (gi low, gn high) needs its bit and the sign both set.
     """
     nodes = code_nodes(codes)
     enable = nodes.pop("enable")
