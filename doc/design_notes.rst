@@ -581,7 +581,9 @@ Overrange case on block-run parameters
    the whole-waveform full scale stays, as a listed miss that the bench prints and does not
    count. At 11 times the nominal the eye with the canceller off is closed and training
    times out before its LMS phase, so the flag case cannot sit far above the reach either. The
-   same parameters train the left gain to +5 against the tallest eye at +3.
+   same parameters trained the left gain to +5 against the tallest eye at +3, until the lag
+   search took the canceller's own response (Driver code written ahead of training); both gains
+   now train to +4, the tallest eye's code.
 
 Breakpoints of the bench sources
    The lane deck took 15,912 time points where its 2 ps maximum step alone needs about 10,800.

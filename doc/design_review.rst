@@ -92,11 +92,11 @@ fix, and the finding stays in the project's list of pending rows until that part
        on all three lines from seeds at least 2^20 bits apart.
      - * tests/test_blocks.py::test_canceller_tables_are_resampled_onto_the_model_grid
        * tests/test_model_training.py::test_trained_canceller_gain_within_one_code_of_the_best
-         (the right gain passes; the left gain, two codes from the tallest eye on the typical
-         block-run parameters, is a listed miss)
+         (both gains on the typical block-run parameters at the tallest eye's code, +4 and +4,
+         since the lag search keeps the canceller's own lag)
        * tests/test_train.py::test_neighbours_are_far_from_the_victim_and_a_near_copy_is_caught
        * bench canceller at tt, ss and ff (lag of every code, lag_ps)
-       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
+       * bench xtalk at tt, row fext_ratio (0.487)
    * - R5
      - At 3 times the nominal coupling with full scale at 2 times, both gains pin at +-15 but
        the residual costs only 20 to 40 mV of a 105 mV eye. The check passes and no flag is
@@ -269,7 +269,7 @@ fix, and the finding stays in the project's list of pending rows until that part
      - * tests/test_canceller.py::test_known_coupling_through_a_known_pole
        * bench canceller at tt, ss and ff (tau_n_ps, full_scale_ratio, lsb_ratio and lag_ps)
        * bench logic, cases coupling_0.8_full_scale and coupling_1.2_full_scale
-       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
+       * bench xtalk at tt, row fext_ratio (0.487)
    * - L3
      - The eye height was the opening alone, so with vref 5 mV outside the eye it still read
        330 mV. It was read at the clock crossings, though the slicer decides a few ps later
@@ -396,7 +396,7 @@ fix, and the finding stays in the project's list of pending rows until that part
      - * tests/test_lane_measure.py::test_good_lane_passes_with_its_eye (at least 255
          instants and 32 compared words)
        * bench lane at tt, ss and ff (cpu_seconds, inside its 60 minutes)
-       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
+       * bench xtalk at tt, row fext_ratio (0.487)
    * - S5
      - The transient fit (4.05 ps) and the 8 GHz ratio (4.9 ps) differ by 21%, and the
        full-scale window is 13% wide, so a canceller sized on one misses on the other, with
@@ -412,7 +412,7 @@ fix, and the finding stays in the project's list of pending rows until that part
        * tests/test_canceller.py::test_swapped_sign_comes_back_negative_and_is_refused
        * bench canceller at tt, ss and ff (tau_n_ps, tau_n_spread_pct and
          superposition_error_pct)
-       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
+       * bench xtalk at tt, row fext_ratio (0.487)
    * - S6
      - The gm-cell canceller of revision 2, with one neighbour at full code and 2.8 mA a tail,
        met its full scale (9.9 ps at tt, 7.8 ps at ff) but lagged 4.1 ps at ss in small
@@ -428,4 +428,4 @@ fix, and the finding stays in the project's list of pending rows until that part
        * tests/test_canceller.py::test_sign_summary_takes_the_worse_side
        * bench canceller at tt, ss and ff (lag_ps, opposite_lag_ps, full_scale_ratio,
          lsb_ratio, rx_in_cap_off_ff, pad_cap_full_ff, opposite_pad_cap_full_ff and power_mw)
-       * bench xtalk at tt, row fext_ratio (missed, in the project's pending list)
+       * bench xtalk at tt, row fext_ratio (0.487)

@@ -94,14 +94,7 @@ def trained(tmp_path_factory):
     return parameters, result
 
 
-# Listed miss: on the typical block-run parameters the LMS ends the left gain at +5, two codes
-# above the tallest model eye at +3 (149.5 against 145.2 mV), because sign-sign LMS nulls the error
-# at the sampling instant while the eye's height is set by its worst patterns.
-LEFT_MISS = pytest.mark.xfail(strict=True, reason="left gain trained +5 against the tallest eye at +3 on the "
-                              "typical block-run parameters")
-
-
-@pytest.mark.parametrize("side", [pytest.param("left", marks=LEFT_MISS), "right"])
+@pytest.mark.parametrize("side", ["left", "right"])
 def test_trained_canceller_gain_within_one_code_of_the_best(trained, side):
     parameters, result = trained
     assert result.reached, result.failures
