@@ -420,8 +420,9 @@ def held_slicers():
 
     An unclocked slicer holds its integrating and output nodes still, so its output latch and
     inverters, which only load oa and ob by their gates, are left out, and the five share one
-    cal and trim decode, at cal 0 and trim code 0 as each of them has it. The canceller
-    responses come out within 0.1% of those with five whole slicers, at half the CPU.
+    cal and trim decode, at cal 0 and trim code 0 as each of them has it. In a response run at tt
+    every code's responses stayed within 0.25% of their peaks (0.05 mV) of those with five whole
+    slicers, at 40% of the CPU.
     """
     parts = slicer_parts()
     parameters = " ".join(parts["parameters"])
@@ -494,7 +495,7 @@ def deck(corner, plan, title, rs):
         lines += held_slicers()
 
     # Source stepping solves the operating point in half a CPU second, where dynamic gmin
-    # stepping took 10 s over the slicers.
+    # stepping took 10 s over five whole slicers.
     saved = " ".join(plan.saved)
     lines += [".option klu noopiter gminsteps=0", f".save {saved}", ".control",
               f"tran 0.5p {plan.stop * 1e12:.2f}p 0 {MAX_STEP * 1e12:.1f}p",
