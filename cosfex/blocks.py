@@ -184,10 +184,8 @@ def run_control(name, stop, saved, ramp=True):
     draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED)
     alters = [line.replace("@n.top.", "@n.") for line in mismatch.alter_lines(draws, "top")]
 
-    # A 1 Gohm shunt on every node, as in the lane deck. Source stepping solves an operating
-    # point in a third of the CPU that dynamic gmin stepping spends on the slicers.
-    options = "klu rshunt=1e9" + ("" if ramp else " noopiter gminsteps=0")
-    return [f".option {options}", ".save " + " ".join(saved), ".control", *alters,
+    # A 1 Gohm shunt on every node, as in the lane deck
+    return [".option klu rshunt=1e9", ".save " + " ".join(saved), ".control", *alters,
             f"tran {MAX_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p" + (" uic" if ramp else ""),
             f"write {name}.raw {' '.join(saved)}", "quit", ".endc", ".end"]
 
