@@ -422,7 +422,7 @@ def held_slicers():
     inverters, which only load oa and ob by their gates, are left out, and the five share one
     cal and trim decode, at cal 0 and trim code 0 as each of them has it. In a response run at tt
     every code's responses stayed within 0.25% of their peaks (0.05 mV) of those with five whole
-    slicers, at 40% of the CPU.
+    slicers, at half the CPU.
     """
     parts = slicer_parts()
     parameters = " ".join(parts["parameters"])
