@@ -603,7 +603,7 @@ Block runs within their budget
    taken from tt read 0.58 ps late at ss, so the load is measured per corner. The first edge after
    a change of bits 3 to 5 still carries the previous code's load at ss (code 60 read 0.95 ps
    late), so the sweep waits one period after such a change. A larger maximum step saved no CPU,
-   because the edges set the step. The block runs now take 470 to 500 CPU s a corner.
+   because the edges set the step. The block runs then took 470 to 500 CPU s a corner.
 
 DAC levels alone from gmin stepping
    Dynamic gmin stepping settled the reference DAC alone at codes 1 and 41 to 43 at tt on wrong
@@ -649,3 +649,30 @@ Reversed-trim fault at ff
    bisection resolution is 0.2 mV a bracket end), bench slicer_trim at tt prints the same 3.472
    mV and 29.32 ps in 216 CPU s, and bench model on the patched copy at ff reads train_us 22
    (``signoff sim ... model --corner ff``).
+
+Canceller response run within the block-run budget
+   The block runs still took 470 to 500 CPU s a corner plus about 20 s of training, against 480 s
+   for both, and the canceller response run alone took 150 to 190 s. It held five whole slicers
+   still, which were 70% of its transistors, and dynamic gmin stepping spent about 10 s on its
+   operating point. The run now keeps of each slicer only what loads rx_in, leaves out the output
+   latch and inverters, and lets the five share one cal and trim decode. The split is made from
+   the slicer netlist by its connections and fails if the dropped part feeds the part on rx_in.
+   The operating point comes from source stepping, and the long edges come first to give the
+   reference segments their history, so the history pair goes. Every canceller table stays
+   within 0.42% of its peak (0.09 mV) and tau_n within 0.1%. Bench model then took 327, 312 and
+   334 CPU s of block runs and 14 to 16 s of training at tt, ss and ff. A 4 ps maximum step made
+   every response about 1 ps late, and a 300 ps response window moved the negative-code tables
+   by up to 8%, so neither was kept.
+
+Static code devices in the lane deck
+   The lane deck stayed at 3.2 to 3.4 CPU s a bit after KLU. A transistor that only holds a code
+   costs as much as one that switches (10.3 against 10.4 us a device and Newton iteration on a
+   3 ns slice), and device evaluation is about 90% of the run. The reference DACs' code buffers,
+   the canceller's sign and gate decode and the driver's segment decode, 154 of the deck's 2,062
+   devices, are now decoders around core subcircuits in the same cell files. The block benches
+   use the whole cells, and the lane instantiates the cores with the decoded levels as code
+   sources. The same deck at the same codes ran in 923 CPU s instead of 1,012 (2.89 against 3.16
+   s a bit, run side by side) with the eye within 1.0 mV and rx_in within 0.39 mV rms. The
+   slicers' cal and trim decode (170 devices) stays, because the mismatch draws follow the device
+   order in the slicer netlist, and the delay line's decode stays because the block runs probe its
+   internal nodes.
