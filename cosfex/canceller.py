@@ -348,101 +348,6 @@ def stepped(changes, edge, low, high, start_level):
     return points
 
 
-def clocked_slicers():
-    """The five slicers whole, each output loaded by a dfe_select input."""
-    lines = []
-    for slicer, threshold, clock_net in SLICERS:
-        lines.append(f"X{slicer} rx_in {threshold} {clock_net} zero zero zero zero zero zero zero "
-                     f"{slicer}_q {slicer}_qb vdd vss slicer")
-        for output in ("q", "qb"):
-            lines += [f"N{slicer}{output}n {slicer}_{output}_load {slicer}_{output} vss vss nmos_lvt l=20n nfin=2",
-                      f"N{slicer}{output}p {slicer}_{output}_load {slicer}_{output} vdd vdd pmos_lvt l=20n nfin=2"]
-    return lines
-
-
-# Slicer nodes that an unclocked slicer holds still: its output latch and inverters, and its cal
-# and trim decode at cal 0 and trim code 0.
-LATCH_NODES = ("q", "qb", "ai", "bi")
-DECODE_NODES = ("calb", "tsb", *(f"en{half}{bit}" for half in "ab" for bit in range(5)))
-DECODE_INPUTS = ("cal", "tsign", "t0", "t1", "t2", "t3", "t4")
-SUPPLY_NODES = ("vdd", "vss")
-
-
-def slicer_parts():
-    """The slicer's elements split into the part that loads rx_in, its cal and trim decode, and
-    the output latch and inverters, with the ports of the first two.
-
-    An element goes to the decode or the latch when every terminal but its gate sits on their
-    nodes or a supply. The rest of the slicer may reach the decode nodes only by gates and the
-    latch nodes not at all, or the split fails.
-    """
-    path = ROOT / "analog" / "slicer.sp"
-    match = re.search(r"^\.subckt\s+slicer\s+(.*?)\n(?!\+)(.*?)^\.ends", path.read_text(), re.M | re.I | re.S)
-    if not match:
-        raise CancellerError(f"no subcircuit slicer in {path}")
-    header = match.group(1).replace("\n+", " ").split()
-    ports = [word for word in header if "=" not in word]
-    parameters = [word for word in header if "=" in word]
-    parts = {"load": [], "decode": [], "latch": []}
-    nodes = {name: set() for name in parts}
-    for line in match.group(2).splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        kind = fields[0][0].upper()
-        if kind not in "NCR":
-            raise CancellerError(f"the slicer holds an element the split does not know: {fields[0]}")
-        terminals = fields[1:5] if kind == "N" else fields[1:3]
-        conducting = [node for index, node in enumerate(terminals) if not (kind == "N" and index == 1)]
-        if all(node in LATCH_NODES + SUPPLY_NODES for node in conducting):
-            part = "latch"
-        elif all(node in DECODE_NODES + DECODE_INPUTS + SUPPLY_NODES for node in conducting):
-            part = "decode"
-        else:
-            part = "load"
-            if any(node in DECODE_NODES for node in conducting) or any(node in LATCH_NODES for node in terminals):
-                raise CancellerError(f"slicer element {fields[0]} ties its decode or output latch into the "
-                                     "part that loads rx_in")
-        parts[part].append(" ".join(fields))
-        nodes[part].update(terminals)
-    if not all(parts.values()):
-        raise CancellerError("the slicer no longer has a cal and trim decode and an output latch apart")
-    shared = [node for node in DECODE_NODES + DECODE_INPUTS if node in nodes["load"]]
-    load_ports = [port for port in ports if port in nodes["load"] and port not in DECODE_INPUTS + SUPPLY_NODES]
-    decode_ports = [port for port in DECODE_INPUTS if port in nodes["decode"]]
-    decode_ports += [node for node in shared if node not in decode_ports]
-    return {"load": (load_ports + shared, parts["load"]), "decode": (decode_ports, parts["decode"]),
-            "parameters": parameters}
-
-
-def held_slicers():
-    """The five slicers unclocked, as far as they load rx_in.
-
-    An unclocked slicer holds its integrating and output nodes still, so its output latch and
-    inverters, which only load oa and ob by their gates, are left out, and the five share one
-    cal and trim decode, at cal 0 and trim code 0 as each of them has it. In a response run at tt
-    every code's responses stayed within 0.25% of their peaks (0.05 mV) of those with five whole
-    slicers, at half the CPU.
-    """
-    parts = slicer_parts()
-    parameters = " ".join(parts["parameters"])
-    load_ports, load = parts["load"]
-    decode_ports, decode = parts["decode"]
-    lines = [f".subckt slicer_load {' '.join(load_ports)} vdd vss {parameters}", *load, ".ends slicer_load",
-             f".subckt slicer_decode {' '.join(decode_ports)} vdd vss {parameters}", *decode,
-             ".ends slicer_decode"]
-
-    def net(port):
-        return "zero" if port in DECODE_INPUTS else f"held_{port}"
-
-    lines.append(f"Xdecode {' '.join(net(port) for port in decode_ports)} vdd vss slicer_decode")
-    for slicer, threshold, clock_net in SLICERS:
-        wired = {"in": "rx_in", "thr": threshold, "clk": clock_net}
-        nets = [wired.get(port) or net(port) for port in load_ports]
-        lines.append(f"X{slicer} {' '.join(nets)} vdd vss slicer_load")
-    return lines
-
-
 def deck(corner, plan, title, rs):
     vdd = corner.vdd
     lines = [f"* Canceller bench {title} at {corner.name}", f".include {corner.header}",
@@ -487,17 +392,17 @@ def deck(corner, plan, title, rs):
         lines += [f"V{name} {name}_src 0 {source}", f"R{name} {name}_src {name} {CLOCK_OHM}",
                   f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}"]
 
-    # five slicers on rx_in
+    # five slicers on rx_in, each output loaded by a dfe_select input
     lines.append("Vzero zero 0 0")
-    if plan.clocked:
-        lines += clocked_slicers()
-    else:
-        lines += held_slicers()
+    for slicer, threshold, clock_net in SLICERS:
+        lines.append(f"X{slicer} rx_in {threshold} {clock_net} zero zero zero zero zero zero zero "
+                     f"{slicer}_q {slicer}_qb vdd vss slicer")
+        for output in ("q", "qb"):
+            lines += [f"N{slicer}{output}n {slicer}_{output}_load {slicer}_{output} vss vss nmos_lvt l=20n nfin=2",
+                      f"N{slicer}{output}p {slicer}_{output}_load {slicer}_{output} vdd vdd pmos_lvt l=20n nfin=2"]
 
-    # Source stepping solves the operating point in half a CPU second, where dynamic gmin
-    # stepping took 10 s over five whole slicers.
     saved = " ".join(plan.saved)
-    lines += [".option klu noopiter gminsteps=0", f".save {saved}", ".control",
+    lines += [".option klu", f".save {saved}", ".control",
               f"tran 0.5p {plan.stop * 1e12:.2f}p 0 {MAX_STEP * 1e12:.1f}p",
               f"write canceller.raw {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -588,39 +493,41 @@ class Schedule:
     power: list
 
 
-def response_plan(codes, clocked=False, power_bits=0, start=RESPONSE_START):
-    """Long edges of each neighbour, reference segments for each side at code 0, then each side
-    at each code, alternating.
+def response_plan(codes, clocked=False, power_bits=0, start=RESPONSE_START, long_edges=True,
+                  references=True):
+    """Reference segments for each side at code 0, then each side at each code, alternating.
 
-    Each neighbour first rises and falls once at code 0 with LONG_SPACING between edges, long
-    enough for the slow tail of the crosstalk to die. Each segment then sets its code, launches a
-    rising edge on its side's neighbour after RESPONSE_SETTLE and a falling one RESPONSE_SPACING
-    later, and ends RESPONSE_SPAN after that; the other side stays quiet and at code 0. With
-    power_bits, two segments follow with both sides at +15 and then -15 on random data, for the
-    supply power.
+    Each segment sets its code, launches a rising edge on its side's neighbour after
+    RESPONSE_SETTLE and a falling one RESPONSE_SPACING later, and ends RESPONSE_SPAN after
+    that; the other side stays quiet and at code 0. With long_edges, each neighbour then rises
+    and falls once more at code 0 with LONG_SPACING between edges, long enough for the slow
+    tail of the crosstalk to die. With power_bits, two segments follow with both sides at +15
+    and then -15 on random data, for the supply power.
     """
+    # The first pair only gives each line the same history as every later segment.
+    segments = [("left", 0), ("right", 0)] * 2 if references else []
+    segments += [(side, code) for code in codes for side in SIDES]
+    length = segment_duration()
     levels = {side: [] for side in SIDES}
     schedule = [(0.0, 0, 0)]
-
-    # long edges, which also give the first reference segment the history of every later one
-    long_launches = []
-    for index, side in enumerate(SIDES):
-        rise = start + RESPONSE_SETTLE + 2 * index * LONG_SPACING
-        levels[side] += [(rise, 1), (rise + LONG_SPACING, 0)]
-        long_launches.append((side, 0, rise, rise + LONG_SPACING))
-    first = long_launches[-1][3] + RESPONSE_SPAN
-
-    # reference and code segments
-    segments = [("left", 0), ("right", 0)] + [(side, code) for code in codes for side in SIDES]
-    length = segment_duration()
     launches = []
     for index, (side, code) in enumerate(segments):
-        begin = first + index * length
+        begin = start + index * length
         schedule.append((begin, code if side == "left" else 0, code if side == "right" else 0))
         rise = begin + RESPONSE_SETTLE
         levels[side] += [(rise, 1), (rise + RESPONSE_SPACING, 0)]
-        launches.append((side, code, rise, rise + RESPONSE_SPACING))
-    stop = first + len(segments) * length
+        if index >= 2:
+            launches.append((side, code, rise, rise + RESPONSE_SPACING))
+    stop = start + len(segments) * length
+
+    long_launches = []
+    if long_edges:
+        schedule.append((stop, 0, 0))
+        for index, side in enumerate(SIDES):
+            rise = stop + RESPONSE_SETTLE + 2 * index * LONG_SPACING
+            levels[side] += [(rise, 1), (rise + LONG_SPACING, 0)]
+            long_launches.append((side, 0, rise, rise + LONG_SPACING))
+        stop += RESPONSE_SETTLE + 4 * LONG_SPACING
 
     power = []
     if power_bits:
@@ -1132,7 +1039,7 @@ def ideal_check(corner, folder, rs, result, windows, rs_ohms, report=print):
     model that every code's lag is read against, from a run of the reference segments."""
     load = sum(result.loads[("left", unit)] for unit in UNITS)
     farads = load / (rs_ohms + PAD_OHM)
-    schedule = response_plan(())
+    schedule = response_plan((), long_edges=False)
     text = deck(corner, schedule.plan, "ideal", rs).replace("Xcanceller", f"Cideal left rx_in {farads:.6e}\nXcanceller", 1)
     done = spice.run(folder, "ideal", text, raw="canceller.raw", report=report)
     time, vectors = read_raw(done.raw, schedule.plan.saved)

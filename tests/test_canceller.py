@@ -149,14 +149,7 @@ def test_response_plan_keeps_windows_apart():
     schedule = cx.response_plan(cx.UNIT_CODES + cx.FULL_CODES, power_bits=8)
     plan, launches, power = schedule.plan, schedule.launches, schedule.power
     assert len(launches) == 2 + 2 * len(cx.UNIT_CODES + cx.FULL_CODES)
-    assert [(side, code) for side, code, _, _ in launches[:2]] == [("left", 0), ("right", 0)]
     assert [side for side, _, _, _ in schedule.long_launches] == ["left", "right"]
-
-    # the long edges come first, and the last one's window ends before the first segment's edge
-    # reaches the far end, RESPONSE_SPAN after it as every segment follows the one before
-    last_fall = schedule.long_launches[-1][3]
-    assert last_fall - cx.RESPONSE_LEAD + cx.LONG_SPACING < launches[0][2] + 90e-12
-    assert plan.codes[1][0] == pytest.approx(last_fall + cx.RESPONSE_SPAN)
     changes = [moment for moment, _, _ in plan.codes[1:]]
     for side, code, rise, fall in launches:
         # the falling window ends before the next code change and the rising one before the fall arrives
@@ -267,43 +260,3 @@ def test_line_edges_sit_on_the_random_runs_bit_grid():
             assert fall - rise == pytest.approx(cx.LONG_SPACING)
             assert rise > cx.QUIET_START
     assert plan.clocked and plan.stop > max(fall for group in launches.values() for _, _, _, fall in group)
-
-
-def test_held_slicers_keep_what_loads_rx_in():
-    print("splitting the slicer into its rx_in load, its decode and its output latch")
-    parts = cx.slicer_parts()
-    load_ports, load = parts["load"]
-    decode_ports, decode = parts["decode"]
-    assert load_ports[:3] == ["in", "thr", "clk"]
-    names = {line.split()[0] for line in load}
-    assert {"Nswinp", "Nina", "Ninb", "Ntail", "Nxa", "Nroa", "Nta4", "Cta4"} <= names
-    assert not names & {"Nqup", "Nkqn", "Niana", "Nena0d", "Ncalinvn"}
-    assert {"Nena0d", "Ncalinvn", "Ntsinvp"} <= {line.split()[0] for line in decode}
-    assert set(decode_ports) >= {"cal", "tsign", "t0", "calb", "ena0", "enb4"}
-
-    lines = cx.held_slicers()
-    instances = [line for line in lines if line.startswith("X")]
-    assert len(instances) == 1 + len(cx.SLICERS)
-    assert all(line.endswith("slicer_load") for line in instances[1:])
-    assert not any(line.split()[0] in ("Nqup", "Niana") for line in lines)
-
-
-def test_held_slicers_refuse_a_latch_that_drives_the_input(tmp_path, monkeypatch):
-    print("a slicer whose output latch drives its input side must not be cut")
-    (tmp_path / "analog").mkdir()
-    text = (cx.ROOT / "analog" / "slicer.sp").read_text()
-    planted = text.replace("Nrxa xa clk vdd vdd", "Nrxa xa q vdd vdd", 1)
-    assert planted != text
-    (tmp_path / "analog" / "slicer.sp").write_text(planted)
-    monkeypatch.setattr(cx, "ROOT", tmp_path)
-    with pytest.raises(cx.CancellerError, match="Nrxa"):
-        cx.slicer_parts()
-
-
-def test_unclocked_plans_hold_the_slicers():
-    schedule = cx.response_plan((1,))
-    corner = type("Corner", (), {"vdd": 0.7, "name": "tt", "header": "h.spice", "netlist": "n.spice"})
-    held = cx.deck(corner, schedule.plan, "held", "330*res_scale")
-    assert "slicer_load" in held and " slicer\n" not in held
-    clocked = cx.deck(corner, cx.Plan(stop=1e-9, levels={}, codes=[(0.0, 0, 0)]), "clocked", "330*res_scale")
-    assert "slicer_load" not in clocked and clocked.count(" slicer\n") == len(cx.SLICERS)
