@@ -662,7 +662,13 @@ Canceller response run within the block-run budget
    within 0.42% of its peak (0.09 mV) and tau_n within 0.1%. Bench model then took 327, 312 and
    334 CPU s of block runs and 14 to 16 s of training at tt, ss and ff. A 4 ps maximum step made
    every response about 1 ps late, and a 300 ps response window moved the negative-code tables
-   by up to 8%, so neither was kept.
+   by up to 8%, so neither was kept. The change was then taken back out. With its tables the
+   typical training ended with thr_hi/thr_lo at 39/27 (h1 of 6 codes) instead of 40/26, and
+   bench xtalk, which conditions its eyes with the trained h1, read 141.36 mV trained and 143.24
+   mV off against 152.07 mV quiet, a loss ratio above 1 where the same waveforms had given
+   0.49 at h1 of 7 codes (the off-aligned rx_in of the two runs differs by 0.1 mV rms). The
+   typical training sits on the edge between 6 and 7 codes of h1, and a 0.4% change in the
+   canceller tables decides which.
 
 Static code devices in the lane deck
    The lane deck stayed at 3.2 to 3.4 CPU s a bit after KLU. A transistor that only holds a code
