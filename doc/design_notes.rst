@@ -682,3 +682,13 @@ Static code devices in the lane deck
    slicers' cal and trim decode (170 devices) stays, because the mismatch draws follow the device
    order in the slicer netlist, and the delay line's decode stays because the block runs probe its
    internal nodes.
+
+Loss ratio and the trained h1
+   Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
+   at tt sits on the edge between 6 and 7 codes of h1. Recomputed from the same five transient
+   runs at canceller codes +4/+4 (``signoff sim ... xtalk --corner tt`` with the leaner canceller
+   response run), the aligned loss ratio is 1.21 with h1 of 6 codes and 0.37 with 7 codes,
+   because the trained and the off eyes peak at phases 4 to 6 ps apart, where the first
+   post-cursor differs. A code of h1 moves each threshold by 5.5 mV, so fext_ratio holds only
+   while training lands on the nearer code. Finer h1 steps (thr_hi and thr_lo moved one at a
+   time) are not built yet.
