@@ -577,7 +577,8 @@ Overrange case on block-run parameters
    the nominal at tt, delay codes 39 to 47), and runs the flag case at 1.2 times its top and
    the no-flag case at 0.8 times its bottom. Over couplings 1 to 8 the centring placed the phase
    at delay codes 43 to 47. At 7.23 both gains pinned at 15 and overrange rose at 7.49 us; at
-   3.15 they trained to 12/11 without it (logic bench, block-run parameters at tt). The case on
+   3.15 they trained to 12/11 without it (logic bench at commit 5cea388, block-run parameters at
+   tt). The case on
    the whole-waveform full scale stays, as a listed miss that the bench prints and does not
    count. At 11 times the nominal the eye with the canceller off is closed and training
    times out before its LMS phase, so the flag case cannot sit far above the reach either. The

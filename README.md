@@ -23,41 +23,42 @@ subcircuit, simulated in ngspice through the project's own coupled three-line ch
 ## Results
 
 Every figure below comes from the schematic: every block as ASAP7 transistors in ngspice, no
-layout, unless the table says it comes from the link model. The lane figures come from bench lane
-(`signoff sim signoff/cosfex.toml lane --corner C`) at commit 80ad46b on 2026-12-20: each run
-measures the blocks, trains the logic in Icarus on the link model built from those runs, and then
-simulates the whole lane at the trained codes with 40 PRBS7 words and both neighbours toggling.
+layout, unless the table says it comes from the link model. Unless a row names another run, the
+figures come from one `.ci/run` of commit c19d24c on a clean clone on 2026-12-21, whose sign-off
+ran bench lane at each corner: each lane run measures the blocks, trains the logic in Icarus on the
+link model built from those runs, and then simulates the whole lane at the trained codes with 40
+PRBS7 words and both neighbours toggling.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in at least 254 |
-| DFE-conditioned eye height at rx_in | 132.8 mV | 115.3 mV | 130.7 mV | at least 40 mV at ss |
-| eye margin about the simulated thresholds | 52.0 mV | 51.4 mV | 60.4 mV | |
-| DFE-conditioned eye width at rx_in | 0.792 UI | 0.827 UI | 0.798 UI | at least 0.35 UI at ss |
-| model eye against transistor eye (eye_height_error_pct) | 9.6% | 19.3% | 5.0% | at most 20% |
-| trained instant to the eye's centre (phase_error_ps) | 6.2 ps | 8.6 ps | 3.7 ps | at most 4 ps (stretch, missed at tt and ss) |
-| energy per bit, all three IP supplies | 0.654 pJ | 0.553 pJ | 0.753 pJ | at most 2.0 pJ at tt |
+| DFE-conditioned eye height at rx_in | 126.7 mV | 119.1 mV | 138.9 mV | at least 40 mV at ss |
+| eye margin about the simulated thresholds | 56.6 mV | 55.2 mV | 65.5 mV | |
+| DFE-conditioned eye width at rx_in | 0.820 UI | 0.810 UI | 0.817 UI | at least 0.35 UI at ss |
+| model eye against transistor eye (eye_height_error_pct) | 16.2% | 17.8% | 6.6% | at most 20% |
+| trained instant to the eye's centre (phase_error_ps) | 7.9 ps | 8.1 ps | 3.9 ps | at most 4 ps (stretch, missed at tt and ss) |
+| energy per bit, all three IP supplies | 0.648 pJ | 0.552 pJ | 0.755 pJ | at most 2.0 pJ at tt |
 | of which clock path with WCK termination | 0.412 pJ | 0.343 pJ | 0.480 pJ | |
-| of which receiver with data termination | 0.220 pJ | 0.182 pJ | 0.258 pJ | |
-| of which transmitter | 0.022 pJ | 0.029 pJ | 0.015 pJ | |
-| trained codes: delay, thr_hi/thr_lo, canceller left/right | 43, 39/25, +5/+4 | 26, 39/25, +4/+3 | 11, 41/31, +3/+4 | |
-| CPU of the lane deck, and of the whole bench | 1028 s, 1492 s | 1042 s, 1496 s | 1096 s, 1571 s | |
+| of which receiver with data termination | 0.215 pJ | 0.180 pJ | 0.261 pJ | |
+| of which transmitter | 0.021 pJ | 0.029 pJ | 0.014 pJ | |
+| trained codes: delay, thr_hi/thr_lo, canceller left/right | 42, 40/26, +4/+4 | 26, 39/25, +3/+3 | 10, 42/30, +4/+4 | |
+| CPU of the lane deck, and of the whole bench | 1058 s, 1626 s | 1052 s, 1616 s | 1118 s, 1693 s | |
 
 | Link model and logic | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time from reset (model, train_us) | 8.27 us | 8.28 us | 10.11 us | at most 20 us |
-| wake from idle, worst of 32 cases (model, wake_words) | 46 words | 46 words | 45 words | at most 64 words |
-| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 59.9 mV | 59.2 mV | 59.4 mV | at least 20 mV (stretch) |
-| CPU of bench model (block runs and training) | 525 s | 506 s | 533 s | |
+| training time from reset (model, train_us) | 8.76 us | 8.83 us | 10.42 us | at most 20 us |
+| wake from idle, worst of 32 cases (model, wake_words) | 46 words | 46 words | 46 words | at most 64 words |
+| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 63.2 mV | 61.4 mV | 64.3 mV | at least 20 mV (stretch) |
+| CPU of bench model (block runs and training) | 569 s | 509 s | 502 s | |
 | logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 0, 0, 1 | | | 0, 0, 1 |
-| canceller reach at the sampling instants, delay codes within 1/8 UI of the trained one (logic bench, model) | 3.93 to 6.02 of nominal | | | overrange flagged at 1.2 times the top (7.23), not at 0.8 times the bottom (3.15) |
-| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | 0.487 (aligned; 0.087 half a UI late) | | | at most 0.5 at tt |
+| canceller reach at the sampling instants, delay codes 38 to 46 around the trained 42 (logic bench, model) | 3.80 to 5.50 of nominal | | | overrange flagged at 1.2 times the top (6.60), not at 0.8 times the bottom (3.04) |
+| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | 0.169 (half a UI late; -0.003 aligned) | | | at most 0.5 at tt |
 
 | Blocks | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| slicer residual offset after trim, worst of 30 draws | 3.47 mV | 3.13 mV | 3.21 mV | at most 8 mV |
-| slicer decision time 10 mV beyond the residual | 29.3 ps | 41.7 ps | 21.4 ps | at most 60 ps at ss |
-| slicer trim LSB and range | 2.01, 59.3 mV | 2.05, 60.3 mV | 2.03, 60.1 mV | |
+| slicer residual offset after trim, worst of 30 draws | 3.47 mV | 3.25 mV | 3.08 mV | at most 8 mV |
+| slicer decision time 10 mV beyond the residual | 29.3 ps | 41.6 ps | 21.4 ps | at most 60 ps at ss |
+| slicer trim LSB and range | 2.01, 59.3 mV | 2.05, 60.2 mV | 2.03, 60.1 mV | |
 | delay step largest and smallest, range over 64 codes | 1.88, 0.84, 98.0 ps | 2.73, 1.20, 139.2 ps | 1.36, 0.64, 69.4 ps | step at most 4 ps at ss, range at least 62.5 ps at ff |
 | driver pull-down and pull-up at VDD/2, calibrated code | 39.5, 39.9 ohm (16) | 39.4, 41.5 ohm (24) | 40.1, 39.5 ohm (10) | 36 to 44 ohm |
 | termination (fixed) | 40.0 ohm | 46.8 ohm | 33.8 ohm | 40 ohm +-15% (plan budget, missed) |
@@ -71,23 +72,24 @@ simulates the whole lane at the trained codes with 40 PRBS7 words and both neigh
 | victim S21 at 8 GHz, 40 ohm ports, no pads | -8.00 dB | -8 +-0.5 dB |
 | FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
 
-The model rows come from bench model at commit e58e4cb, the logic bench from commit 5cea388 on the
-exported model parameters (154 CPU s; its case at 1.2 times the whole-waveform full scale of 2.46
-is a listed miss, both gains at 11 without overrange), bench xtalk from commit 80ad46b (CPU 2545
-s), and the block rows from the block benches at commit 8626db2 (reference DAC) and 5097c95 (the
-others), all on 2026-12-20 and from the schematic unless marked as the model. Bench model's CPU
-covers its block runs and training.
+Bench xtalk took 2,704 CPU s and the logic bench 267 CPU s in that run; bench model's CPU
+covers its block runs and training. The canceller and reference DAC rows, which no sign-off row
+uses, come from bench canceller at commit 5097c95 and bench ref_dac at commit 8626db2 on
+2026-12-20; the canceller cell's code decode has since moved into a wrapper around the same core,
+whose block runs match the old cell within 1e-7 V. The logic bench's case at 1.2 times the
+whole-waveform full scale of 2.46 is a listed miss (both gains at 11 and 10, no overrange).
 
-A single lane run proves no low error rate, and ngspice's devices are noiseless in transient:
-the bit counts above are all that was compared. The eye is the DFE-conditioned eye on rx_in at
-the effective sampling instants (slicer clock crossing plus the aperture offset that the block
-runs measure), over 258 UI. vmargin_1e12_mv is an estimate from the model with 1 mV rms of
-Gaussian slicer noise and 0.5 ps rms of Gaussian clock jitter, extrapolated to a bit error rate
-of 1e-12. The plots in `doc/plots/` are the eye at ss (`eye_ss.png`, bench lane at ss), the
-model's margin scan at tt (`margin_scan_tt.png`, bench model at tt), the training trace at tt
-(`training_trace.png`, logic trained on the tt block-run parameters), the canceller's gain per
-code (`canceller_gain.png`, bench canceller at tt, ss and ff), the crosstalk eyes
-(`xtalk_eyes.png`, bench xtalk at tt) and the channel (`channel.png`, channel model).
+A single lane run proves no low error rate, and ngspice's devices are noiseless in transient: the
+bit counts above are all that was compared. The eye is the DFE-conditioned eye on rx_in at the
+effective sampling instants (slicer clock crossing plus the aperture offset that the block runs
+measure), over 258 UI. vmargin_1e12_mv is an estimate from the model with 1 mV rms of Gaussian
+slicer noise and 0.5 ps rms of Gaussian clock jitter, extrapolated to a bit error rate of 1e-12.
+The plots in `doc/plots/` are the eye at ss (`eye_ss.png`, bench lane at ss on commit b19a241),
+the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt in the `.ci/run` of
+c19d24c), the training trace at tt (`training_trace.png`, logic trained on the tt block-run
+parameters), the canceller's gain per code (`canceller_gain.png`, bench canceller at tt, ss and
+ff), the crosstalk eyes (`xtalk_eyes.png`, bench xtalk at tt in the same run) and the channel
+(`channel.png`, channel model).
 
 ## Setting up
 
