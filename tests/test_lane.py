@@ -164,3 +164,44 @@ def test_source_without_breakpoints_holds_its_last_level():
     assert pwl_table(source)[-1] == (pytest.approx(1.015e-9 + lane.HOLD), 0.7)
     assert resistor == "Rx x_src x 40.0"
     assert lane.pwl_source("x", "x", [(0.0, 0.0), (1e-9, 0.7)], 40.0).startswith("Vx x_src 0 PWL(0.000p")
+
+
+def test_lane_nodes_match_the_cells_own_decoders(tmp_path):
+    # Each decoding cell at its operating point, for codes of both canceller signs, against the
+    # levels that the lane deck puts on the cores in their place.
+    from cosfex import spice
+    from cosfex.blocks import corner_by_name
+
+    corner = corner_by_name("tt", tmp_path / "corner")
+    cases = [Codes(driver=0b10110, thr_hi=37, thr_lo=26, thr_err=57, cancel_left=-3, cancel_right=4),
+             Codes(driver=0b01001, thr_hi=63, thr_lo=0, thr_err=42, cancel_left=15, cancel_right=-15),
+             Codes(driver=0, thr_hi=0, thr_lo=63, thr_err=0, cancel_left=0, cancel_right=0)]
+    for index, codes in enumerate(cases):
+        print(f"decoders at {codes.driver} {codes.thr_hi}/{codes.thr_lo}/{codes.thr_err} "
+              f"{codes.cancel_left:+d}/{codes.cancel_right:+d}")
+        nodes = lane.code_nodes(codes)
+        wanted = lane.lane_nodes(codes)
+        sources = [f"Vc_{node} {node} 0 {0.7 if bit else 0}" for node, bit in nodes.items()]
+        probes = {}
+        lines = [f".include {corner.header}", f".include {corner.netlist}", "Vsupply vdd 0 0.7", *sources,
+                 "Xcodes enable code0 code1 code2 code3 code4 en_base en_baseb en_s0 en_s0b en_s1 en_s1b "
+                 "en_s2 en_s2b en_s3 en_s3b en_s4 en_s4b vdd 0 driver_codes"]
+        for name in lane.DRIVER_ENABLES:
+            probes[name] = f"v({name})"
+        for prefix in ("hi", "lo", "er"):
+            lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} thr_{prefix} vdd 0 ref_dac")
+            for bit in range(6):
+                probes[f"{prefix}b{bit}"] = f"v(xdac_{prefix}.nb{bit})"
+        lines.append("Xcanceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd 0 fext_canceller")
+        lines += ["Vleft left 0 0.5", "Vright right 0 0.5", "Rsum sum 0 1k"]
+        for side in ("l", "r"):
+            probes[f"{side}signb"] = f"v(xcanceller.{side}sign_b)"
+            for bit in range(4):
+                for kind in ("gd", "gi", "gn"):
+                    probes[f"{side}{kind}{bit}"] = f"v(xcanceller.{side}{kind}{bit})"
+        prints = "\n".join(f'echo "{name} = $&{vector}"' for name, vector in probes.items())
+        deck = "* cell decoders\n" + "\n".join(lines) + f"\n.control\nop\n{prints}\n.endc\n.end\n"
+        log = spice.run(tmp_path / f"case{index}", "decoders", deck, report=None).log
+        levels = spice.measures(log, list(probes))
+        for name, volts in levels.items():
+            assert abs(volts - 0.7 * wanted[name]) < 0.05, (name, volts, wanted[name])
