@@ -277,6 +277,9 @@ def model_figures(parameters, result, folder, report=print):
            "through each sample's slope, extrapolated to a bit error rate of 1e-12 (an estimate)")
     for name, value in margins.items():
         report(f"bench: vmargin {name} {value * 1e3:.2f} mV")
+
+    from cosfex import bathtub
+    bathtub.write(parameters, result.codes, folder, report=report)
     return {"train_us": result.train_us, "wake_words": result.wake_words, "vmargin_1e12_mv": worst * 1e3}
 
 
