@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cosfex.toml
 
-.PHONY: test pytest signoff pending lane margin-scan model-cases plots clean
+.PHONY: test pytest signoff pending lane margin-scan model-cases plots datasheet datasheet-doc clean
 
 # The logic's module tests run on one core beside the sign-off run, and either failing fails.
 test:
@@ -44,6 +44,21 @@ model-cases:
 	    rm -rf build/cases/$$corner; mkdir -p build/cases; \
 	    cp -r $(RUNS)/cosfex.sim.model build/cases/$$corner; done
 	$(PYTHON) -m cosfex.bench export --folder build/cases
+
+# Every bench with corners at tt, ss and ff with the wire loads doubled, one run a core, then
+# doc/datasheet.rst and its plots. Outside CI: the sweep takes hours of CPU.
+CI_RUN ?= build/signoff/cosfex
+CI_COMMIT ?=
+JOBS ?= $(shell nproc)
+DATASHEET_RUNS := build/datasheet
+
+datasheet:
+	$(PYTHON) tools/datasheet.py sweep --ci-run $(CI_RUN) --runs $(DATASHEET_RUNS) --jobs $(JOBS)
+	$(MAKE) datasheet-doc
+
+# doc/datasheet.rst again from the runs already made
+datasheet-doc:
+	$(PYTHON) tools/datasheet.py write --ci-run $(CI_RUN) --ci-commit "$(CI_COMMIT)" --runs $(DATASHEET_RUNS)
 
 plots:
 	$(PYTHON) tools/plot_channel.py
