@@ -62,7 +62,7 @@ def phase_curve(parameters, codes, count=PHASE_BITS, step=PHASE_STEP, span=PHASE
     current, previous = victim[sent], victim[sent - 1]
     trip = trip_points(parameters, codes, index, previous)
 
-    # one waveform row a phase, with a row either side for the slope
+    # sample every phase, with one more row either side for the slope
     offsets = np.arange(-span - step, span + 1.5 * step, step)
     rows = np.array([link.waveform(times + offset, codes) for offset in offsets])
     phases, rates = offsets[1:-1], []

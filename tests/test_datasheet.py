@@ -95,15 +95,15 @@ def test_every_row_stands_at_every_corner_and_both_wire_loads(case, capsys):
     assert "on commit 0123456789ab" in text and "runs outside CI" in text
     assert "commit fedcba987654" in text
 
-    # the eye row: met at tt where it does not bind, missed at ss with doubled wires
+    # check the eye row: met at tt where it does not bind, missed at ss with doubled wires
     assert "126.7 mV\n     - +86.71\n     - 126.7 mV\n     - +86.71\n     - met / met; does not bind at tt" in text
     assert "119.1 mV\n     - +79.09\n     - 35 mV\n     - -5\n     - met / missed\n" in text
 
-    # the logic row carries the CI figure at both corners, and the flow row is not measured
+    # check the logic row's CI figure at both corners and the unmeasured flow row
     assert text.count("logic simulation, no corner or wire load: the CI run's figure in both columns") == 2
     assert "no flow bench in the configuration yet" in text
 
-    # block figures and plots
+    # check the block figures and plots
     for figure in ("trim_lsb_mv", "inl_lsb", "dac_thr_err_in_place_mv", "tau_n_ps", "driver_code",
                    "energy_vck_pj_per_bit"):
         assert f"``{figure}``" in text

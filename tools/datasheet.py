@@ -16,7 +16,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WIRES = (1, 2)
-LONGEST = ("xtalk", "lane", "model")
+# rough CPU seconds a run, from the CI run of c19d24c and single bench runs: xtalk 2700, lane 1650, model 530, canceller 570,
+# delay_line 860 (ss, doubled wires), slicer_trim 300, ref_dac and driver under 150
+LONGEST = ("xtalk", "lane", "model", "canceller", "delay_line", "slicer_trim")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ROW_LINE = re.compile(r"^row (\S+), (\w+)")
 LOGS = ("run.log", "post.log", "command.log")
@@ -83,7 +85,7 @@ def simulate(config, out, bench, corner, wire):
 
 def sweep(arguments):
     benches, corners, _ = load_config(arguments.config)
-    ci_run, out = Path(arguments.ci_run), Path(arguments.runs)
+    ci_run, out = Path(arguments.ci_run), Path(arguments.runs).resolve()
     jobs = []
     for bench in swept(benches):
         for corner in corners:
@@ -195,7 +197,7 @@ def load_ci(path, commit):
         raise DatasheetError(f"{report_path} is missing: CI_RUN must be a finished signoff run")
     report = json.loads(report_path.read_text())
 
-    # the wire-1 column must come from the design that the sweep simulates
+    # refuse a CI run of other inputs, so both columns show one design
     changed = [name for name, digest in report.get("inputs", {}).items()
                if not (ROOT / name).is_file() or hashlib.sha256((ROOT / name).read_bytes()).hexdigest() != digest]
     if changed:
@@ -227,6 +229,7 @@ class Runs:
     def get(self, bench, corner, wire):
         key = (bench, corner, wire)
         if key not in self.cache:
+            print(f"datasheet: reading {bench} at {corner}, wire_scale {wire}", flush=True)
             if "no_corners" in self.benches[bench]:
                 folders = [path for path in (self.ci["path"] / "spec" / bench).glob("*") if path.is_dir()]
                 if len(folders) != 1:
@@ -413,7 +416,7 @@ def write(arguments):
             "loads doubled (corner parameter ``wire_scale = 2``). Every transistor figure is from the "
             "schematic with its estimated wire loads, and no figure is from an extracted layout.", ""]
 
-    # rows
+    # tabulate the rows
     text.append(section("Specification rows", 
                         "Each row of the specification is given at every corner, at the estimated wire loads "
                         "(``wire_scale 1``) and doubled (``wire_scale 2``). The margin is the distance to the "
@@ -421,7 +424,7 @@ def write(arguments):
                         "corners is still reported at the others, marked where it does not bind.\n\n"
                         + spec_table(runs)))
 
-    # runs
+    # name the runs
     body = (f"The ``wire_scale 1`` column comes from the CI run in ``{ci['path']}`` ({ci['date']}, commit "
             f"{ci['commit'][:12]}), except where that run has no run of a bench at a corner: CI runs a bench only "
             "at the corners its rows name, so ``make datasheet`` runs those at ``wire_scale 1`` itself. "
@@ -429,7 +432,7 @@ def write(arguments):
             f"to {sweep['finished']}, commit {commit}) in ``{runs.path}``.\n\n" + runs_table(runs))
     text.append(section("Runs", body))
 
-    # blocks
+    # add the block figures
     text.append(section("Canceller", "Gain and lag per code, from bench canceller.\n\n"
                         + block_table(runs, "canceller", ["tau_n_ps", "full_scale_ratio", "lag_ps"])
                         + "\n" + canceller_tables(runs)))
@@ -454,7 +457,7 @@ def write(arguments):
                         + block_table(runs, "lane", [*energy, "energy_pj_per_bit"],
                                       lambda name: f"{ENERGY.get(name, name)} (``{name}``)")))
 
-    # plots
+    # copy the plots
     plots = Path(arguments.plots)
     copy_plot(runs.get("lane", "ss", 1).file("eye.png"), plots / "eye_ss_wire1.png")
     copy_plot(runs.get("lane", "ss", 2).file("eye.png"), plots / "eye_ss_wire2.png")
