@@ -108,6 +108,7 @@ def test_every_row_stands_at_every_corner_and_both_wire_loads(case, capsys):
                    "energy_vck_pj_per_bit"):
         assert f"``{figure}``" in text
     assert "     - -9.6 / 1.5\n" in text
+    assert "   * - level at code 63 (V)\n     - 0.6945\n" in text
     for plot in ("eye_ss_wire1.png", "eye_ss_wire2.png", "bathtub_tt_wire2.png"):
         assert (case / "plots" / plot).is_file() and f"plots/{plot}" in text
     assert "1.0 mV rms" in text and "0.50 ps rms" in text
@@ -143,6 +144,8 @@ def test_runs_table_names_where_each_column_comes_from(case, capsys):
         {"inputs": {"analog/driver.sp": "0" * 64}, "checks": {"spec": {"items": []}}})),
      "simulated other inputs than this checkout (analog/driver.sp)"),
     (lambda case: shutil.rmtree(case / "ci/spec/logic"), "holds 0 runs of logic"),
+    (lambda case: (case / "runs/ref_dac_ss_wire2/spec/ref_dac/ss_wire_scale_2.0/post.log").write_text(
+        log_text("ref_dac").replace("0.69452 V", "V")), "has a line matching"),
 ])
 def test_a_missing_or_unusable_figure_fails(case, capsys, damage, message):
     damage(case)

@@ -147,6 +147,16 @@ class Run:
             raise DatasheetError(f"{self.folder} prints {name} with {len(values)} different values")
         return next(iter(values))
 
+    def search(self, pattern):
+        """The groups of the first log line that matches pattern, as numbers."""
+        for name in LOGS:
+            path = self.folder / name
+            if path.is_file():
+                match = re.search(pattern, path.read_text(errors="replace"), re.M)
+                if match:
+                    return [float(group) for group in match.groups()]
+        raise DatasheetError(f"no log in {self.folder} has a line matching {pattern!r}")
+
     def file(self, name):
         path = self.folder / name
         if not path.is_file():
@@ -297,7 +307,8 @@ def spec_table(runs):
             lines.append([title, "all", limit_text(row), "not measured", "", "not measured", "",
                           f"no {bench} bench in the configuration yet", ""])
             continue
-        source = SOURCE_OF_FIGURE.get(row["figure"]) or SOURCE.get(bench)
+        source = (SOURCE_OF_FIGURE.get(row["figure"]) or SOURCE.get(bench)
+                  or ("transistors" if "deck" in runs.benches[bench] else None))
         if source is None:
             raise DatasheetError(f"bench {bench} has no source (transistors, model or logic) in SOURCE")
         for corner in runs.corners:
@@ -439,7 +450,12 @@ def write(arguments):
     text.append(section("Slicer trim", "From bench slicer_trim, 30 mismatch draws at each corner.\n\n"
                         + block_table(runs, "slicer_trim", ["trim_lsb_mv", "trim_range_mv", "offset_sigma_mv",
                                                             "offset_residual_mv", "resolve_ps"])))
-    dac = block_table(runs, "ref_dac", ["inl_lsb", "step_min_lsb", "step_max_lsb", "settle_ns", "kickback_lsb"])
+    levels = r"^ref_dac: levels ([\d.]+) V at code 0 to ([\d.]+) V at code 63"
+    ends = [[f"level at code {code} (V)", *[f"{runs.get('ref_dac', corner, wire).search(levels)[index]:.4f}"
+                                            for corner in runs.corners for wire in WIRES]]
+            for index, code in enumerate((0, 63))]
+    dac = list_table(["Figure", *columns(runs)], ends) + "\n" + block_table(
+        runs, "ref_dac", ["inl_lsb", "step_min_lsb", "step_max_lsb", "settle_ns", "kickback_lsb"])
     trained = block_table(runs, "lane", [f"dac_thr_{name}_in_place_mv" for name in ("hi", "lo", "err")])
     text.append(section("Reference DAC", "Linearity, settling and kickback from bench ref_dac, and the trained "
                         "thresholds in place in the lane, from bench lane.\n\n" + dac + "\n" + trained))
