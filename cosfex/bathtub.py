@@ -120,8 +120,9 @@ def plot(curves, path, run):
         axis.axhline(1e-12, color="grey", linewidth=0.6, linestyle="--")
         axis.set_ylim(FLOOR / 2, 1)
         axis.grid(linewidth=0.3)
-    figure.suptitle(f"Model bathtub at {curves['corner']}, {run}: slicer noise {curves['noise_v'] * 1e3:.1f} mV rms, "
-                    f"clock jitter {curves['jitter_s'] * 1e12:.2f} ps rms, Gaussian, floor {FLOOR:.0e}",
+    figure.suptitle(f"Model bathtub, {run}, an estimate: Gaussian slicer noise {curves['noise_v'] * 1e3:.1f} mV rms and "
+                    f"clock jitter {curves['jitter_s'] * 1e12:.2f} ps rms\n{curves['phase_bits']} bits of PRBS31 a phase, "
+                    f"{curves['voltage_bits']} at the trained phase, rates below {FLOOR:.0e} drawn at {FLOOR:.0e}",
                     fontsize=8)
     figure.savefig(path)
 
