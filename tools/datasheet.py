@@ -98,6 +98,7 @@ def sweep(arguments):
     record = {"started": now(), "commit": git("rev-parse", "HEAD"),
               "dirty": bool(git("status", "--porcelain", "--untracked-files=no")),
               "ci_run": str(ci_run), "cores": arguments.jobs, "runs": [run_name(*job) for job in jobs]}
+    (out / "sweep.json").write_text(json.dumps(record, indent=1))
     print(f"datasheet: {len(jobs)} runs on {arguments.jobs} cores into {out}", flush=True)
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(lambda job: simulate(arguments.config, out, *job), jobs))
