@@ -13,35 +13,41 @@ def write_netlist(text):
 
 KN, KP = 13, 17          # fins of one unit leg, pull-down and pull-up
 RUNIT = 800              # series ohm of one unit leg
-segs = [("base", 16, None), ("s0", 1, "code0"), ("s1", 2, "code1"), ("s2", 4, "code2"), ("s3", 8, "code3"), ("s4", 16, "code4")]
+segs = [("base", 16, None), *((f"s{bit}", 1 << bit, bit) for bit in range(5))]
 # per units: pd final inverter (n,p), pu final inverter (n,p), pd nand (n,p), pu nor (n,p)
 size = {1: ((1,2),(2,2),(1,1),(1,1)), 2: ((3,4),(4,4),(2,1),(1,2)), 4: ((5,8),(7,7),(3,2),(1,3)),
         8: ((10,16),(14,14),(5,3),(2,6)), 16: ((21,32),(29,29),(10,6),(4,12))}
 L = []
 w = L.append
-enables = " ".join(f"en_{name} en_{name}b" for name, u, code in segs)
+codes = " ".join([*(f"pu{bit}" for bit in range(5)), *(f"pd{bit}" for bit in range(5))])
+enables = " ".join(["en_base en_baseb", *(f"en_pd{bit}" for bit in range(5)), *(f"en_pu{bit}b" for bit in range(5))])
 w("* Driver")
 w("")
-w(".subckt driver data enable code0 code1 code2 code3 code4 pad vdd vss")
-w(f"Xcodes enable code0 code1 code2 code3 code4 {enables} vdd vss driver_codes")
+w(f".subckt driver data enable {codes} pad vdd vss")
+w(f"Xcodes enable {codes} {enables} vdd vss driver_codes")
 w(f"Xcore data {enables} pad vdd vss driver_core")
 w(".ends driver")
 w("")
 w("* decode the segment enables")
-w(f".subckt driver_codes enable code0 code1 code2 code3 code4 {enables} vdd vss")
+w("* A pull-down segment's NAND takes its enable true and a pull-up segment's NOR takes it inverted,")
+w("* so each code bit needs one polarity only.")
+w(f".subckt driver_codes enable {codes} {enables} vdd vss")
 w("Nenb_p en_baseb enable vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size")
 w("Nenb_n en_baseb enable vss vss nmos_lvt l=20n nfin=1 $ static, minimum size")
 w("Nen_p en_base en_baseb vdd vdd pmos_lvt l=20n nfin=2 $ static, drives two gates")
 w("Nen_n en_base en_baseb vss vss nmos_lvt l=20n nfin=2 $ static, drives two gates")
-for name, u, code in segs:
-    if code is None:
-        continue
-    w(f"Nen{name}_p1 en_{name}b enable vdd vdd pmos_lvt l=20n nfin=1 $ static NAND, minimum size")
-    w(f"Nen{name}_p2 en_{name}b {code} vdd vdd pmos_lvt l=20n nfin=1 $ static NAND, minimum size")
-    w(f"Nen{name}_n1 en_{name}b enable en{name}_s vss nmos_lvt l=20n nfin=1 $ static NAND, minimum size")
-    w(f"Nen{name}_n2 en{name}_s {code} vss vss nmos_lvt l=20n nfin=1 $ static NAND, minimum size")
-    w(f"Nen{name}_ip en_{name} en_{name}b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size")
-    w(f"Nen{name}_in en_{name} en_{name}b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size")
+for bit in range(5):
+    w(f"Nenpd{bit}_p1 en_pd{bit}b enable vdd vdd pmos_lvt l=20n nfin=1 $ static NAND, minimum size")
+    w(f"Nenpd{bit}_p2 en_pd{bit}b pd{bit} vdd vdd pmos_lvt l=20n nfin=1 $ static NAND, minimum size")
+    w(f"Nenpd{bit}_n1 en_pd{bit}b enable enpd{bit}_s vss nmos_lvt l=20n nfin=1 $ static NAND, minimum size")
+    w(f"Nenpd{bit}_n2 enpd{bit}_s pd{bit} vss vss nmos_lvt l=20n nfin=1 $ static NAND, minimum size")
+    w(f"Nenpd{bit}_ip en_pd{bit} en_pd{bit}b vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum size")
+    w(f"Nenpd{bit}_in en_pd{bit} en_pd{bit}b vss vss nmos_lvt l=20n nfin=1 $ static, minimum size")
+for bit in range(5):
+    w(f"Nenpu{bit}_p1 en_pu{bit}b enable vdd vdd pmos_lvt l=20n nfin=1 $ static NAND, minimum size")
+    w(f"Nenpu{bit}_p2 en_pu{bit}b pu{bit} vdd vdd pmos_lvt l=20n nfin=1 $ static NAND, minimum size")
+    w(f"Nenpu{bit}_n1 en_pu{bit}b enable enpu{bit}_s vss nmos_lvt l=20n nfin=1 $ static NAND, minimum size")
+    w(f"Nenpu{bit}_n2 enpu{bit}_s pu{bit} vss vss nmos_lvt l=20n nfin=1 $ static NAND, minimum size")
 w(".ends driver_codes")
 w("")
 w("* The lane takes the segment enables from the logic, so it instantiates this core alone.")
@@ -59,17 +65,18 @@ w("")
 for name, u, code in segs:
     (fdn, fdp), (fun, fup), (gdn, gdp), (gun, gup) = size[u]
     label = "base legs, on whenever enabled" if code is None else f"legs of weight {u}"
+    pd_enable, pu_enable = ("en_base", "en_baseb") if code is None else (f"en_pd{code}", f"en_pu{code}b")
     w(f"* drive {label}")
     w(f"Npd{name}_gp pd{name}_n datab vdd vdd pmos_lvt l=20n nfin={gdp} $ NAND, fanout about 4")
-    w(f"Npd{name}_gpe pd{name}_n en_{name} vdd vdd pmos_lvt l=20n nfin={gdp} $ NAND, fanout about 4")
+    w(f"Npd{name}_gpe pd{name}_n {pd_enable} vdd vdd pmos_lvt l=20n nfin={gdp} $ NAND, fanout about 4")
     w(f"Npd{name}_gn pd{name}_n datab pd{name}_s vss nmos_lvt l=20n nfin={gdn} $ NAND, fanout about 4")
-    w(f"Npd{name}_gne pd{name}_s en_{name} vss vss nmos_lvt l=20n nfin={gdn} $ NAND, fanout about 4")
+    w(f"Npd{name}_gne pd{name}_s {pd_enable} vss vss nmos_lvt l=20n nfin={gdn} $ NAND, fanout about 4")
     w(f"Npd{name}_fp pd{name} pd{name}_n vdd vdd pmos_lvt l=20n nfin={fdp} $ fanout about 4 into the leg gate")
     w(f"Npd{name}_fn pd{name} pd{name}_n vss vss nmos_lvt l=20n nfin={fdn} $ fanout about 4 into the leg gate")
-    w(f"Npu{name}_gpe pu{name}_s en_{name}b vdd vdd pmos_lvt l=20n nfin={gup} $ NOR, fanout about 4")
+    w(f"Npu{name}_gpe pu{name}_s {pu_enable} vdd vdd pmos_lvt l=20n nfin={gup} $ NOR, fanout about 4")
     w(f"Npu{name}_gp pu{name}_n datab pu{name}_s vdd pmos_lvt l=20n nfin={gup} $ NOR, fanout about 4")
     w(f"Npu{name}_gn pu{name}_n datab vss vss nmos_lvt l=20n nfin={gun} $ NOR, fanout about 4")
-    w(f"Npu{name}_gne pu{name}_n en_{name}b vss vss nmos_lvt l=20n nfin={gun} $ NOR, fanout about 4")
+    w(f"Npu{name}_gne pu{name}_n {pu_enable} vss vss nmos_lvt l=20n nfin={gun} $ NOR, fanout about 4")
     w(f"Npu{name}_fp pu{name} pu{name}_n vdd vdd pmos_lvt l=20n nfin={fup} $ fanout about 4 into the leg gate")
     w(f"Npu{name}_fn pu{name} pu{name}_n vss vss nmos_lvt l=20n nfin={fun} $ fanout about 4 into the leg gate")
     w(f"Nleg{name}_n nd{name} pd{name} vss vss nmos_lvt l=20n nfin={KN*u} $ {u} x {KN} fins, about 15 of the 40 ohm at mid-code")
@@ -78,10 +85,7 @@ for name, u, code in segs:
     w(f"Rleg{name}_p pad pu_d{name} {{{RUNIT//u}*res_scale}} $ 25 of the 40 ohm, keeps the leg near linear at VDD/2")
     w("")
 w("* load the wires")
-nets = ["din1", "din2", "datab", "en_baseb", "en_base"]
-for name, u, code in segs:
-    if code is not None:
-        nets += [f"en_{name}b", f"en_{name}"]
+nets = ["din1", "din2", "datab", *enables.split()]
 for name, u, code in segs:
     nets += [f"pd{name}_n", f"pd{name}", f"pu{name}_n", f"pu{name}", f"nd{name}", f"pu_d{name}"]
 for n in nets:
