@@ -1,7 +1,8 @@
 * Lane
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset
-+ en_base en_baseb en_s0 en_s0b en_s1 en_s1b en_s2 en_s2b en_s3 en_s3b en_s4 en_s4b
-+ left_near right_near left_far right_far wck_near wckb_near rxreset ten cal force_hi force_lo
++ en_base en_baseb en_pd0 en_pd1 en_pd2 en_pd3 en_pd4 en_pu0b en_pu1b en_pu2b en_pu3b en_pu4b
++ left_near right_near left_far right_far wck_near wckb_near rxreset tgb tg0 tg1 tg2 tg3 tg4
++ cal force_hi force_lo
 + hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5
 + erb0 erb1 erb2 erb3 erb4 erb5
 + dl0 dl1 dl2 dl3 dl4 dl5
@@ -13,7 +14,8 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vtx vrx vck vss
 
 * transmitter on the victim line, its driver enables decoded by the logic
-Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset en_base en_baseb en_s0 en_s0b en_s1 en_s1b en_s2 en_s2b en_s3 en_s3b en_s4 en_s4b
+Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset en_base en_baseb en_pd0 en_pd1 en_pd2 en_pd3 en_pd4
++ en_pu0b en_pu1b en_pu2b en_pu3b en_pu4b
 + pad_tx vtx vss transmitter_core
 
 * channel and forwarded clock pair
@@ -21,7 +23,7 @@ Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel
 Xwck wck_near wckb_near wck_far wckb_far vss wck_pair
 
 * receiver
-Xrx pad_rx left_far right_far wck_far wckb_far rxreset ten cal force_hi force_lo
+Xrx pad_rx left_far right_far wck_far wckb_far rxreset tgb tg0 tg1 tg2 tg3 tg4 cal force_hi force_lo
 + hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5
 + erb0 erb1 erb2 erb3 erb4 erb5
 + dl0 dl1 dl2 dl3 dl4 dl5

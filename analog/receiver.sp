@@ -1,5 +1,5 @@
 * Receiver
-.subckt receiver pad left right wck wckb reset ten cal force_hi force_lo
+.subckt receiver pad left right wck wckb reset tgb tg0 tg1 tg2 tg3 tg4 cal force_hi force_lo
 + hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5
 + erb0 erb1 erb2 erb3 erb4 erb5
 + dl0 dl1 dl2 dl3 dl4 dl5
@@ -10,11 +10,11 @@
 + err_ts err_t0 err_t1 err_t2 err_t3 err_t4
 + q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vdd vck vss
 
-* The logic's registers give the DACs their complement codes and the canceller its decoded
-* gate levels, so no static decoder runs in the lane.
+* The logic's registers give the DACs their complement codes, the canceller its decoded gate
+* levels and the termination its leg gates, so no static decoder runs in the lane.
 
 * input network
-Xtermination pad ten vdd vss termination
+Xtermination pad tgb tg0 tg1 tg2 tg3 tg4 vdd vss termination_core
 Rs pad rx_in {330*res_scale} $ secondary ESD resistor, and the canceller gain is C*(R_s + 20 ohm)
 Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}
 Xcanceller left right rx_in lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3

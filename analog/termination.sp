@@ -1,6 +1,7 @@
 * Termination
 
 .subckt termination pad t0 t1 t2 t3 t4 vdd vss
+Xlegs pad gb g0 g1 g2 g3 g4 vdd vss termination_core
 
 * drive the leg switch gates
 * A leg's switch is on when its gate is low, so each code bit drives its gate through an inverter.
@@ -27,6 +28,10 @@ Ngb_n1 gb t1 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin b
 Ngb_n2 gb t2 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin base gate on
 Ngb_n3 gb t3 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin base gate on
 Ngb_n4 gb t4 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin base gate on
+.ends termination
+
+* The lane takes the leg gates from the logic, so it instantiates this core alone.
+.subckt termination_core pad gb g0 g1 g2 g3 g4 vdd vss
 
 * connect the legs to the supply
 * A unit leg is 16 fins and 1570 ohm, about 2000 ohm in all at tt, so a code step is 2% of 40 ohm.
@@ -62,4 +67,4 @@ Cw_r3 r3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_r4 r4 vss {0.15e-15*cap_scale*wire_scale}
 Cw_pad pad vss {1e-15*cap_scale*wire_scale}
 
-.ends termination
+.ends termination_core

@@ -281,9 +281,10 @@ def model_figures(parameters, result, folder, report=print):
 
 
 def lane_codes(parameters, codes):
-    """The trained codes with the driver code of the impedance calibration, which the controller
-    writes and training leaves alone."""
-    return replace(codes, driver=parameters.driver_code)
+    """The trained codes with the driver and termination codes of the impedance calibration, which
+    the controller writes and training leaves alone."""
+    return replace(codes, driver_pd=parameters.driver_pd_code, driver_pu=parameters.driver_pu_code,
+                   termination=parameters.termination_code)
 
 
 def run_lane(corner, parameters, codes, report=print):

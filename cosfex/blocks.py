@@ -12,6 +12,7 @@ import numpy as np
 
 from cosfex import lane as lanebench
 from cosfex import mismatch
+from cosfex.codes import termination_lines
 from cosfex.model import EDGES, SIDES, UI
 from cosfex.raw import crossings, read_raw
 from cosfex.spice import ROOT, Corner, run
@@ -57,9 +58,9 @@ FEXT_ORDER = ("left_rise", "right_rise", "left_fall", "right_fall")
 
 # cell ports the decks wire by position
 PORTS = {
-    "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable code0 code1 code2 code3 code4 pad vdd vss",
-    "driver": "data enable code0 code1 code2 code3 code4 pad vdd vss",
-    "termination": "pad enable vdd vss",
+    "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
+    "driver": "data enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
+    "termination": "pad t0 t1 t2 t3 t4 vdd vss",
     "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss",
     "slicer": "in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd vss",
     "dfe_select": "eh ehb el elb oh ohb ol olb ck ckb force_hi force_lo even odd vdd vss",
@@ -143,14 +144,14 @@ def neighbour_sources(vdd, events):
     return lines
 
 
-def receiver_load(vdd, cancel=(0, 0)):
-    """Termination, R_s, canceller at code 0 and five slicers into dfe_select.
+def receiver_load(vdd, termination, cancel=(0, 0)):
+    """Termination at its code, R_s, canceller at code 0 and five slicers into dfe_select.
 
     Every slicer threshold sits at VDD, above any rx_in level, so no slicer ever changes its
     decision. Its kickback then only depends on the rx_in level and repeats with the slicer clock,
     and the extraction removes it.
     """
-    lines = [f"Vten ten 0 {vdd}", "Xtermination pad_rx ten vrx vss termination", *input_network()]
+    lines = [*termination_lines("pad_rx", termination, vdd, supply="vrx"), *input_network()]
     names = []
     for prefix, code in zip(("l", "r"), cancel):
         bits = [int(code < 0)] + [(abs(code) >> bit) & 1 for bit in range(4)]
@@ -203,8 +204,21 @@ def victim_bits():
     return bits
 
 
-def victim_deck(corner, driver_code, launch_guess):
-    """Transmitter at its calibrated code, channel and receiver load, one isolated pulse."""
+def driver_sources(vdd, codes):
+    """DC sources of the driver's enable and its pull-up and pull-down codes."""
+    lines = [f"Venable enable 0 {vdd}"]
+    for prefix in ("pu", "pd"):
+        lines += [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if (codes[f'driver_{prefix}_code'] >> bit) & 1 else 0}"
+                  for bit in range(5)]
+    return lines
+
+
+DRIVER_CODE_PORTS = "pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4"
+
+
+def victim_deck(corner, codes, launch_guess):
+    """Transmitter and termination at their calibrated codes, channel and receiver load, one
+    isolated pulse."""
     vdd = corner.vdd
     lines = header(corner, "Cosfex victim edges") + [f".include {ROOT / 'analog' / 'transmitter.sp'}"]
     lines += supplies(vdd, ("tx", "rx", "nb"))
@@ -220,23 +234,22 @@ def victim_deck(corner, driver_code, launch_guess):
         points = lanebench.pwl_bits(words[:, index], lanebench.FIRST_WORD, lanebench.WORD,
                                     lanebench.DATA_EDGE, 0.0, vdd)
         lines.append(lanebench.pwl_source(f"d{index}", f"d{index}", points, lanebench.DATA_OHM))
-    lines.append(f"Venable enable 0 {vdd}")
-    lines += [f"Vcode{bit} code{bit} 0 {vdd if (driver_code >> bit) & 1 else 0}" for bit in range(5)]
+    lines += driver_sources(vdd, codes)
 
     lines += neighbour_sources(vdd, {})
-    lines.append("Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset enable code0 code1 code2 code3 code4 "
+    lines.append(f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset enable {DRIVER_CODE_PORTS} "
                  "pad_tx vtx vss transmitter")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
-    lines += receiver_load(vdd)
+    lines += receiver_load(vdd, codes["termination_code"])
 
     stop = lanebench.FIRST_WORD + launch_guess + VICTIM_FALL_BIT * UI + WINDOW
     saved = ["v(pad_tx)", "v(pad_rx)", "v(rx_in)"]
     return "\n".join(lines + run_control("victim", stop, saved)) + "\n", stop
 
 
-def measure_victim(corner, driver_code, launch_guess=0.55e-9, report=print):
+def measure_victim(corner, codes, launch_guess=0.55e-9, report=print):
     check_ports()
-    text, stop = victim_deck(corner, driver_code, launch_guess)
+    text, stop = victim_deck(corner, codes, launch_guess)
     done = run(corner.sub("victim"), "victim", text, raw="victim.raw", report=report)
     time, vectors = read_raw(done.raw, ["v(pad_tx)", "v(rx_in)"])
     if time[-1] < stop * 0.999:
@@ -391,7 +404,7 @@ def fext_events():
     return {name: FEXT_START + index * WINDOW for index, name in enumerate(FEXT_ORDER)}
 
 
-def fext_deck(corner, driver_code, cancel=(0, 0)):
+def fext_deck(corner, codes, cancel=(0, 0)):
     """The quiet victim's driver, channel and receiver load, each neighbour edge on its own."""
     vdd = corner.vdd
     # Without the serialiser's latches and divider the operating point solves, so the run starts
@@ -402,21 +415,20 @@ def fext_deck(corner, driver_code, cancel=(0, 0)):
 
     # the victim's driver holds its line low
     lines.append(lanebench.pwl_source("serial", "serial", [(0.0, 0.0)], lanebench.DATA_OHM))
-    lines.append(f"Venable enable 0 {vdd}")
-    lines += [f"Vcode{bit} code{bit} 0 {vdd if (driver_code >> bit) & 1 else 0}" for bit in range(5)]
-    lines.append("Xdriver serial enable code0 code1 code2 code3 code4 pad_tx vtx vss driver")
+    lines += driver_sources(vdd, codes)
+    lines.append(f"Xdriver serial enable {DRIVER_CODE_PORTS} pad_tx vtx vss driver")
     lines.append("Cw_serial serial vss {1e-15*cap_scale*wire_scale}")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
-    lines += receiver_load(vdd, cancel)
+    lines += receiver_load(vdd, codes["termination_code"], cancel)
 
     stop = events[FEXT_ORDER[-1]] + WINDOW
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
     return "\n".join(lines + run_control("fext", stop, saved, ramp=False)) + "\n", stop
 
 
-def measure_fext(corner, driver_code, report=print, cancel=(0, 0), folder="fext"):
+def measure_fext(corner, codes, report=print, cancel=(0, 0), folder="fext"):
     check_ports()
-    text, stop = fext_deck(corner, driver_code, cancel)
+    text, stop = fext_deck(corner, codes, cancel)
     done = run(corner.sub(folder), "fext", text, raw="fext.raw", report=report)
     time, vectors = read_raw(done.raw, ["v(rx_in)", "v(left_far)", "v(right_far)"])
     if time[-1] < stop * 0.999:
@@ -815,18 +827,25 @@ def run_deck_bench(corner, name, figures, optional=(), report=print):
     return done.measures(figures, optional), done.cpu_seconds, done.log
 
 
+CALIBRATED_CODES = ("driver_pd_code", "driver_pu_code", "termination_code")
+
+
 def driver_calibration(corner, report=print):
-    """Calibrated driver code and the impedances at it, from the driver bench."""
-    values, seconds, _ = run_deck_bench(corner, "driver", ["driver_code", "pulldown_ohm", "pullup_ohm"],
-                                        optional=["termination_ohm"], report=report)
-    code = values["driver_code"]
-    if code != int(code) or not 0 <= code <= 31:
-        raise BlockError(f"the driver bench chose code {code}")
-    if "termination_ohm" not in values:
-        raise BlockError("the driver bench printed no termination_ohm")
-    return {"driver_code": int(code), "driver_pulldown_ohm": values["pulldown_ohm"],
-            "driver_pullup_ohm": values["pullup_ohm"], "termination_ohm": values["termination_ohm"],
-            "cpu_seconds": seconds}
+    """Calibrated pull-down, pull-up and termination codes and the impedances at them, from the
+    driver bench."""
+    values, seconds, _ = run_deck_bench(corner, "driver", [*CALIBRATED_CODES, "pulldown_ohm", "pullup_ohm",
+                                                           "termination_ohm"], report=report)
+    for name in CALIBRATED_CODES:
+        code = values[name]
+        # code 0 would leave the termination off and the driver on its base legs alone
+        if code != int(code) or not 1 <= code <= 31:
+            raise BlockError(f"the driver bench chose {name} {code}")
+    report(f"driver: pull-down {values['pulldown_ohm']:.2f} ohm at code {int(values['driver_pd_code'])}, "
+           f"pull-up {values['pullup_ohm']:.2f} ohm at code {int(values['driver_pu_code'])}, termination "
+           f"{values['termination_ohm']:.2f} ohm at code {int(values['termination_code'])}")
+    return {**{name: int(values[name]) for name in CALIBRATED_CODES},
+            "driver_pulldown_ohm": values["pulldown_ohm"], "driver_pullup_ohm": values["pullup_ohm"],
+            "termination_ohm": values["termination_ohm"], "cpu_seconds": seconds}
 
 
 def sampling_delays(corner, report=print):
@@ -951,9 +970,9 @@ def measure(corner, report=print):
 
     driver = step("driver", "benches/driver.sp", driver_calibration)
     victim = step("victim", "transmitter, channel, termination, R_s, canceller at code 0, five slicers",
-                  measure_victim, driver["driver_code"])
+                  measure_victim, driver)
     crosstalk = step("fext", "bench neighbours, channel, quiet victim driver, the same receiver load",
-                     measure_fext, driver["driver_code"])
+                     measure_fext, driver)
     cancel = step("canceller", "cosfex.canceller.response", canceller_tables)
     delays = step("delay", "WCK pair from a stopped start, clock receiver, delay line, clock buffer into "
                   "the clock pin charge", sampling_delays)
@@ -969,7 +988,8 @@ def measure(corner, report=print):
         victim_rise=victim.rise, victim_fall=victim.fall, fext=crosstalk.responses,
         cancel=cancel["cancel"], tau_n=cancel["tau_n"], sampling_delay=delays["sampling_delay"],
         odd_skew=delays["odd_skew"], aperture=slicers["aperture"], offsets=slicers["offsets"],
-        dac_levels=levels["dac_levels"], driver_code=driver["driver_code"],
+        dac_levels=levels["dac_levels"], driver_pd_code=driver["driver_pd_code"],
+        driver_pu_code=driver["driver_pu_code"], termination_code=driver["termination_code"],
         driver_pullup_ohm=driver["driver_pullup_ohm"], driver_pulldown_ohm=driver["driver_pulldown_ohm"],
         termination_ohm=driver["termination_ohm"], duty_cycle=delays["duty_cycle"],
         restart_time=delays["restart_time"],
@@ -1092,13 +1112,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--run", choices=("victim", "fext", "clock", "pins"), default="victim")
-    parser.add_argument("--driver-code", type=int, default=16)
+    parser.add_argument("--codes", type=int, nargs=3, default=(16, 16, 15),
+                        help="driver pull-down, driver pull-up and termination codes")
     parser.add_argument("--cancel", type=int, nargs=2, default=(0, 0), help="fext: canceller codes")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or ROOT / "build" / "blocks" / arguments.corner)
     corner = corner_by_name(arguments.corner, folder)
     if arguments.run == "victim":
-        edges = measure_victim(corner, arguments.driver_code)
+        edges = measure_victim(corner, dict(zip(CALIBRATED_CODES, arguments.codes)))
         print(f"tx_launch = {edges.tx_launch * 1e12:.2f} ps, swing {edges.swing * 1e3:.1f} mV, "
               f"rx_low {edges.rx_low * 1e3:.1f} mV, kickback {edges.kickback_mv:.1f} mV")
     elif arguments.run == "pins":
@@ -1109,7 +1130,7 @@ def main(argv=None):
         print(", ".join(f"{name} {value:.4g}" for name, value in found.items()))
     else:
         folder = "fext" if tuple(arguments.cancel) == (0, 0) else "fext_{}_{}".format(*arguments.cancel)
-        crosstalk = measure_fext(corner, arguments.driver_code, cancel=tuple(arguments.cancel), folder=folder)
+        crosstalk = measure_fext(corner, dict(zip(CALIBRATED_CODES, arguments.codes)), cancel=tuple(arguments.cancel), folder=folder)
         for side in SIDES:
             for edge in EDGES:
                 values = crosstalk.responses[side][edge]

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import spice
+from cosfex.codes import TYPICAL, termination_lines
 from cosfex.raw import RawError, read_raw
 
 ROOT = spice.ROOT
@@ -322,7 +323,7 @@ def subckt_ports(path, name):
 
 def check_ports():
     """The bench wires the blocks by these port lists; a changed block must fail here."""
-    wanted = {"termination": ["pad", "enable", "vdd", "vss"],
+    wanted = {"termination": ["pad", "t0", "t1", "t2", "t3", "t4", "vdd", "vss"],
               "fext_canceller": ["left", "right", "sum", *CODE_PORTS, "vdd", "vss"],
               "slicer": ["in", "thr", "clk", "cal", "tsign", "t0", "t1", "t2", "t3", "t4", "q", "qb",
                          "vdd", "vss"]}
@@ -366,7 +367,7 @@ def deck(corner, plan, title, rs):
               "Xchannel left_near victim_near right_near left victim right vss channel"]
 
     # receiver input network as in the receiver
-    lines += [f"Vten ten 0 {vdd}", "Xtermination victim ten vdd vss termination",
+    lines += [*termination_lines("victim", TYPICAL.termination, vdd),
               f"Rs victim rx_in {{{rs}}}", "Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}"]
     ports = " ".join(f"c_{port}" for port in CODE_PORTS)
     lines.append(f"Xcanceller left right rx_in {ports} vcx vss fext_canceller")
@@ -990,7 +991,7 @@ def capacitance_deck(corner, rs, cases):
                   f"R{side}_far {side} vnb {LINE_OHM}", f"Vsense_{side} {side} {side}_port 0"]
     lines += [f"Rvictim victim_near vss {LINE_OHM}",
               "Xchannel left_near victim_near right_near left victim right vss channel",
-              f"Vten ten 0 {vdd}", "Xtermination victim ten vdd vss termination", f"Rs victim rx_in {{{rs}}}",
+              *termination_lines("victim", TYPICAL.termination, vdd), f"Rs victim rx_in {{{rs}}}",
               "Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}", "Irx 0 rx_in dc 0 ac 0", "Vsense_sum rx_in sum 0"]
     ports = " ".join(f"c_{port}" for port in CODE_PORTS)
     lines.append(f"Xcanceller left_port right_port sum {ports} vcx vss fext_canceller")

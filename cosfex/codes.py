@@ -16,10 +16,14 @@ class Codes:
     A trim code is signed, -31..31, and a positive code sets tsign, which moves the slicer's trip
     point up. A canceller code is signed, -15..15: a positive code drives the bank from the
     neighbour's pad (the sign that cancels an inductively coupled neighbour), a negative code
-    from the inverting stage. DAC codes give V(n) = VDD * (64 + n) / 128.
+    from the inverting stage. DAC codes give V(n) = VDD * (64 + n) / 128. The driver's pull-down
+    and pull-up codes and the termination code come from the impedance calibration, and a
+    termination code of 0 disables the termination.
     """
 
-    driver: int = 16
+    driver_pd: int = 16
+    driver_pu: int = 16
+    termination: int = 15
     thr_hi: int = 32
     thr_lo: int = 32
     thr_err: int = 48
@@ -32,7 +36,8 @@ class Codes:
     force_lo: int = 0
 
     def __post_init__(self):
-        _check(self.driver, 0, 31, "driver")
+        for name in ("driver_pd", "driver_pu", "termination"):
+            _check(getattr(self, name), 0, 31, name)
         for name in ("thr_hi", "thr_lo", "thr_err", "delay"):
             _check(getattr(self, name), 0, 63, name)
         for name in ("cancel_left", "cancel_right"):
@@ -74,3 +79,14 @@ def dac_level(code, vdd):
 def _check(value, low, high, name):
     if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
         raise CodeError(f"{name} code {value!r} is outside {low}..{high}")
+
+
+def termination_lines(pad, code, vdd, supply="vdd", ground="vss"):
+    """The termination on pad at a code, its code bits as DC sources."""
+    lines = [f"Vterm{index} term{index} 0 {vdd if bit else 0}" for index, bit in enumerate(bits(code, 5))]
+    return lines + [f"Xtermination {pad} term0 term1 term2 term3 term4 {supply} {ground} termination"]
+
+
+# The defaults of the impedance calibration codes are those it finds at tt, which the DRIVER
+# register resets to.
+TYPICAL = Codes()

@@ -96,9 +96,10 @@ class Timing:
 
 def code_nodes(codes):
     """Every code as the logic's registers hold it, by node name."""
-    nodes = {"enable": 1, "ten": 1, "cal": codes.cal, "force_hi": codes.force_hi, "force_lo": codes.force_lo}
-    for index, bit in enumerate(code_bits(codes.driver, 5)):
-        nodes[f"code{index}"] = bit
+    nodes = {"enable": 1, "cal": codes.cal, "force_hi": codes.force_hi, "force_lo": codes.force_lo}
+    for prefix, value in (("pd", codes.driver_pd), ("pu", codes.driver_pu), ("term", codes.termination)):
+        for index, bit in enumerate(code_bits(value, 5)):
+            nodes[f"{prefix}{index}"] = bit
     for prefix, level in (("hi", codes.thr_hi), ("lo", codes.thr_lo), ("er", codes.thr_err), ("dl", codes.delay)):
         for index, bit in enumerate(code_bits(level, 6)):
             nodes[f"{prefix}{index}"] = bit
@@ -120,16 +121,22 @@ def lane_nodes(codes):
     """The lane's code ports, by node name.
 
     The lane takes from the logic's registers what a static decoder would make: the driver's
-    segment enables in both polarities, the complement codes of the three DACs and the
-    canceller's gate levels. A pad switch (gd) is on when its gate is low, which needs its bit
-    set and the sign clear. A stage switch (gi low, gn high) needs its bit and the sign both set.
+    base enable in both polarities, its pull-down segment enables and its inverted pull-up
+    segment enables, the termination's leg gates, the complement codes of the three DACs and
+    the canceller's gate levels. A termination leg is on when its gate is low, and the base leg
+    whenever the termination code is not 0. A canceller pad switch (gd) is on when its gate is
+    low, which needs its bit set and the sign clear. A stage switch (gi low, gn high) needs its
+    bit and the sign both set.
     """
     nodes = code_nodes(codes)
     enable = nodes.pop("enable")
     nodes["en_base"], nodes["en_baseb"] = enable, 1 - enable
     for index in range(5):
-        bit = nodes.pop(f"code{index}") & enable
-        nodes[f"en_s{index}"], nodes[f"en_s{index}b"] = bit, 1 - bit
+        nodes[f"en_pd{index}"] = nodes.pop(f"pd{index}") & enable
+        nodes[f"en_pu{index}b"] = 1 - (nodes.pop(f"pu{index}") & enable)
+    nodes["tgb"] = int(codes.termination == 0)
+    for index in range(5):
+        nodes[f"tg{index}"] = 1 - nodes.pop(f"term{index}")
     for prefix in ("hi", "lo", "er"):
         for index in range(6):
             nodes[f"{prefix}b{index}"] = 1 - nodes.pop(f"{prefix}{index}")
@@ -197,12 +204,12 @@ def clock_source(name, node, vdd, delay, period, edge, ohm, inverted=False, stop
             f"R{name} {node}_src {node} {ohm}")
 
 
-DRIVER_ENABLES = [f"en_{segment}{polarity}" for segment in ("base", "s0", "s1", "s2", "s3", "s4")
-                  for polarity in ("", "b")]
+DRIVER_ENABLES = ["en_base", "en_baseb", *(f"en_pd{index}" for index in range(5)),
+                  *(f"en_pu{index}b" for index in range(5))]
 
 LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset "
               f"{' '.join(DRIVER_ENABLES)} "
-              "left_near right_near left_far right_far wck_near wckb_near rxreset ten cal "
+              "left_near right_near left_far right_far wck_near wckb_near rxreset tgb tg0 tg1 tg2 tg3 tg4 cal "
               "force_hi force_lo hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5 "
               "erb0 erb1 erb2 erb3 erb4 erb5 dl0 dl1 dl2 dl3 dl4 dl5 "
               "lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3 "

@@ -66,7 +66,9 @@ class Parameters:
     aperture: float
     offsets: dict
     dac_levels: list
-    driver_code: int
+    driver_pd_code: int
+    driver_pu_code: int
+    termination_code: int
     driver_pullup_ohm: float
     driver_pulldown_ohm: float
     termination_ohm: float
@@ -151,9 +153,10 @@ class Parameters:
         if len(self.dac_levels) != 64:
             raise ModelError(f"dac_levels needs 64 codes, has {len(self.dac_levels)}")
         _table(self.dac_levels, "dac_levels")
-        if isinstance(self.driver_code, bool) or not isinstance(self.driver_code, int) \
-                or not 0 <= self.driver_code <= 31:
-            raise ModelError(f"driver code {self.driver_code!r} is outside 0..31")
+        for name in ("driver_pd_code", "driver_pu_code", "termination_code"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 31:
+                raise ModelError(f"{name} {value!r} is outside 1..31")
 
     # derived values
 
@@ -262,7 +265,7 @@ class Parameters:
             "offsets": {slicer: [untrimmed[slicer] + shape["trim_step"] * code for code in TRIM_CODES]
                         for slicer in SLICERS},
             "dac_levels": [0.7 * (64 + code) / 128 for code in range(64)],
-            "driver_code": 16, "driver_pullup_ohm": 40.0, "driver_pulldown_ohm": 40.0,
+            "driver_pd_code": 16, "driver_pu_code": 16, "termination_code": 15, "driver_pullup_ohm": 40.0, "driver_pulldown_ohm": 40.0,
             "termination_ohm": 40.0, "duty_cycle": 0.5, "restart_time": 10e-9,
             "generated_by": f"cosfex.model.Parameters.synthetic(corner={corner!r})",
             "sources": {"all": "synthetic, analytic channel"},

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import mismatch, spice
+from cosfex.codes import TYPICAL, termination_lines
 
 SLICER = spice.ROOT / "analog" / "slicer.sp"
 RECEIVER = spice.ROOT / "analog" / "receiver.sp"
@@ -18,6 +19,10 @@ MAGNITUDE = 31
 BITS = 5
 OVERDRIVE = 10e-3
 PAD_OHM = 40.0
+
+# The slicer benches hold no driver to calibrate against, so the termination sits at its
+# typical calibrated code.
+TERMINATION = "\n".join(termination_lines("pad", TYPICAL.termination, "{vdd}", ground="0"))
 DAC_CODE = 32
 
 # Clock pin charge of the rest of the cko and ckob load (two more slicers, dfe_select,
@@ -490,8 +495,7 @@ rpad pad_source pad {PAD_OHM:g}
 cpad pad 0 {{200e-15*cap_scale}}
 
 * termination, R_s as in the receiver, and rx_in
-venable enable 0 {{vdd}}
-xtermination pad enable vdd 0 termination
+{TERMINATION}
 rs pad rx_in {series_resistor()}
 cw_rx_in rx_in 0 {{1e-15*cap_scale*wire_scale}}
 
@@ -558,8 +562,7 @@ xdac low low low low low high out vdd 0 ref_dac
 iprobe 0 out dc 0 ac 1
 vpad pad_source 0 dc 0
 rpad pad_source pad {PAD_OHM:g}
-venable enable 0 {{vdd}}
-xtermination pad enable vdd 0 termination
+{TERMINATION}
 rs pad rx_in {series_resistor()}
 .control
 op

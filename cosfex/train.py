@@ -100,7 +100,7 @@ CLOCK_ENABLE_BIT = 22
 DIVIDER_RESET_BIT = 23
 CODES_CHANGED_BIT = 24
 OBSERVED_MASK = (1 << CODES_CHANGED_BIT) - 1
-CODE_FIELDS = (("driver_code", 5), ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6),
+CODE_FIELDS = (("driver_pd_code", 5), ("driver_pu_code", 5), ("termination_code", 5), ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6),
                ("delay_code", 6), ("cancel_left", 5), ("cancel_right", 5),
                ("trim_ehi", 6), ("trim_elo", 6), ("trim_ohi", 6), ("trim_olo", 6),
                ("trim_err", 6), ("cal", 1), ("force_hi", 1), ("force_lo", 1))
@@ -239,6 +239,11 @@ def signed_trim(field_value):
     return magnitude if field_value & 0x20 else -magnitude
 
 
+def driver_register(parameters):
+    """DRIVER: pull-down code in [4:0], pull-up code in [9:5], termination code in [14:10]."""
+    return parameters.driver_pd_code | parameters.driver_pu_code << 5 | parameters.termination_code << 10
+
+
 def signed_cancel(field_value):
     """{sign, magnitude[3:0]} to a signed code; sign 1 is the inverting stage, a negative code."""
     magnitude = field_value & 0xF
@@ -247,7 +252,8 @@ def signed_cancel(field_value):
 
 def codes_from_bus(value):
     raw = unpack(value, CODE_FIELDS)
-    return Codes(driver=raw["driver_code"], thr_hi=raw["thr_hi"], thr_lo=raw["thr_lo"],
+    return Codes(driver_pd=raw["driver_pd_code"], driver_pu=raw["driver_pu_code"],
+                 termination=raw["termination_code"], thr_hi=raw["thr_hi"], thr_lo=raw["thr_lo"],
                  thr_err=raw["thr_err"], delay=raw["delay_code"],
                  cancel_left=signed_cancel(raw["cancel_left"]),
                  cancel_right=signed_cancel(raw["cancel_right"]),
@@ -256,7 +262,7 @@ def codes_from_bus(value):
 
 
 def flat_codes(codes):
-    out = {name: getattr(codes, name) for name in ("driver", "thr_hi", "thr_lo", "thr_err", "delay",
+    out = {name: getattr(codes, name) for name in ("driver_pd", "driver_pu", "termination", "thr_hi", "thr_lo", "thr_err", "delay",
                                                     "cancel_left", "cancel_right", "cal",
                                                     "force_hi", "force_lo")}
     out.update({f"trim_{slicer}": codes.trim[slicer] for slicer in SLICERS})
@@ -1157,8 +1163,9 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     folder = simulator.folder
     parameters_path = folder / f"parameters_{name}.json"
     parameters.to_json(parameters_path)
-    # The driver code comes from the impedance calibration, as a controller writes it before training
-    writes = [(DRIVER_REGISTER, parameters.driver_code), *writes]
+    # The driver and termination codes come from the impedance calibration, as a controller writes
+    # them before training
+    writes = [(DRIVER_REGISTER, driver_register(parameters)), *writes]
     if h1_preset is not None:
         writes.append((H1_PRESET, h1_preset & 0x3F))
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,

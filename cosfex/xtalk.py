@@ -91,11 +91,11 @@ def receiver_input(vdd, codes, clock_delay, stop):
     is written without breakpoints, as in the lane deck.
     """
     nodes = lane.code_nodes(codes)
-    used = [node for node in nodes if not re.fullmatch(r"enable|code\d|dl\d", node)]
+    used = [node for node in nodes if not re.fullmatch(r"enable|p[du]\d|dl\d", node)]
     lines = [f"Vc_{node} {node} 0 {vdd if nodes[node] else 0}" for node in used]
 
     # wire the input network
-    lines += ["Xtermination pad_rx ten vrx vss termination", *blocks.input_network(),
+    lines += ["Xtermination pad_rx term0 term1 term2 term3 term4 vrx vss termination", *blocks.input_network(),
               "Xcanceller left_far right_far rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vrx vss fext_canceller"]
     for net, prefix in DACS:
         lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} {net} vrx vss ref_dac")

@@ -27,7 +27,9 @@ module cosfex_logic (
     output logic        rx_valid,
 
     // codes
-    output logic [4:0]  driver_code,
+    output logic [4:0]  driver_pd_code,
+    output logic [4:0]  driver_pu_code,
+    output logic [4:0]  termination_code,
     output logic [5:0]  thr_hi,
     output logic [5:0]  thr_lo,
     output logic [5:0]  thr_err,
@@ -72,7 +74,7 @@ module cosfex_logic (
     logic        cmd_bist_scan, cmd_bist_point, cmd_abort, cmd_clear;
     logic [1:0]  prbs_select;
     logic        manual_cal, manual_force_hi, manual_force_lo;
-    logic [4:0]  driver;
+    logic [14:0] driver;
     logic [5:0]  h1_preset;
     logic [3:0]  coarse_count, fine_count, error_limit;
     logic [5:0]  bist_ref, bist_delay;
@@ -336,7 +338,9 @@ module cosfex_logic (
     // every code leaves through a flip-flop
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            driver_code  <= 5'd16;
+            driver_pd_code   <= 5'd16;
+            driver_pu_code   <= 5'd16;
+            termination_code <= 5'd15;
             thr_hi       <= 6'd40;
             thr_lo       <= 6'd24;
             thr_err      <= 6'd60;
@@ -358,7 +362,7 @@ module cosfex_logic (
             timeout      <= 1'b0;
             rx_valid     <= 1'b0;
         end else begin
-            driver_code  <= driver;
+            {termination_code, driver_pu_code, driver_pd_code} <= driver;
             thr_hi       <= clamp(9'(reference) + tap);
             thr_lo       <= clamp(9'(reference) - tap);
             thr_err      <= clamp(error_level);

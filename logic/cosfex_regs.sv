@@ -28,7 +28,7 @@ module cosfex_regs (
     output logic        manual_cal,
     output logic        manual_force_hi,
     output logic        manual_force_lo,
-    output logic [4:0]  driver,
+    output logic [14:0] driver,
     output logic [5:0]  h1_preset,
     output logic [3:0]  coarse_count,
     output logic [3:0]  fine_count,
@@ -142,7 +142,7 @@ module cosfex_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control    <= 16'h0002;
-            driver     <= 5'd16;
+            driver     <= {5'd15, 5'd16, 5'd16};
             h1_preset  <= 6'd8;
             scan       <= 16'h0063;
             bist_ref   <= 6'd32;
@@ -151,7 +151,7 @@ module cosfex_regs (
         end else if (write) begin
             case (addr)
                 A_CONTROL:    control    <= wdata & 16'h0073;
-                A_DRIVER:     driver     <= wdata[4:0];
+                A_DRIVER:     driver     <= wdata[14:0];
                 A_H1_PRESET:  h1_preset  <= wdata[5:0];
                 A_SCAN:       scan       <= {4'h0, wdata[11:0]};
                 A_BIST_POINT: {bist_delay, bist_ref} <= {wdata[13:8], wdata[5:0]};
@@ -240,7 +240,7 @@ module cosfex_regs (
                 A_ID:           rdata <= IDENTITY;
                 A_STATUS:       rdata <= status;
                 A_CONTROL:      rdata <= control;
-                A_DRIVER:       rdata <= {11'd0, driver};
+                A_DRIVER:       rdata <= {1'b0, driver};
                 A_VREF:         rdata <= {10'd0, vref};
                 A_H1:           rdata <= {10'd0, h1};
                 A_DLEV:         rdata <= {10'd0, dlev};

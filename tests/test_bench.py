@@ -273,8 +273,8 @@ def test_trained_codes_file_reads_back(tmp_path):
     assert bench.read_codes(tmp_path / "codes.json") == (codes, timing)
 
 
-def test_lane_takes_the_calibrated_driver_code():
+def test_lane_takes_the_calibrated_driver_and_termination_codes():
     parameters = Parameters.synthetic("ss")
-    parameters.driver_code = 24
+    parameters.driver_pd_code, parameters.driver_pu_code, parameters.termination_code = 23, 26, 27
     trained = Codes(thr_hi=39, thr_lo=25, delay=29, cancel_left=2)
-    assert bench.lane_codes(parameters, trained) == replace(trained, driver=24)
+    assert bench.lane_codes(parameters, trained) == replace(trained, driver_pd=23, driver_pu=26, termination=27)

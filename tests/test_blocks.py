@@ -249,8 +249,8 @@ def test_ports_match_the_cells_and_a_changed_port_fails(tmp_path):
     copy = tmp_path / "analog"
     shutil.copytree(ROOT / "analog", copy)
     text = (copy / "termination.sp").read_text()
-    (copy / "termination.sp").write_text(text.replace(".subckt termination pad enable vdd vss",
-                                                      ".subckt termination pad t0 t1 t2 t3 t4 vdd vss"))
+    (copy / "termination.sp").write_text(text.replace(".subckt termination pad t0 t1 t2 t3 t4 vdd vss",
+                                                      ".subckt termination pad enable vdd vss"))
     with pytest.raises(blocks.BlockError):
         blocks.check_ports(tmp_path)
     assert any(line.startswith("Rs pad_rx rx_in") for line in blocks.input_network())
@@ -311,7 +311,8 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
                          fall=np.asarray(synthetic.victim_fall), kickback_mv=10.0, cpu_seconds=90.0)
     crosstalk = blocks.Crosstalk(responses=synthetic.fext, drift={}, cpu_seconds=50.0)
     stand_ins = {
-        "driver_calibration": {"driver_code": 21, "driver_pulldown_ohm": 39.0, "driver_pullup_ohm": 41.0,
+        "driver_calibration": {"driver_pd_code": 21, "driver_pu_code": 23, "termination_code": 26,
+                               "driver_pulldown_ohm": 39.0, "driver_pullup_ohm": 41.0,
                                "termination_ohm": 42.0, "cpu_seconds": 2.0},
         "measure_victim": edges,
         "measure_fext": crosstalk,
@@ -325,7 +326,8 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
     for name, value in stand_ins.items():
         monkeypatch.setattr(blocks, name, lambda corner, *arguments, value=value, report=print: value)
     parameters = blocks.measure(corner)
-    assert (parameters.corner, parameters.vdd, parameters.driver_code) == ("ss", 0.665, 21)
+    assert (parameters.corner, parameters.vdd) == ("ss", 0.665)
+    assert (parameters.driver_pd_code, parameters.driver_pu_code, parameters.termination_code) == (21, 23, 26)
     assert (parameters.driver_pulldown_ohm, parameters.driver_pullup_ohm) == (39.0, 41.0)
     assert parameters.termination_ohm == 42.0
     assert (parameters.tx_launch, parameters.rx_low) == (1.3e-9, 0.41)

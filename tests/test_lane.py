@@ -8,7 +8,7 @@ from cosfex.codes import CodeError, Codes
 from cosfex.prbs import prbs7
 
 TIMING = lane.Timing(tx_launch=500e-12, aperture=5e-12)
-TRAINED = Codes(driver=16, thr_hi=37, thr_lo=27, thr_err=57, delay=40, cancel_left=3, cancel_right=4,
+TRAINED = Codes(driver_pd=16, driver_pu=16, termination=15, thr_hi=37, thr_lo=27, thr_err=57, delay=40, cancel_left=3, cancel_right=4,
                 trim={"ehi": -7, "elo": -2, "ohi": 0, "olo": 1, "err": 3})
 
 
@@ -18,12 +18,12 @@ def code_value(nodes, prefix, width=6):
 
 def test_code_nodes_follow_the_codes():
     print("checking the code ports of the lane")
-    codes = Codes(driver=16, thr_hi=37, thr_lo=27, thr_err=57, delay=40, cancel_left=-3, cancel_right=4,
-                  trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
+    codes = Codes(driver_pd=16, driver_pu=21, termination=9, thr_hi=37, thr_lo=27, thr_err=57, delay=40,
+                  cancel_left=-3, cancel_right=4, trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
     nodes = lane.code_nodes(codes)
     assert (code_value(nodes, "hi"), code_value(nodes, "lo"), code_value(nodes, "er")) == (37, 27, 57)
     assert code_value(nodes, "dl") == 40
-    assert code_value(nodes, "code", 5) == 16
+    assert (code_value(nodes, "pd", 5), code_value(nodes, "pu", 5), code_value(nodes, "term", 5)) == (16, 21, 9)
 
     # positive trim sets tsign, negative canceller sets the sign bit
     assert (nodes["ehi_ts"], code_value(nodes, "ehi_t", 5)) == (1, 6)
@@ -36,18 +36,23 @@ def test_code_nodes_follow_the_codes():
 
 def test_lane_nodes_decode_the_codes():
     print("checking the decoded code ports of the lane")
-    codes = Codes(driver=0b10110, thr_hi=37, thr_lo=27, thr_err=57, delay=40, cancel_left=-3, cancel_right=4,
-                  trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
+    codes = Codes(driver_pd=0b10110, driver_pu=0b01101, termination=0b00110, thr_hi=37, thr_lo=27, thr_err=57,
+                  delay=40, cancel_left=-3, cancel_right=4, trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
     nodes = lane.lane_nodes(codes)
     assert set(nodes) == set(lane.LANE_PORTS) - {*lane.LANE_PORTS[:11], "left_near", "right_near", "left_far",
                                                  "right_far", "wck_near", "wckb_near", "rxreset",
                                                  *[f"q{index}" for index in range(8)],
                                                  *[f"e{index}" for index in range(4)], "vtx", "vrx", "vck", "vss"}
 
-    # driver segments follow code and enable, each with its complement
+    # pull-down segments follow their code, pull-up segments the complement of theirs
     assert (nodes["en_base"], nodes["en_baseb"]) == (1, 0)
-    assert [nodes[f"en_s{index}"] for index in range(5)] == [0, 1, 1, 0, 1]
-    assert all(nodes[f"en_s{index}b"] == 1 - nodes[f"en_s{index}"] for index in range(5))
+    assert [nodes[f"en_pd{index}"] for index in range(5)] == [0, 1, 1, 0, 1]
+    assert [nodes[f"en_pu{index}b"] for index in range(5)] == [0, 1, 0, 0, 1]
+
+    # a termination leg is on with its gate low, and the base leg with any code but 0
+    assert [nodes[f"tg{index}"] for index in range(5)] == [1, 0, 0, 1, 1]
+    assert nodes["tgb"] == 0
+    assert lane.lane_nodes(Codes(termination=0))["tgb"] == 1
 
     # the DACs take complement codes
     assert (code_value(nodes, "hib"), code_value(nodes, "lob"), code_value(nodes, "erb")) == (63 - 37, 63 - 27,
@@ -101,7 +106,9 @@ def test_deck_launches_neighbours_with_the_victim(tmp_path):
     text = lane.deck(corner, codes, timing, stim, lane.LANE_SEED)
     assert ".option rshunt=1e9 klu" in text and "cshunt" not in text
     assert f"Vc_hib0 hib0 0 {0 if codes.thr_hi & 1 else 0.7}" in text
-    assert f"Vc_en_s4 en_s4 0 {0.7 if codes.driver & 16 else 0}" in text
+    assert f"Vc_en_pd4 en_pd4 0 {0.7 if codes.driver_pd & 16 else 0}" in text
+    assert f"Vc_en_pu4b en_pu4b 0 {0 if codes.driver_pu & 16 else 0.7}" in text
+    assert f"Vc_tg0 tg0 0 {0 if codes.termination & 1 else 0.7}" in text
     left = next(line for line in text.splitlines() if line.startswith("Bleft "))
     first_edge = float(left.split("pwl(time, ")[1].split(", ")[1].split(",")[0].rstrip("p")) * 1e-12
     first_one = int(np.argmax(stim.left))
@@ -173,21 +180,28 @@ def test_lane_nodes_match_the_cells_own_decoders(tmp_path):
     from cosfex.blocks import corner_by_name
 
     corner = corner_by_name("tt", tmp_path / "corner")
-    cases = [Codes(driver=0b10110, thr_hi=37, thr_lo=26, thr_err=57, cancel_left=-3, cancel_right=4),
-             Codes(driver=0b01001, thr_hi=63, thr_lo=0, thr_err=42, cancel_left=15, cancel_right=-15),
-             Codes(driver=0, thr_hi=0, thr_lo=63, thr_err=0, cancel_left=0, cancel_right=0)]
+    cases = [Codes(driver_pd=0b10110, driver_pu=0b01101, termination=0b10011, thr_hi=37, thr_lo=26, thr_err=57,
+                   cancel_left=-3, cancel_right=4),
+             Codes(driver_pd=0b01001, driver_pu=0b10010, termination=0b01100, thr_hi=63, thr_lo=0, thr_err=42,
+                   cancel_left=15, cancel_right=-15),
+             Codes(driver_pd=0, driver_pu=31, termination=0, thr_hi=0, thr_lo=63, thr_err=0, cancel_left=0,
+                   cancel_right=0)]
     for index, codes in enumerate(cases):
-        print(f"decoders at {codes.driver} {codes.thr_hi}/{codes.thr_lo}/{codes.thr_err} "
+        print(f"decoders at {codes.driver_pd}/{codes.driver_pu}/{codes.termination} {codes.thr_hi}/{codes.thr_lo}/{codes.thr_err} "
               f"{codes.cancel_left:+d}/{codes.cancel_right:+d}")
         nodes = lane.code_nodes(codes)
         wanted = lane.lane_nodes(codes)
         sources = [f"Vc_{node} {node} 0 {0.7 if bit else 0}" for node, bit in nodes.items()]
         probes = {}
         lines = [f".include {corner.header}", f".include {corner.netlist}", "Vsupply vdd 0 0.7", *sources,
-                 "Xcodes enable code0 code1 code2 code3 code4 en_base en_baseb en_s0 en_s0b en_s1 en_s1b "
-                 "en_s2 en_s2b en_s3 en_s3b en_s4 en_s4b vdd 0 driver_codes"]
+                 "Xcodes enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 "
+                 f"{' '.join(lane.DRIVER_ENABLES)} vdd 0 driver_codes",
+                 "Xtermination pad term0 term1 term2 term3 term4 vdd 0 termination", "Vpad pad 0 0.35"]
         for name in lane.DRIVER_ENABLES:
             probes[name] = f"v({name})"
+        probes["tgb"] = "v(xtermination.gb)"
+        for bit in range(5):
+            probes[f"tg{bit}"] = f"v(xtermination.g{bit})"
         for prefix in ("hi", "lo", "er"):
             lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} thr_{prefix} vdd 0 ref_dac")
             for bit in range(6):

@@ -100,7 +100,7 @@ def test_clean_from():
 
 
 def test_code_bus_fields_and_signs():
-    fields = {"driver_code": 17, "thr_hi": 40, "thr_lo": 22, "thr_err": 55, "delay_code": 9,
+    fields = {"driver_pd_code": 17, "driver_pu_code": 21, "termination_code": 3, "thr_hi": 40, "thr_lo": 22, "thr_err": 55, "delay_code": 9,
               "cancel_left": 0x07, "cancel_right": 0x13, "trim_ehi": 0x25, "trim_elo": 0x05,
               "trim_ohi": 0x3F, "trim_olo": 0x00, "trim_err": 0x20, "cal": 1, "force_hi": 0,
               "force_lo": 1}
@@ -108,9 +108,10 @@ def test_code_bus_fields_and_signs():
     for name, width in train.CODE_FIELDS:
         value |= fields[name] << shift
         shift += width
-    assert shift == 72
+    assert shift == 82
     codes = train.codes_from_bus(value)
-    assert (codes.driver, codes.thr_hi, codes.thr_lo, codes.thr_err, codes.delay) == (17, 40, 22, 55, 9)
+    assert (codes.driver_pd, codes.driver_pu, codes.termination) == (17, 21, 3)
+    assert (codes.thr_hi, codes.thr_lo, codes.thr_err, codes.delay) == (40, 22, 55, 9)
     assert (codes.cancel_left, codes.cancel_right) == (7, -3)
     assert codes.trim == {"ehi": 5, "elo": -5, "ohi": 31, "olo": 0, "err": 0}
     assert (codes.cal, codes.force_hi, codes.force_lo) == (1, 0, 1)
@@ -309,16 +310,16 @@ def _case_of_train(tmp_path, monkeypatch, **arguments):
 
     monkeypatch.setattr(train.Simulator, "run", run)
     parameters = Parameters.synthetic("ss")
-    parameters.driver_code = 24
+    parameters.driver_pd_code, parameters.driver_pu_code, parameters.termination_code = 23, 26, 27
     with pytest.raises(Stopped):
         train.train(parameters, simulator=train.Simulator(tmp_path), **arguments)
     return seen
 
 
-def test_training_starts_from_the_calibrated_driver_code(tmp_path, monkeypatch):
-    print("the harness writes the driver code of the impedance calibration before TRAIN")
+def test_training_starts_from_the_calibrated_driver_and_termination_codes(tmp_path, monkeypatch):
+    print("the harness writes the codes of the impedance calibration to DRIVER before TRAIN")
     case = _case_of_train(tmp_path, monkeypatch, h1_preset=5)
-    assert case["writes"] == [[train.DRIVER_REGISTER, 24], [train.H1_PRESET, 5]]
+    assert case["writes"] == [[train.DRIVER_REGISTER, 23 | 26 << 5 | 27 << 10], [train.H1_PRESET, 5]]
     assert case["delay_words"] == 0
 
 

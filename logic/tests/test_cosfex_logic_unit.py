@@ -13,7 +13,8 @@ from toy_lane import ToyLane, neighbours, receive, transmit
 
 STATUS, COMMAND = 0x02, 0x01
 TRAIN, IDLE, WAKE = 1, 2, 4
-OUTPUTS = ("rdata", "tx_d", "rx_data", "rx_valid", "driver_code", "thr_hi", "thr_lo", "thr_err",
+OUTPUTS = ("rdata", "tx_d", "rx_data", "rx_valid", "driver_pd_code", "driver_pu_code",
+           "termination_code", "thr_hi", "thr_lo", "thr_err",
            "delay_code", "cancel_left", "cancel_right", "trim_ehi", "trim_elo", "trim_ohi",
            "trim_olo", "trim_err", "cal", "force_hi", "force_lo", "rx_clock_enable",
            "rx_divider_reset", "trained", "idle", "overrange", "check_failed", "timeout")

@@ -19,7 +19,9 @@ module cosfex_logic (
     input  logic [15:0] right_data,
     output logic [15:0] rx_data,
     output logic        rx_valid,
-    output logic [4:0]  driver_code,
+    output logic [4:0]  driver_pd_code,
+    output logic [4:0]  driver_pu_code,
+    output logic [4:0]  termination_code,
     output logic [5:0]  thr_hi,
     output logic [5:0]  thr_lo,
     output logic [5:0]  thr_err,
@@ -46,7 +48,8 @@ module cosfex_logic (
     // every output from a reset flip-flop, but trim_olo, tx_d[3:0] and timeout never set
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rdata <= '0; rx_data <= '0; rx_valid <= 1'b0; driver_code <= 5'd16;
+            rdata <= '0; rx_data <= '0; rx_valid <= 1'b0; driver_pd_code <= 5'd16;
+            driver_pu_code <= 5'd16; termination_code <= 5'd15;
             thr_hi <= 6'd40; thr_lo <= 6'd24; thr_err <= 6'd48; delay_code <= 6'd32;
             cancel_left <= '0; cancel_right <= '0; trim_ehi <= '0; trim_elo <= '0;
             trim_ohi <= '0; trim_err <= '0; cal <= 1'b0; force_hi <= 1'b0;

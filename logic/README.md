@@ -3,10 +3,10 @@
 The lane logic trains and runs one Cosfex data bit. It sends PRBS words to the serialiser, takes the
 deserialised words from the receiver across an asynchronous FIFO, aligns them to the transmitted
 words, and sets every analog code of the lane: slicer trims, thresholds, sampling delay, canceller
-gains and driver code. A sequencer trims the slicers, centres the sampling point with the margin
-scan, adapts the DFE tap, the data level and both canceller gains with one sign-sign LMS engine,
-and checks the result. Idle keeps every code and the word alignment, and wake restores the link in
-a few tens of words.
+gains, and the driver and termination codes. A sequencer trims the slicers, centres the sampling
+point with the margin scan, adapts the DFE tap, the data level and both canceller gains with one
+sign-sign LMS engine, and checks the result. Idle keeps every code and the word alignment, and
+wake restores the link in a few tens of words.
 
 Everything runs on `clk`, the 1 GHz TX word clock, with 16-bit words (bit 0 is the first bit
 sent). The write side of the RX gearbox runs on `rx_clk2`, and the TX gearbox hands bytes to the
@@ -27,7 +27,7 @@ flip-flop has an asynchronous reset.
 | rx_e | in | 4 | e0..e3 on `rx_clk2`, error slicer decisions on q0, q2, q4 and q6 |
 | left_data, right_data | in | 16 | neighbours' transmit words on `clk`, bit 0 first |
 | rx_data, rx_valid | out | 16, 1 | aligned received words on `clk` |
-| driver_code | out | 5 | from register DRIVER |
+| driver_pd_code, driver_pu_code, termination_code | out | 5 each | from register DRIVER |
 | thr_hi, thr_lo, thr_err, delay_code | out | 6 each | DAC and delay-line codes |
 | cancel_left, cancel_right | out | 5 each | {sign, magnitude[3:0]}, sign 1 selects the inverting stage |
 | trim_ehi, trim_elo, trim_ohi, trim_olo, trim_err | out | 6 each | {tsign, magnitude[4:0]}, tsign 1 for a positive code |
@@ -60,7 +60,7 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 | 0x01 | COMMAND | WO | 0 | one-cycle commands: bit 0 TRAIN, 1 IDLE, 2 WAKE, 3 ADAPT, 4 BIST_SCAN, 5 BIST_POINT, 6 ABORT, 7 CLEAR |
 | 0x02 | STATUS | RO | | bit 0 trained, 1 idle, 2 overrange, 3 check_failed, 4 timeout, 5 busy, 6 rx_valid, 7 fifo_error, 8 centre from a join, [15:12] phase |
 | 0x03 | CONTROL | RW | 0x0002 | [1:0] pattern (0 PRBS7, 1 PRBS15, 2 or 3 PRBS31), bit 4 cal, bit 5 force_hi, bit 6 force_lo (used while no sequence runs) |
-| 0x04 | DRIVER | RW | 16 | [4:0] driver code |
+| 0x04 | DRIVER | RW | 0x3E10 | [4:0] driver pull-down code, [9:5] driver pull-up code, [14:10] termination code (0 disables it); the reset holds the typical calibrated codes 16, 16 and 15 |
 | 0x05 | VREF | RW code | 32 | [5:0] reference, the centre of the data thresholds |
 | 0x06 | H1 | RW code | 8 | [5:0] DFE tap in DAC codes, two's complement |
 | 0x07 | DLEV | RW code | 20 | [5:0] data level above VREF that the error slicer tracks |
@@ -231,8 +231,8 @@ of one point. The trained codes return when the scan ends.
 
 | Module | Function | Generic cells |
 |---|---|---|
-| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,555 of its own |
-| cosfex_regs | register block | 821 |
+| cosfex_logic | top, output registers, neighbour delay memory (32 words) | 2,562 of its own |
+| cosfex_regs | register block | 849 |
 | cosfex_train | sequencer, phase counters, probe, lock and wake | 1,445 |
 | cosfex_tx_gearbox | 16 bits at 1 GHz to 8 bits at 2 GHz, fixed phase | 29 |
 | cosfex_rx_gearbox | byte pairing on `rx_clk2`, 8-entry Gray-pointer FIFO | 532 |
@@ -242,7 +242,7 @@ of one point. The trained codes return when the scan ends.
 | cosfex_trim | trim search, one slicer at a time | 692 |
 | cosfex_margin_scan | pipelined point counts, centring and 2-D scan | 2,907 |
 | cosfex_lms | sign-sign LMS and lag search | 8,656 |
-| total | | 21,448, of them 3,402 flip-flops |
+| total | | 21,483, of them 3,422 flip-flops |
 
 The counts are Yosys generic cells from `logic/synth.ys`. There is no multiplier or divider; the
 widest arithmetic is a 16-bit saturating count. Flattened, mapped by `abc` to two-input gates and
