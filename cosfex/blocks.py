@@ -875,16 +875,17 @@ def foreign(module, function, owner):
     return found
 
 
-def canceller_tables(corner, report=print):
-    """Each code's added rx_in response to a neighbour edge, on the model grid, and tau_n.
+def canceller_tables(corner, termination, report=print):
+    """Each code's added rx_in response to a neighbour edge, on the model grid, and tau_n, with
+    the termination at its calibrated code.
 
-    cosfex.canceller.response(corner, folder) gives tau_n, the grid time (s, 0 at the start of
-    the neighbour's source ramp) and response(side, code, edge): the rx_in voltage at the code
-    less that at code 0, for edge "rising" or "falling".
+    cosfex.canceller.response(corner, folder, termination=code) gives tau_n, the grid time (s, 0
+    at the start of the neighbour's source ramp) and response(side, code, edge): the rx_in voltage
+    at the code less that at code 0, for edge "rising" or "falling".
     """
     response = foreign("canceller", "response", "canceller block")
     before = children_cpu()
-    result = response(corner, corner.sub("canceller"), report=report)
+    result = response(corner, corner.sub("canceller"), report=report, termination=termination)
     seconds = children_cpu() - before
     try:
         tau_n = float(result.tau_n)
@@ -973,7 +974,7 @@ def measure(corner, report=print):
                   measure_victim, driver)
     crosstalk = step("fext", "bench neighbours, channel, quiet victim driver, the same receiver load",
                      measure_fext, driver)
-    cancel = step("canceller", "cosfex.canceller.response", canceller_tables)
+    cancel = step("canceller", "cosfex.canceller.response", canceller_tables, driver["termination_code"])
     delays = step("delay", "WCK pair from a stopped start, clock receiver, delay line, clock buffer into "
                   "the clock pin charge", sampling_delays)
     slicers = step("slicer", "cosfex.slicer.offset_table and aperture_offset", slicer_tables)

@@ -349,7 +349,7 @@ def stepped(changes, edge, low, high, start_level):
     return points
 
 
-def deck(corner, plan, title, rs):
+def deck(corner, plan, title, rs, termination=TYPICAL.termination):
     vdd = corner.vdd
     lines = [f"* Canceller bench {title} at {corner.name}", f".include {corner.header}",
              f".include {corner.netlist}", f".include {ROOT / 'channel' / 'channel.sp'}"]
@@ -367,7 +367,7 @@ def deck(corner, plan, title, rs):
               "Xchannel left_near victim_near right_near left victim right vss channel"]
 
     # receiver input network as in the receiver
-    lines += [*termination_lines("victim", TYPICAL.termination, vdd),
+    lines += [*termination_lines("victim", termination, vdd),
               f"Rs victim rx_in {{{rs}}}", "Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}"]
     ports = " ".join(f"c_{port}" for port in CODE_PORTS)
     lines.append(f"Xcanceller left right rx_in {ports} vcx vss fext_canceller")
@@ -409,10 +409,11 @@ def deck(corner, plan, title, rs):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, folder, name, plan, rs, report=print):
-    """Run one plan; returns (time, vectors, cpu seconds)."""
+def simulate(corner, folder, name, plan, rs, report=print, termination=TYPICAL.termination):
+    """Run one plan, the termination at its code; returns (time, vectors, cpu seconds)."""
     report(f"canceller: {name} at {corner.name}, {plan.stop * 1e9:.2f} ns")
-    done = spice.run(folder, name, deck(corner, plan, name, rs), raw="canceller.raw", report=report)
+    done = spice.run(folder, name, deck(corner, plan, name, rs, termination), raw="canceller.raw",
+                     report=report)
     time, vectors = read_raw(done.raw, plan.saved)
     if time[-1] < plan.stop * 0.9999:
         raise CancellerError(f"{name}: the transient stopped at {time[-1] * 1e9:.3f} ns")
@@ -816,12 +817,14 @@ def superpose(bits, rising, falling, step, settle=True):
     return out[lead:lead + int(round(bits.size * per))]
 
 
-def response(corner, folder, report=print):
-    """Canceller responses and tau_n at a corner (a cosfex.spice.Corner), run in folder."""
+def response(corner, folder, report=print, termination=TYPICAL.termination):
+    """Canceller responses and tau_n at a corner (a cosfex.spice.Corner), run in folder, with the
+    termination at its code."""
     started = clock.process_time()
     rs = series_resistor()
     schedule = response_plan(UNIT_CODES + FULL_CODES)
-    time, vectors, seconds = simulate(corner, Path(folder), "response", schedule.plan, rs, report)
+    time, vectors, seconds = simulate(corner, Path(folder), "response", schedule.plan, rs, report,
+                                      termination)
     windows = edge_windows(time, vectors, schedule.launches)
     tau_pole = reference_pole(windows)
     return build_response(corner, windows, long_steps(time, vectors, schedule.long_launches), tau_pole,

@@ -284,22 +284,22 @@ class StandInCanceller:
 
 def test_canceller_tables_are_resampled_onto_the_model_grid(monkeypatch):
     module = types.ModuleType("cosfex.canceller")
-    module.response = lambda corner, folder, report=print: StandInCanceller()
+    module.response = lambda corner, folder, report=print, termination=15: StandInCanceller()
     monkeypatch.setitem(sys.modules, "cosfex.canceller", module)
     corner = types.SimpleNamespace(sub=lambda name: None)
-    found = blocks.canceller_tables(corner)
+    found = blocks.canceller_tables(corner, 15)
     delay = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(len(found["cancel"]["left"]["3"]["rise"]))
     peak = int(np.argmin(np.abs(delay - 130e-12)))
     assert found["tau_n"] == 4.7e-12
     assert found["cancel"]["left"]["3"]["rise"][peak] == pytest.approx(3e-3, rel=1e-3)
     assert found["cancel"]["right"]["-5"]["fall"][peak] == pytest.approx(10e-3, rel=1e-3)
     assert found["cancel"]["left"]["3"]["rise"][-1] == 0.0
-    module.response = lambda corner, folder, report=print: StandInCanceller(drop=7)
+    module.response = lambda corner, folder, report=print, termination=15: StandInCanceller(drop=7)
     with pytest.raises(blocks.BlockError):
-        blocks.canceller_tables(corner)
-    module.response = lambda corner, folder, report=print: StandInCanceller(lead=5e-12)
+        blocks.canceller_tables(corner, 15)
+    module.response = lambda corner, folder, report=print, termination=15: StandInCanceller(lead=5e-12)
     with pytest.raises(blocks.BlockError):
-        blocks.canceller_tables(corner)
+        blocks.canceller_tables(corner, 15)
 
 
 def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
