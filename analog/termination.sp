@@ -28,6 +28,12 @@ Ngb_n1 gb t1 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin b
 Ngb_n2 gb t2 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin base gate on
 Ngb_n3 gb t3 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin base gate on
 Ngb_n4 gb t4 vss vss nmos_lvt l=20n nfin=2 $ static, any one pulls the 560-fin base gate on
+
+* load the wires
+Cw_gb_s1 gb_s1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_gb_s2 gb_s2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_gb_s3 gb_s3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_gb_s4 gb_s4 vss {0.15e-15*cap_scale*wire_scale}
 .ends termination
 
 * The lane takes the leg gates from the logic, so it instantiates this core alone.
