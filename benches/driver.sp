@@ -26,7 +26,7 @@ vt4 t4 0 0
 * pads held at VDD/2
 vpulldown pad_pulldown 0 {vdd/2}
 vpullup pad_pullup 0 {vdd/2}
-vtermination pad_termination 0 {vdd/2}
+vtermination pad_termination 0 dc {vdd/2} ac 1
 
 * pull-down legs on, pull-up legs on, termination
 xpulldown low enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad_pulldown vdd 0 driver
@@ -144,5 +144,16 @@ destroy $point
 echo "pulldown_ohm_0p8vdd = $&pulldown"
 echo "pullup_ohm_0p8vdd = $&pullup"
 echo "termination_ohm_0p8vdd = $&termination"
+
+* read the termination's capacitance at the pad at its code, at VDD/2 and 8 GHz
+let level = supply / 2
+alter vtermination dc = $&level
+ac lin 1 8g 8g
+set point = $curplot
+setplot const
+let farads = imag(-{$point}.i(vtermination)) / (2 * pi * 8e9)
+destroy $point
+let femtofarads = farads * 1e15
+echo "termination_pad_ff = $&femtofarads"
 .endc
 .end
