@@ -1131,7 +1131,8 @@ def main(argv=None):
         print(", ".join(f"{name} {value:.4g}" for name, value in found.items()))
     else:
         folder = "fext" if tuple(arguments.cancel) == (0, 0) else "fext_{}_{}".format(*arguments.cancel)
-        crosstalk = measure_fext(corner, dict(zip(CALIBRATED_CODES, arguments.codes)), cancel=tuple(arguments.cancel), folder=folder)
+        crosstalk = measure_fext(corner, dict(zip(CALIBRATED_CODES, arguments.codes)),
+                                 cancel=tuple(arguments.cancel), folder=folder)
         for side in SIDES:
             for edge in EDGES:
                 values = crosstalk.responses[side][edge]

@@ -265,7 +265,8 @@ class Parameters:
             "offsets": {slicer: [untrimmed[slicer] + shape["trim_step"] * code for code in TRIM_CODES]
                         for slicer in SLICERS},
             "dac_levels": [0.7 * (64 + code) / 128 for code in range(64)],
-            "driver_pd_code": 16, "driver_pu_code": 16, "termination_code": 15, "driver_pullup_ohm": 40.0, "driver_pulldown_ohm": 40.0,
+            "driver_pd_code": 16, "driver_pu_code": 16, "termination_code": 15,
+            "driver_pullup_ohm": 40.0, "driver_pulldown_ohm": 40.0,
             "termination_ohm": 40.0, "duty_cycle": 0.5, "restart_time": 10e-9,
             "generated_by": f"cosfex.model.Parameters.synthetic(corner={corner!r})",
             "sources": {"all": "synthetic, analytic channel"},

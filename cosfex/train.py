@@ -100,8 +100,9 @@ CLOCK_ENABLE_BIT = 22
 DIVIDER_RESET_BIT = 23
 CODES_CHANGED_BIT = 24
 OBSERVED_MASK = (1 << CODES_CHANGED_BIT) - 1
-CODE_FIELDS = (("driver_pd_code", 5), ("driver_pu_code", 5), ("termination_code", 5), ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6),
-               ("delay_code", 6), ("cancel_left", 5), ("cancel_right", 5),
+CODE_FIELDS = (("driver_pd_code", 5), ("driver_pu_code", 5), ("termination_code", 5),
+               ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6), ("delay_code", 6),
+               ("cancel_left", 5), ("cancel_right", 5),
                ("trim_ehi", 6), ("trim_elo", 6), ("trim_ohi", 6), ("trim_olo", 6),
                ("trim_err", 6), ("cal", 1), ("force_hi", 1), ("force_lo", 1))
 STATUS = ("trained", "idle", "overrange", "check_failed", "timeout")
@@ -262,9 +263,9 @@ def codes_from_bus(value):
 
 
 def flat_codes(codes):
-    out = {name: getattr(codes, name) for name in ("driver_pd", "driver_pu", "termination", "thr_hi", "thr_lo", "thr_err", "delay",
-                                                    "cancel_left", "cancel_right", "cal",
-                                                    "force_hi", "force_lo")}
+    out = {name: getattr(codes, name) for name in ("driver_pd", "driver_pu", "termination", "thr_hi",
+                                                    "thr_lo", "thr_err", "delay", "cancel_left",
+                                                    "cancel_right", "cal", "force_hi", "force_lo")}
     out.update({f"trim_{slicer}": codes.trim[slicer] for slicer in SLICERS})
     return out
 
