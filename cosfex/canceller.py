@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import spice
-from cosfex.codes import TYPICAL, termination_lines
+from cosfex.codes import TYPICAL, calibrated_termination, termination_lines
 from cosfex.raw import RawError, read_raw
 
 ROOT = spice.ROOT
@@ -445,13 +445,13 @@ def bit_levels(bits, first):
 FIRST_BIT = 0.2e-9
 
 
-def coupling_run(corner, folder, seed, rs, count=PATTERN_BITS, report=print):
+def coupling_run(corner, folder, seed, rs, count=PATTERN_BITS, report=print, termination=TYPICAL.termination):
     """tau_n of both neighbours from one random-data run, victim quiet, canceller off."""
     bits = random_bits(seed, WARMUP_BITS + count)
     stop = FIRST_BIT + (WARMUP_BITS + count) * UI
     plan = Plan(stop=stop, levels={side: bit_levels(bits[side], FIRST_BIT) for side in SIDES},
                 codes=[(0.0, 0, 0)])
-    time, vectors, seconds = simulate(corner, folder, f"coupling_seed{seed}", plan, rs, report)
+    time, vectors, seconds = simulate(corner, folder, f"coupling_seed{seed}", plan, rs, report, termination)
     start = FIRST_BIT + WARMUP_BITS * UI
     return coupling_from_waveforms(time, vectors, start, stop, seed, seconds)
 
@@ -879,10 +879,10 @@ def line_edges_plan():
     return plan, launches
 
 
-def line_edges(corner, folder, rs, report=print):
+def line_edges(corner, folder, rs, report=print, termination=TYPICAL.termination):
     """Step responses of both lines, from each clock phase, from a clocked run of long edges."""
     plan, launches = line_edges_plan()
-    time, vectors, seconds = simulate(corner, folder, "edges", plan, rs, report)
+    time, vectors, seconds = simulate(corner, folder, "edges", plan, rs, report, termination)
     template = clock_template(time, vectors["v(rx_in)"], QUIET_START)
     steps = {parity: long_steps(time, vectors, launches[parity], template) for parity in (0, 1)}
     return LineEdges(fext={parity: steps[parity][0] for parity in steps},
@@ -977,7 +977,7 @@ CAP_FREQUENCY = 8e9
 LOW_FREQUENCY = 1e9
 
 
-def capacitance_deck(corner, rs, cases):
+def capacitance_deck(corner, rs, cases, termination=TYPICAL.termination):
     """AC runs of the input network at each (code_left, code_right): the canceller's capacitance
     on rx_in (current into its sum port over the rx_in voltage) and, at full code, on each pad
     (current into its port over the pad voltage, the pad driven from the neighbour's near end).
@@ -994,7 +994,7 @@ def capacitance_deck(corner, rs, cases):
                   f"R{side}_far {side} vnb {LINE_OHM}", f"Vsense_{side} {side} {side}_port 0"]
     lines += [f"Rvictim victim_near vss {LINE_OHM}",
               "Xchannel left_near victim_near right_near left victim right vss channel",
-              *termination_lines("victim", TYPICAL.termination, vdd), f"Rs victim rx_in {{{rs}}}",
+              *termination_lines("victim", termination, vdd), f"Rs victim rx_in {{{rs}}}",
               "Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}", "Irx 0 rx_in dc 0 ac 0", "Vsense_sum rx_in sum 0"]
     ports = " ".join(f"c_{port}" for port in CODE_PORTS)
     lines.append(f"Xcanceller left_port right_port sum {ports} vcx vss fext_canceller")
@@ -1021,11 +1021,11 @@ def capacitance_deck(corner, rs, cases):
     return "\n".join(lines + control) + "\n"
 
 
-def capacitances(corner, folder, rs, report=print):
+def capacitances(corner, folder, rs, report=print, termination=TYPICAL.termination):
     """rx_in capacitance of the canceller at every code of each side, and pad capacitance at
     full code, in F. Returns (rx_in by (left, right) codes, pad by (side, code), low-frequency pad)."""
     cases = [(0, 0)] + [(code, 0) for code in CODES if code] + [(0, code) for code in CODES if code]
-    done = spice.run(folder, "capacitance", capacitance_deck(corner, rs, cases), report=report)
+    done = spice.run(folder, "capacitance", capacitance_deck(corner, rs, cases, termination), report=report)
     names = [f"crx{index}" for index in range(len(cases))]
     pads = [(index, side) for index, case in enumerate(cases) for side, code in zip(SIDES, case)
             if abs(code) == 15]
@@ -1038,13 +1038,14 @@ def capacitances(corner, folder, rs, report=print):
 
 
 # ideal capacitors, to check the model that the lag is measured against
-def ideal_check(corner, folder, rs, result, windows, rs_ohms, report=print):
+def ideal_check(corner, folder, rs, result, windows, rs_ohms, report=print, termination=TYPICAL.termination):
     """Lag of an ideal capacitor (the full code's C*R, on the left pad) against the ideal-capacitor
     model that every code's lag is read against, from a run of the reference segments."""
     load = sum(result.loads[("left", unit)] for unit in UNITS)
     farads = load / (rs_ohms + PAD_OHM)
     schedule = response_plan((), long_edges=False)
-    text = deck(corner, schedule.plan, "ideal", rs).replace("Xcanceller", f"Cideal left rx_in {farads:.6e}\nXcanceller", 1)
+    text = deck(corner, schedule.plan, "ideal", rs, termination)
+    text = text.replace("Xcanceller", f"Cideal left rx_in {farads:.6e}\nXcanceller", 1)
     done = spice.run(folder, "ideal", text, raw="canceller.raw", report=report)
     time, vectors = read_raw(done.raw, schedule.plan.saved)
     ideal = edge_windows(time, vectors, schedule.launches)
@@ -1093,9 +1094,13 @@ def bench(corner, report=print):
     rs_ohms = series_ohms(rs, corner.res_scale)
     figures, failures, seconds = {}, [], {}
 
+    # termination at its calibrated code, as the driver bench sets it in the lane
+    termination, figures["termination_ohm"] = calibrated_termination(corner, corner.sub("termination"), report)
+    figures["termination_code"] = termination
+
     # tau_n on transistor random data, victim quiet, canceller off
-    runs = [coupling_run(corner, corner.sub(f"coupling_seed{seed}"), seed, rs, report=report)
-            for seed in PATTERN_SEEDS]
+    runs = [coupling_run(corner, corner.sub(f"coupling_seed{seed}"), seed, rs, report=report,
+                         termination=termination) for seed in PATTERN_SEEDS]
     seconds["coupling"] = sum(run.cpu_seconds for run in runs)
     tau_pole = float(np.mean([run.tau_pole for run in runs]))
     direct = {(side, run.seed): run.tau[side] for run in runs for side in SIDES}
@@ -1104,7 +1109,7 @@ def bench(corner, report=print):
 
     # The same fit on the same patterns rebuilt from the lines' step responses shows that they
     # superpose; on 4096-bit patterns it no longer depends on the pattern drawn.
-    edges = line_edges(corner, corner.sub("edges"), rs, report)
+    edges = line_edges(corner, corner.sub("edges"), rs, report, termination)
     seconds["edges"] = edges.cpu_seconds
     long, error = {}, 0.0
     for seed in PATTERN_SEEDS:
@@ -1133,7 +1138,7 @@ def bench(corner, report=print):
     schedule = response_plan(UNIT_CODES + FULL_CODES + CHECK_CODES, power_bits=16)
     power_windows = schedule.power
     time, vectors, seconds["response"] = simulate(corner, corner.sub("response"), "response", schedule.plan, rs,
-                                                  report)
+                                                  report, termination)
     windows = edge_windows(time, vectors, schedule.launches)
     result = build_response(corner, windows, long_steps(time, vectors, schedule.long_launches),
                             reference_pole(windows), rs_ohms, seconds["response"])
@@ -1171,7 +1176,8 @@ def bench(corner, report=print):
     figures["power_off_mw"] = -np.mean(vectors["i(vcx)"][time < RESPONSE_START]) * corner.vdd * 1e3
 
     # ideal capacitors against their model
-    lag, farads, seconds["ideal"] = ideal_check(corner, corner.sub("ideal"), rs, result, windows, rs_ohms, report)
+    lag, farads, seconds["ideal"] = ideal_check(corner, corner.sub("ideal"), rs, result, windows, rs_ohms, report,
+                                                termination)
     figures["ideal_model_lag_ps"] = lag * 1e12
     figures["ideal_capacitor_ff"] = farads * 1e15
     if abs(lag) > IDEAL_LIMIT:
@@ -1179,7 +1185,8 @@ def bench(corner, report=print):
                         f"{lag * 1e12:.2f} ps")
 
     # capacitances
-    rx_in, pad, low, seconds["capacitance"] = capacitances(corner, corner.sub("capacitance"), rs, report)
+    rx_in, pad, low, seconds["capacitance"] = capacitances(corner, corner.sub("capacitance"), rs, report,
+                                                            termination)
     off = rx_in[(0, 0)] / 2
     figures["rx_in_cap_off_ff"] = off * 1e15
     for code in CODES:

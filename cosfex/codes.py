@@ -90,3 +90,35 @@ def termination_lines(pad, code, vdd, supply="vdd", ground="vss"):
 # The defaults of the impedance calibration codes are those it finds at tt, which the DRIVER
 # register resets to.
 TYPICAL = Codes()
+
+
+TERMINATION_OHM = 40.0
+
+
+def calibrated_termination(corner, folder, report=print):
+    """The termination code nearest 40 ohm at VDD/2 at this corner, with its resistance.
+
+    Benches that hold no driver run this search of the termination alone, the one that the
+    driver bench makes for the lane.
+    """
+    from cosfex import spice
+
+    lines = [f"* Termination calibration at {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}", "vsupply vdd 0 {vdd}", "vpad pad 0 {vdd/2}",
+             *termination_lines("pad", 0, "{vdd}", ground="0"),
+             "cw_term0 term0 0 {1e-15*cap_scale*wire_scale}", ".option noopiter gminsteps=0",
+             ".control", "let code = 1", "while code < 32", "  let bit = 0", "  while bit < 5",
+             "    let level = {vdd} * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))",
+             "    alter vterm$&bit dc = $&level", "    let bit = bit + 1", "  end", "  op",
+             "  set point = $curplot", "  setplot const",
+             "  let ohm = ({$point}.v(vdd) - {$point}.v(pad)) / {$point}.i(vpad)",
+             "  destroy $point", "  echo \"termination_ohm_code_$&code = $&ohm\"",
+             "  let code = code + 1", "end", ".endc", ".end"]
+    text = "\n".join(lines).replace("{vdd}", f"{corner.vdd:g}") + "\n"
+    done = spice.run(folder, "termination", text, report=report)
+    names = [f"termination_ohm_code_{code}" for code in range(1, 32)]
+    values = done.measures(names)
+    code = min(range(1, 32), key=lambda code: abs(values[f"termination_ohm_code_{code}"] - TERMINATION_OHM))
+    ohm = values[f"termination_ohm_code_{code}"]
+    report(f"termination: {ohm:.2f} ohm at code {code}")
+    return code, ohm

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import mismatch, spice
-from cosfex.codes import TYPICAL, termination_lines
+from cosfex.codes import TYPICAL, calibrated_termination, termination_lines
 
 SLICER = spice.ROOT / "analog" / "slicer.sp"
 RECEIVER = spice.ROOT / "analog" / "receiver.sp"
@@ -20,9 +20,11 @@ BITS = 5
 OVERDRIVE = 10e-3
 PAD_OHM = 40.0
 
-# The slicer benches hold no driver to calibrate against, so the termination sits at its
-# typical calibrated code.
-TERMINATION = "\n".join(termination_lines("pad", TYPICAL.termination, "{vdd}", ground="0"))
+
+
+def termination(code):
+    return "\n".join(termination_lines("pad", code, "{vdd}", ground="0"))
+
 DAC_CODE = 32
 
 # Clock pin charge of the rest of the cko and ckob load (two more slicers, dfe_select,
@@ -89,6 +91,7 @@ class Network:
     capacitance: float
     gain: float
     intercept: float
+    termination: int = TYPICAL.termination
 
 
 def series_resistor(path=RECEIVER):
@@ -494,8 +497,8 @@ vstep pad_source pad_dc pulse(0 0 {STEP_UP:g} 10p 10p {STEP_WIDTH:g} 1n)
 rpad pad_source pad {PAD_OHM:g}
 cpad pad 0 {{200e-15*cap_scale}}
 
-* termination, R_s as in the receiver, and rx_in
-{TERMINATION}
+* termination at its calibrated code, R_s as in the receiver, and rx_in
+{termination(network.termination)}
 rs pad rx_in {series_resistor()}
 cw_rx_in rx_in 0 {{1e-15*cap_scale*wire_scale}}
 
@@ -551,7 +554,9 @@ def control(corner, network, body, draw=None):
 
 
 def input_network(corner, folder, report=print):
-    """Measure the DAC's Thevenin equivalent and the pad-to-rx_in map at this corner."""
+    """Measure the DAC's Thevenin equivalent and the pad-to-rx_in map at this corner, with the
+    termination at its calibrated code."""
+    code, _ = calibrated_termination(corner, folder, report)
     deck = f"""* Input network levels
 .include {corner.header}
 .include {corner.netlist}
@@ -562,7 +567,7 @@ xdac low low low low low high out vdd 0 ref_dac
 iprobe 0 out dc 0 ac 1
 vpad pad_source 0 dc 0
 rpad pad_source pad {PAD_OHM:g}
-{TERMINATION}
+{termination(code)}
 rs pad rx_in {series_resistor()}
 .control
 op
@@ -587,7 +592,8 @@ echo "dac_farad = $&capacitance"
     values = run.measures(["dac_level", "input_zero", "input_high", "dac_ohm", "dac_farad"])
     gain = (values["input_high"] - values["input_zero"]) / corner.vdd
     network = Network(threshold=values["dac_level"], resistance=values["dac_ohm"],
-                      capacitance=values["dac_farad"], gain=gain, intercept=values["input_zero"])
+                      capacitance=values["dac_farad"], gain=gain, intercept=values["input_zero"],
+                      termination=code)
     report(f"network: thr {network.threshold:.4f} V through {network.resistance:.0f} ohm and "
            f"{network.capacitance * 1e15:.0f} fF, rx_in = {gain:.4f} * pad source + "
            f"{network.intercept:.4f} V")
