@@ -37,9 +37,31 @@ Slow pull-down edge at ss
 
 Termination spread
    The resistor alone spreads by +-15% (res_scale 1.15 and 0.85), and a PMOS enable switch adds
-   its own spread (1.47 and 0.76 of its tt resistance), so the termination reads 46.8 ohm at ss
-   and 33.8 ohm at ff, outside 40 ohm +-15%. No switch size cures this. A coded termination, like
-   the driver's, is the fix, and it is not built yet. No row of the specification depends on it.
+   its own spread (1.47 and 0.76 of its tt resistance), so the fixed termination read 46.8 ohm at
+   ss and 33.8 ohm at ff, outside 40 ohm +-15%. No switch size cures this. The termination is now
+   coded like the driver: a base leg of 35 units and binary legs of 1 to 16 units, each with its
+   own switch, about 2% of 40 ohm a code. Bench driver finds its code beside the driver's and
+   reads 40.00, 40.10 and 39.53 ohm at codes 15, 26 and 7 at tt, ss and ff (schematic, bench
+   driver on commit ee69b58). The legs that are off add about 5 fF to the 200 fF pad.
+
+Floating decoder nodes in the termination
+   The canceller response run stopped at ff with "Timestep too small" on the left pad, only at
+   termination code 7. There two nodes of the base leg's decoder sit between switched-off
+   transistors with no capacitance, and the time step collapsed on them. Each now carries the
+   usual 0.15 fF wire load, and the run completes at every code.
+
+Benches without a driver
+   Bench canceller and bench slicer_trim hold no driver, so at first they held the termination
+   at its typical code, which reads 48.9 ohm at ss and 33.2 ohm at ff. Each now searches the
+   termination's own code at its corner as bench driver does (31 operating points, under 1 CPU s)
+   and runs at it. At ss the search gives code 26 and 40.10 ohm, the code of bench driver.
+
+Split driver codes
+   One driver code set both the pull-up and the pull-down, whose ratio differed by 5% at ss. The
+   driver now takes separate 5-bit pull-up and pull-down codes, each found by bench driver on its
+   own: 16/16 at tt, 26/23 at ss and 10/10 at ff (pull-up/pull-down), 39.5 to 40.4 ohm at VDD/2.
+   At 0.8 VDD the pull-down reads up to 44.8 ohm at ss, where its devices leave the linear
+   region. The DRIVER register holds the three codes.
 
 Late reset release at 11 GHz
    A reset released a quarter period before a clock edge at ss barely met the master latch's
