@@ -2,9 +2,38 @@
 
 .subckt clock_divider ck ckb reset ck4 ck4b ck2 ck2b vdd vss
 
-* invert reset
-Nrst_p resetb reset vdd vdd pmos_lvt l=20n nfin=2 $ static, drives four gates
-Nrst_n resetb reset vss vss nmos_lvt l=20n nfin=2 $ static, drives four gates
+* sample reset while ck is low
+* Reset is retimed on a rising edge of ck, so it moves only while the master latches are shut.
+Nrm_p1 rm_ps reset vdd vdd pmos_lvt l=20n nfin=1 $ reset input, minimum
+Nrm_pc rm ck rm_ps vdd pmos_lvt l=20n nfin=1 $ clock device at the output node
+Nrm_nc rm ckb rm_ns vss nmos_lvt l=20n nfin=1 $ clock device at the output node
+Nrm_n1 rm_ns reset vss vss nmos_lvt l=20n nfin=1 $ reset input, minimum
+Nrm_kp1 rm_kp rmi vdd vdd pmos_lvt l=20n nfin=1 $ keeper, weak
+Nrm_kpc rm ckb rm_kp vdd pmos_lvt l=20n nfin=1 $ keeper, weak
+Nrm_knc rm ck rm_kn vss nmos_lvt l=20n nfin=1 $ keeper, weak
+Nrm_kn1 rm_kn rmi vss vss nmos_lvt l=20n nfin=1 $ keeper, weak
+Nrm_fp rmi rm vdd vdd pmos_lvt l=20n nfin=1 $ keeper feedback
+Nrm_fn rmi rm vss vss nmos_lvt l=20n nfin=1 $ keeper feedback
+
+* pass the sampled reset while ck is high
+Nrs_p1 rs_ps rm vdd vdd pmos_lvt l=20n nfin=2 $ drives the complement pair
+Nrs_pc rr ckb rs_ps vdd pmos_lvt l=20n nfin=2 $ clock device at the output node
+Nrs_nc rr ck rs_ns vss nmos_lvt l=20n nfin=2 $ clock device at the output node
+Nrs_n1 rs_ns rm vss vss nmos_lvt l=20n nfin=2 $ drives the complement pair
+Nrs_kp1 rs_kp rmf vdd vdd pmos_lvt l=20n nfin=1 $ keeper, weak
+Nrs_kpc rr ck rs_kp vdd pmos_lvt l=20n nfin=1 $ keeper, weak
+Nrs_knc rr ckb rs_kn vss nmos_lvt l=20n nfin=1 $ keeper, weak
+Nrs_kn1 rs_kn rmf vss vss nmos_lvt l=20n nfin=1 $ keeper, weak
+Nrs_fp rmf rr vdd vdd pmos_lvt l=20n nfin=1 $ keeper feedback
+Nrs_fn rmf rr vss vss nmos_lvt l=20n nfin=1 $ keeper feedback
+
+* drive reset and its complement from the retimed node
+* A pass gate that is always on matches the inverter's delay, so both polarities reach the
+* master gates together.
+Nrt_n resetm vdd rr vss nmos_lvt l=20n nfin=2 $ always on, matches the inverter beside it
+Nrt_p resetm vss rr vdd pmos_lvt l=20n nfin=2 $ always on, matches the inverter beside it
+Nri_p resetb rr vdd vdd pmos_lvt l=20n nfin=2 $ drives four gates
+Nri_n resetb rr vss vss nmos_lvt l=20n nfin=2 $ drives four gates
 
 * capture the next divide-by-2 state while ck is low
 * Reset enters the master gates in both polarities, so it acts only at a rising edge of ck.
@@ -15,11 +44,11 @@ Nma_nnc ma_n ckb ma_ns1 vss nmos_lvt l=20n nfin=3 $ three-high stack, 11 GHz at 
 Nma_nn1 ma_ns1 q4b ma_ns2 vss nmos_lvt l=20n nfin=3 $ three-high stack
 Nma_nn2 ma_ns2 resetb vss vss nmos_lvt l=20n nfin=3 $ three-high stack
 Nma_pp1 ma_ps1 q4 vdd vdd pmos_lvt l=20n nfin=3 $ three-high stack, 11 GHz at ss
-Nma_pp2 ma_ps2 reset ma_ps1 vdd pmos_lvt l=20n nfin=3 $ three-high stack
+Nma_pp2 ma_ps2 resetm ma_ps1 vdd pmos_lvt l=20n nfin=3 $ three-high stack
 Nma_ppc ma_p ck ma_ps2 vdd pmos_lvt l=20n nfin=3 $ clock device at the output node
 Nma_pnc ma_p ckb ma_px vss nmos_lvt l=20n nfin=2 $ clock device at the output node
 Nma_pn1 ma_px q4 vss vss nmos_lvt l=20n nfin=2 $ parallel pair
-Nma_pn2 ma_px reset vss vss nmos_lvt l=20n nfin=2 $ parallel pair
+Nma_pn2 ma_px resetm vss vss nmos_lvt l=20n nfin=2 $ parallel pair
 Nma_kpp ma_pk1 ma_n vdd vdd pmos_lvt l=20n nfin=1 $ keeper, weak
 Nma_kpc ma_p ckb ma_pk1 vdd pmos_lvt l=20n nfin=1 $ keeper, weak
 Nma_kpnc ma_p ck ma_pk2 vss nmos_lvt l=20n nfin=1 $ keeper, weak
@@ -74,11 +103,11 @@ Nmb_nnc mb_n ckb mb_ns1 vss nmos_lvt l=20n nfin=3 $ three-high stack, 11 GHz at 
 Nmb_nn1 mb_ns1 xnor mb_ns2 vss nmos_lvt l=20n nfin=3 $ three-high stack
 Nmb_nn2 mb_ns2 resetb vss vss nmos_lvt l=20n nfin=3 $ three-high stack
 Nmb_pp1 mb_ps1 xor vdd vdd pmos_lvt l=20n nfin=3 $ three-high stack, 11 GHz at ss
-Nmb_pp2 mb_ps2 reset mb_ps1 vdd pmos_lvt l=20n nfin=3 $ three-high stack
+Nmb_pp2 mb_ps2 resetm mb_ps1 vdd pmos_lvt l=20n nfin=3 $ three-high stack
 Nmb_ppc mb_p ck mb_ps2 vdd pmos_lvt l=20n nfin=3 $ clock device at the output node
 Nmb_pnc mb_p ckb mb_px vss nmos_lvt l=20n nfin=2 $ clock device at the output node
 Nmb_pn1 mb_px xor vss vss nmos_lvt l=20n nfin=2 $ parallel pair
-Nmb_pn2 mb_px reset vss vss nmos_lvt l=20n nfin=2 $ parallel pair
+Nmb_pn2 mb_px resetm vss vss nmos_lvt l=20n nfin=2 $ parallel pair
 Nmb_kpp mb_pk1 mb_n vdd vdd pmos_lvt l=20n nfin=1 $ keeper, weak
 Nmb_kpc mb_p ckb mb_pk1 vdd pmos_lvt l=20n nfin=1 $ keeper, weak
 Nmb_kpnc mb_p ck mb_pk2 vss nmos_lvt l=20n nfin=1 $ keeper, weak
@@ -125,6 +154,11 @@ Nb2b_p2 ck2b b2b vdd vdd pmos_lvt l=20n nfin=6 $ fanout about 3 into the 2 GHz c
 Nb2b_n2 ck2b b2b vss vss nmos_lvt l=20n nfin=5 $ fanout about 3 into the 2 GHz clock load
 
 * load the wires
+Cw_rm rm vss {0.15e-15*cap_scale*wire_scale}
+Cw_rmi rmi vss {0.15e-15*cap_scale*wire_scale}
+Cw_rr rr vss {0.15e-15*cap_scale*wire_scale}
+Cw_rmf rmf vss {0.15e-15*cap_scale*wire_scale}
+Cw_resetm resetm vss {0.15e-15*cap_scale*wire_scale}
 Cw_resetb resetb vss {0.15e-15*cap_scale*wire_scale}
 Cw_ma_p ma_p vss {0.15e-15*cap_scale*wire_scale}
 Cw_ma_n ma_n vss {0.15e-15*cap_scale*wire_scale}
