@@ -10,7 +10,7 @@
 + ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4
 + ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4
 + err_ts err_t0 err_t1 err_t2 err_t3 err_t4
-+ q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vtx vrx vck vss
++ q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 ckenable vtx vrx vck vss
 
 * transmitter on the victim line, its driver enables decoded by the logic
 Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset en_base en_baseb en_s0 en_s0b en_s1 en_s1b en_s2 en_s2b en_s3 en_s3b en_s4 en_s4b
@@ -30,5 +30,5 @@ Xrx pad_rx left_far right_far wck_far wckb_far rxreset ten cal force_hi force_lo
 + ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4
 + ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4
 + err_ts err_t0 err_t1 err_t2 err_t3 err_t4
-+ q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vrx vck vss receiver
++ q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 ckenable vrx vck vss receiver
 .ends lane

@@ -8,7 +8,7 @@
 + ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4
 + ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4
 + err_ts err_t0 err_t1 err_t2 err_t3 err_t4
-+ q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vdd vck vss
++ q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 ckenable vdd vck vss
 
 * The logic's registers give the DACs their complement codes and the canceller its decoded
 * gate levels, so no static decoder runs in the lane.
@@ -27,7 +27,8 @@ Xdac_lo lob0 lob1 lob2 lob3 lob4 lob5 thr_lo vdd vss ref_dac_core
 Xdac_err erb0 erb1 erb2 erb3 erb4 erb5 thr_err vdd vss ref_dac_core
 
 * clock path
-Xclock_receiver wck wckb ckr ckrb vck vss clock_receiver
+Cw_ckenable ckenable vss {1e-15*cap_scale*wire_scale}
+Xclock_receiver wck wckb ckenable ckr ckrb vck vss clock_receiver
 Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line
 Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer
 Cw_reset reset vss {1e-15*cap_scale*wire_scale}

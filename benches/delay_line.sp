@@ -9,7 +9,7 @@
 * the clock path with its latches and divider does not solve at every corner.
 vsupply vdd 0 pwl(0 0 100p {vdd})
 
-* forwarded clock as the lane drives it, POD-like through 40 ohm onto the WCK pair
+* forwarded clock as the lane drives it, push-pull through 40 ohm onto the WCK pair
 vwck wck_source 0 pulse(0 {vdd} 0 20p 20p 42.5p 125p)
 vwckb wckb_source 0 pulse({vdd} 0 0 20p 20p 42.5p 125p)
 rwck wck_source wck_near 40
@@ -34,7 +34,7 @@ cw_d4 d4 0 {1e-15*cap_scale*wire_scale}
 cw_d5 d5 0 {1e-15*cap_scale*wire_scale}
 
 * clock path, as in the receiver
-xclock_receiver wck wckb ckr ckrb vdd 0 clock_receiver
+xclock_receiver wck wckb vdd ckr ckrb vdd 0 clock_receiver
 xdelay_line ckr ckrb d0 d1 d2 d3 d4 d5 ckd ckdb vdd 0 delay_line
 xclock_buffer ckd ckdb cko ckob vdd 0 clock_buffer
 

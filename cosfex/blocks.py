@@ -63,7 +63,7 @@ PORTS = {
     "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss",
     "slicer": "in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd vss",
     "dfe_select": "eh ehb el elb oh ohb ol olb ck ckb force_hi force_lo even odd vdd vss",
-    "clock_receiver": "wck wckb ck ckb vdd vss",
+    "clock_receiver": "wck wckb enable ck ckb vdd vss",
     "delay_line": "ck ckb d0 d1 d2 d3 d4 d5 ckd ckdb vdd vss",
     "clock_buffer": "ck ckb cko ckob vdd vss",
 }
@@ -446,12 +446,12 @@ def fext_responses(time, rx_in):
 # clock path start-up
 
 def wck_start(vdd):
-    """WCK and WCKB through 40 ohm, parked with both lines high and started at CLOCK_START."""
+    """WCK and WCKB push-pull through 40 ohm, parked with both lines low and started at CLOCK_START."""
     lines = []
     for name, inverted in (("wck", False), ("wckb", True)):
         low, high = (vdd, 0.0) if inverted else (0.0, vdd)
         width = lanebench.CLOCK / 2 - lanebench.WCK_EDGE
-        lines += [f"V{name}_park {name}_park 0 PWL(0 {vdd} {CLOCK_START * 1e12:.3f}p {vdd} "
+        lines += [f"V{name}_park {name}_park 0 PWL(0 0 {CLOCK_START * 1e12:.3f}p 0 "
                   f"{CLOCK_START * 1e12 + 0.001:.3f}p {low})",
                   f"V{name} {name}_src {name}_park PULSE(0 {high - low} {CLOCK_START * 1e12:.3f}p "
                   f"{lanebench.WCK_EDGE * 1e12:.3f}p {lanebench.WCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p "
@@ -463,8 +463,8 @@ def wck_start(vdd):
 def clock_deck(corner, code, stop):
     """WCK pair, clock receiver, delay line and clock buffer into the slicers and dfe_select.
 
-    WCK is parked with both lines high, where the termination leaves a stopped POD clock, and
-    starts at CLOCK_START on the bench clock grid.
+    WCK is parked with both lines low, as a stopped push-pull driver leaves them, and starts at
+    CLOCK_START on the bench clock grid.
     """
     vdd = corner.vdd
     lines = header(corner, "Cosfex clock path start-up") + ["Vck vck 0 {vdd}", "Vrx vrx 0 {vdd}",
@@ -472,7 +472,7 @@ def clock_deck(corner, code, stop):
     lines += wck_start(vdd)
     lines.append("Xwck wck_near wckb_near wck_far wckb_far vss wck_pair")
     lines += [f"Vdl{bit} dl{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
-    lines += ["Xclock_receiver wck_far wckb_far ckr ckrb vck vss clock_receiver",
+    lines += ["Xclock_receiver wck_far wckb_far vck ckr ckrb vck vss clock_receiver",
               "Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line",
               "Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer"]
 
@@ -507,25 +507,25 @@ def measure_clock(corner, code=32, report=print):
     return {**found, "cpu_seconds": done.cpu_seconds}
 
 
-def clock_start(time, cko, ckob, vdd, tolerance=CLOCK_SETTLED):
+def clock_start(time, cko, ckob, vdd, tolerance=CLOCK_SETTLED, start=CLOCK_START):
     """Start-up time, duty cycle and odd skew from the slicer clocks after WCK starts.
 
     The AC-coupled receiver's bias keeps pulling the phase for a while after the edges come
     back, so the edges' phase is fitted as a settling exponential and the clock counts as
     started from the first edge within tolerance of the phase it settles to. The last edge of
-    the run must be that close too, so the fit never extrapolates far.
+    the run must be that close too, so the fit never extrapolates far. WCK starts at start.
     """
     rising = crossings(time, cko, vdd / 2, "rising")
     falling = crossings(time, cko, vdd / 2, "falling")
     odd = crossings(time, ckob, vdd / 2, "rising")
-    rising = rising[rising > CLOCK_START]
+    rising = rising[rising > start]
     period = lanebench.CLOCK
     if rising.size < 8 or np.any(np.abs(np.diff(rising[-7:]) - period) > 0.05 * period):
         raise BlockError(f"cko does not run at the WCK period by the end of the run "
                          f"({rising.size} rising edges after WCK starts)")
 
     # phase of each edge against the bench clock, from the first edge near the final phase
-    phase = np.unwrap((rising - CLOCK_START) % period / period * 2 * np.pi) / (2 * np.pi) * period
+    phase = np.unwrap((rising - start) % period / period * 2 * np.pi) / (2 * np.pi) * period
     phase -= np.round((phase - phase[-1]) / period) * period
     running = np.flatnonzero(np.abs(phase - phase[-1]) < 2 * tolerance)
     first_running = running[0] if running.size else rising.size - 1
@@ -538,7 +538,7 @@ def clock_start(time, cko, ckob, vdd, tolerance=CLOCK_SETTLED):
                          f"{fit_error * 1e12:.2f} ps rms")
     wrong = np.flatnonzero(np.abs(phase - settled) > tolerance)
     first = wrong[-1] + 1 if wrong.size else 0
-    restart = float(rising[first] - CLOCK_START)
+    restart = float(rising[first] - start)
 
     # duty and odd skew over the last six periods
     last = rising[-7:-1]
@@ -573,8 +573,8 @@ def settling_fit(times, phase):
 # --run pins). It moves by a fifth between the corners.
 PIN_LOAD = {"tt": (7.31e-15, 5.15e-15), "ss": (6.25e-15, 4.40e-15), "ff": (8.56e-15, 6.01e-15)}
 
-# The sweep starts as the clock start-up run: WCK parked with both lines high, where the
-# termination leaves a stopped POD clock, starts at CLOCK_START on the bench clock grid with the
+# The sweep starts as the clock start-up run: WCK parked with both lines low, as a stopped
+# push-pull driver leaves them, starts at CLOCK_START on the bench clock grid with the
 # code at START_CODE. The codes then step from the end of that run, each change 10 ps into a WCK
 # period, 60 to 80 ps before a falling edge reaches the line, as in the delay-line bench. The
 # receiver's bias still moves the first codes by up to 0.25 ps at ss.
@@ -710,7 +710,7 @@ def sweep_deck(corner):
                 level = 1 - level
         text = " ".join(f"{moment * 1e12:.3f}p {volts:.4f}" for moment, volts in points)
         lines += [f"Vdl{bit} dl{bit} 0 PWL({text})", f"Cw_dl{bit} dl{bit} vss {{1e-15*cap_scale*wire_scale}}"]
-    lines += ["Xclock_receiver wck wckb ckr ckrb vck vss clock_receiver",
+    lines += ["Xclock_receiver wck wckb vck ckr ckrb vck vss clock_receiver",
               "Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line",
               "Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer",
               f"Cload cko vss {cko_load:.4g}", f"Cloadb ckob vss {ckob_load:.4g}"]

@@ -71,6 +71,47 @@ def supply_energy(time, currents, voltages, t0, t1, bits):
                   charge=charge, supply_pj=supply_pj)
 
 
+def dissipated_energy(time, voltage, current, t0, t1):
+    """Energy in pJ dissipated over [t0, t1] in an element with this voltage across it and this
+    current through it, the current flowing from its + to its - terminal.
+
+    The trapezoid rule runs over v*i on the samples inside the window, with both ends
+    interpolated. An element that delivers net energy is refused, because a passive one cannot.
+    """
+    time = _finite(time, "time")
+    voltage = _finite(voltage, "voltage")
+    current = _finite(current, "current")
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
+        raise EnergyError("time must be a monotonic 1-D array of at least two points")
+    if voltage.shape != time.shape or current.shape != time.shape:
+        raise EnergyError(f"voltage {voltage.shape} and current {current.shape} do not match time {time.shape}")
+    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s is empty")
+    if t0 < time[0] or t1 > time[-1]:
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s leaves the data "
+                          f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+
+    # Integrate v*i on the window grid
+    inside = (time > t0) & (time < t1)
+    grid = np.concatenate([[t0], time[inside], [t1]])
+    power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    energy = float(np.trapezoid(power, grid))
+    if energy < 0:
+        raise EnergyError(f"the element delivers {-energy:.6g} J net; check the current's direction")
+    return energy * 1e12
+
+
+def with_dissipation(used, name, energy_pj):
+    """used with the energy dissipated in a bench-driven element added under its own name."""
+    if name in used.supply_pj:
+        raise EnergyError(f"{name} is already counted")
+    if not np.isfinite(energy_pj) or energy_pj < 0:
+        raise EnergyError(f"dissipated energy {energy_pj!r} pJ is not a finite positive number")
+    total = used.energy_pj + energy_pj
+    return Energy(energy_pj=total, pj_per_bit=total / used.bits, bits=used.bits, charge=dict(used.charge),
+                  supply_pj={**used.supply_pj, name: float(energy_pj)})
+
+
 def _finite(values, label):
     values = np.asarray(values, dtype=float)
     if not np.all(np.isfinite(values)):

@@ -26,9 +26,10 @@ LEFT_SEED = 0x12B
 RIGHT_SEED = 0x51
 
 # bench timing, from t = 0 where the bench clocks start
-# The dividers leave reset on the 8 GHz rising edge at 0.5 ns, so ck2 rises at about 0.53 ns and
+# Each divider retimes its reset on the 8 GHz rising edge after the release, here the one at
+# 0.375 ns, and leaves reset on the edge after that at 0.5 ns. ck2 then rises at about 0.53 ns and
 # every 500 ps after. Words change near ck2's falling edge, a quarter word from either capture.
-RESET_END = 0.40e-9
+RESET_END = 0.275e-9
 FIRST_WORD = 0.78e-9
 SUPPLY_RAMP = 100e-12
 
@@ -69,11 +70,20 @@ STABLE = 100e-12
 LAUNCH_TOLERANCE = 5e-12
 
 SUPPLIES = ("vtx", "vrx", "vck")
+
+# The WCK termination's legs meet at a capacitor-held centre tap and draw nothing from a supply, so
+# the power dissipated in each leg is integrated from the voltage across it and its current.
+WCK_TAP = "v(xlane.xrx.xclock_receiver.tap)"
+WCK_LEGS = {"v(xlane.wck_far)": "@r.xlane.xrx.xclock_receiver.rt_p[i]",
+            "v(xlane.wckb_far)": "@r.xlane.xrx.xclock_receiver.rt_n[i]"}
+
 REQUIRED = ["v(xlane.xrx.rx_in)", "v(xlane.pad_tx)", "v(left_near)", "v(right_near)",
             "v(xlane.xrx.cko)", "v(xlane.xrx.ckob)",
             "v(xlane.xrx.ck2)", "v(xlane.xrx.thr_hi)", "v(xlane.xrx.thr_lo)", "v(xlane.xrx.thr_err)",
-            *[f"v(q{index})" for index in range(8)], *[f"i({name})" for name in SUPPLIES]]
-SAVED = [*REQUIRED, "v(xlane.pad_rx)", "v(left_far)", "v(right_far)", "v(xlane.xrx.even)", "v(xlane.xrx.odd)"]
+            *[f"v(q{index})" for index in range(8)], *[f"i({name})" for name in SUPPLIES],
+            WCK_TAP, *WCK_LEGS, *[f"i({current})" for current in WCK_LEGS.values()]]
+SAVED = [*[name[2:-1] if name.startswith("i(@") else name for name in REQUIRED],
+         "v(xlane.pad_rx)", "v(left_far)", "v(right_far)", "v(xlane.xrx.even)", "v(xlane.xrx.odd)"]
 
 
 class LaneError(RuntimeError):
@@ -210,7 +220,7 @@ LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset "
               "ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4 "
               "ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4 "
               "err_ts err_t0 err_t1 err_t2 err_t3 err_t4 "
-              "q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 vtx vrx vck vss").split()
+              "q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 ckenable vtx vrx vck vss").split()
 
 
 @dataclass(frozen=True)
@@ -274,11 +284,12 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
         lines.append(pwl_source(name, f"{name}_near", points, LINE_OHM, breakpoints=False))
     lines += ["Rleft_far left_far vnb 40", "Rright_far right_far vnb 40"]
 
-    # forwarded clock, POD-like through 40 ohm
+    # forwarded clock, push-pull through 40 ohm, and rx_clock_enable held high for the run
     lines.append(clock_source("wck", "wck_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
                               stop=stop))
     lines.append(clock_source("wckb", "wckb_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
                               inverted=True, stop=stop))
+    lines.append(f"Vckenable ckenable 0 {vdd}")
 
     # codes as DC levels, decoded as the logic's registers give them
     nodes = lane_nodes(codes)
@@ -580,6 +591,10 @@ def measure(vdd, timing, stim, raw):
     supplies = {name: vectors[f"i({name})"] for name in SUPPLIES}
     used = supplyenergy.supply_energy(time, supplies, {name: vdd for name in SUPPLIES}, start,
                                       start + words * WORD, words * 8)
+    termination = sum(supplyenergy.dissipated_energy(time, vectors[leg] - vectors[WCK_TAP],
+                                                     vectors[f"i({current})"], start, start + words * WORD)
+                      for leg, current in WCK_LEGS.items())
+    used = supplyenergy.with_dissipation(used, "wck_termination", termination)
     return Result(found=found, designed=designed, neighbour_errors=fits, arrival=arrival,
                   ck2_delay=ck2_delay, eye=eye, margin=margin, instants=both.size, energy=used,
                   thresholds=thresholds)

@@ -15,6 +15,8 @@ FLAT = 0.4
 CK2_DELAY = 30e-12
 EDGE = 10e-12
 CURRENTS = {"vtx": 1e-3, "vrx": 6e-3, "vck": 9e-3}
+WCK_VOLTS = 0.18
+WCK_OHM = 40.0
 TIMING = lane.Timing(tx_launch=540e-12, aperture=5e-12)
 
 
@@ -123,8 +125,13 @@ def lane_raw(path, variant=Variant(), timing=TIMING):
             levels = VDD / 2 + np.where(words[:, output] > 0, 0.01, -0.01)
         vectors[f"v(q{output})"] = steps(time, word_moments, levels, EDGE, 0.0)
 
-    # supplies
+    # supplies, and the WCK legs at +-WCK_VOLTS about their centre tap
     for name, current in CURRENTS.items():
         vectors[f"i({variant.supply_names.get(name, name)})"] = np.full(time.shape, -current)
+    vectors[lane.WCK_TAP] = np.full(time.shape, VDD / 2)
+    for sign, (leg, current) in zip((1, -1), lane.WCK_LEGS.items()):
+        across = sign * WCK_VOLTS * np.sign(np.sin(2 * np.pi * time / lane.CLOCK) + 1e-9)
+        vectors[leg] = VDD / 2 + across
+        vectors[f"i({current})"] = across / WCK_OHM
     write_raw(path, time, vectors)
     return stim

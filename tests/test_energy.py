@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cosfex.energy import EnergyError, supply_energy
+from cosfex.energy import EnergyError, dissipated_energy, supply_energy, with_dissipation
 
 TIME = np.linspace(0, 10e-9, 1001)
 
@@ -57,3 +57,38 @@ def test_bad_window_or_supplies_raise():
         supply_energy(TIME, currents, {"i(vddq)": 0.7}, 0, 5e-9, bits=80)
     with pytest.raises(EnergyError, match="bits"):
         supply_energy(TIME, currents, {"i(vdd)": 0.7}, 0, 5e-9, bits=0)
+
+
+def test_dissipation_of_a_square_wave_leg():
+    print("checking v*i of a 40 ohm leg with a square wave across it")
+    # +-0.2 V across 40 ohm, either polarity dissipates 1 mW, over 4 ns off the grid
+    volts = np.where((TIME // 1e-9) % 2 == 0, 0.2, -0.2)
+    energy = dissipated_energy(TIME, volts, volts / 40.0, 1.0e-9, 5.0e-9)
+    assert energy == pytest.approx(4.0, rel=1e-3)
+    # a half-size current is half the energy, not a quarter
+    assert dissipated_energy(TIME, volts, volts / 80.0, 1.0e-9, 5.0e-9) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_dissipation_refuses_a_reversed_current_and_bad_input():
+    volts = np.full(TIME.shape, 0.3)
+    with pytest.raises(EnergyError, match="delivers"):
+        dissipated_energy(TIME, volts, -volts / 40.0, 0, 5e-9)
+    with pytest.raises(EnergyError, match="NaN"):
+        dissipated_energy(TIME, np.where(TIME > 2e-9, np.nan, 0.3), volts / 40.0, 0, 5e-9)
+    with pytest.raises(EnergyError, match="match"):
+        dissipated_energy(TIME, volts[:-1], volts / 40.0, 0, 5e-9)
+    with pytest.raises(EnergyError, match="leaves the data"):
+        dissipated_energy(TIME, volts, volts / 40.0, 0, 11e-9)
+
+
+def test_dissipation_adds_to_the_supply_energy():
+    print("checking a termination's dissipation added beside the supplies")
+    used = supply_energy(TIME, {"i(vck)": np.full(TIME.shape, -1e-3)}, {"i(vck)": 0.7}, 0, 4e-9, bits=64)
+    total = with_dissipation(used, "wck_termination", 3.0)
+    assert total.energy_pj == pytest.approx(used.energy_pj + 3.0, rel=1e-12)
+    assert total.pj_per_bit == pytest.approx((2.8 + 3.0) / 64, rel=1e-9)
+    assert total.supply_pj["wck_termination"] == 3.0 and "wck_termination" not in used.supply_pj
+    with pytest.raises(EnergyError, match="already"):
+        with_dissipation(total, "wck_termination", 1.0)
+    with pytest.raises(EnergyError, match="finite"):
+        with_dissipation(used, "wck_termination", float("nan"))

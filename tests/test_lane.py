@@ -42,7 +42,8 @@ def test_lane_nodes_decode_the_codes():
     assert set(nodes) == set(lane.LANE_PORTS) - {*lane.LANE_PORTS[:11], "left_near", "right_near", "left_far",
                                                  "right_far", "wck_near", "wckb_near", "rxreset",
                                                  *[f"q{index}" for index in range(8)],
-                                                 *[f"e{index}" for index in range(4)], "vtx", "vrx", "vck", "vss"}
+                                                 *[f"e{index}" for index in range(4)], "ckenable", "vtx", "vrx", "vck",
+                                                 "vss"}
 
     # driver segments follow code and enable, each with its complement
     assert (nodes["en_base"], nodes["en_baseb"]) == (1, 0)

@@ -35,8 +35,11 @@ def test_good_lane_passes_with_its_eye(tmp_path):
     assert result.arrival.flight == pytest.approx(synthetic.FLIGHT, abs=1e-12)
     assert result.arrival.launch == pytest.approx(synthetic.TIMING.tx_launch, abs=1e-12)
     assert min(result.neighbour_errors.values()) > 80
-    power = synthetic.VDD * sum(synthetic.CURRENTS.values())
+    termination = 2 * synthetic.WCK_VOLTS ** 2 / synthetic.WCK_OHM
+    power = synthetic.VDD * sum(synthetic.CURRENTS.values()) + termination
     assert result.energy.pj_per_bit == pytest.approx(power * lane.UI * 1e12, rel=1e-3)
+    assert result.energy.supply_pj["wck_termination"] / result.energy.bits == pytest.approx(
+        termination * lane.UI * 1e12, rel=1e-3)
     assert result.energy.bits % 8 == 0
     assert result.thresholds["thr_lo"] == pytest.approx(synthetic.VREF - synthetic.TAP)
 
