@@ -5,8 +5,8 @@
 * pre-drivers
 Np1t mt ck vdd vdd pmos_lvt l=20n nfin=12 $ fan-out 4 into the cko driver
 Nn1t mt ck vss vss nmos_lvt l=20n nfin=12 $ fan-out 4 into the cko driver
-Np1c mc ckb vdd vdd pmos_lvt l=20n nfin=10 $ fan-out 4 into the ckob driver
-Nn1c mc ckb vss vss nmos_lvt l=20n nfin=10 $ fan-out 4 into the ckob driver
+Np1c mc ckb vdd vdd pmos_lvt l=20n nfin=12 $ fan-out 4 into the ckob driver
+Nn1c mc ckb vss vss nmos_lvt l=20n nfin=12 $ fan-out 4 into the ckob driver
 
 * phase lock
 Npxt mc mt vdd vdd pmos_lvt l=20n nfin=2 $ pulls the two phases into line
@@ -15,10 +15,16 @@ Npxc mt mc vdd vdd pmos_lvt l=20n nfin=2 $ pulls the two phases into line
 Nnxc mt mc vss vss nmos_lvt l=20n nfin=2 $ pulls the two phases into line
 
 * output drivers
-Np2t cko mt vdd vdd pmos_lvt l=20n nfin=51 $ 23 fF within 15 ps at ss, wider for equal edges
-Nn2t cko mt vss vss nmos_lvt l=20n nfin=46 $ 23 fF within 15 ps at ss
-Np2c ckob mc vdd vdd pmos_lvt l=20n nfin=41 $ 18 fF, scaled to the cko delay
-Nn2c ckob mc vss vss nmos_lvt l=20n nfin=37 $ 18 fF, scaled to the cko delay
+Np2t cko mt vdd vdd pmos_lvt l=20n nfin=51 $ 23 fF within 15 ps at ss
+Nn2t cko mt vss vss nmos_lvt l=20n nfin=51 $ as wide as the pull-up, evens rise and fall at ss
+Np2c ckob mc vdd vdd pmos_lvt l=20n nfin=51 $ same as the cko driver into the balanced load
+Nn2c ckob mc vss vss nmos_lvt l=20n nfin=51 $ same as the cko driver into the balanced load
+
+* balance the loads
+* cko carries one slicer and the deserialiser more than ckob. Gates of one slicer's clock devices
+* on ckob match that in every corner, where a capacitor would not follow the gate charge.
+Nbal_n vss ckob vss vss nmos_lvt l=20n nfin=16 $ slicer tail
+Nbal_p vdd ckob vdd vdd pmos_lvt l=20n nfin=24 $ slicer precharge devices
 
 * wire loads
 Cw_mt mt vss {0.15e-15*cap_scale*wire_scale}
