@@ -73,9 +73,10 @@ xdivider cko ckob reset ck4 ck4b ck2 ck2b vdd 0 clock_divider
 tran 1p 26.75n 0 2p uic
 write delay_line.raw
 
-* crossing levels, and the code schedule of the .param lines, which control lines cannot read
+* crossing levels, and the code schedule of the .param lines, which control lines cannot read.
+* The WCK lines swing about their centre tap at VDD/2.
 let half = vecmax(v(vdd)) / 2
-let pad_middle = 1.5 * half
+let pad_middle = half
 let period = 125p
 let window = 375p
 let first_change = 3010p

@@ -10,8 +10,8 @@ cw_ck ck 0 {1e-15*cap_scale*wire_scale}
 cw_ckb ckb 0 {1e-15*cap_scale*wire_scale}
 
 * Reset through 200 ohm, its 10 ps ramp centred on the release instant. The control loop moves
-* the release across the clock crossing at 380 ps.
-vreset reset_unit 0 pulse(1 0 345p 10p 10p 5n 10n)
+* the release across the clock crossing at 255 ps.
+vreset reset_unit 0 pulse(1 0 220p 10p 10p 5n 10n)
 ereset reset_source 0 reset_unit 0 {vdd}
 rreset reset_source reset 200
 cw_reset reset 0 {1e-15*cap_scale*wire_scale}
@@ -32,9 +32,9 @@ cl_ck2b ck2b 0 {1e-15*cap_scale}
 * Release from 30 ps before to 20 ps after the crossing in 2 ps steps, one run each
 let offset = -30
 while offset < 21
-  let start = (375 + offset) * 1e-12
+  let start = (250 + offset) * 1e-12
   alter @vreset[pulse] = [ 1 0 $&start 10p 10p 5n 10n ]
-  tran 0.5p 1.15n 0 1p uic
+  tran 0.5p 0.9n 0 1p uic
   set tag = "$&offset"
   write divider_reset_{$tag}.raw
   setplot const

@@ -14,9 +14,9 @@ OFFSETS = range(-30, 21, 2)
 PERIOD = 125e-12
 GRID = 0.1e-12
 
-# the release sweeps across the clock crossing at 380 ps, and the divider runs a few ck4 cycles after it
-RELEASE = 380e-12
-SETTLED = 4 * PERIOD
+# the release sweeps across the clock crossing at 255 ps, and the divider runs a few ck4 cycles after it
+RELEASE = 255e-12
+SETTLED = 3 * PERIOD
 
 
 class MeasureError(ValueError):

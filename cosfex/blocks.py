@@ -753,8 +753,9 @@ def sweep_delays(time, vectors, vdd):
         measured[code] = hop - rise
     line = fill_codes(measured)
 
-    # source to receiver on late edges, through the middle and far end of the WCK line
-    pad_middle = 0.75 * vdd
+    # source to receiver on late edges, through the middle and far end of the WCK line, whose
+    # swing is centred on the termination's tap at VDD/2
+    pad_middle = 0.5 * vdd
     middle = crossings(time, vectors["v(xwck.xp.n4)"], pad_middle, "rising")
     far = crossings(time, vectors["v(wck)"], pad_middle, "rising")
     period = lanebench.CLOCK

@@ -41,7 +41,7 @@ def ramp_wave(times, moments, first_level, edge):
 def divider_run(equal_after_release):
     """q4 and q4b toggling every clock period; the first swap after the release has q4b late by
     the given time, and ck4 follows q4."""
-    times = np.arange(0.0, 1.15e-9, STEP)
+    times = np.arange(0.0, 0.9e-9, STEP)
     toggles = divider.RELEASE + 20e-12 + divider.PERIOD * np.arange(6)
     q4 = ramp_wave(times, toggles, 0.0, 10e-12)
     late = toggles.copy()
