@@ -22,12 +22,15 @@ Nn2c ckob mc vss vss nmos_lvt l=20n nfin=51 $ same as the cko driver into the ba
 
 * balance the loads
 * cko carries one slicer and the deserialiser more than ckob. Gates of one slicer's clock devices
-* on ckob match that in every corner, where a capacitor would not follow the gate charge.
-Nbal_n vss ckob vss vss nmos_lvt l=20n nfin=16 $ slicer tail
-Nbal_p vdd ckob vdd vdd pmos_lvt l=20n nfin=24 $ slicer precharge devices
+* on ckob match that in every corner, where a capacitor would not follow the gate charge. They
+* form an inverter because a MOS capacitor with its drain and source on one rail left the
+* operating point singular.
+Nbal_n bal ckob vss vss nmos_lvt l=20n nfin=16 $ slicer tail
+Nbal_p bal ckob vdd vdd pmos_lvt l=20n nfin=24 $ slicer precharge devices
 
 * wire loads
 Cw_mt mt vss {0.15e-15*cap_scale*wire_scale}
+Cw_bal bal vss {0.15e-15*cap_scale*wire_scale}
 Cw_mc mc vss {0.15e-15*cap_scale*wire_scale}
 Cw_cko cko vss {3e-15*cap_scale*wire_scale}
 Cw_ckob ckob vss {3e-15*cap_scale*wire_scale}

@@ -446,12 +446,16 @@ def fext_responses(time, rx_in):
 # clock path start-up
 
 def wck_start(vdd):
-    """WCK and WCKB push-pull through 40 ohm, parked with both lines low and started at CLOCK_START."""
+    """WCK and WCKB push-pull through 40 ohm, parked with both lines high and started at CLOCK_START.
+
+    Parked high, the operating point is the one that solved before the termination had its tap;
+    parked low, it failed at tt on the WCK source node. No current flows in either state.
+    """
     lines = []
     for name, inverted in (("wck", False), ("wckb", True)):
         low, high = (vdd, 0.0) if inverted else (0.0, vdd)
         width = lanebench.CLOCK / 2 - lanebench.WCK_EDGE
-        lines += [f"V{name}_park {name}_park 0 PWL(0 0 {CLOCK_START * 1e12:.3f}p 0 "
+        lines += [f"V{name}_park {name}_park 0 PWL(0 {vdd} {CLOCK_START * 1e12:.3f}p {vdd} "
                   f"{CLOCK_START * 1e12 + 0.001:.3f}p {low})",
                   f"V{name} {name}_src {name}_park PULSE(0 {high - low} {CLOCK_START * 1e12:.3f}p "
                   f"{lanebench.WCK_EDGE * 1e12:.3f}p {lanebench.WCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p "
@@ -463,8 +467,8 @@ def wck_start(vdd):
 def clock_deck(corner, code, stop):
     """WCK pair, clock receiver, delay line and clock buffer into the slicers and dfe_select.
 
-    WCK is parked with both lines low, as a stopped push-pull driver leaves them, and starts at
-    CLOCK_START on the bench clock grid.
+    WCK is parked with both lines high, a stopped push-pull driver's state that draws nothing
+    through the tapped termination, and starts at CLOCK_START on the bench clock grid.
     """
     vdd = corner.vdd
     lines = header(corner, "Cosfex clock path start-up") + ["Vck vck 0 {vdd}", "Vrx vrx 0 {vdd}",
@@ -488,7 +492,7 @@ def clock_deck(corner, code, stop):
     lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
 
     saved = ["v(cko)", "v(ckob)", "v(wck_far)", "v(wckb_far)"]
-    control = [".option klu", ".save " + " ".join(saved), ".control",
+    control = [".option klu rshunt=1e12", ".save " + " ".join(saved), ".control",
                f"tran {CLOCK_STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {CLOCK_STEP * 1e12:.1f}p",
                f"write clock.raw {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -573,8 +577,8 @@ def settling_fit(times, phase):
 # --run pins). It moves by a fifth between the corners.
 PIN_LOAD = {"tt": (7.31e-15, 5.15e-15), "ss": (6.25e-15, 4.40e-15), "ff": (8.56e-15, 6.01e-15)}
 
-# The sweep starts as the clock start-up run: WCK parked with both lines low, as a stopped
-# push-pull driver leaves them, starts at CLOCK_START on the bench clock grid with the
+# The sweep starts as the clock start-up run: WCK parked with both lines high, where the tapped
+# termination draws nothing, starts at CLOCK_START on the bench clock grid with the
 # code at START_CODE. The codes then step from the end of that run, each change 10 ps into a WCK
 # period, 60 to 80 ps before a falling edge reaches the line, as in the delay-line bench. The
 # receiver's bias still moves the first codes by up to 0.25 ps at ss.
@@ -718,7 +722,9 @@ def sweep_deck(corner):
     stop = times[-1] + 4 * lanebench.CLOCK
     saved = ["v(xwck.xp.n4)", "v(wck)", "v(ckr)", "v(xdelay_line.s3a)", "v(xdelay_line.s7a)", "v(ckd)",
              "v(cko)", "v(ckob)"]
-    control = [".option klu", ".save " + " ".join(saved), ".control",
+    # A 1 Tohm shunt on every node lets source stepping find the operating point, which gmin
+    # stepping missed at tt once the receiver had its header and footer.
+    control = [".option klu rshunt=1e12", ".save " + " ".join(saved), ".control",
                f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p",
                f"write sweep.raw {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", stop
