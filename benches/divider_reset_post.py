@@ -14,8 +14,11 @@ OFFSETS = range(-30, 21, 2)
 PERIOD = 125e-12
 GRID = 0.1e-12
 
-# the release sweeps across the clock crossing at 255 ps, and the divider runs a few ck4 cycles after it
+# The release sweeps across the clock crossing at 255 ps, and the divider runs a few ck4 cycles
+# after it. The spans are counted from just before the earliest release, because the run starts
+# from zero volts with q4 and q4b equal.
 RELEASE = 255e-12
+EARLIEST = RELEASE - 45e-12
 SETTLED = 3 * PERIOD
 
 
@@ -40,12 +43,12 @@ def sweep_run(time, vectors, vdd):
         raise MeasureError(f"the run ends at {time[-1] * 1e12:.0f} ps, before the divider settles")
     q4, q4b = vectors["v(xdivider.q4)"], vectors["v(xdivider.q4b)"]
     rising = crossings(time, vectors["v(ck4)"], vdd / 2, "rising")
-    rising = rising[rising > RELEASE - 2 * PERIOD]
+    rising = rising[rising > EARLIEST]
     settled = rising[rising > RELEASE + SETTLED - 2 * PERIOD]
     if settled.size < 2 or np.any(np.abs(np.diff(settled) - 2 * PERIOD) > 0.05 * PERIOD):
         raise MeasureError(f"ck4 does not run at twice the clock period after the release "
                            f"({settled.size} rising edges in the settled part)")
-    released = equal_spans(time, q4, q4b, vdd, RELEASE - 2 * PERIOD, time[-1])
+    released = equal_spans(time, q4, q4b, vdd, EARLIEST, time[-1])
     steady = equal_spans(time, q4, q4b, vdd, RELEASE + SETTLED, time[-1])
     if steady.size == 0:
         raise MeasureError("q4 and q4b never cross in steady running")
