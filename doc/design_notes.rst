@@ -246,9 +246,52 @@ Clock buffer strength
    fin. The output stage is 51/46 fins behind a 12-fin pre-driver.
 
 WCK termination power
-   The two 40 ohm WCK terminations alone draw 6.0 mW at tt, so the clock receiver and its
-   termination take 6.09 mW against their 6.0 mW share. The delay line and clock buffer use at
-   most 0.66 mW of their 4.0 mW, so the lane total is not at risk.
+   The two 40 ohm WCK terminations to VDD drew 6.0 mW at tt, so the clock receiver and its
+   termination took 6.09 mW against their 6.0 mW share, although the receiver is AC coupled and
+   uses no DC level. The two legs now meet at a centre tap held by 2 pF to vss, which stays
+   under 5 ohm up to about 17 GHz, so no DC current flows. The bench WCK sources drive 0 to VDD
+   through 40 ohm, and the pins see 168 to 174 mV of differential swing with a duty cycle of
+   49.9 to 50.1% (bench clock_start at tt, ss and ff). The legs dissipate 0.197 mW at tt, which
+   the lane's energy counts beside the supplies (energy_wck_termination_pj_per_bit).
+
+Timing level of the WCK line
+   With the tapped termination the line swings about VDD/2 instead of between VDD/2 and VDD, and
+   the source-to-receiver timing read at 0.75 VDD never crossed. Bench delay_line lost its runs
+   at every corner until the level moved to VDD/2.
+
+Divider reset release
+   The divider's reset and its complement reached the master one inverter apart, so a release
+   12 ps before an edge left q4 and q4b equal for 13 ps at ss. The reset now passes a
+   master-slave stage clocked by the divider's own clock, and both polarities come from its one
+   output through a pass gate and an inverter of equal delay. Bench divider_reset sweeps the
+   release from -30 to +20 ps of the edge: the longest span with q4 and q4b within VDD/2 of each
+   other equals the steady crossing at every corner (9.4, 12.3 and 8.1 ps at tt, ss and ff),
+   where the old divider gave 4.2 ps more at ss. The stage adds one 8 GHz cycle, so the lane
+   releases both dividers' resets 125 ps earlier and they still leave reset on the same edge.
+   Its first version never released, because the master keeper took its feedback from the slave.
+
+Clock receiver in idle
+   With WCK stopped the self-biased first stages sat at their trip points and drew 837 uA of
+   crowbar current at tt. The receiver now takes the logic's clock enable: in idle a header and
+   footer cut the first stages and their outputs are parked, ck high and ckb low. Bench
+   clock_start runs the clock path on its loads from a stopped WCK: 26.9, 35.9 and 25.9 uA in
+   idle, and every cko edge within 2 ps of its final phase 1.88, 2.18 and 1.48 ns after WCK and
+   the enable return (tt, ss, ff), against the 16 ns of the wake budget. Runt cko pulses come
+   for 0.5 to 0.8 ns after the restart, so the divider must be held in reset through them. The
+   logic holds it in reset for four words after the enable, longer than the restart.
+
+Clock buffer balance
+   The loads of cko and ckob differed (23 against 18 fF), but most of the skew came from the
+   rise and fall of the output stage. ckob now carries an inverter sized like one slicer's clock
+   devices for the pin that only cko has, and the pull-down is as wide as the pull-up (51
+   fins). Skew over all delay codes is 0.19, 0.27 and 0.27 ps at tt, ss and ff (bench
+   delay_line). MOS capacitors as the balance load left the clock-path block decks' operating
+   point singular, so the load is an inverter and those decks shunt every node with 1 Tohm.
+
+Hold of dfe_select
+   Bench dfe_select_hold moves the data at the worst instant with ckob on time, 5 ps late and
+   5 ps early. The worst margin is 32.1, 46.7 and 23.5 ps at tt, ss and ff, so no change was
+   needed.
 
 Lane
 ----

@@ -316,8 +316,14 @@ fix, and the finding stays in the project's list of pending rows until that part
        40 Ω +-15%, and the resistor alone spreads by +-15%.
      - medium
      - A coded termination, calibrated with the driver.
-     - Not built yet (coded termination, third part of the work). Bench driver prints
-       termination_ohm at each corner meanwhile.
+     - A coded termination of a base leg and binary legs, each with its own switch, about 2%
+       of 40 ohm a code. Bench driver finds its code beside the driver's two codes, and the
+       DRIVER register carries all three. Bench canceller and bench slicer_trim, which hold no
+       driver, search the same code themselves.
+     - * bench driver at tt, ss and ff (termination_code, termination_ohm, the table per code)
+       * tests/test_train.py::test_training_starts_from_the_calibrated_driver_and_termination_codes
+       * tests/test_bench.py::test_lane_takes_the_calibrated_driver_and_termination_codes
+       * bench lane at tt, ss and ff, with the termination at the code of bench driver
    * - L7
      - thr_lo sat 2 LSB below its code's level in the first lane. Slicer kickback was blamed,
        but two clocked slicers with a random input moved the DAC output by under 0.1 mV on
@@ -342,10 +348,16 @@ fix, and the finding stays in the project's list of pending rows until that part
      - Differential WCK termination, separate pull-up and pull-down codes, the divider reset
        retimed on its own clock, the hold of dfe_select checked with +-5 ps of skew, balanced
        clock-buffer loads and a receiver gated in idle.
-     - Not built yet (differential WCK termination, split driver codes, divider reset
-       retiming and clock receiver idle, third part of the work). Meanwhile bench delay_line
-       prints cko_ckob_skew_max_ps into the real loads, and bench lane at tt counts the WCK
-       termination in row lane_energy.
+     - * bench driver at tt, ss and ff (driver_pd_code, driver_pu_code, pulldown_ohm and
+         pullup_ohm at VDD/2 and at 0.8 VDD; rows driver_pulldown and driver_pullup)
+       * bench clock_start at tt, ss and ff (differential swing and duty cycle on the tapped
+         WCK termination, the power in its legs, idle current and restart from a stopped WCK)
+       * bench divider_reset at tt, ss and ff (release swept from -30 to +20 ps of the edge)
+       * bench dfe_select_hold at tt, ss and ff (ckob on time, 5 ps late and 5 ps early)
+       * bench delay_line at tt, ss and ff (cko_ckob_skew_max_ps into the real loads)
+       * bench lane at tt, row lane_energy, with the power dissipated in the WCK
+         termination's legs (energy_wck_termination_pj_per_bit)
+       * tests/test_clock_benches_post.py and tests/test_energy.py
    * - S1
      - The far-end pad is about 19 Ω at 8 GHz, so each coupling capacitor loads rx_in. At the
        trained code the rx_in time constant becomes about 15 ps, and 25 to 32 ps with the
