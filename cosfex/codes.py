@@ -107,13 +107,15 @@ def calibrated_termination(corner, folder, report=print):
              f".include {corner.netlist}", "vsupply vdd 0 {vdd}", "vpad pad 0 {vdd/2}",
              *termination_lines("pad", 0, "{vdd}", ground="0"),
              "cw_term0 term0 0 {1e-15*cap_scale*wire_scale}", ".option noopiter gminsteps=0",
-             ".control", "let code = 1", "while code < 32", "  let bit = 0", "  while bit < 5",
+             ".control", "let ohms = vector(32)", "let code = 1", "while code < 32", "  let bit = 0", "  while bit < 5",
              "    let level = {vdd} * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))",
              "    alter vterm$&bit dc = $&level", "    let bit = bit + 1", "  end", "  op",
              "  set point = $curplot", "  setplot const",
              "  let ohm = ({$point}.v(vdd) - {$point}.v(pad)) / {$point}.i(vpad)",
-             "  destroy $point", "  echo \"termination_ohm_code_$&code = $&ohm\"",
-             "  let code = code + 1", "end", ".endc", ".end"]
+             "  destroy $point", "  let ohms[$&code] = ohm", "  let code = code + 1", "end",
+             "let code = 1", "while code < 32", "  let ohm = ohms[$&code]",
+             "  echo \"termination_ohm_code_$&code = $&ohm\"", "  let code = code + 1", "end",
+             ".endc", ".end"]
     text = "\n".join(lines).replace("{vdd}", f"{corner.vdd:g}") + "\n"
     done = spice.run(folder, "termination", text, report=report)
     names = [f"termination_ohm_code_{code}" for code in range(1, 32)]

@@ -96,7 +96,8 @@ def run(folder, name, text, raw=None, may_fail=(), report=print):
     # run and time it
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with (folder / f"{name}.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+        # Line-buffered, so a note on stderr cannot land inside a printed figure
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, check=False)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
