@@ -12,7 +12,7 @@ subcircuit, simulated in ngspice through the project's own coupled three-line ch
 
 ```
  bench 8 GHz ──► clock_divider ──┐ 4 and 2 GHz
- d0..d7 at 2 GHz ──► serialiser ─┴► driver ─► pad ═╗ channel: 3 coupled RLGC lines ╔═ pad ─┬─ termination (40 ohm to VDD)
+ d0..d7 at 2 GHz ──► serialiser ─┴► driver ─► pad ═╗ channel: 3 coupled RLGC lines ╔═ pad ─┬─ termination (coded, 40 ohm to VDD)
                                  left neighbour ───╫───────────────────────────────╫──┐    R_s 330 ohm
                                 right neighbour ───╨───────────────────────────────╨─┐│    │
                                                        fext_canceller ◄──────────────┴┴──► rx_in ─► slicer x5 ─► dfe_select ─► deserialiser ─► q0..q7, e0..e3
@@ -104,7 +104,13 @@ make lane CORNER=ss       # the lane at one corner on transistors, and its eye p
 make margin-scan          # the model's margin scan at tt in doc/plots/margin_scan_tt.png
 make model-cases          # each corner's model parameters from bench model, exported to tests/cases
 make plots                # the channel plot and the training trace
+make datasheet            # every bench at tt, ss and ff with the wire loads doubled, then doc/datasheet.rst
 ```
+
+`make datasheet` is the layout step of this project. ASAP7 has no drawn analog blocks, so every
+margin is repeated with all wire loads doubled (`--at wire_scale=2`), one bench a core, and
+`doc/datasheet.rst` is written from those runs and from the last `signoff run` (by default
+`build/signoff/cosfex`, or `CI_RUN=...`). The sweep takes about 8 CPU hours, so it stays out of CI.
 
 `signoff` judges every row of the specification that is locked in `signoff/cosfex.limits.toml`.
 Its last line is the verdict. Only `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN`
@@ -117,31 +123,33 @@ fails CI. `.ci/run` installs the Python packages in a virtual environment and ru
 |---|---|
 | `analog/` | the twelve leaf blocks, one subcircuit a file, and the parents `transmitter.sp`, `receiver.sp` and `lane.sp` |
 | `channel/` | the coupled three-line channel, its pads and the WCK pair |
-| `benches/` | the plain ngspice decks of the block benches (driver, delay line, reference DAC) |
+| `benches/` | the plain ngspice decks of the block benches (driver and termination, delay line, reference DAC, clock start, divider reset, dfe_select hold) and their post scripts |
 | `cosfex/` | the link model (`model.py`), the block runs that feed it (`blocks.py`), the bench script (`bench.py`: model, lane, xtalk), the lane and crosstalk decks, the slicer and canceller benches, the training harness (`train.py`) and the measurements |
 | `logic/` | the lane logic in SystemVerilog, one module a file, its register map and its module tests |
-| `tools/` | plots and the netlist generators that a designer runs by hand |
+| `tools/` | plots, the datasheet sweep and writer, and the netlist generators that a designer runs by hand |
 | `tests/` | pytest cases, their inputs in `tests/cases/` (the model parameters of each corner, written by `make model-cases`), and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
 
 ## The lane bench
 
 `python3 -m cosfex.bench lane`, run by `signoff` as bench `lane` at each corner, first runs the
-block runs of `cosfex/blocks.py` through the corner's header and cells: driver calibration, victim
-edges, FEXT of each neighbour, canceller response per code, sampling delay per delay code with the
-clock start-up, slicer offsets per trim code at the lane's mismatch seed with the aperture offset,
-and the DAC levels. The link model is built from them, and the logic trains on it in Icarus under
-cocotb (trim, centring by the margin scan, LMS of h1, data level and both canceller gains, check,
-idle and wake). The whole lane deck then runs once at the trained codes, with the driver code of
-the calibration. The deck feeds the serialiser PRBS7 words and the 8 GHz clocks, drives WCK through
-the clock pair, and sends PRBS9 on the left neighbour and reciprocal PRBS7 on the right, launched
-with the victim's first bit at the pad. The bench compares the deserialiser's words with the bits
-sent within one word of the designed latency, fails if a neighbour's stream fits as well, checks
-every word output against the rails at its capture edge, measures the eye and the energy from the
-three IP supplies with both terminations, and prints the model's eye at the same codes beside it
-(eye_height_error_pct) and the distance from the trained instant to the transistor eye's centre
-(phase_error_ps). Bench model stops after training, and bench xtalk runs the receiver's input
-network and the channel with bench-driven lines instead of the lane.
+block runs of `cosfex/blocks.py` through the corner's header and cells: driver and termination
+calibration, victim edges, FEXT of each neighbour, canceller response per code, sampling delay per
+delay code with the clock start-up, slicer offsets per trim code at the lane's mismatch seed with
+the aperture offset, and the DAC levels. The link model is built from them, and the logic trains on
+it in Icarus under cocotb (trim, centring by the margin scan, LMS of h1, data level and both
+canceller gains, check, idle and wake). The whole lane deck then runs once at the trained codes,
+with the driver and termination codes of the calibration. The deck feeds the serialiser PRBS7 words
+and the 8 GHz clocks, drives WCK push-pull through the clock pair with the clock receiver enabled,
+and sends PRBS9 on the left neighbour and reciprocal PRBS7 on the right, launched with the victim's
+first bit at the pad. The bench compares the deserialiser's words with the bits sent within one word
+of the designed latency, fails if a neighbour's stream fits as well, checks every word output
+against the rails at its capture edge, measures the eye and the energy from the three IP supplies
+with the data termination, plus the power dissipated in the legs of the WCK termination, which the
+bench source drives, and prints the model's eye at the same codes beside it (eye_height_error_pct)
+and the distance from the trained instant to the transistor eye's centre (phase_error_ps). Bench
+model stops after training, and bench xtalk runs the receiver's input network and the channel with
+bench-driven lines instead of the lane.
 
 ## Status
 
