@@ -27,6 +27,10 @@ Nn2c ckob mc vss vss nmos_lvt l=20n nfin=51 $ same as the cko driver into the ba
 * operating point singular.
 Nbal_n bal ckob vss vss nmos_lvt l=20n nfin=16 $ slicer tail
 Nbal_p bal ckob vdd vdd pmos_lvt l=20n nfin=24 $ slicer precharge devices
+* A 40-fin inverter into a wire load alone switched in well under a picosecond, and the ff lane
+* stopped on a time step that small. The load stands for the latch nodes that those devices
+* drive in a slicer.
+Cbal bal vss {2e-15*cap_scale} $ about one slicer's internal nodes
 
 * wire loads
 Cw_mt mt vss {0.15e-15*cap_scale*wire_scale}
