@@ -288,6 +288,16 @@ Clock buffer balance
    delay_line). MOS capacitors as the balance load left the clock-path block decks' operating
    point singular, so the load is an inverter and those decks shunt every node with 1 Tohm.
 
+Time step at the balance load
+   With the repaired clock path the ff lane stopped at 4.3 ns on a time step of 2.5e-24 s, the
+   log naming node rxreset (the .ci/run of d22a762). Shortened runs of the same deck to 5.5 ns
+   failed the same way with the old divider, with the reset driven stiffly, with another
+   termination code, with Gear integration and without KLU, and passed with the old clock
+   receiver and buffer together, or with a 1 ps time step. The balance inverter on ckob drove
+   only a 0.15 fF wire load, so its output switched in well under a picosecond. It now drives
+   2 fF, about the latch nodes that a slicer's clock devices drive, and the shortened ff run
+   passes at the 2 ps step.
+
 Hold of dfe_select
    Bench dfe_select_hold moves the data at the worst instant with ckob on time, 5 ps late and
    5 ps early. The worst margin is 32.1, 46.7 and 23.5 ps at tt, ss and ff, so no change was
