@@ -292,8 +292,8 @@ Time step at the balance load
    With the repaired clock path the ff lane stopped at 4.3 ns on a time step of 2.5e-24 s, the
    log naming node rxreset (the .ci/run of d22a762). Shortened runs of the same deck to 5.5 ns
    failed the same way with the old divider, with the reset driven stiffly, with another
-   termination code, with Gear integration and without KLU, and passed with the old clock
-   receiver and buffer together, or with a 1 ps time step. The balance inverter on ckob drove
+   termination code, with Gear integration and without KLU. They passed with the old clock
+   receiver, with the old clock buffer, or with a 1 ps time step, so the failure was marginal. The balance inverter on ckob drove
    only a 0.15 fF wire load, so its output switched in well under a picosecond. It now drives
    2 fF, about the latch nodes that a slicer's clock devices drive, and the shortened ff run
    passes at the 2 ps step.
