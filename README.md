@@ -24,44 +24,52 @@ subcircuit, simulated in ngspice through the project's own coupled three-line ch
 
 Every figure below comes from the schematic: every block as ASAP7 transistors in ngspice, no
 layout, unless the table says it comes from the link model. Unless a row names another run, the
-figures come from one `.ci/run` of commit c19d24c on a clean clone on 2026-12-21, whose sign-off
+figures come from one `.ci/run` of commit bb7ef5f on a clean clone on 2026-12-21, whose sign-off
 ran bench lane at each corner: each lane run measures the blocks, trains the logic in Icarus on the
 link model built from those runs, and then simulates the whole lane at the trained codes with 40
-PRBS7 words and both neighbours toggling.
+PRBS7 words and both neighbours toggling. These are the figures at wire_scale 1. The repeat with
+the wire loads doubled (`make datasheet`) has not run on this design yet.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in at least 254 |
-| DFE-conditioned eye height at rx_in | 126.7 mV | 119.1 mV | 138.9 mV | at least 40 mV at ss |
-| eye margin about the simulated thresholds | 56.6 mV | 55.2 mV | 65.5 mV | |
-| DFE-conditioned eye width at rx_in | 0.820 UI | 0.810 UI | 0.817 UI | at least 0.35 UI at ss |
-| model eye against transistor eye (eye_height_error_pct) | 16.2% | 17.8% | 6.6% | at most 20% |
-| trained instant to the eye's centre (phase_error_ps) | 7.9 ps | 8.1 ps | 3.9 ps | at most 4 ps (stretch, missed at tt and ss) |
-| energy per bit, all three IP supplies | 0.648 pJ | 0.552 pJ | 0.755 pJ | at most 2.0 pJ at tt |
-| of which clock path with WCK termination | 0.412 pJ | 0.343 pJ | 0.480 pJ | |
-| of which receiver with data termination | 0.215 pJ | 0.180 pJ | 0.261 pJ | |
-| of which transmitter | 0.021 pJ | 0.029 pJ | 0.014 pJ | |
-| trained codes: delay, thr_hi/thr_lo, canceller left/right | 42, 40/26, +4/+4 | 26, 39/25, +3/+3 | 10, 42/30, +4/+4 | |
-| CPU of the lane deck, and of the whole bench | 1058 s, 1626 s | 1052 s, 1616 s | 1118 s, 1693 s | |
+| DFE-conditioned eye height at rx_in | 131.7 mV | 107.7 mV | 142.0 mV | at least 40 mV at ss |
+| eye margin about the simulated thresholds | 53.4 mV | 46.2 mV | 63.9 mV | |
+| DFE-conditioned eye width at rx_in | 0.826 UI | 0.804 UI | 0.843 UI | at least 0.35 UI at ss |
+| model eye against transistor eye (eye_height_error_pct) | 9.9% | 15.0% | 7.5% | at most 20% |
+| trained instant to the eye's centre (phase_error_ps) | 6.8 ps | 7.5 ps | 4.0 ps | at most 4 ps (stretch, missed at every corner; 4.017 ps at ff) |
+| energy per bit, all three IP supplies and the WCK termination | 0.287 pJ | 0.251 pJ | 0.314 pJ | at most 2.0 pJ at tt |
+| of which receiver with data termination | 0.215 pJ | 0.190 pJ | 0.243 pJ | |
+| of which clock path | 0.038 pJ | 0.029 pJ | 0.035 pJ | |
+| of which power dissipated in the WCK termination | 0.012 pJ | 0.011 pJ | 0.014 pJ | |
+| of which transmitter | 0.021 pJ | 0.022 pJ | 0.023 pJ | |
+| trained codes: delay, thr_hi/thr_lo, canceller left/right | 42, 40/26, +5/+4 | 25, 41/29, +3/+3 | 10, 40/28, +4/+5 | |
+| calibrated codes: driver pull-down/pull-up, termination | 16/16, 15 | 23/26, 26 | 10/10, 7 | |
+| CPU of the whole bench | 1830 s | 1830 s | 1884 s | |
 
 | Link model and logic | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time from reset (model, train_us) | 8.76 us | 8.83 us | 10.42 us | at most 20 us |
-| wake from idle, worst of 32 cases (model, wake_words) | 46 words | 46 words | 46 words | at most 64 words |
-| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 63.2 mV | 61.4 mV | 64.3 mV | at least 20 mV (stretch) |
-| CPU of bench model (block runs and training) | 569 s | 509 s | 502 s | |
+| training time from reset (model, train_us) | 8.76 us | 8.62 us | 10.38 us | at most 20 us |
+| wake from idle, worst of 32 cases (model, wake_words) | 46 words | 47 words | 46 words | at most 64 words |
+| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 63.7 mV | 54.8 mV | 67.9 mV | at least 20 mV (stretch) |
+| CPU of bench model (block runs and training) | 701 s | 685 s | 661 s | |
 | logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 0, 0, 1 | | | 0, 0, 1 |
-| canceller reach at the sampling instants, delay codes 38 to 46 around the trained 42 (logic bench, model) | 3.80 to 5.50 of nominal | | | overrange flagged at 1.2 times the top (6.60), not at 0.8 times the bottom (3.04) |
-| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | 0.169 (half a UI late; -0.003 aligned) | | | at most 0.5 at tt |
+| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | 0.296 (aligned; 0.073 half a UI late) | | | at most 0.5 at tt |
 
 | Blocks | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| slicer residual offset after trim, worst of 30 draws | 3.47 mV | 3.25 mV | 3.08 mV | at most 8 mV |
-| slicer decision time 10 mV beyond the residual | 29.3 ps | 41.6 ps | 21.4 ps | at most 60 ps at ss |
-| slicer trim LSB and range | 2.01, 59.3 mV | 2.05, 60.2 mV | 2.03, 60.1 mV | |
-| delay step largest and smallest, range over 64 codes | 1.88, 0.84, 98.0 ps | 2.73, 1.20, 139.2 ps | 1.36, 0.64, 69.4 ps | step at most 4 ps at ss, range at least 62.5 ps at ff |
-| driver pull-down and pull-up at VDD/2, calibrated code | 39.5, 39.9 ohm (16) | 39.4, 41.5 ohm (24) | 40.1, 39.5 ohm (10) | 36 to 44 ohm |
-| termination (fixed) | 40.0 ohm | 46.8 ohm | 33.8 ohm | 40 ohm +-15% (plan budget, missed) |
+| slicer residual offset after trim, worst of 30 draws | 3.43 mV | 3.28 mV | 3.13 mV | at most 8 mV |
+| slicer decision time 10 mV beyond the residual | 29.3 ps | 41.7 ps | 21.3 ps | at most 60 ps at ss |
+| slicer trim LSB and range | 2.01, 59.4 mV | 2.04, 60.0 mV | 2.02, 59.8 mV | |
+| delay step largest and smallest, range over 64 codes | 1.88, 0.92, 98.0 ps | 2.78, 1.19, 139.2 ps | 1.33, 0.63, 69.4 ps | step at most 4 ps at ss, range at least 62.5 ps at ff |
+| cko/ckob skew, worst over the delay codes (bench delay_line) | 0.22 ps | 0.30 ps | 0.28 ps | plan: at most 2 ps |
+| driver pull-down and pull-up at VDD/2, calibrated codes | 39.5, 39.9 ohm | 40.4, 39.6 ohm | 40.1, 39.5 ohm | 36 to 44 ohm |
+| driver pull-down and pull-up at 0.8 VDD, same codes | 42.6, 38.5 ohm | 44.8, 37.5 ohm | 42.3, 38.6 ohm | |
+| termination at its calibrated code, and its pad capacitance | 40.00 ohm, 6.2 fF | 40.10 ohm, 6.3 fF | 39.53 ohm, 6.9 fF | plan: 40 ohm +-10% |
+| clock path from a stopped WCK: idle current, restart to the final phase (bench clock_start) | 26.9 uA, 1.88 ns | 35.9 uA, 2.17 ns | 25.9 uA, 1.48 ns | plan: restart within 16 ns |
+| WCK at the receiver pins: differential swing, duty cycle, power in the termination (bench clock_start) | 173 mV, 50.09%, 0.197 mW | 174 mV, 49.91%, 0.171 mW | 168 mV, 50.05%, 0.221 mW | plan: at least 150 mV, 50 +-2% |
+| divider reset released from -30 to +20 ps of the edge: longest q4 = q4b span against steady (bench divider_reset) | 9.4 against 9.4 ps | 12.3 against 12.3 ps | 8.1 against 8.1 ps | |
+| dfe_select hold margin with cko/ckob skewed by +-5 ps (bench dfe_select_hold) | 32.1 ps | 46.7 ps | 23.5 ps | |
 | canceller tau_n, full scale over tau_n, LSB over tau_n | 4.33 ps, 2.22, 0.148 | 4.56 ps, 2.42, 0.161 | 3.99 ps, 1.96, 0.131 | plan: full scale at least 1.6 at ff, LSB at most 0.2 at ss |
 | canceller worst lag, opposite-sign full scale and lag | 1.56 ps, 1.13, 18.7 ps | 2.66 ps, 0.82, 23.5 ps | 1.06 ps, 1.25, 15.6 ps | plan: lag at most 3 ps at ss |
 | canceller capacitance on rx_in (bank off), on the pad (full code), power | 3.1 fF, 37.7 fF, 0.54 mW | 3.0 fF, 32.1 fF, 0.40 mW | 3.3 fF, 33.0 fF, 0.84 mW | plan: 4 fF, 40 fF, 1 mW |
@@ -72,24 +80,26 @@ PRBS7 words and both neighbours toggling.
 | victim S21 at 8 GHz, 40 ohm ports, no pads | -8.00 dB | -8 +-0.5 dB |
 | FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
 
-Bench xtalk took 2,704 CPU s and the logic bench 267 CPU s in that run; bench model's CPU
-covers its block runs and training. The canceller and reference DAC rows, which no sign-off row
-uses, come from bench canceller at commit 5097c95 and bench ref_dac at commit 8626db2 on
-2026-12-20; the canceller cell's code decode has since moved into a wrapper around the same core,
-whose block runs match the old cell within 1e-7 V. The logic bench's case at 1.2 times the
-whole-waveform full scale of 2.46 is a listed miss (both gains at 11 and 10, no overrange).
+Bench xtalk took 2,991 CPU s and the logic bench 281 CPU s in that run; bench model's CPU
+covers its block runs and training. The clock_start, divider_reset and dfe_select_hold rows come
+from those benches at tt, ss and ff on commit bb7ef5f (`signoff sim`, outside the `.ci/run`,
+which runs no bench without a row). The canceller rows come from bench canceller at commit
+5097c95 and the reference DAC rows from bench ref_dac at commit 8626db2, both on 2026-12-20 with
+the fixed termination (46.8 ohm at ss and 33.8 ohm at ff); bench canceller at tt on commit ee69b58,
+with the coded termination, gave 4.35 ps, 2.21 and 0.148. The logic bench's case at 1.2 times the
+whole-waveform full scale is a listed miss.
 
 A single lane run proves no low error rate, and ngspice's devices are noiseless in transient: the
 bit counts above are all that was compared. The eye is the DFE-conditioned eye on rx_in at the
 effective sampling instants (slicer clock crossing plus the aperture offset that the block runs
 measure), over 258 UI. vmargin_1e12_mv is an estimate from the model with 1 mV rms of Gaussian
 slicer noise and 0.5 ps rms of Gaussian clock jitter, extrapolated to a bit error rate of 1e-12.
-The plots in `doc/plots/` are the eye at ss (`eye_ss.png`, bench lane at ss on commit b19a241),
-the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt in the `.ci/run` of
-c19d24c), the training trace at tt (`training_trace.png`, logic trained on the tt block-run
-parameters), the canceller's gain per code (`canceller_gain.png`, bench canceller at tt, ss and
-ff), the crosstalk eyes (`xtalk_eyes.png`, bench xtalk at tt in the same run) and the channel
-(`channel.png`, channel model).
+The plots in `doc/plots/` are the eye at ss (`eye_ss.png`, bench lane at ss in the `.ci/run` of
+bb7ef5f), the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt in the same
+run), the model's bathtub at tt (`bathtub_tt.png`, same run, with the noise and jitter above), the training trace at tt (`training_trace.png`, logic trained on the tt block-run parameters
+of commit c19d24c), the canceller's gain per code (`canceller_gain.png`, bench canceller at tt, ss
+and ff at commit 5097c95), the crosstalk eyes (`xtalk_eyes.png`, bench xtalk at tt in the
+`.ci/run` of bb7ef5f) and the channel (`channel.png`, channel model).
 
 ## Setting up
 
