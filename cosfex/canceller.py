@@ -403,7 +403,9 @@ def deck(corner, plan, title, rs, termination=TYPICAL.termination):
                       f"N{slicer}{output}p {slicer}_{output}_load {slicer}_{output} vdd vdd pmos_lvt l=20n nfin=2"]
 
     saved = " ".join(plan.saved)
-    lines += [".option klu", f".save {saved}", ".control",
+    # A 1 Tohm shunt on every node: the ff run with the slicers' trim banks on one node stopped on
+    # a 2.5e-24 s time step at 45 ps without it
+    lines += [".option klu rshunt=1e12", f".save {saved}", ".control",
               f"tran 0.5p {plan.stop * 1e12:.2f}p 0 {MAX_STEP * 1e12:.1f}p",
               f"write canceller.raw {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -298,6 +298,14 @@ Time step at the balance load
    2 fF, about the latch nodes that a slicer's clock devices drive, and the shortened ff run
    passes at the 2 ps step.
 
+Time step in the canceller response with a planted fault
+   In the .ci/run of bb7ef5f the planted reversed_trim_sign fault, which ties both trim banks of
+   every slicer to one integrating node, stopped the ff canceller response at 45 ps on a time
+   step of 2.5e-24 s (node left), so the fault gave no train_time value instead of a failing one.
+   The same deck with a 1 Tohm shunt on every node runs to the end with and without the fault,
+   and the unfaulted ff response moves by at most 1.1 mV on rx_in. The canceller decks now carry
+   that shunt.
+
 Hold of dfe_select
    Bench dfe_select_hold moves the data at the worst instant with ckob on time, 5 ps late and
    5 ps early. The worst margin is 32.1, 46.7 and 23.5 ps at tt, ss and ff, so no change was
