@@ -347,6 +347,15 @@ def read_codes(path):
                                                wck_phase=table["wck_phase"])
 
 
+def process_cpu():
+    """CPU seconds of this process and of every child process it has waited for."""
+    import resource
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Cosfex model, lane and xtalk benches")
     parser.add_argument("mode", choices=("model", "lane", "xtalk", "export"))
@@ -371,8 +380,13 @@ def main(argv=None):
         print(f"bench: error: {error}", file=sys.stderr)
         return 1
 
-    cpu = (sum(parameters.cpu_seconds.values()) + getattr(result, "cpu_seconds", 0.0)
-           + figures.pop("deck_cpu_seconds", 0.0))
+    # count this process and every child it waited for: ngspice, Icarus and the model alike
+    blocks_cpu = sum(parameters.cpu_seconds.values())
+    training_cpu = getattr(result, "cpu_seconds", 0.0)
+    deck_cpu = figures.pop("deck_cpu_seconds", 0.0)
+    cpu = process_cpu()
+    print(f"bench: CPU s: block runs {blocks_cpu:.1f}, training {training_cpu:.1f}, lane deck {deck_cpu:.1f}, "
+          f"the rest {cpu - blocks_cpu - training_cpu - deck_cpu:.1f}")
     print(f"cpu_seconds = {cpu:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -12,7 +12,7 @@ import numpy as np
 
 from cosfex import lane as lanebench
 from cosfex import mismatch
-from cosfex.codes import termination_lines
+from cosfex.codes import Codes
 from cosfex.model import EDGES, SIDES, UI
 from cosfex.raw import crossings, read_raw
 from cosfex.spice import ROOT, Corner, run
@@ -122,6 +122,96 @@ def input_network(root=ROOT):
     return [re.sub(r"\bpad\b", "pad_rx", line) for line in lines]
 
 
+# slicer without its code decode
+
+SLICER_CODE_PORTS = ("cal", "tsign", "t0", "t1", "t2", "t3", "t4")
+STATIC_SLICER = "slicer_static"
+
+
+@dataclass
+class StaticCell:
+    """A subcircuit with the devices that only hold code levels taken out."""
+
+    text: str
+    kept: set
+    dropped: list
+    held: dict
+
+
+def subcircuit(text, name):
+    """Ports, parameter defaults and body lines of subcircuit name, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    start = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise BlockError(f"no single subcircuit {name}")
+    end = next(index for index in range(start[0], len(lines)) if lines[index].lower().startswith(".ends"))
+    words = lines[start[0]].split()[2:]
+    return ([word for word in words if "=" not in word], [word for word in words if "=" in word],
+            lines[start[0] + 1:end])
+
+
+def static_cell(path, name, levels, renamed):
+    """name from path with every transistor whose terminals all sit on static nets taken out.
+
+    levels gives the code ports' logic levels and vdd and vss their own. A net is static when a
+    conducting device connects it to a static net of known level and every device on it has a
+    static gate; its level follows by switch-level evaluation. Each static net that a kept
+    device still touches is held at its level by a 0 V source to vdd or vss. The result is the
+    subcircuit renamed, with the same ports.
+    """
+    text = Path(path).read_text()
+    ports, defaults, body = subcircuit(text, name)
+    devices = {}
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "Nn":
+            drain, gate, source, _, model = words[1:6]
+            devices[words[0]] = (drain, gate, source, model.lower().startswith("p"))
+    known = {"vdd": 1, "vss": 0, **levels}
+
+    # switch-level evaluation from the code ports
+    changed = True
+    while changed:
+        changed = False
+        for device, (drain, gate, source, pmos) in devices.items():
+            if gate not in known or known[gate] != (0 if pmos else 1):
+                continue
+            for near, far in ((drain, source), (source, drain)):
+                if near in known and far not in known and far not in ports:
+                    gated = [item for item in devices.values() if far in (item[0], item[2])]
+                    if all(item[1] in known for item in gated):
+                        known[far] = known[near]
+                        changed = True
+                elif near in known and far in known and known[near] != known[far]:
+                    raise BlockError(f"{device} in {name} shorts {near} to {far}")
+
+    static = set(known)
+    dropped = [device for device, (drain, gate, source, _) in devices.items()
+               if {drain, gate, source} <= static]
+    kept_lines = [line for line in body if not (line.split() and line.split()[0] in dropped)]
+    touched = set()
+    for line in kept_lines:
+        touched.update(line.split()[1:4] if line.split() and line.split()[0][0] in "NnRrCc" else [])
+    held = {net: known[net] for net in sorted(touched & static) if net not in ports and net not in ("vdd", "vss")}
+    sources = [f"Vhold_{net} {net} {'vdd' if level else 'vss'} 0" for net, level in held.items()]
+    header_line = f".subckt {renamed} {' '.join(ports + defaults)}"
+    kept = {device[1:].lower() for device in devices if device not in dropped}
+    return StaticCell(text="\n".join([header_line, *sources, *kept_lines, f".ends {renamed}"]), kept=kept,
+                      dropped=dropped, held=held)
+
+
+def static_slicer():
+    """The slicer at trim code 0 with cal off and its cal and trim decode taken out."""
+    cell = static_cell(ROOT / "analog" / "slicer.sp", "slicer", dict.fromkeys(SLICER_CODE_PORTS, 0),
+                       STATIC_SLICER)
+    return cell
+
+
 # deck parts
 
 def supplies(vdd, names, ramp=True):
@@ -139,19 +229,19 @@ def neighbour_sources(vdd, events):
             points += [(rise, 0.0), (rise + lanebench.LINE_EDGE, vdd)]
         if fall is not None:
             points += [(fall, vdd), (fall + lanebench.LINE_EDGE, 0.0)]
-        lines.append(lanebench.pwl_source(side, f"{side}_near", points, lanebench.LINE_OHM))
+        lines.append(lanebench.pwl_source(side, f"{side}_near", points, lanebench.LINE_OHM, breakpoints=False))
         lines.append(f"R{side}_far {side}_far vnb {lanebench.LINE_OHM}")
     return lines
 
 
-def receiver_load(vdd, termination, cancel=(0, 0)):
-    """Termination at its code, R_s, canceller at code 0 and five slicers into dfe_select.
+def receiver_load(vdd, termination, stop, cancel=(0, 0)):
+    """Termination at its code, R_s, canceller at its codes and five slicers on rx_in.
 
     Every slicer threshold sits at VDD, above any rx_in level, so no slicer ever changes its
     decision. Its kickback then only depends on the rx_in level and repeats with the slicer clock,
-    and the extraction removes it.
+    and the extraction removes it. Since the decisions never change, dfe_select is left out.
     """
-    lines = [*termination_lines("pad_rx", termination, vdd, supply="vrx"), *input_network()]
+    lines = [*termination_core("pad_rx", termination, vdd, "vrx"), *input_network()]
     names = []
     for prefix, code in zip(("l", "r"), cancel):
         bits = [int(code < 0)] + [(abs(code) >> bit) & 1 for bit in range(4)]
@@ -163,26 +253,38 @@ def receiver_load(vdd, termination, cancel=(0, 0)):
     # slicer clocks and thresholds
     for name, inverted in (("cko", False), ("ckob", True)):
         lines.append(lanebench.clock_source(name, name, vdd, SLICER_CLOCK_DELAY, lanebench.CLOCK,
-                                            SLICER_CLOCK_EDGE, SLICER_CLOCK_OHM, inverted=inverted))
+                                            SLICER_CLOCK_EDGE, SLICER_CLOCK_OHM, inverted=inverted, stop=stop))
     lines += [f"Vthr thr_src 0 {vdd}", f"Rthr thr_src thr {THRESHOLD_OHM}", f"Cthr thr 0 {THRESHOLD_CAP}",
-              "Vcal cal 0 0", "Vforce force 0 0", "Vtrim trim 0 0"]
+              "Vcal cal 0 0", "Vtrim trim 0 0"]
 
-    # slicers, the four data slicers into dfe_select
+    # slicers at trim code 0, without the decode that only holds that code
+    lines.append(static_slicer().text)
     outputs = {"ehi": "eh ehb", "elo": "el elb", "ohi": "oh ohb", "olo": "ol olb", "err": "er erb"}
     for slicer in mismatch.LANE_SLICERS:
         clock = "cko" if slicer.startswith("e") else "ckob"
         lines.append(f"X{slicer} rx_in thr {clock} cal trim trim trim trim trim trim {outputs[slicer]} "
-                     "vrx vss slicer")
-    lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force force even odd vrx vss dfe_select")
-    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
+                     f"vrx vss {STATIC_SLICER}")
+    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("er", "erb")]
     lines.append(f".ic v(thr)={vdd}")
     return lines
 
 
-def run_control(name, stop, saved, ramp=True):
+def termination_core(pad, code, vdd, supply):
+    """The termination's legs at a code, their gates as DC sources as the lane gives them."""
+    nodes = lanebench.lane_nodes(Codes(termination=code))
+    gates = ("tgb", "tg0", "tg1", "tg2", "tg3", "tg4")
+    lines = [f"V{gate} {gate} 0 {vdd if nodes[gate] else 0}" for gate in gates]
+    return lines + [f"Xtermination {pad} {' '.join(gates)} {supply} vss termination_core"]
+
+
+def run_control(name, stop, saved, ramp=True, kept=None):
     """Seeded slicer mismatch, then a transient from zero volts under a supply ramp, or from the
-    operating point."""
+    operating point. kept names the slicer devices that the deck holds, when it holds fewer than
+    the whole slicer."""
     draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED)
+    if kept is not None:
+        draws = {slicer: {suffix: value for suffix, value in values.items() if suffix in kept}
+                 for slicer, values in draws.items()}
     alters = [line.replace("@n.top.", "@n.") for line in mismatch.alter_lines(draws, "top")]
 
     # A 1 Gohm shunt on every node, as in the lane deck
@@ -205,15 +307,14 @@ def victim_bits():
 
 
 def driver_sources(vdd, codes):
-    """DC sources of the driver's enable and its pull-up and pull-down codes."""
-    lines = [f"Venable enable 0 {vdd}"]
-    for prefix in ("pu", "pd"):
-        lines += [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if (codes[f'driver_{prefix}_code'] >> bit) & 1 else 0}"
-                  for bit in range(5)]
-    return lines
+    """DC sources of the driver's decoded enables at its pull-up and pull-down codes, as the lane
+    takes them from the logic's registers."""
+    nodes = lanebench.lane_nodes(Codes(driver_pd=codes["driver_pd_code"], driver_pu=codes["driver_pu_code"],
+                                       termination=codes["termination_code"]))
+    return [f"V{node} {node} 0 {vdd if nodes[node] else 0}" for node in lanebench.DRIVER_ENABLES]
 
 
-DRIVER_CODE_PORTS = "pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4"
+DRIVER_ENABLES = " ".join(lanebench.DRIVER_ENABLES)
 
 
 def victim_deck(corner, codes, launch_guess):
@@ -222,29 +323,30 @@ def victim_deck(corner, codes, launch_guess):
     vdd = corner.vdd
     lines = header(corner, "Cosfex victim edges") + [f".include {ROOT / 'analog' / 'transmitter.sp'}"]
     lines += supplies(vdd, ("tx", "rx", "nb"))
+    stop = lanebench.FIRST_WORD + launch_guess + VICTIM_FALL_BIT * UI + WINDOW
 
     # transmit clocks, reset and words as the lane bench gives them
     for name, inverted in (("ck8", False), ("ck8b", True)):
         lines.append(lanebench.clock_source(name, name, vdd, 0.0, lanebench.CLOCK, lanebench.CLOCK_EDGE,
-                                            lanebench.CLOCK_OHM, inverted=inverted))
+                                            lanebench.CLOCK_OHM, inverted=inverted, stop=stop))
     reset = [(0.0, vdd), (lanebench.RESET_END, vdd), (lanebench.RESET_END + lanebench.CLOCK_EDGE, 0.0)]
-    lines.append(lanebench.pwl_source("txreset", "txreset", reset, lanebench.DATA_OHM))
+    lines.append(lanebench.pwl_source("txreset", "txreset", reset, lanebench.DATA_OHM, breakpoints=False))
     words = victim_bits().reshape(-1, 8)
     for index in range(8):
         points = lanebench.pwl_bits(words[:, index], lanebench.FIRST_WORD, lanebench.WORD,
                                     lanebench.DATA_EDGE, 0.0, vdd)
-        lines.append(lanebench.pwl_source(f"d{index}", f"d{index}", points, lanebench.DATA_OHM))
+        lines.append(lanebench.pwl_source(f"d{index}", f"d{index}", points, lanebench.DATA_OHM,
+                                          breakpoints=False))
     lines += driver_sources(vdd, codes)
 
     lines += neighbour_sources(vdd, {})
-    lines.append(f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset enable {DRIVER_CODE_PORTS} "
-                 "pad_tx vtx vss transmitter")
+    lines.append(f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset {DRIVER_ENABLES} pad_tx vtx vss "
+                 "transmitter_core")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
-    lines += receiver_load(vdd, codes["termination_code"])
+    lines += receiver_load(vdd, codes["termination_code"], stop)
 
-    stop = lanebench.FIRST_WORD + launch_guess + VICTIM_FALL_BIT * UI + WINDOW
     saved = ["v(pad_tx)", "v(pad_rx)", "v(rx_in)"]
-    return "\n".join(lines + run_control("victim", stop, saved)) + "\n", stop
+    return "\n".join(lines + run_control("victim", stop, saved, kept=static_slicer().kept)) + "\n", stop
 
 
 def measure_victim(corner, codes, launch_guess=0.55e-9, report=print):
@@ -411,19 +513,19 @@ def fext_deck(corner, codes, cancel=(0, 0)):
     # settled and the first neighbour edge can come early.
     lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"), ramp=False)
     events = fext_events()
+    stop = events[FEXT_ORDER[-1]] + WINDOW
     lines += neighbour_sources(vdd, events)
 
     # the victim's driver holds its line low
     lines.append(lanebench.pwl_source("serial", "serial", [(0.0, 0.0)], lanebench.DATA_OHM))
     lines += driver_sources(vdd, codes)
-    lines.append(f"Xdriver serial enable {DRIVER_CODE_PORTS} pad_tx vtx vss driver")
+    lines.append(f"Xdriver serial {DRIVER_ENABLES} pad_tx vtx vss driver_core")
     lines.append("Cw_serial serial vss {1e-15*cap_scale*wire_scale}")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
-    lines += receiver_load(vdd, codes["termination_code"], cancel)
+    lines += receiver_load(vdd, codes["termination_code"], stop, cancel)
 
-    stop = events[FEXT_ORDER[-1]] + WINDOW
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
-    return "\n".join(lines + run_control("fext", stop, saved, ramp=False)) + "\n", stop
+    return "\n".join(lines + run_control("fext", stop, saved, ramp=False, kept=static_slicer().kept)) + "\n", stop
 
 
 def measure_fext(corner, codes, report=print, cancel=(0, 0), folder="fext"):
@@ -457,22 +559,19 @@ def fext_responses(time, rx_in):
 
 # clock path start-up
 
-def wck_start(vdd):
+def wck_start(vdd, stop):
     """WCK and WCKB push-pull through 40 ohm, parked with both lines high and started at CLOCK_START.
 
     Parked high, the operating point is the one that solved before the termination had its tap;
-    parked low, it failed at tt on the WCK source node. No current flows in either state.
+    parked low, it failed at tt on the WCK source node. No current flows in either state. The
+    sources carry no breakpoints, so their corners do not cut the time step.
     """
     lines = []
     for name, inverted in (("wck", False), ("wckb", True)):
         low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-        width = lanebench.CLOCK / 2 - lanebench.WCK_EDGE
-        lines += [f"V{name}_park {name}_park 0 PWL(0 {vdd} {CLOCK_START * 1e12:.3f}p {vdd} "
-                  f"{CLOCK_START * 1e12 + 0.001:.3f}p {low})",
-                  f"V{name} {name}_src {name}_park PULSE(0 {high - low} {CLOCK_START * 1e12:.3f}p "
-                  f"{lanebench.WCK_EDGE * 1e12:.3f}p {lanebench.WCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p "
-                  f"{lanebench.CLOCK * 1e12:.3f}p)",
-                  f"R{name} {name}_src {name}_near {lanebench.LINE_OHM}"]
+        points = lanebench.clock_points(CLOCK_START, lanebench.CLOCK, lanebench.WCK_EDGE, low, high, stop)
+        points = [(moment, vdd if moment <= CLOCK_START else level) for moment, level in points]
+        lines.append(lanebench.pwl_source(name, f"{name}_near", points, lanebench.LINE_OHM, breakpoints=False))
     return lines
 
 
@@ -485,7 +584,7 @@ def clock_deck(corner, code, stop):
     vdd = corner.vdd
     lines = header(corner, "Cosfex clock path start-up") + ["Vck vck 0 {vdd}", "Vrx vrx 0 {vdd}",
                                                               "Vss vss 0 0"]
-    lines += wck_start(vdd)
+    lines += wck_start(vdd, stop)
     lines.append("Xwck wck_near wckb_near wck_far wckb_far vss wck_pair")
     lines += [f"Vdl{bit} dl{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
     lines += ["Xclock_receiver wck_far wckb_far vck ckr ckrb vck vss clock_receiver",
@@ -713,7 +812,8 @@ def sweep_deck(corner):
     cko_load, ckob_load = PIN_LOAD[corner.process]
     codes, times, _ = sweep_schedule()
     lines = header(corner, "Cosfex delay sweep") + ["Vck vck 0 {vdd}", "Vss vss 0 0"]
-    lines += wck_start(vdd)
+    stop = times[-1] + 4 * lanebench.CLOCK
+    lines += wck_start(vdd, stop)
     lines.append("Xwck wck_near wckb_near wck wckb vss wck_pair")
 
     # code bits, each from a bench source straight onto its wire load
@@ -724,14 +824,14 @@ def sweep_deck(corner):
             if (code >> bit) & 1 != level:
                 points += [(moment, level * vdd), (moment + SWEEP_EDGE, (1 - level) * vdd)]
                 level = 1 - level
-        text = " ".join(f"{moment * 1e12:.3f}p {volts:.4f}" for moment, volts in points)
-        lines += [f"Vdl{bit} dl{bit} 0 PWL({text})", f"Cw_dl{bit} dl{bit} vss {{1e-15*cap_scale*wire_scale}}"]
+        points.append((points[-1][0] + lanebench.HOLD, points[-1][1]))
+        text = ", ".join(f"{moment * 1e12:.3f}p,{volts:.4f}" for moment, volts in points)
+        lines += [f"Bdl{bit} dl{bit} 0 V=pwl(time, {text})", f"Cw_dl{bit} dl{bit} vss {{1e-15*cap_scale*wire_scale}}"]
     lines += ["Xclock_receiver wck wckb vck ckr ckrb vck vss clock_receiver",
               "Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line",
               "Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer",
               f"Cload cko vss {cko_load:.4g}", f"Cloadb ckob vss {ckob_load:.4g}"]
 
-    stop = times[-1] + 4 * lanebench.CLOCK
     saved = ["v(xwck.xp.n4)", "v(wck)", "v(ckr)", "v(xdelay_line.s3a)", "v(xdelay_line.s7a)", "v(ckd)",
              "v(cko)", "v(ckob)"]
     # A 1 Tohm shunt on every node lets source stepping find the operating point, which gmin
@@ -1119,7 +1219,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs of the link model, by hand")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--run", choices=("victim", "fext", "clock", "pins"), default="victim")
+    parser.add_argument("--run", choices=("victim", "fext", "clock", "sweep", "pins"), default="victim")
     parser.add_argument("--codes", type=int, nargs=3, default=(16, 16, 15),
                         help="driver pull-down, driver pull-up and termination codes")
     parser.add_argument("--cancel", type=int, nargs=2, default=(0, 0), help="fext: canceller codes")
@@ -1136,6 +1236,9 @@ def main(argv=None):
     elif arguments.run == "clock":
         found = measure_clock(corner)
         print(", ".join(f"{name} {value:.4g}" for name, value in found.items()))
+    elif arguments.run == "sweep":
+        found = sampling_delays(corner)
+        print(f"sampling_delay = {' '.join(f'{value * 1e12:.2f}' for value in found['sampling_delay'])} ps")
     else:
         folder = "fext" if tuple(arguments.cancel) == (0, 0) else "fext_{}_{}".format(*arguments.cancel)
         crosstalk = measure_fext(corner, dict(zip(CALIBRATED_CODES, arguments.codes)),

@@ -370,3 +370,52 @@ def test_deck_bench_runs_with_the_corner_files_and_the_project_includes(tmp_path
     assert values["out_volts"] == pytest.approx(0.7 * 3 / 4, rel=1e-6)
     with pytest.raises(Exception):
         blocks.run_deck_bench(corner, "tiny", ["missing_figure"])
+
+
+# decode taken out of a cell
+
+DECODED = """* Two-leg cell
+.subckt legcell in out code vdd vss dv_a=0
+* code inverter
+Ninvn codeb code vss vss nmos_lvt l=20n nfin=1
+Ninvp codeb code vdd vdd pmos_lvt l=20n nfin=1
+* leg switched by the inverted code
+Nleg out codeb in vss nmos_lvt l=20n nfin=4 delvtrand={dv_a}
+Cw_codeb codeb vss 0.15f
+Nbuf out in vss vss nmos_lvt l=20n nfin=2
+.ends legcell
+"""
+
+
+def test_static_cell_drops_the_decode_and_holds_its_output(tmp_path):
+    print("a code inverter at code 0 and 1 must go, its output held at the inverted level")
+    path = tmp_path / "legcell.sp"
+    path.write_text(DECODED)
+    for code, held in ((0, "vdd"), (1, "vss")):
+        cell = blocks.static_cell(path, "legcell", {"code": code}, "legcell_static")
+        print(cell.text)
+        assert sorted(cell.dropped) == ["Ninvn", "Ninvp"]
+        assert cell.kept == {"leg", "buf"}
+        assert f"Vhold_codeb codeb {held} 0" in cell.text
+        assert cell.text.startswith(".subckt legcell_static in out code vdd vss dv_a=0")
+        assert "Nleg out codeb in vss" in cell.text and "Cw_codeb" in cell.text
+
+
+def test_static_cell_fails_on_a_missing_cell_or_a_short(tmp_path):
+    path = tmp_path / "legcell.sp"
+    path.write_text(DECODED)
+    with pytest.raises(blocks.BlockError):
+        blocks.static_cell(path, "nocell", {"code": 0}, "x")
+    path.write_text(DECODED.replace("Ninvn codeb code vss vss", "Ninvn codeb vdd vss vss"))
+    with pytest.raises(blocks.BlockError):
+        blocks.static_cell(path, "legcell", {"code": 0}, "x")
+
+
+def test_static_slicer_keeps_every_device_on_its_signal_path():
+    cell = blocks.static_slicer()
+    print(f"dropped {len(cell.dropped)}, kept {len(cell.kept)}, held {cell.held}")
+    assert len(cell.dropped) == 34
+    assert {"swinp", "swthrp", "calp", "dump", "tail", "ina", "inb", "qup", "kqbp", "ta4", "tb4"} <= cell.kept
+    assert cell.held["calb"] == 1
+    assert all(cell.held[f"en{side}{bit}"] == 0 for side in "ab" for bit in range(5))
+
