@@ -46,13 +46,19 @@ xdivider cko ckob reset ck4 ck4b ck2 ck2b vdd 0 clock_divider
 cl_ck4 ck4 0 {1e-15*cap_scale}
 cl_ck2 ck2 0 {1e-15*cap_scale}
 
+* Start the receiver's self-biased inputs parked, as an idle of many times their 2.8 ns time
+* constant (40 kohm) leaves them. From zero volts they would still be settling at the restart, and
+* the operating point of this deck fails at ff.
+.ic v(xclock_receiver.a_p)=0 v(xclock_receiver.b_p)=0 v(xclock_receiver.a_n)={vdd} v(xclock_receiver.b_n)={vdd}
+
 .option klu
 .save v(vdd) i(vsupply) v(wck) v(wckb) v(xclock_receiver.tap) v(enable) v(ckr) v(ckrb) v(cko) v(ckob)
 + v(ck2) v(ck4) @r.xclock_receiver.rt_p[i] @r.xclock_receiver.rt_n[i]
 + v(xclock_receiver.a_p) v(xclock_receiver.a_n) v(xclock_receiver.b_p)
 
 .control
-tran 2p 5.5n 0 2p uic
+tran 2p 7n 0 2p uic
 write clock_start.raw
+shell python3 $ROOT/benches/clock_start_post.py cpu
 .endc
 .end

@@ -10,9 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cosfex.blocks import BlockError, clock_start  # noqa: E402
 from cosfex.raw import RawError, crossings, read_raw  # noqa: E402
 
-# the schedule of the deck
+# the schedule of the deck, with idle current taken over the last nanosecond before the restart
+# and clear of its first edge
 RESTART = 1.5e-9
-IDLE = (1.0e-9, 1.45e-9)
+IDLE = (RESTART - 1.01e-9, RESTART - 0.01e-9)
 PERIOD = 125e-12
 
 # steady figures come from the last whole periods of the run
@@ -64,7 +65,30 @@ def figures(time, vectors):
             "wck_termination_mw": mean_over(time, legs, *steady) * 1e3}
 
 
+def ngspice_cpu(pid=None, levels=4):
+    """CPU seconds of the ngspice process that called this one through its shell command."""
+    pid = pid or os.getppid()
+    for _ in range(levels):
+        try:
+            text = Path(f"/proc/{pid}/stat").read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read the stat of process {pid}: {error.strerror}") from None
+        name = text[text.index("(") + 1:text.rindex(")")]
+        fields = text[text.rindex(")") + 2:].split()
+        if name == "ngspice":
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        pid = int(fields[1])
+    raise MeasureError("no ngspice process above this one")
+
+
 def main():
+    if sys.argv[1:] == ["cpu"]:
+        try:
+            print(f"cpu_seconds = {ngspice_cpu():.1f}")
+        except MeasureError as error:
+            print(f"clock_start: {error}", file=sys.stderr)
+            return 1
+        return 0
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, vectors = read_raw(folder / "clock_start.raw", VECTORS)

@@ -37,10 +37,14 @@ SLICER_CLOCK_DELAY = 20e-12
 THRESHOLD_OHM = 1200.0
 THRESHOLD_CAP = 300e-15
 
-# clock run: WCK starts on the bench clock grid after the operating point, and the clock counts
-# as started within CLOCK_SETTLED, about one delay step at ss, of the phase it settles to
+# clock run: the operating point holds the clock path in idle, enable low and WCK parked, which
+# is where any idle long against the receiver bias's 2.8 ns time constant leaves it. WCK and the
+# enable return on the bench clock grid, and the clock counts as started within CLOCK_SETTLED,
+# about one delay step at ss, of the phase it settles to.
 CLOCK_START = 250e-12
-CLOCK_RUN = 2.5e-9
+CLOCK_RUN = 4e-9
+ENABLE_EDGE = 10e-12
+ENABLE_OHM = 200.0
 CLOCK_STEP = 4e-12
 CLOCK_SETTLED = 2e-12
 
@@ -560,7 +564,8 @@ def fext_responses(time, rx_in):
 # clock path start-up
 
 def wck_start(vdd, stop):
-    """WCK and WCKB push-pull through 40 ohm, parked with both lines high and started at CLOCK_START.
+    """WCK and WCKB push-pull through 40 ohm, parked with both lines high, and the receiver's
+    enable, low in idle. Both return at CLOCK_START on the bench clock grid.
 
     Parked high, the operating point is the one that solved before the termination had its tap;
     parked low, it failed at tt on the WCK source node. No current flows in either state. The
@@ -572,22 +577,24 @@ def wck_start(vdd, stop):
         points = lanebench.clock_points(CLOCK_START, lanebench.CLOCK, lanebench.WCK_EDGE, low, high, stop)
         points = [(moment, vdd if moment <= CLOCK_START else level) for moment, level in points]
         lines.append(lanebench.pwl_source(name, f"{name}_near", points, lanebench.LINE_OHM, breakpoints=False))
+
+    # the enable rises with the first WCK edge, as the logic raises it on a wake
+    enable = [(0.0, 0.0), (CLOCK_START, 0.0), (CLOCK_START + ENABLE_EDGE, vdd)]
+    lines.append(lanebench.pwl_source("enable", "enable", enable, ENABLE_OHM, breakpoints=False))
+    lines.append("Cw_enable enable vss {1e-15*cap_scale*wire_scale}")
     return lines
 
 
 def clock_deck(corner, code, stop):
-    """WCK pair, clock receiver, delay line and clock buffer into the slicers and dfe_select.
-
-    WCK is parked with both lines high, a stopped push-pull driver's state that draws nothing
-    through the tapped termination, and starts at CLOCK_START on the bench clock grid.
-    """
+    """WCK pair, clock receiver, delay line and clock buffer into the slicers and dfe_select,
+    restarted from idle at CLOCK_START."""
     vdd = corner.vdd
     lines = header(corner, "Cosfex clock path start-up") + ["Vck vck 0 {vdd}", "Vrx vrx 0 {vdd}",
                                                               "Vss vss 0 0"]
     lines += wck_start(vdd, stop)
     lines.append("Xwck wck_near wckb_near wck_far wckb_far vss wck_pair")
     lines += [f"Vdl{bit} dl{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
-    lines += ["Xclock_receiver wck_far wckb_far vck ckr ckrb vck vss clock_receiver",
+    lines += ["Xclock_receiver wck_far wckb_far enable ckr ckrb vck vss clock_receiver",
               "Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line",
               "Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer"]
 
@@ -610,7 +617,7 @@ def clock_deck(corner, code, stop):
 
 
 def measure_clock(corner, code=32, report=print):
-    """Duty cycle, odd-phase skew and start-up time of the clock path from a stopped WCK."""
+    """Duty cycle, odd-phase skew and restart time of the clock path from idle."""
     check_ports()
     stop = CLOCK_START + CLOCK_RUN
     done = run(corner.sub("clock"), "clock", clock_deck(corner, code, stop), raw="clock.raw", report=report)
@@ -655,12 +662,22 @@ def clock_start(time, cko, ckob, vdd, tolerance=CLOCK_SETTLED, start=CLOCK_START
     first = wrong[-1] + 1 if wrong.size else 0
     restart = float(rising[first] - start)
 
-    # duty and odd skew over the last six periods
+    return {"restart_time": restart, **clock_shape(time, cko, ckob, vdd), "clock_phase": float(settled)}
+
+
+def clock_shape(time, cko, ckob, vdd):
+    """Duty cycle of cko and the skew of ckob's rising edge from half a period after cko's, over
+    the last six whole periods."""
+    period = lanebench.CLOCK
+    rising = crossings(time, cko, vdd / 2, "rising")
+    falling = crossings(time, cko, vdd / 2, "falling")
+    odd = crossings(time, ckob, vdd / 2, "rising")
     last = rising[-7:-1]
+    if last.size < 6 or np.any(np.abs(np.diff(rising[-7:]) - period) > 0.05 * period):
+        raise BlockError("cko does not run at the WCK period over the last six periods")
     highs = np.array([falling[falling > edge][0] - edge for edge in last])
     skews = np.array([odd[odd > edge][0] - edge - period / 2 for edge in last])
-    return {"restart_time": restart, "duty_cycle": float(np.mean(highs) / period),
-            "odd_skew": float(np.mean(skews)), "clock_phase": float(settled)}
+    return {"duty_cycle": float(np.mean(highs) / period), "odd_skew": float(np.mean(skews))}
 
 
 def settling_fit(times, phase):
@@ -688,15 +705,17 @@ def settling_fit(times, phase):
 # --run pins). It moves by a fifth between the corners.
 PIN_LOAD = {"tt": (7.31e-15, 5.15e-15), "ss": (6.25e-15, 4.40e-15), "ff": (8.56e-15, 6.01e-15)}
 
-# The sweep starts as the clock start-up run: WCK parked with both lines high, where the tapped
-# termination draws nothing, starts at CLOCK_START on the bench clock grid with the
-# code at START_CODE. The codes then step from the end of that run, each change 10 ps into a WCK
-# period, 60 to 80 ps before a falling edge reaches the line, as in the delay-line bench. The
-# receiver's bias still moves the first codes by up to 0.25 ps at ss.
+# The sweep starts as the clock start-up run, from the clock path in idle with the code at
+# START_CODE. The codes then step from the end of that run, each change 10 ps into a WCK period,
+# 60 to 80 ps before a falling edge reaches the line, as in the delay-line bench. The receiver's
+# bias still moves the first codes by up to 0.25 ps at ss.
 START_CODE = 32
 SWEEP_FIRST = CLOCK_START + CLOCK_RUN + 10e-12
 SWEEP_EDGE = 5e-12
 SWEEP_HOPS = 8
+
+# the sweep ends on START_CODE, two periods for its timing and seven whole periods for its shape
+SWEEP_TAIL = 9
 
 
 def pin_charge_deck(corner):
@@ -805,14 +824,14 @@ def fill_codes(measured):
 
 def sweep_deck(corner):
     """WCK pair, clock receiver, delay line and clock buffer into the clock pin charge: the
-    start-up from a stopped WCK at START_CODE, then the delay code through the swept codes."""
+    restart from idle at START_CODE, then the delay code through the swept codes."""
     vdd = corner.vdd
     if corner.process not in PIN_LOAD:
         raise BlockError(f"no clock pin charge for process corner {corner.process}")
     cko_load, ckob_load = PIN_LOAD[corner.process]
     codes, times, _ = sweep_schedule()
     lines = header(corner, "Cosfex delay sweep") + ["Vck vck 0 {vdd}", "Vss vss 0 0"]
-    stop = times[-1] + 4 * lanebench.CLOCK
+    stop = times[-1] + SWEEP_TAIL * lanebench.CLOCK
     lines += wck_start(vdd, stop)
     lines.append("Xwck wck_near wckb_near wck wckb vss wck_pair")
 
@@ -827,7 +846,7 @@ def sweep_deck(corner):
         points.append((points[-1][0] + lanebench.HOLD, points[-1][1]))
         text = ", ".join(f"{moment * 1e12:.3f}p,{volts:.4f}" for moment, volts in points)
         lines += [f"Bdl{bit} dl{bit} 0 V=pwl(time, {text})", f"Cw_dl{bit} dl{bit} vss {{1e-15*cap_scale*wire_scale}}"]
-    lines += ["Xclock_receiver wck wckb vck ckr ckrb vck vss clock_receiver",
+    lines += ["Xclock_receiver wck wckb enable ckr ckrb vck vss clock_receiver",
               "Xdelay_line ckr ckrb dl0 dl1 dl2 dl3 dl4 dl5 ckd ckdb vck vss delay_line",
               "Xclock_buffer ckd ckdb cko ckob vck vss clock_buffer",
               f"Cload cko vss {cko_load:.4g}", f"Cloadb ckob vss {ckob_load:.4g}"]
@@ -904,6 +923,10 @@ def delay_sweep(corner, report=print):
     plot_sweep(done.folder / "sweep.png", time, vectors, delays)
     start = time <= CLOCK_START + CLOCK_RUN
     found = clock_start(time[start], vectors["v(cko)"][start], vectors["v(ckob)"][start], corner.vdd)
+
+    # The receiver bias is still settling when the sweep starts at ss, so the duty cycle and skew
+    # come from the end of the run, back at START_CODE.
+    found.update(clock_shape(time, vectors["v(cko)"], vectors["v(ckob)"], corner.vdd))
     plot_clock(done.folder / "clock.png", time[start], {"v(wck_far)": vectors["v(wck)"][start],
                                                          "v(cko)": vectors["v(cko)"][start],
                                                          "v(ckob)": vectors["v(ckob)"][start]}, found)
@@ -1082,8 +1105,8 @@ def measure(corner, report=print):
     crosstalk = step("fext", "bench neighbours, channel, quiet victim driver, the same receiver load",
                      measure_fext, driver)
     cancel = step("canceller", "cosfex.canceller.response", canceller_tables, driver["termination_code"])
-    delays = step("delay", "WCK pair from a stopped start, clock receiver, delay line, clock buffer into "
-                  "the clock pin charge", sampling_delays)
+    delays = step("delay", "WCK pair and enable restarted from idle, clock receiver, delay line, clock "
+                  "buffer into the clock pin charge", sampling_delays)
     slicers = step("slicer", "cosfex.slicer.offset_table and aperture_offset", slicer_tables)
     levels = step("dac", "cosfex.dac.levels_alone", dac_levels)
     report(f"blocks: {sum(cpu.values()):.1f} CPU s in all")

@@ -419,3 +419,13 @@ def test_static_slicer_keeps_every_device_on_its_signal_path():
     assert cell.held["calb"] == 1
     assert all(cell.held[f"en{side}{bit}"] == 0 for side in "ab" for bit in range(5))
 
+def test_clock_shape_reads_duty_and_skew_of_the_last_periods():
+    for duty, skew in ((0.52, 0.8e-12), (0.47, -1.5e-12)):
+        times, cko, ckob, _, _ = clock_waves(duty=duty, skew=skew)
+        found = blocks.clock_shape(times, cko, ckob, 0.7)
+        print(f"duty {found['duty_cycle']:.4f} against {duty}, skew {found['odd_skew'] * 1e12:+.2f} ps")
+        assert found["duty_cycle"] == pytest.approx(duty, abs=0.004)
+        assert found["odd_skew"] == pytest.approx(skew, abs=0.3e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.clock_shape(times, np.zeros(times.size), ckob, 0.7)
+

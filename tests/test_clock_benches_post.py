@@ -150,6 +150,42 @@ def test_clock_start_with_a_stopped_divider_or_missing_vector_fails(tmp_path):
         assert start.main() == 1
 
 
+def test_idle_current_is_read_in_the_last_nanosecond_before_the_restart():
+    print("a start-up current that decays with 0.3 ns must count only from 0.5 to 1.5 ns")
+    time, vectors, _ = clock_run()
+    tau = 0.3e-9
+    vectors["i(vsupply)"] = np.where(time < start.RESTART, -30e-6 - 1e-3 * np.exp(-time / tau), -800e-6)
+    window = start.IDLE
+    assert window[1] - window[0] == pytest.approx(1e-9) and 0 < start.RESTART - window[1] <= 20e-12
+    expected = 30.0 + 1e3 * tau / 1e-9 * (np.exp(-window[0] / tau) - np.exp(-window[1] / tau))
+    found = start.figures(time, vectors)
+    print(f"idle {found['clock_idle_ua']:.3f} uA against {expected:.3f} uA")
+    assert found["clock_idle_ua"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_cpu_is_read_from_the_calling_ngspice(tmp_path):
+    print("a stand-in ngspice burns 0.6 CPU s, then asks for its CPU as the deck does")
+    import subprocess
+    import sys
+
+    fake = tmp_path / "ngspice"
+    fake.symlink_to(sys.executable)
+    script = ("import subprocess, sys, time\n"
+              "end = time.process_time() + 0.6\n"
+              "while time.process_time() < end:\n    pass\n"
+              f"sys.exit(subprocess.run([sys.argv[1], {str(ROOT / 'benches' / 'clock_start_post.py')!r}, 'cpu'])"
+              ".returncode)\n")
+    done = subprocess.run([str(fake), "-c", script, sys.executable], capture_output=True, text=True, check=False)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    value = float(done.stdout.split("cpu_seconds = ")[1])
+    assert 0.55 <= value < 1.0
+
+    # no ngspice above the caller
+    assert subprocess.run([sys.executable, str(ROOT / "benches" / "clock_start_post.py"), "cpu"],
+                          capture_output=True, check=False).returncode == 1
+
+
 # dfe_select hold
 
 def hold_waves(ckb_shift, mux_delay):
