@@ -324,6 +324,9 @@ def run_lane(corner, parameters, codes, report=print):
     eye = result.eye
     report(f"bench: model eye {model.height * 1e3:.2f} mV, {model.width:.3f} UI, transistor eye "
            f"{eye.height * 1e3:.2f} mV, {eye.width:.3f} UI, at the trained codes")
+    report(f"bench: eye centres from the trained instant, model {model.centre_even * 1e12:+.2f} ps even and "
+           f"{model.centre_odd * 1e12:+.2f} ps odd, transistors {eye.centre_even * 1e12:+.2f} and "
+           f"{eye.centre_odd * 1e12:+.2f} ps")
     if eye.height <= 0:
         raise BenchError(f"the transistor eye is closed ({eye.height * 1e3:.1f} mV), so the model cannot be "
                          "compared with it")

@@ -13,7 +13,7 @@ import numpy as np
 from cosfex import lane as lanebench
 from cosfex import mismatch
 from cosfex.codes import Codes
-from cosfex.model import EDGES, SIDES, UI
+from cosfex.model import EDGES, SIDES, UI, load_filter, lowpass
 from cosfex.raw import crossings, read_raw
 from cosfex.spice import ROOT, Corner, run
 
@@ -60,6 +60,16 @@ VICTIM_FALL_BIT = VICTIM_RISE_BIT + 10
 FEXT_START = 0.3e-9
 FEXT_ORDER = ("left_rise", "right_rise", "left_fall", "right_fall")
 
+# The FEXT run then holds the slicer clocks, so that no kickback blurs the load fit, and sends a
+# four-bit victim pulse from its driver at each code of LOAD_CODES on both sides in turn. The
+# first pulse only gives the code-0 reference the same history as the others.
+LOAD_CODES = (0, 0, 4, 12)
+LOAD_SEGMENT = 625e-12
+LOAD_RISE = 100e-12
+LOAD_FALL = 350e-12
+LOAD_FIT_START = 50e-12
+CODE_EDGE = 10e-12
+
 # cell ports the decks wire by position
 PORTS = {
     "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
@@ -95,10 +105,13 @@ class Edges:
 
 @dataclass
 class Crosstalk:
-    """Each neighbour's FEXT edge responses at rx_in, from the FEXT run."""
+    """Each neighbour's FEXT edge responses at rx_in, and the canceller's load on rx_in, from the
+    FEXT run."""
 
     responses: dict
     drift: dict
+    rx_pole: float
+    cancel_load: dict
     cpu_seconds: float
 
 
@@ -238,26 +251,39 @@ def neighbour_sources(vdd, events):
     return lines
 
 
-def receiver_load(vdd, termination, stop, cancel=(0, 0)):
+def receiver_load(vdd, termination, stop, cancel=(0, 0), steps=(), clock_stop=None):
     """Termination at its code, R_s, canceller at its codes and five slicers on rx_in.
 
     Every slicer threshold sits at VDD, above any rx_in level, so no slicer ever changes its
     decision. Its kickback then only depends on the rx_in level and repeats with the slicer clock,
     and the extraction removes it. Since the decisions never change, dfe_select is left out.
+    steps lists (time, left code, right code) changes after the start, and the slicer clocks
+    hold their level from clock_stop on.
     """
     lines = [*termination_core("pad_rx", termination, vdd, "vrx"), *input_network()]
     names = []
-    for prefix, code in zip(("l", "r"), cancel):
-        bits = [int(code < 0)] + [(abs(code) >> bit) & 1 for bit in range(4)]
-        for name, bit in zip((f"{prefix}sign", f"{prefix}0", f"{prefix}1", f"{prefix}2", f"{prefix}3"), bits):
-            lines.append(f"Vcancel_{name} c_{name} 0 {vdd if bit else 0}")
+    for side, (prefix, code) in enumerate(zip(("l", "r"), cancel)):
+        for index, name in enumerate((f"{prefix}sign", f"{prefix}0", f"{prefix}1", f"{prefix}2", f"{prefix}3")):
+            level = code_bit(code, index)
+            points = [(0.0, level * vdd)]
+            for moment, *codes in steps:
+                if code_bit(codes[side], index) != level:
+                    points += [(moment, level * vdd), (moment + CODE_EDGE, (1 - level) * vdd)]
+                    level = 1 - level
+            if len(points) == 1:
+                lines.append(f"Vcancel_{name} c_{name} 0 {points[0][1]}")
+            else:
+                points.append((points[-1][0] + lanebench.HOLD, points[-1][1]))
+                text = ", ".join(f"{moment * 1e12:.3f}p,{volts:.4f}" for moment, volts in points)
+                lines.append(f"Bcancel_{name} c_{name} 0 V=pwl(time, {text})")
             names.append(f"c_{name}")
     lines.append("Xcanceller left_far right_far rx_in " + " ".join(names) + " vrx vss fext_canceller")
 
     # slicer clocks and thresholds
     for name, inverted in (("cko", False), ("ckob", True)):
         lines.append(lanebench.clock_source(name, name, vdd, SLICER_CLOCK_DELAY, lanebench.CLOCK,
-                                            SLICER_CLOCK_EDGE, SLICER_CLOCK_OHM, inverted=inverted, stop=stop))
+                                            SLICER_CLOCK_EDGE, SLICER_CLOCK_OHM, inverted=inverted,
+                                            stop=clock_stop or stop))
     lines += [f"Vthr thr_src 0 {vdd}", f"Rthr thr_src thr {THRESHOLD_OHM}", f"Cthr thr 0 {THRESHOLD_CAP}",
               "Vcal cal 0 0", "Vtrim trim 0 0"]
 
@@ -271,6 +297,11 @@ def receiver_load(vdd, termination, stop, cancel=(0, 0)):
     lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("er", "erb")]
     lines.append(f".ic v(thr)={vdd}")
     return lines
+
+
+def code_bit(code, index):
+    """Sign (index 0) or magnitude bit index - 1 of a canceller code."""
+    return int(code < 0) if index == 0 else (abs(code) >> (index - 1)) & 1
 
 
 def termination_core(pad, code, vdd, supply):
@@ -517,16 +548,22 @@ def fext_deck(corner, codes, cancel=(0, 0)):
     # settled and the first neighbour edge can come early.
     lines = header(corner, "Cosfex FEXT edges") + supplies(vdd, ("tx", "rx", "nb"), ramp=False)
     events = fext_events()
-    stop = events[FEXT_ORDER[-1]] + WINDOW
+    segments = load_segments()
+    stop = segments[-1] + LOAD_SEGMENT
     lines += neighbour_sources(vdd, events)
 
-    # the victim's driver holds its line low
-    lines.append(lanebench.pwl_source("serial", "serial", [(0.0, 0.0)], lanebench.DATA_OHM))
+    # the victim's driver holds its line low, then sends a pulse at each load code
+    points = [(0.0, 0.0)]
+    for start in segments:
+        for moment, level in ((start + LOAD_RISE, vdd), (start + LOAD_FALL, 0.0)):
+            points += [(moment, vdd - level), (moment + lanebench.DATA_EDGE, level)]
+    lines.append(lanebench.pwl_source("serial", "serial", points, lanebench.DATA_OHM, breakpoints=False))
     lines += driver_sources(vdd, codes)
     lines.append(f"Xdriver serial {DRIVER_ENABLES} pad_tx vtx vss driver_core")
     lines.append("Cw_serial serial vss {1e-15*cap_scale*wire_scale}")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
-    lines += receiver_load(vdd, codes["termination_code"], stop, cancel)
+    steps = [(start, code, code) for start, code in zip(segments, LOAD_CODES)]
+    lines += receiver_load(vdd, codes["termination_code"], stop, cancel, steps=steps, clock_stop=segments[0])
 
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
     return "\n".join(lines + run_control("fext", stop, saved, ramp=False, kept=static_slicer().kept)) + "\n", stop
@@ -536,13 +573,78 @@ def measure_fext(corner, codes, report=print, cancel=(0, 0), folder="fext"):
     check_ports()
     text, stop = fext_deck(corner, codes, cancel)
     done = run(corner.sub(folder), "fext", text, raw="fext.raw", report=report)
-    time, vectors = read_raw(done.raw, ["v(rx_in)", "v(left_far)", "v(right_far)"])
+    time, vectors = read_raw(done.raw, ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"])
     if time[-1] < stop * 0.999:
         raise BlockError(f"the FEXT run stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
     responses, drifts = fext_responses(time, vectors["v(rx_in)"])
     plot_fext(done.folder / "fext.png", time, vectors, responses)
     check_drift("fext", drifts, report)
-    return Crosstalk(responses=responses, drift=drifts, cpu_seconds=done.cpu_seconds)
+    load = canceller_load(time, vectors["v(pad_rx)"], vectors["v(rx_in)"])
+    report(f"fext: rx_in pole {load['rx_pole'] * 1e12:.2f} ps at code 0, "
+           + ", ".join(f"code {code} on both sides adds {value * 1e12:.2f} ps ({error * 1e3:.2f} mV rms)"
+                       for code, (value, error) in load["fits"].items()))
+    return Crosstalk(responses=responses, drift=drifts, rx_pole=load["rx_pole"], cancel_load=load["table"],
+                     cpu_seconds=done.cpu_seconds)
+
+
+def load_segments():
+    """Start of each load segment of the FEXT run, one for each of LOAD_CODES."""
+    start = fext_events()[FEXT_ORDER[-1]] + WINDOW
+    return [start + index * LOAD_SEGMENT for index in range(len(LOAD_CODES))]
+
+
+def canceller_load(time, pad, rx_in):
+    """rx_in's time constant at code 0 and each canceller code's load on it, from the load segments.
+
+    The pole is the one that best takes pad_rx to rx_in over the code-0 pulse. Each other code's
+    load is the one that best takes the code-0 pulse at rx_in to its own, through the model's
+    load_filter, with a straight baseline for the tails of earlier events. Both sides carry the
+    same code, and each side is given half, so a code's load on one side is half the load
+    fitted at that code on both, interpolated linearly in its magnitude. Above the largest code
+    measured the last slope continues.
+    """
+    segments = load_segments()
+    count = int(round((LOAD_SEGMENT - LOAD_FIT_START) / GRID))
+    windows = [start + LOAD_FIT_START + GRID * np.arange(count) for start in segments]
+    pad_0 = np.interp(windows[1], time, pad)
+    rx_0 = np.interp(windows[1], time, rx_in)
+    if np.ptp(rx_0) < 0.05:
+        raise BlockError(f"rx_in moves {np.ptp(rx_0) * 1e3:.1f} mV in the code-0 load segment, not a victim pulse")
+    ramp = np.linspace(-1.0, 1.0, count)
+
+    def residue(target, fitted):
+        design = np.column_stack([np.ones(count), ramp])
+        rest = target - fitted
+        rest = rest - design @ np.linalg.lstsq(design, rest, rcond=None)[0]
+        return float(np.sqrt(np.mean(rest ** 2)))
+
+    pole = golden(lambda tau: residue(rx_0, lowpass(pad_0, tau, GRID)), 0.5e-12, 60e-12)
+    fits = {}
+    for code, window in zip(LOAD_CODES[2:], windows[2:]):
+        rx_code = np.interp(window, time, rx_in)
+        value = golden(lambda extra: residue(rx_code, load_filter(rx_0, pole, extra, GRID)), 0.0, 80e-12)
+        fits[code] = (value, residue(rx_code, load_filter(rx_0, pole, value, GRID)))
+    codes = np.array([0, *fits])
+    loads = np.array([0.0, *(value for value, _ in fits.values())]) / 2
+    if np.any(np.diff(loads) <= 0):
+        raise BlockError(f"the canceller's load on rx_in does not grow with its code: {loads * 1e12} ps")
+    magnitude = np.abs(np.arange(-15, 16))
+    slope = (loads[-1] - loads[-2]) / (codes[-1] - codes[-2])
+    values = np.where(magnitude <= codes[-1], np.interp(magnitude, codes, loads),
+                      loads[-1] + slope * (magnitude - codes[-1]))
+    return {"rx_pole": pole, "fits": fits, "table": {side: [float(value) for value in values] for side in SIDES}}
+
+
+def golden(function, low, high, rounds=40):
+    """The argument in [low, high] at which function is least, by golden-section search."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(rounds):
+        inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+        if function(inner_low) < function(inner_high):
+            high = inner_high
+        else:
+            low = inner_low
+    return (low + high) / 2
 
 
 def fext_responses(time, rx_in):
@@ -1117,7 +1219,8 @@ def measure(corner, report=print):
         corner=corner.name, vdd=corner.vdd, ui=UI, tx_launch=victim.tx_launch,
         response_start=RESPONSE_START, response_step=RESPONSE_STEP, rx_low=victim.rx_low,
         victim_rise=victim.rise, victim_fall=victim.fall, fext=crosstalk.responses,
-        cancel=cancel["cancel"], tau_n=cancel["tau_n"], sampling_delay=delays["sampling_delay"],
+        cancel=cancel["cancel"], tau_n=cancel["tau_n"], rx_pole=crosstalk.rx_pole,
+        cancel_load=crosstalk.cancel_load, sampling_delay=delays["sampling_delay"],
         odd_skew=delays["odd_skew"], aperture=slicers["aperture"], offsets=slicers["offsets"],
         dac_levels=levels["dac_levels"], driver_pd_code=driver["driver_pd_code"],
         driver_pu_code=driver["driver_pu_code"], termination_code=driver["termination_code"],

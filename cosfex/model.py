@@ -47,6 +47,12 @@ class Parameters:
     the canceller at code 0, and cancel[side][code] is what code adds to them. Times are in
     seconds from the bench's first 8 GHz edge, levels in volts, offsets[slicer][code + 31] is
     the input-referred offset at trim code code.
+
+    A canceller code also loads rx_in with its capacitors, which slows the victim's own edges.
+    rx_pole is the time constant of rx_in at code 0 and cancel_load[side][code + 15] what each
+    side's code adds to it. The victim's edges at codes (l, r) are those at code 0 through
+    (1 + s*rx_pole) / (1 + s*(rx_pole + load_l + load_r)). Parameters written before this term
+    carry no cancel_load, and their model leaves the victim's edges as measured.
     """
 
     corner: str
@@ -74,6 +80,8 @@ class Parameters:
     termination_ohm: float
     duty_cycle: float
     restart_time: float
+    rx_pole: float = 0.0
+    cancel_load: dict = field(default_factory=dict)
     generated_by: str = ""
     sources: dict = field(default_factory=dict)
     cpu_seconds: dict = field(default_factory=dict)
@@ -92,13 +100,14 @@ class Parameters:
         for name in ("sampling_delay", "dac_levels"):
             setattr(self, name, [float(value) for value in getattr(self, name)])
         self.offsets = {slicer: [float(value) for value in self.offsets[slicer]] for slicer in SLICERS}
+        self.cancel_load = {side: [float(value) for value in values] for side, values in self.cancel_load.items()}
 
     # checks
 
     def validate(self):
         for name in ("vdd", "ui", "tx_launch", "response_start", "response_step", "rx_low",
                      "tau_n", "odd_skew", "aperture", "driver_pullup_ohm", "driver_pulldown_ohm",
-                     "termination_ohm", "duty_cycle", "restart_time"):
+                     "termination_ohm", "duty_cycle", "restart_time", "rx_pole"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"parameter {name} must be a finite number, not {value!r}")
@@ -139,6 +148,18 @@ class Parameters:
                 for edge in EDGES:
                     _ac_table(responses.get(edge) if isinstance(responses, dict) else None,
                               f"cancel {side} {code} {edge}", count)
+
+        # canceller load on rx_in
+        if self.cancel_load:
+            if set(self.cancel_load) != set(SIDES):
+                raise ModelError("cancel_load must hold exactly left and right")
+            for side in SIDES:
+                values = _table(self.cancel_load[side], f"cancel_load {side}")
+                if values.size != len(CANCEL_CODES) or np.any(values < 0) or values[15] != 0:
+                    raise ModelError(f"cancel_load {side} needs {len(CANCEL_CODES)} loads of at least 0 s, "
+                                     "none at code 0")
+            if self.rx_pole <= 0:
+                raise ModelError(f"rx_pole {self.rx_pole} s must be positive with a canceller load")
 
         # clock, slicers and thresholds
         if len(self.sampling_delay) != 64:
@@ -209,7 +230,7 @@ class Parameters:
             raise ModelError(f"{path}: not a parameter set")
         names = {item.name for item in fields(cls)}
         missing = sorted(name for name in names - set(data)
-                         if name not in ("sources", "cpu_seconds"))
+                         if name not in ("sources", "cpu_seconds", "rx_pole", "cancel_load"))
         unknown = sorted(set(data) - names)
         if missing or unknown:
             raise ModelError(f"{path}: missing {missing} or unknown {unknown} parameters")
@@ -389,6 +410,7 @@ class Link:
         self.span = int(math.ceil((p.response_end - p.response_start) / p.ui))
         self.streams = {name: _Stream(self.span + 2) for name in ("victim", "left", "right")}
         self.victim = np.vstack([p.victim_rise, p.victim_fall]).astype(float)
+        self.victim_tables = {}
         self.fext = {side: self.coupling * np.vstack([self._padded(p.fext[side][edge]) for edge in EDGES])
                      for side in SIDES}
         self.neighbour_tables = {}
@@ -495,6 +517,20 @@ class Link:
             self.neighbour_tables[key] = tables
         return self.neighbour_tables[key]
 
+    def _victim_tables(self, codes):
+        """The victim's edges with the canceller's load at codes on rx_in."""
+        p = self.parameters
+        if not p.cancel_load:
+            return self.victim
+        key = (codes.cancel_left, codes.cancel_right)
+        if key not in self.victim_tables:
+            extra = sum(p.cancel_load[side][code + 15] for side, code in zip(SIDES, key))
+            tables = self.victim
+            if extra > 0:
+                tables = np.vstack([loaded_edge(row, p.rx_pole, extra, p.response_step) for row in self.victim])
+            self.victim_tables[key] = tables
+        return self.victim_tables[key]
+
     def _voltage(self, times, codes):
         p = self.parameters
         newest = np.floor((times - p.tx_launch - self.start) / p.ui).astype(np.int64)
@@ -514,13 +550,42 @@ class Link:
 
         # victim, with the bits that left the window as a settled level
         victim = self.streams["victim"]
-        volts = p.rx_low + victim.at(newest - self.span) * p.swing + superpose(victim, self.victim)
+        volts = p.rx_low + victim.at(newest - self.span) * p.swing + superpose(victim, self._victim_tables(codes))
 
         # neighbours with their cancellers
         tables = self._neighbour_tables(codes)
         for side in SIDES:
             volts += superpose(self.streams[side], tables[side])
         return volts
+
+
+def lowpass(values, tau, step):
+    """values through 1 / (1 + s*tau), exact for a signal linear between its samples, from rest
+    at its first value."""
+    values = np.asarray(values, dtype=float)
+    decay = math.exp(-step / tau)
+    out = np.empty(values.size)
+    out[0] = values[0]
+    for index in range(1, values.size):
+        slope = (values[index] - values[index - 1]) / step
+        out[index] = (values[index] - tau * slope
+                      + (out[index - 1] - values[index - 1] + tau * slope) * decay)
+    return out
+
+
+def load_filter(values, pole, extra, step):
+    """values through (1 + s*pole) / (1 + s*(pole + extra)): a node of time constant pole
+    given extra load."""
+    values = np.asarray(values, dtype=float)
+    total = pole + extra
+    return pole / total * values + (1 - pole / total) * lowpass(values, total, step)
+
+
+def loaded_edge(values, pole, extra, step):
+    """An edge response through load_filter, its settled value kept exactly."""
+    out = load_filter(values, pole, extra, step)
+    out[-1] = values[-1]
+    return out
 
 
 def _bits(bits, name):

@@ -309,7 +309,9 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
     edges = blocks.Edges(tx_launch=1.3e-9, pulse_skew=1e-12, drift={}, rx_low=0.41,
                          swing=synthetic.swing, rise=np.asarray(synthetic.victim_rise),
                          fall=np.asarray(synthetic.victim_fall), kickback_mv=10.0, cpu_seconds=90.0)
-    crosstalk = blocks.Crosstalk(responses=synthetic.fext, drift={}, cpu_seconds=50.0)
+    load = {side: [abs(code) * 0.5e-12 for code in range(-15, 16)] for side in ("left", "right")}
+    crosstalk = blocks.Crosstalk(responses=synthetic.fext, drift={}, rx_pole=7e-12, cancel_load=load,
+                                 cpu_seconds=50.0)
     stand_ins = {
         "driver_calibration": {"driver_pd_code": 21, "driver_pu_code": 23, "termination_code": 26,
                                "driver_pulldown_ohm": 39.0, "driver_pullup_ohm": 41.0,
@@ -333,6 +335,7 @@ def test_measure_wires_each_run_to_its_parameter(monkeypatch, tmp_path):
     assert (parameters.tx_launch, parameters.rx_low) == (1.3e-9, 0.41)
     assert (parameters.aperture, parameters.odd_skew, parameters.duty_cycle) == (6e-12, -0.5e-12, 0.51)
     assert (parameters.tau_n, parameters.restart_time) == (4.4e-12, 0.8e-9)
+    assert parameters.rx_pole == 7e-12 and parameters.cancel_load["right"][15 + 3] == pytest.approx(1.5e-12)
     assert parameters.sampling_delay[5] == pytest.approx(310e-12)
     assert sum(parameters.cpu_seconds.values()) == pytest.approx(312.0)
     assert "ss" in parameters.generated_by
@@ -419,6 +422,7 @@ def test_static_slicer_keeps_every_device_on_its_signal_path():
     assert cell.held["calb"] == 1
     assert all(cell.held[f"en{side}{bit}"] == 0 for side in "ab" for bit in range(5))
 
+
 def test_clock_shape_reads_duty_and_skew_of_the_last_periods():
     for duty, skew in ((0.52, 0.8e-12), (0.47, -1.5e-12)):
         times, cko, ckob, _, _ = clock_waves(duty=duty, skew=skew)
@@ -429,3 +433,43 @@ def test_clock_shape_reads_duty_and_skew_of_the_last_periods():
     with pytest.raises(blocks.BlockError):
         blocks.clock_shape(times, np.zeros(times.size), ckob, 0.7)
 
+
+def load_waves(pole, loads, noise=0.0):
+    """pad_rx with one four-bit pulse a load segment, and rx_in through the pole plus each
+    segment's load."""
+    from cosfex.model import load_filter, lowpass
+
+    times = np.arange(0.0, blocks.load_segments()[-1] + blocks.LOAD_SEGMENT, STEP)
+    pad = np.full(times.size, 0.35)
+    for start in blocks.load_segments():
+        pad += 0.3 * (smooth_step(times - start - blocks.LOAD_RISE - 150e-12)
+                      - smooth_step(times - start - blocks.LOAD_FALL - 150e-12))
+    base = lowpass(pad, pole, STEP)
+    rx_in = base.copy()
+    for start, extra in zip(blocks.load_segments(), loads):
+        inside = (times >= start) & (times < start + blocks.LOAD_SEGMENT)
+        if extra:
+            rx_in[inside] = load_filter(base, pole, extra, STEP)[inside]
+    return times, pad, rx_in + noise * np.sin(times * 2e11)
+
+
+def test_canceller_load_recovers_pole_and_loads_in_either_order():
+    for loads in ((0.0, 0.0, 6e-12, 20e-12), (0.0, 0.0, 3e-12, 30e-12)):
+        times, pad, rx_in = load_waves(11e-12, loads)
+        found = blocks.canceller_load(times, pad, rx_in)
+        print(f"pole {found['rx_pole'] * 1e12:.2f} ps, fits {[(code, value * 1e12) for code, (value, _) in found['fits'].items()]}")
+        assert found["rx_pole"] == pytest.approx(11e-12, rel=0.03)
+        for code, expected in zip(blocks.LOAD_CODES[2:], loads[2:]):
+            assert found["fits"][code][0] == pytest.approx(expected, rel=0.03)
+        table = found["table"]["left"]
+        assert table[15] == 0.0 and table[15 + 4] == pytest.approx(loads[2] / 2, rel=0.03)
+        assert table[15 - 4] == table[15 + 4] and table[15 + 12] == pytest.approx(loads[3] / 2, rel=0.03)
+        assert table[15 + 15] > table[15 + 12] and found["table"]["right"] == table
+
+
+def test_canceller_load_without_a_pulse_or_growing_load_fails():
+    times, pad, rx_in = load_waves(11e-12, (0.0, 0.0, 20e-12, 6e-12))
+    with pytest.raises(blocks.BlockError):
+        blocks.canceller_load(times, pad, rx_in)
+    with pytest.raises(blocks.BlockError):
+        blocks.canceller_load(times, np.full(times.size, 0.35), np.full(times.size, 0.35))

@@ -293,3 +293,54 @@ def test_unequal_edge_finals_fail():
     fext["left"]["rise"] = list(fext["left"]["rise"][:-1]) + [2e-3]
     with pytest.raises(ModelError):
         Parameters.synthetic(fext=fext)
+
+
+# canceller load on the victim's edges
+
+def step_delay(link, parameters, codes):
+    """Elmore delay of an isolated rise at rx_in, its time-weighted settling area over its swing."""
+    bits = np.zeros(80, dtype=np.uint8)
+    bits[30:] = 1
+    link.launch(bits, np.zeros(80), np.zeros(80))
+    start = parameters.tx_launch + 30 * UI
+    times = start + np.arange(-20e-12, 600e-12, 0.1e-12)
+    wave = link.waveform(times, codes) - parameters.rx_low
+    return float(np.sum(parameters.swing - wave) * 0.1e-12 / parameters.swing)
+
+
+def test_canceller_load_delays_the_victim_by_each_side_own_load():
+    print("left loads 0.6 ps a code, right 1.1 ps a code, on a 7 ps rx_in pole")
+    load = {"left": [0.6e-12 * abs(code) for code in range(-15, 16)],
+            "right": [1.1e-12 * abs(code) for code in range(-15, 16)]}
+    parameters = Parameters.synthetic(tail=0.0, rx_pole=7e-12, cancel_load=load)
+    base = step_delay(Link(parameters, noise=0.0, jitter=0.0), parameters, Codes())
+    for left, right in ((4, 0), (0, 4), (-3, 5)):
+        link = Link(parameters, noise=0.0, jitter=0.0)
+        added = step_delay(link, parameters, Codes(cancel_left=left, cancel_right=right)) - base
+        expected = 0.6e-12 * abs(left) + 1.1e-12 * abs(right)
+        print(f"codes {left}/{right}: {added * 1e12:.3f} ps against {expected * 1e12:.3f} ps")
+        assert added == pytest.approx(expected, rel=0.02)
+
+    # the edges still settle at their swing
+    link = Link(parameters, noise=0.0, jitter=0.0)
+    assert link._victim_tables(Codes(cancel_left=15, cancel_right=15))[0][-1] == parameters.swing
+
+
+def test_parameters_without_a_load_keep_the_edges(tmp_path):
+    parameters = Parameters.synthetic()
+    data = json.loads(json.dumps({key: value for key, value in parameters.__dict__.items()
+                                  if key not in ("rx_pole", "cancel_load")}))
+    path = tmp_path / "old.json"
+    path.write_text(json.dumps(data))
+    old = Parameters.from_json(path)
+    link = Link(old, noise=0.0, jitter=0.0)
+    assert link._victim_tables(Codes(cancel_left=7, cancel_right=7)) is link.victim
+
+
+def test_garbled_canceller_load_fails():
+    good = [0.5e-12 * abs(code) for code in range(-15, 16)]
+    for load, pole in (({"left": good}, 7e-12), ({"left": good[:30], "right": good}, 7e-12),
+                       ({"left": [-value for value in good], "right": good}, 7e-12),
+                       ({"left": good, "right": good}, 0.0)):
+        with pytest.raises(ModelError):
+            Parameters.synthetic(rx_pole=pole, cancel_load=load)
