@@ -280,6 +280,23 @@ Clock receiver in idle
    for 0.5 to 0.8 ns after the restart, so the divider must be held in reset through them. The
    logic holds it in reset for four words after the enable, longer than the restart.
 
+Restart measured during power-up
+   Bench clock_start restarted WCK 1.5 ns after a start from zero volts, when the receiver's
+   self-biased inputs had covered only 0.28 of their way to the parked level through 40 kohm
+   (time constant about 2.8 ns), so the idle current of 26.9 uA was the decaying start-up
+   current and the 1.88 ns restart at tt came from a half-parked bias. The block run that gives
+   the model its restart time started WCK 250 ps after its operating point with the enable high.
+   The operating point of the whole clock_start deck fails at ff (gmin and source stepping,
+   with WCK parked high or low), so the deck now starts the receiver's inputs at their parked
+   levels by initial conditions and reads the idle current over the last nanosecond before the
+   restart. The delay sweep, whose operating point solves, starts with the enable low and
+   raises it with WCK, and reads its duty cycle and odd skew at the end of the sweep, because
+   at ss the bias is still settling 4 ns after the restart (48.2% and -2.66 ps there, 50.25%
+   and -0.07 ps at the end). Bench clock_start now reads 0.52, 3.05 and 0.41 uA in idle and
+   restarts in 2.63, 3.42 and 1.98 ns at tt, ss and ff (commit 52d328f), about 60 to 70 CPU s a
+   corner. The restart at ss is within the four words for which the logic holds the RX
+   divider in reset.
+
 Clock buffer balance
    The loads of cko and ckob differed (23 against 18 fF), but most of the skew came from the
    rise and fall of the output stage. ckob now carries an inverter sized like one slicer's clock
@@ -766,6 +783,52 @@ Static code devices in the lane deck
    slicers' cal and trim decode (170 devices) stays, because the mismatch draws follow the device
    order in the slicer netlist, and the delay line's decode stays because the block runs probe its
    internal nodes.
+
+Model timing at the trained canceller codes
+   The trained lanes of 98ea886 sampled 6.77 ps (tt) and 7.50 ps (ss) before the transistor
+   eye's centre (phase_error_ps), and at the same codes the model's eye was centred 1.3 to 2.4
+   ps (tt) and 3.7 to 4.3 ps (ss) after the trained instant, so about 4 ps of the error was the
+   model's. tools/lane_timing.py compares a lane run with its model: the TX pad launch agreed
+   within 0.7 ps, every rising and falling, even and odd edge at the pad within 0.3 ps of the
+   victim run's, and the slicer clock crossings within 0.25 ps of the sampling delay, but rx_in
+   lagged the model's by 5.1 ps (tt) and 4.1 ps (ss) on every kind of edge. Cause: the victim's
+   edges are measured with the canceller at code 0, and the trained codes (5/4 at tt, 3/3 at
+   ss) hang their capacitors on rx_in. In the FEXT deck a victim pulse reached rx_in 2.9 ps
+   (rising) and 4.9 ps (falling) later at codes 3/3 than at code 0 (ss), 5.9 ps later on
+   average at 4/4 and 27 ps at 15/15, while moving the slicer thresholds from VDD to 545 mV
+   moved it by less than 0.3 ps. Fix: the FEXT run ends with four victim pulses, the slicer
+   clocks held, at canceller codes 0, 0, 4 and 12 on both sides. It fits the rx_in pole at code
+   0 (6.24 ps at tt, 6.88 ps at ss) and the time constant each code adds (4.59 and 14.62 ps at
+   tt, 5.87 and 19.03 ps at ss for both sides, 2.4 to 4.1 mV rms residue), and the model passes
+   the victim's edges through (1 + s*rx_pole)/(1 + s*(rx_pole + load_left + load_right)), each
+   side taking half, linear in the code's magnitude between the measured codes. Bench lane of
+   6f1dbb7 then trained later delay codes (45 against 42 at tt, 27 against 25 at ss). Its rx_in
+   lagged the model's by 0.3 ps (tt) and -0.1 ps (ss), the eye centres sat at -0.1 and +1.3 ps
+   (model) against +0.8 and +0.8 ps (transistors) at tt and +1.8 and +2.8 ps against +1.2 and
+   +1.2 ps at ss, within one delay step (1.6 to 1.8 ps at tt, 2.5 ps at ss), and the lane gave
+   phase_error_ps 0.84 and 1.23, eye_height_mv 144.4 and 120.4, eye_height_error_pct 3.9 and
+   3.1, eye_width_ui 0.819 and 0.739, with 0 errors in 256 bits at both corners.
+
+Decoders and breakpoints in the block runs
+   This was the third recorded attempt at the block-run budget. At tt the victim run took 94
+   CPU s and the FEXT run 50 s (bench lane at 98ea886), and the five slicers and dfe_select
+   alone took 31 s of the victim run. Both decks now instantiate the transmitter, driver and
+   termination cores with the decoded levels as DC sources, as the lane does, and a slicer whose
+   34 cal and trim decode devices are taken out by switch-level evaluation of the slicer netlist
+   at code 0 and replaced by sources at their levels, so the mismatch draws of the kept devices
+   are unchanged. dfe_select is left out, since no slicer changes its decision in these runs,
+   and every bench source is written without breakpoints. The victim run then took 54 CPU s
+   and the FEXT run 22 s by hand at tt, with every edge table within 1.2 mV (0.34% of the
+   swing) and every FEXT table within 0.31 mV of the old run. The spikes of the difference sit
+   at the slicer clock edges, where the kickback extraction meets another set of time points.
+   The canceller's load on rx_in (Model timing at the trained canceller codes) added four victim
+   pulses to the FEXT run, and the restart from idle lengthened the delay sweep, so bench lane
+   of 6f1dbb7 spent 511 CPU s (tt) and 534 s (ss) in block runs against 570 and 587 s at
+   98ea886: driver 10 and 9, victim 51 and 47, FEXT 40 and 36, canceller response 194 and 187,
+   delay sweep 87 and 96, slicer tables 129 and 159, DAC 1 s. Training added about 18 s and the
+   bench's own Python about 30 s (bathtub 8 s, margin scan 4 s). The budget of 250 CPU s for
+   bench model is still missed. The canceller response run and the slicer tables hold 60% of the
+   block runs.
 
 Loss ratio and the trained h1
    Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
