@@ -144,11 +144,12 @@ fails CI. `.ci/run` installs the Python packages in a virtual environment and ru
 
 `python3 -m cosfex.bench lane`, run by `signoff` as bench `lane` at each corner, first runs the
 block runs of `cosfex/blocks.py` through the corner's header and cells: driver and termination
-calibration, victim edges, FEXT of each neighbour, canceller response per code, sampling delay per
-delay code with the clock start-up, slicer offsets per trim code at the lane's mismatch seed with
-the aperture offset, and the DAC levels. The link model is built from them, and the logic trains on
-it in Icarus under cocotb (trim, centring by the margin scan, LMS of h1, data level and both
-canceller gains, check, idle and wake). The whole lane deck then runs once at the trained codes,
+calibration, victim edges, FEXT of each neighbour with the canceller's load on rx_in per code,
+canceller response per code, sampling delay per delay code with the clock's restart from idle,
+slicer offsets per trim code at the lane's mismatch seed with the aperture offset, and the DAC
+levels. The link model is built from them, and the logic trains on it in Icarus under cocotb
+(trim, centring by the margin scan, LMS of h1, data level and both canceller gains, check, idle
+and wake). The whole lane deck then runs once at the trained codes,
 with the driver and termination codes of the calibration. The deck feeds the serialiser PRBS7 words
 and the 8 GHz clocks, drives WCK push-pull through the clock pair with the clock receiver enabled,
 and sends PRBS9 on the left neighbour and reciprocal PRBS7 on the right, launched with the victim's
