@@ -293,7 +293,7 @@ Restart measured during power-up
    raises it with WCK, and reads its duty cycle and odd skew at the end of the sweep, because
    at ss the bias is still settling 4 ns after the restart (48.2% and -2.66 ps there, 50.25%
    and -0.07 ps at the end). Bench clock_start now reads 0.52, 3.05 and 0.41 uA in idle and
-   restarts in 2.63, 3.42 and 1.98 ns at tt, ss and ff (commit 52d328f), about 60 to 70 CPU s a
+   restarts in 2.63, 3.42 and 1.98 ns at tt, ss and ff (commit 4b9daa8), in 66, 50 and 36 CPU s a
    corner. The restart at ss is within the four words for which the logic holds the RX
    divider in reset.
 
@@ -828,7 +828,10 @@ Decoders and breakpoints in the block runs
    delay sweep 87 and 96, slicer tables 129 and 159, DAC 1 s. Training added about 18 s and the
    bench's own Python about 30 s (bathtub 8 s, margin scan 4 s). The budget of 250 CPU s for
    bench model is still missed. The canceller response run and the slicer tables hold 60% of the
-   block runs.
+   block runs. Bench model of 6f1dbb7 took 608, 615 and 621 CPU s at tt, ss and ff on a loaded
+   machine, with train_us 8.39, 8.47 and 10.17 and wake_words 46, 47 and 46 (the delay sweep's
+   restart from idle 2.38, 3.17 and 1.85 ns). On a copy with the planted reversed_trim_sign
+   patch it read train_us 22 at ff.
 
 Loss ratio and the trained h1
    Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
