@@ -809,6 +809,16 @@ Model timing at the trained canceller codes
    phase_error_ps 0.84 and 1.23, eye_height_mv 144.4 and 120.4, eye_height_error_pct 3.9 and
    3.1, eye_width_ui 0.819 and 0.739, with 0 errors in 256 bits at both corners.
 
+Trained gain above the tallest eye with the canceller's load
+   With the canceller's load on rx_in in the model, a larger code also slows the victim's edges,
+   which the sign-sign LMS does not see, since it nulls the crosstalk at the sampling instants.
+   On the typical parameters of 6f1dbb7 training ends at +4/+4, and at the trained delay the
+   tallest model eye is at +3 on the left (140.1 mV) and +2 on the right (138.4 mV against
+   136.5 mV at +4). With the delay moved to each code's best, the right side's tallest eye is
+   139.5 mV at +2 and +3 against 137.9 mV at +4. The right-side case of the training test
+   (trained gain within one code of the tallest eye) is kept as a listed miss. No fix is built:
+   the lane's eye at +4/+4 met every row, and no lane has run at other codes.
+
 Decoders and breakpoints in the block runs
    This was the third recorded attempt at the block-run budget. At tt the victim run took 94
    CPU s and the FEXT run 50 s (bench lane at 98ea886), and the five slicers and dfe_select
