@@ -393,14 +393,11 @@ def deck(corner, plan, title, rs, termination=TYPICAL.termination):
         lines += [f"V{name} {name}_src 0 {source}", f"R{name} {name}_src {name} {CLOCK_OHM}",
                   f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}"]
 
-    # five slicers on rx_in at trim code 0 without the decode that holds it, each output loaded by a
-    # dfe_select input
+    # five slicers on rx_in, each output loaded by a dfe_select input
     lines.append("Vzero zero 0 0")
-    from cosfex.blocks import STATIC_SLICER, static_slicer
-    lines.append(static_slicer().text)
     for slicer, threshold, clock_net in SLICERS:
         lines.append(f"X{slicer} rx_in {threshold} {clock_net} zero zero zero zero zero zero zero "
-                     f"{slicer}_q {slicer}_qb vdd vss {STATIC_SLICER}")
+                     f"{slicer}_q {slicer}_qb vdd vss slicer")
         for output in ("q", "qb"):
             lines += [f"N{slicer}{output}n {slicer}_{output}_load {slicer}_{output} vss vss nmos_lvt l=20n nfin=2",
                       f"N{slicer}{output}p {slicer}_{output}_load {slicer}_{output} vdd vdd pmos_lvt l=20n nfin=2"]

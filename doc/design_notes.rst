@@ -807,7 +807,10 @@ Model timing at the trained canceller codes
    (model) against +0.8 and +0.8 ps (transistors) at tt and +1.8 and +2.8 ps against +1.2 and
    +1.2 ps at ss, within one delay step (1.6 to 1.8 ps at tt, 2.5 ps at ss), and the lane gave
    phase_error_ps 0.84 and 1.23, eye_height_mv 144.4 and 120.4, eye_height_error_pct 3.9 and
-   3.1, eye_width_ui 0.819 and 0.739, with 0 errors in 256 bits at both corners.
+   3.1, eye_width_ui 0.819 and 0.739, with 0 errors in 256 bits at both corners. At ff (bench
+   lane of 4b9daa8, the same model) the centres sat at +2.3 and +0.7 ps against +1.8 and 0.0 ps,
+   with phase_error_ps 1.76, eye_height_mv 149.3, eye_height_error_pct 2.7 and 0 errors in 256
+   bits, against 4.02 ps, 142.0 mV and 7.5% at bb7ef5f.
 
 Trained gain above the tallest eye with the canceller's load
    With the canceller's load on rx_in in the model, a larger code also slows the victim's edges,
@@ -842,6 +845,17 @@ Decoders and breakpoints in the block runs
    machine, with train_us 8.39, 8.47 and 10.17 and wake_words 46, 47 and 46 (the delay sweep's
    restart from idle 2.38, 3.17 and 1.85 ns). On a copy with the planted reversed_trim_sign
    patch it read train_us 22 at ff.
+
+   The canceller response run holds five whole slicers as well. With the same slicer without its
+   decode (commit af6f9b7), the run took 85 CPU s against 200 s at tt, with every response
+   within 0.094% of its peak (0.02 mV) and tau_n within 0.03% of the run at 98ea886. Bench model
+   then took 415 CPU s at tt (block runs 368 s, training 15 s) and 316 s at ss (block runs
+   278 s), with the same trained codes, train_us and wake_words as before, and the copy with the
+   planted patch still read train_us 22 at ff. But at ff without the patch the response run
+   stopped on a time step of 2.5e-24 s at 40.6 ps on node left, the failure that the 1 Tohm
+   shunt once cured for the planted fault (Time step in the canceller response with a planted
+   fault), so the change was taken back out. The canceller's decks stay as they were until that
+   marginal start at ff is understood.
 
 Loss ratio and the trained h1
    Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
