@@ -101,12 +101,55 @@ def dissipated_energy(time, voltage, current, t0, t1):
     return energy * 1e12
 
 
+def source_energy(time, voltages, currents, t0, t1):
+    """Energy in pJ that each bench source delivers over [t0, t1], by source name.
+
+    voltages maps each source to the voltage at its output and currents to the current that it
+    drives out of that output into its load. The figure is the bench source's delivered power,
+    the integral of v*i, with the trapezoid rule over the samples inside the window and both ends
+    interpolated. The source stands for a push-pull driver between VDD and ground, which draws
+    from VDD the charge that it sources while high, so for a source switching between 0 and VDD
+    the figure is that charge times VDD. A source that absorbs net energy is refused, because a
+    driver into a passive load cannot.
+    """
+    time = _finite(time, "time")
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
+        raise EnergyError("time must be a monotonic 1-D array of at least two points")
+    if set(currents) != set(voltages) or not currents:
+        raise EnergyError(f"sources with voltages {sorted(voltages)} and with currents "
+                          f"{sorted(currents)} must be the same, non-empty set")
+    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s is empty")
+    if t0 < time[0] or t1 > time[-1]:
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s leaves the data "
+                          f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+
+    inside = (time > t0) & (time < t1)
+    grid = np.concatenate([[t0], time[inside], [t1]])
+    delivered = {}
+    for name in voltages:
+        if currents[name] is None:
+            raise EnergyError(f"source {name} has no current")
+        voltage = _finite(voltages[name], f"voltage {name}")
+        current = _finite(currents[name], f"current {name}")
+        if voltage.shape != time.shape or current.shape != time.shape:
+            raise EnergyError(f"source {name} does not match time {time.shape}")
+
+        # Integrate v*i on the window grid
+        power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
+        delivered[name] = float(np.trapezoid(power, grid)) * 1e12
+        if delivered[name] < 0:
+            raise EnergyError(f"source {name} absorbs {-delivered[name]:.6g} pJ net; "
+                              "check the current's direction")
+    return delivered
+
+
 def with_dissipation(used, name, energy_pj):
-    """used with the energy dissipated in a bench-driven element added under its own name."""
+    """used with the energy of a bench-driven part added under its own name."""
     if name in used.supply_pj:
         raise EnergyError(f"{name} is already counted")
     if not np.isfinite(energy_pj) or energy_pj < 0:
-        raise EnergyError(f"dissipated energy {energy_pj!r} pJ is not a finite positive number")
+        raise EnergyError(f"energy {energy_pj!r} pJ of {name} is not a finite positive number")
     total = used.energy_pj + energy_pj
     return Energy(energy_pj=total, pj_per_bit=total / used.bits, bits=used.bits, charge=dict(used.charge),
                   supply_pj={**used.supply_pj, name: float(energy_pj)})

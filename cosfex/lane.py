@@ -77,11 +77,17 @@ WCK_TAP = "v(xlane.xrx.xclock_receiver.tap)"
 WCK_LEGS = {"v(xlane.wck_far)": "@r.xlane.xrx.xclock_receiver.rt_p[i]",
             "v(xlane.wckb_far)": "@r.xlane.xrx.xclock_receiver.rt_n[i]"}
 
+# The bench WCK sources stand for the transmit side's push-pull clock driver, so the energy that
+# they deliver through their 40 ohm is counted. It holds the legs' dissipation, which is printed
+# beside it and not added again.
+WCK_SOURCES = {"v(wck_near_src)": "@rwck[i]", "v(wckb_near_src)": "@rwckb[i]"}
+
 REQUIRED = ["v(xlane.xrx.rx_in)", "v(xlane.pad_tx)", "v(left_near)", "v(right_near)",
             "v(xlane.xrx.cko)", "v(xlane.xrx.ckob)",
             "v(xlane.xrx.ck2)", "v(xlane.xrx.thr_hi)", "v(xlane.xrx.thr_lo)", "v(xlane.xrx.thr_err)",
             *[f"v(q{index})" for index in range(8)], *[f"i({name})" for name in SUPPLIES],
-            WCK_TAP, *WCK_LEGS, *[f"i({current})" for current in WCK_LEGS.values()]]
+            WCK_TAP, *WCK_LEGS, *[f"i({current})" for current in WCK_LEGS.values()],
+            *WCK_SOURCES, *[f"i({current})" for current in WCK_SOURCES.values()]]
 SAVED = [*[name[2:-1] if name.startswith("i(@") else name for name in REQUIRED],
          "v(xlane.pad_rx)", "v(left_far)", "v(right_far)", "v(xlane.xrx.even)", "v(xlane.xrx.odd)"]
 
@@ -533,6 +539,7 @@ class Result:
     instants: int
     energy: supplyenergy.Energy
     thresholds: dict
+    wck_termination_pj: float
 
 
 def measure(vdd, timing, stim, raw):
@@ -601,10 +608,13 @@ def measure(vdd, timing, stim, raw):
     termination = sum(supplyenergy.dissipated_energy(time, vectors[leg] - vectors[WCK_TAP],
                                                      vectors[f"i({current})"], start, start + words * WORD)
                       for leg, current in WCK_LEGS.items())
-    used = supplyenergy.with_dissipation(used, "wck_termination", termination)
+    driver = supplyenergy.source_energy(time, {name: vectors[name] for name in WCK_SOURCES},
+                                        {name: vectors[f"i({current})"] for name, current in WCK_SOURCES.items()},
+                                        start, start + words * WORD)
+    used = supplyenergy.with_dissipation(used, "wck_driver", sum(driver.values()))
     return Result(found=found, designed=designed, neighbour_errors=fits, arrival=arrival,
                   ck2_delay=ck2_delay, eye=eye, margin=margin, instants=both.size, energy=used,
-                  thresholds=thresholds)
+                  thresholds=thresholds, wck_termination_pj=termination)
 
 
 def report(result, codes, alone, vdd):
@@ -624,6 +634,7 @@ def report(result, codes, alone, vdd):
           f"odd {result.margin.odd * 1e3:.1f} mV")
     for name, value in result.energy.supply_pj.items():
         print(f"energy_{name}_pj_per_bit = {value / result.energy.bits:.4f}")
+    print(f"energy_wck_termination_pj_per_bit = {result.wck_termination_pj / result.energy.bits:.4f}")
     lsb = vdd / 128
     for name in ("thr_hi", "thr_lo", "thr_err"):
         in_place, level = result.thresholds[name], alone[getattr(codes, name)]

@@ -252,7 +252,8 @@ WCK termination power
    under 5 ohm up to about 17 GHz, so no DC current flows. The bench WCK sources drive 0 to VDD
    through 40 ohm, and the pins see 168 to 174 mV of differential swing with a duty cycle of
    49.9 to 50.1% (bench clock_start at tt, ss and ff). The legs dissipate 0.197 mW at tt, which
-   the lane's energy counts beside the supplies (energy_wck_termination_pj_per_bit).
+   the lane prints as energy_wck_termination_pj_per_bit. That power is part of what the WCK
+   sources deliver, and the lane's energy counts it there (Lane bench, WCK driver in the energy).
 
 Timing level of the WCK line
    With the tapped termination the line swings about VDD/2 instead of between VDD/2 and VDD, and

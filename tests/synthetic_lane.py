@@ -17,6 +17,7 @@ EDGE = 10e-12
 CURRENTS = {"vtx": 1e-3, "vrx": 6e-3, "vck": 9e-3}
 WCK_VOLTS = 0.18
 WCK_OHM = 40.0
+WCK_SOURCE_OHM = 100.0
 TIMING = lane.Timing(tx_launch=540e-12, aperture=5e-12)
 
 
@@ -133,5 +134,11 @@ def lane_raw(path, variant=Variant(), timing=TIMING):
         across = sign * WCK_VOLTS * np.sign(np.sin(2 * np.pi * time / lane.CLOCK) + 1e-9)
         vectors[leg] = VDD / 2 + across
         vectors[f"i({current})"] = across / WCK_OHM
+
+    # WCK sources switching between 0 and VDD into a load held at VDD/2
+    for inverted, (source, current) in zip((False, True), lane.WCK_SOURCES.items()):
+        high = (np.sin(2 * np.pi * time / lane.CLOCK) + 1e-9 > 0) != inverted
+        vectors[source] = np.where(high, VDD, 0.0)
+        vectors[f"i({current})"] = (vectors[source] - VDD / 2) / WCK_SOURCE_OHM
     write_raw(path, time, vectors)
     return stim

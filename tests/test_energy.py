@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cosfex.energy import EnergyError, dissipated_energy, supply_energy, with_dissipation
+from cosfex.energy import EnergyError, dissipated_energy, source_energy, supply_energy, with_dissipation
 
 TIME = np.linspace(0, 10e-9, 1001)
 
@@ -92,3 +92,56 @@ def test_dissipation_adds_to_the_supply_energy():
         with_dissipation(total, "wck_termination", 1.0)
     with pytest.raises(EnergyError, match="finite"):
         with_dissipation(used, "wck_termination", float("nan"))
+
+
+def push_pull(time, vdd, period, edge, ohm, inverted=False):
+    """A clock source switching between 0 and vdd with linear edges, into ohm to vdd/2."""
+    phase = np.mod(time, period)
+    level = np.clip(np.minimum(phase / edge, (period / 2 + edge - phase) / edge), 0.0, 1.0)
+    volts = vdd * (1.0 - level if inverted else level)
+    return volts, (volts - vdd / 2) / ohm
+
+
+def push_pull_pj(vdd, period, edge, ohm, periods):
+    # high at vdd*vdd/2/ohm, each edge averaging vdd**2/12/ohm, low at nothing
+    return periods * (vdd ** 2 / 2 * (period / 2 - edge) + 2 * edge * vdd ** 2 / 12) / ohm * 1e12
+
+
+def test_push_pull_sources_of_known_power():
+    print("checking two push-pull clock sources of unequal load against their known energy")
+    time = np.linspace(0, 4e-9, 64001)
+    wck = push_pull(time, 0.7, 125e-12, 20e-12, 120.0)
+    wckb = push_pull(time, 0.7, 125e-12, 20e-12, 60.0, inverted=True)
+    delivered = source_energy(time, {"wck": wck[0], "wckb": wckb[0]}, {"wck": wck[1], "wckb": wckb[1]},
+                              0.5e-9, 3.5e-9)
+    print(f"wck {delivered['wck']:.5f} pJ, wckb {delivered['wckb']:.5f} pJ")
+    assert delivered["wck"] == pytest.approx(push_pull_pj(0.7, 125e-12, 20e-12, 120.0, 24), rel=1e-4)
+    assert delivered["wckb"] == pytest.approx(push_pull_pj(0.7, 125e-12, 20e-12, 60.0, 24), rel=1e-4)
+
+
+def test_square_source_draws_its_high_charge_times_vdd():
+    print("checking a square source against VDD times the charge it sources while high")
+    time = np.linspace(0, 2e-9, 20001)
+    high = np.mod(time, 250e-12) < 125e-12
+    volts = np.where(high, 0.7, 0.0)
+    amps = np.where(high, 3e-3, -1e-3)
+    delivered = source_energy(time, {"wck": volts}, {"wck": amps}, 0.0, 2e-9)
+    charge = np.trapezoid(np.where(high, amps, 0.0), time)
+    assert delivered["wck"] == pytest.approx(0.7 * charge * 1e12, rel=2e-3)
+    assert delivered["wck"] == pytest.approx(0.7 * 3e-3 * 1e-9 * 1e12, rel=2e-3)
+
+
+def test_source_without_its_current_fails():
+    print("checking that a source whose current is missing stops the count")
+    time = np.linspace(0, 2e-9, 2001)
+    volts, amps = push_pull(time, 0.7, 125e-12, 20e-12, 120.0)
+    with pytest.raises(EnergyError, match="same"):
+        source_energy(time, {"wck": volts, "wckb": volts}, {"wck": amps}, 0.0, 2e-9)
+    with pytest.raises(EnergyError, match="no current"):
+        source_energy(time, {"wck": volts}, {"wck": None}, 0.0, 2e-9)
+    with pytest.raises(EnergyError, match="match"):
+        source_energy(time, {"wck": volts}, {"wck": amps[:-1]}, 0.0, 2e-9)
+    with pytest.raises(EnergyError, match="absorbs"):
+        source_energy(time, {"wck": volts}, {"wck": -amps}, 0.0, 2e-9)
+    with pytest.raises(EnergyError, match="NaN"):
+        source_energy(time, {"wck": volts}, {"wck": np.where(time > 1e-9, np.nan, amps)}, 0.0, 2e-9)

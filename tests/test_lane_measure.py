@@ -36,10 +36,13 @@ def test_good_lane_passes_with_its_eye(tmp_path):
     assert result.arrival.launch == pytest.approx(synthetic.TIMING.tx_launch, abs=1e-12)
     assert min(result.neighbour_errors.values()) > 80
     termination = 2 * synthetic.WCK_VOLTS ** 2 / synthetic.WCK_OHM
-    power = synthetic.VDD * sum(synthetic.CURRENTS.values()) + termination
+    # each source delivers VDD/2 through its load while high, half the time
+    driver = 2 * synthetic.VDD * (synthetic.VDD / 2 / synthetic.WCK_SOURCE_OHM) / 2
+    power = synthetic.VDD * sum(synthetic.CURRENTS.values()) + driver
     assert result.energy.pj_per_bit == pytest.approx(power * lane.UI * 1e12, rel=1e-3)
-    assert result.energy.supply_pj["wck_termination"] / result.energy.bits == pytest.approx(
-        termination * lane.UI * 1e12, rel=1e-3)
+    assert result.energy.supply_pj["wck_driver"] / result.energy.bits == pytest.approx(
+        driver * lane.UI * 1e12, rel=2e-3)
+    assert result.wck_termination_pj / result.energy.bits == pytest.approx(termination * lane.UI * 1e12, rel=1e-3)
     assert result.energy.bits % 8 == 0
     assert result.thresholds["thr_lo"] == pytest.approx(synthetic.VREF - synthetic.TAP)
 
