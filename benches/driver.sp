@@ -155,5 +155,16 @@ let farads = imag(-{$point}.i(vtermination)) / (2 * pi * 8e9)
 destroy $point
 let femtofarads = farads * 1e15
 echo "termination_pad_ff = $&femtofarads"
+
+* Read ngspice's own CPU time, user and system, from the kernel's scheduler statistics in ns.
+* A time that cannot be read stops the run with an error instead of printing 0.
+let cpu_seconds = 0
+set schedule = ( `cat /proc/$$/schedstat` )
+let cpu_seconds = $schedule[1] * 1e-9
+if cpu_seconds <= 0
+  echo "error: no CPU time could be read for this run"
+  quit 1
+end
+echo "cpu_seconds = $&cpu_seconds"
 .endc
 .end

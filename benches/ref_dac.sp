@@ -106,6 +106,17 @@ alterparam clock_on = 0
 reset
 tran 100p 388n 0 100p uic
 write ref_dac_sweep.raw v(vdd) v(sweep) v(thr) v(alone) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5)
+
+* Read ngspice's own CPU time, user and system, from the kernel's scheduler statistics in ns.
+* A time that cannot be read stops the run with an error instead of printing 0.
+let cpu_seconds = 0
+set schedule = ( `cat /proc/$$/schedstat` )
+let cpu_seconds = $schedule[1] * 1e-9
+if cpu_seconds <= 0
+  echo "error: no CPU time could be read for this run"
+  quit 1
+end
+echo "cpu_seconds = $&cpu_seconds"
 .endc
 
 * PRBS7 from seed 0x7F, first bit at 531.25 ps
