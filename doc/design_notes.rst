@@ -412,7 +412,8 @@ Delay-code settling
    The one-fin code inverters take about 80 ps to bring dn5 down after d5 rises, at tt and ss.
    The bench changes the code 60 to 80 ps before a falling edge reaches the line and times the
    rising edge after it, three periods a code. The steps grow with the code (0.84 ps at code 11
-   to 12, 1.88 ps at the largest step at tt), and the line is monotonic at every corner.
+   to 12, 1.88 ps at the largest step at tt), and the line is monotonic at every corner. The
+   schedule has since changed to fit the CPU budget (Delay-line bench over its CPU budget).
 
 Delay line at ss, code 63
    Inside the line, s3a and s7a reach only about 0.6 V of 0.665 V at ss and code 63, so the line
@@ -422,6 +423,62 @@ Reference DAC output impedance
    At code 32 the R-2R DAC has 1.95 kohm and 314 fF at its output at tt, a 610 ps time constant,
    so the slicer's kickback shifts thr slowly over many cycles. That shift belongs to the DAC's
    level in place, which the lane prints, not to the slicer offset.
+
+CPU time of the deck benches
+   ngspice's ``rusage`` gives the wall time of its analyses, not their CPU time: on a loaded
+   machine a test transient reported 286 s of "Total analysis time" for 180 s of CPU. The deck
+   benches (delay_line, driver and ref_dac) now read ngspice's own CPU time from the kernel's
+   scheduler statistics (``/proc/$$/schedstat``, ``$$`` being ngspice's process) at the end of
+   the control block and print it as cpu_seconds. A time that cannot be read, or reads 0, ends
+   the run with an error, which voids every figure of that run.
+
+Delay-line bench over its CPU budget
+   The bench took about 600 CPU s a corner in the .ci/run of 98ea886, against 250 s in the
+   budget. On this machine at a load of 9 to 12 the same deck took 967, 963 and 1,061 CPU s at
+   tt, ss and ff (``signoff sim`` of 98ea886), so every CPU figure below is from the same loaded
+   machine and is compared with those. The run was 26.75 ns of 2 ps steps, 16,174 time points at
+   tt, 70% of them at the maximum step. These attempts were made:
+
+   #. Bench sources as B sources of time, without breakpoints: 2,917 time points to 5.7 ns
+      against 3,433, with the steps of codes 0 to 7 within 0.04 ps. Kept.
+   #. A 3 ps maximum step on top of that: 2,002 time points to 5.7 ns, but every delay moved by
+      1.9 ps and single steps by up to 0.17 ps. Not kept.
+   #. The deserialiser's clock pins alone in place of the whole cell (its 586 devices were 42%
+      of the deck, and they hold static data here): codes 0 to 7 moved by at most 0.001 ps, and a
+      time point cost about 40% less. Kept, with a test that the copied devices match the cell.
+   #. All codes two WCK periods apart instead of three (18.2 ns in all): 294 CPU s at tt, with
+      step_max_ps 1.86, step_min_ps 0.881 and range_ps 97.95 against 1.88, 0.916 and 97.98. From
+      code 48 on, codes 0 mod 4 read up to 0.18 ps early and codes 2 mod 4 up to 0.15 ps late,
+      because the change crossed the falling edge just ahead of each timed edge in stages 1 to 3.
+      Not kept.
+   #. Codes 0 to 31 two periods apart and codes 32 to 63 three (22.6 ns in all), each code
+      timed on a rising edge whose falling edge before it also crossed the line at that code.
+      The deck checks at each timed edge that every code inverter had settled and that no bit of
+      the later stages moved before the edge left the line, and stops otherwise. Kept. The table
+      gives the figures of the deck of 28a8a94 (schematic, ``signoff sim``) against those of
+      98ea886, each pair run on the same loaded machine.
+
+   ========================  ===============  ===============  ===============
+   Figure                    tt, new (old)    ss, new (old)    ff, new (old)
+   ========================  ===============  ===============  ===============
+   step_max_ps               1.95 (1.88)      2.83 (2.78)      1.36 (1.33)
+   step_min_ps               0.850 (0.916)    1.216 (1.186)    0.577 (0.632)
+   range_ps                  97.90 (97.98)    139.05 (139.16)  69.42 (69.45)
+   cko_ckob_skew_max_ps      0.233 (0.219)    0.295 (0.297)    0.288 (0.276)
+   cko_duty_min/max_pct      49.89/50.10      49.65/50.35      49.73/49.98
+                             (49.88/50.09)    (48.95/51.20)    (49.83/50.00)
+   cpu_seconds               408 (967)        411 (963)        443 (1,061)
+   ========================  ===============  ===============  ===============
+
+   Steps of single codes differ from the old deck by 0.062, 0.085 and 0.077 ps rms at tt, ss and
+   ff, and by at most 0.14, 0.36 and 0.18 ps. The largest, at ss, is code 60 (steps 59 to 60 and
+   60 to 61 read 2.69 and 2.07 ps against 2.35 and 2.43). Runs with the code held static from
+   the start (2 ps steps, each code timed on the edge after 3.0 ns) give 2.65, 2.14 and 2.09 ps
+   for the steps from 59 to 62 at ss, where the new deck reads 2.69, 2.07 and 2.34 ps and the old
+   one 2.35, 2.43 and 2.42 ps. From code 32 on, where codes are three periods apart, the new steps
+   alternate between odd and even codes by up to 0.1 ps at tt and ff. The old deck's duty-cycle
+   extremes at ss (51.20% at code 60, 48.95% at code 62) fall on the codes whose steps it read
+   furthest from the static runs, where the new deck reads 50.26% and 49.65%.
 
 Logic
 -----
@@ -777,3 +834,15 @@ Loss ratio and the trained h1
    post-cursor differs. A code of h1 moves each threshold by 5.5 mV, so fext_ratio holds only
    while training lands on the nearer code. Finer h1 steps (thr_hi and thr_lo moved one at a
    time) are not built yet.
+
+WCK driver left out of the energy
+   The lane counted the supplies of the IP and the power dissipated in the WCK termination's legs
+   (0.196 mW at tt), but not the rest of what the bench WCK sources deliver, about 2.3 mW at tt
+   into their own 40 ohm, the clock pair and its pads. The sources stand for the push-pull clock
+   driver of the loopback's transmit side, which would draw that power from VDD. The lane now
+   integrates v*i of each source over the same whole words as the supplies and adds it as
+   energy_wck_driver_pj_per_bit. The legs' dissipation is part of that power, so it is still
+   printed (energy_wck_termination_pj_per_bit) but no longer added. Bench lane at tt on a copy of
+   commit 9999a64 (schematic) printed 0.1423 pJ/bit for the driver, 2.28 mW at 16 Gb/s, and
+   energy_pj_per_bit 0.4167, with the same trained codes, eye and bit count as the .ci/run of
+   bb7ef5f.
