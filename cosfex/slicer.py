@@ -969,8 +969,11 @@ def untrimmable(corner, network, cause, report=print):
 
 
 def report_usage(report):
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report(f"slicer_trim: {usage.ru_utime + usage.ru_stime:.0f} CPU s in ngspice")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    ngspice = children.ru_utime + children.ru_stime
+    report(f"slicer_trim: {ngspice:.0f} CPU s in ngspice")
+    print(f"cpu_seconds = {ngspice + own.ru_utime + own.ru_stime:.1f}", flush=True)
 
 
 if __name__ == "__main__":
