@@ -476,7 +476,11 @@ Delay-line bench over its CPU budget
    the start (2 ps steps, each code timed on the edge after 3.0 ns) give 2.65, 2.14 and 2.09 ps
    for the steps from 59 to 62 at ss, where the new deck reads 2.69, 2.07 and 2.34 ps and the old
    one 2.35, 2.43 and 2.42 ps. From code 32 on, where codes are three periods apart, the new steps
-   alternate between odd and even codes by up to 0.1 ps at tt and ff. The old deck's duty-cycle
+   alternate between odd and even codes by up to 0.1 ps at tt and ff: static runs at ff give
+   1.22, 1.15 and 1.25 ps for the steps from 40 to 43, the old deck 1.23, 1.10 and 1.25 ps and the
+   new one 1.32, 1.05 and 1.36 ps. Moving every change of codes 32 to 63 30 ps later (and bit 5
+   60 ps ahead of it) left every ff delay the same to 0.001 ps, so the alternation does not come
+   from the change's timing. Its cause was not found. The old deck's duty-cycle
    extremes at ss (51.20% at code 60, 48.95% at code 62) fall on the codes whose steps it read
    furthest from the static runs, where the new deck reads 50.26% and 49.65%.
 
