@@ -104,8 +104,8 @@ cw_ck2d ck2d 0 {1e-15*cap_scale*wire_scale}
 
 .control
 * Steps of 2.5 ps take a fifth fewer time points than 2 ps steps. Against 2 ps they moved single
-* delay steps by 0.04 to 0.07 ps rms (0.2 ps at most), the range by 0.5 ps and the skew by 0.06 ps;
-* 3 ps steps moved single delay steps by up to 0.17 ps at codes 0 to 7 at tt.
+* delay steps by 0.04 to 0.12 ps rms (0.3 ps at most, at ff), the range by up to 0.5 ps and the
+* skew by up to 0.07 ps.
 tran 1p 22.6n 0 2.5p uic
 write delay_line.raw
 

@@ -413,31 +413,13 @@ Delay-code settling
    The bench changes the code 60 to 80 ps before a falling edge reaches the line and times the
    rising edge after it, three periods a code. The steps grow with the code (0.84 ps at code 11
    to 12, 1.88 ps at the largest step at tt), and the line is monotonic at every corner. The
-   schedule has since changed to fit the CPU budget (Delay-line bench over its CPU budget).
-
-Delay line at ss, code 63
-   Inside the line, s3a and s7a reach only about 0.6 V of 0.665 V at ss and code 63, so the line
-   is close to its bandwidth there. The range at ss is 139 ps, against the 62.5 ps needed at ff.
-
-Reference DAC output impedance
-   At code 32 the R-2R DAC has 1.95 kohm and 314 fF at its output at tt, a 610 ps time constant,
-   so the slicer's kickback shifts thr slowly over many cycles. That shift belongs to the DAC's
-   level in place, which the lane prints, not to the slicer offset.
-
-CPU time of the deck benches
-   ngspice's ``rusage`` gives the wall time of its analyses, not their CPU time: on a loaded
-   machine a test transient reported 286 s of "Total analysis time" for 180 s of CPU. The deck
-   benches (delay_line, driver and ref_dac) now read ngspice's own CPU time from the kernel's
-   scheduler statistics (``/proc/$$/schedstat``, ``$$`` being ngspice's process) at the end of
-   the control block and print it as cpu_seconds. A time that cannot be read, or reads 0, ends
-   the run with an error, which voids every figure of that run.
-
-Delay-line bench over its CPU budget
+   schedule has since changed to fit the CPU budget (Delay-line bench over its CPU budget
    The bench took about 600 CPU s a corner in the .ci/run of 98ea886, against 250 s in the
-   budget. On this machine at a load of 9 to 12 the same deck took 967, 963 and 1,061 CPU s at
-   tt, ss and ff (``signoff sim`` of 98ea886), so every CPU figure below is from the same loaded
-   machine and is compared with those. The run was 26.75 ns of 2 ps steps, 16,174 time points at
-   tt, 70% of them at the maximum step. These attempts were made:
+   budget. Its run was 26.75 ns of 2 ps steps, 16,174 time points at tt, 70% of them at the
+   maximum step, on 1,385 devices. On this machine, at a load of 7 to 12 on its eight cores, the
+   same deck took 849 to 967 CPU s at tt, 963 s at ss and 802 to 1,061 s at ff (``signoff sim`` of
+   98ea886), so the CPU figures below are compared with the old deck on the same machine, run at
+   the same time where the text says so. These attempts were made:
 
    #. Bench sources as B sources of time, without breakpoints: 2,917 time points to 5.7 ns
       against 3,433, with the steps of codes 0 to 7 within 0.04 ps. Kept.
@@ -454,35 +436,60 @@ Delay-line bench over its CPU budget
    #. Codes 0 to 31 two periods apart and codes 32 to 63 three (22.6 ns in all), each code
       timed on a rising edge whose falling edge before it also crossed the line at that code.
       The deck checks at each timed edge that every code inverter had settled and that no bit of
-      the later stages moved before the edge left the line, and stops otherwise. Kept. The table
-      gives the figures of the deck of 28a8a94 (schematic, ``signoff sim``) against those of
-      98ea886, each pair run on the same loaded machine.
+      the later stages moved before the edge left the line, and stops otherwise. At tt it took
+      429 CPU s against 849 s for the old deck run beside it (11,323 time points), about 300 s
+      on the machine of the .ci/run. From code 32 on its steps alternated between odd and even
+      codes by up to 0.1 ps at tt and ff. Moving every change of codes 32 to 63 30 ps later left
+      every ff delay the same to 0.001 ps, so the alternation did not come from the schedule.
+      Kept, with the step of the next attempt.
+   #. A 2.5 ps maximum step on the schedule of the last attempt: 9,070 time points at tt, a
+      fifth fewer, and the odd and even alternation gone. Against 2 ps steps single steps moved
+      by 0.038, 0.065 and 0.123 ps rms at ss, tt and ff (at most 0.30 ps, at ff), the range by
+      0.3 to 0.5 ps and the skew by up to 0.065 ps. At ff it took 324 CPU s against 802 s for the old deck run beside
+      it, about 240 s on the machine of the .ci/run. Kept.
+
+   Runs with the code held static from the start (2 ps steps, each code timed on the rising
+   edge after 3.0 ns) give the steps below, against the kept deck (2.5 ps), the 2 ps deck of the
+   fifth attempt and the old deck.
+
+   ==========  ======  ==================  ==================  ==================
+   Corner      Steps   static (ps)         kept deck (ps)      2 ps / old (ps)
+   ==========  ======  ==================  ==================  ==================
+   ss          59-62   2.65, 2.14, 2.09    2.65, 2.14, 2.29    2.69, 2.07, 2.34 /
+                                                               2.35, 2.43, 2.42
+   ff          40-43   1.22, 1.15, 1.25    1.19, 1.16, 1.26    1.32, 1.05, 1.36 /
+                                                               1.23, 1.10, 1.25
+   ff          9-12    1.04, 1.01, 0.65    0.74, 1.23, 0.52    1.04, 1.01, 0.64 /
+                                                               1.03, 0.98, 0.67
+   ==========  ======  ==================  ==================  ==================
+
+   So the kept deck reads single steps up to 0.31 ps off a static code at ff, where the 2 ps
+   deck reads them within 0.01 ps, and the 2 ps deck is up to 0.1 ps off at ff from code 32 on,
+   where the kept deck is within 0.03 ps. Every such error is far inside the rows' margins
+   (step_max_ps at ss, step_min_ps and range_ps at ff).
+
+   The kept deck is that of commit 83906bd (schematic, ``signoff sim``), with the old deck's
+   figures in parentheses.
 
    ========================  ===============  ===============  ===============
-   Figure                    tt, new (old)    ss, new (old)    ff, new (old)
+   Figure                    tt               ss               ff
    ========================  ===============  ===============  ===============
-   step_max_ps               1.95 (1.88)      2.83 (2.78)      1.36 (1.33)
-   step_min_ps               0.850 (0.916)    1.216 (1.186)    0.577 (0.632)
-   range_ps                  97.90 (97.98)    139.05 (139.16)  69.42 (69.45)
-   cko_ckob_skew_max_ps      0.233 (0.219)    0.295 (0.297)    0.288 (0.276)
-   cko_duty_min/max_pct      49.89/50.10      49.65/50.35      49.73/49.98
+   step_max_ps               1.89 (1.88)      2.80 (2.78)      1.32 (1.33)
+   step_min_ps               0.854 (0.916)    1.167 (1.186)    0.523 (0.632)
+   range_ps                  97.42 (97.98)    138.72 (139.16)  68.88 (69.45)
+   step_carry_ps             1.64 (1.57)      2.36 (2.34)      1.22 (1.13)
+   cko_ckob_skew_max_ps      0.298 (0.219)    0.339 (0.297)    0.284 (0.276)
+   cko_duty_min/max_pct      49.81/50.07      49.62/50.36      49.83/49.96
                              (49.88/50.09)    (48.95/51.20)    (49.83/50.00)
-   cpu_seconds               408 (967)        411 (963)        443 (1,061)
+   even_odd_spacing_min/max  62.54/62.57      62.35/63.19      62.53/62.57
+   cpu_seconds               289              293              324 (802)
    ========================  ===============  ===============  ===============
 
-   Steps of single codes differ from the old deck by 0.062, 0.085 and 0.077 ps rms at tt, ss and
-   ff, and by at most 0.14, 0.36 and 0.18 ps. The largest, at ss, is code 60 (steps 59 to 60 and
-   60 to 61 read 2.69 and 2.07 ps against 2.35 and 2.43). Runs with the code held static from
-   the start (2 ps steps, each code timed on the edge after 3.0 ns) give 2.65, 2.14 and 2.09 ps
-   for the steps from 59 to 62 at ss, where the new deck reads 2.69, 2.07 and 2.34 ps and the old
-   one 2.35, 2.43 and 2.42 ps. From code 32 on, where codes are three periods apart, the new steps
-   alternate between odd and even codes by up to 0.1 ps at tt and ff: static runs at ff give
-   1.22, 1.15 and 1.25 ps for the steps from 40 to 43, the old deck 1.23, 1.10 and 1.25 ps and the
-   new one 1.32, 1.05 and 1.36 ps. Moving every change of codes 32 to 63 30 ps later (and bit 5
-   60 ps ahead of it) left every ff delay the same to 0.001 ps, so the alternation does not come
-   from the change's timing. Its cause was not found. The old deck's duty-cycle
-   extremes at ss (51.20% at code 60, 48.95% at code 62) fall on the codes whose steps it read
-   furthest from the static runs, where the new deck reads 50.26% and 49.65%.
+   Steps of single codes differ from the old deck by 0.054, 0.072 and 0.104 ps rms at tt, ss
+   and ff, and by at most 0.17, 0.30 and 0.29 ps. At ss the largest is at code 60, where the
+   old deck reads furthest from the static run. The old deck's duty-cycle extremes at ss (51.20%
+   at code 60, 48.95% at code 62) fall on the same codes. even_odd_spacing is new: the rising
+   edge of ckob before each timed rising edge of cko, which the old deck did not measure.
 
 Logic
 -----
