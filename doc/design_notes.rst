@@ -413,7 +413,26 @@ Delay-code settling
    The bench changes the code 60 to 80 ps before a falling edge reaches the line and times the
    rising edge after it, three periods a code. The steps grow with the code (0.84 ps at code 11
    to 12, 1.88 ps at the largest step at tt), and the line is monotonic at every corner. The
-   schedule has since changed to fit the CPU budget (Delay-line bench over its CPU budget
+   schedule has since changed to fit the CPU budget (Delay-line bench over its CPU budget).
+
+Delay line at ss, code 63
+   Inside the line, s3a and s7a reach only about 0.6 V of 0.665 V at ss and code 63, so the line
+   is close to its bandwidth there. The range at ss is 139 ps, against the 62.5 ps needed at ff.
+
+Reference DAC output impedance
+   At code 32 the R-2R DAC has 1.95 kohm and 314 fF at its output at tt, a 610 ps time constant,
+   so the slicer's kickback shifts thr slowly over many cycles. That shift belongs to the DAC's
+   level in place, which the lane prints, not to the slicer offset.
+
+CPU time of the deck benches
+   ngspice's ``rusage`` gives the wall time of its analyses, not their CPU time: on a loaded
+   machine a test transient reported 286 s of "Total analysis time" for 180 s of CPU. The deck
+   benches (delay_line, driver and ref_dac) now read ngspice's own CPU time from the kernel's
+   scheduler statistics (``/proc/$$/schedstat``, ``$$`` being ngspice's process) at the end of
+   the control block and print it as cpu_seconds. A time that cannot be read, or reads 0, ends
+   the run with an error, which voids every figure of that run.
+
+Delay-line bench over its CPU budget
    The bench took about 600 CPU s a corner in the .ci/run of 98ea886, against 250 s in the
    budget. Its run was 26.75 ns of 2 ps steps, 16,174 time points at tt, 70% of them at the
    maximum step, on 1,385 devices. On this machine, at a load of 7 to 12 on its eight cores, the
@@ -443,10 +462,12 @@ Delay-code settling
       every ff delay the same to 0.001 ps, so the alternation did not come from the schedule.
       Kept, with the step of the next attempt.
    #. A 2.5 ps maximum step on the schedule of the last attempt: 9,070 time points at tt, a
-      fifth fewer, and the odd and even alternation gone. Against 2 ps steps single steps moved
-      by 0.038, 0.065 and 0.123 ps rms at ss, tt and ff (at most 0.30 ps, at ff), the range by
-      0.3 to 0.5 ps and the skew by up to 0.065 ps. At ff it took 324 CPU s against 802 s for the old deck run beside
-      it, about 240 s on the machine of the .ci/run. Kept.
+      fifth fewer. From code 32 on, the mean difference from the old deck between steps to odd
+      and to even codes fell from 0.15 to 0.03 ps at tt and from 0.16 to 0.003 ps at ff. Against
+      2 ps steps single steps moved by 0.038, 0.065 and 0.123 ps rms at ss, tt and ff (at most
+      0.30 ps, at ff), the range by 0.3 to 0.5 ps and the skew by up to 0.065 ps. At ff it took
+      324 CPU s against 802 s for the old deck run beside it, about 240 s on the machine of the
+      .ci/run. Kept.
 
    Runs with the code held static from the start (2 ps steps, each code timed on the rising
    edge after 3.0 ns) give the steps below, against the kept deck (2.5 ps), the 2 ps deck of the
