@@ -466,8 +466,8 @@ Delay-line bench over its CPU budget
       and to even codes fell from 0.15 to 0.03 ps at tt and from 0.16 to 0.003 ps at ff. Against
       2 ps steps single steps moved by 0.038, 0.065 and 0.123 ps rms at ss, tt and ff (at most
       0.30 ps, at ff), the range by 0.3 to 0.5 ps and the skew by up to 0.065 ps. At ff it took
-      324 CPU s against 802 s for the old deck run beside it, about 240 s on the machine of the
-      .ci/run. Kept.
+      324 CPU s against 802 s for the old deck run beside it, and at tt 253 s against 762 s, so
+      about 200 to 240 s on the machine of the .ci/run. Kept.
 
    Runs with the code held static from the start (2 ps steps, each code timed on the rising
    edge after 3.0 ns) give the steps below, against the kept deck (2.5 ps), the 2 ps deck of the
