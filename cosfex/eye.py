@@ -106,11 +106,22 @@ def conditioned_eye(time, volts, even_instants, odd_instants, even_bits, odd_bit
 
 @dataclass(frozen=True)
 class Margin:
-    """Result of threshold_margin, in volts: the worst of each phase and of both."""
+    """Result of threshold_margin, in volts: the worst of each phase and of both.
+
+    offset_even and offset_odd place the middle of each phase's opening against the thresholds
+    that decide it, positive when the opening sits above them.
+    """
 
     worst: float
     even: float
     odd: float
+    offset_even: float
+    offset_odd: float
+
+    @property
+    def offset_difference(self):
+        """Odd phase's offset less the even phase's."""
+        return self.offset_odd - self.offset_even
 
 
 def threshold_margin(time, volts, even_instants, odd_instants, even_bits, odd_bits, thr_hi, thr_lo):
@@ -120,6 +131,9 @@ def threshold_margin(time, volts, even_instants, odd_instants, even_bits, odd_bi
     each taken at t_k, so its margin is v(t_k) - thr for a one and thr - v(t_k) for a zero.
     thr_hi and thr_lo are waveforms on time, or constants. The first instant has no previous
     bit and is dropped. The worst margin is negative when a threshold sits outside the eye.
+
+    A phase whose lowest one clears its threshold by a and whose highest zero clears it by b has
+    its opening's middle at (a - b) / 2 above the thresholds, which is its offset.
     """
     time, volts = _waveform(time, volts)
     even_instants, even_bits = _instants(even_instants, even_bits, "even")
@@ -139,13 +153,17 @@ def threshold_margin(time, volts, even_instants, odd_instants, even_bits, odd_bi
     sign = 2.0 * bits[1:] - 1.0
     margins = sign * (np.interp(instants[1:], time, volts) - deciding)
 
-    worst = {}
+    worst, offset = {}, {}
     for label, index in (("even", 0), ("odd", 1)):
-        chosen = margins[phase[1:] == index]
-        if chosen.size == 0:
-            raise EyeError(f"the {label} phase has no sample")
-        worst[label] = float(chosen.min())
-    return Margin(worst=min(worst.values()), even=worst["even"], odd=worst["odd"])
+        chosen = phase[1:] == index
+        ones, zeros = margins[chosen & (bits[1:] == 1)], margins[chosen & (bits[1:] == 0)]
+        if ones.size == 0 or zeros.size == 0:
+            raise EyeError(f"the {label} phase has {ones.size} ones and {zeros.size} zeros, "
+                           "at least one of each is needed")
+        worst[label] = float(min(ones.min(), zeros.min()))
+        offset[label] = float(ones.min() - zeros.min()) / 2
+    return Margin(worst=min(worst.values()), even=worst["even"], odd=worst["odd"],
+                  offset_even=offset["even"], offset_odd=offset["odd"])
 
 
 def plot_eye(eye, path, traces=300):

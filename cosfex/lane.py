@@ -62,6 +62,9 @@ WCK_EDGE = 20e-12
 # middle of the source ramp, so each ramp is placed that much earlier.
 PAD_LAG = 2.5e-12
 
+# Both phases share thr_hi and thr_lo, so their openings must sit on them within this
+PHASE_OFFSET_BUDGET = 2e-3
+
 # word capture checks
 RAIL_FRACTION = 0.15
 STABLE = 100e-12
@@ -635,5 +638,11 @@ def report(result, codes, alone, vdd):
     print(f"bits_compared = {found.bits_compared}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_margin_mv = {result.margin.worst * 1e3:.2f}")
+    print(f"phase_offset_even_mv = {result.margin.offset_even * 1e3:.2f}")
+    print(f"phase_offset_odd_mv = {result.margin.offset_odd * 1e3:.2f}")
+    print(f"phase_offset_difference_mv = {result.margin.offset_difference * 1e3:.2f}")
+    if abs(result.margin.offset_difference) > PHASE_OFFSET_BUDGET:
+        print(f"lane: the odd opening sits {result.margin.offset_difference * 1e3:+.2f} mV from the even one "
+              f"against the thresholds, outside the budget of {PHASE_OFFSET_BUDGET * 1e3:.0f} mV")
     print(f"eye_width_ui = {eye.width:.4f}")
     print(f"energy_pj_per_bit = {result.energy.pj_per_bit:.4f}")

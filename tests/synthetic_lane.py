@@ -30,6 +30,7 @@ class Variant:
     mid_rail: tuple = ()
     thr_lo_shift: float = 0.0
     supply_names: dict = field(default_factory=dict)
+    odd_shift: float = 0.0
 
 
 def steps(time, moments, levels, edge, start):
@@ -86,8 +87,9 @@ def lane_raw(path, variant=Variant(), timing=TIMING):
     received = streams[variant.rx_stream].astype(float)
     symbols, previous = 2 * received - 1, 2 * np.concatenate([[0.0], received[:-1]]) - 1
     centres = arrival + (index + 0.5) * lane.UI
+    shift = np.where(index % 2 == 1, variant.odd_shift, 0.0)
     vectors["v(xlane.xrx.rx_in)"] = bit_waveform(time, received, centres,
-                                                 VREF + HALF_EYE * symbols + TAP * previous, FLAT)
+                                                 VREF + HALF_EYE * symbols + TAP * previous + shift, FLAT)
     vectors["v(xlane.xrx.thr_hi)"] = np.full(time.shape, VREF + TAP)
     vectors["v(xlane.xrx.thr_lo)"] = np.full(time.shape, VREF - TAP + variant.thr_lo_shift)
     vectors["v(xlane.xrx.thr_err)"] = np.full(time.shape, VREF + 0.1)

@@ -14,22 +14,24 @@ H1 = 0.04
 STEP = 0.25e-12
 
 
-def nrz(bits, one_even, one_odd, h1=H1):
+def nrz(bits, one_even, one_odd, h1=H1, shift_even=0.0, shift_odd=0.0):
     """Piecewise-linear NRZ with a 1-UI ISI tap, ramps of RAMP centred on bit edges.
 
     Bit n is flat at its level plus h1 * (2 * b(n-1) - 1) over the middle
-    UI - RAMP of its slot, so the tap is removed exactly there.
+    UI - RAMP of its slot, so the tap is removed exactly there. Each phase's
+    bits can be shifted as a whole.
     """
     previous = np.concatenate([[0], bits[:-1]])
-    ones = np.where(np.arange(bits.size) % 2 == 0, one_even, one_odd)
-    levels = np.where(bits == 1, ones, ZERO) + h1 * (2 * previous - 1)
+    even = np.arange(bits.size) % 2 == 0
+    ones = np.where(even, one_even, one_odd)
+    levels = np.where(bits == 1, ones, ZERO) + h1 * (2 * previous - 1) + np.where(even, shift_even, shift_odd)
     starts = np.arange(bits.size) * UI
     time = np.column_stack([starts + RAMP / 2, starts + UI - RAMP / 2]).reshape(-1)
     return time, np.repeat(levels, 2)
 
 
-def sampled(bits, one_even=0.70, one_odd=0.68, h1=H1, tap=H1):
-    time, volts = nrz(bits, one_even, one_odd, tap)
+def sampled(bits, one_even=0.70, one_odd=0.68, h1=H1, tap=H1, shift_even=0.0, shift_odd=0.0):
+    time, volts = nrz(bits, one_even, one_odd, tap, shift_even, shift_odd)
     centres = (np.arange(bits.size) + 0.5) * UI
     kept = np.arange(2, bits.size - 2)
     even, odd = kept[kept % 2 == 0], kept[kept % 2 == 1]
@@ -116,8 +118,8 @@ def test_plot_writes_png(tmp_path):
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) < 300_000
 
 
-def margin_inputs(bits, one_even=0.70, one_odd=0.68):
-    values = sampled(bits, one_even, one_odd)
+def margin_inputs(bits, one_even=0.70, one_odd=0.68, shift_even=0.0, shift_odd=0.0):
+    values = sampled(bits, one_even, one_odd, shift_even=shift_even, shift_odd=shift_odd)
     return {key: values[key] for key in ("time", "volts", "even_instants", "odd_instants", "even_bits", "odd_bits")}
 
 
@@ -130,6 +132,35 @@ def test_margin_about_thresholds_known_answer(one_even, one_odd):
     assert margin.even == pytest.approx(min(one_even - VREF, VREF - ZERO), abs=1e-6)
     assert margin.odd == pytest.approx(min(one_odd - VREF, VREF - ZERO), abs=1e-6)
     assert margin.worst == pytest.approx(0.12, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift_even, shift_odd", [(0.0, 0.006), (0.006, 0.0), (-0.003, 0.004)])
+def test_phase_offsets_follow_a_shifted_phase(shift_even, shift_odd):
+    # Thresholds about the middle of the unshifted eye, so each offset is its phase's shift
+    middle = (0.70 + ZERO) / 2
+    inputs = margin_inputs(BITS, 0.70, 0.70, shift_even, shift_odd)
+    margin = threshold_margin(**inputs, thr_hi=middle + H1, thr_lo=middle - H1)
+    print(f"offset even {margin.offset_even * 1e3:+.2f} mV, odd {margin.offset_odd * 1e3:+.2f} mV, "
+          f"difference {margin.offset_difference * 1e3:+.2f} mV")
+    assert margin.offset_even == pytest.approx(shift_even, abs=1e-6)
+    assert margin.offset_odd == pytest.approx(shift_odd, abs=1e-6)
+    assert margin.offset_difference == pytest.approx(shift_odd - shift_even, abs=1e-6)
+    assert margin.worst == pytest.approx(0.70 - middle - max(abs(shift_even), abs(shift_odd)), abs=1e-6)
+
+
+def test_phase_offset_of_an_unequal_eye():
+    # Ones at 0.70 (even) and 0.68 (odd), zeros at ZERO, thresholds about VREF
+    margin = threshold_margin(**margin_inputs(BITS), thr_hi=VREF + H1, thr_lo=VREF - H1)
+    assert margin.offset_even == pytest.approx((0.70 + ZERO) / 2 - VREF, abs=1e-6)
+    assert margin.offset_odd == pytest.approx((0.68 + ZERO) / 2 - VREF, abs=1e-6)
+    assert margin.offset_difference == pytest.approx(-0.010, abs=1e-6)
+
+
+def test_phase_without_zeros_fails():
+    inputs = margin_inputs(BITS)
+    inputs["odd_bits"] = np.ones_like(inputs["odd_bits"])
+    with pytest.raises(EyeError, match="odd phase has"):
+        threshold_margin(**inputs, thr_hi=VREF + H1, thr_lo=VREF - H1)
 
 
 def test_threshold_outside_the_eye_gives_a_negative_margin():

@@ -42,6 +42,20 @@ def test_good_lane_passes_with_its_eye(tmp_path):
         termination * lane.UI * 1e12, rel=1e-3)
     assert result.energy.bits % 8 == 0
     assert result.thresholds["thr_lo"] == pytest.approx(synthetic.VREF - synthetic.TAP)
+    assert result.margin.offset_even == pytest.approx(0.0, abs=0.1e-3)
+    assert result.margin.offset_odd == pytest.approx(0.0, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("shift", [0.006, -0.004])
+def test_phase_offsets_of_a_shifted_odd_phase(tmp_path, shift):
+    # Bits at odd positions reach the ckob instants, so the shift lands on the odd phase alone
+    result = measured(tmp_path, synthetic.Variant(odd_shift=shift))
+    margin = result.margin
+    print(f"offsets even {margin.offset_even * 1e3:+.2f}, odd {margin.offset_odd * 1e3:+.2f} mV")
+    assert margin.offset_even == pytest.approx(0.0, abs=0.1e-3)
+    assert margin.offset_odd == pytest.approx(shift, abs=0.1e-3)
+    assert margin.offset_difference == pytest.approx(shift, abs=0.1e-3)
+    assert result.eye.height_odd == pytest.approx(2 * synthetic.HALF_EYE, abs=0.5e-3)
 
 
 @pytest.mark.parametrize("stream", ["left", "right"])
