@@ -167,14 +167,16 @@ def receiver_load(vdd, termination, cancel=(0, 0)):
     lines += [f"Vthr thr_src 0 {vdd}", f"Rthr thr_src thr {THRESHOLD_OHM}", f"Cthr thr 0 {THRESHOLD_CAP}",
               "Vcal cal 0 0", "Vforce force 0 0", "Vtrim trim 0 0"]
 
-    # slicers, the four data slicers into dfe_select
+    # slicers, the four data slicers into dfe_select, and the dummy on ckob loaded as err is
     outputs = {"ehi": "eh ehb", "elo": "el elb", "ohi": "oh ohb", "olo": "ol olb", "err": "er erb"}
     for slicer in mismatch.LANE_SLICERS:
         clock = "cko" if slicer.startswith("e") else "ckob"
         lines.append(f"X{slicer} rx_in thr {clock} cal trim trim trim trim trim trim {outputs[slicer]} "
                      "vrx vss slicer")
+    lines.append("Xdummy rx_in thr ckob cal trim trim trim trim trim trim dm dmb vrx vss slicer")
     lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force force even odd vrx vss dfe_select")
-    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
+    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}"
+              for node in ("even", "odd", "er", "erb", "dm", "dmb")]
     lines.append(f".ic v(thr)={vdd}")
     return lines
 
@@ -182,7 +184,7 @@ def receiver_load(vdd, termination, cancel=(0, 0)):
 def run_control(name, stop, saved, ramp=True):
     """Seeded slicer mismatch, then a transient from zero volts under a supply ramp, or from the
     operating point."""
-    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED)
+    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED, slicers=(*mismatch.LANE_SLICERS, "dummy"))
     alters = [line.replace("@n.top.", "@n.") for line in mismatch.alter_lines(draws, "top")]
 
     # A 1 Gohm shunt on every node, as in the lane deck
@@ -500,8 +502,10 @@ def clock_deck(corner, code, stop):
         clock = "cko" if slicer.startswith("e") else "ckob"
         lines.append(f"X{slicer} rx_in thr {clock} cal trim trim trim trim trim trim {outputs[slicer]} "
                      "vrx vss slicer")
+    lines.append("Xdummy rx_in thr ckob cal trim trim trim trim trim trim dm dmb vrx vss slicer")
     lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force force even odd vrx vss dfe_select")
-    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
+    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}"
+              for node in ("even", "odd", "er", "erb", "dm", "dmb")]
 
     saved = ["v(cko)", "v(ckob)", "v(wck_far)", "v(wckb_far)"]
     control = [".option klu rshunt=1e12", ".save " + " ".join(saved), ".control",
@@ -584,10 +588,10 @@ def settling_fit(times, phase):
 
 # delay sweep
 
-# The whole cko and ckob load (five slicers, dfe_select, deserialiser and divider) as the
-# capacitance (F) that crosses VDD/2 with it, at each process corner (python3 -m cosfex.blocks
-# --run pins). It moves by a fifth between the corners.
-PIN_LOAD = {"tt": (7.31e-15, 5.15e-15), "ss": (6.25e-15, 4.40e-15), "ff": (8.56e-15, 6.01e-15)}
+# The whole cko and ckob load (six slicers with the dummy, dfe_select, deserialiser and divider)
+# as the capacitance (F) that crosses VDD/2 with it, at each process corner (python3 -m
+# cosfex.blocks --run pins). It moves by a fifth between the corners.
+PIN_LOAD = {"tt": (7.38e-15, 7.16e-15), "ss": (6.41e-15, 6.27e-15), "ff": (8.82e-15, 8.78e-15)}
 
 # The sweep starts as the clock start-up run: WCK parked with both lines high, where the tapped
 # termination draws nothing, starts at CLOCK_START on the bench clock grid with the
@@ -621,6 +625,7 @@ def pin_charge_deck(corner):
         threshold = {"ehi": "thr_hi", "ohi": "thr_hi", "elo": "thr_lo", "olo": "thr_lo", "err": "thr_err"}[slicer]
         lines.append(f"X{slicer} rx_in {threshold} {pin} low low low low low low low {slicer}_q {slicer}_qb "
                      "vck vss slicer")
+    lines.append("Xdummy rx_in thr_err ckob_slicers low low low low low low low dummy_q dummy_qb vck vss slicer")
     lines += ["Xdfe ehi_q ehi_qb elo_q elo_qb ohi_q ohi_qb olo_q olo_qb cko_dfe ckob_dfe low low even odd "
               "vck vss dfe_select",
               "Xdeserialiser even odd err_q cko_deserialiser ck4 ck2 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 "

@@ -28,11 +28,13 @@ def termination(code):
 DAC_CODE = 32
 
 # Clock pin charge of the rest of the cko and ckob load (two more slicers, dfe_select,
-# deserialiser and divider on cko, one more slicer, dfe_select and divider on ckob), and the
+# deserialiser and divider on cko, two more slicers, dfe_select and divider on ckob), and the
 # dfe_select input gates on q and qb, as capacitance at tt. Read from a charge-per-edge run of
-# those blocks; gate capacitance moves little with the corner.
+# those blocks; gate capacitance moves little with the corner. The second slicer on ckob is the
+# dummy error slicer, whose clock pin takes 2.0 fF a full-swing edge at tt (the blocks' pin charge
+# run, its three ckob slicers).
 CKO_REST = 5.8e-15
-CKOB_REST = 5.6e-15
+CKOB_REST = 7.6e-15
 Q_LOAD = 0.14e-15
 QB_LOAD = 0.23e-15
 
