@@ -1,6 +1,7 @@
 """Lane bench on transistors"""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,6 +75,16 @@ LAUNCH_TOLERANCE = 5e-12
 
 SUPPLIES = ("vtx", "vrx", "vck")
 
+# the sixth slicer, on ckob, that balances the error slicer's load
+DUMMY = "dummy"
+SLICERS = (*mismatch.LANE_SLICERS, DUMMY)
+
+SLICER_NETLIST = ROOT / "analog" / "slicer.sp"
+RAILS = ("vdd", "vss")
+STATIC_INPUTS = ("cal", "tsign", "t0", "t1", "t2", "t3", "t4")
+ENABLES = tuple(f"en{side}{bit}" for side in "ab" for bit in range(5))
+CORE_PORTS = ("in", "thr", "clk", "cal", "calb", *ENABLES, "q", "qb", "vdd", "vss")
+
 # The WCK termination's legs meet at a capacitor-held centre tap and draw nothing from a supply, so
 # the power dissipated in each leg is integrated from the voltage across it and its current.
 WCK_TAP = "v(xlane.xrx.xclock_receiver.tap)"
@@ -107,6 +118,128 @@ class Timing:
     wck_phase: float = 0.0
 
 
+@dataclass(frozen=True)
+class Element:
+    """One line of a subcircuit: its name, nodes (d g s b for a transistor) and text."""
+
+    name: str
+    nodes: tuple
+    text: str
+    channel: str = ""
+
+
+@dataclass(frozen=True)
+class SlicerCore:
+    """The slicer cell split into the part that only holds static code levels and the rest."""
+
+    ports: tuple
+    parameters: tuple
+    kept: tuple
+    decode: tuple
+
+    def subcircuit(self):
+        """slicer_core: the kept elements, with the decode's outputs as ports."""
+        return "\n".join([f".subckt slicer_core {' '.join(self.ports)}",
+                           *[f"+ {' '.join(self.parameters[index:index + 8])}"
+                             for index in range(0, len(self.parameters), 8)],
+                           *[element.text for element in self.kept], ".ends slicer_core"])
+
+    def devices(self):
+        """Suffixes of the kept transistors, as the mismatch draws name them."""
+        return {element.name[1:].lower() for element in self.kept if element.channel}
+
+    def levels(self, inputs):
+        """Logic level of every decode output for the static inputs given, by switch-level
+        evaluation of the decode: a transistor conducts with its gate at 1 (n) or 0 (p)."""
+        values = {"vdd": 1, "vss": 0, **inputs}
+        changed = True
+        while changed:
+            changed = False
+            for element in self.decode:
+                drain, gate, source, _ = element.nodes
+                if gate not in values or values[gate] != (element.channel == "n"):
+                    continue
+                for near, far in ((drain, source), (source, drain)):
+                    if near in values and far not in values:
+                        values[far] = values[near]
+                        changed = True
+                    elif near in values and values[far] != values[near]:
+                        raise LaneError(f"the slicer decode shorts {near} to {far} at {inputs}")
+        outputs = [port for port in self.ports if port not in ("in", "thr", "clk", "q", "qb", *RAILS,
+                                                                  *STATIC_INPUTS)]
+        floating = [node for node in outputs if node not in values]
+        if floating:
+            raise LaneError(f"the slicer decode leaves {', '.join(floating)} floating at {inputs}")
+        return {node: int(values[node]) for node in outputs}
+
+
+def subcircuit_lines(text, name):
+    """Header words and body lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", joined, re.M | re.S | re.I)
+    if not match:
+        raise LaneError(f"no subcircuit {name} in the slicer netlist")
+    body = [line.strip() for line in match[2].splitlines()]
+    return match[1].split(), [line for line in body if line and not line.startswith("*")]
+
+
+def parse_element(line):
+    words = line.split("$")[0].split()
+    kind = words[0][0].upper()
+    if kind == "N":
+        model = words[5].lower()
+        if not model.startswith(("nmos", "pmos")):
+            raise LaneError(f"slicer device {words[0]} has model {words[5]}")
+        return Element(words[0], tuple(word.lower() for word in words[1:5]), line, model[0])
+    if kind in "CR":
+        return Element(words[0], tuple(word.lower() for word in words[1:3]), line)
+    raise LaneError(f"the slicer netlist holds an element the split does not know: {line}")
+
+
+def slicer_core(path=SLICER_NETLIST):
+    """Split the slicer cell into slicer_core and its static decode.
+
+    A node is static when every transistor that drives it through its channel has a static gate
+    and reaches only static nodes, and every capacitor or resistor on it ends on a static node,
+    starting from the cal and trim inputs and the rails. Elements on static nodes alone form the
+    decode, and the static nodes that kept elements use become ports of the core.
+    """
+    header, body = subcircuit_lines(Path(path).read_text(), "slicer")
+    ports = [word.lower() for word in header if "=" not in word]
+    parameters = tuple(word for word in header if "=" in word)
+    elements = [parse_element(line) for line in body]
+    static = {*STATIC_INPUTS, *RAILS}
+    candidates = {node for element in elements for node in element.nodes} - static - set(ports)
+    changed = True
+    while changed:
+        changed = False
+        for node in sorted(candidates - static):
+            drivers, blocked = 0, False
+            for element in elements:
+                if element.channel:
+                    drain, gate, source, _ = element.nodes
+                    if node in (drain, source):
+                        drivers += 1
+                        other = source if node == drain else drain
+                        blocked |= gate not in static or other not in static | {node}
+                elif node in element.nodes:
+                    blocked |= any(end not in static | {node} for end in element.nodes)
+            if drivers and not blocked:
+                static.add(node)
+                changed = True
+    decode = tuple(element for element in elements if set(element.nodes) <= static)
+    kept = tuple(element for element in elements if not set(element.nodes) <= static)
+    used = {node for element in kept for node in element.nodes}
+    core_ports = tuple(port for port in ports if port not in STATIC_INPUTS or port in used)
+    outputs = sorted((used & static) - set(RAILS) - set(STATIC_INPUTS))
+    core_ports = (*core_ports[:core_ports.index("q")], *outputs, *core_ports[core_ports.index("q"):])
+    if core_ports != CORE_PORTS:
+        raise LaneError(f"slicer_core would have ports {' '.join(core_ports)}, the receiver wires "
+                        f"{' '.join(CORE_PORTS)}")
+    return SlicerCore(ports=core_ports, parameters=parameters, kept=kept,
+                      decode=tuple(element for element in decode if element.channel))
+
+
 def code_nodes(codes):
     """Every code as the logic's registers hold it, by node name."""
     nodes = {"enable": 1, "cal": codes.cal, "force_hi": codes.force_hi, "force_lo": codes.force_lo}
@@ -130,7 +263,7 @@ def code_nodes(codes):
     return nodes
 
 
-def lane_nodes(codes):
+def lane_nodes(codes, core=None):
     """The lane's code ports, by node name.
 
     The lane takes from the logic's registers what a static decoder would make: the driver's
@@ -139,7 +272,7 @@ def lane_nodes(codes):
     the canceller's gate levels. A termination leg is on when its gate is low, and the base leg
     whenever the termination code is not 0. A canceller pad switch (gd) is on when its gate is
     low, which needs its bit set and the sign clear. A stage switch (gi low, gn high) needs its
-    bit and the sign both set.
+    bit and the sign both set. The slicers take the cal complement and their trim bank enables.
     """
     nodes = code_nodes(codes)
     enable = nodes.pop("enable")
@@ -161,6 +294,15 @@ def lane_nodes(codes):
             nodes[f"{side}gd{index}"] = 1 - (bit & (1 - sign))
             nodes[f"{side}gi{index}"] = 1 - (bit & sign)
             nodes[f"{side}gn{index}"] = bit & sign
+
+    # slicer decode levels, evaluated on the slicer cell's own decode
+    core = slicer_core() if core is None else core
+    for slicer in mismatch.LANE_SLICERS:
+        inputs = {"cal": nodes["cal"], "tsign": nodes.pop(f"{slicer}_ts"),
+                  **{f"t{index}": nodes.pop(f"{slicer}_t{index}") for index in range(5)}}
+        levels = core.levels(inputs)
+        nodes["calb"] = levels.pop("calb")
+        nodes.update({f"{slicer}_{node}": level for node, level in levels.items()})
     return nodes
 
 
@@ -227,9 +369,8 @@ LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset "
               "erb0 erb1 erb2 erb3 erb4 erb5 dl0 dl1 dl2 dl3 dl4 dl5 "
               "lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3 "
               "rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 "
-              "ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4 "
-              "ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4 "
-              "err_ts err_t0 err_t1 err_t2 err_t3 err_t4 "
+              "calb "
+              f"{' '.join(f'{slicer}_{enable}' for slicer in mismatch.LANE_SLICERS for enable in ENABLES)} "
               "q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 ckenable vtx vrx vck vss").split()
 
 
@@ -263,6 +404,10 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
     lines = [f"* Cosfex lane at {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / part}" for part in
               ("channel/channel.sp", "analog/transmitter.sp", "analog/receiver.sp", "analog/lane.sp")]
+
+    # the slicer cell without its static decode
+    core = slicer_core()
+    lines.append(core.subcircuit())
 
     # supplies
     supply = f"PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"
@@ -302,7 +447,7 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
     lines.append(f"Vckenable ckenable 0 {vdd}")
 
     # codes as DC levels, decoded as the logic's registers give them
-    nodes = lane_nodes(codes)
+    nodes = lane_nodes(codes, core)
     lines += [f"Vc_{node} {node} 0 {vdd if bit else 0}" for node, bit in nodes.items()]
 
     # Start each threshold at its code's level, because its 300 fF would take 6 ns at ss to
@@ -314,8 +459,10 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
     # the lane
     lines.append(f"Xlane {' '.join(LANE_PORTS)} lane")
 
-    # seeded slicer mismatch, then the run from a supply ramp
-    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", seed)
+    # seeded slicer mismatch on the kept devices, then the run from a supply ramp
+    kept = core.devices()
+    draws = {slicer: {suffix: value for suffix, value in values.items() if suffix in kept}
+             for slicer, values in mismatch.draw(SLICER_NETLIST, seed, slicers=SLICERS).items()}
     # A 1 Gohm shunt on every node gives each a DC path. No shunt capacitance: 0.1 fF on every
     # node slowed the clock path by 11.5 ps at tt. KLU takes about a sixth off the run.
     lines.append(".option rshunt=1e9 klu")

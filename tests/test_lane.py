@@ -220,3 +220,74 @@ def test_lane_nodes_match_the_cells_own_decoders(tmp_path):
         levels = spice.measures(log, list(probes))
         for name, volts in levels.items():
             assert abs(volts - 0.7 * wanted[name]) < 0.05, (name, volts, wanted[name])
+
+
+def test_slicer_core_leaves_out_the_static_decode():
+    print("splitting the slicer cell")
+    core = lane.slicer_core()
+    assert core.ports == lane.CORE_PORTS
+    assert len(core.decode) == 34
+    assert {"ina", "inb", "tail", "swinp", "calp", "ta4", "tb0"} <= core.devices()
+    assert not {"calinvn", "tsinvp", "ena0n", "enb4d"} & core.devices()
+    text = core.subcircuit()
+    assert text.startswith(".subckt slicer_core in thr clk cal calb ena0") and "Nena0n" not in text
+
+
+@pytest.mark.parametrize("code", [6, -6, 0, 31, -31])
+def test_slicer_decode_levels_follow_the_trim_code(code):
+    core = lane.slicer_core()
+    bits = [(abs(code) >> index) & 1 for index in range(5)]
+    for cal in (0, 1):
+        levels = core.levels({"cal": cal, "tsign": int(code > 0), **{f"t{index}": bit for index, bit in enumerate(bits)}})
+        assert levels["calb"] == 1 - cal
+
+        # a positive code switches side a, any other side b
+        assert [levels[f"ena{index}"] for index in range(5)] == (bits if code > 0 else [0] * 5)
+        assert [levels[f"enb{index}"] for index in range(5)] == (bits if code <= 0 else [0] * 5)
+
+
+def test_lane_nodes_carry_each_slicer_decode():
+    codes = Codes(trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1}, cal=1)
+    nodes = lane.lane_nodes(codes)
+    assert nodes["calb"] == 0
+    assert [nodes[f"ehi_ena{index}"] for index in range(5)] == [0, 1, 1, 0, 0]
+    assert [nodes[f"elo_enb{index}"] for index in range(5)] == [0, 1, 1, 0, 0]
+    assert [nodes[f"err_enb{index}"] for index in range(5)] == [1, 0, 0, 0, 0]
+    assert not any(key.endswith("_ts") for key in nodes)
+
+
+def test_slicer_split_fails_on_a_changed_cell(tmp_path):
+    text = lane.SLICER_NETLIST.read_text()
+
+    # a decode output that also feeds the integrating node is no longer static
+    leaky = tmp_path / "leaky.sp"
+    leaky.write_text(text.replace("Cw_ena0 ena0 vss", "Cw_ena0 ena0 xa"))
+    with pytest.raises(lane.LaneError, match="ports"):
+        lane.slicer_core(leaky)
+
+    # a decode that leaves a bank enable undriven
+    floating = tmp_path / "floating.sp"
+    floating.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Nena3d ")))
+    core = lane.slicer_core(floating)
+    with pytest.raises(lane.LaneError, match="floating"):
+        core.levels({"cal": 0, "tsign": 0, "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0})
+
+    # a file without the cell
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* nothing\n")
+    with pytest.raises(lane.LaneError, match="no subcircuit"):
+        lane.slicer_core(empty)
+
+
+def test_deck_holds_the_dummy_and_alters_kept_devices(tmp_path):
+    from cosfex.spice import Corner
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, res_scale=1, cap_scale=1, wire_scale=1,
+                    header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+    text = lane.deck(corner, TRAINED, TIMING, lane.stimulus(8, TIMING), lane.LANE_SEED)
+    alters = [line for line in text.splitlines() if line.startswith("alter ")]
+    assert any(".xdummy.nina[" in line for line in alters)
+    assert not any(".ncalinvn[" in line or ".nena0n[" in line for line in alters)
+    assert len(alters) == 6 * len(lane.slicer_core().devices())
+    assert ".subckt slicer_core" in text
+    receiver = (lane.ROOT / "analog" / "receiver.sp").read_text()
+    assert "Xdummy rx_in thr_err ckob" in receiver
