@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import bits as bitcompare
+from cosfex import bus
 from cosfex import energy as supplyenergy
 from cosfex import eye as conditioned
 from cosfex import mismatch, spice
@@ -290,6 +291,9 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
         points = pwl_bits(bits, stim.first_bit - PAD_LAG - LINE_EDGE / 2, UI, LINE_EDGE, 0.0, vdd)
         lines.append(pwl_source(name, f"{name}_near", points, LINE_OHM, breakpoints=False))
     lines += ["Rleft_far left_far vnb 40", "Rright_far right_far vnb 40"]
+
+    # hang the neighbours' own canceller banks on the victim pad
+    lines += bus.bank_lines("xlane.pad_rx", "left_far", "right_far", codes, vdd)
 
     # forwarded clock, push-pull through 40 ohm, and rx_clock_enable held high for the run
     lines.append(clock_source("wck", "wck_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
