@@ -17,24 +17,11 @@ Nnxc mt mc vss vss nmos_lvt l=20n nfin=2 $ pulls the two phases into line
 * output drivers
 Np2t cko mt vdd vdd pmos_lvt l=20n nfin=51 $ 23 fF within 15 ps at ss
 Nn2t cko mt vss vss nmos_lvt l=20n nfin=51 $ as wide as the pull-up, evens rise and fall at ss
-Np2c ckob mc vdd vdd pmos_lvt l=20n nfin=51 $ same as the cko driver into the balanced load
-Nn2c ckob mc vss vss nmos_lvt l=20n nfin=51 $ same as the cko driver into the balanced load
-
-* balance the loads
-* cko carries one slicer and the deserialiser more than ckob. Gates of one slicer's clock devices
-* on ckob match that in every corner, where a capacitor would not follow the gate charge. They
-* form an inverter because a MOS capacitor with its drain and source on one rail left the
-* operating point singular.
-Nbal_n bal ckob vss vss nmos_lvt l=20n nfin=16 $ slicer tail
-Nbal_p bal ckob vdd vdd pmos_lvt l=20n nfin=24 $ slicer precharge devices
-* A 40-fin inverter into a wire load alone switched in well under a picosecond, and the ff lane
-* stopped on a time step that small. The load stands for the latch nodes that those devices
-* drive in a slicer.
-Cbal bal vss {2e-15*cap_scale} $ about one slicer's internal nodes
+Np2c ckob mc vdd vdd pmos_lvt l=20n nfin=51 $ same as the cko driver, both loads carry three slicers
+Nn2c ckob mc vss vss nmos_lvt l=20n nfin=51 $ same as the cko driver, both loads carry three slicers
 
 * wire loads
 Cw_mt mt vss {0.15e-15*cap_scale*wire_scale}
-Cw_bal bal vss {0.15e-15*cap_scale*wire_scale}
 Cw_mc mc vss {0.15e-15*cap_scale*wire_scale}
 Cw_cko cko vss {3e-15*cap_scale*wire_scale}
 Cw_ckob ckob vss {3e-15*cap_scale*wire_scale}
