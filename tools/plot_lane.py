@@ -17,6 +17,22 @@ from cosfex.codes import dac_level  # noqa: E402
 from cosfex.raw import crossings, read_raw  # noqa: E402
 
 
+def clock_synchronous(time, rx_in, instants, offsets, stim, arrival):
+    """Level of rx_in at each offset from the instants that the bits do not explain.
+
+    At every offset the samples are fitted by least squares to the victim's bits two before to
+    eight after the bit each instant sees, the neighbours' bits three either side, and a constant,
+    which is returned.
+    """
+    seen = arrival.bit_seen(instants)
+    columns = [2.0 * stim.victim[seen - k] - 1 for k in range(-2, 9)]
+    for stream in (stim.left, stim.right):
+        columns += [2.0 * stream[seen - k] - 1 for k in range(-3, 4)]
+    design = np.column_stack([*columns, np.ones(instants.size)])
+    samples = np.interp(instants[None, :] + offsets[:, None], time, rx_in)
+    return np.linalg.lstsq(design, samples.T, rcond=None)[0][-1]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plot rx_in, thresholds, word outputs and eye of a lane run")
     parser.add_argument("folder", type=Path, help="run folder of bench lane, holding codes.json and lane/lane.raw")
@@ -89,6 +105,25 @@ def main():
     axis.set_xlabel("time (ns)")
     axis.set_title("word outputs at their capture edges, +-100 ps shaded, rail bands in grey")
     figure.savefig(arguments.folder / "lane_words.png")
+
+    # clock-synchronous part of rx_in around each phase's sampling instant
+    start_eye, end_eye = start, start + lane.EYE_UI * lane.UI
+    figure = Figure(figsize=(9, 4), dpi=100, layout="constrained")
+    axis = figure.subplots()
+    offsets = np.arange(-20e-12, 30e-12, 0.5e-12)
+    for name, label, style in (("cko", "even (cko)", "-"), ("ckob", "odd (ckob)", "--")):
+        edges = crossings(time, vectors[f"v(xlane.xrx.{name})"], vdd / 2, "rising")
+        instants = edges[(edges > start_eye) & (edges < end_eye)] + timing.aperture
+        levels = clock_synchronous(time, vectors["v(xlane.xrx.rx_in)"], instants, offsets, stim, result.arrival)
+        at_instant = levels[np.argmin(np.abs(offsets))]
+        print(f"plot_lane: {label} level at the instant {at_instant * 1e3:.2f} mV")
+        axis.plot(offsets * 1e12, levels * 1e3, style, label=f"{label}: {at_instant * 1e3:.1f} mV at the instant")
+    axis.axvline(0, color="black", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("time from the phase's sampling instant (ps)")
+    axis.set_ylabel("rx_in not explained by the bits (mV)")
+    axis.set_title("kickback and other clock-synchronous parts of rx_in")
+    axis.legend(fontsize=8)
+    figure.savefig(arguments.folder / "lane_kickback.png")
 
     conditioned.plot_eye(result.eye, arguments.folder / "lane_eye.png")
     print(f"plot_lane: plots written to {arguments.folder}")
