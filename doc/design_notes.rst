@@ -138,6 +138,26 @@ Threshold start with the R-2R output
    about 5.5 LSB low and recover with a time constant of 0.9 ns at tt (1.15 ns at ss). From 3 to
    4 ns they are 0.19 LSB low on average, and the compared window starts later.
 
+Error slicer kickback on one phase
+   The error slicer clocks on cko alone, so its kickback reached rx_in at the odd sampling
+   instants and never at the even ones. In the typical lane deck of commit 98ea886 at its trained
+   codes, the part of rx_in that the bits do not explain (a least-squares fit at the instants on
+   the victim's and neighbours' bits and a constant a phase) read 532.6 mV at the even and
+   538.6 mV at the odd instants. The middle of the odd conditioned opening sat 6.4 mV above the
+   even one against the shared thresholds, and the odd margin set the lane's figure (53.4
+   against 60.9 mV). A dummy slicer on ckob now copies the error slicer's input, threshold, trim
+   bank, clock and output load, and its decisions are not used.
+
+Clock balance load after the dummy slicer
+   With the dummy slicer in place the two phases' kicks had the same height, but the odd one came
+   about 1 ps earlier against its own instant and the openings still differed by 3.9 mV. The
+   sampling instant sits on the kick's rising edge, where rx_in moves by about 3.5 mV/ps. The
+   clock buffer still carried an inverter on ckob sized like the error slicer's clock devices, so
+   ckob carried one slicer load more than cko. Without it the same typical deck reads 536.7 and
+   536.0 mV at the instants, and the openings sit 10.22 mV (even) and 10.11 mV (odd) above the
+   thresholds, a difference of -0.11 mV (lane deck at the trained codes of tt, commit 616d51d,
+   schematic).
+
 Canceller gain and delay
    The first canceller reaches a full scale of only about 0.55 of the nominal coupling on its
    subtracting side (0.3 to 0.5 on the adding side) and its response centroid lags the victim's
@@ -766,6 +786,34 @@ Static code devices in the lane deck
    slicers' cal and trim decode (170 devices) stays, because the mismatch draws follow the device
    order in the slicer netlist, and the delay line's decode stays because the block runs probe its
    internal nodes.
+
+Slicer decode in the lane deck
+   The deck now runs each slicer as slicer_core, the slicer cell without its cal inverter and
+   trim decode (34 of its 71 transistors), which the lane bench splits off the cell by
+   connection. A node is static when every transistor that drives it has a static gate and
+   reaches only static nodes, starting from cal, the trim inputs and the rails. The decode's
+   outputs (calb and the ten bank enables) become code nodes, set by a switch-level evaluation of
+   the same decode devices, so a changed cell either fails the split or carries its change into
+   the lane. The kept devices keep the mismatch draws that follow the cell's device order. With
+   the dummy slicer and the bus's two canceller banks also in the deck, the typical deck at its
+   trained codes took 1,055 CPU s against 1,078 s for the deck of 98ea886 at the same codes, run
+   side by side on a loaded machine (3.30 against 3.37 s a bit), so the two additions cost about
+   what the decode saved. Against the 600 s that the deck of 98ea886 took in its clean
+   ``.ci/run``, that is about 590 s by ratio. This is the third recorded attempt at the deck's
+   budget of about 650 CPU s.
+
+Other levers on the lane deck
+   Device evaluation takes about 95% of the deck's CPU, and the deck needs 4.3 Newton
+   iterations a time point at its 2 ps maximum step (46,914 iterations and 10,887 time points at
+   tt, commit 616d51d). The counts below do not depend on the machine's load. The start from zero
+   volts costs no more than the rest, because a 5.6 ns slice needed 2,177 iterations a ns against
+   2,172 for the whole deck. With 40 words the run's length is set by the bits sent, and a
+   shorter settling span only moves the measured window. vntol 10 uV with abstol 0.1 nA took
+   1.6% off the iterations of the slice, and reltol 0.002 took 1.4% off the whole deck with the
+   eye within 0.01 mV, so neither was kept. A 2.5 ps maximum step took 15% off the iterations
+   and a 3 ps step 22%, with the eye 0.12 and 0.45 mV taller, the margin 0.90 and 0.61 mV wider
+   and the phase offsets' difference at -0.65 and -0.14 mV against -0.11 mV. The step stays at
+   2 ps, and the larger steps remain in reserve.
 
 Loss ratio and the trained h1
    Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
