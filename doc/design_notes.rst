@@ -308,6 +308,14 @@ Clock buffer balance
    delay_line). MOS capacitors as the balance load left the clock-path block decks' operating
    point singular, so the load is an inverter and those decks shunt every node with 1 Tohm.
 
+Delay sweep operating point without the balance load
+   With the balance inverter gone from ckob, the block runs' delay sweep stopped at tt on
+   "Transient op failed, timestep too small" at node xclock_receiver.c_p, after gmin and source
+   stepping had met singular matrices at the delay line's switch devices. The same deck solved
+   with the old clock buffer, and without KLU. ckob now drives a copy of the deserialiser's
+   2-fin clock inverter into the gates of that inverter's next stage, which balances the one pin
+   that cko still has alone, and the sweep decks of tt, ss and ff start again with KLU.
+
 Time step at the balance load
    With the repaired clock path the ff lane stopped at 4.3 ns on a time step of 2.5e-24 s, the
    log naming node rxreset (the .ci/run of d22a762). Shortened runs of the same deck to 5.5 ns
