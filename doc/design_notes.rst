@@ -156,7 +156,9 @@ Clock balance load after the dummy slicer
    ckob carried one slicer load more than cko. Without it the same typical deck reads 536.7 and
    536.0 mV at the instants, and the openings sit 10.22 mV (even) and 10.11 mV (odd) above the
    thresholds, a difference of -0.11 mV (lane deck at the trained codes of tt, commit 616d51d,
-   schematic).
+   schematic). With the clock buffer as it now stands (Clock path, Delay sweep operating point
+   without the balance load), bench lane at commit 3761252 places the even and odd openings
+   8.95 and 9.22 mV above the thresholds at tt and 10.51 and 9.58 mV at ss.
 
 Canceller gain and delay
    The first canceller reaches a full scale of only about 0.55 of the nominal coupling on its
