@@ -825,6 +825,16 @@ Other levers on the lane deck
    and the phase offsets' difference at -0.65 and -0.14 mV against -0.11 mV. The step stays at
    2 ps, and the larger steps remain in reserve.
 
+Model agreement with the bus banks
+   With the bus's two canceller banks on the victim pad, bench lane at tt (commit 3761252) gave a
+   transistor eye of 117.79 mV against the model's 143.33 mV, so eye_height_error_pct read 21.68
+   against its limit of 20. The same deck without the banks, at the same codes, gave 123.49 mV
+   (16.1%). The banks load the pad in the lane deck, but no block run that builds the model
+   carries them, so the model neither sees their load nor trains its phase with it. At the
+   trained codes the conditioned eye is tallest 9.8 ps (even) and 6.5 ps (odd) after the trained
+   instant with the banks, against 8.0 and 5.7 ps without them. The banks are not yet in the
+   block runs' receiver load. At ss the same run read 15.19%.
+
 Loss ratio and the trained h1
    Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
    at tt sits on the edge between 6 and 7 codes of h1. Recomputed from the same five transient
