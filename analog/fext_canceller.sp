@@ -1,6 +1,12 @@
 * FEXT canceller
 
-.subckt fext_canceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss
+.subckt fext_canceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vdd vss
+
+* range decode
+* The logic sets range when the termination's calibration code is below RANGE_BELOW (17), found
+* at tt 15, ff 7, ss 26, ss with res_scale 0.85 and cap_scale 0.90 15, and ff with 1.15 and 1.10 18.
+Nrangep range_b range vdd vdd pmos_lvt l=20n nfin=1 $ static, drives only bootstrap resistors
+Nrangen range_b range vss vss nmos_lvt l=20n nfin=1
 
 * left sign decode
 Nlsbp lsign_b lsign vdd vdd pmos_lvt l=20n nfin=4 $ turns the 13 fF header gate on in about 30 ps
@@ -96,7 +102,7 @@ Nrgn3b rgn3 rgi3 vss vss nmos_lvt l=20n nfin=1
 
 * bank and inverting stages
 Xcore left right sum lsign lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
-+ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 linv rinv vdd vss
++ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 range_b linv rinv vdd vss
 + fext_canceller_core
 
 * wire loads
@@ -116,19 +122,23 @@ Cw_rgp2_m rgp2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi2_m rgi2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp3_m rgp3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi3_m rgi3_m vss {0.15e-15*cap_scale*wire_scale}
+Cw_range_b range_b vss {0.15e-15*cap_scale*wire_scale}
 .ends fext_canceller
 
 * The lane takes the decoded gate levels from the logic, so it instantiates this core alone.
 * linv and rinv come out as ports so that benches probe them in either subcircuit.
 .subckt fext_canceller_core left right sum lsign lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
-+ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 linv rinv vdd vss
++ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 range_b linv rinv vdd vss
 
 * keeper level for idle plates
 * Every idle plate is held at 0.75*VDD, the middle of the POD swing, through its own
 * 100 kohm, so it neither floats nor couples the pad into rx_in, and a unit that turns on
 * steps by at most half the swing.
-Rkt vdd vkeep {100e3*res_scale}
-Rkb vkeep vss {300e3*res_scale}
+* The divider is stiff (7.5 kohm for 12 uW), because the keepers of the units that are on carry
+* the pad's swing into vkeep. Through 75 kohm every idle plate drifted for nanoseconds after a code
+* change, which added up to 0.8 fF to each unit's measured load.
+Rkt vdd vkeep {10e3*res_scale}
+Rkb vkeep vss {30e3*res_scale}
 Ckeep vkeep vss {50e-15*cap_scale} $ holds vkeep against the plates' coupled swing
 
 * left inverting stage, powered only when lsign is set
@@ -139,35 +149,57 @@ Nlfn lvl lsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
 Rl1 left lx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
 Rl2 linv lx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
 Nlan linv lx lvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
-Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
+Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 29 fF bank, 16 to 20 ps behind an ideal capacitor
 
 * left bank, switched on the pad side
 * Switch fins scale with the unit so every bit lags by the same R*C: 1.0 to 1.5 ps behind an
 * ideal capacitor at tt, 1.8 to 2.6 ps at ss.
-Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=15 $ 15 fins a unit; more would take the idle bank past 4 fF on rx_in
-Rlg0 lgd0 lgp0 {60e3*res_scale} $ bootstrap: 60 ps with the 1 fF gate, which then follows the channel and spares the pad
-Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=30
-Rlg1 lgd1 lgp1 {30e3*res_scale}
-Nlsp2 lp2 lgp2 left vdd pmos_slvt l=20n nfin=60
-Rlg2 lgd2 lgp2 {15e3*res_scale}
-Nlsp3 lp3 lgp3 left vdd pmos_slvt l=20n nfin=120
-Rlg3 lgd3 lgp3 {7.5e3*res_scale}
-Nlip0 lp0 lgi0 linv vdd pmos_slvt l=20n nfin=3 $ transmission gate for the stage's 0.15 to 0.5 V; small, the stage's own lag dominates
-Nlin0 lp0 lgn0 linv vss nmos_slvt l=20n nfin=3
-Nlip1 lp1 lgi1 linv vdd pmos_slvt l=20n nfin=6
-Nlin1 lp1 lgn1 linv vss nmos_slvt l=20n nfin=6
-Nlip2 lp2 lgi2 linv vdd pmos_slvt l=20n nfin=12
-Nlin2 lp2 lgn2 linv vss nmos_slvt l=20n nfin=12
-Nlip3 lp3 lgi3 linv vdd pmos_slvt l=20n nfin=24
-Nlin3 lp3 lgn3 linv vss nmos_slvt l=20n nfin=24
-Rlk0 lp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 8.5 kohm at 8 GHz, so an idle unit stays a series capacitor
+Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=12 $ 12 fins a unit; more would take the idle bank past 4 fF on rx_in
+Rlg0 lgd0 lgp0 {75e3*res_scale} $ bootstrap: 60 ps with the 0.8 fF gate, which then follows the channel and spares the pad
+Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=24
+Rlg1 lgd1 lgp1 {37.5e3*res_scale}
+Nlsp2 lp2 lgp2 left vdd pmos_slvt l=20n nfin=48
+Rlg2 lgd2 lgp2 {18.75e3*res_scale}
+Nlsp3 lp3 lgp3 left vdd pmos_slvt l=20n nfin=96
+Rlg3 lgd3 lgp3 {9.375e3*res_scale}
+Nlip0 lp0 lgi0 linv vdd pmos_slvt l=20n nfin=2 $ transmission gate for the stage's 0.15 to 0.5 V; small, to keep idle plates light
+Nlin0 lp0 lgn0 linv vss nmos_slvt l=20n nfin=2
+Nlip1 lp1 lgi1 linv vdd pmos_slvt l=20n nfin=4
+Nlin1 lp1 lgn1 linv vss nmos_slvt l=20n nfin=4
+Nlip2 lp2 lgi2 linv vdd pmos_slvt l=20n nfin=8
+Nlin2 lp2 lgn2 linv vss nmos_slvt l=20n nfin=8
+Nlip3 lp3 lgi3 linv vdd pmos_slvt l=20n nfin=16
+Nlin3 lp3 lgn3 linv vss nmos_slvt l=20n nfin=16
+Rlk0 lp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 10 kohm at 8 GHz, so an idle unit stays a series capacitor
 Rlk1 lp1 vkeep {100e3*res_scale}
 Rlk2 lp2 vkeep {100e3*res_scale}
 Rlk3 lp3 vkeep {100e3*res_scale}
-Cl0 lp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.25*tau_n at tt with R_s of 330 ohm
-Cl1 lp1 sum {4.7e-15*cap_scale}
-Cl2 lp2 sum {9.4e-15*cap_scale}
-Cl3 lp3 sum {18.8e-15*cap_scale}
+Cl0 lp0 sum {1.9e-15*cap_scale} $ unit, full scale 1.9*tau_n at tt with range clear
+Cl1 lp1 sum {3.8e-15*cap_scale}
+Cl2 lp2 sum {7.6e-15*cap_scale}
+Cl3 lp3 sum {15.2e-15*cap_scale}
+
+* left range units
+* With range set, a quarter unit joins each plate through a switch of its own. The unit's pad
+* switch then carries a quarter more current, so the bit lags more. With range clear the
+* extra plate floats on its keeper. The range switch passes the stage's low levels poorly, so
+* the opposite sign gains only a few percent from range.
+Nlxr0 lxp0 lxg0 lp0 vdd pmos_slvt l=20n nfin=2 $ a sixth of the unit's fins, few to keep the idle plates light
+Rlxg0 range_b lxg0 {450e3*res_scale} $ bootstrap: 60 ps with the gate, as on the pad switches
+Rlxk0 lxp0 vkeep {100e3*res_scale}
+Clx0 lxp0 sum {0.475e-15*cap_scale} $ a quarter unit
+Nlxr1 lxp1 lxg1 lp1 vdd pmos_slvt l=20n nfin=4
+Rlxg1 range_b lxg1 {225e3*res_scale}
+Rlxk1 lxp1 vkeep {100e3*res_scale}
+Clx1 lxp1 sum {0.95e-15*cap_scale}
+Nlxr2 lxp2 lxg2 lp2 vdd pmos_slvt l=20n nfin=8
+Rlxg2 range_b lxg2 {112.5e3*res_scale}
+Rlxk2 lxp2 vkeep {100e3*res_scale}
+Clx2 lxp2 sum {1.9e-15*cap_scale}
+Nlxr3 lxp3 lxg3 lp3 vdd pmos_slvt l=20n nfin=16
+Rlxg3 range_b lxg3 {56.25e3*res_scale}
+Rlxk3 lxp3 vkeep {100e3*res_scale}
+Clx3 lxp3 sum {3.8e-15*cap_scale}
 
 * right inverting stage, powered only when rsign is set
 Nrhp rvh rsign_b vdd vdd pmos_lvt l=20n nfin=192 $ header, about 40 ohm
@@ -175,33 +207,51 @@ Nrfn rvl rsign vss vss nmos_lvt l=20n nfin=192 $ footer, about 10 ohm
 Rr1 right rx {600*res_scale} $ input resistor, 3% of load on the 20 ohm pad while the stage is on
 Rr2 rinv rx {900*res_scale} $ gain about 1 from the inverter's loaded gain of about 3
 Nran rinv rx rvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the trip near 0.42 V
-Nrap rinv rx rvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 35 fF bank, 16 to 19 ps behind an ideal capacitor
+Nrap rinv rx rvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 29 fF bank, 16 to 20 ps behind an ideal capacitor
 
 * right bank, switched on the pad side, as the left
-Nrsp0 rp0 rgp0 right vdd pmos_slvt l=20n nfin=15 $ 15 fins a unit; more would take the idle bank past 4 fF on rx_in
-Rrg0 rgd0 rgp0 {60e3*res_scale} $ bootstrap: 60 ps with the 1 fF gate, which then follows the channel and spares the pad
-Nrsp1 rp1 rgp1 right vdd pmos_slvt l=20n nfin=30
-Rrg1 rgd1 rgp1 {30e3*res_scale}
-Nrsp2 rp2 rgp2 right vdd pmos_slvt l=20n nfin=60
-Rrg2 rgd2 rgp2 {15e3*res_scale}
-Nrsp3 rp3 rgp3 right vdd pmos_slvt l=20n nfin=120
-Rrg3 rgd3 rgp3 {7.5e3*res_scale}
-Nrip0 rp0 rgi0 rinv vdd pmos_slvt l=20n nfin=3 $ transmission gate for the stage's 0.15 to 0.5 V; small, the stage's own lag dominates
-Nrin0 rp0 rgn0 rinv vss nmos_slvt l=20n nfin=3
-Nrip1 rp1 rgi1 rinv vdd pmos_slvt l=20n nfin=6
-Nrin1 rp1 rgn1 rinv vss nmos_slvt l=20n nfin=6
-Nrip2 rp2 rgi2 rinv vdd pmos_slvt l=20n nfin=12
-Nrin2 rp2 rgn2 rinv vss nmos_slvt l=20n nfin=12
-Nrip3 rp3 rgi3 rinv vdd pmos_slvt l=20n nfin=24
-Nrin3 rp3 rgn3 rinv vss nmos_slvt l=20n nfin=24
-Rrk0 rp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 8.5 kohm at 8 GHz, so an idle unit stays a series capacitor
+Nrsp0 rp0 rgp0 right vdd pmos_slvt l=20n nfin=12 $ 12 fins a unit; more would take the idle bank past 4 fF on rx_in
+Rrg0 rgd0 rgp0 {75e3*res_scale} $ bootstrap: 60 ps with the 0.8 fF gate, which then follows the channel and spares the pad
+Nrsp1 rp1 rgp1 right vdd pmos_slvt l=20n nfin=24
+Rrg1 rgd1 rgp1 {37.5e3*res_scale}
+Nrsp2 rp2 rgp2 right vdd pmos_slvt l=20n nfin=48
+Rrg2 rgd2 rgp2 {18.75e3*res_scale}
+Nrsp3 rp3 rgp3 right vdd pmos_slvt l=20n nfin=96
+Rrg3 rgd3 rgp3 {9.375e3*res_scale}
+Nrip0 rp0 rgi0 rinv vdd pmos_slvt l=20n nfin=2 $ transmission gate for the stage's 0.15 to 0.5 V; small, to keep idle plates light
+Nrin0 rp0 rgn0 rinv vss nmos_slvt l=20n nfin=2
+Nrip1 rp1 rgi1 rinv vdd pmos_slvt l=20n nfin=4
+Nrin1 rp1 rgn1 rinv vss nmos_slvt l=20n nfin=4
+Nrip2 rp2 rgi2 rinv vdd pmos_slvt l=20n nfin=8
+Nrin2 rp2 rgn2 rinv vss nmos_slvt l=20n nfin=8
+Nrip3 rp3 rgi3 rinv vdd pmos_slvt l=20n nfin=16
+Nrin3 rp3 rgn3 rinv vss nmos_slvt l=20n nfin=16
+Rrk0 rp0 vkeep {100e3*res_scale} $ keeper, far above the unit's 10 kohm at 8 GHz, so an idle unit stays a series capacitor
 Rrk1 rp1 vkeep {100e3*res_scale}
 Rrk2 rp2 vkeep {100e3*res_scale}
 Rrk3 rp3 vkeep {100e3*res_scale}
-Cr0 rp0 sum {2.35e-15*cap_scale} $ unit, full scale 2.25*tau_n at tt with R_s of 330 ohm
-Cr1 rp1 sum {4.7e-15*cap_scale}
-Cr2 rp2 sum {9.4e-15*cap_scale}
-Cr3 rp3 sum {18.8e-15*cap_scale}
+Cr0 rp0 sum {1.9e-15*cap_scale} $ unit, full scale 1.9*tau_n at tt with range clear
+Cr1 rp1 sum {3.8e-15*cap_scale}
+Cr2 rp2 sum {7.6e-15*cap_scale}
+Cr3 rp3 sum {15.2e-15*cap_scale}
+
+* right range units, as the left
+Nrxr0 rxp0 rxg0 rp0 vdd pmos_slvt l=20n nfin=2
+Rrxg0 range_b rxg0 {450e3*res_scale}
+Rrxk0 rxp0 vkeep {100e3*res_scale}
+Crx0 rxp0 sum {0.475e-15*cap_scale} $ a quarter unit
+Nrxr1 rxp1 rxg1 rp1 vdd pmos_slvt l=20n nfin=4
+Rrxg1 range_b rxg1 {225e3*res_scale}
+Rrxk1 rxp1 vkeep {100e3*res_scale}
+Crx1 rxp1 sum {0.95e-15*cap_scale}
+Nrxr2 rxp2 rxg2 rp2 vdd pmos_slvt l=20n nfin=8
+Rrxg2 range_b rxg2 {112.5e3*res_scale}
+Rrxk2 rxp2 vkeep {100e3*res_scale}
+Crx2 rxp2 sum {1.9e-15*cap_scale}
+Nrxr3 rxp3 rxg3 rp3 vdd pmos_slvt l=20n nfin=16
+Rrxg3 range_b rxg3 {56.25e3*res_scale}
+Rrxk3 rxp3 vkeep {100e3*res_scale}
+Crx3 rxp3 sum {3.8e-15*cap_scale}
 
 * wire loads
 Cw_left left vss {1e-15*cap_scale*wire_scale}
@@ -258,4 +308,21 @@ Cw_rp0 rp0 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rp1 rp1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rp2 rp2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_rp3 rp3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxp0 lxp0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxg0 lxg0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxp1 lxp1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxg1 lxg1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxp2 lxp2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxg2 lxg2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxp3 lxp3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_lxg3 lxg3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxp0 rxp0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxg0 rxg0 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxp1 rxp1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxg1 rxg1 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxp2 rxp2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxg2 rxg2 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxp3 rxp3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_rxg3 rxg3 vss {0.15e-15*cap_scale*wire_scale}
+Cw_range_b_core range_b vss {0.15e-15*cap_scale*wire_scale}
 .ends fext_canceller_core

@@ -12,7 +12,7 @@ import numpy as np
 
 from cosfex import lane as lanebench
 from cosfex import mismatch
-from cosfex.codes import termination_lines
+from cosfex.codes import cancel_range_for, termination_lines
 from cosfex.model import EDGES, SIDES, UI
 from cosfex.raw import crossings, read_raw
 from cosfex.spice import ROOT, Corner, run
@@ -61,7 +61,7 @@ PORTS = {
     "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
     "driver": "data enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
     "termination": "pad t0 t1 t2 t3 t4 vdd vss",
-    "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss",
+    "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vdd vss",
     "slicer": "in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd vss",
     "dfe_select": "eh ehb el elb oh ohb ol olb ck ckb force_hi force_lo even odd vdd vss",
     "clock_receiver": "wck wckb enable ck ckb vdd vss",
@@ -158,7 +158,8 @@ def receiver_load(vdd, termination, cancel=(0, 0)):
         for name, bit in zip((f"{prefix}sign", f"{prefix}0", f"{prefix}1", f"{prefix}2", f"{prefix}3"), bits):
             lines.append(f"Vcancel_{name} c_{name} 0 {vdd if bit else 0}")
             names.append(f"c_{name}")
-    lines.append("Xcanceller left_far right_far rx_in " + " ".join(names) + " vrx vss fext_canceller")
+    lines.append(f"Vcancel_range c_range 0 {vdd if cancel_range_for(termination) else 0}")
+    lines.append("Xcanceller left_far right_far rx_in " + " ".join(names) + " c_range vrx vss fext_canceller")
 
     # slicer clocks and thresholds
     for name, inverted in (("cko", False), ("ckob", True)):

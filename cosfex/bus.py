@@ -1,7 +1,6 @@
 """Neighbour canceller banks on the victim pad"""
 
-from cosfex.canceller import ROOT, CancellerError, series_resistor, subckt_ports
-from cosfex.codes import sign_magnitude
+from cosfex.canceller import CORE_PORTS, ROOT, CancellerError, gate_levels, series_resistor, subckt_ports
 
 SIDES = ("left", "right")
 PREFIX = {"left": "l", "right": "r"}
@@ -14,21 +13,6 @@ BEYOND_OHM = 40.0
 BEYOND_PAD = 200e-15
 
 
-def gate_levels(code):
-    """Gate levels (0 or 1) of one side of fext_canceller_core at a signed code, by port suffix.
-
-    A pad switch (gd) is on when its gate is low, which needs its bit set and the sign clear;
-    a stage switch (gi low, gn high) needs its bit and the sign both set.
-    """
-    sign, *magnitude = sign_magnitude(code, 4)
-    levels = {"sign": sign, "sign_b": 1 - sign}
-    for index, bit in enumerate(magnitude):
-        levels[f"gd{index}"] = 1 - (bit & (1 - sign))
-        levels[f"gi{index}"] = 1 - (bit & sign)
-        levels[f"gn{index}"] = bit & sign
-    return levels
-
-
 def side_ports(node):
     """The core's ports of one side, named node_suffix, in the core's own order."""
     gates = [f"{node}_{gate}{index}" for gate in ("gd", "gi", "gn") for index in range(4)]
@@ -37,11 +21,7 @@ def side_ports(node):
 
 def check_core():
     """The banks wire the core by this port list; a changed core must fail here."""
-    wanted = ["left", "right", "sum"]
-    for prefix in ("l", "r"):
-        wanted += [f"{prefix}sign", f"{prefix}sign_b"]
-        wanted += [f"{prefix}{gate}{index}" for gate in ("gd", "gi", "gn") for index in range(4)]
-    wanted += ["linv", "rinv", "vdd", "vss"]
+    wanted = ["left", "right", "sum", *CORE_PORTS, "linv", "rinv", "vdd", "vss"]
     found = subckt_ports(ROOT / "analog" / "fext_canceller.sp", "fext_canceller_core")
     if found != wanted:
         raise CancellerError(f"fext_canceller_core ports are {' '.join(found)}, the bus banks wire "
@@ -91,7 +71,8 @@ def bank_lines(pad, left_pad, right_pad, codes, vdd, supply="vnb", ground="vss")
                 lines.append(f"V{node}_{suffix} {node}_{suffix} 0 {vdd if level else 0}")
             ports[side] = side_ports(node)
 
-        # the bank
+        # the bank, with the range bit that the victim's own termination code gives
+        lines.append(f"V{name}_range_b {name}_range_b 0 {0 if codes.cancel_range else vdd}")
         lines.append(f"X{name} {inputs['left']} {inputs['right']} {rx_in} {ports['left']} {ports['right']} "
-                     f"{name}_linv {name}_rinv {supply} {ground} fext_canceller_core")
+                     f"{name}_range_b {name}_linv {name}_rinv {supply} {ground} fext_canceller_core")
     return lines

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import spice
-from cosfex.codes import TYPICAL, calibrated_termination, termination_lines
+from cosfex.codes import TYPICAL, calibrated_termination, cancel_range_for, termination_lines
 from cosfex.raw import RawError, read_raw
 
 ROOT = spice.ROOT
@@ -281,8 +281,10 @@ def code_bits(code):
     return [int(code < 0)] + [(magnitude >> bit) & 1 for bit in range(4)]
 
 
-def code_nodes(code_left, code_right):
-    """Level (0 or 1) of each canceller code port for a pair of codes."""
+def code_nodes(code_left, code_right, cancel_range=0):
+    """Level (0 or 1) of each canceller code port for a pair of codes and the range bit."""
+    if cancel_range not in (0, 1) or isinstance(cancel_range, bool):
+        raise CancellerError(f"the range bit must be 0 or 1, not {cancel_range!r}")
     nodes = {}
     for side, code in (("left", code_left), ("right", code_right)):
         sign, *magnitude = code_bits(code)
@@ -290,10 +292,38 @@ def code_nodes(code_left, code_right):
         nodes[f"{prefix}sign"] = sign
         for bit, level in enumerate(magnitude):
             nodes[f"{prefix}{bit}"] = level
+    nodes["range"] = cancel_range
     return nodes
 
 
 CODE_PORTS = tuple(code_nodes(0, 0))
+
+
+def gate_levels(code):
+    """Gate levels (0 or 1) of one side of fext_canceller_core at a signed code, by port suffix.
+
+    A pad switch (gd) is on when its gate is low, which needs its bit set and the sign clear;
+    a stage switch (gi low, gn high) needs its bit and the sign both set.
+    """
+    sign, *magnitude = code_bits(code)
+    levels = {"sign": sign, "sign_b": 1 - sign}
+    for gate in ("gd", "gi", "gn"):
+        for index, bit in enumerate(magnitude):
+            levels[f"{gate}{index}"] = {"gd": 1 - (bit & (1 - sign)), "gi": 1 - (bit & sign), "gn": bit & sign}[gate]
+    return levels
+
+
+def core_levels(code_left, code_right, cancel_range=0):
+    """Level of each decoded port of fext_canceller_core, in the core's port order."""
+    code_nodes(code_left, code_right, cancel_range)
+    levels = {}
+    for side, code in (("left", code_left), ("right", code_right)):
+        levels.update({f"{PREFIX[side]}{suffix}": level for suffix, level in gate_levels(code).items()})
+    levels["range_b"] = 1 - cancel_range
+    return levels
+
+
+CORE_PORTS = tuple(core_levels(0, 0))
 
 
 # the deck
@@ -302,15 +332,16 @@ class Plan:
     """One transient: the neighbours' near-end levels and the codes over time.
 
     levels[side] lists (time, level) changes of that neighbour's source, each a LINE_EDGE ramp
-    starting at time; codes lists (time, code_left, code_right), the first at time 0.
+    starting at time; codes lists (time, code_left, code_right), the first at time 0. The range
+    bit holds for the whole run.
     """
 
     stop: float
     levels: dict
     codes: list
     clocked: bool = True
-    saved: tuple = ("v(rx_in)", "v(left)", "v(right)", "v(victim)", "i(vcx)",
-                    "v(xcanceller.linv)", "v(xcanceller.rinv)")
+    cancel_range: int = 0
+    saved: tuple = ("v(rx_in)", "v(left)", "v(right)", "v(victim)", "i(vcx)", "v(linv)", "v(rinv)")
 
 
 def subckt_ports(path, name):
@@ -325,10 +356,11 @@ def check_ports():
     """The bench wires the blocks by these port lists; a changed block must fail here."""
     wanted = {"termination": ["pad", "t0", "t1", "t2", "t3", "t4", "vdd", "vss"],
               "fext_canceller": ["left", "right", "sum", *CODE_PORTS, "vdd", "vss"],
+              "fext_canceller_core": ["left", "right", "sum", *CORE_PORTS, "linv", "rinv", "vdd", "vss"],
               "slicer": ["in", "thr", "clk", "cal", "tsign", "t0", "t1", "t2", "t3", "t4", "q", "qb",
                          "vdd", "vss"]}
     for name, ports in wanted.items():
-        found = subckt_ports(ROOT / "analog" / f"{name}.sp", name)[:len(ports) + 1]
+        found = subckt_ports(ROOT / "analog" / f"{name.removesuffix('_core')}.sp", name)[:len(ports) + 1]
         found = [port for port in found if "=" not in port]
         if found != ports:
             raise CancellerError(f"{name} ports are {' '.join(found)}, the bench wires {' '.join(ports)}")
@@ -369,12 +401,14 @@ def deck(corner, plan, title, rs, termination=TYPICAL.termination):
     # receiver input network as in the receiver
     lines += [*termination_lines("victim", termination, vdd),
               f"Rs victim rx_in {{{rs}}}", "Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}"]
-    ports = " ".join(f"c_{port}" for port in CODE_PORTS)
-    lines.append(f"Xcanceller left right rx_in {ports} vcx vss fext_canceller")
 
-    # codes as logic levels, stepped at the plan's times
-    for port in CODE_PORTS:
-        changes = [(moment, code_nodes(left, right)[port]) for moment, left, right in plan.codes]
+    # The core takes the decoded gate levels, as in the lane, so that no static decoder runs.
+    ports = " ".join(f"c_{port}" for port in CORE_PORTS)
+    lines.append(f"Xcanceller left right rx_in {ports} linv rinv vcx vss fext_canceller_core")
+
+    # codes as decoded logic levels, stepped at the plan's times
+    for port in CORE_PORTS:
+        changes = [(moment, core_levels(left, right, plan.cancel_range)[port]) for moment, left, right in plan.codes]
         first = changes[0][1]
         lines.append(f"Vc_{port} c_{port} 0 PWL({pwl(stepped(changes[1:], CODE_EDGE, 0.0, vdd, first))})")
 
@@ -393,12 +427,13 @@ def deck(corner, plan, title, rs, termination=TYPICAL.termination):
         lines += [f"V{name} {name}_src 0 {source}", f"R{name} {name}_src {name} {CLOCK_OHM}",
                   f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}"]
 
-    # five slicers on rx_in, each output loaded by a dfe_select input
+    # Five slicers on rx_in, each output loaded by a dfe_select input while clocked. An unclocked
+    # slicer holds its outputs, so their loads cannot reach rx_in and are left out.
     lines.append("Vzero zero 0 0")
     for slicer, threshold, clock_net in SLICERS:
         lines.append(f"X{slicer} rx_in {threshold} {clock_net} zero zero zero zero zero zero zero "
                      f"{slicer}_q {slicer}_qb vdd vss slicer")
-        for output in ("q", "qb"):
+        for output in ("q", "qb") if plan.clocked else ():
             lines += [f"N{slicer}{output}n {slicer}_{output}_load {slicer}_{output} vss vss nmos_lvt l=20n nfin=2",
                       f"N{slicer}{output}p {slicer}_{output}_load {slicer}_{output} vdd vdd pmos_lvt l=20n nfin=2"]
 
@@ -447,12 +482,13 @@ def bit_levels(bits, first):
 FIRST_BIT = 0.2e-9
 
 
-def coupling_run(corner, folder, seed, rs, count=PATTERN_BITS, report=print, termination=TYPICAL.termination):
+def coupling_run(corner, folder, seed, rs, count=PATTERN_BITS, report=print, termination=TYPICAL.termination,
+                 cancel_range=0):
     """tau_n of both neighbours from one random-data run, victim quiet, canceller off."""
     bits = random_bits(seed, WARMUP_BITS + count)
     stop = FIRST_BIT + (WARMUP_BITS + count) * UI
     plan = Plan(stop=stop, levels={side: bit_levels(bits[side], FIRST_BIT) for side in SIDES},
-                codes=[(0.0, 0, 0)])
+                codes=[(0.0, 0, 0)], cancel_range=cancel_range)
     time, vectors, seconds = simulate(corner, folder, f"coupling_seed{seed}", plan, rs, report, termination)
     start = FIRST_BIT + WARMUP_BITS * UI
     return coupling_from_waveforms(time, vectors, start, stop, seed, seconds)
@@ -498,7 +534,7 @@ class Schedule:
 
 
 def response_plan(codes, clocked=False, power_bits=0, start=RESPONSE_START, long_edges=True,
-                  references=True):
+                  references=True, cancel_range=0):
     """Reference segments for each side at code 0, then each side at each code, alternating.
 
     Each segment sets its code, launches a rising edge on its side's neighbour after
@@ -546,7 +582,7 @@ def response_plan(codes, clocked=False, power_bits=0, start=RESPONSE_START, long
         stop += 2 * power_bits * UI
         for side in SIDES:
             levels[side].append((stop, 0))
-    plan = Plan(stop=stop + 0.1e-9, levels=levels, codes=schedule, clocked=clocked)
+    plan = Plan(stop=stop + 0.1e-9, levels=levels, codes=schedule, clocked=clocked, cancel_range=cancel_range)
     return Schedule(plan=plan, launches=launches, long_launches=long_launches, power=power)
 
 
@@ -819,12 +855,15 @@ def superpose(bits, rising, falling, step, settle=True):
     return out[lead:lead + int(round(bits.size * per))]
 
 
-def response(corner, folder, report=print, termination=TYPICAL.termination):
+def response(corner, folder, report=print, termination=TYPICAL.termination, cancel_range=None):
     """Canceller responses and tau_n at a corner (a cosfex.spice.Corner), run in folder, with the
-    termination at its code."""
+    termination at its code. The range bit is the one the logic sets from that code unless given."""
     started = clock.process_time()
     rs = series_resistor()
-    schedule = response_plan(UNIT_CODES + FULL_CODES)
+    if cancel_range is None:
+        cancel_range = cancel_range_for(termination)
+    report(f"canceller: range bit {cancel_range} at termination code {termination}")
+    schedule = response_plan(UNIT_CODES + FULL_CODES, cancel_range=cancel_range)
     time, vectors, seconds = simulate(corner, Path(folder), "response", schedule.plan, rs, report,
                                       termination)
     windows = edge_windows(time, vectors, schedule.launches)
@@ -863,7 +902,7 @@ def clock_template(time, values, end):
     return template - template.mean(), grid[0]
 
 
-def line_edges_plan():
+def line_edges_plan(cancel_range=0):
     """Long edges of each side launched on the random runs' bit grid, once from an even and
     once from an odd bit, since the slicers load rx_in differently in their two clock phases."""
     spacing = int(round(LONG_SPACING / UI))
@@ -877,13 +916,14 @@ def line_edges_plan():
             levels[side] += [(rise, 1), (rise + spacing * UI, 0)]
             launches[parity].append((side, 0, rise, rise + spacing * UI))
             index += 2 * spacing
-    plan = Plan(stop=FIRST_BIT + (index + 1) * UI, levels=levels, codes=[(0.0, 0, 0)], clocked=True)
+    plan = Plan(stop=FIRST_BIT + (index + 1) * UI, levels=levels, codes=[(0.0, 0, 0)], clocked=True,
+                cancel_range=cancel_range)
     return plan, launches
 
 
-def line_edges(corner, folder, rs, report=print, termination=TYPICAL.termination):
+def line_edges(corner, folder, rs, report=print, termination=TYPICAL.termination, cancel_range=0):
     """Step responses of both lines, from each clock phase, from a clocked run of long edges."""
-    plan, launches = line_edges_plan()
+    plan, launches = line_edges_plan(cancel_range)
     time, vectors, seconds = simulate(corner, folder, "edges", plan, rs, report, termination)
     template = clock_template(time, vectors["v(rx_in)"], QUIET_START)
     steps = {parity: long_steps(time, vectors, launches[parity], template) for parity in (0, 1)}
@@ -979,7 +1019,7 @@ CAP_FREQUENCY = 8e9
 LOW_FREQUENCY = 1e9
 
 
-def capacitance_deck(corner, rs, cases, termination=TYPICAL.termination):
+def capacitance_deck(corner, rs, cases, termination=TYPICAL.termination, cancel_range=0):
     """AC runs of the input network at each (code_left, code_right): the canceller's capacitance
     on rx_in (current into its sum port over the rx_in voltage) and, at full code, on each pad
     (current into its port over the pad voltage, the pad driven from the neighbour's near end).
@@ -1000,34 +1040,45 @@ def capacitance_deck(corner, rs, cases, termination=TYPICAL.termination):
               "Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}", "Irx 0 rx_in dc 0 ac 0", "Vsense_sum rx_in sum 0"]
     ports = " ".join(f"c_{port}" for port in CODE_PORTS)
     lines.append(f"Xcanceller left_port right_port sum {ports} vcx vss fext_canceller")
-    first = code_nodes(*cases[0])
+    first = code_nodes(*cases[0], cancel_range)
     lines += [f"Vc_{port} c_{port} 0 {vdd * first[port]}" for port in CODE_PORTS]
     control = [".control"]
-    omega = 2 * np.pi * CAP_FREQUENCY
-    low = 2 * np.pi * LOW_FREQUENCY
     for index, (left, right) in enumerate(cases):
-        nodes = code_nodes(left, right)
+        nodes = code_nodes(left, right, cancel_range)
         control += [f"alter vc_{port} dc = {vdd * nodes[port]}" for port in CODE_PORTS]
-        control += ["alter irx ac = 1", f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",
-                    f"let crx{index} = imag(i(vsense_sum)/v(rx_in))/{omega}", f"print crx{index}",
+        control += ["alter irx ac = 1", *capacitance_lines(f"crx{index}", "vsense_sum", "rx_in", CAP_FREQUENCY),
                     "alter irx ac = 0"]
         for side in SIDES:
             if abs(left if side == "left" else right) != 15:
                 continue
-            control += [f"alter v{side} ac = 1", f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",
-                        f"let cpad{index}{side} = imag(i(vsense_{side})/v({side}))/{omega}",
-                        f"print cpad{index}{side}", f"ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}",
-                        f"let clow{index}{side} = imag(i(vsense_{side})/v({side}))/{low}",
-                        f"print clow{index}{side}", f"alter v{side} ac = 0"]
+            control += [f"alter v{side} ac = 1",
+                        *capacitance_lines(f"cpad{index}{side}", f"vsense_{side}", side, CAP_FREQUENCY),
+                        *capacitance_lines(f"clow{index}{side}", f"vsense_{side}", side, LOW_FREQUENCY),
+                        f"alter v{side} ac = 0"]
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def capacitances(corner, folder, rs, report=print, termination=TYPICAL.termination):
+def capacitance_lines(name, sense, node, frequency):
+    """Control lines of one ac point that print as name the capacitance that the current through
+    the sense source sees at node: the imaginary part of current over voltage, over omega."""
+    omega = 2 * np.pi * frequency
+    return [f"ac lin 1 {frequency:g} {frequency:g}", f"let {name} = imag(i({sense})/v({node}))/{omega:.9g}",
+            f"print {name}"]
+
+
+def capacitances(corner, folder, rs, report=print, termination=TYPICAL.termination, cancel_range=0):
     """rx_in capacitance of the canceller at every code of each side, and pad capacitance at
     full code, in F. Returns (rx_in by (left, right) codes, pad by (side, code), low-frequency pad)."""
     cases = [(0, 0)] + [(code, 0) for code in CODES if code] + [(0, code) for code in CODES if code]
-    done = spice.run(folder, "capacitance", capacitance_deck(corner, rs, cases, termination), report=report)
+    done = spice.run(folder, "capacitance", capacitance_deck(corner, rs, cases, termination, cancel_range),
+                     report=report)
+    return (*capacitance_results(done, cases), done.cpu_seconds)
+
+
+def capacitance_results(done, cases):
+    """rx_in capacitance by (left, right) codes, and pad capacitance at 8 and 1 GHz by (side, code),
+    read from a finished capacitance run; every value must be there."""
     names = [f"crx{index}" for index in range(len(cases))]
     pads = [(index, side) for index, case in enumerate(cases) for side, code in zip(SIDES, case)
             if abs(code) == 15]
@@ -1036,16 +1087,17 @@ def capacitances(corner, folder, rs, report=print, termination=TYPICAL.terminati
     rx_in = {case: values[f"crx{index}"] for index, case in enumerate(cases)}
     pad = {(side, cases[index][SIDES.index(side)]): values[f"cpad{index}{side}"] for index, side in pads}
     low = {(side, cases[index][SIDES.index(side)]): values[f"clow{index}{side}"] for index, side in pads}
-    return rx_in, pad, low, done.cpu_seconds
+    return rx_in, pad, low
 
 
 # ideal capacitors, to check the model that the lag is measured against
-def ideal_check(corner, folder, rs, result, windows, rs_ohms, report=print, termination=TYPICAL.termination):
+def ideal_check(corner, folder, rs, result, windows, rs_ohms, report=print, termination=TYPICAL.termination,
+                cancel_range=0):
     """Lag of an ideal capacitor (the full code's C*R, on the left pad) against the ideal-capacitor
     model that every code's lag is read against, from a run of the reference segments."""
     load = sum(result.loads[("left", unit)] for unit in UNITS)
     farads = load / (rs_ohms + PAD_OHM)
-    schedule = response_plan((), long_edges=False)
+    schedule = response_plan((), long_edges=False, cancel_range=cancel_range)
     text = deck(corner, schedule.plan, "ideal", rs, termination)
     text = text.replace("Xcanceller", f"Cideal left rx_in {farads:.6e}\nXcanceller", 1)
     done = spice.run(folder, "ideal", text, raw="canceller.raw", report=report)
@@ -1096,13 +1148,16 @@ def bench(corner, report=print):
     rs_ohms = series_ohms(rs, corner.res_scale)
     figures, failures, seconds = {}, [], {}
 
-    # termination at its calibrated code, as the driver bench sets it in the lane
+    # termination at its calibrated code, as the driver bench sets it in the lane, and the range
+    # bit that the logic sets from it
     termination, figures["termination_ohm"] = calibrated_termination(corner, corner.sub("termination"), report)
     figures["termination_code"] = termination
+    selected = cancel_range_for(termination)
+    figures["cancel_range"] = selected
 
     # tau_n on transistor random data, victim quiet, canceller off
     runs = [coupling_run(corner, corner.sub(f"coupling_seed{seed}"), seed, rs, report=report,
-                         termination=termination) for seed in PATTERN_SEEDS]
+                         termination=termination, cancel_range=selected) for seed in PATTERN_SEEDS]
     seconds["coupling"] = sum(run.cpu_seconds for run in runs)
     tau_pole = float(np.mean([run.tau_pole for run in runs]))
     direct = {(side, run.seed): run.tau[side] for run in runs for side in SIDES}
@@ -1111,7 +1166,7 @@ def bench(corner, report=print):
 
     # The same fit on the same patterns rebuilt from the lines' step responses shows that they
     # superpose; on 4096-bit patterns it no longer depends on the pattern drawn.
-    edges = line_edges(corner, corner.sub("edges"), rs, report, termination)
+    edges = line_edges(corner, corner.sub("edges"), rs, report, termination, selected)
     seconds["edges"] = edges.cpu_seconds
     long, error = {}, 0.0
     for seed in PATTERN_SEEDS:
@@ -1136,11 +1191,32 @@ def bench(corner, report=print):
         failures.append(f"the step responses rebuild the transistor random-data fit only within "
                         f"{error * 100:.2f}%, over {SUPERPOSITION_LIMIT * 100:.0f}%")
 
+    # every code at both range settings, the logic's own first
+    for cancel_range in (selected, 1 - selected):
+        found, missed, result, waveforms, spent = range_figures(corner, rs, rs_ohms, termination, cancel_range,
+                                                                tau_n, tau_pole, report)
+        failures += [f"range {cancel_range}: {failure}" for failure in missed]
+        figures.update({f"{name}_range{cancel_range}": value for name, value in found.items()
+                        if not name.startswith(("lag_left", "lag_right", "additivity_"))})
+        if cancel_range == selected:
+            figures.update(found)
+            kept = result, waveforms
+        seconds.update({f"{name}_range{cancel_range}": value for name, value in spent.items()})
+
+    figures["response_cpu_seconds"] = seconds[f"response_range{selected}"]
+    figures["cpu_seconds"] = sum(seconds.values())
+    return figures, failures, kept[0], kept[1]
+
+
+def range_figures(corner, rs, rs_ohms, termination, cancel_range, tau_n, tau_pole, report=print):
+    """Figures, failed checks, response and waveforms of every code at one setting of the range bit."""
+    figures, failures, seconds = {}, [], {}
+
     # edge responses, rebuilt codes and direct checks
-    schedule = response_plan(UNIT_CODES + FULL_CODES + CHECK_CODES, power_bits=16)
+    schedule = response_plan(UNIT_CODES + FULL_CODES + CHECK_CODES, power_bits=16, cancel_range=cancel_range)
     power_windows = schedule.power
-    time, vectors, seconds["response"] = simulate(corner, corner.sub("response"), "response", schedule.plan, rs,
-                                                  report, termination)
+    time, vectors, seconds["response"] = simulate(corner, corner.sub(f"response_range{cancel_range}"), "response",
+                                                  schedule.plan, rs, report, termination)
     windows = edge_windows(time, vectors, schedule.launches)
     result = build_response(corner, windows, long_steps(time, vectors, schedule.long_launches),
                             reference_pole(windows), rs_ohms, seconds["response"])
@@ -1178,8 +1254,8 @@ def bench(corner, report=print):
     figures["power_off_mw"] = -np.mean(vectors["i(vcx)"][time < RESPONSE_START]) * corner.vdd * 1e3
 
     # ideal capacitors against their model
-    lag, farads, seconds["ideal"] = ideal_check(corner, corner.sub("ideal"), rs, result, windows, rs_ohms, report,
-                                                termination)
+    lag, farads, seconds["ideal"] = ideal_check(corner, corner.sub(f"ideal_range{cancel_range}"), rs, result,
+                                                windows, rs_ohms, report, termination, cancel_range)
     figures["ideal_model_lag_ps"] = lag * 1e12
     figures["ideal_capacitor_ff"] = farads * 1e15
     if abs(lag) > IDEAL_LIMIT:
@@ -1187,8 +1263,8 @@ def bench(corner, report=print):
                         f"{lag * 1e12:.2f} ps")
 
     # capacitances
-    rx_in, pad, low, seconds["capacitance"] = capacitances(corner, corner.sub("capacitance"), rs, report,
-                                                            termination)
+    rx_in, pad, low, seconds["capacitance"] = capacitances(corner, corner.sub(f"capacitance_range{cancel_range}"),
+                                                            rs, report, termination, cancel_range)
     off = rx_in[(0, 0)] / 2
     figures["rx_in_cap_off_ff"] = off * 1e15
     for code in CODES:
@@ -1200,9 +1276,9 @@ def bench(corner, report=print):
     figures["pad_cap_full_1ghz_ff"] = max(low[(side, 15)] for side in SIDES) * 1e15
     figures["opposite_pad_cap_full_ff"] = max(pad[(side, -15)] for side in SIDES) * 1e15
 
-    figures["response_cpu_seconds"] = seconds["response"]
-    figures["cpu_seconds"] = sum(seconds.values())
-    return figures, failures, result, (time, vectors, windows)
+    return figures, failures, result, windows, seconds
+
+
 
 
 def plot_waveforms(path, result, windows, corner_name):
@@ -1243,7 +1319,7 @@ def main(argv=None):
     try:
         corner = spice.corner_from_environment()
         print(f"canceller: corner {corner.name}, R_s {series_resistor()}", flush=True)
-        figures, failures, result, (_, _, windows) = bench(corner)
+        figures, failures, result, windows = bench(corner)
         plot_waveforms(corner.folder / "canceller_waveforms.png", result, windows, corner.name)
     except (CancellerError, spice.SpiceError, RawError, OSError) as error:
         print(f"canceller: error: {error}", file=sys.stderr)
@@ -1252,7 +1328,8 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     with (corner.folder / "canceller_figures.json").open("w") as handle:
-        json.dump({"corner": corner.name, "figures": figures}, handle, indent=1)
+        label = f"{corner.name} res {corner.res_scale:g} cap {corner.cap_scale:g}"
+        json.dump({"corner": corner.name, "label": label, "figures": figures}, handle, indent=1)
     for failure in failures:
         print(f"canceller: check failed: {failure}", file=sys.stderr)
     return 1 if failures else 0

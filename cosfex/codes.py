@@ -16,9 +16,10 @@ class Codes:
     A trim code is signed, -31..31, and a positive code sets tsign, which moves the slicer's trip
     point up. A canceller code is signed, -15..15: a positive code drives the bank from the
     neighbour's pad (the sign that cancels an inductively coupled neighbour), a negative code
-    from the inverting stage. DAC codes give V(n) = VDD * (64 + n) / 128. The driver's pull-down
-    and pull-up codes and the termination code come from the impedance calibration, and a
-    termination code of 0 disables the termination.
+    from the inverting stage. cancel_range adds a quarter to every unit of the cancelling sign in
+    both banks, and the logic sets it from the termination code (cancel_range_for). DAC codes give
+    V(n) = VDD * (64 + n) / 128. The driver's pull-down and pull-up codes and the termination code
+    come from the impedance calibration, and a termination code of 0 disables the termination.
     """
 
     driver_pd: int = 16
@@ -30,6 +31,7 @@ class Codes:
     delay: int = 0
     cancel_left: int = 0
     cancel_right: int = 0
+    cancel_range: int = 0
     trim: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
     cal: int = 0
     force_hi: int = 0
@@ -46,7 +48,7 @@ class Codes:
             raise CodeError(f"trim codes must name exactly {', '.join(SLICERS)}")
         for name, value in self.trim.items():
             _check(value, -31, 31, f"trim {name}")
-        for name in ("cal", "force_hi", "force_lo"):
+        for name in ("cancel_range", "cal", "force_hi", "force_lo"):
             _check(getattr(self, name), 0, 1, name)
 
     def with_trim(self, **trims):
@@ -93,6 +95,17 @@ TYPICAL = Codes()
 
 
 TERMINATION_OHM = 40.0
+
+# Codes found by the impedance calibration: tt 15, ff 7, ss 26, ss with res_scale 0.85 and
+# cap_scale 0.90 15, ff with res_scale 1.15 and cap_scale 1.10 18. The range bit must be set at
+# tt, ff and the ss crossing and clear at ss and the ff crossing.
+RANGE_BELOW = 17
+
+
+def cancel_range_for(termination):
+    """The canceller's range bit for a calibrated termination code, as the logic sets it."""
+    _check(termination, 1, 31, "termination")
+    return int(termination < RANGE_BELOW)
 
 
 def calibrated_termination(corner, folder, report=print):

@@ -119,6 +119,7 @@ def code_nodes(codes):
         nodes[f"{prefix}sign"] = sign
         for index, bit in enumerate(magnitude):
             nodes[f"{prefix}{index}"] = bit
+    nodes["range"] = codes.cancel_range
     for slicer in mismatch.LANE_SLICERS:
         # a positive trim code sets tsign
         value = codes.trim[slicer]
@@ -159,6 +160,7 @@ def lane_nodes(codes):
             nodes[f"{side}gd{index}"] = 1 - (bit & (1 - sign))
             nodes[f"{side}gi{index}"] = 1 - (bit & sign)
             nodes[f"{side}gn{index}"] = bit & sign
+    nodes["rangeb"] = 1 - nodes.pop("range")
     return nodes
 
 
@@ -224,7 +226,7 @@ LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset "
               "force_hi force_lo hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5 "
               "erb0 erb1 erb2 erb3 erb4 erb5 dl0 dl1 dl2 dl3 dl4 dl5 "
               "lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3 "
-              "rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 "
+              "rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 rangeb "
               "ehi_ts ehi_t0 ehi_t1 ehi_t2 ehi_t3 ehi_t4 elo_ts elo_t0 elo_t1 elo_t2 elo_t3 elo_t4 "
               "ohi_ts ohi_t0 ohi_t1 ohi_t2 ohi_t3 ohi_t4 olo_ts olo_t0 olo_t1 olo_t2 olo_t3 olo_t4 "
               "err_ts err_t0 err_t1 err_t2 err_t3 err_t4 "

@@ -96,7 +96,7 @@ def receiver_input(vdd, codes, clock_delay, stop):
 
     # wire the input network
     lines += ["Xtermination pad_rx term0 term1 term2 term3 term4 vrx vss termination", *blocks.input_network(),
-              "Xcanceller left_far right_far rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vrx vss fext_canceller"]
+              "Xcanceller left_far right_far rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vrx vss fext_canceller"]
     for net, prefix in DACS:
         lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} {net} vrx vss ref_dac")
 

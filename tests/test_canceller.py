@@ -139,10 +139,48 @@ def test_code_levels():
     assert cx.code_bits(5) == [0, 1, 0, 1, 0]
     assert cx.code_bits(-12) == [1, 0, 0, 1, 1]
     assert cx.code_nodes(-1, 8) == {"lsign": 1, "l0": 1, "l1": 0, "l2": 0, "l3": 0,
-                                    "rsign": 0, "r0": 0, "r1": 0, "r2": 0, "r3": 1}
+                                    "rsign": 0, "r0": 0, "r1": 0, "r2": 0, "r3": 1, "range": 0}
+    assert cx.code_nodes(3, -2, 1)["range"] == 1
     for wrong in (16, -16, 1.5, True):
         with pytest.raises(cx.CancellerError):
             cx.code_bits(wrong)
+    for wrong in (2, -1, True):
+        with pytest.raises(cx.CancellerError):
+            cx.code_nodes(0, 0, wrong)
+
+
+def test_range_bit_follows_the_termination_code():
+    print("range bit at the calibrated codes of every corner and crossing")
+    from cosfex.codes import CodeError, cancel_range_for
+    found = {"tt": 15, "ff": 7, "ss": 26, "ss crossing": 15, "ff crossing": 18}
+    wanted = {"tt": 1, "ff": 1, "ss": 0, "ss crossing": 1, "ff crossing": 0}
+    assert {name: cancel_range_for(code) for name, code in found.items()} == wanted
+    for wrong in (0, 32, 15.0):
+        with pytest.raises(CodeError):
+            cancel_range_for(wrong)
+
+
+def test_range_bit_reaches_the_deck():
+    plan = cx.Plan(stop=1e-9, levels={}, codes=[(0.0, 3, 0)], cancel_range=1)
+
+    class Corner:
+        name, vdd, header, netlist = "tt", 0.7, "header.spice", "cells.spice"
+    text = cx.deck(Corner(), plan, "range", "330*res_scale")
+    assert "Vc_range_b c_range_b 0 PWL(0.000p 0.00000)" in text
+    assert "Vc_lgd0 c_lgd0 0 PWL(0.000p 0.00000)" in text and "Vc_lgd2 c_lgd2 0 PWL(0.000p 0.70000)" in text
+    assert " c_range_b linv rinv vcx vss fext_canceller_core" in text
+
+
+def test_core_levels_follow_sign_and_bits():
+    levels = cx.core_levels(-5, 6, 1)
+    assert list(levels) == list(cx.CORE_PORTS)
+    assert levels["lsign"] == 1 and levels["lsign_b"] == 0 and levels["range_b"] == 0
+    assert [levels[f"lgd{bit}"] for bit in range(4)] == [1, 1, 1, 1]
+    assert [levels[f"lgi{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert [levels[f"lgn{bit}"] for bit in range(4)] == [1, 0, 1, 0]
+    assert [levels[f"rgd{bit}"] for bit in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"rgi{bit}"] for bit in range(4)] == [1, 1, 1, 1]
+    assert cx.core_levels(0, 0)["range_b"] == 1
 
 
 def test_response_plan_keeps_windows_apart():
@@ -260,3 +298,29 @@ def test_line_edges_sit_on_the_random_runs_bit_grid():
             assert fall - rise == pytest.approx(cx.LONG_SPACING)
             assert rise > cx.QUIET_START
     assert plan.clocked and plan.stop > max(fall for group in launches.values() for _, _, _, fall in group)
+
+
+@pytest.mark.parametrize("frequency", [cx.LOW_FREQUENCY, cx.CAP_FREQUENCY])
+def test_known_capacitor_reads_back(tmp_path, frequency):
+    print(f"reading 30 fF behind 20 ohm, shunted by 2 kohm, at {frequency / 1e9:g} GHz")
+    from cosfex import spice
+    deck = "\n".join(["* known capacitor", "Vsrc src 0 dc 0.5 ac 1", "Rsrc src pad 20", "Vsense pad port 0",
+                      "Cknown port 0 30f", "Rleak port 0 2k", ".control",
+                      *cx.capacitance_lines("cknown", "vsense", "pad", frequency), ".endc", ".end"]) + "\n"
+    value = spice.run(tmp_path, "known", deck, report=None).measures(["cknown"])["cknown"]
+    print(f"read {value * 1e15:.3f} fF")
+    assert value == pytest.approx(30e-15, rel=0.02)
+
+
+def test_capacitance_results_need_every_value():
+    from cosfex import spice
+    cases = [(0, 0), (15, 0), (0, -15)]
+    log = ("crx0 = 3e-15\ncrx1 = 33e-15\ncrx2 = 4e-15\ncpad1left = 33e-15\ncpad2right = 2e-15\n"
+           "clow1left = 50e-15\nclow2right = 2.5e-15\n")
+    rx_in, pad, low = cx.capacitance_results(spice.Run(folder=None, log=log, cpu_seconds=0.0, raw=None), cases)
+    assert rx_in[(15, 0)] == 33e-15 and pad[("left", 15)] == 33e-15 and low[("left", 15)] == 50e-15
+    assert pad[("right", -15)] == 2e-15 and low[("right", -15)] == 2.5e-15
+    for missing in ("clow1left", "cpad2right", "crx0"):
+        garbled = "\n".join(line for line in log.splitlines() if not line.startswith(missing))
+        with pytest.raises(spice.SpiceError):
+            cx.capacitance_results(spice.Run(folder=None, log=garbled, cpu_seconds=0.0, raw=None), cases)

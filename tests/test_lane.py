@@ -182,7 +182,7 @@ def test_lane_nodes_match_the_cells_own_decoders(tmp_path):
 
     corner = corner_by_name("tt", tmp_path / "corner")
     cases = [Codes(driver_pd=0b10110, driver_pu=0b01101, termination=0b10011, thr_hi=37, thr_lo=26, thr_err=57,
-                   cancel_left=-3, cancel_right=4),
+                   cancel_left=-3, cancel_right=4, cancel_range=1),
              Codes(driver_pd=0b01001, driver_pu=0b10010, termination=0b01100, thr_hi=63, thr_lo=0, thr_err=42,
                    cancel_left=15, cancel_right=-15),
              Codes(driver_pd=0, driver_pu=31, termination=0, thr_hi=0, thr_lo=63, thr_err=0, cancel_left=0,
@@ -207,7 +207,8 @@ def test_lane_nodes_match_the_cells_own_decoders(tmp_path):
             lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} thr_{prefix} vdd 0 ref_dac")
             for bit in range(6):
                 probes[f"{prefix}b{bit}"] = f"v(xdac_{prefix}.nb{bit})"
-        lines.append("Xcanceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd 0 fext_canceller")
+        lines.append("Xcanceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vdd 0 fext_canceller")
+        probes["rangeb"] = "v(xcanceller.range_b)"
         lines += ["Vleft left 0 0.5", "Vright right 0 0.5", "Rsum sum 0 1k"]
         for side in ("l", "r"):
             probes[f"{side}signb"] = f"v(xcanceller.{side}sign_b)"
