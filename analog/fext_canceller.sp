@@ -134,9 +134,8 @@ Cw_range_b range_b vss {0.15e-15*cap_scale*wire_scale}
 * Every idle plate is held at 0.75*VDD, the middle of the POD swing, through its own
 * 100 kohm, so it neither floats nor couples the pad into rx_in, and a unit that turns on
 * steps by at most half the swing.
-* The divider is stiff (7.5 kohm for 12 uW), because the keepers of the units that are on carry
-* the pad's swing into vkeep. Through 75 kohm every idle plate drifted for nanoseconds after a code
-* change, which added up to 0.8 fF to each unit's measured load.
+* The keepers of the units that are on carry the pad's swing into vkeep, so the divider is
+* stiff (7.5 kohm for 12 uW) to hold the idle plates still.
 Rkt vdd vkeep {10e3*res_scale}
 Rkb vkeep vss {30e3*res_scale}
 Ckeep vkeep vss {50e-15*cap_scale} $ holds vkeep against the plates' coupled swing

@@ -307,9 +307,9 @@ def gate_levels(code):
     """
     sign, *magnitude = code_bits(code)
     levels = {"sign": sign, "sign_b": 1 - sign}
-    for gate in ("gd", "gi", "gn"):
-        for index, bit in enumerate(magnitude):
-            levels[f"{gate}{index}"] = {"gd": 1 - (bit & (1 - sign)), "gi": 1 - (bit & sign), "gn": bit & sign}[gate]
+    levels.update({f"gd{index}": 1 - (bit & (1 - sign)) for index, bit in enumerate(magnitude)})
+    levels.update({f"gi{index}": 1 - (bit & sign) for index, bit in enumerate(magnitude)})
+    levels.update({f"gn{index}": bit & sign for index, bit in enumerate(magnitude)})
     return levels
 
 

@@ -223,6 +223,86 @@ Threads in numpy
    several threads. Setting ``OPENBLAS_NUM_THREADS=1`` before numpy is imported brings them to
    13 s. The bench scripts set it.
 
+Range units on their own pad switches
+   The first range units added a quarter unit to every bit through a pad switch of its own and a
+   range switch in series, so that the unit's own switch carried no more current. At tt the idle
+   bank then put 4.5 fF on rx_in with range clear and 5.3 fF with range set, the full-code pad
+   carried 65.8 fF at 1 GHz, and at the ss crossing the cancelling sign lagged 3.16 ps with range
+   set. The extra plate and the node between the two switches each carried a wire load and drains
+   close to the 0.5 fF of the smallest quarter unit. Each quarter unit now hangs from its unit's
+   plate through one range switch of a sixth of the unit's fins, and the pad switches have 12 fins
+   a unit and the stage's transmission gates 2. The idle bank reads 3.4 to 3.7 fF.
+
+Range bit and the termination code
+   The calibrated termination code follows the leg switches as much as the resistors. The driver
+   bench's deck reads 15 at tt, 26 at ss and 7 at ff, and 15 at ss with res_scale 0.85 and
+   cap_scale 0.90 and 18 at ff with res_scale 1.15 and cap_scale 1.10. The crossings were read
+   by running that deck behind a header of each crossing, because signoff refuses ``--at
+   res_scale`` for a deck that never writes the parameter. No threshold can set range at the ss
+   crossing and clear it at tt, so range is set below code 17, at tt as well, and the unit is
+   sized so that the step still holds at tt with range set. A fifth magnitude bit would need no
+   threshold at all.
+
+Codes from units with range set
+   With range set, code 7 rebuilt from its units misses its direct run by -2.8 to -3.0% in gain
+   and 5.0 to 5.2% rms at tt, against the bench's bound of 2% and 5%, so bench canceller fails
+   its additivity check wherever range is set. With range clear the same check passes (-0.7% at
+   ss). The likely cause, not yet tested, is the second time constant that each quarter unit
+   adds (its range switch with its capacitor), which the units' loading correction does not
+   represent. It is not mended, and the rebuilt codes of the model's tables at tt, ff and the ss
+   crossing carry the error.
+
+Response run on the decoded core
+   The model's canceller response run at tt (range set) took 170.8 CPU s with the whole cell and
+   the slicer outputs loaded, 161.8 s with the unclocked slicers' output loads left out, and
+   108.8 s on the decoded core, as the lane instantiates it. These were runs of
+   ``cosfex.canceller.response`` with the tt header, outside signoff, on commit b1fcc01, the two
+   earlier decks written by a local variant of the deck writer. The output loads moved no table by
+   more than 0.013% of its peak. The core moved tau_n by +0.9%, the rx_in pole by +1.5% and the
+   tables by up to 3.3% of a peak (0.13 mV of 3.8 mV at code -1). The decoders' one-fin drivers
+   add to the bootstrap resistors of the pad switches' gates and lighten the idle bank on rx_in
+   by 0.18 fF a side (ac at tt, 3.50 against 3.67 fF), and a 10 kohm resistor behind each ideal
+   level brings the core to 3.45 fF. The lane drives the core with ideal levels, so the response
+   run now matches the lane's receiver in this. Training on the new tables was not run.
+
+Keeper divider
+   The load that the response run reads for each unit, from the area of its response, is above
+   its capacitor's C*(R_s + 20 ohm) by about a third for the 1.9 fF unit at tt. The keeper divider
+   was made ten times stiffer (7.5 kohm, 12 uW) on the guess that the idle plates followed the pad
+   through the keepers of the units that are on. Each unit's load moved by under 0.5%, so that was
+   not the cause, which is still unknown. The stiffer divider was kept.
+
+Canceller figures
+   Bench canceller (``signoff sim signoff/cosfex.toml canceller --corner X``, with ``--at
+   res_scale=... --at cap_scale=...`` for the crossings) on commit b1fcc01, schematic. The ss
+   crossing has res_scale 0.85 and cap_scale 0.90, the ff crossing 1.15 and 1.10. The bench reads
+   every code at both settings of the range bit, and the logic's own setting comes from the
+   termination code. Lag, opposite sign, capacitance and power are at the logic's setting.
+
+   ========================================  =========  =========  =========  ===========  ===========
+   Figure                                    tt         ss         ff         ss crossing  ff crossing
+   ========================================  =========  =========  =========  ===========  ===========
+   termination code, range bit               15, 1      26, 0      7, 1       15, 1        18, 0
+   tau_n (ps)                                4.35       4.31       4.33       4.38         4.32
+   full scale / tau_n, range clear / set     1.87/2.16  2.19/2.46  1.51/1.79  1.47/1.70    2.26/2.60
+   largest step / tau_n, range clear / set   0.145/     0.178/     0.120/     0.115/       0.180/
+                                             0.192      0.216      0.167      0.161        0.222
+   lag (ps)                                  2.66       2.74       2.12       3.82         1.12
+   opposite full scale / tau_n               0.96       0.79       1.00       0.52         1.38
+   opposite lag (ps)                         19.6       22.3       17.3       22.8         16.9
+   opposite smallest step / tau_n            -0.033     -0.056     0.003      -0.037       -0.015
+   rx_in, bank off (fF)                      3.60       3.41       3.71       3.42         3.67
+   pad at full code, 8 GHz / 1 GHz (fF)      32.8/51.5  28.9/44.1  33.2/50.6  31.1/47.9    30.4/45.5
+   power (mW)                                0.56       0.41       0.86       0.40         0.88
+   bench CPU (s)                             899        922        763        759          641
+   ========================================  =========  =========  =========  ===========  ===========
+
+   At the logic's setting the cancelling sign holds its full scale and largest step at every
+   corner and crossing, the lag holds at ss, and the loads and power hold. The other setting
+   fails where it must not be chosen (full scale 1.47 at the ss crossing, step 0.222 at the ff
+   crossing). The opposite sign is still not monotonic near full code except at ff, and the
+   bench's additivity check fails wherever range is set (Codes from units with range set).
+
 Clock path
 ----------
 
