@@ -658,6 +658,7 @@ class CancellerResponse:
     cpu_seconds: float
     tails: dict = field(default_factory=dict)
     source_ratios: dict = field(default_factory=dict)
+    load_scales: dict = field(default_factory=dict)
 
     def response(self, side, code, edge):
         if side not in SIDES or edge not in EDGES:
@@ -686,20 +687,40 @@ def unit_sum(parts, loads, tau_pole, step, source_ratio=0.0):
     return filtered + tau_pole * slope(filtered, step)
 
 
-def fit_source_ratio(direct, parts, loads, tau_pole, step, high=4.0):
-    """source_ratio of unit_sum that best rebuilds a directly measured code from its units."""
-    def error(ratio):
-        return sum(np.sum((unit_sum(edge_parts, loads, tau_pole, step, ratio) - wanted) ** 2)
-                   for wanted, edge_parts in zip(direct, parts))
+def golden_search(error, lower, upper, rounds=30):
+    """Middle of the bracket that a golden-section search leaves around the least error."""
     golden = (np.sqrt(5) - 1) / 2
-    lower, upper = 0.0, high
-    for _ in range(30):
+    for _ in range(rounds):
         inner_low, inner_high = upper - golden * (upper - lower), lower + golden * (upper - lower)
         if error(inner_low) < error(inner_high):
             upper = inner_high
         else:
             lower = inner_low
     return (lower + upper) / 2
+
+
+def fit_source_ratio(direct, parts, loads, tau_pole, step, high=4.0):
+    """source_ratio of unit_sum that best rebuilds a directly measured code from its units."""
+    def error(ratio):
+        return sum(np.sum((unit_sum(edge_parts, loads, tau_pole, step, ratio) - wanted) ** 2)
+                   for wanted, edge_parts in zip(direct, parts))
+    return golden_search(error, 0.0, high)
+
+
+LOAD_SCALES = (0.2, 1.5)
+
+
+def fit_load_scale(direct, parts, loads, tau_pole, step):
+    """Factor on every unit's load with which unit_sum best rebuilds a directly measured code,
+    the source taken as stiff."""
+    def error(scale):
+        scaled = {key: value * scale for key, value in loads.items()}
+        return sum(np.sum((unit_sum(edge_parts, scaled, tau_pole, step) - wanted) ** 2)
+                   for wanted, edge_parts in zip(direct, parts))
+    scale = golden_search(error, *LOAD_SCALES)
+    if not LOAD_SCALES[0] * 1.01 < scale < LOAD_SCALES[1] * 0.99:
+        raise CancellerError(f"the units' load scale ran to its limit ({scale:.3f})")
+    return scale
 
 
 def extend_tail(values, step, count):
@@ -792,14 +813,23 @@ def build_response(corner, windows, steps, tau_pole, rs_ohms, seconds):
                 raise CancellerError(f"the {side} unit {unit} response has no positive area")
             loads[(side, unit)] = loads[(side, -unit)] = area / swing
 
-    # the source impedance of each sign from its full code, measured directly
+    # The areas overstate what each unit loads rx_in by (Design notes, Codes from units with range
+    # set), so the loads are scaled to rebuild each side's full cancelling code, measured directly.
     tau_free = tau_pole * (rs_ohms + PAD_OHM) / rs_ohms
+    scales, rebuild_loads = {}, {}
+    for side in SIDES:
+        parts = [[((side, unit), units[(side, unit, edge)]) for unit in code_units(15)] for edge in EDGES]
+        direct = [units[(side, 15, edge)] for edge in EDGES]
+        scales[side] = fit_load_scale(direct, parts, loads, tau_free, step)
+        rebuild_loads.update({key: value * scales[side] for key, value in loads.items() if key[0] == side})
+
+    # the source impedance of each sign from its full code, measured directly
     ratios = {}
     for side in SIDES:
         for full in FULL_CODES:
             parts = [[((side, unit), units[(side, unit, edge)]) for unit in code_units(full)] for edge in EDGES]
             direct = [units[(side, full, edge)] for edge in EDGES]
-            ratios[(side, int(np.sign(full)))] = fit_source_ratio(direct, parts, loads, tau_free, step)
+            ratios[(side, int(np.sign(full)))] = fit_source_ratio(direct, parts, rebuild_loads, tau_free, step)
 
     # every other code from its units
     responses = {}
@@ -813,7 +843,7 @@ def build_response(corner, windows, steps, tau_pole, rs_ohms, seconds):
                     rows[code + 15] = units[(side, code, edge)]
                     continue
                 parts = [((side, unit), units[(side, unit, edge)]) for unit in code_units(code)]
-                rows[code + 15] = unit_sum(parts, loads, tau_free, step, ratios[(side, int(np.sign(code)))])
+                rows[code + 15] = unit_sum(parts, rebuild_loads, tau_free, step, ratios[(side, int(np.sign(code)))])
             responses[(side, edge)] = rows
 
     # tau_n on long random data built from the lines' step responses
@@ -826,7 +856,8 @@ def build_response(corner, windows, steps, tau_pole, rs_ohms, seconds):
     tau_n = float(np.mean(list(runs.values())))
     return CancellerResponse(corner=corner.name, step=step, time=time, responses=responses, tau_n=tau_n,
                              tau_n_runs=runs, tau_pole=tau_pole, units=units, pads=pads, fext=fext,
-                             loads=loads, cpu_seconds=seconds, tails=tails, source_ratios=ratios)
+                             loads=loads, cpu_seconds=seconds, tails=tails, source_ratios=ratios,
+                             load_scales=scales)
 
 
 def superpose(bits, rising, falling, step, settle=True):
@@ -1229,6 +1260,7 @@ def range_figures(corner, rs, rs_ohms, termination, cancel_range, tau_n, tau_pol
     for side in SIDES:
         for sign in (1, -1):
             figures[f"source_ratio_{side}_{'cancelling' if sign > 0 else 'opposite'}"] = result.source_ratios[(side, sign)]
+        figures[f"load_scale_{side}"] = result.load_scales[side]
 
     # summary of each sign
     figures.update(sign_summary(codes, tau_n))

@@ -113,6 +113,31 @@ def test_units_rebuild_a_code_with_its_loading():
     assert np.std(plain - together) / np.std(together) > 0.05
 
 
+@pytest.mark.parametrize("overstated", [1.25, 1.6])
+def test_load_scale_undoes_overstated_loads(overstated):
+    """Units whose loads are read too large by a known factor: the fitted scale takes it back."""
+    print(f"fitting the load scale of units read {overstated} times too large")
+    generator = np.random.default_rng(3)
+    pads = [nrz(generator.integers(0, 2, 48)), nrz(1 - generator.integers(0, 2, 48))]
+    tau0 = 5e-12
+    loads = {("left", 1): 2e-12, ("left", 2): 4e-12, ("left", 4): 8e-12}
+    read = {key: value * overstated for key, value in loads.items()}
+    parts = [[(key, cx.ideal_capacitor(pad, load, tau0 + load, STEP)) for key, load in loads.items()]
+             for pad in pads]
+    direct = [cx.ideal_capacitor(pad, sum(loads.values()), tau0 + sum(loads.values()), STEP) for pad in pads]
+    scale = cx.fit_load_scale(direct, parts, read, tau0, STEP)
+    print(f"scale {scale:.4f}, wanted {1 / overstated:.4f}")
+    assert scale == pytest.approx(1 / overstated, rel=0.02)
+
+
+def test_load_scale_at_its_limit_fails():
+    pad = nrz(np.random.default_rng(4).integers(0, 2, 32))
+    loads = {("left", 1): 2e-12}
+    part = [[(("left", 1), cx.ideal_capacitor(pad, 2e-12, 7e-12, STEP))]]
+    with pytest.raises(cx.CancellerError, match="limit"):
+        cx.fit_load_scale([cx.ideal_capacitor(pad, 2e-12, 7e-12, STEP) * 3], part, loads, 5e-12, STEP)
+
+
 def test_superposed_step_holds_and_transient_ends():
     shape = np.concatenate([np.zeros(500), np.linspace(0, 1, 200), np.ones(300)])
     bits = np.array([0, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0])
