@@ -5,7 +5,8 @@ from cosfex.canceller import CORE_PORTS, ROOT, CancellerError, gate_levels, seri
 SIDES = ("left", "right")
 PREFIX = {"left": "l", "right": "r"}
 
-# Five slicer inputs, each read by ac at tt as 1.43 fF with its clock low and 2.27 fF with it high.
+# Five slicer inputs at the mean of one slicer's input read by ac at tt, 1.43 fF with its clock low
+# and 2.27 fF with it high
 SLICER_LOAD = 9.3e-15
 
 # A far-end pad of the unmodelled line beyond a neighbour, quiet at VDD on its termination
@@ -71,7 +72,7 @@ def bank_lines(pad, left_pad, right_pad, codes, vdd, supply="vnb", ground="vss")
                 lines.append(f"V{node}_{suffix} {node}_{suffix} 0 {vdd if level else 0}")
             ports[side] = side_ports(node)
 
-        # the bank, with the range bit that the victim's own termination code gives
+        # the bank, with the victim's range bit, since every termination in the bus calibrates alike
         lines.append(f"V{name}_range_b {name}_range_b 0 {0 if codes.cancel_range else vdd}")
         lines.append(f"X{name} {inputs['left']} {inputs['right']} {rx_in} {ports['left']} {ports['right']} "
                      f"{name}_range_b {name}_linv {name}_rinv {supply} {ground} fext_canceller_core")
