@@ -4,7 +4,7 @@
 + erb0 erb1 erb2 erb3 erb4 erb5
 + dl0 dl1 dl2 dl3 dl4 dl5
 + lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
-+ rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3
++ rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 rangeb
 + calb ehi_ena0 ehi_ena1 ehi_ena2 ehi_ena3 ehi_ena4 ehi_enb0 ehi_enb1 ehi_enb2 ehi_enb3 ehi_enb4
 + elo_ena0 elo_ena1 elo_ena2 elo_ena3 elo_ena4 elo_enb0 elo_enb1 elo_enb2 elo_enb3 elo_enb4
 + ohi_ena0 ohi_ena1 ohi_ena2 ohi_ena3 ohi_ena4 ohi_enb0 ohi_enb1 ohi_enb2 ohi_enb3 ohi_enb4
@@ -22,7 +22,7 @@ Xtermination pad tgb tg0 tg1 tg2 tg3 tg4 vdd vss termination_core
 Rs pad rx_in {330*res_scale} $ secondary ESD resistor, and the canceller gain is C*(R_s + 20 ohm)
 Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}
 Xcanceller left right rx_in lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
-+ rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 linv rinv vdd vss
++ rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 rangeb linv rinv vdd vss
 + fext_canceller_core
 
 * thresholds

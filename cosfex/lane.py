@@ -255,6 +255,7 @@ def code_nodes(codes):
         nodes[f"{prefix}sign"] = sign
         for index, bit in enumerate(magnitude):
             nodes[f"{prefix}{index}"] = bit
+    nodes["range"] = codes.cancel_range
     for slicer in mismatch.LANE_SLICERS:
         # a positive trim code sets tsign
         value = codes.trim[slicer]
@@ -295,6 +296,7 @@ def lane_nodes(codes, core=None):
             nodes[f"{side}gd{index}"] = 1 - (bit & (1 - sign))
             nodes[f"{side}gi{index}"] = 1 - (bit & sign)
             nodes[f"{side}gn{index}"] = bit & sign
+    nodes["rangeb"] = 1 - nodes.pop("range")
 
     # slicer decode levels, evaluated on the slicer cell's own decode
     core = slicer_core() if core is None else core
@@ -369,7 +371,7 @@ LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset "
               "force_hi force_lo hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5 "
               "erb0 erb1 erb2 erb3 erb4 erb5 dl0 dl1 dl2 dl3 dl4 dl5 "
               "lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3 "
-              "rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 "
+              "rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 rangeb "
               "calb "
               f"{' '.join(f'{slicer}_{enable}' for slicer in mismatch.LANE_SLICERS for enable in ENABLES)} "
               "q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 ckenable vtx vrx vck vss").split()
