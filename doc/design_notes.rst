@@ -158,7 +158,8 @@ Clock balance load after the dummy slicer
    thresholds, a difference of -0.11 mV (lane deck at the trained codes of tt, commit 616d51d,
    schematic). With the clock buffer as it now stands (Clock path, Delay sweep operating point
    without the balance load), bench lane at commit 3761252 places the even and odd openings
-   8.95 and 9.22 mV above the thresholds at tt and 10.51 and 9.58 mV at ss.
+   8.95 and 9.22 mV above the thresholds at tt and 10.51 and 9.58 mV at ss, and at commit
+   cad4781, with the canceller's range bit, 9.90 and 8.95 mV at tt and 6.03 and 5.52 mV at ss.
 
 Canceller gain and delay
    The first canceller reaches a full scale of only about 0.55 of the nominal coupling on its
@@ -915,7 +916,9 @@ Model agreement with the bus banks
    carries them, so the model neither sees their load nor trains its phase with it. At the
    trained codes the conditioned eye is tallest 9.8 ps (even) and 6.5 ps (odd) after the trained
    instant with the banks, against 8.0 and 5.7 ps without them. The banks are not yet in the
-   block runs' receiver load. At ss the same run read 15.19%.
+   block runs' receiver load. At ss the same run read 15.19%. After the canceller's range bit
+   was merged (commit cad4781) training gave canceller codes +4/+4 at tt, and bench lane read
+   132.09 mV against the model's 141.86 mV (7.40%) with the banks still outside the model.
 
 Loss ratio and the trained h1
    Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
