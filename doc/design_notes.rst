@@ -891,8 +891,9 @@ Slicer decode in the lane deck
    trained codes took 1,055 CPU s against 1,078 s for the deck of 98ea886 at the same codes, run
    side by side on a loaded machine (3.30 against 3.37 s a bit), so the two additions cost about
    what the decode saved. Against the 600 s that the deck of 98ea886 took in its clean
-   ``.ci/run``, that is about 590 s by ratio. Bench lane at commit 3761252 printed 800 CPU s for
-   the deck at tt and 839 s at ss (2.50 and 2.62 s a bit) on a machine shared with other runs.
+   ``.ci/run``, that is about 590 s by ratio. Bench lane printed 800 CPU s for the deck at tt and
+   839 s at ss (2.50 and 2.62 s a bit) at commit 3761252, and 713 and 728 s (2.23 and 2.27 s a
+   bit) at commit cad4781, each on a machine shared with other runs.
    This is the third recorded attempt at the deck's budget of about 650 CPU s.
 
 Other levers on the lane deck
