@@ -20,17 +20,12 @@ Nn2t cko mt vss vss nmos_lvt l=20n nfin=51 $ as wide as the pull-up, evens rise 
 Np2c ckob mc vdd vdd pmos_lvt l=20n nfin=51 $ same as the cko driver into the balanced load
 Nn2c ckob mc vss vss nmos_lvt l=20n nfin=51 $ same as the cko driver into the balanced load
 
-* balance the loads
-* cko carries one slicer and the deserialiser more than ckob. Gates of one slicer's clock devices
-* on ckob match that in every corner, where a capacitor would not follow the gate charge. They
-* form an inverter because a MOS capacitor with its drain and source on one rail left the
-* operating point singular.
-Nbal_n bal ckob vss vss nmos_lvt l=20n nfin=16 $ slicer tail
-Nbal_p bal ckob vdd vdd pmos_lvt l=20n nfin=24 $ slicer precharge devices
-* A 40-fin inverter into a wire load alone switched in well under a picosecond, and the ff lane
-* stopped on a time step that small. The load stands for the latch nodes that those devices
-* drive in a slicer.
-Cbal bal vss {2e-15*cap_scale} $ about one slicer's internal nodes
+* balance the deserialiser's clock pin
+* cko alone drives the deserialiser's 2-fin clock inverter, so ckob drives a copy of it with the
+* gates of that inverter's next stage as its load.
+Nbal_n bal ckob vss vss nmos_lvt l=20n nfin=2 $ the deserialiser's ck8 inverter
+Nbal_p bal ckob vdd vdd pmos_lvt l=20n nfin=2 $ the deserialiser's ck8 inverter
+Cbal bal vss {0.3e-15*cap_scale} $ 6 fins of gate in the deserialiser's next stage
 
 * wire loads
 Cw_mt mt vss {0.15e-15*cap_scale*wire_scale}

@@ -12,7 +12,7 @@ import numpy as np
 
 from cosfex import lane as lanebench
 from cosfex import mismatch
-from cosfex.codes import Codes
+from cosfex.codes import Codes, cancel_range_for
 from cosfex.model import EDGES, SIDES, UI, load_filter, lowpass
 from cosfex.raw import crossings, read_raw
 from cosfex.spice import ROOT, Corner, run
@@ -75,7 +75,7 @@ PORTS = {
     "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
     "driver": "data enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
     "termination": "pad t0 t1 t2 t3 t4 vdd vss",
-    "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vdd vss",
+    "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vdd vss",
     "slicer": "in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd vss",
     "dfe_select": "eh ehb el elb oh ohb ol olb ck ckb force_hi force_lo even odd vdd vss",
     "clock_receiver": "wck wckb enable ck ckb vdd vss",
@@ -139,96 +139,6 @@ def input_network(root=ROOT):
     return [re.sub(r"\bpad\b", "pad_rx", line) for line in lines]
 
 
-# slicer without its code decode
-
-SLICER_CODE_PORTS = ("cal", "tsign", "t0", "t1", "t2", "t3", "t4")
-STATIC_SLICER = "slicer_static"
-
-
-@dataclass
-class StaticCell:
-    """A subcircuit with the devices that only hold code levels taken out."""
-
-    text: str
-    kept: set
-    dropped: list
-    held: dict
-
-
-def subcircuit(text, name):
-    """Ports, parameter defaults and body lines of subcircuit name, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    start = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
-    if len(start) != 1:
-        raise BlockError(f"no single subcircuit {name}")
-    end = next(index for index in range(start[0], len(lines)) if lines[index].lower().startswith(".ends"))
-    words = lines[start[0]].split()[2:]
-    return ([word for word in words if "=" not in word], [word for word in words if "=" in word],
-            lines[start[0] + 1:end])
-
-
-def static_cell(path, name, levels, renamed):
-    """name from path with every transistor whose terminals all sit on static nets taken out.
-
-    levels gives the code ports' logic levels and vdd and vss their own. A net is static when a
-    conducting device connects it to a static net of known level and every device on it has a
-    static gate; its level follows by switch-level evaluation. Each static net that a kept
-    device still touches is held at its level by a 0 V source to vdd or vss. The result is the
-    subcircuit renamed, with the same ports.
-    """
-    text = Path(path).read_text()
-    ports, defaults, body = subcircuit(text, name)
-    devices = {}
-    for line in body:
-        words = line.split()
-        if words and words[0][0] in "Nn":
-            drain, gate, source, _, model = words[1:6]
-            devices[words[0]] = (drain, gate, source, model.lower().startswith("p"))
-    known = {"vdd": 1, "vss": 0, **levels}
-
-    # switch-level evaluation from the code ports
-    changed = True
-    while changed:
-        changed = False
-        for device, (drain, gate, source, pmos) in devices.items():
-            if gate not in known or known[gate] != (0 if pmos else 1):
-                continue
-            for near, far in ((drain, source), (source, drain)):
-                if near in known and far not in known and far not in ports:
-                    gated = [item for item in devices.values() if far in (item[0], item[2])]
-                    if all(item[1] in known for item in gated):
-                        known[far] = known[near]
-                        changed = True
-                elif near in known and far in known and known[near] != known[far]:
-                    raise BlockError(f"{device} in {name} shorts {near} to {far}")
-
-    static = set(known)
-    dropped = [device for device, (drain, gate, source, _) in devices.items()
-               if {drain, gate, source} <= static]
-    kept_lines = [line for line in body if not (line.split() and line.split()[0] in dropped)]
-    touched = set()
-    for line in kept_lines:
-        touched.update(line.split()[1:4] if line.split() and line.split()[0][0] in "NnRrCc" else [])
-    held = {net: known[net] for net in sorted(touched & static) if net not in ports and net not in ("vdd", "vss")}
-    sources = [f"Vhold_{net} {net} {'vdd' if level else 'vss'} 0" for net, level in held.items()]
-    header_line = f".subckt {renamed} {' '.join(ports + defaults)}"
-    kept = {device[1:].lower() for device in devices if device not in dropped}
-    return StaticCell(text="\n".join([header_line, *sources, *kept_lines, f".ends {renamed}"]), kept=kept,
-                      dropped=dropped, held=held)
-
-
-def static_slicer():
-    """The slicer at trim code 0 with cal off and its cal and trim decode taken out."""
-    cell = static_cell(ROOT / "analog" / "slicer.sp", "slicer", dict.fromkeys(SLICER_CODE_PORTS, 0),
-                       STATIC_SLICER)
-    return cell
-
-
 # deck parts
 
 def supplies(vdd, names, ramp=True):
@@ -277,7 +187,8 @@ def receiver_load(vdd, termination, stop, cancel=(0, 0), steps=(), clock_stop=No
                 text = ", ".join(f"{moment * 1e12:.3f}p,{volts:.4f}" for moment, volts in points)
                 lines.append(f"Bcancel_{name} c_{name} 0 V=pwl(time, {text})")
             names.append(f"c_{name}")
-    lines.append("Xcanceller left_far right_far rx_in " + " ".join(names) + " vrx vss fext_canceller")
+    lines.append(f"Vcancel_range c_range 0 {vdd if cancel_range_for(termination) else 0}")
+    lines.append("Xcanceller left_far right_far rx_in " + " ".join(names) + " c_range vrx vss fext_canceller")
 
     # slicer clocks and thresholds
     for name, inverted in (("cko", False), ("ckob", True)):
@@ -285,16 +196,20 @@ def receiver_load(vdd, termination, stop, cancel=(0, 0), steps=(), clock_stop=No
                                             SLICER_CLOCK_EDGE, SLICER_CLOCK_OHM, inverted=inverted,
                                             stop=clock_stop or stop))
     lines += [f"Vthr thr_src 0 {vdd}", f"Rthr thr_src thr {THRESHOLD_OHM}", f"Cthr thr 0 {THRESHOLD_CAP}",
-              "Vcal cal 0 0", "Vtrim trim 0 0"]
+              "Vcal cal 0 0"]
 
-    # slicers at trim code 0, without the decode that only holds that code
-    lines.append(static_slicer().text)
+    # slicers at trim code 0 without their decode, the dummy on ckob loaded as err is
+    core = lanebench.slicer_core()
+    lines.append(core.subcircuit())
+    held = core.levels(dict.fromkeys(lanebench.STATIC_INPUTS, 0))
+    lines += [f"Vs_{node} s_{node} 0 {vdd if level else 0}" for node, level in held.items()]
+    decoded = " ".join(f"s_{node}" for node in lanebench.CORE_PORTS if node in held)
     outputs = {"ehi": "eh ehb", "elo": "el elb", "ohi": "oh ohb", "olo": "ol olb", "err": "er erb"}
     for slicer in mismatch.LANE_SLICERS:
         clock = "cko" if slicer.startswith("e") else "ckob"
-        lines.append(f"X{slicer} rx_in thr {clock} cal trim trim trim trim trim trim {outputs[slicer]} "
-                     f"vrx vss {STATIC_SLICER}")
-    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("er", "erb")]
+        lines.append(f"X{slicer} rx_in thr {clock} cal {decoded} {outputs[slicer]} vrx vss slicer_core")
+    lines.append(f"X{lanebench.DUMMY} rx_in thr ckob cal {decoded} dm dmb vrx vss slicer_core")
+    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("er", "erb", "dm", "dmb")]
     lines.append(f".ic v(thr)={vdd}")
     return lines
 
@@ -316,7 +231,7 @@ def run_control(name, stop, saved, ramp=True, kept=None):
     """Seeded slicer mismatch, then a transient from zero volts under a supply ramp, or from the
     operating point. kept names the slicer devices that the deck holds, when it holds fewer than
     the whole slicer."""
-    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED)
+    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED, slicers=(*mismatch.LANE_SLICERS, "dummy"))
     if kept is not None:
         draws = {slicer: {suffix: value for suffix, value in values.items() if suffix in kept}
                  for slicer, values in draws.items()}
@@ -381,7 +296,7 @@ def victim_deck(corner, codes, launch_guess):
     lines += receiver_load(vdd, codes["termination_code"], stop)
 
     saved = ["v(pad_tx)", "v(pad_rx)", "v(rx_in)"]
-    return "\n".join(lines + run_control("victim", stop, saved, kept=static_slicer().kept)) + "\n", stop
+    return "\n".join(lines + run_control("victim", stop, saved, kept=lanebench.slicer_core().devices())) + "\n", stop
 
 
 def measure_victim(corner, codes, launch_guess=0.55e-9, report=print):
@@ -566,7 +481,7 @@ def fext_deck(corner, codes, cancel=(0, 0)):
     lines += receiver_load(vdd, codes["termination_code"], stop, cancel, steps=steps, clock_stop=segments[0])
 
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
-    return "\n".join(lines + run_control("fext", stop, saved, ramp=False, kept=static_slicer().kept)) + "\n", stop
+    return "\n".join(lines + run_control("fext", stop, saved, ramp=False, kept=lanebench.slicer_core().devices())) + "\n", stop
 
 
 def measure_fext(corner, codes, report=print, cancel=(0, 0), folder="fext"):
@@ -708,8 +623,10 @@ def clock_deck(corner, code, stop):
         clock = "cko" if slicer.startswith("e") else "ckob"
         lines.append(f"X{slicer} rx_in thr {clock} cal trim trim trim trim trim trim {outputs[slicer]} "
                      "vrx vss slicer")
+    lines.append("Xdummy rx_in thr ckob cal trim trim trim trim trim trim dm dmb vrx vss slicer")
     lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force force even odd vrx vss dfe_select")
-    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
+    lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}"
+              for node in ("even", "odd", "er", "erb", "dm", "dmb")]
 
     saved = ["v(cko)", "v(ckob)", "v(wck_far)", "v(wckb_far)"]
     control = [".option klu rshunt=1e12", ".save " + " ".join(saved), ".control",
@@ -802,10 +719,10 @@ def settling_fit(times, phase):
 
 # delay sweep
 
-# The whole cko and ckob load (five slicers, dfe_select, deserialiser and divider) as the
-# capacitance (F) that crosses VDD/2 with it, at each process corner (python3 -m cosfex.blocks
-# --run pins). It moves by a fifth between the corners.
-PIN_LOAD = {"tt": (7.31e-15, 5.15e-15), "ss": (6.25e-15, 4.40e-15), "ff": (8.56e-15, 6.01e-15)}
+# The whole cko and ckob load (six slicers with the dummy, dfe_select, deserialiser and divider)
+# as the capacitance (F) that crosses VDD/2 with it, at each process corner (python3 -m
+# cosfex.blocks --run pins). It moves by a fifth between the corners.
+PIN_LOAD = {"tt": (7.38e-15, 7.16e-15), "ss": (6.41e-15, 6.27e-15), "ff": (8.82e-15, 8.78e-15)}
 
 # The sweep starts as the clock start-up run, from the clock path in idle with the code at
 # START_CODE. The codes then step from the end of that run, each change 10 ps into a WCK period,
@@ -841,6 +758,7 @@ def pin_charge_deck(corner):
         threshold = {"ehi": "thr_hi", "ohi": "thr_hi", "elo": "thr_lo", "olo": "thr_lo", "err": "thr_err"}[slicer]
         lines.append(f"X{slicer} rx_in {threshold} {pin} low low low low low low low {slicer}_q {slicer}_qb "
                      "vck vss slicer")
+    lines.append("Xdummy rx_in thr_err ckob_slicers low low low low low low low dummy_q dummy_qb vck vss slicer")
     lines += ["Xdfe ehi_q ehi_qb elo_q elo_qb ohi_q ohi_qb olo_q olo_qb cko_dfe ckob_dfe low low even odd "
               "vck vss dfe_select",
               "Xdeserialiser even odd err_q cko_deserialiser ck4 ck2 q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 "

@@ -138,6 +138,29 @@ Threshold start with the R-2R output
    about 5.5 LSB low and recover with a time constant of 0.9 ns at tt (1.15 ns at ss). From 3 to
    4 ns they are 0.19 LSB low on average, and the compared window starts later.
 
+Error slicer kickback on one phase
+   The error slicer clocks on cko alone, so its kickback reached rx_in at the odd sampling
+   instants and never at the even ones. In the typical lane deck of commit 98ea886 at its trained
+   codes, the part of rx_in that the bits do not explain (a least-squares fit at the instants on
+   the victim's and neighbours' bits and a constant a phase) read 532.6 mV at the even and
+   538.6 mV at the odd instants. The middle of the odd conditioned opening sat 6.4 mV above the
+   even one against the shared thresholds, and the odd margin set the lane's figure (53.4
+   against 60.9 mV). A dummy slicer on ckob now copies the error slicer's input, threshold, trim
+   bank, clock and output load, and its decisions are not used.
+
+Clock balance load after the dummy slicer
+   With the dummy slicer in place the two phases' kicks had the same height, but the odd one came
+   about 1 ps earlier against its own instant and the openings still differed by 3.9 mV. The
+   sampling instant sits on the kick's rising edge, where rx_in moves by about 3.5 mV/ps. The
+   clock buffer still carried an inverter on ckob sized like the error slicer's clock devices, so
+   ckob carried one slicer load more than cko. Without it the same typical deck reads 536.7 and
+   536.0 mV at the instants, and the openings sit 10.22 mV (even) and 10.11 mV (odd) above the
+   thresholds, a difference of -0.11 mV (lane deck at the trained codes of tt, commit 616d51d,
+   schematic). With the clock buffer as it now stands (Clock path, Delay sweep operating point
+   without the balance load), bench lane at commit 3761252 places the even and odd openings
+   8.95 and 9.22 mV above the thresholds at tt and 10.51 and 9.58 mV at ss, and at commit
+   cad4781, with the canceller's range bit, 9.90 and 8.95 mV at tt and 6.03 and 5.52 mV at ss.
+
 Canceller gain and delay
    The first canceller reaches a full scale of only about 0.55 of the nominal coupling on its
    subtracting side (0.3 to 0.5 on the adding side) and its response centroid lags the victim's
@@ -223,6 +246,87 @@ Threads in numpy
    several threads. Setting ``OPENBLAS_NUM_THREADS=1`` before numpy is imported brings them to
    13 s. The bench scripts set it.
 
+Range units on their own pad switches
+   The first range units added a quarter unit to every bit through a pad switch of its own and a
+   range switch in series, so that the unit's own switch carried no more current. At tt the idle
+   bank then put 4.5 fF on rx_in with range clear and 5.3 fF with range set, the full-code pad
+   carried 65.8 fF at 1 GHz, and at the ss crossing the cancelling sign lagged 3.16 ps with range
+   set. The extra plate and the node between the two switches each carried a wire load and drains
+   close to the 0.5 fF of the smallest quarter unit. Each quarter unit now hangs from its unit's
+   plate through one range switch of a sixth of the unit's fins, and the pad switches have 12 fins
+   a unit and the stage's transmission gates 2. The idle bank reads 3.4 to 3.7 fF.
+
+Range bit and the termination code
+   The calibrated termination code follows the leg switches as much as the resistors. The driver
+   bench's deck reads 15 at tt, 26 at ss and 7 at ff, and 15 at ss with res_scale 0.85 and
+   cap_scale 0.90 and 18 at ff with res_scale 1.15 and cap_scale 1.10. The crossings were read
+   by running that deck behind a header of each crossing, because signoff refuses ``--at
+   res_scale`` for a deck that never writes the parameter. No threshold can set range at the ss
+   crossing and clear it at tt, so range is set below code 17, at tt as well, and the unit is
+   sized so that the step still holds at tt with range set. A fifth magnitude bit would need no
+   threshold at all.
+
+Codes from units with range set
+   With range set, code 7 rebuilt from its units missed its direct run by -2.8 to -3.7% in gain
+   and 5.0 to 7.2% rms at tt, ff and the ss crossing, against the bench's bound of 2% and 5%.
+   The rebuilt codes came out slow and low, because the load that each unit is read to put on
+   rx_in, from the area of its response, overstates it by 14 to 56% (more with range set), and
+   the rebuild then loads rx_in too much. The loads are now scaled by a factor fitted, for each
+   side, to rebuild the full cancelling code that the run measures directly (0.64 to 0.88). Read
+   again from the raw files of the same runs, code 7 then misses by at most -1.0% in gain, and
+   by 5.0% rms at ff with range set.
+
+Response run on the decoded core
+   The model's canceller response run at tt (range set) took 170.8 CPU s with the whole cell and
+   the slicer outputs loaded, 161.8 s with the unclocked slicers' output loads left out, and
+   108.8 s on the decoded core, as the lane instantiates it. These were runs of
+   ``cosfex.canceller.response`` with the tt header, outside signoff, on commit b1fcc01, the two
+   earlier decks written by a local variant of the deck writer. The output loads moved no table by
+   more than 0.013% of its peak. The core moved tau_n by +0.9%, the rx_in pole by +1.5% and the
+   tables by up to 3.3% of a peak (0.13 mV of 3.8 mV at code -1). The decoders' one-fin drivers
+   add to the bootstrap resistors of the pad switches' gates and lighten the idle bank on rx_in
+   by 0.18 fF a side (ac at tt, 3.50 against 3.67 fF), and a 10 kohm resistor behind each ideal
+   level brings the core to 3.45 fF. The lane drives the core with ideal levels, so the response
+   run now matches the lane's receiver in this. Training on the new tables was not run.
+
+Keeper divider
+   The load that the response run reads for each unit, from the area of its response, is above
+   its capacitor's C*(R_s + 20 ohm) by about a third for the 1.9 fF unit at tt. The keeper divider
+   was made ten times stiffer (7.5 kohm, 12 uW) on the guess that the idle plates followed the pad
+   through the keepers of the units that are on. Each unit's load moved by under 0.5%, so that was
+   not the cause, which is still unknown. The stiffer divider was kept.
+
+Canceller figures
+   Bench canceller (``signoff sim signoff/cosfex.toml canceller --corner X``, with ``--at
+   res_scale=... --at cap_scale=...`` for the crossings) on commit b1fcc01, schematic. The ss
+   crossing has res_scale 0.85 and cap_scale 0.90, the ff crossing 1.15 and 1.10. The bench reads
+   every code at both settings of the range bit, and the logic's own setting comes from the
+   termination code. Lag, opposite sign, capacitance and power are at the logic's setting.
+
+   ========================================  =========  =========  =========  ===========  ===========
+   Figure                                    tt         ss         ff         ss crossing  ff crossing
+   ========================================  =========  =========  =========  ===========  ===========
+   termination code, range bit               15, 1      26, 0      7, 1       15, 1        18, 0
+   tau_n (ps)                                4.35       4.31       4.33       4.38         4.32
+   full scale / tau_n, range clear / set     1.87/2.16  2.19/2.46  1.51/1.79  1.47/1.70    2.26/2.60
+   largest step / tau_n, range clear / set   0.145/     0.178/     0.120/     0.115/       0.180/
+                                             0.192      0.216      0.167      0.161        0.222
+   lag (ps)                                  2.66       2.74       2.12       3.82         1.12
+   opposite full scale / tau_n               0.96       0.79       1.00       0.52         1.38
+   opposite lag (ps)                         19.6       22.3       17.3       22.8         16.9
+   opposite smallest step / tau_n            -0.033     -0.056     0.003      -0.037       -0.015
+   rx_in, bank off (fF)                      3.60       3.41       3.71       3.42         3.67
+   pad at full code, 8 GHz / 1 GHz (fF)      32.8/51.5  28.9/44.1  33.2/50.6  31.1/47.9    30.4/45.5
+   power (mW)                                0.56       0.41       0.86       0.40         0.88
+   bench CPU (s)                             899        922        763        759          641
+   ========================================  =========  =========  =========  ===========  ===========
+
+   At the logic's setting the cancelling sign holds its full scale and largest step at every
+   corner and crossing, the lag holds at ss, and the loads and power hold. The other setting
+   fails where it must not be chosen (full scale 1.47 at the ss crossing, step 0.222 at the ff
+   crossing). The opposite sign is still not monotonic near full code except at ff, and the
+   bench's additivity check fails wherever range is set (Codes from units with range set).
+
 Clock path
 ----------
 
@@ -305,6 +409,14 @@ Clock buffer balance
    fins). Skew over all delay codes is 0.19, 0.27 and 0.27 ps at tt, ss and ff (bench
    delay_line). MOS capacitors as the balance load left the clock-path block decks' operating
    point singular, so the load is an inverter and those decks shunt every node with 1 Tohm.
+
+Delay sweep operating point without the balance load
+   With the balance inverter gone from ckob, the block runs' delay sweep stopped at tt on
+   "Transient op failed, timestep too small" at node xclock_receiver.c_p, after gmin and source
+   stepping had met singular matrices at the delay line's switch devices. The same deck solved
+   with the old clock buffer, and without KLU. ckob now drives a copy of the deserialiser's
+   2-fin clock inverter into the gates of that inverter's next stage, which balances the one pin
+   that cko still has alone, and the sweep decks of tt, ss and ff start again with KLU.
 
 Time step at the balance load
    With the repaired clock path the ff lane stopped at 4.3 ns on a time step of 2.5e-24 s, the
@@ -946,6 +1058,48 @@ Decoders and breakpoints in the block runs
    shunt once cured for the planted fault (Time step in the canceller response with a planted
    fault), so the change was taken back out. The canceller's decks stay as they were until that
    marginal start at ff is understood.
+
+Slicer decode in the lane deck
+   The deck now runs each slicer as slicer_core, the slicer cell without its cal inverter and
+   trim decode (34 of its 71 transistors), which the lane bench splits off the cell by
+   connection. A node is static when every transistor that drives it has a static gate and
+   reaches only static nodes, starting from cal, the trim inputs and the rails. The decode's
+   outputs (calb and the ten bank enables) become code nodes, set by a switch-level evaluation of
+   the same decode devices, so a changed cell either fails the split or carries its change into
+   the lane. The kept devices keep the mismatch draws that follow the cell's device order. With
+   the dummy slicer and the bus's two canceller banks also in the deck, the typical deck at its
+   trained codes took 1,055 CPU s against 1,078 s for the deck of 98ea886 at the same codes, run
+   side by side on a loaded machine (3.30 against 3.37 s a bit), so the two additions cost about
+   what the decode saved. Against the 600 s that the deck of 98ea886 took in its clean
+   ``.ci/run``, that is about 590 s by ratio. Bench lane printed 800 CPU s for the deck at tt and
+   839 s at ss (2.50 and 2.62 s a bit) at commit 3761252, and 713 and 728 s (2.23 and 2.27 s a
+   bit) at commit cad4781, each on a machine shared with other runs.
+   This is the third recorded attempt at the deck's budget of about 650 CPU s.
+
+Other levers on the lane deck
+   Device evaluation takes about 95% of the deck's CPU, and the deck needs 4.3 Newton
+   iterations a time point at its 2 ps maximum step (46,914 iterations and 10,887 time points at
+   tt, commit 616d51d). The counts below do not depend on the machine's load. The start from zero
+   volts costs no more than the rest, because a 5.6 ns slice needed 2,177 iterations a ns against
+   2,172 for the whole deck. With 40 words the run's length is set by the bits sent, and a
+   shorter settling span only moves the measured window. vntol 10 uV with abstol 0.1 nA took
+   1.6% off the iterations of the slice, and reltol 0.002 took 1.4% off the whole deck with the
+   eye within 0.01 mV, so neither was kept. A 2.5 ps maximum step took 15% off the iterations
+   and a 3 ps step 22%, with the eye 0.12 and 0.45 mV taller, the margin 0.90 and 0.61 mV wider
+   and the phase offsets' difference at -0.65 and -0.14 mV against -0.11 mV. The step stays at
+   2 ps, and the larger steps remain in reserve.
+
+Model agreement with the bus banks
+   With the bus's two canceller banks on the victim pad, bench lane at tt (commit 3761252) gave a
+   transistor eye of 117.79 mV against the model's 143.33 mV, so eye_height_error_pct read 21.68
+   against its limit of 20. The same deck without the banks, at the same codes, gave 123.49 mV
+   (16.1%). The banks load the pad in the lane deck, but no block run that builds the model
+   carries them, so the model neither sees their load nor trains its phase with it. At the
+   trained codes the conditioned eye is tallest 9.8 ps (even) and 6.5 ps (odd) after the trained
+   instant with the banks, against 8.0 and 5.7 ps without them. The banks are not yet in the
+   block runs' receiver load. At ss the same run read 15.19%. After the canceller's range bit
+   was merged (commit cad4781) training gave canceller codes +4/+4 at tt, and bench lane read
+   132.09 mV against the model's 141.86 mV (7.40%) with the banks still outside the model.
 
 Loss ratio and the trained h1
    Bench xtalk conditions every eye with the h1 that training leaves in the DACs, and training
