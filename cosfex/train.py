@@ -1686,7 +1686,7 @@ def main(argv=None):
     parameters, source = corner_parameters(arguments.corner)
     print(f"train: corner {arguments.corner} parameters from {source}", flush=True)
     result = train(parameters, seed=arguments.seed, coupling=arguments.coupling,
-                   simulator=Simulator(arguments.folder or default_folder()))
+                   simulator=Simulator((arguments.folder or default_folder()).resolve()))
     print(f"train: train_us {result.train_us:.3f} ({'reached' if result.reached else 'not reached'}), "
           f"wake_words {result.wake_words}, codes {describe(result.codes)}, "
           f"{result.cpu_seconds:.1f} CPU s")

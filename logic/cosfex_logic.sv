@@ -92,6 +92,7 @@ module cosfex_logic (
     logic [3:0]  phase;
     logic        rx_valid_state, fifo_error;
     logic        trained_state, idle_state, overrange_state, check_failed_state, timeout_state;
+    logic        wake_failed, train_needed, code_written;
     logic [15:0] train_words;
     logic        fifo_hold, slip_hold, slip_skip;
     logic        pattern_load, reference_hold;
@@ -147,7 +148,7 @@ module cosfex_logic (
         .prbs_select, .manual_cal, .manual_force_hi, .manual_force_lo,
         .driver, .h1_preset, .coarse_count, .fine_count, .error_limit,
         .bist_ref, .bist_delay, .bist_dwell,
-        .busy,
+        .busy, .code_written,
         .update_vref(train_update_vref), .new_vref(train_vref),
         .update_h1(train_update_h1 || update_levels),
         .new_h1(train_update_h1 ? train_h1 : lms_h1),
@@ -174,7 +175,7 @@ module cosfex_logic (
     cosfex_train sequencer (
         .clk, .rst_n(rst_sync_n),
         .cmd_train, .cmd_idle, .cmd_wake, .cmd_adapt,
-        .cmd_bist_scan, .cmd_bist_point, .cmd_abort, .cmd_clear,
+        .cmd_bist_scan, .cmd_bist_point, .cmd_abort, .cmd_clear, .code_written,
         .vref, .delay, .h1_preset, .align, .reference_lag, .pipeline,
         .coarse_count, .fine_count,
         .rx_running, .fifo_full, .fifo_empty, .aligned_data,
@@ -199,6 +200,7 @@ module cosfex_logic (
         .busy, .sequence_idle, .phase,
         .trained(trained_state), .in_idle(idle_state), .overrange(overrange_state),
         .check_failed(check_failed_state), .timeout(timeout_state),
+        .wake_failed, .train_needed,
         .rx_valid(rx_valid_state), .fifo_error, .train_words
     );
 
@@ -308,7 +310,7 @@ module cosfex_logic (
     assign error_level = 9'(reference) + 9'(dlev) + ((lms_enable && !phase_high) ? -tap : tap);
 
     // status
-    assign status = {phase, 3'd0, scan_joined,
+    assign status = {phase, 1'b0, train_needed, wake_failed, scan_joined,
                      fifo_error, rx_valid_state, busy, timeout_state,
                      check_failed_state, overrange_state, idle_state, trained_state};
 

@@ -39,6 +39,7 @@ module cosfex_regs (
 
     // codes, written by software when idle and by the sequencer
     input  logic        busy,
+    output logic        code_written,
     input  logic        update_vref,
     input  logic [5:0]  new_vref,
     input  logic        update_h1,
@@ -125,6 +126,12 @@ module cosfex_regs (
 
     // Software may change a trained code only while no sequence runs
     assign code_write = write && !busy;
+
+    // The driver and termination codes count as trained codes, because the eye and the
+    // canceller's range bit follow them
+    assign code_written = code_write &&
+                          (addr == A_DRIVER || (addr >= A_VREF && addr <= A_TRIM_ERR) ||
+                           addr == A_ALIGN || addr == A_LATENCY);
 
     // commands
     always_ff @(posedge clk or negedge rst_n) begin

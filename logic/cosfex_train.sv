@@ -12,7 +12,8 @@ module cosfex_train #(
     parameter int RECENTRE_WORDS = 3100,
     parameter int CHECK_WORDS    = 500,
     parameter int WAKE_WORDS     = 64,
-    parameter int CHECK_COUNT    = 256
+    parameter int CHECK_COUNT    = 256,
+    parameter int WINDOW_WORDS   = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -26,6 +27,7 @@ module cosfex_train #(
     input  logic        cmd_bist_point,
     input  logic        cmd_abort,
     input  logic        cmd_clear,
+    input  logic        code_written,
 
     // codes held in the registers
     input  logic [5:0]  vref,
@@ -116,6 +118,8 @@ module cosfex_train #(
     output logic        overrange,
     output logic        check_failed,
     output logic        timeout,
+    output logic        wake_failed,
+    output logic        train_needed,
     output logic        rx_valid,
     output logic        fifo_error,
     output logic [15:0] train_words
@@ -142,6 +146,7 @@ module cosfex_train #(
         L_SEARCH,
         L_SETTLE,
         L_CONFIRM,
+        L_WINDOW,
         L_COUNT,
         L_DONE
     } lock_t;
@@ -163,6 +168,7 @@ module cosfex_train #(
     logic [2:0]  step_words;
     logic [5:0]  hold_off;
     logic [1:0]  confirm_words;
+    logic [4:0]  window_words;
     logic        have_candidate;
     logic [5:0]  candidate;
     logic [8:0]  check_count;
@@ -223,6 +229,8 @@ module cosfex_train #(
         lms_adapt_gains <= 1'b0;
         trained    <= success;
         rx_valid   <= success;
+        if (success)
+            train_needed <= 1'b0;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -243,6 +251,7 @@ module cosfex_train #(
             step_words          <= '0;
             hold_off            <= '0;
             confirm_words       <= '0;
+            window_words        <= '0;
             have_candidate      <= 1'b0;
             candidate           <= '0;
             check_count         <= '0;
@@ -293,6 +302,8 @@ module cosfex_train #(
             overrange           <= 1'b0;
             check_failed        <= 1'b0;
             timeout             <= 1'b0;
+            wake_failed         <= 1'b0;
+            train_needed        <= 1'b0;
             rx_valid            <= 1'b0;
             fifo_error          <= 1'b0;
             train_words         <= '0;
@@ -331,6 +342,18 @@ module cosfex_train #(
                 overrange    <= 1'b0;
                 check_failed <= 1'b0;
                 timeout      <= 1'b0;
+            end
+            if (cmd_train || cmd_wake) begin
+                timeout     <= 1'b0;
+                wake_failed <= 1'b0;
+            end
+
+            // A written code may sit at the eye's edge, which no wake window can tell from a
+            // good one, so the lane must train again before its data is valid
+            if (code_written && trained) begin
+                trained      <= 1'b0;
+                rx_valid     <= 1'b0;
+                train_needed <= 1'b1;
             end
 
             // restart of the receive clock path: divider reset, settling, FIFO fill
@@ -521,8 +544,9 @@ module cosfex_train #(
                         end else if (expired) begin
                             if (state == P_WAKE) begin
                                 // a wake that finds no frame keeps the trained codes
-                                timeout <= 1'b1;
-                                state   <= P_READY;
+                                timeout     <= 1'b1;
+                                wake_failed <= 1'b1;
+                                state       <= P_READY;
                             end else if (state == P_LOCK) begin
                                 timeout <= 1'b1;
                                 finish(1'b0);
@@ -572,16 +596,21 @@ module cosfex_train #(
                                     end
                                 end
 
-                                // wait for the new alignment to reach the checker
+                                // Wait for the new alignment to reach the checker. The wake reads
+                                // the error count, which sees a word a cycle before the frame
+                                // search does.
                                 L_SETTLE: begin
                                     step_words    <= step_words + 3'd1;
                                     confirm_words <= '0;
-                                    if (step_words == 3'd7)
+                                    if (step_words == 3'd7 || state == P_WAKE && step_words == 3'd6)
                                         lock_step <= L_CONFIRM;
                                 end
 
                                 L_CONFIRM: begin
-                                    if (match && match_offset == 6'd0) begin
+                                    if (state == P_WAKE && reference_errors == 5'd0) begin
+                                        window_words <= 5'd1;
+                                        lock_step    <= L_WINDOW;
+                                    end else if (match && match_offset == 6'd0) begin
                                         confirm_words <= confirm_words + 2'd1;
                                         if (confirm_words == 2'd1) begin
                                             // The probe measured the pipeline at position 0;
@@ -598,24 +627,16 @@ module cosfex_train #(
                                             new_reference_lag   <= lag;
                                             check_count  <= '0;
                                             check_errors <= 1'b0;
-                                            case (state)
-                                                P_LOCK: begin
-                                                    lms_load        <= 1'b1;
-                                                    lms_enable      <= 1'b1;
-                                                    lms_lag_search  <= 1'b1;
-                                                    lms_adapt_gains <= 1'b0;
-                                                    enter(P_LAG);
-                                                end
-                                                P_CHECK: begin
-                                                    kept_position <= position;
-                                                    lock_step     <= L_COUNT;
-                                                end
-                                                default: begin
-                                                    in_idle  <= 1'b0;
-                                                    rx_valid <= 1'b1;
-                                                    state    <= P_READY;
-                                                end
-                                            endcase
+                                            if (state == P_LOCK) begin
+                                                lms_load        <= 1'b1;
+                                                lms_enable      <= 1'b1;
+                                                lms_lag_search  <= 1'b1;
+                                                lms_adapt_gains <= 1'b0;
+                                                enter(P_LAG);
+                                            end else begin
+                                                kept_position <= position;
+                                                lock_step     <= L_COUNT;
+                                            end
                                         end
                                     end else begin
                                         // A word slip and a change of the aligner's word delay
@@ -627,6 +648,19 @@ module cosfex_train #(
                                             step_words <= '0;
                                             lock_step  <= L_SEARCH;
                                         end
+                                    end
+                                end
+
+                                // The new frame must give error-free words over the whole
+                                // window, because the divider can restart in any of its phases
+                                L_WINDOW: begin
+                                    window_words <= window_words + 5'd1;
+                                    if (reference_errors != 5'd0) begin
+                                        wake_failed <= 1'b1;
+                                        state       <= P_READY;
+                                    end else if (window_words == 5'(WINDOW_WORDS - 1)) begin
+                                        rx_valid <= 1'b1;
+                                        state    <= P_READY;
                                     end
                                 end
 
@@ -682,13 +716,21 @@ module cosfex_train #(
                     // Every wake starts from the frame kept in training, so its result does not
                     // depend on the restarts before it
                     P_IDLE: begin
-                        if (cmd_wake) begin
+                        if (cmd_wake && !trained) begin
+                            // no kept codes to wake with: restart the clock path for TRAIN
+                            in_idle          <= 1'b0;
+                            train_needed     <= 1'b1;
+                            rx_clock_enable  <= 1'b1;
+                            rx_divider_reset <= 1'b1;
+                            restart_words    <= '0;
+                            restart_done     <= 1'b0;
+                            state            <= P_READY;
+                        end else if (cmd_wake) begin
                             position          <= kept_position;
                             update_align      <= 1'b1;
                             new_align         <= kept_position;
                             new_reference_lag <= reference_lag;
                             in_idle          <= 1'b0;
-                            timeout          <= 1'b0;
                             train_words      <= '0;
                             rx_clock_enable  <= 1'b1;
                             rx_divider_reset <= 1'b1;

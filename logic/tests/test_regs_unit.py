@@ -4,7 +4,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 from simulate import run
 
@@ -91,6 +91,31 @@ async def commands_and_ownership(dut):
     assert await read(dut, 0x1C) == 1234
     assert await read(dut, 0x13) == 0xE1
     assert await read(dut, 0x7F) == 0
+
+
+@cocotb.test()
+async def trained_code_writes(dut):
+    """Every write to a trained code, or to DRIVER, while no sequence runs marks a code
+    written; other registers and writes while busy do not."""
+    await start(dut)
+    trained = {0x04, 0x05, 0x06, 0x07, 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D, 0x0E, 0x0F, 0x11, 0x12}
+    for busy in (0, 1):
+        dut.busy.value = busy
+        for address in range(0x20):
+            if address == 0x01:
+                continue
+            dut.addr.value = address
+            dut.wdata.value = 0
+            dut.write.value = 1
+            await Timer(100, unit="ps")
+            seen = int(dut.code_written.value)
+            await FallingEdge(dut.clk)
+            dut.write.value = 0
+            wanted = int(address in trained and not busy)
+            assert seen == wanted, f"code_written {seen} for a write to {address:#04x}, busy {busy}"
+            await FallingEdge(dut.clk)
+            assert int(dut.code_written.value) == 0
+    dut._log.info(f"{len(trained)} trained-code registers mark a write, the rest and busy writes do not")
 
 
 def test_regs():

@@ -12,8 +12,9 @@ PHASE = {"ready": 0, "reset": 1, "trim": 2, "coarse": 3, "lock": 4, "lag": 5, "l
          "recentre": 7, "check": 8, "idle": 9, "wake": 10}
 LIMITS = {"reset": 100, "trim": 1200, "coarse": 2000, "lock": 250, "lag": 3500, "lms": 4000,
           "recentre": 3100, "check": 500, "wake": 64}
+LOCK_WINDOW = 3
 INPUTS = ("cmd_train", "cmd_idle", "cmd_wake", "cmd_adapt", "cmd_bist_scan", "cmd_bist_point",
-          "cmd_abort", "cmd_clear", "fifo_full", "fifo_empty", "match", "match_offset",
+          "cmd_abort", "cmd_clear", "code_written", "fifo_full", "fifo_empty", "match", "match_offset",
           "reference_errors", "trim_done", "scan_done", "scan_found", "lag_done",
           "left_saturated", "right_saturated", "rx_running", "aligned_data")
 
@@ -80,7 +81,10 @@ async def engines(dut, stand):
         in_frame = phase in (PHASE["lock"], PHASE["check"], PHASE["wake"])
         dut.match.value = int(in_frame and not stand.faults.get("no_match"))
         dut.match_offset.value = 0
-        dut.reference_errors.value = 3 if phase == PHASE["check"] and stand.faults.get("check_errors") else 0
+        errored = (phase == PHASE["check"] and stand.faults.get("check_errors")
+                   or phase == PHASE["wake"] and stand.faults.get("wake_errors")
+                   and int(dut.lock_step.value) == LOCK_WINDOW)
+        dut.reference_errors.value = 3 if errored else 0
 
         dut.lag_done.value = 0
         if phase == PHASE["lag"]:
@@ -132,6 +136,18 @@ async def command(dut, name, limit=20000):
 def flags(dut):
     return {name: int(getattr(dut, name).value)
             for name in ("trained", "overrange", "check_failed", "timeout", "rx_valid")}
+
+
+def wake_flags(dut):
+    return {name: int(getattr(dut, name).value)
+            for name in ("trained", "timeout", "rx_valid", "wake_failed", "train_needed", "in_idle")}
+
+
+async def pulse(dut, name):
+    getattr(dut, name).value = 1
+    await FallingEdge(dut.clk)
+    getattr(dut, name).value = 0
+    await FallingEdge(dut.clk)
 
 
 @cocotb.test()
@@ -203,6 +219,89 @@ async def idle_and_wake(dut):
     dut._log.info(f"wake without a frame gave up after {spent} words, flags {flags(dut)}")
     assert flags(dut)["timeout"] == 1 and flags(dut)["rx_valid"] == 0
     assert spent == LIMITS["wake"]
+
+
+@cocotb.test()
+async def wake_window(dut):
+    """rx_valid rises only after the window of error-free words; errors in it report a wake
+    failure with rx_valid clear, and the next WAKE clears the report."""
+    stand = await start(dut)
+    await command(dut, "cmd_train")
+    await command(dut, "cmd_idle")
+    window_at = None
+    dut.cmd_wake.value = 1
+    await FallingEdge(dut.clk)
+    dut.cmd_wake.value = 0
+    for word in range(200):
+        await FallingEdge(dut.clk)
+        if window_at is None and int(dut.lock_step.value) == LOCK_WINDOW:
+            window_at = word
+        if int(dut.rx_valid.value):
+            break
+    dut._log.info(f"window from word {window_at}, rx_valid at word {word}, flags {wake_flags(dut)}")
+    assert window_at is not None and word - window_at == 15
+    assert wake_flags(dut) == {"trained": 1, "timeout": 0, "rx_valid": 1, "wake_failed": 0,
+                               "train_needed": 0, "in_idle": 0}
+
+    await command(dut, "cmd_idle")
+    stand.faults["wake_errors"] = True
+    words = await command(dut, "cmd_wake")
+    dut._log.info(f"wake with errors in its window ended after {words} words, flags {wake_flags(dut)}")
+    assert wake_flags(dut)["rx_valid"] == 0 and wake_flags(dut)["wake_failed"] == 1
+    assert wake_flags(dut)["trained"] == 1 and wake_flags(dut)["timeout"] == 0 and words < 64
+
+    await command(dut, "cmd_idle")
+    stand.faults["wake_errors"] = False
+    await command(dut, "cmd_wake")
+    dut._log.info(f"next wake: {wake_flags(dut)}")
+    assert wake_flags(dut)["rx_valid"] == 1 and wake_flags(dut)["wake_failed"] == 0
+
+
+@cocotb.test()
+async def code_written_in_idle(dut):
+    """A code written while trained clears trained; WAKE then reports that training is
+    needed and never raises rx_valid, and TRAIN clears the report."""
+    await start(dut)
+    await command(dut, "cmd_train")
+    await command(dut, "cmd_idle")
+    await pulse(dut, "code_written")
+    dut._log.info(f"after a code write in idle: {wake_flags(dut)}")
+    assert wake_flags(dut)["trained"] == 0 and wake_flags(dut)["train_needed"] == 1
+    seen_valid = 0
+    dut.cmd_wake.value = 1
+    await FallingEdge(dut.clk)
+    dut.cmd_wake.value = 0
+    for _ in range(128):
+        await FallingEdge(dut.clk)
+        seen_valid |= int(dut.rx_valid.value)
+    dut._log.info(f"128 words after WAKE: {wake_flags(dut)}, rx_valid seen {seen_valid}")
+    assert seen_valid == 0 and int(dut.state.value) == PHASE["ready"]
+    assert wake_flags(dut)["train_needed"] == 1 and int(dut.rx_clock_enable.value) == 1
+    await command(dut, "cmd_train")
+    dut._log.info(f"after TRAIN: {wake_flags(dut)}")
+    assert wake_flags(dut)["trained"] == 1 and wake_flags(dut)["train_needed"] == 0
+
+    # a write with the lane running also clears trained and rx_valid
+    await pulse(dut, "code_written")
+    assert wake_flags(dut)["trained"] == 0 and wake_flags(dut)["rx_valid"] == 0
+
+
+@cocotb.test()
+async def timeout_cleared_by_commands(dut):
+    """STATUS.timeout from a failed wake clears when WAKE or TRAIN is written."""
+    stand = await start(dut)
+    await command(dut, "cmd_train")
+    for name in ("cmd_wake", "cmd_train"):
+        await command(dut, "cmd_idle")
+        stand.faults["no_match"] = True
+        await command(dut, "cmd_wake")
+        assert flags(dut)["timeout"] == 1
+        stand.faults["no_match"] = False
+        await pulse(dut, name)
+        dut._log.info(f"{name} after a timed-out wake: {wake_flags(dut)}")
+        assert flags(dut)["timeout"] == 0
+        if name == "cmd_train":
+            await command(dut, "cmd_abort")
 
 
 def test_train():
