@@ -8,7 +8,8 @@ module cosfex_lms #(
     parameter int SEARCH_PAIRS  = 20,
     parameter int PROBE_CODES   = 15,
     parameter int FRACTION_BITS = 2,
-    parameter int COARSE_UPDATES = 32
+    parameter int COARSE_UPDATES = 32,
+    parameter int LAG_SUM_BITS  = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -52,10 +53,11 @@ module cosfex_lms #(
     localparam int GAIN_LIMIT = 16 * ONE - 1;
     localparam int FULL_SCALE = 15 * ONE - ONE / 2;
 
-    // every lag of -4..4 is summed over the whole search
+    // Every lag of -4..4 is summed over the whole search on saturating counters. The probe's
+    // effect at the canceller's lag stays well inside their range over 20 block pairs.
     localparam int LAGS      = 9;
-    localparam int PAIR_USED = 2 * (32 - DISCARD_WORDS - 2 * GUARD_WORDS);
-    localparam int SUM_BITS  = $clog2(16 * PAIR_USED * SEARCH_PAIRS + 1) + 1;
+    localparam int SUM_BITS  = LAG_SUM_BITS;
+    localparam int SUM_LIMIT = (1 << (SUM_BITS - 1)) - 1;
     localparam int PAIR_BITS = $clog2(SEARCH_PAIRS + 1);
     localparam int PROBE     = PROBE_CODES * ONE;
 
@@ -106,7 +108,16 @@ module cosfex_lms #(
     logic signed [6:0]  dlev_value;
     logic signed [7:0]  left_gain;
     logic signed [7:0]  right_gain;
-    logic [5:0]  coarse_count;
+    logic [5:0]  left_coarse;
+    logic [5:0]  right_coarse;
+    logic [1:0]  left_stage;
+    logic [1:0]  right_stage;
+    logic signed [7:0] left_start;
+    logic signed [7:0] right_start;
+    logic [3:0]  left_first;
+    logic [3:0]  right_first;
+    logic [3:0]  left_second;
+    logic [3:0]  right_second;
     logic        gains_moved;
     logic [5:0]  left_full_count;
     logic [5:0]  right_full_count;
@@ -121,6 +132,7 @@ module cosfex_lms #(
     logic        keeping_lags;
     logic signed [SUM_BITS-1:0] left_best;
     logic signed [SUM_BITS-1:0] right_best;
+    logic [3:0]  lag_index;
     logic        settled;
     logic        counting;
     logic        average_1;
@@ -146,12 +158,46 @@ module cosfex_lms #(
     logic [3:0]  left_index;
     logic [3:0]  right_index;
 
+    // A search word counts once with the probe and twice less without it: the probe's effect
+    // on the correlation, less the correlation that the gains must cancel
+    function automatic logic signed [5:0] weighted(input logic signed [4:0] value, input logic probe);
+        return probe ? 6'(value) : -(6'(value) <<< 1);
+    endfunction
+
+    function automatic logic signed [SUM_BITS-1:0] saturated_add(input logic signed [SUM_BITS-1:0] sum,
+                                                                  input logic signed [5:0] value);
+        logic signed [SUM_BITS:0] wide;
+        wide = (SUM_BITS+1)'(sum) + (SUM_BITS+1)'(value);
+        if (wide > (SUM_BITS+1)'(SUM_LIMIT))
+            return SUM_BITS'(SUM_LIMIT);
+        if (wide < -(SUM_BITS+1)'(SUM_LIMIT))
+            return -SUM_BITS'(SUM_LIMIT);
+        return wide[SUM_BITS-1:0];
+    endfunction
+
+    // The fallback is the adjacent lag with the larger sum, the one nearer lag 0 when they are
+    // equal: a gain that saturates at a lag one bit off runs the other way at the true lag's
+    // neighbour, where a coupling beyond the range saturates it again.
+    function automatic logic [3:0] neighbour_lag(input logic [3:0] first,
+                                                 input logic signed [SUM_BITS-1:0] earlier,
+                                                 input logic signed [SUM_BITS-1:0] later);
+        if (first == 4'd0)
+            return 4'd1;
+        if (first == 4'(LAGS - 1))
+            return 4'(LAGS - 2);
+        if (earlier > later || (earlier == later && first > 4'd4))
+            return first - 4'd1;
+        return first + 4'd1;
+    endfunction
+
+    // lag indices from lag 0 outwards (0, -1, 1, -2, 2, ..), so that equal sums keep the
+    // lag nearest 0
+    function automatic logic [3:0] outward(input logic [3:0] turn);
+        return turn[0] ? 4'd4 - 4'((turn + 4'd1) >> 1) : 4'd4 + 4'(turn >> 1);
+    endfunction
+
     // ones of each set less ones of the other; $countones only ever gets a variable, because
     // Icarus counts an expression given to it wrongly
-    // a search word counts twice at the gains and once less with the probe added
-    function automatic logic signed [5:0] weighted(input logic signed [4:0] value, input logic probe);
-        return probe ? -6'(value) : 6'(value) <<< 1;
-    endfunction
 
     function automatic logic signed [4:0] signed_ones(input logic [7:0] up, input logic [7:0] down);
         return 5'($countones(up)) - 5'($countones(down));
@@ -227,6 +273,10 @@ module cosfex_lms #(
 
     function automatic logic signed [7:0] gain_of(input logic [4:0] code);
         return code[4] ? -8'(code[3:0]) * 8'(ONE) : 8'(code[3:0]) * 8'(ONE);
+    endfunction
+
+    function automatic logic full_scale(input logic signed [7:0] gain);
+        return gain >= 8'(FULL_SCALE) || gain <= -8'(FULL_SCALE);
     endfunction
 
     function automatic logic signed [7:0] clamp_gain(input logic signed [8:0] value);
@@ -362,7 +412,16 @@ module cosfex_lms #(
             dlev_value       <= 7'sd20;
             left_gain        <= '0;
             right_gain       <= '0;
-            coarse_count     <= '0;
+            left_coarse      <= '0;
+            right_coarse     <= '0;
+            left_stage       <= '0;
+            right_stage      <= '0;
+            left_start       <= '0;
+            right_start      <= '0;
+            left_first       <= 4'd4;
+            right_first      <= 4'd4;
+            left_second      <= 4'd4;
+            right_second     <= 4'd4;
             gains_moved      <= 1'b0;
             left_full_count  <= '0;
             right_full_count <= '0;
@@ -410,7 +469,12 @@ module cosfex_lms #(
                 dlev_value       <= 7'({1'b0, dlev_initial});
                 left_gain        <= gain_of(left_initial);
                 right_gain       <= gain_of(right_initial);
-                coarse_count     <= lag_search ? '0 : 6'(COARSE_UPDATES);
+                left_start       <= gain_of(left_initial);
+                right_start      <= gain_of(right_initial);
+                left_coarse      <= lag_search ? '0 : 6'(COARSE_UPDATES);
+                right_coarse     <= lag_search ? '0 : 6'(COARSE_UPDATES);
+                left_stage       <= lag_search ? 2'd0 : 2'd2;
+                right_stage      <= lag_search ? 2'd0 : 2'd2;
                 left_full_count  <= '0;
                 right_full_count <= '0;
                 level_block      <= '0;
@@ -443,8 +507,8 @@ module cosfex_lms #(
                     right_block <= right_block + 10'(right_sum);
                     if (searching && counting) begin
                         for (int trial = 0; trial < LAGS; trial++) begin
-                            left_lag_sum[trial]  <= left_lag_sum[trial] + SUM_BITS'(left_trials[trial]);
-                            right_lag_sum[trial] <= right_lag_sum[trial] + SUM_BITS'(right_trials[trial]);
+                            left_lag_sum[trial]  <= saturated_add(left_lag_sum[trial], left_trials[trial]);
+                            right_lag_sum[trial] <= saturated_add(right_lag_sum[trial], right_trials[trial]);
                         end
                     end
                 end
@@ -491,13 +555,34 @@ module cosfex_lms #(
                     // A gain rises when the error sign runs against the neighbour's edges. The
                     // fraction dithers while the code stays, at the clamp too, so a gain that
                     // the coupling drives past full scale keeps code 15 at every update.
+                    // A gain that reaches full scale in its coarse updates tries the next lag of
+                    // the search from its loaded value, and one that saturates there too returns
+                    // to the first lag for good, so a coupling beyond the range still pins it.
                     if (adapt_gains) begin
-                        left_gain   <= left_next_gain;
-                        right_gain  <= right_next_gain;
-                        gains_moved <= 1'b1;
-                        if (coarse_count != 6'(COARSE_UPDATES))
-                            coarse_count <= coarse_count + 6'd1;
+                        gains_moved  <= 1'b1;
                         update_gains <= 1'b1;
+                        if (left_coarse != 6'(COARSE_UPDATES) && left_stage != 2'd2 &&
+                            full_scale(left_next_gain)) begin
+                            left_gain   <= left_start;
+                            left_coarse <= '0;
+                            left_stage  <= left_stage + 2'd1;
+                            left_index  <= (left_stage == 2'd0) ? left_second : left_first;
+                        end else begin
+                            left_gain <= left_next_gain;
+                            if (left_coarse != 6'(COARSE_UPDATES))
+                                left_coarse <= left_coarse + 6'd1;
+                        end
+                        if (right_coarse != 6'(COARSE_UPDATES) && right_stage != 2'd2 &&
+                            full_scale(right_next_gain)) begin
+                            right_gain   <= right_start;
+                            right_coarse <= '0;
+                            right_stage  <= right_stage + 2'd1;
+                            right_index  <= (right_stage == 2'd0) ? right_second : right_first;
+                        end else begin
+                            right_gain <= right_next_gain;
+                            if (right_coarse != 6'(COARSE_UPDATES))
+                                right_coarse <= right_coarse + 6'd1;
+                        end
                     end
                 end
             end
@@ -509,13 +594,13 @@ module cosfex_lms #(
                     left_total   <= left_total + 14'(left_gain);
                     right_total  <= right_total + 14'(right_gain);
                 end
-                if (left_gain >= 8'(FULL_SCALE) || left_gain <= -8'(FULL_SCALE)) begin
+                if (full_scale(left_gain)) begin
                     if (left_full_count != 6'd63)
                         left_full_count <= left_full_count + 6'd1;
                 end else begin
                     left_full_count <= '0;
                 end
-                if (right_gain >= 8'(FULL_SCALE) || right_gain <= -8'(FULL_SCALE)) begin
+                if (full_scale(right_gain)) begin
                     if (right_full_count != 6'd63)
                         right_full_count <= right_full_count + 6'd1;
                 end else begin
@@ -560,14 +645,14 @@ module cosfex_lms #(
                 update_gains <= 1'b1;
             end
 
-            // Each sum is the correlation at the gains plus its difference from that with the
-            // probe added, and the lag kept is the most negative sum. The difference is the
-            // canceller's own response, which peaks at the lag where a positive code cancels,
-            // whereas the FEXT alone can correlate as much one bit away at some sampling
-            // phases, where a gain adapted on it runs to the clamp. A coupling far beyond the
-            // probe saturates the error signs and hides the difference, and the correlation
-            // then decides. The sums are compared one lag a cycle, the first of equal ones
-            // kept, to keep a nine-way compare out of a single cycle.
+            // Each sum is the probe's effect on the correlation at its lag less the correlation
+            // at the gains, and the largest is kept. The probe's effect peaks where a positive
+            // code cancels, whereas the FEXT alone can correlate as much one bit away at some
+            // sampling phases, where a gain adapted on it runs to the clamp. A coupling far
+            // beyond the probe saturates the error signs and hides its effect, and the
+            // correlation then decides. The sums are compared one lag a cycle from lag 0
+            // outwards, and a lag must beat every one before it, so equal sums (quiet
+            // neighbours) keep lag 0.
             if (!load && searching && search_pairs == PAIR_BITS'(SEARCH_PAIRS)) begin
                 searching    <= 1'b0;
                 counting     <= 1'b0;
@@ -579,13 +664,15 @@ module cosfex_lms #(
                 update_gains <= 1'b1;
             end
             if (!load && choosing) begin
-                if (candidate == 4'd0 || left_candidate_sum < left_best) begin
+                if (candidate == 4'd0 || left_candidate_sum > left_best) begin
                     left_best  <= left_candidate_sum;
-                    left_index <= candidate;
+                    left_index <= lag_index;
+                    left_first <= lag_index;
                 end
-                if (candidate == 4'd0 || right_candidate_sum < right_best) begin
+                if (candidate == 4'd0 || right_candidate_sum > right_best) begin
                     right_best  <= right_candidate_sum;
-                    right_index <= candidate;
+                    right_index <= lag_index;
+                    right_first <= lag_index;
                 end
                 if (candidate == 4'(LAGS - 1)) begin
                     choosing <= 1'b0;
@@ -601,24 +688,31 @@ module cosfex_lms #(
                 lag_done     <= 1'b1;
             end
 
-            left_lag  <= left_index - 4'd4;
-            right_lag <= right_index - 4'd4;
+            left_lag     <= left_index - 4'd4;
+            right_lag    <= right_index - 4'd4;
+            left_second  <= neighbour_lag(left_first, left_lag_sum[left_first - 4'd1],
+                                          left_lag_sum[left_first + 4'd1]);
+            right_second <= neighbour_lag(right_first, right_lag_sum[right_first - 4'd1],
+                                          right_lag_sum[right_first + 4'd1]);
         end
     end
 
     // updates at the end of a block
     always_comb begin
-        logic signed [8:0] step;
-        step            = (coarse_count == 6'(COARSE_UPDATES)) ? 9'sd1 : 9'(ONE);
+        logic signed [8:0] left_step;
+        logic signed [8:0] right_step;
+        left_step       = (left_coarse == 6'(COARSE_UPDATES)) ? 9'sd1 : 9'(ONE);
+        right_step      = (right_coarse == 6'(COARSE_UPDATES)) ? 9'sd1 : 9'(ONE);
         level_sign      = sign_of(12'(level_block));
         difference      = 3'(sign_high) - 3'(level_sign);
         total           = 3'(sign_high) + 3'(level_sign);
-        left_next_gain  = clamp_gain(9'(left_gain) - 9'(sign_of(12'(left_block))) * step);
-        right_next_gain = clamp_gain(9'(right_gain) - 9'(sign_of(12'(right_block))) * step);
+        left_next_gain  = clamp_gain(9'(left_gain) - 9'(sign_of(12'(left_block))) * left_step);
+        right_next_gain = clamp_gain(9'(right_gain) - 9'(sign_of(12'(right_block))) * right_step);
     end
 
-    assign left_candidate_sum  = left_lag_sum[candidate];
-    assign right_candidate_sum = right_lag_sum[candidate];
+    assign lag_index           = outward(candidate);
+    assign left_candidate_sum  = left_lag_sum[lag_index];
+    assign right_candidate_sum = right_lag_sum[lag_index];
 
     // The lag search starts once h1 and dlev have moved by at most a code over three updates
     assign h1_drift   = 8'(h1_value) - 8'(h1_before[2]);

@@ -14,6 +14,9 @@ from simulate import run
 
 LATENCY = 10
 
+# the lags that the last adapt() saw the engine hold, word by word
+HELD_LAGS = []
+
 
 def word(bits, index):
     return int(np.dot(bits[16 * index:16 * index + 16], 1 << np.arange(16)))
@@ -31,11 +34,14 @@ class Lane:
     """Samples of ones in DAC codes: level c0 and tap c1 about the reference, FEXT k times the
     neighbour transition at its lag, less the canceller's gain times the same transition."""
 
-    def __init__(self, seed, level, tap, coupling, lags, odd=False, noise=0.5, words=12000, spread=None):
+    def __init__(self, seed, level, tap, coupling, lags, odd=False, noise=0.5, words=12000, spread=None,
+                 quiet=False):
         generator = np.random.default_rng(seed)
         self.generator = generator
         self.data = generator.integers(0, 2, 16 * words)
         self.neighbours = [generator.integers(0, 2, 16 * words) for _ in range(2)]
+        if quiet:
+            self.neighbours = [np.zeros(16 * words, dtype=np.int64) for _ in range(2)]
         self.level, self.tap, self.coupling, self.lags = level, tap, coupling, lags
         self.mask = 0xAAAA if odd else 0x5555
         self.noise = noise
@@ -94,6 +100,7 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
     dut.lag_search.value = int(search)
     history = deque(maxlen=LATENCY + 1)
     trace = []
+    lags = []
     lag_seen = None
     end = search_words + lms_words
     index = 1
@@ -111,7 +118,9 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
         dut.load.value = 0
         if int(dut.lag_done.value):
             lag_seen = (dut.left_lag.value.to_signed(), dut.right_lag.value.to_signed())
-            dut._log.info(f"lag search done after {index} words")
+            sums = [[int(getattr(dut, f"{side}_lag_sum")[trial].value.to_signed()) for trial in range(9)]
+                    for side in ("left", "right")]
+            dut._log.info(f"lag search done after {index} words, sums from lag -4 {sums}")
             dut.lag_search.value = 0
             dut.adapt_gains.value = 1
             end = index + lms_words
@@ -120,6 +129,7 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
         dut.average.value = int(lag_seen is not None and index >= end - 768)
         dut.average_gains.value = int(lag_seen is not None and index >= end - 2048)
         trace.append(outputs[1:])
+        lags.append((dut.left_lag.value.to_signed(), dut.right_lag.value.to_signed()))
 
     # the codes kept are the averages over the last updates
     dut.enable.value = 0
@@ -132,7 +142,17 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
     await FallingEdge(dut.clk)
     trace.append((signed6(int(dut.h1.value)), int(dut.dlev.value),
                   (gain(int(dut.cancel_left.value)), gain(int(dut.cancel_right.value)))))
+    HELD_LAGS[:] = lags
     return trace, lag_seen
+
+
+def lag_steps(lags):
+    """The lags of one side in the order they were held, repeats removed."""
+    steps = []
+    for lag in lags:
+        if not steps or steps[-1] != lag:
+            steps.append(lag)
+    return steps
 
 
 @cocotb.test()
@@ -161,6 +181,11 @@ async def saturates(dut):
     trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0))
     gains = trace[-1][2]
     dut._log.info(f"gains {gains} with the left coupling at 24 codes, lags {lags}")
+    # The left gain saturates at lag 0, tries lag 1 or -1, where it saturates the other way,
+    # and returns to lag 0
+    left_steps = lag_steps(lag[0] for lag in HELD_LAGS)
+    dut._log.info(f"left lags held in the LMS: {left_steps}")
+    assert left_steps[-3:] in ([0, 1, 0], [0, -1, 0])
     # the left residual of nine codes makes the right gain wander by a code or two
     assert gains[0] == 15 and abs(gains[1] - 9) <= 2
     assert int(dut.left_saturated.value) == 1 and int(dut.right_saturated.value) == 0
@@ -197,6 +222,46 @@ async def follows_the_canceller(dut):
 
 
 @cocotb.test()
+async def quiet_neighbours(dut):
+    """Neighbours that never toggle give nine equal sums, and both lags stay at 0."""
+    await start(dut)
+    lane = Lane(13, level=22, tap=7, coupling=(6, 9), lags=(2, -3), quiet=True)
+    trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0), lms_words=1200)
+    dut._log.info(f"quiet neighbours: lags {lags}, gains {trace[-1][2]}")
+    assert lags == (0, 0) and trace[-1][2] == (0, 0)
+
+
+# Monte Carlo of the lag choice: random lags and couplings, and on half the trials more FEXT one
+# bit after the canceller's lag, as at a late sampling phase
+LAG_TRIALS = 24
+LAG_SEED = 200
+
+
+@cocotb.test()
+async def lag_choice_monte_carlo(dut):
+    """Over fixed seeds, the search keeps the canceller's lag on every side of every trial."""
+    await start(dut)
+    draw = np.random.default_rng(LAG_SEED)
+    right = 0
+    misses = []
+    for trial in range(LAG_TRIALS):
+        lags = tuple(int(lag) for lag in draw.integers(-3, 4, 2))
+        coupling = tuple(float(value) for value in draw.uniform(0.5, 3.0, 2))
+        late = draw.uniform(0.0, 1.5) * coupling[0] if trial % 2 else 0.0
+        lane = Lane(LAG_SEED + trial, level=22, tap=7, coupling=coupling, lags=lags,
+                    spread={0: {lags[0] + 1: late}} if late else None)
+        _, found = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0), lms_words=0)
+        hits = sum(a == b for a, b in zip(found, lags))
+        right += hits
+        if hits < 2:
+            misses.append((trial, lags, found))
+        dut._log.info(f"trial {trial}: lags {lags}, found {found}, couplings "
+                      f"{coupling[0]:.1f}/{coupling[1]:.1f}, left FEXT one bit late {late:.1f}")
+    dut._log.info(f"{right} of {2 * LAG_TRIALS} lags found; misses {misses}")
+    assert right == 2 * LAG_TRIALS
+
+
+@cocotb.test()
 async def single_signs(dut):
     """Errors always above the 11 level and below the 01 level walk h1 up one code a block pair."""
     await start(dut)
@@ -224,4 +289,10 @@ def test_lms_saturation_and_signs():
 def test_lms_lag_of_the_canceller():
     print("FEXT one bit past the canceller's lag: the search keeps the canceller's lag")
     run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
-        env={"COCOTB_TEST_FILTER": "follows_the_canceller"})
+        env={"COCOTB_TEST_FILTER": "follows_the_canceller|quiet_neighbours"})
+
+
+def test_lms_lag_monte_carlo():
+    print(f"lag choice over {LAG_TRIALS} seeded trials")
+    run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
+        env={"COCOTB_TEST_FILTER": "lag_choice_monte_carlo"})
