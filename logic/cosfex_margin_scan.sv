@@ -109,6 +109,7 @@ module cosfex_margin_scan #(
     logic        best_valid;
     logic [6:0]  best_width;
     logic [7:0]  best_centre2;
+    logic [5:0]  best_centre;
     logic [7:0]  best_distance;
     logic [1:0]  opens;
     logic [6:0]  open_0;
@@ -162,6 +163,10 @@ module cosfex_margin_scan #(
             passes[walk[5:0] - 6'd1] && passes[walk[5:0] + 6'd1])
             walk_bit = 1'b1;
     end
+    // A run with an even number of codes has its centre on a half code, which goes to the
+    // later code
+    assign best_centre  = 6'((best_centre2 + 8'd1) >> 1);
+
     assign run_width    = walk - run_start;
     assign run_centre2  = 8'(run_start) + 8'(walk) - 8'd1;
     assign run_distance = (run_centre2 > {1'b0, target_delay, 1'b0})
@@ -497,7 +502,7 @@ module cosfex_margin_scan #(
                                 if (!any_pass) begin
                                     mode <= M_FINISH;
                                 end else if (best_valid) begin
-                                    place(1'b0, best_centre2[6:1], measured);
+                                    place(1'b0, best_centre, measured);
                                 end else begin
                                     split <= 1'b1;
                                     mode  <= M_TOP0;
@@ -508,7 +513,7 @@ module cosfex_margin_scan #(
                                 narrow <= best_valid;
                                 joined <= !best_valid && (any_pass || level == 6'd0);
                                 if (best_valid) begin
-                                    place(1'b0, best_centre2[6:1], measured);
+                                    place(1'b0, best_centre, measured);
                                 end else if (any_pass || level == 6'd0) begin
                                     join_end   <= piece_end;
                                     join_start <= piece_start;

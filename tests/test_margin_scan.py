@@ -160,6 +160,17 @@ async def edge_noise_and_stuck_words(dut):
 
 
 @cocotb.test()
+async def half_code_centre(dut):
+    """A passing run with an even number of codes centres on the later of its two middle codes."""
+    await start(dut)
+    for centre, expected in ((20.0, 20), (20.5, 21)):
+        eye = SyntheticEye(48, centre, 0.5, 30, 10)
+        ref, delay, found, _ = await centre_one(dut, eye, target=20)
+        dut._log.info(f"eye centred at {centre}: delay {delay}, ref {ref}")
+        assert found and delay == expected and ref == 30
+
+
+@cocotb.test()
 async def closed_eye(dut):
     """An eye that is closed at every point gives no centre."""
     await start(dut)
@@ -251,5 +262,6 @@ def test_scan_engine_cases():
     from simulate import run
     print("noise beside the eye and words of zeros, closed eye, nearest copy, 2-D scan and single point")
     run("cosfex_margin_scan", "test_margin_scan", Path(__file__).parent,
-        env={"COCOTB_TEST_FILTER": "edge_noise_and_stuck_words|closed_eye|nearest_copy|bist_scan|bist_point"},
+        env={"COCOTB_TEST_FILTER": "edge_noise_and_stuck_words|half_code_centre|closed_eye|nearest_copy|"
+                                   "bist_scan|bist_point"},
         name="margin_scan_cases")
