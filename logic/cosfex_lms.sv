@@ -33,8 +33,10 @@ module cosfex_lms #(
     input  logic [15:0] right_next,
 
     output logic        phase_high,
+    output logic        phase_zeros,
     output logic [5:0]  h1,
     output logic [5:0]  dlev,
+    output logic [5:0]  dlev_zero,
     output logic [4:0]  cancel_left,
     output logic [4:0]  cancel_right,
     output logic        update_levels,
@@ -67,6 +69,8 @@ module cosfex_lms #(
     logic [5:0]  word_delay;
     logic [4:0]  delayed_word;
     logic        delayed_high;
+    logic [1:0]  pair_count;
+    logic [1:0]  delayed_pair;
     logic        delayed_valid;
     logic        used;
 
@@ -85,11 +89,13 @@ module cosfex_lms #(
     logic [15:0] right_previous;
     logic        use_word;
     logic        high_word;
+    logic        zeros_word;
     logic        end_word;
 
     // word sums, registered before they are accumulated
     logic        use_sums;
     logic        high_sums;
+    logic        zeros_sums;
     logic        end_sums;
     logic signed [4:0] level_sums;
     logic signed [4:0] left_sum;
@@ -106,6 +112,7 @@ module cosfex_lms #(
     logic signed [1:0]  sign_high;
     logic signed [6:0]  h1_value;
     logic signed [6:0]  dlev_value;
+    logic signed [6:0]  dlev_zero_value;
     logic signed [7:0]  left_gain;
     logic signed [7:0]  right_gain;
     logic [5:0]  left_coarse;
@@ -220,7 +227,7 @@ module cosfex_lms #(
     // block's pattern, folded onto the eight error slicer positions: {above, below}
     function automatic logic [15:0] signs(input logic [15:0] bits, input logic last,
                                           input logic [15:0] errors, input logic odd,
-                                          input logic high);
+                                          input logic high, input logic zeros);
         logic [7:0] even_bits;
         logic [7:0] odd_bits;
         logic [7:0] current;
@@ -232,7 +239,7 @@ module cosfex_lms #(
         current    = odd ? odd_bits : even_bits;
         previous   = odd ? even_bits : {odd_bits[6:0], last};
         error_bits = odd ? odds(errors) : evens(errors);
-        selected   = current & (high ? previous : ~previous);
+        selected   = (zeros ? ~current : current) & (high ? previous : ~previous);
         return {selected & error_bits, selected & ~error_bits};
     endfunction
 
@@ -292,6 +299,8 @@ module cosfex_lms #(
     assign word_delay    = 6'(latency) + 6'd1;
     assign delayed_word  = block_word - word_delay[4:0];
     assign delayed_high  = phase_high ^ (6'(block_word) < word_delay);
+    assign delayed_pair  = pair_count - 2'((6'(block_word) < word_delay) && phase_high);
+    assign phase_zeros   = pair_count[1];
     assign delayed_valid = words_seen >= word_delay;
     assign delayed_probe = (6'(block_word) < word_delay) ? probe_last : probing;
     assign used          = enable && delayed_valid &&
@@ -305,6 +314,7 @@ module cosfex_lms #(
             block_word     <= '0;
             words_seen     <= '0;
             phase_high     <= 1'b1;
+            pair_count     <= '0;
             pattern_word   <= '0;
             pattern_last   <= 1'b0;
             error_previous <= '0;
@@ -318,11 +328,13 @@ module cosfex_lms #(
             right_previous <= '0;
             use_word       <= 1'b0;
             high_word      <= 1'b0;
+            zeros_word     <= 1'b0;
             end_word       <= 1'b0;
             probe_word     <= 1'b0;
             probe_last     <= 1'b0;
             use_sums       <= 1'b0;
             high_sums      <= 1'b0;
+            zeros_sums     <= 1'b0;
             end_sums       <= 1'b0;
             level_sums     <= '0;
             left_sum       <= '0;
@@ -338,10 +350,12 @@ module cosfex_lms #(
 
             // sums of the word registered last cycle
             use_sums  <= use_word;
-            high_sums <= high_word;
+            high_sums  <= high_word;
+            zeros_sums <= zeros_word;
             end_sums  <= end_word;
             if (use_word) begin
-                sign_bits    = signs(pattern_word, pattern_last, error_word, odd_word, high_word);
+                sign_bits    = signs(pattern_word, pattern_last, error_word, odd_word, high_word,
+                                     zeros_word);
                 left_window  = window_of(left_word, left_current, left_previous, odd_word);
                 right_window = window_of(right_word, right_current, right_previous, odd_word);
 
@@ -363,6 +377,7 @@ module cosfex_lms #(
             // the word and its block timing
             use_word   <= used;
             high_word  <= delayed_high;
+            zeros_word <= delayed_pair[1];
             probe_word <= delayed_probe;
             end_word   <= enable && delayed_valid && delayed_word == 5'd31;
             if (enable) begin
@@ -383,6 +398,7 @@ module cosfex_lms #(
                 block_word <= '0;
                 words_seen <= '0;
                 phase_high <= 1'b1;
+                pair_count <= '0;
                 probe_last <= 1'b0;
             end else begin
                 block_word <= block_word + 5'd1;
@@ -390,6 +406,14 @@ module cosfex_lms #(
                     phase_high <= !phase_high;
                     probe_last <= probing;
                 end
+
+                // Two pairs of ones blocks (11 and 01 about VREF + DLEV) alternate with two of
+                // zeros blocks (10 and 00 about VREF - the zeros' level), and h1 follows all of
+                // them. The line's rise and fall differ, so the ones alone give a post-cursor
+                // one to three codes short of the one that the data slicers see. Two pairs a
+                // kind keep the probe pairs of the lag search even over both kinds.
+                if (block_word == 5'd31 && !phase_high)
+                    pair_count <= pair_count + 2'd1;
                 if (words_seen != 6'd63)
                     words_seen <= words_seen + 6'd1;
             end
@@ -398,6 +422,7 @@ module cosfex_lms #(
 
     assign h1           = h1_value[5:0];
     assign dlev         = dlev_value[5:0];
+    assign dlev_zero    = dlev_zero_value[5:0];
     assign cancel_left  = sign_magnitude(code_of(left_gain));
     assign cancel_right = sign_magnitude(code_of(right_gain));
 
@@ -410,6 +435,7 @@ module cosfex_lms #(
             sign_high        <= '0;
             h1_value         <= 7'sd8;
             dlev_value       <= 7'sd20;
+            dlev_zero_value  <= 7'sd20;
             left_gain        <= '0;
             right_gain       <= '0;
             left_coarse      <= '0;
@@ -467,6 +493,7 @@ module cosfex_lms #(
             if (load) begin
                 h1_value         <= 7'(signed'(h1_initial));
                 dlev_value       <= 7'({1'b0, dlev_initial});
+                dlev_zero_value  <= 7'({1'b0, dlev_initial});
                 left_gain        <= gain_of(left_initial);
                 right_gain       <= gain_of(right_initial);
                 left_start       <= gain_of(left_initial);
@@ -525,10 +552,14 @@ module cosfex_lms #(
                             h1_value <= h1_value + 7'sd1;
                         if (difference < 0 && h1_value > -7'sd31)
                             h1_value <= h1_value - 7'sd1;
-                        if (total > 0 && dlev_value < 7'sd63)
+                        if (!zeros_sums && total > 0 && dlev_value < 7'sd63)
                             dlev_value <= dlev_value + 7'sd1;
-                        if (total < 0 && dlev_value > 7'sd0)
+                        if (!zeros_sums && total < 0 && dlev_value > 7'sd0)
                             dlev_value <= dlev_value - 7'sd1;
+                        if (zeros_sums && total < 0 && dlev_zero_value < 7'sd63)
+                            dlev_zero_value <= dlev_zero_value + 7'sd1;
+                        if (zeros_sums && total > 0 && dlev_zero_value > 7'sd0)
+                            dlev_zero_value <= dlev_zero_value - 7'sd1;
                         update_levels <= 1'b1;
                         h1_before[0]   <= h1_value;
                         dlev_before[0] <= dlev_value;

@@ -132,8 +132,8 @@ module cosfex_logic (
     logic [15:0] bist_errors;
 
     // LMS
-    logic        phase_high;
-    logic [5:0]  lms_h1, lms_dlev;
+    logic        phase_high, phase_zeros;
+    logic [5:0]  lms_h1, lms_dlev, dlev_zero;
     logic [4:0]  lms_left, lms_right;
     logic        update_levels, update_gains;
     logic [3:0]  left_lag, right_lag;
@@ -290,7 +290,7 @@ module cosfex_logic (
         .pattern(reference_word), .error(aligned_error),
         .error_mask(align[0] ? 16'hAAAA : 16'h5555),
         .left_next(neighbour_word[15:0]), .right_next(neighbour_word[31:16]),
-        .phase_high, .h1(lms_h1), .dlev(lms_dlev),
+        .phase_high, .phase_zeros, .h1(lms_h1), .dlev(lms_dlev), .dlev_zero,
         .cancel_left(lms_left), .cancel_right(lms_right),
         .update_levels, .update_gains,
         .left_lag, .right_lag, .lag_done, .left_saturated, .right_saturated
@@ -307,7 +307,8 @@ module cosfex_logic (
 
     assign reference   = scanning ? scan_ref : vref;
     assign tap         = 9'(signed'(h1));
-    assign error_level = 9'(reference) + 9'(dlev) + ((lms_enable && !phase_high) ? -tap : tap);
+    assign error_level = 9'(reference) + ((lms_enable && phase_zeros) ? -9'(dlev_zero) : 9'(dlev)) +
+                         ((lms_enable && !phase_high) ? -tap : tap);
 
     // status
     assign status = {phase, 1'b0, train_needed, wake_failed, scan_joined,

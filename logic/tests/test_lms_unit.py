@@ -31,11 +31,12 @@ def gain(field):
 
 
 class Lane:
-    """Samples of ones in DAC codes: level c0 and tap c1 about the reference, FEXT k times the
-    neighbour transition at its lag, less the canceller's gain times the same transition."""
+    """Samples in DAC codes about the reference: ones at level c0 and tap c1, zeros at -level_zero
+    with tap tap_zero (the ones' by default), FEXT k times the neighbour transition at its lag,
+    less the canceller's gain times the same transition."""
 
     def __init__(self, seed, level, tap, coupling, lags, odd=False, noise=0.5, words=12000, spread=None,
-                 quiet=False):
+                 quiet=False, level_zero=None, tap_zero=None):
         generator = np.random.default_rng(seed)
         self.generator = generator
         self.data = generator.integers(0, 2, 16 * words)
@@ -43,23 +44,27 @@ class Lane:
         if quiet:
             self.neighbours = [np.zeros(16 * words, dtype=np.int64) for _ in range(2)]
         self.level, self.tap, self.coupling, self.lags = level, tap, coupling, lags
+        self.level_zero = level if level_zero is None else level_zero
+        self.tap_zero = tap if tap_zero is None else tap_zero
         self.mask = 0xAAAA if odd else 0x5555
         self.noise = noise
         # FEXT of one side at further lags, which the canceller does not reach: {side: {lag: k}}
         self.spread = spread or {}
 
-    def errors(self, index, phase_high, h1, dlev, gains):
-        threshold_11 = dlev + h1
-        threshold_01 = dlev - h1
-        threshold = threshold_11 if phase_high else threshold_01
+    def errors(self, index, phase_high, zeros, h1, dlev, dlev_zero, gains):
+        threshold = (-dlev_zero if zeros else dlev) + (h1 if phase_high else -h1)
         result = 0
         for bit in range(16):
             if not (self.mask >> bit) & 1:
                 continue
             n = 16 * index + bit
-            if not self.data[n]:
+            if self.data[n] == zeros:
                 continue
-            sample = self.level + self.tap * (2 * self.data[n - 1] - 1)
+            previous = 2 * self.data[n - 1] - 1
+            if zeros:
+                sample = -self.level_zero + self.tap_zero * previous
+            else:
+                sample = self.level + self.tap * previous
             for side in range(2):
                 lag = self.lags[side]
                 stream = self.neighbours[side]
@@ -106,7 +111,8 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
     index = 1
     while index < end:
         index += 1
-        outputs = (int(dut.phase_high.value), signed6(int(dut.h1.value)), int(dut.dlev.value),
+        outputs = (int(dut.phase_high.value), int(dut.phase_zeros.value), signed6(int(dut.h1.value)),
+                   int(dut.dlev.value), int(dut.dlev_zero.value),
                    (gain(int(dut.cancel_left.value)), gain(int(dut.cancel_right.value))))
         history.append(outputs)
         # the pattern is the reference copy, which lines up with the error word before it
@@ -128,7 +134,7 @@ async def adapt(dut, lane, h1, dlev, gains, search_words=3500, lms_words=4000, s
             raise AssertionError(f"no lag found within {search_words} words")
         dut.average.value = int(lag_seen is not None and index >= end - 768)
         dut.average_gains.value = int(lag_seen is not None and index >= end - 2048)
-        trace.append(outputs[1:])
+        trace.append((outputs[2], outputs[3], outputs[5]))
         lags.append((dut.left_lag.value.to_signed(), dut.right_lag.value.to_signed()))
 
     # the codes kept are the averages over the last updates
@@ -171,6 +177,19 @@ async def converges(dut):
     assert abs(h1 - 7) <= 1 and abs(dlev - 22) <= 1
     assert abs(gains[0] - 6) <= 1 and abs(gains[1] - 9) <= 1
     assert int(dut.left_saturated.value) == 0 and int(dut.right_saturated.value) == 0
+
+
+@cocotb.test()
+async def ones_and_zeros(dut):
+    """With a post-cursor of 6 codes among ones and 9 among zeros, h1 settles between them,
+    where the data slicers' thresholds want it, and dlev on the ones' level."""
+    await start(dut)
+    lane = Lane(17, level=22, tap=6, coupling=(4, 5), lags=(0, 1), level_zero=18, tap_zero=9)
+    trace, lags = await adapt(dut, lane, h1=0, dlev=14, gains=(0, 0))
+    h1, dlev, gains = trace[-1]
+    dut._log.info(f"h1 {h1} (ones 6, zeros 9), dlev {dlev} (22), gains {gains} (4, 5), lags {lags}")
+    assert h1 in (7, 8) and abs(dlev - 22) <= 1
+    assert abs(gains[0] - 4) <= 1 and abs(gains[1] - 5) <= 1
 
 
 @cocotb.test()
@@ -279,6 +298,11 @@ def test_lms(preset, odd):
     print(f"LMS from an h1 preset of {preset}, error bits on {'odd' if odd else 'even'} positions")
     run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
         env={"LMS_H1_PRESET": str(preset), "LMS_ODD": str(odd), "COCOTB_TEST_FILTER": "converges"})
+
+
+def test_lms_ones_and_zeros():
+    print("post-cursor of 6 codes among ones and 9 among zeros")
+    run("cosfex_lms", "test_lms_unit", Path(__file__).parent, env={"COCOTB_TEST_FILTER": "ones_and_zeros"})
 
 
 def test_lms_saturation_and_signs():
