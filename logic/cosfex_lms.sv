@@ -98,8 +98,8 @@ module cosfex_lms #(
     logic        zeros_sums;
     logic        end_sums;
     logic signed [4:0] level_sums;
-    logic signed [4:0] left_sum;
-    logic signed [4:0] right_sum;
+    logic signed [5:0] left_sum;
+    logic signed [5:0] right_sum;
     logic signed [5:0] left_trials  [LAGS];
     logic signed [5:0] right_trials [LAGS];
 
@@ -125,6 +125,8 @@ module cosfex_lms #(
     logic [3:0]  right_first;
     logic [3:0]  left_second;
     logic [3:0]  right_second;
+    logic [3:0]  left_pair;
+    logic [3:0]  right_pair;
     logic        gains_moved;
     logic [5:0]  left_full_count;
     logic [5:0]  right_full_count;
@@ -360,8 +362,10 @@ module cosfex_lms #(
                 right_window = window_of(right_word, right_current, right_previous, odd_word);
 
                 level_sums <= signed_ones(sign_bits[15:8], sign_bits[7:0]);
-                left_sum   <= correlation(sign_bits, 16'(left_window >> left_index));
-                right_sum  <= correlation(sign_bits, 16'(right_window >> right_index));
+                left_sum   <= 6'(correlation(sign_bits, 16'(left_window >> left_index))) +
+                              6'(correlation(sign_bits, 16'(left_window >> left_pair)));
+                right_sum  <= 6'(correlation(sign_bits, 16'(right_window >> right_index))) +
+                              6'(correlation(sign_bits, 16'(right_window >> right_pair)));
 
                 // every lag on the same words
                 if (searching) begin
@@ -448,6 +452,8 @@ module cosfex_lms #(
             right_first      <= 4'd4;
             left_second      <= 4'd4;
             right_second     <= 4'd4;
+            left_pair        <= 4'd5;
+            right_pair       <= 4'd5;
             gains_moved      <= 1'b0;
             left_full_count  <= '0;
             right_full_count <= '0;
@@ -522,9 +528,13 @@ module cosfex_lms #(
                 end
                 left_best        <= '0;
                 right_best       <= '0;
-                for (int trial = 0; trial < LAGS; trial++) begin
-                    left_lag_sum[trial]  <= '0;
-                    right_lag_sum[trial] <= '0;
+
+                // ADAPT keeps the sums of the last search, which place the second lag
+                if (lag_search) begin
+                    for (int trial = 0; trial < LAGS; trial++) begin
+                        left_lag_sum[trial]  <= '0;
+                        right_lag_sum[trial] <= '0;
+                    end
                 end
             end else begin
                 // accumulate the used words of the block
@@ -583,12 +593,16 @@ module cosfex_lms #(
                         end
                     end
 
-                    // A gain rises when the error sign runs against the neighbour's edges. The
-                    // fraction dithers while the code stays, at the clamp too, so a gain that
-                    // the coupling drives past full scale keeps code 15 at every update.
-                    // A gain that reaches full scale in its coarse updates tries the next lag of
-                    // the search from its loaded value, and one that saturates there too returns
-                    // to the first lag for good, so a coupling beyond the range still pins it.
+                    // A gain rises when the error sign runs against the neighbour's edges at its
+                    // lag and at the adjacent lag with the larger search sum, counted alike.
+                    // Where the sampling phase splits the canceller's response over two bits
+                    // (more victim loss), one lag alone settles the gain far from the tallest
+                    // eye. The fraction dithers while the code stays, at the clamp too, so a
+                    // gain that the coupling drives past full scale keeps code 15 at every
+                    // update. A gain that reaches full scale in its coarse updates tries the
+                    // adjacent lag from its loaded value, and one that saturates there too
+                    // returns to the first lag for good, so a coupling beyond the range still
+                    // pins it.
                     if (adapt_gains) begin
                         gains_moved  <= 1'b1;
                         update_gains <= 1'b1;
@@ -725,6 +739,10 @@ module cosfex_lms #(
                                           left_lag_sum[left_first + 4'd1]);
             right_second <= neighbour_lag(right_first, right_lag_sum[right_first - 4'd1],
                                           right_lag_sum[right_first + 4'd1]);
+            left_pair    <= neighbour_lag(left_index, left_lag_sum[left_index - 4'd1],
+                                          left_lag_sum[left_index + 4'd1]);
+            right_pair   <= neighbour_lag(right_index, right_lag_sum[right_index - 4'd1],
+                                          right_lag_sum[right_index + 4'd1]);
         end
     end
 

@@ -229,14 +229,16 @@ async def near_full_scale(dut):
 async def follows_the_canceller(dut):
     """FEXT that correlates more one bit later than at the canceller's lag, as at the fast
     corner's later sampling phases: the lag kept is the canceller's, whose gain settles inside
-    the range, where a search on the FEXT alone takes the later lag and runs the gain to +15."""
+    the range, where a search on the FEXT alone takes the later lag and runs the gain to +15.
+    This toy's canceller reaches lag 0 alone while its FEXT spreads to lag 1, so the gain, which
+    also follows the adjacent lag, is held only to the range and not to a value."""
     await start(dut)
     lane = Lane(5, level=22, tap=7, coupling=(4, 6), lags=(0, -1), spread={0: {1: 6}})
     trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0))
     gains = trace[-1][2]
     dut._log.info(f"gains {gains}, lags {lags} (0, -1), left FEXT 4 codes at lag 0 and 6 at lag 1")
     assert lags == (0, -1)
-    assert abs(gains[0]) <= 3 and abs(gains[1] - 6) <= 1
+    assert abs(gains[0]) < 14 and abs(gains[1] - 6) <= 1
     assert int(dut.left_saturated.value) == 0 and int(dut.right_saturated.value) == 0
 
 
