@@ -34,6 +34,7 @@ class Codes:
     cal: int = 0
     force_hi: int = 0
     force_lo: int = 0
+    cancel_range: int = 0
 
     def __post_init__(self):
         for name in ("driver_pd", "driver_pu", "termination"):
@@ -46,7 +47,7 @@ class Codes:
             raise CodeError(f"trim codes must name exactly {', '.join(SLICERS)}")
         for name, value in self.trim.items():
             _check(value, -31, 31, f"trim {name}")
-        for name in ("cal", "force_hi", "force_lo"):
+        for name in ("cal", "force_hi", "force_lo", "cancel_range"):
             _check(getattr(self, name), 0, 1, name)
 
     def with_trim(self, **trims):

@@ -104,7 +104,7 @@ CODE_FIELDS = (("driver_pd_code", 5), ("driver_pu_code", 5), ("termination_code"
                ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6), ("delay_code", 6),
                ("cancel_left", 5), ("cancel_right", 5),
                ("trim_ehi", 6), ("trim_elo", 6), ("trim_ohi", 6), ("trim_olo", 6),
-               ("trim_err", 6), ("cal", 1), ("force_hi", 1), ("force_lo", 1))
+               ("trim_err", 6), ("cal", 1), ("force_hi", 1), ("force_lo", 1), ("cancel_range", 1))
 STATUS = ("trained", "idle", "overrange", "check_failed", "timeout")
 
 # registers
@@ -259,13 +259,15 @@ def codes_from_bus(value):
                  cancel_left=signed_cancel(raw["cancel_left"]),
                  cancel_right=signed_cancel(raw["cancel_right"]),
                  trim={slicer: signed_trim(raw[f"trim_{slicer}"]) for slicer in SLICERS},
-                 cal=raw["cal"], force_hi=raw["force_hi"], force_lo=raw["force_lo"])
+                 cal=raw["cal"], force_hi=raw["force_hi"], force_lo=raw["force_lo"],
+                 cancel_range=raw["cancel_range"])
 
 
 def flat_codes(codes):
     out = {name: getattr(codes, name) for name in ("driver_pd", "driver_pu", "termination", "thr_hi",
                                                     "thr_lo", "thr_err", "delay", "cancel_left",
-                                                    "cancel_right", "cal", "force_hi", "force_lo")}
+                                                    "cancel_right", "cal", "force_hi", "force_lo",
+                                                    "cancel_range")}
     out.update({f"trim_{slicer}": codes.trim[slicer] for slicer in SLICERS})
     return out
 
@@ -1610,7 +1612,7 @@ def fmt(value):
 def describe(codes):
     trims = ",".join(f"{codes.trim[slicer]:+d}" for slicer in SLICERS)
     return (f"thr {codes.thr_hi}/{codes.thr_lo}/{codes.thr_err} delay {codes.delay} "
-            f"cancel {codes.cancel_left:+d}/{codes.cancel_right:+d} trim {trims}")
+            f"cancel {codes.cancel_left:+d}/{codes.cancel_right:+d} range {codes.cancel_range} trim {trims}")
 
 
 def write_parameters(folder, name, parameters):

@@ -36,6 +36,7 @@ module cosfex_logic (
     output logic [5:0]  delay_code,
     output logic [4:0]  cancel_left,
     output logic [4:0]  cancel_right,
+    output logic        cancel_range,
     output logic [5:0]  trim_ehi,
     output logic [5:0]  trim_elo,
     output logic [5:0]  trim_ohi,
@@ -56,6 +57,10 @@ module cosfex_logic (
 );
 
     localparam int NEIGHBOUR_WORDS = 32;
+
+    // A termination code below this shows low resistors, where the canceller's units are scaled
+    // up by its range bit
+    localparam logic [4:0] RANGE_BELOW = 5'd12;
 
     // reset, asserted at once and released on clk
     logic [1:0] reset_sync;
@@ -350,6 +355,7 @@ module cosfex_logic (
             delay_code   <= 6'd32;
             cancel_left  <= '0;
             cancel_right <= '0;
+            cancel_range <= 1'b0;
             trim_ehi     <= '0;
             trim_elo     <= '0;
             trim_ohi     <= '0;
@@ -372,6 +378,7 @@ module cosfex_logic (
             delay_code   <= scanning ? scan_delay : delay;
             cancel_left  <= cancel_left_code;
             cancel_right <= cancel_right_code;
+            cancel_range <= driver[14:10] < RANGE_BELOW;
             {trim_err, trim_olo, trim_ohi, trim_elo, trim_ehi} <= trims;
 
             cal      <= probe || trimming || (sequence_idle && manual_cal);

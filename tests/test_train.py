@@ -103,18 +103,18 @@ def test_code_bus_fields_and_signs():
     fields = {"driver_pd_code": 17, "driver_pu_code": 21, "termination_code": 3, "thr_hi": 40, "thr_lo": 22, "thr_err": 55, "delay_code": 9,
               "cancel_left": 0x07, "cancel_right": 0x13, "trim_ehi": 0x25, "trim_elo": 0x05,
               "trim_ohi": 0x3F, "trim_olo": 0x00, "trim_err": 0x20, "cal": 1, "force_hi": 0,
-              "force_lo": 1}
+              "force_lo": 1, "cancel_range": 1}
     value, shift = 0, 0
     for name, width in train.CODE_FIELDS:
         value |= fields[name] << shift
         shift += width
-    assert shift == 82
+    assert shift == 83
     codes = train.codes_from_bus(value)
     assert (codes.driver_pd, codes.driver_pu, codes.termination) == (17, 21, 3)
     assert (codes.thr_hi, codes.thr_lo, codes.thr_err, codes.delay) == (40, 22, 55, 9)
     assert (codes.cancel_left, codes.cancel_right) == (7, -3)
     assert codes.trim == {"ehi": 5, "elo": -5, "ohi": 31, "olo": 0, "err": 0}
-    assert (codes.cal, codes.force_hi, codes.force_lo) == (1, 0, 1)
+    assert (codes.cal, codes.force_hi, codes.force_lo, codes.cancel_range) == (1, 0, 1, 1)
     assert train.codes_from_flat(train.flat_codes(codes)) == codes
 
 

@@ -12,7 +12,7 @@ module cosfex_bench_top (
     input  logic [31:0] neighbour_words,
     output logic [15:0] rdata,
     output logic [40:0] observe,
-    output logic [81:0] codes
+    output logic [82:0] codes
 );
 
     // bench clocks: clk and tx_clk2 rise together from 1 ns, rx_clk2 runs while rx_run is high
@@ -47,7 +47,7 @@ module cosfex_bench_top (
     logic [4:0]  driver_pd_code, driver_pu_code, termination_code, cancel_left, cancel_right;
     logic [5:0]  thr_hi, thr_lo, thr_err, delay_code;
     logic [5:0]  trim_ehi, trim_elo, trim_ohi, trim_olo, trim_err;
-    logic        cal, force_hi, force_lo, rx_clock_enable, rx_divider_reset;
+    logic        cal, force_hi, force_lo, rx_clock_enable, rx_divider_reset, cancel_range;
     logic        trained, idle, overrange, check_failed, timeout;
 
     cosfex_logic logic_top (
@@ -55,7 +55,7 @@ module cosfex_bench_top (
         .tx_clk2, .tx_d, .rx_clk2, .rx_q(rx_word[7:0]), .rx_e(rx_word[11:8]),
         .left_data(neighbour_words[15:0]), .right_data(neighbour_words[31:16]),
         .rx_data, .rx_valid, .driver_pd_code, .driver_pu_code, .termination_code, .thr_hi, .thr_lo, .thr_err, .delay_code,
-        .cancel_left, .cancel_right, .trim_ehi, .trim_elo, .trim_ohi, .trim_olo, .trim_err,
+        .cancel_left, .cancel_right, .cancel_range, .trim_ehi, .trim_elo, .trim_ohi, .trim_olo, .trim_err,
         .cal, .force_hi, .force_lo, .rx_clock_enable, .rx_divider_reset,
         .trained, .idle, .overrange, .check_failed, .timeout
     );
@@ -67,13 +67,13 @@ module cosfex_bench_top (
 
     // codes as they were before the last rising edge of clk, so the harness reads them only when
     // they change
-    logic [81:0] codes_before = '0;
+    logic [82:0] codes_before = '0;
 
     always @(posedge clk) codes_before <= codes;
 
     assign observe = {codes != codes_before, rx_divider_reset, rx_clock_enable, timeout, check_failed,
                       overrange, idle, trained, rx_valid, rx_data, tx_history};
-    assign codes = {force_lo, force_hi, cal, trim_err, trim_olo, trim_ohi, trim_elo, trim_ehi,
+    assign codes = {cancel_range, force_lo, force_hi, cal, trim_err, trim_olo, trim_ohi, trim_elo, trim_ehi,
                     cancel_right, cancel_left, delay_code, thr_err, thr_lo, thr_hi, termination_code,
                     driver_pu_code, driver_pd_code};
 

@@ -15,7 +15,7 @@ STATUS, COMMAND = 0x02, 0x01
 TRAIN, IDLE, WAKE = 1, 2, 4
 OUTPUTS = ("rdata", "tx_d", "rx_data", "rx_valid", "driver_pd_code", "driver_pu_code",
            "termination_code", "thr_hi", "thr_lo", "thr_err",
-           "delay_code", "cancel_left", "cancel_right", "trim_ehi", "trim_elo", "trim_ohi",
+           "delay_code", "cancel_left", "cancel_right", "cancel_range", "trim_ehi", "trim_elo", "trim_ohi",
            "trim_olo", "trim_err", "cal", "force_hi", "force_lo", "rx_clock_enable",
            "rx_divider_reset", "trained", "idle", "overrange", "check_failed", "timeout")
 
@@ -91,6 +91,20 @@ async def reset_known(dut):
 
 
 @cocotb.test()
+async def range_bit(dut):
+    """cancel_range is set for a termination code below 12 in DRIVER and clear from 12 up."""
+    lane = ToyLane()
+    await start(dut, lane)
+    assert int(dut.cancel_range.value) == 0, "the reset termination code 15 is not low"
+    for code, expected in ((7, 1), (11, 1), (12, 0), (15, 0), (26, 0), (0, 1)):
+        await write(dut, 0x04, code << 10 | 16 << 5 | 16)
+        await ClockCycles(dut.clk, 2)
+        seen = int(dut.cancel_range.value)
+        dut._log.info(f"termination code {code}: cancel_range {seen}")
+        assert seen == expected and int(dut.termination_code.value) == code
+
+
+@cocotb.test()
 async def train_and_wake(dut):
     """Training reaches error-free aligned data; idle keeps codes; wake from eight positions."""
     # couplings in canceller codes: the right one stays in range, the left may not
@@ -146,7 +160,7 @@ async def train_and_wake(dut):
 def test_reset_known():
     print("outputs after reset")
     run("cosfex_logic", "test_cosfex_logic_unit", Path(__file__).parent,
-        env={"COCOTB_TEST_FILTER": "reset_known"}, name="cosfex_logic")
+        env={"COCOTB_TEST_FILTER": "reset_known|range_bit"}, name="cosfex_logic")
 
 
 @pytest.mark.parametrize("coupling", [4, 18])

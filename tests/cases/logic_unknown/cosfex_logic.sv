@@ -28,6 +28,7 @@ module cosfex_logic (
     output logic [5:0]  delay_code,
     output logic [4:0]  cancel_left,
     output logic [4:0]  cancel_right,
+    output logic        cancel_range,
     output logic [5:0]  trim_ehi,
     output logic [5:0]  trim_elo,
     output logic [5:0]  trim_ohi,
@@ -51,7 +52,7 @@ module cosfex_logic (
             rdata <= '0; rx_data <= '0; rx_valid <= 1'b0; driver_pd_code <= 5'd16;
             driver_pu_code <= 5'd16; termination_code <= 5'd15;
             thr_hi <= 6'd40; thr_lo <= 6'd24; thr_err <= 6'd48; delay_code <= 6'd32;
-            cancel_left <= '0; cancel_right <= '0; trim_ehi <= '0; trim_elo <= '0;
+            cancel_left <= '0; cancel_right <= '0; cancel_range <= 1'b0; trim_ehi <= '0; trim_elo <= '0;
             trim_ohi <= '0; trim_err <= '0; cal <= 1'b0; force_hi <= 1'b0;
             force_lo <= 1'b0; rx_clock_enable <= 1'b0; rx_divider_reset <= 1'b1;
             trained <= 1'b0; idle <= 1'b0; overrange <= 1'b0; check_failed <= 1'b0;
