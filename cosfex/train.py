@@ -51,6 +51,13 @@ LISTED_MISSES = {
         "the whole-waveform fit; case/overrange_waveform_full_scale",
 }
 
+# At the sampling phases of a lossier victim the eye changes by a few mV over gains 3 to 8, and
+# the sign-sign LMS settles up to three codes above the tallest eye's gain on one side.
+for _loss, _seed in ((4, 1), (4, 2), (4, 3), (6, 1), (6, 2), (6, 3)):
+    LISTED_MISSES[f"victim_loss_{_loss}dB_seed{_seed}_gains"] = (
+        "the sign-sign LMS settles 1 to 3 codes above the gain of the tallest eye, which changes by "
+        "a few mV over gains 3 to 8 at these phases; case/victim_loss_best_eye_gain")
+
 # A coupling case's phases: delay codes within an eighth of a UI of the typical trained delay.
 # The centring placed the phase at delay codes 43 to 47 for couplings 1 to 8 times the nominal
 # on the typical block-run parameters.
@@ -74,6 +81,10 @@ TRAIN_LIMIT_US = 20.0
 # TRAIN held back by these words at the fast corner, whose neighbour lags and flags must not depend
 # on the word at which TRAIN arrives
 LATE_TRAIN_WORDS = (1, 3, 7, 13)
+# more victim loss at 8 GHz, as one more pole on the typical victim edges, and the seeds of each
+VICTIM_LOSS_DB = (4, 6)
+VICTIM_LOSS_SEEDS = (1, 2, 3)
+
 ADAPT_BOUND_US = 20.0
 ADAPT_POLL_WORDS = 8
 ADAPT_CONFIRM_WORDS = 128
@@ -113,7 +124,10 @@ IDENTITY = 0xC0F5
 COMMAND = 0x01
 STATUS_REGISTER = 0x02
 DRIVER_REGISTER = 0x04
+VREF_REGISTER = 0x05
 H1_REGISTER = 0x06
+DELAY_REGISTER = 0x08
+TRIM_EHI_REGISTER = 0x0B
 H1_PRESET = 0x10
 LAG_REGISTER = 0x13
 TRAIN_WORDS = 0x1C
@@ -123,6 +137,17 @@ PHASES = ("ready", "reset", "trim", "coarse", "lock", "lag", "lms", "recentre", 
 STATUS_BUSY = 0x0020
 STATUS_RX_VALID = 0x0040
 STATUS_FIFO_ERROR = 0x0080
+STATUS_WAKE_FAILED = 0x0200
+STATUS_TRAIN_NEEDED = 0x0400
+
+# A code written in idle clears trained, so each write follows a training of its own: these
+# trainings run on the typical parameters anyway.
+IDLE_WRITES = {"train_tt": ("DELAY 20", [(DELAY_REGISTER, 20)]),
+               "quiet_neighbours": ("DELAY 22", [(DELAY_REGISTER, 22)]),
+               "coupling_0.8_full_scale": ("DELAY 59", [(DELAY_REGISTER, 59)]),
+               "coupling_0.8_sampling_reach": ("DELAY 63", [(DELAY_REGISTER, 63)]),
+               "coupling_1.2_full_scale": ("VREF 40", [(VREF_REGISTER, 40)]),
+               "coupling_1.2_sampling_reach": ("TRIM_EHI +10", [(TRIM_EHI_REGISTER, 0x2A)])}
 H1_CLAMP = 31
 
 
@@ -353,6 +378,8 @@ class _Bench:
         self.neighbour_bits = {}
         for side, window in neighbour_windows().items():
             words = prbs31(16 * case["max_words"], window).reshape(-1, 16)
+            if case.get("quiet"):
+                words = np.zeros_like(words)
             self.neighbour_words[side] = (words.astype(np.int64) @ (1 << np.arange(16))).tolist()
             self.neighbour_tx[side] = neighbour_tx_words(words)
             self.neighbour_bits[side] = np.unpackbits(self.neighbour_tx[side], bitorder="little")
@@ -650,18 +677,26 @@ class _Bench:
         if marks["train_ended"]:
             for h1 in case["adapts_last"]:
                 marks["adapts"].append(await self.adapt_case(h1))
+        marks["idle_writes"] = []
+        if marks["train_ended"]:
+            for writes in case.get("idle_writes", []):
+                marks["idle_writes"].append(await self.wake_case(self.divider_phase, self.restart_ps,
+                                                                 writes))
         marks["end_cycle"] = self.cycle_now()
         return marks
 
-    async def wake_case(self, phase, restart_ps):
-        """Idle, then wake with the RX divider restarting in phase at restart_ps in the word."""
+    async def wake_case(self, phase, restart_ps, writes=()):
+        """Idle, then wake with the RX divider restarting in phase at restart_ps in the word;
+        writes lists (address, value) register writes made in idle before the wake."""
         from cocotb.triggers import Timer
 
-        entry = {"divider_phase": phase, "restart_ps": restart_ps}
+        entry = {"divider_phase": phase, "restart_ps": restart_ps, "trained_before": self.status["trained"]}
         entry["idle_cycle"] = await self.write_register(COMMAND, COMMANDS["idle"])
         entry["idle_entered"] = await self.wait_until(
             lambda f: f["idle"] and not f["rx_clock_enable"], IDLE_ENTRY_WORDS * WORD_PS)
         await Timer(IDLE_WORDS * WORD_PS, unit="ps")
+        for address, value in writes:
+            await self.write_register(address, value)
         self.divider_phase, self.restart_ps = phase, restart_ps
         entry["wake_cycle"] = await self.write_register(COMMAND, COMMANDS["wake"])
 
@@ -808,6 +843,7 @@ class TrainResult:
     cpu_seconds: float = 0.0
     notes: list = field(default_factory=list)
     phases: list = field(default_factory=list)
+    idle_writes: list = field(default_factory=list)
 
     def phase_at(self, time_us):
         """The sequencer phase in force at time_us, None before the first record."""
@@ -1000,6 +1036,33 @@ def analyse(name, case, marks, records, corner):
         failures.append(f"{name}: {len(case['wakes']) - len(wakes)} wake cases did not run, "
                         "because training did not end trained")
 
+    # a code written in idle: no wake may report success, and no valid word may carry errors
+    idle_writes = []
+    for entry, writes in zip(marks.get("idle_writes", []), case.get("idle_writes", [])):
+        wake_cycle, end = entry["wake_cycle"], entry["end_cycle"]
+        window = span(wake_cycle, end)
+        after = entry["status"]
+        problems = []
+        if not entry["trained_before"]:
+            problems.append("the lane was not trained before the write")
+        if latency is None:
+            problems.append("no latency from training to judge the words at")
+        else:
+            errors = mismatches(rx[window], wake_cycle, sent["victim"], latency)
+            errored = int(np.sum((errors > 0) & valid[window]))
+            if errored:
+                problems.append(f"{errored} valid words with bit errors")
+        if valid[window].any():
+            problems.append(f"rx_valid rose for {int(valid[window].sum())} words after the write")
+        if after & STATUS_RX_VALID:
+            problems.append(f"the wake reported success (STATUS 0x{after:04x})")
+        if not after & STATUS_TRAIN_NEEDED:
+            problems.append(f"STATUS 0x{after:04x} does not report that training is needed")
+        idle_writes.append({"writes": writes, "status": after, "problems": problems})
+    if case.get("idle_writes") and len(idle_writes) < len(case["idle_writes"]):
+        failures.append(f"{name}: {len(case['idle_writes']) - len(idle_writes)} idle-write cases did not "
+                        "run, because training never ended")
+
     def codes_at(cycle):
         kept = [flat for changed, flat in marks["codes"] if changed <= cycle]
         return codes_from_flat(kept[-1])
@@ -1040,7 +1103,8 @@ def analyse(name, case, marks, records, corner):
                        status=status,
                        flag_us=flag_us, trace=trace, failures=failures,
                        sim_us=(marks["end_cycle"] + 1) * WORD_PS * 1e-6, notes=notes,
-                       phases=[(to_us(cycle), phase) for cycle, phase in marks.get("phases", [])])
+                       phases=[(to_us(cycle), phase) for cycle, phase in marks.get("phases", [])],
+                       idle_writes=idle_writes)
 
 
 # Icarus under cocotb
@@ -1133,12 +1197,12 @@ def all_wakes():
 
 def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
               wakes=None, adapts_first=(), adapts_last=(), writes=(), bound_us=TRAIN_BOUND_US,
-              divider_phase=0, restart_ps=0, delay_words=0):
+              divider_phase=0, restart_ps=0, delay_words=0, quiet=False, idle_writes=()):
     from cosfex.model import JITTER, NOISE
 
     wakes = all_wakes() if wakes is None else list(wakes)
     words = (RESET_WORDS + START_WORDS + delay_words + int(bound_us * 1000) + CONFIRM_WORDS + 64
-             + len(wakes) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 8)
+             + (len(wakes) + len(idle_writes)) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 16)
              + (len(adapts_first) + len(adapts_last))
              * (int(ADAPT_BOUND_US * 1000) + ADAPT_CONFIRM_WORDS + 64))
     return {"name": name, "parameters": str(parameters_path), "seed": seed, "coupling": coupling,
@@ -1147,19 +1211,22 @@ def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=No
             "adapt_bound_us": ADAPT_BOUND_US,
             "writes": [list(write) for write in writes],
             "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
-            "delay_words": delay_words, "max_words": words, "reset_watch_words": 128}
+            "delay_words": delay_words, "max_words": words, "reset_watch_words": 128,
+            "quiet": bool(quiet), "idle_writes": [[list(write) for write in writes] for writes in idle_writes]}
 
 
 def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts_first=(),
           adapts_last=(), h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0,
-          name=None, simulator=None, writes=(), delay_words=0):
+          name=None, simulator=None, writes=(), delay_words=0, quiet=False, idle_writes=()):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
     pairs, by default all four phases at all eight positions. adapts_first and adapts_last list
     H1 codes from which the LMS runs again (ADAPT), before and after the wakes. writes lists
     (address, value) register writes made before TRAIN, and delay_words holds TRAIN back by that
-    many words after the logic is ready. Returns a TrainResult.
+    many words after the logic is ready. quiet holds both neighbours at zero. idle_writes lists
+    groups of (address, value) writes, each group made in an idle of its own after the other
+    cases and followed by a WAKE. Returns a TrainResult.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
@@ -1174,7 +1241,8 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
                      wakes=wakes, adapts_first=adapts_first, adapts_last=adapts_last,
                      writes=writes, bound_us=bound_us,
-                     divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words)
+                     divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words,
+                     quiet=quiet, idle_writes=idle_writes)
     marks, records, cpu = simulator.run("run_case", case)
     result = analyse(name, case, marks, records, parameters.corner)
     result.failures += seed_failures(name, marks, records)
@@ -1254,6 +1322,60 @@ def model_eye(link, codes, instants=2048):
                margin_lo=margin_lo, shift=shift)
 
 
+def bits_under(link, codes, instants=2048, start=256):
+    """The noiseless samples at codes' instants, their instant indices, and the sent bit under
+    each, by the shift that fits the sliced samples best."""
+    sent = link.streams["victim"].bits[:link.launched].astype(np.int64)
+    times, index = link.instant_times(start, instants, codes)
+    inside = times + link.parameters.ui < link.covered_until()
+    times, index = times[inside], index[inside]
+    volts = link.waveform(times, codes)
+    sliced = (volts > np.median(volts)).astype(np.int64)
+    fit = [int(np.sum(sliced == sent[index - shift])) for shift in range(start)]
+    shift = int(np.argmax(fit))
+    return volts, index, index - shift, sent
+
+
+def cursors(link, codes, count=4, parity=None):
+    """Least-squares cursors of the noiseless samples at codes' instants, in volts a symbol of
+    +-1: entry 0 is the main cursor and entry k the k-th post-cursor. parity 0 or 1 fits the even
+    or odd instants alone."""
+    volts, index, bit, sent = bits_under(link, codes)
+    chosen = np.ones(index.size, dtype=bool) if parity is None else index % 2 == parity
+    symbols = np.stack([2.0 * sent[bit[chosen] - k] - 1.0 for k in range(count)], axis=1)
+    design = np.hstack([np.ones((symbols.shape[0], 1)), symbols])
+    solution, *_ = np.linalg.lstsq(design, volts[chosen], rcond=None)
+    return solution[1:]
+
+
+def dac_step(parameters, code):
+    """The DAC's step about code, in volts."""
+    levels = parameters.dac_levels
+    low, high = max(code - 4, 0), min(code + 4, 63)
+    return (levels[high] - levels[low]) / (high - low)
+
+
+def post_cursor_codes(link, codes):
+    """The first post-cursor at codes' instants in DAC codes, the h1 that it asks for."""
+    vref = (codes.thr_hi + codes.thr_lo) // 2
+    return float(cursors(link, codes)[1] / dac_step(link.parameters, vref))
+
+
+def eye_centre(link, codes):
+    """Delay codes of the tallest DFE-conditioned eye at codes' thresholds and gains, and the
+    height at every delay code."""
+    from dataclasses import replace
+
+    heights = {}
+    for delay in range(64):
+        try:
+            heights[delay] = model_eye(link, replace(codes, delay=delay)).height
+        except TrainError:
+            heights[delay] = -math.inf
+    best = max(heights.values())
+    return sorted(code for code, value in heights.items() if value >= best - 1e-4), heights
+
+
 def best_h1(link, codes):
     """Steps of h1 from codes (thr_hi up and thr_lo down by one code a step) that give the
     largest margin about the same reference, and the margin at each step."""
@@ -1317,6 +1439,62 @@ def sampling_reach(parameters, centre, bits=4096):
                 raise TrainError(f"code +15 on the {side} adds to the crosstalk at delay code {code}")
             reaches.append(-float(correction @ correction) / projection)
     return Reach(low=min(reaches), high=max(reaches), codes=codes)
+
+
+def lossier(parameters, loss_db, frequency=8e9):
+    """parameters with the victim's edges through one more real pole, placed so that it adds
+    loss_db of loss at frequency. The FEXT and canceller responses are left as they are."""
+    from dataclasses import replace
+
+    if not loss_db > 0:
+        raise TrainError(f"more victim loss must be a positive number of dB, not {loss_db!r}")
+    pole = frequency / math.sqrt(10 ** (loss_db / 10) - 1)
+    decay = math.exp(-2 * math.pi * pole * parameters.response_step)
+
+    def filtered(values):
+        values = np.asarray(values, dtype=float)
+        out = np.empty_like(values)
+        state = values[0]
+        for index, value in enumerate(values):
+            state = decay * state + (1 - decay) * value
+            out[index] = state
+        out[-1] = values[-1]
+        return list(out)
+
+    return replace(parameters, victim_rise=filtered(parameters.victim_rise),
+                   victim_fall=filtered(parameters.victim_fall),
+                   generated_by=f"{parameters.generated_by}, victim edges through a pole at "
+                                f"{pole / 1e9:.3f} GHz ({loss_db:g} dB more loss at {frequency / 1e9:g} GHz)")
+
+
+@dataclass
+class Centring:
+    h1: float
+    post_cursor: float
+    delay: int
+    centre: list
+    heights: dict
+    problems: list
+
+
+def centring_check(parameters, codes):
+    """Trained h1 against the model's first post-cursor at the trained instant, and the trained
+    delay against the tallest conditioned eye within half a UI of it, each within one code."""
+    link = eye_link(parameters)
+    h1 = (codes.thr_hi - codes.thr_lo) / 2
+    post = post_cursor_codes(link, codes)
+    _, heights = eye_centre(link, codes)
+    delays = np.asarray(parameters.sampling_delay)
+    near = [code for code in range(64) if abs(delays[code] - delays[codes.delay]) <= parameters.ui / 2]
+    best = max(heights[code] for code in near)
+    centre = [code for code in near if heights[code] >= best - 1e-4]
+    problems = []
+    if abs(h1 - post) > 1:
+        problems.append(f"h1 {h1:g} codes is {abs(h1 - post):.2f} codes from the first post-cursor "
+                        f"of {post:.2f} codes")
+    if min(abs(code - codes.delay) for code in centre) > 1:
+        problems.append(f"delay {codes.delay} is more than one code from the tallest eye at {centre}")
+    return Centring(h1, post, codes.delay, centre, heights, problems)
 
 
 # logic bench
@@ -1400,6 +1578,23 @@ class _Tally:
         return self.case(name, ["a listed miss passed, so it must leave the list of misses"], line)
 
 
+def idle_write_cases(name):
+    return [IDLE_WRITES[name][1]] if name in IDLE_WRITES else []
+
+
+def count_idle_write(tally, name, result):
+    """The idle-write case that followed training name; it fails when it did not run."""
+    if name not in IDLE_WRITES:
+        return True
+    label = IDLE_WRITES[name][0]
+    case = f"idle_write_{label.split()[0].lower()}_{label.split()[1].lstrip('+')}"
+    if result is None or not result.idle_writes:
+        return tally.case(case, [f"did not run, because {name} did not end"], "not run")
+    entry = result.idle_writes[0]
+    return tally.case(case, entry["problems"],
+                      f"{label} written in idle after {name}, then WAKE: STATUS 0x{entry['status']:04x}")
+
+
 def run_bench(folder=None, logic=LOGIC):
     """Every case of the logic bench; prints a line a case and the bench's figures."""
     start = time.process_time()
@@ -1444,12 +1639,14 @@ def run_bench(folder=None, logic=LOGIC):
         if corner == "tt":
             groups += [("sweep", sweep_wakes()), ("wake again", shuffled_wakes())]
         adapts = (0, H1_CLAMP) if corner == "tt" else ()
+        name = f"train_{corner}"
         try:
             result = train(parameters, wakes=[wake for _, cases in groups for wake in cases],
-                           adapts_first=adapts[:1], adapts_last=adapts[1:], name=f"train_{corner}",
-                           simulator=simulator)
+                           adapts_first=adapts[:1], adapts_last=adapts[1:], name=name,
+                           simulator=simulator, idle_writes=idle_write_cases(name))
         except TrainError as error:
-            count(tally.case(f"train_{corner}", [str(error)], "did not run"))
+            count(tally.case(name, [str(error)], "did not run"))
+            count(count_idle_write(tally, name, None))
             continue
         results[corner] = result
         problems = [failure for failure in result.failures if "wake" not in failure]
@@ -1463,6 +1660,16 @@ def run_bench(folder=None, logic=LOGIC):
                          f"latency {result.latency_bits} bits, codes {describe(result.codes)}, "
                          f"{result.sim_us:.1f} us simulated with the cases below, "
                          f"{result.cpu_seconds:.1f} CPU s"))
+
+        # h1 and delay against the model's post-cursor and eye at the trained codes
+        centring = centring_check(parameters, result.codes)
+        count(tally.case(f"centring_{corner}", centring.problems if result.reached else
+                         ["did not run, because training did not end trained"],
+                         f"h1 {centring.h1:g} codes, model post-cursor {centring.post_cursor:.2f} codes at "
+                         f"delay {centring.delay}; tallest conditioned eye at {centring.centre} "
+                         f"({centring.heights[centring.centre[0]] * 1e3:.1f} mV against "
+                         f"{centring.heights[centring.delay] * 1e3:.1f} mV at the trained delay)"))
+        count(count_idle_write(tally, name, result))
 
         # wake cases in their groups; a case that did not run fails
         ran = list(result.wakes)
@@ -1527,9 +1734,11 @@ def run_bench(folder=None, logic=LOGIC):
     flags = []
     for name, coupling, flagged in coupling_cases:
         try:
-            result = train(parameters, coupling=coupling, wakes=[], name=name, simulator=simulator)
+            result = train(parameters, coupling=coupling, wakes=[], name=name, simulator=simulator,
+                           idle_writes=idle_write_cases(name))
         except TrainError as error:
             count(tally.case(name, [str(error)], "did not run"))
+            count(count_idle_write(tally, name, None))
             if flagged and name not in LISTED_MISSES:
                 flags.append(False)
             continue
@@ -1554,7 +1763,62 @@ def run_bench(folder=None, logic=LOGIC):
             count(tally.listed(name, problems, line, LISTED_MISSES[name]))
         else:
             count(tally.case(name, problems, line))
+        count(count_idle_write(tally, name, result))
     overrange_flagged = int(bool(flags) and all(flags))
+
+    # quiet neighbours: nine equal lag sums keep lag 0
+    parameters, _ = corner_parameters("tt")
+    name = "quiet_neighbours"
+    try:
+        result = train(parameters, quiet=True, wakes=[], name=name, simulator=simulator,
+                       idle_writes=idle_write_cases(name))
+        problems = list(result.failures)
+        if result.lags != (0, 0):
+            problems.append(f"LAG reads {result.lags}, not (0, 0)")
+        count(tally.case(name, problems, f"both neighbours held at 0: lags {result.lags}, "
+                                         f"train_us {result.train_us:.3f}, codes {describe(result.codes)}, "
+                                         f"{result.cpu_seconds:.1f} CPU s"))
+    except TrainError as error:
+        result = None
+        count(tally.case(name, [str(error)], "did not run"))
+    count(count_idle_write(tally, name, result))
+
+    # more victim loss: the gains against the model's tallest eye on the same parameters
+    for loss_db in VICTIM_LOSS_DB:
+        lossy = lossier(parameters, loss_db)
+        link = eye_link(lossy)
+        for seed in VICTIM_LOSS_SEEDS:
+            name = f"victim_loss_{loss_db}dB_seed{seed}"
+            try:
+                result = train(lossy, seed=seed, wakes=[], name=name, simulator=simulator)
+            except TrainError as error:
+                count(tally.case(name, [str(error)], "did not run"))
+                continue
+            problems = list(result.failures)
+            if result.flag_us["overrange"] is not None:
+                problems.append(f"overrange raised at {result.flag_us['overrange']:.3f} us at the nominal coupling")
+            count(tally.case(name, problems,
+                             f"{loss_db} dB more victim loss at 8 GHz, seed {seed}: train_us "
+                             f"{result.train_us:.3f}, lags {result.lags}, overrange at "
+                             f"{fmt(result.flag_us['overrange'])} us, codes {describe(result.codes)}, "
+                             f"{result.cpu_seconds:.1f} CPU s"))
+
+            # each gain against the tallest eye with the other gain as trained
+            problems, gains = [], []
+            for side in ("left", "right"):
+                code = getattr(result.codes, f"cancel_{side}")
+                best, heights = best_cancel(link, result.codes, side)
+                if min(abs(code - value) for value in best) > 1:
+                    problems.append(f"{side} gain {code:+d} is more than one code from the tallest eye "
+                                    f"at {best}")
+                gains.append(f"{side} {code:+d} ({heights[code] * 1e3:.1f} mV), tallest at {best} "
+                             f"({max(heights.values()) * 1e3:.1f} mV)")
+            line = f"model eye at delay {result.codes.delay}: {'; '.join(gains)}"
+            gain_case = f"{name}_gains"
+            if gain_case in LISTED_MISSES:
+                count(tally.listed(gain_case, problems, line, LISTED_MISSES[gain_case]))
+            else:
+                count(tally.case(gain_case, problems, line))
 
     # train again at the fast corner with TRAIN a few words later; the lags must not move
     parameters, _ = corner_parameters("ff")

@@ -198,6 +198,41 @@ def test_wake_judged_at_the_kept_latency():
     assert result.wakes[0].reached and "trained is clear" in result.wakes[0].note
 
 
+def test_code_written_in_idle_judged_by_status_and_words():
+    wake = {"divider_phase": 0, "restart_ps": 0, "idle_entered": True, "idle_cycle": 700,
+            "wake_cycle": 800, "end_cycle": 1100, "train_words": 25, "status": 0x0400,
+            "trained_before": 1}
+    case, marks, records = _run()
+    case["idle_writes"] = [[[train.DELAY_REGISTER, 20]]]
+    marks["idle_writes"] = [wake]
+
+    # rx_valid clear after the wake and training reported as needed
+    records["observed"][800:] &= ~(1 << 16)
+    result = train.analyse("made_up", case, marks, records, "tt")
+    print(result.idle_writes)
+    assert result.idle_writes[0]["problems"] == []
+
+    # a wake that reports success, or valid words with errors, or no report, each fail
+    for status in (0x0441, 0x0000):
+        marks["idle_writes"] = [dict(wake, status=status)]
+        problems = train.analyse("made_up", case, marks, records, "tt").idle_writes[0]["problems"]
+        assert problems, f"STATUS 0x{status:04x} passed"
+    marks["idle_writes"] = [wake]
+    records["observed"][900:910] |= 1 << 16
+    records["observed"][905] ^= 0x0010
+    problems = train.analyse("made_up", case, marks, records, "tt").idle_writes[0]["problems"]
+    assert any("1 valid words with bit errors" in problem for problem in problems)
+    assert any("rx_valid rose for 10 words" in problem for problem in problems)
+
+    # a write case that never ran, or ran untrained, fails
+    marks["idle_writes"] = []
+    assert any("idle-write cases did not run" in failure
+               for failure in train.analyse("made_up", case, marks, records, "tt").failures)
+    marks["idle_writes"] = [dict(wake, trained_before=0)]
+    problems = train.analyse("made_up", case, marks, records, "tt").idle_writes[0]["problems"]
+    assert "the lane was not trained before the write" in problems
+
+
 def test_records_with_a_gap_fail():
     case, marks, records = _run()
     records["cycles"] = np.delete(records["cycles"], 10)
@@ -341,3 +376,92 @@ def test_phase_at_a_time_reads_the_phase_records():
     assert train.PHASES[result.phase_at(0.55)] == "reset"
     assert train.PHASES[result.phase_at(1.99)] == "trim"
     assert train.PHASES[result.phase_at(5.0)] == "ready"
+
+
+# post-cursor and eye centre from the model
+
+def _two_step(fraction=0.25, tail_ui=1.0, **overrides):
+    """Synthetic parameters whose victim edge reaches (1 - fraction) of its swing at 130 ps and
+    the rest tail_ui later, so its pulse has a main cursor of (1 - fraction) and a first
+    post-cursor of fraction times the swing, in 0/1 bits."""
+    from dataclasses import replace
+
+    parameters = Parameters.synthetic("tt", **overrides)
+    times = parameters.response_start + parameters.response_step * np.arange(len(parameters.victim_rise))
+    swing = parameters.swing
+    edge = 130e-12
+    rise = swing * ((1 - fraction) * (times >= edge) + fraction * (times >= edge + tail_ui * parameters.ui))
+    return replace(parameters, victim_rise=list(rise), victim_fall=list(-rise), fext=_no_fext(parameters))
+
+
+def _no_fext(parameters):
+    return {side: {edge: [0.0, 0.0] for edge in ("rise", "fall")} for side in ("left", "right")}
+
+
+def test_cursors_of_a_two_step_edge():
+    parameters = _two_step(0.25)
+    link = train.eye_link(parameters)
+    codes = Codes(thr_hi=36, thr_lo=28, delay=10)
+    cursors = train.cursors(link, codes)
+    swing = parameters.swing
+    print(f"cursors {np.round(cursors * 1e3, 2)} mV, swing {swing * 1e3:.1f} mV")
+    assert cursors[0] == pytest.approx(0.75 * swing / 2, abs=2e-4)
+    assert cursors[1] == pytest.approx(0.25 * swing / 2, abs=2e-4)
+    assert abs(cursors[2]) < 2e-4 and abs(cursors[3]) < 2e-4
+    step = train.dac_step(parameters, 32)
+    assert train.post_cursor_codes(link, codes) == pytest.approx(0.25 * swing / 2 / step, abs=0.05)
+
+    # a tail two UI after the edge moves to the second post-cursor
+    cursors = train.cursors(train.eye_link(_two_step(0.25, tail_ui=2.0)), codes)
+    assert abs(cursors[1]) < 2e-4
+    assert cursors[2] == pytest.approx(0.25 * swing / 2, abs=2e-4)
+
+
+def _triangle():
+    """Synthetic parameters with an edge that ramps over exactly one UI from 130 ps, so the pulse
+    is a triangle whose peak is the tallest conditioned eye."""
+    from dataclasses import replace
+
+    parameters = Parameters.synthetic("tt")
+    times = parameters.response_start + parameters.response_step * np.arange(len(parameters.victim_rise))
+    rise = parameters.swing * np.clip((times - 130e-12) / parameters.ui, 0.0, 1.0)
+    return replace(parameters, victim_rise=list(rise), victim_fall=list(-rise), fext=_no_fext(parameters))
+
+
+def test_eye_centre_at_the_pulse_peak_and_its_copy():
+    # The peak, 192.5 ps after a bit's launch, lies under an instant at delay code 4.69 (250 ps
+    # + 1.6 ps a code, 5 ps aperture, 1.32 ns launch: 60 + 1.6 c = 5 modulo 62.5 ps), and
+    # again 39.06 codes later.
+    parameters = _triangle()
+    near_copy = train.centring_check(parameters, Codes(thr_hi=32, thr_lo=32, delay=43))
+    print(f"from delay 43: tallest at {near_copy.centre}, h1 {near_copy.h1}, post-cursor "
+          f"{near_copy.post_cursor:.2f}")
+    assert near_copy.centre == [44] and not near_copy.problems
+    assert train.centring_check(parameters, Codes(thr_hi=32, thr_lo=32, delay=4)).centre == [5]
+
+    # two codes early, or an h1 of 4 codes on a pulse without a post-cursor, each fail
+    assert train.centring_check(parameters, Codes(thr_hi=32, thr_lo=32, delay=42)).problems
+    problems = train.centring_check(parameters, Codes(thr_hi=36, thr_lo=28, delay=44)).problems
+    assert len(problems) == 1 and "post-cursor" in problems[0]
+
+
+def test_more_victim_loss_at_8_ghz():
+    parameters = Parameters.synthetic("tt")
+    for loss_db in (4, 6):
+        lossy = train.lossier(parameters, loss_db)
+        assert lossy.victim_rise[-1] == parameters.victim_rise[-1]
+        assert lossy.fext == parameters.fext and lossy.cancel == parameters.cancel
+        ratios = []
+        for before, after in ((parameters.victim_rise, lossy.victim_rise),
+                              (parameters.victim_fall, lossy.victim_fall)):
+            impulse = [np.diff(np.asarray(values)) for values in (before, after)]
+            size = 1 << 16
+            frequency = np.fft.rfftfreq(size, parameters.response_step)
+            index = int(np.argmin(np.abs(frequency - 8e9)))
+            spectra = [np.fft.rfft(values, size) for values in impulse]
+            ratios.append(20 * np.log10(abs(spectra[1][index]) / abs(spectra[0][index])))
+        print(f"{loss_db} dB asked: {ratios[0]:.3f} dB on the rise, {ratios[1]:.3f} dB on the fall")
+        assert ratios == pytest.approx([-loss_db, -loss_db], abs=0.05)
+    for loss_db in (0, -3, float("nan")):
+        with pytest.raises(train.TrainError):
+            train.lossier(parameters, loss_db)
