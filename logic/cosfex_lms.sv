@@ -98,8 +98,10 @@ module cosfex_lms #(
     logic        zeros_sums;
     logic        end_sums;
     logic signed [4:0] level_sums;
-    logic signed [5:0] left_sum;
-    logic signed [5:0] right_sum;
+    logic signed [4:0] left_sum;
+    logic signed [4:0] right_sum;
+    logic signed [4:0] left_pair_sum;
+    logic signed [4:0] right_pair_sum;
     logic signed [5:0] left_trials  [LAGS];
     logic signed [5:0] right_trials [LAGS];
 
@@ -119,6 +121,8 @@ module cosfex_lms #(
     logic [5:0]  right_coarse;
     logic [1:0]  left_stage;
     logic [1:0]  right_stage;
+    logic        left_check;
+    logic        right_check;
     logic signed [7:0] left_start;
     logic signed [7:0] right_start;
     logic [3:0]  left_first;
@@ -341,6 +345,8 @@ module cosfex_lms #(
             level_sums     <= '0;
             left_sum       <= '0;
             right_sum      <= '0;
+            left_pair_sum  <= '0;
+            right_pair_sum <= '0;
             for (int trial = 0; trial < LAGS; trial++) begin
                 left_trials[trial]  <= '0;
                 right_trials[trial] <= '0;
@@ -362,10 +368,10 @@ module cosfex_lms #(
                 right_window = window_of(right_word, right_current, right_previous, odd_word);
 
                 level_sums <= signed_ones(sign_bits[15:8], sign_bits[7:0]);
-                left_sum   <= 6'(correlation(sign_bits, 16'(left_window >> left_index))) +
-                              6'(correlation(sign_bits, 16'(left_window >> left_pair)));
-                right_sum  <= 6'(correlation(sign_bits, 16'(right_window >> right_index))) +
-                              6'(correlation(sign_bits, 16'(right_window >> right_pair)));
+                left_sum       <= correlation(sign_bits, 16'(left_window >> left_index));
+                left_pair_sum  <= correlation(sign_bits, 16'(left_window >> left_pair));
+                right_sum      <= correlation(sign_bits, 16'(right_window >> right_index));
+                right_pair_sum <= correlation(sign_bits, 16'(right_window >> right_pair));
 
                 // every lag on the same words
                 if (searching) begin
@@ -446,6 +452,8 @@ module cosfex_lms #(
             right_coarse     <= '0;
             left_stage       <= '0;
             right_stage      <= '0;
+            left_check       <= 1'b0;
+            right_check      <= 1'b0;
             left_start       <= '0;
             right_start      <= '0;
             left_first       <= 4'd4;
@@ -508,6 +516,8 @@ module cosfex_lms #(
                 right_coarse     <= lag_search ? '0 : 6'(COARSE_UPDATES);
                 left_stage       <= lag_search ? 2'd0 : 2'd2;
                 right_stage      <= lag_search ? 2'd0 : 2'd2;
+                left_check       <= 1'b0;
+                right_check      <= 1'b0;
                 left_full_count  <= '0;
                 right_full_count <= '0;
                 level_block      <= '0;
@@ -540,8 +550,8 @@ module cosfex_lms #(
                 // accumulate the used words of the block
                 if (use_sums) begin
                     level_block <= level_block + 10'(level_sums);
-                    left_block  <= left_block + 10'(left_sum);
-                    right_block <= right_block + 10'(right_sum);
+                    left_block  <= left_block + 10'(left_sum) + 10'(left_pair_sum);
+                    right_block <= right_block + 10'(right_sum) + 10'(right_pair_sum);
                     if (searching && counting) begin
                         for (int trial = 0; trial < LAGS; trial++) begin
                             left_lag_sum[trial]  <= saturated_add(left_lag_sum[trial], left_trials[trial]);
@@ -606,34 +616,34 @@ module cosfex_lms #(
                     if (adapt_gains) begin
                         gains_moved  <= 1'b1;
                         update_gains <= 1'b1;
-                        if (left_coarse != 6'(COARSE_UPDATES) && left_stage != 2'd2 &&
-                            full_scale(left_next_gain)) begin
-                            left_gain   <= left_start;
-                            left_coarse <= '0;
-                            left_stage  <= left_stage + 2'd1;
-                            left_index  <= (left_stage == 2'd0) ? left_second : left_first;
-                        end else begin
-                            left_gain <= left_next_gain;
-                            if (left_coarse != 6'(COARSE_UPDATES))
-                                left_coarse <= left_coarse + 6'd1;
-                        end
-                        if (right_coarse != 6'(COARSE_UPDATES) && right_stage != 2'd2 &&
-                            full_scale(right_next_gain)) begin
-                            right_gain   <= right_start;
-                            right_coarse <= '0;
-                            right_stage  <= right_stage + 2'd1;
-                            right_index  <= (right_stage == 2'd0) ? right_second : right_first;
-                        end else begin
-                            right_gain <= right_next_gain;
-                            if (right_coarse != 6'(COARSE_UPDATES))
-                                right_coarse <= right_coarse + 6'd1;
-                        end
+                        left_gain    <= left_next_gain;
+                        right_gain   <= right_next_gain;
+                        left_check   <= left_coarse != 6'(COARSE_UPDATES) && left_stage != 2'd2;
+                        right_check  <= right_coarse != 6'(COARSE_UPDATES) && right_stage != 2'd2;
+                        if (left_coarse != 6'(COARSE_UPDATES))
+                            left_coarse <= left_coarse + 6'd1;
+                        if (right_coarse != 6'(COARSE_UPDATES))
+                            right_coarse <= right_coarse + 6'd1;
                     end
                 end
             end
 
             // count and sum the new gains a cycle after each update, to keep the path short
             if (gains_moved && !load) begin
+                if (left_check && full_scale(left_gain)) begin
+                    left_gain    <= left_start;
+                    left_coarse  <= '0;
+                    left_stage   <= left_stage + 2'd1;
+                    left_index   <= (left_stage == 2'd0) ? left_second : left_first;
+                    update_gains <= 1'b1;
+                end
+                if (right_check && full_scale(right_gain)) begin
+                    right_gain   <= right_start;
+                    right_coarse <= '0;
+                    right_stage  <= right_stage + 2'd1;
+                    right_index  <= (right_stage == 2'd0) ? right_second : right_first;
+                    update_gains <= 1'b1;
+                end
                 if (average_gains && gain_updates != 7'd64) begin
                     gain_updates <= gain_updates + 7'd1;
                     left_total   <= left_total + 14'(left_gain);
