@@ -525,6 +525,64 @@ Training harness
    quarter of that, and a code change then reaches the model at most 2 ns late, inside the DAC
    settling that the logic waits for anyway.
 
+Wake reported success on errored data
+   After training at tt (delay 42) a DELAY of 20, 22, 59 or 63 written in idle was followed by a
+   wake that raised ``rx_valid`` after two matching words, while 13 to 49 of about 80 valid words
+   carried errors. Two words prove the frame, not the codes, and no window that fits the 64-word
+   wake can tell a code at the eye's edge from a good one. A write to a trained code or to DRIVER
+   while ``trained`` is set now clears ``trained`` and ``rx_valid`` and sets
+   ``STATUS.train_needed``, and a WAKE without trained codes restarts the clock path for TRAIN
+   and never raises ``rx_valid``. A wake confirms its new frame over 16 error-free words before
+   ``rx_valid``, and an error in them sets ``STATUS.wake_failed``. The window took the worst wake
+   on the model from 47 to 60 words (bench logic at b5be7f5, tt, ss and ff).
+
+LAG read -4 with quiet neighbours
+   Nine equal lag sums kept the first one compared, lag -4, and ADAPT then used it. The sums are
+   now compared from lag 0 outwards and a lag must beat every one before it, so equal sums keep
+   lag 0.
+
+h1 trained one code short
+   At ss the logic trained h1 to 6 codes where the model's first post-cursor at the trained
+   instant is 7.17 codes (37.3 mV, a least-squares fit of the noiseless samples at delay 25 on the
+   ss block-run parameters). The medians that a sign-sign LMS settles on were read off the model
+   at the same codes: among ones (patterns 11 and 01, even instants) they give a post-cursor of
+   5.85 codes, among zeros (10 and 00) 8.60 codes, because the pseudo-open-drain line rises and
+   falls differently. The LMS saw the ones only. The other suspects were ruled out on the same
+   run: the 11 threshold sat at code 59 to 60, below the clamp at 63; each update moves both
+   error thresholds by one code, so their difference stays even, which the average of the last 8
+   updates smooths out; DLEV follows the sum of the two signs and does not bias their
+   difference; and the model has no DAC settling, so the 9-word discard only removes samples. The
+   LMS now keeps a zeros' level of its own and visits the patterns 10 and 00 about VREF less that
+   level, two block pairs of ones and two of zeros in turn, and h1 follows all four. At ss h1 now
+   trains to 7 codes against a post-cursor of 6.85 codes at the trained delay of 26 (bench logic
+   at b5be7f5, model).
+
+Delay centre rounded down
+   The margin scan took the earlier of the two middle codes of a passing run with an even number
+   of codes, which left the trained instant half a code early on average. It now takes the later
+   one. With this and the h1 above, the trained delay at tt, ss and ff lies on the tallest
+   conditioned eye of the model (bench logic at b5be7f5).
+
+Gains on the wrong sign with more victim loss
+   With one more victim pole (4 dB at 8 GHz) centring moved to delay 13 to 15 on the typical
+   parameters, and the gains, which followed the error correlation at their own lag, settled at
+   -2 and -3 where the model's eye is tallest at +3 to +4 (69.4 mV against 72.9 and 76.8 mV, a run
+   of bench logic on the logic of da72149). At these phases
+   the canceller's response at the sampling instants splits over two bits (1.54 and 1.19 mV a
+   code at lags 0 and 1 at delay 13), and the correlation at one lag crosses zero far from the
+   tallest eye, where the sum over both lags crosses near it (read off the model's noiseless
+   samples at gains -4 to 15). Each gain now moves on the sum of the correlations at its lag and
+   at the adjacent lag with the larger search sum. The victim-loss cases of bench logic now end
+   with gains of +5 to +7 and eyes within 0.1 to 4.7 mV of the tallest, but on one side of each
+   seed the gain is 2 to 4 codes from the tallest eye's, whose height changes by a few mV over
+   gains 3 to 8. Those six gain checks stay as listed misses (bench logic at b5be7f5, model).
+
+Lag search with a gain past full scale
+   A gain that reaches full scale in its coarse updates now retries from its loaded value at the
+   adjacent lag, and returns to its first lag when it saturates there too. A coupling beyond the
+   range therefore still pins the gain at 15: the unit test at 24 codes holds lag 0, tries lag 1,
+   where the gain runs to -15, and ends at +15 with its flag.
+
 Lane codes
 ----------
 
