@@ -228,6 +228,44 @@ def nearest_overlap(victim_bits, window, span):
     """True when 62 bits in a row of the victim's appear in the PRBS31 that runs from span bits
     before window to span bits after the victim's length past it.
 
+    A segment that follows the PRBS31 recurrence throughout is one run of the sequence, whose
+    first window fixes its place, so its windows are met by the neighbour's state at steps of
+    nearly the segment's length. Any other segment is scanned bit by bit.
+    """
+    victim_bits = np.asarray(victim_bits, dtype=np.uint8)
+    length = len(victim_bits)
+    if length < 2 * PRBS31_LENGTH + 1:
+        return False
+    recurrent = np.array_equal(victim_bits[PRBS31_LENGTH:],
+                               victim_bits[:-PRBS31_LENGTH] ^ victim_bits[PRBS31_LENGTH - PRBS31_TAP:-PRBS31_TAP])
+    if not recurrent:
+        return _overlap_by_scan(victim_bits, window, span)
+
+    # victim window j is the state before victim bit j + 31; step the neighbour's state by
+    # stride over every place the scan would cover
+    period = (1 << PRBS31_LENGTH) - 1
+    stride = length - 2 * PRBS31_LENGTH
+    windows = windows_of(victim_bits)[:stride + 1]
+    place = {int(value): index for index, value in enumerate(windows)}
+    low = -(length - 2 * PRBS31_LENGTH)
+    high = 2 * span + length - 2 * PRBS31_LENGTH
+    first = low + PRBS31_LENGTH - span
+    state = prbs31_jump(window, first % period)
+    steps = (high - low) // stride + 2
+    for step in range(steps):
+        index = place.get(state)
+        if index is not None:
+            offset = low + step * stride - index
+            if low <= offset <= high:
+                return True
+        state = prbs31_jump(state, stride)
+    return False
+
+
+def _overlap_by_scan(victim_bits, window, span):
+    """True when 62 bits in a row of the victim's appear in the PRBS31 that runs from span bits
+    before window to span bits after the victim's length past it.
+
     31 bits fix a PRBS31's position, and 62 keep a random or non-PRBS pattern from matching by
     chance.
     """

@@ -50,6 +50,32 @@ def test_neighbours_are_far_from_the_victim_and_a_near_copy_is_caught():
     assert train.nearest_overlap(near, windows["left"], train.SEED_DISTANCE)
 
 
+def test_overlap_edges_agree_with_the_scan():
+    # A 20,000-bit run of the left neighbour's PRBS31 starting d bits after its window overlaps
+    # the span of 2^20 bits from -(2^20 + 19,938) to 2^20 + 19,938
+    windows = train.neighbour_windows()
+    span = train.SEED_DISTANCE
+    length = 20_000
+    for offset, expected in ((-span - length + 57, False), (-span - length + 62, True), (0, True),
+                             (span + length - 62, True), (span + length - 61, False)):
+        start = train.prbs31_jump(windows["left"], offset % ((1 << 31) - 1))
+        segment = train.prbs31(length, start)
+        found = train.nearest_overlap(segment, windows["left"], span)
+        print(f"run {offset} bits from the neighbour's window: overlap {found}")
+        assert found == expected
+        assert train._overlap_by_scan(segment, windows["left"], span) == expected
+
+
+def test_overlap_of_a_segment_with_a_restart_is_scanned():
+    # random bits, then a near copy of the neighbour: no single run of the sequence
+    windows = train.neighbour_windows()
+    rng = np.random.default_rng(3)
+    near = train.prbs31(6_000, train.prbs31_jump(windows["right"], 5_000))
+    segment = np.concatenate([rng.integers(0, 2, 4_000).astype(np.uint8), near])
+    assert train.nearest_overlap(segment, windows["right"], train.SEED_DISTANCE)
+    assert not train.nearest_overlap(rng.integers(0, 2, 10_000), windows["right"], train.SEED_DISTANCE)
+
+
 def test_neighbour_word_leaves_with_the_victim_word_of_its_edge():
     words = train.word_bits([0x1234, 0xABCD], 16)
     tx = train.neighbour_tx_words(words)
