@@ -100,6 +100,10 @@ NEIGHBOUR_JUMPS = {"left": 1 << 22, "right": 1 << 23}
 SEED_DISTANCE = 1 << 20
 SEED_CHECK_BITS = 20_000
 
+# The check after TRAIN starts once the generators have restarted, so its bits are one run of the
+# victim's PRBS31.
+PATTERN_RESTART_WORDS = 8
+
 # bench top buses, fields from bit 0 up
 OBSERVE_FIELDS = (("tx_history", 16), ("rx_data", 16), ("rx_valid", 1),
                   ("trained", 1), ("idle", 1), ("overrange", 1), ("check_failed", 1),
@@ -189,23 +193,38 @@ def window_after(bits):
 
 def prbs31_jump(window, steps):
     """The window steps bits later, by powers of the one-bit step over GF(2)."""
+    return _from_state(jump_matrix(steps) @ _to_state(window) % 2)
+
+
+# state vector: element i is the bit sent 31 - i bits ago
+_STATE_WEIGHTS = 1 << np.arange(PRBS31_LENGTH - 1, -1, -1, dtype=np.int64)
+
+
+def _to_state(window):
+    return (window >> np.arange(PRBS31_LENGTH - 1, -1, -1, dtype=np.int64)) & 1
+
+
+def _from_state(state):
+    return int(state @ _STATE_WEIGHTS)
+
+
+def jump_matrix(steps):
+    """The one-bit step of the PRBS31 state raised to steps over GF(2)."""
     size = PRBS31_LENGTH
     step = np.zeros((size, size), dtype=np.int64)
-
-    # state vector: element i is the bit sent size - i bits ago
     for i in range(size - 1):
         step[i, i + 1] = 1
     step[size - 1, 0] = 1
     step[size - 1, size - PRBS31_TAP] = 1
 
-    state = np.array([(window >> (size - 1 - i)) & 1 for i in range(size)], dtype=np.int64)
+    result = np.eye(size, dtype=np.int64)
     power = step
     while steps:
         if steps & 1:
-            state = power @ state % 2
+            result = power @ result % 2
         power = power @ power % 2
         steps >>= 1
-    return int(sum(int(bit) << (size - 1 - i) for i, bit in enumerate(state)))
+    return result
 
 
 def neighbour_windows():
@@ -250,15 +269,16 @@ def nearest_overlap(victim_bits, window, span):
     low = -(length - 2 * PRBS31_LENGTH)
     high = 2 * span + length - 2 * PRBS31_LENGTH
     first = low + PRBS31_LENGTH - span
-    state = prbs31_jump(window, first % period)
+    state = _to_state(prbs31_jump(window, first % period))
+    matrix = jump_matrix(stride)
     steps = (high - low) // stride + 2
     for step in range(steps):
-        index = place.get(state)
+        index = place.get(_from_state(state))
         if index is not None:
             offset = low + step * stride - index
             if low <= offset <= high:
                 return True
-        state = prbs31_jump(state, stride)
+        state = matrix @ state % 2
     return False
 
 
@@ -936,7 +956,7 @@ def seed_failures(name, marks, records):
     sent = word_bits(records["tx_victim"], 8).reshape(-1)
     windows = neighbour_windows()
     failures = []
-    first = 16 * marks.get("train_cycle", marks["release_cycle"])
+    first = 16 * (marks.get("train_cycle", marks["release_cycle"]) + PATTERN_RESTART_WORDS)
     for label, position in (("after TRAIN", first), ("at the end", len(sent) - SEED_CHECK_BITS)):
         segment = sent[position:position + SEED_CHECK_BITS]
         for side in ("left", "right"):
