@@ -523,7 +523,13 @@ Training harness
    matches on random words, so the seed check requires 62 bits in a row. Sampling one RX word a
    model call cost about 1 ms of CPU a simulated ns; sampling up to four words ahead costs a
    quarter of that, and a code change then reaches the model at most 2 ns late, inside the DAC
-   settling that the logic waits for anyway.
+   settling that the logic waits for anyway. The seed check scanned two million neighbour bits
+   for each of its four segments, 2 to 3.6 CPU s a case, because the segment after TRAIN began
+   before the pattern restart and was never one run of PRBS31. It now starts 8 words after TRAIN
+   and finds each run by stepping the neighbour's state, 0.12 s a case. Bench logic at 222900a
+   took 318.8 CPU s on a machine with a load of about 11 on 8 cores, 270.1 s of it in the 19
+   simulations, against its budget of 250 s: the six victim-loss trainings and the quiet
+   neighbours add about 90 s.
 
 Wake reported success on errored data
    After training at tt (delay 42) a DELAY of 20, 22, 59 or 63 written in idle was followed by a
@@ -534,7 +540,7 @@ Wake reported success on errored data
    ``STATUS.train_needed``, and a WAKE without trained codes restarts the clock path for TRAIN
    and never raises ``rx_valid``. A wake confirms its new frame over 16 error-free words before
    ``rx_valid``, and an error in them sets ``STATUS.wake_failed``. The window took the worst wake
-   on the model from 47 to 60 words (bench logic at b5be7f5, tt, ss and ff).
+   on the model from 47 to 60 words (bench logic at 222900a, tt, ss and ff).
 
 LAG read -4 with quiet neighbours
    Nine equal lag sums kept the first one compared, lag -4, and ADAPT then used it. The sums are
@@ -555,13 +561,13 @@ h1 trained one code short
    LMS now keeps a zeros' level of its own and visits the patterns 10 and 00 about VREF less that
    level, two block pairs of ones and two of zeros in turn, and h1 follows all four. At ss h1 now
    trains to 7 codes against a post-cursor of 6.85 codes at the trained delay of 26 (bench logic
-   at b5be7f5, model).
+   at 222900a, model).
 
 Delay centre rounded down
    The margin scan took the earlier of the two middle codes of a passing run with an even number
    of codes, which left the trained instant half a code early on average. It now takes the later
    one. With this and the h1 above, the trained delay at tt, ss and ff lies on the tallest
-   conditioned eye of the model (bench logic at b5be7f5).
+   conditioned eye of the model (bench logic at 222900a).
 
 Gains on the wrong sign with more victim loss
    With one more victim pole (4 dB at 8 GHz) centring moved to delay 13 to 15 on the typical
@@ -575,7 +581,7 @@ Gains on the wrong sign with more victim loss
    at the adjacent lag with the larger search sum. The victim-loss cases of bench logic now end
    with gains of +5 to +7 and eyes within 0.1 to 4.7 mV of the tallest, but on one side of each
    seed the gain is 2 to 4 codes from the tallest eye's, whose height changes by a few mV over
-   gains 3 to 8. Those six gain checks stay as listed misses (bench logic at b5be7f5, model).
+   gains 3 to 8. Those six gain checks stay as listed misses (bench logic at 222900a, model).
 
 Lag search with a gain past full scale
    A gain that reaches full scale in its coarse updates now retries from its loaded value at the

@@ -143,7 +143,7 @@ lag rises a word at a try, so the first match from position 0 lies at an offset 
 frame is kept at a position of 16..31, in the middle of the aligner's range, which leaves a word
 either way for the restarts after it.
 
-A training on the link model with the typical block-run parameters (bench logic at b5be7f5,
+A training on the link model with the typical block-run parameters (bench logic at 222900a,
 train_tt) took these words a phase: reset 44, trim 660, coarse centring 684, lock 119, lag search
 1,627, LMS 4,000, re-centring 1,002 and check 287, 8,423 in all (8.45 us). Against the
 behavioural lane of the unit tests a training takes about 8,300 words.
@@ -245,7 +245,7 @@ The wake limit is 64 words. A wake that finds no frame within it sets `timeout` 
 `wake_failed`, leaves `rx_valid` clear, and keeps the trained codes and `trained`. TRAIN and WAKE
 clear `timeout` and `wake_failed`.
 
-| Wake cases (bench logic at b5be7f5, link model) | tt | ss | ff |
+| Wake cases (bench logic at 222900a, link model) | tt | ss | ff |
 |---|---|---|---|
 | cases: four RX divider phases at eight restart positions, at tt also the RX word clock swept over a word in 25 ps steps and the 32 cases in another order | 108 | 32 | 32 |
 | worst words to error-free valid data at the kept latency | 60 | 60 | 59 |
@@ -305,8 +305,8 @@ its nearest match in groups of eight for the same reason.
 The engines form their sums inside their clocked blocks and hold their input registers while
 they do not run, and every population count is `$countones` of a variable (Icarus counts an
 expression given to it wrongly). The hardware is the same, but Icarus evaluates the logic only
-when it is used: a training on the link model costs about 13 CPU seconds of simulation, and one
-with the 32 wake cases about 16 to 19, with about 3 more for the harness's checks.
+when it is used: a training on the link model costs about 11 to 15 CPU seconds of simulation, and
+one with the 32 wake cases about 14 to 16, with well under a second more for the harness's checks.
 
 ## Synthesis and tests
 
