@@ -137,7 +137,7 @@ LAG_REGISTER = 0x13
 TRAIN_WORDS = 0x1C
 COMMANDS = {"train": 0x0001, "idle": 0x0002, "wake": 0x0004, "adapt": 0x0008}
 PHASES = ("ready", "reset", "trim", "coarse", "lock", "lag", "lms", "recentre", "check", "idle",
-          "wake", "bist", "start")
+          "wake", "bist", "start", "refine")
 STATUS_BUSY = 0x0020
 STATUS_RX_VALID = 0x0040
 STATUS_FIFO_ERROR = 0x0080

@@ -507,7 +507,8 @@ module cosfex_lms #(
             if (load) begin
                 h1_value         <= 7'(signed'(h1_initial));
                 dlev_value       <= 7'({1'b0, dlev_initial});
-                dlev_zero_value  <= 7'({1'b0, dlev_initial});
+                if (lag_search)
+                    dlev_zero_value <= 7'({1'b0, dlev_initial});
                 left_gain        <= gain_of(left_initial);
                 right_gain       <= gain_of(right_initial);
                 left_start       <= gain_of(left_initial);

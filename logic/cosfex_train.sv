@@ -10,6 +10,7 @@ module cosfex_train #(
     parameter int LAG_WORDS      = 3500,
     parameter int LMS_WORDS      = 4000,
     parameter int RECENTRE_WORDS = 3100,
+    parameter int REFINE_WORDS   = 1024,
     parameter int CHECK_WORDS    = 500,
     parameter int WAKE_WORDS     = 64,
     parameter int CHECK_COUNT    = 256,
@@ -138,7 +139,8 @@ module cosfex_train #(
         P_IDLE     = 4'd9,
         P_WAKE     = 4'd10,
         P_BIST     = 4'd11,
-        P_START    = 4'd12
+        P_START    = 4'd12,
+        P_REFINE   = 4'd13
     } phase_t;
 
     // steps inside a phase
@@ -208,6 +210,7 @@ module cosfex_train #(
             P_LAG:      return 13'(LAG_WORDS);
             P_LMS:      return 13'(LMS_WORDS);
             P_RECENTRE: return 13'(RECENTRE_WORDS);
+            P_REFINE:   return 13'(REFINE_WORDS);
             P_CHECK:    return 13'(CHECK_WORDS);
             P_WAKE:     return 13'(WAKE_WORDS);
             default:    return 13'h1FFF;
@@ -520,7 +523,11 @@ module cosfex_train #(
                                     new_dlev    <= (level < 0) ? 6'd0 : (level > 63) ? 6'd63 : 6'(level);
                                     enter(P_LOCK);
                                 end else begin
-                                    enter(P_CHECK);
+                                    lms_load        <= 1'b1;
+                                    lms_enable      <= 1'b1;
+                                    lms_lag_search  <= 1'b0;
+                                    lms_adapt_gains <= 1'b0;
+                                    enter(P_REFINE);
                                 end
                             end else begin
                                 timeout <= 1'b1;
@@ -685,6 +692,7 @@ module cosfex_train #(
                         if (phase_words == 13'(LAG_WORDS - 12))
                             lms_lag_search <= 1'b0;
                         if (lag_done) begin
+                            lms_lag_search  <= 1'b0;
                             lms_adapt_gains <= 1'b1;
                             enter(P_LMS);
                         end else if (expired) begin
@@ -710,6 +718,18 @@ module cosfex_train #(
                             scan_target     <= delay;
                             scan_count      <= fine_count;
                             enter(P_RECENTRE);
+                        end
+                    end
+
+                    // Re-centring moves the sampling instant, and with it the post-cursor, so h1
+                    // and the levels adapt once more there, with the gains held
+                    P_REFINE: begin
+                        lms_average <= phase_words >= 13'(REFINE_WORDS - 768);
+                        if (expired) begin
+                            lms_average       <= 1'b0;
+                            lms_apply_average <= 1'b1;
+                            lms_enable        <= 1'b0;
+                            enter(P_CHECK);
                         end
                     end
 

@@ -9,9 +9,9 @@ from cocotb.triggers import ClockCycles, FallingEdge
 from simulate import run
 
 PHASE = {"ready": 0, "reset": 1, "trim": 2, "coarse": 3, "lock": 4, "lag": 5, "lms": 6,
-         "recentre": 7, "check": 8, "idle": 9, "wake": 10}
+         "recentre": 7, "check": 8, "idle": 9, "wake": 10, "refine": 13}
 LIMITS = {"reset": 100, "trim": 1200, "coarse": 2000, "lock": 250, "lag": 3500, "lms": 4000,
-          "recentre": 3100, "check": 500, "wake": 64}
+          "recentre": 3100, "check": 500, "wake": 64, "refine": 1024}
 LOCK_WINDOW = 3
 INPUTS = ("cmd_train", "cmd_idle", "cmd_wake", "cmd_adapt", "cmd_bist_scan", "cmd_bist_point",
           "cmd_abort", "cmd_clear", "code_written", "fifo_full", "fifo_empty", "match", "match_offset",
@@ -152,13 +152,18 @@ async def pulse(dut, name):
 
 @cocotb.test()
 async def full_training(dut):
-    """With every engine answering, training ends trained and the LMS runs its full count."""
+    """With every engine answering, training ends trained, the LMS runs its full count, and the
+    levels adapt again for their own count after re-centring."""
     stand = await start(dut)
     words = await command(dut, "cmd_train")
     lms_words = stand.phase_words[PHASE["lms"]][0]
-    dut._log.info(f"training took {words} words, LMS phase {lms_words} words, flags {flags(dut)}")
+    refine_words = stand.phase_words[PHASE["refine"]][0]
+    order = [phase for phase in stand.phase_words]
+    dut._log.info(f"training took {words} words, LMS phase {lms_words} words, refine {refine_words}, "
+                  f"flags {flags(dut)}")
     assert flags(dut) == {"trained": 1, "overrange": 0, "check_failed": 0, "timeout": 0, "rx_valid": 1}
-    assert lms_words == LIMITS["lms"]
+    assert lms_words == LIMITS["lms"] and refine_words == LIMITS["refine"]
+    assert order.index(PHASE["recentre"]) < order.index(PHASE["refine"]) < order.index(PHASE["check"])
 
 
 @cocotb.test()
