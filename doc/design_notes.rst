@@ -526,10 +526,10 @@ Training harness
    settling that the logic waits for anyway. The seed check scanned two million neighbour bits
    for each of its four segments, 2 to 3.6 CPU s a case, because the segment after TRAIN began
    before the pattern restart and was never one run of PRBS31. It now starts 8 words after TRAIN
-   and finds each run by stepping the neighbour's state, 0.12 s a case. Bench logic at 222900a
-   took 318.8 CPU s on a machine with a load of about 11 on 8 cores, 270.1 s of it in the 19
+   and finds each run by stepping the neighbour's state, 0.12 s a case. Bench logic at 919cbf7
+   took 351.8 CPU s on a machine with a load of about 10 on 8 cores, 300.9 s of it in the 19
    simulations, against its budget of 250 s: the six victim-loss trainings and the quiet
-   neighbours add about 90 s.
+   neighbours add about 90 s, and the refine phase about 1.5 s a training.
 
 Wake reported success on errored data
    After training at tt (delay 42) a DELAY of 20, 22, 59 or 63 written in idle was followed by a
@@ -540,7 +540,7 @@ Wake reported success on errored data
    ``STATUS.train_needed``, and a WAKE without trained codes restarts the clock path for TRAIN
    and never raises ``rx_valid``. A wake confirms its new frame over 16 error-free words before
    ``rx_valid``, and an error in them sets ``STATUS.wake_failed``. The window took the worst wake
-   on the model from 47 to 60 words (bench logic at 222900a, tt, ss and ff).
+   on the model from 47 to 61 words (bench logic at 919cbf7, tt, ss and ff).
 
 LAG read -4 with quiet neighbours
    Nine equal lag sums kept the first one compared, lag -4, and ADAPT then used it. The sums are
@@ -559,15 +559,21 @@ h1 trained one code short
    updates smooths out; DLEV follows the sum of the two signs and does not bias their
    difference; and the model has no DAC settling, so the 9-word discard only removes samples. The
    LMS now keeps a zeros' level of its own and visits the patterns 10 and 00 about VREF less that
-   level, two block pairs of ones and two of zeros in turn, and h1 follows all four. At ss h1 now
+   level, two block pairs of ones and two of zeros in turn, and h1 follows all four. The LMS
+   then ran at delay 25 and re-centring moved the delay to 26, where the post-cursor is 6.85
+   codes, while the medians at 25 put h1 at 7.2 codes, so h1 rounded to 7 or 8 with the noise
+   realisation (8 in one run, 1.15 codes off). A refine phase of 1024 words after re-centring
+   adapts h1 and the levels again at the trained instant with the gains held. At ss h1 now
    trains to 7 codes against a post-cursor of 6.85 codes at the trained delay of 26 (bench logic
-   at 222900a, model).
+   at 919cbf7, model). The first refine loaded the LMS with the lag search still requested
+   from the lag phase, so it searched the lags again with the probe on; the sequencer now clears
+   the request when the LMS phase starts.
 
 Delay centre rounded down
    The margin scan took the earlier of the two middle codes of a passing run with an even number
    of codes, which left the trained instant half a code early on average. It now takes the later
    one. With this and the h1 above, the trained delay at tt, ss and ff lies on the tallest
-   conditioned eye of the model (bench logic at 222900a).
+   conditioned eye of the model (bench logic at 919cbf7).
 
 Gains on the wrong sign with more victim loss
    With one more victim pole (4 dB at 8 GHz) centring moved to delay 13 to 15 on the typical
@@ -581,7 +587,7 @@ Gains on the wrong sign with more victim loss
    at the adjacent lag with the larger search sum. The victim-loss cases of bench logic now end
    with gains of +5 to +7 and eyes within 0.1 to 4.7 mV of the tallest, but on one side of each
    seed the gain is 2 to 4 codes from the tallest eye's, whose height changes by a few mV over
-   gains 3 to 8. Those six gain checks stay as listed misses (bench logic at 222900a, model).
+   gains 3 to 8. Those six gain checks stay as listed misses (bench logic at 919cbf7, model).
 
 Lag search with a gain past full scale
    A gain that reaches full scale in its coarse updates now retries from its loaded value at the

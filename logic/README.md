@@ -136,17 +136,18 @@ its full count.
 | lag search | LMS on H1 and DLEV; once both have settled, 20 block pairs sum every neighbour lag of -4..4 on the same words, with both gains raised by 15 codes on alternate pairs, and the lag with the largest sum is kept, lag 0 on equal sums | 3500 |
 | LMS | H1, DLEV and both gains in 32-word blocks; the codes kept are the averages of the last 64 gain updates and 8 level updates; overrange is judged at the end | 4000 |
 | re-centring | margin scan centre from the trained codes towards the current delay | 3100 |
+| refine | LMS on H1, DLEV and the zeros' level at the re-centred codes with the gains held; the codes kept are the averages of the last 8 level updates | 1024 |
 | check | relocks the frame, then counts bit errors against the reference for 256 words | 500 |
 
-The limits add up to 14,650 words (14.65 us). The lock searches offsets of -32..31 bits, and the
+The limits add up to 15,674 words (15.67 us). The lock searches offsets of -32..31 bits, and the
 lag rises a word at a try, so the first match from position 0 lies at an offset of 16..31 and the
 frame is kept at a position of 16..31, in the middle of the aligner's range, which leaves a word
 either way for the restarts after it.
 
-A training on the link model with the typical block-run parameters (bench logic at 222900a,
+A training on the link model with the typical block-run parameters (bench logic at 919cbf7,
 train_tt) took these words a phase: reset 44, trim 660, coarse centring 684, lock 119, lag search
-1,627, LMS 4,000, re-centring 1,002 and check 287, 8,423 in all (8.45 us). Against the
-behavioural lane of the unit tests a training takes about 8,300 words.
+1,627, LMS 4,000, re-centring 1,002, refine 1,024 and check 287, 9,447 in all (9.45 us). Against
+the behavioural lane of the unit tests a training takes about 9,400 words.
 
 The LMS moves thr_err every 32 words, through two block pairs of ones, each the 11 level (VREF +
 DLEV + H1) and then the 01 level (VREF + DLEV - H1), and two of zeros, each the 10 level (VREF - L0 +
@@ -245,10 +246,10 @@ The wake limit is 64 words. A wake that finds no frame within it sets `timeout` 
 `wake_failed`, leaves `rx_valid` clear, and keeps the trained codes and `trained`. TRAIN and WAKE
 clear `timeout` and `wake_failed`.
 
-| Wake cases (bench logic at 222900a, link model) | tt | ss | ff |
+| Wake cases (bench logic at 919cbf7, link model) | tt | ss | ff |
 |---|---|---|---|
 | cases: four RX divider phases at eight restart positions, at tt also the RX word clock swept over a word in 25 ps steps and the 32 cases in another order | 108 | 32 | 32 |
-| worst words to error-free valid data at the kept latency | 60 | 60 | 59 |
+| worst words to error-free valid data at the kept latency | 61 | 60 | 59 |
 
 Against the behavioural lane of the unit tests every one of the eight restart positions took 57
 words.
