@@ -532,9 +532,9 @@ Training harness
    neighbours add about 90 s, and the refine phase about 1.5 s a training.
 
 Wake reported success on errored data
-   After training at tt (delay 42) a DELAY of 20, 22, 59 or 63 written in idle was followed by a
-   wake that raised ``rx_valid`` after two matching words, while 13 to 49 of about 80 valid words
-   carried errors. Two words prove the frame, not the codes, and no window that fits the 64-word
+   In the review of the trained lane (Design review), after training at tt (delay 42) a DELAY of
+   20, 22, 59 or 63 written in idle was followed by a wake that raised ``rx_valid`` after two
+   matching words, while 13 to 49 of about 80 valid words carried errors. Two words prove the frame, not the codes, and no window that fits the 64-word
    wake can tell a code at the eye's edge from a good one. A write to a trained code or to DRIVER
    while ``trained`` is set now clears ``trained`` and ``rx_valid`` and sets
    ``STATUS.train_needed``, and a WAKE without trained codes restarts the clock path for TRAIN
@@ -577,17 +577,17 @@ Delay centre rounded down
 
 Gains on the wrong sign with more victim loss
    With one more victim pole (4 dB at 8 GHz) centring moved to delay 13 to 15 on the typical
-   parameters, and the gains, which followed the error correlation at their own lag, settled at
-   -2 and -3 where the model's eye is tallest at +3 to +4 (69.4 mV against 72.9 and 76.8 mV, a run
-   of bench logic on the logic of da72149). At these phases
-   the canceller's response at the sampling instants splits over two bits (1.54 and 1.19 mV a
-   code at lags 0 and 1 at delay 13), and the correlation at one lag crosses zero far from the
-   tallest eye, where the sum over both lags crosses near it (read off the model's noiseless
-   samples at gains -4 to 15). Each gain now moves on the sum of the correlations at its lag and
-   at the adjacent lag with the larger search sum. The victim-loss cases of bench logic now end
-   with gains of +5 to +7 and eyes within 0.1 to 4.7 mV of the tallest, but on one side of each
-   seed the gain is 2 to 4 codes from the tallest eye's, whose height changes by a few mV over
-   gains 3 to 8. Those six gain checks stay as listed misses (bench logic at 919cbf7, model).
+   parameters, and the gains, which followed the error correlation at their own lag, settled at -2
+   and -3 where the model's eye is tallest at +3 to +4 (69.4 mV against 72.9 and 76.8 mV, a run of
+   bench logic on the logic of da72149). At these phases the canceller's response at the sampling
+   instants splits over two bits (1.54 and 1.19 mV a code at lags 0 and 1 at delay 13), and the
+   correlation at one lag crosses zero far from the tallest eye, where the sum over both lags
+   crosses near it (read off the model's noiseless samples at gains -4 to 15). Each gain now moves
+   on the sum of the correlations at its lag and at the adjacent lag with the larger search sum. The
+   victim-loss cases of bench logic now end with gains of +5 to +7 and eyes within 0.1 to 4.7 mV of
+   the tallest, but on one side of each seed the gain is 2 to 4 codes from the tallest eye's, whose
+   height changes by a few mV over gains 3 to 8. Those six gain checks stay as listed misses (bench
+   logic at 919cbf7, model).
 
 Lag search with a gain past full scale
    A gain that reaches full scale in its coarse updates now retries from its loaded value at the
