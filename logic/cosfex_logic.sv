@@ -60,7 +60,7 @@ module cosfex_logic (
 
     // A termination code below this shows low resistors, where the canceller's units are scaled
     // up by its range bit
-    localparam logic [4:0] RANGE_BELOW = 5'd12;
+    localparam logic [4:0] RANGE_BELOW = 5'd17;
 
     // reset, asserted at once and released on clk
     logic [1:0] reset_sync;
@@ -355,7 +355,7 @@ module cosfex_logic (
             delay_code   <= 6'd32;
             cancel_left  <= '0;
             cancel_right <= '0;
-            cancel_range <= 1'b0;
+            cancel_range <= 1'b1;
             trim_ehi     <= '0;
             trim_elo     <= '0;
             trim_ohi     <= '0;

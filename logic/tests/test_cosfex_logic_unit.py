@@ -92,11 +92,11 @@ async def reset_known(dut):
 
 @cocotb.test()
 async def range_bit(dut):
-    """cancel_range is set for a termination code below 12 in DRIVER and clear from 12 up."""
+    """cancel_range is set for a termination code below 17 in DRIVER and clear from 17 up."""
     lane = ToyLane()
     await start(dut, lane)
-    assert int(dut.cancel_range.value) == 0, "the reset termination code 15 is not low"
-    for code, expected in ((7, 1), (11, 1), (12, 0), (15, 0), (26, 0), (0, 1)):
+    assert int(dut.cancel_range.value) == 1, "the reset termination code 15 is low"
+    for code, expected in ((26, 0), (7, 1), (17, 0), (16, 1), (18, 0), (15, 1), (0, 1)):
         await write(dut, 0x04, code << 10 | 16 << 5 | 16)
         await ClockCycles(dut.clk, 2)
         seen = int(dut.cancel_range.value)

@@ -107,8 +107,11 @@ rate of 1e-3 passes 256 bits 77% of the time). You must then train again. DRIVER
 the eye and `cancel_range` follow it.
 
 `cancel_range` is 1 while DRIVER[14:10] is below RANGE_BELOW, a localparam of cosfex_logic that is
-12 for now. The termination codes calibrated on the block runs are 15 at tt, 26 at ss and 7 at ff,
-so the bit is set at ff alone.
+17, and it is 1 in reset, where DRIVER holds termination code 15. The calibrated termination code
+follows the leg switches as well as the resistors: the driver bench reads 15 at tt, 26 at ss and 7
+at ff, and 15 at the ss crossing and 18 at the ff crossing. The bit is therefore set at tt, ff and
+the ss crossing and clear at ss and the ff crossing, because no threshold can set it at the ss
+crossing and clear it at tt.
 
 The aligner position p takes the word on `rx_data` from bit p mod 16 of the window over the last
 two raw words, delayed by two words for p 0..15, one word for 16..31 and none for 32..47, so each
@@ -334,7 +337,7 @@ The module tests run under pytest and drive each module in Icarus through cocotb
 | test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; a post-cursor of 6 codes among ones and 9 among zeros trains H1 to 7 or 8; lags found; with crosstalk one bit past the canceller's lag the search keeps the canceller's lag and the gain stays inside the range; quiet neighbours keep lag 0; a gain pinned at +15 tries the adjacent lag, returns and is flagged; a coupling of 1.2 times full scale keeps its code at 15 and is flagged while one of 0.8 times settles within a code of 12; a Monte Carlo of 24 seeded trials (lags -3..3, couplings 0.5 to 3 codes, half of them with up to 1.5 times more FEXT one bit late) finds all 48 lags |
 | test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out; rx_valid 15 words after the window starts, an error in the window reports wake_failed; a code write clears trained and the next WAKE reports train_needed; WAKE and TRAIN clear timeout |
 | test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes; exactly the trained-code registers mark a write while no sequence runs |
-| test_cosfex_logic_unit | every output known after reset; cancel_range against termination codes 0, 7, 11, 12, 15 and 26; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
+| test_cosfex_logic_unit | every output known after reset; cancel_range in reset and against termination codes 0, 7, 15, 16, 17, 18 and 26; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
 | test_synth_unit | the design synthesises with no problem; a planted latch and an unknown module each make the script fail |
 | tests/test_margin_scan.py | centre within one code for delay ranges of 1 to 2 UI with the eye at 16 places across a UI, eyes 20 and 8 codes tall, a half-code centre on the later code, closed eye, nearest copy, 2-D scan and single point; one listed miss |
 
