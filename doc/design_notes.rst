@@ -589,6 +589,21 @@ Gains on the wrong sign with more victim loss
    height changes by a few mV over gains 3 to 8. Those six gain checks stay as listed misses (bench
    logic at 919cbf7, model).
 
+Summed-lag rule where the canceller reaches one lag
+   In the LMS unit test with 4 codes of left FEXT at the canceller's lag and 6 codes one bit
+   later, the left gain ended at 7, and its bound had been widened from 3 to 13 codes when the
+   gains began to follow the adjacent lag as well. The toy canceller acts at lag 0 alone, so the
+   residual is g - 4 codes at lag 0 and -6 at lag 1. Counted alike over both lags, the error
+   signs balance where the two residuals are equal in size, at g = 10, but they push the gain
+   only where the noise reaches past g - 4 codes. From about 6 codes up the gain is therefore a
+   random walk: over 24,000 LMS words it went from 6 to 15 with two seeds. The tallest eye of
+   this lane is at gains -2 to 4, so the rule takes the gain where it should not whenever the
+   FEXT spreads further over the adjacent bit than the canceller does. This is the same direction
+   as the victim-loss misses, where the gains end 1 to 3 codes above the tallest eye's. The test
+   now asserts the gain within one code of 10 and is kept as a listed miss, and the lag and
+   saturation checks stay in the test beside it. Weighting the adjacent lag by the canceller's
+   own response there, as the lag search's probe measures it, has not been built.
+
 Lag search with a gain past full scale
    A gain that reaches full scale in its coarse updates now retries from its loaded value at the
    adjacent lag, and returns to its first lag when it saturates there too. A coupling beyond the

@@ -228,10 +228,8 @@ async def near_full_scale(dut):
 @cocotb.test()
 async def follows_the_canceller(dut):
     """FEXT that correlates more one bit later than at the canceller's lag, as at the fast
-    corner's later sampling phases: the lag kept is the canceller's, whose gain settles inside
-    the range, where a search on the FEXT alone takes the later lag and runs the gain to +15.
-    This toy's canceller reaches lag 0 alone while its FEXT spreads to lag 1, so the gain, which
-    also follows the adjacent lag, is held only to the range and not to a value."""
+    corner's later sampling phases: the lag kept is the canceller's, and neither gain runs to
+    the rail, where a search on the FEXT alone takes the later lag and runs the gain to +15."""
     await start(dut)
     lane = Lane(5, level=22, tap=7, coupling=(4, 6), lags=(0, -1), spread={0: {1: 6}})
     trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0))
@@ -240,6 +238,22 @@ async def follows_the_canceller(dut):
     assert lags == (0, -1)
     assert abs(gains[0]) < 14 and abs(gains[1] - 6) <= 1
     assert int(dut.left_saturated.value) == 0 and int(dut.right_saturated.value) == 0
+
+
+@cocotb.test()
+async def gain_with_fext_spread(dut):
+    """The same lane: the left gain must end within one code of 10, where the summed-lag rule
+    balances. The gain follows the error signs at lag 0 and lag 1 alike, while this canceller
+    acts at lag 0 alone, so the residual is (g - 4) at lag 0 and -6 at lag 1. On the transitions
+    that the two lags share, the error signs balance only where the two residuals are equal in
+    size, at g - 4 = 6. The push towards 10 needs noise beyond g - 4 codes, so the gain wanders
+    between 6 and 15 and ends at 7 here. The tallest eye of this lane is at gains -2 to 4."""
+    await start(dut)
+    lane = Lane(5, level=22, tap=7, coupling=(4, 6), lags=(0, -1), spread={0: {1: 6}})
+    trace, lags = await adapt(dut, lane, h1=7, dlev=22, gains=(0, 0))
+    gains = trace[-1][2]
+    dut._log.info(f"left gain {gains[0]} against 10 from the summed-lag rule, lags {lags}")
+    assert abs(gains[0] - 10) <= 1
 
 
 @cocotb.test()
@@ -316,6 +330,14 @@ def test_lms_lag_of_the_canceller():
     print("FEXT one bit past the canceller's lag: the search keeps the canceller's lag")
     run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
         env={"COCOTB_TEST_FILTER": "follows_the_canceller|quiet_neighbours"})
+
+
+@pytest.mark.xfail(strict=True, reason="the summed-lag rule balances the left gain at 10 in this lane, "
+                   "but gives it almost no push from 6 up, so it wanders and ends at 7")
+def test_lms_gain_with_fext_spread():
+    print("FEXT 4 codes at the canceller's lag and 6 one bit later: the gain under the summed-lag rule")
+    run("cosfex_lms", "test_lms_unit", Path(__file__).parent,
+        env={"COCOTB_TEST_FILTER": "gain_with_fext_spread"})
 
 
 def test_lms_lag_monte_carlo():

@@ -334,7 +334,7 @@ The module tests run under pytest and drive each module in Icarus through cocotb
 | test_tx_gearbox_unit | bytes in order and the low byte in the middle of the cycle, with `clk` 40 ps either side of `tx_clk2` |
 | test_rx_gearbox_unit | no word lost or mixed at 16 RX phases with the RX clock exact and 300 ppm either way; slips; restart; a 1% offset raises a flag |
 | test_trim_unit | ten slicers with known offset tables end within one code of their best code; offsets beyond the range end at the rail |
-| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; a post-cursor of 6 codes among ones and 9 among zeros trains H1 to 7 or 8; lags found; with crosstalk one bit past the canceller's lag the search keeps the canceller's lag and the gain stays inside the range; quiet neighbours keep lag 0; a gain pinned at +15 tries the adjacent lag, returns and is flagged; a coupling of 1.2 times full scale keeps its code at 15 and is flagged while one of 0.8 times settles within a code of 12; a Monte Carlo of 24 seeded trials (lags -3..3, couplings 0.5 to 3 codes, half of them with up to 1.5 times more FEXT one bit late) finds all 48 lags |
+| test_lms_unit | H1, DLEV and both gains reach the built lane's values within one code from H1 presets of 0 and 31, on even and odd error positions; a post-cursor of 6 codes among ones and 9 among zeros trains H1 to 7 or 8; lags found; with crosstalk one bit past the canceller's lag the search keeps the canceller's lag and the gain stays inside the range; quiet neighbours keep lag 0; with 4 codes of FEXT at the canceller's lag and 6 one bit later the gain must end within a code of 10, where the summed-lag rule balances, and ends at 7, a listed miss; a gain pinned at +15 tries the adjacent lag, returns and is flagged; a coupling of 1.2 times full scale keeps its code at 15 and is flagged while one of 0.8 times settles within a code of 12; a Monte Carlo of 24 seeded trials (lags -3..3, couplings 0.5 to 3 codes, half of them with up to 1.5 times more FEXT one bit late) finds all 48 lags |
 | test_train_unit | each waiting phase gives up at exactly its limit with timeout set; the LMS runs 4000 words; overrange judged at its end; a failed check; wake and its time-out; rx_valid 15 words after the window starts, an error in the window reports wake_failed; a code write clears trained and the next WAKE reports train_needed; WAKE and TRAIN clear timeout |
 | test_regs_unit | reset values, field widths, one-cycle commands, sequencer ownership of the codes; exactly the trained-code registers mark a write while no sequence runs |
 | test_cosfex_logic_unit | every output known after reset; cancel_range in reset and against termination codes 0, 7, 15, 16, 17, 18 and 26; training against a behavioural lane, then wake from eight restart positions at the trained latency; coupling beyond full scale raises overrange |
