@@ -421,11 +421,13 @@ def clean_from(errors, valid):
 class _Bench:
     """The logic in Icarus against one Link."""
 
-    def __init__(self, dut, case):
+    def __init__(self, dut, case, origin_ps=ORIGIN_PS):
         from cosfex.model import Link, Parameters
 
         self.dut = dut
         self.case = case
+        self.origin_ps = origin_ps
+        self.tasks = []
         self.parameters = Parameters.from_json(case["parameters"])
         self.link = Link(self.parameters, seed=case["seed"], noise=case["noise"],
                          jitter=case["jitter"], coupling=case["coupling"])
@@ -480,7 +482,11 @@ class _Bench:
         return get_sim_time("ps")
 
     def cycle_now(self):
-        return int((self.now_ps() - ORIGIN_PS) // WORD_PS)
+        return int((self.now_ps() - self.origin_ps) // WORD_PS)
+
+    def case_ps(self):
+        """The time in the case's own frame, whose clocks first rise at ORIGIN_PS."""
+        return self.now_ps() - self.origin_ps + ORIGIN_PS
 
     def read(self, handle, name):
         """A bus as an integer; X and Z read as 0 and are counted."""
@@ -574,13 +580,13 @@ class _Bench:
         from cocotb.triggers import Timer
 
         ready = self.now_ps() + self.parameters.restart_time * 1e12
-        grid = ORIGIN_PS + self.restart_ps
+        grid = self.origin_ps + self.restart_ps
         first = grid + math.ceil((ready - grid) / WORD_PS) * WORD_PS
         await Timer(int(round(first - self.now_ps())), unit="ps")
         self.queue.clear()
         self.framing_due = True
         self.rx_running = True
-        self.rx_starts.append((self.now_ps(), self.divider_phase, self.restart_ps))
+        self.rx_starts.append((self.case_ps(), self.divider_phase, self.restart_ps))
         self.dut.rx_run.value = 1
         self.rx_start_task = None
 
@@ -615,7 +621,7 @@ class _Bench:
         self.launch_pending()
         link = self.link
         codes = self.codes
-        now = (self.now_ps() - ORIGIN_PS) * 1e-12
+        now = (self.now_ps() - self.origin_ps) * 1e-12
 
         # on a restart, skip to the newest whole word in this divider phase
         if self.framing_due:
@@ -630,7 +636,7 @@ class _Bench:
             if first > link.next_instant:
                 link.sample(first - link.next_instant, codes)
             last, _ = link.instant_times(first + 7, 1, codes)
-            self.framings.append((self.now_ps(), round((now - last[0]) * 1e12, 1)))
+            self.framings.append((self.case_ps(), round((now - last[0]) * 1e12, 1)))
 
         margin = JITTER_CLIP * link.jitter
         times, _ = link.instant_times(link.next_instant, 8 * LOOKAHEAD_WORDS, codes)
@@ -681,8 +687,16 @@ class _Bench:
         dut.rst_n.value = reset
         dut.neighbour_words.value = (self.neighbour_words["right"][0] << 16
                                      | self.neighbour_words["left"][0])
-        cocotb.start_soon(self.watch_clk())
-        cocotb.start_soon(self.feed_rx())
+        self.tasks = [cocotb.start_soon(self.watch_clk()), cocotb.start_soon(self.feed_rx())]
+
+    def stop(self):
+        """End the case's coroutines and the RX clock, so that another case can follow."""
+        for task in self.tasks + [self.rx_start_task]:
+            if task is not None and not task.done():
+                task.cancel()
+        self.tasks, self.rx_start_task, self.waiting = [], None, None
+        self.dut.rx_run.value = 0
+        self.rx_running = False
 
     async def run(self):
         from cocotb.triggers import FallingEdge, Timer
@@ -693,7 +707,7 @@ class _Bench:
         self.start()
 
         # hold reset, release between clk edges
-        await Timer(ORIGIN_PS + RESET_WORDS * WORD_PS - HALF_WORD_PS, unit="ps")
+        await Timer(int(round(self.origin_ps + RESET_WORDS * WORD_PS - HALF_WORD_PS - self.now_ps())), unit="ps")
         dut.rst_n.value = 1
         release_ps = self.now_ps()
 
@@ -846,6 +860,32 @@ if _cocotb is not None:
         bench = _Bench(dut, _case_from_environment())
         marks = await bench.run()
         bench.save(marks, time.process_time() - start)
+
+    @_cocotb.test()
+    async def run_cases(dut):
+        """Every case listed in COSFEX_CASES, one after another on the same build. Each later case
+        starts between clk edges, so its first falling edge comes half a word after its origin,
+        as at time 0 of a fresh simulation, and its reset clears every flip-flop again."""
+        from cocotb.triggers import Timer
+
+        for path in json.loads(Path(os.environ["COSFEX_CASES"]).read_text()):
+            case = json.loads(Path(path).read_text())
+            start = time.process_time()
+            now = _Bench.now_ps()
+            origin = ORIGIN_PS
+            if now > 0:
+                origin += math.ceil((now + WORD_PS // 4 - ORIGIN_PS) / WORD_PS) * WORD_PS
+                await Timer(int(round(origin - WORD_PS // 4 - now)), unit="ps")
+            bench = None
+            try:
+                bench = _Bench(dut, case, origin_ps=origin)
+                marks = await bench.run()
+                bench.save(marks, time.process_time() - start)
+            except Exception as error:  # noqa: BLE001
+                Path(case["marks"]).write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+            if bench is not None:
+                bench.stop()
+            print(f"logic: simulated {case['name']} in {time.process_time() - start:.1f} CPU s", flush=True)
 
     @_cocotb.test()
     async def reset_case(dut):
@@ -1237,6 +1277,64 @@ class Simulator:
         return marks, records, cpu
 
 
+    def run_many(self, cases):
+        """Run every case on one simulator process, in order; returns for each case its marks,
+        records and CPU seconds, or the TrainError that stopped it. The process's start-up CPU
+        is counted with the first case."""
+        if self.runner is None:
+            self.build()
+        self.count += 1
+        batch = self.folder / f"{self.count:02d}_batch"
+        batch.mkdir(parents=True, exist_ok=True)
+        paths = []
+        for case in cases:
+            self.count += 1
+            folder = self.folder / f"{self.count:02d}_{case['name']}"
+            folder.mkdir(parents=True, exist_ok=True)
+            case.update(marks=str(folder / "marks.json"), records=str(folder / "records.npz"))
+            for stale in (folder / "marks.json", folder / "records.npz"):
+                stale.unlink(missing_ok=True)
+            path = folder / "case.json"
+            path.write_text(json.dumps(case, indent=1))
+            paths.append(str(path))
+        (batch / "cases.json").write_text(json.dumps(paths))
+
+        environment = {"COSFEX_CASES": str(batch / "cases.json"), "COCOTB_LOG_LEVEL": "WARNING",
+                       "GPI_LOG_LEVEL": "WARNING", "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
+                       "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            results = self.runner.test(hdl_toplevel=TOP, test_module="cosfex.train", testcase="run_cases",
+                                       build_dir=self.folder / "sim_build", test_dir=batch,
+                                       extra_env=environment, results_xml=str(batch / "results.xml"))
+        except SystemExit as error:
+            raise TrainError(f"the simulation of {len(cases)} cases stopped (exit {error.code})") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+        from cocotb_tools.runner import get_results
+        tests, failed = get_results(results)
+        if tests != 1 or failed:
+            raise TrainError(f"the cocotb test of {len(cases)} cases failed; its log is in {batch}")
+        out = []
+        for case in cases:
+            if not Path(case["marks"]).exists():
+                out.append(TrainError(f"{case['name']}: the simulation wrote no results"))
+                continue
+            marks = json.loads(Path(case["marks"]).read_text())
+            if "error" in marks:
+                out.append(TrainError(f"{case['name']}: {marks['error']}"))
+                continue
+            records = dict(np.load(case["records"])) if Path(case["records"]).exists() else None
+            out.append((marks, records, marks["sim_cpu_seconds"]))
+        inside = sum(entry[2] for entry in out if not isinstance(entry, TrainError))
+        for index, entry in enumerate(out):
+            if not isinstance(entry, TrainError):
+                out[index] = (entry[0], entry[1], entry[2] + max(total - inside, 0.0))
+                break
+        return out
+
+
 def default_folder():
     base = os.environ.get("SIGNOFF_DIR")
     return Path(base) / "logic" if base else ROOT / "build" / "train"
@@ -1275,7 +1373,8 @@ def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=No
 
 def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts_first=(),
           adapts_last=(), h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0,
-          name=None, simulator=None, writes=(), delay_words=0, quiet=False, idle_writes=()):
+          name=None, simulator=None, writes=(), delay_words=0, quiet=False, idle_writes=(),
+          defer=False):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
@@ -1284,7 +1383,8 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     (address, value) register writes made before TRAIN, and delay_words holds TRAIN back by that
     many words after the logic is ready. quiet holds both neighbours at zero. idle_writes lists
     groups of (address, value) writes, each group made in an idle of its own after the other
-    cases and followed by a WAKE. Returns a TrainResult.
+    cases and followed by a WAKE. Returns a TrainResult, or with defer the case unrun, for
+    Simulator.run_many and judge.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
@@ -1301,9 +1401,19 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
                      writes=writes, bound_us=bound_us,
                      divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words,
                      quiet=quiet, idle_writes=idle_writes)
-    marks, records, cpu = simulator.run("run_case", case)
-    result = analyse(name, case, marks, records, parameters.corner)
-    result.failures += seed_failures(name, marks, records)
+    if defer:
+        return case
+    return judge(case, simulator.run("run_case", case), parameters.corner)
+
+
+def judge(case, outcome, corner):
+    """The TrainResult of a case from its simulation's marks, records and CPU seconds; a
+    TrainError in their place is raised."""
+    if isinstance(outcome, TrainError):
+        raise outcome
+    marks, records, cpu = outcome
+    result = analyse(case["name"], case, marks, records, corner)
+    result.failures += seed_failures(case["name"], marks, records)
     result.cpu_seconds = cpu
     return result
 
@@ -1596,17 +1706,29 @@ def trim_misses(result, parameters):
 
 
 def synthesis(folder, logic=LOGIC):
-    """Run the logic's synthesis script with Yosys from the folder above logic; a failure is
-    returned as its reason."""
+    """Run the logic's synthesis script with Yosys from the folder above logic, with its synth
+    step replaced by proc and without its cell counts; a failure is returned as its reason.
+
+    The sources are read, the hierarchy is checked and the latch and net checks of the script run
+    on the elaborated design. The full synthesis to generic cells takes about 35 CPU s and is run
+    by the logic's own tests.
+    """
     logic = Path(logic)
     script = logic / "synth.ys"
     if not script.exists():
         return f"no synthesis script at {script}"
-    (logic.parent / "build" / "logic").mkdir(parents=True, exist_ok=True)
+    lines = script.read_text().splitlines()
+    steps = [index for index, line in enumerate(lines) if line.split()[:1] == ["synth"]]
+    if len(steps) != 1:
+        return f"{script} has {len(steps)} synth steps, not one"
+    lines[steps[0]] = "proc"
+    lines = [line for line in lines if line.split()[:1] != ["stat"]]
+    elaborate = Path(folder) / "elaborate.ys"
+    elaborate.write_text("\n".join(lines) + "\n")
     log = Path(folder) / "yosys.log"
     with open(log, "w") as handle:
         status = subprocess.run(["yosys", "-q", "-l", str(Path(folder) / "yosys.full.log"), "-s",
-                                 str(script)], cwd=logic.parent, stdout=handle,
+                                 str(elaborate.resolve())], cwd=logic.parent, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
     if status:
         return f"yosys exited {status}; its log is {log}"
@@ -1670,7 +1792,8 @@ def run_bench(folder=None, logic=LOGIC):
 
     # synthesis
     problem = synthesis(folder, logic)
-    count(tally.case("synthesis", [problem] if problem else [], "Yosys reads and synthesises logic/"))
+    count(tally.case("synthesis", [problem] if problem else [],
+                     "Yosys reads and elaborates logic/ by its synthesis script: no latch, no net problem"))
 
     # build and reset
     try:
@@ -1687,21 +1810,39 @@ def run_bench(folder=None, logic=LOGIC):
         print_figures(failed_cases + 1, None, 0, start)
         return 1
 
+    # Cases run in two simulator processes, because each process costs about 2 CPU s to start.
+    # The second waits for the typical training, which places the sampling-reach couplings.
+    def simulate(cases):
+        print(f"logic: simulating {', '.join(case['name'] for case in cases)}", flush=True)
+        try:
+            outcomes = simulator.run_many(cases)
+        except TrainError as error:
+            outcomes = [error] * len(cases)
+        return {case["name"]: (case, outcome) for case, outcome in zip(cases, outcomes)}
+
     # training at each corner with every wake case; at tt also the RX word clock sweep and the
     # wake cases again in another order
-    results = {}
+    plans = {}
     for corner in CORNERS:
         parameters, source = corner_parameters(corner)
-        print(f"logic: corner {corner} parameters from {source}", flush=True)
         groups = [("wake", all_wakes())]
         if corner == "tt":
             groups += [("sweep", sweep_wakes()), ("wake again", shuffled_wakes())]
         adapts = (0, H1_CLAMP) if corner == "tt" else ()
         name = f"train_{corner}"
+        case = train(parameters, wakes=[wake for _, cases in groups for wake in cases],
+                     adapts_first=adapts[:1], adapts_last=adapts[1:], name=name,
+                     simulator=simulator, idle_writes=idle_write_cases(name), defer=True)
+        plans[corner] = (parameters, source, groups, adapts, case)
+    simulated = simulate([plan[-1] for plan in plans.values()])
+
+    results = {}
+    for corner in CORNERS:
+        parameters, source, groups, adapts, case = plans[corner]
+        print(f"logic: corner {corner} parameters from {source}", flush=True)
+        name = case["name"]
         try:
-            result = train(parameters, wakes=[wake for _, cases in groups for wake in cases],
-                           adapts_first=adapts[:1], adapts_last=adapts[1:], name=name,
-                           simulator=simulator, idle_writes=idle_write_cases(name))
+            result = judge(*simulated[name], corner)
         except TrainError as error:
             count(tally.case(name, [str(error)], "did not run"))
             count(count_idle_write(tally, name, None))
@@ -1789,11 +1930,25 @@ def run_bench(folder=None, logic=LOGIC):
     else:
         for name in ("coupling_1.2_sampling_reach", "coupling_0.8_sampling_reach"):
             count(tally.case(name, ["did not run, because the typical training did not run"], "not run"))
+
+    # every case below on one simulator process
+    rest = [train(parameters, coupling=coupling, wakes=[], name=name, simulator=simulator,
+                  idle_writes=idle_write_cases(name), defer=True) for name, coupling, _ in coupling_cases]
+    rest.append(train(parameters, quiet=True, wakes=[], name="quiet_neighbours", simulator=simulator,
+                      idle_writes=idle_write_cases("quiet_neighbours"), defer=True))
+    lossy = {loss_db: lossier(parameters, loss_db) for loss_db in VICTIM_LOSS_DB}
+    rest += [train(lossy[loss_db], seed=seed, wakes=[], name=f"victim_loss_{loss_db}dB_seed{seed}",
+                   simulator=simulator, defer=True)
+             for loss_db in VICTIM_LOSS_DB for seed in VICTIM_LOSS_SEEDS]
+    fast, _ = corner_parameters("ff")
+    rest += [train(fast, wakes=[], delay_words=words, name=f"train_ff_late_{words}", simulator=simulator,
+                   defer=True) for words in LATE_TRAIN_WORDS]
+    simulated.update(simulate(rest))
+
     flags = []
     for name, coupling, flagged in coupling_cases:
         try:
-            result = train(parameters, coupling=coupling, wakes=[], name=name, simulator=simulator,
-                           idle_writes=idle_write_cases(name))
+            result = judge(*simulated[name], parameters.corner)
         except TrainError as error:
             count(tally.case(name, [str(error)], "did not run"))
             count(count_idle_write(tally, name, None))
@@ -1828,8 +1983,7 @@ def run_bench(folder=None, logic=LOGIC):
     parameters, _ = corner_parameters("tt")
     name = "quiet_neighbours"
     try:
-        result = train(parameters, quiet=True, wakes=[], name=name, simulator=simulator,
-                       idle_writes=idle_write_cases(name))
+        result = judge(*simulated[name], parameters.corner)
         problems = list(result.failures)
         if result.lags != (0, 0):
             problems.append(f"LAG reads {result.lags}, not (0, 0)")
@@ -1843,12 +1997,11 @@ def run_bench(folder=None, logic=LOGIC):
 
     # more victim loss: the gains against the model's tallest eye on the same parameters
     for loss_db in VICTIM_LOSS_DB:
-        lossy = lossier(parameters, loss_db)
-        link = eye_link(lossy)
+        link = eye_link(lossy[loss_db])
         for seed in VICTIM_LOSS_SEEDS:
             name = f"victim_loss_{loss_db}dB_seed{seed}"
             try:
-                result = train(lossy, seed=seed, wakes=[], name=name, simulator=simulator)
+                result = judge(*simulated[name], parameters.corner)
             except TrainError as error:
                 count(tally.case(name, [str(error)], "did not run"))
                 continue
@@ -1883,7 +2036,7 @@ def run_bench(folder=None, logic=LOGIC):
     for words in LATE_TRAIN_WORDS:
         name = f"train_ff_late_{words}"
         try:
-            result = train(parameters, wakes=[], delay_words=words, name=name, simulator=simulator)
+            result = judge(*simulated[name], parameters.corner)
         except TrainError as error:
             count(tally.case(name, [str(error)], "did not run"))
             continue

@@ -491,3 +491,63 @@ def test_more_victim_loss_at_8_ghz():
     for loss_db in (0, -3, float("nan")):
         with pytest.raises(train.TrainError):
             train.lossier(parameters, loss_db)
+
+
+# the bench's synthesis case
+
+def _logic_copy(tmp_path, patch=None, script=None):
+    copy = tmp_path / "logic"
+    copy.mkdir()
+    for source in train.LOGIC.glob("*.sv"):
+        text = source.read_text()
+        (copy / source.name).write_text(patch(source.name, text) if patch else text)
+    (copy / "synth.ys").write_text(script if script is not None else (train.LOGIC / "synth.ys").read_text())
+    return copy
+
+
+def test_synthesis_case_passes_the_design(tmp_path):
+    print("the bench's synthesis case on the design")
+    assert train.synthesis(tmp_path, _logic_copy(tmp_path)) is None
+    assert "synth " not in (tmp_path / "elaborate.ys").read_text()
+
+
+def test_synthesis_case_fails_a_latch(tmp_path):
+    def latch(name, text):
+        if name != "cosfex_align.sv":
+            return text
+        text = text.replace("    always_ff @(posedge clk",
+                            "    logic held;\n    always_latch if (position[0]) held = data_in[0];\n\n"
+                            "    always_ff @(posedge clk", 1)
+        return text.replace("data_out  <= data_now;", "data_out  <= data_now ^ {15'd0, held};")
+    problem = train.synthesis(tmp_path, _logic_copy(tmp_path, latch))
+    print(f"planted latch: {problem}")
+    assert problem is not None and "yosys exited" in problem
+    assert "Assertion failed" in (tmp_path / "yosys.log").read_text()
+
+
+def test_synthesis_case_fails_without_its_script_or_synth_step(tmp_path):
+    logic = _logic_copy(tmp_path, script="read_slang logic/cosfex_align.sv\nstat\n")
+    problem = train.synthesis(tmp_path, logic)
+    print(f"no synth step: {problem}")
+    assert problem is not None and "0 synth steps" in problem
+    (logic / "synth.ys").unlink()
+    assert "no synthesis script" in train.synthesis(tmp_path, logic)
+
+
+def test_cases_on_one_process_match_fresh_runs(tmp_path):
+    print("a short case run alone and after another case on the same process")
+    parameters = train.write_parameters(tmp_path, "short", Parameters.synthetic())
+    short = train.make_case("short", parameters, wakes=[], bound_us=0.3)
+    broken = train.make_case("broken", tmp_path / "missing.json", wakes=[], bound_us=0.3)
+    simulator = train.Simulator(tmp_path / "sim")
+    alone = simulator.run_many([dict(short)])
+    both = simulator.run_many([broken, dict(short), dict(short, seed=2)])
+    assert isinstance(both[0], train.TrainError) and "missing.json" in str(both[0])
+    for outcome in alone + both[1:]:
+        assert not isinstance(outcome, train.TrainError), outcome
+    first, second, reseeded = alone[0][1], both[1][1], both[2][1]
+    print(f"{len(first['cycles'])} cycles recorded; cycles start at {second['cycles'][0]}")
+    for key in ("cycles", "observed", "tx_victim"):
+        assert np.array_equal(first[key], second[key]), key
+    assert not np.array_equal(first["observed"], reseeded["observed"])
+    assert alone[0][0]["framings"] == both[1][0]["framings"]
