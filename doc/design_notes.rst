@@ -531,6 +531,51 @@ Training harness
    simulations, against its budget of 250 s: the six victim-loss trainings and the quiet
    neighbours add about 90 s, and the refine phase about 1.5 s a training.
 
+Bench CPU against its budget
+   Bench logic at 919cbf7 took 351.8 CPU s against the 250 s of its budget, at a load of about 10
+   on 8 cores. The same commit took 267.7 s at a load of about 5.5, so the machine's load moves
+   the figure by a quarter. Two costs did not depend on the cases: the synthesis case mapped the
+   whole logic to generic cells (35.5 CPU s), and each of the 19 simulations started an Icarus and
+   Python process of its own (about 1.8 CPU s each before its first cycle).
+
+   First recorded attempt (bench logic at 377b08e, model, ``signoff sim`` at a load of about 5.5).
+   The synthesis case runs the synthesis script with its synth step replaced by ``proc``, so the
+   sources are read, the hierarchy is checked and the latch and net checks run in 2 CPU s, and
+   the full synthesis stays in the logic's own tests. The cases run on two simulator processes,
+   the corner trainings on one and the fifteen cases that follow the typical training on the
+   other, and each later case on a process starts between clk edges with its own reset. Every
+   case printed the same figures and codes as at 919cbf7, apart from the range bit, and a short
+   case run alone and after another on one process left the same records. The bench took 223.7
+   CPU s, against 267.7 s for 919cbf7 at the same load.
+
+Wake words beyond the plan
+   The plan budgets about 50 words for a wake: clock-path settle 16, FIFO fill 6, checker lock 2 +
+   64/8, re-seed 2 and confirm window 16. Bench logic took 59 to 61 words at worst (tt, ss and ff,
+   model). A wake at tt with the RX divider in phase 2 and the restart at 375 ps was traced word by
+   word from the sequencer's state on the typical block-run parameters:
+
+   ========================================  ======  ======
+   Step                                      Words   Plan
+   ========================================  ======  ======
+   clock restart, divider and FIFO release   16      16
+   FIFO fill until the first read            8       6
+   wait for post-restart words in the search 7
+   frame search, two successive matches      3       10
+   move to the first error-free count        8       2
+   confirm window                            16      16
+   rx_valid and the harness's data count     2
+   total (harness, logic TRAIN_WORDS 57)     59      50
+   ========================================  ======  ======
+
+   The move itself is the costly step. A new aligner position reaches the error count five words
+   after the move, because the aligner delays words that were already shifted by the old
+   position, and a fold that slips the FIFO by a word reaches it after seven. The worst wakes
+   are those with a slip. An aligner that delays the raw words and shifts at its output, with a
+   wake wait of five words, brought wakes without a slip from 58 to 56 words and the behavioural
+   lane's from 57 to 55, but left the slip wakes at 59 and 60. It added 159 generic cells to the
+   aligner (486 to 645), so it was taken back out. The FIFO's fill of three words and the
+   seven-word wait were not changed.
+
 Wake reported success on errored data
    In the review of the trained lane (Design review), after training at tt (delay 42) a DELAY of
    20, 22, 59 or 63 written in idle was followed by a wake that raised ``rx_valid`` after two
