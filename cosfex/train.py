@@ -33,6 +33,8 @@ CORNERS = ("tt", "ss", "ff")
 ORIGIN_PS = 1000
 WORD_PS = 1000
 HALF_WORD_PS = 500
+RX_PERIOD_PS = 500
+RX_HIGH_PS = 250
 RESET_WORDS = 16
 RESTART_STEP_PS = 125
 
@@ -466,6 +468,8 @@ class _Bench:
         # RX clock
         self.rx_running = False
         self.rx_start_task = None
+        self.feeder = None
+        self.rx_epoch = 0
         self.rx_control = (0, 0)
         self.divider_phase = case["divider_phase"]
         self.restart_ps = case["restart_ps"]
@@ -574,9 +578,13 @@ class _Bench:
             self.dut.rx_run.value = 0
             self.rx_running = False
             self.queue.clear()
+            if self.feeder is not None:
+                self.feeder.cancel()
+                self.feeder = None
 
     async def start_rx_clock(self):
         """First rx_clk2 edge at the restart position, once the clock receiver is up."""
+        import cocotb
         from cocotb.triggers import Timer
 
         ready = self.now_ps() + self.parameters.restart_time * 1e12
@@ -588,20 +596,29 @@ class _Bench:
         self.rx_running = True
         self.rx_starts.append((self.case_ps(), self.divider_phase, self.restart_ps))
         self.dut.rx_run.value = 1
+        self.feeder = cocotb.start_soon(self.feed_rx())
         self.rx_start_task = None
 
     async def feed_rx(self):
-        from cocotb.triggers import FallingEdge
+        """The RX words for the falling rx_clk2 edges from now on, a refill at a time.
+
+        The bench top takes word k of rx_words 1 ps after the k-th falling edge that follows a new
+        rx_epoch, so one wake-up serves every word of a refill. Each refill waits for the
+        read-write step of its edge, after the clk edge of the same instant has updated the codes.
+        """
+        from cocotb.triggers import ReadWrite, Timer
 
         dut = self.dut
-        edge = FallingEdge(dut.rx_clk2)
+        await Timer(RX_HIGH_PS, unit="ps")
         while True:
-            await edge
-            if not self.rx_running:
-                continue
-            if not self.queue:
-                self.refill()
-            dut.rx_word.value = self.queue.popleft()
+            await ReadWrite()
+            self.refill()
+            words = list(self.queue)
+            self.queue.clear()
+            self.rx_epoch = (self.rx_epoch + 1) % 256
+            dut.rx_words.value = sum(word << 12 * index for index, word in enumerate(words))
+            dut.rx_epoch.value = self.rx_epoch
+            await Timer(len(words) * RX_PERIOD_PS, unit="ps")
 
     def launch_pending(self):
         first, end = self.launched, len(self.tx)
@@ -682,19 +699,19 @@ class _Bench:
         import cocotb
 
         dut = self.dut
-        for name in ("addr", "wdata", "write", "read", "rx_run", "rx_word"):
+        for name in ("addr", "wdata", "write", "read", "rx_run", "rx_words", "rx_epoch"):
             getattr(dut, name).value = 0
         dut.rst_n.value = reset
         dut.neighbour_words.value = (self.neighbour_words["right"][0] << 16
                                      | self.neighbour_words["left"][0])
-        self.tasks = [cocotb.start_soon(self.watch_clk()), cocotb.start_soon(self.feed_rx())]
+        self.tasks = [cocotb.start_soon(self.watch_clk())]
 
     def stop(self):
         """End the case's coroutines and the RX clock, so that another case can follow."""
-        for task in self.tasks + [self.rx_start_task]:
+        for task in self.tasks + [self.rx_start_task, self.feeder]:
             if task is not None and not task.done():
                 task.cancel()
-        self.tasks, self.rx_start_task, self.waiting = [], None, None
+        self.tasks, self.rx_start_task, self.feeder, self.waiting = [], None, None, None
         self.dut.rx_run.value = 0
         self.rx_running = False
 
@@ -865,7 +882,9 @@ if _cocotb is not None:
     async def run_cases(dut):
         """Every case listed in COSFEX_CASES, one after another on the same build. Each later case
         starts between clk edges, so its first falling edge comes half a word after its origin,
-        as at time 0 of a fresh simulation, and its reset clears every flip-flop again."""
+        as at time 0 of a fresh simulation, and its reset clears every flip-flop again. Reset is
+        asserted a word earlier than that, so that the TX bytes held in the bench top are the
+        reset's, as at time 0."""
         from cocotb.triggers import Timer
 
         for path in json.loads(Path(os.environ["COSFEX_CASES"]).read_text()):
@@ -874,7 +893,8 @@ if _cocotb is not None:
             now = _Bench.now_ps()
             origin = ORIGIN_PS
             if now > 0:
-                origin += math.ceil((now + WORD_PS // 4 - ORIGIN_PS) / WORD_PS) * WORD_PS
+                dut.rst_n.value = 0
+                origin += math.ceil((now + WORD_PS + WORD_PS // 4 - ORIGIN_PS) / WORD_PS) * WORD_PS
                 await Timer(int(round(origin - WORD_PS // 4 - now)), unit="ps")
             bench = None
             try:

@@ -535,19 +535,20 @@ def test_synthesis_case_fails_without_its_script_or_synth_step(tmp_path):
 
 
 def test_cases_on_one_process_match_fresh_runs(tmp_path):
-    print("a short case run alone and after another case on the same process")
+    print("a short case run alone and after other cases on the same process")
     parameters = train.write_parameters(tmp_path, "short", Parameters.synthetic())
     short = train.make_case("short", parameters, wakes=[], bound_us=0.3)
     broken = train.make_case("broken", tmp_path / "missing.json", wakes=[], bound_us=0.3)
     simulator = train.Simulator(tmp_path / "sim")
     alone = simulator.run_many([dict(short)])
-    both = simulator.run_many([broken, dict(short), dict(short, seed=2)])
-    assert isinstance(both[0], train.TrainError) and "missing.json" in str(both[0])
-    for outcome in alone + both[1:]:
+    batch = simulator.run_many([broken, dict(short, seed=2), dict(short)])
+    assert isinstance(batch[0], train.TrainError) and "missing.json" in str(batch[0])
+    for outcome in alone + batch[1:]:
         assert not isinstance(outcome, train.TrainError), outcome
-    first, second, reseeded = alone[0][1], both[1][1], both[2][1]
-    print(f"{len(first['cycles'])} cycles recorded; cycles start at {second['cycles'][0]}")
-    for key in ("cycles", "observed", "tx_victim"):
-        assert np.array_equal(first[key], second[key]), key
+    first, reseeded, last = alone[0][1], batch[1][1], batch[2][1]
+    print(f"{len(first['cycles'])} cycles recorded; the last case's cycles start at {last['cycles'][0]}")
+    for key in ("cycles", "observed", "tx_victim", "tx_left", "tx_right"):
+        assert np.array_equal(first[key], last[key]), key
     assert not np.array_equal(first["observed"], reseeded["observed"])
-    assert alone[0][0]["framings"] == both[1][0]["framings"]
+    assert alone[0][0]["framings"] == batch[2][0]["framings"]
+    assert alone[0][0]["codes"] == batch[2][0]["codes"]

@@ -8,7 +8,8 @@ module cosfex_bench_top (
     input  logic        write,
     input  logic        read,
     input  logic        rx_run,
-    input  logic [11:0] rx_word,
+    input  logic [47:0] rx_words,
+    input  logic [7:0]  rx_epoch,
     input  logic [31:0] neighbour_words,
     output logic [15:0] rdata,
     output logic [40:0] observe,
@@ -38,6 +39,27 @@ module cosfex_bench_top (
         rx_clk2 = 1'b1;
         #250 rx_clk2 = 1'b0;
         #250;
+    end
+
+    // RX words from the harness, up to four a refill, the next one after each falling edge of
+    // rx_clk2. Each is taken 1 ps after the edge, once the harness has written a new refill
+    // at that edge.
+    logic [11:0] rx_word = '0;
+    logic [7:0]  epoch_seen = '0;
+    logic [2:0]  word_index = '0;
+
+    always @(negedge rx_clk2) begin
+        #1;
+        if (rx_run === 1'b1) begin
+            if (rx_epoch != epoch_seen) begin
+                epoch_seen = rx_epoch;
+                word_index = '0;
+            end
+            if (word_index < 3'd4) begin
+                rx_word    = rx_words[12 * word_index +: 12];
+                word_index = word_index + 3'd1;
+            end
+        end
     end
 
     // logic under test
