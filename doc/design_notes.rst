@@ -544,9 +544,21 @@ Bench CPU against its budget
    the full synthesis stays in the logic's own tests. The cases run on two simulator processes,
    the corner trainings on one and the fifteen cases that follow the typical training on the
    other, and each later case on a process starts between clk edges with its own reset. Every
-   case printed the same figures and codes as at 919cbf7, apart from the range bit, and a short
-   case run alone and after another on one process left the same records. The bench took 223.7
-   CPU s, against 267.7 s for 919cbf7 at the same load.
+   case printed the same figures and codes as at 919cbf7, apart from the range bit. The bench
+   took 223.7 CPU s, against 267.7 s for 919cbf7 at the same load. The first TX byte of a later
+   case still held the last byte of the case before it, because the bench top's TX history has
+   no reset. The byte reaches no sample, but a later case now asserts reset a word earlier, and
+   a test compares a short case run alone with the same case run third on a process, record
+   for record.
+
+   Second recorded attempt (bench logic at 4dff712, model, ``signoff sim`` at a load of about
+   5.5). The harness woke at every falling edge of the RX word clock to hand the bench top one
+   word, 20,000 times in a training. It now writes the words of each refill (up to four) to the
+   bench top at once, which takes one after each falling edge, and wakes once a refill. A refill
+   waits for the read-write step of its edge, because where a clk edge falls at the same instant
+   the codes of that edge must already be read, as before. Every case printed the same figures
+   and codes as in the first attempt. The bench took 205.2 CPU s, and the typical training with
+   its 108 wake cases and two ADAPT runs went from 45.7 to 34.5 CPU s.
 
 Wake words beyond the plan
    The plan budgets about 50 words for a wake: clock-path settle 16, FIFO fill 6, checker lock 2 +

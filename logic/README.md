@@ -309,8 +309,9 @@ its nearest match in groups of eight for the same reason.
 The engines form their sums inside their clocked blocks and hold their input registers while
 they do not run, and every population count is `$countones` of a variable (Icarus counts an
 expression given to it wrongly). The hardware is the same, but Icarus evaluates the logic only
-when it is used: a training on the link model costs about 11 to 15 CPU seconds of simulation, and
-one with the 32 wake cases about 14 to 16, with well under a second more for the harness's checks.
+when it is used: on bench logic at 4dff712 a training on the link model cost 7.7 to 9.6 CPU seconds
+of simulation, one with the 32 wake cases about 13, and the typical training with 108 wake cases
+and two ADAPT runs 34.5, with well under a second more for the harness's checks.
 
 ## Synthesis and tests
 
