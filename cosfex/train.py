@@ -469,7 +469,13 @@ class _Bench:
         self.rx_running = False
         self.rx_start_task = None
         self.feeder = None
-        self.rx_epoch = 0
+
+        # A later case on a process goes on from the epoch that the case before it left, so its
+        # first refill always differs from the one the bench top saw last
+        try:
+            self.rx_epoch = dut.rx_epoch.value.to_unsigned()
+        except ValueError:
+            self.rx_epoch = 0
         self.rx_control = (0, 0)
         self.divider_phase = case["divider_phase"]
         self.restart_ps = case["restart_ps"]
@@ -699,8 +705,9 @@ class _Bench:
         import cocotb
 
         dut = self.dut
-        for name in ("addr", "wdata", "write", "read", "rx_run", "rx_words", "rx_epoch"):
+        for name in ("addr", "wdata", "write", "read", "rx_run", "rx_words"):
             getattr(dut, name).value = 0
+        dut.rx_epoch.value = self.rx_epoch
         dut.rst_n.value = reset
         dut.neighbour_words.value = (self.neighbour_words["right"][0] << 16
                                      | self.neighbour_words["left"][0])
