@@ -533,10 +533,10 @@ Training harness
 
 Bench CPU against its budget
    Bench logic at 919cbf7 took 351.8 CPU s against the 250 s of its budget, at a load of about 10
-   on 8 cores. The same commit took 267.7 s at a load of about 5.5, so the machine's load moves
-   the figure by a quarter. Two costs did not depend on the cases: the synthesis case mapped the
-   whole logic to generic cells (35.5 CPU s), and each of the 19 simulations started an Icarus and
-   Python process of its own (about 1.8 CPU s each before its first cycle).
+   on 8 cores. The same code (1c0e28b) took 267.7 s at a load of about 5.5, so the machine's load
+   moves the figure by a quarter. Two costs did not depend on the cases: the synthesis case mapped
+   the whole logic to generic cells (35.5 CPU s), and each of the 19 simulations started an Icarus
+   and Python process of its own (about 1.8 CPU s each before its first cycle).
 
    First recorded attempt (bench logic at 377b08e, model, ``signoff sim`` at a load of about 5.5).
    The synthesis case runs the synthesis script with its synth step replaced by ``proc``, so the
@@ -558,12 +558,14 @@ Bench CPU against its budget
    waits for the read-write step of its edge, because where a clk edge falls at the same instant
    the codes of that edge must already be read, as before. Every case printed the same figures
    and codes as in the first attempt. The bench took 205.2 CPU s, and the typical training with
-   its 108 wake cases and two ADAPT runs went from 45.7 to 34.5 CPU s.
+   its 108 wake cases and two ADAPT runs went from 45.7 to 34.5 CPU s. A run at b674240, which
+   carries the RX epoch from one case to the next, printed the same figures in 216.1 CPU s.
+   Under a load of 10 the figure may still come near the budget, by the quarter seen above.
 
 Wake words beyond the plan
    The plan budgets about 50 words for a wake: clock-path settle 16, FIFO fill 6, checker lock 2 +
    64/8, re-seed 2 and confirm window 16. Bench logic took 59 to 61 words at worst (tt, ss and ff,
-   model). A wake at tt with the RX divider in phase 2 and the restart at 375 ps was traced word by
+   model, at 919cbf7 and again at 4dff712). A wake at tt with the RX divider in phase 2 and the restart at 375 ps was traced word by
    word from the sequencer's state on the typical block-run parameters:
 
    ========================================  ======  ======

@@ -321,7 +321,9 @@ Run from the project root:
 
 It reads the sources with `read_slang`, refuses unknown modules, synthesises to generic cells,
 fails on any latch and on any problem that `check` finds, and prints the cell counts of every
-module.
+module. Bench logic runs the same script with its synth step replaced by `proc` and
+without the cell counts, so its synthesis case reads, elaborates and checks the design in about 2
+CPU seconds, and the full synthesis runs in `test_synth_unit`.
 
 The module tests run under pytest and drive each module in Icarus through cocotb:
 
