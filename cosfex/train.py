@@ -33,6 +33,8 @@ CORNERS = ("tt", "ss", "ff")
 ORIGIN_PS = 1000
 WORD_PS = 1000
 HALF_WORD_PS = 500
+RX_PERIOD_PS = 500
+RX_HIGH_PS = 250
 RESET_WORDS = 16
 RESTART_STEP_PS = 125
 
@@ -50,6 +52,13 @@ LISTED_MISSES = {
         "the LMS nulls the crosstalk at the sampling instants, where code 15 reaches further than "
         "the whole-waveform fit; case/overrange_waveform_full_scale",
 }
+
+# At the sampling phases of a lossier victim the eye changes by a few mV over gains 3 to 8, and
+# the sign-sign LMS settles up to three codes above the tallest eye's gain on one side.
+for _loss, _seed in ((4, 1), (4, 2), (4, 3), (6, 1), (6, 2), (6, 3)):
+    LISTED_MISSES[f"victim_loss_{_loss}dB_seed{_seed}_gains"] = (
+        "the sign-sign LMS settles 1 to 3 codes above the gain of the tallest eye, which changes by "
+        "a few mV over gains 3 to 8 at these phases; case/victim_loss_best_eye_gain")
 
 # A coupling case's phases: delay codes within an eighth of a UI of the typical trained delay.
 # The centring placed the phase at delay codes 43 to 47 for couplings 1 to 8 times the nominal
@@ -74,6 +83,10 @@ TRAIN_LIMIT_US = 20.0
 # TRAIN held back by these words at the fast corner, whose neighbour lags and flags must not depend
 # on the word at which TRAIN arrives
 LATE_TRAIN_WORDS = (1, 3, 7, 13)
+# more victim loss at 8 GHz, as one more pole on the typical victim edges, and the seeds of each
+VICTIM_LOSS_DB = (4, 6)
+VICTIM_LOSS_SEEDS = (1, 2, 3)
+
 ADAPT_BOUND_US = 20.0
 ADAPT_POLL_WORDS = 8
 ADAPT_CONFIRM_WORDS = 128
@@ -88,6 +101,10 @@ ALL_ONES = (1 << PRBS31_LENGTH) - 1
 NEIGHBOUR_JUMPS = {"left": 1 << 22, "right": 1 << 23}
 SEED_DISTANCE = 1 << 20
 SEED_CHECK_BITS = 20_000
+
+# The check after TRAIN starts once the generators have restarted, so its bits are one run of the
+# victim's PRBS31.
+PATTERN_RESTART_WORDS = 8
 
 # bench top buses, fields from bit 0 up
 OBSERVE_FIELDS = (("tx_history", 16), ("rx_data", 16), ("rx_valid", 1),
@@ -104,7 +121,7 @@ CODE_FIELDS = (("driver_pd_code", 5), ("driver_pu_code", 5), ("termination_code"
                ("thr_hi", 6), ("thr_lo", 6), ("thr_err", 6), ("delay_code", 6),
                ("cancel_left", 5), ("cancel_right", 5),
                ("trim_ehi", 6), ("trim_elo", 6), ("trim_ohi", 6), ("trim_olo", 6),
-               ("trim_err", 6), ("cal", 1), ("force_hi", 1), ("force_lo", 1))
+               ("trim_err", 6), ("cal", 1), ("force_hi", 1), ("force_lo", 1), ("cancel_range", 1))
 STATUS = ("trained", "idle", "overrange", "check_failed", "timeout")
 
 # registers
@@ -113,16 +130,30 @@ IDENTITY = 0xC0F5
 COMMAND = 0x01
 STATUS_REGISTER = 0x02
 DRIVER_REGISTER = 0x04
+VREF_REGISTER = 0x05
 H1_REGISTER = 0x06
+DELAY_REGISTER = 0x08
+TRIM_EHI_REGISTER = 0x0B
 H1_PRESET = 0x10
 LAG_REGISTER = 0x13
 TRAIN_WORDS = 0x1C
 COMMANDS = {"train": 0x0001, "idle": 0x0002, "wake": 0x0004, "adapt": 0x0008}
 PHASES = ("ready", "reset", "trim", "coarse", "lock", "lag", "lms", "recentre", "check", "idle",
-          "wake", "bist", "start")
+          "wake", "bist", "start", "refine")
 STATUS_BUSY = 0x0020
 STATUS_RX_VALID = 0x0040
 STATUS_FIFO_ERROR = 0x0080
+STATUS_WAKE_FAILED = 0x0200
+STATUS_TRAIN_NEEDED = 0x0400
+
+# A code written in idle clears trained, so each write follows a training of its own: these
+# trainings run on the typical parameters anyway.
+IDLE_WRITES = {"train_tt": ("DELAY 20", [(DELAY_REGISTER, 20)]),
+               "quiet_neighbours": ("DELAY 22", [(DELAY_REGISTER, 22)]),
+               "coupling_0.8_full_scale": ("DELAY 59", [(DELAY_REGISTER, 59)]),
+               "coupling_0.8_sampling_reach": ("DELAY 63", [(DELAY_REGISTER, 63)]),
+               "coupling_1.2_full_scale": ("VREF 40", [(VREF_REGISTER, 40)]),
+               "coupling_1.2_sampling_reach": ("TRIM_EHI +10", [(TRIM_EHI_REGISTER, 0x2A)])}
 H1_CLAMP = 31
 
 
@@ -164,23 +195,38 @@ def window_after(bits):
 
 def prbs31_jump(window, steps):
     """The window steps bits later, by powers of the one-bit step over GF(2)."""
+    return _from_state(jump_matrix(steps) @ _to_state(window) % 2)
+
+
+# state vector: element i is the bit sent 31 - i bits ago
+_STATE_WEIGHTS = 1 << np.arange(PRBS31_LENGTH - 1, -1, -1, dtype=np.int64)
+
+
+def _to_state(window):
+    return (window >> np.arange(PRBS31_LENGTH - 1, -1, -1, dtype=np.int64)) & 1
+
+
+def _from_state(state):
+    return int(state @ _STATE_WEIGHTS)
+
+
+def jump_matrix(steps):
+    """The one-bit step of the PRBS31 state raised to steps over GF(2)."""
     size = PRBS31_LENGTH
     step = np.zeros((size, size), dtype=np.int64)
-
-    # state vector: element i is the bit sent size - i bits ago
     for i in range(size - 1):
         step[i, i + 1] = 1
     step[size - 1, 0] = 1
     step[size - 1, size - PRBS31_TAP] = 1
 
-    state = np.array([(window >> (size - 1 - i)) & 1 for i in range(size)], dtype=np.int64)
+    result = np.eye(size, dtype=np.int64)
     power = step
     while steps:
         if steps & 1:
-            state = power @ state % 2
+            result = power @ result % 2
         power = power @ power % 2
         steps >>= 1
-    return int(sum(int(bit) << (size - 1 - i) for i, bit in enumerate(state)))
+    return result
 
 
 def neighbour_windows():
@@ -200,6 +246,45 @@ def windows_of(bits):
 
 
 def nearest_overlap(victim_bits, window, span):
+    """True when 62 bits in a row of the victim's appear in the PRBS31 that runs from span bits
+    before window to span bits after the victim's length past it.
+
+    A segment that follows the PRBS31 recurrence throughout is one run of the sequence, whose
+    first window fixes its place, so its windows are met by the neighbour's state at steps of
+    nearly the segment's length. Any other segment is scanned bit by bit.
+    """
+    victim_bits = np.asarray(victim_bits, dtype=np.uint8)
+    length = len(victim_bits)
+    if length < 2 * PRBS31_LENGTH + 1:
+        return False
+    recurrent = np.array_equal(victim_bits[PRBS31_LENGTH:],
+                               victim_bits[:-PRBS31_LENGTH] ^ victim_bits[PRBS31_LENGTH - PRBS31_TAP:-PRBS31_TAP])
+    if not recurrent:
+        return _overlap_by_scan(victim_bits, window, span)
+
+    # victim window j is the state before victim bit j + 31; step the neighbour's state by
+    # stride over every place the scan would cover
+    period = (1 << PRBS31_LENGTH) - 1
+    stride = length - 2 * PRBS31_LENGTH
+    windows = windows_of(victim_bits)[:stride + 1]
+    place = {int(value): index for index, value in enumerate(windows)}
+    low = -(length - 2 * PRBS31_LENGTH)
+    high = 2 * span + length - 2 * PRBS31_LENGTH
+    first = low + PRBS31_LENGTH - span
+    state = _to_state(prbs31_jump(window, first % period))
+    matrix = jump_matrix(stride)
+    steps = (high - low) // stride + 2
+    for step in range(steps):
+        index = place.get(_from_state(state))
+        if index is not None:
+            offset = low + step * stride - index
+            if low <= offset <= high:
+                return True
+        state = matrix @ state % 2
+    return False
+
+
+def _overlap_by_scan(victim_bits, window, span):
     """True when 62 bits in a row of the victim's appear in the PRBS31 that runs from span bits
     before window to span bits after the victim's length past it.
 
@@ -259,13 +344,15 @@ def codes_from_bus(value):
                  cancel_left=signed_cancel(raw["cancel_left"]),
                  cancel_right=signed_cancel(raw["cancel_right"]),
                  trim={slicer: signed_trim(raw[f"trim_{slicer}"]) for slicer in SLICERS},
-                 cal=raw["cal"], force_hi=raw["force_hi"], force_lo=raw["force_lo"])
+                 cal=raw["cal"], force_hi=raw["force_hi"], force_lo=raw["force_lo"],
+                 cancel_range=raw["cancel_range"])
 
 
 def flat_codes(codes):
     out = {name: getattr(codes, name) for name in ("driver_pd", "driver_pu", "termination", "thr_hi",
                                                     "thr_lo", "thr_err", "delay", "cancel_left",
-                                                    "cancel_right", "cal", "force_hi", "force_lo")}
+                                                    "cancel_right", "cal", "force_hi", "force_lo",
+                                                    "cancel_range")}
     out.update({f"trim_{slicer}": codes.trim[slicer] for slicer in SLICERS})
     return out
 
@@ -336,11 +423,13 @@ def clean_from(errors, valid):
 class _Bench:
     """The logic in Icarus against one Link."""
 
-    def __init__(self, dut, case):
+    def __init__(self, dut, case, origin_ps=ORIGIN_PS):
         from cosfex.model import Link, Parameters
 
         self.dut = dut
         self.case = case
+        self.origin_ps = origin_ps
+        self.tasks = []
         self.parameters = Parameters.from_json(case["parameters"])
         self.link = Link(self.parameters, seed=case["seed"], noise=case["noise"],
                          jitter=case["jitter"], coupling=case["coupling"])
@@ -351,6 +440,8 @@ class _Bench:
         self.neighbour_bits = {}
         for side, window in neighbour_windows().items():
             words = prbs31(16 * case["max_words"], window).reshape(-1, 16)
+            if case.get("quiet"):
+                words = np.zeros_like(words)
             self.neighbour_words[side] = (words.astype(np.int64) @ (1 << np.arange(16))).tolist()
             self.neighbour_tx[side] = neighbour_tx_words(words)
             self.neighbour_bits[side] = np.unpackbits(self.neighbour_tx[side], bitorder="little")
@@ -377,6 +468,14 @@ class _Bench:
         # RX clock
         self.rx_running = False
         self.rx_start_task = None
+        self.feeder = None
+
+        # A later case on a process goes on from the epoch that the case before it left, so its
+        # first refill always differs from the one the bench top saw last
+        try:
+            self.rx_epoch = dut.rx_epoch.value.to_unsigned()
+        except ValueError:
+            self.rx_epoch = 0
         self.rx_control = (0, 0)
         self.divider_phase = case["divider_phase"]
         self.restart_ps = case["restart_ps"]
@@ -393,7 +492,11 @@ class _Bench:
         return get_sim_time("ps")
 
     def cycle_now(self):
-        return int((self.now_ps() - ORIGIN_PS) // WORD_PS)
+        return int((self.now_ps() - self.origin_ps) // WORD_PS)
+
+    def case_ps(self):
+        """The time in the case's own frame, whose clocks first rise at ORIGIN_PS."""
+        return self.now_ps() - self.origin_ps + ORIGIN_PS
 
     def read(self, handle, name):
         """A bus as an integer; X and Z read as 0 and are counted."""
@@ -481,34 +584,47 @@ class _Bench:
             self.dut.rx_run.value = 0
             self.rx_running = False
             self.queue.clear()
+            if self.feeder is not None:
+                self.feeder.cancel()
+                self.feeder = None
 
     async def start_rx_clock(self):
         """First rx_clk2 edge at the restart position, once the clock receiver is up."""
+        import cocotb
         from cocotb.triggers import Timer
 
         ready = self.now_ps() + self.parameters.restart_time * 1e12
-        grid = ORIGIN_PS + self.restart_ps
+        grid = self.origin_ps + self.restart_ps
         first = grid + math.ceil((ready - grid) / WORD_PS) * WORD_PS
         await Timer(int(round(first - self.now_ps())), unit="ps")
         self.queue.clear()
         self.framing_due = True
         self.rx_running = True
-        self.rx_starts.append((self.now_ps(), self.divider_phase, self.restart_ps))
+        self.rx_starts.append((self.case_ps(), self.divider_phase, self.restart_ps))
         self.dut.rx_run.value = 1
+        self.feeder = cocotb.start_soon(self.feed_rx())
         self.rx_start_task = None
 
     async def feed_rx(self):
-        from cocotb.triggers import FallingEdge
+        """The RX words for the falling rx_clk2 edges from now on, a refill at a time.
+
+        The bench top takes word k of rx_words 1 ps after the k-th falling edge that follows a new
+        rx_epoch, so one wake-up serves every word of a refill. Each refill waits for the
+        read-write step of its edge, after the clk edge of the same instant has updated the codes.
+        """
+        from cocotb.triggers import ReadWrite, Timer
 
         dut = self.dut
-        edge = FallingEdge(dut.rx_clk2)
+        await Timer(RX_HIGH_PS, unit="ps")
         while True:
-            await edge
-            if not self.rx_running:
-                continue
-            if not self.queue:
-                self.refill()
-            dut.rx_word.value = self.queue.popleft()
+            await ReadWrite()
+            self.refill()
+            words = list(self.queue)
+            self.queue.clear()
+            self.rx_epoch = (self.rx_epoch + 1) % 256
+            dut.rx_words.value = sum(word << 12 * index for index, word in enumerate(words))
+            dut.rx_epoch.value = self.rx_epoch
+            await Timer(len(words) * RX_PERIOD_PS, unit="ps")
 
     def launch_pending(self):
         first, end = self.launched, len(self.tx)
@@ -528,7 +644,7 @@ class _Bench:
         self.launch_pending()
         link = self.link
         codes = self.codes
-        now = (self.now_ps() - ORIGIN_PS) * 1e-12
+        now = (self.now_ps() - self.origin_ps) * 1e-12
 
         # on a restart, skip to the newest whole word in this divider phase
         if self.framing_due:
@@ -543,7 +659,7 @@ class _Bench:
             if first > link.next_instant:
                 link.sample(first - link.next_instant, codes)
             last, _ = link.instant_times(first + 7, 1, codes)
-            self.framings.append((self.now_ps(), round((now - last[0]) * 1e12, 1)))
+            self.framings.append((self.case_ps(), round((now - last[0]) * 1e12, 1)))
 
         margin = JITTER_CLIP * link.jitter
         times, _ = link.instant_times(link.next_instant, 8 * LOOKAHEAD_WORDS, codes)
@@ -589,13 +705,22 @@ class _Bench:
         import cocotb
 
         dut = self.dut
-        for name in ("addr", "wdata", "write", "read", "rx_run", "rx_word"):
+        for name in ("addr", "wdata", "write", "read", "rx_run", "rx_words"):
             getattr(dut, name).value = 0
+        dut.rx_epoch.value = self.rx_epoch
         dut.rst_n.value = reset
         dut.neighbour_words.value = (self.neighbour_words["right"][0] << 16
                                      | self.neighbour_words["left"][0])
-        cocotb.start_soon(self.watch_clk())
-        cocotb.start_soon(self.feed_rx())
+        self.tasks = [cocotb.start_soon(self.watch_clk())]
+
+    def stop(self):
+        """End the case's coroutines and the RX clock, so that another case can follow."""
+        for task in self.tasks + [self.rx_start_task, self.feeder]:
+            if task is not None and not task.done():
+                task.cancel()
+        self.tasks, self.rx_start_task, self.feeder, self.waiting = [], None, None, None
+        self.dut.rx_run.value = 0
+        self.rx_running = False
 
     async def run(self):
         from cocotb.triggers import FallingEdge, Timer
@@ -606,7 +731,7 @@ class _Bench:
         self.start()
 
         # hold reset, release between clk edges
-        await Timer(ORIGIN_PS + RESET_WORDS * WORD_PS - HALF_WORD_PS, unit="ps")
+        await Timer(int(round(self.origin_ps + RESET_WORDS * WORD_PS - HALF_WORD_PS - self.now_ps())), unit="ps")
         dut.rst_n.value = 1
         release_ps = self.now_ps()
 
@@ -648,18 +773,26 @@ class _Bench:
         if marks["train_ended"]:
             for h1 in case["adapts_last"]:
                 marks["adapts"].append(await self.adapt_case(h1))
+        marks["idle_writes"] = []
+        if marks["train_ended"]:
+            for writes in case.get("idle_writes", []):
+                marks["idle_writes"].append(await self.wake_case(self.divider_phase, self.restart_ps,
+                                                                 writes))
         marks["end_cycle"] = self.cycle_now()
         return marks
 
-    async def wake_case(self, phase, restart_ps):
-        """Idle, then wake with the RX divider restarting in phase at restart_ps in the word."""
+    async def wake_case(self, phase, restart_ps, writes=()):
+        """Idle, then wake with the RX divider restarting in phase at restart_ps in the word;
+        writes lists (address, value) register writes made in idle before the wake."""
         from cocotb.triggers import Timer
 
-        entry = {"divider_phase": phase, "restart_ps": restart_ps}
+        entry = {"divider_phase": phase, "restart_ps": restart_ps, "trained_before": self.status["trained"]}
         entry["idle_cycle"] = await self.write_register(COMMAND, COMMANDS["idle"])
         entry["idle_entered"] = await self.wait_until(
             lambda f: f["idle"] and not f["rx_clock_enable"], IDLE_ENTRY_WORDS * WORD_PS)
         await Timer(IDLE_WORDS * WORD_PS, unit="ps")
+        for address, value in writes:
+            await self.write_register(address, value)
         self.divider_phase, self.restart_ps = phase, restart_ps
         entry["wake_cycle"] = await self.write_register(COMMAND, COMMANDS["wake"])
 
@@ -753,6 +886,35 @@ if _cocotb is not None:
         bench.save(marks, time.process_time() - start)
 
     @_cocotb.test()
+    async def run_cases(dut):
+        """Every case listed in COSFEX_CASES, one after another on the same build. Each later case
+        starts between clk edges, so its first falling edge comes half a word after its origin,
+        as at time 0 of a fresh simulation, and its reset clears every flip-flop again. Reset is
+        asserted a word earlier than that, so that the TX bytes held in the bench top are the
+        reset's, as at time 0."""
+        from cocotb.triggers import Timer
+
+        for path in json.loads(Path(os.environ["COSFEX_CASES"]).read_text()):
+            case = json.loads(Path(path).read_text())
+            start = time.process_time()
+            now = _Bench.now_ps()
+            origin = ORIGIN_PS
+            if now > 0:
+                dut.rst_n.value = 0
+                origin += math.ceil((now + WORD_PS + WORD_PS // 4 - ORIGIN_PS) / WORD_PS) * WORD_PS
+                await Timer(int(round(origin - WORD_PS // 4 - now)), unit="ps")
+            bench = None
+            try:
+                bench = _Bench(dut, case, origin_ps=origin)
+                marks = await bench.run()
+                bench.save(marks, time.process_time() - start)
+            except Exception as error:  # noqa: BLE001
+                Path(case["marks"]).write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+            if bench is not None:
+                bench.stop()
+            print(f"logic: simulated {case['name']} in {time.process_time() - start:.1f} CPU s", flush=True)
+
+    @_cocotb.test()
     async def reset_case(dut):
         case = _case_from_environment()
         bench = _Bench(dut, case)
@@ -806,6 +968,7 @@ class TrainResult:
     cpu_seconds: float = 0.0
     notes: list = field(default_factory=list)
     phases: list = field(default_factory=list)
+    idle_writes: list = field(default_factory=list)
 
     def phase_at(self, time_us):
         """The sequencer phase in force at time_us, None before the first record."""
@@ -860,7 +1023,7 @@ def seed_failures(name, marks, records):
     sent = word_bits(records["tx_victim"], 8).reshape(-1)
     windows = neighbour_windows()
     failures = []
-    first = 16 * marks.get("train_cycle", marks["release_cycle"])
+    first = 16 * (marks.get("train_cycle", marks["release_cycle"]) + PATTERN_RESTART_WORDS)
     for label, position in (("after TRAIN", first), ("at the end", len(sent) - SEED_CHECK_BITS)):
         segment = sent[position:position + SEED_CHECK_BITS]
         for side in ("left", "right"):
@@ -998,6 +1161,33 @@ def analyse(name, case, marks, records, corner):
         failures.append(f"{name}: {len(case['wakes']) - len(wakes)} wake cases did not run, "
                         "because training did not end trained")
 
+    # a code written in idle: no wake may report success, and no valid word may carry errors
+    idle_writes = []
+    for entry, writes in zip(marks.get("idle_writes", []), case.get("idle_writes", [])):
+        wake_cycle, end = entry["wake_cycle"], entry["end_cycle"]
+        window = span(wake_cycle, end)
+        after = entry["status"]
+        problems = []
+        if not entry["trained_before"]:
+            problems.append("the lane was not trained before the write")
+        if latency is None:
+            problems.append("no latency from training to judge the words at")
+        else:
+            errors = mismatches(rx[window], wake_cycle, sent["victim"], latency)
+            errored = int(np.sum((errors > 0) & valid[window]))
+            if errored:
+                problems.append(f"{errored} valid words with bit errors")
+        if valid[window].any():
+            problems.append(f"rx_valid rose for {int(valid[window].sum())} words after the write")
+        if after & STATUS_RX_VALID:
+            problems.append(f"the wake reported success (STATUS 0x{after:04x})")
+        if not after & STATUS_TRAIN_NEEDED:
+            problems.append(f"STATUS 0x{after:04x} does not report that training is needed")
+        idle_writes.append({"writes": writes, "status": after, "problems": problems})
+    if case.get("idle_writes") and len(idle_writes) < len(case["idle_writes"]):
+        failures.append(f"{name}: {len(case['idle_writes']) - len(idle_writes)} idle-write cases did not "
+                        "run, because training never ended")
+
     def codes_at(cycle):
         kept = [flat for changed, flat in marks["codes"] if changed <= cycle]
         return codes_from_flat(kept[-1])
@@ -1038,7 +1228,8 @@ def analyse(name, case, marks, records, corner):
                        status=status,
                        flag_us=flag_us, trace=trace, failures=failures,
                        sim_us=(marks["end_cycle"] + 1) * WORD_PS * 1e-6, notes=notes,
-                       phases=[(to_us(cycle), phase) for cycle, phase in marks.get("phases", [])])
+                       phases=[(to_us(cycle), phase) for cycle, phase in marks.get("phases", [])],
+                       idle_writes=idle_writes)
 
 
 # Icarus under cocotb
@@ -1113,6 +1304,64 @@ class Simulator:
         return marks, records, cpu
 
 
+    def run_many(self, cases):
+        """Run every case on one simulator process, in order; returns for each case its marks,
+        records and CPU seconds, or the TrainError that stopped it. The process's start-up CPU
+        is counted with the first case."""
+        if self.runner is None:
+            self.build()
+        self.count += 1
+        batch = self.folder / f"{self.count:02d}_batch"
+        batch.mkdir(parents=True, exist_ok=True)
+        paths = []
+        for case in cases:
+            self.count += 1
+            folder = self.folder / f"{self.count:02d}_{case['name']}"
+            folder.mkdir(parents=True, exist_ok=True)
+            case.update(marks=str(folder / "marks.json"), records=str(folder / "records.npz"))
+            for stale in (folder / "marks.json", folder / "records.npz"):
+                stale.unlink(missing_ok=True)
+            path = folder / "case.json"
+            path.write_text(json.dumps(case, indent=1))
+            paths.append(str(path))
+        (batch / "cases.json").write_text(json.dumps(paths))
+
+        environment = {"COSFEX_CASES": str(batch / "cases.json"), "COCOTB_LOG_LEVEL": "WARNING",
+                       "GPI_LOG_LEVEL": "WARNING", "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
+                       "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            results = self.runner.test(hdl_toplevel=TOP, test_module="cosfex.train", testcase="run_cases",
+                                       build_dir=self.folder / "sim_build", test_dir=batch,
+                                       extra_env=environment, results_xml=str(batch / "results.xml"))
+        except SystemExit as error:
+            raise TrainError(f"the simulation of {len(cases)} cases stopped (exit {error.code})") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+        from cocotb_tools.runner import get_results
+        tests, failed = get_results(results)
+        if tests != 1 or failed:
+            raise TrainError(f"the cocotb test of {len(cases)} cases failed; its log is in {batch}")
+        out = []
+        for case in cases:
+            if not Path(case["marks"]).exists():
+                out.append(TrainError(f"{case['name']}: the simulation wrote no results"))
+                continue
+            marks = json.loads(Path(case["marks"]).read_text())
+            if "error" in marks:
+                out.append(TrainError(f"{case['name']}: {marks['error']}"))
+                continue
+            records = dict(np.load(case["records"])) if Path(case["records"]).exists() else None
+            out.append((marks, records, marks["sim_cpu_seconds"]))
+        inside = sum(entry[2] for entry in out if not isinstance(entry, TrainError))
+        for index, entry in enumerate(out):
+            if not isinstance(entry, TrainError):
+                out[index] = (entry[0], entry[1], entry[2] + max(total - inside, 0.0))
+                break
+        return out
+
+
 def default_folder():
     base = os.environ.get("SIGNOFF_DIR")
     return Path(base) / "logic" if base else ROOT / "build" / "train"
@@ -1131,12 +1380,12 @@ def all_wakes():
 
 def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
               wakes=None, adapts_first=(), adapts_last=(), writes=(), bound_us=TRAIN_BOUND_US,
-              divider_phase=0, restart_ps=0, delay_words=0):
+              divider_phase=0, restart_ps=0, delay_words=0, quiet=False, idle_writes=()):
     from cosfex.model import JITTER, NOISE
 
     wakes = all_wakes() if wakes is None else list(wakes)
     words = (RESET_WORDS + START_WORDS + delay_words + int(bound_us * 1000) + CONFIRM_WORDS + 64
-             + len(wakes) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 8)
+             + (len(wakes) + len(idle_writes)) * (IDLE_ENTRY_WORDS + IDLE_WORDS + WAKE_BOUND_WORDS + 16)
              + (len(adapts_first) + len(adapts_last))
              * (int(ADAPT_BOUND_US * 1000) + ADAPT_CONFIRM_WORDS + 64))
     return {"name": name, "parameters": str(parameters_path), "seed": seed, "coupling": coupling,
@@ -1145,19 +1394,24 @@ def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=No
             "adapt_bound_us": ADAPT_BOUND_US,
             "writes": [list(write) for write in writes],
             "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
-            "delay_words": delay_words, "max_words": words, "reset_watch_words": 128}
+            "delay_words": delay_words, "max_words": words, "reset_watch_words": 128,
+            "quiet": bool(quiet), "idle_writes": [[list(write) for write in writes] for writes in idle_writes]}
 
 
 def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts_first=(),
           adapts_last=(), h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0,
-          name=None, simulator=None, writes=(), delay_words=0):
+          name=None, simulator=None, writes=(), delay_words=0, quiet=False, idle_writes=(),
+          defer=False):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
     pairs, by default all four phases at all eight positions. adapts_first and adapts_last list
     H1 codes from which the LMS runs again (ADAPT), before and after the wakes. writes lists
     (address, value) register writes made before TRAIN, and delay_words holds TRAIN back by that
-    many words after the logic is ready. Returns a TrainResult.
+    many words after the logic is ready. quiet holds both neighbours at zero. idle_writes lists
+    groups of (address, value) writes, each group made in an idle of its own after the other
+    cases and followed by a WAKE. Returns a TrainResult, or with defer the case unrun, for
+    Simulator.run_many and judge.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
@@ -1172,10 +1426,21 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
                      wakes=wakes, adapts_first=adapts_first, adapts_last=adapts_last,
                      writes=writes, bound_us=bound_us,
-                     divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words)
-    marks, records, cpu = simulator.run("run_case", case)
-    result = analyse(name, case, marks, records, parameters.corner)
-    result.failures += seed_failures(name, marks, records)
+                     divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words,
+                     quiet=quiet, idle_writes=idle_writes)
+    if defer:
+        return case
+    return judge(case, simulator.run("run_case", case), parameters.corner)
+
+
+def judge(case, outcome, corner):
+    """The TrainResult of a case from its simulation's marks, records and CPU seconds; a
+    TrainError in their place is raised."""
+    if isinstance(outcome, TrainError):
+        raise outcome
+    marks, records, cpu = outcome
+    result = analyse(case["name"], case, marks, records, corner)
+    result.failures += seed_failures(case["name"], marks, records)
     result.cpu_seconds = cpu
     return result
 
@@ -1252,6 +1517,60 @@ def model_eye(link, codes, instants=2048):
                margin_lo=margin_lo, shift=shift)
 
 
+def bits_under(link, codes, instants=2048, start=256):
+    """The noiseless samples at codes' instants, their instant indices, and the sent bit under
+    each, by the shift that fits the sliced samples best."""
+    sent = link.streams["victim"].bits[:link.launched].astype(np.int64)
+    times, index = link.instant_times(start, instants, codes)
+    inside = times + link.parameters.ui < link.covered_until()
+    times, index = times[inside], index[inside]
+    volts = link.waveform(times, codes)
+    sliced = (volts > np.median(volts)).astype(np.int64)
+    fit = [int(np.sum(sliced == sent[index - shift])) for shift in range(start)]
+    shift = int(np.argmax(fit))
+    return volts, index, index - shift, sent
+
+
+def cursors(link, codes, count=4, parity=None):
+    """Least-squares cursors of the noiseless samples at codes' instants, in volts a symbol of
+    +-1: entry 0 is the main cursor and entry k the k-th post-cursor. parity 0 or 1 fits the even
+    or odd instants alone."""
+    volts, index, bit, sent = bits_under(link, codes)
+    chosen = np.ones(index.size, dtype=bool) if parity is None else index % 2 == parity
+    symbols = np.stack([2.0 * sent[bit[chosen] - k] - 1.0 for k in range(count)], axis=1)
+    design = np.hstack([np.ones((symbols.shape[0], 1)), symbols])
+    solution, *_ = np.linalg.lstsq(design, volts[chosen], rcond=None)
+    return solution[1:]
+
+
+def dac_step(parameters, code):
+    """The DAC's step about code, in volts."""
+    levels = parameters.dac_levels
+    low, high = max(code - 4, 0), min(code + 4, 63)
+    return (levels[high] - levels[low]) / (high - low)
+
+
+def post_cursor_codes(link, codes):
+    """The first post-cursor at codes' instants in DAC codes, the h1 that it asks for."""
+    vref = (codes.thr_hi + codes.thr_lo) // 2
+    return float(cursors(link, codes)[1] / dac_step(link.parameters, vref))
+
+
+def eye_centre(link, codes):
+    """Delay codes of the tallest DFE-conditioned eye at codes' thresholds and gains, and the
+    height at every delay code."""
+    from dataclasses import replace
+
+    heights = {}
+    for delay in range(64):
+        try:
+            heights[delay] = model_eye(link, replace(codes, delay=delay)).height
+        except TrainError:
+            heights[delay] = -math.inf
+    best = max(heights.values())
+    return sorted(code for code, value in heights.items() if value >= best - 1e-4), heights
+
+
 def best_h1(link, codes):
     """Steps of h1 from codes (thr_hi up and thr_lo down by one code a step) that give the
     largest margin about the same reference, and the margin at each step."""
@@ -1317,6 +1636,62 @@ def sampling_reach(parameters, centre, bits=4096):
     return Reach(low=min(reaches), high=max(reaches), codes=codes)
 
 
+def lossier(parameters, loss_db, frequency=8e9):
+    """parameters with the victim's edges through one more real pole, placed so that it adds
+    loss_db of loss at frequency. The FEXT and canceller responses are left as they are."""
+    from dataclasses import replace
+
+    if not loss_db > 0:
+        raise TrainError(f"more victim loss must be a positive number of dB, not {loss_db!r}")
+    pole = frequency / math.sqrt(10 ** (loss_db / 10) - 1)
+    decay = math.exp(-2 * math.pi * pole * parameters.response_step)
+
+    def filtered(values):
+        values = np.asarray(values, dtype=float)
+        out = np.empty_like(values)
+        state = values[0]
+        for index, value in enumerate(values):
+            state = decay * state + (1 - decay) * value
+            out[index] = state
+        out[-1] = values[-1]
+        return list(out)
+
+    return replace(parameters, victim_rise=filtered(parameters.victim_rise),
+                   victim_fall=filtered(parameters.victim_fall),
+                   generated_by=f"{parameters.generated_by}, victim edges through a pole at "
+                                f"{pole / 1e9:.3f} GHz ({loss_db:g} dB more loss at {frequency / 1e9:g} GHz)")
+
+
+@dataclass
+class Centring:
+    h1: float
+    post_cursor: float
+    delay: int
+    centre: list
+    heights: dict
+    problems: list
+
+
+def centring_check(parameters, codes):
+    """Trained h1 against the model's first post-cursor at the trained instant, and the trained
+    delay against the tallest conditioned eye within half a UI of it, each within one code."""
+    link = eye_link(parameters)
+    h1 = (codes.thr_hi - codes.thr_lo) / 2
+    post = post_cursor_codes(link, codes)
+    _, heights = eye_centre(link, codes)
+    delays = np.asarray(parameters.sampling_delay)
+    near = [code for code in range(64) if abs(delays[code] - delays[codes.delay]) <= parameters.ui / 2]
+    best = max(heights[code] for code in near)
+    centre = [code for code in near if heights[code] >= best - 1e-4]
+    problems = []
+    if abs(h1 - post) > 1:
+        problems.append(f"h1 {h1:g} codes is {abs(h1 - post):.2f} codes from the first post-cursor "
+                        f"of {post:.2f} codes")
+    if min(abs(code - codes.delay) for code in centre) > 1:
+        problems.append(f"delay {codes.delay} is more than one code from the tallest eye at {centre}")
+    return Centring(h1, post, codes.delay, centre, heights, problems)
+
+
 # logic bench
 
 def corner_parameters(corner):
@@ -1358,17 +1733,29 @@ def trim_misses(result, parameters):
 
 
 def synthesis(folder, logic=LOGIC):
-    """Run the logic's synthesis script with Yosys from the folder above logic; a failure is
-    returned as its reason."""
+    """Run the logic's synthesis script with Yosys from the folder above logic, with its synth
+    step replaced by proc and without its cell counts; a failure is returned as its reason.
+
+    The sources are read, the hierarchy is checked and the latch and net checks of the script run
+    on the elaborated design. The full synthesis to generic cells takes about 35 CPU s and is run
+    by the logic's own tests.
+    """
     logic = Path(logic)
     script = logic / "synth.ys"
     if not script.exists():
         return f"no synthesis script at {script}"
-    (logic.parent / "build" / "logic").mkdir(parents=True, exist_ok=True)
+    lines = script.read_text().splitlines()
+    steps = [index for index, line in enumerate(lines) if line.split()[:1] == ["synth"]]
+    if len(steps) != 1:
+        return f"{script} has {len(steps)} synth steps, not one"
+    lines[steps[0]] = "proc"
+    lines = [line for line in lines if line.split()[:1] != ["stat"]]
+    elaborate = Path(folder) / "elaborate.ys"
+    elaborate.write_text("\n".join(lines) + "\n")
     log = Path(folder) / "yosys.log"
     with open(log, "w") as handle:
         status = subprocess.run(["yosys", "-q", "-l", str(Path(folder) / "yosys.full.log"), "-s",
-                                 str(script)], cwd=logic.parent, stdout=handle,
+                                 str(elaborate.resolve())], cwd=logic.parent, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
     if status:
         return f"yosys exited {status}; its log is {log}"
@@ -1398,6 +1785,23 @@ class _Tally:
         return self.case(name, ["a listed miss passed, so it must leave the list of misses"], line)
 
 
+def idle_write_cases(name):
+    return [IDLE_WRITES[name][1]] if name in IDLE_WRITES else []
+
+
+def count_idle_write(tally, name, result):
+    """The idle-write case that followed training name; it fails when it did not run."""
+    if name not in IDLE_WRITES:
+        return True
+    label = IDLE_WRITES[name][0]
+    case = f"idle_write_{label.split()[0].lower()}_{label.split()[1].lstrip('+')}"
+    if result is None or not result.idle_writes:
+        return tally.case(case, [f"did not run, because {name} did not end"], "not run")
+    entry = result.idle_writes[0]
+    return tally.case(case, entry["problems"],
+                      f"{label} written in idle after {name}, then WAKE: STATUS 0x{entry['status']:04x}")
+
+
 def run_bench(folder=None, logic=LOGIC):
     """Every case of the logic bench; prints a line a case and the bench's figures."""
     start = time.process_time()
@@ -1415,7 +1819,8 @@ def run_bench(folder=None, logic=LOGIC):
 
     # synthesis
     problem = synthesis(folder, logic)
-    count(tally.case("synthesis", [problem] if problem else [], "Yosys reads and synthesises logic/"))
+    count(tally.case("synthesis", [problem] if problem else [],
+                     "Yosys reads and elaborates logic/ by its synthesis script: no latch, no net problem"))
 
     # build and reset
     try:
@@ -1432,22 +1837,42 @@ def run_bench(folder=None, logic=LOGIC):
         print_figures(failed_cases + 1, None, 0, start)
         return 1
 
+    # Cases run in two simulator processes, because each process costs about 2 CPU s to start.
+    # The second waits for the typical training, which places the sampling-reach couplings.
+    def simulate(cases):
+        print(f"logic: simulating {', '.join(case['name'] for case in cases)}", flush=True)
+        try:
+            outcomes = simulator.run_many(cases)
+        except TrainError as error:
+            outcomes = [error] * len(cases)
+        return {case["name"]: (case, outcome) for case, outcome in zip(cases, outcomes)}
+
     # training at each corner with every wake case; at tt also the RX word clock sweep and the
     # wake cases again in another order
-    results = {}
+    plans = {}
     for corner in CORNERS:
         parameters, source = corner_parameters(corner)
-        print(f"logic: corner {corner} parameters from {source}", flush=True)
         groups = [("wake", all_wakes())]
         if corner == "tt":
             groups += [("sweep", sweep_wakes()), ("wake again", shuffled_wakes())]
         adapts = (0, H1_CLAMP) if corner == "tt" else ()
+        name = f"train_{corner}"
+        case = train(parameters, wakes=[wake for _, cases in groups for wake in cases],
+                     adapts_first=adapts[:1], adapts_last=adapts[1:], name=name,
+                     simulator=simulator, idle_writes=idle_write_cases(name), defer=True)
+        plans[corner] = (parameters, source, groups, adapts, case)
+    simulated = simulate([plan[-1] for plan in plans.values()])
+
+    results = {}
+    for corner in CORNERS:
+        parameters, source, groups, adapts, case = plans[corner]
+        print(f"logic: corner {corner} parameters from {source}", flush=True)
+        name = case["name"]
         try:
-            result = train(parameters, wakes=[wake for _, cases in groups for wake in cases],
-                           adapts_first=adapts[:1], adapts_last=adapts[1:], name=f"train_{corner}",
-                           simulator=simulator)
+            result = judge(*simulated[name], corner)
         except TrainError as error:
-            count(tally.case(f"train_{corner}", [str(error)], "did not run"))
+            count(tally.case(name, [str(error)], "did not run"))
+            count(count_idle_write(tally, name, None))
             continue
         results[corner] = result
         problems = [failure for failure in result.failures if "wake" not in failure]
@@ -1461,6 +1886,16 @@ def run_bench(folder=None, logic=LOGIC):
                          f"latency {result.latency_bits} bits, codes {describe(result.codes)}, "
                          f"{result.sim_us:.1f} us simulated with the cases below, "
                          f"{result.cpu_seconds:.1f} CPU s"))
+
+        # h1 and delay against the model's post-cursor and eye at the trained codes
+        centring = centring_check(parameters, result.codes)
+        count(tally.case(f"centring_{corner}", centring.problems if result.reached else
+                         ["did not run, because training did not end trained"],
+                         f"h1 {centring.h1:g} codes, model post-cursor {centring.post_cursor:.2f} codes at "
+                         f"delay {centring.delay}; tallest conditioned eye at {centring.centre} "
+                         f"({centring.heights[centring.centre[0]] * 1e3:.1f} mV against "
+                         f"{centring.heights[centring.delay] * 1e3:.1f} mV at the trained delay)"))
+        count(count_idle_write(tally, name, result))
 
         # wake cases in their groups; a case that did not run fails
         ran = list(result.wakes)
@@ -1522,12 +1957,28 @@ def run_bench(folder=None, logic=LOGIC):
     else:
         for name in ("coupling_1.2_sampling_reach", "coupling_0.8_sampling_reach"):
             count(tally.case(name, ["did not run, because the typical training did not run"], "not run"))
+
+    # every case below on one simulator process
+    rest = [train(parameters, coupling=coupling, wakes=[], name=name, simulator=simulator,
+                  idle_writes=idle_write_cases(name), defer=True) for name, coupling, _ in coupling_cases]
+    rest.append(train(parameters, quiet=True, wakes=[], name="quiet_neighbours", simulator=simulator,
+                      idle_writes=idle_write_cases("quiet_neighbours"), defer=True))
+    lossy = {loss_db: lossier(parameters, loss_db) for loss_db in VICTIM_LOSS_DB}
+    rest += [train(lossy[loss_db], seed=seed, wakes=[], name=f"victim_loss_{loss_db}dB_seed{seed}",
+                   simulator=simulator, defer=True)
+             for loss_db in VICTIM_LOSS_DB for seed in VICTIM_LOSS_SEEDS]
+    fast, _ = corner_parameters("ff")
+    rest += [train(fast, wakes=[], delay_words=words, name=f"train_ff_late_{words}", simulator=simulator,
+                   defer=True) for words in LATE_TRAIN_WORDS]
+    simulated.update(simulate(rest))
+
     flags = []
     for name, coupling, flagged in coupling_cases:
         try:
-            result = train(parameters, coupling=coupling, wakes=[], name=name, simulator=simulator)
+            result = judge(*simulated[name], parameters.corner)
         except TrainError as error:
             count(tally.case(name, [str(error)], "did not run"))
+            count(count_idle_write(tally, name, None))
             if flagged and name not in LISTED_MISSES:
                 flags.append(False)
             continue
@@ -1552,14 +2003,67 @@ def run_bench(folder=None, logic=LOGIC):
             count(tally.listed(name, problems, line, LISTED_MISSES[name]))
         else:
             count(tally.case(name, problems, line))
+        count(count_idle_write(tally, name, result))
     overrange_flagged = int(bool(flags) and all(flags))
+
+    # quiet neighbours: nine equal lag sums keep lag 0
+    parameters, _ = corner_parameters("tt")
+    name = "quiet_neighbours"
+    try:
+        result = judge(*simulated[name], parameters.corner)
+        problems = list(result.failures)
+        if result.lags != (0, 0):
+            problems.append(f"LAG reads {result.lags}, not (0, 0)")
+        count(tally.case(name, problems, f"both neighbours held at 0: lags {result.lags}, "
+                                         f"train_us {result.train_us:.3f}, codes {describe(result.codes)}, "
+                                         f"{result.cpu_seconds:.1f} CPU s"))
+    except TrainError as error:
+        result = None
+        count(tally.case(name, [str(error)], "did not run"))
+    count(count_idle_write(tally, name, result))
+
+    # more victim loss: the gains against the model's tallest eye on the same parameters
+    for loss_db in VICTIM_LOSS_DB:
+        link = eye_link(lossy[loss_db])
+        for seed in VICTIM_LOSS_SEEDS:
+            name = f"victim_loss_{loss_db}dB_seed{seed}"
+            try:
+                result = judge(*simulated[name], parameters.corner)
+            except TrainError as error:
+                count(tally.case(name, [str(error)], "did not run"))
+                continue
+            problems = list(result.failures)
+            if result.flag_us["overrange"] is not None:
+                problems.append(f"overrange raised at {result.flag_us['overrange']:.3f} us at the nominal coupling")
+            count(tally.case(name, problems,
+                             f"{loss_db} dB more victim loss at 8 GHz, seed {seed}: train_us "
+                             f"{result.train_us:.3f}, lags {result.lags}, overrange at "
+                             f"{fmt(result.flag_us['overrange'])} us, codes {describe(result.codes)}, "
+                             f"{result.cpu_seconds:.1f} CPU s"))
+
+            # each gain against the tallest eye with the other gain as trained
+            problems, gains = [], []
+            for side in ("left", "right"):
+                code = getattr(result.codes, f"cancel_{side}")
+                best, heights = best_cancel(link, result.codes, side)
+                if min(abs(code - value) for value in best) > 1:
+                    problems.append(f"{side} gain {code:+d} is more than one code from the tallest eye "
+                                    f"at {best}")
+                gains.append(f"{side} {code:+d} ({heights[code] * 1e3:.1f} mV), tallest at {best} "
+                             f"({max(heights.values()) * 1e3:.1f} mV)")
+            line = f"model eye at delay {result.codes.delay}: {'; '.join(gains)}"
+            gain_case = f"{name}_gains"
+            if gain_case in LISTED_MISSES:
+                count(tally.listed(gain_case, problems, line, LISTED_MISSES[gain_case]))
+            else:
+                count(tally.case(gain_case, problems, line))
 
     # train again at the fast corner with TRAIN a few words later; the lags must not move
     parameters, _ = corner_parameters("ff")
     for words in LATE_TRAIN_WORDS:
         name = f"train_ff_late_{words}"
         try:
-            result = train(parameters, wakes=[], delay_words=words, name=name, simulator=simulator)
+            result = judge(*simulated[name], parameters.corner)
         except TrainError as error:
             count(tally.case(name, [str(error)], "did not run"))
             continue
@@ -1610,7 +2114,7 @@ def fmt(value):
 def describe(codes):
     trims = ",".join(f"{codes.trim[slicer]:+d}" for slicer in SLICERS)
     return (f"thr {codes.thr_hi}/{codes.thr_lo}/{codes.thr_err} delay {codes.delay} "
-            f"cancel {codes.cancel_left:+d}/{codes.cancel_right:+d} trim {trims}")
+            f"cancel {codes.cancel_left:+d}/{codes.cancel_right:+d} range {codes.cancel_range} trim {trims}")
 
 
 def write_parameters(folder, name, parameters):
@@ -1686,7 +2190,7 @@ def main(argv=None):
     parameters, source = corner_parameters(arguments.corner)
     print(f"train: corner {arguments.corner} parameters from {source}", flush=True)
     result = train(parameters, seed=arguments.seed, coupling=arguments.coupling,
-                   simulator=Simulator(arguments.folder or default_folder()))
+                   simulator=Simulator((arguments.folder or default_folder()).resolve()))
     print(f"train: train_us {result.train_us:.3f} ({'reached' if result.reached else 'not reached'}), "
           f"wake_words {result.wake_words}, codes {describe(result.codes)}, "
           f"{result.cpu_seconds:.1f} CPU s")

@@ -742,7 +742,151 @@ Training harness
    matches on random words, so the seed check requires 62 bits in a row. Sampling one RX word a
    model call cost about 1 ms of CPU a simulated ns; sampling up to four words ahead costs a
    quarter of that, and a code change then reaches the model at most 2 ns late, inside the DAC
-   settling that the logic waits for anyway.
+   settling that the logic waits for anyway. The seed check scanned two million neighbour bits
+   for each of its four segments, 2 to 3.6 CPU s a case, because the segment after TRAIN began
+   before the pattern restart and was never one run of PRBS31. It now starts 8 words after TRAIN
+   and finds each run by stepping the neighbour's state, 0.12 s a case. Bench logic at 919cbf7
+   took 351.8 CPU s on a machine with a load of about 10 on 8 cores, 300.9 s of it in the 19
+   simulations, against its budget of 250 s: the six victim-loss trainings and the quiet
+   neighbours add about 90 s, and the refine phase about 1.5 s a training.
+
+Bench CPU against its budget
+   Bench logic at 919cbf7 took 351.8 CPU s against the 250 s of its budget, at a load of about 10
+   on 8 cores. The same code (1c0e28b) took 267.7 s at a load of about 5.5, so the machine's load
+   moves the figure by a quarter. Two costs did not depend on the cases: the synthesis case mapped
+   the whole logic to generic cells (35.5 CPU s), and each of the 19 simulations started an Icarus
+   and Python process of its own (about 1.8 CPU s each before its first cycle).
+
+   First recorded attempt (bench logic at 377b08e, model, ``signoff sim`` at a load of about 5.5).
+   The synthesis case runs the synthesis script with its synth step replaced by ``proc``, so the
+   sources are read, the hierarchy is checked and the latch and net checks run in 2 CPU s, and
+   the full synthesis stays in the logic's own tests. The cases run on two simulator processes,
+   the corner trainings on one and the fifteen cases that follow the typical training on the
+   other, and each later case on a process starts between clk edges with its own reset. Every
+   case printed the same figures and codes as at 919cbf7, apart from the range bit. The bench
+   took 223.7 CPU s, against 267.7 s for 919cbf7 at the same load. The first TX byte of a later
+   case still held the last byte of the case before it, because the bench top's TX history has
+   no reset. The byte reaches no sample, but a later case now asserts reset a word earlier, and
+   a test compares a short case run alone with the same case run third on a process, record
+   for record.
+
+   Second recorded attempt (bench logic at 4dff712, model, ``signoff sim`` at a load of about
+   5.5). The harness woke at every falling edge of the RX word clock to hand the bench top one
+   word, 20,000 times in a training. It now writes the words of each refill (up to four) to the
+   bench top at once, which takes one after each falling edge, and wakes once a refill. A refill
+   waits for the read-write step of its edge, because where a clk edge falls at the same instant
+   the codes of that edge must already be read, as before. Every case printed the same figures
+   and codes as in the first attempt. The bench took 205.2 CPU s, and the typical training with
+   its 108 wake cases and two ADAPT runs went from 45.7 to 34.5 CPU s. A run at b674240, which
+   carries the RX epoch from one case to the next, printed the same figures in 216.1 CPU s.
+   Under a load of 10 the figure may still come near the budget, by the quarter seen above.
+
+Wake words beyond the plan
+   The plan budgets about 50 words for a wake: clock-path settle 16, FIFO fill 6, checker lock 2 +
+   64/8, re-seed 2 and confirm window 16. Bench logic took 59 to 61 words at worst (tt, ss and ff,
+   model, at 919cbf7 and again at 4dff712). A wake at tt with the RX divider in phase 2 and the restart at 375 ps was traced word by
+   word from the sequencer's state on the typical block-run parameters:
+
+   ========================================  ======  ======
+   Step                                      Words   Plan
+   ========================================  ======  ======
+   clock restart, divider and FIFO release   16      16
+   FIFO fill until the first read            8       6
+   wait for post-restart words in the search 7
+   frame search, two successive matches      3       10
+   move to the first error-free count        8       2
+   confirm window                            16      16
+   rx_valid and the harness's data count     2
+   total (harness, logic TRAIN_WORDS 57)     59      50
+   ========================================  ======  ======
+
+   The move itself is the costly step. A new aligner position reaches the error count five words
+   after the move, because the aligner delays words that were already shifted by the old
+   position, and a fold that slips the FIFO by a word reaches it after seven. The worst wakes
+   are those with a slip. An aligner that delays the raw words and shifts at its output, with a
+   wake wait of five words, brought wakes without a slip from 58 to 56 words and the behavioural
+   lane's from 57 to 55, but left the slip wakes at 59 and 60. It added 159 generic cells to the
+   aligner (486 to 645), so it was taken back out. The FIFO's fill of three words and the
+   seven-word wait were not changed.
+
+Wake reported success on errored data
+   In the review of the trained lane (Design review), after training at tt (delay 42) a DELAY of
+   20, 22, 59 or 63 written in idle was followed by a wake that raised ``rx_valid`` after two
+   matching words, while 13 to 49 of about 80 valid words carried errors. Two words prove the frame, not the codes, and no window that fits the 64-word
+   wake can tell a code at the eye's edge from a good one. A write to a trained code or to DRIVER
+   while ``trained`` is set now clears ``trained`` and ``rx_valid`` and sets
+   ``STATUS.train_needed``, and a WAKE without trained codes restarts the clock path for TRAIN
+   and never raises ``rx_valid``. A wake confirms its new frame over 16 error-free words before
+   ``rx_valid``, and an error in them sets ``STATUS.wake_failed``. The window took the worst wake
+   on the model from 47 to 61 words (bench logic at 919cbf7, tt, ss and ff).
+
+LAG read -4 with quiet neighbours
+   Nine equal lag sums kept the first one compared, lag -4, and ADAPT then used it. The sums are
+   now compared from lag 0 outwards and a lag must beat every one before it, so equal sums keep
+   lag 0.
+
+h1 trained one code short
+   At ss the logic trained h1 to 6 codes where the model's first post-cursor at the trained
+   instant is 7.17 codes (37.3 mV, a least-squares fit of the noiseless samples at delay 25 on the
+   ss block-run parameters). The medians that a sign-sign LMS settles on were read off the model
+   at the same codes: among ones (patterns 11 and 01, even instants) they give a post-cursor of
+   5.85 codes, among zeros (10 and 00) 8.60 codes, because the pseudo-open-drain line rises and
+   falls differently. The LMS saw the ones only. The other suspects were ruled out on the same
+   run: the 11 threshold sat at code 59 to 60, below the clamp at 63; each update moves both
+   error thresholds by one code, so their difference stays even, which the average of the last 8
+   updates smooths out; DLEV follows the sum of the two signs and does not bias their
+   difference; and the model has no DAC settling, so the 9-word discard only removes samples. The
+   LMS now keeps a zeros' level of its own and visits the patterns 10 and 00 about VREF less that
+   level, two block pairs of ones and two of zeros in turn, and h1 follows all four. The LMS
+   then ran at delay 25 and re-centring moved the delay to 26, where the post-cursor is 6.85
+   codes, while the medians at 25 put h1 at 7.2 codes, so h1 rounded to 7 or 8 with the noise
+   realisation (8 in one run, 1.15 codes off). A refine phase of 1024 words after re-centring
+   adapts h1 and the levels again at the trained instant with the gains held. At ss h1 now
+   trains to 7 codes against a post-cursor of 6.85 codes at the trained delay of 26 (bench logic
+   at 919cbf7, model). The first refine loaded the LMS with the lag search still requested
+   from the lag phase, so it searched the lags again with the probe on; the sequencer now clears
+   the request when the LMS phase starts.
+
+Delay centre rounded down
+   The margin scan took the earlier of the two middle codes of a passing run with an even number
+   of codes, which left the trained instant half a code early on average. It now takes the later
+   one. With this and the h1 above, the trained delay at tt, ss and ff lies on the tallest
+   conditioned eye of the model (bench logic at 919cbf7).
+
+Gains on the wrong sign with more victim loss
+   With one more victim pole (4 dB at 8 GHz) centring moved to delay 13 to 15 on the typical
+   parameters, and the gains, which followed the error correlation at their own lag, settled at -2
+   and -3 where the model's eye is tallest at +3 to +4 (69.4 mV against 72.9 and 76.8 mV, a run of
+   bench logic on the logic of da72149). At these phases the canceller's response at the sampling
+   instants splits over two bits (1.54 and 1.19 mV a code at lags 0 and 1 at delay 13), and the
+   correlation at one lag crosses zero far from the tallest eye, where the sum over both lags
+   crosses near it (read off the model's noiseless samples at gains -4 to 15). Each gain now moves
+   on the sum of the correlations at its lag and at the adjacent lag with the larger search sum. The
+   victim-loss cases of bench logic now end with gains of +5 to +7 and eyes within 0.1 to 4.7 mV of
+   the tallest, but on one side of each seed the gain is 2 to 4 codes from the tallest eye's, whose
+   height changes by a few mV over gains 3 to 8. Those six gain checks stay as listed misses (bench
+   logic at 919cbf7, model).
+
+Summed-lag rule where the canceller reaches one lag
+   In the LMS unit test with 4 codes of left FEXT at the canceller's lag and 6 codes one bit
+   later, the left gain ended at 7, and its bound had been widened from 3 to 13 codes when the
+   gains began to follow the adjacent lag as well. The toy canceller acts at lag 0 alone, so the
+   residual is g - 4 codes at lag 0 and -6 at lag 1. Counted alike over both lags, the error
+   signs balance where the two residuals are equal in size, at g = 10, but they push the gain
+   only where the noise reaches past g - 4 codes. From about 6 codes up the gain is therefore a
+   random walk: over 24,000 LMS words it went from 6 to 15 with two seeds. The tallest eye of
+   this lane is at gains -2 to 4, so the rule takes the gain where it should not whenever the
+   FEXT spreads further over the adjacent bit than the canceller does. This is the same direction
+   as the victim-loss misses, where the gains end 1 to 3 codes above the tallest eye's. The test
+   now asserts the gain within one code of 10 and is kept as a listed miss, and the lag and
+   saturation checks stay in the test beside it. Weighting the adjacent lag by the canceller's
+   own response there, as the lag search's probe measures it, has not been built.
+
+Lag search with a gain past full scale
+   A gain that reaches full scale in its coarse updates now retries from its loaded value at the
+   adjacent lag, and returns to its first lag when it saturates there too. A coupling beyond the
+   range therefore still pins the gain at 15: the unit test at 24 codes holds lag 0, tries lag 1,
+   where the gain runs to -15, and ends at +15 with its flag.
 
 Lane codes
 ----------

@@ -8,7 +8,8 @@ module cosfex_lms #(
     parameter int SEARCH_PAIRS  = 20,
     parameter int PROBE_CODES   = 15,
     parameter int FRACTION_BITS = 2,
-    parameter int COARSE_UPDATES = 32
+    parameter int COARSE_UPDATES = 32,
+    parameter int LAG_SUM_BITS  = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,8 +33,10 @@ module cosfex_lms #(
     input  logic [15:0] right_next,
 
     output logic        phase_high,
+    output logic        phase_zeros,
     output logic [5:0]  h1,
     output logic [5:0]  dlev,
+    output logic [5:0]  dlev_zero,
     output logic [4:0]  cancel_left,
     output logic [4:0]  cancel_right,
     output logic        update_levels,
@@ -52,10 +55,11 @@ module cosfex_lms #(
     localparam int GAIN_LIMIT = 16 * ONE - 1;
     localparam int FULL_SCALE = 15 * ONE - ONE / 2;
 
-    // every lag of -4..4 is summed over the whole search
+    // Every lag of -4..4 is summed over the whole search on saturating counters. The probe's
+    // effect at the canceller's lag stays well inside their range over 20 block pairs.
     localparam int LAGS      = 9;
-    localparam int PAIR_USED = 2 * (32 - DISCARD_WORDS - 2 * GUARD_WORDS);
-    localparam int SUM_BITS  = $clog2(16 * PAIR_USED * SEARCH_PAIRS + 1) + 1;
+    localparam int SUM_BITS  = LAG_SUM_BITS;
+    localparam int SUM_LIMIT = (1 << (SUM_BITS - 1)) - 1;
     localparam int PAIR_BITS = $clog2(SEARCH_PAIRS + 1);
     localparam int PROBE     = PROBE_CODES * ONE;
 
@@ -65,6 +69,8 @@ module cosfex_lms #(
     logic [5:0]  word_delay;
     logic [4:0]  delayed_word;
     logic        delayed_high;
+    logic [1:0]  pair_count;
+    logic [1:0]  delayed_pair;
     logic        delayed_valid;
     logic        used;
 
@@ -83,15 +89,19 @@ module cosfex_lms #(
     logic [15:0] right_previous;
     logic        use_word;
     logic        high_word;
+    logic        zeros_word;
     logic        end_word;
 
     // word sums, registered before they are accumulated
     logic        use_sums;
     logic        high_sums;
+    logic        zeros_sums;
     logic        end_sums;
     logic signed [4:0] level_sums;
     logic signed [4:0] left_sum;
     logic signed [4:0] right_sum;
+    logic signed [4:0] left_pair_sum;
+    logic signed [4:0] right_pair_sum;
     logic signed [5:0] left_trials  [LAGS];
     logic signed [5:0] right_trials [LAGS];
 
@@ -104,9 +114,23 @@ module cosfex_lms #(
     logic signed [1:0]  sign_high;
     logic signed [6:0]  h1_value;
     logic signed [6:0]  dlev_value;
+    logic signed [6:0]  dlev_zero_value;
     logic signed [7:0]  left_gain;
     logic signed [7:0]  right_gain;
-    logic [5:0]  coarse_count;
+    logic [5:0]  left_coarse;
+    logic [5:0]  right_coarse;
+    logic [1:0]  left_stage;
+    logic [1:0]  right_stage;
+    logic        left_check;
+    logic        right_check;
+    logic signed [7:0] left_start;
+    logic signed [7:0] right_start;
+    logic [3:0]  left_first;
+    logic [3:0]  right_first;
+    logic [3:0]  left_second;
+    logic [3:0]  right_second;
+    logic [3:0]  left_pair;
+    logic [3:0]  right_pair;
     logic        gains_moved;
     logic [5:0]  left_full_count;
     logic [5:0]  right_full_count;
@@ -121,6 +145,7 @@ module cosfex_lms #(
     logic        keeping_lags;
     logic signed [SUM_BITS-1:0] left_best;
     logic signed [SUM_BITS-1:0] right_best;
+    logic [3:0]  lag_index;
     logic        settled;
     logic        counting;
     logic        average_1;
@@ -146,12 +171,46 @@ module cosfex_lms #(
     logic [3:0]  left_index;
     logic [3:0]  right_index;
 
+    // A search word counts once with the probe and twice less without it: the probe's effect
+    // on the correlation, less the correlation that the gains must cancel
+    function automatic logic signed [5:0] weighted(input logic signed [4:0] value, input logic probe);
+        return probe ? 6'(value) : -(6'(value) <<< 1);
+    endfunction
+
+    function automatic logic signed [SUM_BITS-1:0] saturated_add(input logic signed [SUM_BITS-1:0] sum,
+                                                                  input logic signed [5:0] value);
+        logic signed [SUM_BITS:0] wide;
+        wide = (SUM_BITS+1)'(sum) + (SUM_BITS+1)'(value);
+        if (wide > (SUM_BITS+1)'(SUM_LIMIT))
+            return SUM_BITS'(SUM_LIMIT);
+        if (wide < -(SUM_BITS+1)'(SUM_LIMIT))
+            return -SUM_BITS'(SUM_LIMIT);
+        return wide[SUM_BITS-1:0];
+    endfunction
+
+    // The fallback is the adjacent lag with the larger sum, the one nearer lag 0 when they are
+    // equal: a gain that saturates at a lag one bit off runs the other way at the true lag's
+    // neighbour, where a coupling beyond the range saturates it again.
+    function automatic logic [3:0] neighbour_lag(input logic [3:0] first,
+                                                 input logic signed [SUM_BITS-1:0] earlier,
+                                                 input logic signed [SUM_BITS-1:0] later);
+        if (first == 4'd0)
+            return 4'd1;
+        if (first == 4'(LAGS - 1))
+            return 4'(LAGS - 2);
+        if (earlier > later || (earlier == later && first > 4'd4))
+            return first - 4'd1;
+        return first + 4'd1;
+    endfunction
+
+    // lag indices from lag 0 outwards (0, -1, 1, -2, 2, ..), so that equal sums keep the
+    // lag nearest 0
+    function automatic logic [3:0] outward(input logic [3:0] turn);
+        return turn[0] ? 4'd4 - 4'((turn + 4'd1) >> 1) : 4'd4 + 4'(turn >> 1);
+    endfunction
+
     // ones of each set less ones of the other; $countones only ever gets a variable, because
     // Icarus counts an expression given to it wrongly
-    // a search word counts twice at the gains and once less with the probe added
-    function automatic logic signed [5:0] weighted(input logic signed [4:0] value, input logic probe);
-        return probe ? -6'(value) : 6'(value) <<< 1;
-    endfunction
 
     function automatic logic signed [4:0] signed_ones(input logic [7:0] up, input logic [7:0] down);
         return 5'($countones(up)) - 5'($countones(down));
@@ -174,7 +233,7 @@ module cosfex_lms #(
     // block's pattern, folded onto the eight error slicer positions: {above, below}
     function automatic logic [15:0] signs(input logic [15:0] bits, input logic last,
                                           input logic [15:0] errors, input logic odd,
-                                          input logic high);
+                                          input logic high, input logic zeros);
         logic [7:0] even_bits;
         logic [7:0] odd_bits;
         logic [7:0] current;
@@ -186,7 +245,7 @@ module cosfex_lms #(
         current    = odd ? odd_bits : even_bits;
         previous   = odd ? even_bits : {odd_bits[6:0], last};
         error_bits = odd ? odds(errors) : evens(errors);
-        selected   = current & (high ? previous : ~previous);
+        selected   = (zeros ? ~current : current) & (high ? previous : ~previous);
         return {selected & error_bits, selected & ~error_bits};
     endfunction
 
@@ -229,6 +288,10 @@ module cosfex_lms #(
         return code[4] ? -8'(code[3:0]) * 8'(ONE) : 8'(code[3:0]) * 8'(ONE);
     endfunction
 
+    function automatic logic full_scale(input logic signed [7:0] gain);
+        return gain >= 8'(FULL_SCALE) || gain <= -8'(FULL_SCALE);
+    endfunction
+
     function automatic logic signed [7:0] clamp_gain(input logic signed [8:0] value);
         if (value > 9'sd0 + 9'(GAIN_LIMIT))
             return 8'(GAIN_LIMIT);
@@ -242,6 +305,8 @@ module cosfex_lms #(
     assign word_delay    = 6'(latency) + 6'd1;
     assign delayed_word  = block_word - word_delay[4:0];
     assign delayed_high  = phase_high ^ (6'(block_word) < word_delay);
+    assign delayed_pair  = pair_count - 2'((6'(block_word) < word_delay) && phase_high);
+    assign phase_zeros   = pair_count[1];
     assign delayed_valid = words_seen >= word_delay;
     assign delayed_probe = (6'(block_word) < word_delay) ? probe_last : probing;
     assign used          = enable && delayed_valid &&
@@ -255,6 +320,7 @@ module cosfex_lms #(
             block_word     <= '0;
             words_seen     <= '0;
             phase_high     <= 1'b1;
+            pair_count     <= '0;
             pattern_word   <= '0;
             pattern_last   <= 1'b0;
             error_previous <= '0;
@@ -268,15 +334,19 @@ module cosfex_lms #(
             right_previous <= '0;
             use_word       <= 1'b0;
             high_word      <= 1'b0;
+            zeros_word     <= 1'b0;
             end_word       <= 1'b0;
             probe_word     <= 1'b0;
             probe_last     <= 1'b0;
             use_sums       <= 1'b0;
             high_sums      <= 1'b0;
+            zeros_sums     <= 1'b0;
             end_sums       <= 1'b0;
             level_sums     <= '0;
             left_sum       <= '0;
             right_sum      <= '0;
+            left_pair_sum  <= '0;
+            right_pair_sum <= '0;
             for (int trial = 0; trial < LAGS; trial++) begin
                 left_trials[trial]  <= '0;
                 right_trials[trial] <= '0;
@@ -288,16 +358,20 @@ module cosfex_lms #(
 
             // sums of the word registered last cycle
             use_sums  <= use_word;
-            high_sums <= high_word;
+            high_sums  <= high_word;
+            zeros_sums <= zeros_word;
             end_sums  <= end_word;
             if (use_word) begin
-                sign_bits    = signs(pattern_word, pattern_last, error_word, odd_word, high_word);
+                sign_bits    = signs(pattern_word, pattern_last, error_word, odd_word, high_word,
+                                     zeros_word);
                 left_window  = window_of(left_word, left_current, left_previous, odd_word);
                 right_window = window_of(right_word, right_current, right_previous, odd_word);
 
                 level_sums <= signed_ones(sign_bits[15:8], sign_bits[7:0]);
-                left_sum   <= correlation(sign_bits, 16'(left_window >> left_index));
-                right_sum  <= correlation(sign_bits, 16'(right_window >> right_index));
+                left_sum       <= correlation(sign_bits, 16'(left_window >> left_index));
+                left_pair_sum  <= correlation(sign_bits, 16'(left_window >> left_pair));
+                right_sum      <= correlation(sign_bits, 16'(right_window >> right_index));
+                right_pair_sum <= correlation(sign_bits, 16'(right_window >> right_pair));
 
                 // every lag on the same words
                 if (searching) begin
@@ -313,6 +387,7 @@ module cosfex_lms #(
             // the word and its block timing
             use_word   <= used;
             high_word  <= delayed_high;
+            zeros_word <= delayed_pair[1];
             probe_word <= delayed_probe;
             end_word   <= enable && delayed_valid && delayed_word == 5'd31;
             if (enable) begin
@@ -333,6 +408,7 @@ module cosfex_lms #(
                 block_word <= '0;
                 words_seen <= '0;
                 phase_high <= 1'b1;
+                pair_count <= '0;
                 probe_last <= 1'b0;
             end else begin
                 block_word <= block_word + 5'd1;
@@ -340,6 +416,14 @@ module cosfex_lms #(
                     phase_high <= !phase_high;
                     probe_last <= probing;
                 end
+
+                // Two pairs of ones blocks (11 and 01 about VREF + DLEV) alternate with two of
+                // zeros blocks (10 and 00 about VREF - the zeros' level), and h1 follows all of
+                // them. The line's rise and fall differ, so the ones alone give a post-cursor
+                // one to three codes short of the one that the data slicers see. Two pairs a
+                // kind keep the probe pairs of the lag search even over both kinds.
+                if (block_word == 5'd31 && !phase_high)
+                    pair_count <= pair_count + 2'd1;
                 if (words_seen != 6'd63)
                     words_seen <= words_seen + 6'd1;
             end
@@ -348,6 +432,7 @@ module cosfex_lms #(
 
     assign h1           = h1_value[5:0];
     assign dlev         = dlev_value[5:0];
+    assign dlev_zero    = dlev_zero_value[5:0];
     assign cancel_left  = sign_magnitude(code_of(left_gain));
     assign cancel_right = sign_magnitude(code_of(right_gain));
 
@@ -360,9 +445,23 @@ module cosfex_lms #(
             sign_high        <= '0;
             h1_value         <= 7'sd8;
             dlev_value       <= 7'sd20;
+            dlev_zero_value  <= 7'sd20;
             left_gain        <= '0;
             right_gain       <= '0;
-            coarse_count     <= '0;
+            left_coarse      <= '0;
+            right_coarse     <= '0;
+            left_stage       <= '0;
+            right_stage      <= '0;
+            left_check       <= 1'b0;
+            right_check      <= 1'b0;
+            left_start       <= '0;
+            right_start      <= '0;
+            left_first       <= 4'd4;
+            right_first      <= 4'd4;
+            left_second      <= 4'd4;
+            right_second     <= 4'd4;
+            left_pair        <= 4'd5;
+            right_pair       <= 4'd5;
             gains_moved      <= 1'b0;
             left_full_count  <= '0;
             right_full_count <= '0;
@@ -408,9 +507,18 @@ module cosfex_lms #(
             if (load) begin
                 h1_value         <= 7'(signed'(h1_initial));
                 dlev_value       <= 7'({1'b0, dlev_initial});
+                if (lag_search)
+                    dlev_zero_value <= 7'({1'b0, dlev_initial});
                 left_gain        <= gain_of(left_initial);
                 right_gain       <= gain_of(right_initial);
-                coarse_count     <= lag_search ? '0 : 6'(COARSE_UPDATES);
+                left_start       <= gain_of(left_initial);
+                right_start      <= gain_of(right_initial);
+                left_coarse      <= lag_search ? '0 : 6'(COARSE_UPDATES);
+                right_coarse     <= lag_search ? '0 : 6'(COARSE_UPDATES);
+                left_stage       <= lag_search ? 2'd0 : 2'd2;
+                right_stage      <= lag_search ? 2'd0 : 2'd2;
+                left_check       <= 1'b0;
+                right_check      <= 1'b0;
                 left_full_count  <= '0;
                 right_full_count <= '0;
                 level_block      <= '0;
@@ -431,20 +539,24 @@ module cosfex_lms #(
                 end
                 left_best        <= '0;
                 right_best       <= '0;
-                for (int trial = 0; trial < LAGS; trial++) begin
-                    left_lag_sum[trial]  <= '0;
-                    right_lag_sum[trial] <= '0;
+
+                // ADAPT keeps the sums of the last search, which place the second lag
+                if (lag_search) begin
+                    for (int trial = 0; trial < LAGS; trial++) begin
+                        left_lag_sum[trial]  <= '0;
+                        right_lag_sum[trial] <= '0;
+                    end
                 end
             end else begin
                 // accumulate the used words of the block
                 if (use_sums) begin
                     level_block <= level_block + 10'(level_sums);
-                    left_block  <= left_block + 10'(left_sum);
-                    right_block <= right_block + 10'(right_sum);
+                    left_block  <= left_block + 10'(left_sum) + 10'(left_pair_sum);
+                    right_block <= right_block + 10'(right_sum) + 10'(right_pair_sum);
                     if (searching && counting) begin
                         for (int trial = 0; trial < LAGS; trial++) begin
-                            left_lag_sum[trial]  <= left_lag_sum[trial] + SUM_BITS'(left_trials[trial]);
-                            right_lag_sum[trial] <= right_lag_sum[trial] + SUM_BITS'(right_trials[trial]);
+                            left_lag_sum[trial]  <= saturated_add(left_lag_sum[trial], left_trials[trial]);
+                            right_lag_sum[trial] <= saturated_add(right_lag_sum[trial], right_trials[trial]);
                         end
                     end
                 end
@@ -461,10 +573,14 @@ module cosfex_lms #(
                             h1_value <= h1_value + 7'sd1;
                         if (difference < 0 && h1_value > -7'sd31)
                             h1_value <= h1_value - 7'sd1;
-                        if (total > 0 && dlev_value < 7'sd63)
+                        if (!zeros_sums && total > 0 && dlev_value < 7'sd63)
                             dlev_value <= dlev_value + 7'sd1;
-                        if (total < 0 && dlev_value > 7'sd0)
+                        if (!zeros_sums && total < 0 && dlev_value > 7'sd0)
                             dlev_value <= dlev_value - 7'sd1;
+                        if (zeros_sums && total < 0 && dlev_zero_value < 7'sd63)
+                            dlev_zero_value <= dlev_zero_value + 7'sd1;
+                        if (zeros_sums && total > 0 && dlev_zero_value > 7'sd0)
+                            dlev_zero_value <= dlev_zero_value - 7'sd1;
                         update_levels <= 1'b1;
                         h1_before[0]   <= h1_value;
                         dlev_before[0] <= dlev_value;
@@ -488,34 +604,59 @@ module cosfex_lms #(
                         end
                     end
 
-                    // A gain rises when the error sign runs against the neighbour's edges. The
-                    // fraction dithers while the code stays, at the clamp too, so a gain that
-                    // the coupling drives past full scale keeps code 15 at every update.
+                    // A gain rises when the error sign runs against the neighbour's edges at its
+                    // lag and at the adjacent lag with the larger search sum, counted alike.
+                    // Where the sampling phase splits the canceller's response over two bits
+                    // (more victim loss), one lag alone settles the gain far from the tallest
+                    // eye. The fraction dithers while the code stays, at the clamp too, so a
+                    // gain that the coupling drives past full scale keeps code 15 at every
+                    // update. A gain that reaches full scale in its coarse updates tries the
+                    // adjacent lag from its loaded value, and one that saturates there too
+                    // returns to the first lag for good, so a coupling beyond the range still
+                    // pins it.
                     if (adapt_gains) begin
-                        left_gain   <= left_next_gain;
-                        right_gain  <= right_next_gain;
-                        gains_moved <= 1'b1;
-                        if (coarse_count != 6'(COARSE_UPDATES))
-                            coarse_count <= coarse_count + 6'd1;
+                        gains_moved  <= 1'b1;
                         update_gains <= 1'b1;
+                        left_gain    <= left_next_gain;
+                        right_gain   <= right_next_gain;
+                        left_check   <= left_coarse != 6'(COARSE_UPDATES) && left_stage != 2'd2;
+                        right_check  <= right_coarse != 6'(COARSE_UPDATES) && right_stage != 2'd2;
+                        if (left_coarse != 6'(COARSE_UPDATES))
+                            left_coarse <= left_coarse + 6'd1;
+                        if (right_coarse != 6'(COARSE_UPDATES))
+                            right_coarse <= right_coarse + 6'd1;
                     end
                 end
             end
 
             // count and sum the new gains a cycle after each update, to keep the path short
             if (gains_moved && !load) begin
+                if (left_check && full_scale(left_gain)) begin
+                    left_gain    <= left_start;
+                    left_coarse  <= '0;
+                    left_stage   <= left_stage + 2'd1;
+                    left_index   <= (left_stage == 2'd0) ? left_second : left_first;
+                    update_gains <= 1'b1;
+                end
+                if (right_check && full_scale(right_gain)) begin
+                    right_gain   <= right_start;
+                    right_coarse <= '0;
+                    right_stage  <= right_stage + 2'd1;
+                    right_index  <= (right_stage == 2'd0) ? right_second : right_first;
+                    update_gains <= 1'b1;
+                end
                 if (average_gains && gain_updates != 7'd64) begin
                     gain_updates <= gain_updates + 7'd1;
                     left_total   <= left_total + 14'(left_gain);
                     right_total  <= right_total + 14'(right_gain);
                 end
-                if (left_gain >= 8'(FULL_SCALE) || left_gain <= -8'(FULL_SCALE)) begin
+                if (full_scale(left_gain)) begin
                     if (left_full_count != 6'd63)
                         left_full_count <= left_full_count + 6'd1;
                 end else begin
                     left_full_count <= '0;
                 end
-                if (right_gain >= 8'(FULL_SCALE) || right_gain <= -8'(FULL_SCALE)) begin
+                if (full_scale(right_gain)) begin
                     if (right_full_count != 6'd63)
                         right_full_count <= right_full_count + 6'd1;
                 end else begin
@@ -560,14 +701,14 @@ module cosfex_lms #(
                 update_gains <= 1'b1;
             end
 
-            // Each sum is the correlation at the gains plus its difference from that with the
-            // probe added, and the lag kept is the most negative sum. The difference is the
-            // canceller's own response, which peaks at the lag where a positive code cancels,
-            // whereas the FEXT alone can correlate as much one bit away at some sampling
-            // phases, where a gain adapted on it runs to the clamp. A coupling far beyond the
-            // probe saturates the error signs and hides the difference, and the correlation
-            // then decides. The sums are compared one lag a cycle, the first of equal ones
-            // kept, to keep a nine-way compare out of a single cycle.
+            // Each sum is the probe's effect on the correlation at its lag less the correlation
+            // at the gains, and the largest is kept. The probe's effect peaks where a positive
+            // code cancels, whereas the FEXT alone can correlate as much one bit away at some
+            // sampling phases, where a gain adapted on it runs to the clamp. A coupling far
+            // beyond the probe saturates the error signs and hides its effect, and the
+            // correlation then decides. The sums are compared one lag a cycle from lag 0
+            // outwards, and a lag must beat every one before it, so equal sums (quiet
+            // neighbours) keep lag 0.
             if (!load && searching && search_pairs == PAIR_BITS'(SEARCH_PAIRS)) begin
                 searching    <= 1'b0;
                 counting     <= 1'b0;
@@ -579,13 +720,15 @@ module cosfex_lms #(
                 update_gains <= 1'b1;
             end
             if (!load && choosing) begin
-                if (candidate == 4'd0 || left_candidate_sum < left_best) begin
+                if (candidate == 4'd0 || left_candidate_sum > left_best) begin
                     left_best  <= left_candidate_sum;
-                    left_index <= candidate;
+                    left_index <= lag_index;
+                    left_first <= lag_index;
                 end
-                if (candidate == 4'd0 || right_candidate_sum < right_best) begin
+                if (candidate == 4'd0 || right_candidate_sum > right_best) begin
                     right_best  <= right_candidate_sum;
-                    right_index <= candidate;
+                    right_index <= lag_index;
+                    right_first <= lag_index;
                 end
                 if (candidate == 4'(LAGS - 1)) begin
                     choosing <= 1'b0;
@@ -601,24 +744,35 @@ module cosfex_lms #(
                 lag_done     <= 1'b1;
             end
 
-            left_lag  <= left_index - 4'd4;
-            right_lag <= right_index - 4'd4;
+            left_lag     <= left_index - 4'd4;
+            right_lag    <= right_index - 4'd4;
+            left_second  <= neighbour_lag(left_first, left_lag_sum[left_first - 4'd1],
+                                          left_lag_sum[left_first + 4'd1]);
+            right_second <= neighbour_lag(right_first, right_lag_sum[right_first - 4'd1],
+                                          right_lag_sum[right_first + 4'd1]);
+            left_pair    <= neighbour_lag(left_index, left_lag_sum[left_index - 4'd1],
+                                          left_lag_sum[left_index + 4'd1]);
+            right_pair   <= neighbour_lag(right_index, right_lag_sum[right_index - 4'd1],
+                                          right_lag_sum[right_index + 4'd1]);
         end
     end
 
     // updates at the end of a block
     always_comb begin
-        logic signed [8:0] step;
-        step            = (coarse_count == 6'(COARSE_UPDATES)) ? 9'sd1 : 9'(ONE);
+        logic signed [8:0] left_step;
+        logic signed [8:0] right_step;
+        left_step       = (left_coarse == 6'(COARSE_UPDATES)) ? 9'sd1 : 9'(ONE);
+        right_step      = (right_coarse == 6'(COARSE_UPDATES)) ? 9'sd1 : 9'(ONE);
         level_sign      = sign_of(12'(level_block));
         difference      = 3'(sign_high) - 3'(level_sign);
         total           = 3'(sign_high) + 3'(level_sign);
-        left_next_gain  = clamp_gain(9'(left_gain) - 9'(sign_of(12'(left_block))) * step);
-        right_next_gain = clamp_gain(9'(right_gain) - 9'(sign_of(12'(right_block))) * step);
+        left_next_gain  = clamp_gain(9'(left_gain) - 9'(sign_of(12'(left_block))) * left_step);
+        right_next_gain = clamp_gain(9'(right_gain) - 9'(sign_of(12'(right_block))) * right_step);
     end
 
-    assign left_candidate_sum  = left_lag_sum[candidate];
-    assign right_candidate_sum = right_lag_sum[candidate];
+    assign lag_index           = outward(candidate);
+    assign left_candidate_sum  = left_lag_sum[lag_index];
+    assign right_candidate_sum = right_lag_sum[lag_index];
 
     // The lag search starts once h1 and dlev have moved by at most a code over three updates
     assign h1_drift   = 8'(h1_value) - 8'(h1_before[2]);

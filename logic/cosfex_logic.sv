@@ -36,6 +36,7 @@ module cosfex_logic (
     output logic [5:0]  delay_code,
     output logic [4:0]  cancel_left,
     output logic [4:0]  cancel_right,
+    output logic        cancel_range,
     output logic [5:0]  trim_ehi,
     output logic [5:0]  trim_elo,
     output logic [5:0]  trim_ohi,
@@ -56,6 +57,10 @@ module cosfex_logic (
 );
 
     localparam int NEIGHBOUR_WORDS = 32;
+
+    // A termination code below this shows low resistors, where the canceller's units are scaled
+    // up by its range bit
+    localparam logic [4:0] RANGE_BELOW = 5'd17;
 
     // reset, asserted at once and released on clk
     logic [1:0] reset_sync;
@@ -92,6 +97,7 @@ module cosfex_logic (
     logic [3:0]  phase;
     logic        rx_valid_state, fifo_error;
     logic        trained_state, idle_state, overrange_state, check_failed_state, timeout_state;
+    logic        wake_failed, train_needed, code_written;
     logic [15:0] train_words;
     logic        fifo_hold, slip_hold, slip_skip;
     logic        pattern_load, reference_hold;
@@ -131,8 +137,8 @@ module cosfex_logic (
     logic [15:0] bist_errors;
 
     // LMS
-    logic        phase_high;
-    logic [5:0]  lms_h1, lms_dlev;
+    logic        phase_high, phase_zeros;
+    logic [5:0]  lms_h1, lms_dlev, dlev_zero;
     logic [4:0]  lms_left, lms_right;
     logic        update_levels, update_gains;
     logic [3:0]  left_lag, right_lag;
@@ -147,7 +153,7 @@ module cosfex_logic (
         .prbs_select, .manual_cal, .manual_force_hi, .manual_force_lo,
         .driver, .h1_preset, .coarse_count, .fine_count, .error_limit,
         .bist_ref, .bist_delay, .bist_dwell,
-        .busy,
+        .busy, .code_written,
         .update_vref(train_update_vref), .new_vref(train_vref),
         .update_h1(train_update_h1 || update_levels),
         .new_h1(train_update_h1 ? train_h1 : lms_h1),
@@ -174,7 +180,7 @@ module cosfex_logic (
     cosfex_train sequencer (
         .clk, .rst_n(rst_sync_n),
         .cmd_train, .cmd_idle, .cmd_wake, .cmd_adapt,
-        .cmd_bist_scan, .cmd_bist_point, .cmd_abort, .cmd_clear,
+        .cmd_bist_scan, .cmd_bist_point, .cmd_abort, .cmd_clear, .code_written,
         .vref, .delay, .h1_preset, .align, .reference_lag, .pipeline,
         .coarse_count, .fine_count,
         .rx_running, .fifo_full, .fifo_empty, .aligned_data,
@@ -199,6 +205,7 @@ module cosfex_logic (
         .busy, .sequence_idle, .phase,
         .trained(trained_state), .in_idle(idle_state), .overrange(overrange_state),
         .check_failed(check_failed_state), .timeout(timeout_state),
+        .wake_failed, .train_needed,
         .rx_valid(rx_valid_state), .fifo_error, .train_words
     );
 
@@ -288,7 +295,7 @@ module cosfex_logic (
         .pattern(reference_word), .error(aligned_error),
         .error_mask(align[0] ? 16'hAAAA : 16'h5555),
         .left_next(neighbour_word[15:0]), .right_next(neighbour_word[31:16]),
-        .phase_high, .h1(lms_h1), .dlev(lms_dlev),
+        .phase_high, .phase_zeros, .h1(lms_h1), .dlev(lms_dlev), .dlev_zero,
         .cancel_left(lms_left), .cancel_right(lms_right),
         .update_levels, .update_gains,
         .left_lag, .right_lag, .lag_done, .left_saturated, .right_saturated
@@ -305,10 +312,11 @@ module cosfex_logic (
 
     assign reference   = scanning ? scan_ref : vref;
     assign tap         = 9'(signed'(h1));
-    assign error_level = 9'(reference) + 9'(dlev) + ((lms_enable && !phase_high) ? -tap : tap);
+    assign error_level = 9'(reference) + ((lms_enable && phase_zeros) ? -9'(dlev_zero) : 9'(dlev)) +
+                         ((lms_enable && !phase_high) ? -tap : tap);
 
     // status
-    assign status = {phase, 3'd0, scan_joined,
+    assign status = {phase, 1'b0, train_needed, wake_failed, scan_joined,
                      fifo_error, rx_valid_state, busy, timeout_state,
                      check_failed_state, overrange_state, idle_state, trained_state};
 
@@ -347,6 +355,7 @@ module cosfex_logic (
             delay_code   <= 6'd32;
             cancel_left  <= '0;
             cancel_right <= '0;
+            cancel_range <= 1'b1;
             trim_ehi     <= '0;
             trim_elo     <= '0;
             trim_ohi     <= '0;
@@ -369,6 +378,7 @@ module cosfex_logic (
             delay_code   <= scanning ? scan_delay : delay;
             cancel_left  <= cancel_left_code;
             cancel_right <= cancel_right_code;
+            cancel_range <= driver[14:10] < RANGE_BELOW;
             {trim_err, trim_olo, trim_ohi, trim_elo, trim_ehi} <= trims;
 
             cal      <= probe || trimming || (sequence_idle && manual_cal);
