@@ -36,7 +36,6 @@ class Codes:
     cal: int = 0
     force_hi: int = 0
     force_lo: int = 0
-    cancel_range: int = 0
 
     def __post_init__(self):
         for name in ("driver_pd", "driver_pu", "termination"):

@@ -94,14 +94,7 @@ def trained(tmp_path_factory):
     return parameters, result
 
 
-# Listed miss: with the canceller's load on rx_in in the model, the typical training ends the right
-# gain at +4 and the tallest model eye at the trained delay is at +2 (138.4 against 136.5 mV),
-# because a larger code also slows the victim's edges, which the sign-sign LMS does not see.
-RIGHT_MISS = pytest.mark.xfail(strict=True, reason="right gain trained +4 against the tallest eye at +2 on "
-                               "the typical block-run parameters with the canceller's load on rx_in")
-
-
-@pytest.mark.parametrize("side", ["left", pytest.param("right", marks=RIGHT_MISS)])
+@pytest.mark.parametrize("side", ["left", "right"])
 def test_trained_canceller_gain_within_one_code_of_the_best(trained, side):
     parameters, result = trained
     assert result.reached, result.failures
