@@ -367,16 +367,19 @@ class _Stream:
 class Link:
     """The lane from the victim's serialiser to the five slicers, bit by bit."""
 
-    def __init__(self, parameters, seed=1, noise=NOISE, jitter=JITTER, coupling=1.0):
+    def __init__(self, parameters, seed=1, noise=NOISE, jitter=JITTER, coupling=1.0, skew=0.0):
         if not isinstance(parameters, Parameters):
             raise ModelError("Link needs a Parameters")
         parameters.validate()
         if noise < 0 or jitter < 0 or not math.isfinite(coupling):
             raise ModelError("noise and jitter must be positive and coupling finite")
+        if not math.isfinite(skew) or not 0 <= skew < 4 * parameters.ui:
+            raise ModelError(f"the neighbours' skew must lie in 0 to 4 UI, not {skew!r}")
         self.parameters = parameters
         self.noise = float(noise)
         self.jitter = float(jitter)
         self.coupling = float(coupling)
+        self.skew = float(skew)
         self.random = np.random.default_rng(seed)
         self.next_instant = 0
         self.previous = 0
@@ -387,7 +390,8 @@ class Link:
         self.step = p.response_step
         self.points = len(p.victim_rise)
         self.span = int(math.ceil((p.response_end - p.response_start) / p.ui))
-        self.streams = {name: _Stream(self.span + 2) for name in ("victim", "left", "right")}
+        lag = int(math.ceil(self.skew / p.ui))
+        self.streams = {name: _Stream(self.span + 2 + lag) for name in ("victim", "left", "right")}
         self.victim = np.vstack([p.victim_rise, p.victim_fall]).astype(float)
         self.fext = {side: self.coupling * np.vstack([self._padded(p.fext[side][edge]) for edge in EDGES])
                      for side in SIDES}
@@ -495,31 +499,38 @@ class Link:
             self.neighbour_tables[key] = tables
         return self.neighbour_tables[key]
 
-    def _voltage(self, times, codes):
+    def _window(self, times):
+        """Newest bit launched before each time, the bits in the response window, and the
+        interpolation weights of their tables."""
         p = self.parameters
         newest = np.floor((times - p.tx_launch - self.start) / p.ui).astype(np.int64)
         bit_index = newest[:, None] - np.arange(self.span)[None, :]
         delay = times[:, None] - (p.tx_launch + bit_index * p.ui)
-
-        # interpolation weights, shared by every table
         position = np.clip((delay - self.start) / self.step, 0.0, self.points - 1.0)
         lower = np.minimum(position.astype(np.int64), self.points - 2)
-        fraction = position - lower
+        return newest, bit_index, lower, position - lower
 
-        def superpose(stream, tables):
+    def _voltage(self, times, codes):
+        p = self.parameters
+
+        def superpose(stream, tables, window):
+            _, bit_index, lower, fraction = window
             step = stream.step(bit_index)
             row = (step < 0).astype(np.int64)
             values = tables[row, lower] * (1 - fraction) + tables[row, lower + 1] * fraction
             return np.sum(np.where(step != 0, values, 0.0), axis=1)
 
         # victim, with the bits that left the window as a settled level
+        window = self._window(times)
         victim = self.streams["victim"]
-        volts = p.rx_low + victim.at(newest - self.span) * p.swing + superpose(victim, self.victim)
+        volts = p.rx_low + victim.at(window[0] - self.span) * p.swing + superpose(victim, self.victim, window)
 
-        # neighbours with their cancellers
+        # neighbours with their cancellers, launched skew after the victim
+        if self.skew:
+            window = self._window(times - self.skew)
         tables = self._neighbour_tables(codes)
         for side in SIDES:
-            volts += superpose(self.streams[side], tables[side])
+            volts += superpose(self.streams[side], tables[side], window)
         return volts
 
 

@@ -343,7 +343,7 @@ class _Bench:
         self.case = case
         self.parameters = Parameters.from_json(case["parameters"])
         self.link = Link(self.parameters, seed=case["seed"], noise=case["noise"],
-                         jitter=case["jitter"], coupling=case["coupling"])
+                         jitter=case["jitter"], coupling=case["coupling"], skew=case.get("skew", 0.0))
 
         # neighbour words, and the TX words they leave in
         self.neighbour_words = {}
@@ -1131,7 +1131,7 @@ def all_wakes():
 
 def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
               wakes=None, adapts_first=(), adapts_last=(), writes=(), bound_us=TRAIN_BOUND_US,
-              divider_phase=0, restart_ps=0, delay_words=0):
+              divider_phase=0, restart_ps=0, delay_words=0, skew=0.0):
     from cosfex.model import JITTER, NOISE
 
     wakes = all_wakes() if wakes is None else list(wakes)
@@ -1145,19 +1145,20 @@ def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=No
             "adapt_bound_us": ADAPT_BOUND_US,
             "writes": [list(write) for write in writes],
             "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
-            "delay_words": delay_words, "max_words": words, "reset_watch_words": 128}
+            "delay_words": delay_words, "max_words": words, "reset_watch_words": 128, "skew": skew}
 
 
 def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts_first=(),
           adapts_last=(), h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0,
-          name=None, simulator=None, writes=(), delay_words=0):
+          name=None, simulator=None, writes=(), delay_words=0, skew=0.0):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
     pairs, by default all four phases at all eight positions. adapts_first and adapts_last list
     H1 codes from which the LMS runs again (ADAPT), before and after the wakes. writes lists
     (address, value) register writes made before TRAIN, and delay_words holds TRAIN back by that
-    many words after the logic is ready. Returns a TrainResult.
+    many words after the logic is ready. skew launches the neighbours that many seconds after the
+    victim. Returns a TrainResult.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
@@ -1172,7 +1173,8 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     case = make_case(name, parameters_path, seed=seed, coupling=coupling, noise=noise, jitter=jitter,
                      wakes=wakes, adapts_first=adapts_first, adapts_last=adapts_last,
                      writes=writes, bound_us=bound_us,
-                     divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words)
+                     divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words,
+                     skew=skew)
     marks, records, cpu = simulator.run("run_case", case)
     result = analyse(name, case, marks, records, parameters.corner)
     result.failures += seed_failures(name, marks, records)
