@@ -359,14 +359,17 @@ def main(argv=None):
     try:
         corner = corner_from_environment()
         parameters = run_model(corner)
-        result = train(parameters)
-        if arguments.mode == "model":
-            figures = model_figures(parameters, result, corner.folder)
-        elif arguments.mode == "lane":
-            figures = run_lane(corner, parameters, lane_codes(parameters, result.codes))
-        else:
+        if arguments.mode == "xtalk":
+            # bench xtalk trains the logic once at every neighbour skew itself
             from cosfex import xtalk
-            figures = xtalk.run(corner, parameters, result.codes)
+            result = None
+            figures = xtalk.run(corner, parameters)
+        else:
+            result = train(parameters)
+            if arguments.mode == "model":
+                figures = model_figures(parameters, result, corner.folder)
+            else:
+                figures = run_lane(corner, parameters, lane_codes(parameters, result.codes))
     except (BenchError, BlockError, SpiceError, ModelError, RawError, OSError) as error:
         print(f"bench: error: {error}", file=sys.stderr)
         return 1

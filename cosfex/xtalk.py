@@ -1,104 +1,109 @@
-"""Crosstalk bench on transistors"""
+"""Crosstalk bench"""
 
-import re
+import math
+import resource
+import subprocess
+import time as clock
 from dataclasses import dataclass, replace
 
 import numpy as np
 
 from cosfex import blocks, lane
-from cosfex import eye as conditioned
+from cosfex.bench import margin_patterns
+from cosfex.model import EDGES, SIDES
 from cosfex.raw import RawError, crossings, read_raw
-from cosfex.spice import SpiceError, run as run_spice
+from cosfex.spice import ROOT, SpiceError, run as run_spice
 
 UI = lane.UI
-BITS = 512
-FIRST_BIT = 0.2e-9
+SUB = 64
+STEP = UI / SUB
+QUARTERS = (0, 1, 2, 3)
+BITS = 1 << 15
+FULL = 15
+TOLERANCE = 1e-3
 
-# The eye starts after the channel's response to the quiet start has died away (about 10 UI)
-# and ends where an instant widened by 1 UI would leave the run or see bits not sent.
+# Tables start half a UI before the source ramp, earlier than any response, so each one can be
+# split into whole bit slots.
+PRE = SUB // 2
+
+# edge run: each line rises and holds for DWELL, so its slow tail is measured, then falls and
+# rests for WINDOW
+FIRST_EVENT = 0.35e-9
+WINDOW = 10 * UI
+DWELL = 32 * UI
+EVENTS = (("victim_rise", DWELL), ("victim_fall", WINDOW), ("left_rise", DWELL), ("left_fall", WINDOW),
+          ("right_rise", DWELL), ("right_fall", 2 * WINDOW), ("loaded_rise", WINDOW), ("loaded_fall", WINDOW))
+SHORT = WINDOW + blocks.RESPONSE_START
+LONG = DWELL + blocks.RESPONSE_START
+TAPS = math.ceil((PRE * STEP + LONG) / UI)
+SHORT_INDEX = int(round(SHORT / blocks.RESPONSE_STEP))
+
+# check run: quiet, off and trained segments, each eye after a guard
+FIRST_BIT = 0.3e-9
+SEGMENT = 96
+GUARD = 12
+TAIL = 4
+SEGMENTS = ("quiet", "off", "trained")
+
+# eyes over the superposed patterns
 HISTORY = 16
-TAIL_BITS = 3
+CODE_EDGE = 20e-12
 
-SKEWS = {"aligned": 0.0, "late": UI / 2}
-RUNS = ("quiet", "trained_aligned", "off_aligned", "trained_late", "off_late")
-
+REQUIRED = ["v(rx_in)", "v(cko)", "v(ckob)"]
+SAVED = [*REQUIRED, "v(pad_rx)", "v(left_far)", "v(right_far)", "v(thr_hi)", "v(thr_lo)"]
 SLICERS = (("ehi", "thr_hi", "cko", "eh ehb"), ("elo", "thr_lo", "cko", "el elb"),
            ("ohi", "thr_hi", "ckob", "oh ohb"), ("olo", "thr_lo", "ckob", "ol olb"),
            ("err", "thr_err", "cko", "er erb"))
-DACS = (("thr_hi", "hi"), ("thr_lo", "lo"), ("thr_err", "er"))
-REQUIRED = ["v(rx_in)", "v(cko)", "v(ckob)", "v(thr_hi)", "v(thr_lo)"]
-SAVED = [*REQUIRED, "v(pad_rx)", "v(left_far)", "v(right_far)", "v(victim_near)", "v(left_near)",
-         "v(right_near)"]
+CANCEL_PORTS = [f"{side}{name}" for side in ("l", "r")
+                for name in ("sign", "signb", *(f"g{kind}{bit}" for kind in ("d", "i", "n") for bit in range(4)))]
+STATIC_PORTS = ["tgb", *(f"tg{bit}" for bit in range(5)),
+                *(f"{dac}b{bit}" for dac in ("hi", "lo", "er") for bit in range(6)),
+                "cal", "force_hi", "force_lo",
+                *(f"{slicer}_{name}" for slicer, *_ in SLICERS for name in ("ts", "t0", "t1", "t2", "t3", "t4"))]
 
 
 class XtalkError(SpiceError):
-    """A crosstalk run failed, or its eye cannot give the figure."""
+    """A crosstalk run failed, or its eyes cannot give the figure."""
 
 
-@dataclass(frozen=True)
-class Setup:
-    """One run: the canceller codes, whether the neighbours toggle, and their delay after the victim."""
-
-    name: str
-    cancel_left: int
-    cancel_right: int
-    toggling: bool
-    skew: float
+def skew_of(quarter):
+    return quarter * UI / 4
 
 
-def setups(codes):
-    """The five runs. The quiet run holds the canceller at gain 0, so the load that the trained
-    bank puts on rx_in counts as part of the loss with the canceller trained."""
-    runs = [Setup("quiet", 0, 0, False, 0.0)]
-    for label, skew in SKEWS.items():
-        runs.append(Setup(f"trained_{label}", codes.cancel_left, codes.cancel_right, True, skew))
-        runs.append(Setup(f"off_{label}", 0, 0, True, skew))
-    return runs
-
-
-def trained_phase(parameters, codes):
-    """The model's even sampling instant after the launch of its bit at the TX pad, at the trained
-    delay code; the slicer clocks cross one aperture earlier."""
-    return parameters.sampling_delay[codes.delay] + parameters.aperture - parameters.tx_launch
+def label(quarter):
+    return f"skew{quarter * 25:03d}"
 
 
 # deck
 
-def patterns(count=BITS):
-    """Victim PRBS7, left PRBS9 and right reciprocal PRBS7, as the lane sends them."""
-    stim = lane.stimulus(count // 8, lane.Timing(tx_launch=0.0, aperture=0.0))
-    return stim.victim, stim.left, stim.right
+def canceller_levels(codes, left, right):
+    nodes = lane.lane_nodes(replace(codes, cancel_left=left, cancel_right=right))
+    return {port: nodes[port] for port in CANCEL_PORTS}
 
 
-def line_sources(vdd, victim, left, right, skew):
-    """All three lines through 40 ohm, each bit reaching its near-end pad at FIRST_BIT + n UI,
-    the neighbours skew later; far ends of the neighbours to the supply through 40 ohm."""
-    lines = []
-    for name, bits, delay in (("victim", victim, 0.0), ("left", left, skew), ("right", right, skew)):
-        start = FIRST_BIT + delay - lane.PAD_LAG - lane.LINE_EDGE / 2
-        points = lane.pwl_bits(bits, start, UI, lane.LINE_EDGE, 0.0, vdd)
-        lines.append(lane.pwl_source(name, f"{name}_near", points, lane.LINE_OHM, breakpoints=False))
-    lines += [f"R{side}_far {side}_far vnb {lane.LINE_OHM}" for side in ("left", "right")]
-    lines.append("Xchannel left_near victim_near right_near left_far pad_rx right_far vss channel")
+def code_sources(vdd, codes, schedule):
+    """Static code levels, and the canceller's gate levels stepped at each (time, left, right)."""
+    nodes = lane.lane_nodes(codes)
+    lines = [f"Vc_{port} {port} 0 {vdd if nodes[port] else 0}" for port in STATIC_PORTS]
+    steps = [(moment, canceller_levels(codes, left, right)) for moment, left, right in schedule]
+    for port in CANCEL_PORTS:
+        points = [(0.0, vdd * steps[0][1][port])]
+        for moment, levels in steps[1:]:
+            points += [(moment, points[-1][1]), (moment + CODE_EDGE, vdd * levels[port])]
+        if len(points) == 1:
+            lines.append(f"Vc_{port} {port} 0 {points[0][1]}")
+        else:
+            lines.append(lane.pwl_source(f"c_{port}", port, points, 1.0, breakpoints=False))
     return lines
 
 
-def receiver_input(vdd, codes, clock_delay, stop):
-    """Termination, R_s, canceller, the three DACs and five slicers into dfe_select, at codes.
-
-    The slicer clocks are bench sources with the lane's clock edges and impedance; the even clock
-    crosses mid-swing clock_delay after t = 0 and every 2 UI after, until stop. Every bench source
-    is written without breakpoints, as in the lane deck.
-    """
-    nodes = lane.code_nodes(codes)
-    used = [node for node in nodes if not re.fullmatch(r"enable|p[du]\d|dl\d", node)]
-    lines = [f"Vc_{node} {node} 0 {vdd if nodes[node] else 0}" for node in used]
-
-    # wire the input network
-    lines += ["Xtermination pad_rx term0 term1 term2 term3 term4 vrx vss termination", *blocks.input_network(),
-              "Xcanceller left_far right_far rx_in lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 vrx vss fext_canceller"]
-    for net, prefix in DACS:
-        lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} {net} vrx vss ref_dac")
+def receiver_input(vdd, clock_delay, stop):
+    """Termination, R_s, canceller, DACs and five slicers into dfe_select, on the code nodes."""
+    cancel = " ".join(CANCEL_PORTS)
+    lines = ["Xtermination pad_rx tgb tg0 tg1 tg2 tg3 tg4 vrx vss termination_core", *blocks.input_network(),
+             f"Xcanceller left_far right_far rx_in {cancel} linv rinv vrx vss fext_canceller_core"]
+    for net, prefix in (("thr_hi", "hi"), ("thr_lo", "lo"), ("thr_err", "er")):
+        lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}b{bit}' for bit in range(6))} {net} vrx vss ref_dac_core")
 
     # clock the slicers from the bench
     start = (clock_delay - lane.CLOCK_EDGE / 2) % lane.CLOCK
@@ -108,139 +113,457 @@ def receiver_input(vdd, codes, clock_delay, stop):
         lines.append(f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}")
 
     # load the slicers with their next stage
-    for slicer, threshold, clock, outputs in SLICERS:
+    for slicer, threshold, clock_net, outputs in SLICERS:
         trims = " ".join(f"{slicer}_t{bit}" for bit in range(5))
-        lines.append(f"X{slicer} rx_in {threshold} {clock} cal {slicer}_ts {trims} {outputs} vrx vss slicer")
+        lines.append(f"X{slicer} rx_in {threshold} {clock_net} cal {slicer}_ts {trims} {outputs} vrx vss slicer")
     lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force_hi force_lo even odd vrx vss dfe_select")
     lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}" for node in ("even", "odd", "er", "erb")]
     return lines
 
 
-def deck(corner, codes, setup, clock_delay, stop, bits=BITS):
-    """The crosstalk deck of one run, from the operating point."""
-    victim, left, right = patterns(bits)
-    if not setup.toggling:
-        left, right = np.zeros_like(left), np.zeros_like(right)
-    run_codes = replace(codes, cancel_left=setup.cancel_left, cancel_right=setup.cancel_right)
-    lines = blocks.header(corner, f"Cosfex crosstalk {setup.name}")
-    lines += blocks.supplies(corner.vdd, ("rx", "nb"), ramp=False)
-    lines += line_sources(corner.vdd, victim, left, right, setup.skew)
-    lines += receiver_input(corner.vdd, run_codes, clock_delay, stop)
+def deck(corner, codes, levels, schedule, clock_delay, stop, title):
+    """The two-block bench: bench-driven lines through the channel into the receiver's input.
+
+    levels holds each line's PWL points at its near-end source, schedule the canceller codes.
+    """
+    vdd = corner.vdd
+    lines = blocks.header(corner, f"Cosfex crosstalk {title}")
+    lines += blocks.supplies(vdd, ("rx", "nb"), ramp=False)
+    for name in ("victim", *SIDES):
+        lines.append(lane.pwl_source(name, f"{name}_near", levels[name], lane.LINE_OHM, breakpoints=False))
+    lines += [f"R{side}_far {side}_far vnb {lane.LINE_OHM}" for side in SIDES]
+    lines.append("Xchannel left_near victim_near right_near left_far pad_rx right_far vss channel")
+    lines += code_sources(vdd, codes, schedule)
+    lines += receiver_input(vdd, clock_delay, stop)
     return "\n".join(lines + blocks.run_control("xtalk", stop, SAVED, ramp=False)) + "\n"
 
 
-def flight(parameters):
-    """Delay from a bit's launch at the TX pad to the middle of its eye at rx_in, from the model's
-    victim rise: its half-swing point plus half a UI."""
-    rise = np.asarray(parameters.victim_rise)
-    half = np.flatnonzero(rise >= rise[-1] / 2)
-    if rise[-1] <= 0 or half.size == 0:
-        raise XtalkError("the model's victim rise gives no half-swing point")
-    return parameters.response_start + half[0] * parameters.response_step + UI / 2
+def simulate(corner, name, text, stop, report=print):
+    done = run_spice(corner.sub(f"xtalk_{name}"), "xtalk", text, raw="xtalk.raw", report=report)
+    try:
+        time, vectors = read_raw(done.raw, REQUIRED)
+    except RawError as error:
+        raise XtalkError(f"{name}: {error}") from None
+    if time[-1] < stop * 0.999:
+        raise XtalkError(f"{name}: the transient stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
+    return time, vectors, done.cpu_seconds
 
 
-# measurement
+def clock_delay(parameters, codes):
+    """Even slicer clock crossing for bit 0 at the trained instant.
+
+    The model times its instant from the TX pad crossing, which lags a bench source's ramp start
+    by half the edge and the pad's own lag.
+    """
+    instant = parameters.sampling_delay[codes.delay] + parameters.aperture - parameters.tx_launch
+    return FIRST_BIT + lane.LINE_EDGE / 2 + lane.PAD_LAG + instant - parameters.aperture
+
+
+# edge run
+
+def edge_events():
+    """Start of each edge's source ramp; the canceller steps to full code one WINDOW before the
+    loaded edges."""
+    events, moment = {}, FIRST_EVENT
+    for name, rest in EVENTS:
+        events[name] = moment
+        moment += rest
+    return events
+
+
+def edge_plan(vdd):
+    """Each line's source, one edge an event, and the canceller at full code for the loaded edges."""
+    events = edge_events()
+    levels = {}
+    for line, prefix in (("victim", ("victim", "loaded")), ("left", ("left",)), ("right", ("right",))):
+        points = [(0.0, 0.0)]
+        for name, moment in events.items():
+            if name.split("_")[0] in prefix:
+                high = name.endswith("rise")
+                points += [(moment, vdd - vdd * high), (moment + lane.LINE_EDGE, vdd * high)]
+        levels[line] = points
+    schedule = [(0.0, 0, 0), (events["loaded_rise"] - WINDOW, FULL, FULL)]
+    return levels, schedule, events["loaded_fall"] + WINDOW
+
+
+@dataclass
+class Responses:
+    """Edge responses of the two-block bench at rx_in, each from its source ramp's start, on the
+    grid of blocks.RESPONSE_START and RESPONSE_STEP.
+
+    victim[load][edge] is the victim's step at canceller code 0 (load 0) or FULL on both sides,
+    settled at +-swing; fext[side][edge] the neighbour's, settled at 0. low_kick and high_kick are
+    the slicers' kickback at the victim's two levels.
+    """
+
+    rx_low: float
+    swing: float
+    victim: dict
+    fext: dict
+    low_kick: blocks.Kickback
+    high_kick: blocks.Kickback
+    clock_phase: dict
+    drift: dict
+
+    @property
+    def centre(self):
+        """Delay from a bit's ramp start to the middle of its eye at rx_in."""
+        rise = self.victim[0]["rise"]
+        half = np.flatnonzero(rise >= self.swing / 2)
+        if half.size == 0:
+            raise XtalkError("the victim rise never reaches half its swing")
+        return blocks.RESPONSE_START + half[0] * blocks.RESPONSE_STEP + UI / 2
+
+    def kick(self, times, volts):
+        """Kickback at each time for the rx_in level there, blended between the two levels."""
+        progress = np.clip((volts - self.rx_low) / self.swing, 0.0, 1.0)
+        return (1 - progress) * self.low_kick(times) + progress * self.high_kick(times)
+
+
+def continued(short, long, final):
+    """A short table carried on by the slow tail of a long one, settled at final."""
+    table = np.concatenate([short, short[-1] + long[short.size:] - long[short.size - 1]])
+    return blocks.settle(table, final)
+
+
+def edge_responses(time, vectors, vdd, report=print):
+    """Edge responses from the edge run, each taken once the tails of the edges before it are
+    removed."""
+    grid = np.arange(time[0], time[-1], blocks.GRID)
+    volts = np.interp(grid, time, vectors["v(rx_in)"])
+    events = edge_events()
+    start = blocks.RESPONSE_START
+    table_time = start + blocks.RESPONSE_STEP * np.arange(int(round(LONG / blocks.RESPONSE_STEP)) + 1)
+
+    def quiet(name):
+        origin = events[name]
+        return blocks.kickback(grid, volts, origin + start - blocks.QUIET, origin + start)
+
+    drifts = {}
+
+    def step(name, before, after, low, high, length):
+        drifts[name] = blocks.drift(grid, volts, before, events[name])
+        return blocks.response(grid, volts, events[name], before, after, low, high, length)
+
+    def remove(name, table, final):
+        """Take an edge's whole response, tail included, off the waveform once it is known. Its
+        own window is left flat at its final level."""
+        nonlocal volts
+        volts = volts - np.interp(grid - events[name], table_time, table - final, left=0.0, right=0.0)
+
+    # The kickback at each victim level is folded where rx_in has been still longest: after the
+    # operating point, and at the end of the long high.
+    low_kick, high_kick = quiet("victim_rise"), quiet("victim_fall")
+    rx_low = blocks._mean(grid, volts - low_kick(grid), events["victim_rise"] + start - blocks.QUIET,
+                          events["victim_rise"] + start)
+    high = blocks._mean(grid, volts - high_kick(grid), events["victim_fall"] + start - blocks.QUIET,
+                        events["victim_fall"] + start)
+    swing = high - rx_low
+    if swing < 0.1:
+        raise XtalkError(f"rx_in swings {swing * 1e3:.1f} mV between the victim's levels")
+
+    # victim steps, the short ones carried on by the long rise
+    rise = step("victim_rise", low_kick, high_kick, rx_low, high, LONG)
+    victim = {0: {"rise": blocks.settle(rise, swing),
+                  "fall": continued(step("victim_fall", high_kick, low_kick, high, rx_low, SHORT), -rise, -swing)}}
+    remove("victim_fall", victim[0]["fall"], -swing)
+
+    # neighbours from the victim's low level, the falls carried on by the long rises
+    fext = {side: {} for side in SIDES}
+    for side in SIDES:
+        names = {edge: f"{side}_{edge}" for edge in EDGES}
+        tables = {edge: step(names[edge], low_kick, low_kick, rx_low, rx_low + 1.0, LONG if edge == "rise" else SHORT)
+                  for edge in EDGES}
+        fext[side] = {"rise": blocks.settle(tables["rise"], 0.0), "fall": continued(tables["fall"], -tables["rise"], 0.0)}
+        remove(names["fall"], fext[side]["fall"], 0.0)
+        rise = tables["rise"]
+        report(f"xtalk: {side} at rx_in: rise {rise.min() * 1e3:+.2f} to {rise.max() * 1e3:+.2f} mV, "
+               f"{rise[SHORT_INDEX] * 1e3:+.2f} mV {(SHORT + start) * 1e12:.0f} ps after and "
+               f"{rise[-1] * 1e3:+.2f} mV at {(LONG + start) * 1e12:.0f} ps")
+
+    # victim steps with the canceller at full code
+    loaded = continued(step("loaded_rise", low_kick, high_kick, rx_low, high, SHORT), victim[0]["rise"], swing)
+    remove("loaded_rise", loaded, swing)
+    victim[FULL] = {"rise": loaded, "fall": continued(step("loaded_fall", high_kick, low_kick, high, rx_low, SHORT),
+                                                      victim[0]["fall"], -swing)}
+    for load in (0, FULL):
+        report(f"xtalk: victim at canceller {load:+d} {load:+d}: rise {victim[load]['rise'][SHORT_INDEX] * 1e3:.2f} "
+               f"and fall {victim[load]['fall'][SHORT_INDEX] * 1e3:.2f} mV {(SHORT + start) * 1e12:.0f} ps after "
+               f"the ramp, swing {swing * 1e3:.2f} mV from {rx_low * 1e3:.2f} mV")
+
+    # slicer clock crossings, folded on the clock period
+    phases = {}
+    for name in ("v(cko)", "v(ckob)"):
+        edges = crossings(time, vectors[name], vdd / 2, "rising")
+        if edges.size < 8:
+            raise XtalkError(f"{name} crosses mid-swing only {edges.size} times")
+        folded = np.unwrap(edges % lane.CLOCK / lane.CLOCK * 2 * np.pi)
+        phases[name] = float(np.mean(folded) / (2 * np.pi) * lane.CLOCK) % lane.CLOCK
+    return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, low_kick=low_kick,
+                     high_kick=high_kick, clock_phase=phases, drift=drifts)
+
+
+# superposition
+
+def fine_table(values, start=blocks.RESPONSE_START, step=blocks.RESPONSE_STEP, shift=0.0):
+    """A response table as (TAPS, SUB) slots from PRE samples before its source ramp, read shift
+    later; zero before the table and at its final value after it."""
+    values = np.asarray(values, dtype=float)
+    grid = start + step * np.arange(values.size)
+    times = (np.arange(TAPS * SUB) - PRE) * STEP + shift
+    return np.interp(times, grid, values, left=0.0, right=values[-1]).reshape(TAPS, SUB)
+
+
+def transitions(bits):
+    """Rises and falls of a stream that starts low, as 0/1 arrays by bit."""
+    step = np.diff(np.concatenate([[0], np.asarray(bits, dtype=np.int8)]))
+    return (step > 0).astype(float), (step < 0).astype(float)
+
+
+def convolve(train, table):
+    """Waveform slots (bit, sample) of one train of edges through one table of slots."""
+    slots = np.zeros((train.size, SUB))
+    for tap in range(table.shape[0]):
+        slots[tap:] += train[:train.size - tap, None] * table[tap][None, :]
+    return slots
+
+
+def load_of(left, right):
+    """Canceller load on rx_in in units of both banks at full code."""
+    return (abs(left) + abs(right)) / (2 * FULL)
+
+
+def victim_tables(responses, load):
+    """Victim steps less their final values, interpolated in load between the unloaded and the
+    fully loaded runs."""
+    tables = {}
+    for edge, final in (("rise", responses.swing), ("fall", -responses.swing)):
+        steps = [fine_table(responses.victim[key][edge]) for key in (0, FULL)]
+        tables[edge] = (1 - load) * steps[0] + load * steps[1] - final
+    return tables
+
+
+def cancel_shift():
+    """Time by which the canceller's tables lead this bench's, from their slower source ramp."""
+    from cosfex import canceller
+    return (canceller.LINE_EDGE - lane.LINE_EDGE) / 2
+
+
+def neighbour_tables(responses, parameters, side, code):
+    """FEXT and the canceller's added response at code, as slot tables."""
+    tables = {}
+    for edge in EDGES:
+        tables[edge] = fine_table(responses.fext[side][edge])
+        if code:
+            try:
+                added = parameters.cancel[side][str(code)][edge]
+            except KeyError:
+                raise XtalkError(f"the block runs hold no canceller response for {side} code {code}") from None
+            tables[edge] = tables[edge] + fine_table(added, parameters.response_start, parameters.response_step,
+                                                     cancel_shift())
+    return tables
+
 
 @dataclass(frozen=True)
-class RunEye:
-    """A run's DFE-conditioned eye at its best phase; phase is from the trained instants."""
+class Segment:
+    """Bits from first on, up to the next segment, with these codes and neighbours."""
+
+    first: int
+    cancel_left: int
+    cancel_right: int
+    toggling: bool
+
+
+def superpose(responses, parameters, patterns, segments, quarter=0):
+    """rx_in from edge responses, flat on the grid from FIRST_BIT - PRE * STEP.
+
+    An edge takes the tables of the segment it is launched in; a neighbour holds low in a segment
+    where it does not toggle.
+    """
+    victim, left, right = (np.asarray(bits, dtype=np.int8) for bits in patterns)
+    count = victim.size
+    owner = np.zeros(count, dtype=int)
+    for index, segment in enumerate(segments):
+        owner[segment.first:] = index
+    toggling = np.array([segments[index].toggling for index in owner])
+    wave = np.zeros((count, SUB))
+    streams = {"left": np.where(toggling, left, 0), "right": np.where(toggling, right, 0)}
+    edges = {"victim": transitions(victim), **{side: transitions(streams[side]) for side in SIDES}}
+    shift = quarter * SUB // 4
+    for index, segment in enumerate(segments):
+        mask = (owner == index).astype(float)
+
+        # victim edges of the segment, with its canceller load
+        tables = victim_tables(responses, load_of(segment.cancel_left, segment.cancel_right))
+        rises, falls = edges["victim"]
+        wave += convolve(rises * mask, tables["rise"]) + convolve(falls * mask, tables["fall"])
+
+        # neighbour edges, launched late by the skew
+        for side, code in (("left", segment.cancel_left), ("right", segment.cancel_right)):
+            tables = neighbour_tables(responses, parameters, side, code)
+            rises, falls = edges[side]
+            flat = (convolve(rises * mask, tables["rise"]) + convolve(falls * mask, tables["fall"])).ravel()
+            if shift:
+                flat = np.concatenate([np.zeros(shift), flat[:-shift]])
+            wave += flat.reshape(count, SUB)
+    wave += responses.rx_low + responses.swing * victim.astype(float)[:, None]
+    return wave.ravel()
+
+
+def grid_origin():
+    return FIRST_BIT - PRE * STEP
+
+
+# eyes
+
+@dataclass
+class Eye:
+    """A conditioned eye at its best phase, with its own least-squares h1.
+
+    offset is from the nominal instants, volts the samples over every offset tried.
+    """
 
     name: str
     height: float
-    phase: float
-    eye: conditioned.Eye
-    centre: float
-    instants: int
+    even: float
+    odd: float
+    h1: float
+    offset: float
+    offsets: np.ndarray
+    volts: np.ndarray
+    bits: np.ndarray
+    previous: np.ndarray
+    odd_phase: np.ndarray
 
 
-def phase_heights(eye):
-    """Height of the conditioned eye of each phase at every offset of the eye's grid."""
+def superposed_instants(responses, aperture, first, last):
+    """Effective sampling instants of both phases that see bits first to last, and their phase."""
+    start = FIRST_BIT + responses.centre + (first - 0.5) * UI
+    stop = FIRST_BIT + responses.centre + (last + 0.5) * UI
+    times, odd = [], []
+    for name, phase in (("v(cko)", 0), ("v(ckob)", 1)):
+        base = responses.clock_phase[name] + aperture
+        count = np.arange(math.ceil((start - base) / lane.CLOCK), math.floor((stop - base) / lane.CLOCK) + 1)
+        times.append(base + count * lane.CLOCK)
+        odd.append(np.full(count.size, phase))
+    order = np.argsort(np.concatenate(times))
+    return np.concatenate(times)[order], np.concatenate(odd)[order].astype(bool)
+
+
+def run_instants(time, vectors, vdd, aperture, start, stop):
+    """Effective sampling instants of a run between start and stop, from its own clock crossings."""
+    times, odd = [], []
+    for name, phase in (("v(cko)", 0), ("v(ckob)", 1)):
+        found = crossings(time, vectors[name], vdd / 2, "rising") + aperture
+        found = found[(found >= start) & (found <= stop)]
+        times.append(found)
+        odd.append(np.full(found.size, phase))
+    order = np.argsort(np.concatenate(times))
+    return np.concatenate(times)[order], np.concatenate(odd)[order].astype(bool)
+
+
+def bits_seen(instants, centre):
+    """Index of the bit whose eye centre lies nearest each instant, and the mean offset from the
+    instants to those centres."""
+    seen = np.rint((instants - FIRST_BIT - centre) / UI).astype(int)
+    return seen, float(np.mean(FIRST_BIT + centre + seen * UI - instants))
+
+
+def sample(flat, instants, offsets):
+    """The flat grid read at every instant moved by every offset (in grid steps): (offsets, instants)."""
+    position = (instants - grid_origin()) / STEP
+    lower = np.floor(position).astype(int)
+    fraction = position - lower
+    index = lower[None, :] + offsets[:, None]
+    if index.min() < 0 or index.max() + 1 >= flat.size:
+        raise XtalkError("the eye's instants run off the superposed waveform")
+    return flat[index] * (1 - fraction) + flat[index + 1] * fraction
+
+
+def phase_heights(volts, bits, previous, odd, h1=None):
+    """Heights of the even and odd conditioned eyes at each offset, and the h1 used.
+
+    Without h1, each offset gets its own least-squares h1 from rx_in = level + main * d(n) +
+    h1 * d(n-1), with d = +-1.
+    """
+    symbols = 2.0 * bits - 1.0
+    before = 2.0 * previous - 1.0
+    if h1 is None:
+        design = np.column_stack([np.ones(bits.size), symbols, before])
+        h1 = np.linalg.lstsq(design, volts.T, rcond=None)[0][2]
+    else:
+        h1 = np.full(volts.shape[0], float(h1))
+    conditioned = volts - h1[:, None] * before[None, :]
     heights = []
-    for traces, bits in ((eye.even_traces, eye.even_bits), (eye.odd_traces, eye.odd_bits)):
-        heights.append(traces[bits == 1].min(axis=0) - traces[bits == 0].max(axis=0))
-    return heights[0], heights[1]
+    for phase in (~odd, odd):
+        ones, zeros = phase & (bits == 1), phase & (bits == 0)
+        if not ones.any() or not zeros.any():
+            raise XtalkError("a phase of the eye sees no ones or no zeros")
+        heights.append(conditioned[:, ones].min(axis=1) - conditioned[:, zeros].max(axis=1))
+    return heights[0], heights[1], h1
 
 
-def best_offset(offsets, even, odd, low, high):
-    """Offset in [low, high] that maximises the worse of the two phases' heights, and that height.
-
-    One delay code moves both phases, so they share the offset. Of equal heights the one nearest
-    the middle of the range wins.
-    """
-    offsets = np.asarray(offsets, dtype=float)
-    inside = np.flatnonzero((offsets >= low) & (offsets <= high))
-    if inside.size == 0:
-        raise XtalkError(f"no offset of the eye lies between {low * 1e12:.1f} and {high * 1e12:.1f} ps")
-    worse = np.minimum(even, odd)[inside]
-    top = inside[worse == worse.max()]
-    chosen = top[np.argmin(np.abs(offsets[top] - (low + high) / 2))]
-    return float(offsets[chosen]), float(min(even[chosen], odd[chosen]))
+def best_offset(even, odd):
+    """Index of the offset at which the worse phase opens most; of equal ones, the middle one."""
+    worse = np.minimum(even, odd)
+    top = np.flatnonzero(worse == worse.max())
+    return int(top[np.argmin(np.abs(top - (even.size - 1) / 2))])
 
 
-def eye_instants(time, vectors, vdd, aperture, start, stop):
-    """Effective sampling instants of both phases between start and stop: clock crossings plus aperture."""
-    even = crossings(time, vectors["v(cko)"], vdd / 2, "rising") + aperture
-    odd = crossings(time, vectors["v(ckob)"], vdd / 2, "rising") + aperture
-    return even[(even > start) & (even < stop)], odd[(odd > start) & (odd < stop)]
+def open_eye(name, volts, bits, previous, odd, offsets, h1=None):
+    even_heights, odd_heights, h1s = phase_heights(volts, bits, previous, odd, h1)
+    best = best_offset(even_heights, odd_heights)
+    height = float(min(even_heights[best], odd_heights[best]))
+    if height <= 0:
+        raise XtalkError(f"{name}: the conditioned eye is closed at every phase (best {height * 1e3:.2f} mV)")
+    return Eye(name=name, height=height, even=float(even_heights[best]), odd=float(odd_heights[best]),
+               h1=float(h1s[best]), offset=float(offsets[best] * STEP), offsets=offsets, volts=volts,
+               bits=bits, previous=previous, odd_phase=odd)
 
 
-def measure(name, time, vectors, victim, vdd, aperture):
-    """A run's conditioned eye, at the phase within half a UI of the eye centre that opens it most.
+def eye_offsets(middle):
+    """Grid offsets from the nominal instants that span one UI about the eye's centre."""
+    return np.arange(int(round((middle - UI / 2) / STEP)), int(round((middle + UI / 2) / STEP)) + 1)
 
-    The bits that the instants see come from where rx_in shows the victim's pattern best. The eye
-    is conditioned with the trained h1 of the DACs in place.
-    """
-    rx_in = vectors["v(rx_in)"]
-    try:
-        level, tap = lane.cursor_fit(time, rx_in, victim, FIRST_BIT, HISTORY)
-        delay, misses, count = lane.pattern_delay(time, rx_in, victim, FIRST_BIT, level, tap, first=HISTORY)
-    except lane.LaneError as error:
-        raise XtalkError(f"{name}: {error}") from None
-    if misses > count // 50:
-        raise XtalkError(f"{name}: rx_in does not show the victim's bits ({misses} of {count} miss at best)")
 
-    # keep instants that see sent bits and stay inside the run when widened by the search
-    arrival = FIRST_BIT + delay + UI / 2
-    start = max(arrival + HISTORY * UI, time[0] + 3 * UI)
-    stop = min(arrival + (victim.size - TAIL_BITS) * UI, time[-1] - 3 * UI)
-    even, odd = eye_instants(time, vectors, vdd, aperture, start, stop)
-    both = np.sort(np.concatenate([even, odd]))
-    if both.size < 2 * lane.PRBS7_PERIOD:
-        raise XtalkError(f"{name}: only {both.size} sampling instants fall inside the eye window")
-    seen = np.rint((both - arrival) / UI).astype(int)
-    phase = np.isin(both, odd).astype(int)
-    for label, index in (("even", 0), ("odd", 1)):
-        covered = lane.phase_positions(seen[1:], phase[1:] == index)
-        if covered.size != lane.PRBS7_PERIOD:
-            raise XtalkError(f"{name}: the {label} phase sees {covered.size} of the "
-                             f"{lane.PRBS7_PERIOD} PRBS7 positions")
-    bits = victim[seen]
-    centre = float(np.mean(arrival + seen * UI - both))
+@dataclass
+class Window:
+    """Instants of one eye, the bits they see and the offsets to try."""
 
-    # average the thresholds in place
-    window = (time > start) & (time < stop)
-    high = float(np.mean(vectors["v(thr_hi)"][window]))
-    low = float(np.mean(vectors["v(thr_lo)"][window]))
-    vref, h1 = (high + low) / 2, (high - low) / 2
+    instants: np.ndarray
+    odd: np.ndarray
+    bits: np.ndarray
+    previous: np.ndarray
+    offsets: np.ndarray
 
-    # sweep the phase, then take the eye at the best one
-    try:
-        swept = conditioned.conditioned_eye(time, rx_in, even, odd, bits[phase == 0], bits[phase == 1], vref, h1, ui=UI)
-        heights = phase_heights(swept)
-        offset, height = best_offset(swept.offsets, *heights, centre - UI / 2, centre + UI / 2)
-        eye = conditioned.conditioned_eye(time, rx_in, even + offset, odd + offset, bits[phase == 0],
-                                          bits[phase == 1], vref, h1, ui=UI)
-    except conditioned.EyeError as error:
-        raise XtalkError(f"{name}: {error}") from None
-    if eye.height <= 0:
-        raise XtalkError(f"{name}: the conditioned eye is closed at every phase (best "
-                         f"{eye.height * 1e3:.2f} mV at {offset * 1e12:+.1f} ps), so training could place "
-                         "no phase on it")
-    return RunEye(name=name, height=eye.height, phase=offset, eye=eye, centre=centre, instants=both.size)
 
+def window(instants, odd, victim, centre, first, last):
+    seen, middle = bits_seen(instants, centre)
+    chosen = (seen >= first) & (seen <= last)
+    if np.count_nonzero(chosen) < 32:
+        raise XtalkError(f"only {np.count_nonzero(chosen)} instants see bits {first} to {last}")
+    seen = seen[chosen]
+    return Window(instants=instants[chosen], odd=odd[chosen], bits=victim[seen].astype(int),
+                  previous=victim[seen - 1].astype(int), offsets=eye_offsets(middle))
+
+
+def superposed_eye(name, flat, responses, frame, h1=None):
+    """Eye of a superposed waveform, with the slicers' kickback added at each sample."""
+    volts = sample(flat, frame.instants, frame.offsets)
+    moments = frame.instants[None, :] + frame.offsets[:, None] * STEP
+    volts = volts + responses.kick(moments, volts)
+    return open_eye(name, volts, frame.bits, frame.previous, frame.odd, frame.offsets, h1)
+
+
+def run_eye(name, flat, frame, h1=None):
+    return open_eye(name, sample(flat, frame.instants, frame.offsets), frame.bits, frame.previous, frame.odd,
+                    frame.offsets, h1)
+
+
+# losses
 
 def loss_ratio(quiet, trained, off):
-    """(H_quiet - H_trained) / (H_quiet - H_off); the denominator must be positive."""
+    """(H_quiet - H_trained) / (H_quiet - H_off); the loss with the canceller off must be positive."""
     lost = quiet - off
     if not lost > 0:
         raise XtalkError(f"the eye with the canceller off ({off * 1e3:.2f} mV) is no lower than the quiet "
@@ -248,87 +571,245 @@ def loss_ratio(quiet, trained, off):
     return (quiet - trained) / lost
 
 
-def worst_ratio(heights):
-    """The loss ratio of each skew from the run heights by name, and the worse of them."""
-    ratios = {label: loss_ratio(heights["quiet"], heights[f"trained_{label}"], heights[f"off_{label}"])
-              for label in SKEWS}
-    return max(ratios.values()), ratios
+def worst_skew(ratios):
+    """The skew whose ratio is highest; of equal ones, the first."""
+    if not ratios:
+        raise XtalkError("no skew gave a loss ratio")
+    worst = max(ratios.values())
+    return next(key for key, value in ratios.items() if value == worst)
+
+
+def compare(superposed, full, tolerance=TOLERANCE):
+    """Differences of each height and loss, superposition less full run, by name; fails on any
+    beyond tolerance."""
+    missing = [name for name in SEGMENTS if name not in superposed or name not in full]
+    if missing:
+        raise XtalkError(f"the check lacks the {', '.join(missing)} eye")
+    differences = {f"{name}_height": superposed[name] - full[name] for name in SEGMENTS}
+    for name in ("off", "trained"):
+        differences[f"{name}_loss"] = ((superposed["quiet"] - superposed[name]) - (full["quiet"] - full[name]))
+    beyond = {name: value for name, value in differences.items() if not abs(value) <= tolerance}
+    return differences, beyond
 
 
 # bench
 
-def simulate(corner, codes, setup, clock_delay, stop, bits=BITS, report=print):
-    report(f"xtalk: {setup.name}, canceller {setup.cancel_left:+d} {setup.cancel_right:+d}, neighbours "
-           f"{'toggling' if setup.toggling else 'quiet'} {setup.skew * 1e12:+.2f} ps, {bits} bits, "
-           f"stop {stop * 1e9:.2f} ns")
-    done = run_spice(corner.sub(f"xtalk_{setup.name}"), "xtalk", deck(corner, codes, setup, clock_delay, stop, bits),
-                     raw="xtalk.raw", report=report)
-    try:
-        time, vectors = read_raw(done.raw, REQUIRED)
-    except RawError as error:
-        raise XtalkError(f"{setup.name}: {error}") from None
-    if time[-1] < stop * 0.999:
-        raise XtalkError(f"{setup.name}: the transient stopped at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
-    return time, vectors, done.cpu_seconds
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(corner, parameters, codes, bits=BITS, report=print):
-    """The five runs at the trained codes; returns the figures, with the CPU of the runs."""
-    phase = trained_phase(parameters, codes)
-    clock_delay = FIRST_BIT + phase - parameters.aperture
-    stop = FIRST_BIT + flight(parameters) + (bits + 4) * UI
-    report(f"xtalk: trained codes {codes}")
-    report(f"xtalk: trained instant {phase * 1e12:.1f} ps after the launch, aperture "
-           f"{parameters.aperture * 1e12:.1f} ps")
-    victim = patterns(bits)[0]
-    eyes, cpu = {}, 0.0
-    for setup in setups(codes):
-        time, vectors, seconds = simulate(corner, codes, setup, clock_delay, stop, bits, report)
-        cpu += seconds
-        measured = measure(setup.name, time, vectors, victim, corner.vdd, parameters.aperture)
-        eyes[setup.name] = measured
-        report(f"xtalk: {setup.name} eye {measured.height * 1e3:.2f} mV at {measured.phase * 1e12:+.2f} ps "
-               f"(even {measured.eye.height_even * 1e3:.2f} mV, odd {measured.eye.height_odd * 1e3:.2f} mV, "
-               f"width {measured.eye.width:.3f} UI, centre {measured.centre * 1e12:+.1f} ps) over "
-               f"{measured.instants} UI, {seconds:.0f} CPU s")
+def train_skews(corner, parameters, report=print):
+    """The logic trained on the model at each skew; returns each skew's codes and the CPU."""
+    from cosfex import train as training
+    from cosfex.bench import lane_codes
 
-    worst, ratios = worst_ratio({name: measured.height for name, measured in eyes.items()})
-    figures = {"fext_loss_ratio": worst}
-    for label, value in ratios.items():
-        figures[f"fext_loss_ratio_{label}"] = value
-    for name in RUNS:
-        figures[f"eye_height_{name}_mv"] = eyes[name].height * 1e3
-        figures[f"eye_phase_{name}_ps"] = eyes[name].phase * 1e12
-    skew = max(ratios, key=ratios.get)
+    simulator = training.Simulator(corner.sub("train"))
+    codes, seconds = {}, 0.0
+    for quarter in QUARTERS:
+        report(f"xtalk: training the logic on the model with the neighbours {quarter}/4 UI late")
+        result = training.train(parameters, skew=skew_of(quarter), wakes=[], name=f"xtalk_{label(quarter)}",
+                                simulator=simulator)
+        seconds += result.cpu_seconds
+        for failure in result.failures:
+            report(f"xtalk: training: {failure}")
+        if not result.reached:
+            raise XtalkError(f"training at {quarter}/4 UI did not reach error-free data in the model")
+        codes[quarter] = lane_codes(parameters, result.codes)
+        report(f"xtalk: {label(quarter)} trained canceller {codes[quarter].cancel_left:+d} "
+               f"{codes[quarter].cancel_right:+d}, h1 {(codes[quarter].thr_hi - codes[quarter].thr_lo) / 2:.1f} "
+               f"codes, delay {codes[quarter].delay}, {result.cpu_seconds:.1f} CPU s")
+    return codes, seconds
+
+
+def check_plan(vdd, codes, patterns):
+    """The check run's sources and code steps: quiet, off and trained segments on the bench's lines."""
+    victim, left, right = patterns
+    segments = [Segment(0, 0, 0, False), Segment(SEGMENT, 0, 0, True),
+                Segment(2 * SEGMENT, codes.cancel_left, codes.cancel_right, True)]
+    toggling = np.arange(victim.size) >= SEGMENT
+    levels = {"victim": lane.pwl_bits(victim, FIRST_BIT, UI, lane.LINE_EDGE, 0.0, vdd)}
+    for side, bits in (("left", left), ("right", right)):
+        levels[side] = lane.pwl_bits(np.where(toggling, bits, 0), FIRST_BIT, UI, lane.LINE_EDGE, 0.0, vdd)
+    schedule = [(0.0, 0, 0), (FIRST_BIT + 2 * SEGMENT * UI, codes.cancel_left, codes.cancel_right)]
+    return levels, schedule, segments
+
+
+def check_run(corner, parameters, codes, responses, delay, report=print):
+    """One full run of the quiet, off and trained segments at skew 0, against its superposition."""
+    count = 3 * SEGMENT + TAIL
+    patterns = margin_patterns(count)
+    levels, schedule, segments = check_plan(corner.vdd, codes, patterns)
+    stop = FIRST_BIT + responses.centre + (count + 1) * UI
+    report(f"xtalk: check run, {count} bits at skew 0: {SEGMENT} quiet, {SEGMENT} off, {SEGMENT} trained at "
+           f"{codes.cancel_left:+d} {codes.cancel_right:+d}")
+    time, vectors, seconds = simulate(corner, "check", deck(corner, codes, levels, schedule, delay, stop, "check"),
+                                      stop, report)
+    flat_full = np.interp(grid_origin() + STEP * np.arange(count * SUB), time, vectors["v(rx_in)"])
+    flat_superposed = superpose(responses, parameters, patterns, segments)
+    instants, odd = run_instants(time, vectors, corner.vdd, parameters.aperture, FIRST_BIT, stop - UI)
+    full, superposed, eyes = {}, {}, {}
+    for index, name in enumerate(SEGMENTS):
+        first = segments[index].first + GUARD
+        last = (segments[index + 1].first if index + 1 < len(segments) else count - TAIL) - 1
+        frame = window(instants, odd, patterns[0], responses.centre, first, last)
+        eyes[name] = (run_eye(f"check {name}", flat_full, frame), superposed_eye(f"check {name}", flat_superposed,
+                                                                                  responses, frame))
+        full[name], superposed[name] = eyes[name][0].height, eyes[name][1].height
+        report(f"xtalk: check {name}: full run {full[name] * 1e3:.2f} mV at {eyes[name][0].offset * 1e12:+.1f} ps, "
+               f"superposition {superposed[name] * 1e3:.2f} mV at {eyes[name][1].offset * 1e12:+.1f} ps, over "
+               f"{frame.bits.size} instants")
+    differences, beyond = compare(superposed, full)
+    for name, value in differences.items():
+        report(f"xtalk: check {name}, superposition less full run: {value * 1e3:+.2f} mV")
+    return differences, beyond, eyes, seconds
+
+
+def run(corner, parameters, report=print):
+    """Bench xtalk after the block runs; returns its figures, with the CPU it spent."""
+    started = cpu_now()
+    cpu = {}
+
+    # train at every skew
+    codes, cpu["training"] = train_skews(corner, parameters, report)
+    base = codes[0]
+    delay = clock_delay(parameters, base)
+
+    # edge responses of the two-block bench
+    levels, schedule, stop = edge_plan(corner.vdd)
+    report(f"xtalk: edge run, {len(EVENTS)} edges, highs of {DWELL * 1e12:.0f} ps, stop {stop * 1e9:.2f} ns")
+    time, vectors, cpu["edge_run"] = simulate(corner, "edges", deck(corner, base, levels, schedule, delay, stop,
+                                                                    "edges"), stop, report)
+    responses = edge_responses(time, vectors, corner.vdd, report)
+    blocks.check_drift("xtalk edges", responses.drift, report)
+    plot_responses(corner.folder / "xtalk_responses.png", responses, parameters, codes)
+
+    # superposed eyes at every skew
+    before = cpu_now()
+    count = BITS + HISTORY + TAIL
+    patterns = margin_patterns(count)
+    instants, odd = superposed_instants(responses, parameters.aperture, HISTORY, count - TAIL - 1)
+    frame = window(instants, odd, patterns[0], responses.centre, HISTORY, count - TAIL - 1)
+    report(f"xtalk: {frame.bits.size} instants of PRBS31 a skew, {frame.offsets.size} phases each")
+    quiet = superposed_eye("quiet", superpose(responses, parameters, patterns, [Segment(0, 0, 0, False)]),
+                           responses, frame)
+    report(f"xtalk: quiet {quiet.height * 1e3:.2f} mV at {quiet.offset * 1e12:+.1f} ps, h1 {quiet.h1 * 1e3:.2f} mV")
+    figures, eyes, ratios = {}, {"quiet": quiet}, {}
+    for quarter in QUARTERS:
+        name = label(quarter)
+        trained_codes = codes[quarter]
+        for kind, left, right in (("off", 0, 0), ("trained", trained_codes.cancel_left, trained_codes.cancel_right)):
+            flat = superpose(responses, parameters, patterns, [Segment(0, left, right, True)], quarter)
+            eyes[f"{kind}_{name}"] = superposed_eye(f"{kind} {quarter}/4 UI", flat, responses, frame)
+        off, trained = eyes[f"off_{name}"], eyes[f"trained_{name}"]
+        ratios[quarter] = loss_ratio(quiet.height, trained.height, off.height)
+        report(f"xtalk: {name}: codes {trained_codes.cancel_left:+d} {trained_codes.cancel_right:+d}, quiet "
+               f"{quiet.height * 1e3:.2f}, off {off.height * 1e3:.2f}, trained {trained.height * 1e3:.2f} mV, "
+               f"losses off {(quiet.height - off.height) * 1e3:.2f} and trained "
+               f"{(quiet.height - trained.height) * 1e3:.2f} mV, ratio {ratios[quarter]:.3f} "
+               f"(h1 {quiet.h1 * 1e3:.1f} / {off.h1 * 1e3:.1f} / {trained.h1 * 1e3:.1f} mV, phases "
+               f"{off.offset * 1e12:+.1f} / {trained.offset * 1e12:+.1f} ps)")
+        figures[f"cancel_left_{name}"] = trained_codes.cancel_left
+        figures[f"cancel_right_{name}"] = trained_codes.cancel_right
+        figures[f"eye_height_off_{name}_mv"] = off.height * 1e3
+        figures[f"eye_height_trained_{name}_mv"] = trained.height * 1e3
+        figures[f"loss_off_{name}_mv"] = (quiet.height - off.height) * 1e3
+        figures[f"loss_trained_{name}_mv"] = (quiet.height - trained.height) * 1e3
+        figures[f"fext_loss_ratio_{name}"] = ratios[quarter]
+    figures["eye_height_quiet_mv"] = quiet.height * 1e3
+    worst = worst_skew(ratios)
+    cpu["superposition"] = cpu_now() - before
+    report(f"xtalk: worst skew {worst}/4 UI, ratio {ratios[worst]:.3f}; skew 0 ratio {ratios[0]:.3f}")
+
+    # check the superposition on one full run
+    differences, beyond, checks, cpu["check_run"] = check_run(corner, parameters, base, responses, delay, report)
+    for name, value in differences.items():
+        figures[f"check_{name}_mv"] = value * 1e3
     path = corner.folder / "xtalk_eyes.png"
-    plot_eyes(path, [eyes["quiet"], eyes[f"trained_{skew}"], eyes[f"off_{skew}"]],
-              f"bench xtalk at {corner.name}, schematic, {bits} bits a run, neighbours {skew}, "
-              f"loss ratio {ratios[skew]:.3f}")
+    plot_eyes(path, eyes, checks, ratios, worst, f"bench xtalk at {corner.name}, {revision()}, schematic: "
+              f"{frame.bits.size} superposed bits a skew and one {3 * SEGMENT + TAIL}-bit check run")
     report(f"xtalk: eyes plotted to {path}")
-    report(f"xtalk: {bits} bits a run, five runs, {cpu:.0f} CPU s")
+    cpu["all"] = cpu_now() - started
+    report("xtalk: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
+    if beyond:
+        raise XtalkError("the superposition misses the full run by more than "
+                         f"{TOLERANCE * 1e3:.0f} mV: " + ", ".join(f"{name} {value * 1e3:+.2f} mV"
+                                                               for name, value in beyond.items()))
+    figures = {"fext_loss_ratio": ratios[worst], "fext_worst_skew_ui": worst / 4, **figures}
 
-    # hand the runs' CPU to bench.main under the name it adds
-    figures["deck_cpu_seconds"] = cpu
+    # hand the CPU after the block runs to bench.main under the name it adds
+    figures["deck_cpu_seconds"] = cpu["all"]
     return figures
 
 
-def plot_eyes(path, eyes, title, traces=300):
+def revision():
+    """The commit the bench runs on, marked when the tree differs from it."""
+    try:
+        done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                              text=True, check=True, timeout=30)
+    except (OSError, subprocess.SubprocessError):
+        return "commit unknown"
+    return f"commit {done.stdout.strip()}"
+
+
+# plots
+
+def plot_responses(path, responses, parameters, codes):
     from matplotlib.figure import Figure
 
-    figure = Figure(figsize=(9, 3), dpi=90, layout="constrained")
-    axes = figure.subplots(1, len(eyes), sharey=True, squeeze=False)[0]
-    for axis, measured in zip(axes, eyes):
-        eye = measured.eye
-        offsets = eye.offsets * 1e12
-        for phase_traces, bits in ((eye.even_traces, eye.even_bits), (eye.odd_traces, eye.odd_bits)):
-            stride = max(1, len(phase_traces) // traces)
-            for trace, bit in zip(phase_traces[::stride], bits[::stride]):
-                axis.plot(offsets, trace * 1e3, color="tab:red" if bit else "tab:blue", linewidth=0.3, alpha=0.3)
-        axis.axvline(0, color="black", linewidth=0.6, linestyle=":")
-        axis.set_title(f"{measured.name}: {measured.height * 1e3:.1f} mV at {measured.phase * 1e12:+.1f} ps",
-                       fontsize=8)
-        axis.set_xlabel("offset from the run's best phase (ps)", fontsize=7)
-        axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("conditioned rx_in (mV)", fontsize=7)
+    figure = Figure(figsize=(9, 6), dpi=90, layout="constrained")
+    top, bottom = figure.subplots(2, 1)
+    delay = (blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(responses.victim[0]["rise"].size)) * 1e12
+    for load in (0, FULL):
+        top.plot(delay, responses.victim[load]["rise"] * 1e3, label=f"victim rise, canceller {load}")
+        top.plot(delay, -responses.victim[load]["fall"] * 1e3, label=f"victim fall negated, canceller {load}")
+    fine = (np.arange(TAPS * SUB) - PRE) * STEP * 1e12
+    for side in SIDES:
+        bottom.plot(delay, responses.fext[side]["rise"] * 1e3, label=f"{side} FEXT rise")
+        code = codes[0].cancel_left if side == "left" else codes[0].cancel_right
+        total = neighbour_tables(responses, parameters, side, code)["rise"].ravel()
+        bottom.plot(fine, total * 1e3, label=f"{side} rise with canceller {code:+d}")
+    top.set_ylabel("rx_in change (mV)")
+    bottom.set_ylabel("rx_in change (mV)")
+    bottom.set_xlabel("time from the source ramp (ps)")
+    for axis in (top, bottom):
+        axis.grid(linewidth=0.3)
+        axis.legend(fontsize=7)
+    figure.savefig(path)
+
+
+def eye_panel(axis, eye, title, traces=200):
+    h1 = eye.h1
+    conditioned = eye.volts - h1 * (2.0 * eye.previous - 1.0)[None, :]
+    offsets = eye.offsets * STEP * 1e12
+    stride = max(1, eye.bits.size // traces)
+    for index in range(0, eye.bits.size, stride):
+        axis.plot(offsets, conditioned[:, index] * 1e3, color="tab:red" if eye.bits[index] else "tab:blue",
+                  linewidth=0.3, alpha=0.3)
+    axis.axvline(eye.offset * 1e12, color="black", linewidth=0.6, linestyle=":")
+    axis.set_title(f"{title}: {eye.height * 1e3:.1f} mV", fontsize=7)
+    axis.tick_params(labelsize=6)
+
+
+def plot_eyes(path, eyes, checks, ratios, worst, title):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(10, 5.5), dpi=80, layout="constrained")
+    axes = figure.subplots(3, 4, sharey=True)
+    eye_panel(axes[0, 0], eyes["quiet"], "quiet")
+    for column, name in enumerate(SEGMENTS[::-1][:3], start=1):
+        full, superposed = checks[name]
+        eye_panel(axes[0, column], full, f"check {name}, full run (superposed {superposed.height * 1e3:.1f})")
+    for column, quarter in enumerate(QUARTERS):
+        name = label(quarter)
+        eye_panel(axes[1, column], eyes[f"off_{name}"], f"off, {quarter}/4 UI late")
+        mark = " (worst)" if quarter == worst else ""
+        eye_panel(axes[2, column], eyes[f"trained_{name}"], f"trained, {quarter}/4 UI, ratio "
+                  f"{ratios[quarter]:.2f}{mark}")
+    for axis in axes[2]:
+        axis.set_xlabel("offset from the trained instant (ps)", fontsize=6)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("conditioned rx_in (mV)", fontsize=6)
     figure.suptitle(title, fontsize=8)
     figure.savefig(path)
