@@ -28,15 +28,19 @@ PRE = SUB // 2
 
 # edge run: each line rises and holds for DWELL, so its slow tail is measured, then falls and
 # rests for WINDOW
-FIRST_EVENT = 0.35e-9
+FIRST_EVENT = 1.0e-9
 WINDOW = 10 * UI
-DWELL = 32 * UI
+DWELL = 24 * UI
 EVENTS = (("victim_rise", DWELL), ("victim_fall", WINDOW), ("left_rise", DWELL), ("left_fall", WINDOW),
-          ("right_rise", DWELL), ("right_fall", 2 * WINDOW), ("loaded_rise", WINDOW), ("loaded_fall", WINDOW))
+          ("right_rise", DWELL), ("right_fall", 2 * WINDOW), ("loaded_rise", 2 * WINDOW), ("loaded_fall", WINDOW),
+          ("leftfull_rise", WINDOW), ("leftfull_fall", WINDOW), ("rightfull_rise", WINDOW),
+          ("rightfull_fall", WINDOW))
+LINES = {"victim": ("victim", "loaded"), "left": ("left", "leftfull"), "right": ("right", "rightfull")}
 SHORT = WINDOW + blocks.RESPONSE_START
 LONG = DWELL + blocks.RESPONSE_START
 TAPS = math.ceil((PRE * STEP + LONG) / UI)
 SHORT_INDEX = int(round(SHORT / blocks.RESPONSE_STEP))
+SMOOTH_FROM = 400e-12
 
 # check run: quiet, off and trained segments, each eye after a guard
 FIRST_BIT = 0.3e-9
@@ -172,10 +176,11 @@ def edge_events():
 
 
 def edge_plan(vdd):
-    """Each line's source, one edge an event, and the canceller at full code for the loaded edges."""
+    """Each line's source, one edge an event, and the canceller at full code from one WINDOW before the
+    loaded victim edges on."""
     events = edge_events()
     levels = {}
-    for line, prefix in (("victim", ("victim", "loaded")), ("left", ("left",)), ("right", ("right",))):
+    for line, prefix in LINES.items():
         points = [(0.0, 0.0)]
         for name, moment in events.items():
             if name.split("_")[0] in prefix:
@@ -183,7 +188,7 @@ def edge_plan(vdd):
                 points += [(moment, vdd - vdd * high), (moment + lane.LINE_EDGE, vdd * high)]
         levels[line] = points
     schedule = [(0.0, 0, 0), (events["loaded_rise"] - WINDOW, FULL, FULL)]
-    return levels, schedule, events["loaded_fall"] + WINDOW
+    return levels, schedule, events[EVENTS[-1][0]] + WINDOW
 
 
 @dataclass
@@ -192,16 +197,17 @@ class Responses:
     grid of blocks.RESPONSE_START and RESPONSE_STEP.
 
     victim[load][edge] is the victim's step at canceller code 0 (load 0) or FULL on both sides,
-    settled at +-swing; fext[side][edge] the neighbour's, settled at 0. low_kick and high_kick are
-    the slicers' kickback at the victim's two levels.
+    settled at +-swing; fext[side][edge] the neighbour's, settled at 0, and cancel[side][edge]
+    what the canceller adds to it at code FULL. kicks[(load, level)] is the slicers' kickback
+    with the victim low (level 0) or high (1) at either load.
     """
 
     rx_low: float
     swing: float
     victim: dict
     fext: dict
-    low_kick: blocks.Kickback
-    high_kick: blocks.Kickback
+    cancel: dict
+    kicks: dict
     clock_phase: dict
     drift: dict
 
@@ -214,16 +220,40 @@ class Responses:
             raise XtalkError("the victim rise never reaches half its swing")
         return blocks.RESPONSE_START + half[0] * blocks.RESPONSE_STEP + UI / 2
 
-    def kick(self, times, volts):
-        """Kickback at each time for the rx_in level there, blended between the two levels."""
+    def kick(self, times, volts, load=0.0):
+        """Kickback at each time for the rx_in level there and the canceller load, blended between
+        the measured levels and loads."""
         progress = np.clip((volts - self.rx_low) / self.swing, 0.0, 1.0)
-        return (1 - progress) * self.low_kick(times) + progress * self.high_kick(times)
+        low = (1 - load) * self.kicks[(0, 0)](times) + load * self.kicks[(FULL, 0)](times)
+        high = (1 - load) * self.kicks[(0, 1)](times) + load * self.kicks[(FULL, 1)](times)
+        return (1 - progress) * low + progress * high
 
 
 def continued(short, long, final):
     """A short table carried on by the slow tail of a long one, settled at final."""
     table = np.concatenate([short, short[-1] + long[short.size:] - long[short.size - 1]])
-    return blocks.settle(table, final)
+    return blocks.settle(smoothed(table), final)
+
+
+def smoothed(table):
+    """A table whose tail, after SMOOTH_FROM, is filtered by 2 B - B B, with B the average over one
+    slicer clock period.
+
+    What the kickback leaves in a table is locked to the clock, and edges launched on the bit
+    grid would add it up over a long pattern. B removes it, and the second pass takes back B's
+    bias on the tail's curvature.
+    """
+    width = int(round(lane.CLOCK / blocks.RESPONSE_STEP))
+    start = int(round((SMOOTH_FROM - blocks.RESPONSE_START) / blocks.RESPONSE_STEP))
+
+    def box(values):
+        padded = np.concatenate([np.full(width, values[0]), values, np.full(width, values[-1])])
+        return np.convolve(padded, np.ones(width) / width, mode="same")[width:-width]
+
+    once = box(table)
+    average = 2 * once - box(once)
+    blend = np.clip((np.arange(table.size) - start) / (width / 2), 0.0, 1.0)
+    return (1 - blend) * table + blend * average
 
 
 def edge_responses(time, vectors, vdd, report=print):
@@ -251,9 +281,12 @@ def edge_responses(time, vectors, vdd, report=print):
         nonlocal volts
         volts = volts - np.interp(grid - events[name], table_time, table - final, left=0.0, right=0.0)
 
-    # The kickback at each victim level is folded where rx_in has been still longest: after the
-    # operating point, and at the end of the long high.
+    # The kickback at each victim level is folded where rx_in has been still longest: before the
+    # first edge, at the end of the long high, and with the canceller at full code before and after
+    # its rise. The slicers need most of a nanosecond after the operating point before their
+    # kickback repeats.
     low_kick, high_kick = quiet("victim_rise"), quiet("victim_fall")
+    kicks = {(0, 0): low_kick, (0, 1): high_kick, (FULL, 0): quiet("loaded_rise"), (FULL, 1): quiet("loaded_fall")}
     rx_low = blocks._mean(grid, volts - low_kick(grid), events["victim_rise"] + start - blocks.QUIET,
                           events["victim_rise"] + start)
     high = blocks._mean(grid, volts - high_kick(grid), events["victim_fall"] + start - blocks.QUIET,
@@ -264,7 +297,7 @@ def edge_responses(time, vectors, vdd, report=print):
 
     # victim steps, the short ones carried on by the long rise
     rise = step("victim_rise", low_kick, high_kick, rx_low, high, LONG)
-    victim = {0: {"rise": blocks.settle(rise, swing),
+    victim = {0: {"rise": blocks.settle(smoothed(rise), swing),
                   "fall": continued(step("victim_fall", high_kick, low_kick, high, rx_low, SHORT), -rise, -swing)}}
     remove("victim_fall", victim[0]["fall"], -swing)
 
@@ -274,7 +307,8 @@ def edge_responses(time, vectors, vdd, report=print):
         names = {edge: f"{side}_{edge}" for edge in EDGES}
         tables = {edge: step(names[edge], low_kick, low_kick, rx_low, rx_low + 1.0, LONG if edge == "rise" else SHORT)
                   for edge in EDGES}
-        fext[side] = {"rise": blocks.settle(tables["rise"], 0.0), "fall": continued(tables["fall"], -tables["rise"], 0.0)}
+        fext[side] = {"rise": blocks.settle(smoothed(tables["rise"]), 0.0),
+                      "fall": continued(tables["fall"], -tables["rise"], 0.0)}
         remove(names["fall"], fext[side]["fall"], 0.0)
         rise = tables["rise"]
         report(f"xtalk: {side} at rx_in: rise {rise.min() * 1e3:+.2f} to {rise.max() * 1e3:+.2f} mV, "
@@ -282,10 +316,26 @@ def edge_responses(time, vectors, vdd, report=print):
                f"{rise[-1] * 1e3:+.2f} mV at {(LONG + start) * 1e12:.0f} ps")
 
     # victim steps with the canceller at full code
-    loaded = continued(step("loaded_rise", low_kick, high_kick, rx_low, high, SHORT), victim[0]["rise"], swing)
+    loaded = continued(step("loaded_rise", kicks[(FULL, 0)], kicks[(FULL, 1)], rx_low, high, SHORT), victim[0]["rise"],
+                       swing)
     remove("loaded_rise", loaded, swing)
-    victim[FULL] = {"rise": loaded, "fall": continued(step("loaded_fall", high_kick, low_kick, high, rx_low, SHORT),
-                                                      victim[0]["fall"], -swing)}
+    victim[FULL] = {"rise": loaded, "fall": continued(step("loaded_fall", kicks[(FULL, 1)], kicks[(FULL, 0)], high,
+                                                           rx_low, SHORT), victim[0]["fall"], -swing)}
+    remove("loaded_fall", victim[FULL]["fall"], -swing)
+
+    # each neighbour with the canceller at full code, less its FEXT
+    cancel = {}
+    for side in SIDES:
+        name = f"{side}full"
+        rise = continued(step(f"{name}_rise", kicks[(FULL, 0)], kicks[(FULL, 0)], rx_low, rx_low + 1.0, SHORT),
+                         fext[side]["rise"], 0.0)
+        remove(f"{name}_rise", rise, 0.0)
+        fall = continued(step(f"{name}_fall", kicks[(FULL, 0)], kicks[(FULL, 0)], rx_low, rx_low + 1.0, SHORT),
+                         fext[side]["fall"], 0.0)
+        remove(f"{name}_fall", fall, 0.0)
+        cancel[side] = {"rise": rise - fext[side]["rise"], "fall": fall - fext[side]["fall"]}
+        report(f"xtalk: {side} canceller at {FULL:+d} adds {cancel[side]['rise'].min() * 1e3:+.2f} to "
+               f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise")
     for load in (0, FULL):
         report(f"xtalk: victim at canceller {load:+d} {load:+d}: rise {victim[load]['rise'][SHORT_INDEX] * 1e3:.2f} "
                f"and fall {victim[load]['fall'][SHORT_INDEX] * 1e3:.2f} mV {(SHORT + start) * 1e12:.0f} ps after "
@@ -299,8 +349,8 @@ def edge_responses(time, vectors, vdd, report=print):
             raise XtalkError(f"{name} crosses mid-swing only {edges.size} times")
         folded = np.unwrap(edges % lane.CLOCK / lane.CLOCK * 2 * np.pi)
         phases[name] = float(np.mean(folded) / (2 * np.pi) * lane.CLOCK) % lane.CLOCK
-    return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, low_kick=low_kick,
-                     high_kick=high_kick, clock_phase=phases, drift=drifts)
+    return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, cancel=cancel, kicks=kicks,
+                     clock_phase=phases, drift=drifts)
 
 
 # superposition
@@ -349,12 +399,29 @@ def cancel_shift():
     return (canceller.LINE_EDGE - lane.LINE_EDGE) / 2
 
 
+def code_gain(parameters, side, code):
+    """Gain of a cancelling code against code FULL, from the canceller's own responses per code:
+    the least-squares scale of the code's response onto the full code's, over both edges."""
+    try:
+        tables = [np.concatenate([np.asarray(parameters.cancel[side][str(value)][edge]) for edge in EDGES])
+                  for value in (code, FULL)]
+    except KeyError:
+        raise XtalkError(f"the block runs hold no canceller response for {side} code {code}") from None
+    return float(tables[0] @ tables[1] / (tables[1] @ tables[1]))
+
+
 def neighbour_tables(responses, parameters, side, code):
-    """FEXT and the canceller's added response at code, as slot tables."""
+    """FEXT and the canceller's added response at code, as slot tables.
+
+    A cancelling code scales this bench's own full-code response by its gain from the canceller's
+    responses per code. An opposite-sign code takes the canceller's own response, which its
+    bench measures with a source ramp as much slower as cancel_shift.
+    """
     tables = {}
+    gain = code_gain(parameters, side, code) if code > 0 else 0.0
     for edge in EDGES:
-        tables[edge] = fine_table(responses.fext[side][edge])
-        if code:
+        tables[edge] = fine_table(responses.fext[side][edge] + gain * responses.cancel[side][edge])
+        if code < 0:
             try:
                 added = parameters.cancel[side][str(code)][edge]
             except KeyError:
@@ -547,17 +614,15 @@ def window(instants, odd, victim, centre, first, last):
                   previous=victim[seen - 1].astype(int), offsets=eye_offsets(middle))
 
 
-def superposed_eye(name, flat, responses, frame, h1=None):
-    """Eye of a superposed waveform, with the slicers' kickback added at each sample."""
-    volts = sample(flat, frame.instants, frame.offsets)
-    moments = frame.instants[None, :] + frame.offsets[:, None] * STEP
-    volts = volts + responses.kick(moments, volts)
-    return open_eye(name, volts, frame.bits, frame.previous, frame.odd, frame.offsets, h1)
-
-
-def run_eye(name, flat, frame, h1=None):
+def superposed_eye(name, flat, frame, h1=None):
     return open_eye(name, sample(flat, frame.instants, frame.offsets), frame.bits, frame.previous, frame.odd,
                     frame.offsets, h1)
+
+
+def run_eye(name, flat, frame, kick, h1=None):
+    """Eye of a transistor run, less the slicers' clock-locked kickback at every sample."""
+    volts = sample(flat, frame.instants, frame.offsets) - sample(kick, frame.instants, frame.offsets)
+    return open_eye(name, volts, frame.bits, frame.previous, frame.odd, frame.offsets, h1)
 
 
 # losses
@@ -646,16 +711,23 @@ def check_run(corner, parameters, codes, responses, delay, report=print):
            f"{codes.cancel_left:+d} {codes.cancel_right:+d}")
     time, vectors, seconds = simulate(corner, "check", deck(corner, codes, levels, schedule, delay, stop, "check"),
                                       stop, report)
-    flat_full = np.interp(grid_origin() + STEP * np.arange(count * SUB), time, vectors["v(rx_in)"])
+    times = grid_origin() + STEP * np.arange(count * SUB)
+    flat_full = np.interp(times, time, vectors["v(rx_in)"])
     flat_superposed = superpose(responses, parameters, patterns, segments)
+
+    # the kickback at the victim's level and each segment's canceller load
+    load = np.zeros(count)
+    for segment in segments:
+        load[segment.first:] = load_of(segment.cancel_left, segment.cancel_right)
+    kick = responses.kick(times, flat_superposed, np.repeat(load, SUB))
     instants, odd = run_instants(time, vectors, corner.vdd, parameters.aperture, FIRST_BIT, stop - UI)
     full, superposed, eyes = {}, {}, {}
     for index, name in enumerate(SEGMENTS):
         first = segments[index].first + GUARD
         last = (segments[index + 1].first if index + 1 < len(segments) else count - TAIL) - 1
         frame = window(instants, odd, patterns[0], responses.centre, first, last)
-        eyes[name] = (run_eye(f"check {name}", flat_full, frame), superposed_eye(f"check {name}", flat_superposed,
-                                                                                  responses, frame))
+        eyes[name] = (run_eye(f"check {name}", flat_full, frame, kick),
+                      superposed_eye(f"check {name}", flat_superposed, frame))
         full[name], superposed[name] = eyes[name][0].height, eyes[name][1].height
         report(f"xtalk: check {name}: full run {full[name] * 1e3:.2f} mV at {eyes[name][0].offset * 1e12:+.1f} ps, "
                f"superposition {superposed[name] * 1e3:.2f} mV at {eyes[name][1].offset * 1e12:+.1f} ps, over "
@@ -692,8 +764,7 @@ def run(corner, parameters, report=print):
     instants, odd = superposed_instants(responses, parameters.aperture, HISTORY, count - TAIL - 1)
     frame = window(instants, odd, patterns[0], responses.centre, HISTORY, count - TAIL - 1)
     report(f"xtalk: {frame.bits.size} instants of PRBS31 a skew, {frame.offsets.size} phases each")
-    quiet = superposed_eye("quiet", superpose(responses, parameters, patterns, [Segment(0, 0, 0, False)]),
-                           responses, frame)
+    quiet = superposed_eye("quiet", superpose(responses, parameters, patterns, [Segment(0, 0, 0, False)]), frame)
     report(f"xtalk: quiet {quiet.height * 1e3:.2f} mV at {quiet.offset * 1e12:+.1f} ps, h1 {quiet.h1 * 1e3:.2f} mV")
     figures, eyes, ratios = {}, {"quiet": quiet}, {}
     for quarter in QUARTERS:
@@ -701,9 +772,18 @@ def run(corner, parameters, report=print):
         trained_codes = codes[quarter]
         for kind, left, right in (("off", 0, 0), ("trained", trained_codes.cancel_left, trained_codes.cancel_right)):
             flat = superpose(responses, parameters, patterns, [Segment(0, left, right, True)], quarter)
-            eyes[f"{kind}_{name}"] = superposed_eye(f"{kind} {quarter}/4 UI", flat, responses, frame)
+            eyes[f"{kind}_{name}"] = superposed_eye(f"{kind} {quarter}/4 UI", flat, frame)
         off, trained = eyes[f"off_{name}"], eyes[f"trained_{name}"]
         ratios[quarter] = loss_ratio(quiet.height, trained.height, off.height)
+
+        # split the trained loss into the bank's load on rx_in and the crosstalk left over
+        loaded = superposed_eye(f"quiet at {quarter}/4 UI codes", superpose(
+            responses, parameters, patterns, [Segment(0, trained_codes.cancel_left, trained_codes.cancel_right,
+                                                      False)]), frame)
+        report(f"xtalk: {name}: quiet at the trained codes {loaded.height * 1e3:.2f} mV, so the bank's load "
+               f"costs {(quiet.height - loaded.height) * 1e3:.2f} mV and the crosstalk left over "
+               f"{(loaded.height - trained.height) * 1e3:.2f} mV")
+        figures[f"eye_height_quiet_trained_codes_{name}_mv"] = loaded.height * 1e3
         report(f"xtalk: {name}: codes {trained_codes.cancel_left:+d} {trained_codes.cancel_right:+d}, quiet "
                f"{quiet.height * 1e3:.2f}, off {off.height * 1e3:.2f}, trained {trained.height * 1e3:.2f} mV, "
                f"losses off {(quiet.height - off.height) * 1e3:.2f} and trained "

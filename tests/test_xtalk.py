@@ -35,8 +35,8 @@ def synthetic_bench(loaded_delay=0.0, tau=TAU):
     """Responses of an ideal two-block bench and the canceller tables of its block runs.
 
     Each neighbour's FEXT is -tau times the slope of the victim's edge, and canceller code c adds
-    c / MATCH of the opposite, so code MATCH cancels it. The canceller tables are timed from a
-    source ramp as much slower as the canceller bench's.
+    c / MATCH of the opposite, so code MATCH cancels it. The canceller's own tables are timed
+    from a source ramp as much slower as the canceller bench's.
     """
     rise, slope = edge(GRID)
     loaded, _ = edge(GRID, 130e-12 + loaded_delay)
@@ -45,9 +45,11 @@ def synthetic_bench(loaded_delay=0.0, tau=TAU):
     fext = {side: {"rise": blocks.settle(-tau * SWING * slope, 0.0), "fall": blocks.settle(tau * SWING * slope, 0.0)}
             for side in ("left", "right")}
     quiet = blocks.Kickback(np.zeros(128))
-    responses = xtalk.Responses(rx_low=RX_LOW, swing=SWING, victim=victim, fext=fext, low_kick=quiet,
-                                high_kick=quiet, clock_phase={"v(cko)": 40e-12, "v(ckob)": 40e-12 + UI},
-                                drift={})
+    full = {side: {edge: -xtalk.FULL / MATCH * fext[side][edge] for edge in ("rise", "fall")}
+            for side in ("left", "right")}
+    kicks = {(load, level): quiet for load in (0, xtalk.FULL) for level in (0, 1)}
+    responses = xtalk.Responses(rx_low=RX_LOW, swing=SWING, victim=victim, fext=fext, cancel=full, kicks=kicks,
+                                clock_phase={"v(cko)": 40e-12, "v(ckob)": 40e-12 + UI}, drift={})
     _, late = edge(GRID - xtalk.cancel_shift())
     cancel = {side: {str(code): {"rise": code / MATCH * tau * SWING * late,
                                  "fall": -code / MATCH * tau * SWING * late}
@@ -67,10 +69,10 @@ def frame(responses, parameters, count=BITS):
 
 def eye(responses, parameters, patterns, window, code, toggling, quarter=0, h1_step=None):
     flat = xtalk.superpose(responses, parameters, patterns, [xtalk.Segment(0, code, code, toggling)], quarter)
-    found = xtalk.superposed_eye("eye", flat, responses, window)
+    found = xtalk.superposed_eye("eye", flat, window)
     if h1_step is None:
         return found
-    return xtalk.superposed_eye("eye", flat, responses, window, h1=found.h1 + h1_step * LSB)
+    return xtalk.superposed_eye("eye", flat, window, h1=found.h1 + h1_step * LSB)
 
 
 # superposition
@@ -311,6 +313,9 @@ def edge_waveforms():
         line, direction = name.split("_")
         if line in ("victim", "loaded"):
             table = responses.victim[0][direction]
+        elif line.endswith("full"):
+            side = line[:-4]
+            table = responses.fext[side][direction] + responses.cancel[side][direction]
         else:
             table = responses.fext[line][direction]
         rx_in += np.interp(time - moment, GRID, table, left=0.0, right=table[-1])
@@ -333,6 +338,7 @@ def test_edge_run_gives_back_its_responses():
             assert np.allclose(found.victim[load][direction][:count], responses.victim[0][direction][:count],
                                atol=0.2e-3)
     assert np.allclose(found.fext["right"]["fall"][:count], responses.fext["right"]["fall"][:count], atol=0.2e-3)
+    assert np.allclose(found.cancel["left"]["rise"][:count], responses.cancel["left"]["rise"][:count], atol=0.2e-3)
     assert found.clock_phase["v(cko)"] == pytest.approx(40e-12, abs=1e-12)
 
 
@@ -375,11 +381,18 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
         xtalk.simulate(corner(tmp_path), "edges", "* deck", 6e-9, report=print)
 
 
-def test_missing_canceller_code_fails():
+@pytest.mark.parametrize("code", [7, -7])
+def test_missing_canceller_code_fails(code):
     responses, parameters = synthetic_bench()
-    del parameters.cancel["left"]["7"]
-    with pytest.raises(xtalk.XtalkError, match="left code 7"):
-        xtalk.neighbour_tables(responses, parameters, "left", 7)
+    del parameters.cancel["left"][str(code)]
+    with pytest.raises(xtalk.XtalkError, match=f"left code {code}"):
+        xtalk.neighbour_tables(responses, parameters, "left", code)
+
+
+def test_code_gain_scales_the_full_code_response():
+    _, parameters = synthetic_bench()
+    for code in (1, 5, 7, 15):
+        assert xtalk.code_gain(parameters, "right", code) == pytest.approx(code / xtalk.FULL)
 
 
 def source_points(text, source):
@@ -427,9 +440,10 @@ def test_edge_plan_steps_the_canceller_before_the_loaded_edges():
     assert schedule[1][1:] == (xtalk.FULL, xtalk.FULL)
     assert events["right_fall"] + blocks.RESPONSE_START + xtalk.SHORT < schedule[1][0]
     assert schedule[1][0] + xtalk.WINDOW <= events["loaded_rise"]
-    assert events["victim_fall"] - events["victim_rise"] >= xtalk.LONG - blocks.RESPONSE_START
+    assert events["victim_fall"] - events["victim_rise"] >= xtalk.LONG - blocks.RESPONSE_START - 1e-15
     assert stop >= events["loaded_fall"] + xtalk.SHORT
-    assert [moment for moment, _ in levels["left"][1::2]] == [events["left_rise"], events["left_fall"]]
+    assert [moment for moment, _ in levels["left"][1::2]] == [events[name] for name in
+                                                               ("left_rise", "left_fall", "leftfull_rise", "leftfull_fall")]
 
 
 # the model's neighbour skew
