@@ -11,7 +11,7 @@ import numpy as np
 from cosfex import blocks, lane
 from cosfex.bench import margin_patterns
 from cosfex.model import EDGES, SIDES
-from cosfex.raw import RawError, crossings, read_raw
+from cosfex.raw import RawError, read_raw
 from cosfex.spice import ROOT, SpiceError, run as run_spice
 
 UI = lane.UI
@@ -33,9 +33,9 @@ WINDOW = 10 * UI
 DWELL = 24 * UI
 EVENTS = (("victim_rise", DWELL), ("victim_fall", WINDOW), ("left_rise", DWELL), ("left_fall", WINDOW),
           ("right_rise", DWELL), ("right_fall", 2 * WINDOW), ("loaded_rise", 2 * WINDOW), ("loaded_fall", WINDOW),
-          ("leftfull_rise", WINDOW), ("leftfull_fall", WINDOW), ("rightfull_rise", WINDOW),
-          ("rightfull_fall", WINDOW))
-LINES = {"victim": ("victim", "loaded"), "left": ("left", "leftfull"), "right": ("right", "rightfull")}
+          ("leftloaded_rise", WINDOW), ("leftloaded_fall", WINDOW), ("rightloaded_rise", WINDOW),
+          ("rightloaded_fall", WINDOW))
+LINES = {"victim": ("victim", "loaded"), "left": ("left", "leftloaded"), "right": ("right", "rightloaded")}
 SHORT = WINDOW + blocks.RESPONSE_START
 LONG = DWELL + blocks.RESPONSE_START
 TAPS = math.ceil((PRE * STEP + LONG) / UI)
@@ -53,7 +53,7 @@ SEGMENTS = ("quiet", "off", "trained")
 HISTORY = 16
 CODE_EDGE = 20e-12
 
-REQUIRED = ["v(rx_in)", "v(cko)", "v(ckob)"]
+REQUIRED = ["v(rx_in)"]
 SAVED = [*REQUIRED, "v(pad_rx)", "v(left_far)", "v(right_far)", "v(thr_hi)", "v(thr_lo)"]
 SLICERS = (("ehi", "thr_hi", "cko", "eh ehb"), ("elo", "thr_lo", "cko", "el elb"),
            ("ohi", "thr_hi", "ckob", "oh ohb"), ("olo", "thr_lo", "ckob", "ol olb"),
@@ -101,7 +101,7 @@ def code_sources(vdd, codes, schedule):
     return lines
 
 
-def receiver_input(vdd, clock_delay, stop):
+def receiver_input(vdd):
     """Termination, R_s, canceller, DACs and five slicers into dfe_select, on the code nodes."""
     cancel = " ".join(CANCEL_PORTS)
     lines = ["Xtermination pad_rx tgb tg0 tg1 tg2 tg3 tg4 vrx vss termination_core", *blocks.input_network(),
@@ -109,12 +109,13 @@ def receiver_input(vdd, clock_delay, stop):
     for net, prefix in (("thr_hi", "hi"), ("thr_lo", "lo"), ("thr_err", "er")):
         lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}b{bit}' for bit in range(6))} {net} vrx vss ref_dac_core")
 
-    # clock the slicers from the bench
-    start = (clock_delay - lane.CLOCK_EDGE / 2) % lane.CLOCK
-    for name, inverted in (("cko", False), ("ckob", True)):
-        lines.append(lane.clock_source(name, name, vdd, start, lane.CLOCK, lane.CLOCK_EDGE, lane.CLOCK_OHM,
-                                       inverted=inverted, stop=stop))
-        lines.append(f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}")
+    # Hold the slicer clocks, even slicers in reset and odd ones latched, as the canceller's own
+    # response runs do. A clocked slicer kicks rx_in by 10 to 25 mV right at its sampling instant,
+    # partly by its neighbours' last decisions, and loads rx_in by its clock phase, so no
+    # superposition of edges follows it to 1 mV.
+    for name, level in (("cko", 0.0), ("ckob", vdd)):
+        lines += [f"V{name} {name}_src 0 {level}", f"R{name} {name}_src {name} {lane.CLOCK_OHM}",
+                  f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}"]
 
     # load the slicers with their next stage
     for slicer, threshold, clock_net, outputs in SLICERS:
@@ -125,7 +126,7 @@ def receiver_input(vdd, clock_delay, stop):
     return lines
 
 
-def deck(corner, codes, levels, schedule, clock_delay, stop, title):
+def deck(corner, codes, levels, schedule, stop, title):
     """The two-block bench: bench-driven lines through the channel into the receiver's input.
 
     levels holds each line's PWL points at its near-end source, schedule the canceller codes.
@@ -138,7 +139,7 @@ def deck(corner, codes, levels, schedule, clock_delay, stop, title):
     lines += [f"R{side}_far {side}_far vnb {lane.LINE_OHM}" for side in SIDES]
     lines.append("Xchannel left_near victim_near right_near left_far pad_rx right_far vss channel")
     lines += code_sources(vdd, codes, schedule)
-    lines += receiver_input(vdd, clock_delay, stop)
+    lines += receiver_input(vdd)
     return "\n".join(lines + blocks.run_control("xtalk", stop, SAVED, ramp=False)) + "\n"
 
 
@@ -153,21 +154,21 @@ def simulate(corner, name, text, stop, report=print):
     return time, vectors, done.cpu_seconds
 
 
-def clock_delay(parameters, codes):
-    """Even slicer clock crossing for bit 0 at the trained instant.
+def trained_instant(parameters, codes):
+    """Even sampling instant of bit 0 at the trained delay code.
 
     The model times its instant from the TX pad crossing, which lags a bench source's ramp start
     by half the edge and the pad's own lag.
     """
     instant = parameters.sampling_delay[codes.delay] + parameters.aperture - parameters.tx_launch
-    return FIRST_BIT + lane.LINE_EDGE / 2 + lane.PAD_LAG + instant - parameters.aperture
+    return FIRST_BIT + lane.LINE_EDGE / 2 + lane.PAD_LAG + instant
 
 
 # edge run
 
 def edge_events():
-    """Start of each edge's source ramp; the canceller steps to full code one WINDOW before the
-    loaded edges."""
+    """Start of each edge's source ramp; the canceller steps to the measured codes one WINDOW
+    before the loaded edges."""
     events, moment = {}, FIRST_EVENT
     for name, rest in EVENTS:
         events[name] = moment
@@ -175,19 +176,26 @@ def edge_events():
     return events
 
 
-def edge_plan(vdd):
-    """Each line's source, one edge an event, and the canceller at full code from one WINDOW before the
-    loaded victim edges on."""
+def measured_codes(codes):
+    """Canceller codes of the loaded edges: the trained ones, or full code where training left both
+    at 0."""
+    if codes.cancel_left or codes.cancel_right:
+        return codes.cancel_left, codes.cancel_right
+    return FULL, FULL
+
+
+def edge_plan(vdd, codes):
+    """Each line's source, one edge an event, and the canceller's code steps."""
     events = edge_events()
     levels = {}
-    for line, prefix in LINES.items():
+    for line, prefixes in LINES.items():
         points = [(0.0, 0.0)]
         for name, moment in events.items():
-            if name.split("_")[0] in prefix:
+            if name.split("_")[0] in prefixes:
                 high = name.endswith("rise")
                 points += [(moment, vdd - vdd * high), (moment + lane.LINE_EDGE, vdd * high)]
         levels[line] = points
-    schedule = [(0.0, 0, 0), (events["loaded_rise"] - WINDOW, FULL, FULL)]
+    schedule = [(0.0, 0, 0), (events["loaded_rise"] - WINDOW, *measured_codes(codes))]
     return levels, schedule, events[EVENTS[-1][0]] + WINDOW
 
 
@@ -196,10 +204,9 @@ class Responses:
     """Edge responses of the two-block bench at rx_in, each from its source ramp's start, on the
     grid of blocks.RESPONSE_START and RESPONSE_STEP.
 
-    victim[load][edge] is the victim's step at canceller code 0 (load 0) or FULL on both sides,
-    settled at +-swing; fext[side][edge] the neighbour's, settled at 0, and cancel[side][edge]
-    what the canceller adds to it at code FULL. kicks[(load, level)] is the slicers' kickback
-    with the victim low (level 0) or high (1) at either load.
+    victim[0][edge] is the victim's step with the canceller off and victim["loaded"][edge] with
+    it at the measured codes, both settled at +-swing; fext[side][edge] is the neighbour's,
+    settled at 0, and cancel[side][edge] what the canceller adds to it at its measured code.
     """
 
     rx_low: float
@@ -207,8 +214,7 @@ class Responses:
     victim: dict
     fext: dict
     cancel: dict
-    kicks: dict
-    clock_phase: dict
+    measured: tuple
     drift: dict
 
     @property
@@ -219,14 +225,6 @@ class Responses:
         if half.size == 0:
             raise XtalkError("the victim rise never reaches half its swing")
         return blocks.RESPONSE_START + half[0] * blocks.RESPONSE_STEP + UI / 2
-
-    def kick(self, times, volts, load=0.0):
-        """Kickback at each time for the rx_in level there and the canceller load, blended between
-        the measured levels and loads."""
-        progress = np.clip((volts - self.rx_low) / self.swing, 0.0, 1.0)
-        low = (1 - load) * self.kicks[(0, 0)](times) + load * self.kicks[(FULL, 0)](times)
-        high = (1 - load) * self.kicks[(0, 1)](times) + load * self.kicks[(FULL, 1)](times)
-        return (1 - progress) * low + progress * high
 
 
 def continued(short, long, final):
@@ -239,9 +237,8 @@ def smoothed(table):
     """A table whose tail, after SMOOTH_FROM, is filtered by 2 B - B B, with B the average over one
     slicer clock period.
 
-    What the kickback leaves in a table is locked to the clock, and edges launched on the bit
-    grid would add it up over a long pattern. B removes it, and the second pass takes back B's
-    bias on the tail's curvature.
+    Any ripple locked to the bit grid that a tail keeps would add up over a long pattern. B removes
+    it, and the second pass takes back B's bias on the tail's curvature.
     """
     width = int(round(lane.CLOCK / blocks.RESPONSE_STEP))
     start = int(round((SMOOTH_FROM - blocks.RESPONSE_START) / blocks.RESPONSE_STEP))
@@ -256,7 +253,7 @@ def smoothed(table):
     return (1 - blend) * table + blend * average
 
 
-def edge_responses(time, vectors, vdd, report=print):
+def edge_responses(time, vectors, measured, report=print):
     """Edge responses from the edge run, each taken once the tails of the edges before it are
     removed."""
     grid = np.arange(time[0], time[-1], blocks.GRID)
@@ -264,16 +261,15 @@ def edge_responses(time, vectors, vdd, report=print):
     events = edge_events()
     start = blocks.RESPONSE_START
     table_time = start + blocks.RESPONSE_STEP * np.arange(int(round(LONG / blocks.RESPONSE_STEP)) + 1)
-
-    def quiet(name):
-        origin = events[name]
-        return blocks.kickback(grid, volts, origin + start - blocks.QUIET, origin + start)
-
+    still = blocks.Kickback(np.zeros(int(round(lane.CLOCK / blocks.GRID))))
     drifts = {}
 
-    def step(name, before, after, low, high, length):
-        drifts[name] = blocks.drift(grid, volts, before, events[name])
-        return blocks.response(grid, volts, events[name], before, after, low, high, length)
+    def level(name):
+        return blocks._mean(grid, volts, events[name] + start - blocks.QUIET, events[name] + start)
+
+    def step(name, low, high, length):
+        drifts[name] = blocks.drift(grid, volts, still, events[name])
+        return blocks.response(grid, volts, events[name], still, still, low, high, length)
 
     def remove(name, table, final):
         """Take an edge's whole response, tail included, off the waveform once it is known. Its
@@ -281,76 +277,55 @@ def edge_responses(time, vectors, vdd, report=print):
         nonlocal volts
         volts = volts - np.interp(grid - events[name], table_time, table - final, left=0.0, right=0.0)
 
-    # The kickback at each victim level is folded where rx_in has been still longest: before the
-    # first edge, at the end of the long high, and with the canceller at full code before and after
-    # its rise. The slicers need most of a nanosecond after the operating point before their
-    # kickback repeats.
-    low_kick, high_kick = quiet("victim_rise"), quiet("victim_fall")
-    kicks = {(0, 0): low_kick, (0, 1): high_kick, (FULL, 0): quiet("loaded_rise"), (FULL, 1): quiet("loaded_fall")}
-    rx_low = blocks._mean(grid, volts - low_kick(grid), events["victim_rise"] + start - blocks.QUIET,
-                          events["victim_rise"] + start)
-    high = blocks._mean(grid, volts - high_kick(grid), events["victim_fall"] + start - blocks.QUIET,
-                        events["victim_fall"] + start)
+    # levels from the end of the operating point's stretch and of the long high
+    rx_low, high = level("victim_rise"), level("victim_fall")
     swing = high - rx_low
     if swing < 0.1:
         raise XtalkError(f"rx_in swings {swing * 1e3:.1f} mV between the victim's levels")
 
     # victim steps, the short ones carried on by the long rise
-    rise = step("victim_rise", low_kick, high_kick, rx_low, high, LONG)
+    rise = step("victim_rise", rx_low, high, LONG)
     victim = {0: {"rise": blocks.settle(smoothed(rise), swing),
-                  "fall": continued(step("victim_fall", high_kick, low_kick, high, rx_low, SHORT), -rise, -swing)}}
+                  "fall": continued(step("victim_fall", high, rx_low, SHORT), -rise, -swing)}}
     remove("victim_fall", victim[0]["fall"], -swing)
 
     # neighbours from the victim's low level, the falls carried on by the long rises
-    fext = {side: {} for side in SIDES}
+    fext = {}
     for side in SIDES:
-        names = {edge: f"{side}_{edge}" for edge in EDGES}
-        tables = {edge: step(names[edge], low_kick, low_kick, rx_low, rx_low + 1.0, LONG if edge == "rise" else SHORT)
+        tables = {edge: step(f"{side}_{edge}", rx_low, rx_low + 1.0, LONG if edge == "rise" else SHORT)
                   for edge in EDGES}
         fext[side] = {"rise": blocks.settle(smoothed(tables["rise"]), 0.0),
                       "fall": continued(tables["fall"], -tables["rise"], 0.0)}
-        remove(names["fall"], fext[side]["fall"], 0.0)
+        remove(f"{side}_fall", fext[side]["fall"], 0.0)
         rise = tables["rise"]
         report(f"xtalk: {side} at rx_in: rise {rise.min() * 1e3:+.2f} to {rise.max() * 1e3:+.2f} mV, "
                f"{rise[SHORT_INDEX] * 1e3:+.2f} mV {(SHORT + start) * 1e12:.0f} ps after and "
                f"{rise[-1] * 1e3:+.2f} mV at {(LONG + start) * 1e12:.0f} ps")
 
-    # victim steps with the canceller at full code
-    loaded = continued(step("loaded_rise", kicks[(FULL, 0)], kicks[(FULL, 1)], rx_low, high, SHORT), victim[0]["rise"],
-                       swing)
+    # victim steps with the canceller at the measured codes
+    loaded = continued(step("loaded_rise", rx_low, high, SHORT), victim[0]["rise"], swing)
     remove("loaded_rise", loaded, swing)
-    victim[FULL] = {"rise": loaded, "fall": continued(step("loaded_fall", kicks[(FULL, 1)], kicks[(FULL, 0)], high,
-                                                           rx_low, SHORT), victim[0]["fall"], -swing)}
-    remove("loaded_fall", victim[FULL]["fall"], -swing)
+    victim["loaded"] = {"rise": loaded,
+                        "fall": continued(step("loaded_fall", high, rx_low, SHORT), victim[0]["fall"], -swing)}
+    remove("loaded_fall", victim["loaded"]["fall"], -swing)
+    for key in (0, "loaded"):
+        report(f"xtalk: victim {'at the measured codes' if key else 'with the canceller off'}: rise "
+               f"{victim[key]['rise'][SHORT_INDEX] * 1e3:.2f} and fall {victim[key]['fall'][SHORT_INDEX] * 1e3:.2f} mV "
+               f"{(SHORT + start) * 1e12:.0f} ps after the ramp, swing {swing * 1e3:.2f} mV from {rx_low * 1e3:.2f} mV")
 
-    # each neighbour with the canceller at full code, less its FEXT
+    # each neighbour with the canceller at its measured code, less its FEXT
     cancel = {}
-    for side in SIDES:
-        name = f"{side}full"
-        rise = continued(step(f"{name}_rise", kicks[(FULL, 0)], kicks[(FULL, 0)], rx_low, rx_low + 1.0, SHORT),
-                         fext[side]["rise"], 0.0)
+    for side, code in zip(SIDES, measured):
+        name = f"{side}loaded"
+        rise = continued(step(f"{name}_rise", rx_low, rx_low + 1.0, SHORT), fext[side]["rise"], 0.0)
         remove(f"{name}_rise", rise, 0.0)
-        fall = continued(step(f"{name}_fall", kicks[(FULL, 0)], kicks[(FULL, 0)], rx_low, rx_low + 1.0, SHORT),
-                         fext[side]["fall"], 0.0)
+        fall = continued(step(f"{name}_fall", rx_low, rx_low + 1.0, SHORT), fext[side]["fall"], 0.0)
         remove(f"{name}_fall", fall, 0.0)
         cancel[side] = {"rise": rise - fext[side]["rise"], "fall": fall - fext[side]["fall"]}
-        report(f"xtalk: {side} canceller at {FULL:+d} adds {cancel[side]['rise'].min() * 1e3:+.2f} to "
+        report(f"xtalk: {side} canceller at {code:+d} adds {cancel[side]['rise'].min() * 1e3:+.2f} to "
                f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise")
-    for load in (0, FULL):
-        report(f"xtalk: victim at canceller {load:+d} {load:+d}: rise {victim[load]['rise'][SHORT_INDEX] * 1e3:.2f} "
-               f"and fall {victim[load]['fall'][SHORT_INDEX] * 1e3:.2f} mV {(SHORT + start) * 1e12:.0f} ps after "
-               f"the ramp, swing {swing * 1e3:.2f} mV from {rx_low * 1e3:.2f} mV")
-
-    # slicer clock crossings, folded on the clock period
-    phases = {}
-    for name in ("v(cko)", "v(ckob)"):
-        edges = crossings(time, vectors[name], vdd / 2, "rising")
-        if edges.size < 8:
-            raise XtalkError(f"{name} crosses mid-swing only {edges.size} times")
-        folded = np.unwrap(edges % lane.CLOCK / lane.CLOCK * 2 * np.pi)
-        phases[name] = float(np.mean(folded) / (2 * np.pi) * lane.CLOCK) % lane.CLOCK
-    return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, cancel=cancel, kicks=kicks,
-                     clock_phase=phases, drift=drifts)
+    return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, cancel=cancel, measured=tuple(measured),
+                     drift=drifts)
 
 
 # superposition
@@ -379,55 +354,62 @@ def convolve(train, table):
 
 
 def load_of(left, right):
-    """Canceller load on rx_in in units of both banks at full code."""
+    """Canceller capacitance on rx_in in units of both banks at full code."""
     return (abs(left) + abs(right)) / (2 * FULL)
 
 
-def victim_tables(responses, load):
-    """Victim steps less their final values, interpolated in load between the unloaded and the
-    fully loaded runs."""
+def victim_tables(responses, left, right):
+    """Victim steps less their final values at the given codes, linear in the banks' load between
+    the canceller off and the measured codes."""
+    scale = load_of(left, right) / load_of(*responses.measured)
     tables = {}
     for edge, final in (("rise", responses.swing), ("fall", -responses.swing)):
-        steps = [fine_table(responses.victim[key][edge]) for key in (0, FULL)]
-        tables[edge] = (1 - load) * steps[0] + load * steps[1] - final
+        off, loaded = (fine_table(responses.victim[key][edge]) for key in (0, "loaded"))
+        tables[edge] = off + scale * (loaded - off) - final
     return tables
 
 
 def cancel_shift():
-    """Time by which the canceller's tables lead this bench's, from their slower source ramp."""
+    """Time by which the canceller bench's tables lead this bench's, from its slower source ramp."""
     from cosfex import canceller
     return (canceller.LINE_EDGE - lane.LINE_EDGE) / 2
 
 
-def code_gain(parameters, side, code):
-    """Gain of a cancelling code against code FULL, from the canceller's own responses per code:
-    the least-squares scale of the code's response onto the full code's, over both edges."""
+def block_table(parameters, side, code, edge):
+    """The canceller's own response at code from its responses per code, as slot tables."""
+    if code == 0:
+        return np.zeros((TAPS, SUB))
     try:
-        tables = [np.concatenate([np.asarray(parameters.cancel[side][str(value)][edge]) for edge in EDGES])
-                  for value in (code, FULL)]
+        values = parameters.cancel[side][str(code)][edge]
     except KeyError:
         raise XtalkError(f"the block runs hold no canceller response for {side} code {code}") from None
+    return fine_table(values, parameters.response_start, parameters.response_step, cancel_shift())
+
+
+def code_gain(parameters, side, code):
+    """Least-squares gain of a code's response onto FULL's, over both edges, from the canceller's
+    responses per code."""
+    if code == 0:
+        return 0.0
+    tables = [np.concatenate([block_table(parameters, side, value, edge).ravel() for edge in EDGES])
+              for value in (code, FULL)]
     return float(tables[0] @ tables[1] / (tables[1] @ tables[1]))
 
 
 def neighbour_tables(responses, parameters, side, code):
     """FEXT and the canceller's added response at code, as slot tables.
 
-    A cancelling code scales this bench's own full-code response by its gain from the canceller's
-    responses per code. An opposite-sign code takes the canceller's own response, which its
-    bench measures with a source ramp as much slower as cancel_shift.
+    The canceller's response per code is corrected by what this bench measured at its measured
+    code, scaled by the code's gain, so the measured code is exact and code 0 adds nothing.
     """
+    measured = responses.measured[SIDES.index(side)]
+    scale = code_gain(parameters, side, code) / code_gain(parameters, side, measured)
     tables = {}
-    gain = code_gain(parameters, side, code) if code > 0 else 0.0
     for edge in EDGES:
-        tables[edge] = fine_table(responses.fext[side][edge] + gain * responses.cancel[side][edge])
-        if code < 0:
-            try:
-                added = parameters.cancel[side][str(code)][edge]
-            except KeyError:
-                raise XtalkError(f"the block runs hold no canceller response for {side} code {code}") from None
-            tables[edge] = tables[edge] + fine_table(added, parameters.response_start, parameters.response_step,
-                                                     cancel_shift())
+        here = fine_table(responses.cancel[side][edge])
+        correction = here - block_table(parameters, side, measured, edge)
+        tables[edge] = (fine_table(responses.fext[side][edge]) + block_table(parameters, side, code, edge)
+                        + scale * correction)
     return tables
 
 
@@ -461,7 +443,7 @@ def superpose(responses, parameters, patterns, segments, quarter=0):
         mask = (owner == index).astype(float)
 
         # victim edges of the segment, with its canceller load
-        tables = victim_tables(responses, load_of(segment.cancel_left, segment.cancel_right))
+        tables = victim_tables(responses, segment.cancel_left, segment.cancel_right)
         rises, falls = edges["victim"]
         wave += convolve(rises * mask, tables["rise"]) + convolve(falls * mask, tables["fall"])
 
@@ -503,30 +485,13 @@ class Eye:
     odd_phase: np.ndarray
 
 
-def superposed_instants(responses, aperture, first, last):
-    """Effective sampling instants of both phases that see bits first to last, and their phase."""
-    start = FIRST_BIT + responses.centre + (first - 0.5) * UI
-    stop = FIRST_BIT + responses.centre + (last + 0.5) * UI
-    times, odd = [], []
-    for name, phase in (("v(cko)", 0), ("v(ckob)", 1)):
-        base = responses.clock_phase[name] + aperture
-        count = np.arange(math.ceil((start - base) / lane.CLOCK), math.floor((stop - base) / lane.CLOCK) + 1)
-        times.append(base + count * lane.CLOCK)
-        odd.append(np.full(count.size, phase))
-    order = np.argsort(np.concatenate(times))
-    return np.concatenate(times)[order], np.concatenate(odd)[order].astype(bool)
-
-
-def run_instants(time, vectors, vdd, aperture, start, stop):
-    """Effective sampling instants of a run between start and stop, from its own clock crossings."""
-    times, odd = [], []
-    for name, phase in (("v(cko)", 0), ("v(ckob)", 1)):
-        found = crossings(time, vectors[name], vdd / 2, "rising") + aperture
-        found = found[(found >= start) & (found <= stop)]
-        times.append(found)
-        odd.append(np.full(found.size, phase))
-    order = np.argsort(np.concatenate(times))
-    return np.concatenate(times)[order], np.concatenate(odd)[order].astype(bool)
+def instants_between(instant, first, last, centre):
+    """Sampling instants of both phases, from the trained instant of bit 0 on every UI, that see
+    bits first to last, and which of them are odd."""
+    start = FIRST_BIT + centre + (first - 0.5) * UI
+    stop = FIRST_BIT + centre + (last + 0.5) * UI
+    index = np.arange(math.ceil((start - instant) / UI), math.floor((stop - instant) / UI) + 1)
+    return instant + index * UI, index % 2 == 1
 
 
 def bits_seen(instants, centre):
@@ -619,12 +584,6 @@ def superposed_eye(name, flat, frame, h1=None):
                     frame.offsets, h1)
 
 
-def run_eye(name, flat, frame, kick, h1=None):
-    """Eye of a transistor run, less the slicers' clock-locked kickback at every sample."""
-    volts = sample(flat, frame.instants, frame.offsets) - sample(kick, frame.instants, frame.offsets)
-    return open_eye(name, volts, frame.bits, frame.previous, frame.odd, frame.offsets, h1)
-
-
 # losses
 
 def loss_ratio(quiet, trained, off):
@@ -701,7 +660,7 @@ def check_plan(vdd, codes, patterns):
     return levels, schedule, segments
 
 
-def check_run(corner, parameters, codes, responses, delay, report=print):
+def check_run(corner, parameters, codes, responses, instant, report=print):
     """One full run of the quiet, off and trained segments at skew 0, against its superposition."""
     count = 3 * SEGMENT + TAIL
     patterns = margin_patterns(count)
@@ -709,24 +668,19 @@ def check_run(corner, parameters, codes, responses, delay, report=print):
     stop = FIRST_BIT + responses.centre + (count + 1) * UI
     report(f"xtalk: check run, {count} bits at skew 0: {SEGMENT} quiet, {SEGMENT} off, {SEGMENT} trained at "
            f"{codes.cancel_left:+d} {codes.cancel_right:+d}")
-    time, vectors, seconds = simulate(corner, "check", deck(corner, codes, levels, schedule, delay, stop, "check"),
-                                      stop, report)
+    time, vectors, seconds = simulate(corner, "check", deck(corner, codes, levels, schedule, stop, "check"), stop,
+                                      report)
     times = grid_origin() + STEP * np.arange(count * SUB)
     flat_full = np.interp(times, time, vectors["v(rx_in)"])
     flat_superposed = superpose(responses, parameters, patterns, segments)
 
-    # the kickback at the victim's level and each segment's canceller load
-    load = np.zeros(count)
-    for segment in segments:
-        load[segment.first:] = load_of(segment.cancel_left, segment.cancel_right)
-    kick = responses.kick(times, flat_superposed, np.repeat(load, SUB))
-    instants, odd = run_instants(time, vectors, corner.vdd, parameters.aperture, FIRST_BIT, stop - UI)
     full, superposed, eyes = {}, {}, {}
     for index, name in enumerate(SEGMENTS):
         first = segments[index].first + GUARD
         last = (segments[index + 1].first if index + 1 < len(segments) else count - TAIL) - 1
+        instants, odd = instants_between(instant, first, last, responses.centre)
         frame = window(instants, odd, patterns[0], responses.centre, first, last)
-        eyes[name] = (run_eye(f"check {name}", flat_full, frame, kick),
+        eyes[name] = (superposed_eye(f"check {name}", flat_full, frame),
                       superposed_eye(f"check {name}", flat_superposed, frame))
         full[name], superposed[name] = eyes[name][0].height, eyes[name][1].height
         report(f"xtalk: check {name}: full run {full[name] * 1e3:.2f} mV at {eyes[name][0].offset * 1e12:+.1f} ps, "
@@ -746,14 +700,15 @@ def run(corner, parameters, report=print):
     # train at every skew
     codes, cpu["training"] = train_skews(corner, parameters, report)
     base = codes[0]
-    delay = clock_delay(parameters, base)
+    instant = trained_instant(parameters, base)
 
     # edge responses of the two-block bench
-    levels, schedule, stop = edge_plan(corner.vdd)
-    report(f"xtalk: edge run, {len(EVENTS)} edges, highs of {DWELL * 1e12:.0f} ps, stop {stop * 1e9:.2f} ns")
-    time, vectors, cpu["edge_run"] = simulate(corner, "edges", deck(corner, base, levels, schedule, delay, stop,
-                                                                    "edges"), stop, report)
-    responses = edge_responses(time, vectors, corner.vdd, report)
+    levels, schedule, stop = edge_plan(corner.vdd, base)
+    report(f"xtalk: edge run, {len(EVENTS)} edges, highs of {DWELL * 1e12:.0f} ps, canceller at "
+           f"{schedule[1][1]:+d} {schedule[1][2]:+d} for the loaded ones, stop {stop * 1e9:.2f} ns")
+    time, vectors, cpu["edge_run"] = simulate(corner, "edges", deck(corner, base, levels, schedule, stop, "edges"),
+                                              stop, report)
+    responses = edge_responses(time, vectors, schedule[1][1:], report)
     blocks.check_drift("xtalk edges", responses.drift, report)
     plot_responses(corner.folder / "xtalk_responses.png", responses, parameters, codes)
 
@@ -761,7 +716,7 @@ def run(corner, parameters, report=print):
     before = cpu_now()
     count = BITS + HISTORY + TAIL
     patterns = margin_patterns(count)
-    instants, odd = superposed_instants(responses, parameters.aperture, HISTORY, count - TAIL - 1)
+    instants, odd = instants_between(instant, HISTORY, count - TAIL - 1, responses.centre)
     frame = window(instants, odd, patterns[0], responses.centre, HISTORY, count - TAIL - 1)
     report(f"xtalk: {frame.bits.size} instants of PRBS31 a skew, {frame.offsets.size} phases each")
     quiet = superposed_eye("quiet", superpose(responses, parameters, patterns, [Segment(0, 0, 0, False)]), frame)
@@ -803,7 +758,7 @@ def run(corner, parameters, report=print):
     report(f"xtalk: worst skew {worst}/4 UI, ratio {ratios[worst]:.3f}; skew 0 ratio {ratios[0]:.3f}")
 
     # check the superposition on one full run
-    differences, beyond, checks, cpu["check_run"] = check_run(corner, parameters, base, responses, delay, report)
+    differences, beyond, checks, cpu["check_run"] = check_run(corner, parameters, base, responses, instant, report)
     for name, value in differences.items():
         figures[f"check_{name}_mv"] = value * 1e3
     path = corner.folder / "xtalk_eyes.png"
@@ -841,15 +796,16 @@ def plot_responses(path, responses, parameters, codes):
     figure = Figure(figsize=(9, 6), dpi=90, layout="constrained")
     top, bottom = figure.subplots(2, 1)
     delay = (blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(responses.victim[0]["rise"].size)) * 1e12
-    for load in (0, FULL):
-        top.plot(delay, responses.victim[load]["rise"] * 1e3, label=f"victim rise, canceller {load}")
-        top.plot(delay, -responses.victim[load]["fall"] * 1e3, label=f"victim fall negated, canceller {load}")
+    for key, label_text in ((0, "canceller off"), ("loaded", "canceller {:+d} {:+d}".format(*responses.measured))):
+        top.plot(delay, responses.victim[key]["rise"] * 1e3, label=f"victim rise, {label_text}")
+        top.plot(delay, -responses.victim[key]["fall"] * 1e3, label=f"victim fall negated, {label_text}")
     fine = (np.arange(TAPS * SUB) - PRE) * STEP * 1e12
     for side in SIDES:
         bottom.plot(delay, responses.fext[side]["rise"] * 1e3, label=f"{side} FEXT rise")
-        code = codes[0].cancel_left if side == "left" else codes[0].cancel_right
-        total = neighbour_tables(responses, parameters, side, code)["rise"].ravel()
-        bottom.plot(fine, total * 1e3, label=f"{side} rise with canceller {code:+d}")
+        for quarter in sorted({0, *codes}):
+            code = codes[quarter].cancel_left if side == "left" else codes[quarter].cancel_right
+            total = neighbour_tables(responses, parameters, side, code)["rise"].ravel()
+            bottom.plot(fine, total * 1e3, linewidth=0.7, label=f"{side} rise with canceller {code:+d}")
     top.set_ylabel("rx_in change (mV)")
     bottom.set_ylabel("rx_in change (mV)")
     bottom.set_xlabel("time from the source ramp (ps)")

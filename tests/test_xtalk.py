@@ -22,6 +22,7 @@ RX_LOW = 0.36
 TAU = 4.5e-12
 MATCH = 10
 BITS = 8192
+INSTANT = xtalk.FIRST_BIT + 170e-12
 GRID = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(1201)
 
 
@@ -31,25 +32,24 @@ def edge(times, delay=130e-12):
     return _synthetic_step(times, shape)
 
 
-def synthetic_bench(loaded_delay=0.0, tau=TAU):
-    """Responses of an ideal two-block bench and the canceller tables of its block runs.
+def synthetic_bench(loaded_delay=0.0, tau=TAU, measured=(MATCH, MATCH)):
+    """Responses of an ideal two-block bench and the canceller's own responses per code.
 
     Each neighbour's FEXT is -tau times the slope of the victim's edge, and canceller code c adds
-    c / MATCH of the opposite, so code MATCH cancels it. The canceller's own tables are timed
-    from a source ramp as much slower as the canceller bench's.
+    c / MATCH of the opposite, so code MATCH cancels it. The bench measures the victim and the
+    canceller at the measured codes, and the canceller's own tables are timed from a source ramp
+    as much slower as the canceller bench's.
     """
     rise, slope = edge(GRID)
     loaded, _ = edge(GRID, 130e-12 + loaded_delay)
-    victim = {load: {"rise": blocks.settle(SWING * shape, SWING), "fall": blocks.settle(-SWING * shape, -SWING)}
-              for load, shape in ((0, rise), (xtalk.FULL, loaded))}
+    victim = {key: {"rise": blocks.settle(SWING * shape, SWING), "fall": blocks.settle(-SWING * shape, -SWING)}
+              for key, shape in ((0, rise), ("loaded", loaded))}
     fext = {side: {"rise": blocks.settle(-tau * SWING * slope, 0.0), "fall": blocks.settle(tau * SWING * slope, 0.0)}
             for side in ("left", "right")}
-    quiet = blocks.Kickback(np.zeros(128))
-    full = {side: {edge: -xtalk.FULL / MATCH * fext[side][edge] for edge in ("rise", "fall")}
-            for side in ("left", "right")}
-    kicks = {(load, level): quiet for load in (0, xtalk.FULL) for level in (0, 1)}
-    responses = xtalk.Responses(rx_low=RX_LOW, swing=SWING, victim=victim, fext=fext, cancel=full, kicks=kicks,
-                                clock_phase={"v(cko)": 40e-12, "v(ckob)": 40e-12 + UI}, drift={})
+    here = {side: {edge: -code / MATCH * fext[side][edge] for edge in ("rise", "fall")}
+            for side, code in zip(("left", "right"), measured)}
+    responses = xtalk.Responses(rx_low=RX_LOW, swing=SWING, victim=victim, fext=fext, cancel=here,
+                                measured=measured, drift={})
     _, late = edge(GRID - xtalk.cancel_shift())
     cancel = {side: {str(code): {"rise": code / MATCH * tau * SWING * late,
                                  "fall": -code / MATCH * tau * SWING * late}
@@ -63,7 +63,7 @@ def synthetic_bench(loaded_delay=0.0, tau=TAU):
 def frame(responses, parameters, count=BITS):
     patterns = xtalk.margin_patterns(count + xtalk.HISTORY + xtalk.TAIL)
     last = patterns[0].size - xtalk.TAIL - 1
-    instants, odd = xtalk.superposed_instants(responses, parameters.aperture, xtalk.HISTORY, last)
+    instants, odd = xtalk.instants_between(INSTANT, xtalk.HISTORY, last, responses.centre)
     return patterns, xtalk.window(instants, odd, patterns[0], responses.centre, xtalk.HISTORY, last)
 
 
@@ -128,12 +128,13 @@ def test_canceller_load_moves_the_victim_to_its_loaded_edges():
     victim[10:30] = 1
     quiet = np.zeros(64, dtype=np.int8)
     crossing = {}
-    for code in (0, 15):
+    for code in (0, MATCH // 2, MATCH):
         flat = xtalk.superpose(responses, parameters, (victim, quiet, quiet), [xtalk.Segment(0, code, code, False)])
         times = xtalk.grid_origin() + xtalk.STEP * np.arange(flat.size)
         crossing[code] = times[np.flatnonzero(flat > RX_LOW + SWING / 2)[0]]
-    print(f"half-swing crossings {crossing[0] * 1e12:.2f} and {crossing[15] * 1e12:.2f} ps")
-    assert crossing[15] - crossing[0] == pytest.approx(10e-12, abs=1.5 * xtalk.STEP)
+    print("half-swing crossings " + ", ".join(f"{value * 1e12:.2f}" for value in crossing.values()) + " ps")
+    assert crossing[MATCH] - crossing[0] == pytest.approx(10e-12, abs=1.5 * xtalk.STEP)
+    assert crossing[MATCH // 2] - crossing[0] == pytest.approx(5e-12, abs=3 * xtalk.STEP)
     assert xtalk.load_of(5, -4) == pytest.approx(0.3)
 
 
@@ -267,10 +268,6 @@ def full_run(responses, parameters, codes, disturbance=0.0):
     slot = np.floor((time - xtalk.FIRST_BIT - responses.centre) / UI + 0.5).astype(int)
     raised = (slot >= 2 * xtalk.SEGMENT) & (slot < count) & (patterns[0][np.clip(slot, 0, count - 1)] == 0)
     vectors = {"v(rx_in)": flat + disturbance * raised}
-    for name in ("v(cko)", "v(ckob)"):
-        moments = responses.clock_phase[name] + lane.CLOCK * np.arange(-1, int(time[-1] / lane.CLOCK) + 2)
-        edges = np.column_stack([moments, moments + UI]).reshape(-1)
-        vectors[name] = synthetic.steps(time, edges, np.tile([VDD, 0.0], moments.size), 4e-12, 0.0)
     return time, vectors
 
 
@@ -280,7 +277,7 @@ def test_check_run_fails_when_the_superposition_misses(tmp_path, monkeypatch, di
     codes = Codes(cancel_left=7, cancel_right=7)
     time, vectors = full_run(responses, parameters, codes, disturbance)
     monkeypatch.setattr(xtalk, "simulate", lambda *arguments, **options: (time, vectors, 1.0))
-    differences, beyond, _, _ = xtalk.check_run(corner(tmp_path), parameters, codes, responses, 0.0,
+    differences, beyond, _, _ = xtalk.check_run(corner(tmp_path), parameters, codes, responses, INSTANT,
                                                 report=print)
     assert bool(beyond) == fails
     if fails:
@@ -306,47 +303,43 @@ def fake_run(monkeypatch, tmp_path, time, vectors):
 def edge_waveforms():
     """An edge run's waveforms from the synthetic responses."""
     responses, _ = synthetic_bench()
-    levels, _, stop = xtalk.edge_plan(VDD)
+    levels, _, stop = xtalk.edge_plan(VDD, Codes(cancel_left=MATCH, cancel_right=MATCH))
     time = np.arange(0.0, stop, 0.5e-12)
     rx_in = np.full(time.shape, RX_LOW)
     for name, moment in xtalk.edge_events().items():
         line, direction = name.split("_")
         if line in ("victim", "loaded"):
             table = responses.victim[0][direction]
-        elif line.endswith("full"):
-            side = line[:-4]
+        elif line.endswith("loaded"):
+            side = line[:-len("loaded")]
             table = responses.fext[side][direction] + responses.cancel[side][direction]
         else:
             table = responses.fext[line][direction]
         rx_in += np.interp(time - moment, GRID, table, left=0.0, right=table[-1])
-    moments = 40e-12 + lane.CLOCK * np.arange(int(stop / lane.CLOCK) + 1)
-    edges = np.column_stack([moments, moments + UI]).reshape(-1)
-    cko = synthetic.steps(time, edges, np.tile([VDD, 0.0], moments.size), 4e-12, 0.0)
-    return time, {"v(rx_in)": rx_in, "v(cko)": cko, "v(ckob)": VDD - cko}, stop
+    return time, {"v(rx_in)": rx_in, "v(pad_rx)": rx_in}, stop
 
 
 def test_edge_run_gives_back_its_responses():
     responses, _ = synthetic_bench()
     time, vectors, _ = edge_waveforms()
-    found = xtalk.edge_responses(time, vectors, VDD)
+    found = xtalk.edge_responses(time, vectors, (MATCH, MATCH))
     print(f"swing {found.swing * 1e3:.2f} mV, low {found.rx_low * 1e3:.2f} mV, centre {found.centre * 1e12:.1f} ps")
     assert found.swing == pytest.approx(SWING, abs=0.1e-3)
     assert found.rx_low == pytest.approx(RX_LOW, abs=0.1e-3)
     count = 1000
-    for load in (0, xtalk.FULL):
+    for load in (0, "loaded"):
         for direction in ("rise", "fall"):
             assert np.allclose(found.victim[load][direction][:count], responses.victim[0][direction][:count],
                                atol=0.2e-3)
     assert np.allclose(found.fext["right"]["fall"][:count], responses.fext["right"]["fall"][:count], atol=0.2e-3)
     assert np.allclose(found.cancel["left"]["rise"][:count], responses.cancel["left"]["rise"][:count], atol=0.2e-3)
-    assert found.clock_phase["v(cko)"] == pytest.approx(40e-12, abs=1e-12)
 
 
 def test_edge_run_without_a_swing_fails():
     time, vectors, _ = edge_waveforms()
     vectors["v(rx_in)"] = np.full(time.shape, RX_LOW)
     with pytest.raises(xtalk.XtalkError, match="swings"):
-        xtalk.edge_responses(time, vectors, VDD)
+        xtalk.edge_responses(time, vectors, (MATCH, MATCH))
 
 
 def test_run_that_stops_early_fails(tmp_path, monkeypatch):
@@ -359,9 +352,9 @@ def test_run_that_stops_early_fails(tmp_path, monkeypatch):
 
 def test_run_without_a_vector_fails(tmp_path, monkeypatch):
     time, vectors, stop = edge_waveforms()
-    del vectors["v(ckob)"]
+    del vectors["v(rx_in)"]
     fake_run(monkeypatch, tmp_path, time, vectors)
-    with pytest.raises(xtalk.XtalkError, match="ckob"):
+    with pytest.raises(xtalk.XtalkError, match="rx_in"):
         xtalk.simulate(corner(tmp_path), "edges", "* deck", stop, report=print)
 
 
@@ -404,7 +397,7 @@ def test_check_deck(tmp_path):
     codes = Codes(thr_hi=39, thr_lo=29, thr_err=59, cancel_left=6, cancel_right=-3)
     patterns = xtalk.margin_patterns(3 * xtalk.SEGMENT + xtalk.TAIL)
     levels, schedule, segments = xtalk.check_plan(VDD, codes, patterns)
-    text = xtalk.deck(corner(tmp_path), codes, levels, schedule, 0.1e-9, 20e-9, "check")
+    text = xtalk.deck(corner(tmp_path), codes, levels, schedule, 20e-9, "check")
 
     # every line from its own PRBS31, the neighbours still in the quiet segment
     for source, bits in zip(("victim", "left", "right"), patterns):
@@ -435,15 +428,16 @@ def test_check_deck(tmp_path):
 
 
 def test_edge_plan_steps_the_canceller_before_the_loaded_edges():
-    levels, schedule, stop = xtalk.edge_plan(VDD)
+    levels, schedule, stop = xtalk.edge_plan(VDD, Codes(cancel_left=4, cancel_right=0))
     events = xtalk.edge_events()
-    assert schedule[1][1:] == (xtalk.FULL, xtalk.FULL)
+    assert schedule[1][1:] == (4, 0)
+    assert xtalk.edge_plan(VDD, Codes())[1][1][1:] == (xtalk.FULL, xtalk.FULL)
     assert events["right_fall"] + blocks.RESPONSE_START + xtalk.SHORT < schedule[1][0]
     assert schedule[1][0] + xtalk.WINDOW <= events["loaded_rise"]
     assert events["victim_fall"] - events["victim_rise"] >= xtalk.LONG - blocks.RESPONSE_START - 1e-15
     assert stop >= events["loaded_fall"] + xtalk.SHORT
     assert [moment for moment, _ in levels["left"][1::2]] == [events[name] for name in
-                                                               ("left_rise", "left_fall", "leftfull_rise", "leftfull_fall")]
+                                                               ("left_rise", "left_fall", "leftloaded_rise", "leftloaded_fall")]
 
 
 # the model's neighbour skew
@@ -481,3 +475,23 @@ def test_model_skew_moves_only_the_neighbours():
 def test_model_refuses_a_bad_skew(skew):
     with pytest.raises(ModelError, match="skew"):
         Link(Parameters.synthetic(), skew=skew)
+
+
+def test_measured_code_is_exact_where_the_canceller_tables_disagree():
+    responses, parameters = synthetic_bench(measured=(5, 6))
+    for side in ("left", "right"):
+        for code in parameters.cancel[side]:
+            for edge in ("rise", "fall"):
+                parameters.cancel[side][code][edge] = 0.7 * parameters.cancel[side][code][edge]
+    for side, code in (("left", 5), ("right", 6)):
+        tables = xtalk.neighbour_tables(responses, parameters, side, code)
+        expected = xtalk.fine_table(responses.fext[side]["rise"] + responses.cancel[side]["rise"])
+        assert np.allclose(tables["rise"], expected, atol=1e-12)
+        assert np.allclose(xtalk.neighbour_tables(responses, parameters, side, 0)["fall"],
+                           xtalk.fine_table(responses.fext[side]["fall"]), atol=1e-12)
+
+    # another code follows the measured one by its gain
+    other = xtalk.neighbour_tables(responses, parameters, "left", 10)["rise"] - xtalk.fine_table(
+        responses.fext["left"]["rise"])
+    print(f"code 10 adds {other.max() * 1e3:.2f} mV, code 5 {xtalk.fine_table(responses.cancel['left']['rise']).max() * 1e3:.2f} mV")
+    assert other.max() == pytest.approx(2 * xtalk.fine_table(responses.cancel["left"]["rise"]).max(), rel=1e-6)
