@@ -26,15 +26,16 @@ TOLERANCE = 1e-3
 # split into whole bit slots.
 PRE = SUB // 2
 
-# edge run: each line rises and holds for DWELL, so its slow tail is measured, then falls and
-# rests for WINDOW
-FIRST_EVENT = 1.0e-9
+# Edge run: each line rises and falls on its own, holding each level for DWELL so that its slow
+# tail is measured, the neighbours first while the victim is still. The canceller then steps to
+# the measured codes, and each line rises and falls again with WINDOW between edges.
+FIRST_EVENT = 0.5e-9
 WINDOW = 10 * UI
 DWELL = 24 * UI
-EVENTS = (("victim_rise", DWELL), ("victim_fall", WINDOW), ("left_rise", DWELL), ("left_fall", WINDOW),
-          ("right_rise", DWELL), ("right_fall", 2 * WINDOW), ("loaded_rise", 2 * WINDOW), ("loaded_fall", WINDOW),
-          ("leftloaded_rise", WINDOW), ("leftloaded_fall", WINDOW), ("rightloaded_rise", WINDOW),
-          ("rightloaded_fall", WINDOW))
+EVENTS = (("left_rise", DWELL), ("left_fall", DWELL), ("right_rise", DWELL), ("right_fall", DWELL),
+          ("victim_rise", DWELL), ("victim_fall", DWELL), ("leftloaded_rise", WINDOW), ("leftloaded_fall", WINDOW),
+          ("rightloaded_rise", WINDOW), ("rightloaded_fall", WINDOW), ("loaded_rise", 2 * WINDOW),
+          ("loaded_fall", WINDOW))
 LINES = {"victim": ("victim", "loaded"), "left": ("left", "leftloaded"), "right": ("right", "rightloaded")}
 SHORT = WINDOW + blocks.RESPONSE_START
 LONG = DWELL + blocks.RESPONSE_START
@@ -195,7 +196,7 @@ def edge_plan(vdd, codes):
                 high = name.endswith("rise")
                 points += [(moment, vdd - vdd * high), (moment + lane.LINE_EDGE, vdd * high)]
         levels[line] = points
-    schedule = [(0.0, 0, 0), (events["loaded_rise"] - WINDOW, *measured_codes(codes))]
+    schedule = [(0.0, 0, 0), (events["leftloaded_rise"] - WINDOW, *measured_codes(codes))]
     return levels, schedule, events[EVENTS[-1][0]] + WINDOW
 
 
@@ -277,53 +278,53 @@ def edge_responses(time, vectors, measured, report=print):
         nonlocal volts
         volts = volts - np.interp(grid - events[name], table_time, table - final, left=0.0, right=0.0)
 
-    # levels from the end of the operating point's stretch and of the long high
-    rx_low, high = level("victim_rise"), level("victim_fall")
+    # levels from the end of the operating point's stretch and of the victim's long high
+    rx_low, high = level("left_rise"), level("victim_fall")
     swing = high - rx_low
     if swing < 0.1:
         raise XtalkError(f"rx_in swings {swing * 1e3:.1f} mV between the victim's levels")
 
-    # victim steps, the short ones carried on by the long rise
-    rise = step("victim_rise", rx_low, high, LONG)
-    victim = {0: {"rise": blocks.settle(smoothed(rise), swing),
-                  "fall": continued(step("victim_fall", high, rx_low, SHORT), -rise, -swing)}}
-    remove("victim_fall", victim[0]["fall"], -swing)
-
-    # neighbours from the victim's low level, the falls carried on by the long rises
+    # neighbours from the victim's low level
     fext = {}
     for side in SIDES:
-        tables = {edge: step(f"{side}_{edge}", rx_low, rx_low + 1.0, LONG if edge == "rise" else SHORT)
-                  for edge in EDGES}
-        fext[side] = {"rise": blocks.settle(smoothed(tables["rise"]), 0.0),
-                      "fall": continued(tables["fall"], -tables["rise"], 0.0)}
-        remove(f"{side}_fall", fext[side]["fall"], 0.0)
+        tables = {}
+        for edge in EDGES:
+            tables[edge] = step(f"{side}_{edge}", rx_low, rx_low + 1.0, LONG)
+            remove(f"{side}_{edge}", tables[edge], 0.0)
+        fext[side] = {edge: blocks.settle(smoothed(tables[edge]), 0.0) for edge in EDGES}
         rise = tables["rise"]
         report(f"xtalk: {side} at rx_in: rise {rise.min() * 1e3:+.2f} to {rise.max() * 1e3:+.2f} mV, "
                f"{rise[SHORT_INDEX] * 1e3:+.2f} mV {(SHORT + start) * 1e12:.0f} ps after and "
                f"{rise[-1] * 1e3:+.2f} mV at {(LONG + start) * 1e12:.0f} ps")
+
+    # victim steps
+    victim = {0: {}}
+    for edge, low_level, high_level, final in (("rise", rx_low, high, swing), ("fall", high, rx_low, -swing)):
+        table = step(f"victim_{edge}", low_level, high_level, LONG)
+        victim[0][edge] = blocks.settle(smoothed(table), final)
+        remove(f"victim_{edge}", victim[0][edge], final)
+
+    # each neighbour with the canceller at its measured code, less its FEXT
+    cancel = {}
+    for side, code in zip(SIDES, measured):
+        cancel[side] = {}
+        for edge in EDGES:
+            name = f"{side}loaded_{edge}"
+            table = continued(step(name, rx_low, rx_low + 1.0, SHORT), fext[side][edge], 0.0)
+            remove(name, table, 0.0)
+            cancel[side][edge] = table - fext[side][edge]
+        report(f"xtalk: {side} canceller at {code:+d} adds {cancel[side]['rise'].min() * 1e3:+.2f} to "
+               f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise")
 
     # victim steps with the canceller at the measured codes
     loaded = continued(step("loaded_rise", rx_low, high, SHORT), victim[0]["rise"], swing)
     remove("loaded_rise", loaded, swing)
     victim["loaded"] = {"rise": loaded,
                         "fall": continued(step("loaded_fall", high, rx_low, SHORT), victim[0]["fall"], -swing)}
-    remove("loaded_fall", victim["loaded"]["fall"], -swing)
     for key in (0, "loaded"):
         report(f"xtalk: victim {'at the measured codes' if key else 'with the canceller off'}: rise "
                f"{victim[key]['rise'][SHORT_INDEX] * 1e3:.2f} and fall {victim[key]['fall'][SHORT_INDEX] * 1e3:.2f} mV "
                f"{(SHORT + start) * 1e12:.0f} ps after the ramp, swing {swing * 1e3:.2f} mV from {rx_low * 1e3:.2f} mV")
-
-    # each neighbour with the canceller at its measured code, less its FEXT
-    cancel = {}
-    for side, code in zip(SIDES, measured):
-        name = f"{side}loaded"
-        rise = continued(step(f"{name}_rise", rx_low, rx_low + 1.0, SHORT), fext[side]["rise"], 0.0)
-        remove(f"{name}_rise", rise, 0.0)
-        fall = continued(step(f"{name}_fall", rx_low, rx_low + 1.0, SHORT), fext[side]["fall"], 0.0)
-        remove(f"{name}_fall", fall, 0.0)
-        cancel[side] = {"rise": rise - fext[side]["rise"], "fall": fall - fext[side]["fall"]}
-        report(f"xtalk: {side} canceller at {code:+d} adds {cancel[side]['rise'].min() * 1e3:+.2f} to "
-               f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise")
     return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, cancel=cancel, measured=tuple(measured),
                      drift=drifts)
 

@@ -19,28 +19,30 @@ VDD = 0.7
 LSB = VDD / 128
 SWING = 0.34
 RX_LOW = 0.36
-TAU = 4.5e-12
+TAU = 2e-12
 MATCH = 10
 BITS = 8192
 INSTANT = xtalk.FIRST_BIT + 170e-12
 GRID = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(1201)
 
 
-def edge(times, delay=130e-12):
+def edge(times, delay=130e-12, tail=0.3):
     """A unit step with the channel's slow tail, and its slope."""
-    shape = {"swing": 1.0, "channel_delay": delay, "edge_sigma": 14e-12, "tail": 0.3, "tail_tau": 120e-12}
+    shape = {"swing": 1.0, "channel_delay": delay, "edge_sigma": 14e-12, "tail": tail, "tail_tau": 120e-12}
     return _synthetic_step(times, shape)
 
 
 def synthetic_bench(loaded_delay=0.0, tau=TAU, measured=(MATCH, MATCH)):
     """Responses of an ideal two-block bench and the canceller's own responses per code.
 
-    Each neighbour's FEXT is -tau times the slope of the victim's edge, and canceller code c adds
+    Each neighbour's FEXT is -tau times the slope of the victim's edge without its slow tail, so
+    that the tails of the loaded edges are those with the canceller off, and canceller code c adds
     c / MATCH of the opposite, so code MATCH cancels it. The bench measures the victim and the
     canceller at the measured codes, and the canceller's own tables are timed from a source ramp
     as much slower as the canceller bench's.
     """
-    rise, slope = edge(GRID)
+    rise, _ = edge(GRID)
+    _, slope = edge(GRID, tail=0.0)
     loaded, _ = edge(GRID, 130e-12 + loaded_delay)
     victim = {key: {"rise": blocks.settle(SWING * shape, SWING), "fall": blocks.settle(-SWING * shape, -SWING)}
               for key, shape in ((0, rise), ("loaded", loaded))}
@@ -50,7 +52,7 @@ def synthetic_bench(loaded_delay=0.0, tau=TAU, measured=(MATCH, MATCH)):
             for side, code in zip(("left", "right"), measured)}
     responses = xtalk.Responses(rx_low=RX_LOW, swing=SWING, victim=victim, fext=fext, cancel=here,
                                 measured=measured, drift={})
-    _, late = edge(GRID - xtalk.cancel_shift())
+    _, late = edge(GRID - xtalk.cancel_shift(), tail=0.0)
     cancel = {side: {str(code): {"rise": code / MATCH * tau * SWING * late,
                                  "fall": -code / MATCH * tau * SWING * late}
                      for code in range(-15, 16) if code}
@@ -326,13 +328,17 @@ def test_edge_run_gives_back_its_responses():
     print(f"swing {found.swing * 1e3:.2f} mV, low {found.rx_low * 1e3:.2f} mV, centre {found.centre * 1e12:.1f} ps")
     assert found.swing == pytest.approx(SWING, abs=0.1e-3)
     assert found.rx_low == pytest.approx(RX_LOW, abs=0.1e-3)
-    count = 1000
-    for load in (0, "loaded"):
-        for direction in ("rise", "fall"):
-            assert np.allclose(found.victim[load][direction][:count], responses.victim[0][direction][:count],
+
+    # the long edges over their whole tables, the loaded ones over their windows
+    long, short = 1000, xtalk.SHORT_INDEX
+    for direction in ("rise", "fall"):
+        assert np.allclose(found.victim[0][direction][:long], responses.victim[0][direction][:long], atol=0.2e-3)
+        assert np.allclose(found.victim["loaded"][direction][:short], responses.victim["loaded"][direction][:short],
+                           atol=0.2e-3)
+        for side in ("left", "right"):
+            assert np.allclose(found.fext[side][direction][:long], responses.fext[side][direction][:long], atol=0.2e-3)
+            assert np.allclose(found.cancel[side][direction][:short], responses.cancel[side][direction][:short],
                                atol=0.2e-3)
-    assert np.allclose(found.fext["right"]["fall"][:count], responses.fext["right"]["fall"][:count], atol=0.2e-3)
-    assert np.allclose(found.cancel["left"]["rise"][:count], responses.cancel["left"]["rise"][:count], atol=0.2e-3)
 
 
 def test_edge_run_without_a_swing_fails():
