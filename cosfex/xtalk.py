@@ -45,7 +45,7 @@ SMOOTH_FROM = 400e-12
 
 # check run: quiet, off and trained segments, each eye after a guard
 FIRST_BIT = 0.3e-9
-SEGMENT = 96
+SEGMENT = 86
 GUARD = 12
 TAIL = 4
 SEGMENTS = ("quiet", "off", "trained")
