@@ -776,3 +776,39 @@ Loss ratio and the trained h1
    post-cursor differs. A code of h1 moves each threshold by 5.5 mV, so fext_ratio holds only
    while training lands on the nearer code. Finer h1 steps (thr_hi and thr_lo moved one at a
    time) are not built yet.
+
+Crosstalk bench on five transient runs
+   Bench xtalk divided the trained loss by an aligned canceller-off loss of 3 to 4 mV taken from
+   five 512-bit runs, whose right neighbour repeated the victim's 127-bit period, so one h1 code
+   or 0.1 mV moved the ratio by about 0.8. The bench now superposes edge responses of the
+   two-block bench over 2^15 bits of PRBS31 on each line, at four neighbour skews, each at the
+   codes that the logic trains on the model at that skew, and checks the superposition against
+   one full transistor run of 262 bits.
+
+Slow tails in the edge run
+   With 625 ps between edges, the victim's level was read while rx_in was still 3 to 7 mV short
+   of VDD, and the superposed rx_in sat 7 mV low on the long run of ones at the start of the
+   check run. The neighbours' tables then showed a -2 mV tail that was the victim's own fall
+   still settling. Each canceller-off edge is now held for 1.5 ns, the neighbours rise and fall
+   first while the victim is still, and each edge's whole response is taken off the waveform
+   before the next edge is read.
+
+Kickback at the sampling instant
+   With the slicers clocked, rx_in carries 10 to 25 mV of kickback whose steepest part falls on
+   the effective sampling instant, and part of it follows the other phase's last decision. A
+   profile by victim level and canceller load, taken from the edge run's quiet stretches, left
+   the check run 1.2 to 6.4 mV rms off at the instants, and its remains in the neighbours'
+   tables, locked to the bit grid, added up to 5 to 10 mV over a pattern. The bench now holds
+   the slicer clocks (even slicers in reset, odd ones latched), as the canceller's response runs
+   do, and its eyes carry no kickback. The kickback is the same with and without crosstalk, and
+   the lane's eye includes it.
+
+Canceller tables of the block runs on the two-block bench
+   The canceller's responses per code come from its own bench, with 20 ps neighbour edges,
+   slicers unclocked and codes built from unit responses. On the check run's trained segment
+   they followed the canceller with a gain of 0.96 and 3.7 mV rms left of 11.4 mV, and the
+   trained height missed by 25 mV. A full-code response measured on the two-block bench and
+   scaled to code 5 ran 6 ps late, because the bank's own load slows it with its code. The bench
+   now measures the victim and both neighbours at the skew-0 trained codes, and another code
+   takes the per-code table corrected by the measured code's difference, scaled by the code's
+   gain.
