@@ -8,7 +8,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from cosfex import blocks, lane
+from cosfex import blocks, bus, lane
 from cosfex.bench import margin_patterns
 from cosfex.model import EDGES, SIDES
 from cosfex.raw import RawError, read_raw
@@ -128,7 +128,8 @@ def receiver_input(vdd):
 
 
 def deck(corner, codes, levels, schedule, stop, title):
-    """The two-block bench: bench-driven lines through the channel into the receiver's input.
+    """The two-block bench: bench-driven lines through the channel into the receiver's input, with
+    the bus's two other canceller banks on the victim pad at codes.
 
     levels holds each line's PWL points at its near-end source, schedule the canceller codes.
     """
@@ -141,6 +142,9 @@ def deck(corner, codes, levels, schedule, stop, title):
     lines.append("Xchannel left_near victim_near right_near left_far pad_rx right_far vss channel")
     lines += code_sources(vdd, codes, schedule)
     lines += receiver_input(vdd)
+
+    # The neighbours' own receivers keep the codes of the victim's training at every skew.
+    lines += bus.bank_lines("pad_rx", "left_far", "right_far", codes, vdd)
     return "\n".join(lines + blocks.run_control("xtalk", stop, SAVED, ramp=False)) + "\n"
 
 

@@ -432,6 +432,11 @@ def test_check_deck(tmp_path):
     assert "dfe_select" in text and "fext_canceller_core" in text and "termination_core" in text
     assert "transmitter" not in text
 
+    # the bus's two other banks on the victim pad, each into its own dummy rx_in behind R_s
+    assert len(re.findall(r"^Xbus_(left|right) .* fext_canceller_core$", text, re.M)) == 2
+    assert re.search(r"^Rbus_left_s left_far bus_left_rx_in ", text, re.M)
+    assert re.search(r"^Xbus_left \S+ pad_rx bus_left_rx_in ", text, re.M)
+
 
 def test_edge_plan_steps_the_canceller_before_the_loaded_edges():
     levels, schedule, stop = xtalk.edge_plan(VDD, Codes(cancel_left=4, cancel_right=0))
