@@ -464,6 +464,43 @@ def superpose(responses, parameters, patterns, segments, quarter=0):
     return wave.ravel()
 
 
+class Pattern:
+    """One pattern's waveform parts, each convolved once, for eyes at any codes and skew with the
+    neighbours toggling throughout."""
+
+    def __init__(self, responses, parameters, patterns):
+        self.responses = responses
+        self.parameters = parameters
+        self.bits = [np.asarray(bits, dtype=np.int8) for bits in patterns]
+        victim = self.bits[0]
+        rises, falls = transitions(victim)
+        self.victim = {}
+        for key, codes in (("off", (0, 0)), ("measured", responses.measured)):
+            tables = victim_tables(responses, *codes)
+            self.victim[key] = convolve(rises, tables["rise"]) + convolve(falls, tables["fall"])
+        self.level = responses.rx_low + responses.swing * victim.astype(float)[:, None]
+        self.neighbours = {}
+
+    def neighbour(self, side, code):
+        if (side, code) not in self.neighbours:
+            tables = neighbour_tables(self.responses, self.parameters, side, code)
+            rises, falls = transitions(self.bits[SIDES.index(side) + 1])
+            self.neighbours[(side, code)] = (convolve(rises, tables["rise"])
+                                             + convolve(falls, tables["fall"])).ravel()
+        return self.neighbours[(side, code)]
+
+    def wave(self, left, right, toggling, quarter=0):
+        """rx_in at these canceller codes, flat on the grid from FIRST_BIT - PRE * STEP."""
+        scale = load_of(left, right) / load_of(*self.responses.measured)
+        flat = (self.level + self.victim["off"] + scale * (self.victim["measured"] - self.victim["off"])).ravel()
+        if toggling:
+            shift = quarter * SUB // 4
+            for side, code in (("left", left), ("right", right)):
+                part = self.neighbour(side, code)
+                flat = flat + (np.concatenate([np.zeros(shift), part[:part.size - shift]]) if shift else part)
+        return flat
+
+
 def grid_origin():
     return FIRST_BIT - PRE * STEP
 
@@ -724,22 +761,22 @@ def run(corner, parameters, report=print):
     instants, odd = instants_between(instant, HISTORY, count - TAIL - 1, responses.centre)
     frame = window(instants, odd, patterns[0], responses.centre, HISTORY, count - TAIL - 1)
     report(f"xtalk: {frame.bits.size} instants of PRBS31 a skew, {frame.offsets.size} phases each")
-    quiet = superposed_eye("quiet", superpose(responses, parameters, patterns, [Segment(0, 0, 0, False)]), frame)
+    pattern = Pattern(responses, parameters, patterns)
+    quiet = superposed_eye("quiet", pattern.wave(0, 0, False), frame)
     report(f"xtalk: quiet {quiet.height * 1e3:.2f} mV at {quiet.offset * 1e12:+.1f} ps, h1 {quiet.h1 * 1e3:.2f} mV")
     figures, eyes, ratios = {}, {"quiet": quiet}, {}
     for quarter in QUARTERS:
         name = label(quarter)
         trained_codes = codes[quarter]
         for kind, left, right in (("off", 0, 0), ("trained", trained_codes.cancel_left, trained_codes.cancel_right)):
-            flat = superpose(responses, parameters, patterns, [Segment(0, left, right, True)], quarter)
-            eyes[f"{kind}_{name}"] = superposed_eye(f"{kind} {quarter}/4 UI", flat, frame)
+            eyes[f"{kind}_{name}"] = superposed_eye(f"{kind} {quarter}/4 UI", pattern.wave(left, right, True, quarter),
+                                                    frame)
         off, trained = eyes[f"off_{name}"], eyes[f"trained_{name}"]
         ratios[quarter] = loss_ratio(quiet.height, trained.height, off.height)
 
         # split the trained loss into the bank's load on rx_in and the crosstalk left over
-        loaded = superposed_eye(f"quiet at {quarter}/4 UI codes", superpose(
-            responses, parameters, patterns, [Segment(0, trained_codes.cancel_left, trained_codes.cancel_right,
-                                                      False)]), frame)
+        loaded = superposed_eye(f"quiet at {quarter}/4 UI codes",
+                                pattern.wave(trained_codes.cancel_left, trained_codes.cancel_right, False), frame)
         report(f"xtalk: {name}: quiet at the trained codes {loaded.height * 1e3:.2f} mV, so the bank's load "
                f"costs {(quiet.height - loaded.height) * 1e3:.2f} mV and the crosstalk left over "
                f"{(loaded.height - trained.height) * 1e3:.2f} mV")

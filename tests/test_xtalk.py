@@ -506,3 +506,13 @@ def test_measured_code_is_exact_where_the_canceller_tables_disagree():
         responses.fext["left"]["rise"])
     print(f"code 10 adds {other.max() * 1e3:.2f} mV, code 5 {xtalk.fine_table(responses.cancel['left']['rise']).max() * 1e3:.2f} mV")
     assert other.max() == pytest.approx(2 * xtalk.fine_table(responses.cancel["left"]["rise"]).max(), rel=1e-6)
+
+
+@pytest.mark.parametrize("left, right, toggling, quarter", [(0, 0, False, 0), (7, 7, True, 2), (3, 9, True, 1),
+                                                            (12, 0, False, 3)])
+def test_pattern_parts_add_up_to_the_superposition(left, right, toggling, quarter):
+    responses, parameters = synthetic_bench(loaded_delay=6e-12)
+    patterns = xtalk.margin_patterns(512)
+    whole = xtalk.superpose(responses, parameters, patterns, [xtalk.Segment(0, left, right, toggling)], quarter)
+    parts = xtalk.Pattern(responses, parameters, patterns).wave(left, right, toggling, quarter)
+    assert np.allclose(parts, whole, atol=1e-12)
