@@ -28,12 +28,14 @@ PRE = SUB // 2
 
 # Edge run: each line rises and falls on its own, holding each level for DWELL so that its slow
 # tail is measured, the neighbours first while the victim is still. The canceller then steps to
-# the measured codes, and each line rises and falls again with WINDOW between edges.
+# the measured codes after the victim's last long table, and each line rises and falls again
+# with WINDOW between edges.
 FIRST_EVENT = 0.5e-9
 WINDOW = 10 * UI
 DWELL = 24 * UI
 EVENTS = (("left_rise", DWELL), ("left_fall", DWELL), ("right_rise", DWELL), ("right_fall", DWELL),
-          ("victim_rise", DWELL), ("victim_fall", DWELL), ("leftloaded_rise", WINDOW), ("leftloaded_fall", WINDOW),
+          ("victim_rise", DWELL), ("victim_fall", DWELL + WINDOW), ("leftloaded_rise", WINDOW),
+          ("leftloaded_fall", WINDOW),
           ("rightloaded_rise", WINDOW), ("rightloaded_fall", WINDOW), ("loaded_rise", 2 * WINDOW),
           ("loaded_fall", WINDOW))
 LINES = {"victim": ("victim", "loaded"), "left": ("left", "leftloaded"), "right": ("right", "rightloaded")}

@@ -443,7 +443,7 @@ def test_edge_plan_steps_the_canceller_before_the_loaded_edges():
     events = xtalk.edge_events()
     assert schedule[1][1:] == (4, 0)
     assert xtalk.edge_plan(VDD, Codes())[1][1][1:] == (xtalk.FULL, xtalk.FULL)
-    assert events["right_fall"] + blocks.RESPONSE_START + xtalk.SHORT < schedule[1][0]
+    assert events["victim_fall"] + blocks.RESPONSE_START + xtalk.LONG < schedule[1][0]
     assert schedule[1][0] + xtalk.WINDOW <= events["loaded_rise"]
     assert events["victim_fall"] - events["victim_rise"] >= xtalk.LONG - blocks.RESPONSE_START - 1e-15
     assert stop >= events["loaded_fall"] + xtalk.SHORT
