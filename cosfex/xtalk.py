@@ -3,7 +3,6 @@
 import math
 import resource
 import subprocess
-import time as clock
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -35,9 +34,8 @@ WINDOW = 10 * UI
 DWELL = 24 * UI
 EVENTS = (("left_rise", DWELL), ("left_fall", DWELL), ("right_rise", DWELL), ("right_fall", DWELL),
           ("victim_rise", DWELL), ("victim_fall", DWELL + WINDOW), ("leftloaded_rise", WINDOW),
-          ("leftloaded_fall", WINDOW),
-          ("rightloaded_rise", WINDOW), ("rightloaded_fall", WINDOW), ("loaded_rise", 2 * WINDOW),
-          ("loaded_fall", WINDOW))
+          ("leftloaded_fall", WINDOW), ("rightloaded_rise", WINDOW), ("rightloaded_fall", WINDOW),
+          ("loaded_rise", 2 * WINDOW), ("loaded_fall", WINDOW))
 LINES = {"victim": ("victim", "loaded"), "left": ("left", "leftloaded"), "right": ("right", "rightloaded")}
 SHORT = WINDOW + blocks.RESPONSE_START
 LONG = DWELL + blocks.RESPONSE_START
@@ -114,7 +112,7 @@ def receiver_input(vdd):
 
     # Hold the slicer clocks, even slicers in reset and odd ones latched, as the canceller's own
     # response runs do. A clocked slicer kicks rx_in by 10 to 25 mV right at its sampling instant,
-    # partly by its neighbours' last decisions, and loads rx_in by its clock phase, so no
+    # partly by the other phase's last decisions, and loads rx_in by its clock phase, so no
     # superposition of edges follows it to 1 mV.
     for name, level in (("cko", 0.0), ("ckob", vdd)):
         lines += [f"V{name} {name}_src 0 {level}", f"R{name} {name}_src {name} {lane.CLOCK_OHM}",
