@@ -238,6 +238,16 @@ def continued(short, long, final):
     return blocks.settle(smoothed(table), final)
 
 
+def converging(short, long, final):
+    """A short step carried on by a long one of the same final value, the difference between them
+    shrinking with what the long one has still to go."""
+    count = short.size
+    remaining = final - long[count - 1]
+    share = np.clip((final - long[count:]) / remaining, 0.0, 1.0) if abs(remaining) > 1e-4 else 0.0
+    table = np.concatenate([short, long[count:] + (short[-1] - long[count - 1]) * share])
+    return blocks.settle(smoothed(table), final)
+
+
 def smoothed(table):
     """A table whose tail, after SMOOTH_FROM, is filtered by 2 B - B B, with B the average over one
     slicer clock period.
@@ -321,10 +331,10 @@ def edge_responses(time, vectors, measured, report=print):
                f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise")
 
     # victim steps with the canceller at the measured codes
-    loaded = continued(step("loaded_rise", rx_low, high, SHORT), victim[0]["rise"], swing)
+    loaded = converging(step("loaded_rise", rx_low, high, SHORT), victim[0]["rise"], swing)
     remove("loaded_rise", loaded, swing)
     victim["loaded"] = {"rise": loaded,
-                        "fall": continued(step("loaded_fall", high, rx_low, SHORT), victim[0]["fall"], -swing)}
+                        "fall": converging(step("loaded_fall", high, rx_low, SHORT), victim[0]["fall"], -swing)}
     for key in (0, "loaded"):
         report(f"xtalk: victim {'at the measured codes' if key else 'with the canceller off'}: rise "
                f"{victim[key]['rise'][SHORT_INDEX] * 1e3:.2f} and fall {victim[key]['fall'][SHORT_INDEX] * 1e3:.2f} mV "
