@@ -516,3 +516,18 @@ def test_pattern_parts_add_up_to_the_superposition(left, right, toggling, quarte
     whole = xtalk.superpose(responses, parameters, patterns, [xtalk.Segment(0, left, right, toggling)], quarter)
     parts = xtalk.Pattern(responses, parameters, patterns).wave(left, right, toggling, quarter)
     assert np.allclose(parts, whole, atol=1e-12)
+
+
+def test_converging_step_shrinks_its_offset_with_the_long_tail():
+    times = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(1481)
+    long = 0.34 * (1 - np.exp(-np.clip(times - 100e-12, 0, None) / 200e-12))
+    long[-1] = 0.34
+    short = long[:606] + 1e-3
+    table = xtalk.converging(short, long, 0.34)
+    remaining = 0.34 - long[605]
+    for index in (700, 900, 1200):
+        expected = long[index] + 1e-3 * (0.34 - long[index]) / remaining
+        print(f"{times[index] * 1e12:.0f} ps: {table[index] * 1e3:.3f} mV, expected {expected * 1e3:.3f} mV")
+        assert table[index] == pytest.approx(expected, abs=0.02e-3)
+    assert table[-1] == 0.34
+    assert np.array_equal(table[:400], short[:400])
