@@ -886,7 +886,7 @@ def plot_eyes(path, eyes, checks, ratios, worst, title):
     figure = Figure(figsize=(10, 5.5), dpi=80, layout="constrained")
     axes = figure.subplots(3, 4, sharey=True)
     eye_panel(axes[0, 0], eyes["quiet"], "quiet")
-    for column, name in enumerate(SEGMENTS[::-1][:3], start=1):
+    for column, name in enumerate(SEGMENTS, start=1):
         full, superposed = checks[name]
         eye_panel(axes[0, column], full, f"check {name}, full run (superposed {superposed.height * 1e3:.1f})")
     for column, quarter in enumerate(QUARTERS):
