@@ -631,7 +631,8 @@ def window(instants, odd, victim, centre, first, last):
                   previous=victim[seen - 1].astype(int), offsets=eye_offsets(middle))
 
 
-def superposed_eye(name, flat, frame, h1=None):
+def grid_eye(name, flat, frame, h1=None):
+    """The eye of a waveform on the superposition's grid, a full run's or a superposed one."""
     return open_eye(name, sample(flat, frame.instants, frame.offsets), frame.bits, frame.previous, frame.odd,
                     frame.offsets, h1)
 
@@ -732,8 +733,8 @@ def check_run(corner, parameters, codes, responses, instant, report=print):
         last = (segments[index + 1].first if index + 1 < len(segments) else count - TAIL) - 1
         instants, odd = instants_between(instant, first, last, responses.centre)
         frame = window(instants, odd, patterns[0], responses.centre, first, last)
-        eyes[name] = (superposed_eye(f"check {name}", flat_full, frame),
-                      superposed_eye(f"check {name}", flat_superposed, frame))
+        eyes[name] = (grid_eye(f"check {name}", flat_full, frame),
+                      grid_eye(f"check {name}", flat_superposed, frame))
         full[name], superposed[name] = eyes[name][0].height, eyes[name][1].height
         report(f"xtalk: check {name}: full run {full[name] * 1e3:.2f} mV at {eyes[name][0].offset * 1e12:+.1f} ps, "
                f"superposition {superposed[name] * 1e3:.2f} mV at {eyes[name][1].offset * 1e12:+.1f} ps, over "
@@ -772,20 +773,20 @@ def run(corner, parameters, report=print):
     frame = window(instants, odd, patterns[0], responses.centre, HISTORY, count - TAIL - 1)
     report(f"xtalk: {frame.bits.size} instants of PRBS31 a skew, {frame.offsets.size} phases each")
     pattern = Pattern(responses, parameters, patterns)
-    quiet = superposed_eye("quiet", pattern.wave(0, 0, False), frame)
+    quiet = grid_eye("quiet", pattern.wave(0, 0, False), frame)
     report(f"xtalk: quiet {quiet.height * 1e3:.2f} mV at {quiet.offset * 1e12:+.1f} ps, h1 {quiet.h1 * 1e3:.2f} mV")
     figures, eyes, ratios = {}, {"quiet": quiet}, {}
     for quarter in QUARTERS:
         name = label(quarter)
         trained_codes = codes[quarter]
         for kind, left, right in (("off", 0, 0), ("trained", trained_codes.cancel_left, trained_codes.cancel_right)):
-            eyes[f"{kind}_{name}"] = superposed_eye(f"{kind} {quarter}/4 UI", pattern.wave(left, right, True, quarter),
+            eyes[f"{kind}_{name}"] = grid_eye(f"{kind} {quarter}/4 UI", pattern.wave(left, right, True, quarter),
                                                     frame)
         off, trained = eyes[f"off_{name}"], eyes[f"trained_{name}"]
         ratios[quarter] = loss_ratio(quiet.height, trained.height, off.height)
 
         # split the trained loss into the bank's load on rx_in and the crosstalk left over
-        loaded = superposed_eye(f"quiet at {quarter}/4 UI codes",
+        loaded = grid_eye(f"quiet at {quarter}/4 UI codes",
                                 pattern.wave(trained_codes.cancel_left, trained_codes.cancel_right, False), frame)
         report(f"xtalk: {name}: quiet at the trained codes {loaded.height * 1e3:.2f} mV, so the bank's load "
                f"costs {(quiet.height - loaded.height) * 1e3:.2f} mV and the crosstalk left over "

@@ -71,10 +71,10 @@ def frame(responses, parameters, count=BITS):
 
 def eye(responses, parameters, patterns, window, code, toggling, quarter=0, h1_step=None):
     flat = xtalk.superpose(responses, parameters, patterns, [xtalk.Segment(0, code, code, toggling)], quarter)
-    found = xtalk.superposed_eye("eye", flat, window)
+    found = xtalk.grid_eye("eye", flat, window)
     if h1_step is None:
         return found
-    return xtalk.superposed_eye("eye", flat, window, h1=found.h1 + h1_step * LSB)
+    return xtalk.grid_eye("eye", flat, window, h1=found.h1 + h1_step * LSB)
 
 
 # superposition
