@@ -223,6 +223,53 @@ Threads in numpy
    several threads. Setting ``OPENBLAS_NUM_THREADS=1`` before numpy is imported brings them to
    13 s. The bench scripts set it.
 
+Crosstalk row on the two-block bench
+   Bench xtalk at tt (commit a18dc22, 2^15 superposed bits a skew, schematic) trained the
+   canceller to +5/+4, +5/+5, +10/+10 and +1/+5 with the neighbours 0, 1/4, 1/2 and 3/4 UI late.
+   Against a quiet eye of 145.1 mV the trained and canceller-off eyes were 134.1 and 134.8 mV
+   aligned (ratio 1.07), 137.1 and 121.3 mV at 1/4 UI (0.34), 111.5 and 86.0 mV at 1/2 UI (0.57)
+   and 103.6 and 97.1 mV at 3/4 UI (0.87). Aligned crosstalk falls on the victim's edges and
+   costs only 10.3 mV of height, and the trained bank's load on rx_in costs 0.6 mV of it. The
+   row's figure is the aligned ratio of 1.07 against 0.5. The bench then failed its check run
+   (section Lane bench, Check run of the crosstalk bench), so signoff recorded no value.
+
+Best code at each skew
+   The first attempt set the trained codes aside and took, at each skew, the equal code on both
+   sides that opens the superposed eye most, superposed from the edge run of that bench run
+   over codes 0 to 12. The best codes were 4, 4, 5 and 6 with ratios 0.95, 0.22, 0.11 and 0.21.
+   At 1/4 to 3/4 UI a better training would meet the row (the model trains code 10 at half a
+   UI, where 5 is best on the bench, and +1 on the left at 3/4 UI), but at aligned neighbours
+   no code does: codes 1 to 6 all leave 0.95 to 1.03.
+
+Unequal codes at aligned neighbours
+   The second attempt took every pair of codes 0 to 4 on the two sides at aligned neighbours.
+   The best, 0 on the left and +2 on the right, left 0.84, so an asymmetric training does not
+   reach the row either.
+
+Crosstalk alone at aligned neighbours
+   The third attempt counted the bank's own load as part of the quiet eye, the quiet eye being
+   taken at the same codes with the neighbours still. The least aligned ratio was then 0.80 (at
+   code 2), so even a bank that loaded rx_in not at all would leave four fifths of the aligned
+   loss. What aligned crosstalk leaves at the eye's centre is the part that the pad's slope does
+   not follow, and the aligned row is out of reach for this canceller. The row stays unmet with
+   its best figure, 0.95.
+
+A band-limited second tap
+   "Design Techniques for High Performance Serial Link Transceivers" places a continuous-time
+   band-pass tap beside two FIR taps, so that one cheap tap takes a long, smooth part of the
+   response that discrete taps would need many of. Here such a tap would be a second binary
+   bank per neighbour whose units reach rx_in through a series resistor to a small capacitor,
+   so that its response is the neighbour's pad slope low-passed with a time constant of about
+   100 to 200 ps, the length of the non-derivative part of the FEXT. It would need a signed gain
+   of 4 bits and its own pad switches and keepers, and its series resistor must keep its
+   capacitance off rx_in at 8 GHz, because the first bank's load is already in the eye. The
+   sign-sign LMS could train it with the engine it has: its regressor is the neighbour's
+   transitions one to three bits back, which the lag counters already count, so the logic
+   needs a second gain register a side and an update from the error's correlation with those
+   lags. The model would take its response per code from a block run, as for the first bank,
+   and both banks together must stay within 40 fF on each neighbour pad at 8 GHz. Nothing of
+   this is built.
+
 Clock path
 ----------
 
@@ -812,3 +859,17 @@ Canceller tables of the block runs on the two-block bench
    now measures the victim and both neighbours at the skew-0 trained codes, and another code
    takes the per-code table corrected by the measured code's difference, scaled by the code's
    gain.
+
+Check run of the crosstalk bench
+   With the slicer clocks held and the tails peeled off, the superposition follows each check
+   segment's waveform within 0.6 to 1.0 mV rms, but not within 1 mV at every sample.
+   In bench xtalk at tt (commit a18dc22) the heights differed by -1.00 mV quiet, +0.08 mV off
+   and -3.78 mV trained, and the losses by -1.08 mV off and +2.78 mV trained, so the bench
+   failed. Where the victim and a neighbour switch in the same bit (bit 170 of the check run),
+   the full run dips up to 18 mV below the superposition, while isolated edges agree. Victim
+   steps with the canceller at a code are measured at the skew-0 trained codes and scaled
+   linearly in the banks' capacitance to other codes (so +10/+10 is an extrapolation), which
+   moved the trained segment by 4 mV before the loaded steps were made to converge on the
+   canceller-off tail. The bench took 211 CPU s of its own (training 40, edge run 70,
+   superposition 8, check run 80) and 480 CPU s of block runs, 691 s against 550. The same deck
+   took 340 and 603 s on a busier machine.
