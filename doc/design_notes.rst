@@ -830,11 +830,13 @@ Crosstalk bench on five transient runs
    or 0.1 mV moved the ratio by about 0.8. The bench now superposes edge responses of the
    two-block bench over 2^15 bits of PRBS31 on each line, at four neighbour skews, each at the
    codes that the logic trains on the model at that skew, and checks the superposition against
-   one full transistor run of 262 bits.
+   one full transistor run of 262 bits. The figures in the next four entries come from runs of
+   the bench's steps by hand at tt, on the typical block-run parameters of the analog netlists
+   of 98ea886, with the code named in each.
 
 Slow tails in the edge run
-   With 625 ps between edges, the victim's level was read while rx_in was still 3 to 7 mV short
-   of VDD, and the superposed rx_in sat 7 mV low on the long run of ones at the start of the
+   With 625 ps between edges (commit 92ee758), the victim's level was read while rx_in was
+   still 3 to 7 mV short of VDD, and the superposed rx_in sat 7 mV low on the long run of ones at the start of the
    check run. The neighbours' tables then showed a -2 mV tail that was the victim's own fall
    still settling. Each canceller-off edge is now held for 1.5 ns, the neighbours rise and fall
    first while the victim is still, and each edge's whole response is taken off the waveform
@@ -843,9 +845,10 @@ Slow tails in the edge run
 Kickback at the sampling instant
    With the slicers clocked, rx_in carries 10 to 25 mV of kickback whose steepest part falls on
    the effective sampling instant, and part of it follows the other phase's last decision. A
-   profile by victim level and canceller load, taken from the edge run's quiet stretches, left
-   the check run 1.2 to 6.4 mV rms off at the instants, and its remains in the neighbours'
-   tables, locked to the bit grid, added up to 5 to 10 mV over a pattern. The bench now holds
+   profile by victim level and canceller load, taken from the edge run's quiet stretches (the
+   edits that became d2188f1), left the check run 2.4 to 4.2 mV rms off at the instants, and
+   its remains in the neighbours' tables, locked to the bit grid, added up to 5 to 10 mV over a
+   pattern. The bench now holds
    the slicer clocks (even slicers in reset, odd ones latched), as the canceller's response runs
    do, and its eyes carry no kickback. The kickback is the same with and without crosstalk, and
    the lane's eye includes it.
@@ -853,9 +856,9 @@ Kickback at the sampling instant
 Canceller tables of the block runs on the two-block bench
    The canceller's responses per code come from its own bench, with 20 ps neighbour edges,
    slicers unclocked and codes built from unit responses. On the check run's trained segment
-   they followed the canceller with a gain of 0.96 and 3.7 mV rms left of 11.4 mV, and the
-   trained height missed by 25 mV. A full-code response measured on the two-block bench and
-   scaled to code 5 ran 6 ps late, because the bank's own load slows it with its code. The bench
+   (commit 92ee758) the trained height missed by 25 mV, and with the tails mended the tables
+   still followed the canceller with a gain of 0.96 and 3.7 mV rms left of 11.4 mV. A full-code
+   response measured on the two-block bench and scaled to code 5 (commit d2188f1) ran 6 ps late, because the bank's own load slows it with its code. The bench
    now measures the victim and both neighbours at the skew-0 trained codes, and another code
    takes the per-code table corrected by the measured code's difference, scaled by the code's
    gain.
