@@ -835,12 +835,12 @@ Crosstalk bench on five transient runs
    of 98ea886, with the code named in each.
 
 Slow tails in the edge run
-   With 625 ps between edges (commit 92ee758), the victim's level was read while rx_in was
-   still 3 to 7 mV short of VDD, and the superposed rx_in sat 7 mV low on the long run of ones at the start of the
-   check run. The neighbours' tables then showed a -2 mV tail that was the victim's own fall
-   still settling. Each canceller-off edge is now held for 1.5 ns, the neighbours rise and fall
-   first while the victim is still, and each edge's whole response is taken off the waveform
-   before the next edge is read.
+   With 625 ps between edges (commit 92ee758), the victim's level was read while rx_in was still
+   3 to 7 mV short of VDD, and the superposed rx_in sat 7 mV low on the long run of ones at the
+   start of the check run. The neighbours' tables then showed a -2 mV tail that was the victim's
+   own fall still settling. Each canceller-off edge is now held for 1.5 ns, the neighbours rise
+   and fall first while the victim is still, and each edge's whole response is taken off the
+   waveform before the next edge is read.
 
 Kickback at the sampling instant
    With the slicers clocked, rx_in carries 10 to 25 mV of kickback whose steepest part falls on
@@ -858,10 +858,10 @@ Canceller tables of the block runs on the two-block bench
    slicers unclocked and codes built from unit responses. On the check run's trained segment
    (commit 92ee758) the trained height missed by 25 mV, and with the tails mended the tables
    still followed the canceller with a gain of 0.96 and 3.7 mV rms left of 11.4 mV. A full-code
-   response measured on the two-block bench and scaled to code 5 (commit d2188f1) ran 6 ps late, because the bank's own load slows it with its code. The bench
-   now measures the victim and both neighbours at the skew-0 trained codes, and another code
-   takes the per-code table corrected by the measured code's difference, scaled by the code's
-   gain.
+   response measured on the two-block bench and scaled to code 5 (commit d2188f1) ran 6 ps late,
+   because the bank's own load slows it with its code. The bench now measures the victim and both
+   neighbours at the skew-0 trained codes, and another code takes the per-code table corrected by
+   the measured code's difference, scaled by the code's gain.
 
 Check run of the crosstalk bench
    With the slicer clocks held and the tails peeled off, the superposition follows each check
