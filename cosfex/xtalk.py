@@ -43,10 +43,13 @@ TAPS = math.ceil((PRE * STEP + LONG) / UI)
 SHORT_INDEX = int(round(SHORT / blocks.RESPONSE_STEP))
 SMOOTH_FROM = 400e-12
 
-# check run: quiet, off and trained segments, each eye after a guard
+# Check run: quiet, off and trained segments, each eye after a guard. The canceller's code step
+# reaches rx_in at once, ahead of the bits launched with it, so the eye before it ends END_GUARD
+# bits early.
 FIRST_BIT = 0.3e-9
 SEGMENT = 86
 GUARD = 12
+END_GUARD = 4
 TAIL = 4
 SEGMENTS = ("quiet", "off", "trained")
 
@@ -730,7 +733,7 @@ def check_run(corner, parameters, codes, responses, instant, report=print):
     full, superposed, eyes = {}, {}, {}
     for index, name in enumerate(SEGMENTS):
         first = segments[index].first + GUARD
-        last = (segments[index + 1].first if index + 1 < len(segments) else count - TAIL) - 1
+        last = (segments[index + 1].first - END_GUARD if index + 1 < len(segments) else count - TAIL) - 1
         instants, odd = instants_between(instant, first, last, responses.centre)
         frame = window(instants, odd, patterns[0], responses.centre, first, last)
         eyes[name] = (grid_eye(f"check {name}", flat_full, frame),
