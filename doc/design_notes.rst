@@ -224,7 +224,7 @@ Threads in numpy
    13 s. The bench scripts set it.
 
 Crosstalk row on the two-block bench
-   Bench xtalk at tt (commit a18dc22, 2^15 superposed bits a skew, schematic) trained the
+   Bench xtalk at tt (commit 66a5dba, 2^15 superposed bits a skew, schematic) trained the
    canceller to +5/+4, +5/+5, +10/+10 and +1/+5 with the neighbours 0, 1/4, 1/2 and 3/4 UI late.
    Against a quiet eye of 145.1 mV the trained and canceller-off eyes were 134.1 and 134.8 mV
    aligned (ratio 1.07), 137.1 and 121.3 mV at 1/4 UI (0.34), 111.5 and 86.0 mV at 1/2 UI (0.57)
@@ -865,14 +865,16 @@ Canceller tables of the block runs on the two-block bench
 
 Check run of the crosstalk bench
    With the slicer clocks held and the tails peeled off, the superposition follows each check
-   segment's waveform within 0.6 to 1.0 mV rms, but not within 1 mV at every sample.
-   In bench xtalk at tt (commit a18dc22) the heights differed by -1.00 mV quiet, +0.08 mV off
-   and -3.78 mV trained, and the losses by -1.08 mV off and +2.78 mV trained, so the bench
-   failed. Where the victim and a neighbour switch in the same bit (bit 170 of the check run),
-   the full run dips up to 18 mV below the superposition, while isolated edges agree. Victim
-   steps with the canceller at a code are measured at the skew-0 trained codes and scaled
-   linearly in the banks' capacitance to other codes (so +10/+10 is an extrapolation), which
-   moved the trained segment by 4 mV before the loaded steps were made to converge on the
-   canceller-off tail. The bench took 211 CPU s of its own (training 40, edge run 70,
-   superposition 8, check run 80) and 480 CPU s of block runs, 691 s against 550. The same deck
-   took 340 and 603 s on a busier machine.
+   segment's waveform within 0.6 to 1.0 mV rms, but not within 1 mV at every sample. The largest
+   miss, 18 mV at bit 170 at the end of the off segment, was the canceller's code step: it
+   reaches rx_in at once, about three bits ahead of the bits launched with it, so each segment's
+   eye now ends four bits before the next segment. The trained segment still runs 0.3 to 1.7 mV
+   below the superposition over stretches of about ten bits, with the victim and both
+   neighbours measured at exactly its codes, and the cause is not found. In a run by hand with
+   the loaded edges' windows lengthened from 625 ps to 1.25 ns, its height difference moved only
+   from -3.78 to -3.50 mV. In bench xtalk at tt (commit 66a5dba) the heights differed by -1.00 mV quiet, -1.34 mV
+   off and -3.78 mV trained, and the losses by +0.35 mV off and +2.78 mV trained, so the bench
+   failed. Victim steps with the canceller at other codes are scaled linearly in the banks'
+   capacitance from those at the skew-0 trained codes, so +10/+10 is an extrapolation. The bench
+   took 249 CPU s of its own (training 46, edge run 81, superposition 8, check run 99) and 479
+   CPU s of block runs, 727 s against 550. The same deck took 340 and 603 s on a busier machine.

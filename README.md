@@ -99,7 +99,7 @@ bb7ef5f), the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt
 run), the model's bathtub at tt (`bathtub_tt.png`, same run, with the noise and jitter above), the training trace at tt (`training_trace.png`, logic trained on the tt block-run parameters
 of commit c19d24c), the canceller's gain per code (`canceller_gain.png`, bench canceller at tt, ss
 and ff at commit 5097c95), the crosstalk eyes (`xtalk_eyes.png`, bench xtalk at tt, `signoff sim` on
-commit a18dc22) and the channel (`channel.png`, channel model).
+commit 66a5dba) and the channel (`channel.png`, channel model).
 
 ## Setting up
 
