@@ -25,31 +25,58 @@ TOLERANCE = 1e-3
 # split into whole bit slots.
 PRE = SUB // 2
 
-# Edge run: each line rises and falls on its own, holding each level for DWELL so that its slow
-# tail is measured, the neighbours first while the victim is still. The canceller then steps to
-# the measured codes after the victim's last long table, and each line rises and falls again
-# with WINDOW between edges.
+# Edge runs, one with the canceller off and one at the measured codes from the operating point
+# on. A code step inside a run settles through the plate keepers for several ns, longer than any
+# window, so the codes never change within a run. Each line rises and falls on its own and holds
+# each level for DWELL, the neighbours first while the victim is still.
 FIRST_EVENT = 0.5e-9
 WINDOW = 10 * UI
 DWELL = 24 * UI
-EVENTS = (("left_rise", DWELL), ("left_fall", DWELL), ("right_rise", DWELL), ("right_fall", DWELL),
-          ("victim_rise", DWELL), ("victim_fall", DWELL + WINDOW), ("leftloaded_rise", WINDOW),
-          ("leftloaded_fall", WINDOW), ("rightloaded_rise", WINDOW), ("rightloaded_fall", WINDOW),
-          ("loaded_rise", 2 * WINDOW), ("loaded_fall", WINDOW))
-LINES = {"victim": ("victim", "loaded"), "left": ("left", "leftloaded"), "right": ("right", "rightloaded")}
+PULSES = 4
+PULSE_GAP = 10 * UI
+HOLD = 8 * UI
+CONDITIONAL = 16 * UI
+ALONE = (("left_rise", "left", 1, DWELL), ("left_fall", "left", 0, DWELL), ("right_rise", "right", 1, DWELL),
+         ("right_fall", "right", 0, DWELL), ("warm_rise", "victim", 1, DWELL), ("warm_fall", "victim", 0, DWELL),
+         ("victim_rise", "victim", 1, DWELL), ("victim_fall", "victim", 0, DWELL))
+
+# The off run goes on with victim pulses of 1 to PULSES bits, high ones from the low level and
+# low ones from the high level, to take what two close edges do beyond their sum.
+OFF_EVENTS = (*ALONE,
+              *(event for bits in range(1, PULSES + 1)
+                for event in ((f"high{bits}_rise", "victim", 1, bits * UI), (f"high{bits}_fall", "victim", 0, PULSE_GAP))),
+              ("victim_up", "victim", 1, PULSE_GAP),
+              *(event for bits in range(1, PULSES + 1)
+                for event in ((f"low{bits}_fall", "victim", 0, bits * UI), (f"low{bits}_rise", "victim", 1, PULSE_GAP))))
+
+# The run at the measured codes goes on with victim edges while one neighbour is held high,
+# because the pad switches of the canceller conduct better on a high pad.
+ON_EVENTS = (*ALONE, ("left_up", "left", 1, HOLD), ("leftvictim_rise", "victim", 1, CONDITIONAL),
+             ("leftvictim_fall", "victim", 0, CONDITIONAL), ("left_down", "left", 0, HOLD),
+             ("right_up", "right", 1, HOLD), ("rightvictim_rise", "victim", 1, CONDITIONAL),
+             ("rightvictim_fall", "victim", 0, CONDITIONAL))
+
+# Both runs end with each neighbour's edges while the victim is high, because the termination and
+# the other banks' pad switches load the victim pad differently at its two levels.
+VICTIM_HIGH = tuple((f"high{side}_{edge}", side, int(edge == "rise"), WINDOW) for side in ("left", "right")
+                    for edge in ("rise", "fall"))
+EDGE_GAIN = 250e-12
+OFF_EVENTS = (*OFF_EVENTS, *VICTIM_HIGH)
+ON_EVENTS = (*ON_EVENTS, ("right_down", "right", 0, HOLD), ("victim_high", "victim", 1, PULSE_GAP), *VICTIM_HIGH)
+EDGE_RUNS = {"off": OFF_EVENTS, "on": ON_EVENTS}
+
 SHORT = WINDOW + blocks.RESPONSE_START
 LONG = DWELL + blocks.RESPONSE_START
 TAPS = math.ceil((PRE * STEP + LONG) / UI)
 SHORT_INDEX = int(round(SHORT / blocks.RESPONSE_STEP))
 SMOOTH_FROM = 400e-12
 
-# Check run: quiet, off and trained segments, each eye after a guard. The canceller's code step
-# reaches rx_in at once, ahead of the bits launched with it, so the eye before it ends END_GUARD
-# bits early.
+# Check runs: quiet and off segments in one run with the canceller off, and the trained segment in
+# a run of its own at the trained codes, because a code step would take several ns to settle.
+# Each eye starts after a guard.
 FIRST_BIT = 0.3e-9
 SEGMENT = 86
 GUARD = 12
-END_GUARD = 4
 TAIL = 4
 SEGMENTS = ("quiet", "off", "trained")
 
@@ -174,37 +201,32 @@ def trained_instant(parameters, codes):
 
 # edge run
 
-def edge_events():
-    """Start of each edge's source ramp; the canceller steps to the measured codes one WINDOW
-    before the loaded edges."""
-    events, moment = {}, FIRST_EVENT
-    for name, rest in EVENTS:
-        events[name] = moment
+def edge_events(events):
+    """Start of each edge's source ramp, by name."""
+    starts, moment = {}, FIRST_EVENT
+    for name, _, _, rest in events:
+        starts[name] = moment
         moment += rest
-    return events
+    return starts
 
 
 def measured_codes(codes):
-    """Canceller codes of the loaded edges: the trained ones, or full code where training left both
-    at 0."""
+    """Canceller codes of the run with the canceller on: the trained ones, or full code where
+    training left both at 0."""
     if codes.cancel_left or codes.cancel_right:
         return codes.cancel_left, codes.cancel_right
     return FULL, FULL
 
 
-def edge_plan(vdd, codes):
-    """Each line's source, one edge an event, and the canceller's code steps."""
-    events = edge_events()
-    levels = {}
-    for line, prefixes in LINES.items():
-        points = [(0.0, 0.0)]
-        for name, moment in events.items():
-            if name.split("_")[0] in prefixes:
-                high = name.endswith("rise")
-                points += [(moment, vdd - vdd * high), (moment + lane.LINE_EDGE, vdd * high)]
-        levels[line] = points
-    schedule = [(0.0, 0, 0), (events["leftloaded_rise"] - WINDOW, *measured_codes(codes))]
-    return levels, schedule, events[EVENTS[-1][0]] + WINDOW
+def edge_plan(vdd, events):
+    """Each line's source, one edge an event, and the stop time."""
+    starts = edge_events(events)
+    levels = {line: [(0.0, 0.0)] for line in ("victim", *SIDES)}
+    for name, line, high, _ in events:
+        moment = starts[name]
+        levels[line] += [(moment, vdd - vdd * high), (moment + lane.LINE_EDGE, vdd * high)]
+    last, _, _, rest = events[-1]
+    return levels, starts[last] + rest
 
 
 @dataclass
@@ -213,8 +235,13 @@ class Responses:
     grid of blocks.RESPONSE_START and RESPONSE_STEP.
 
     victim[0][edge] is the victim's step with the canceller off and victim["loaded"][edge] with
-    it at the measured codes, both settled at +-swing; fext[side][edge] is the neighbour's,
+    it at the measured codes, both settled at +-swing, and victim[side][edge] the step at the
+    measured codes with that neighbour held high. fext[side][edge] is the neighbour's step,
     settled at 0, and cancel[side][edge] what the canceller adds to it at its measured code.
+    pulse[(kind, bits)] is what a victim pulse of that many bits adds to its two edges, from the
+    first one's ramp, for high pulses from the low level and low ones from the high level.
+    high[side][edge] is what the neighbour's step gains with the victim high, canceller off, and
+    high_cancel[side][edge] what the canceller's part gains at its measured code.
     """
 
     rx_low: float
@@ -222,6 +249,9 @@ class Responses:
     victim: dict
     fext: dict
     cancel: dict
+    pulse: dict
+    high: dict
+    high_cancel: dict
     measured: tuple
     drift: dict
 
@@ -271,80 +301,145 @@ def smoothed(table):
     return (1 - blend) * table + blend * average
 
 
-def edge_responses(time, vectors, measured, report=print):
-    """Edge responses from the edge run, each taken once the tails of the edges before it are
-    removed."""
-    grid = np.arange(time[0], time[-1], blocks.GRID)
-    volts = np.interp(grid, time, vectors["v(rx_in)"])
-    events = edge_events()
-    start = blocks.RESPONSE_START
-    table_time = start + blocks.RESPONSE_STEP * np.arange(int(round(LONG / blocks.RESPONSE_STEP)) + 1)
-    still = blocks.Kickback(np.zeros(int(round(lane.CLOCK / blocks.GRID))))
+class Peeler:
+    """One edge run's rx_in, from which each edge's response is cut and then taken off, tail
+    included, before the next edge is read."""
+
+    def __init__(self, name, time, vectors, events, drifts):
+        self.name = name
+        self.grid = np.arange(time[0], time[-1], blocks.GRID)
+        self.volts = np.interp(self.grid, time, vectors["v(rx_in)"])
+        self.events = edge_events(events)
+        self.drifts = drifts
+        self.still = blocks.Kickback(np.zeros(int(round(lane.CLOCK / blocks.GRID))))
+
+    def level(self, name):
+        moment = self.events[name] + blocks.RESPONSE_START
+        return blocks._mean(self.grid, self.volts, moment - blocks.QUIET, moment)
+
+    def step(self, name, low, high, length):
+        self.drifts[f"{self.name} {name}"] = blocks.drift(self.grid, self.volts, self.still, self.events[name])
+        return blocks.response(self.grid, self.volts, self.events[name], self.still, self.still, low, high, length)
+
+    def remove(self, name, table, final):
+        """Take a response off the waveform from its event on; its own window is left flat at
+        its final level."""
+        times = blocks.RESPONSE_START + blocks.RESPONSE_STEP * np.arange(table.size)
+        self.volts = self.volts - np.interp(self.grid - self.events[name], times, table - final, left=0.0, right=0.0)
+
+
+def edge_responses(runs, measured, report=print):
+    """Edge responses from the two edge runs, runs["off"] and runs["on"], each (time, vectors)."""
     drifts = {}
-
-    def level(name):
-        return blocks._mean(grid, volts, events[name] + start - blocks.QUIET, events[name] + start)
-
-    def step(name, low, high, length):
-        drifts[name] = blocks.drift(grid, volts, still, events[name])
-        return blocks.response(grid, volts, events[name], still, still, low, high, length)
-
-    def remove(name, table, final):
-        """Take an edge's whole response, tail included, off the waveform once it is known. Its
-        own window is left flat at its final level."""
-        nonlocal volts
-        volts = volts - np.interp(grid - events[name], table_time, table - final, left=0.0, right=0.0)
+    off = Peeler("off", *runs["off"], OFF_EVENTS, drifts)
+    on = Peeler("on", *runs["on"], ON_EVENTS, drifts)
+    start = blocks.RESPONSE_START
 
     # levels from the end of the operating point's stretch and of the victim's long high
-    rx_low, high = level("left_rise"), level("victim_fall")
+    rx_low, high = off.level("left_rise"), off.level("victim_fall")
     swing = high - rx_low
     if swing < 0.1:
         raise XtalkError(f"rx_in swings {swing * 1e3:.1f} mV between the victim's levels")
+    finals = {"rise": swing, "fall": -swing}
+    ends = {"rise": (rx_low, high), "fall": (high, rx_low)}
 
-    # neighbours from the victim's low level
-    fext = {}
+    # neighbours alone in both runs
+    fext, cancel, loaded = {}, {}, {}
     for side in SIDES:
-        tables = {}
+        fext[side], cancel[side], loaded[side] = {}, {}, {}
         for edge in EDGES:
-            tables[edge] = step(f"{side}_{edge}", rx_low, rx_low + 1.0, LONG)
-            remove(f"{side}_{edge}", tables[edge], 0.0)
-        fext[side] = {edge: blocks.settle(smoothed(tables[edge]), 0.0) for edge in EDGES}
-        rise = tables["rise"]
+            name = f"{side}_{edge}"
+            for run, tables in ((off, fext[side]), (on, loaded[side])):
+                table = run.step(name, rx_low, rx_low + 1.0, LONG)
+                run.remove(name, table, 0.0)
+                tables[edge] = blocks.settle(smoothed(table), 0.0)
+            cancel[side][edge] = loaded[side][edge] - fext[side][edge]
+        rise = fext[side]["rise"]
         report(f"xtalk: {side} at rx_in: rise {rise.min() * 1e3:+.2f} to {rise.max() * 1e3:+.2f} mV, "
-               f"{rise[SHORT_INDEX] * 1e3:+.2f} mV {(SHORT + start) * 1e12:.0f} ps after and "
-               f"{rise[-1] * 1e3:+.2f} mV at {(LONG + start) * 1e12:.0f} ps")
-
-    # victim steps
-    victim = {0: {}}
-    for edge, low_level, high_level, final in (("rise", rx_low, high, swing), ("fall", high, rx_low, -swing)):
-        table = step(f"victim_{edge}", low_level, high_level, LONG)
-        victim[0][edge] = blocks.settle(smoothed(table), final)
-        remove(f"victim_{edge}", victim[0][edge], final)
-
-    # each neighbour with the canceller at its measured code, less its FEXT
-    cancel = {}
-    for side, code in zip(SIDES, measured):
-        cancel[side] = {}
-        for edge in EDGES:
-            name = f"{side}loaded_{edge}"
-            table = continued(step(name, rx_low, rx_low + 1.0, SHORT), fext[side][edge], 0.0)
-            remove(name, table, 0.0)
-            cancel[side][edge] = table - fext[side][edge]
+               f"{rise[SHORT_INDEX] * 1e3:+.2f} mV {(SHORT + start) * 1e12:.0f} ps after")
+        code = measured[SIDES.index(side)]
         report(f"xtalk: {side} canceller at {code:+d} adds {cancel[side]['rise'].min() * 1e3:+.2f} to "
-               f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise")
+               f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise, {cancel[side]['rise'][-1 - int(round(blocks.TAPER / blocks.RESPONSE_STEP))] * 1e3:+.2f} mV "
+               f"{(LONG - blocks.TAPER) * 1e12:.0f} ps after")
 
-    # victim steps with the canceller at the measured codes
-    loaded = converging(step("loaded_rise", rx_low, high, SHORT), victim[0]["rise"], swing)
-    remove("loaded_rise", loaded, swing)
-    victim["loaded"] = {"rise": loaded,
-                        "fall": converging(step("loaded_fall", high, rx_low, SHORT), victim[0]["fall"], -swing)}
+    # Take the victim's steps after one rise and fall of its own. The first rise after the
+    # operating point pushes the idle canceller plates above VDD for the first time, where their
+    # pad switches leak, so it runs about 3 mV lower than every later rise.
+    victim = {0: {}, "loaded": {}}
+    for run, key in ((off, 0), (on, "loaded")):
+        for edge in EDGES:
+            table = run.step(f"warm_{edge}", *ends[edge], LONG)
+            run.remove(f"warm_{edge}", blocks.settle(table, finals[edge]), finals[edge])
+        for edge in EDGES:
+            table = run.step(f"victim_{edge}", *ends[edge], LONG)
+            victim[key][edge] = blocks.settle(smoothed(table), finals[edge])
+            run.remove(f"victim_{edge}", victim[key][edge], finals[edge])
+
+    # victim pulses with the canceller off, less their two edges
+    pulse = {}
+    off.remove("victim_up", victim[0]["rise"], swing)
+    times = start + blocks.RESPONSE_STEP * np.arange(int(round((PULSES * UI + PULSE_GAP) / blocks.RESPONSE_STEP)) + 1)
+    for kind, first, second in (("high", "rise", "fall"), ("low", "fall", "rise")):
+        for bits in range(1, PULSES + 1):
+            name = f"{kind}{bits}"
+            table = off.step(f"{name}_{first}", 0.0, 1.0, bits * UI + PULSE_GAP)
+            here = times[:table.size]
+            edges = (np.interp(here, times, victim[0][first][:times.size], left=0.0)
+                     + np.interp(here - bits * UI, times, victim[0][second][:times.size], left=0.0))
+            pulse[(kind, bits)] = blocks.settle(table - edges, 0.0)
+            off.remove(f"{name}_{first}", victim[0][first], finals[first])
+            off.remove(f"{name}_{second}", victim[0][second], finals[second])
+            off.remove(f"{name}_{first}", pulse[(kind, bits)], 0.0)
+        report(f"xtalk: {kind} victim pulses of 1 to {PULSES} bits add " + ", ".join(
+            f"{pulse[(kind, bits)].min() * 1e3:+.2f} to {pulse[(kind, bits)].max() * 1e3:+.2f}" for bits in range(1, PULSES + 1))
+            + " mV to their edges")
+
+    # victim edges at the measured codes with one neighbour held high
+    for side in SIDES:
+        on.remove(f"{side}_up", loaded[side]["rise"], 0.0)
+        victim[side] = {}
+        for edge in EDGES:
+            name = f"{side}victim_{edge}"
+            table = converging(on.step(name, *ends[edge], CONDITIONAL + start), victim["loaded"][edge], finals[edge])
+            on.remove(name, table, finals[edge])
+            victim[side][edge] = table
+        if side == "left":
+            on.remove("left_down", loaded[side]["fall"], 0.0)
+        index = int(round((CONDITIONAL / 2) / blocks.RESPONSE_STEP))
+        report(f"xtalk: victim at the measured codes with the {side} neighbour high: rise "
+               + ", ".join(f"{(victim[side]['rise'][at] - victim['loaded']['rise'][at]) * 1e3:+.2f}"
+                           for at in (index // 4, index // 2, index))
+               + f" mV from the rise with it low, {(index // 4 + start / blocks.RESPONSE_STEP):.0f}, "
+               f"{(index // 2 + start / blocks.RESPONSE_STEP):.0f} and {(index + start / blocks.RESPONSE_STEP):.0f} ps after the ramp")
+
+    # neighbour edges with the victim high
+    on.remove("right_down", loaded["right"]["fall"], 0.0)
+    on.remove("victim_high", victim["loaded"]["rise"], swing)
+    gain, cancel_gain = {}, {}
+    for side in SIDES:
+        gain[side], cancel_gain[side] = {}, {}
+        for edge in EDGES:
+            name = f"high{side}_{edge}"
+            # Keep each gain to the edge itself. Past EDGE_GAIN it is no larger than the slow
+            # settling that the run's earlier edges leave, and carried on it builds up over a
+            # toggling neighbour.
+            gains = {}
+            for run, long in ((off, fext[side][edge]), (on, loaded[side][edge])):
+                step = run.step(name, high, high + 1.0, EDGE_GAIN - start)
+                gains[run.name] = blocks.settle(step - long[:step.size], 0.0)
+                run.remove(name, np.concatenate([long[:step.size] + gains[run.name], long[step.size:]]), 0.0)
+            gain[side][edge] = gains["off"]
+            cancel_gain[side][edge] = gains["on"] - gains["off"]
+        report(f"xtalk: {side} rise with the victim high gains {gain[side]['rise'].min() * 1e3:+.2f} to "
+               f"{gain[side]['rise'].max() * 1e3:+.2f} mV, and its canceller part "
+               f"{cancel_gain[side]['rise'].min() * 1e3:+.2f} to {cancel_gain[side]['rise'].max() * 1e3:+.2f} mV")
+
     for key in (0, "loaded"):
         report(f"xtalk: victim {'at the measured codes' if key else 'with the canceller off'}: rise "
                f"{victim[key]['rise'][SHORT_INDEX] * 1e3:.2f} and fall {victim[key]['fall'][SHORT_INDEX] * 1e3:.2f} mV "
                f"{(SHORT + start) * 1e12:.0f} ps after the ramp, swing {swing * 1e3:.2f} mV from {rx_low * 1e3:.2f} mV")
-    return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, cancel=cancel, measured=tuple(measured),
-                     drift=drifts)
-
+    return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, cancel=cancel, pulse=pulse, high=gain,
+                     high_cancel=cancel_gain, measured=tuple(measured), drift=drifts)
 
 # superposition
 
@@ -385,6 +480,50 @@ def victim_tables(responses, left, right):
         off, loaded = (fine_table(responses.victim[key][edge]) for key in (0, "loaded"))
         tables[edge] = off + scale * (loaded - off) - final
     return tables
+
+
+def held_share(side, code, measured):
+    """Share of the measured code's high-neighbour difference that a code carries: its magnitude
+    against the measured one's on the same sign, since only the pad switches of that sign see
+    the neighbour's level."""
+    if code == 0 or measured == 0 or (code > 0) != (measured > 0):
+        return 0.0
+    return code / measured
+
+
+def held_tables(responses, side):
+    """What a victim step at the measured codes gains while the neighbour on side is high."""
+    return {edge: fine_table(responses.victim[side][edge] - responses.victim["loaded"][edge]) for edge in EDGES}
+
+
+def held_level(bits, quarter):
+    """The neighbour's level through the victim's edge at each bit. A neighbour launched with the
+    victim switches during its edge and counts as half high; a later one still holds its last
+    bit."""
+    bits = np.asarray(bits, dtype=float)
+    before = np.concatenate([[0.0], bits[:-1]])
+    return 0.5 * (bits + before) if quarter == 0 else before
+
+
+def pulse_trains(bits):
+    """For each victim pulse kind and length up to PULSES, 1 at the bit where such a pulse starts."""
+    bits = np.asarray(bits, dtype=np.int8)
+    changes = np.flatnonzero(np.diff(np.concatenate([[0], bits])))
+    trains = {(kind, length): np.zeros(bits.size) for kind in ("high", "low") for length in range(1, PULSES + 1)}
+    for first, second in zip(changes[:-1], changes[1:]):
+        length = second - first
+        if length <= PULSES:
+            trains[("high" if bits[first] else "low", length)][first] = 1.0
+    return trains
+
+
+def pulse_wave(responses, bits, mask=None):
+    """What the victim's pulses add beyond their edges, as waveform slots."""
+    slots = np.zeros((len(bits), SUB))
+    for key, train in pulse_trains(bits).items():
+        if train.any():
+            slots += convolve(train if mask is None else train * mask, fine_table(responses.pulse[key]))
+    return slots
 
 
 def cancel_shift():
@@ -431,6 +570,21 @@ def neighbour_tables(responses, parameters, side, code):
     return tables
 
 
+def high_tables(responses, parameters, side, code):
+    """What the neighbour's step at code gains with the victim high, as slot tables."""
+    measured = responses.measured[SIDES.index(side)]
+    scale = code_gain(parameters, side, code) / code_gain(parameters, side, measured)
+    return {edge: fine_table(responses.high[side][edge] + scale * responses.high_cancel[side][edge]) for edge in EDGES}
+
+
+def victim_level(bits, quarter):
+    """The victim's level through a neighbour's edge at each bit: half high where the two are
+    launched together, else the victim's own bit."""
+    bits = np.asarray(bits, dtype=float)
+    before = np.concatenate([[0.0], bits[:-1]])
+    return 0.5 * (bits + before) if quarter == 0 else bits
+
+
 @dataclass(frozen=True)
 class Segment:
     """Bits from first on, up to the next segment, with these codes and neighbours."""
@@ -453,23 +607,33 @@ def superpose(responses, parameters, patterns, segments, quarter=0):
     for index, segment in enumerate(segments):
         owner[segment.first:] = index
     toggling = np.array([segments[index].toggling for index in owner])
-    wave = np.zeros((count, SUB))
+    wave = pulse_wave(responses, victim)
     streams = {"left": np.where(toggling, left, 0), "right": np.where(toggling, right, 0)}
     edges = {"victim": transitions(victim), **{side: transitions(streams[side]) for side in SIDES}}
+    held = {side: held_level(streams[side], quarter) for side in SIDES}
+    level = victim_level(victim, quarter)
     shift = quarter * SUB // 4
     for index, segment in enumerate(segments):
         mask = (owner == index).astype(float)
 
-        # victim edges of the segment, with its canceller load
+        # victim edges of the segment, with its canceller load and the neighbours' levels
         tables = victim_tables(responses, segment.cancel_left, segment.cancel_right)
         rises, falls = edges["victim"]
         wave += convolve(rises * mask, tables["rise"]) + convolve(falls * mask, tables["fall"])
+        for side, code, measured in zip(SIDES, (segment.cancel_left, segment.cancel_right), responses.measured):
+            share = held_share(side, code, measured)
+            if share:
+                tables = held_tables(responses, side)
+                wave += share * (convolve(rises * mask * held[side], tables["rise"])
+                                 + convolve(falls * mask * held[side], tables["fall"]))
 
-        # neighbour edges, launched late by the skew
+        # neighbour edges, launched late by the skew, and what the victim's level adds
         for side, code in (("left", segment.cancel_left), ("right", segment.cancel_right)):
             tables = neighbour_tables(responses, parameters, side, code)
+            extra = high_tables(responses, parameters, side, code)
             rises, falls = edges[side]
-            flat = (convolve(rises * mask, tables["rise"]) + convolve(falls * mask, tables["fall"])).ravel()
+            flat = (convolve(rises * mask, tables["rise"]) + convolve(falls * mask, tables["fall"])
+                    + convolve(rises * mask * level, extra["rise"]) + convolve(falls * mask * level, extra["fall"])).ravel()
             if shift:
                 flat = np.concatenate([np.zeros(shift), flat[:-shift]])
             wave += flat.reshape(count, SUB)
@@ -486,21 +650,34 @@ class Pattern:
         self.parameters = parameters
         self.bits = [np.asarray(bits, dtype=np.int8) for bits in patterns]
         victim = self.bits[0]
-        rises, falls = transitions(victim)
+        self.rises, self.falls = transitions(victim)
         self.victim = {}
         for key, codes in (("off", (0, 0)), ("measured", responses.measured)):
             tables = victim_tables(responses, *codes)
-            self.victim[key] = convolve(rises, tables["rise"]) + convolve(falls, tables["fall"])
-        self.level = responses.rx_low + responses.swing * victim.astype(float)[:, None]
+            self.victim[key] = convolve(self.rises, tables["rise"]) + convolve(self.falls, tables["fall"])
+        self.level = (responses.rx_low + responses.swing * victim.astype(float)[:, None]
+                      + pulse_wave(responses, victim))
         self.neighbours = {}
+        self.held = {}
 
-    def neighbour(self, side, code):
-        if (side, code) not in self.neighbours:
+    def neighbour(self, side, code, quarter):
+        if (side, code, quarter) not in self.neighbours:
             tables = neighbour_tables(self.responses, self.parameters, side, code)
+            extra = high_tables(self.responses, self.parameters, side, code)
             rises, falls = transitions(self.bits[SIDES.index(side) + 1])
-            self.neighbours[(side, code)] = (convolve(rises, tables["rise"])
-                                             + convolve(falls, tables["fall"])).ravel()
-        return self.neighbours[(side, code)]
+            level = victim_level(self.bits[0], quarter)
+            self.neighbours[(side, code, quarter)] = (convolve(rises, tables["rise"]) + convolve(falls, tables["fall"])
+                                                      + convolve(rises * level, extra["rise"])
+                                                      + convolve(falls * level, extra["fall"])).ravel()
+        return self.neighbours[(side, code, quarter)]
+
+    def held_part(self, side, quarter):
+        if (side, quarter) not in self.held:
+            level = held_level(self.bits[SIDES.index(side) + 1], quarter)
+            tables = held_tables(self.responses, side)
+            self.held[(side, quarter)] = (convolve(self.rises * level, tables["rise"])
+                                          + convolve(self.falls * level, tables["fall"])).ravel()
+        return self.held[(side, quarter)]
 
     def wave(self, left, right, toggling, quarter=0):
         """rx_in at these canceller codes, flat on the grid from FIRST_BIT - PRE * STEP."""
@@ -508,8 +685,11 @@ class Pattern:
         flat = (self.level + self.victim["off"] + scale * (self.victim["measured"] - self.victim["off"])).ravel()
         if toggling:
             shift = quarter * SUB // 4
-            for side, code in (("left", left), ("right", right)):
-                part = self.neighbour(side, code)
+            for side, code, measured in zip(SIDES, (left, right), self.responses.measured):
+                share = held_share(side, code, measured)
+                if share:
+                    flat = flat + share * self.held_part(side, quarter)
+                part = self.neighbour(side, code, quarter)
                 flat = flat + (np.concatenate([np.zeros(shift), part[:part.size - shift]]) if shift else part)
         return flat
 
@@ -703,45 +883,59 @@ def train_skews(corner, parameters, report=print):
     return codes, seconds
 
 
-def check_plan(vdd, codes, patterns):
-    """The check run's sources and code steps: quiet, off and trained segments on the bench's lines."""
-    victim, left, right = patterns
-    segments = [Segment(0, 0, 0, False), Segment(SEGMENT, 0, 0, True),
-                Segment(2 * SEGMENT, codes.cancel_left, codes.cancel_right, True)]
-    toggling = np.arange(victim.size) >= SEGMENT
-    levels = {"victim": lane.pwl_bits(victim, FIRST_BIT, UI, lane.LINE_EDGE, 0.0, vdd)}
-    for side, bits in (("left", left), ("right", right)):
-        levels[side] = lane.pwl_bits(np.where(toggling, bits, 0), FIRST_BIT, UI, lane.LINE_EDGE, 0.0, vdd)
-    schedule = [(0.0, 0, 0), (FIRST_BIT + 2 * SEGMENT * UI, codes.cancel_left, codes.cancel_right)]
-    return levels, schedule, segments
+def check_plans(vdd, codes, patterns):
+    """Each check run's patterns, sources and segments: quiet and off segments with the canceller
+    off, then the trained segment on the next bits at the trained codes."""
+    cut = 2 * SEGMENT
+    plans = {}
+    for name, first, last, segments in (
+            ("off", 0, cut + TAIL, [Segment(0, 0, 0, False), Segment(SEGMENT, 0, 0, True)]),
+            ("trained", cut, cut + SEGMENT + TAIL, [Segment(0, codes.cancel_left, codes.cancel_right, True)])):
+        bits = [np.asarray(line[first:last], dtype=np.int8) for line in patterns]
+        toggling = np.zeros(bits[0].size, dtype=bool)
+        for index, segment in enumerate(segments):
+            toggling[segment.first:] = segment.toggling
+        levels = {"victim": lane.pwl_bits(bits[0], FIRST_BIT, UI, lane.LINE_EDGE, 0.0, vdd)}
+        for side, line in zip(SIDES, bits[1:]):
+            levels[side] = lane.pwl_bits(np.where(toggling, line, 0), FIRST_BIT, UI, lane.LINE_EDGE, 0.0, vdd)
+        plans[name] = (bits, levels, [(0.0, segments[-1].cancel_left, segments[-1].cancel_right)], segments)
+    return plans
+
+
+def check_eyes(corner, parameters, codes, responses, instant, report=print):
+    """The quiet, off and trained eyes of the full check runs and of their superpositions."""
+    plans = check_plans(corner.vdd, codes, margin_patterns(3 * SEGMENT + TAIL))
+    eyes, seconds = {}, 0.0
+    for run_name, (bits, levels, schedule, segments) in plans.items():
+        count = bits[0].size
+        stop = FIRST_BIT + responses.centre + (count + 1) * UI
+        report(f"xtalk: check run {run_name}, {count} bits at skew 0, canceller at {schedule[0][1]:+d} "
+               f"{schedule[0][2]:+d}")
+        time, vectors, cpu = simulate(corner, f"check_{run_name}",
+                                      deck(corner, codes, levels, schedule, stop, f"check {run_name}"), stop, report)
+        seconds += cpu
+        times = grid_origin() + STEP * np.arange(count * SUB)
+        flat_full = np.interp(times, time, vectors["v(rx_in)"])
+        flat_superposed = superpose(responses, parameters, bits, segments)
+        names = ("quiet", "off") if run_name == "off" else ("trained",)
+        for index, name in enumerate(names):
+            first = segments[index].first + GUARD
+            last = (segments[index + 1].first if index + 1 < len(segments) else count - TAIL) - 1
+            instants, odd = instants_between(instant, first, last, responses.centre)
+            frame = window(instants, odd, bits[0], responses.centre, first, last)
+            eyes[name] = (grid_eye(f"check {name}", flat_full, frame),
+                          grid_eye(f"check {name}", flat_superposed, frame))
+            report(f"xtalk: check {name}: full run {eyes[name][0].height * 1e3:.2f} mV at "
+                   f"{eyes[name][0].offset * 1e12:+.1f} ps, superposition {eyes[name][1].height * 1e3:.2f} mV at "
+                   f"{eyes[name][1].offset * 1e12:+.1f} ps, over {frame.bits.size} instants")
+    return eyes, seconds
 
 
 def check_run(corner, parameters, codes, responses, instant, report=print):
-    """One full run of the quiet, off and trained segments at skew 0, against its superposition."""
-    count = 3 * SEGMENT + TAIL
-    patterns = margin_patterns(count)
-    levels, schedule, segments = check_plan(corner.vdd, codes, patterns)
-    stop = FIRST_BIT + responses.centre + (count + 1) * UI
-    report(f"xtalk: check run, {count} bits at skew 0: {SEGMENT} quiet, {SEGMENT} off, {SEGMENT} trained at "
-           f"{codes.cancel_left:+d} {codes.cancel_right:+d}")
-    time, vectors, seconds = simulate(corner, "check", deck(corner, codes, levels, schedule, stop, "check"), stop,
-                                      report)
-    times = grid_origin() + STEP * np.arange(count * SUB)
-    flat_full = np.interp(times, time, vectors["v(rx_in)"])
-    flat_superposed = superpose(responses, parameters, patterns, segments)
-
-    full, superposed, eyes = {}, {}, {}
-    for index, name in enumerate(SEGMENTS):
-        first = segments[index].first + GUARD
-        last = (segments[index + 1].first - END_GUARD if index + 1 < len(segments) else count - TAIL) - 1
-        instants, odd = instants_between(instant, first, last, responses.centre)
-        frame = window(instants, odd, patterns[0], responses.centre, first, last)
-        eyes[name] = (grid_eye(f"check {name}", flat_full, frame),
-                      grid_eye(f"check {name}", flat_superposed, frame))
-        full[name], superposed[name] = eyes[name][0].height, eyes[name][1].height
-        report(f"xtalk: check {name}: full run {full[name] * 1e3:.2f} mV at {eyes[name][0].offset * 1e12:+.1f} ps, "
-               f"superposition {superposed[name] * 1e3:.2f} mV at {eyes[name][1].offset * 1e12:+.1f} ps, over "
-               f"{frame.bits.size} instants")
+    """The full check runs at skew 0 against their superpositions."""
+    eyes, seconds = check_eyes(corner, parameters, codes, responses, instant, report)
+    full = {name: pair[0].height for name, pair in eyes.items()}
+    superposed = {name: pair[1].height for name, pair in eyes.items()}
     differences, beyond = compare(superposed, full)
     for name, value in differences.items():
         report(f"xtalk: check {name}, superposition less full run: {value * 1e3:+.2f} mV")
@@ -758,13 +952,20 @@ def run(corner, parameters, report=print):
     base = codes[0]
     instant = trained_instant(parameters, base)
 
-    # edge responses of the two-block bench
-    levels, schedule, stop = edge_plan(corner.vdd, base)
-    report(f"xtalk: edge run, {len(EVENTS)} edges, highs of {DWELL * 1e12:.0f} ps, canceller at "
-           f"{schedule[1][1]:+d} {schedule[1][2]:+d} for the loaded ones, stop {stop * 1e9:.2f} ns")
-    time, vectors, cpu["edge_run"] = simulate(corner, "edges", deck(corner, base, levels, schedule, stop, "edges"),
-                                              stop, report)
-    responses = edge_responses(time, vectors, schedule[1][1:], report)
+    # edge responses of the two-block bench, canceller off and at the measured codes
+    measured = measured_codes(base)
+    runs, cpu["edge_runs"] = {}, 0.0
+    for name, events in EDGE_RUNS.items():
+        levels, stop = edge_plan(corner.vdd, events)
+        left, right = (0, 0) if name == "off" else measured
+        report(f"xtalk: edge run {name}, {len(events)} edges, canceller at {left:+d} {right:+d}, stop "
+               f"{stop * 1e9:.2f} ns")
+        time, vectors, seconds = simulate(corner, f"edges_{name}",
+                                          deck(corner, base, levels, [(0.0, left, right)], stop, f"edges {name}"),
+                                          stop, report)
+        runs[name] = (time, vectors)
+        cpu["edge_runs"] += seconds
+    responses = edge_responses(runs, measured, report)
     blocks.check_drift("xtalk edges", responses.drift, report)
     plot_responses(corner.folder / "xtalk_responses.png", responses, parameters, codes)
 
@@ -813,13 +1014,13 @@ def run(corner, parameters, report=print):
     cpu["superposition"] = cpu_now() - before
     report(f"xtalk: worst skew {worst}/4 UI, ratio {ratios[worst]:.3f}; skew 0 ratio {ratios[0]:.3f}")
 
-    # check the superposition on one full run
-    differences, beyond, checks, cpu["check_run"] = check_run(corner, parameters, base, responses, instant, report)
+    # check the superposition on full runs
+    differences, beyond, checks, cpu["check_runs"] = check_run(corner, parameters, base, responses, instant, report)
     for name, value in differences.items():
         figures[f"check_{name}_mv"] = value * 1e3
     path = corner.folder / "xtalk_eyes.png"
     plot_eyes(path, eyes, checks, ratios, worst, f"bench xtalk at {corner.name}, {revision()}, schematic: "
-              f"{frame.bits.size} superposed bits a skew and one {3 * SEGMENT + TAIL}-bit check run")
+              f"{frame.bits.size} superposed bits a skew, check runs of {2 * SEGMENT + TAIL} and {SEGMENT + TAIL} bits")
     report(f"xtalk: eyes plotted to {path}")
     cpu["all"] = cpu_now() - started
     report("xtalk: CPU s " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))

@@ -1,6 +1,7 @@
 """Crosstalk bench on synthetic edge responses"""
 
 import math
+from dataclasses import replace
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -46,11 +47,15 @@ def synthetic_bench(loaded_delay=0.0, tau=TAU, measured=(MATCH, MATCH)):
     loaded, _ = edge(GRID, 130e-12 + loaded_delay)
     victim = {key: {"rise": blocks.settle(SWING * shape, SWING), "fall": blocks.settle(-SWING * shape, -SWING)}
               for key, shape in ((0, rise), ("loaded", loaded))}
+    victim.update({side: dict(victim["loaded"]) for side in ("left", "right")})
     fext = {side: {"rise": blocks.settle(-tau * SWING * slope, 0.0), "fall": blocks.settle(tau * SWING * slope, 0.0)}
             for side in ("left", "right")}
     here = {side: {edge: -code / MATCH * fext[side][edge] for edge in ("rise", "fall")}
             for side, code in zip(("left", "right"), measured)}
-    responses = xtalk.Responses(rx_low=RX_LOW, swing=SWING, victim=victim, fext=fext, cancel=here,
+    pulse = {(kind, bits): np.zeros(GRID.size) for kind in ("high", "low") for bits in range(1, xtalk.PULSES + 1)}
+    nothing = {side: {direction: np.zeros(GRID.size) for direction in ("rise", "fall")} for side in ("left", "right")}
+    responses = xtalk.Responses(rx_low=RX_LOW, swing=SWING, victim=victim, fext=fext, cancel=here, pulse=pulse,
+                                high=nothing, high_cancel={side: dict(tables) for side, tables in nothing.items()},
                                 measured=measured, drift={})
     _, late = edge(GRID - xtalk.cancel_shift(), tail=0.0)
     cancel = {side: {str(code): {"rise": code / MATCH * tau * SWING * late,
@@ -260,25 +265,25 @@ def test_check_without_an_eye_fails():
         xtalk.compare({"quiet": 0.15, "off": 0.13}, {"quiet": 0.15, "off": 0.13, "trained": 0.14})
 
 
-def full_run(responses, parameters, codes, disturbance=0.0):
-    """A check run's waveforms made from the superposition, with the trained segment's zeros raised."""
-    count = 3 * xtalk.SEGMENT + xtalk.TAIL
-    patterns = xtalk.margin_patterns(count)
-    _, _, segments = xtalk.check_plan(VDD, codes, patterns)
-    flat = xtalk.superpose(responses, parameters, patterns, segments)
-    time = xtalk.grid_origin() + xtalk.STEP * np.arange(flat.size)
-    slot = np.floor((time - xtalk.FIRST_BIT - responses.centre) / UI + 0.5).astype(int)
-    raised = (slot >= 2 * xtalk.SEGMENT) & (slot < count) & (patterns[0][np.clip(slot, 0, count - 1)] == 0)
-    vectors = {"v(rx_in)": flat + disturbance * raised}
-    return time, vectors
+def full_runs(responses, parameters, codes, disturbance=0.0):
+    """Each check run's waveforms made from its superposition, with the trained run's zeros raised."""
+    runs = {}
+    for name, (bits, _, _, segments) in xtalk.check_plans(VDD, codes, xtalk.margin_patterns(
+            3 * xtalk.SEGMENT + xtalk.TAIL)).items():
+        flat = xtalk.superpose(responses, parameters, bits, segments)
+        time = xtalk.grid_origin() + xtalk.STEP * np.arange(flat.size)
+        slot = np.clip(np.floor((time - xtalk.FIRST_BIT - responses.centre) / UI + 0.5).astype(int), 0, bits[0].size - 1)
+        raised = (name == "trained") & (bits[0][slot] == 0)
+        runs[f"check_{name}"] = (time, {"v(rx_in)": flat + disturbance * raised})
+    return runs
 
 
 @pytest.mark.parametrize("disturbance, fails", [(0.0, False), (2e-3, True)])
 def test_check_run_fails_when_the_superposition_misses(tmp_path, monkeypatch, disturbance, fails):
     responses, parameters = synthetic_bench()
     codes = Codes(cancel_left=7, cancel_right=7)
-    time, vectors = full_run(responses, parameters, codes, disturbance)
-    monkeypatch.setattr(xtalk, "simulate", lambda *arguments, **options: (time, vectors, 1.0))
+    runs = full_runs(responses, parameters, codes, disturbance)
+    monkeypatch.setattr(xtalk, "simulate", lambda corner, name, *arguments, **options: (*runs[name], 1.0))
     differences, beyond, _, _ = xtalk.check_run(corner(tmp_path), parameters, codes, responses, INSTANT,
                                                 report=print)
     assert bool(beyond) == fails
@@ -302,54 +307,107 @@ def fake_run(monkeypatch, tmp_path, time, vectors):
     monkeypatch.setattr(xtalk, "run_spice", run_spice)
 
 
-def edge_waveforms():
-    """An edge run's waveforms from the synthetic responses."""
-    responses, _ = synthetic_bench()
-    levels, _, stop = xtalk.edge_plan(VDD, Codes(cancel_left=MATCH, cancel_right=MATCH))
-    time = np.arange(0.0, stop, 0.5e-12)
-    rx_in = np.full(time.shape, RX_LOW)
-    for name, moment in xtalk.edge_events().items():
-        line, direction = name.split("_")
-        if line in ("victim", "loaded"):
-            table = responses.victim[0][direction]
-        elif line.endswith("loaded"):
-            side = line[:-len("loaded")]
-            table = responses.fext[side][direction] + responses.cancel[side][direction]
-        else:
-            table = responses.fext[line][direction]
-        rx_in += np.interp(time - moment, GRID, table, left=0.0, right=table[-1])
-    return time, {"v(rx_in)": rx_in, "v(pad_rx)": rx_in}, stop
+def bump(centre, height, width=60e-12):
+    return height * np.exp(-0.5 * ((GRID - centre) / width) ** 2)
 
 
-def test_edge_run_gives_back_its_responses():
+def edge_bench():
+    """Synthetic responses with a victim pulse and a high neighbour that each add a known bump."""
     responses, _ = synthetic_bench()
-    time, vectors, _ = edge_waveforms()
-    found = xtalk.edge_responses(time, vectors, (MATCH, MATCH))
+    for kind, sign in (("high", 1.0), ("low", -1.0)):
+        for bits in range(1, xtalk.PULSES + 1):
+            responses.pulse[(kind, bits)] = blocks.settle(bump(250e-12 + bits * UI, sign * 2e-3), 0.0)
+    for side, height in (("left", 1e-3), ("right", -0.6e-3)):
+        for direction, sign in (("rise", 1.0), ("fall", -1.0)):
+            responses.victim[side][direction] = (responses.victim["loaded"][direction]
+                                                 + blocks.settle(bump(300e-12, sign * height), 0.0))
+            responses.high[side][direction] = bump(120e-12, -sign * height, 20e-12)
+            responses.high_cancel[side][direction] = bump(140e-12, 0.5 * sign * height, 20e-12)
+    return responses
+
+
+def edge_waveforms(responses=None):
+    """Both edge runs' waveforms from synthetic responses, by run."""
+    responses = responses or edge_bench()
+    runs = {}
+    for name, events in xtalk.EDGE_RUNS.items():
+        _, stop = xtalk.edge_plan(VDD, events)
+        time = np.arange(0.0, stop, 0.5e-12)
+        rx_in = np.full(time.shape, RX_LOW)
+        starts = xtalk.edge_events(events)
+        for event, line, high, _ in events:
+            direction = "rise" if high else "fall"
+            tables = []
+            if line == "victim":
+                kind = event.split("_")[0]
+                key = kind[:-len("victim")] if kind in ("leftvictim", "rightvictim") else (0 if name == "off" else "loaded")
+                tables.append(responses.victim[key][direction])
+                if kind[:-1] in ("high", "low") and direction == ("rise" if kind.startswith("high") else "fall"):
+                    tables.append(responses.pulse[(kind[:-1], int(kind[-1]))])
+            else:
+                tables.append(responses.fext[line][direction])
+                if name == "on":
+                    tables.append(responses.cancel[line][direction])
+                if event.startswith(f"high{line}"):
+                    tables.append(responses.high[line][direction])
+                    if name == "on":
+                        tables.append(responses.high_cancel[line][direction])
+            for table in tables:
+                rx_in += np.interp(time - starts[event], GRID, table, left=0.0, right=table[-1])
+        runs[name] = (time, {"v(rx_in)": rx_in, "v(pad_rx)": rx_in})
+    return runs, stop
+
+
+def test_edge_runs_give_back_their_responses():
+    responses = edge_bench()
+    runs, _ = edge_waveforms(responses)
+    found = xtalk.edge_responses(runs, (MATCH, MATCH))
     print(f"swing {found.swing * 1e3:.2f} mV, low {found.rx_low * 1e3:.2f} mV, centre {found.centre * 1e12:.1f} ps")
     assert found.swing == pytest.approx(SWING, abs=0.1e-3)
     assert found.rx_low == pytest.approx(RX_LOW, abs=0.1e-3)
 
-    # the long edges over their whole tables, the loaded ones over their windows
-    long, short = 1000, xtalk.SHORT_INDEX
+    # the long edges over their whole tables
+    long = 1000
     for direction in ("rise", "fall"):
-        assert np.allclose(found.victim[0][direction][:long], responses.victim[0][direction][:long], atol=0.2e-3)
-        assert np.allclose(found.victim["loaded"][direction][:short], responses.victim["loaded"][direction][:short],
-                           atol=0.2e-3)
+        for key in (0, "loaded"):
+            assert np.allclose(found.victim[key][direction][:long], responses.victim[key][direction][:long],
+                               atol=0.2e-3)
         for side in ("left", "right"):
             assert np.allclose(found.fext[side][direction][:long], responses.fext[side][direction][:long], atol=0.2e-3)
-            assert np.allclose(found.cancel[side][direction][:short], responses.cancel[side][direction][:short],
+            assert np.allclose(found.cancel[side][direction][:long], responses.cancel[side][direction][:long],
                                atol=0.2e-3)
+
+    # the bumps of a high neighbour, with their signs, and of every pulse
+    window = int(round(xtalk.CONDITIONAL / blocks.RESPONSE_STEP))
+    for side in ("left", "right"):
+        for direction in ("rise", "fall"):
+            gained = found.victim[side][direction][:window] - found.victim["loaded"][direction][:window]
+            expected = responses.victim[side][direction][:window] - responses.victim["loaded"][direction][:window]
+            print(f"{side} high, {direction}: {gained[np.argmax(np.abs(gained))] * 1e3:+.3f} mV, expected "
+                  f"{expected[np.argmax(np.abs(expected))] * 1e3:+.3f}")
+            assert np.allclose(gained, expected, atol=0.1e-3)
+    for key, table in found.pulse.items():
+        assert np.allclose(table, responses.pulse[key][:table.size], atol=0.1e-3), key
+    for side in ("left", "right"):
+        for direction in ("rise", "fall"):
+            for name in ("high", "high_cancel"):
+                gained = getattr(found, name)[side][direction]
+                expected = getattr(responses, name)[side][direction][:gained.size]
+                assert gained.size == int(round((xtalk.EDGE_GAIN - blocks.RESPONSE_START) / blocks.RESPONSE_STEP)) + 1
+                assert np.allclose(gained, expected, atol=0.1e-3), (name, side, direction)
 
 
 def test_edge_run_without_a_swing_fails():
-    time, vectors, _ = edge_waveforms()
+    runs, _ = edge_waveforms()
+    time, vectors = runs["off"]
     vectors["v(rx_in)"] = np.full(time.shape, RX_LOW)
     with pytest.raises(xtalk.XtalkError, match="swings"):
-        xtalk.edge_responses(time, vectors, (MATCH, MATCH))
+        xtalk.edge_responses(runs, (MATCH, MATCH))
 
 
 def test_run_that_stops_early_fails(tmp_path, monkeypatch):
-    time, vectors, stop = edge_waveforms()
+    runs, stop = edge_waveforms()
+    time, vectors = runs["on"]
     keep = time < 0.8 * stop
     fake_run(monkeypatch, tmp_path, time[keep], {name: value[keep] for name, value in vectors.items()})
     with pytest.raises(xtalk.XtalkError, match="stopped"):
@@ -357,7 +415,8 @@ def test_run_that_stops_early_fails(tmp_path, monkeypatch):
 
 
 def test_run_without_a_vector_fails(tmp_path, monkeypatch):
-    time, vectors, stop = edge_waveforms()
+    runs, stop = edge_waveforms()
+    time, vectors = runs["on"]
     del vectors["v(rx_in)"]
     fake_run(monkeypatch, tmp_path, time, vectors)
     with pytest.raises(xtalk.XtalkError, match="rx_in"):
@@ -365,7 +424,8 @@ def test_run_without_a_vector_fails(tmp_path, monkeypatch):
 
 
 def test_run_with_a_garbled_value_fails(tmp_path, monkeypatch):
-    time, vectors, stop = edge_waveforms()
+    runs, stop = edge_waveforms()
+    time, vectors = runs["on"]
     vectors["v(rx_in)"][1000] = np.nan
     fake_run(monkeypatch, tmp_path, time, vectors)
     with pytest.raises(xtalk.XtalkError, match="not finite"):
@@ -399,30 +459,33 @@ def source_points(text, source):
     return [(float(pair.split(",")[0].rstrip("p")) * 1e-12, float(pair.split(",")[1])) for pair in pairs]
 
 
-def test_check_deck(tmp_path):
+def test_check_decks(tmp_path):
     codes = Codes(thr_hi=39, thr_lo=29, thr_err=59, cancel_left=6, cancel_right=-3)
     patterns = xtalk.margin_patterns(3 * xtalk.SEGMENT + xtalk.TAIL)
-    levels, schedule, segments = xtalk.check_plan(VDD, codes, patterns)
-    text = xtalk.deck(corner(tmp_path), codes, levels, schedule, 20e-9, "check")
+    plans = xtalk.check_plans(VDD, codes, patterns)
+    assert list(plans) == ["off", "trained"]
 
-    # every line from its own PRBS31, the neighbours still in the quiet segment
-    for source, bits in zip(("victim", "left", "right"), patterns):
-        points = source_points(text, source)
-        ramps = [moment for moment, _ in points[1:-1:2]]
-        start = xtalk.SEGMENT if source != "victim" else 0
-        changes = np.flatnonzero(np.diff(np.concatenate([[0], np.where(np.arange(bits.size) >= start, bits, 0)])))
-        assert ramps == pytest.approx(list(xtalk.FIRST_BIT + changes * UI), abs=1e-15)
+    # every line from its own PRBS31, the neighbours still in the quiet segment, the trained run
+    # on the bits after the off run's segments
+    for name, first, quiet in (("off", 0, xtalk.SEGMENT), ("trained", 2 * xtalk.SEGMENT, 0)):
+        bits, levels, schedule, segments = plans[name]
+        text = xtalk.deck(corner(tmp_path), codes, levels, schedule, 20e-9, f"check {name}")
+        for source, line, sent in zip(("victim", "left", "right"), patterns, bits):
+            assert np.array_equal(sent, line[first:first + sent.size])
+            points = source_points(text, source)
+            ramps = [moment for moment, _ in points[1:-1:2]]
+            start = quiet if source != "victim" else 0
+            changes = np.flatnonzero(np.diff(np.concatenate([[0], np.where(np.arange(sent.size) >= start, sent, 0)])))
+            assert ramps == pytest.approx(list(xtalk.FIRST_BIT + changes * UI), abs=1e-15)
 
-    # canceller gates step once, into the trained codes, and the rest hold
-    step = xtalk.FIRST_BIT + 2 * xtalk.SEGMENT * UI
-    assert [segment.first for segment in segments] == [0, xtalk.SEGMENT, 2 * xtalk.SEGMENT]
-    assert schedule == [(0.0, 0, 0), (step, 6, -3)]
-    trained = lane.lane_nodes(codes)
-    for port in ("lgd1", "lgd2", "rsign", "rgi0", "rgn1"):
-        points = source_points(text, f"c_{port}")
-        assert points[-1][1] == pytest.approx(VDD * trained[port])
-        moments = [moment for moment, _ in points if moment < 1e-6]
-        assert moments == pytest.approx([0.0, step, step + xtalk.CODE_EDGE], abs=1e-15)
+        # the canceller holds its codes through each run
+        left, right = (0, 0) if name == "off" else (6, -3)
+        assert schedule == [(0.0, left, right)]
+        levels_at = lane.lane_nodes(replace(codes, cancel_left=left, cancel_right=right))
+        for port in ("lgd1", "lgd2", "rsign", "rgi0", "rgn1"):
+            assert re.search(rf"^Vc_{port} {port} 0 {VDD * levels_at[port]}$", text, re.M), port
+    assert [segment.first for segment in plans["off"][3]] == [0, xtalk.SEGMENT]
+    assert plans["trained"][1]["victim"] and len(plans["trained"][3]) == 1
     assert re.search(r"^Vc_hib0 hib0 0 0$", text, re.M) and re.search(r"^Vc_hib1 hib1 0 0$", text, re.M)
 
     # the receiver's input network, slicers and dfe_select, and no transmitter
@@ -438,17 +501,66 @@ def test_check_deck(tmp_path):
     assert re.search(r"^Xbus_left \S+ pad_rx bus_left_rx_in ", text, re.M)
 
 
-def test_edge_plan_steps_the_canceller_before_the_loaded_edges():
-    levels, schedule, stop = xtalk.edge_plan(VDD, Codes(cancel_left=4, cancel_right=0))
-    events = xtalk.edge_events()
-    assert schedule[1][1:] == (4, 0)
-    assert xtalk.edge_plan(VDD, Codes())[1][1][1:] == (xtalk.FULL, xtalk.FULL)
-    assert events["victim_fall"] + blocks.RESPONSE_START + xtalk.LONG < schedule[1][0]
-    assert schedule[1][0] + xtalk.WINDOW <= events["loaded_rise"]
-    assert events["victim_fall"] - events["victim_rise"] >= xtalk.LONG - blocks.RESPONSE_START - 1e-15
-    assert stop >= events["loaded_fall"] + xtalk.SHORT
-    assert [moment for moment, _ in levels["left"][1::2]] == [events[name] for name in
-                                                               ("left_rise", "left_fall", "leftloaded_rise", "leftloaded_fall")]
+def test_edge_plans_hold_each_level_for_its_table():
+    for name, events in xtalk.EDGE_RUNS.items():
+        levels, stop = xtalk.edge_plan(VDD, events)
+        starts = xtalk.edge_events(events)
+        for line in ("victim", "left", "right"):
+            mine = [event for event in events if event[1] == line]
+            assert [moment for moment, _ in levels[line][1::2]] == [starts[event[0]] for event in mine]
+            assert [level for _, level in levels[line][2::2]] == [VDD * event[2] for event in mine]
+        assert stop == pytest.approx(starts[events[-1][0]] + events[-1][3])
+
+        # every long edge is followed by nothing for its whole table
+        order = list(starts)
+        for event, _, _, rest in events:
+            if rest == xtalk.DWELL:
+                assert rest >= xtalk.LONG - blocks.RESPONSE_START - 1e-15
+    assert xtalk.measured_codes(Codes(cancel_left=4, cancel_right=0)) == (4, 0)
+    assert xtalk.measured_codes(Codes()) == (xtalk.FULL, xtalk.FULL)
+
+
+def test_pulse_trains_mark_each_short_pulse_at_its_first_edge():
+    bits = np.array([0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 1], dtype=np.int8)
+    trains = xtalk.pulse_trains(bits)
+    found = {key: list(np.flatnonzero(train)) for key, train in trains.items() if train.any()}
+    print(found)
+    assert found == {("high", 1): [1], ("low", 2): [2], ("high", 3): [4], ("low", 1): [19]}
+
+
+def test_held_level_and_share():
+    bits = np.array([1, 1, 0, 1], dtype=np.int8)
+    assert list(xtalk.held_level(bits, 0)) == [0.5, 1.0, 0.5, 0.5]
+    assert list(xtalk.held_level(bits, 2)) == [0.0, 1.0, 1.0, 0.0]
+    assert xtalk.held_share("left", 10, 5) == 2.0
+    assert xtalk.held_share("left", 3, 6) == 0.5
+    assert xtalk.held_share("left", -3, 6) == 0.0 and xtalk.held_share("left", 3, -6) == 0.0
+    assert xtalk.held_share("left", 0, 6) == 0.0 and xtalk.held_share("left", 6, 0) == 0.0
+
+
+def test_pulse_and_high_neighbour_add_their_bumps():
+    responses = edge_bench()
+    _, parameters = synthetic_bench()
+    victim = np.zeros(64, dtype=np.int8)
+    victim[10:12] = 1
+    victim[30:40] = 1
+    left = np.zeros(64, dtype=np.int8)
+    left[25:50] = 1
+    quiet = np.zeros(64, dtype=np.int8)
+    segments = [xtalk.Segment(0, MATCH, MATCH, True)]
+    plain = xtalk.Responses(**{**vars(responses), "pulse": {key: np.zeros(1) for key in responses.pulse},
+                               "victim": {**responses.victim, "left": responses.victim["loaded"],
+                                          "right": responses.victim["loaded"]}})
+    with_bumps = xtalk.superpose(responses, parameters, (victim, left, quiet), segments)
+    without = xtalk.superpose(plain, parameters, (victim, left, quiet), segments)
+    times = xtalk.grid_origin() + xtalk.STEP * np.arange(with_bumps.size)
+    added = with_bumps - without
+    pulse = np.interp(times - xtalk.FIRST_BIT - 10 * UI, GRID, responses.pulse[("high", 2)], left=0.0, right=0.0)
+    held = sum(np.interp(times - xtalk.FIRST_BIT - bit * UI, GRID, responses.victim["left"][direction]
+                         - responses.victim["loaded"][direction], left=0.0, right=0.0)
+               for bit, direction in ((30, "rise"), (40, "fall")))
+    print(f"added {added.min() * 1e3:+.3f} to {added.max() * 1e3:+.3f} mV")
+    assert np.allclose(added, pulse + held, atol=1e-9)
 
 
 # the model's neighbour skew
@@ -531,3 +643,29 @@ def test_converging_step_shrinks_its_offset_with_the_long_tail():
         assert table[index] == pytest.approx(expected, abs=0.02e-3)
     assert table[-1] == 0.34
     assert np.array_equal(table[:400], short[:400])
+
+
+def test_neighbour_edge_on_a_high_victim_adds_its_gain():
+    responses = edge_bench()
+    _, parameters = synthetic_bench()
+    victim = np.zeros(64, dtype=np.int8)
+    victim[5:40] = 1
+    left = np.zeros(64, dtype=np.int8)
+    left[20:30] = 1
+    quiet = np.zeros(64, dtype=np.int8)
+    added = {}
+    for code in (0, MATCH):
+        segments = [xtalk.Segment(0, code, 0, True)]
+        alone = xtalk.superpose(responses, parameters, (quiet, left, quiet), segments)
+        victim_only = xtalk.superpose(responses, parameters, (victim, quiet, quiet), segments)
+        both = xtalk.superpose(responses, parameters, (victim, left, quiet), segments)
+        added[code] = both - alone - victim_only + RX_LOW
+    times = xtalk.grid_origin() + xtalk.STEP * np.arange(added[0].size)
+    for code, scale in ((0, 0.0), (MATCH, 1.0)):
+        expected = sum(np.interp(times - xtalk.FIRST_BIT - bit * UI, GRID, responses.high["left"][direction]
+                                 + scale * responses.high_cancel["left"][direction], left=0.0, right=0.0)
+                       for bit, direction in ((20, "rise"), (30, "fall")))
+        print(f"code {code}: added {added[code].min() * 1e3:+.3f} to {added[code].max() * 1e3:+.3f} mV")
+        assert np.allclose(added[code], expected, atol=1e-9)
+    assert list(xtalk.victim_level(np.array([1, 0, 1]), 0)) == [0.5, 0.5, 0.5]
+    assert list(xtalk.victim_level(np.array([1, 0, 1]), 1)) == [1.0, 0.0, 1.0]
