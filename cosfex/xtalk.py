@@ -28,7 +28,8 @@ PRE = SUB // 2
 # Edge runs, one with the canceller off and one at the measured codes from the operating point
 # on. A code step inside a run settles through the plate keepers for several ns, longer than any
 # window, so the codes never change within a run. Each line rises and falls on its own and holds
-# each level for DWELL, the neighbours first while the victim is still.
+# each level for DWELL, the neighbours first while the victim is still, and the victim rises and
+# falls once before its steps are taken.
 FIRST_EVENT = 0.5e-9
 WINDOW = 10 * UI
 DWELL = 24 * UI
@@ -36,34 +37,36 @@ PULSES = 4
 PULSE_GAP = 10 * UI
 HOLD = 8 * UI
 CONDITIONAL = 16 * UI
+EDGE_GAIN = 250e-12
 NEIGHBOURS = (("left_rise", "left", 1, DWELL), ("left_fall", "left", 0, DWELL), ("right_rise", "right", 1, DWELL),
               ("right_fall", "right", 0, DWELL))
-VICTIM = tuple((f"{name}_{edge}", "victim", int(edge == "rise")) for name in ("warm", "victim") for edge in ("rise", "fall"))
-
-# The off run goes on with victim pulses of 1 to PULSES bits, high ones from the low level and
-# low ones from the high level, to take what two close edges do beyond their sum.
-OFF_EVENTS = (*NEIGHBOURS, *((*event, DWELL) for event in VICTIM),
-              *(event for bits in range(1, PULSES + 1)
-                for event in ((f"high{bits}_rise", "victim", 1, bits * UI), (f"high{bits}_fall", "victim", 0, PULSE_GAP))),
-              ("victim_up", "victim", 1, PULSE_GAP),
-              *(event for bits in range(1, PULSES + 1)
-                for event in ((f"low{bits}_fall", "victim", 0, bits * UI), (f"low{bits}_rise", "victim", 1, PULSE_GAP))))
-
-# The run at the measured codes takes the victim's steps over WINDOW, carried on by the off run's
-# tails, and goes on with victim edges while one neighbour is held high, because the pad switches
-# of the canceller conduct better on a high pad.
-ON_EVENTS = (*NEIGHBOURS, *((*event, WINDOW) for event in VICTIM), ("left_up", "left", 1, HOLD), ("leftvictim_rise", "victim", 1, CONDITIONAL),
-             ("leftvictim_fall", "victim", 0, CONDITIONAL), ("left_down", "left", 0, HOLD),
-             ("right_up", "right", 1, HOLD), ("rightvictim_rise", "victim", 1, CONDITIONAL),
-             ("rightvictim_fall", "victim", 0, CONDITIONAL))
+VICTIM = tuple((f"{name}_{edge}", "victim", int(edge == "rise")) for name in ("warm", "victim")
+               for edge in ("rise", "fall"))
 
 # Both runs end with each neighbour's edges while the victim is high, because the termination and
 # the other banks' pad switches load the victim pad differently at its two levels.
 VICTIM_HIGH = tuple((f"high{side}_{edge}", side, int(edge == "rise"), WINDOW) for side in ("left", "right")
                     for edge in ("rise", "fall"))
-EDGE_GAIN = 250e-12
-OFF_EVENTS = (*OFF_EVENTS, *VICTIM_HIGH)
-ON_EVENTS = (*ON_EVENTS, ("right_down", "right", 0, HOLD), ("victim_high", "victim", 1, PULSE_GAP), *VICTIM_HIGH)
+
+# The off run goes on with victim pulses of 1 to PULSES bits, high ones from the low level and
+# low ones from the high level, to take what two close edges do beyond their sum.
+PULSE_EVENTS = (*(event for bits in range(1, PULSES + 1)
+                  for event in ((f"high{bits}_rise", "victim", 1, bits * UI),
+                                (f"high{bits}_fall", "victim", 0, PULSE_GAP))),
+                ("victim_up", "victim", 1, PULSE_GAP),
+                *(event for bits in range(1, PULSES + 1)
+                  for event in ((f"low{bits}_fall", "victim", 0, bits * UI),
+                                (f"low{bits}_rise", "victim", 1, PULSE_GAP))))
+OFF_EVENTS = (*NEIGHBOURS, *((*event, DWELL) for event in VICTIM), *PULSE_EVENTS, *VICTIM_HIGH)
+
+# The run at the measured codes takes the victim's steps over WINDOW, carried on by the off run's
+# tails, and goes on with victim edges while one neighbour is held high, because the pad switches
+# of the canceller conduct better on a high pad.
+HELD_EVENTS = tuple(event for side in ("left", "right") for event in (
+    (f"{side}_up", side, 1, HOLD), (f"{side}victim_rise", "victim", 1, CONDITIONAL),
+    (f"{side}victim_fall", "victim", 0, CONDITIONAL), (f"{side}_down", side, 0, HOLD)))
+ON_EVENTS = (*NEIGHBOURS, *((*event, WINDOW) for event in VICTIM), *HELD_EVENTS,
+             ("victim_high", "victim", 1, PULSE_GAP), *VICTIM_HIGH)
 EDGE_RUNS = {"off": OFF_EVENTS, "on": ON_EVENTS}
 
 SHORT = WINDOW + blocks.RESPONSE_START
@@ -359,13 +362,13 @@ def edge_responses(runs, measured, report=print):
         report(f"xtalk: {side} at rx_in: rise {rise.min() * 1e3:+.2f} to {rise.max() * 1e3:+.2f} mV, "
                f"{rise[SHORT_INDEX] * 1e3:+.2f} mV {(SHORT + start) * 1e12:.0f} ps after")
         code = measured[SIDES.index(side)]
-        report(f"xtalk: {side} canceller at {code:+d} adds {cancel[side]['rise'].min() * 1e3:+.2f} to "
-               f"{cancel[side]['rise'].max() * 1e3:+.2f} mV to a rise, {cancel[side]['rise'][-1 - int(round(blocks.TAPER / blocks.RESPONSE_STEP))] * 1e3:+.2f} mV "
-               f"{(LONG - blocks.TAPER) * 1e12:.0f} ps after")
+        added = cancel[side]["rise"]
+        late = added[-1 - int(round(blocks.TAPER / blocks.RESPONSE_STEP))]
+        report(f"xtalk: {side} canceller at {code:+d} adds {added.min() * 1e3:+.2f} to {added.max() * 1e3:+.2f} mV "
+               f"to a rise, {late * 1e3:+.2f} mV {(LONG - blocks.TAPER) * 1e12:.0f} ps after")
 
     # Take the victim's steps after one rise and fall of its own. The first rise after the
-    # operating point pushes the idle canceller plates above VDD for the first time, where their
-    # pad switches leak, so it runs about 3 mV lower than every later rise.
+    # operating point runs about 3 mV below every later rise from 200 to 500 ps after its ramp.
     victim = {0: {}, "loaded": {}}
     for edge in EDGES:
         table = off.step(f"warm_{edge}", *ends[edge], LONG)
@@ -398,9 +401,9 @@ def edge_responses(runs, measured, report=print):
             off.remove(f"{name}_{first}", victim[0][first], finals[first])
             off.remove(f"{name}_{second}", victim[0][second], finals[second])
             off.remove(f"{name}_{first}", pulse[(kind, bits)], 0.0)
-        report(f"xtalk: {kind} victim pulses of 1 to {PULSES} bits add " + ", ".join(
-            f"{pulse[(kind, bits)].min() * 1e3:+.2f} to {pulse[(kind, bits)].max() * 1e3:+.2f}" for bits in range(1, PULSES + 1))
-            + " mV to their edges")
+        spans = [f"{pulse[(kind, bits)].min() * 1e3:+.2f} to {pulse[(kind, bits)].max() * 1e3:+.2f}"
+                 for bits in range(1, PULSES + 1)]
+        report(f"xtalk: {kind} victim pulses of 1 to {PULSES} bits add {', '.join(spans)} mV to their edges")
 
     # victim edges at the measured codes with one neighbour held high
     for side in SIDES:
@@ -411,17 +414,12 @@ def edge_responses(runs, measured, report=print):
             table = converging(on.step(name, *ends[edge], CONDITIONAL + start), victim["loaded"][edge], finals[edge])
             on.remove(name, table, finals[edge])
             victim[side][edge] = table
-        if side == "left":
-            on.remove("left_down", loaded[side]["fall"], 0.0)
-        index = int(round((CONDITIONAL / 2) / blocks.RESPONSE_STEP))
-        report(f"xtalk: victim at the measured codes with the {side} neighbour high: rise "
-               + ", ".join(f"{(victim[side]['rise'][at] - victim['loaded']['rise'][at]) * 1e3:+.2f}"
-                           for at in (index // 4, index // 2, index))
-               + f" mV from the rise with it low, {(index // 4 + start / blocks.RESPONSE_STEP):.0f}, "
-               f"{(index // 2 + start / blocks.RESPONSE_STEP):.0f} and {(index + start / blocks.RESPONSE_STEP):.0f} ps after the ramp")
+        on.remove(f"{side}_down", loaded[side]["fall"], 0.0)
+        gained = victim[side]["rise"] - victim["loaded"]["rise"]
+        report(f"xtalk: victim rise at the measured codes with the {side} neighbour high: {gained.min() * 1e3:+.2f} "
+               f"to {gained.max() * 1e3:+.2f} mV from the rise with it low")
 
     # neighbour edges with the victim high
-    on.remove("right_down", loaded["right"]["fall"], 0.0)
     on.remove("victim_high", victim["loaded"]["rise"], swing)
     gain, cancel_gain = {}, {}
     for side in SIDES:
@@ -448,6 +446,7 @@ def edge_responses(runs, measured, report=print):
                f"{(SHORT + start) * 1e12:.0f} ps after the ramp, swing {swing * 1e3:.2f} mV from {rx_low * 1e3:.2f} mV")
     return Responses(rx_low=rx_low, swing=swing, victim=victim, fext=fext, cancel=cancel, pulse=pulse, high=gain,
                      high_cancel=cancel_gain, measured=tuple(measured), drift=drifts)
+
 
 # superposition
 
@@ -641,7 +640,8 @@ def superpose(responses, parameters, patterns, segments, quarter=0):
             extra = high_tables(responses, parameters, side, code)
             rises, falls = edges[side]
             flat = (convolve(rises * mask, tables["rise"]) + convolve(falls * mask, tables["fall"])
-                    + convolve(rises * mask * level, extra["rise"]) + convolve(falls * mask * level, extra["fall"])).ravel()
+                    + convolve(rises * mask * level, extra["rise"])
+                    + convolve(falls * mask * level, extra["fall"])).ravel()
             if shift:
                 flat = np.concatenate([np.zeros(shift), flat[:-shift]])
             wave += flat.reshape(count, SUB)

@@ -272,7 +272,8 @@ def full_runs(responses, parameters, codes, disturbance=0.0):
             3 * xtalk.SEGMENT + xtalk.TAIL)).items():
         flat = xtalk.superpose(responses, parameters, bits, segments)
         time = xtalk.grid_origin() + xtalk.STEP * np.arange(flat.size)
-        slot = np.clip(np.floor((time - xtalk.FIRST_BIT - responses.centre) / UI + 0.5).astype(int), 0, bits[0].size - 1)
+        slot = np.floor((time - xtalk.FIRST_BIT - responses.centre) / UI + 0.5).astype(int)
+        slot = np.clip(slot, 0, bits[0].size - 1)
         raised = (name == "trained") & (bits[0][slot] == 0)
         runs[f"check_{name}"] = (time, {"v(rx_in)": flat + disturbance * raised})
     return runs
@@ -340,7 +341,9 @@ def edge_waveforms(responses=None):
             tables = []
             if line == "victim":
                 kind = event.split("_")[0]
-                key = kind[:-len("victim")] if kind in ("leftvictim", "rightvictim") else (0 if name == "off" else "loaded")
+                key = 0 if name == "off" else "loaded"
+                if kind in ("leftvictim", "rightvictim"):
+                    key = kind[:-len("victim")]
                 tables.append(responses.victim[key][direction])
                 if kind[:-1] in ("high", "low") and direction == ("rise" if kind.startswith("high") else "fall"):
                     tables.append(responses.pulse[(kind[:-1], int(kind[-1]))])
