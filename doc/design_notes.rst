@@ -224,14 +224,17 @@ Threads in numpy
    13 s. The bench scripts set it.
 
 Crosstalk row on the two-block bench
-   Bench xtalk at tt (commit 66a5dba, 2^15 superposed bits a skew, schematic) trained the
+   Bench xtalk at tt (commit c5aaa07, 2^15 superposed bits a skew, schematic) trained the
    canceller to +5/+4, +5/+5, +10/+10 and +1/+5 with the neighbours 0, 1/4, 1/2 and 3/4 UI late.
-   Against a quiet eye of 145.1 mV the trained and canceller-off eyes were 134.1 and 134.8 mV
-   aligned (ratio 1.07), 137.1 and 121.3 mV at 1/4 UI (0.34), 111.5 and 86.0 mV at 1/2 UI (0.57)
-   and 103.6 and 97.1 mV at 3/4 UI (0.87). Aligned crosstalk falls on the victim's edges and
-   costs only 10.3 mV of height, and the trained bank's load on rx_in costs 0.6 mV of it. The
-   row's figure is the aligned ratio of 1.07 against 0.5. The bench then failed its check run
-   (section Lane bench, Check run of the crosstalk bench), so signoff recorded no value.
+   Against a quiet eye of 147.0 mV the trained and canceller-off eyes are 134.5 and 136.2 mV
+   aligned (ratio 1.15), 134.3 and 124.0 mV at 1/4 UI (0.55), 99.2 and 88.9 mV at 1/2 UI (0.82)
+   and 103.7 and 100.5 mV at 3/4 UI (0.93). Aligned crosstalk falls on the victim's edges and
+   costs only 10.9 mV of height, and the trained bank's load on rx_in costs 2.1 mV of it. The
+   row's figure is the aligned ratio of 1.15 against 0.5. The check runs met their 1 mV on every
+   height and loss (section Lane bench, Check run of the crosstalk bench). The same bench at
+   commit 66a5dba, whose superposition missed its check, gave 1.07, 0.34, 0.57 and 0.87. The
+   entries below on the best code at each skew, the unequal codes and the crosstalk alone were
+   computed on the superposition of that time.
 
 Best code at each skew
    The first attempt set the trained codes aside and took, at each skew, the equal code on both
@@ -239,7 +242,10 @@ Best code at each skew
    over codes 0 to 12. The best codes were 4, 4, 5 and 6 with ratios 0.95, 0.22, 0.11 and 0.21.
    At 1/4 to 3/4 UI a better training would meet the row (the model trains code 10 at half a
    UI, where 5 is best on the bench, and +1 on the left at 3/4 UI), but at aligned neighbours
-   no code does: codes 1 to 6 all leave 0.95 to 1.03.
+   no code does: codes 1 to 6 all leave 0.95 to 1.03. Recomputed by hand from the edge runs of
+   bench xtalk at tt (commit c5aaa07), the best equal codes are 1, 4, 5 and 6 with ratios 0.90,
+   0.32, 0.15 and 0.25, and at aligned neighbours codes 1 to 4 leave 0.90 to 1.02. The unequal
+   codes of the next entry were not recomputed.
 
 Unequal codes at aligned neighbours
    The second attempt took every pair of codes 0 to 4 on the two sides at aligned neighbours.
@@ -253,6 +259,21 @@ Crosstalk alone at aligned neighbours
    loss. What aligned crosstalk leaves at the eye's centre is the part that the pad's slope does
    not follow, and the aligned row is out of reach for this canceller. The row stays unmet with
    its best figure, 0.95.
+
+Canceller timing in the model
+   The model trains +10/+10 with the neighbours half a UI late, where code 5 opens the bench's
+   eye most, and +1/+5 at 3/4 UI on a symmetric channel. Fitted to this bench's own responses
+   at +5/+4 (bench xtalk at tt, commit f9f5262), the model's canceller tables (from the
+   canceller bench, 2.5 ps earlier for its slower source ramp) carry 0.975 to 0.996 of the gain
+   but run 5.75 to 6.75 ps late, while the model's FEXT tables match the bench's within 2.4% and
+   0.5 ps. In the model the canceller therefore peaks about 6.5 ps after the FEXT it cancels,
+   and on this network it peaks with it. In trainings run by hand on the block-run parameters of
+   that bench run, with every canceller table moved 6 ps earlier, the logic trained on the model
+   to +5/+6, +6/+6 and +4/+7 at 0, 1/2 and 3/4 UI, against +5/+4, +10/+10 and +1/+5 with the
+   tables as measured. The model needs
+   canceller responses timed on the receiver's own input network, the victim pad with its
+   termination and the bus banks, rather than on the canceller bench, or a lag term of about
+   6 ps taken from this bench.
 
 A band-limited second tap
    "Design Techniques for High Performance Serial Link Transceivers" places a continuous-time
@@ -830,7 +851,7 @@ Crosstalk bench on five transient runs
    or 0.1 mV moved the ratio by about 0.8. The bench now superposes edge responses of the
    two-block bench over 2^15 bits of PRBS31 on each line, at four neighbour skews, each at the
    codes that the logic trains on the model at that skew, and checks the superposition against
-   one full transistor run of 262 bits. The figures in the next four entries come from runs of
+   full transistor runs of 266 bits in all. The figures in the next four entries come from runs of
    the bench's steps by hand at tt, on the typical block-run parameters of the analog netlists
    of 98ea886, with the code named in each.
 
@@ -864,17 +885,84 @@ Canceller tables of the block runs on the two-block bench
    the measured code's difference, scaled by the code's gain.
 
 Check run of the crosstalk bench
-   With the slicer clocks held and the tails peeled off, the superposition follows each check
+   With the slicer clocks held and the tails peeled off, the superposition followed each check
    segment's waveform within 0.6 to 1.0 mV rms, but not within 1 mV at every sample. The largest
-   miss, 18 mV at bit 170 at the end of the off segment, was the canceller's code step: it
-   reaches rx_in at once, about three bits ahead of the bits launched with it, so each segment's
-   eye now ends four bits before the next segment. The trained segment still runs 0.3 to 1.7 mV
-   below the superposition over stretches of about ten bits, with the victim and both
-   neighbours measured at exactly its codes, and the cause is not found. In a run by hand with
-   the loaded edges' windows lengthened from 625 ps to 1.25 ns, its height difference moved only
-   from -3.78 to -3.50 mV. In bench xtalk at tt (commit 66a5dba) the heights differed by -1.00 mV quiet, -1.34 mV
-   off and -3.78 mV trained, and the losses by +0.35 mV off and +2.78 mV trained, so the bench
-   failed. Victim steps with the canceller at other codes are scaled linearly in the banks'
-   capacitance from those at the skew-0 trained codes, so +10/+10 is an extrapolation. The bench
-   took 249 CPU s of its own (training 46, edge run 81, superposition 8, check run 99) and 479
-   CPU s of block runs, 727 s against 550. The same deck took 340 and 603 s on a busier machine.
+   miss, 18 mV at bit 170 at the end of the off segment, was the canceller's code step, which
+   reached rx_in about three bits ahead of the bits launched with it. In bench xtalk at tt
+   (commit 66a5dba) the heights differed by -1.00 mV quiet, -1.34 mV off and -3.78 mV trained,
+   and the losses by +0.35 mV off and +2.78 mV trained, so the bench failed. The bench took
+   249 CPU s of its own and 479 CPU s of block runs, 727 s against 550. The next three entries
+   give the causes found and the fixes, each from runs by hand of the bench's decks at tt on
+   the block-run parameters of that run, and the fourth what is left. With the fixes, bench
+   xtalk at tt (commit c5aaa07) gave these differences, superposition less full run:
+
+   ==================  =========
+   Figure              mV
+   ==================  =========
+   quiet height        +0.09
+   off height          -0.43
+   trained height      +0.01
+   off loss            +0.52
+   trained loss        +0.08
+   ==================  =========
+
+Canceller code step within a run
+   The old edge run stepped the canceller to the measured codes 625 ps before its loaded edges.
+   A run at +5/+4 from the operating point, with each neighbour edge held for 3 ns, gave canceller
+   responses that differ from the old tables by up to 0.4 mV between 0.6 and 1.4 ns and keep 0.2
+   to 0.6 mV for more than 3 ns (a time constant of about 4 to 5 ns), where the old tables ended
+   at 1.5 ns. The plates settle through their 100 kohm keepers and the shared keeper node, so a
+   code step leaves rx_in moving for longer than any window. The bench now has two edge runs,
+   one with the canceller off and one at the measured codes from the operating point on, and two
+   check runs: quiet and off segments in one (176 bits), and the trained segment on the next 90
+   bits in another. No run steps a code.
+
+First victim rise after the operating point
+   In the old check run every short victim pulse came out about 3 mV above its superposition.
+   Victim pulse edges of the new off run showed the same bump, 200 to 500 ps after the ramp, on
+   every rise after a low of 1 to 10 bits, and the check run showed it after a low of 28 bits.
+   Only the first rise after the operating point, from which the victim's table was taken,
+   lacked it. Each run now gives the victim one rise and fall of its own before its steps are
+   taken, and what a pulse of 1 to 4 bits adds beyond its two edges is then -1.0 to +0.8 mV. The
+   first rise of the quiet check segment still misses by 2.5 mV, and that miss has fallen to
+   0.2 mV by the segment's first eye bit.
+
+Edges on the other lines' levels
+   The pad switches of the canceller conduct better on a high neighbour pad, and the
+   termination and the bus banks load the victim pad differently at its two levels. In bench
+   xtalk at tt (commit c5aaa07) a victim edge at the measured codes with one neighbour held high
+   differs from one with it low by up to 0.5 mV, and a neighbour's edge with the victim high
+   gains up to 0.8 mV at its peak, canceller off. The superposition adds each measured
+   difference by the level of the other line through the edge (half high where both lines are
+   launched together). A neighbour's gain is kept to its first 250 ps, because past the edge it
+   is no larger than the slow settling left by the run's earlier edges, and a gain carried on
+   for the whole table built up to +4 mV over the trained segment. With these, the off
+   segment's instants fit within 0.25 mV rms and its height within 0.43 mV.
+
+Slow wander at the trained codes
+   A 262-bit run by hand at +5/+4 throughout wanders -1 to +2.3 mV about its superposition
+   (0.6 mV rms at its instants), over stretches of 10 to 30 bits. Its mean at the instants goes
+   from -0.1 mV with all three lines high to +1.1 mV with the victim low and the left neighbour
+   high. The stretches follow the keepers' time constants, and no edge table of a few ns carries
+   them. The wander is part of rx_in at the trained codes and the superposed eyes leave it out,
+   so a trained loss from the bench can be short of the circuit's by up to the wander's spread
+   at the eye's worst instants. The check limits that on its own trained segment, whose instants
+   fit within 0.96 mV rms (largest miss 2.2 mV) in bench xtalk at tt (commit c5aaa07).
+
+Crosstalk bench CPU
+   Bench xtalk at tt (commit f9f5262) took 769.9 CPU s against 550: 373.0 s of block runs and
+   396.9 s of its own (training at four skews 43.0, the two edge runs 218.4, superposition 26.7
+   and the two check runs 93.6). The block runs alone leave 177 s for the rest, less than the four
+   ngspice runs take. Two attempts were made within the bench, and at commit c5aaa07 it took
+   759.0 CPU s: 393.2 s of block runs and 365.8 s of its own (training 35.3, edge runs 194.0,
+   superposition 26.0, check runs 96.2).
+
+   #. The run at the measured codes takes its victim steps over 10 UI and carries them on by the
+      off run's tails, which shortens it from 21.6 to 18.1 ns. It took 106.0 against 125.6 CPU s
+      in two runs by hand, and 86.2 against 101.4 CPU s in the two bench runs. The trained
+      check segment fitted better, 0.96 against 1.54 mV rms at its instants. It was kept.
+   #. Without the victim pulses the off run is 6.25 ns shorter, and run by hand it took 92.4 CPU s
+      against the bench run's 117.0. Recomputed from the edge runs of commit f9f5262, the aligned
+      losses then moved by 0.08 mV (off) and 0.44 mV (trained) and the ratio from 1.282 to 1.312.
+      The check runs hold no victim pulse of 1 or 2 bits that could show whether the pulses'
+      share is right, so the pulses were kept.
