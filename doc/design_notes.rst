@@ -953,7 +953,7 @@ Crosstalk bench CPU
    Bench xtalk at tt (commit f9f5262) took 769.9 CPU s against 550: 373.0 s of block runs and
    396.9 s of its own (training at four skews 43.0, the two edge runs 218.4, superposition 26.7
    and the two check runs 93.6). The block runs alone leave 177 s for the rest, less than the four
-   ngspice runs take. Two attempts were made within the bench, and at commit c5aaa07 it took
+   ngspice runs take. Three attempts were made within the bench, and at commit c5aaa07 it took
    759.0 CPU s: 393.2 s of block runs and 365.8 s of its own (training 35.3, edge runs 194.0,
    superposition 26.0, check runs 96.2).
 
@@ -966,3 +966,10 @@ Crosstalk bench CPU
       losses then moved by 0.08 mV (off) and 0.44 mV (trained) and the ratio from 1.282 to 1.312.
       The check runs hold no victim pulse of 1 or 2 bits that could show whether the pulses'
       share is right, so the pulses were kept.
+   #. With the neighbours' edges of the off run held for 10 UI instead of 24, their tables
+      ending there (the block runs' FEXT tables end at 580 ps and could not carry them on), the
+      off run is 3.5 ns shorter and took 94.2 CPU s run by hand against the bench run's 107.8.
+      On the check runs of commit c5aaa07 the heights still agreed within 0.33 mV, but the off
+      segment's instants missed by 2.34 mV rms against 0.25, and the aligned off loss of the
+      superposed eye moved from 10.88 to 11.59 mV (ratio 1.151 to 1.082). The long holds were
+      kept.
