@@ -432,7 +432,7 @@ class _Bench:
         self.tasks = []
         self.parameters = Parameters.from_json(case["parameters"])
         self.link = Link(self.parameters, seed=case["seed"], noise=case["noise"],
-                         jitter=case["jitter"], coupling=case["coupling"])
+                         jitter=case["jitter"], coupling=case["coupling"], skew=case.get("skew", 0.0))
 
         # neighbour words, and the TX words they leave in
         self.neighbour_words = {}
@@ -1380,7 +1380,7 @@ def all_wakes():
 
 def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=None,
               wakes=None, adapts_first=(), adapts_last=(), writes=(), bound_us=TRAIN_BOUND_US,
-              divider_phase=0, restart_ps=0, delay_words=0, quiet=False, idle_writes=()):
+              divider_phase=0, restart_ps=0, delay_words=0, quiet=False, idle_writes=(), skew=0.0):
     from cosfex.model import JITTER, NOISE
 
     wakes = all_wakes() if wakes is None else list(wakes)
@@ -1395,13 +1395,14 @@ def make_case(name, parameters_path, seed=1, coupling=1.0, noise=None, jitter=No
             "writes": [list(write) for write in writes],
             "bound_us": bound_us, "divider_phase": divider_phase, "restart_ps": restart_ps,
             "delay_words": delay_words, "max_words": words, "reset_watch_words": 128,
-            "quiet": bool(quiet), "idle_writes": [[list(write) for write in writes] for writes in idle_writes]}
+            "quiet": bool(quiet), "idle_writes": [[list(write) for write in writes] for writes in idle_writes],
+            "skew": skew}
 
 
 def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None, adapts_first=(),
           adapts_last=(), h1_preset=None, bound_us=TRAIN_BOUND_US, divider_phase=0, restart_ps=0,
           name=None, simulator=None, writes=(), delay_words=0, quiet=False, idle_writes=(),
-          defer=False):
+          defer=False, skew=0.0):
     """Train the logic from reset against a Link on parameters, then wake it from idle.
 
     coupling scales the neighbours' FEXT. wakes lists (divider phase, restart position in ps)
@@ -1410,8 +1411,8 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
     (address, value) register writes made before TRAIN, and delay_words holds TRAIN back by that
     many words after the logic is ready. quiet holds both neighbours at zero. idle_writes lists
     groups of (address, value) writes, each group made in an idle of its own after the other
-    cases and followed by a WAKE. Returns a TrainResult, or with defer the case unrun, for
-    Simulator.run_many and judge.
+    cases and followed by a WAKE. skew launches the neighbours that many seconds after the victim.
+    Returns a TrainResult, or with defer the case unrun, for Simulator.run_many and judge.
     """
     name = name or f"train_{parameters.corner}"
     simulator = simulator or Simulator(default_folder())
@@ -1427,7 +1428,7 @@ def train(parameters, seed=1, coupling=1.0, noise=None, jitter=None, wakes=None,
                      wakes=wakes, adapts_first=adapts_first, adapts_last=adapts_last,
                      writes=writes, bound_us=bound_us,
                      divider_phase=divider_phase, restart_ps=restart_ps, delay_words=delay_words,
-                     quiet=quiet, idle_writes=idle_writes)
+                     quiet=quiet, idle_writes=idle_writes, skew=skew)
     if defer:
         return case
     return judge(case, simulator.run("run_case", case), parameters.corner)
