@@ -151,8 +151,8 @@ Nlan linv lx lvl vss nmos_lvt l=20n nfin=48 $ lvt with 3x slvt pmos puts the tri
 Nlap linv lx lvh vdd pmos_slvt l=20n nfin=144 $ 0.27 mW at tt drives the 29 fF bank, 16 to 20 ps behind an ideal capacitor
 
 * left bank, switched on the pad side
-* Switch fins scale with the unit so every bit lags by the same R*C: 1.0 to 1.5 ps behind an
-* ideal capacitor at tt, 1.8 to 2.6 ps at ss.
+* Switch fins scale with the unit so every bit lags by the same R*C: 1.0 to 2.7 ps behind an
+* ideal capacitor at tt with range set, 1.7 to 2.7 ps at ss with range clear.
 Nlsp0 lp0 lgp0 left vdd pmos_slvt l=20n nfin=12 $ 12 fins a unit; more would take the idle bank past 4 fF on rx_in
 Rlg0 lgd0 lgp0 {75e3*res_scale} $ bootstrap: 60 ps with the 0.8 fF gate, which then follows the channel and spares the pad
 Nlsp1 lp1 lgp1 left vdd pmos_slvt l=20n nfin=24
@@ -180,9 +180,10 @@ Cl3 lp3 sum {15.2e-15*cap_scale}
 
 * left range units
 * With range set, a quarter unit joins each plate through a switch of its own. The unit's pad
-* switch then carries a quarter more current, so the bit lags more. With range clear the
-* extra plate floats on its keeper. The range switch passes the stage's low levels poorly, so
-* the opposite sign gains only a few percent from range.
+* switch then carries a quarter more current, so the bit lags more (up to 3.8 ps at ss with
+* res_scale 0.85 and cap_scale 0.90). With range clear the extra plate floats on its keeper.
+* The range switch passes the stage's low levels poorly, so the opposite sign gains only a few
+* percent from range.
 Nlxr0 lxp0 lxg0 lp0 vdd pmos_slvt l=20n nfin=2 $ a sixth of the unit's fins, few to keep the idle plates light
 Rlxg0 range_b lxg0 {450e3*res_scale} $ bootstrap: 60 ps with the gate, as on the pad switches
 Rlxk0 lxp0 vkeep {100e3*res_scale}

@@ -249,22 +249,26 @@ Codes from units with range set
    The rebuilt codes came out slow and low, because the load that each unit is read to put on
    rx_in, from the area of its response, overstates it by 14 to 56% (more with range set), and
    the rebuild then loads rx_in too much. The loads are now scaled by a factor fitted, for each
-   side, to rebuild the full cancelling code that the run measures directly (0.64 to 0.88). Read
-   again from the raw files of the same runs, code 7 then misses by at most -1.0% in gain, and
-   by 5.0% rms at ff with range set.
+   side, to rebuild the full cancelling code that the run measures directly (0.64 to 0.88). Code
+   7 then misses by at most -1.0% in gain (bench canceller at every corner and crossing on
+   commit 99431f6), but by 5.01% rms on the left side at ff with range set, which still fails
+   the 5% bound.
 
 Response run on the decoded core
-   The model's canceller response run at tt (range set) took 170.8 CPU s with the whole cell and
-   the slicer outputs loaded, 161.8 s with the unclocked slicers' output loads left out, and
-   108.8 s on the decoded core, as the lane instantiates it. These were runs of
-   ``cosfex.canceller.response`` with the tt header, outside signoff, on commit b1fcc01, the two
-   earlier decks written by a local variant of the deck writer. The output loads moved no table by
+   The model's canceller response run at tt (range set) took 170.8 and 132.4 CPU s of ngspice with
+   the whole cell and the slicer outputs loaded, 161.8 s with the unclocked slicers' output loads
+   left out, and 108.8 and 103.1 s on the decoded core, as the lane instantiates it. These were
+   runs of ``cosfex.canceller.response`` with the tt header, outside signoff, on commits b1fcc01
+   and 99431f6, the whole-cell decks written by a local variant of the deck writer, and each
+   pair of figures ran under the same machine load. The output loads moved no table by
    more than 0.013% of its peak. The core moved tau_n by +0.9%, the rx_in pole by +1.5% and the
    tables by up to 3.3% of a peak (0.13 mV of 3.8 mV at code -1). The decoders' one-fin drivers
    add to the bootstrap resistors of the pad switches' gates and lighten the idle bank on rx_in
    by 0.18 fF a side (ac at tt, 3.50 against 3.67 fF), and a 10 kohm resistor behind each ideal
    level brings the core to 3.45 fF. The lane drives the core with ideal levels, so the response
-   run now matches the lane's receiver in this. Training on the new tables was not run.
+   run now matches the lane's receiver in this. Bench model at tt on commit 99431f6 then took
+   353 CPU s of block runs (100.6 s of them the canceller) and 365 s in all, and training ended
+   at thr_hi/thr_lo 40/26, delay 42 and canceller +4/+4 in 8.73 us.
 
 Keeper divider
    The load that the response run reads for each unit, from the area of its response, is above
@@ -275,34 +279,36 @@ Keeper divider
 
 Canceller figures
    Bench canceller (``signoff sim signoff/cosfex.toml canceller --corner X``, with ``--at
-   res_scale=... --at cap_scale=...`` for the crossings) on commit b1fcc01, schematic. The ss
+   res_scale=... --at cap_scale=...`` for the crossings) on commit 99431f6, schematic. The ss
    crossing has res_scale 0.85 and cap_scale 0.90, the ff crossing 1.15 and 1.10. The bench reads
    every code at both settings of the range bit, and the logic's own setting comes from the
    termination code. Lag, opposite sign, capacitance and power are at the logic's setting.
 
-   ========================================  =========  =========  =========  ===========  ===========
-   Figure                                    tt         ss         ff         ss crossing  ff crossing
-   ========================================  =========  =========  =========  ===========  ===========
-   termination code, range bit               15, 1      26, 0      7, 1       15, 1        18, 0
-   tau_n (ps)                                4.35       4.31       4.33       4.38         4.32
-   full scale / tau_n, range clear / set     1.87/2.16  2.19/2.46  1.51/1.79  1.47/1.70    2.26/2.60
-   largest step / tau_n, range clear / set   0.145/     0.178/     0.120/     0.115/       0.180/
-                                             0.192      0.216      0.167      0.161        0.222
-   lag (ps)                                  2.66       2.74       2.12       3.82         1.12
-   opposite full scale / tau_n               0.96       0.79       1.00       0.52         1.38
-   opposite lag (ps)                         19.6       22.3       17.3       22.8         16.9
-   opposite smallest step / tau_n            -0.033     -0.056     0.003      -0.037       -0.015
-   rx_in, bank off (fF)                      3.60       3.41       3.71       3.42         3.67
-   pad at full code, 8 GHz / 1 GHz (fF)      32.8/51.5  28.9/44.1  33.2/50.6  31.1/47.9    30.4/45.5
-   power (mW)                                0.56       0.41       0.86       0.40         0.88
-   bench CPU (s)                             899        922        763        759          641
-   ========================================  =========  =========  =========  ===========  ===========
+   ========================================  ===========  ===========  ===========  ===========  ===========
+   Figure                                    tt           ss           ff           ss crossing  ff crossing
+   ========================================  ===========  ===========  ===========  ===========  ===========
+   termination code, range bit               15, 1        26, 0        7, 1         15, 1        18, 0
+   tau_n (ps)                                4.35         4.31         4.33         4.38         4.31
+   full scale / tau_n, range clear / set     1.87/2.16    2.19/2.46    1.51/1.79    1.47/1.70    2.26/2.60
+   largest step / tau_n, range clear / set   0.144/       0.178/       0.115/       0.113/       0.180/
+                                             0.180        0.215        0.145        0.142        0.221
+   lag (ps)                                  2.66         2.74         2.12         3.82         1.12
+   opposite full scale / tau_n               0.96         0.79         1.00         0.52         1.38
+   opposite lag (ps)                         19.6         22.6         17.2         22.5         17.0
+   opposite smallest step / tau_n            -0.066       -0.049       -0.054       -0.073       -0.026
+   rx_in, bank off (fF)                      3.60         3.41         3.71         3.42         3.67
+   pad at full code, 8 GHz / 1 GHz (fF)      32.8/51.5    28.9/44.1    33.1/50.6    31.1/47.9    30.4/45.5
+   power (mW)                                0.56         0.41         0.86         0.40         0.88
+   bench CPU (s)                             587          676          664          593          619
+   ========================================  ===========  ===========  ===========  ===========  ===========
 
    At the logic's setting the cancelling sign holds its full scale and largest step at every
    corner and crossing, the lag holds at ss, and the loads and power hold. The other setting
-   fails where it must not be chosen (full scale 1.47 at the ss crossing, step 0.222 at the ff
-   crossing). The opposite sign is still not monotonic near full code except at ff, and the
-   bench's additivity check fails wherever range is set (Codes from units with range set).
+   fails where it must not be chosen (full scale 1.47 at the ss crossing, step 0.221 at the ff
+   crossing). The opposite sign is still not monotonic near full code at any corner, and its
+   rebuilt code -7 misses its direct run by up to 6.5% in gain and 11.3% rms, so its rebuilt
+   codes are uncertain by about that much. The bench's additivity check fails at ff (Codes from
+   units with range set).
 
 Clock path
 ----------
