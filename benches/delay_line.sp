@@ -67,12 +67,14 @@ vreset reset_source 0 pwl(0 {vdd} 500p {vdd} 510p 0)
 rreset reset_source reset 200
 cw_reset reset 0 {1e-15*cap_scale*wire_scale}
 
-* clock load: five slicers, dfe_select, the deserialiser's clock pins and the RX divider
+* clock load: five slicers, the dummy error slicer on ckob, dfe_select, the deserialiser's clock
+* pins and the RX divider
 xehi rx_in thr_hi cko low low low low low low low eh ehb vdd 0 slicer
 xelo rx_in thr_lo cko low low low low low low low el elb vdd 0 slicer
 xohi rx_in thr_hi ckob low low low low low low low oh ohb vdd 0 slicer
 xolo rx_in thr_lo ckob low low low low low low low ol olb vdd 0 slicer
 xerr rx_in thr_err cko low low low low low low low err errb vdd 0 slicer
+xdummy rx_in thr_err ckob low low low low low low low dm dmb vdd 0 slicer
 xdfe_select eh ehb el elb oh ohb ol olb cko ckob low low even odd vdd 0 dfe_select
 xdivider cko ckob reset ck4 ck4b ck2 ck2b vdd 0 clock_divider
 

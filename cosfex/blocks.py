@@ -162,7 +162,8 @@ def neighbour_sources(vdd, events):
 
 
 def receiver_load(vdd, termination, stop, cancel=(0, 0), steps=(), clock_stop=None):
-    """Termination at its code, R_s, canceller at its codes and five slicers on rx_in.
+    """Termination at its code, R_s, canceller at its codes, and the five slicers with the dummy
+    error slicer on rx_in.
 
     Every slicer threshold sits at VDD, above any rx_in level, so no slicer ever changes its
     decision. Its kickback then only depends on the rx_in level and repeats with the slicer clock,
@@ -1120,7 +1121,7 @@ def measure(corner, report=print):
         return result
 
     driver = step("driver", "benches/driver.sp", driver_calibration)
-    victim = step("victim", "transmitter, channel, termination, R_s, canceller at code 0, five slicers",
+    victim = step("victim", "transmitter, channel, termination, R_s, canceller at code 0, six slicers",
                   measure_victim, driver)
     crosstalk = step("fext", "bench neighbours, channel, quiet victim driver, the same receiver load",
                      measure_fext, driver)

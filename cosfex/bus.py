@@ -5,9 +5,9 @@ from cosfex.canceller import CORE_PORTS, ROOT, CancellerError, gate_levels, seri
 SIDES = ("left", "right")
 PREFIX = {"left": "l", "right": "r"}
 
-# Five slicer inputs at the mean of one slicer's input read by ac at tt, 1.43 fF with its clock low
-# and 2.27 fF with it high
-SLICER_LOAD = 9.3e-15
+# Six slicer inputs (five and the dummy error slicer) at the mean of one slicer's input read by ac
+# at tt, 1.43 fF with its clock low and 2.27 fF with it high
+SLICER_LOAD = 11.1e-15
 
 # A far-end pad of the unmodelled line beyond a neighbour, quiet at VDD on its termination
 BEYOND_OHM = 40.0
@@ -39,7 +39,7 @@ def bank_lines(pad, left_pad, right_pad, codes, vdd, supply="vnb", ground="vss")
     that is not modelled. It is held quiet at VDD by a 40 ohm termination on a 200 fF pad and set
     to the victim's other code, as a uniform bus would train it, so that it loads the bank's own
     rx_in as in the bus. Each bank sums into a dummy rx_in behind R_s from its neighbour's pad, with
-    the rx_in wire load and the input capacitance of five slicers. The banks draw from supply.
+    the rx_in wire load and the input capacitance of six slicers. The banks draw from supply.
     """
     check_core()
     rs = series_resistor()

@@ -36,7 +36,7 @@ DAC_OHM = 1.2e3
 DAC_CAP = 300e-15
 THRESHOLD_CODES = {"thr_hi": 39, "thr_lo": 29, "thr_err": 59}
 SLICERS = (("ehi", "thr_hi", "cko"), ("elo", "thr_lo", "cko"), ("ohi", "thr_hi", "ckob"),
-           ("olo", "thr_lo", "ckob"), ("err", "thr_err", "cko"))
+           ("olo", "thr_lo", "ckob"), ("err", "thr_err", "cko"), ("dummy", "thr_err", "ckob"))
 SIDES = ("left", "right")
 PREFIX = {"left": "l", "right": "r"}
 CODES = tuple(range(-15, 16))
@@ -427,7 +427,7 @@ def deck(corner, plan, title, rs, termination=TYPICAL.termination):
         lines += [f"V{name} {name}_src 0 {source}", f"R{name} {name}_src {name} {CLOCK_OHM}",
                   f"Cw_{name} {name} vss {{3e-15*cap_scale*wire_scale}}"]
 
-    # Five slicers on rx_in, each output loaded by a dfe_select input while clocked. An unclocked
+    # Six slicers on rx_in with the dummy error slicer, each output loaded by a dfe_select input while clocked. An unclocked
     # slicer holds its outputs, so their loads cannot reach rx_in and are left out.
     lines.append("Vzero zero 0 0")
     for slicer, threshold, clock_net in SLICERS:
