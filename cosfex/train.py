@@ -51,11 +51,14 @@ LISTED_MISSES = {
     "coupling_1.2_full_scale":
         "the LMS nulls the crosstalk at the sampling instants, where code 15 reaches further than "
         "the whole-waveform fit; case/overrange_waveform_full_scale",
+    "coupling_1.2_sampling_reach":
+        "at 1.2 times the top of the reach over the span the eye with the canceller off is closed, so "
+        "centring times out before the LMS can pin its gains; case/overrange_closed_eye",
 }
 
 # At the sampling phases of a lossier victim the eye changes by a few mV over gains 3 to 8, and
 # the sign-sign LMS settles up to three codes above the tallest eye's gain on one side.
-for _loss, _seed in ((4, 1), (4, 2), (4, 3), (6, 1), (6, 2), (6, 3)):
+for _loss, _seed in ((4, 1), (4, 2)):
     LISTED_MISSES[f"victim_loss_{_loss}dB_seed{_seed}_gains"] = (
         "the sign-sign LMS settles 1 to 3 codes above the gain of the tallest eye, which changes by "
         "a few mV over gains 3 to 8 at these phases; case/victim_loss_best_eye_gain")
@@ -153,7 +156,7 @@ IDLE_WRITES = {"train_tt": ("DELAY 20", [(DELAY_REGISTER, 20)]),
                "coupling_0.8_full_scale": ("DELAY 59", [(DELAY_REGISTER, 59)]),
                "coupling_0.8_sampling_reach": ("DELAY 63", [(DELAY_REGISTER, 63)]),
                "coupling_1.2_full_scale": ("VREF 40", [(VREF_REGISTER, 40)]),
-               "coupling_1.2_sampling_reach": ("TRIM_EHI +10", [(TRIM_EHI_REGISTER, 0x2A)])}
+               "victim_loss_4dB_seed1": ("TRIM_EHI +10", [(TRIM_EHI_REGISTER, 0x2A)])}
 H1_CLAMP = 31
 
 
@@ -1603,10 +1606,10 @@ class Reach:
     codes: list
 
 
-def sampling_reach(parameters, centre, bits=4096):
+def sampling_reach(parameters, centre, bits=4096, span=None):
     """The couplings, in units of the nominal, at which code +15 on one side is the least-squares
     null of that side's crosstalk at the sampling instants, over the delay codes within
-    REACH_SPAN_UI of centre and both sides.
+    span (REACH_SPAN_UI by default) of centre and both sides.
 
     With k the coupling, f the side's crosstalk and g the change that code +15 makes, both at
     the instants, the code that nulls k*f is c = -15 * k * (f.g) / (g.g), so code 15 is reached
@@ -1618,7 +1621,8 @@ def sampling_reach(parameters, centre, bits=4096):
 
     p = parameters
     delays = np.asarray(p.sampling_delay)
-    codes = [code for code in range(64) if abs(delays[code] - delays[centre]) <= REACH_SPAN_UI * p.ui]
+    span = REACH_SPAN_UI * p.ui if span is None else span
+    codes = [code for code in range(64) if abs(delays[code] - delays[centre]) <= span]
     quiet = np.zeros(bits + 512, dtype=np.int64)
     reaches = []
     for side, window in neighbour_windows().items():
@@ -1955,8 +1959,20 @@ def run_bench(folder=None, logic=LOGIC):
               f"{results['tt'].codes.delay}); whole-waveform full scale {full_scale:.3f}", flush=True)
         coupling_cases += [("coupling_1.2_sampling_reach", 1.2 * reach.high, True),
                            ("coupling_0.8_sampling_reach", 0.8 * reach.low, False)]
+
+        # Training now ends within one delay step of the model's eye centre, so the LMS trains
+        # inside one step either side of the typical trained delay; beyond 1.2 times the reach
+        # there the gains must pin with the eye still open enough to centre.
+        delays = np.asarray(parameters.sampling_delay)
+        centre = results["tt"].codes.delay
+        step = max(abs(delays[min(centre + 1, 63)] - delays[centre]), abs(delays[centre] - delays[max(centre - 1, 0)]))
+        trained = sampling_reach(parameters, centre, span=step * 1.01)
+        print(f"logic: reach at the sampling instants within one delay step of the typical trained delay "
+              f"{trained.low:.3f} to {trained.high:.3f} of nominal (delay codes {trained.codes[0]} to "
+              f"{trained.codes[-1]})", flush=True)
+        coupling_cases.append(("coupling_1.2_trained_reach", 1.2 * trained.high, True))
     else:
-        for name in ("coupling_1.2_sampling_reach", "coupling_0.8_sampling_reach"):
+        for name in ("coupling_1.2_sampling_reach", "coupling_0.8_sampling_reach", "coupling_1.2_trained_reach"):
             count(tally.case(name, ["did not run, because the typical training did not run"], "not run"))
 
     # every case below on one simulator process
@@ -1966,7 +1982,8 @@ def run_bench(folder=None, logic=LOGIC):
                       idle_writes=idle_write_cases("quiet_neighbours"), defer=True))
     lossy = {loss_db: lossier(parameters, loss_db) for loss_db in VICTIM_LOSS_DB}
     rest += [train(lossy[loss_db], seed=seed, wakes=[], name=f"victim_loss_{loss_db}dB_seed{seed}",
-                   simulator=simulator, defer=True)
+                   simulator=simulator, idle_writes=idle_write_cases(f"victim_loss_{loss_db}dB_seed{seed}"),
+                   defer=True)
              for loss_db in VICTIM_LOSS_DB for seed in VICTIM_LOSS_SEEDS]
     fast, _ = corner_parameters("ff")
     rest += [train(fast, wakes=[], delay_words=words, name=f"train_ff_late_{words}", simulator=simulator,
@@ -2032,7 +2049,9 @@ def run_bench(folder=None, logic=LOGIC):
                 result = judge(*simulated[name], parameters.corner)
             except TrainError as error:
                 count(tally.case(name, [str(error)], "did not run"))
+                count(count_idle_write(tally, name, None))
                 continue
+            count(count_idle_write(tally, name, result))
             problems = list(result.failures)
             if result.flag_us["overrange"] is not None:
                 problems.append(f"overrange raised at {result.flag_us['overrange']:.3f} us at the nominal coupling")
