@@ -1469,3 +1469,37 @@ Crosstalk bench CPU
       segment's instants missed by 2.34 mV rms against 0.25, and the aligned off loss of the
       superposed eye moved from 10.88 to 11.59 mV (ratio 1.151 to 1.082). The long holds were
       kept.
+
+Overrange case with the range bit
+   With the range bit set at tt the canceller's code 15 reaches further, and on the typical
+   block-run parameters of commit 685b6d7 the reach at the sampling instants over 1/8 UI either
+   side of the trained delay ran from 4.22 to 8.18 times the nominal coupling, its top at delay
+   49, where the crosstalk at the instants is smallest. At 1.2 times that top (9.82 times the
+   nominal) the eye with the canceller off is closed, centring timed out at 1.43 us, the LMS never
+   ran and overrange was not raised, so logic_overrange_flag read 0 (bench logic, model). Runs of
+   the same training at 7.5 and 8.5 times the nominal pinned both gains at 15 and raised
+   overrange at 7.0 us. Training now ends within one delay step of the model's eye centre, so the
+   flag case that guards the row runs at 1.2 times the reach within one delay step of the trained
+   delay (7.28 times the nominal) and raises overrange at 7.0 us. The case at the span's top stays
+   in the bench as a listed miss.
+
+Crosstalk check after the merge
+   On its own branch the crosstalk bench's check held within 0.52 mV (commit c5aaa07). With the
+   range bit, the dummy error slicer in its deck and six slicer inputs on the bus banks' dummy
+   rx_in (commit 685b6d7, tt, schematic) the off segment's height missed its superposition by
+   +1.45 mV and its loss by -1.65 mV, so the bench stopped with no value for fext_ratio. Its
+   trained codes were +4/+4, +4/+4, +5/+6 and +6/+6 at the four skews, and the superposed ratios
+   1.521, 0.528, 0.313 and 0.437. The cause of the off segment's miss is not found.
+
+Right gain on the merged typical parameters
+   On the typical block-run parameters of the timing repair alone, training set the right gain at
+   +3 where the tallest model eye sat. On those of the merged lane (dummy slicer, range bit,
+   commit 685b6d7) it ends at +4 against a tallest eye at +2 (128.2 against 130.0 mV), the
+   summed-lag balance of the victim-loss cases. The test stays as a listed miss.
+
+Two splits of the slicer decode
+   The block runs and the lane deck each took the slicer's static cal and trim decode out of the
+   cell by a switch-level evaluation of their own, one holding the decode's outputs inside a
+   renamed subcircuit and the other bringing them out as ports. The block runs now take the
+   lane's slicer_core and drive its decode ports at trim code 0 from DC sources, so one split
+   serves both.

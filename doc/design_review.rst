@@ -11,7 +11,13 @@ waveforms, with single-block runs where a number was in doubt and an independent
 check of the channel. S1 to S6 come from revision 2 of the plan. S1 to S5 were worked by
 arithmetic, a numpy ABCD estimate of the victim line and a cycle model of the FIFO. S6 comes
 from two feasibility runs of the canceller on transistors in ngspice at tt, ss and ff, with
-rough circuits and ideal bias that are not part of the design.
+rough circuits and ideal bias that are not part of the design. T1 to T14 come from the trained
+lane of 98ea886, read from a clean run of the whole sign-off, its netlists, benches and energy
+count, the slow lane deck rerun with 170 saved nodes, independent numpy and ngspice analyses of
+the channel, cases on the logic and link model in cocotb, the short benches at the crossed
+corners, and one feasibility run of the logic through the stock OpenROAD flow. U1 to U5 come from
+revision 3 of the plan, worked by arithmetic and two small numpy scripts, a Monte Carlo of the lag
+search and a toy channel built from superposed edge responses.
 
 A test is named by its file and function, and a bench by its corners and the rows of the
 locked limits that it prints. Bench logic trains on the link model's parameters of tt, ss and
@@ -315,7 +321,6 @@ fix, and the finding stays in the project's list of pending rows until that part
      - 37.5 Ω·res_scale plus the enable switch gives 46.8 Ω at ss and 33.8 Ω at ff, outside
        40 Ω +-15%, and the resistor alone spreads by +-15%.
      - medium
-     - A coded termination, calibrated with the driver.
      - A coded termination of a base leg and binary legs, each with its own switch, about 2%
        of 40 ohm a code. Bench driver finds its code beside the driver's two codes, and the
        DRIVER register carries all three. Bench canceller and bench slicer_trim, which hold no
@@ -441,3 +446,210 @@ fix, and the finding stays in the project's list of pending rows until that part
        * bench canceller at tt, ss and ff (lag_ps, opposite_lag_ps, full_scale_ratio,
          lsb_ratio, rx_in_cap_off_ff, pad_cap_full_ff, opposite_pad_cap_full_ff and power_mw)
        * bench xtalk at tt, row fext_ratio (0.487)
+   * - T1
+     - Bench xtalk divided the trained loss by an aligned canceller-off loss of 3.4 to 4.1 mV
+       from five 512-bit runs, and the right neighbour's reciprocal PRBS7 shares the victim's
+       127-bit period. One h1 code or 0.1 mV moved the ratio by about 0.8, and recorded runs of
+       one design gave 1.27, 0.49, 1.21, 0.37, -0.003 and 0.296.
+     - high
+     - The bench measures the two-block bench's edge responses on transistors (victim, each
+       neighbour, at canceller code 0 and at the trained codes, with the bus's two other banks
+       on the pad) and superposes them over 2^15 bits of PRBS31 on each line at neighbour skews
+       of 0, 1/4, 1/2 and 3/4 UI, each skew at the codes that the logic trains on the model at
+       that skew, each eye with its own least-squares h1 at its own best phase. Two full
+       transistor runs of 262 bits check the superposition, and the bench fails when a height
+       or loss misses by more than 1 mV. The slicer clocks are held, because their kickback at
+       the sampling instant follows the other phase's decisions and no superposition carries
+       it. The honest aligned ratio is 1.151, so the row stands in the pending list after three
+       recorded attempts (Design notes, Crosstalk row on the two-block bench).
+     - * tests/test_xtalk.py::test_known_residual_ratio_is_recovered (0.3 within 0.05 with h1
+         one code either side)
+       * tests/test_xtalk.py::test_check_run_fails_when_the_superposition_misses
+       * tests/test_xtalk.py::test_agreeing_check_passes_and_each_miss_fails
+       * tests/test_xtalk.py::test_worst_skew_is_picked_in_either_order
+       * bench xtalk at tt, row fext_ratio (1.151 aligned, pending)
+   * - T2
+     - After training at tt, IDLE, DELAY written to 20, 22, 59 or 63 and WAKE, STATUS read
+       trained and rx_valid after 44 to 58 words while 13 to 49 of about 80 valid words
+       carried errors. rx_valid rose after two matching words.
+     - high
+     - Wake confirms the new frame over 16 error-free words (256 bits) before rx_valid and
+       sets wake_failed otherwise. A write to any trained code while trained is set clears
+       trained and rx_valid, and a WAKE then sets train_needed and never raises rx_valid.
+     - * logic/tests/test_train_unit.py::test_train (wake_window, code_written_in_idle)
+       * bench logic, idle-write cases (DELAY 20, 22, 59 and 63, a VREF and a trim, each
+         followed by WAKE) on tt, ss and ff, row logic_failures
+       * bench model at tt, ss and ff, row wake_time
+   * - T3
+     - With 4 dB more victim loss at 8 GHz centring moved to delay 16, the search kept lags
+       (1, 1), both gains railed at +15 and overrange was raised at nominal coupling (model eye
+       45.2 against 79.8 mV at +5/+5); at 6 dB the gains ended +15/-1.
+     - high
+     - The nine lags are counted in parallel over the same words, the probe's effect chooses
+       the lag from lag 0 outwards so that equal sums keep lag 0, and a gain that saturates in
+       its coarse updates falls back to the adjacent lag. Each gain follows the correlation at
+       its lag and the adjacent lag with the larger search sum. The trainings now end trained
+       with eyes within 0.1 to 4.7 mV of the tallest, but one gain a seed ends 2 to 4 codes
+       from the tallest eye's, a listed miss (Design notes, Summed-lag rule where the canceller
+       reaches one lag).
+     - * logic/tests/test_lms_unit.py::test_lms_lag_monte_carlo (24 seeded trials)
+       * logic/tests/test_lms_unit.py::test_lms_lag_of_the_canceller
+       * logic/tests/test_lms_unit.py::test_lms_gain_with_fext_spread (a listed miss)
+       * bench logic, cases victim_loss_4dB and victim_loss_6dB over three seeds (their gain
+         checks listed misses), row logic_failures
+   * - T4
+     - At ss the trained h1 was 6 codes (31.1 mV) where the first post-cursor at the trained
+       instants was 41.6 mV, and the trained instant sat 7.5 ps early, half of it in the model.
+     - high
+     - The model's victim edges carry the load that the canceller at its code puts on rx_in,
+       fitted from victim pulses at four codes, which was the 4 to 5 ps of the model's timing.
+       The margin scan rounds a centre on a half code to the later code. The LMS adapts h1 on
+       the zeros' patterns as well as the ones', whose post-cursors differ because the line
+       rises and falls differently, and re-adapts h1 for 1024 words after re-centring.
+     - * bench logic, cases train_tt, train_ss and train_ff (h1 within one code of the
+         model's post-cursor at the trained instant, delay within one step of the model's eye
+         centre), row logic_failures
+       * bench lane at tt, ss and ff, rows eye_height_ss and phase_agreement (stretch)
+       * tools/lane_timing.py on a lane run folder (model against transistor eye centres)
+   * - T5
+     - The delay line's switched load capacitors are written (C - 0.15 fF·wire_scale)·cap_scale,
+       so the doubled wire loads cannot reach the delay line.
+     - medium
+     - Not built yet: the doubled-wire datasheet carries it.
+     - Not built yet (doc/datasheet_double_wire in the pending list).
+   * - T6
+     - At tt the bench WCK source delivers 2.28 mW into the clock pair, and only the 0.196 mW
+       dissipated in the termination legs was counted in the lane's energy.
+     - medium
+     - The lane integrates v·i of both bench WCK sources over the same whole words as the
+       supplies, as the transmit side's push-pull clock driver would draw it from VDD, adds it
+       to energy_pj_per_bit and prints it as energy_wck_driver_pj_per_bit. The legs'
+       dissipation is part of it and is printed beside it, no longer added.
+     - * tests/test_energy.py::test_push_pull_sources_of_known_power
+       * tests/test_energy.py::test_source_without_its_current_fails
+       * bench lane at tt, row lane_energy
+   * - T7
+     - Bench clock_start restarted WCK at 1.5 ns, while the receiver's parked node was still
+       at 0.28 of its swing, so its 26.9 uA idle current was start-up current, and the model's
+       restart time came from a run started 250 ps after power-up.
+     - medium
+     - Bench clock_start starts from the parked state by initial conditions and reads the idle
+       current over the last nanosecond before the restart, and the block run that gives the
+       model its restart time starts from the operating point with the enable low: 0.52, 3.05
+       and 0.41 uA, restart 2.63, 3.42 and 1.98 ns at tt, ss and ff.
+     - * tests/test_clock_benches_post.py::test_idle_current_is_read_in_the_last_nanosecond_before_the_restart
+       * bench clock_start at tt, ss and ff (outside CI)
+       * bench model at tt, ss and ff, row wake_time
+   * - T8
+     - The victim pad carried none of the bus's other canceller banks, which put 33.3 fF at
+       8 GHz and 50.5 fF at 1 GHz on a pad at full code and feed each neighbour's rx_in back.
+     - medium
+     - Two canceller cores at the trained codes hang on the victim pad in the lane and xtalk
+       decks, each into a dummy rx_in behind R_s with its wire load and six slicer inputs, the
+       far side of each on a quiet pad at the victim's other code. Bench canceller prints the
+       pad capacitance at 1 and 8 GHz: 32.8 and 51.5 fF at tt at full code. The block runs
+       that feed the model do not carry the banks.
+     - * tests/test_bus.py::test_each_bank_faces_the_victim_pad_with_that_pair_code
+       * tests/test_canceller.py::test_known_capacitor_reads_back
+       * bench canceller at tt, ss and ff (pad_cap_full_ff and the 1 GHz figure, outside CI)
+       * bench lane at tt, ss and ff; bench xtalk at tt
+   * - T9
+     - At ff with res_scale 1.15 and cap_scale 1.10 the largest step was 0.227·tau_n, and a
+       unit small enough for that left 1.55·tau_n of full scale at the opposite crossing.
+     - medium
+     - A range bit adds a quarter unit to every bit of the cancelling sign where the
+       termination code is below 17 (set at tt, ff and the ss crossing, clear at ss and the ff
+       crossing, with 1 to 2 codes of margin), set by the logic from the calibrated code. Full
+       scale 1.70 to 2.46·tau_n and largest step 0.142 to 0.180·tau_n at the five corners and
+       crossings.
+     - * tests/test_canceller.py::test_range_bit_follows_the_termination_code
+       * logic/tests/test_cosfex_logic_unit.py::test_reset_known (cancel_range at termination codes 0 to 26)
+       * bench canceller at tt, ss, ff and both passive crossings (outside CI)
+   * - T10
+     - The error slicer sat on cko only, so the clock-synchronous part of rx_in was +0.5 mV at
+       the even instants and +7.0 mV at the odd ones, and the odd eye set the margin.
+     - medium
+     - A sixth, dummy slicer on ckob carries the error slicer's input, threshold, trim bank and
+       output load, in the receiver, the block runs and the offset tables, and the clock
+       buffer's ckob balance load became one deserialiser clock inverter. The lane prints each
+       phase's offset of the opening's middle against the thresholds.
+     - * tests/test_eye.py::test_phase_offsets_follow_a_shifted_phase
+       * tests/test_eye.py::test_phase_without_zeros_fails
+       * bench lane at tt, ss and ff (phase_offset_difference_mv within 2 mV)
+   * - T11
+     - The stock ASAP7 flow left -412 ps of setup slack at the slow corner after 21 minutes of
+       repair, 26,285 cells, and detailed routing unfinished after 84 minutes.
+     - high
+     - Not built yet: the logic's pipelining and the flow bench carry it.
+     - Not built yet (bench/flow and the five flow rows in the pending list).
+   * - T12
+     - The clean run of 98ea886 spent about 10,300 CPU seconds, about 86 minutes on two cores
+       before any flow.
+     - high
+     - Every bench prints cpu_seconds (deck benches read ngspice's own CPU time from the
+       scheduler and stop when they cannot). The victim and FEXT block runs take the decoded
+       cores, the canceller response deck its core, the lane deck the slicers without their
+       decode, the delay-line deck the deserialiser's clock-pin stages and B-source stimuli,
+       and the logic bench runs its cases on two simulator processes. Bench lane, model, xtalk,
+       delay_line and slicer_trim are still over their budgets and stand in the pending list.
+     - * tests/test_deck_cpu.py::test_unreadable_time_stops_the_run
+       * cpu_seconds of every bench in the .ci/run; the sum in each closing note
+   * - T13
+     - Lesser points: ref_dac at the fast crossings, LAG -4/-4 with quiet neighbours,
+       STATUS.timeout kept into the next wake, a margin-scan test against 1.0000000000000009,
+       the even/odd spacing, divider_reset from q4 = q4b, the serialiser's even/odd width,
+       dfe_select's loop at ss, the opposite sign at codes -13 to -15, WCK at 152 mV at two
+       crossings, three generated netlists.
+     - low
+     - LAG now stays at 0 with quiet neighbours and TRAIN or WAKE clears STATUS.timeout. The
+       delay-line bench prints even_odd_spacing at every code. The rest is not built yet: the
+       doubled-wire datasheet and the crossed corners carry it.
+     - * logic/tests/test_lms_unit.py::test_lms_lag_of_the_canceller (quiet_neighbours)
+       * logic/tests/test_train_unit.py::test_train (timeout_cleared_by_commands)
+       * bench logic, case quiet_neighbours, row logic_failures
+       * bench delay_line at tt, ss and ff (even_odd_spacing)
+       * the rest not built yet (doc/datasheet_double_wire in the pending list)
+   * - T14
+     - At the slow corner clk's tree is 198 to 265 ps deep and tx_clk2's 46 to 75 ps, so the
+       TX gearbox's middle-of-cycle marker failed setup by 136 ps.
+     - high
+     - Not built yet: the logic's flow carries it.
+     - Not built yet (bench/flow in the pending list).
+   * - U1
+     - Nine lags searched one at a time see 15 to 33 useful error samples a lag in 300 words,
+       and the wrong lag wins in 35 to 68% of searches.
+     - high
+     - The nine lags are counted in parallel over the same words on 12-bit saturating
+       counters.
+     - * logic/tests/test_lms_unit.py::test_lms_lag_monte_carlo (24 seeded trials, all 48
+         lags found)
+       * bench logic, victim-loss cases over three seeds, row logic_failures
+   * - U2
+     - No wake window that fits 64 words can check a code written in idle: a code at the
+       eye's edge passes 256 bits 77% of the time at a bit error rate of 1e-3.
+     - high
+     - A code written while trained clears trained, and WAKE reports that training is needed.
+     - * logic/tests/test_train_unit.py::test_train (code_written_in_idle)
+       * bench logic, idle-write cases on tt, ss and ff, row logic_failures
+   * - U3
+     - Time-shared at k frame offsets a word, the checker's lock takes 2 + 64/k words, so the
+       wake fits 64 words only with k of 8 or more.
+     - medium
+     - Not built yet: the logic's flow narrows the checker. Today's checker compares all 64
+       offsets a word, and the worst wake of bench logic takes 59 to 61 words.
+     - * bench model at tt, ss and ff, row wake_time
+       * the time-shared checker not built yet (bench/flow in the pending list)
+   * - U4
+     - The crosstalk row applied one trained code at skews it was never trained for.
+     - medium
+     - Each skew is judged at the codes that the logic trains on the model with the neighbours
+       launched that skew late. The model's canceller tables run about 6 ps late on the
+       two-block bench, so the codes trained at 1/2 and 3/4 UI are not the bench's best.
+     - * tests/test_xtalk.py::test_model_skew_moves_only_the_neighbours
+       * bench xtalk at tt, each skew's codes and losses
+   * - U5
+     - The lane and xtalk budgets could not be met, and the sum left out driver and lane20g.
+     - medium
+     - Budgets of lane 900, xtalk 550, driver 30 and lane20g 600 CPU s, each bench printing
+       cpu_seconds.
+     - * cpu_seconds of every bench in the .ci/run; the sum in each closing note
