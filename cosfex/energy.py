@@ -30,23 +30,12 @@ def supply_energy(time, currents, voltages, t0, t1, bits):
     inside the window, with both ends interpolated. A supply that sinks net
     charge is refused, because it points to a sign or wiring error.
     """
-    time = _finite(time, "time")
-    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
-        raise EnergyError("time must be a monotonic 1-D array of at least two points")
     if set(currents) != set(voltages) or not currents:
         raise EnergyError(f"supplies with currents {sorted(currents)} and with voltages "
                           f"{sorted(voltages)} must be the same, non-empty set")
-    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
-        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s is empty")
-    if t0 < time[0] or t1 > time[-1]:
-        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s leaves the data "
-                          f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    time, grid = _window(time, t0, t1)
     if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
         raise EnergyError(f"bits must be a positive integer, not {bits!r}")
-
-    # Build the window grid with interpolated ends
-    inside = (time > t0) & (time < t1)
-    grid = np.concatenate([[t0], time[inside], [t1]])
 
     charge, supply_pj = {}, {}
     for name, current in currents.items():
@@ -78,22 +67,13 @@ def dissipated_energy(time, voltage, current, t0, t1):
     The trapezoid rule runs over v*i on the samples inside the window, with both ends
     interpolated. An element that delivers net energy is refused, because a passive one cannot.
     """
-    time = _finite(time, "time")
+    time, grid = _window(time, t0, t1)
     voltage = _finite(voltage, "voltage")
     current = _finite(current, "current")
-    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
-        raise EnergyError("time must be a monotonic 1-D array of at least two points")
     if voltage.shape != time.shape or current.shape != time.shape:
         raise EnergyError(f"voltage {voltage.shape} and current {current.shape} do not match time {time.shape}")
-    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
-        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s is empty")
-    if t0 < time[0] or t1 > time[-1]:
-        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s leaves the data "
-                          f"({time[0]:.6g} s to {time[-1]:.6g} s)")
 
     # Integrate v*i on the window grid
-    inside = (time > t0) & (time < t1)
-    grid = np.concatenate([[t0], time[inside], [t1]])
     power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
     energy = float(np.trapezoid(power, grid))
     if energy < 0:
@@ -112,20 +92,10 @@ def source_energy(time, voltages, currents, t0, t1):
     the figure is that charge times VDD. A source that absorbs net energy is refused, because a
     driver into a passive load cannot.
     """
-    time = _finite(time, "time")
-    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
-        raise EnergyError("time must be a monotonic 1-D array of at least two points")
     if set(currents) != set(voltages) or not currents:
         raise EnergyError(f"sources with voltages {sorted(voltages)} and with currents "
                           f"{sorted(currents)} must be the same, non-empty set")
-    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
-        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s is empty")
-    if t0 < time[0] or t1 > time[-1]:
-        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s leaves the data "
-                          f"({time[0]:.6g} s to {time[-1]:.6g} s)")
-
-    inside = (time > t0) & (time < t1)
-    grid = np.concatenate([[t0], time[inside], [t1]])
+    time, grid = _window(time, t0, t1)
     delivered = {}
     for name in voltages:
         if currents[name] is None:
@@ -153,6 +123,20 @@ def with_dissipation(used, name, energy_pj):
     total = used.energy_pj + energy_pj
     return Energy(energy_pj=total, pj_per_bit=total / used.bits, bits=used.bits, charge=dict(used.charge),
                   supply_pj={**used.supply_pj, name: float(energy_pj)})
+
+
+def _window(time, t0, t1):
+    """time as a checked array, and the grid of its samples inside [t0, t1] with both ends."""
+    time = _finite(time, "time")
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
+        raise EnergyError("time must be a monotonic 1-D array of at least two points")
+    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s is empty")
+    if t0 < time[0] or t1 > time[-1]:
+        raise EnergyError(f"window {t0:.6g} s to {t1:.6g} s leaves the data "
+                          f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    inside = (time > t0) & (time < t1)
+    return time, np.concatenate([[t0], time[inside], [t1]])
 
 
 def _finite(values, label):
