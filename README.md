@@ -15,7 +15,7 @@ subcircuit, simulated in ngspice through the project's own coupled three-line ch
  d0..d7 at 2 GHz ──► serialiser ─┴► driver ─► pad ═╗ channel: 3 coupled RLGC lines ╔═ pad ─┬─ termination (coded, 40 ohm to VDD)
                                  left neighbour ───╫───────────────────────────────╫──┐    R_s 330 ohm
                                 right neighbour ───╨───────────────────────────────╨─┐│    │
-                                                       fext_canceller ◄──────────────┴┴──► rx_in ─► slicer x5 ─► dfe_select ─► deserialiser ─► q0..q7, e0..e3
+                                                       fext_canceller ◄──────────────┴┴──► rx_in ─► slicer x5 (+1 dummy) ─► dfe_select ─► deserialiser ─► q0..q7, e0..e3
  WCK/WCKB ═ clock pair ═► clock_receiver ─► delay_line ─► clock_buffer ─► slicers, dfe_select, deserialiser      ▲
                                                                └► clock_divider ─► 4 and 2 GHz            ref_dac x3 (thr_hi, thr_lo, thr_err)
 ```
@@ -24,55 +24,71 @@ subcircuit, simulated in ngspice through the project's own coupled three-line ch
 
 Every figure below comes from the schematic: every block as ASAP7 transistors in ngspice, no
 layout, unless the table says it comes from the link model. Unless a row names another run, the
-figures come from one `.ci/run` of commit bb7ef5f on a clean clone on 2026-12-21, whose sign-off
+figures come from one `.ci/run` of commit 9914c77 on a clean clone on 2026-12-21, whose sign-off
 ran bench lane at each corner: each lane run measures the blocks, trains the logic in Icarus on the
 link model built from those runs, and then simulates the whole lane at the trained codes with 40
-PRBS7 words and both neighbours toggling. These are the figures at wire_scale 1. The repeat with
-the wire loads doubled (`make datasheet`) has not run on this design yet.
+PRBS7 words, both neighbours toggling and the bus's two other canceller banks on the victim pad.
+These are the figures at wire_scale 1. The repeat with the wire loads doubled (`make datasheet`)
+has not run on this design yet.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in at least 254 |
-| DFE-conditioned eye height at rx_in | 131.7 mV | 107.7 mV | 142.0 mV | at least 40 mV at ss |
-| eye margin about the simulated thresholds | 53.4 mV | 46.2 mV | 63.9 mV | |
-| DFE-conditioned eye width at rx_in | 0.826 UI | 0.804 UI | 0.843 UI | at least 0.35 UI at ss |
-| model eye against transistor eye (eye_height_error_pct) | 9.9% | 15.0% | 7.5% | at most 20% |
-| trained instant to the eye's centre (phase_error_ps) | 6.8 ps | 7.5 ps | 4.0 ps | at most 4 ps (stretch, missed at every corner; 4.017 ps at ff) |
-| energy per bit, all three IP supplies and the WCK termination | 0.287 pJ | 0.251 pJ | 0.314 pJ | at most 2.0 pJ at tt |
-| of which receiver with data termination | 0.215 pJ | 0.190 pJ | 0.243 pJ | |
+| DFE-conditioned eye height at rx_in | 132.9 mV | 122.9 mV | 147.7 mV | at least 40 mV at ss |
+| eye margin about the simulated thresholds | 55.2 mV | 49.9 mV | 68.7 mV | |
+| DFE-conditioned eye width at rx_in | 0.812 UI | 0.673 UI | 0.821 UI | at least 0.35 UI at ss |
+| middle of the even and odd openings against the thresholds | 11.2, 9.5 mV | 11.4, 10.7 mV | 4.0, 5.5 mV | plan: the two within 2 mV |
+| model eye against transistor eye (eye_height_error_pct) | 2.1% | 5.0% | 0.0% | at most 20% |
+| trained instant to the eye's centre (phase_error_ps) | 2.5 ps | 1.3 ps | 0.1 ps | at most 4 ps (stretch) |
+| energy per bit, the IP's three supplies and the WCK driver | 0.423 pJ | 0.372 pJ | 0.465 pJ | at most 2.0 pJ at tt |
+| of which receiver with data termination | 0.221 pJ | 0.192 pJ | 0.250 pJ | |
 | of which clock path | 0.038 pJ | 0.029 pJ | 0.035 pJ | |
-| of which power dissipated in the WCK termination | 0.012 pJ | 0.011 pJ | 0.014 pJ | |
+| of which WCK driver (bench source, its delivered power) | 0.142 pJ | 0.128 pJ | 0.157 pJ | |
 | of which transmitter | 0.021 pJ | 0.022 pJ | 0.023 pJ | |
-| trained codes: delay, thr_hi/thr_lo, canceller left/right | 42, 40/26, +5/+4 | 25, 41/29, +3/+3 | 10, 40/28, +4/+5 | |
+| power dissipated in the WCK termination (part of the WCK driver's) | 0.012 pJ | 0.011 pJ | 0.014 pJ | |
+| trained codes: delay, thr_hi/thr_lo, canceller left/right, range bit | 45, 40/26, +4/+4, 1 | 27, 41/25, +2/+3, 0 | 13, 41/27, +4/+3, 1 | |
 | calibrated codes: driver pull-down/pull-up, termination | 16/16, 15 | 23/26, 26 | 10/10, 7 | |
-| CPU of the whole bench | 1830 s | 1830 s | 1884 s | |
+| CPU of the whole bench (of which the lane deck) | 1295 s (818 s) | 1345 s (842 s) | 1360 s (846 s) | plan: 900 s |
+
+The energy now counts the power that the bench WCK source delivers, its supply charge times VDD,
+as the push-pull clock driver of the loopback's transmit side would draw it. The earlier figures
+counted only the power dissipated in the WCK termination's legs, which is part of it.
 
 | Link model and logic | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time from reset (model, train_us) | 8.76 us | 8.62 us | 10.38 us | at most 20 us |
-| wake from idle, worst of 32 cases (model, wake_words) | 46 words | 47 words | 46 words | at most 64 words |
-| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 63.7 mV | 54.8 mV | 67.9 mV | at least 20 mV (stretch) |
-| CPU of bench model (block runs and training) | 701 s | 685 s | 661 s | |
+| training time from reset (model, train_us) | 9.40 us | 9.42 us | 11.01 us | at most 20 us |
+| wake from idle, worst of the wake cases (model, wake_words) | 59 words | 60 words | 59 words | at most 64 words |
+| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 52.1 mV | 43.3 mV | 60.2 mV | at least 20 mV (stretch) |
+| CPU of bench model (block runs and training) | 476 s | 552 s | 471 s | plan: 250 s |
 | logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 0, 0, 1 | | | 0, 0, 1 |
-| fext_loss_ratio, worse of aligned and half-UI neighbours (bench xtalk) | 0.296 (aligned; 0.073 half a UI late) | | | at most 0.5 at tt |
+| fext_loss_ratio at neighbour skews of 0, 1/4, 1/2 and 3/4 UI (bench xtalk) | 1.521, 0.528, 0.313, 0.437 | | | at most 0.5 at tt |
+| canceller-off and trained losses at the same skews (bench xtalk) | 10.8/16.5, 23.8/12.6, 57.1/17.9, 47.2/20.6 mV | | | |
+
+Bench xtalk superposes the two-block bench's edge responses over 2^15 bits of PRBS31 on each line,
+each skew at the canceller codes that the logic trains on the model at that skew (+4/+4, +4/+4,
++5/+6 and +6/+6). Its check against two full transistor runs missed by 1.45 mV on the
+canceller-off height and 1.65 mV on its loss against 1 mV, so the bench stopped without printing
+fext_loss_ratio, and the row stands in `signoff/pending` with these figures. At aligned neighbours
+the trained bank's own load on rx_in costs 5.1 mV of the 16.5 mV.
 
 | Blocks | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | slicer residual offset after trim, worst of 30 draws | 3.43 mV | 3.28 mV | 3.13 mV | at most 8 mV |
 | slicer decision time 10 mV beyond the residual | 29.3 ps | 41.7 ps | 21.3 ps | at most 60 ps at ss |
 | slicer trim LSB and range | 2.01, 59.4 mV | 2.04, 60.0 mV | 2.02, 59.8 mV | |
-| delay step largest and smallest, range over 64 codes | 1.88, 0.92, 98.0 ps | 2.78, 1.19, 139.2 ps | 1.33, 0.63, 69.4 ps | step at most 4 ps at ss, range at least 62.5 ps at ff |
-| cko/ckob skew, worst over the delay codes (bench delay_line) | 0.22 ps | 0.30 ps | 0.28 ps | plan: at most 2 ps |
+| delay step largest and smallest, range over 64 codes | 1.89, 0.85, 97.4 ps | 2.80, 1.17, 138.7 ps | 1.32, 0.52, 68.9 ps | step at most 4 ps at ss, range at least 62.5 ps at ff |
+| cko/ckob skew and even/odd spacing, worst over the delay codes (bench delay_line) | 0.26 ps, 62.50 to 62.52 ps | 0.29 ps, 62.29 to 63.13 ps | 0.24 ps, 62.50 to 62.53 ps | plan: at most 2 ps, 62.5 +-2.5 ps |
 | driver pull-down and pull-up at VDD/2, calibrated codes | 39.5, 39.9 ohm | 40.4, 39.6 ohm | 40.1, 39.5 ohm | 36 to 44 ohm |
-| driver pull-down and pull-up at 0.8 VDD, same codes | 42.6, 38.5 ohm | 44.8, 37.5 ohm | 42.3, 38.6 ohm | |
+| driver pull-down and pull-up at 0.8 VDD, same codes | 42.6, 38.5 ohm | 44.8, 37.5 ohm | 42.3, 38.5 ohm | |
 | termination at its calibrated code, and its pad capacitance | 40.00 ohm, 6.2 fF | 40.10 ohm, 6.3 fF | 39.53 ohm, 6.9 fF | plan: 40 ohm +-10% |
-| clock path from a stopped WCK: idle current, restart to the final phase (bench clock_start) | 26.9 uA, 1.88 ns | 35.9 uA, 2.17 ns | 25.9 uA, 1.48 ns | plan: restart within 16 ns |
-| WCK at the receiver pins: differential swing, duty cycle, power in the termination (bench clock_start) | 173 mV, 50.09%, 0.197 mW | 174 mV, 49.91%, 0.171 mW | 168 mV, 50.05%, 0.221 mW | plan: at least 150 mV, 50 +-2% |
+| CPU of bench delay_line, slicer_trim and driver | 370, 275, 9 s | 349, 266, 9 s | 357, 281, 10 s | plan: 250, 200, 30 s |
+| clock path restarted from idle: idle current in the last ns, restart to the final phase (bench clock_start) | 0.52 uA, 2.63 ns | 3.05 uA, 3.55 ns | 0.40 uA, 1.98 ns | plan: restart within 16 ns |
+| WCK at the receiver pins: differential swing, duty cycle, power in the termination (bench clock_start) | 173 mV, 50.15%, 0.197 mW | 174 mV, 49.98%, 0.171 mW | 168 mV, 50.06%, 0.221 mW | plan: at least 150 mV, 50 +-2% |
 | divider reset released from -30 to +20 ps of the edge: longest q4 = q4b span against steady (bench divider_reset) | 9.4 against 9.4 ps | 12.3 against 12.3 ps | 8.1 against 8.1 ps | |
 | dfe_select hold margin with cko/ckob skewed by +-5 ps (bench dfe_select_hold) | 32.1 ps | 46.7 ps | 23.5 ps | |
-| canceller tau_n, full scale over tau_n, LSB over tau_n | 4.33 ps, 2.22, 0.148 | 4.56 ps, 2.42, 0.161 | 3.99 ps, 1.96, 0.131 | plan: full scale at least 1.6 at ff, LSB at most 0.2 at ss |
-| canceller worst lag, opposite-sign full scale and lag | 1.56 ps, 1.13, 18.7 ps | 2.66 ps, 0.82, 23.5 ps | 1.06 ps, 1.25, 15.6 ps | plan: lag at most 3 ps at ss |
-| canceller capacitance on rx_in (bank off), on the pad (full code), power | 3.1 fF, 37.7 fF, 0.54 mW | 3.0 fF, 32.1 fF, 0.40 mW | 3.3 fF, 33.0 fF, 0.84 mW | plan: 4 fF, 40 fF, 1 mW |
+| canceller range bit, tau_n, full scale and largest step over tau_n | 1, 4.35 ps, 2.16, 0.180 | 0, 4.31 ps, 2.19, 0.178 | 1, 4.33 ps, 1.79, 0.145 | plan: full scale at least 1.6, step at most 0.2 |
+| canceller lag, opposite-sign full scale and lag | 2.66 ps, 0.96, 19.6 ps | 2.74 ps, 0.79, 22.6 ps | 2.12 ps, 1.00, 17.2 ps | plan: lag at most 3 ps at ss |
+| canceller on rx_in (bank off), on a neighbour pad at full code at 8 and 1 GHz, power | 3.60, 32.8, 51.5 fF, 0.56 mW | 3.41, 28.9, 44.1 fF, 0.41 mW | 3.71, 33.1, 50.6 fF, 0.86 mW | plan: 4 fF, 40 fF at 8 GHz, 1 mW |
 | reference DAC INL and largest step | 0.002, 1.003 LSB | 0.053, 1.003 LSB | 0.022, 1.011 LSB | |
 
 | Channel (model, tt) | Value | Target |
@@ -80,14 +96,17 @@ the wire loads doubled (`make datasheet`) has not run on this design yet.
 | victim S21 at 8 GHz, 40 ohm ports, no pads | -8.00 dB | -8 +-0.5 dB |
 | FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
 
-Bench xtalk took 2,991 CPU s and the logic bench 281 CPU s in that run; bench model's CPU
-covers its block runs and training. The clock_start, divider_reset and dfe_select_hold rows come
-from those benches at tt, ss and ff on commit bb7ef5f (`signoff sim`, outside the `.ci/run`,
-which runs no bench without a row). The canceller rows come from bench canceller at commit
-5097c95 and the reference DAC rows from bench ref_dac at commit 8626db2, both on 2026-12-20 with
-the fixed termination (46.8 ohm at ss and 33.8 ohm at ff); bench canceller at tt on commit ee69b58,
-with the coded termination, gave 4.35 ps, 2.21 and 0.148. The logic bench's case at 1.2 times the
-whole-waveform full scale is a listed miss.
+The logic bench took 285 CPU s in that run, and bench xtalk about 1,006 CPU s (459 s of block
+runs). The budgets of the plan that these figures miss stand in `signoff/pending`. The clock_start rows come from that bench at tt, ss and ff on commit
+cc65488 (`signoff sim`), which starts the clock path from its parked state. The
+divider_reset and dfe_select_hold rows come from those benches at tt, ss and ff on commit bb7ef5f,
+and the reference DAC rows from bench ref_dac at commit 8626db2 (`signoff sim`, outside the
+`.ci/run`, which runs no bench without a row). The canceller rows come from bench canceller at
+commit 99431f6, at the range setting that the logic takes from each corner's termination code. At
+the passive crossings (ss with res_scale 0.85 and cap_scale 0.90, ff with 1.15 and 1.10) the same
+bench read full scale 1.70 and 2.26 times tau_n and largest step 0.142 and 0.180 times tau_n, with
+the range bit set at the first and clear at the second. The logic bench's cases at 1.2 times the
+whole-waveform full scale and at 1.2 times the top of the sampling reach are listed misses.
 
 A single lane run proves no low error rate, and ngspice's devices are noiseless in transient: the
 bit counts above are all that was compared. The eye is the DFE-conditioned eye on rx_in at the
@@ -95,11 +114,12 @@ effective sampling instants (slicer clock crossing plus the aperture offset that
 measure), over 258 UI. vmargin_1e12_mv is an estimate from the model with 1 mV rms of Gaussian
 slicer noise and 0.5 ps rms of Gaussian clock jitter, extrapolated to a bit error rate of 1e-12.
 The plots in `doc/plots/` are the eye at ss (`eye_ss.png`, bench lane at ss in the `.ci/run` of
-bb7ef5f), the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt in the same
-run), the model's bathtub at tt (`bathtub_tt.png`, same run, with the noise and jitter above), the training trace at tt (`training_trace.png`, logic trained on the tt block-run parameters
-of commit c19d24c), the canceller's gain per code (`canceller_gain.png`, bench canceller at tt, ss
-and ff at commit 5097c95), the crosstalk eyes (`xtalk_eyes.png`, bench xtalk at tt, `signoff sim` on
-commit 66a5dba) and the channel (`channel.png`, channel model).
+9914c77), the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt in the same
+run), the model's bathtub at tt (`bathtub_tt.png`, same run, with the noise and jitter above), the
+training trace at tt (`training_trace.png`, logic trained on the tt block-run parameters of commit
+c19d24c), the canceller's gain per code (`canceller_gain.png`, bench canceller at the five corners
+and crossings at commit 99431f6), the crosstalk eyes (`xtalk_eyes.png`, bench xtalk at tt in the
+`.ci/run` of 9914c77) and the channel (`channel.png`, channel model).
 
 ## Setting up
 
@@ -150,17 +170,19 @@ slicer offsets per trim code at the lane's mismatch seed with the aperture offse
 levels. The link model is built from them, and the logic trains on it in Icarus under cocotb
 (trim, centring by the margin scan, LMS of h1, data level and both canceller gains, check, idle
 and wake). The whole lane deck then runs once at the trained codes,
-with the driver and termination codes of the calibration. The deck feeds the serialiser PRBS7 words
-and the 8 GHz clocks, drives WCK push-pull through the clock pair with the clock receiver enabled,
-and sends PRBS9 on the left neighbour and reciprocal PRBS7 on the right, launched with the victim's
-first bit at the pad. The bench compares the deserialiser's words with the bits sent within one word
-of the designed latency, fails if a neighbour's stream fits as well, checks every word output
-against the rails at its capture edge, measures the eye and the energy from the three IP supplies
-with the data termination, plus the power dissipated in the legs of the WCK termination, which the
-bench source drives, and prints the model's eye at the same codes beside it (eye_height_error_pct)
-and the distance from the trained instant to the transistor eye's centre (phase_error_ps). Bench
-model stops after training, and bench xtalk runs the receiver's input network and the channel with
-bench-driven lines instead of the lane.
+with the driver and termination codes of the calibration and the canceller's range bit that the
+logic sets from the termination code. The deck feeds the serialiser PRBS7 words and the 8 GHz
+clocks, drives WCK push-pull through the clock pair with the clock receiver enabled, sends PRBS9 on
+the left neighbour and reciprocal PRBS7 on the right, launched with the victim's first bit at the
+pad, and hangs the bus's two other canceller banks on the victim pad, each into a dummy rx_in
+behind R_s. The bench compares the deserialiser's words with the bits sent within one word of the
+designed latency, fails if a neighbour's stream fits as well, checks every word output against the
+rails at its capture edge, and measures the eye, each phase's offset of the opening's middle
+against the thresholds, and the energy from the three IP supplies with the data termination plus
+the power that the bench WCK source delivers. It prints the model's eye at the same codes beside
+it (eye_height_error_pct) and the distance from the trained instant to the transistor eye's centre
+(phase_error_ps). Bench model stops after training, and bench xtalk runs the receiver's input
+network and the channel with bench-driven lines instead of the lane.
 
 ## Status
 
