@@ -1270,6 +1270,27 @@ class Simulator:
             raise TrainError(f"Icarus could not build the logic (exit {error.returncode})") from None
         self.runner = runner
 
+    def simulate(self, testcase, folder, environment, label):
+        """Run one cocotb test in folder with environment added; returns its CPU seconds and fails
+        unless exactly that test ran and passed."""
+        environment = {**environment, "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING",
+                       "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
+                       "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            results = self.runner.test(hdl_toplevel=TOP, test_module="cosfex.train", testcase=testcase,
+                                       build_dir=self.folder / "sim_build", test_dir=folder,
+                                       extra_env=environment, results_xml=str(folder / "results.xml"))
+        except SystemExit as error:
+            raise TrainError(f"{label}: the simulation stopped (exit {error.code})") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        from cocotb_tools.runner import get_results
+        tests, failed = get_results(results)
+        if tests != 1 or failed:
+            raise TrainError(f"{label}: the cocotb test failed; its log is in {folder}")
+        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
     def run(self, testcase, case):
         """Run one cocotb test on case; returns its marks, records and CPU seconds."""
         if self.runner is None:
@@ -1283,23 +1304,7 @@ class Simulator:
         for stale in (folder / "marks.json", folder / "records.npz"):
             stale.unlink(missing_ok=True)
 
-        environment = {"COSFEX_CASE": str(case_path), "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING",
-                       "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
-                       "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            results = self.runner.test(hdl_toplevel=TOP, test_module="cosfex.train", testcase=testcase,
-                                       build_dir=self.folder / "sim_build", test_dir=folder,
-                                       extra_env=environment, results_xml=str(folder / "results.xml"))
-        except SystemExit as error:
-            raise TrainError(f"{case['name']}: the simulation stopped (exit {error.code})") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-        from cocotb_tools.runner import get_results
-        tests, failed = get_results(results)
-        if tests != 1 or failed:
-            raise TrainError(f"{case['name']}: the cocotb test failed; its log is in {folder}")
+        cpu = self.simulate(testcase, folder, {"COSFEX_CASE": str(case_path)}, case["name"])
         if not Path(case["marks"]).exists():
             raise TrainError(f"{case['name']}: the simulation wrote no results")
         marks = json.loads(Path(case["marks"]).read_text())
@@ -1329,23 +1334,8 @@ class Simulator:
             paths.append(str(path))
         (batch / "cases.json").write_text(json.dumps(paths))
 
-        environment = {"COSFEX_CASES": str(batch / "cases.json"), "COCOTB_LOG_LEVEL": "WARNING",
-                       "GPI_LOG_LEVEL": "WARNING", "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
-                       "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            results = self.runner.test(hdl_toplevel=TOP, test_module="cosfex.train", testcase="run_cases",
-                                       build_dir=self.folder / "sim_build", test_dir=batch,
-                                       extra_env=environment, results_xml=str(batch / "results.xml"))
-        except SystemExit as error:
-            raise TrainError(f"the simulation of {len(cases)} cases stopped (exit {error.code})") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-        from cocotb_tools.runner import get_results
-        tests, failed = get_results(results)
-        if tests != 1 or failed:
-            raise TrainError(f"the cocotb test of {len(cases)} cases failed; its log is in {batch}")
+        total = self.simulate("run_cases", batch, {"COSFEX_CASES": str(batch / "cases.json")},
+                              f"{len(cases)} cases")
         out = []
         for case in cases:
             if not Path(case["marks"]).exists():
