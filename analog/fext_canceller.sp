@@ -1,6 +1,16 @@
 * FEXT canceller
 
 .subckt fext_canceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vdd vss
+Xcodes lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
++ rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 range_b vdd vss fext_canceller_codes
+Xcore left right sum lsign lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
++ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 range_b linv rinv vdd vss
++ fext_canceller_core
+.ends fext_canceller
+
+.subckt fext_canceller_codes lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range
++ lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
++ rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 range_b vdd vss
 
 * range decode
 * The logic sets range when the termination's calibration code is below RANGE_BELOW (17), found
@@ -100,11 +110,6 @@ Nrgi3d rgi3_m rsign vss vss nmos_lvt l=20n nfin=1
 Nrgn3a rgn3 rgi3 vdd vdd pmos_lvt l=20n nfin=1
 Nrgn3b rgn3 rgi3 vss vss nmos_lvt l=20n nfin=1
 
-* bank and inverting stages
-Xcore left right sum lsign lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
-+ rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 range_b linv rinv vdd vss
-+ fext_canceller_core
-
 * wire loads
 Cw_lgp0_m lgp0_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_lgi0_m lgi0_m vss {0.15e-15*cap_scale*wire_scale}
@@ -123,9 +128,8 @@ Cw_rgi2_m rgi2_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgp3_m rgp3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_rgi3_m rgi3_m vss {0.15e-15*cap_scale*wire_scale}
 Cw_range_b range_b vss {0.15e-15*cap_scale*wire_scale}
-.ends fext_canceller
+.ends fext_canceller_codes
 
-* The lane takes the decoded gate levels from the logic, so it instantiates this core alone.
 * linv and rinv come out as ports so that benches probe them in either subcircuit.
 .subckt fext_canceller_core left right sum lsign lsign_b lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3
 + rsign rsign_b rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 range_b linv rinv vdd vss

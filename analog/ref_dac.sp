@@ -1,6 +1,11 @@
 * Reference R-2R DAC
 
 .subckt ref_dac n0 n1 n2 n3 n4 n5 out vdd vss
+Xcodes n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 vdd vss ref_dac_codes
+Xladder nb0 nb1 nb2 nb3 nb4 nb5 out vdd vss ref_dac_core
+.ends ref_dac
+
+.subckt ref_dac_codes n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 vdd vss
 
 * code buffers
 Nbn0 nb0 n0 vss vss nmos_lvt l=20n nfin=1 $ static code, light load on the logic
@@ -16,11 +21,8 @@ Nbp4 nb4 n4 vdd vdd pmos_lvt l=20n nfin=1 $ static code, light load on the logic
 Nbn5 nb5 n5 vss vss nmos_lvt l=20n nfin=1 $ static code, light load on the logic
 Nbp5 nb5 n5 vdd vdd pmos_lvt l=20n nfin=1 $ static code, light load on the logic
 
-* ladder
-Xladder nb0 nb1 nb2 nb3 nb4 nb5 out vdd vss ref_dac_core
-.ends ref_dac
+.ends ref_dac_codes
 
-* The lane takes the complement codes from the logic, so it instantiates the ladder alone.
 .subckt ref_dac_core nb0 nb1 nb2 nb3 nb4 nb5 out vdd vss
 
 * leg switches

@@ -1,7 +1,15 @@
 * Termination
 
 .subckt termination pad t0 t1 t2 t3 t4 vdd vss
+
+* The legs are placed ahead of the decode, the order that the benches were solved in. With the
+* decode first, the operating point of the slicer bench's input network found a false level of
+* the reference DAC.
 Xlegs pad gb g0 g1 g2 g3 g4 vdd vss termination_core
+Xcodes t0 t1 t2 t3 t4 gb g0 g1 g2 g3 g4 vdd vss termination_codes
+.ends termination
+
+.subckt termination_codes t0 t1 t2 t3 t4 gb g0 g1 g2 g3 g4 vdd vss
 
 * drive the leg switch gates
 * A leg's switch is on when its gate is low, so each code bit drives its gate through an inverter.
@@ -34,9 +42,8 @@ Cw_gb_s1 gb_s1 vss {0.15e-15*cap_scale*wire_scale}
 Cw_gb_s2 gb_s2 vss {0.15e-15*cap_scale*wire_scale}
 Cw_gb_s3 gb_s3 vss {0.15e-15*cap_scale*wire_scale}
 Cw_gb_s4 gb_s4 vss {0.15e-15*cap_scale*wire_scale}
-.ends termination
+.ends termination_codes
 
-* The lane takes the leg gates from the logic, so it instantiates this core alone.
 .subckt termination_core pad gb g0 g1 g2 g3 g4 vdd vss
 
 * connect the legs to the supply

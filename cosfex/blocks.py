@@ -72,7 +72,7 @@ CODE_EDGE = 10e-12
 
 # cell ports the decks wire by position
 PORTS = {
-    "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
+    "transmitter": "d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b reset enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad tx_clk2 vdd vss",
     "driver": "data enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss",
     "termination": "pad t0 t1 t2 t3 t4 vdd vss",
     "fext_canceller": "left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vdd vss",
@@ -199,12 +199,11 @@ def receiver_load(vdd, termination, stop, cancel=(0, 0), steps=(), clock_stop=No
     lines += [f"Vthr thr_src 0 {vdd}", f"Rthr thr_src thr {THRESHOLD_OHM}", f"Cthr thr 0 {THRESHOLD_CAP}",
               "Vcal cal 0 0"]
 
-    # slicers at trim code 0 without their decode, the dummy on ckob loaded as err is
-    core = lanebench.slicer_core()
-    lines.append(core.subcircuit())
-    held = core.levels(dict.fromkeys(lanebench.STATIC_INPUTS, 0))
+    # slicer cores at trim code 0, at the levels of their decoder, the dummy on ckob loaded as err is
+    held = lanebench.decoded("slicer_codes", dict.fromkeys(("cal", "tsign", "t0", "t1", "t2", "t3", "t4"), 0))
     lines += [f"Vs_{node} s_{node} 0 {vdd if level else 0}" for node, level in held.items()]
-    decoded = " ".join(f"s_{node}" for node in lanebench.CORE_PORTS if node in held)
+    core = lanebench.cells()["slicer_core"].ports
+    decoded = " ".join(f"s_{node}" for node in core if node in held)
     outputs = {"ehi": "eh ehb", "elo": "el elb", "ohi": "oh ohb", "olo": "ol olb", "err": "er erb"}
     for slicer in mismatch.LANE_SLICERS:
         clock = "cko" if slicer.startswith("e") else "ckob"
@@ -221,7 +220,7 @@ def code_bit(code, index):
 
 
 def termination_core(pad, code, vdd, supply):
-    """The termination's legs at a code, their gates as DC sources as the lane gives them."""
+    """The termination's legs at a code, their gates as DC sources at the levels of its decoder."""
     nodes = lanebench.lane_nodes(Codes(termination=code))
     gates = ("tgb", "tg0", "tg1", "tg2", "tg3", "tg4")
     lines = [f"V{gate} {gate} 0 {vdd if nodes[gate] else 0}" for gate in gates]
@@ -258,8 +257,8 @@ def victim_bits():
 
 
 def driver_sources(vdd, codes):
-    """DC sources of the driver's decoded enables at its pull-up and pull-down codes, as the lane
-    takes them from the logic's registers."""
+    """DC sources of the driver's segment enables at its pull-up and pull-down codes, at the levels
+    that driver_codes gives them."""
     nodes = lanebench.lane_nodes(Codes(driver_pd=codes["driver_pd_code"], driver_pu=codes["driver_pu_code"],
                                        termination=codes["termination_code"]))
     return [f"V{node} {node} 0 {vdd if nodes[node] else 0}" for node in lanebench.DRIVER_ENABLES]
@@ -291,13 +290,13 @@ def victim_deck(corner, codes, launch_guess):
     lines += driver_sources(vdd, codes)
 
     lines += neighbour_sources(vdd, {})
-    lines.append(f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset {DRIVER_ENABLES} pad_tx vtx vss "
+    lines.append(f"Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset {DRIVER_ENABLES} pad_tx tx_clk2 vtx vss "
                  "transmitter_core")
     lines.append("Xchannel left_near pad_tx right_near left_far pad_rx right_far vss channel")
     lines += receiver_load(vdd, codes["termination_code"], stop)
 
     saved = ["v(pad_tx)", "v(pad_rx)", "v(rx_in)"]
-    return "\n".join(lines + run_control("victim", stop, saved, kept=lanebench.slicer_core().devices())) + "\n", stop
+    return "\n".join(lines + run_control("victim", stop, saved, kept=lanebench.core_devices())) + "\n", stop
 
 
 def measure_victim(corner, codes, launch_guess=0.55e-9, report=print):
@@ -482,7 +481,7 @@ def fext_deck(corner, codes, cancel=(0, 0)):
     lines += receiver_load(vdd, codes["termination_code"], stop, cancel, steps=steps, clock_stop=segments[0])
 
     saved = ["v(pad_rx)", "v(rx_in)", "v(left_far)", "v(right_far)"]
-    return "\n".join(lines + run_control("fext", stop, saved, ramp=False, kept=lanebench.slicer_core().devices())) + "\n", stop
+    return "\n".join(lines + run_control("fext", stop, saved, ramp=False, kept=lanebench.core_devices())) + "\n", stop
 
 
 def measure_fext(corner, codes, report=print, cancel=(0, 0), folder="fext"):

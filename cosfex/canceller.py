@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cosfex import spice
+from cosfex import netlist, spice
 from cosfex.codes import TYPICAL, calibrated_termination, cancel_range_for, termination_lines
 from cosfex.raw import RawError, read_raw
 
@@ -299,28 +299,19 @@ def code_nodes(code_left, code_right, cancel_range=0):
 CODE_PORTS = tuple(code_nodes(0, 0))
 
 
-def gate_levels(code):
-    """Gate levels (0 or 1) of one side of fext_canceller_core at a signed code, by port suffix.
-
-    A pad switch (gd) is on when its gate is low, which needs its bit set and the sign clear;
-    a stage switch (gi low, gn high) needs its bit and the sign both set.
-    """
-    sign, *magnitude = code_bits(code)
-    levels = {"sign": sign, "sign_b": 1 - sign}
-    levels.update({f"gd{index}": 1 - (bit & (1 - sign)) for index, bit in enumerate(magnitude)})
-    levels.update({f"gi{index}": 1 - (bit & sign) for index, bit in enumerate(magnitude)})
-    levels.update({f"gn{index}": bit & sign for index, bit in enumerate(magnitude)})
-    return levels
-
-
 def core_levels(code_left, code_right, cancel_range=0):
-    """Level of each decoded port of fext_canceller_core, in the core's port order."""
-    code_nodes(code_left, code_right, cancel_range)
-    levels = {}
-    for side, code in (("left", code_left), ("right", code_right)):
-        levels.update({f"{PREFIX[side]}{suffix}": level for suffix, level in gate_levels(code).items()})
-    levels["range_b"] = 1 - cancel_range
-    return levels
+    """Level of each decoded port of fext_canceller_core, in the core's port order, as the cell's
+    own decoder (fext_canceller_codes) gives it; the sign bits reach the core undecoded."""
+    inputs = code_nodes(code_left, code_right, cancel_range)
+    cells = netlist.read(ROOT / "analog" / "fext_canceller.sp")
+    levels = {**inputs, **netlist.levels(cells["fext_canceller_codes"], inputs)}
+    return {port: levels[port] for port in cells["fext_canceller_core"].ports if port in levels}
+
+
+def gate_levels(code):
+    """Gate levels (0 or 1) of one side of fext_canceller_core at a signed code, by port suffix."""
+    levels = core_levels(code, 0)
+    return {port[1:]: level for port, level in levels.items() if port.startswith("l")}
 
 
 CORE_PORTS = tuple(core_levels(0, 0))
@@ -402,7 +393,7 @@ def deck(corner, plan, title, rs, termination=TYPICAL.termination):
     lines += [*termination_lines("victim", termination, vdd),
               f"Rs victim rx_in {{{rs}}}", "Cw_rx_in rx_in vss {1e-15*cap_scale*wire_scale}"]
 
-    # The core takes the decoded gate levels, as in the lane, so that no static decoder runs.
+    # The core takes the decoded gate levels, as in the lane deck, so that no static decoder runs.
     ports = " ".join(f"c_{port}" for port in CORE_PORTS)
     lines.append(f"Xcanceller left right rx_in {ports} linv rinv vcx vss fext_canceller_core")
 

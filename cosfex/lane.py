@@ -1,8 +1,8 @@
 """Lane bench on transistors"""
 
 import math
-import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +11,7 @@ from cosfex import bits as bitcompare
 from cosfex import bus
 from cosfex import energy as supplyenergy
 from cosfex import eye as conditioned
-from cosfex import mismatch, spice
+from cosfex import mismatch, netlist, spice
 from cosfex.codes import bits as code_bits, dac_level, sign_magnitude
 from cosfex.prbs import prbs7, prbs7_reciprocal, prbs9
 from cosfex.raw import crossings, interpolate, read_raw
@@ -80,11 +80,9 @@ SUPPLIES = ("vtx", "vrx", "vck")
 DUMMY = "dummy"
 SLICERS = (*mismatch.LANE_SLICERS, DUMMY)
 
+NETLISTS = tuple(ROOT / "analog" / f"{name}.sp" for name in
+                 ("driver", "termination", "ref_dac", "fext_canceller", "slicer", "lane"))
 SLICER_NETLIST = ROOT / "analog" / "slicer.sp"
-RAILS = ("vdd", "vss")
-STATIC_INPUTS = ("cal", "tsign", "t0", "t1", "t2", "t3", "t4")
-ENABLES = tuple(f"en{side}{bit}" for side in "ab" for bit in range(5))
-CORE_PORTS = ("in", "thr", "clk", "cal", "calb", *ENABLES, "q", "qb", "vdd", "vss")
 
 # The WCK termination's legs meet at a capacitor-held centre tap and draw nothing from a supply, so
 # the power dissipated in each leg is integrated from the voltage across it and its current.
@@ -99,8 +97,8 @@ WCK_SOURCES = {"v(wck_near_src)": "@rwck[i]", "v(wckb_near_src)": "@rwckb[i]"}
 
 REQUIRED = ["v(xlane.xrx.rx_in)", "v(xlane.pad_tx)", "v(left_near)", "v(right_near)",
             "v(xlane.xrx.cko)", "v(xlane.xrx.ckob)",
-            "v(xlane.xrx.ck2)", "v(xlane.xrx.thr_hi)", "v(xlane.xrx.thr_lo)", "v(xlane.xrx.thr_err)",
-            *[f"v(q{index})" for index in range(8)], *[f"i({name})" for name in SUPPLIES],
+            "v(rx_clk2)", "v(xlane.xrx.thr_hi)", "v(xlane.xrx.thr_lo)", "v(xlane.xrx.thr_err)",
+            *[f"v(rx_q{index})" for index in range(8)], *[f"i({name})" for name in SUPPLIES],
             WCK_TAP, *WCK_LEGS, *[f"i({current})" for current in WCK_LEGS.values()],
             *WCK_SOURCES, *[f"i({current})" for current in WCK_SOURCES.values()]]
 SAVED = [*[name[2:-1] if name.startswith("i(@") else name for name in REQUIRED],
@@ -125,194 +123,87 @@ class Timing:
     wck_phase: float = 0.0
 
 
-@dataclass(frozen=True)
-class Element:
-    """One line of a subcircuit: its name, nodes (d g s b for a transistor) and text."""
-
-    name: str
-    nodes: tuple
-    text: str
-    channel: str = ""
-
-
-@dataclass(frozen=True)
-class SlicerCore:
-    """The slicer cell split into the part that only holds static code levels and the rest."""
-
-    ports: tuple
-    parameters: tuple
-    kept: tuple
-    decode: tuple
-
-    def subcircuit(self):
-        """slicer_core: the kept elements, with the decode's outputs as ports."""
-        return "\n".join([f".subckt slicer_core {' '.join(self.ports)}",
-                           *[f"+ {' '.join(self.parameters[index:index + 8])}"
-                             for index in range(0, len(self.parameters), 8)],
-                           *[element.text for element in self.kept], ".ends slicer_core"])
-
-    def devices(self):
-        """Suffixes of the kept transistors, as the mismatch draws name them."""
-        return {element.name[1:].lower() for element in self.kept if element.channel}
-
-    def levels(self, inputs):
-        """Logic level of every decode output for the static inputs given, by switch-level
-        evaluation of the decode: a transistor conducts with its gate at 1 (n) or 0 (p)."""
-        values = {"vdd": 1, "vss": 0, **inputs}
-        changed = True
-        while changed:
-            changed = False
-            for element in self.decode:
-                drain, gate, source, _ = element.nodes
-                if gate not in values or values[gate] != (element.channel == "n"):
-                    continue
-                for near, far in ((drain, source), (source, drain)):
-                    if near in values and far not in values:
-                        values[far] = values[near]
-                        changed = True
-                    elif near in values and values[far] != values[near]:
-                        raise LaneError(f"the slicer decode shorts {near} to {far} at {inputs}")
-        outputs = [port for port in self.ports if port not in ("in", "thr", "clk", "q", "qb", *RAILS,
-                                                                  *STATIC_INPUTS)]
-        floating = [node for node in outputs if node not in values]
-        if floating:
-            raise LaneError(f"the slicer decode leaves {', '.join(floating)} floating at {inputs}")
-        return {node: int(values[node]) for node in outputs}
-
-
-def subcircuit_lines(text, name):
-    """Header words and body lines of one subcircuit, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", joined, re.M | re.S | re.I)
-    if not match:
-        raise LaneError(f"no subcircuit {name} in the slicer netlist")
-    body = [line.strip() for line in match[2].splitlines()]
-    return match[1].split(), [line for line in body if line and not line.startswith("*")]
-
-
-def parse_element(line):
-    words = line.split("$")[0].split()
-    kind = words[0][0].upper()
-    if kind == "N":
-        model = words[5].lower()
-        if not model.startswith(("nmos", "pmos")):
-            raise LaneError(f"slicer device {words[0]} has model {words[5]}")
-        return Element(words[0], tuple(word.lower() for word in words[1:5]), line, model[0])
-    if kind in "CR":
-        return Element(words[0], tuple(word.lower() for word in words[1:3]), line)
-    raise LaneError(f"the slicer netlist holds an element the split does not know: {line}")
-
-
-def slicer_core(path=SLICER_NETLIST):
-    """Split the slicer cell into slicer_core and its static decode.
-
-    A node is static when every transistor that drives it through its channel has a static gate
-    and reaches only static nodes, and every capacitor or resistor on it ends on a static node,
-    starting from the cal and trim inputs and the rails. Elements on static nodes alone form the
-    decode, and the static nodes that kept elements use become ports of the core.
-    """
-    header, body = subcircuit_lines(Path(path).read_text(), "slicer")
-    ports = [word.lower() for word in header if "=" not in word]
-    parameters = tuple(word for word in header if "=" in word)
-    elements = [parse_element(line) for line in body]
-    static = {*STATIC_INPUTS, *RAILS}
-    candidates = {node for element in elements for node in element.nodes} - static - set(ports)
-    changed = True
-    while changed:
-        changed = False
-        for node in sorted(candidates - static):
-            drivers, blocked = 0, False
-            for element in elements:
-                if element.channel:
-                    drain, gate, source, _ = element.nodes
-                    if node in (drain, source):
-                        drivers += 1
-                        other = source if node == drain else drain
-                        blocked |= gate not in static or other not in static | {node}
-                elif node in element.nodes:
-                    blocked |= any(end not in static | {node} for end in element.nodes)
-            if drivers and not blocked:
-                static.add(node)
-                changed = True
-    decode = tuple(element for element in elements if set(element.nodes) <= static)
-    kept = tuple(element for element in elements if not set(element.nodes) <= static)
-    used = {node for element in kept for node in element.nodes}
-    core_ports = tuple(port for port in ports if port not in STATIC_INPUTS or port in used)
-    outputs = sorted((used & static) - set(RAILS) - set(STATIC_INPUTS))
-    core_ports = (*core_ports[:core_ports.index("q")], *outputs, *core_ports[core_ports.index("q"):])
-    if core_ports != CORE_PORTS:
-        raise LaneError(f"slicer_core would have ports {' '.join(core_ports)}, the receiver wires "
-                        f"{' '.join(CORE_PORTS)}")
-    return SlicerCore(ports=core_ports, parameters=parameters, kept=kept,
-                      decode=tuple(element for element in decode if element.channel))
-
-
 def code_nodes(codes):
-    """Every code as the logic's registers hold it, by node name."""
-    nodes = {"enable": 1, "cal": codes.cal, "force_hi": codes.force_hi, "force_lo": codes.force_lo}
-    for prefix, value in (("pd", codes.driver_pd), ("pu", codes.driver_pu), ("term", codes.termination)):
-        for index, bit in enumerate(code_bits(value, 5)):
-            nodes[f"{prefix}{index}"] = bit
-    for prefix, level in (("hi", codes.thr_hi), ("lo", codes.thr_lo), ("er", codes.thr_err), ("dl", codes.delay)):
-        for index, bit in enumerate(code_bits(level, 6)):
-            nodes[f"{prefix}{index}"] = bit
-    for prefix, value in (("l", codes.cancel_left), ("r", codes.cancel_right)):
+    """Every code that the logic outputs, by the lane's port name: bit k of a code on port
+    NAMEk, sign and magnitude codes with the sign on the top bit."""
+    nodes = {"cal": codes.cal, "force_hi": codes.force_hi, "force_lo": codes.force_lo}
+    for name, value in (("driver_pd_code", codes.driver_pd), ("driver_pu_code", codes.driver_pu),
+                        ("termination_code", codes.termination)):
+        nodes.update({f"{name}{index}": bit for index, bit in enumerate(code_bits(value, 5))})
+    for name, value in (("thr_hi", codes.thr_hi), ("thr_lo", codes.thr_lo), ("thr_err", codes.thr_err),
+                        ("delay_code", codes.delay)):
+        nodes.update({f"{name}{index}": bit for index, bit in enumerate(code_bits(value, 6))})
+    for name, value in (("cancel_left", codes.cancel_left), ("cancel_right", codes.cancel_right)):
         sign, *magnitude = sign_magnitude(value, 4)
-        nodes[f"{prefix}sign"] = sign
-        for index, bit in enumerate(magnitude):
-            nodes[f"{prefix}{index}"] = bit
-    nodes["range"] = codes.cancel_range
+        nodes.update({f"{name}{index}": bit for index, bit in enumerate(magnitude)})
+        nodes[f"{name}4"] = sign
+    nodes["cancel_range"] = codes.cancel_range
     for slicer in mismatch.LANE_SLICERS:
         # a positive trim code sets tsign
         value = codes.trim[slicer]
-        nodes[f"{slicer}_ts"] = int(value > 0)
-        for index, bit in enumerate(code_bits(abs(value), 5)):
-            nodes[f"{slicer}_t{index}"] = bit
+        nodes.update({f"trim_{slicer}{index}": bit for index, bit in enumerate(code_bits(abs(value), 5))})
+        nodes[f"trim_{slicer}5"] = int(value > 0)
     return nodes
 
 
-def lane_nodes(codes, core=None):
-    """The lane's code ports, by node name.
+@lru_cache(maxsize=None)
+def cells():
+    """The subcircuits of the cells that hold decoders, and of the lane."""
+    return netlist.read(*NETLISTS)
 
-    The lane takes from the logic's registers what a static decoder would make: the driver's
-    base enable in both polarities, its pull-down segment enables and its inverted pull-up
-    segment enables, the termination's leg gates, the complement codes of the three DACs and
-    the canceller's gate levels. A termination leg is on when its gate is low, and the base leg
-    whenever the termination code is not 0. A canceller pad switch (gd) is on when its gate is
-    low, which needs its bit set and the sign clear. A stage switch (gi low, gn high) needs its
-    bit and the sign both set. The slicers take the cal complement and their trim bank enables.
+
+def decoded(name, inputs, rename=None):
+    """Output levels of one of the cells' own decoders, named as lane_core takes them."""
+    levels = netlist.levels(cells()[name], inputs)
+    return {(rename(port) if rename else port): level for port, level in levels.items()}
+
+
+def lane_nodes(codes):
+    """The levels on lane_core's code ports at these codes, by port name.
+
+    Each level is what the cell's own decoder gives for the logic's code (switch-level
+    evaluation of its transistors), so a deck that drives the cores with these levels holds
+    exactly the decoded state of the lane. The controller's driver enable is held on.
     """
-    nodes = code_nodes(codes)
-    enable = nodes.pop("enable")
-    nodes["en_base"], nodes["en_baseb"] = enable, 1 - enable
-    for index in range(5):
-        nodes[f"en_pd{index}"] = nodes.pop(f"pd{index}") & enable
-        nodes[f"en_pu{index}b"] = 1 - (nodes.pop(f"pu{index}") & enable)
-    nodes["tgb"] = int(codes.termination == 0)
-    for index in range(5):
-        nodes[f"tg{index}"] = 1 - nodes.pop(f"term{index}")
-    for prefix in ("hi", "lo", "er"):
-        for index in range(6):
-            nodes[f"{prefix}b{index}"] = 1 - nodes.pop(f"{prefix}{index}")
-    for side in ("l", "r"):
-        sign = nodes[f"{side}sign"]
-        nodes[f"{side}signb"] = 1 - sign
-        for index in range(4):
-            bit = nodes.pop(f"{side}{index}")
-            nodes[f"{side}gd{index}"] = 1 - (bit & (1 - sign))
-            nodes[f"{side}gi{index}"] = 1 - (bit & sign)
-            nodes[f"{side}gn{index}"] = bit & sign
-    nodes["rangeb"] = 1 - nodes.pop("range")
+    logic = code_nodes(codes)
+    bus = lambda name, width: [logic[f"{name}{index}"] for index in range(width)]
+    nodes = {}
 
-    # slicer decode levels, evaluated on the slicer cell's own decode
-    core = slicer_core() if core is None else core
+    # driver segments and termination legs
+    nodes.update(decoded("driver_codes", {"enable": DRIVER_ENABLE,
+                                          **{f"pu{index}": bit for index, bit in enumerate(bus("driver_pu_code", 5))},
+                                          **{f"pd{index}": bit for index, bit in enumerate(bus("driver_pd_code", 5))}}))
+    nodes.update(decoded("termination_codes",
+                         {f"t{index}": bit for index, bit in enumerate(bus("termination_code", 5))},
+                         lambda port: f"t{port}"))
+
+    # DAC complement codes
+    for name, prefix in (("thr_hi", "hi"), ("thr_lo", "lo"), ("thr_err", "er")):
+        nodes.update(decoded("ref_dac_codes", {f"n{index}": bit for index, bit in enumerate(bus(name, 6))},
+                             lambda port, prefix=prefix: f"{prefix}{port[1:]}"))
+
+    # canceller gates, the sign bits going to the core as well
+    canceller = {"range": logic["cancel_range"]}
+    for side, name in (("l", "cancel_left"), ("r", "cancel_right")):
+        canceller[f"{side}sign"] = logic[f"{name}4"]
+        canceller.update({f"{side}{index}": bit for index, bit in enumerate(bus(name, 4))})
+    nodes.update({"lsign": canceller["lsign"], "rsign": canceller["rsign"]})
+    nodes.update(decoded("fext_canceller_codes", canceller, lambda port: port.replace("_b", "b")))
+
+    # slicer cal complement and trim bank enables
     for slicer in mismatch.LANE_SLICERS:
-        inputs = {"cal": nodes["cal"], "tsign": nodes.pop(f"{slicer}_ts"),
-                  **{f"t{index}": nodes.pop(f"{slicer}_t{index}") for index in range(5)}}
-        levels = core.levels(inputs)
-        nodes["calb"] = levels.pop("calb")
-        nodes.update({f"{slicer}_{node}": level for node, level in levels.items()})
+        trim = bus(f"trim_{slicer}", 6)
+        inputs = {"cal": logic["cal"], "tsign": trim[5], **{f"t{index}": trim[index] for index in range(5)}}
+        nodes.update(decoded("slicer_codes", inputs, lambda port, slicer=slicer: f"{slicer}_{port}"))
+
+    # codes that reach the cores without a decoder
+    nodes.update({port: logic[port] for port in ("cal", "force_hi", "force_lo", *(f"delay_code{index}" for index in range(6)))})
     return nodes
+
+
+def core_devices():
+    """Suffixes of the slicer_core transistors, as the mismatch draws name them."""
+    return {device.name[1:].lower() for device in netlist.read(SLICER_NETLIST)["slicer_core"].transistors}
 
 
 def pwl_bits(bits, start, period, edge, low, high):
@@ -371,16 +262,13 @@ def clock_source(name, node, vdd, delay, period, edge, ohm, inverted=False, stop
 DRIVER_ENABLES = ["en_base", "en_baseb", *(f"en_pd{index}" for index in range(5)),
                   *(f"en_pu{index}b" for index in range(5))]
 
-LANE_PORTS = ("d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b txreset "
-              f"{' '.join(DRIVER_ENABLES)} "
-              "left_near right_near left_far right_far wck_near wckb_near rxreset tgb tg0 tg1 tg2 tg3 tg4 cal "
-              "force_hi force_lo hib0 hib1 hib2 hib3 hib4 hib5 lob0 lob1 lob2 lob3 lob4 lob5 "
-              "erb0 erb1 erb2 erb3 erb4 erb5 dl0 dl1 dl2 dl3 dl4 dl5 "
-              "lsign lsignb lgd0 lgd1 lgd2 lgd3 lgi0 lgi1 lgi2 lgi3 lgn0 lgn1 lgn2 lgn3 "
-              "rsign rsignb rgd0 rgd1 rgd2 rgd3 rgi0 rgi1 rgi2 rgi3 rgn0 rgn1 rgn2 rgn3 rangeb "
-              "calb "
-              f"{' '.join(f'{slicer}_{enable}' for slicer in mismatch.LANE_SLICERS for enable in ENABLES)} "
-              "q0 q1 q2 q3 q4 q5 q6 q7 e0 e1 e2 e3 ckenable vtx vrx vck vss").split()
+# the controller's driver enable, outside the lane logic, holds the driver on
+DRIVER_ENABLE = 1
+
+
+def lane_ports():
+    """lane_core's ports, which the deck's nodes take by name."""
+    return cells()["lane_core"].ports
 
 
 @dataclass(frozen=True)
@@ -414,10 +302,6 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
     lines += [f".include {ROOT / part}" for part in
               ("channel/channel.sp", "analog/transmitter.sp", "analog/receiver.sp", "analog/lane.sp")]
 
-    # the slicer cell without its static decode
-    core = slicer_core()
-    lines.append(core.subcircuit())
-
     # supplies
     supply = f"PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"
     lines += [f"V{name} v{name} 0 {supply}" for name in ("tx", "rx", "ck", "nb")] + ["Vss vss 0 0"]
@@ -433,12 +317,12 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
                               stop=stop))
     reset = [(0.0, vdd), (RESET_END, vdd), (RESET_END + CLOCK_EDGE, 0.0)]
     lines.append(pwl_source("txreset", "txreset", reset, DATA_OHM, breakpoints=False))
-    lines.append(pwl_source("rxreset", "rxreset", reset, DATA_OHM, breakpoints=False))
+    lines.append(pwl_source("rxreset", "rx_divider_reset", reset, DATA_OHM, breakpoints=False))
 
     # data words, d0 first, one word every 500 ps
     word_bits = stim.victim.reshape(-1, 8)
     for index in range(8):
-        lines.append(pwl_source(f"d{index}", f"d{index}",
+        lines.append(pwl_source(f"d{index}", f"tx_d{index}",
                                 pwl_bits(word_bits[:, index], FIRST_WORD, WORD, DATA_EDGE, 0.0, vdd),
                                 DATA_OHM, breakpoints=False))
 
@@ -456,10 +340,10 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
                               stop=stop))
     lines.append(clock_source("wckb", "wckb_near", vdd, timing.wck_phase, CLOCK, WCK_EDGE, LINE_OHM,
                               inverted=True, stop=stop))
-    lines.append(f"Vckenable ckenable 0 {vdd}")
+    lines.append(f"Vckenable rx_clock_enable 0 {vdd}")
 
-    # codes as DC levels, decoded as the logic's registers give them
-    nodes = lane_nodes(codes, core)
+    # codes as DC levels, as the cells' own decoders give them
+    nodes = lane_nodes(codes)
     lines += [f"Vc_{node} {node} 0 {vdd if bit else 0}" for node, bit in nodes.items()]
 
     # Start each threshold at its code's level, because its 300 fF would take 6 ns at ss to
@@ -468,11 +352,11 @@ def deck(corner, codes, timing, stim, seed=LANE_SEED):
     lines.append(".ic " + " ".join(f"v(xlane.xrx.{name})={dac_level(code, vdd):.4f}"
                                    for name, code in levels.items()))
 
-    # the lane
-    lines.append(f"Xlane {' '.join(LANE_PORTS)} lane")
+    # the lane at the decoded levels
+    lines.append(f"Xlane {' '.join(lane_ports())} lane_core")
 
-    # seeded slicer mismatch on the kept devices, then the run from a supply ramp
-    kept = core.devices()
+    # seeded slicer mismatch on the slicer cores, then the run from a supply ramp
+    kept = core_devices()
     draws = {slicer: {suffix: value for suffix, value in values.items() if suffix in kept}
              for slicer, values in mismatch.draw(SLICER_NETLIST, seed, slicers=SLICERS).items()}
     # A 1 Gohm shunt on every node gives each a DC path. No shunt capacitance: 0.1 fF on every
@@ -631,27 +515,27 @@ def designed_latency(arrival, instants):
 
 
 def captured_words(time, vectors, vdd, capture):
-    """q0..q7 read at each capture edge, each checked to sit near a rail and hold over +-STABLE."""
+    """rx_q0..rx_q7 read at each capture edge, each checked to sit near a rail and hold over +-STABLE."""
     low, high = RAIL_FRACTION * vdd, (1 - RAIL_FRACTION) * vdd
     columns = []
     for index in range(8):
-        name = f"v(q{index})"
+        name = f"v(rx_q{index})"
         wave = vectors[name]
         values = interpolate(time, wave, capture)
         for edge, value in zip(capture, values):
             if low < value < high:
-                raise LaneError(f"q{index} reads {value * 1e3:.0f} mV at the capture edge at "
+                raise LaneError(f"rx_q{index} reads {value * 1e3:.0f} mV at the capture edge at "
                                 f"{edge * 1e9:.3f} ns, not within {RAIL_FRACTION:.0%} of a rail")
 
             # check no crossing of VDD/2 around the edge
             inside = (time > edge - STABLE) & (time < edge + STABLE)
             around = np.concatenate([interpolate(time, wave, [edge - STABLE, edge + STABLE]), wave[inside]])
             if np.any((around > vdd / 2) != (value > vdd / 2)):
-                raise LaneError(f"q{index} crosses VDD/2 within {STABLE * 1e12:.0f} ps of the capture "
+                raise LaneError(f"rx_q{index} crosses VDD/2 within {STABLE * 1e12:.0f} ps of the capture "
                                 f"edge at {edge * 1e9:.3f} ns")
         bits = (values > vdd / 2).astype(np.uint8)
         if bits.min() == bits.max():
-            raise LaneError(f"q{index} stays at {bits[0]} over all {bits.size} captured words")
+            raise LaneError(f"rx_q{index} stays at {bits[0]} over all {bits.size} captured words")
         columns.append(bits)
     return np.column_stack(columns)
 
@@ -721,7 +605,7 @@ def measure(vdd, timing, stim, raw):
             raise LaneError(f"the {name} neighbour reaches its pad {skew * 1e12:+.1f} ps from the victim")
 
     # words whose bits were all sampled after start
-    capture = crossings(time, vectors["v(xlane.xrx.ck2)"], vdd / 2, "rising")
+    capture = crossings(time, vectors["v(rx_clk2)"], vdd / 2, "rising")
     capture = capture[(capture > start) & (capture < time[-1] - STABLE)]
     instants, ck2_delay = word_instants(time, vectors, vdd, capture, timing.aperture)
     kept = instants[:, 0] > start

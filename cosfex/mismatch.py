@@ -1,30 +1,86 @@
 """Seeded slicer mismatch"""
 
 import re
-from pathlib import Path
 
 import numpy as np
+
+from cosfex import netlist
 
 SIGMA_VOLT_ROOT_FIN = 0.030
 LANE_SLICERS = ("ehi", "elo", "ohi", "olo", "err")
 
-_DEVICE = re.compile(r"^N(\w+)\s.*\bnfin\s*=\s*(\d+)", re.I)
+_FINS = re.compile(r"\bnfin\s*=\s*(\d+)", re.I)
 
 
 class MismatchError(ValueError):
-    """The slicer netlist gives no devices to draw for."""
+    """The slicer netlist gives no devices to draw for, or its devices and parameters disagree."""
+
+
+def _cells(path):
+    try:
+        cells = netlist.read(path)
+    except netlist.NetlistError as error:
+        raise MismatchError(str(error)) from None
+    if "slicer" not in cells:
+        raise MismatchError(f"{path} holds no subcircuit slicer")
+    return cells
 
 
 def slicer_devices(path):
-    """(suffix, nfin) of every transistor of the slicer subcircuit, in file order."""
-    devices = []
-    for line in Path(path).read_text().splitlines():
-        match = _DEVICE.match(line.strip())
-        if match:
-            devices.append((match[1].lower(), int(match[2])))
-    if not devices:
+    """(suffix, nfin) of every slicer transistor, in the order of the dv_ parameters of the
+    slicer header.
+
+    The seeded draws follow this order, so it must not change when a device moves within the
+    file or into a child subcircuit. Each nfin is read from the device's own line.
+    """
+    cells = _cells(path)
+
+    # device order from the header
+    order = [word.split("=")[0][3:].lower() for word in cells["slicer"].parameters if word.lower().startswith("dv_")]
+
+    # fins of every transistor in the file
+    fins = {}
+    for cell in cells.values():
+        for device in cell.transistors:
+            match = _FINS.search(device.text)
+            if not match:
+                continue
+            suffix = device.name[1:].lower()
+            if suffix in fins:
+                raise MismatchError(f"{path} holds transistor {device.name} twice")
+            fins[suffix] = int(match[1])
+
+    # every parameter needs its device and every device its parameter
+    if not order and not fins:
         raise MismatchError(f"{path} holds no transistor with an nfin")
-    return devices
+    unused = [f"dv_{suffix}" for suffix in order if suffix not in fins]
+    if unused:
+        raise MismatchError(f"the slicer parameters {', '.join(unused)} have no transistor in {path}")
+    unlisted = [f"N{suffix}" for suffix in fins if suffix not in order]
+    if unlisted:
+        raise MismatchError(f"the transistors {', '.join(unlisted)} have no dv_ parameter in the "
+                            f"slicer header of {path}")
+    return [(suffix, fins[suffix]) for suffix in order]
+
+
+def child_instances(path):
+    """{device suffix: the instance of the slicer cell that holds it (xcodes or xcore)}.
+
+    A bench that instantiates the whole slicer cell alters each device under its instance path
+    and this child, for example @n.xdut.xcore.nina.
+    """
+    cells = _cells(path)
+    children = {instance.model: instance.name.lower() for instance in cells["slicer"].instances}
+
+    # the child that holds each device
+    places = {}
+    for name, cell in cells.items():
+        for device in cell.transistors:
+            if name not in children:
+                raise MismatchError(f"transistor {device.name} sits in {name}, which is no child "
+                                    f"instance of the slicer cell in {path}")
+            places[device.name[1:].lower()] = children[name]
+    return places
 
 
 def draw(path, seed, slicers=LANE_SLICERS):
@@ -41,6 +97,6 @@ def draw(path, seed, slicers=LANE_SLICERS):
 
 
 def alter_lines(draws, prefix):
-    """ngspice control lines that set each slicer device's delvtrand under an instance path."""
+    """ngspice control lines that set each device's delvtrand in slicer_core instances under a path."""
     return [f"alter @n.{prefix}.x{slicer}.n{suffix}[delvtrand]={value:.6e}"
             for slicer, values in draws.items() for suffix, value in values.items()]

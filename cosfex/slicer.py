@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cosfex import mismatch, spice
-from cosfex.codes import TYPICAL, calibrated_termination, termination_lines
+from cosfex.codes import TYPICAL, calibrated_termination, dac_level, termination_lines
 
 SLICER = spice.ROOT / "analog" / "slicer.sp"
 RECEIVER = spice.ROOT / "analog" / "receiver.sp"
@@ -19,6 +19,10 @@ MAGNITUDE = 31
 BITS = 5
 OVERDRIVE = 10e-3
 PAD_OHM = 40.0
+
+# the slicer under test, and its core instance that holds oa and ob
+DUT = "xdut"
+CORE = f"{DUT}.xcore"
 
 
 
@@ -155,7 +159,7 @@ meas tran q_at find v(q) at=$&read_at
 meas tran qb_at find v(qb) at=$&read_at
 meas tran input_at find v(rx_in) at=$&quiet_at
 meas tran threshold_at find v(thr) at=$&quiet_at
-let swing = vecmax(abs(v(xdut.oa) - v(xdut.ob)))
+let swing = vecmax(abs(v({CORE}.oa) - v({CORE}.ob)))
 set point = $curplot
 setplot const
 let decision = {{$point}}.q_at gt {{$point}}.qb_at
@@ -374,8 +378,8 @@ meas tran q_before find v(q) at=$&clock_2
 meas tran q_end_2 find v(q) at=$&window_2
 meas tran q_start_3 find v(q) at=$&clock_3
 meas tran q_end_3 find v(q) at=$&window_3
-meas tran oa_low min v(xdut.oa) from=$&clock_2 to=$&window_2
-meas tran ob_low min v(xdut.ob) from=$&clock_3 to=$&window_3
+meas tran oa_low min v({CORE}.oa) from=$&clock_2 to=$&window_2
+meas tran ob_low min v({CORE}.ob) from=$&clock_3 to=$&window_3
 let made_rise = (q_before lt half) * (q_end_2 gt half) * (oa_low lt half)
 let made_fall = (q_start_3 gt half) * (q_end_3 lt half) * (ob_low lt half)
 if made_rise eq 1
@@ -530,7 +534,7 @@ vt3 t3 0 0
 vt4 t4 0 0
 
 * slicer and the dfe_select inputs as its load
-xdut rx_in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd 0 slicer
+{DUT} rx_in thr clk cal tsign t0 t1 t2 t3 t4 q qb vdd 0 slicer
 cq q 0 {Q_LOAD:g}
 cqb qb 0 {QB_LOAD:g}
 
@@ -550,15 +554,35 @@ def control(corner, network, body, draw=None):
              f"let threshold = {network.threshold:.9g}", f"let gain = {network.gain:.9g}",
              f"let intercept = {network.intercept:.9g}", "let decisions = 0",
              "let level = (threshold - intercept) / gain", "let level_shift = 0", "let step_shift = 0"]
-    lines += [f"alter @n.xdut.n{suffix}[delvtrand]={value:.6e}" for suffix, value in (draw or {}).items()]
+    if draw:
+        children = mismatch.child_instances(SLICER)
+        lines += [f"alter @n.{DUT}.{children[suffix]}.n{suffix}[delvtrand]={value:.6e}"
+                  for suffix, value in draw.items()]
     lines += [body, 'echo "decisions = $&decisions"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# The network run holds the DAC at code 32, and a level further than this from its ideal one is
+# a false operating point of the ladder
+NETWORK_CODE = 32
+NETWORK_TOLERANCE_LSB = 4
+
+
+def check_network_level(level, vdd):
+    """Fail on a DAC level that the ladder cannot give at the network run's code."""
+    ideal = dac_level(NETWORK_CODE, vdd)
+    if not abs(level - ideal) <= NETWORK_TOLERANCE_LSB * vdd / 128:
+        raise SlicerError(f"the DAC reads {level:.4f} V at code {NETWORK_CODE} against {ideal:.4f} V, "
+                          "a false operating point of the ladder")
 
 
 def input_network(corner, folder, report=print):
     """Measure the DAC's Thevenin equivalent and the pad-to-rx_in map at this corner, with the
     termination at its calibrated code."""
     code, _ = calibrated_termination(corner, folder, report)
+
+    # Start the operating point from the ideal level, because the ladder has false DC solutions
+    # and the element order alone decided between them in this deck.
     deck = f"""* Input network levels
 .include {corner.header}
 .include {corner.netlist}
@@ -571,6 +595,7 @@ vpad pad_source 0 dc 0
 rpad pad_source pad {PAD_OHM:g}
 {termination(code)}
 rs pad rx_in {series_resistor()}
+.nodeset v(out)={dac_level(NETWORK_CODE, corner.vdd):.4f}
 .control
 op
 let level = v(out)
@@ -592,6 +617,7 @@ echo "dac_farad = $&capacitance"
 """
     run = spice.run(folder, "network", deck, report=report)
     values = run.measures(["dac_level", "input_zero", "input_high", "dac_ohm", "dac_farad"])
+    check_network_level(values["dac_level"], corner.vdd)
     gain = (values["input_high"] - values["input_zero"]) / corner.vdd
     network = Network(threshold=values["dac_level"], resistance=values["dac_ohm"],
                       capacitance=values["dac_farad"], gain=gain, intercept=values["input_zero"],
@@ -881,14 +907,14 @@ def resolve_waveform(corner, network, folder, seed, code, offset, report=print):
     import matplotlib.pyplot as plt
     from cosfex.raw import read_raw
 
-    nodes = ["v(clk)", "v(q)", "v(qb)", "v(rx_in)", "v(thr)", "v(xdut.oa)", "v(xdut.ob)"]
+    nodes = ["v(clk)", "v(q)", "v(qb)", "v(rx_in)", "v(thr)", f"v({CORE}.oa)", f"v({CORE}.ob)"]
     body = "\n".join([f"let code = {int(code)}", f"let offset = {offset:.9g}",
                       resolve_block(f"write resolve.raw {' '.join(nodes)}")]) + "\n"
     draw = mismatch.draw(SLICER, seed, slicers=("dut",))["dut"]
     run = run_body(corner, network, folder, "resolve", body, draw, report=report)
     time, vectors = read_raw(Path(folder) / "resolve.raw", nodes)
     figure, axes = plt.subplots(2, 1, figsize=(9, 6), sharex=True)
-    for name in ("v(clk)", "v(q)", "v(qb)", "v(xdut.oa)", "v(xdut.ob)"):
+    for name in ("v(clk)", "v(q)", "v(qb)", f"v({CORE}.oa)", f"v({CORE}.ob)"):
         axes[0].plot(time * 1e12, vectors[name], label=name)
     difference = (vectors["v(rx_in)"] - vectors["v(thr)"] - offset) * 1e3
     axes[1].plot(time * 1e12, difference, label="v(rx_in) - v(thr) - offset")

@@ -98,7 +98,7 @@ CANCEL_PORTS = [f"{side}{name}" for side in ("l", "r")
 STATIC_PORTS = ["tgb", *(f"tg{bit}" for bit in range(5)),
                 *(f"{dac}b{bit}" for dac in ("hi", "lo", "er") for bit in range(6)),
                 "cal", "force_hi", "force_lo", "rangeb",
-                *(f"{slicer}_{name}" for slicer, *_ in SLICERS for name in ("ts", "t0", "t1", "t2", "t3", "t4"))]
+                *(f"trim_{slicer}{bit}" for slicer, *_ in SLICERS for bit in range(6))]
 
 
 class XtalkError(SpiceError):
@@ -156,10 +156,10 @@ def receiver_input(vdd):
 
     # load the slicers with their next stage
     for slicer, threshold, clock_net, outputs in SLICERS:
-        trims = " ".join(f"{slicer}_t{bit}" for bit in range(5))
-        lines.append(f"X{slicer} rx_in {threshold} {clock_net} cal {slicer}_ts {trims} {outputs} vrx vss slicer")
-    trims = " ".join(f"err_t{bit}" for bit in range(5))
-    lines.append(f"X{lane.DUMMY} rx_in thr_err ckob cal err_ts {trims} dm dmb vrx vss slicer")
+        trims = " ".join(f"trim_{slicer}{bit}" for bit in (5, 0, 1, 2, 3, 4))
+        lines.append(f"X{slicer} rx_in {threshold} {clock_net} cal {trims} {outputs} vrx vss slicer")
+    trims = " ".join(f"trim_err{bit}" for bit in (5, 0, 1, 2, 3, 4))
+    lines.append(f"X{lane.DUMMY} rx_in thr_err ckob cal {trims} dm dmb vrx vss slicer")
     lines.append("Xdfe eh ehb el elb oh ohb ol olb cko ckob force_hi force_lo even odd vrx vss dfe_select")
     lines += [f"Cw_{node} {node} vss {{1e-15*cap_scale*wire_scale}}"
               for node in ("even", "odd", "er", "erb", "dm", "dmb")]

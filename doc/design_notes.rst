@@ -1204,6 +1204,50 @@ Static code devices in the lane deck
    order in the slicer netlist, and the delay line's decode stays because the block runs probe its
    internal nodes.
 
+Lane ports that the logic could not drive
+   The lane deck had been cut to the analog cores with the decoded levels as DC sources (Static
+   code devices in the lane deck), and the parents kept the cores' ports. So ``lane`` and
+   ``receiver`` took the DACs' complement codes, the canceller's gate levels, the termination's
+   leg gates, the slicers' cal complement and bank enables and the driver's segment enables,
+   none of which cosfex_logic outputs, and the ck2 of both dividers stayed inside ``receiver``
+   and ``transmitter_core``. tests/test_lane_wiring.py follows every lane port through the
+   parents to the blocks and their decoders, and on commit 1bf6504 (with the slicer_core that the
+   deck generated then) it listed 144 faults. Each cell that holds codes is now its decoder and
+   its core in one file (termination_codes, ref_dac_codes, fext_canceller_codes and slicer_codes
+   beside driver_codes), ``receiver`` is the decoders around ``receiver_core``, ``lane`` takes
+   the logic's ports by name, and rx_clk2 and tx_clk2 are ports with the 1 fF wire load of a net
+   between blocks. The slicer's draws now follow the order of its dv_ parameters, so they did not
+   change when its devices moved into the two subcircuits.
+   The lane deck runs ``lane_core``, the lane without its decoders, at the levels that a
+   switch-level evaluation of those decoders gives. An operating point of the whole cells in
+   ngspice gives the same levels (tests/test_lane.py), and over 300 random code sets they equal
+   the levels that the deck used before. The whole ``lane`` with its 366 decoder transistors,
+   run side by side with ``lane_core`` at the codes that bench lane trained at tt with this
+   change, took 1,101 against 926 CPU s (19% more), with rx_in within 0.37 mV rms and every
+   threshold within 0.9 mV of the deck on the cores. That is more than a tenth on
+   budget/lane_deck_cpu, so the deck stays on the cores, a failed attempt at simulating the
+   decoders.
+
+Decoder order and a false DAC level
+   With the termination's new decoder instantiated ahead of its legs, the operating point of the
+   slicer bench's input network (the DAC at code 32 beside the termination) settled at a DAC
+   level of 0.1995 V against 0.525 V, after a singular matrix in gmin stepping, and the block
+   runs' offset search then found no decision. The circuit was the same, only the element order
+   had changed. The legs now come first, as in the deck that the benches were built on, and the
+   slicer places its core ahead of its decoder, because with the decoder first the ref_dac bench
+   stopped on its time step at tt. The input network's operating point now starts from the ideal
+   level of its code, which gives 0.525 V in either order, and the run fails on a level more
+   than 4 LSB from it.
+
+A supply node read as a parameter
+   The first run of the whole ``lane`` (decoders included) left the receiver's termination legs,
+   DAC switches and slicer cores unpowered: ngspice had put every device of ``receiver_core`` on
+   a node named ``{vdd}``. It reads each node from the 100th of an instance line on as an
+   expression, so the supply ``vdd`` at place 220 of the receiver's line to its core became the
+   parameter vdd (a toy line showed it from the 100th node on, and not at the 99th). The
+   receiver now names its data supply ``vrx``, and tests/test_netlist.py fails on a corner
+   parameter's name at the 100th node or later of any instance line.
+
 Model timing at the trained canceller codes
    The trained lanes of 98ea886 sampled 6.77 ps (tt) and 7.50 ps (ss) before the transistor
    eye's centre (phase_error_ps), and at the same codes the model's eye was centred 1.3 to 2.4

@@ -653,3 +653,9 @@ fix, and the finding stays in the project's list of pending rows until that part
      - Budgets of lane 900, xtalk 550, driver 30 and lane20g 600 CPU s, each bench printing
        cpu_seconds.
      - * cpu_seconds of every bench in the .ci/run; the sum in each closing note
+   * - V1
+     - The lane's code ports took decoded levels and both word clocks stayed inside, so the
+       logic could not be wired to it.
+     - low
+     - The cells' decoders sit in receiver and transmitter, and rx_clk2 and tx_clk2 are ports.
+     - * tests/test_lane_wiring.py

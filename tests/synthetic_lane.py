@@ -118,7 +118,7 @@ def lane_raw(path, variant=Variant(), timing=TIMING):
             stream = streams[variant.q_stream]
             words.append([stream[first + j] if 0 <= first + j < count else 0 for j in range(8)])
             word_moments.append(edge + CK2_DELAY + 20e-12)
-    vectors["v(xlane.xrx.ck2)"] = steps(time, ck2_moments, ck2_levels, EDGE, 0.0)
+    vectors["v(rx_clk2)"] = steps(time, ck2_moments, ck2_levels, EDGE, 0.0)
     words = np.array(words, dtype=float)
     for output in range(8):
         levels = words[:, output] * VDD
@@ -126,7 +126,7 @@ def lane_raw(path, variant=Variant(), timing=TIMING):
             levels[:] = variant.stuck[output] * VDD
         if output in variant.mid_rail:
             levels = VDD / 2 + np.where(words[:, output] > 0, 0.01, -0.01)
-        vectors[f"v(q{output})"] = steps(time, word_moments, levels, EDGE, 0.0)
+        vectors[f"v(rx_q{output})"] = steps(time, word_moments, levels, EDGE, 0.0)
 
     # supplies, and the WCK legs at +-WCK_VOLTS about their centre tap
     for name, current in CURRENTS.items():

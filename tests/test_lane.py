@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cosfex import lane
+from cosfex import lane, mismatch
 from cosfex.codes import CodeError, Codes
 from cosfex.prbs import prbs7
 
@@ -21,17 +21,21 @@ def test_code_nodes_follow_the_codes():
     codes = Codes(driver_pd=16, driver_pu=21, termination=9, thr_hi=37, thr_lo=27, thr_err=57, delay=40,
                   cancel_left=-3, cancel_right=4, trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
     nodes = lane.code_nodes(codes)
-    assert (code_value(nodes, "hi"), code_value(nodes, "lo"), code_value(nodes, "er")) == (37, 27, 57)
-    assert code_value(nodes, "dl") == 40
-    assert (code_value(nodes, "pd", 5), code_value(nodes, "pu", 5), code_value(nodes, "term", 5)) == (16, 21, 9)
+    assert (code_value(nodes, "thr_hi"), code_value(nodes, "thr_lo"), code_value(nodes, "thr_err")) == (37, 27, 57)
+    assert code_value(nodes, "delay_code") == 40
+    assert (code_value(nodes, "driver_pd_code", 5), code_value(nodes, "driver_pu_code", 5),
+            code_value(nodes, "termination_code", 5)) == (16, 21, 9)
 
-    # positive trim sets tsign, negative canceller sets the sign bit
-    assert (nodes["ehi_ts"], code_value(nodes, "ehi_t", 5)) == (1, 6)
-    assert (nodes["elo_ts"], code_value(nodes, "elo_t", 5)) == (0, 6)
-    assert (nodes["olo_ts"], code_value(nodes, "olo_t", 5)) == (1, 31)
-    assert (nodes["err_ts"], code_value(nodes, "err_t", 5)) == (0, 1)
-    assert (nodes["lsign"], code_value(nodes, "l", 4)) == (1, 3)
-    assert (nodes["rsign"], code_value(nodes, "r", 4)) == (0, 4)
+    # positive trim sets tsign on the top bit, negative canceller sets the sign on the top bit
+    assert (nodes["trim_ehi5"], code_value(nodes, "trim_ehi", 5)) == (1, 6)
+    assert (nodes["trim_elo5"], code_value(nodes, "trim_elo", 5)) == (0, 6)
+    assert (nodes["trim_olo5"], code_value(nodes, "trim_olo", 5)) == (1, 31)
+    assert (nodes["trim_err5"], code_value(nodes, "trim_err", 5)) == (0, 1)
+    assert (nodes["cancel_left4"], code_value(nodes, "cancel_left", 4)) == (1, 3)
+    assert (nodes["cancel_right4"], code_value(nodes, "cancel_right", 4)) == (0, 4)
+
+    # every key is a port of the lane
+    assert set(nodes) <= set(lane.cells()["lane"].ports)
 
 
 def test_lane_nodes_decode_the_codes():
@@ -39,11 +43,11 @@ def test_lane_nodes_decode_the_codes():
     codes = Codes(driver_pd=0b10110, driver_pu=0b01101, termination=0b00110, thr_hi=37, thr_lo=27, thr_err=57,
                   delay=40, cancel_left=-3, cancel_right=4, trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1})
     nodes = lane.lane_nodes(codes)
-    assert set(nodes) == set(lane.LANE_PORTS) - {*lane.LANE_PORTS[:11], "left_near", "right_near", "left_far",
-                                                 "right_far", "wck_near", "wckb_near", "rxreset",
-                                                 *[f"q{index}" for index in range(8)],
-                                                 *[f"e{index}" for index in range(4)], "ckenable", "vtx", "vrx", "vck",
-                                                 "vss"}
+    outside = {"ck8", "ck8b", "txreset", "tx_clk2", "left_near", "right_near", "left_far", "right_far",
+               "wck_near", "wckb_near", "rx_divider_reset", "rx_clock_enable", "rx_clk2", "vtx", "vrx", "vck",
+               "vss", *[f"tx_d{index}" for index in range(8)], *[f"rx_q{index}" for index in range(8)],
+               *[f"rx_e{index}" for index in range(4)]}
+    assert set(nodes) == set(lane.lane_ports()) - outside
 
     # pull-down segments follow their code, pull-up segments the complement of theirs
     assert (nodes["en_base"], nodes["en_baseb"]) == (1, 0)
@@ -182,64 +186,64 @@ def test_lane_nodes_match_the_cells_own_decoders(tmp_path):
 
     corner = corner_by_name("tt", tmp_path / "corner")
     cases = [Codes(driver_pd=0b10110, driver_pu=0b01101, termination=0b10011, thr_hi=37, thr_lo=26, thr_err=57,
-                   cancel_left=-3, cancel_right=4, cancel_range=1),
+                   cancel_left=-3, cancel_right=4, cancel_range=1, trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1}),
              Codes(driver_pd=0b01001, driver_pu=0b10010, termination=0b01100, thr_hi=63, thr_lo=0, thr_err=42,
-                   cancel_left=15, cancel_right=-15),
+                   cancel_left=15, cancel_right=-15, cal=1, trim={"ehi": -31, "elo": 17, "ohi": 1, "olo": -2, "err": 9}),
              Codes(driver_pd=0, driver_pu=31, termination=0, thr_hi=0, thr_lo=63, thr_err=0, cancel_left=0,
                    cancel_right=0)]
     for index, codes in enumerate(cases):
         print(f"decoders at {codes.driver_pd}/{codes.driver_pu}/{codes.termination} {codes.thr_hi}/{codes.thr_lo}/{codes.thr_err} "
-              f"{codes.cancel_left:+d}/{codes.cancel_right:+d}")
+              f"{codes.cancel_left:+d}/{codes.cancel_right:+d} trims {codes.trim}")
         nodes = lane.code_nodes(codes)
         wanted = lane.lane_nodes(codes)
+        bus = lambda name, width: " ".join(f"{name}{bit}" for bit in range(width))
         sources = [f"Vc_{node} {node} 0 {0.7 if bit else 0}" for node, bit in nodes.items()]
         probes = {}
-        lines = [f".include {corner.header}", f".include {corner.netlist}", "Vsupply vdd 0 0.7", *sources,
-                 "Xcodes enable pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 "
+        lines = [f".include {corner.header}", f".include {corner.netlist}", "Vsupply vdd 0 0.7", "Venable enable 0 0.7",
+                 *sources,
+                 f"Xcodes enable {bus('driver_pu_code', 5)} {bus('driver_pd_code', 5)} "
                  f"{' '.join(lane.DRIVER_ENABLES)} vdd 0 driver_codes",
-                 "Xtermination pad term0 term1 term2 term3 term4 vdd 0 termination", "Vpad pad 0 0.35"]
+                 f"Xtermination pad {bus('termination_code', 5)} vdd 0 termination", "Vpad pad 0 0.35"]
         for name in lane.DRIVER_ENABLES:
             probes[name] = f"v({name})"
         probes["tgb"] = "v(xtermination.gb)"
         for bit in range(5):
             probes[f"tg{bit}"] = f"v(xtermination.g{bit})"
-        for prefix in ("hi", "lo", "er"):
-            lines.append(f"Xdac_{prefix} {' '.join(f'{prefix}{bit}' for bit in range(6))} thr_{prefix} vdd 0 ref_dac")
+        for name, prefix in (("thr_hi", "hi"), ("thr_lo", "lo"), ("thr_err", "er")):
+            lines.append(f"Xdac_{prefix} {bus(name, 6)} {name} vdd 0 ref_dac")
             for bit in range(6):
                 probes[f"{prefix}b{bit}"] = f"v(xdac_{prefix}.nb{bit})"
-        lines.append("Xcanceller left right sum lsign l0 l1 l2 l3 rsign r0 r1 r2 r3 range vdd 0 fext_canceller")
+        lines.append("Xcanceller left right sum cancel_left4 cancel_left0 cancel_left1 cancel_left2 cancel_left3 "
+                     "cancel_right4 cancel_right0 cancel_right1 cancel_right2 cancel_right3 cancel_range vdd 0 fext_canceller")
         probes["rangeb"] = "v(xcanceller.range_b)"
-        lines += ["Vleft left 0 0.5", "Vright right 0 0.5", "Rsum sum 0 1k"]
+        lines += ["Vleft left 0 0.5", "Vright right 0 0.5", "Rsum sum 0 1k", "Vin in 0 0.5", "Vthr thr 0 0.5", "Vclk clk 0 0"]
         for side in ("l", "r"):
             probes[f"{side}signb"] = f"v(xcanceller.{side}sign_b)"
             for bit in range(4):
                 for kind in ("gd", "gi", "gn"):
                     probes[f"{side}{kind}{bit}"] = f"v(xcanceller.{side}{kind}{bit})"
+        for slicer in mismatch.LANE_SLICERS:
+            trims = " ".join(f"trim_{slicer}{bit}" for bit in (5, 0, 1, 2, 3, 4))
+            lines.append(f"X{slicer} in thr clk cal {trims} q_{slicer} qb_{slicer} vdd 0 slicer")
+            probes[f"{slicer}_calb"] = f"v(x{slicer}.calb)"
+            for side in "ab":
+                for bit in range(5):
+                    probes[f"{slicer}_en{side}{bit}"] = f"v(x{slicer}.en{side}{bit})"
         prints = "\n".join(f'echo "{name} = $&{vector}"' for name, vector in probes.items())
         deck = "* cell decoders\n" + "\n".join(lines) + f"\n.control\nop\n{prints}\n.endc\n.end\n"
         log = spice.run(tmp_path / f"case{index}", "decoders", deck, report=None).log
         levels = spice.measures(log, list(probes))
+        assert set(probes) == {node for node in wanted if node not in nodes} - {"lsign", "rsign"}
         for name, volts in levels.items():
             assert abs(volts - 0.7 * wanted[name]) < 0.05, (name, volts, wanted[name])
 
 
-def test_slicer_core_leaves_out_the_static_decode():
-    print("splitting the slicer cell")
-    core = lane.slicer_core()
-    assert core.ports == lane.CORE_PORTS
-    assert len(core.decode) == 34
-    assert {"ina", "inb", "tail", "swinp", "calp", "ta4", "tb0"} <= core.devices()
-    assert not {"calinvn", "tsinvp", "ena0n", "enb4d"} & core.devices()
-    text = core.subcircuit()
-    assert text.startswith(".subckt slicer_core in thr clk cal calb ena0") and "Nena0n" not in text
-
-
 @pytest.mark.parametrize("code", [6, -6, 0, 31, -31])
 def test_slicer_decode_levels_follow_the_trim_code(code):
-    core = lane.slicer_core()
     bits = [(abs(code) >> index) & 1 for index in range(5)]
     for cal in (0, 1):
-        levels = core.levels({"cal": cal, "tsign": int(code > 0), **{f"t{index}": bit for index, bit in enumerate(bits)}})
+        levels = lane.decoded("slicer_codes", {"cal": cal, "tsign": int(code > 0),
+                                               **{f"t{index}": bit for index, bit in enumerate(bits)}})
         assert levels["calb"] == 1 - cal
 
         # a positive code switches side a, any other side b
@@ -250,34 +254,20 @@ def test_slicer_decode_levels_follow_the_trim_code(code):
 def test_lane_nodes_carry_each_slicer_decode():
     codes = Codes(trim={"ehi": 6, "elo": -6, "ohi": 0, "olo": 31, "err": -1}, cal=1)
     nodes = lane.lane_nodes(codes)
-    assert nodes["calb"] == 0
+    assert [nodes[f"{slicer}_calb"] for slicer in mismatch.LANE_SLICERS] == [0] * 5
     assert [nodes[f"ehi_ena{index}"] for index in range(5)] == [0, 1, 1, 0, 0]
     assert [nodes[f"elo_enb{index}"] for index in range(5)] == [0, 1, 1, 0, 0]
     assert [nodes[f"err_enb{index}"] for index in range(5)] == [1, 0, 0, 0, 0]
-    assert not any(key.endswith("_ts") for key in nodes)
+    assert not any(key.startswith("trim_") for key in nodes)
 
 
-def test_slicer_split_fails_on_a_changed_cell(tmp_path):
-    text = lane.SLICER_NETLIST.read_text()
-
-    # a decode output that also feeds the integrating node is no longer static
-    leaky = tmp_path / "leaky.sp"
-    leaky.write_text(text.replace("Cw_ena0 ena0 vss", "Cw_ena0 ena0 xa"))
-    with pytest.raises(lane.LaneError, match="ports"):
-        lane.slicer_core(leaky)
-
-    # a decode that leaves a bank enable undriven
-    floating = tmp_path / "floating.sp"
-    floating.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Nena3d ")))
-    core = lane.slicer_core(floating)
-    with pytest.raises(lane.LaneError, match="floating"):
-        core.levels({"cal": 0, "tsign": 0, "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0})
-
-    # a file without the cell
-    empty = tmp_path / "empty.sp"
-    empty.write_text("* nothing\n")
-    with pytest.raises(lane.LaneError, match="no subcircuit"):
-        lane.slicer_core(empty)
+def test_slicer_core_holds_no_decode():
+    cells = lane.cells()
+    core, decoder = cells["slicer_core"], cells["slicer_codes"]
+    print(f"slicer_core holds {len(core.transistors)} transistors, slicer_codes {len(decoder.transistors)}")
+    assert len(decoder.transistors) == 34
+    assert {"ina", "inb", "tail", "swinp", "calp", "ta4", "tb0"} <= lane.core_devices()
+    assert not {"calinvn", "tsinvp", "ena0n", "enb4d"} & lane.core_devices()
 
 
 def test_deck_holds_the_dummy_and_alters_kept_devices(tmp_path):
@@ -288,7 +278,7 @@ def test_deck_holds_the_dummy_and_alters_kept_devices(tmp_path):
     alters = [line for line in text.splitlines() if line.startswith("alter ")]
     assert any(".xdummy.nina[" in line for line in alters)
     assert not any(".ncalinvn[" in line or ".nena0n[" in line for line in alters)
-    assert len(alters) == 6 * len(lane.slicer_core().devices())
-    assert ".subckt slicer_core" in text
+    assert len(alters) == 6 * len(lane.core_devices())
+    assert f"Xlane {' '.join(lane.lane_ports())} lane_core" in text
     receiver = (lane.ROOT / "analog" / "receiver.sp").read_text()
     assert "Xdummy rx_in thr_err ckob" in receiver

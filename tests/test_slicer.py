@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cosfex import slicer, spice
+from cosfex import mismatch, slicer, spice
 
 LSB = 2e-3
 
@@ -305,6 +305,24 @@ def test_draw_body_prints_every_draw_figure():
         assert f'echo "{name} = $&' in body, name
 
 
+def test_control_alters_each_device_in_its_child():
+    print("writing the alter lines of one lane draw")
+    draw = mismatch.draw(slicer.SLICER, slicer.LANE_SEED, slicers=("dut",))["dut"]
+    text = slicer.control(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, "h", "n", "f"),
+                          slicer.Network(0.5, 3000, 3e-13, 0.5, 0.35), "", draw)
+    alters = [line for line in text.splitlines() if line.startswith("alter @n.")]
+    assert len(alters) == len(draw) == 71
+    assert f"alter @n.xdut.xcore.nina[delvtrand]={draw['ina']:.6e}" in alters
+    assert f"alter @n.xdut.xcodes.nena0n[delvtrand]={draw['ena0n']:.6e}" in alters
+    assert sum(".xcodes." in line for line in alters) == 34
+
+
+def test_bench_probes_reach_into_the_core():
+    blocks = slicer.evaluation_block() + slicer.resolve_block()
+    assert "v(xdut.xcore.oa)" in blocks and "v(xdut.xcore.ob)" in blocks
+    assert "v(xdut.oa)" not in blocks and "v(xdut.ob)" not in blocks
+
+
 def test_draw_values_are_read_from_the_log():
     values = slicer.draw_values(LOG, 11)
     assert values["trim_code"] == -8
@@ -329,13 +347,17 @@ def test_draw_values_reject_a_garbled_log(change):
 def resolve_on(tmp_path, q_wave, oa_wave, ob_wave):
     """resolve_rise, resolve_fall and resolve_bound of resolve_block on a stub whose q, oa and ob
     follow the given PWL points, with the clock crossing VDD/2 at 150 and 275 ps (rising) and
-    212.5 and 337.5 ps (falling). rx_in is the pad source itself against thr at 0.5 V."""
+    212.5 and 337.5 ps (falling). rx_in is the pad source itself against thr at 0.5 V. oa and ob
+    sit one level down, in xdut.xcore, as in the slicer cell."""
     deck = f"""* resolve stub
 .subckt core vdd
 voa oa 0 pwl({oa_wave})
 vob ob 0 pwl({ob_wave})
 .ends
-xdut vdd core
+.subckt cell vdd
+xcore vdd core
+.ends
+xdut vdd cell
 vdd vdd 0 0.7
 vclk clk 0 pulse(0 0.7 20p 10p 10p 52.5p 125p)
 vq q 0 pwl({q_wave})
@@ -402,3 +424,15 @@ def test_early_clock_keeps_each_read_as_far_from_the_edge():
     assert read - quiet == pytest.approx(slicer.READ - slicer.CLOCK_DELAY)
     assert stop - quiet == pytest.approx(slicer.STOP - slicer.CLOCK_DELAY)
     assert f" {slicer.EARLY_CLOCK:g} 10p 10p 52.5p 125p" in slicer.early_clock()
+
+
+@pytest.mark.parametrize("level, good", [(0.525006, True), (0.5250 + 3.9 * 0.7 / 128, True),
+                                         (0.199489, False), (0.5250 - 4.1 * 0.7 / 128, False),
+                                         (float("nan"), False)])
+def test_network_level_far_from_its_code_fails(level, good):
+    print(f"DAC level {level} V at code {slicer.NETWORK_CODE}")
+    if good:
+        slicer.check_network_level(level, 0.7)
+    else:
+        with pytest.raises(slicer.SlicerError, match="false operating point"):
+            slicer.check_network_level(level, 0.7)

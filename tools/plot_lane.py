@@ -89,19 +89,19 @@ def main():
     figure.savefig(arguments.folder / "lane_thresholds.png")
 
     # word outputs at their capture edges
-    capture = crossings(time, vectors["v(xlane.xrx.ck2)"], vdd / 2, "rising")
+    capture = crossings(time, vectors["v(rx_clk2)"], vdd / 2, "rising")
     capture = capture[(capture > lo) & (capture < hi)]
     figure = Figure(figsize=(12, 6), dpi=100, layout="constrained")
     axis = figure.subplots()
     for index in range(8):
-        axis.plot(time[shown] * 1e9, vectors[f"v(q{index})"][shown] + index, linewidth=0.8)
+        axis.plot(time[shown] * 1e9, vectors[f"v(rx_q{index})"][shown] + index, linewidth=0.8)
         axis.axhline(index + lane.RAIL_FRACTION * vdd, color="grey", linewidth=0.4)
         axis.axhline(index + (1 - lane.RAIL_FRACTION) * vdd, color="grey", linewidth=0.4)
-    axis.plot(time[shown] * 1e9, vectors["v(xlane.xrx.ck2)"][shown] - 1, color="black", linewidth=0.8)
+    axis.plot(time[shown] * 1e9, vectors["v(rx_clk2)"][shown] - 1, color="black", linewidth=0.8)
     for edge in capture:
         axis.axvspan((edge - lane.STABLE) * 1e9, (edge + lane.STABLE) * 1e9, color="tab:green", alpha=0.15)
         axis.axvline(edge * 1e9, color="tab:green", linewidth=0.8)
-    axis.set_yticks(np.arange(-1, 8) + 0.35, ["ck2"] + [f"q{index}" for index in range(8)])
+    axis.set_yticks(np.arange(-1, 8) + 0.35, ["rx_clk2"] + [f"rx_q{index}" for index in range(8)])
     axis.set_xlabel("time (ns)")
     axis.set_title("word outputs at their capture edges, +-100 ps shaded, rail bands in grey")
     figure.savefig(arguments.folder / "lane_words.png")

@@ -50,7 +50,6 @@ for bit in range(5):
     w(f"Nenpu{bit}_n2 enpu{bit}_s pu{bit} vss vss nmos_lvt l=20n nfin=1 $ static NAND, minimum size")
 w(".ends driver_codes")
 w("")
-w("* The lane takes the segment enables from the logic, so it instantiates this core alone.")
 w(f".subckt driver_core data {enables} pad vdd vss")
 w("")
 w("* buffer the input")

@@ -151,7 +151,7 @@ fails CI. `.ci/run` installs the Python packages in a virtual environment and ru
 
 | Folder | Contents |
 |---|---|
-| `analog/` | the twelve leaf blocks, one subcircuit a file, and the parents `transmitter.sp`, `receiver.sp` and `lane.sp` |
+| `analog/` | the twelve leaf blocks, one block a file with its decoder and core where it holds codes, and the parents `transmitter.sp`, `receiver.sp` and `lane.sp` |
 | `channel/` | the coupled three-line channel, its pads and the WCK pair |
 | `benches/` | the plain ngspice decks of the block benches (driver and termination, delay line, reference DAC, clock start, divider reset, dfe_select hold) and their post scripts |
 | `cosfex/` | the link model (`model.py`), the block runs that feed it (`blocks.py`), the bench script (`bench.py`: model, lane, xtalk), the lane and crosstalk decks, the slicer and canceller benches, the training harness (`train.py`) and the measurements |
@@ -159,6 +159,31 @@ fails CI. `.ci/run` installs the Python packages in a virtual environment and ru
 | `tools/` | plots, the datasheet sweep and writer, and the netlist generators that a designer runs by hand |
 | `tests/` | pytest cases, their inputs in `tests/cases/` (the model parameters of each corner, written by `make model-cases`), and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
+
+## Wiring the lane to the logic
+
+The subcircuit `lane` in `analog/lane.sp` takes the ports of `cosfex_logic` by name, with bit k of
+a bus on the port NAMEk (`thr_hi0` to `thr_hi5` for `thr_hi[5:0]`). Each code passes through the
+decoder of its own cell inside `transmitter` and `receiver`, so you wire the logic's outputs to the
+lane as they are.
+
+| Lane ports | Logic port | Decoder in the lane |
+|---|---|---|
+| tx_d0..7, tx_clk2 | tx_d, tx_clk2 (from the TX divider) | none |
+| rx_q0..7, rx_e0..3, rx_clk2 | rx_q, rx_e, rx_clk2 (from the RX divider) | none |
+| driver_pd_code0..4, driver_pu_code0..4 | driver_pd_code, driver_pu_code | driver_codes |
+| termination_code0..4 | termination_code | termination_codes |
+| thr_hi0..5, thr_lo0..5, thr_err0..5 | thr_hi, thr_lo, thr_err | ref_dac_codes, one a DAC |
+| cancel_left0..4, cancel_right0..4, cancel_range | cancel_left, cancel_right (sign on bit 4), cancel_range | fext_canceller_codes |
+| trim_ehi0..5 to trim_err0..5, cal | trim_* (tsign on bit 5), cal | slicer_codes, one a slicer (the dummy slicer shares the error slicer's) |
+| delay_code0..5, force_hi, force_lo, rx_clock_enable, rx_divider_reset | the same | none |
+
+The other ports of `lane` come from outside the logic: the bench 8 GHz clocks `ck8` and `ck8b`,
+the TX divider's reset `txreset`, the controller's driver enable `driver_enable`, the line ends,
+the WCK pair and the supplies. `lane_core` is the same lane without the static decoders, with each
+decoded level as a port. The lane deck runs it, because a transistor that only holds a code costs
+as much CPU as one that switches, and it sets each level to what the cell's own decoder gives for
+the trained code.
 
 ## The lane bench
 
