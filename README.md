@@ -73,7 +73,7 @@ the trained bank's own load on rx_in costs 5.1 mV of the 16.5 mV.
 
 | Blocks | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| slicer residual offset after trim, worst of 30 draws | 3.43 mV | 3.28 mV | 3.13 mV | at most 8 mV |
+| slicer residual offset after trim, worst of 30 draws of threshold mismatch, sigma 30 mV/√nfin on each slicer device | 3.43 mV | 3.28 mV | 3.13 mV | at most 8 mV |
 | slicer decision time 10 mV beyond the residual | 29.3 ps | 41.7 ps | 21.3 ps | at most 60 ps at ss |
 | slicer trim LSB and range | 2.01, 59.4 mV | 2.04, 60.0 mV | 2.02, 59.8 mV | |
 | delay step largest and smallest, range over 64 codes | 1.89, 0.85, 97.4 ps | 2.80, 1.17, 138.7 ps | 1.32, 0.52, 68.9 ps | step at most 4 ps at ss, range at least 62.5 ps at ff |

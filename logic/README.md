@@ -61,7 +61,7 @@ writes to the registers marked "code" are ignored, because the sequencer owns th
 | 0x01 | COMMAND | WO | 0 | one-cycle commands: bit 0 TRAIN, 1 IDLE, 2 WAKE, 3 ADAPT, 4 BIST_SCAN, 5 BIST_POINT, 6 ABORT, 7 CLEAR |
 | 0x02 | STATUS | RO | | bit 0 trained, 1 idle, 2 overrange, 3 check_failed, 4 timeout, 5 busy, 6 rx_valid, 7 fifo_error, 8 centre from a join, 9 wake_failed, 10 train_needed, [15:12] phase |
 | 0x03 | CONTROL | RW | 0x0002 | [1:0] pattern (0 PRBS7, 1 PRBS15, 2 or 3 PRBS31), bit 4 cal, bit 5 force_hi, bit 6 force_lo (used while no sequence runs) |
-| 0x04 | DRIVER | RW | 0x3E10 | [4:0] driver pull-down code, [9:5] driver pull-up code, [14:10] termination code (0 disables it). The reset holds the codes calibrated at tt (16, 16 and 15). Write it before TRAIN, because it also sets `cancel_range`. |
+| 0x04 | DRIVER | RW | 0x3E10 | [4:0] driver pull-down code, [9:5] driver pull-up code, [14:10] termination code (0 disables it). The reset holds the codes calibrated at tt (16, 16 and 15). The lane does not calibrate its own impedance. Write DRIVER before TRAIN with the codes that an impedance calibration outside the lane finds; the README gives the codes that meet 40 ohm at each corner. DRIVER also sets `cancel_range`. |
 | 0x05 | VREF | RW code | 32 | [5:0] reference, the centre of the data thresholds |
 | 0x06 | H1 | RW code | 8 | [5:0] DFE tap in DAC codes, two's complement |
 | 0x07 | DLEV | RW code | 20 | [5:0] data level above VREF that the error slicer tracks |
