@@ -229,13 +229,15 @@ def termination_core(pad, code, vdd, supply):
 
 def run_control(name, stop, saved, ramp=True, kept=None):
     """Seeded slicer mismatch, then a transient from zero volts under a supply ramp, or from the
-    operating point. kept names the slicer devices that the deck holds, when it holds fewer than
-    the whole slicer."""
-    draws = mismatch.draw(ROOT / "analog" / "slicer.sp", LANE_SEED, slicers=(*mismatch.LANE_SLICERS, "dummy"))
+    operating point. kept names the slicer devices that the deck holds when its slicers are
+    slicer_core instances; without it they are whole slicer cells."""
+    path = ROOT / "analog" / "slicer.sp"
+    draws = mismatch.draw(path, LANE_SEED, slicers=(*mismatch.LANE_SLICERS, "dummy"))
     if kept is not None:
         draws = {slicer: {suffix: value for suffix, value in values.items() if suffix in kept}
                  for slicer, values in draws.items()}
-    alters = [line.replace("@n.top.", "@n.") for line in mismatch.alter_lines(draws, "top")]
+    alters = [line.replace("@n.top.", "@n.")
+              for line in mismatch.alter_lines(draws, "top", path=None if kept is not None else path)]
 
     # A 1 Gohm shunt on every node, as in the lane deck
     return [".option klu rshunt=1e9", ".save " + " ".join(saved), ".control", *alters,

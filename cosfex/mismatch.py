@@ -96,7 +96,13 @@ def draw(path, seed, slicers=LANE_SLICERS):
             for slicer in slicers}
 
 
-def alter_lines(draws, prefix):
-    """ngspice control lines that set each device's delvtrand in slicer_core instances under a path."""
-    return [f"alter @n.{prefix}.x{slicer}.n{suffix}[delvtrand]={value:.6e}"
+def alter_lines(draws, prefix, path=None):
+    """ngspice control lines that set each device's delvtrand in the slicers under a path prefix.
+
+    The slicers are slicer_core instances, or with the netlist's path given, whole slicer cells,
+    whose devices sit one level down in their decoder or core.
+    """
+    children = child_instances(path) if path is not None else {}
+    place = lambda suffix: f"{children[suffix]}." if children else ""
+    return [f"alter @n.{prefix}.x{slicer}.{place(suffix)}n{suffix}[delvtrand]={value:.6e}"
             for slicer, values in draws.items() for suffix, value in values.items()]
