@@ -1533,7 +1533,11 @@ Crosstalk check after the merge
    rx_in (commit 685b6d7, tt, schematic) the off segment's height missed its superposition by
    +1.45 mV and its loss by -1.65 mV, so the bench stopped with no value for fext_ratio. Its
    trained codes were +4/+4, +4/+4, +5/+6 and +6/+6 at the four skews, and the superposed ratios
-   1.521, 0.528, 0.313 and 0.437. The cause of the off segment's miss is not found.
+   1.521, 0.528, 0.313 and 0.437. The cause of the off segment's miss is not found. In the
+   ``.ci/run`` of 38b10da, after the slicer became its decoder and core and every code level came
+   from the cells' own decoders, the check held every height and loss within 0.55 mV and the
+   bench gave 1.418, 0.503, 0.343 and 0.375 at codes +4/+3, +4/+3, +6/+6 and +6/+6. Which of those
+   changes moved the off segment was not isolated.
 
 Right gain on the merged typical parameters
    On the typical block-run parameters of the timing repair alone, training set the right gain at

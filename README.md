@@ -24,7 +24,7 @@ subcircuit, simulated in ngspice through the project's own coupled three-line ch
 
 Every figure below comes from the schematic: every block as ASAP7 transistors in ngspice, no
 layout, unless the table says it comes from the link model. Unless a row names another run, the
-figures come from one `.ci/run` of commit 9914c77 on a clean clone on 2026-12-21, whose sign-off
+figures come from one `.ci/run` of commit 38b10da on a clean clone on 2026-12-22, whose sign-off
 ran bench lane at each corner: each lane run measures the blocks, trains the logic in Icarus on the
 link model built from those runs, and then simulates the whole lane at the trained codes with 40
 PRBS7 words, both neighbours toggling and the bus's two other canceller banks on the victim pad.
@@ -34,21 +34,21 @@ has not run on this design yet.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in at least 254 |
-| DFE-conditioned eye height at rx_in | 132.9 mV | 122.9 mV | 147.7 mV | at least 40 mV at ss |
-| eye margin about the simulated thresholds | 55.2 mV | 49.9 mV | 68.7 mV | |
-| DFE-conditioned eye width at rx_in | 0.812 UI | 0.673 UI | 0.821 UI | at least 0.35 UI at ss |
-| middle of the even and odd openings against the thresholds | 11.2, 9.5 mV | 11.4, 10.7 mV | 4.0, 5.5 mV | plan: the two within 2 mV |
-| model eye against transistor eye (eye_height_error_pct) | 2.1% | 5.0% | 0.0% | at most 20% |
-| trained instant to the eye's centre (phase_error_ps) | 2.5 ps | 1.3 ps | 0.1 ps | at most 4 ps (stretch) |
-| energy per bit, the IP's three supplies and the WCK driver | 0.423 pJ | 0.372 pJ | 0.465 pJ | at most 2.0 pJ at tt |
-| of which receiver with data termination | 0.221 pJ | 0.192 pJ | 0.250 pJ | |
-| of which clock path | 0.038 pJ | 0.029 pJ | 0.035 pJ | |
+| DFE-conditioned eye height at rx_in | 135.5 mV | 122.6 mV | 148.7 mV | at least 40 mV at ss |
+| eye margin about the simulated thresholds | 51.1 mV | 55.0 mV | 62.9 mV | |
+| DFE-conditioned eye width at rx_in | 0.749 UI | 0.716 UI | 0.767 UI | at least 0.35 UI at ss |
+| middle of the even and odd openings against the thresholds | 18.1, 15.2 mV | 6.2, 5.5 mV | 11.1, 11.3 mV | plan: the two within 2 mV |
+| model eye against transistor eye (eye_height_error_pct) | 2.0% | 4.8% | 0.5% | at most 20% |
+| trained instant to the eye's centre (phase_error_ps) | 1.6 ps | 1.2 ps | 1.9 ps | at most 4 ps (stretch) |
+| energy per bit, the IP's three supplies and the WCK driver | 0.427 pJ | 0.371 pJ | 0.461 pJ | at most 2.0 pJ at tt |
+| of which receiver with data termination | 0.225 pJ | 0.192 pJ | 0.246 pJ | |
+| of which clock path | 0.039 pJ | 0.029 pJ | 0.035 pJ | |
 | of which WCK driver (bench source, its delivered power) | 0.142 pJ | 0.128 pJ | 0.157 pJ | |
 | of which transmitter | 0.021 pJ | 0.022 pJ | 0.023 pJ | |
 | power dissipated in the WCK termination (part of the WCK driver's) | 0.012 pJ | 0.011 pJ | 0.014 pJ | |
-| trained codes: delay, thr_hi/thr_lo, canceller left/right, range bit | 45, 40/26, +4/+4, 1 | 27, 41/25, +2/+3, 0 | 13, 41/27, +4/+3, 1 | |
+| trained codes: delay, thr_hi/thr_lo, canceller left/right, range bit | 45, 39/25, +4/+3, 1 | 27, 42/26, +2/+3, 0 | 11, 40/26, +2/+3, 1 | |
 | calibrated codes: driver pull-down/pull-up, termination | 16/16, 15 | 23/26, 26 | 10/10, 7 | |
-| CPU of the whole bench (of which the lane deck) | 1295 s (818 s) | 1345 s (842 s) | 1360 s (846 s) | plan: 900 s |
+| CPU of the whole bench (of which the lane deck) | 1201 s (803 s) | 1219 s (777 s) | 1233 s (815 s) | plan: 900 s |
 
 The energy now counts the power that the bench WCK source delivers, its supply charge times VDD,
 as the push-pull clock driver of the loopback's transmit side would draw it. The earlier figures
@@ -56,20 +56,19 @@ counted only the power dissipated in the WCK termination's legs, which is part o
 
 | Link model and logic | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time from reset (model, train_us) | 9.40 us | 9.42 us | 11.01 us | at most 20 us |
+| training time from reset (model, train_us) | 9.40 us | 9.42 us | 11.08 us | at most 20 us |
 | wake from idle, worst of the wake cases (model, wake_words) | 59 words | 60 words | 59 words | at most 64 words |
-| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 52.1 mV | 43.3 mV | 60.2 mV | at least 20 mV (stretch) |
-| CPU of bench model (block runs and training) | 476 s | 552 s | 471 s | plan: 250 s |
+| voltage margin at 1e-12 (model estimate, vmargin_1e12_mv) | 47.9 mV | 47.3 mV | 58.1 mV | at least 20 mV (stretch) |
+| CPU of bench model (block runs and training) | 406 s | 418 s | 389 s | plan: 250 s |
 | logic bench on the tt, ss and ff model parameters: failures, unknown outputs, overrange flag | 0, 0, 1 | | | 0, 0, 1 |
-| fext_loss_ratio at neighbour skews of 0, 1/4, 1/2 and 3/4 UI (bench xtalk) | 1.521, 0.528, 0.313, 0.437 | | | at most 0.5 at tt |
-| canceller-off and trained losses at the same skews (bench xtalk) | 10.8/16.5, 23.8/12.6, 57.1/17.9, 47.2/20.6 mV | | | |
+| fext_loss_ratio at neighbour skews of 0, 1/4, 1/2 and 3/4 UI (bench xtalk) | 1.418, 0.503, 0.343, 0.375 | | | at most 0.5 at tt |
+| canceller-off and trained losses at the same skews (bench xtalk) | 11.0/15.5, 24.1/12.1, 57.5/19.7, 47.1/17.6 mV | | | |
 
 Bench xtalk superposes the two-block bench's edge responses over 2^15 bits of PRBS31 on each line,
-each skew at the canceller codes that the logic trains on the model at that skew (+4/+4, +4/+4,
-+5/+6 and +6/+6). Its check against two full transistor runs missed by 1.45 mV on the
-canceller-off height and 1.65 mV on its loss against 1 mV, so the bench stopped without printing
-fext_loss_ratio, and the row stands in `signoff/pending` with these figures. At aligned neighbours
-the trained bank's own load on rx_in costs 5.1 mV of the 16.5 mV.
+each skew at the canceller codes that the logic trains on the model at that skew (+4/+3, +4/+3,
++6/+6 and +6/+6). Its check against two full transistor runs held every height and loss within
+0.55 mV of the superposition. The ratio at aligned neighbours misses the limit, and the row stands
+in `signoff/pending`.
 
 | Blocks | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -81,7 +80,7 @@ the trained bank's own load on rx_in costs 5.1 mV of the 16.5 mV.
 | driver pull-down and pull-up at VDD/2, calibrated codes | 39.5, 39.9 ohm | 40.4, 39.6 ohm | 40.1, 39.5 ohm | 36 to 44 ohm |
 | driver pull-down and pull-up at 0.8 VDD, same codes | 42.6, 38.5 ohm | 44.8, 37.5 ohm | 42.3, 38.5 ohm | |
 | termination at its calibrated code, and its pad capacitance | 40.00 ohm, 6.2 fF | 40.10 ohm, 6.3 fF | 39.53 ohm, 6.9 fF | plan: 40 ohm +-10% |
-| CPU of bench delay_line, slicer_trim and driver | 370, 275, 9 s | 349, 266, 9 s | 357, 281, 10 s | plan: 250, 200, 30 s |
+| CPU of bench delay_line, slicer_trim and driver | 279, 228, 6 s | 284, 223, 6 s | 307, 241, 7 s | plan: 250, 200, 30 s |
 | clock path restarted from idle: idle current in the last ns, restart to the final phase (bench clock_start) | 0.52 uA, 2.63 ns | 3.05 uA, 3.55 ns | 0.40 uA, 1.98 ns | plan: restart within 16 ns |
 | WCK at the receiver pins: differential swing, duty cycle, power in the termination (bench clock_start) | 173 mV, 50.15%, 0.197 mW | 174 mV, 49.98%, 0.171 mW | 168 mV, 50.06%, 0.221 mW | plan: at least 150 mV, 50 +-2% |
 | divider reset released from -30 to +20 ps of the edge: longest q4 = q4b span against steady (bench divider_reset) | 9.4 against 9.4 ps | 12.3 against 12.3 ps | 8.1 against 8.1 ps | |
@@ -96,8 +95,9 @@ the trained bank's own load on rx_in costs 5.1 mV of the 16.5 mV.
 | victim S21 at 8 GHz, 40 ohm ports, no pads | -8.00 dB | -8 +-0.5 dB |
 | FEXT from each neighbour at 8 GHz | -20.19 dB | -20 +-1 dB |
 
-The logic bench took 285 CPU s in that run, and bench xtalk about 1,006 CPU s (459 s of block
-runs). The budgets of the plan that these figures miss stand in `signoff/pending`. The clock_start rows come from that bench at tt, ss and ff on commit
+The logic bench took 241 CPU s in that run, and bench xtalk 842 CPU s. The budgets of the plan
+that these figures miss stand in `signoff/pending`. The clock_start rows come from that bench at
+tt, ss and ff on commit
 cc65488 (`signoff sim`), which starts the clock path from its parked state. The
 divider_reset and dfe_select_hold rows come from those benches at tt, ss and ff on commit bb7ef5f,
 and the reference DAC rows from bench ref_dac at commit 8626db2 (`signoff sim`, outside the
@@ -114,12 +114,12 @@ effective sampling instants (slicer clock crossing plus the aperture offset that
 measure), over 258 UI. vmargin_1e12_mv is an estimate from the model with 1 mV rms of Gaussian
 slicer noise and 0.5 ps rms of Gaussian clock jitter, extrapolated to a bit error rate of 1e-12.
 The plots in `doc/plots/` are the eye at ss (`eye_ss.png`, bench lane at ss in the `.ci/run` of
-9914c77), the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt in the same
+38b10da), the model's margin scan at tt (`margin_scan_tt.png`, bench model at tt in the same
 run), the model's bathtub at tt (`bathtub_tt.png`, same run, with the noise and jitter above), the
 training trace at tt (`training_trace.png`, logic trained on the tt block-run parameters of commit
 c19d24c), the canceller's gain per code (`canceller_gain.png`, bench canceller at the five corners
 and crossings at commit 99431f6), the crosstalk eyes (`xtalk_eyes.png`, bench xtalk at tt in the
-`.ci/run` of 9914c77) and the channel (`channel.png`, channel model).
+`.ci/run` of 38b10da) and the channel (`channel.png`, channel model).
 
 ## Setting up
 
