@@ -1222,8 +1222,8 @@ Lane ports that the logic could not drive
    switch-level evaluation of those decoders gives. An operating point of the whole cells in
    ngspice gives the same levels (tests/test_lane.py), and over 300 random code sets they equal
    the levels that the deck used before. The whole ``lane`` with its 366 decoder transistors,
-   run side by side with ``lane_core`` at the codes that bench lane trained at tt with this
-   change, took 1,101 against 926 CPU s (19% more), with rx_in within 0.37 mV rms and every
+   run side by side with ``lane_core`` at the codes that bench lane trained at tt on commit
+   d4b393a, took 1,101 against 926 CPU s (19% more), with rx_in within 0.37 mV rms and every
    threshold within 0.9 mV of the deck on the cores. That is more than a tenth on
    budget/lane_deck_cpu, so the deck stays on the cores, a failed attempt at simulating the
    decoders.
