@@ -25,7 +25,6 @@ DUT = "xdut"
 CORE = f"{DUT}.xcore"
 
 
-
 def termination(code):
     return "\n".join(termination_lines("pad", code, "{vdd}", ground="0"))
 
@@ -555,9 +554,8 @@ def control(corner, network, body, draw=None):
              f"let intercept = {network.intercept:.9g}", "let decisions = 0",
              "let level = (threshold - intercept) / gain", "let level_shift = 0", "let step_shift = 0"]
     if draw:
-        children = mismatch.child_instances(SLICER)
-        lines += [f"alter @n.{DUT}.{children[suffix]}.n{suffix}[delvtrand]={value:.6e}"
-                  for suffix, value in draw.items()]
+        lines += [line.replace("@n.top.x", "@n.x")
+                  for line in mismatch.alter_lines({DUT[1:]: draw}, "top", path=SLICER)]
     lines += [body, 'echo "decisions = $&decisions"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
